@@ -1,0 +1,131 @@
+"""ngspice runs for the project's benches.
+
+Under `signoff` the corner header and the cell netlist come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST.  Outside it (while designing) the same two files are written here from
+the locked corner table and the leaf blocks in spice/.
+"""
+import os
+import pathlib
+import subprocess
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# leaf blocks, in the order the cell netlist lists them; parents are included after
+LEAF_BLOCKS = ["bias", "pfd", "cp", "lpf", "v2i", "ring", "vcobuf", "div23",
+               "prescaler", "outbuf"]
+PARENT_BLOCKS = ["divider", "pll"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
+    return {c["name"]: c for c in limits["corner"]}
+
+
+class Corner:
+    """The corner a bench runs at: from signoff's environment, or from the corner table."""
+
+    def __init__(self, name=None, wire=None):
+        env = os.environ
+        self.under_signoff = "SIGNOFF_HEADER" in env and name is None
+        if self.under_signoff:
+            self.name = env["SIGNOFF_CORNER"]
+            self.process = env["SIGNOFF_PROCESS"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.rscale = float(env.get("SIGNOFF_RSCALE", "1"))
+            self.cscale = float(env.get("SIGNOFF_CSCALE", "1"))
+            self.wire = float(env.get("SIGNOFF_WIRE", "1"))
+            self.wire_in_header = "SIGNOFF_WIRE" in env
+            self.header = pathlib.Path(env["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
+        else:
+            table = corners()
+            name = name or "tt"
+            if name not in table:
+                raise SimulationError(f"unknown corner {name!r}")
+            c = table[name]
+            self.name = name
+            self.process = c["process"]
+            self.vdd = float(c["vdd"])
+            self.temp = float(c["temp"])
+            self.rscale = float(c["params"]["rscale"])
+            self.cscale = float(c["params"]["cscale"])
+            self.wire = float(wire) if wire is not None else 1.0
+            self.wire_in_header = wire is not None
+            self.header = None
+            self.netlist = None
+
+    def include_lines(self, folder, blocks=None):
+        """Lines that bring in models, corner parameters and the project's blocks."""
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if self.header is None:
+            self.header = folder / "header.spice"
+            lines = [f"* {self.name}",
+                     f".include {PDK_ROOT}/asap7/models/ngspice/{MODEL_FILE[self.process]}",
+                     f".temp {self.temp}", f".param vdd={self.vdd}",
+                     f".param rscale={self.rscale}", f".param cscale={self.cscale}"]
+            if self.wire_in_header:
+                lines.append(f".param wire={self.wire}")
+            self.header.write_text("\n".join(lines) + "\n")
+            self.netlist = folder / "cells.spice"
+            leaf = [b for b in LEAF_BLOCKS if (ROOT / "spice" / f"{b}.sp").exists()]
+            self.netlist.write_text("".join(
+                (ROOT / "spice" / f"{b}.sp").read_text() + "\n" for b in leaf))
+        out = [f".include {self.header}", f".include {self.netlist}"]
+        if not self.wire_in_header:
+            out.append(".param wire=1")
+        for parent in (blocks or []):
+            out.append(f".include {ROOT / 'spice' / (parent + '.sp')}")
+        return "\n".join(out) + "\n"
+
+
+def run(deck, folder, name="run", timeout=None):
+    """Run one deck in batch mode; return the log text.  Any error or an unfinished analysis raises."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {log}")
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "timestep too small" in low \
+                or "simulation(s) aborted" in low or "could not find" in low:
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    if "ANALYSIS_DONE" not in text:
+        raise SimulationError(f"{name}: the analysis did not finish, see {log}")
+    return text
+
+
+def read_table(path, columns):
+    """Read a wrdata file written with `set wr_singlescale`: time then the vectors."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing simulation output {path}")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != columns + 1:
+        raise SimulationError(f"{path}: expected {columns + 1} columns, got shape {data.shape}")
+    return data
