@@ -1,0 +1,331 @@
+"""Waveform measurements for the benches (seconds, hertz, watts)."""
+import math
+import operator
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# input checks
+
+def _vector(values, name, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise MeasurementError(f"{name}: not a numeric array ({exc})") from exc
+    if array.ndim != 1:
+        raise MeasurementError(f"{name}: expected a 1-D array, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasurementError(f"{name}: {array.size} values, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name}: contains NaN or infinite values")
+    return array
+
+
+def _increasing(values, name, minimum=1):
+    array = _vector(values, name, minimum)
+    if array.size > 1 and not np.all(np.diff(array) > 0):
+        raise MeasurementError(f"{name}: not strictly increasing")
+    return array
+
+
+def _scalar(value, name, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as exc:
+        raise MeasurementError(f"{name}: not a number ({value!r})") from exc
+    if not math.isfinite(number):
+        raise MeasurementError(f"{name}: not finite ({number})")
+    if positive and number <= 0:
+        raise MeasurementError(f"{name}: must be positive, got {number}")
+    return number
+
+
+def _count(value, name, minimum):
+    if isinstance(value, bool):
+        raise MeasurementError(f"{name}: expected an integer, got {value!r}")
+    try:
+        number = operator.index(value)
+    except TypeError as exc:
+        raise MeasurementError(f"{name}: expected an integer, got {value!r}") from exc
+    if number < minimum:
+        raise MeasurementError(f"{name}: must be at least {minimum}, got {number}")
+    return number
+
+
+def _same_length(first, second, names):
+    if first.size != second.size:
+        raise MeasurementError(f"{names}: lengths differ ({first.size} and {second.size})")
+
+
+def _regular(edge_times, name):
+    # A missing or runt edge shows as a jump in the period; a smooth sweep does not.
+    periods = np.diff(edge_times)
+    if periods.size > 1:
+        ratio = periods[1:] / periods[:-1]
+        if np.any(ratio > 1.5) or np.any(ratio < 1 / 1.5):
+            worst = int(np.argmax(np.abs(np.log(ratio))))
+            raise MeasurementError(
+                f"{name}: period jumps by {ratio[worst]:.3g}x near t = {edge_times[worst + 1]:.6g} s "
+                "(missing or extra edge)")
+    return periods
+
+
+def _line_fit(edge_times):
+    n = np.arange(edge_times.size, dtype=float)
+    centred = n - n.mean()
+    period = np.dot(centred, edge_times - edge_times.mean()) / np.dot(centred, centred)
+    offset = edge_times.mean() - period * n.mean()
+    return offset, period, edge_times - (offset + period * n)
+
+
+# edges and phase
+
+def edges(t, v, level, direction="rise"):
+    """Times where v crosses level in the given direction, interpolated between samples."""
+    t = _increasing(t, "t", 2)
+    v = _vector(v, "v", 2)
+    _same_length(t, v, "t and v")
+    level = _scalar(level, "level")
+    if direction not in ("rise", "fall"):
+        raise MeasurementError(f"direction must be 'rise' or 'fall', got {direction!r}")
+
+    # Samples sitting exactly on the level take no side, so a waveform that touches the
+    # level and turns back gives no edge, and one that pauses on it gives one edge.
+    side = np.sign(v - level)
+    known = np.flatnonzero(side != 0)
+    if known.size < 2:
+        raise MeasurementError(f"no crossing of {level} V")
+    before, after = known[:-1], known[1:]
+    wanted = 1 if direction == "rise" else -1
+    hits = np.flatnonzero((side[before] == -wanted) & (side[after] == wanted))
+    if hits.size == 0:
+        raise MeasurementError(f"no {direction} crossing of {level} V")
+
+    first, last = before[hits], after[hits]
+    adjacent = last == first + 1
+    fraction = (level - v[first]) / (v[last] - v[first])
+    crossing = t[first] + fraction * (t[last] - t[first])
+    return np.where(adjacent, crossing, t[np.minimum(first + 1, t.size - 1)])
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """Signed time from each REF edge to the nearest DIV edge (DIV later is positive),
+    wrapped into (-period/2, period/2].  Returns (t_ref, err)."""
+    ref = _increasing(ref_edges, "ref_edges")
+    div = _increasing(div_edges, "div_edges")
+    period = _scalar(period, "period", positive=True)
+
+    # REF edges more than a period outside the DIV record have no DIV edge to pair with.
+    covered = (ref >= div[0] - period) & (ref <= div[-1] + period)
+    ref = ref[covered]
+    if ref.size == 0:
+        raise MeasurementError("no REF edge lies within the DIV record")
+
+    index = np.searchsorted(div, ref)
+    later = div[np.minimum(index, div.size - 1)] - ref
+    earlier = div[np.maximum(index - 1, 0)] - ref
+    offset = np.where(np.abs(earlier) < np.abs(later), earlier, later)
+    if np.any(np.abs(offset) > period):
+        gap = ref[np.argmax(np.abs(offset))]
+        raise MeasurementError(f"DIV has no edge within a period of the REF edge at {gap:.6g} s")
+
+    wrapped = offset - period * np.ceil(offset / period - 0.5)
+    return ref, wrapped
+
+
+def lock_error(err, cycles=16):
+    """Largest departure of the last `cycles` phase errors from their mean."""
+    err = _vector(err, "err")
+    cycles = _count(cycles, "cycles", 2)
+    if err.size < cycles:
+        raise MeasurementError(f"err: {err.size} values, {cycles} needed")
+    tail = err[-cycles:]
+    return float(np.max(np.abs(tail - tail.mean())))
+
+
+def settle_time(t_ref, err, band=10e-12, cycles=16):
+    """First REF edge time from which the phase error stays within band of its settled
+    value (mean of the last `cycles`) to the end, with at least `cycles` values from it."""
+    t_ref = _increasing(t_ref, "t_ref")
+    err = _vector(err, "err")
+    _same_length(t_ref, err, "t_ref and err")
+    band = _scalar(band, "band", positive=True)
+    cycles = _count(cycles, "cycles", 2)
+    if err.size < cycles:
+        raise MeasurementError(f"err: {err.size} values, {cycles} needed")
+
+    settled = err[-cycles:].mean()
+    outside = np.flatnonzero(np.abs(err - settled) > band)
+    start = 0 if outside.size == 0 else outside[-1] + 1
+    if err.size - start < cycles:
+        raise MeasurementError(
+            f"phase error does not stay within {band:.3g} s of {settled:.4g} s for {cycles} cycles")
+    return float(t_ref[start])
+
+
+# spectrum
+
+def spur_dbc(edge_times, f_ref, cycles=32, harmonics=1):
+    """Reference spur in dBc from rising-edge times over the last `cycles` reference periods,
+    the worst over the first `harmonics` multiples of f_ref."""
+    edge_times = _increasing(edge_times, "edge_times", 3)
+    f_ref = _scalar(f_ref, "f_ref", positive=True)
+    cycles = _count(cycles, "cycles", 1)
+    harmonics = _count(harmonics, "harmonics", 1)
+
+    # window start half a clock period inside, so jitter at the boundary never adds an edge
+    clock_period = float(np.median(np.diff(edge_times)))
+    start = edge_times[-1] - cycles / f_ref + clock_period / 2
+    if edge_times[0] > start:
+        raise MeasurementError(
+            f"edge record spans {(edge_times[-1] - edge_times[0]) * f_ref:.3g} reference periods, "
+            f"{cycles} needed")
+    window = edge_times[edge_times >= start]
+    _regular(window, "edge_times")
+    if window.size < 3:
+        raise MeasurementError("fewer than 3 edges in the spur window")
+
+    _, period, residual = _line_fit(window)
+    f_out = 1 / period
+    if harmonics * f_ref >= f_out / 2:
+        raise MeasurementError(
+            f"harmonic {harmonics} of {f_ref:.4g} Hz is above half the clock rate {f_out:.4g} Hz")
+
+    n = np.arange(window.size)
+    worst = -math.inf
+    for h in range(1, harmonics + 1):
+        phasor = np.exp(-2j * np.pi * h * f_ref * period * n)
+        amplitude = 2 * abs(np.dot(residual, phasor)) / window.size
+        if amplitude > 0:
+            worst = max(worst, 20 * math.log10(math.pi * f_out * amplitude))
+    return worst
+
+
+# power
+
+def average_power(t, i, vdd, t_start, t_stop):
+    """Mean supply power over [t_start, t_stop]; i is the current the supply delivers."""
+    t = _increasing(t, "t", 2)
+    i = _vector(i, "i", 2)
+    _same_length(t, i, "t and i")
+    vdd = _scalar(vdd, "vdd", positive=True)
+    t_start = _scalar(t_start, "t_start")
+    t_stop = _scalar(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise MeasurementError(f"window [{t_start:.6g}, {t_stop:.6g}] s is empty or inverted")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasurementError(
+            f"window [{t_start:.6g}, {t_stop:.6g}] s is outside the data [{t[0]:.6g}, {t[-1]:.6g}] s")
+
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    currents = np.interp(times, t, i)
+    charge = np.sum(np.diff(times) * (currents[1:] + currents[:-1]) / 2)
+    power = vdd * charge / (t_stop - t_start)
+
+    # ngspice reports a source's current flowing into its positive node, so a sign slip
+    # would read as a negative power and pass any upper limit.
+    if power <= 0:
+        raise MeasurementError(
+            f"supply power {power:.4g} W is not positive (is the current sign reversed?)")
+    return float(power)
+
+
+# bands
+
+def _band_vectors(named):
+    arrays = {}
+    for name, values in named.items():
+        array = _vector(values, name, 2)
+        if np.any(array <= 0):
+            raise MeasurementError(f"{name}: frequencies must be positive")
+        arrays[name] = array
+    sizes = {array.size for array in arrays.values()}
+    if len(sizes) != 1:
+        raise MeasurementError(f"{', '.join(arrays)}: lengths differ {sorted(sizes)}")
+    return arrays.values()
+
+
+def band_overlap_pct(f_low, f_high):
+    """Worst overlap of adjacent bands in percent and the lower band of that pair."""
+    f_low, f_high = _band_vectors({"f_low": f_low, "f_high": f_high})
+    overlap = (f_high[:-1] - f_low[1:]) / f_low[1:] * 100
+    worst = int(np.argmin(overlap))
+    return float(overlap[worst]), worst
+
+
+def band_reach(f_low, f_mid, f_high, count_pct=0.8):
+    """Reach of every band above and below its mid-control frequency against half its
+    largest step to a neighbour plus one count."""
+    f_low, f_mid, f_high = _band_vectors({"f_low": f_low, "f_mid": f_mid, "f_high": f_high})
+    count_pct = _scalar(count_pct, "count_pct")
+    if count_pct < 0:
+        raise MeasurementError(f"count_pct must not be negative, got {count_pct}")
+
+    reach_up = (f_high - f_mid) / f_mid * 100
+    reach_down = (f_mid - f_low) / f_mid * 100
+    step_to_next = np.abs(np.diff(f_mid)) / f_mid[:-1] * 100
+    step_to_previous = np.abs(np.diff(f_mid)) / f_mid[1:] * 100
+    step = np.zeros_like(f_mid)
+    step[:-1] = step_to_next
+    step[1:] = np.maximum(step[1:], step_to_previous)
+    required = step / 2 + count_pct
+
+    spare = np.stack([reach_up - required, reach_down - required])
+    direction, band = np.unravel_index(int(np.argmin(spare)), spare.shape)
+    return {
+        "reach_up_pct": reach_up,
+        "reach_down_pct": reach_down,
+        "step_pct": step,
+        "required_pct": required,
+        "margin_pct": float(spare[direction, band]),
+        "worst_band": int(band),
+        "worst_direction": ("up", "down")[direction],
+    }
+
+
+# counting
+
+def edge_count(edge_times, t_start, t_stop):
+    """Number of edges in [t_start, t_stop)."""
+    edge_times = _increasing(edge_times, "edge_times")
+    t_start = _scalar(t_start, "t_start")
+    t_stop = _scalar(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise MeasurementError(f"window [{t_start:.6g}, {t_stop:.6g}] s is empty or inverted")
+    if t_stop <= edge_times[0] or t_start > edge_times[-1]:
+        raise MeasurementError(
+            f"window [{t_start:.6g}, {t_stop:.6g}] s lies outside the edge record "
+            f"[{edge_times[0]:.6g}, {edge_times[-1]:.6g}] s")
+    first, last = np.searchsorted(edge_times, [t_start, t_stop], side="left")
+    return int(last - first)
+
+
+def window_counts(clk_edges, ref_edges, window):
+    """Clock edges in consecutive windows of `window` reference periods from the first REF edge."""
+    clk = _increasing(clk_edges, "clk_edges")
+    ref = _increasing(ref_edges, "ref_edges", 2)
+    window = _count(window, "window", 1)
+    bounds = ref[::window]
+    if bounds.size < 2:
+        raise MeasurementError(f"{ref.size} REF edges do not make one {window}-cycle window")
+    counts = np.diff(np.searchsorted(clk, bounds, side="left"))
+    if not np.any(counts):
+        raise MeasurementError("no clock edge falls inside any window")
+    return counts.astype(int)
+
+
+def frequency(edge_times, skip=0):
+    """Mean frequency from rising-edge times after the first `skip`, by a least-squares period."""
+    edge_times = _increasing(edge_times, "edge_times", 2)
+    skip = _count(skip, "skip", 0)
+    used = edge_times[skip:]
+    if used.size < 2:
+        raise MeasurementError(f"{edge_times.size} edges, skipping {skip} leaves fewer than 2")
+    _regular(used, "edge_times")
+    _, period, _ = _line_fit(used)
+    return float(1 / period)
