@@ -1,0 +1,47 @@
+# Boatswain-clock: benches, tests, sign-off and plots
+CORNER ?= tt
+VENV := build/venv
+PY := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup signoff test unit-test rtl-test ring loop divider pfdcp plots clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# the main job: every check of the sign-off configuration
+signoff: setup
+	signoff run signoff/pll.toml
+
+# unit tests, logic tests, then the whole sign-off run
+test: unit-test rtl-test signoff
+
+unit-test: setup
+	$(PY) tests/run_unit.py
+
+rtl-test:
+	bash tests/rtl/run.sh
+
+# one bench at one corner while designing
+ring: setup
+	$(PY) benches/ring.py --corner $(CORNER) --out build/ring/$(CORNER)
+
+loop: setup
+	$(PY) benches/loop.py --corner $(CORNER) --out build/loop/$(CORNER)
+
+divider: setup
+	$(PY) benches/divider.py --corner $(CORNER) --out build/divider/$(CORNER)
+
+pfdcp: setup
+	$(PY) benches/pfdcp.py --corner $(CORNER) --out build/pfdcp/$(CORNER)
+
+plots: setup
+	$(PY) scripts/plot_tuning.py build/ring/$(CORNER)/ring_curves.csv doc/plots/tuning_curves.png
+	$(PY) scripts/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,309 @@
+#!/usr/bin/env python3
+"""Loop bench: block characterisation at the corner, the settling run and the transistor run."""
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from boatswain import measure, spice  # noqa: E402
+import vco_sweep  # noqa: E402
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+N_LOOP = 20
+F_TARGET = N_LOOP * F_REF
+REF_EDGE = 25e-12
+REF_OFFSET = 1e-9
+STEP_PS = 1000.0
+
+# transistor run
+TR_CYCLES = 130
+TR_RELEASE_CYCLE = 2
+TR_STEP_CYCLE = 14
+TR_MAX_STEP = "4p"
+
+# settling run
+ST_CYCLES = 640
+ST_MAX_STEP = "20p"
+
+LOGIC_SOURCES = ["pll_ctrl.sv", "pll_sequencer.sv", "freq_counter.sv", "window_comparator.sv",
+                 "pump_trim.sv", "lock_detect.sv", "freq_monitor.sv", "pll_regs.sv"]
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def trim_for(gain_hz_per_v, n=N_LOOP):
+    """Pump trim that the logic would choose from the oscillator gain (Icp Kvco / N held)."""
+    # 50 uA at 2.5 GHz/V and N = 20 is the design point (Icp R = 0.6 V)
+    icp = 50e-6 * (2.5e9 / gain_hz_per_v) * (n / 20)
+    return int(min(31, max(0, round(icp / 2e-6 - 8))))
+
+
+def ref_pwl(cycles, vdd, step_cycle=None, step=0.0):
+    """Reference clock points: 50% duty, REF_EDGE edges, delayed by `step` from `step_cycle` on."""
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        t = REF_OFFSET + k * T_REF + (step if step_cycle is not None and k >= step_cycle else 0.0)
+        points += [(t, 0.0), (t + REF_EDGE, vdd), (t + T_REF / 2, vdd), (t + T_REF / 2 + REF_EDGE, 0.0)]
+    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return text
+
+
+def logic_source(name, node, value, vdd):
+    return f"V{name} {name}_drv 0 {vdd if value else 0}\nR{name} {name}_drv {node} 1k\n"
+
+
+# ----------------------------------------------------------------------------------------------
+# transistor run
+
+def transistor_deck(corner, folder, band, trim, vctrl0):
+    vdd = corner.vdd
+    t_release = REF_OFFSET + TR_RELEASE_CYCLE * T_REF + 0.2e-9
+    t_stop = REF_OFFSET + TR_CYCLES * T_REF
+    p = N_LOOP - 16
+    lines = [f"* Boatswain-clock transistor run, {corner.name}",
+             corner.include_lines(folder, blocks=["divider", "pll"]),
+             f"Vdd VDD 0 {vdd}",
+             f"Vref refsrc 0 pwl({ref_pwl(TR_CYCLES + 1, vdd, TR_STEP_CYCLE, STEP_PS * 1e-12)})",
+             "Rref refsrc REF 1k"]
+    codes = {f"BAND{k}": b for k, b in enumerate(bits(band, 4))}
+    codes |= {f"TRIM{k}": b for k, b in enumerate(bits(trim, 5))}
+    codes |= {f"P{k}": b for k, b in enumerate(bits(p, 4))}
+    codes |= {"UP2": 0, "DN2": 0, "PRESET": 0, "BIAS_EN": 1}
+    for node, value in codes.items():
+        lines.append(logic_source(node.lower(), node, value, vdd))
+    # hand-off: divider restarted and detector enabled just after a reference edge
+    lines += [f"Vdivrst divrst_drv 0 pwl(0 {vdd} {t_release:.6e} {vdd} {t_release + REF_EDGE:.6e} 0)",
+              "Rdivrst divrst_drv DIV_RST 1k",
+              f"Vpfden pfden_drv 0 pwl(0 0 {t_release:.6e} 0 {t_release + REF_EDGE:.6e} {vdd})",
+              "Rpfden pfden_drv PFD_EN 1k",
+              "Xpll VDD 0 REF CLKOUT BAND0 BAND1 BAND2 BAND3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4",
+              "+ P0 P1 P2 P3 UP2 DN2 PFD_EN PRESET DIV_RST BIAS_EN CLK8 PHOK pll",
+              "Cload CLKOUT 0 {20f*cscale}",
+              "Cclk8 CLK8 0 {0.5f*wire}",
+              "Cphok PHOK 0 {0.5f*wire}",
+              f".ic v(xpll.vctrl)={vctrl0:.4f} v(xpll.vint)={vctrl0:.4f} " + vco_sweep.ring_kick(vdd, "xpll.xring"),
+              ".control",
+              "set wr_singlescale", "set wr_vecnames",
+              "save v(REF) v(xpll.DIV) v(CLKOUT) v(CLK8) v(xpll.vctrl) i(Vdd) v(PHOK)",
+              f"tran 1p {t_stop:.6e} 0 {TR_MAX_STEP}",
+              "wrdata transistor.dat v(REF) v(xpll.DIV) v(CLKOUT) v(CLK8) v(xpll.vctrl) i(Vdd)",
+              "echo ANALYSIS_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_release, t_stop
+
+
+def transistor_run(corner, folder, band, trim, vctrl0):
+    deck, t_release, t_stop = transistor_deck(corner, folder, band, trim, vctrl0)
+    start = time.time()
+    spice.run(deck, folder, "transistor")
+    wall = time.time() - start
+    data = spice.read_table(folder / "transistor.dat", 6)
+    t = data[:, 0]
+    if t[-1] < t_stop * 0.999:
+        raise spice.SimulationError(f"transistor run stopped at {t[-1]:.3e} s")
+    vdd = corner.vdd
+    ref = measure.edges(t, data[:, 1], vdd / 2)
+    div = measure.edges(t, data[:, 2], vdd / 2)
+    out = measure.edges(t, data[:, 3], vdd / 2)
+    clk8 = measure.edges(t, data[:, 4], vdd / 2)
+    vctrl = data[:, 5]
+    current = -data[:, 6]
+
+    ref = ref[ref > t_release + T_REF]
+    t_ref, err = measure.phase_errors(ref, div, T_REF)
+    figures = {"lock_error_ps": measure.lock_error(err, 16) * 1e12,
+               "settled_phase_error_ps": float(np.mean(err[-16:])) * 1e12}
+
+    t_last32 = t_ref[-33]
+    figures["spur_dbc"] = measure.spur_dbc(out[out >= t_last32], F_REF, cycles=32)
+    figures["power_mw"] = measure.average_power(t, current, vdd, t_last32, t_ref[-1]) * 1e3
+    figures["f_out_ghz"] = measure.frequency(out[out >= t_last32]) / 1e9
+
+    # first ten reference cycles after hand-off: CLK8 count against N * 10 / 8
+    t0 = t_ref[0]
+    count = measure.edge_count(clk8, t0, t0 + 8 * T_REF)
+    figures["count_8_cycles"] = count
+    figures["count_target"] = N_LOOP
+
+    # a late reference must pull the control voltage down
+    t_step = REF_OFFSET + TR_STEP_CYCLE * T_REF
+    before = float(np.interp(t_step - 0.5e-9, t, vctrl))
+    after = float(np.interp(t_step + 12 * T_REF, t, vctrl))
+    figures["step_correction_mv"] = (after - before) * 1e3
+    figures["transistor_run_wall_min"] = wall / 60
+    np.savetxt(folder / "transistor_phase_error.csv", np.column_stack([t_ref, err]),
+               header="t_ref_s phase_error_s (transistor run)", delimiter=",")
+    return figures
+
+
+# ----------------------------------------------------------------------------------------------
+# settling run
+
+def build_logic(folder, band):
+    """Compile the RTL with the bench's wrapper (behavioural dividers, register set-up)."""
+    sources = [str(ROOT / "rtl" / name) for name in LOGIC_SOURCES]
+    sources += [str(ROOT / "benches/logic/ring_dividers.sv"), str(ROOT / "benches/logic/loop_logic.sv")]
+    for path in sources:
+        if not pathlib.Path(path).exists():
+            raise spice.SimulationError(f"missing logic source {path}")
+    target = folder / "loop_logic"
+    cmd = ["iverilog", "-g2012", "-o", str(target), "-s", "loop_logic",
+           f"-Ploop_logic.START_BAND={band}", f"-Ploop_logic.RATIO={N_LOOP}"] + sources
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise spice.SimulationError("iverilog failed:\n" + proc.stdout + proc.stderr)
+    return target
+
+
+def oscillator_source(curves, control):
+    """Behavioural ring: a digital oscillator whose frequency follows the fitted curve."""
+    xs = ", ".join(f"{x:.5f}" for x in curves[0])
+    cntl = " ".join(f"{x:.5f}" for x in curves[0])
+    freq = " ".join(f"{f:.6e}" for f in curves[1])
+    del xs
+    return (f".model ring_fit d_osc cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 "
+            "init_phase=0 rise_delay=1p fall_delay=1p\n"
+            f"aring {control} vco ring_fit\n")
+
+
+def settling_deck(corner, folder, curve, vsn_load_ff):
+    vdd = corner.vdd
+    t_stop = REF_OFFSET + ST_CYCLES * T_REF
+    lines = [f"* Boatswain-clock settling run, {corner.name}",
+             corner.include_lines(folder),
+             f"Vdd VDD 0 {vdd}",
+             f"Vref refsrc 0 pulse(0 {vdd} {REF_OFFSET} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF})",
+             "Rref refsrc REF 1k",
+             "Cw_ref REF 0 {2f*wire}",
+             f"Vrst rst 0 pwl(0 0 5n 0 5.02n {vdd})",
+             # transistor blocks
+             "Xbias VDD 0 BIAS_EN IBN IBP IRING VMID bias",
+             "Xpfd VDD 0 REF DIV PFD_EN UP UPB DN DNB PHOK pfd",
+             "Xcp VDD 0 UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBN IBP VMID VCTRL VINT cp",
+             "Xlpf VDD 0 VCTRL VINT PRESET VMID lpf",
+             "Xv2i VDD 0 VCTRL IRING VSP VSN v2i",
+             f"Cring_vsp VSP 0 {vsn_load_ff:.3f}f",
+             f"Cring_vsn VSN 0 {vsn_load_ff:.3f}f"]
+    for net in ["IBN", "IBP", "IRING", "VMID", "UP", "UPB", "DN", "DNB", "VCTRL", "VINT", "VSP", "VSN",
+                "DIV", "PHOK"]:
+        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
+    lines.append(oscillator_source(curve, "VSN"))
+    outputs = ["div", "clk8", "band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1",
+               "trim0", "up2", "dn2", "pfd_en", "preset", "div_rst", "bias_en", "lock", "cal_fail"]
+    analog = {"div": "DIV", "band0": "BAND0", "band1": "BAND1", "band2": "BAND2", "band3": "BAND3",
+              "trim0": "TRIM0", "trim1": "TRIM1", "trim2": "TRIM2", "trim3": "TRIM3", "trim4": "TRIM4",
+              "up2": "UP2", "dn2": "DN2", "pfd_en": "PFD_EN", "preset": "PRESET",
+              "div_rst": "DIV_RST_X", "bias_en": "BIAS_EN", "clk8": "CLK8_X", "lock": "LOCK_X",
+              "cal_fail": "CALFAIL_X"}
+    lines += [f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{build_logic(folder, 0).name}\"] "
+              "delay=5p queue_size=2048",
+              f".model to_digital adc_bridge in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} "
+              "rise_delay=1p fall_delay=1p",
+              f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=25p t_fall=25p",
+              "ain [REF PHOK rst] [dref dphok drst] to_digital",
+              "alogic [dref vco dphok drst] [" + " ".join("d_" + o for o in outputs) + "] logic",
+              "aout [" + " ".join("d_" + o for o in outputs) + "] [" +
+              " ".join(analog[o] + "_drv" for o in outputs) + "] to_analog"]
+    for o in outputs:
+        lines.append(f"R{o} {analog[o]}_drv {analog[o]} 1k")
+    lines += ["Cdiv_in DIV 0 0.5f",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              "save v(REF) v(DIV) v(VCTRL) v(VINT) v(UP2) v(DN2) v(PFD_EN) v(LOCK_X) v(CALFAIL_X) "
+              "v(BAND0) v(BAND1) v(BAND2) v(BAND3) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4)",
+              f"tran 1p {t_stop:.6e} 0 {ST_MAX_STEP}",
+              "wrdata settling.dat v(REF) v(DIV) v(VCTRL) v(VINT) v(UP2) v(DN2) v(PFD_EN) v(LOCK_X) "
+              "v(CALFAIL_X) v(BAND0) v(BAND1) v(BAND2) v(BAND3) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4)",
+              "echo ANALYSIS_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_stop
+
+
+def settling_run(corner, folder, band, curve, vsn_load_ff):
+    logic = build_logic(folder, band)
+    deck, t_stop = settling_deck(corner, folder, curve, vsn_load_ff)
+    deck = deck.replace(f"sim_args=[\"{logic.name}\"]", f"sim_args=[\"{logic.name}\"]")
+    start = time.time()
+    spice.run(deck, folder, "settling")
+    wall = time.time() - start
+    data = spice.read_table(folder / "settling.dat", 18)
+    t = data[:, 0]
+    if t[-1] < t_stop * 0.999:
+        raise spice.SimulationError(f"settling run stopped at {t[-1]:.3e} s")
+    vdd = corner.vdd
+    high = vdd / 2
+    pfd_en = measure.edges(t, data[:, 7], high)
+    if len(pfd_en) == 0:
+        raise measure.MeasurementError("the logic never handed the loop to the detector")
+    t_handoff = pfd_en[0]
+    ref = measure.edges(t, data[:, 1], high)
+    div = measure.edges(t, data[:, 2], high)
+    ref = ref[ref > t_handoff + T_REF]
+    t_ref, err = measure.phase_errors(ref, div, T_REF)
+    final = data[-1]
+    band_read = sum(int(final[10 + k] > high) << k for k in range(4))
+    trim_read = sum(int(final[14 + k] > high) << k for k in range(5))
+    figures = {"acquisition_lock_error_ps": measure.lock_error(err, 16) * 1e12,
+               "handoff_us": t_handoff * 1e6,
+               "settling_band": band_read,
+               "settling_trim": trim_read,
+               "settling_vctrl_v": float(final[3]),
+               "settling_cal_fail": int(final[9] > high),
+               "settling_run_wall_min": wall / 60}
+    np.savetxt(folder / "settling_phase_error.csv", np.column_stack([t_ref, err]),
+               header="t_ref_s phase_error_s (settling run)", delimiter=",")
+    return figures
+
+
+# ----------------------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner")
+    parser.add_argument("--wire", type=float)
+    parser.add_argument("--out")
+    parser.add_argument("--only", choices=["settling", "transistor"])
+    args = parser.parse_args()
+    corner = spice.Corner(args.corner, args.wire)
+    folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/loop" / corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    start = time.time()
+    char = vco_sweep.characterise_for_loop(corner, folder / "char", F_TARGET)
+    band = char["band"]
+    print(f"loop characterisation: band {band}, VCTRL {char['vctrl']:.3f} V for {F_TARGET / 1e9:.2f} GHz, "
+          f"gain {char['kvco'] / 1e9:.2f} GHz/V")
+    trim = trim_for(char["kvco"])
+
+    figures = {"band": band, "trim": trim, "kvco_ghz_per_v": char["kvco"] / 1e9}
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        if args.only != "transistor":
+            jobs["settling"] = pool.submit(settling_run, corner, folder / "settling", band,
+                                           char["curve_vsn"], char["vsn_load_ff"])
+        if args.only != "settling":
+            jobs["transistor"] = pool.submit(transistor_run, corner, folder / "transistor", band, trim,
+                                             char["vctrl"])
+        for name, job in jobs.items():
+            figures |= job.result()
+    figures["loop_bench_wall_min"] = (time.time() - start) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as exc:
+        print(f"loop bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
