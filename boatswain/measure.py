@@ -114,7 +114,10 @@ def edges(t, v, level, direction="rise"):
 
 def phase_errors(ref_edges, div_edges, period):
     """Signed time from each REF edge to the nearest DIV edge (DIV later is positive),
-    wrapped into (-period/2, period/2].  Returns (t_ref, err)."""
+    wrapped into (-period/2, period/2].  Returns (t_ref, err).
+
+    REF edges with no DIV edge within a period at either end of the DIV record are left
+    out of t_ref; a DIV gap of more than a period inside the record raises."""
     ref = _increasing(ref_edges, "ref_edges")
     div = _increasing(div_edges, "div_edges")
     period = _scalar(period, "period", positive=True)

@@ -1,0 +1,121 @@
+import pathlib
+import tempfile
+import unittest
+import warnings
+
+import numpy as np
+
+from boatswain import spice
+from boatswain.spice import SimulationError
+from tests.listing import Case
+
+# same layout as ngspice's wrdata with wr_singlescale and wr_vecnames
+HEADER = " time            v(a)            v(b)           \n"
+
+
+def row(values):
+    return "".join(f" {value:.8e} " for value in values) + "\n"
+
+
+class ReadTableTest(Case):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = pathlib.Path(self.folder.name) / "out.txt"
+        self.rows = [[0.0, 0.0, 0.0], [1.25e-12, 0.35, 1.0e-3], [2.5e-12, 0.7, -2.0e-4],
+                     [5.0e-12, 0.69999999, 0.123456789]]
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, text):
+        self.path.write_text(text)
+        return self.path
+
+    def read(self, columns=2):
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            return spice.read_table(self.path, columns)
+
+    def test_good_file_reads_back_exactly(self):
+        self.write(HEADER + "".join(row(values) for values in self.rows))
+        data = self.read(2)
+        expected = np.array([[float(f"{value:.8e}") for value in values] for values in self.rows])
+        self.assertEqual(data.shape, (4, 3))
+        np.testing.assert_array_equal(data, expected)
+        self.assertEqual(data[1, 0], 1.25e-12)
+        self.assertEqual(data[3, 2], 1.23456789e-1)
+
+    def test_missing_file(self):
+        with self.assertRaises(SimulationError):
+            spice.read_table(self.path, 2)
+
+    def test_wrong_column_count(self):
+        self.write(HEADER + "".join(row(values) for values in self.rows))
+        for columns in (1, 3):
+            with self.subTest(columns=columns), self.assertRaises(SimulationError):
+                self.read(columns)
+
+    def test_empty_and_header_only(self):
+        for text in ("", HEADER, HEADER + row(self.rows[0])):
+            with self.subTest(text=text[:20]), self.assertRaises(SimulationError):
+                self.write(text)
+                self.read(2)
+
+    def test_garbled_text(self):
+        good = [row(values) for values in self.rows]
+        cases = {
+            "word in a row": HEADER + good[0] + " 1.0e-12 oops 0.3\n" + good[2],
+            "truncated last row": HEADER + "".join(good) + " 6.0e-12 0.7",
+            "log text": HEADER + "Error: no such vector v(c)\n" + "".join(good),
+            "binary": "\x00\x01\x02garbage\n\xff\xfe",
+        }
+        for label, text in cases.items():
+            with self.subTest(label), self.assertRaises((SimulationError, ValueError)):
+                self.write(text)
+                self.read(2)
+
+    def test_nan_value(self):
+        self.write(HEADER + row(self.rows[0]) + " 1.0e-12 nan 0.1\n" + row(self.rows[2]))
+        with self.assertRaises(SimulationError):
+            self.read(2)
+
+    def test_time_not_increasing(self):
+        self.write(HEADER + row(self.rows[0]) + row(self.rows[2]) + row(self.rows[1]))
+        with self.assertRaises(SimulationError):
+            self.read(2)
+
+    def test_missing_header_line(self):
+        self.write("".join(row(values) for values in self.rows))
+        with self.assertRaises(SimulationError):
+            self.read(2)
+
+
+class NgspiceTableTest(Case):
+    def test_transient_reads_back(self):
+        deck = "\n".join([
+            "wrdata round trip",
+            "V1 a 0 PULSE(0 0.7 10p 20p 20p 80p 200p)",
+            "R1 a b 1k",
+            "C1 b 0 10f",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "tran 1p 1n",
+            "wrdata out.txt v(a) v(b)",
+            "echo ANALYSIS_DONE",
+            ".endc",
+            ".end",
+            ""])
+        with tempfile.TemporaryDirectory() as folder:
+            spice.run(deck, folder, "round_trip")
+            data = spice.read_table(pathlib.Path(folder) / "out.txt", 2)
+        self.assertEqual(data.shape[1], 3)
+        self.assertTrue(np.all(np.diff(data[:, 0]) > 0))
+        self.assertAlmostEqual(data[-1, 0], 1e-9, delta=1e-15)
+        self.assertAlmostEqual(data[:, 1].max(), 0.7, delta=1e-9)
+        self.assertGreater(data[:, 2].max(), 0.3)
+        self.assertLess(data[:, 2].max(), 0.7)
+
+
+if __name__ == "__main__":
+    unittest.main()
