@@ -232,7 +232,6 @@ def settling_deck(corner, folder, curve, vsn_load_ff):
 def settling_run(corner, folder, band, curve, vsn_load_ff):
     logic = build_logic(folder, band)
     deck, t_stop = settling_deck(corner, folder, curve, vsn_load_ff)
-    deck = deck.replace(f"sim_args=[\"{logic.name}\"]", f"sim_args=[\"{logic.name}\"]")
     start = time.time()
     spice.run(deck, folder, "settling")
     wall = time.time() - start
@@ -242,10 +241,9 @@ def settling_run(corner, folder, band, curve, vsn_load_ff):
         raise spice.SimulationError(f"settling run stopped at {t[-1]:.3e} s")
     vdd = corner.vdd
     high = vdd / 2
-    pfd_en = measure.edges(t, data[:, 7], high)
-    if len(pfd_en) == 0:
+    if data[:, 7].max() < high:
         raise measure.MeasurementError("the logic never handed the loop to the detector")
-    t_handoff = pfd_en[0]
+    t_handoff = measure.edges(t, data[:, 7], high)[0]
     ref = measure.edges(t, data[:, 1], high)
     div = measure.edges(t, data[:, 2], high)
     ref = ref[ref > t_handoff + T_REF]

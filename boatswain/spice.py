@@ -121,11 +121,22 @@ def run(deck, folder, name="run", timeout=None):
 
 
 def read_table(path, columns):
-    """Read a wrdata file written with `set wr_singlescale`: time then the vectors."""
+    """Read a wrdata file written with `set wr_singlescale` and `set wr_vecnames`: time, then the vectors."""
     path = pathlib.Path(path)
     if not path.exists():
         raise SimulationError(f"missing simulation output {path}")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    with open(path, errors="replace") as handle:
+        header = handle.readline().split()
+    if not header or header[0].lower() != "time":
+        raise SimulationError(f"{path}: no vector-name header")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable data ({exc})") from exc
     if data.shape[0] < 2 or data.shape[1] != columns + 1:
         raise SimulationError(f"{path}: expected {columns + 1} columns, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SimulationError(f"{path}: time is not strictly increasing")
     return data
