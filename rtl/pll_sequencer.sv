@@ -1,0 +1,295 @@
+`timescale 1ns/1ps
+
+// Start-up and recalibration sequence on REF. After PRESET holds the filter at
+// VMID, the comparator picks the band, and acquisition steers the coarse pump:
+// a fixed burst toward the target measures the gain, and up to three dead-beat
+// bursts sized from that gain, each followed by a check window, bring the count
+// within tolerance. Hand-off then releases the divider and enables the PFD, and
+// the loop is tracked for recalibration while the lock detector runs.
+module pll_sequencer #(
+    parameter int WIDTH        = 12,
+    parameter int PRESET_CYCLES = 32,
+    parameter int BURST        = 32,
+    parameter int DEADBEAT_MAX = 40,
+    parameter int CORRECTIONS  = 3,
+    parameter int GAIN_MIN     = 4,
+    parameter int UNLOCK_LIMIT = 256,
+    parameter logic [4:0] DIV_RESET = 5'd20
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+
+    // Configuration
+    input  logic [4:0]         n_request,
+    input  logic               force_band_enable,
+    input  logic [3:0]         force_band,
+    input  logic               force_trim_enable,
+    input  logic [4:0]         force_trim,
+    input  logic               recal_disable,
+    input  logic [3:0]         lock_tolerance,
+    input  logic [3:0]         recal_tolerance,
+    input  logic               recal_request,
+    input  logic               ref_stop_seen,
+    input  logic               locked,
+
+    // Window comparator
+    output logic               comparator_abort,
+    output logic               search_start,
+    output logic               measure_start,
+    output logic               track,
+    output logic               band_load,
+    input  logic               window_done,
+    input  logic [WIDTH-1:0]   count,
+    input  logic signed [WIDTH:0] error,
+    input  logic               search_done,
+    input  logic [WIDTH-1:0]   search_count,
+
+    // Pump trim
+    output logic               trim_start,
+    output logic [WIDTH-1:0]   gain,
+    input  logic               trim_busy,
+    input  logic [4:0]         trim_computed,
+
+    // Loop controls
+    output logic [4:0]         n,
+    output logic [4:0]         trim,
+    output logic               up2,
+    output logic               dn2,
+    output logic               pfd_en,
+    output logic               preset,
+    output logic               div_rst,
+    output logic               cal_fail,
+    output logic               count_ok,
+    output logic [3:0]         state_code
+);
+
+    typedef enum logic [3:0] {
+        S_PRESET   = 4'd0,
+        S_SEARCH   = 4'd1,
+        S_FIRST    = 4'd2,
+        S_BURST    = 4'd3,
+        S_GAIN     = 4'd4,
+        S_DEADBEAT = 4'd5,
+        S_CHECK    = 4'd6,
+        S_HANDOFF  = 4'd7,
+        S_TRACK    = 4'd8,
+        S_FAIL     = 4'd9
+    } state_t;
+
+    state_t state;
+    assign state_code = state;
+
+    logic [WIDTH-1:0] target;
+    assign target = WIDTH'(n) << 3;
+
+    // Error magnitudes
+    logic [WIDTH:0] error_size;
+    assign error_size = error[WIDTH] ? WIDTH'(-error) : error;
+
+    logic within_lock;
+    logic beyond_recal;
+    assign within_lock  = error_size <= (WIDTH+1)'(lock_tolerance);
+    assign beyond_recal = error_size >= (WIDTH+1)'(recal_tolerance);
+
+    // Count at the chosen band, before any burst
+    logic [WIDTH-1:0] first_count;
+    assign first_count = (state == S_SEARCH) ? search_count : count;
+
+    // Signed move of the fixed burst, in the direction it pushed
+    logic [WIDTH-1:0]      start_count;
+    logic                  burst_up;
+    logic signed [WIDTH:0] moved;
+    assign moved = burst_up ? $signed({1'b0, count}) - $signed({1'b0, start_count})
+                            : $signed({1'b0, start_count}) - $signed({1'b0, count});
+
+    logic weak_gain;
+    assign weak_gain = moved < $signed((WIDTH+1)'(GAIN_MIN));
+
+    // Dead-beat length, round(BURST |E| / gain), found a cycle at a time
+    localparam int BUDGET = WIDTH + 7;
+    logic [BUDGET-1:0] budget;
+    logic [BUDGET-1:0] spent;
+    logic [BUDGET-1:0] spent_next;
+    logic [5:0]        length;
+    logic [1:0]        corrections;
+    logic              pump_more;
+
+    assign spent_next = spent + BUDGET'(gain);
+    assign pump_more  = (spent_next <= budget) && (length != 6'(DEADBEAT_MAX));
+
+    // Timers
+    logic [8:0] timer;
+    logic       window_off_before;
+    logic [8:0] unlocked_cycles;
+
+    // Restart and recalibration
+    logic restart;
+    logic recal_auto;
+    logic new_ratio;
+
+    assign new_ratio  = n_request != n;
+    assign recal_auto = state == S_TRACK && !recal_disable
+                     && ((window_done && beyond_recal && window_off_before)
+                         || unlocked_cycles == 9'(UNLOCK_LIMIT));
+    assign restart    = new_ratio || recal_request || recal_auto
+                     || (ref_stop_seen && state != S_PRESET && state != S_FAIL);
+
+    // Comparator commands
+    assign comparator_abort = restart;
+    assign search_start     = !restart && state == S_PRESET && timer == 0
+                           && !ref_stop_seen && !force_band_enable;
+    assign band_load        = !restart && state == S_PRESET && timer == 0
+                           && !ref_stop_seen && force_band_enable;
+    assign measure_start    = !restart && (band_load
+                           || (state == S_BURST && timer == 0)
+                           || (state == S_DEADBEAT && !pump_more));
+    assign track            = state == S_TRACK;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state             <= S_PRESET;
+            n                 <= DIV_RESET;
+            timer             <= 9'(PRESET_CYCLES - 1);
+            start_count       <= '0;
+            burst_up          <= 1'b0;
+            gain              <= '0;
+            budget            <= '0;
+            spent             <= '0;
+            length            <= '0;
+            corrections       <= '0;
+            window_off_before <= 1'b0;
+            unlocked_cycles   <= '0;
+            trim              <= 5'd17;
+            up2               <= 1'b0;
+            dn2               <= 1'b0;
+            pfd_en            <= 1'b0;
+            preset            <= 1'b1;
+            div_rst           <= 1'b1;
+            cal_fail          <= 1'b0;
+            count_ok          <= 1'b0;
+            trim_start        <= 1'b0;
+        end else if (restart) begin
+            trim_start <= 1'b0;
+            state    <= S_PRESET;
+            n        <= n_request;
+            timer    <= 9'(PRESET_CYCLES - 1);
+            up2      <= 1'b0;
+            dn2      <= 1'b0;
+            pfd_en   <= 1'b0;
+            preset   <= 1'b1;
+            div_rst  <= 1'b1;
+            cal_fail <= 1'b0;
+            count_ok <= 1'b0;
+        end else begin
+            trim_start <= 1'b0;
+
+            case (state)
+                S_PRESET:
+                    if (ref_stop_seen)
+                        timer <= 9'(PRESET_CYCLES - 1);
+                    else if (timer != 0)
+                        timer <= timer - 1'b1;
+                    else if (force_band_enable)
+                        state <= S_FIRST;
+                    else
+                        state <= S_SEARCH;
+
+                S_SEARCH, S_FIRST:
+                    if ((state == S_SEARCH && search_done) || (state == S_FIRST && window_done)) begin
+                        start_count <= first_count;
+                        burst_up    <= first_count < target;
+                        up2         <= first_count < target;
+                        dn2         <= first_count >= target;
+                        preset      <= 1'b0;
+                        timer       <= 9'(BURST - 1);
+                        state       <= S_BURST;
+                    end
+
+                // Fixed burst, applied even when the count is already close
+                S_BURST:
+                    if (timer == 0) begin
+                        up2   <= 1'b0;
+                        dn2   <= 1'b0;
+                        state <= S_GAIN;
+                    end else
+                        timer <= timer - 1'b1;
+
+                S_GAIN, S_CHECK:
+                    if (window_done) begin
+                        if (state == S_GAIN)
+                            gain <= moved[WIDTH] ? '0 : moved[WIDTH-1:0];
+
+                        budget   <= BUDGET'(error_size) * BUDGET'(BURST)
+                                  + BUDGET'((state == S_GAIN ? moved[WIDTH-1:0] : gain) >> 1);
+                        spent    <= '0;
+                        length   <= '0;
+                        burst_up <= error[WIDTH];
+
+                        // Trim starts a cycle later, from the stored gain
+                        if (state == S_GAIN && weak_gain)
+                            state <= S_FAIL;
+                        else begin
+                            trim_start <= state == S_GAIN;
+
+                            if (within_lock)
+                                state <= S_HANDOFF;
+                            else if (state == S_CHECK && corrections == 2'(CORRECTIONS))
+                                state <= S_FAIL;
+                            else begin
+                                corrections <= (state == S_GAIN) ? 2'd1 : corrections + 1'b1;
+                                state       <= S_DEADBEAT;
+                            end
+                        end
+                    end
+
+                S_DEADBEAT:
+                    if (pump_more) begin
+                        up2    <= burst_up;
+                        dn2    <= !burst_up;
+                        spent  <= spent_next;
+                        length <= length + 1'b1;
+                    end else begin
+                        up2   <= 1'b0;
+                        dn2   <= 1'b0;
+                        state <= S_CHECK;
+                    end
+
+                // Divider released and PFD enabled on the same REF edge
+                S_HANDOFF:
+                    if (!trim_busy) begin
+                        trim              <= force_trim_enable ? force_trim : trim_computed;
+                        div_rst           <= 1'b0;
+                        pfd_en            <= 1'b1;
+                        count_ok          <= 1'b1;
+                        window_off_before <= 1'b0;
+                        unlocked_cycles   <= '0;
+                        state             <= S_TRACK;
+                    end
+
+                S_TRACK: begin
+                    if (locked)
+                        unlocked_cycles <= '0;
+                    else if (unlocked_cycles != 9'(UNLOCK_LIMIT))
+                        unlocked_cycles <= unlocked_cycles + 1'b1;
+
+                    if (window_done) begin
+                        window_off_before <= beyond_recal;
+                        count_ok          <= within_lock;
+                    end
+                end
+
+                // Pumps stay disabled and the filter parked until software restarts
+                S_FAIL: begin
+                    up2      <= 1'b0;
+                    dn2      <= 1'b0;
+                    pfd_en   <= 1'b0;
+                    preset   <= 1'b1;
+                    div_rst  <= 1'b1;
+                    cal_fail <= 1'b1;
+                end
+
+                default: state <= S_PRESET;
+            endcase
+        end
+
+endmodule

@@ -1,0 +1,92 @@
+`timescale 1ns/1ps
+
+// Pump trim from the measured loop gain. The fixed burst moves the count by
+// `gain` counts in BURST cycles, and the oscillator gain is taken as
+// proportional to it, so TRIM = round(K N / G) - 8 with G = gain / BURST keeps
+// Icp Kvco / N constant (Icp = Iu (8 + TRIM)). SCALE is K times BURST; 18 puts
+// N = 20 at G = 0.45 counts a cycle on TRIM = 17. The quotient comes from a
+// restoring divider, one bit a cycle.
+module pump_trim #(
+    parameter int WIDTH = 12,
+    parameter int SCALE = 18,
+    parameter logic [4:0] TRIM_RESET = 5'd17
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic             start,
+    input  logic [4:0]       n,
+    input  logic [WIDTH-1:0] gain,
+    output logic             done,
+    output logic             busy,
+    output logic [4:0]       trim
+);
+
+    localparam int DIVIDEND = WIDTH + 1;
+
+    logic [DIVIDEND-1:0] dividend;
+    logic [DIVIDEND-1:0] quotient;
+    logic [DIVIDEND-1:0] quotient_next;
+    logic [WIDTH:0]      remainder;
+    logic [WIDTH:0]      shifted;
+    logic [WIDTH-1:0]    divisor;
+    logic [3:0]          steps;
+    logic                running;
+    logic                fits;
+
+    assign busy = start | running;
+
+    // Rounded numerator, SCALE N + gain / 2
+    logic [DIVIDEND-1:0] numerator;
+    assign numerator = DIVIDEND'(SCALE) * DIVIDEND'(n) + DIVIDEND'(gain >> 1);
+
+    // One restoring step
+    assign shifted       = {remainder[WIDTH-1:0], dividend[DIVIDEND-1]};
+    assign fits          = shifted >= {1'b0, divisor};
+    assign quotient_next = {quotient[DIVIDEND-2:0], fits};
+
+    // Clamp round(K N / G) - 8 to 0..31
+    logic [4:0] clamped;
+
+    always_comb
+        if (quotient_next < DIVIDEND'(8))
+            clamped = 5'd0;
+        else if (quotient_next > DIVIDEND'(39))
+            clamped = 5'd31;
+        else
+            clamped = 5'(quotient_next - DIVIDEND'(8));
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            dividend  <= '0;
+            quotient  <= '0;
+            remainder <= '0;
+            divisor   <= '0;
+            steps     <= '0;
+            running   <= 1'b0;
+            done      <= 1'b0;
+            trim      <= TRIM_RESET;
+        end else begin
+            done <= 1'b0;
+
+            if (start) begin
+                dividend  <= numerator;
+                divisor   <= gain;
+                quotient  <= '0;
+                remainder <= '0;
+                steps     <= 4'(DIVIDEND - 1);
+                running   <= 1'b1;
+            end else if (running) begin
+                dividend  <= dividend << 1;
+                quotient  <= quotient_next;
+                remainder <= fits ? shifted - {1'b0, divisor} : shifted;
+
+                if (steps == 0) begin
+                    running <= 1'b0;
+                    done    <= 1'b1;
+                    trim    <= clamped;
+                end else
+                    steps <= steps - 1'b1;
+            end
+        end
+
+endmodule

@@ -1,0 +1,198 @@
+`timescale 1ns/1ps
+
+// Counts 64-cycle windows against the target T = 8N and runs the band search.
+// A measurement waits 4 settling cycles and then counts one window; in track
+// mode windows follow back to back with no gap. The search sets one band bit
+// per window from the top, keeping a bit while the count is below T, so it ends
+// on the highest band b below the target. It then keeps whichever of b and b+1
+// is nearer, counting one more window only where that band was not counted.
+module window_comparator #(
+    parameter int WIDTH  = 12,
+    parameter int SETTLE = 4,
+    parameter int WINDOW = 64
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic [WIDTH-1:0]   ticks,
+    input  logic [4:0]         n,
+    input  logic               abort,
+    input  logic               search_start,
+    input  logic               measure_start,
+    input  logic               track,
+    input  logic               band_load,
+    input  logic [3:0]         band_value,
+    output logic [3:0]         band,
+    output logic               busy,
+    output logic               window_done,
+    output logic [WIDTH-1:0]   count,
+    output logic signed [WIDTH:0] error,
+    output logic               search_done,
+    output logic [WIDTH-1:0]   search_count
+);
+
+    logic [WIDTH-1:0] target;
+    assign target = WIDTH'(n) << 3;
+
+    // Window engine
+    typedef enum logic [1:0] {W_IDLE, W_SETTLE, W_COUNT} window_state_t;
+    window_state_t    window_state;
+    logic [6:0]       timer;
+    logic [WIDTH-1:0] start_ticks;
+    logic [WIDTH-1:0] window_count;
+    logic             window_end;
+    logic             launch;
+
+    assign window_count = ticks - start_ticks;
+    assign window_end   = (window_state == W_COUNT) && (timer == 0);
+
+    // Search state
+    typedef enum logic [1:0] {S_IDLE, S_BITS, S_CHOICE} search_state_t;
+    search_state_t    search_state;
+    logic [1:0]       bit_index;
+    logic [WIDTH-1:0] low_count;
+    logic [WIDTH-1:0] high_count;
+    logic [3:0]       trial_band;
+    logic [3:0]       kept_band;
+    logic             below;
+    logic [WIDTH:0]   low_distance;
+    logic [WIDTH:0]   high_distance;
+
+    assign below = window_count < target;
+
+    // Trial outcome folded into the band
+    always_comb begin
+        trial_band = band;
+        if (!below)
+            trial_band[bit_index] = 1'b0;
+        kept_band = trial_band;
+        if (bit_index != 0)
+            trial_band[bit_index - 1] = 1'b1;
+    end
+
+    assign launch = (search_state == S_IDLE && (search_start || measure_start))
+                 || (search_state == S_BITS && window_end && (bit_index != 0 || kept_band == 4'd0));
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            window_state <= W_IDLE;
+            timer        <= '0;
+            start_ticks  <= '0;
+            count        <= '0;
+            window_done  <= 1'b0;
+        end else begin
+            window_done <= 1'b0;
+
+            if (abort) begin
+                window_state <= W_IDLE;
+            end else if (launch) begin
+                window_state <= W_SETTLE;
+                timer        <= 7'(SETTLE - 1);
+            end else if (track && window_state == W_IDLE) begin
+                window_state <= W_COUNT;
+                timer        <= 7'(WINDOW - 1);
+                start_ticks  <= ticks;
+            end else begin
+                case (window_state)
+                    W_SETTLE:
+                        if (timer == 0) begin
+                            window_state <= W_COUNT;
+                            timer        <= 7'(WINDOW - 1);
+                            start_ticks  <= ticks;
+                        end else
+                            timer <= timer - 1'b1;
+                    W_COUNT:
+                        if (timer == 0) begin
+                            count       <= window_count;
+                            window_done <= 1'b1;
+                            if (track) begin
+                                timer       <= 7'(WINDOW - 1);
+                                start_ticks <= ticks;
+                            end else
+                                window_state <= W_IDLE;
+                        end else
+                            timer <= timer - 1'b1;
+                    default: ;
+                endcase
+            end
+        end
+
+    assign error = $signed({1'b0, count}) - $signed({1'b0, target});
+    assign busy  = (window_state != W_IDLE) || (search_state != S_IDLE);
+
+    // Band search, distances from the target in either direction
+    assign low_distance = (low_count < target) ? {1'b0, target - low_count}
+                                               : {1'b0, low_count - target};
+    assign high_distance = (high_count < target) ? {1'b0, target - high_count}
+                                                : {1'b0, high_count - target};
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            search_state <= S_IDLE;
+            band         <= 4'd8;
+            bit_index    <= 2'd3;
+            low_count    <= '0;
+            high_count   <= '0;
+            search_done  <= 1'b0;
+            search_count <= '0;
+        end else begin
+            search_done <= 1'b0;
+
+            if (abort) begin
+                search_state <= S_IDLE;
+            end else if (band_load) begin
+                band <= band_value;
+            end else begin
+                case (search_state)
+                    S_IDLE:
+                        if (search_start) begin
+                            search_state <= S_BITS;
+                            band         <= 4'd8;
+                            bit_index    <= 2'd3;
+                                        end
+
+                    S_BITS:
+                        if (window_end) begin
+                            if (below)
+                                low_count <= window_count;
+                            else
+                                high_count <= window_count;
+
+                            if (bit_index != 0) begin
+                                band      <= trial_band;
+                                bit_index <= bit_index - 1'b1;
+                            end else if (kept_band == 4'd15) begin
+                                // top band, nothing above it
+                                band         <= 4'd15;
+                                search_count <= window_count;
+                                search_state <= S_IDLE;
+                                search_done  <= 1'b1;
+                            end else if (kept_band == 4'd0) begin
+                                // band 0 was never counted
+                                band         <= 4'd0;
+                                search_state <= S_CHOICE;
+                            end else begin
+                                band         <= kept_band;
+                                search_state <= S_CHOICE;
+                            end
+                        end
+
+                    S_CHOICE:
+                        // Both neighbours are counted here
+                        if (window_state == W_IDLE) begin
+                            if (high_distance <= low_distance) begin
+                                band         <= band + 1'b1;
+                                search_count <= high_count;
+                            end else
+                                search_count <= low_count;
+                            search_state <= S_IDLE;
+                            search_done  <= 1'b1;
+                        end else if (window_end) begin
+                            low_count <= window_count;
+                        end
+
+                    default: search_state <= S_IDLE;
+                endcase
+            end
+        end
+
+endmodule

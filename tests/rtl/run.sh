@@ -1,0 +1,105 @@
+#!/usr/bin/env bash
+# Logic tests: compiles the RTL with Icarus, runs every case, prints a line per case
+set -u
+
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
+build="${RTL_BUILD:-$root/build/rtl}"
+jobs="${RTL_JOBS:-3}"
+limit="${RTL_CASE_SECONDS:-600}"
+misses_file="$root/tests/rtl/known_misses.txt"
+mkdir -p "$build"
+rm -f "$build"/*.log "$build"/*.vvp
+
+# case, divide ratio at reset
+cases=(
+    cold_n16_band0:16
+    cold_n20:20
+    cold_n20_band_top:20
+    cold_n24_band15:24
+    cal_fail_reach:24
+    cal_fail_no_gain:20
+    search_within_one:20
+    relock_2ns:20
+    stuck_off:20
+    ref_stop:20
+    ref_absent:20
+    ratio_change:20
+    lock_64:20
+    apb_ref_stopped:20
+    pslverr_div:20
+)
+
+# Build
+build_failed=0
+for n in 16 20 24; do
+    if ! iverilog -g2012 -Ptb_pll.DIV_RESET=$n -o "$build/tb_pll_n$n.vvp" \
+            "$root"/rtl/*.sv "$root/tests/rtl/loop_model.sv" "$root/tests/rtl/tb_pll.sv" \
+            > "$build/build_n$n.log" 2>&1; then
+        echo "BUILD tb_pll N=$n failed, see $build/build_n$n.log"
+        build_failed=1
+    fi
+done
+if ! iverilog -g2012 -o "$build/tb_reset.vvp" "$root"/rtl/*.sv "$root/tests/rtl/tb_reset.sv" \
+        > "$build/build_reset.log" 2>&1; then
+    echo "BUILD tb_reset failed, see $build/build_reset.log"
+    build_failed=1
+fi
+
+# Run, a few at a time
+run_case() {
+    local name="$1" n="$2"
+    local image="$build/tb_pll_n$n.vvp"
+    [ "$name" = reset_unknowns ] && image="$build/tb_reset.vvp"
+    timeout "$limit" vvp -n "$image" +case="$name" > "$build/$name.log" 2>&1
+}
+
+all=("${cases[@]}" reset_unknowns:0)
+for entry in "${all[@]}"; do
+    while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n; done
+    run_case "${entry%%:*}" "${entry##*:}" &
+done
+wait
+
+# Results
+passed=0
+failed=0
+missed=0
+for entry in "${all[@]}"; do
+    name="${entry%%:*}"
+    log="$build/$name.log"
+    reason=""
+    if [ -f "$misses_file" ]; then
+        reason="$(awk -v c="$name" '$1 == c { $1 = ""; sub(/^ +/, ""); print; exit }' "$misses_file")"
+    fi
+    if grep -q "^CASE $name PASS" "$log" 2>/dev/null; then
+        echo "PASS  $name"
+        passed=$((passed + 1))
+        [ -n "$reason" ] && echo "      $name is listed as a known miss but passes"
+    else
+        if grep -q "^CASE $name FAIL" "$log" 2>/dev/null; then
+            what="failed"
+        else
+            what="did not finish"
+        fi
+        if [ -n "$reason" ]; then
+            echo "MISS  $name ($what, listed: $reason)"
+            missed=$((missed + 1))
+        else
+            echo "FAIL  $name ($what, see $log)"
+            failed=$((failed + 1))
+        fi
+        grep "^  error" "$log" 2>/dev/null | head -5 | sed 's/^/      /'
+    fi
+    grep -E "^  (cold start|relock|recalibration|CAL_FAIL|LOCK after)" "$log" 2>/dev/null | sed 's/^ */      /'
+done
+
+# Figures
+flagged=0
+grep -q "^CASE cal_fail_reach PASS" "$build/cal_fail_reach.log" 2>/dev/null && flagged=1
+unknown="$(sed -n 's/^  \([0-9]*\) unknown outputs.*/\1/p' "$build/reset_unknowns.log" 2>/dev/null)"
+echo "failures = $((failed + missed + build_failed))"
+echo "calibration_failure_flagged = $flagged"
+echo "reset_unknown_outputs = ${unknown:-999}"
+echo "rtl tests: $passed passed, $failed failed, $missed known misses"
+
+[ "$failed" -eq 0 ] && [ "$build_failed" -eq 0 ] && [ -n "$unknown" ]
