@@ -1,11 +1,10 @@
 `timescale 1ns/1ps
 
-// Lock and loss-of-lock flags. PHOK is taken on the REF falling edge, when the
+// Lock and loss-of-lock flags. PHOK is taken on the REF falling edge, once the
 // detector's flag has settled, and LOCK is set after RUN consecutive PHOK
-// cycles while the last window count is within tolerance. A missed PHOK while
-// locked clears LOCK and sets the sticky LOL, which only a register write
-// clears. REF_STOP comes from the CLK8 watchdog and acts on the outputs
-// directly, because with REF stopped no edge would ever reach the flops.
+// cycles while the last window count is within tolerance. A missed PHOK clears
+// LOCK and sets the sticky LOL, which only a register write clears. REF_STOP
+// gates both outputs directly, since with REF stopped no edge reaches the flops.
 module lock_detect #(
     parameter int RUN = 64
 ) (
@@ -32,7 +31,8 @@ module lock_detect #(
             phok_fall <= phok;
 
     // Consecutive PHOK cycles
-    logic [$clog2(RUN+1)-1:0] run;
+    localparam int COUNT = $clog2(RUN + 1);
+    logic [COUNT-1:0] run;
     logic                     lost;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -43,14 +43,14 @@ module lock_detect #(
         end else begin
             if (!enable || !phok_fall || ref_stop_seen)
                 run <= '0;
-            else if (run != RUN)
+            else if (run != COUNT'(RUN))
                 run <= run + 1'b1;
 
             if (!enable || ref_stop_seen)
                 locked <= 1'b0;
             else if (locked && !phok_fall)
                 locked <= 1'b0;
-            else if (run >= RUN - 1 && phok_fall && count_ok)
+            else if (run >= COUNT'(RUN - 1) && phok_fall && count_ok)
                 locked <= 1'b1;
 
             if (ref_stop_seen || (enable && locked && !phok_fall))

@@ -131,7 +131,6 @@ module pll_ctrl #(
     logic               trim_start;
     logic [11:0]        gain;
     logic               trim_busy;
-    logic               trim_done;
     logic [4:0]         trim_computed;
     logic [4:0]         n;
     logic               up2_ref;
@@ -143,7 +142,7 @@ module pll_ctrl #(
     pll_sequencer #(.DIV_RESET(DIV_RESET)) sequencer (
         .clk(ref_clk), .rst_n(ref_rst_n),
         .n_request(n_request),
-        .force_band_enable(force_word[0]), .force_band(force_word[7:4]),
+        .force_band_enable(force_word[0]),
         .force_trim_enable(force_word[1]), .force_trim(force_word[12:8]),
         .recal_disable(force_word[2]),
         .lock_tolerance(thresholds[3:0]), .recal_tolerance(thresholds[7:4]),
@@ -163,13 +162,13 @@ module pll_ctrl #(
         .clk(ref_clk), .rst_n(ref_rst_n), .ticks(ticks), .n(n),
         .abort(comparator_abort), .search_start(search_start), .measure_start(measure_start),
         .track(track), .band_load(band_load), .band_value(force_word[7:4]),
-        .band(band), .busy(), .window_done(window_done), .count(count), .error(error),
+        .band(band), .window_done(window_done), .count(count), .error(error),
         .search_done(search_done), .search_count(search_count)
     );
 
     pump_trim trimmer (
         .clk(ref_clk), .rst_n(ref_rst_n), .start(trim_start), .n(n), .gain(gain),
-        .done(trim_done), .busy(trim_busy), .trim(trim_computed)
+        .busy(trim_busy), .trim(trim_computed)
     );
 
     lock_detect lock_detector (

@@ -7,14 +7,15 @@
 // within tolerance. Hand-off then releases the divider and enables the PFD, and
 // the loop is tracked for recalibration while the lock detector runs.
 module pll_sequencer #(
-    parameter int WIDTH        = 12,
-    parameter int PRESET_CYCLES = 32,
-    parameter int BURST        = 32,
-    parameter int DEADBEAT_MAX = 40,
-    parameter int CORRECTIONS  = 3,
-    parameter int GAIN_MIN     = 4,
-    parameter int UNLOCK_LIMIT = 256,
-    parameter logic [4:0] DIV_RESET = 5'd20
+    parameter int WIDTH             = 12,
+    parameter int PRESET_CYCLES     = 32,
+    parameter int BURST             = 32,
+    parameter int DEADBEAT_MAX      = 40,
+    parameter int CORRECTIONS       = 3,
+    parameter int GAIN_MIN          = 4,
+    parameter int UNLOCK_LIMIT      = 256,
+    parameter logic [4:0] DIV_RESET  = 5'd20,
+    parameter logic [4:0] TRIM_RESET = 5'd17
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -22,7 +23,6 @@ module pll_sequencer #(
     // Configuration
     input  logic [4:0]         n_request,
     input  logic               force_band_enable,
-    input  logic [3:0]         force_band,
     input  logic               force_trim_enable,
     input  logic [4:0]         force_trim,
     input  logic               recal_disable,
@@ -84,7 +84,7 @@ module pll_sequencer #(
 
     // Error magnitudes
     logic [WIDTH:0] error_size;
-    assign error_size = error[WIDTH] ? WIDTH'(-error) : error;
+    assign error_size = error[WIDTH] ? (WIDTH+1)'(-error) : (WIDTH+1)'(error);
 
     logic within_lock;
     logic beyond_recal;
@@ -113,6 +113,9 @@ module pll_sequencer #(
     logic [5:0]        length;
     logic [1:0]        corrections;
     logic              pump_more;
+
+    logic [WIDTH-1:0] budget_gain;
+    assign budget_gain = (state == S_GAIN) ? moved[WIDTH-1:0] : gain;
 
     assign spent_next = spent + BUDGET'(gain);
     assign pump_more  = (spent_next <= budget) && (length != 6'(DEADBEAT_MAX));
@@ -159,7 +162,7 @@ module pll_sequencer #(
             corrections       <= '0;
             window_off_before <= 1'b0;
             unlocked_cycles   <= '0;
-            trim              <= 5'd17;
+            trim              <= TRIM_RESET;
             up2               <= 1'b0;
             dn2               <= 1'b0;
             pfd_en            <= 1'b0;
@@ -169,17 +172,18 @@ module pll_sequencer #(
             count_ok          <= 1'b0;
             trim_start        <= 1'b0;
         end else if (restart) begin
+            // New N and its target take effect together, at PRESET
+            state      <= S_PRESET;
+            n          <= n_request;
+            timer      <= 9'(PRESET_CYCLES - 1);
+            up2        <= 1'b0;
+            dn2        <= 1'b0;
+            pfd_en     <= 1'b0;
+            preset     <= 1'b1;
+            div_rst    <= 1'b1;
+            cal_fail   <= 1'b0;
+            count_ok   <= 1'b0;
             trim_start <= 1'b0;
-            state    <= S_PRESET;
-            n        <= n_request;
-            timer    <= 9'(PRESET_CYCLES - 1);
-            up2      <= 1'b0;
-            dn2      <= 1'b0;
-            pfd_en   <= 1'b0;
-            preset   <= 1'b1;
-            div_rst  <= 1'b1;
-            cal_fail <= 1'b0;
-            count_ok <= 1'b0;
         end else begin
             trim_start <= 1'b0;
 
@@ -219,8 +223,7 @@ module pll_sequencer #(
                         if (state == S_GAIN)
                             gain <= moved[WIDTH] ? '0 : moved[WIDTH-1:0];
 
-                        budget   <= BUDGET'(error_size) * BUDGET'(BURST)
-                                  + BUDGET'((state == S_GAIN ? moved[WIDTH-1:0] : gain) >> 1);
+                        budget   <= BUDGET'(error_size) * BUDGET'(BURST) + BUDGET'(budget_gain >> 1);
                         spent    <= '0;
                         length   <= '0;
                         burst_up <= error[WIDTH];

@@ -1,11 +1,10 @@
 `timescale 1ns/1ps
 
-// Pump trim from the measured loop gain. The fixed burst moves the count by
-// `gain` counts in BURST cycles, and the oscillator gain is taken as
-// proportional to it, so TRIM = round(K N / G) - 8 with G = gain / BURST keeps
-// Icp Kvco / N constant (Icp = Iu (8 + TRIM)). SCALE is K times BURST; 18 puts
-// N = 20 at G = 0.45 counts a cycle on TRIM = 17. The quotient comes from a
-// restoring divider, one bit a cycle.
+// Pump trim from the measured loop gain. The fixed burst of BURST cycles moves
+// the count by `gain`, and Kvco is taken as proportional to G = gain / BURST, so
+// TRIM = round(K N / G) - 8 keeps Icp Kvco / N constant with Icp = Iu (8 + TRIM).
+// SCALE is K times BURST (18 puts N = 20 and G = 0.45 on TRIM = 17), and a
+// restoring divider finds the quotient one bit a cycle.
 module pump_trim #(
     parameter int WIDTH = 12,
     parameter int SCALE = 18,
@@ -16,7 +15,6 @@ module pump_trim #(
     input  logic             start,
     input  logic [4:0]       n,
     input  logic [WIDTH-1:0] gain,
-    output logic             done,
     output logic             busy,
     output logic [4:0]       trim
 );
@@ -24,9 +22,9 @@ module pump_trim #(
     localparam int DIVIDEND = WIDTH + 1;
 
     logic [DIVIDEND-1:0] dividend;
-    logic [DIVIDEND-1:0] quotient;
+    logic [DIVIDEND-2:0] quotient;
     logic [DIVIDEND-1:0] quotient_next;
-    logic [WIDTH:0]      remainder;
+    logic [WIDTH-1:0]    remainder;
     logic [WIDTH:0]      shifted;
     logic [WIDTH-1:0]    divisor;
     logic [3:0]          steps;
@@ -40,9 +38,9 @@ module pump_trim #(
     assign numerator = DIVIDEND'(SCALE) * DIVIDEND'(n) + DIVIDEND'(gain >> 1);
 
     // One restoring step
-    assign shifted       = {remainder[WIDTH-1:0], dividend[DIVIDEND-1]};
+    assign shifted       = {remainder, dividend[DIVIDEND-1]};
     assign fits          = shifted >= {1'b0, divisor};
-    assign quotient_next = {quotient[DIVIDEND-2:0], fits};
+    assign quotient_next = {quotient, fits};
 
     // Clamp round(K N / G) - 8 to 0..31
     logic [4:0] clamped;
@@ -63,11 +61,8 @@ module pump_trim #(
             divisor   <= '0;
             steps     <= '0;
             running   <= 1'b0;
-            done      <= 1'b0;
             trim      <= TRIM_RESET;
         end else begin
-            done <= 1'b0;
-
             if (start) begin
                 dividend  <= numerator;
                 divisor   <= gain;
@@ -77,12 +72,11 @@ module pump_trim #(
                 running   <= 1'b1;
             end else if (running) begin
                 dividend  <= dividend << 1;
-                quotient  <= quotient_next;
-                remainder <= fits ? shifted - {1'b0, divisor} : shifted;
+                quotient  <= quotient_next[DIVIDEND-2:0];
+                remainder <= fits ? WIDTH'(shifted - {1'b0, divisor}) : shifted[WIDTH-1:0];
 
                 if (steps == 0) begin
                     running <= 1'b0;
-                    done    <= 1'b1;
                     trim    <= clamped;
                 end else
                     steps <= steps - 1'b1;

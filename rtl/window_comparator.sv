@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 
 // Counts 64-cycle windows against the target T = 8N and runs the band search.
-// A measurement waits 4 settling cycles and then counts one window; in track
-// mode windows follow back to back with no gap. The search sets one band bit
-// per window from the top, keeping a bit while the count is below T, so it ends
-// on the highest band b below the target. It then keeps whichever of b and b+1
-// is nearer, counting one more window only where that band was not counted.
+// A measurement waits 4 settling cycles and counts one window, and in track mode
+// windows follow back to back. The search sets one band bit per window from the
+// top and keeps it while the count is below T, so it ends on the highest band b
+// below the target. It then keeps whichever of b and b+1 is nearer, and counts
+// one more window only when b is band 0, the one band the search never counts.
 module window_comparator #(
     parameter int WIDTH  = 12,
     parameter int SETTLE = 4,
@@ -22,7 +22,6 @@ module window_comparator #(
     input  logic               band_load,
     input  logic [3:0]         band_value,
     output logic [3:0]         band,
-    output logic               busy,
     output logic               window_done,
     output logic [WIDTH-1:0]   count,
     output logic signed [WIDTH:0] error,
@@ -117,13 +116,12 @@ module window_comparator #(
         end
 
     assign error = $signed({1'b0, count}) - $signed({1'b0, target});
-    assign busy  = (window_state != W_IDLE) || (search_state != S_IDLE);
 
     // Band search, distances from the target in either direction
-    assign low_distance = (low_count < target) ? {1'b0, target - low_count}
-                                               : {1'b0, low_count - target};
+    assign low_distance  = (low_count < target)  ? {1'b0, target - low_count}
+                                                 : {1'b0, low_count - target};
     assign high_distance = (high_count < target) ? {1'b0, target - high_count}
-                                                : {1'b0, high_count - target};
+                                                 : {1'b0, high_count - target};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -148,7 +146,7 @@ module window_comparator #(
                             search_state <= S_BITS;
                             band         <= 4'd8;
                             bit_index    <= 2'd3;
-                                        end
+                        end
 
                     S_BITS:
                         if (window_end) begin

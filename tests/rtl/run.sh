@@ -10,13 +10,16 @@ misses_file="$root/tests/rtl/known_misses.txt"
 mkdir -p "$build"
 rm -f "$build"/*.log "$build"/*.vvp
 
-# case, divide ratio at reset
+# case, image (divide ratio at reset, f for a forced band and trim)
 cases=(
     cold_n16_band0:16
+    cold_n16_band_top:16
     cold_n20:20
     cold_n20_band_top:20
+    cold_n24_band_top:24
     cold_n24_band15:24
     cal_fail_reach:24
+    cal_fail_band0:16
     cal_fail_no_gain:20
     search_within_one:20
     relock_2ns:20
@@ -27,15 +30,22 @@ cases=(
     lock_64:20
     apb_ref_stopped:20
     pslverr_div:20
+    force_band:f
 )
 
 # Build
 build_failed=0
-for n in 16 20 24; do
-    if ! iverilog -g2012 -Ptb_pll.DIV_RESET=$n -o "$build/tb_pll_n$n.vvp" \
+# FORCE 0x1443 forces band 4 and TRIM 20
+for image in 16 20 24 f; do
+    if [ "$image" = f ]; then
+        options=(-Ptb_pll.DIV_RESET=20 -Ptb_pll.FORCE_RESET=5187)
+    else
+        options=(-Ptb_pll.DIV_RESET=$image)
+    fi
+    if ! iverilog -g2012 "${options[@]}" -o "$build/tb_pll_$image.vvp" \
             "$root"/rtl/*.sv "$root/tests/rtl/loop_model.sv" "$root/tests/rtl/tb_pll.sv" \
-            > "$build/build_n$n.log" 2>&1; then
-        echo "BUILD tb_pll N=$n failed, see $build/build_n$n.log"
+            > "$build/build_$image.log" 2>&1; then
+        echo "BUILD tb_pll $image failed, see $build/build_$image.log"
         build_failed=1
     fi
 done
@@ -47,13 +57,12 @@ fi
 
 # Run, a few at a time
 run_case() {
-    local name="$1" n="$2"
-    local image="$build/tb_pll_n$n.vvp"
+    local name="$1" image="$build/tb_pll_$2.vvp"
     [ "$name" = reset_unknowns ] && image="$build/tb_reset.vvp"
     timeout "$limit" vvp -n "$image" +case="$name" > "$build/$name.log" 2>&1
 }
 
-all=("${cases[@]}" reset_unknowns:0)
+all=("${cases[@]}" reset_unknowns:reset)
 for entry in "${all[@]}"; do
     while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n; done
     run_case "${entry%%:*}" "${entry##*:}" &
@@ -90,7 +99,7 @@ for entry in "${all[@]}"; do
         fi
         grep "^  error" "$log" 2>/dev/null | head -5 | sed 's/^/      /'
     fi
-    grep -E "^  (cold start|relock|recalibration|CAL_FAIL|LOCK after)" "$log" 2>/dev/null | sed 's/^ */      /'
+    grep -E "^  (cold start|relock|recalibration|CAL_FAIL|LOCK after|lock from|restart|REF_STOP)" "$log" 2>/dev/null | sed 's/^ */      /'
 done
 
 # Figures

@@ -3,7 +3,8 @@
 // Logic testbench around the behavioural loop; +case=NAME picks the scenario
 module tb_pll;
 
-    parameter int DIV_RESET = 20;
+    parameter int DIV_RESET   = 20;
+    parameter int FORCE_RESET = 0;
 
     localparam logic [7:0] CTRL   = 8'h00;
     localparam logic [7:0] DIV    = 8'h04;
@@ -44,7 +45,7 @@ module tb_pll;
     wire       cal_fail;
     wire       ref_stop;
 
-    pll_ctrl #(.DIV_RESET(5'(DIV_RESET))) dut (
+    pll_ctrl #(.DIV_RESET(5'(DIV_RESET)), .FORCE_RESET(13'(FORCE_RESET))) dut (
         .ref_clk(ref_clk), .clk8(clk8), .pclk(pclk), .rst_n(rst_n), .presetn(presetn),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
@@ -291,7 +292,7 @@ module tb_pll;
         if (presets != 0) fail("recalibration during cold start");
     endtask
 
-    task automatic case_cal_fail(input bit no_gain);
+    task automatic case_cal_fail(input bit no_gain, input int expected_band);
         logic [31:0] status;
         bit error;
         int fail_cycle;
@@ -299,8 +300,7 @@ module tb_pll;
         if (no_gain) begin
             model.kv = 0.0;
             model.kq = 0.0;
-        end else
-            band_table(4.8e9 / (1.08 ** 15), 1.08);
+        end
         start();
         while (!cal_fail && cycles < 3000) @(posedge ref_clk);
         if (!cal_fail) begin
@@ -309,7 +309,8 @@ module tb_pll;
         end
         fail_cycle = cycles;
         $display("  CAL_FAIL at cycle %0d, band %0d, %0d bursts", fail_cycle, band, bursts.size());
-        if (!no_gain && band != 15) fail("expected band 15");
+        if (expected_band >= 0 && band != expected_band)
+            fail($sformatf("band %0d, expected %0d", band, expected_band));
         wait_cycles(500);
         if (!cal_fail || up2 || dn2 || pfd_en || !div_rst || lock)
             fail("CAL_FAIL state left the pumps or divider active");
@@ -442,11 +443,13 @@ module tb_pll;
         if (!status[3] || status[0] || !status[1] || status[4])
             fail($sformatf("STATUS %h with REF stopped", status));
         apb_read(FREQ, freq);
-        if (freq[16]) fail("FREQ valid with REF stopped");
+        if (freq[16] || freq[17]) fail("FREQ or its range flag valid with REF stopped");
         #1000;
         ref_run = 1;
+        @(posedge ref_clk);
+        stopped_at = $realtime;
         wait (!ref_stop);
-        $display("  REF_STOP cleared %.1f ns after REF returned", $realtime - stopped_at - 1000.0);
+        $display("  REF_STOP cleared %.1f ns after the first returning REF edge", $realtime - stopped_at);
         wait_lock(3000, ok);
         if (!ok) fail("no lock after REF returned");
         if (presets < 1) fail("no recalibration after REF returned");
@@ -550,6 +553,37 @@ module tb_pll;
         if (!lock) fail("no LOCK after the forced PHOK run");
     endtask
 
+    // Forced band and trim from reset, then forced again over the bus
+    task automatic case_force_band();
+        bit ok;
+        bit error;
+        int changes;
+        logic [3:0] last_band;
+        band_table(3.3e9, 1.08);
+        start();
+        changes = 0;
+        last_band = band;
+        while (!lock && cycles < 2000) begin
+            @(posedge ref_clk);
+            if (band != last_band) changes++;
+            last_band = band;
+        end
+        if (!lock) begin
+            fail("no lock from the forced band");
+            return;
+        end
+        $display("  lock from forced band %0d at cycle %0d", band, lock_cycle);
+        if (band != 4 || changes != 1) fail($sformatf("band %0d after %0d changes, expected 4 after one", band, changes));
+        if (trim != 20) fail($sformatf("TRIM %0d, expected the forced 20", trim));
+
+        apb_write(FORCE, 32'h0C67, error);
+        apb_write(CTRL, 32'h3, error);
+        while (!preset && cycles < 3000) @(posedge ref_clk);
+        wait_lock(2000, ok);
+        if (!ok) fail("no lock from band 6");
+        if (band != 6 || trim != 12) fail($sformatf("band %0d, TRIM %0d, expected 6 and 12", band, trim));
+    endtask
+
     task automatic case_apb_ref_stopped();
         bit ok;
         bit error;
@@ -623,19 +657,30 @@ module tb_pll;
                     case_cold(4.1e9, 1.08, 0);
                 else if (case_name == "cold_n20")
                     case_cold(3.3e9, 1.08, 5);
-                // 10% steps and 7% reach: band 7 can't reach the target, band 8 can
-                else if (case_name == "cold_n20_band_top") begin
+                // 10% steps and 7% reach, the target 2% under band 8: band 7 can't reach it
+                else if (case_name == "cold_n16_band_top" || case_name == "cold_n20_band_top"
+                         || case_name == "cold_n24_band_top") begin
                     model.kv = 0.35;
                     model.kq = 0.0;
-                    case_cold(5.1e9 / (1.10 ** 8), 1.10, 8);
+                    case_cold(1.02 * n_value * 250.0e6 / (1.10 ** 8), 1.10, 8);
                 end
                 // band 15 reads 187 against 192 at mid control
                 else if (case_name == "cold_n24_band15")
                     case_cold(187.0 * 2.0e9 / 64.0 / (1.08 ** 15), 1.08, 15);
-                else if (case_name == "cal_fail_reach")
-                    case_cal_fail(0);
+                // band 15 at mid control 20% under the target
+                else if (case_name == "cal_fail_reach") begin
+                    band_table(4.8e9 / (1.08 ** 15), 1.08);
+                    case_cal_fail(0, 15);
+                end
+                // band 0 at mid control 35% over the target
+                else if (case_name == "cal_fail_band0") begin
+                    band_table(5.4e9, 1.08);
+                    case_cal_fail(0, 0);
+                end
                 else if (case_name == "cal_fail_no_gain")
-                    case_cal_fail(1);
+                    case_cal_fail(1, -1);
+                else if (case_name == "force_band")
+                    case_force_band();
                 else if (case_name == "search_within_one")
                     case_within_one();
                 else if (case_name == "relock_2ns")
