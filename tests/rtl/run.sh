@@ -23,6 +23,7 @@ cases=(
     cal_fail_no_gain:20
     search_within_one:20
     relock_2ns:20
+    relock_2ns_n24:24
     stuck_off:20
     ref_stop:20
     ref_absent:20
@@ -31,6 +32,7 @@ cases=(
     apb_ref_stopped:20
     pslverr_div:20
     force_band:f
+    enable_off:20
 )
 
 # Build

@@ -135,6 +135,13 @@ module tb_pll;
     always @(posedge preset)
         if (rst_n) presets++;
 
+    // Largest tracking-window error since the last clear
+    int worst_window = 0;
+    always @(posedge ref_clk)
+        if (dut.track && dut.window_done)
+            if ((dut.error < 0 ? -dut.error : dut.error) > worst_window)
+                worst_window = dut.error < 0 ? -dut.error : dut.error;
+
     // Coarse bursts in reference cycles
     always @(posedge ref_clk) begin
         if (up2 || dn2) begin
@@ -364,6 +371,11 @@ module tb_pll;
         wait_cycles(100);
         held_band = band;
         presets_before = presets;
+
+        // Step a few cycles before a window ends, so that two windows read it
+        do @(posedge ref_clk); while (!dut.window_done);
+        wait_cycles(58);
+        worst_window = 0;
         ref_delay = 2;
         wait_cycles(1);
         dropped = -1;
@@ -376,7 +388,8 @@ module tb_pll;
         relocked = cycles;
         wait_lock(1000, ok);
         if (!ok) fail("no relock");
-        else $display("  relock from 2 ns: LOCK back after %0d reference cycles", cycles - relocked);
+        else $display("  relock from 2 ns at N = %0d: LOCK back after %0d reference cycles, windows up to %0d counts off",
+                      n_value, cycles - relocked, worst_window);
         wait_cycles(500);
         if (presets != presets_before) fail("2 ns step started a recalibration");
         if (band != held_band) fail("band changed");
@@ -387,6 +400,35 @@ module tb_pll;
         wait_cycles(8);
         apb_read(STATUS, status);
         if (lol || status[1]) fail("LOL not cleared by the write");
+    endtask
+
+    // CTRL.ENABLE low powers the loop down, high starts it again
+    task automatic case_enable_off();
+        bit ok;
+        bit error;
+        int edges;
+        band_table(3.3e9, 1.08);
+        start();
+        wait_lock(2000, ok);
+        if (!ok) begin
+            fail("no first lock");
+            return;
+        end
+        apb_write(CTRL, 32'h0, error);
+        #1;
+        if (bias_en || !preset || !div_rst || pfd_en || lock) fail("ENABLE low left the loop running");
+        #100;
+        edges = clk8_edges;
+        #400;
+        if (clk8_edges != edges) fail("CLK8 running with the bias off");
+        if (ref_stop) fail("REF_STOP raised while disabled");
+        lock_cycle = -1;
+        bursts.delete();
+        apb_write(CTRL, 32'h1, error);
+        #1;
+        if (!bias_en) fail("BIAS_EN low after ENABLE");
+        wait_lock(2000, ok);
+        if (!ok) fail("no lock after ENABLE");
     endtask
 
     // Stuck 1.5 counts off with no pump: only the unlock timer can recalibrate
@@ -683,8 +725,10 @@ module tb_pll;
                     case_force_band();
                 else if (case_name == "search_within_one")
                     case_within_one();
-                else if (case_name == "relock_2ns")
+                else if (case_name == "relock_2ns" || case_name == "relock_2ns_n24")
                     case_relock();
+                else if (case_name == "enable_off")
+                    case_enable_off();
                 else if (case_name == "stuck_off")
                     case_stuck_off();
                 else if (case_name == "ref_stop")
