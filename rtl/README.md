@@ -89,6 +89,8 @@ Status reaches PCLK through synchronisers, so it lags the REF domain by two or t
 
 The parameters `DIV_RESET`, `FORCE_RESET` (the FORCE reset value) and `THRESH_RESET` of `pll_ctrl` let a bench start without bus writes. For example `iverilog -Ppll_ctrl.FORCE_RESET=5187` (0x1443) starts acquisition from band 4 with TRIM 20.
 
+In ngspice the logic runs in d_cosim with `simulation="ivlng"` from an image compiled by `iverilog -g2012`. A smoke run with a wrapper around `pll_ctrl` (APB tied off) showed that d_cosim connects a vector port most significant bit first, so a deck lists BAND3 to BAND0 in that order.
+
 ## Tests and synthesis
 
 `bash tests/rtl/run.sh` compiles the RTL with Icarus (`iverilog -g2012`), runs every case around a behavioural loop (tests/rtl/loop_model.sv) and the reset test, prints a line per case, and exits non-zero when a case fails that tests/rtl/known_misses.txt does not list. It also prints `failures`, `calibration_failure_flagged` and `reset_unknown_outputs`.
