@@ -36,8 +36,6 @@ TR_MAX_STEP = "4p"
 ST_CYCLES = 640
 ST_MAX_STEP = "20p"
 
-LOGIC_SOURCES = ["pll_ctrl.sv", "pll_sequencer.sv", "freq_counter.sv", "window_comparator.sv",
-                 "pump_trim.sv", "lock_detect.sv", "freq_monitor.sv", "pll_regs.sv"]
 
 
 def bits(value, width):
@@ -153,7 +151,9 @@ def transistor_run(corner, folder, band, trim, vctrl0):
 
 def build_logic(folder, band):
     """Compile the RTL with the bench's wrapper (behavioural dividers, register set-up)."""
-    sources = [str(ROOT / "rtl" / name) for name in LOGIC_SOURCES]
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise spice.SimulationError("no RTL in rtl/")
     sources += [str(ROOT / "benches/logic/ring_dividers.sv"), str(ROOT / "benches/logic/loop_logic.sv")]
     for path in sources:
         if not pathlib.Path(path).exists():
@@ -167,18 +167,31 @@ def build_logic(folder, band):
     return target
 
 
-def oscillator_source(curves, control):
+def oscillator_source(curve, control):
     """Behavioural ring: a digital oscillator whose frequency follows the fitted curve."""
-    xs = ", ".join(f"{x:.5f}" for x in curves[0])
-    cntl = " ".join(f"{x:.5f}" for x in curves[0])
-    freq = " ".join(f"{f:.6e}" for f in curves[1])
-    del xs
+    cntl = " ".join(f"{x:.5f}" for x in curve[0])
+    freq = " ".join(f"{f:.6e}" for f in curve[1])
     return (f".model ring_fit d_osc cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 "
             "init_phase=0 rise_delay=1p fall_delay=1p\n"
             f"aring {control} vco ring_fit\n")
 
 
-def settling_deck(corner, folder, curve, vsn_load_ff):
+BLOCK_LINES = {
+    "bias": "Xbias VDD 0 BIAS_EN IBN IBP IRING VMID {}",
+    "pfd": "Xpfd VDD 0 REF DIV PFD_EN UP UPB DN DNB PHOK {}",
+    "cp": "Xcp VDD 0 UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBN IBP VMID VCTRL VINT {}",
+    "lpf": "Xlpf VDD 0 VCTRL VINT PRESET VMID {}",
+    "v2i": "Xv2i VDD 0 VCTRL IRING VSP VSN {}",
+}
+LOGIC_OUTPUTS = ["div", "clk8", "band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1",
+                 "trim0", "up2", "dn2", "pfd_en", "preset", "div_rst", "bias_en", "lock", "cal_fail"]
+LOGIC_NODES = {"div": "DIV", "clk8": "CLK8", "div_rst": "DIV_RST", "lock": "LOCK", "cal_fail": "CAL_FAIL"}
+SETTLING_VECTORS = ["REF", "DIV", "VCTRL", "VINT", "UP2", "DN2", "PFD_EN", "LOCK", "CAL_FAIL",
+                    "BAND0", "BAND1", "BAND2", "BAND3", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
+
+
+def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=()):
+    """Every block but the ring and dividers on transistors, unless named in `behavioural`."""
     vdd = corner.vdd
     t_stop = REF_OFFSET + ST_CYCLES * T_REF
     lines = [f"* Boatswain-clock settling run, {corner.name}",
@@ -187,51 +200,43 @@ def settling_deck(corner, folder, curve, vsn_load_ff):
              f"Vref refsrc 0 pulse(0 {vdd} {REF_OFFSET} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF})",
              "Rref refsrc REF 1k",
              "Cw_ref REF 0 {2f*wire}",
-             f"Vrst rst 0 pwl(0 0 5n 0 5.02n {vdd})",
-             # transistor blocks
-             "Xbias VDD 0 BIAS_EN IBN IBP IRING VMID bias",
-             "Xpfd VDD 0 REF DIV PFD_EN UP UPB DN DNB PHOK pfd",
-             "Xcp VDD 0 UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBN IBP VMID VCTRL VINT cp",
-             "Xlpf VDD 0 VCTRL VINT PRESET VMID lpf",
-             "Xv2i VDD 0 VCTRL IRING VSP VSN v2i",
-             f"Cring_vsp VSP 0 {vsn_load_ff:.3f}f",
-             f"Cring_vsn VSN 0 {vsn_load_ff:.3f}f"]
+             f"Vrst rst 0 pwl(0 0 5n 0 5.02n {vdd})"]
+    for name, line in BLOCK_LINES.items():
+        if name in behavioural:
+            lines.append(f".include {ROOT / 'benches/behavioural' / (name + '_beh.sp')}")
+            lines.append(line.format(name + "_beh"))
+        else:
+            lines.append(line.format(name))
+    lines += [f"Cring_vsp VSP 0 {ring_load_ff:.3f}f", f"Cring_vsn VSN 0 {ring_load_ff:.3f}f"]
     for net in ["IBN", "IBP", "IRING", "VMID", "UP", "UPB", "DN", "DNB", "VCTRL", "VINT", "VSP", "VSN",
                 "DIV", "PHOK"]:
         lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
     lines.append(oscillator_source(curve, "VSN"))
-    outputs = ["div", "clk8", "band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1",
-               "trim0", "up2", "dn2", "pfd_en", "preset", "div_rst", "bias_en", "lock", "cal_fail"]
-    analog = {"div": "DIV", "band0": "BAND0", "band1": "BAND1", "band2": "BAND2", "band3": "BAND3",
-              "trim0": "TRIM0", "trim1": "TRIM1", "trim2": "TRIM2", "trim3": "TRIM3", "trim4": "TRIM4",
-              "up2": "UP2", "dn2": "DN2", "pfd_en": "PFD_EN", "preset": "PRESET",
-              "div_rst": "DIV_RST_X", "bias_en": "BIAS_EN", "clk8": "CLK8_X", "lock": "LOCK_X",
-              "cal_fail": "CALFAIL_X"}
-    lines += [f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{build_logic(folder, 0).name}\"] "
-              "delay=5p queue_size=2048",
+    nodes = [LOGIC_NODES.get(o, o.upper()) for o in LOGIC_OUTPUTS]
+    lines += [f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=5p queue_size=2048",
               f".model to_digital adc_bridge in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} "
               "rise_delay=1p fall_delay=1p",
               f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=25p t_fall=25p",
               "ain [REF PHOK rst] [dref dphok drst] to_digital",
-              "alogic [dref vco dphok drst] [" + " ".join("d_" + o for o in outputs) + "] logic",
-              "aout [" + " ".join("d_" + o for o in outputs) + "] [" +
-              " ".join(analog[o] + "_drv" for o in outputs) + "] to_analog"]
-    for o in outputs:
-        lines.append(f"R{o} {analog[o]}_drv {analog[o]} 1k")
-    lines += ["Cdiv_in DIV 0 0.5f",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(REF) v(DIV) v(VCTRL) v(VINT) v(UP2) v(DN2) v(PFD_EN) v(LOCK_X) v(CALFAIL_X) "
-              "v(BAND0) v(BAND1) v(BAND2) v(BAND3) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4)",
+              "alogic [dref vco dphok drst] [" + " ".join("d_" + o for o in LOGIC_OUTPUTS) + "] logic",
+              "aout [" + " ".join("d_" + o for o in LOGIC_OUTPUTS) + "] [" +
+              " ".join(n + "_drv" for n in nodes) + "] to_analog"]
+    for node in nodes:
+        lines.append(f"R{node.lower()} {node}_drv {node} 1k")
+        lines.append(f"Cin_{node.lower()} {node} 0 0.3f")
+    vectors = " ".join(f"v({v})" for v in SETTLING_VECTORS)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"save {vectors}",
               f"tran 1p {t_stop:.6e} 0 {ST_MAX_STEP}",
-              "wrdata settling.dat v(REF) v(DIV) v(VCTRL) v(VINT) v(UP2) v(DN2) v(PFD_EN) v(LOCK_X) "
-              "v(CALFAIL_X) v(BAND0) v(BAND1) v(BAND2) v(BAND3) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4)",
+              f"wrdata settling.dat {vectors}",
               "echo ANALYSIS_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n", t_stop
 
 
-def settling_run(corner, folder, band, curve, vsn_load_ff):
+def settling_run(corner, folder, band, curve, ring_load_ff, behavioural=()):
+    folder.mkdir(parents=True, exist_ok=True)
     logic = build_logic(folder, band)
-    deck, t_stop = settling_deck(corner, folder, curve, vsn_load_ff)
+    deck, t_stop = settling_deck(corner, folder, logic.name, curve, ring_load_ff, behavioural)
     start = time.time()
     spice.run(deck, folder, "settling")
     wall = time.time() - start

@@ -137,6 +137,8 @@ def read_table(path, columns):
         raise SimulationError(f"{path}: expected {columns + 1} columns, got shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise SimulationError(f"{path}: time is not strictly increasing")
-    return data
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise SimulationError(f"{path}: time goes backwards")
+    # event-driven breakpoints can repeat a time point: keep the last sample of each time
+    return data[np.append(step > 0, True)]

@@ -119,3 +119,13 @@ class NgspiceTableTest(Case):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RepeatedTimeTest(Case):
+    def test_repeated_time_keeps_last_sample(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        path = folder / "repeat.dat"
+        path.write_text(" time v(a)\n 0 0.1\n 1e-12 0.2\n 1e-12 0.3\n 2e-12 0.4\n")
+        data = spice.read_table(path, 1)
+        self.assertEqual(data.shape, (3, 2))
+        self.assertEqual(list(data[:, 1]), [0.1, 0.3, 0.4])
