@@ -16,6 +16,7 @@ cases=(
     cold_n16_band_top:16
     cold_n20:20
     cold_n20_band_top:20
+    cold_n20_curved:20
     cold_n24_band_top:24
     cold_n24_band15:24
     cal_fail_reach:24

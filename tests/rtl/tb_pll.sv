@@ -699,6 +699,15 @@ module tb_pll;
                     case_cold(4.1e9, 1.08, 0);
                 else if (case_name == "cold_n20")
                     case_cold(3.3e9, 1.08, 5);
+                // strongly curved tuning, so the gain near the target is far from the burst's
+                else if (case_name == "cold_n20_curved") begin
+                    real kq;
+                    if (!$value$plusargs("kq=%f", kq)) kq = 3.0;
+                    model.kq = kq;
+                    case_cold(3.3e9, 1.08, -1);
+                    for (int i = 0; i < bursts.size(); i++)
+                        $display("  burst %0d: %0d cycles", i, bursts[i]);
+                end
                 // 10% steps and 7% reach, the target 2% under band 8: band 7 can't reach it
                 else if (case_name == "cold_n16_band_top" || case_name == "cold_n20_band_top"
                          || case_name == "cold_n24_band_top") begin
