@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+"""Divider bench: the 2/3 chain at every ratio, the prescaler and the output buffer on transistors."""
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from boatswain import measure, spice  # noqa: E402
+
+RATIOS = tuple(range(16, 25))
+LATENCY_RATIOS = (16, 20, 24)
+DIVIDER_GHZ = (4.0, 5.0, 6.0, 6.5, 7.0, 7.5, 8.0, 9.0)
+PRESCALER_GHZ = (4.0, 5.0, 6.0, 6.5, 7.0, 7.5, 8.0, 9.0, 10.0, 11.0, 12.0)
+LOW_GHZ = (3.0, 2.0, 1.5, 1.0, 0.7, 0.5, 0.3)
+LOW_RATIOS = (16, 24)
+POWER_GHZ = 6.0
+
+EDGE = 20e-12
+START = 100e-12
+WARMUP_CYCLES = 4
+RELEASE_PHASE = 0.4
+LATENCY_GUESS = 14
+PRESCALER_CYCLES = 32
+TAIL_CYCLES = 3
+MAX_STEP = "4p"
+PERIOD_TOLERANCE = 0.03
+WORKERS = 2
+
+# the clock driver copies one branch of the oscillator buffer
+DRIVER_NFIN = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# edge counting
+
+def division_counts(input_edges, output_edges):
+    """Input edges in each interval (output edge k, output edge k + 1]."""
+    inputs = measure._increasing(input_edges, "input_edges", 2)
+    outputs = measure._increasing(output_edges, "output_edges", 2)
+    if inputs[0] >= outputs[0] or inputs[-1] < outputs[-1]:
+        raise measure.MeasurementError(
+            "the input edges do not cover the output edges "
+            f"([{inputs[0]:.6g}, {inputs[-1]:.6g}] s against [{outputs[0]:.6g}, {outputs[-1]:.6g}] s)")
+    counts = np.diff(np.searchsorted(inputs, outputs, side="right"))
+    return counts.astype(int)
+
+
+def interval_periods(input_edges, output_edges, tolerance=PERIOD_TOLERANCE):
+    """The input period that every output interval saw, or NaN where the period changed inside it.
+
+    Interval k is timed by the input edges from the last one at or before output edge k to the
+    last one at or before output edge k + 1."""
+    inputs = measure._increasing(input_edges, "input_edges", 2)
+    outputs = measure._increasing(output_edges, "output_edges", 2)
+    first = np.searchsorted(inputs, outputs, side="right") - 1
+    if first[0] < 0:
+        raise measure.MeasurementError("an output edge comes before the first input edge")
+    periods = np.full(outputs.size - 1, np.nan)
+    for k in range(outputs.size - 1):
+        steps = np.diff(inputs[first[k]:first[k + 1] + 1])
+        if steps.size and np.all(np.abs(steps / np.median(steps) - 1) <= tolerance):
+            periods[k] = float(np.median(steps))
+    return periods
+
+
+def check_steps(input_edges, output_edges, ratio, frequencies_ghz, tolerance=PERIOD_TOLERANCE):
+    """For each swept frequency: True when every output interval timed wholly at it counts
+    `ratio` input edges, False when one does not or none was timed at it."""
+    counts = division_counts(input_edges, output_edges)
+    periods = interval_periods(input_edges, output_edges, tolerance)
+    result = {}
+    for f in frequencies_ghz:
+        at_f = np.abs(periods * f * 1e9 - 1) <= tolerance
+        result[f] = bool(np.any(at_f) and np.all(counts[at_f] == ratio))
+    return result
+
+
+def highest_passing(passed):
+    """Highest frequency reached from the lowest one without a failure, 0 if the lowest fails."""
+    best = 0.0
+    for f in sorted(passed):
+        if not passed[f]:
+            break
+        best = f
+    return best
+
+
+def lowest_passing(passed):
+    """Lowest frequency reached from the highest one without a failure, NaN if the highest fails."""
+    best = float("nan")
+    for f in sorted(passed, reverse=True):
+        if not passed[f]:
+            break
+        best = f
+    return best
+
+
+def reset_latency(input_edges, output_edges, release):
+    """Input edges after the reset release up to and including the one that the first output
+    edge follows."""
+    inputs = measure._increasing(input_edges, "input_edges", 1)
+    outputs = measure._increasing(output_edges, "output_edges", 1)
+    release = measure._scalar(release, "release")
+    after = outputs[outputs > release]
+    if after.size == 0:
+        raise measure.MeasurementError("no output edge after the reset release")
+    if inputs[0] > release or inputs[-1] < after[0]:
+        raise measure.MeasurementError("the input edges do not cover the reset release and first output edge")
+    return int(np.searchsorted(inputs, after[0], side="right") - np.searchsorted(inputs, release, side="right"))
+
+
+# stimulus
+
+def clock_points(periods, vdd, start=START):
+    """Source points for the given cycle periods; the driver inverts, so each cycle begins with
+    a falling source edge and CIN rises with it."""
+    points = [(0.0, vdd)]
+    t = start
+    starts = []
+    for period in periods:
+        starts.append(t)
+        points += [(t, vdd), (t + EDGE, 0.0), (t + period / 2, 0.0), (t + period / 2 + EDGE, vdd)]
+        t += period
+    points.append((t, vdd))
+    return points, np.array(starts), t
+
+
+def pwl(points):
+    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return f"pwl({body})"
+
+
+def driver_lines(source, node, supply):
+    return [f"Ndrvp{node} {node} {source} {supply} {supply} pmos_lvt nfin={DRIVER_NFIN} l=20n",
+            f"Ndrvn{node} {node} {source} 0 0 nmos_lvt nfin={DRIVER_NFIN} l=20n",
+            f"Cw{node} {node} 0 {{0.5f*wire}}"]
+
+
+def control_lines(vectors, tstop):
+    return [".control",
+            "set wr_singlescale", "set wr_vecnames",
+            f"tran 1p {tstop:.6e} 0 {MAX_STEP}",
+            f"wrdata {vectors[0]} {' '.join(vectors[1:])}",
+            "echo ANALYSIS_DONE", ".endc", ".end"]
+
+
+def divider_schedule(ratio, frequencies, latency):
+    """Cycle periods: warm-up and reset latency at the first frequency, then `ratio` cycles at
+    each frequency, aligned so that every output interval lies within one frequency."""
+    first = 1 / (frequencies[0] * 1e9)
+    periods = [first] * (WARMUP_CYCLES + latency)
+    for f in frequencies:
+        periods += [1 / (f * 1e9)] * ratio
+    periods += [1 / (frequencies[-1] * 1e9)] * TAIL_CYCLES
+    return periods
+
+
+def divider_deck(corner, folder, ratio, frequencies, latency):
+    vdd = corner.vdd
+    periods = divider_schedule(ratio, frequencies, latency)
+    points, starts, tstop = clock_points(periods, vdd)
+    release = starts[WARMUP_CYCLES] + RELEASE_PHASE * periods[WARMUP_CYCLES]
+    p = ratio - 16
+    lines = [f"* divider bench, N = {ratio}, {corner.name}",
+             corner.include_lines(folder, blocks=["divider"]),
+             f"Vdiv vdiv 0 {vdd}",
+             f"Vdrv vdrv 0 {vdd}",
+             f"Vsrc src 0 {pwl(points)}"]
+    lines += driver_lines("src", "cin", "vdrv")
+    for k in range(4):
+        level = vdd if (p >> k) & 1 else 0.0
+        lines += [f"Vp{k} p{k}_drv 0 {level}", f"Rp{k} p{k}_drv p{k} 1k", f"Cwp{k} p{k} 0 {{0.5f*wire}}"]
+    lines += [f"Vrst rst_drv 0 pwl(0 {vdd} {release - EDGE / 2:.6e} {vdd} {release + EDGE / 2:.6e} 0)",
+              "Rrst rst_drv div_rst 1k",
+              "Cwrst div_rst 0 {0.5f*wire}",
+              "Xdut vdiv 0 cin p0 p1 p2 p3 div_rst div divider",
+              "* detector input",
+              "Nloadp divload div vdrv vdrv pmos_lvt nfin=1 l=20n",
+              "Nloadn divload div 0 0 nmos_lvt nfin=2 l=20n",
+              "Cdivload divload 0 0.2f",
+              "Cwdiv div 0 {0.5f*wire}"]
+    lines += control_lines([f"divider_n{ratio}.dat", "v(cin)", "v(div)", "i(Vdiv)"], tstop)
+    return "\n".join(lines) + "\n", release, tstop
+
+
+def prescaler_schedule(frequencies):
+    periods = [1 / (frequencies[0] * 1e9)] * (2 * PRESCALER_CYCLES)
+    for f in frequencies:
+        periods += [1 / (f * 1e9)] * PRESCALER_CYCLES
+    periods += [1 / (frequencies[-1] * 1e9)] * (8 + TAIL_CYCLES)
+    return periods
+
+
+def prescaler_deck(corner, folder, frequencies, name):
+    vdd = corner.vdd
+    points, _, tstop = clock_points(prescaler_schedule(frequencies), vdd)
+    lines = [f"* prescaler and output buffer bench, {corner.name}",
+             corner.include_lines(folder),
+             f"Vpre vpre 0 {vdd}",
+             f"Vout vout 0 {vdd}",
+             f"Vdrv vdrv 0 {vdd}",
+             f"Vsrc src 0 {pwl(points)}"]
+    lines += driver_lines("src", "ckpre", "vdrv")
+    lines += driver_lines("src", "ckout", "vdrv")
+    lines += ["Xpre vpre 0 ckpre clk8 prescaler",
+              "* counter input",
+              "Nloadp clk8load clk8 vdrv vdrv pmos_lvt nfin=2 l=20n",
+              "Nloadn clk8load clk8 0 0 nmos_lvt nfin=2 l=20n",
+              "Cclk8load clk8load 0 0.2f",
+              "Cwclk8 clk8 0 {0.5f*wire}",
+              "Xout vout 0 ckout clkout outbuf",
+              "Cload clkout 0 {20f*cscale}",
+              "Cwclkout clkout 0 {2f*wire}"]
+    lines += control_lines([f"{name}.dat", "v(ckpre)", "v(clk8)", "v(ckout)", "v(clkout)",
+                            "i(Vpre)", "i(Vout)"], tstop)
+    return "\n".join(lines) + "\n", tstop
+
+
+# runs
+
+def load(folder, name, columns, tstop):
+    data = spice.read_table(folder / f"{name}.dat", columns)
+    if data[-1, 0] < tstop * 0.999:
+        raise BenchError(f"{name}: the data stop at {data[-1, 0]:.4g} s, before {tstop:.4g} s")
+    return data
+
+
+def run_divider(corner, folder, ratio, frequencies, latency):
+    deck, release, tstop = divider_deck(corner, folder, ratio, frequencies, latency)
+    name = f"divider_n{ratio}"
+    spice.run(deck, folder, name)
+    data = load(folder, name, 3, tstop)
+    t = data[:, 0]
+    cin = measure.edges(t, data[:, 1], corner.vdd / 2)
+    div = measure.edges(t, data[:, 2], corner.vdd / 2)
+    measured = reset_latency(cin, div, release)
+    result = {"ratio": ratio, "latency": measured, "release": release}
+    if measured != latency:
+        return result
+    result["passed"] = check_steps(cin, div, ratio, frequencies)
+    if POWER_GHZ in frequencies:
+        periods = interval_periods(cin, div)
+        at = np.flatnonzero(np.abs(periods * POWER_GHZ * 1e9 - 1) <= PERIOD_TOLERANCE)
+        if at.size:
+            k = at[0]
+            result["power_uw"] = measure.average_power(t, -data[:, 3], corner.vdd,
+                                                       div[k], div[k + 1]) * 1e6
+    return result
+
+
+def divider_ratio(corner, folder, ratio, frequencies):
+    """One ratio over the sweep; a second run when the reset latency differs from the guess."""
+    result = run_divider(corner, folder, ratio, frequencies, LATENCY_GUESS)
+    if "passed" not in result:
+        result = run_divider(corner, folder, ratio, frequencies, result["latency"])
+    if "passed" not in result:
+        raise BenchError(f"N = {ratio}: the reset latency moved between runs")
+    return result
+
+
+def run_prescaler(corner, folder, frequencies, name="prescaler"):
+    deck, tstop = prescaler_deck(corner, folder, frequencies, name)
+    spice.run(deck, folder, name)
+    data = load(folder, name, 6, tstop)
+    t = data[:, 0]
+    vdd = corner.vdd
+    ckpre = measure.edges(t, data[:, 1], vdd / 2)
+    clk8 = measure.edges(t, data[:, 2], vdd / 2)
+    ckout = measure.edges(t, data[:, 3], vdd / 2)
+    clkout = measure.edges(t, data[:, 4], vdd / 2)
+    result = {"passed": check_steps(ckpre, clk8, 8, frequencies),
+              "outbuf_passed": check_steps(ckout, clkout, 1, frequencies)}
+    if POWER_GHZ in frequencies:
+        periods = interval_periods(ckpre, clk8)
+        k = np.flatnonzero(np.abs(periods * POWER_GHZ * 1e9 - 1) <= PERIOD_TOLERANCE)[0]
+        result["prescaler_power_uw"] = measure.average_power(
+            t, -data[:, 5], vdd, clk8[k], clk8[k + 1]) * 1e6
+        result["outbuf_power_uw"] = measure.average_power(
+            t, -data[:, 6], vdd, clk8[k], clk8[k + 1]) * 1e6
+    return result
+
+
+def sweep(corner, folder, low=False):
+    frequencies = LOW_GHZ if low else DIVIDER_GHZ
+    ratios = LOW_RATIOS if low else RATIOS
+    figures = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {pool.submit(divider_ratio, corner, folder, n, frequencies): n
+                for n in sorted(ratios, reverse=True)}
+        prescaler = pool.submit(run_prescaler, corner, folder, LOW_GHZ if low else PRESCALER_GHZ,
+                                "prescaler_low" if low else "prescaler")
+        results = {jobs[job]: job.result() for job in concurrent.futures.as_completed(jobs)}
+        pre = prescaler.result()
+
+    passed = {f: all(results[n]["passed"][f] for n in ratios) for f in frequencies}
+    if low:
+        figures["fmin_ghz"] = lowest_passing(passed)
+        figures["prescaler_fmin_ghz"] = lowest_passing(pre["passed"])
+    else:
+        figures["fmax_ghz"] = highest_passing(passed)
+        figures["prescaler_fmax_ghz"] = highest_passing(pre["passed"])
+        figures["outbuf_fmax_ghz"] = highest_passing(pre["outbuf_passed"])
+        for n in LATENCY_RATIOS:
+            figures[f"reset_latency_cycles_n{n}"] = results[n]["latency"]
+        figures["divider_power_uw"] = max(results[n]["power_uw"] for n in ratios)
+        figures["prescaler_power_uw"] = pre["prescaler_power_uw"]
+        figures["outbuf_power_uw"] = pre["outbuf_power_uw"]
+    table = ["ratio " + " ".join(f"{f:g}" for f in frequencies)]
+    for n in sorted(ratios):
+        table.append(f"{n} " + " ".join("1" if results[n]["passed"][f] else "0" for f in frequencies))
+    table.append("prescaler " + " ".join("1" if pre["passed"][f] else "0" for f in frequencies
+                                         if f in pre["passed"]))
+    (folder / ("low_table.txt" if low else "table.txt")).write_text("\n".join(table) + "\n")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner name; by default the corner that signoff sets")
+    parser.add_argument("--out", help="run folder (default build/divider/CORNER)")
+    parser.add_argument("--wire", type=float, help="wire load factor, standalone only")
+    parser.add_argument("--low", action="store_true",
+                        help="sweep downwards for the lowest working frequency instead")
+    args = parser.parse_args()
+
+    corner = spice.Corner(args.corner, wire=args.wire)
+    if args.out:
+        folder = pathlib.Path(args.out)
+    elif corner.under_signoff and "SIGNOFF_DIR" in os.environ:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "divider" / corner.name
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    start = time.time()
+    try:
+        figures = sweep(corner, folder, low=args.low)
+    except (spice.SimulationError, measure.MeasurementError, BenchError) as exc:
+        print(f"divider bench failed: {exc}", file=sys.stderr)
+        return 1
+    figures["wall_min"] = (time.time() - start) / 60
+    for name, value in figures.items():
+        if value is None or (isinstance(value, float) and not np.isfinite(value)):
+            print(f"divider bench failed: no value for {name}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

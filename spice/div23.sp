@@ -1,0 +1,80 @@
+* TSPC 2/3 cell of the modulus chain
+.subckt div23 VDD VSS CIN MODIN P RST OUT MODOUT
+
+* logic inputs
+NpPB PB P VDD VDD pmos_lvt nfin=1 l=20n
+NnPB PB P VSS VSS nmos_lvt nfin=1 l=20n
+NpPI PI PB VDD VDD pmos_lvt nfin=1 l=20n
+NnPI PI PB VSS VSS nmos_lvt nfin=1 l=20n
+NpRB RSTB RST VDD VDD pmos_lvt nfin=1 l=20n
+NnRB RSTB RST VSS VSS nmos_lvt nfin=1 l=20n
+
+* output flop, next OUT = NOR(OUT, MOD)
+NpA1a A1U OUTB VDD VDD pmos_lvt nfin=2 l=20n
+NpA1b A1U MODB VDD VDD pmos_lvt nfin=2 l=20n
+NpA1c A1 CIN A1U VDD pmos_lvt nfin=2 l=20n
+NnA1a A1 OUTB A1D VSS nmos_lvt nfin=2 l=20n
+NnA1b A1D MODB VSS VSS nmos_lvt nfin=2 l=20n
+NpA2 A2 CIN VDD VDD pmos_lvt nfin=2 l=20n
+NnA2a A2 A1 A2D VSS nmos_lvt nfin=2 l=20n
+NnA2b A2D CIN VSS VSS nmos_lvt nfin=2 l=20n
+NpA3 OUTB A2 VDD VDD pmos_lvt nfin=2 l=20n
+NnA3a OUTB CIN A3D VSS nmos_lvt nfin=2 l=20n
+NnA3b A3D A2 A3R VSS nmos_lvt nfin=2 l=20n
+NnA3c A3R RSTB VSS VSS nmos_lvt nfin=2 l=20n
+NpA3r OUTB RSTB VDD VDD pmos_lvt nfin=1 l=20n
+
+* modulus flop, next MOD = (not OUT and not MOD and MODIN) or (MODOUT and P)
+NpB1a B1U OUTB VDD VDD pmos_lvt nfin=2 l=20n
+NpB1b B1U MODB VDD VDD pmos_lvt nfin=2 l=20n
+NpB1c B1U MODIN VDD VDD pmos_lvt nfin=2 l=20n
+NpB1d B1V MODOUT B1U VDD pmos_lvt nfin=2 l=20n
+NpB1e B1V PI B1U VDD pmos_lvt nfin=2 l=20n
+NpB1f B1 CIN B1V VDD pmos_lvt nfin=2 l=20n
+NnB1a B1 MODIN B1D1 VSS nmos_lvt nfin=2 l=20n
+NnB1b B1D1 MODB B1D2 VSS nmos_lvt nfin=2 l=20n
+NnB1c B1D2 OUTB VSS VSS nmos_lvt nfin=2 l=20n
+NnB1d B1 PI B1D3 VSS nmos_lvt nfin=2 l=20n
+NnB1e B1D3 MODOUT VSS VSS nmos_lvt nfin=2 l=20n
+NpB2 B2 CIN VDD VDD pmos_lvt nfin=2 l=20n
+NnB2a B2 B1 B2D VSS nmos_lvt nfin=2 l=20n
+NnB2b B2D CIN VSS VSS nmos_lvt nfin=2 l=20n
+NpB3 MODB B2 VDD VDD pmos_lvt nfin=2 l=20n
+NnB3a MODB CIN B3D VSS nmos_lvt nfin=2 l=20n
+NnB3b B3D B2 B3R VSS nmos_lvt nfin=2 l=20n
+NnB3c B3R RSTB VSS VSS nmos_lvt nfin=2 l=20n
+NpB3r MODB RSTB VDD VDD pmos_lvt nfin=1 l=20n
+
+* outputs
+NpM1 MU OUTB VDD VDD pmos_lvt nfin=2 l=20n
+NpM2 MODOUT MODB MU VDD pmos_lvt nfin=2 l=20n
+NnM1 MODOUT OUTB VSS VSS nmos_lvt nfin=1 l=20n
+NnM2 MODOUT MODB VSS VSS nmos_lvt nfin=1 l=20n
+NpO OUT OUTB VDD VDD pmos_lvt nfin=2 l=20n
+NnO OUT OUTB VSS VSS nmos_lvt nfin=2 l=20n
+
+* wire loads
+Cw1 PB VSS {0.15f*wire}
+Cw2 PI VSS {0.15f*wire}
+Cw3 RSTB VSS {0.15f*wire}
+Cw4 A1U VSS {0.15f*wire}
+Cw5 A1D VSS {0.15f*wire}
+Cw6 A1 VSS {0.15f*wire}
+Cw7 A2D VSS {0.15f*wire}
+Cw8 A2 VSS {0.15f*wire}
+Cw9 A3D VSS {0.15f*wire}
+Cw10 A3R VSS {0.15f*wire}
+Cw11 OUTB VSS {0.15f*wire}
+Cw12 B1U VSS {0.15f*wire}
+Cw13 B1V VSS {0.15f*wire}
+Cw14 B1D1 VSS {0.15f*wire}
+Cw15 B1D2 VSS {0.15f*wire}
+Cw16 B1D3 VSS {0.15f*wire}
+Cw17 B1 VSS {0.15f*wire}
+Cw18 B2D VSS {0.15f*wire}
+Cw19 B2 VSS {0.15f*wire}
+Cw20 B3D VSS {0.15f*wire}
+Cw21 B3R VSS {0.15f*wire}
+Cw22 MODB VSS {0.15f*wire}
+Cw23 MU VSS {0.15f*wire}
+.ends div23
