@@ -200,7 +200,7 @@ def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=()):
              f"Vref refsrc 0 pulse(0 {vdd} {REF_OFFSET} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF})",
              "Rref refsrc REF 1k",
              "Cw_ref REF 0 {2f*wire}",
-             f"Vrst rst 0 pwl(0 0 5n 0 5.02n {vdd})"]
+             f"Vrst rst 0 pwl(0 0 45n 0 45.02n {vdd})"]
     for name, line in BLOCK_LINES.items():
         if name in behavioural:
             lines.append(f".include {ROOT / 'benches/behavioural' / (name + '_beh.sp')}")
@@ -214,7 +214,7 @@ def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=()):
     lines.append(oscillator_source(curve, "VSN"))
     nodes = [LOGIC_NODES.get(o, o.upper()) for o in LOGIC_OUTPUTS]
     lines += [f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=5p queue_size=2048",
-              f".model to_digital adc_bridge in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} "
+              f".model to_digital adc_bridge in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} "
               "rise_delay=1p fall_delay=1p",
               f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=25p t_fall=25p",
               "ain [REF PHOK rst] [dref dphok drst] to_digital",

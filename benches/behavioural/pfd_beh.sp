@@ -1,6 +1,6 @@
 * Behavioural phase-frequency detector for closing the loop before the transistor PFD
 .subckt pfd_beh VDD VSS REF DIV PFD_EN UP UPB DN DNB PHOK
-.model pfd_in adc_bridge in_low=0.3 in_high=0.4 rise_delay=1p fall_delay=1p
+.model pfd_in adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
 .model pfd_out dac_bridge out_low=0 out_high=0.7 t_rise=15p t_fall=15p
 .model pfd_ff d_dff clk_delay=15p set_delay=15p reset_delay=15p
 .model pfd_rst d_or rise_delay=40p fall_delay=15p
