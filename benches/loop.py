@@ -27,7 +27,7 @@ REF_OFFSET = 1e-9
 STEP_PS = 1000.0
 
 # transistor run
-TR_CYCLES = 130
+TR_CYCLES = 110
 TR_RELEASE_CYCLE = 2
 TR_STEP_CYCLE = 14
 TR_MAX_STEP = "4p"
@@ -92,6 +92,7 @@ def transistor_deck(corner, folder, band, trim, vctrl0):
               "Cload CLKOUT 0 {20f*cscale}",
               "Cclk8 CLK8 0 {0.5f*wire}",
               "Cphok PHOK 0 {0.5f*wire}",
+              ".option klu",
               f".ic v(xpll.vctrl)={vctrl0:.4f} v(xpll.vint)={vctrl0:.4f} " + vco_sweep.ring_kick(vdd, "xpll.xring"),
               ".control",
               "set wr_singlescale", "set wr_vecnames",
@@ -225,7 +226,7 @@ def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=()):
         lines.append(f"R{node.lower()} {node}_drv {node} 1k")
         lines.append(f"Cin_{node.lower()} {node} 0 0.3f")
     vectors = " ".join(f"v({v})" for v in SETTLING_VECTORS)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {vectors}",
               f"tran 1p {t_stop:.6e} 0 {ST_MAX_STEP}",
               f"wrdata settling.dat {vectors}",

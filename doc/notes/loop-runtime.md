@@ -1,0 +1,24 @@
+# Simulator rate of the whole transistor loop
+
+Run: `benches/loop.py` transistor deck at tt, 5 reference cycles (21 ns), every block of spice/ on
+transistors (461 BSIM-CMG devices; the loop filter was a stand-in of the same passives because
+spice/lpf.sp did not exist yet, which changes no device count). One ngspice thread.
+
+| setting | time points | Newton iterations | wall | simulated ns a wall minute |
+|---|---|---|---|---|
+| trap, 4 ps maximum step, sparse solver | 5326 | 24,166 | 102 s | 12.3 |
+| trap, 4 ps maximum step, KLU | 5326 | 23,659 | 61 s | 20.7 |
+| gear, 4 ps maximum step, sparse solver | 5326 | 24,458 | 85 s (two runs at once) | |
+| trap, 6 ps or 8 ps maximum step | | | aborted | |
+| gear, 8 ps maximum step | | | aborted | |
+
+The step is held at 4 ps by the maximum step, about 50 points a cycle at 5 GHz. With 6 or 8 ps the
+trapezoidal rule rings on the stiff logic inputs (1 kOhm into 0.5 fF) and the run stops with
+"timestep too small". Gear damps that but also slows the ring: 225.1 ps a cycle against 221.6 ps
+with trap at the same 4 ps step, a 1.6% error, so the loop decks keep trap at 4 ps and use KLU.
+About 3.5 ms of wall time goes into each iteration, 7.6 us a device.
+
+At 20.7 ns a minute, 130 reference cycles (520 ns) would take 25 minutes on their own. The
+transistor run is therefore sized at 110 cycles (440 ns, about 21 minutes), which still leaves
+about 55 cycles of relock after the 1 ns step and 32 cycles for the spur and power. It runs at the
+same time as the settling run, on a second core.
