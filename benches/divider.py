@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider bench: the 2/3 chain at every ratio, the prescaler and the output buffer on transistors."""
+"""Divider bench: the 2/3 chain at every ratio, the prescaler and the output buffer."""
 import argparse
 import concurrent.futures
 import os
@@ -22,18 +22,26 @@ LOW_GHZ = (3.0, 2.0, 1.5, 1.0, 0.7, 0.5, 0.3)
 LOW_RATIOS = (16, 24)
 POWER_GHZ = 6.0
 
+# crossings of the corner ranges, run once outside sign-off: process, vdd, temp, rscale, cscale
+CROSSINGS = {"ss_cold": ("ss", 0.665, -40.0, 1.2, 1.1),
+             "ff_hot": ("ff", 0.665, 125.0, 0.8, 0.9)}
+
 EDGE = 20e-12
 START = 100e-12
+RAMP = 50e-12
 WARMUP_CYCLES = 4
 RELEASE_PHASE = 0.4
 LATENCY_GUESS = 14
 PRESCALER_CYCLES = 32
 TAIL_CYCLES = 3
-MAX_STEP = "4p"
+# ASAP7 TSPC nodes at ff_cold stall ngspice at a 4 ps step, so runs start at 3 ps and fall
+# back to smaller steps and then to gear on "timestep too small"
+NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
 PERIOD_TOLERANCE = 0.03
 WORKERS = 2
 
 # the clock driver copies one branch of the oscillator buffer
+DRIVER_PFIN = 4
 DRIVER_NFIN = 3
 
 
@@ -49,8 +57,8 @@ def division_counts(input_edges, output_edges):
     outputs = measure._increasing(output_edges, "output_edges", 2)
     if inputs[0] >= outputs[0] or inputs[-1] < outputs[-1]:
         raise measure.MeasurementError(
-            "the input edges do not cover the output edges "
-            f"([{inputs[0]:.6g}, {inputs[-1]:.6g}] s against [{outputs[0]:.6g}, {outputs[-1]:.6g}] s)")
+            f"the input edges [{inputs[0]:.6g}, {inputs[-1]:.6g}] s do not cover the output "
+            f"edges [{outputs[0]:.6g}, {outputs[-1]:.6g}] s")
     counts = np.diff(np.searchsorted(inputs, outputs, side="right"))
     return counts.astype(int)
 
@@ -115,8 +123,10 @@ def reset_latency(input_edges, output_edges, release):
     if after.size == 0:
         raise measure.MeasurementError("no output edge after the reset release")
     if inputs[0] > release or inputs[-1] < after[0]:
-        raise measure.MeasurementError("the input edges do not cover the reset release and first output edge")
-    return int(np.searchsorted(inputs, after[0], side="right") - np.searchsorted(inputs, release, side="right"))
+        raise measure.MeasurementError(
+            "the input edges do not cover the reset release and the first output edge")
+    counted = np.searchsorted(inputs, [release, after[0]], side="right")
+    return int(counted[1] - counted[0])
 
 
 # stimulus
@@ -124,7 +134,7 @@ def reset_latency(input_edges, output_edges, release):
 def clock_points(periods, vdd, start=START):
     """Source points for the given cycle periods; the driver inverts, so each cycle begins with
     a falling source edge and CIN rises with it."""
-    points = [(0.0, vdd)]
+    points = [(0.0, 0.0), (RAMP, vdd)]
     t = start
     starts = []
     for period in periods:
@@ -140,16 +150,22 @@ def pwl(points):
     return f"pwl({body})"
 
 
+def supply(name, node, level):
+    """A source that rises with the supplies from zero, because runs start from zero (uic)."""
+    return f"V{name} {node} 0 pwl(0 0 {RAMP:.3e} {level})"
+
+
 def driver_lines(source, node, supply):
-    return [f"Ndrvp{node} {node} {source} {supply} {supply} pmos_lvt nfin={DRIVER_NFIN} l=20n",
+    return [f"Ndrvp{node} {node} {source} {supply} {supply} pmos_lvt nfin={DRIVER_PFIN} l=20n",
             f"Ndrvn{node} {node} {source} 0 0 nmos_lvt nfin={DRIVER_NFIN} l=20n",
             f"Cw{node} {node} 0 {{0.5f*wire}}"]
 
 
 def control_lines(vectors, tstop):
-    return [".control",
+    return [".options method={method}",
+            ".control",
             "set wr_singlescale", "set wr_vecnames",
-            f"tran 1p {tstop:.6e} 0 {MAX_STEP}",
+            f"tran 1p {tstop:.6e} 0 {{max_step}} uic",
             f"wrdata {vectors[0]} {' '.join(vectors[1:])}",
             "echo ANALYSIS_DONE", ".endc", ".end"]
 
@@ -173,14 +189,16 @@ def divider_deck(corner, folder, ratio, frequencies, latency):
     p = ratio - 16
     lines = [f"* divider bench, N = {ratio}, {corner.name}",
              corner.include_lines(folder, blocks=["divider"]),
-             f"Vdiv vdiv 0 {vdd}",
-             f"Vdrv vdrv 0 {vdd}",
+             supply("div", "vdiv", vdd),
+             supply("drv", "vdrv", vdd),
              f"Vsrc src 0 {pwl(points)}"]
     lines += driver_lines("src", "cin", "vdrv")
     for k in range(4):
         level = vdd if (p >> k) & 1 else 0.0
-        lines += [f"Vp{k} p{k}_drv 0 {level}", f"Rp{k} p{k}_drv p{k} 1k", f"Cwp{k} p{k} 0 {{0.5f*wire}}"]
-    lines += [f"Vrst rst_drv 0 pwl(0 {vdd} {release - EDGE / 2:.6e} {vdd} {release + EDGE / 2:.6e} 0)",
+        lines += [supply(f"p{k}", f"p{k}_drv", level), f"Rp{k} p{k}_drv p{k} 1k",
+                  f"Cwp{k} p{k} 0 {{0.5f*wire}}"]
+    lines += [f"Vrst rst_drv 0 pwl(0 0 {RAMP:.3e} {vdd} {release - EDGE / 2:.6e} {vdd} "
+              f"{release + EDGE / 2:.6e} 0)",
               "Rrst rst_drv div_rst 1k",
               "Cwrst div_rst 0 {0.5f*wire}",
               "Xdut vdiv 0 cin p0 p1 p2 p3 div_rst div divider",
@@ -206,9 +224,9 @@ def prescaler_deck(corner, folder, frequencies, name):
     points, _, tstop = clock_points(prescaler_schedule(frequencies), vdd)
     lines = [f"* prescaler and output buffer bench, {corner.name}",
              corner.include_lines(folder),
-             f"Vpre vpre 0 {vdd}",
-             f"Vout vout 0 {vdd}",
-             f"Vdrv vdrv 0 {vdd}",
+             supply("pre", "vpre", vdd),
+             supply("out", "vout", vdd),
+             supply("drv", "vdrv", vdd),
              f"Vsrc src 0 {pwl(points)}"]
     lines += driver_lines("src", "ckpre", "vdrv")
     lines += driver_lines("src", "ckout", "vdrv")
@@ -228,6 +246,28 @@ def prescaler_deck(corner, folder, frequencies, name):
 
 # runs
 
+def simulate(deck, folder, name):
+    """Run a deck at the first numerics that finish; the last failure is raised."""
+    for attempt, (method, max_step) in enumerate(NUMERICS):
+        try:
+            return spice.run(deck.replace("{method}", method).replace("{max_step}", max_step),
+                             folder, name)
+        except spice.SimulationError:
+            log = pathlib.Path(folder) / f"{name}.log"
+            stalled = log.exists() and "timestep too small" in log.read_text().lower()
+            if not stalled or attempt == len(NUMERICS) - 1:
+                raise
+            print(f"{name}: timestep too small at {method} {max_step}, run again", file=sys.stderr)
+    raise BenchError(f"{name}: no numerics to try")
+
+
+def rising_edges(t, v, vdd):
+    """Rising edges at half the supply once the clock has started; the supply ramp before
+    it can carry an output up with it."""
+    edges = measure.edges(t, v, vdd / 2)
+    return edges[edges > START]
+
+
 def load(folder, name, columns, tstop):
     data = spice.read_table(folder / f"{name}.dat", columns)
     if data[-1, 0] < tstop * 0.999:
@@ -238,11 +278,12 @@ def load(folder, name, columns, tstop):
 def run_divider(corner, folder, ratio, frequencies, latency):
     deck, release, tstop = divider_deck(corner, folder, ratio, frequencies, latency)
     name = f"divider_n{ratio}"
-    spice.run(deck, folder, name)
+    simulate(deck, folder, name)
     data = load(folder, name, 3, tstop)
     t = data[:, 0]
-    cin = measure.edges(t, data[:, 1], corner.vdd / 2)
-    div = measure.edges(t, data[:, 2], corner.vdd / 2)
+    cin = rising_edges(t, data[:, 1], corner.vdd)
+    div = rising_edges(t, data[:, 2], corner.vdd)
+    div = div[div < cin[-1]]
     measured = reset_latency(cin, div, release)
     result = {"ratio": ratio, "latency": measured, "release": release}
     if measured != latency:
@@ -270,14 +311,17 @@ def divider_ratio(corner, folder, ratio, frequencies):
 
 def run_prescaler(corner, folder, frequencies, name="prescaler"):
     deck, tstop = prescaler_deck(corner, folder, frequencies, name)
-    spice.run(deck, folder, name)
+    simulate(deck, folder, name)
     data = load(folder, name, 6, tstop)
     t = data[:, 0]
     vdd = corner.vdd
-    ckpre = measure.edges(t, data[:, 1], vdd / 2)
-    clk8 = measure.edges(t, data[:, 2], vdd / 2)
-    ckout = measure.edges(t, data[:, 3], vdd / 2)
-    clkout = measure.edges(t, data[:, 4], vdd / 2)
+    ckpre = rising_edges(t, data[:, 1], vdd)
+    clk8 = rising_edges(t, data[:, 2], vdd)
+    ckout = rising_edges(t, data[:, 3], vdd)
+    clkout = rising_edges(t, data[:, 4], vdd)
+    # an output edge that the last input edge starts closes no interval
+    clk8 = clk8[clk8 < ckpre[-1]]
+    clkout = clkout[clkout < ckout[-1]]
     result = {"passed": check_steps(ckpre, clk8, 8, frequencies),
               "outbuf_passed": check_steps(ckout, clkout, 1, frequencies)}
     if POWER_GHZ in frequencies:
@@ -290,14 +334,27 @@ def run_prescaler(corner, folder, frequencies, name="prescaler"):
     return result
 
 
-def sweep(corner, folder, low=False):
+def crossing(name, wire=None):
+    process, vdd, temp, rscale, cscale = CROSSINGS[name]
+    corner = spice.Corner("tt", wire=wire)
+    corner.name, corner.process, corner.vdd, corner.temp = name, process, vdd, temp
+    corner.rscale, corner.cscale = rscale, cscale
+    return corner
+
+
+def sweep(corner, folder, low=False, steps=None):
     frequencies = LOW_GHZ if low else DIVIDER_GHZ
+    prescaler_steps = LOW_GHZ if low else PRESCALER_GHZ
+    if steps:
+        frequencies = prescaler_steps = tuple(steps)
     ratios = LOW_RATIOS if low else RATIOS
     figures = {}
+    # the corner's header and cell netlist are written once, before the workers share them
+    corner.include_lines(folder, blocks=["divider"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {pool.submit(divider_ratio, corner, folder, n, frequencies): n
                 for n in sorted(ratios, reverse=True)}
-        prescaler = pool.submit(run_prescaler, corner, folder, LOW_GHZ if low else PRESCALER_GHZ,
+        prescaler = pool.submit(run_prescaler, corner, folder, prescaler_steps,
                                 "prescaler_low" if low else "prescaler")
         results = {jobs[job]: job.result() for job in concurrent.futures.as_completed(jobs)}
         pre = prescaler.result()
@@ -312,14 +369,19 @@ def sweep(corner, folder, low=False):
         figures["outbuf_fmax_ghz"] = highest_passing(pre["outbuf_passed"])
         for n in LATENCY_RATIOS:
             figures[f"reset_latency_cycles_n{n}"] = results[n]["latency"]
-        figures["divider_power_uw"] = max(results[n]["power_uw"] for n in ratios)
-        figures["prescaler_power_uw"] = pre["prescaler_power_uw"]
-        figures["outbuf_power_uw"] = pre["outbuf_power_uw"]
+        if POWER_GHZ in frequencies:
+            figures["divider_power_uw"] = max(results[n]["power_uw"] for n in ratios)
+            figures["prescaler_power_uw"] = pre["prescaler_power_uw"]
+            figures["outbuf_power_uw"] = pre["outbuf_power_uw"]
     table = ["ratio " + " ".join(f"{f:g}" for f in frequencies)]
     for n in sorted(ratios):
-        table.append(f"{n} " + " ".join("1" if results[n]["passed"][f] else "0" for f in frequencies))
-    table.append("prescaler " + " ".join("1" if pre["passed"][f] else "0" for f in frequencies
-                                         if f in pre["passed"]))
+        marks = ("1" if results[n]["passed"][f] else "0" for f in frequencies)
+        table.append(f"{n} " + " ".join(marks))
+    steps = sorted(pre["passed"])
+    table.append("prescaler " + " ".join(f"{f:g}" for f in steps))
+    table.append("/8 " + " ".join("1" if pre["passed"][f] else "0" for f in steps))
+    if "outbuf_passed" in pre:
+        table.append("outbuf " + " ".join("1" if pre["outbuf_passed"][f] else "0" for f in steps))
     (folder / ("low_table.txt" if low else "table.txt")).write_text("\n".join(table) + "\n")
     return figures
 
@@ -329,11 +391,18 @@ def main():
     parser.add_argument("--corner", help="corner name; by default the corner that signoff sets")
     parser.add_argument("--out", help="run folder (default build/divider/CORNER)")
     parser.add_argument("--wire", type=float, help="wire load factor, standalone only")
+    parser.add_argument("--crossing", choices=sorted(CROSSINGS),
+                        help="a crossing of the corner ranges instead of a corner")
     parser.add_argument("--low", action="store_true",
                         help="sweep downwards for the lowest working frequency instead")
+    parser.add_argument("--steps", type=lambda text: [float(f) for f in text.split(",")],
+                        help="input frequencies in GHz, in sweep order, instead of the default")
     args = parser.parse_args()
 
-    corner = spice.Corner(args.corner, wire=args.wire)
+    if args.crossing:
+        corner = crossing(args.crossing, wire=args.wire)
+    else:
+        corner = spice.Corner(args.corner, wire=args.wire)
     if args.out:
         folder = pathlib.Path(args.out)
     elif corner.under_signoff and "SIGNOFF_DIR" in os.environ:
@@ -345,7 +414,7 @@ def main():
 
     start = time.time()
     try:
-        figures = sweep(corner, folder, low=args.low)
+        figures = sweep(corner, folder, low=args.low, steps=args.steps)
     except (spice.SimulationError, measure.MeasurementError, BenchError) as exc:
         print(f"divider bench failed: {exc}", file=sys.stderr)
         return 1

@@ -1,0 +1,161 @@
+import importlib.util
+import pathlib
+import unittest
+
+import numpy as np
+
+from boatswain.measure import MeasurementError
+from tests.listing import Case
+
+BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "divider.py"
+spec = importlib.util.spec_from_file_location("divider_bench", BENCH)
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+DELAY = 40e-12
+
+
+def ideal_divider(input_edges, ratio, first):
+    """Output edges DELAY after every `ratio`-th input edge from index `first` on."""
+    picked = input_edges[first::ratio]
+    return picked + DELAY
+
+
+def schedule_edges(periods):
+    """CIN rising edges of a schedule: one at the start of every cycle."""
+    _, starts, _ = bench.clock_points(periods, 0.7)
+    return starts
+
+
+def square(edges_up, width, step=1e-12, vdd=0.7, stop=None):
+    """Sampled 0/vdd waveform, high for `width` after each rising edge, with 5 ps ramps."""
+    stop = stop if stop is not None else edges_up[-1] + 2 * width
+    t = np.arange(0.0, stop, step)
+    v = np.zeros_like(t)
+    for up in edges_up:
+        v = np.maximum(v, vdd * np.clip((t - up) / 5e-12, 0, 1) * (t < up + width))
+        v = np.maximum(v, vdd * np.clip((up + width + 5e-12 - t) / 5e-12, 0, 1) * (t >= up + width))
+    return t, v
+
+
+class DivisionCountTest(Case):
+    def setUp(self):
+        self.cin = 10e-12 + np.arange(200) * 200e-12
+
+    def test_known_ratio(self):
+        div = ideal_divider(self.cin, 20, 5)
+        counts = bench.division_counts(self.cin, div)
+        np.testing.assert_array_equal(counts, [20] * (div.size - 1))
+
+    def test_factor_of_two(self):
+        half = ideal_divider(self.cin, 10, 5)
+        double = ideal_divider(self.cin, 40, 5)
+        for edges, count in ((half, 10), (double, 40)):
+            np.testing.assert_array_equal(bench.division_counts(self.cin, edges),
+                                          [count] * (edges.size - 1))
+        for edges in (half, double):
+            passed = bench.check_steps(self.cin, edges, 20, [5.0])
+            self.assertFalse(passed[5.0])
+        self.assertTrue(bench.check_steps(self.cin, ideal_divider(self.cin, 20, 5), 20, [5.0])[5.0])
+
+    def test_extra_output_edge(self):
+        div = ideal_divider(self.cin, 20, 5)
+        glitch = np.sort(np.append(div, div[3] + 1.1e-9))
+        counts = bench.division_counts(self.cin, glitch)
+        self.assertEqual(counts.sum(), 20 * (div.size - 1))
+        self.assertIn(5, counts)
+        self.assertFalse(bench.check_steps(self.cin, glitch, 20, [5.0])[5.0])
+
+    def test_swapped_arguments_fail(self):
+        div = ideal_divider(self.cin, 20, 5)
+        with self.assertRaises(MeasurementError):
+            bench.division_counts(div, self.cin)
+
+    def test_missing_or_garbled_input(self):
+        div = ideal_divider(self.cin, 20, 5)
+        shuffled = self.cin.copy()
+        shuffled[[7, 8]] = shuffled[[8, 7]]
+        with_nan = self.cin.copy()
+        with_nan[30] = np.nan
+        cases = {"empty input": ([], div), "one input edge": ([1e-9], div),
+                 "unordered input": (shuffled, div), "nan in input": (with_nan, div),
+                 "input stops early": (self.cin[:100], div), "no output": (self.cin, []),
+                 "text": ("cin", div)}
+        for name, (inputs, outputs) in cases.items():
+            with self.subTest(name), self.assertRaises(MeasurementError):
+                bench.division_counts(inputs, outputs)
+
+
+class StaircaseTest(Case):
+    frequencies = (4.0, 5.0, 6.0, 9.0)
+
+    def run_schedule(self, ratio, latency, shift=0):
+        periods = bench.divider_schedule(ratio, self.frequencies, latency)
+        cin = schedule_edges(periods)
+        first = bench.WARMUP_CYCLES + latency + shift
+        return cin, ideal_divider(cin, ratio, first)
+
+    def test_aligned_schedule_passes_every_step(self):
+        for ratio in (16, 21, 24):
+            cin, div = self.run_schedule(ratio, 14)
+            periods = bench.interval_periods(cin, div)
+            np.testing.assert_allclose(1 / periods[:len(self.frequencies)],
+                                       np.array(self.frequencies) * 1e9, rtol=1e-6)
+            passed = bench.check_steps(cin, div, ratio, self.frequencies)
+            self.assertEqual(passed, {f: True for f in self.frequencies})
+
+    def test_misaligned_schedule_tests_nothing(self):
+        # one cycle late, every interval straddles two steps, except at the last step, whose
+        # frequency the tail keeps
+        cin, div = self.run_schedule(20, 14, shift=1)
+        passed = bench.check_steps(cin, div, 20, self.frequencies)
+        self.assertFalse(any(passed[f] for f in self.frequencies[:-1]))
+        self.assertTrue(passed[self.frequencies[-1]])
+
+    def test_one_step_wrong(self):
+        cin, div = self.run_schedule(20, 14)
+        at_six = np.flatnonzero(np.isclose(1 / bench.interval_periods(cin, div), 6e9, rtol=1e-3))[0]
+        broken = np.delete(div, at_six + 1)
+        passed = bench.check_steps(cin, broken, 20, self.frequencies)
+        self.assertTrue(passed[4.0] and passed[5.0])
+        self.assertFalse(passed[6.0])
+
+    def test_highest_and_lowest_passing(self):
+        passed = {4.0: True, 5.0: True, 6.0: False, 7.0: True}
+        reordered = {7.0: True, 6.0: False, 5.0: True, 4.0: True}
+        self.assertEqual(bench.highest_passing(passed), 5.0)
+        self.assertEqual(bench.highest_passing(reordered), 5.0)
+        self.assertEqual(bench.highest_passing({4.0: False, 5.0: True}), 0.0)
+        low = {3.0: True, 2.0: False, 1.0: True}
+        self.assertEqual(bench.lowest_passing(low), 3.0)
+        self.assertEqual(bench.lowest_passing(dict(reversed(list(low.items())))), 3.0)
+        self.assertTrue(np.isnan(bench.lowest_passing({3.0: False, 2.0: True})))
+
+
+class ResetLatencyTest(Case):
+    def test_rising_edges_from_waveforms(self):
+        period = 250e-12
+        cin_up = 100e-12 + np.arange(40) * period
+        release = cin_up[4] + 0.4 * period
+        div_up = cin_up[4 + 14] + DELAY
+        t, cin = square(cin_up, period / 2, stop=cin_up[-1] + period)
+        _, div = square([div_up], period, stop=cin_up[-1] + period)
+        cin_edges = bench.rising_edges(t, cin, 0.7)
+        div_edges = bench.rising_edges(t, div, 0.7)
+        self.assertEqual(bench.reset_latency(cin_edges, div_edges, release), 14)
+        # the output's falling edge, one input period later, would read 15
+        falling = div_up + period + 2.5e-12
+        self.assertEqual(bench.reset_latency(cin_edges, [falling], release), 15)
+
+    def test_no_output_after_release(self):
+        cin = np.arange(40) * 250e-12
+        with self.assertRaises(MeasurementError):
+            bench.reset_latency(cin, [1e-9], 2e-9)
+        with self.assertRaises(MeasurementError):
+            bench.reset_latency(cin, [], 2e-9)
+        with self.assertRaises(MeasurementError):
+            bench.reset_latency(cin[cin > 3e-9], [5e-9], 2e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
