@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from boatswain import measure, spice  # noqa: E402
-import vco_sweep  # noqa: E402
+import ring as ring_bench  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -42,11 +42,12 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def trim_for(gain_hz_per_v, n=N_LOOP):
-    """Pump trim that the logic would choose from the oscillator gain (Icp Kvco / N held)."""
-    # 50 uA at 2.5 GHz/V and N = 20 is the design point (Icp R = 0.6 V)
-    icp = 50e-6 * (2.5e9 / gain_hz_per_v) * (n / 20)
-    return int(min(31, max(0, round(icp / 2e-6 - 8))))
+def trim_for(kvco, cscale, n=N_LOOP):
+    """The trim the logic sets at hand-off for this gain: TRIM = round(18 N / move) - 8, where
+    move is the count change of the 32-cycle coarse burst (nominal 8 uA into C1 + C2)."""
+    volts = 8e-6 * 32 * T_REF / ((6e-12 + 0.2e-12) * cscale)
+    move = kvco * volts * 64 / (8 * F_REF)
+    return int(min(31, max(0, round(18 * n / move) - 8)))
 
 
 def ref_pwl(cycles, vdd, step_cycle=None, step=0.0):
@@ -61,6 +62,39 @@ def ref_pwl(cycles, vdd, step_cycle=None, step=0.0):
 
 def logic_source(name, node, value, vdd):
     return f"V{name} {name}_drv 0 {vdd if value else 0}\nR{name} {name}_drv {node} 1k\n"
+
+
+# ----------------------------------------------------------------------------------------------
+# characterisation at the corner
+
+# gate load of the ring's starving devices on VSP and VSN (AC run of the devices at tt)
+RING_GATE_LOAD_FF = 8.0
+
+
+def characterise(corner, folder):
+    """The band nearest the target at mid control, and its curve from 0 V to vdd."""
+    mid = corner.vdd / 2
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        parts = [pool.submit(ring_bench.simulate, corner, folder / f"mid{k}", bands, [mid])
+                 for k, bands in enumerate(ring_bench.GROUPS)]
+        rows = [row for part in parts for row in part.result()]
+    band = min(rows, key=lambda row: abs(row["f_ghz"] * 1e9 - F_TARGET))["band"]
+
+    levels = ring_bench.control_levels(corner.vdd)
+    curve = sorted(ring_bench.simulate(corner, folder / "curve", [band], levels),
+                   key=lambda row: row["vctrl_v"])
+    vctrl = np.array([row["vctrl_v"] for row in curve])
+    vsn = np.array([row["vsn_v"] for row in curve])
+    freq = np.array([row["f_ghz"] * 1e9 for row in curve])
+    if np.any(np.diff(freq) <= 0) or np.any(np.diff(vsn) <= 0):
+        raise measure.MeasurementError(f"band {band}: frequency or VSN not rising with VCTRL")
+    if not freq[0] < F_TARGET < freq[-1]:
+        raise measure.MeasurementError(f"band {band} does not reach {F_TARGET / 1e9:.2f} GHz")
+    v_lock = float(np.interp(F_TARGET, freq, vctrl))
+    window = (vctrl >= 0.15 - 1e-9) & (vctrl <= corner.vdd - 0.15 + 1e-9)
+    kvco = float(np.polyfit(vctrl[window], freq[window], 1)[0])
+    return {"band": band, "vctrl": v_lock, "kvco": kvco, "curve_vsn": (vsn, freq),
+            "curve_vctrl": (vctrl, freq)}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -93,7 +127,8 @@ def transistor_deck(corner, folder, band, trim, vctrl0):
               "Cclk8 CLK8 0 {0.5f*wire}",
               "Cphok PHOK 0 {0.5f*wire}",
               ".option klu",
-              f".ic v(xpll.vctrl)={vctrl0:.4f} v(xpll.vint)={vctrl0:.4f} " + vco_sweep.ring_kick(vdd, "xpll.xring"),
+              f".ic v(xpll.vctrl)={vctrl0:.4f} v(xpll.vint)={vctrl0:.4f} v(xpll.ring)=0 "
+              f"v(xpll.xring.n1)={vdd} v(xpll.xring.n2)=0",
               ".control",
               "set wr_singlescale", "set wr_vecnames",
               "save v(REF) v(xpll.DIV) v(CLKOUT) v(CLK8) v(xpll.vctrl) i(Vdd) v(PHOK)",
@@ -283,18 +318,18 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     start = time.time()
-    char = vco_sweep.characterise_for_loop(corner, folder / "char", F_TARGET)
+    char = characterise(corner, folder / "char")
     band = char["band"]
     print(f"loop characterisation: band {band}, VCTRL {char['vctrl']:.3f} V for {F_TARGET / 1e9:.2f} GHz, "
           f"gain {char['kvco'] / 1e9:.2f} GHz/V")
-    trim = trim_for(char["kvco"])
+    trim = trim_for(char["kvco"], corner.cscale)
 
     figures = {"band": band, "trim": trim, "kvco_ghz_per_v": char["kvco"] / 1e9}
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         if args.only != "transistor":
             jobs["settling"] = pool.submit(settling_run, corner, folder / "settling", band,
-                                           char["curve_vsn"], char["vsn_load_ff"])
+                                           char["curve_vsn"], RING_GATE_LOAD_FF)
         if args.only != "settling":
             jobs["transistor"] = pool.submit(transistor_run, corner, folder / "transistor", band, trim,
                                              char["vctrl"])
