@@ -7,6 +7,7 @@ the locked corner table and the leaf blocks in spice/.
 import os
 import pathlib
 import subprocess
+import threading
 import tomllib
 
 import numpy as np
@@ -35,6 +36,7 @@ class Corner:
     """The corner a bench runs at: from signoff's environment, or from the corner table."""
 
     def __init__(self, name=None, wire=None):
+        self.lock = threading.Lock()
         env = os.environ
         self.under_signoff = "SIGNOFF_HEADER" in env and name is None
         if self.under_signoff:
@@ -69,6 +71,16 @@ class Corner:
         """Lines that bring in models, corner parameters and the project's blocks."""
         folder = pathlib.Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
+        with self.lock:
+            self._write_files(folder)
+        out = [f".include {self.header}", f".include {self.netlist}"]
+        if not self.wire_in_header:
+            out.append(".param wire=1")
+        for parent in (blocks or []):
+            out.append(f".include {ROOT / 'spice' / (parent + '.sp')}")
+        return "\n".join(out) + "\n"
+
+    def _write_files(self, folder):
         if self.header is None:
             self.header = folder / "header.spice"
             lines = [f"* {self.name}",
@@ -82,12 +94,6 @@ class Corner:
             leaf = [b for b in LEAF_BLOCKS if (ROOT / "spice" / f"{b}.sp").exists()]
             self.netlist.write_text("".join(
                 (ROOT / "spice" / f"{b}.sp").read_text() + "\n" for b in leaf))
-        out = [f".include {self.header}", f".include {self.netlist}"]
-        if not self.wire_in_header:
-            out.append(".param wire=1")
-        for parent in (blocks or []):
-            out.append(f".include {ROOT / 'spice' / (parent + '.sp')}")
-        return "\n".join(out) + "\n"
 
 
 def run(deck, folder, name="run", timeout=None):
