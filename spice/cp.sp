@@ -1,0 +1,154 @@
+* Boatswain-clock charge pump
+.subckt cp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBN IBP VMID VCTRL VINT
+
+* bias inputs, 0.5 uA a fin
+Nibn IBN IBN VSS VSS nmos_lvt nfin=20 l=80n
+Nibp IBP IBP VDD VDD pmos_lvt nfin=20 l=80n
+
+* trim inputs
+Ntrim0p trimb0 TRIM0 VDD VDD pmos_lvt nfin=1 l=20n
+Ntrim0n trimb0 TRIM0 VSS VSS nmos_lvt nfin=1 l=20n
+Ntrim1p trimb1 TRIM1 VDD VDD pmos_lvt nfin=1 l=20n
+Ntrim1n trimb1 TRIM1 VSS VSS nmos_lvt nfin=1 l=20n
+Ntrim2p trimb2 TRIM2 VDD VDD pmos_lvt nfin=1 l=20n
+Ntrim2n trimb2 TRIM2 VSS VSS nmos_lvt nfin=1 l=20n
+Ntrim3p trimb3 TRIM3 VDD VDD pmos_lvt nfin=1 l=20n
+Ntrim3n trimb3 TRIM3 VSS VSS nmos_lvt nfin=1 l=20n
+Ntrim4p trimb4 TRIM4 VDD VDD pmos_lvt nfin=1 l=20n
+Ntrim4n trimb4 TRIM4 VSS VSS nmos_lvt nfin=1 l=20n
+
+* Trim DAC, 0.5 uA (8 + TRIM) out of the UP reference. Each leg is switched at
+* its gate, so no switch sits in series with the mirror.
+Ndac8 pu IBN VSS VSS nmos_lvt nfin=8 l=80n
+Ndac0 pu dacg0 VSS VSS nmos_lvt nfin=1 l=80n
+Ndac1 pu dacg1 VSS VSS nmos_lvt nfin=2 l=80n
+Ndac2 pu dacg2 VSS VSS nmos_lvt nfin=4 l=80n
+Ndac3 pu dacg3 VSS VSS nmos_lvt nfin=8 l=80n
+Ndac4 pu dacg4 VSS VSS nmos_lvt nfin=16 l=80n
+Non0 dacg0 trimb0 IBN VDD pmos_slvt nfin=1 l=20n
+Non1 dacg1 trimb1 IBN VDD pmos_slvt nfin=1 l=20n
+Non2 dacg2 trimb2 IBN VDD pmos_slvt nfin=1 l=20n
+Non3 dacg3 trimb3 IBN VDD pmos_slvt nfin=1 l=20n
+Non4 dacg4 trimb4 IBN VDD pmos_slvt nfin=1 l=20n
+Noff0 dacg0 trimb0 VSS VSS nmos_lvt nfin=1 l=20n
+Noff1 dacg1 trimb1 VSS VSS nmos_lvt nfin=1 l=20n
+Noff2 dacg2 trimb2 VSS VSS nmos_lvt nfin=1 l=20n
+Noff3 dacg3 trimb3 VSS VSS nmos_lvt nfin=1 l=20n
+Noff4 dacg4 trimb4 VSS VSS nmos_lvt nfin=1 l=20n
+
+* UP reference, a quarter of the source. The always-on device repeats the
+* steering switch drop, so that the reference sees about the source's drain
+* voltage at mid supply.
+Npu pu_d pu VDD VDD pmos_rvt nfin=8 l=40n
+Npurep pu VSS pu_d VDD pmos_slvt nfin=4 l=20n
+
+* UP source, 16 devices against mismatch
+Nup0 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup1 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup2 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup3 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup4 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup5 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup6 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup7 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup8 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup9 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup10 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup11 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup12 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup13 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup14 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup15 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+
+* DN source, gate from the servo
+Ndn0 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn1 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn2 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn3 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn4 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn5 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn6 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn7 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn8 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn9 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn10 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn11 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn12 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn13 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn14 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn15 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+
+* steering switches, output or idle
+Nupo VCTRL UPB up_x VDD pmos_slvt nfin=16 l=20n
+Nupi vrep UP up_x VDD pmos_slvt nfin=16 l=20n
+Ndno VCTRL DN dn_y VSS nmos_lvt nfin=8 l=20n
+Ndni vrep DNB dn_y VSS nmos_lvt nfin=8 l=20n
+
+* Replica servo. It holds the idle node at VCTRL by moving the DN gate, so
+* the DN current equals the UP current at the control voltage whatever the
+* mismatch of the two sources. NMOS pair for the top of the window.
+Nna na vrep ntail VSS nmos_lvt nfin=2 l=40n
+Nnb vbn VINT ntail VSS nmos_lvt nfin=2 l=40n
+Nntail ntail IBN VSS VSS nmos_lvt nfin=1 l=80n
+Nnla na na VDD VDD pmos_lvt nfin=1 l=40n
+Nnlb vbn na VDD VDD pmos_lvt nfin=1 l=40n
+
+* PMOS pair for the bottom, folded through mirrors to the same output
+Npa pda vrep ptail VDD pmos_lvt nfin=2 l=40n
+Npb pdb VINT ptail VDD pmos_lvt nfin=2 l=40n
+Nptail ptail IBP VDD VDD pmos_lvt nfin=1 l=80n
+Npda pda pda VSS VSS nmos_slvt nfin=1 l=40n
+Npdb pdb pdb VSS VSS nmos_slvt nfin=1 l=40n
+Npdao vbn pda VSS VSS nmos_slvt nfin=1 l=40n
+Npdbo pz pdb VSS VSS nmos_slvt nfin=1 l=40n
+Npz pz pz VDD VDD pmos_lvt nfin=1 l=40n
+Npzo vbn pz VDD VDD pmos_lvt nfin=1 l=40n
+* Servo compensation. The idle node capacitor holds the idle branch through
+* the few picoseconds when only one source is steered to VCTRL. The lag
+* network at the DN gate sets the servo crossover near 35 MHz.
+Crep vrep VSS {2p*cscale}
+Rz vbn vbn_z {12k*rscale}
+Cbn vbn_z VSS {4p*cscale}
+
+* coarse pair into VINT, 8 uA
+Nup2p up2b UP2 VDD VDD pmos_lvt nfin=1 l=20n
+Nup2n up2b UP2 VSS VSS nmos_lvt nfin=1 l=20n
+Ndn2p dn2b DN2 VDD VDD pmos_lvt nfin=1 l=20n
+Ndn2n dn2b DN2 VSS VSS nmos_lvt nfin=1 l=20n
+Ndn2ip dn2i dn2b VDD VDD pmos_lvt nfin=1 l=20n
+Ndn2in dn2i dn2b VSS VSS nmos_lvt nfin=1 l=20n
+Ncup cup IBP VDD VDD pmos_lvt nfin=16 l=80n
+Ncupsw VINT up2b cup VDD pmos_lvt nfin=2 l=20n
+Ncdn cdn IBN VSS VSS nmos_lvt nfin=16 l=80n
+Ncdnsw VINT dn2i cdn VSS nmos_lvt nfin=2 l=20n
+
+* wire loads
+Cw1 trimb0 VSS {0.15f*wire}
+Cw2 trimb1 VSS {0.15f*wire}
+Cw3 trimb2 VSS {0.15f*wire}
+Cw4 trimb3 VSS {0.15f*wire}
+Cw5 trimb4 VSS {0.15f*wire}
+Cw6 dacg0 VSS {0.15f*wire}
+Cw7 dacg1 VSS {0.15f*wire}
+Cw8 dacg2 VSS {0.15f*wire}
+Cw9 dacg3 VSS {0.15f*wire}
+Cw10 dacg4 VSS {0.15f*wire}
+Cw11 pu_d VSS {0.15f*wire}
+Cw12 pu VSS {0.15f*wire}
+Cw13 up_x VSS {0.15f*wire}
+Cw14 dn_y VSS {0.15f*wire}
+Cw15 vbn VSS {0.15f*wire}
+Cw16 vrep VSS {0.15f*wire}
+Cw17 na VSS {0.15f*wire}
+Cw18 ntail VSS {0.15f*wire}
+Cw19 pda VSS {0.15f*wire}
+Cw20 pdb VSS {0.15f*wire}
+Cw21 ptail VSS {0.15f*wire}
+Cw22 pz VSS {0.15f*wire}
+Cw23 up2b VSS {0.15f*wire}
+Cw24 dn2b VSS {0.15f*wire}
+Cw25 dn2i VSS {0.15f*wire}
+Cw26 cup VSS {0.15f*wire}
+Cw27 cdn VSS {0.15f*wire}
+Cw28 vbn_z VSS {0.15f*wire}
+.ends cp

@@ -1,0 +1,130 @@
+* Boatswain-clock phase-frequency detector
+.subckt pfd VDD VSS REF DIV PFD_EN UP UPB DN DNB PHOK
+
+* enable input
+Nenp enb PFD_EN VDD VDD pmos_lvt nfin=1 l=20n
+Nenn enb PFD_EN VSS VSS nmos_lvt nfin=1 l=20n
+
+* reset, (UP and DN) or not enabled
+Naoip1 aoi_s up_n VDD VDD pmos_lvt nfin=2 l=20n
+Naoip2 aoi_s dn_n VDD VDD pmos_lvt nfin=2 l=20n
+Naoip3 rstb enb aoi_s VDD pmos_lvt nfin=2 l=20n
+Naoin1 rstb up_n aoi_m VSS nmos_lvt nfin=1 l=20n
+Naoin2 aoi_m dn_n VSS VSS nmos_lvt nfin=1 l=20n
+Naoin3 rstb enb VSS VSS nmos_lvt nfin=1 l=20n
+* the reset driver sets most of the 30 to 60 ps reset pulse
+Nrstp rst rstb VDD VDD pmos_lvt nfin=3 l=20n
+Nrstn rst rstb VSS VSS nmos_lvt nfin=1 l=20n
+
+* REF half, TSPC with reset
+Nup_arm_p1 up_s rst VDD VDD pmos_lvt nfin=1 l=20n
+Nup_arm_p2 up_a REF up_s VDD pmos_lvt nfin=1 l=20n
+Nup_arm_n up_a rst VSS VSS nmos_lvt nfin=1 l=20n
+Nup_clr up_b up_a VDD VDD pmos_lvt nfin=2 l=20n
+Nup_set1 up_b up_a up_m VSS nmos_lvt nfin=2 l=20n
+Nup_set2 up_m REF VSS VSS nmos_lvt nfin=2 l=20n
+* keeper, holds up_b while REF is low, so the operating point is defined
+Nup_keep up_b up_n VDD VDD pmos_rvt nfin=1 l=40n
+Nup_keepn up_b up_n VSS VSS nmos_rvt nfin=1 l=40n
+
+* DIV half, the same
+Ndn_arm_p1 dn_s rst VDD VDD pmos_lvt nfin=1 l=20n
+Ndn_arm_p2 dn_a DIV dn_s VDD pmos_lvt nfin=1 l=20n
+Ndn_arm_n dn_a rst VSS VSS nmos_lvt nfin=1 l=20n
+Ndn_clr dn_b dn_a VDD VDD pmos_lvt nfin=2 l=20n
+Ndn_set1 dn_b dn_a dn_m VSS nmos_lvt nfin=2 l=20n
+Ndn_set2 dn_m DIV VSS VSS nmos_lvt nfin=2 l=20n
+Ndn_keep dn_b dn_n VDD VDD pmos_rvt nfin=1 l=40n
+Ndn_keepn dn_b dn_n VSS VSS nmos_rvt nfin=1 l=40n
+
+* Complementary outputs. The true output goes through a resistor in place
+* of an inverter, so that each pair crosses at one time and the pump
+* switches make before they break. A pass gate here stops the operating
+* point at ff_cold (the model returns NaN).
+Nupn1p up_n up_b VDD VDD pmos_lvt nfin=2 l=20n
+Nupn1n up_n up_b VSS VSS nmos_lvt nfin=1 l=20n
+Nupbp UPB up_n VDD VDD pmos_lvt nfin=2 l=20n
+Nupbn UPB up_n VSS VSS nmos_lvt nfin=4 l=20n
+Rupt up_b up_t {8k*rscale}
+Nupp UP up_t VDD VDD pmos_lvt nfin=2 l=20n
+Nupn UP up_t VSS VSS nmos_lvt nfin=4 l=20n
+Ndnn1p dn_n dn_b VDD VDD pmos_lvt nfin=2 l=20n
+Ndnn1n dn_n dn_b VSS VSS nmos_lvt nfin=1 l=20n
+Ndnbp DNB dn_n VDD VDD pmos_lvt nfin=6 l=20n
+Ndnbn DNB dn_n VSS VSS nmos_lvt nfin=2 l=20n
+Rdnt dn_b dn_t {8k*rscale}
+Ndnp DN dn_t VDD VDD pmos_lvt nfin=6 l=20n
+Ndnn DN dn_t VSS VSS nmos_lvt nfin=2 l=20n
+
+* Phase window. The flop is clocked one window after the first rising edge
+* of REF or DIV and samples whether both are high by then. It works on the
+* inputs, not on UP and DN, because a 30 ps pulse would not pass the window
+* delay.
+Nidlep1 idle_s REF VDD VDD pmos_lvt nfin=1 l=20n
+Nidlep2 idle DIV idle_s VDD pmos_lvt nfin=1 l=20n
+Nidlen1 idle REF VSS VSS nmos_lvt nfin=1 l=20n
+Nidlen2 idle DIV VSS VSS nmos_lvt nfin=1 l=20n
+Nwin1p win1 idle VDD VDD pmos_lvt nfin=1 l=20n
+Nwin1n win1 idle VSS VSS nmos_lvt nfin=1 l=20n
+* window delay
+Cwin win1 VSS {3f*cscale}
+Nwin2p win2 win1 VDD VDD pmos_lvt nfin=1 l=20n
+Nwin2n win2 win1 VSS VSS nmos_lvt nfin=1 l=20n
+Nwin3p sample win2 VDD VDD pmos_lvt nfin=1 l=20n
+Nwin3n sample win2 VSS VSS nmos_lvt nfin=1 l=20n
+Napartp apart REF VDD VDD pmos_lvt nfin=1 l=20n
+Napartp2 apart DIV VDD VDD pmos_lvt nfin=1 l=20n
+Napartn1 apart REF apart_m VSS nmos_lvt nfin=1 l=20n
+Napartn2 apart_m DIV VSS VSS nmos_lvt nfin=1 l=20n
+Nbothp both apart VDD VDD pmos_lvt nfin=1 l=20n
+Nbothn both apart VSS VSS nmos_lvt nfin=1 l=20n
+
+* window flop, TSPC, D = both on the rising edge of sample
+Nff1p1 ff_s1 both VDD VDD pmos_lvt nfin=1 l=20n
+Nff1p2 ff_x sample ff_s1 VDD pmos_lvt nfin=1 l=20n
+Nff1n ff_x both VSS VSS nmos_lvt nfin=1 l=20n
+Nff2p ff_y sample VDD VDD pmos_lvt nfin=1 l=20n
+Nff2n1 ff_y ff_x ff_s2 VSS nmos_lvt nfin=1 l=20n
+Nff2n2 ff_s2 sample VSS VSS nmos_lvt nfin=1 l=20n
+Nff3p ff_qb ff_y VDD VDD pmos_lvt nfin=2 l=20n
+Nff3n1 ff_qb sample ff_s3 VSS nmos_lvt nfin=2 l=20n
+Nff3n2 ff_s3 ff_y VSS VSS nmos_lvt nfin=2 l=20n
+Nphokp PHOK ff_qb VDD VDD pmos_lvt nfin=1 l=20n
+Nphokn PHOK ff_qb VSS VSS nmos_lvt nfin=1 l=20n
+* weak keeper, the flop output is held for the whole reference cycle
+Nkeepp ff_qb PHOK VDD VDD pmos_rvt nfin=1 l=40n
+Nkeepn ff_qb PHOK VSS VSS nmos_rvt nfin=1 l=40n
+
+* wire loads
+Cw1 enb VSS {0.15f*wire}
+Cw2 aoi_s VSS {0.15f*wire}
+Cw3 aoi_m VSS {0.15f*wire}
+Cw4 rstb VSS {0.15f*wire}
+Cw5 rst VSS {0.15f*wire}
+Cw6 up_s VSS {0.15f*wire}
+Cw7 up_a VSS {0.15f*wire}
+Cw8 up_b VSS {0.15f*wire}
+Cw9 up_m VSS {0.15f*wire}
+Cw10 dn_s VSS {0.15f*wire}
+Cw11 dn_a VSS {0.15f*wire}
+Cw12 dn_b VSS {0.15f*wire}
+Cw13 dn_m VSS {0.15f*wire}
+Cw14 idle_s VSS {0.15f*wire}
+Cw15 idle VSS {0.15f*wire}
+Cw16 win1 VSS {0.15f*wire}
+Cw17 win2 VSS {0.15f*wire}
+Cw18 sample VSS {0.15f*wire}
+Cw19 ff_s1 VSS {0.15f*wire}
+Cw20 ff_x VSS {0.15f*wire}
+Cw21 ff_y VSS {0.15f*wire}
+Cw22 ff_s2 VSS {0.15f*wire}
+Cw23 ff_qb VSS {0.15f*wire}
+Cw24 ff_s3 VSS {0.15f*wire}
+Cw25 up_n VSS {0.15f*wire}
+Cw26 up_t VSS {0.15f*wire}
+Cw27 dn_n VSS {0.15f*wire}
+Cw28 dn_t VSS {0.15f*wire}
+Cw29 apart VSS {0.15f*wire}
+Cw30 apart_m VSS {0.15f*wire}
+Cw31 both VSS {0.15f*wire}
+.ends pfd
