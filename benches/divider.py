@@ -155,8 +155,8 @@ def supply(name, node, level):
     return f"V{name} {node} 0 pwl(0 0 {RAMP:.3e} {level})"
 
 
-def driver_lines(source, node, supply):
-    return [f"Ndrvp{node} {node} {source} {supply} {supply} pmos_lvt nfin={DRIVER_PFIN} l=20n",
+def driver_lines(source, node, rail):
+    return [f"Ndrvp{node} {node} {source} {rail} {rail} pmos_lvt nfin={DRIVER_PFIN} l=20n",
             f"Ndrvn{node} {node} {source} 0 0 nmos_lvt nfin={DRIVER_NFIN} l=20n",
             f"Cw{node} {node} 0 {{0.5f*wire}}"]
 
@@ -181,11 +181,11 @@ def divider_schedule(ratio, frequencies, latency):
     return periods
 
 
-def divider_deck(corner, folder, ratio, frequencies, latency):
+def divider_deck(corner, folder, ratio, frequencies, latency, release_phase=RELEASE_PHASE):
     vdd = corner.vdd
     periods = divider_schedule(ratio, frequencies, latency)
     points, starts, tstop = clock_points(periods, vdd)
-    release = starts[WARMUP_CYCLES] + RELEASE_PHASE * periods[WARMUP_CYCLES]
+    release = starts[WARMUP_CYCLES] + release_phase * periods[WARMUP_CYCLES]
     p = ratio - 16
     lines = [f"* divider bench, N = {ratio}, {corner.name}",
              corner.include_lines(folder, blocks=["divider"]),
@@ -275,8 +275,9 @@ def load(folder, name, columns, tstop):
     return data
 
 
-def run_divider(corner, folder, ratio, frequencies, latency):
-    deck, release, tstop = divider_deck(corner, folder, ratio, frequencies, latency)
+def run_divider(corner, folder, ratio, frequencies, latency, release_phase=RELEASE_PHASE):
+    deck, release, tstop = divider_deck(corner, folder, ratio, frequencies, latency,
+                                        release_phase)
     name = f"divider_n{ratio}"
     simulate(deck, folder, name)
     data = load(folder, name, 3, tstop)
@@ -299,11 +300,11 @@ def run_divider(corner, folder, ratio, frequencies, latency):
     return result
 
 
-def divider_ratio(corner, folder, ratio, frequencies):
+def divider_ratio(corner, folder, ratio, frequencies, release_phase=RELEASE_PHASE):
     """One ratio over the sweep; a second run when the reset latency differs from the guess."""
-    result = run_divider(corner, folder, ratio, frequencies, LATENCY_GUESS)
+    result = run_divider(corner, folder, ratio, frequencies, LATENCY_GUESS, release_phase)
     if "passed" not in result:
-        result = run_divider(corner, folder, ratio, frequencies, result["latency"])
+        result = run_divider(corner, folder, ratio, frequencies, result["latency"], release_phase)
     if "passed" not in result:
         raise BenchError(f"N = {ratio}: the reset latency moved between runs")
     return result
@@ -342,17 +343,17 @@ def crossing(name, wire=None):
     return corner
 
 
-def sweep(corner, folder, low=False, steps=None):
+def sweep(corner, folder, low=False, steps=None, ratios=None, release_phase=RELEASE_PHASE):
     frequencies = LOW_GHZ if low else DIVIDER_GHZ
     prescaler_steps = LOW_GHZ if low else PRESCALER_GHZ
     if steps:
         frequencies = prescaler_steps = tuple(steps)
-    ratios = LOW_RATIOS if low else RATIOS
+    ratios = tuple(ratios or (LOW_RATIOS if low else RATIOS))
     figures = {}
     # the corner's header and cell netlist are written once, before the workers share them
     corner.include_lines(folder, blocks=["divider"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {pool.submit(divider_ratio, corner, folder, n, frequencies): n
+        jobs = {pool.submit(divider_ratio, corner, folder, n, frequencies, release_phase): n
                 for n in sorted(ratios, reverse=True)}
         prescaler = pool.submit(run_prescaler, corner, folder, prescaler_steps,
                                 "prescaler_low" if low else "prescaler")
@@ -368,8 +369,9 @@ def sweep(corner, folder, low=False, steps=None):
         figures["prescaler_fmax_ghz"] = highest_passing(pre["passed"])
         figures["outbuf_fmax_ghz"] = highest_passing(pre["outbuf_passed"])
         for n in LATENCY_RATIOS:
-            figures[f"reset_latency_cycles_n{n}"] = results[n]["latency"]
-        if POWER_GHZ in frequencies:
+            if n in results:
+                figures[f"reset_latency_cycles_n{n}"] = results[n]["latency"]
+        if POWER_GHZ in frequencies and set(ratios) == set(RATIOS):
             figures["divider_power_uw"] = max(results[n]["power_uw"] for n in ratios)
             figures["prescaler_power_uw"] = pre["prescaler_power_uw"]
             figures["outbuf_power_uw"] = pre["outbuf_power_uw"]
@@ -397,6 +399,10 @@ def main():
                         help="sweep downwards for the lowest working frequency instead")
     parser.add_argument("--steps", type=lambda text: [float(f) for f in text.split(",")],
                         help="input frequencies in GHz, in sweep order, instead of the default")
+    parser.add_argument("--ratios", type=lambda text: [int(n) for n in text.split(",")],
+                        help="division ratios to run instead of 16 to 24")
+    parser.add_argument("--release-phase", type=float, default=RELEASE_PHASE,
+                        help="DIV_RST release, as a share of the period after a CIN rising edge")
     args = parser.parse_args()
 
     if args.crossing:
@@ -414,7 +420,8 @@ def main():
 
     start = time.time()
     try:
-        figures = sweep(corner, folder, low=args.low, steps=args.steps)
+        figures = sweep(corner, folder, low=args.low, steps=args.steps, ratios=args.ratios,
+                        release_phase=args.release_phase)
     except (spice.SimulationError, measure.MeasurementError, BenchError) as exc:
         print(f"divider bench failed: {exc}", file=sys.stderr)
         return 1
