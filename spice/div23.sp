@@ -1,7 +1,7 @@
 * TSPC 2/3 cell of the modulus chain
 .subckt div23 VDD VSS CIN MODIN P RST OUT MODOUT
 
-* logic inputs
+* logic inputs, static, one fin; P is inverted twice because the MOD stage needs it true
 NpPB PB P VDD VDD pmos_lvt nfin=1 l=20n
 NnPB PB P VSS VSS nmos_lvt nfin=1 l=20n
 NpPI PI PB VDD VDD pmos_lvt nfin=1 l=20n
@@ -9,12 +9,13 @@ NnPI PI PB VSS VSS nmos_lvt nfin=1 l=20n
 NpRB RSTB RST VDD VDD pmos_lvt nfin=1 l=20n
 NnRB RSTB RST VSS VSS nmos_lvt nfin=1 l=20n
 
-* output flop, next OUT = NOR(OUT, MOD)
+* output flop, next OUT = NOR(OUT, MOD), two fins for the first cell at CIN
 NpA1a A1U OUTB VDD VDD pmos_lvt nfin=2 l=20n
 NpA1b A1U MODB VDD VDD pmos_lvt nfin=2 l=20n
 NpA1c A1 CIN A1U VDD pmos_lvt nfin=2 l=20n
 NnA1a A1 OUTB A1D VSS nmos_lvt nfin=2 l=20n
 NnA1b A1D MODB VSS VSS nmos_lvt nfin=2 l=20n
+* clock device next to OUTB, so OUTB is cut off from its stack while CIN is low
 NpA2 A2 CIN VDD VDD pmos_lvt nfin=2 l=20n
 NnA2a A2 A1 A2D VSS nmos_lvt nfin=2 l=20n
 NnA2b A2D CIN VSS VSS nmos_lvt nfin=2 l=20n
@@ -22,6 +23,7 @@ NpA3 OUTB A2 VDD VDD pmos_lvt nfin=2 l=20n
 NnA3a OUTB CIN A3D VSS nmos_lvt nfin=2 l=20n
 NnA3b A3D A2 A3R VSS nmos_lvt nfin=2 l=20n
 NnA3c A3R RSTB VSS VSS nmos_lvt nfin=2 l=20n
+* reset pull-up, one fin, it only has to win against a cut-off stack
 NpA3r OUTB RSTB VDD VDD pmos_lvt nfin=1 l=20n
 
 * modulus flop, next MOD = (not OUT and not MOD and MODIN) or (MODOUT and P)
@@ -31,6 +33,7 @@ NpB1c B1U MODIN VDD VDD pmos_lvt nfin=2 l=20n
 NpB1d B1V MODOUT B1U VDD pmos_lvt nfin=2 l=20n
 NpB1e B1V PI B1U VDD pmos_lvt nfin=2 l=20n
 NpB1f B1 CIN B1V VDD pmos_lvt nfin=2 l=20n
+* slow MODIN and static P at the top of their stacks, against charge sharing into B1
 NnB1a B1 MODIN B1D1 VSS nmos_lvt nfin=2 l=20n
 NnB1b B1D1 MODB B1D2 VSS nmos_lvt nfin=2 l=20n
 NnB1c B1D2 OUTB VSS VSS nmos_lvt nfin=2 l=20n
@@ -43,13 +46,15 @@ NpB3 MODB B2 VDD VDD pmos_lvt nfin=2 l=20n
 NnB3a MODB CIN B3D VSS nmos_lvt nfin=2 l=20n
 NnB3b B3D B2 B3R VSS nmos_lvt nfin=2 l=20n
 NnB3c B3R RSTB VSS VSS nmos_lvt nfin=2 l=20n
+* reset pull-up
 NpB3r MODB RSTB VDD VDD pmos_lvt nfin=1 l=20n
 
-* outputs
+* MODOUT = OUT and MOD, light pull-down for the series pull-up
 NpM1 MU OUTB VDD VDD pmos_lvt nfin=2 l=20n
 NpM2 MODOUT MODB MU VDD pmos_lvt nfin=2 l=20n
 NnM1 MODOUT OUTB VSS VSS nmos_lvt nfin=1 l=20n
 NnM2 MODOUT MODB VSS VSS nmos_lvt nfin=1 l=20n
+* OUT drives the next cell's clock
 NpO OUT OUTB VDD VDD pmos_lvt nfin=2 l=20n
 NnO OUT OUTB VSS VSS nmos_lvt nfin=2 l=20n
 

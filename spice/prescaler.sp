@@ -1,7 +1,7 @@
 * TSPC divide-by-8 prescaler for the frequency counter
 .subckt prescaler VDD VSS CIN CLK8
 
-* stage 1, Q1 is the inverted state
+* stage 1, Q1 is the inverted state; two fins throughout for a 12 GHz first stage
 Np1a S1AU Q1 VDD VDD pmos_lvt nfin=2 l=20n
 Np1b S1A CIN S1AU VDD pmos_lvt nfin=2 l=20n
 Nn1a S1A Q1 VSS VSS nmos_lvt nfin=2 l=20n
@@ -34,7 +34,7 @@ Np3d Q3 S3B VDD VDD pmos_lvt nfin=2 l=20n
 Nn3d Q3 Q2 S3CD VSS nmos_lvt nfin=2 l=20n
 Nn3e S3CD S3B VSS VSS nmos_lvt nfin=2 l=20n
 
-* output inverter
+* output inverter for the counter's clock line
 NpO CLK8 Q3 VDD VDD pmos_lvt nfin=2 l=20n
 NnO CLK8 Q3 VSS VSS nmos_lvt nfin=2 l=20n
 
