@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Ring bench: bias, V-to-I, ring and buffer over every band and the whole control range."""
+import argparse
+import concurrent.futures
+import csv
+import os
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from boatswain import measure, spice  # noqa: E402
+
+BANDS = list(range(16))
+GROUPS = [BANDS[0::2], BANDS[1::2]]
+# TSPC nets of the divider at ff_cold can stall ngspice while the ring is still slow, so a run
+# that stops on "timestep too small" is repeated with a smaller step and then with gear.
+NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
+
+# schedule (s)
+T_ENABLE = 2e-9
+T_BIAS = 52e-9
+T_BAND = 0.3e-9
+T_SETTLE = 0.65e-9
+T_EDGE = 25e-12
+T_CTRL_EDGE = 100e-12
+T_RAMP = 50e-12
+T_RESET = 3e-9
+MIN_EDGES = 3
+
+# Windows hold four periods of each band at zero control at typical, so at least three whole
+# periods where the ring runs slowest.
+F_ZERO_GHZ = (2.57, 6.20)
+
+SUPPLIES = ["bias", "v2i", "ring", "vcobuf", "loads"]
+VCO_BLOCKS = ["bias", "v2i", "ring", "vcobuf"]
+
+
+def control_levels(vdd):
+    return [0.0, 0.15, 0.25, vdd / 2, 0.45, vdd - 0.15, vdd]
+
+
+def window(band):
+    low, high = F_ZERO_GHZ
+    return 4 / (low * (high / low) ** (band / 15) * 1e9)
+
+
+def schedule(bands, levels):
+    """Measurement windows in order: (band, level index, start, stop); the control steps
+    through its levels up and down in turn so that no step crosses the whole range."""
+    windows = []
+    t = T_BIAS
+    for k, band in enumerate(bands):
+        order = range(len(levels)) if k % 2 == 0 else range(len(levels) - 1, -1, -1)
+        t += T_BAND
+        for index in order:
+            t += T_SETTLE
+            windows.append((band, index, t, t + window(band)))
+            t += window(band)
+    return windows, t
+
+
+def pwl(points):
+    if len(points) == 1:
+        return f"{points[0][1]:.6g}"
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def stepped(initial, changes, edge=T_EDGE):
+    """PWL points holding `initial` and moving to each (time, value) with a ramp."""
+    points = [(0.0, initial)]
+    value = initial
+    for t, new in changes:
+        if new != value:
+            points += [(t, value), (t + edge, new)]
+            value = new
+    return points
+
+
+def deck(corner, folder, bands, levels):
+    windows, t_stop = schedule(bands, levels)
+    vdd = corner.vdd
+
+    # control voltage and band bits, changed at the start of each settling interval
+    vctrl_changes, band_changes = [], []
+    for band, index, start, _ in windows:
+        vctrl_changes.append((start - T_SETTLE, levels[index]))
+    for k, band in enumerate(bands):
+        first = next(w for w in windows if w[0] == band)
+        band_changes.append((first[2] - T_SETTLE - T_BAND, band))
+    first_level = levels[windows[0][1]]
+
+    lines = [f"* ring bench, bands {bands[0]} to {bands[-1]}",
+             corner.include_lines(folder, blocks=["divider"]).rstrip()]
+    for name in SUPPLIES:
+        lines.append(f"V{name} vdd_{name} 0 {pwl([(0, 0), (T_RAMP, vdd)])}")
+
+    lines += ["",
+              "* blocks under test",
+              "Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
+              "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
+              "Xring vdd_ring 0 VSP VSN BAND0 BAND1 BAND2 BAND3 RING ring",
+              "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf",
+              "",
+              "* next stages",
+              "Xdivider vdd_loads 0 OUTA P0 P1 P2 P3 DIV_RST DIV divider",
+              "Xprescaler vdd_loads 0 OUTB CLK8 prescaler",
+              "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
+              "Cclkout CLKOUT 0 20f",
+              "Cw_clkout CLKOUT 0 {2f*wire}",
+              "Cdiv DIV 0 0.3f",
+              "Cclk8 CLK8 0 0.3f",
+              "",
+              "* the pump's reference diodes on IBN and IBP",
+              "Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n",
+              "Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n",
+              "",
+              "* logic inputs through 1 kOhm",
+              f"Ven en_drive 0 {pwl([(0, 0), (T_ENABLE, 0), (T_ENABLE + T_EDGE, vdd)])}",
+              "Ren en_drive BIAS_EN 1k",
+              "Vp0 p0_drive 0 0", "Vp1 p1_drive 0 0", f"Vp2 p2_drive 0 {pwl([(0, 0), (T_RAMP, vdd)])}",
+              "Vp3 p3_drive 0 0",
+              f"Vrst rst_drive 0 {pwl([(0, 0), (T_RAMP, vdd), (T_RESET, vdd), (T_RESET + T_EDGE, 0)])}"]
+    for bit in range(4):
+        lines.append(f"Rp{bit} p{bit}_drive P{bit} 1k")
+    lines.append("Rrst rst_drive DIV_RST 1k")
+    for bit in range(4):
+        changes = [(t, vdd * ((band >> bit) & 1)) for t, band in band_changes]
+        points = stepped(0.0, changes)
+        lines.append(f"Vband{bit} band{bit}_drive 0 {pwl(points)}")
+        lines.append(f"Rband{bit} band{bit}_drive BAND{bit} 1k")
+    # An ideal step on the V-to-I gates stalled ngspice at tt and ff_cold, so the control
+    # voltage comes through a small RC like the loop filter's output.
+    lines += ["", "* control voltage",
+              f"Vctrl vctrl_drive 0 {pwl(stepped(first_level, vctrl_changes, T_CTRL_EDGE))}",
+              "Rctrl vctrl_drive VCTRL 1k", "Cctrl VCTRL 0 50f", "",
+              "* wires between blocks"]
+    for net in ["BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN", "BAND0", "BAND1",
+                "BAND2", "BAND3", "RING", "OUTA", "OUTB", "OUTC", "DIV", "CLK8", "P0", "P1", "P2",
+                "P3", "DIV_RST"]:
+        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
+
+    # The operating point of the whole deck does not converge reliably (divider and ring), so
+    # the run starts from zero supplies with the ring in a set state and the divider in reset.
+    lines += ["", f".ic v(RING)=0 v(xring.n1)={vdd} v(xring.n2)=0"]
+
+    vectors = ["v(CLKOUT)", "v(VSP)", "v(VSN)"] + [f"i(V{name})" for name in SUPPLIES]
+    lines += ["", ".options method={method}", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {t_stop:.6g} 0 {{max_step}} uic",
+              f"wrdata {folder}/ring.txt " + " ".join(vectors),
+              "echo ANALYSIS_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows, t_stop, len(vectors)
+
+
+def run_with_fallback(text, folder, name):
+    for attempt, (method, max_step) in enumerate(NUMERICS):
+        try:
+            return spice.run(text.replace("{method}", method).replace("{max_step}", max_step),
+                             folder, name)
+        except spice.SimulationError:
+            log = pathlib.Path(folder) / f"{name}.log"
+            stalled = log.exists() and "timestep too small" in log.read_text().lower()
+            if not stalled or attempt == len(NUMERICS) - 1:
+                raise
+            print(f"{folder.name}: timestep too small at {method} {max_step}, run again", file=sys.stderr)
+
+
+def simulate(corner, folder, bands, levels):
+    text, windows, t_stop, columns = deck(corner, folder, bands, levels)
+    run_with_fallback(text, folder, "ring")
+    data = spice.read_table(folder / "ring.txt", columns)
+    if data[-1, 0] < t_stop - 1e-12:
+        raise spice.SimulationError(f"{folder}: data end at {data[-1, 0]:.6g} s, before {t_stop:.6g} s")
+    t = data[:, 0]
+    rising = measure.edges(t, data[:, 1], corner.vdd / 2, "rise")
+
+    rows = []
+    for band, index, start, stop in windows:
+        inside = rising[(rising >= start) & (rising <= stop)]
+        if inside.size < MIN_EDGES:
+            raise measure.MeasurementError(
+                f"band {band}, VCTRL {levels[index]:.3f} V: {inside.size} CLKOUT edges in the window")
+        frequency = measure.frequency(inside)
+        span = (t >= inside[0]) & (t <= inside[-1])
+        currents = {name: measure.average_power(t, -data[:, 4 + k], 1.0, inside[0], inside[-1])
+                    for k, name in enumerate(SUPPLIES)}
+        rows.append({"band": band, "vctrl_v": levels[index],
+                     "vsp_v": float(np.mean(data[span, 2])), "vsn_v": float(np.mean(data[span, 3])),
+                     "f_ghz": frequency / 1e9, "currents": currents})
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner")
+    parser.add_argument("--wire", type=float)
+    parser.add_argument("--out")
+    args = parser.parse_args()
+    corner = spice.Corner(args.corner, args.wire)
+    folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring" / corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+
+    levels = control_levels(corner.vdd)
+    corner.include_lines(folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(simulate, corner, folder / f"bands_{group[0]:02d}_{group[-1]:02d}", group, levels)
+                for group in GROUPS]
+        rows = [row for job in jobs for row in job.result()]
+
+    table = {(row["band"], row["vctrl_v"]): row for row in rows}
+    missing = [(b, v) for b in BANDS for v in levels if (b, v) not in table]
+    if missing:
+        raise measure.MeasurementError(f"no measurement for band and VCTRL {missing[:4]}")
+
+    def column(level):
+        return np.array([table[(b, level)]["f_ghz"] for b in BANDS])
+
+    f_low, f_mid, f_high = column(levels[1]), column(levels[3]), column(levels[5])
+    overlap, _ = measure.band_overlap_pct(f_low, f_high)
+    reach = measure.band_reach(f_low, f_mid, f_high)
+
+    with open(folder / "ring_curves.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "vsp_v", "vsn_v", "f_ghz", "vco_supply_ua"])
+        for b in BANDS:
+            for level in levels:
+                row = table[(b, level)]
+                supply = sum(row["currents"][name] for name in VCO_BLOCKS)
+                writer.writerow([b, f"{level:.4f}", f"{row['vsp_v']:.4f}", f"{row['vsn_v']:.4f}",
+                                 f"{row['f_ghz']:.4f}", f"{supply * 1e6:.2f}"])
+
+    print(f"ring bench at {corner.name}, wire {corner.wire:g}: frequency (GHz) at CLKOUT by band and VCTRL")
+    print("band " + " ".join(f"{level:7.3f}" for level in levels))
+    for b in BANDS:
+        print(f"{b:4d} " + " ".join(f"{table[(b, level)]['f_ghz']:7.3f}" for level in levels))
+
+    # block power at the mid-control point nearest 5 GHz
+    nearest = min((table[(b, levels[3])] for b in BANDS), key=lambda row: abs(row["f_ghz"] - 5.0))
+    figures = {"fmin_ghz": float(np.min(f_low)), "fmax_ghz": float(np.max(f_high)),
+               "overlap_pct": overlap, "reach_margin_pct": reach["margin_pct"]}
+    for b in BANDS:
+        figures[f"band_{b:02d}_mid_ghz"] = float(f_mid[b])
+        figures[f"band_{b:02d}_reach_up_pct"] = float(reach["reach_up_pct"][b])
+        figures[f"band_{b:02d}_reach_down_pct"] = float(reach["reach_down_pct"][b])
+    figures["power_band"] = nearest["band"]
+    figures["power_f_ghz"] = nearest["f_ghz"]
+    for name in SUPPLIES:
+        figures[f"power_{name}_uw"] = nearest["currents"][name] * corner.vdd * 1e6
+    figures["ring_bench_wall_s"] = time.time() - start
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as exc:
+        print(f"ring bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
