@@ -169,29 +169,56 @@ def run_with_fallback(text, folder, name):
             print(f"{folder.name}: timestep too small at {method} {max_step}, run again", file=sys.stderr)
 
 
-def simulate(corner, folder, bands, levels):
-    text, windows, t_stop, columns = deck(corner, folder, bands, levels)
-    run_with_fallback(text, folder, "ring")
-    data = spice.read_table(folder / "ring.txt", columns)
-    if data[-1, 0] < t_stop - 1e-12:
-        raise spice.SimulationError(f"{folder}: data end at {data[-1, 0]:.6g} s, before {t_stop:.6g} s")
-    t = data[:, 0]
-    rising = measure.edges(t, data[:, 1], corner.vdd / 2, "rise")
-
+def window_rows(t, clkout, vsp, vsn, supply_currents, windows, levels, vdd):
+    """Frequency at CLKOUT, mean VSP and VSN and mean supply currents of every window;
+    supply_currents maps a block to the current its supply delivers."""
+    rising = measure.edges(t, clkout, vdd / 2, "rise")
     rows = []
     for band, index, start, stop in windows:
         inside = rising[(rising >= start) & (rising <= stop)]
         if inside.size < MIN_EDGES:
             raise measure.MeasurementError(
                 f"band {band}, VCTRL {levels[index]:.3f} V: {inside.size} CLKOUT edges in the window")
-        frequency = measure.frequency(inside)
         span = (t >= inside[0]) & (t <= inside[-1])
-        currents = {name: measure.average_power(t, -data[:, 4 + k], 1.0, inside[0], inside[-1])
-                    for k, name in enumerate(SUPPLIES)}
+        currents = {name: measure.average_power(t, current, 1.0, inside[0], inside[-1])
+                    for name, current in supply_currents.items()}
         rows.append({"band": band, "vctrl_v": levels[index],
-                     "vsp_v": float(np.mean(data[span, 2])), "vsn_v": float(np.mean(data[span, 3])),
-                     "f_ghz": frequency / 1e9, "currents": currents})
+                     "vsp_v": float(np.mean(vsp[span])), "vsn_v": float(np.mean(vsn[span])),
+                     "f_ghz": measure.frequency(inside) / 1e9, "currents": currents})
     return rows
+
+
+def simulate(corner, folder, bands, levels):
+    text, windows, t_stop, columns = deck(corner, folder, bands, levels)
+    run_with_fallback(text, folder, "ring")
+    data = spice.read_table(folder / "ring.txt", columns)
+    if data[-1, 0] < t_stop - 1e-12:
+        raise spice.SimulationError(f"{folder}: data end at {data[-1, 0]:.6g} s, before {t_stop:.6g} s")
+    supplies = {name: -data[:, 4 + k] for k, name in enumerate(SUPPLIES)}
+    return window_rows(data[:, 0], data[:, 1], data[:, 2], data[:, 3], supplies, windows, levels,
+                       corner.vdd)
+
+
+def summary(rows, levels):
+    """Rows by (band, VCTRL) and the bench's figures: range, overlap and reach of every band."""
+    table = {(row["band"], row["vctrl_v"]): row for row in rows}
+    missing = [(b, v) for b in BANDS for v in levels if (b, v) not in table]
+    if missing:
+        raise measure.MeasurementError(f"no measurement for band and VCTRL {missing[:4]}")
+
+    def column(level):
+        return np.array([table[(b, level)]["f_ghz"] for b in BANDS])
+
+    f_low, f_mid, f_high = column(levels[1]), column(levels[3]), column(levels[5])
+    overlap, _ = measure.band_overlap_pct(f_low, f_high)
+    reach = measure.band_reach(f_low, f_mid, f_high)
+    figures = {"fmin_ghz": float(np.min(f_low)), "fmax_ghz": float(np.max(f_high)),
+               "overlap_pct": overlap, "reach_margin_pct": reach["margin_pct"]}
+    for b in BANDS:
+        figures[f"band_{b:02d}_mid_ghz"] = float(f_mid[b])
+        figures[f"band_{b:02d}_reach_up_pct"] = float(reach["reach_up_pct"][b])
+        figures[f"band_{b:02d}_reach_down_pct"] = float(reach["reach_down_pct"][b])
+    return table, figures
 
 
 def main():
@@ -212,17 +239,7 @@ def main():
                 for group in GROUPS]
         rows = [row for job in jobs for row in job.result()]
 
-    table = {(row["band"], row["vctrl_v"]): row for row in rows}
-    missing = [(b, v) for b in BANDS for v in levels if (b, v) not in table]
-    if missing:
-        raise measure.MeasurementError(f"no measurement for band and VCTRL {missing[:4]}")
-
-    def column(level):
-        return np.array([table[(b, level)]["f_ghz"] for b in BANDS])
-
-    f_low, f_mid, f_high = column(levels[1]), column(levels[3]), column(levels[5])
-    overlap, _ = measure.band_overlap_pct(f_low, f_high)
-    reach = measure.band_reach(f_low, f_mid, f_high)
+    table, figures = summary(rows, levels)
 
     with open(folder / "ring_curves.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -241,12 +258,6 @@ def main():
 
     # block power at the mid-control point nearest 5 GHz
     nearest = min((table[(b, levels[3])] for b in BANDS), key=lambda row: abs(row["f_ghz"] - 5.0))
-    figures = {"fmin_ghz": float(np.min(f_low)), "fmax_ghz": float(np.max(f_high)),
-               "overlap_pct": overlap, "reach_margin_pct": reach["margin_pct"]}
-    for b in BANDS:
-        figures[f"band_{b:02d}_mid_ghz"] = float(f_mid[b])
-        figures[f"band_{b:02d}_reach_up_pct"] = float(reach["reach_up_pct"][b])
-        figures[f"band_{b:02d}_reach_down_pct"] = float(reach["reach_down_pct"][b])
     figures["power_band"] = nearest["band"]
     figures["power_f_ghz"] = nearest["f_ghz"]
     for name in SUPPLIES:

@@ -1,0 +1,137 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+
+from boatswain.measure import MeasurementError
+from tests.listing import Case
+
+BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "ring.py"
+spec = importlib.util.spec_from_file_location("ring_bench", BENCH)
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+VDD = 0.7
+LEVELS = bench.control_levels(VDD)
+
+
+def clock(windows, frequencies, step=0.5e-12):
+    """Square wave at the given frequency inside each window, with 5 ps ramps."""
+    stop = windows[-1][3] + 0.2e-9
+    t = np.arange(0.0, stop, step)
+    phase = np.zeros_like(t)
+    rate = np.full_like(t, frequencies[0])
+    for (_, _, start, stop_w), f in zip(windows, frequencies):
+        rate[t >= start - 0.1e-9] = f
+    phase = np.cumsum(rate) * step
+    fraction = phase % 1.0
+    v = np.where(fraction < 0.5, VDD, 0.0)
+    edge = 5e-12 * rate
+    v = np.where(fraction < edge, VDD * fraction / edge, v)
+    v = np.where((fraction >= 0.5) & (fraction < 0.5 + edge), VDD * (1 - (fraction - 0.5) / edge), v)
+    return t, v
+
+
+def rows_for(f_low, f_mid, f_high):
+    rows = []
+    for band in bench.BANDS:
+        for index, level in enumerate(LEVELS):
+            f = {1: f_low, 3: f_mid, 5: f_high}.get(index, f_mid)[band]
+            rows.append({"band": band, "vctrl_v": level, "f_ghz": f})
+    return rows
+
+
+class WindowTest(Case):
+    def windows(self):
+        return [(3, 1, 1.0e-9, 2.2e-9), (3, 2, 3.0e-9, 4.2e-9), (8, 5, 5.0e-9, 6.0e-9)]
+
+    def measure(self, frequencies):
+        windows = self.windows()
+        t, v = clock(windows, frequencies)
+        supplies = {"ring": np.full_like(t, 2e-4)}
+        return bench.window_rows(t, v, np.full_like(t, 0.3), np.full_like(t, 0.4), supplies,
+                                 windows, LEVELS, VDD)
+
+    def test_known_frequencies_either_order(self):
+        for frequencies in ([3.1e9, 5.0e9, 7.7e9], [7.7e9, 5.0e9, 3.1e9]):
+            rows = self.measure(frequencies)
+            for row, f in zip(rows, frequencies):
+                self.assertAlmostEqual(row["f_ghz"], f / 1e9, delta=f / 1e9 * 2e-3)
+            self.assertAlmostEqual(rows[0]["currents"]["ring"], 2e-4, delta=1e-9)
+            self.assertEqual((rows[2]["band"], rows[2]["vctrl_v"]), (8, LEVELS[5]))
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(MeasurementError):
+            self.measure([3.1e9, 5.0e9, 1.5e9])
+
+    def test_garbled_waveform_fails(self):
+        windows = self.windows()
+        t, v = clock(windows, [3e9, 3e9, 3e9])
+        v[len(v) // 2] = np.nan
+        with self.assertRaises(MeasurementError):
+            bench.window_rows(t, v, v, v, {}, windows, LEVELS, VDD)
+
+
+class SummaryTest(Case):
+    def bands(self):
+        mid = 3.0 * 1.07 ** np.arange(16)
+        return mid * 0.9, mid, mid * 1.1
+
+    def test_range_overlap_reach(self):
+        f_low, f_mid, f_high = self.bands()
+        _, figures = bench.summary(rows_for(f_low, f_mid, f_high), LEVELS)
+        self.assertAlmostEqual(figures["fmin_ghz"], f_low[0])
+        self.assertAlmostEqual(figures["fmax_ghz"], f_high[15])
+        # (1.1 * m - 0.9 * 1.07 m) / (0.9 * 1.07 m)
+        self.assertAlmostEqual(figures["overlap_pct"], (1.1 / (0.9 * 1.07) - 1) * 100, places=6)
+        # reach 10% down, 11.1% up of mid; requirement 3.5% + 0.8%
+        self.assertAlmostEqual(figures["reach_margin_pct"], 10 - (7 / 2 + 0.8), places=6)
+        self.assertAlmostEqual(figures["band_15_mid_ghz"], f_mid[15])
+
+    def test_extremes_found_in_any_band(self):
+        f_low, f_mid, f_high = self.bands()
+        for low_band, high_band in ((5, 9), (9, 5)):
+            low, high = f_low.copy(), f_high.copy()
+            low[low_band] = 2.0
+            high[high_band] = 9.9
+            _, figures = bench.summary(rows_for(low, f_mid, high), LEVELS)
+            self.assertEqual(figures["fmin_ghz"], 2.0)
+            self.assertEqual(figures["fmax_ghz"], 9.9)
+
+    def test_bit_reversed_bands_fail_overlap(self):
+        order = [int(f"{b:04b}"[::-1], 2) for b in bench.BANDS]
+        f_low, f_mid, f_high = (f[order] for f in self.bands())
+        _, figures = bench.summary(rows_for(f_low, f_mid, f_high), LEVELS)
+        self.assertLess(figures["overlap_pct"], 2)
+
+    def test_missing_point_fails(self):
+        rows = rows_for(*self.bands())[:-1]
+        with self.assertRaises(MeasurementError):
+            bench.summary(rows, LEVELS)
+
+
+class ScheduleTest(Case):
+    def test_windows_ordered_and_complete(self):
+        for group in bench.GROUPS:
+            windows, stop = bench.schedule(group, LEVELS)
+            starts = [w[2] for w in windows]
+            self.assertTrue(all(b > a for a, b in zip(starts, starts[1:])))
+            self.assertTrue(all(w[3] <= n[2] - bench.T_SETTLE + 1e-15 for w, n in zip(windows, windows[1:])))
+            self.assertGreaterEqual(windows[0][2], bench.T_BIAS)
+            self.assertAlmostEqual(windows[-1][3], stop)
+            for band in group:
+                self.assertEqual(sorted(w[1] for w in windows if w[0] == band), list(range(len(LEVELS))))
+        self.assertEqual(sorted(bench.GROUPS[0] + bench.GROUPS[1]), bench.BANDS)
+
+    def test_three_periods_at_slow_corner(self):
+        # ss_hot runs about 0.8 of typical; band 0 at zero control is the slowest point
+        low, high = bench.F_ZERO_GHZ
+        for band in (0, 15):
+            f = 0.8 * low * (high / low) ** (band / 15) * 1e9
+            self.assertGreaterEqual(bench.window(band) * f, 3.0)
+
+    def test_stepped_source(self):
+        points = bench.stepped(0.0, [(1e-9, 0.15), (2e-9, 0.15), (3e-9, 0.0)], edge=1e-10)
+        expected = [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.15), (3e-9, 0.15), (3.1e-9, 0.0)]
+        self.assertTrue(np.allclose(points, expected, rtol=0, atol=1e-18))
+        self.assertEqual(bench.pwl([(0.0, 0.35)]), "0.35")
