@@ -28,13 +28,18 @@ STEP_PS = 1000.0
 
 # transistor run
 TR_CYCLES = 110
-TR_RELEASE_CYCLE = 2
-TR_STEP_CYCLE = 14
+TR_ALIGN_CYCLE = 3
+TR_STEP_CYCLE = 12
 TR_MAX_STEP = "4p"
+
+# divider restart: the first DIV edge comes on the 14th input edge after DIV_RST falls, about
+# 35 ps after it (divider bench, every corner)
+DIV_RESET_CYCLES = 14
+DIV_DELAY = 35e-12
 
 # settling run
 ST_CYCLES = 640
-ST_MAX_STEP = "20p"
+ST_MAX_STEP = "10p"
 
 
 
@@ -102,7 +107,9 @@ def characterise(corner, folder):
 
 def transistor_deck(corner, folder, band, trim, vctrl0):
     vdd = corner.vdd
-    t_release = REF_OFFSET + TR_RELEASE_CYCLE * T_REF + 0.2e-9
+    # the divider restarts so that its first edge meets reference edge TR_ALIGN_CYCLE
+    t_release = (REF_OFFSET + TR_ALIGN_CYCLE * T_REF - (DIV_RESET_CYCLES - 0.5) / F_TARGET
+                 - DIV_DELAY)
     t_stop = REF_OFFSET + TR_CYCLES * T_REF
     p = N_LOOP - 16
     lines = [f"* Boatswain-clock transistor run, {corner.name}",

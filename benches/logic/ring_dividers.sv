@@ -1,8 +1,9 @@
 `timescale 1ns/1ps
 // Behavioural divider chain (N = 16 + P, held low in reset) and divide-by-8 prescaler, counted
-// on the behavioural oscillator's edges.  LATENCY is the chain's input-to-output delay fitted
-// from the transistor divider at the corner.
-module ring_dividers #(parameter real LATENCY = 0.03) (
+// on the behavioural oscillator's edges.  As in the transistor chain, the first DIV rising edge
+// after reset comes on the RESET_CYCLES-th input edge, and LATENCY is the chain's input-to-output
+// delay in ns.
+module ring_dividers #(parameter int RESET_CYCLES = 14, parameter real LATENCY = 0.035) (
   input  logic       vco,
   input  logic       div_rst,
   input  logic [3:0] p,
@@ -13,13 +14,25 @@ module ring_dividers #(parameter real LATENCY = 0.03) (
   logic [1:0] count8 = 0;
   logic div_q = 0, clk8_q = 0;
 
+  logic started = 0;
+  logic [4:0] ratio;
+  assign ratio = 5'd16 + 5'(p);
+
+  // the count that wraps to 0 on the RESET_CYCLES-th edge after release
   always @(posedge vco or posedge div_rst)
     if (div_rst) begin
-      count <= 0;
+      count <= ratio - 5'(RESET_CYCLES);
+      started <= 0;
       div_q <= 0;
     end else begin
-      count <= (count == 5'd15 + p) ? 5'd0 : count + 5'd1;
-      div_q <= (count < (5'd16 + p) / 2);
+      if (count == ratio - 5'd1) begin
+        count <= 0;
+        started <= 1;
+        div_q <= 1;
+      end else begin
+        count <= count + 5'd1;
+        div_q <= started && (count + 5'd1 < ratio / 2);
+      end
     end
 
   always @(posedge vco) begin
