@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import csv
 import math
+import os
 import pathlib
 import re
 import sys
@@ -250,6 +251,8 @@ def simulate(corner, folder, title, offsets_ps, trim, vctrl, steps=MAX_STEPS, **
             text = log.read_text().lower() if log.exists() else ""
             if "timestep too small" not in text or attempt == len(steps) - 1:
                 raise
+            print(f"# {title}: time step collapsed at {max_step}, repeating at {steps[attempt + 1]}",
+                  file=sys.stderr)
     vectors = options.get("vectors", DETECTOR_VECTORS)
     data = spice.read_table(folder / "data.txt", 4 + len(vectors))
     if data[-1, 0] < t_stop * (1 - 1e-6):
@@ -481,7 +484,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corner = spice.Corner(args.corner)
-    folder = pathlib.Path(args.out or ROOT / "build" / "pfdcp" / corner.name).resolve()
+    default = os.environ.get("SIGNOFF_DIR") if corner.under_signoff else None
+    folder = pathlib.Path(args.out or default or ROOT / "build" / "pfdcp" / corner.name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 

@@ -2,7 +2,7 @@
 .subckt cp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBN IBP VMID VCTRL VINT
 
 * bias inputs, 0.5 uA a fin
-Nibn IBN IBN VSS VSS nmos_lvt nfin=20 l=80n
+Nibn IBN IBN VSS VSS nmos_lvt nfin=20 l=80n ; 0.5 uA a fin, one trim step
 Nibp IBP IBP VDD VDD pmos_lvt nfin=20 l=80n
 
 * trim inputs
@@ -19,13 +19,13 @@ Ntrim4n trimb4 TRIM4 VSS VSS nmos_lvt nfin=1 l=20n
 
 * Trim DAC, 0.5 uA (8 + TRIM) out of the UP reference. Each leg is switched at
 * its gate, so no switch sits in series with the mirror.
-Ndac8 pu IBN VSS VSS nmos_lvt nfin=8 l=80n
+Ndac8 pu IBN VSS VSS nmos_lvt nfin=8 l=80n ; the 8 of 8 + TRIM
 Ndac0 pu dacg0 VSS VSS nmos_lvt nfin=1 l=80n
 Ndac1 pu dacg1 VSS VSS nmos_lvt nfin=2 l=80n
 Ndac2 pu dacg2 VSS VSS nmos_lvt nfin=4 l=80n
 Ndac3 pu dacg3 VSS VSS nmos_lvt nfin=8 l=80n
 Ndac4 pu dacg4 VSS VSS nmos_lvt nfin=16 l=80n
-Non0 dacg0 trimb0 IBN VDD pmos_slvt nfin=1 l=20n
+Non0 dacg0 trimb0 IBN VDD pmos_slvt nfin=1 l=20n ; passes a gate level only
 Non1 dacg1 trimb1 IBN VDD pmos_slvt nfin=1 l=20n
 Non2 dacg2 trimb2 IBN VDD pmos_slvt nfin=1 l=20n
 Non3 dacg3 trimb3 IBN VDD pmos_slvt nfin=1 l=20n
@@ -39,11 +39,11 @@ Noff4 dacg4 trimb4 VSS VSS nmos_lvt nfin=1 l=20n
 * UP reference, a quarter of the source. The always-on device repeats the
 * steering switch drop, so that the reference sees about the source's drain
 * voltage at mid supply.
-Npu pu_d pu VDD VDD pmos_rvt nfin=8 l=40n
-Npurep pu VSS pu_d VDD pmos_slvt nfin=4 l=20n
+Npu pu_d pu VDD VDD pmos_rvt nfin=8 l=40n ; a quarter of 16 x 2 fins
+Npurep pu VSS pu_d VDD pmos_slvt nfin=4 l=20n ; a quarter of the switch
 
 * UP source, 16 devices against mismatch
-Nup0 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup0 up_x pu VDD VDD pmos_rvt nfin=2 l=40n ; 1.6 uA a fin at TRIM 17
 Nup1 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
 Nup2 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
 Nup3 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
@@ -61,7 +61,7 @@ Nup14 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
 Nup15 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
 
 * DN source, gate from the servo
-Ndn0 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn0 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n ; 3.1 uA at TRIM 17
 Ndn1 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
 Ndn2 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
 Ndn3 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
@@ -79,33 +79,49 @@ Ndn14 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
 Ndn15 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
 
 * steering switches, output or idle
-Nupo VCTRL UPB up_x VDD pmos_slvt nfin=16 l=20n
+Nupo VCTRL UPB up_x VDD pmos_slvt nfin=16 l=20n ; 20 mV at 50 uA, VCTRL 0.55 V
 Nupi vrep UP up_x VDD pmos_slvt nfin=16 l=20n
-Ndno VCTRL DN dn_y VSS nmos_lvt nfin=8 l=20n
+Ndno VCTRL DN dn_y VSS nmos_lvt nfin=8 l=20n ; 40 mV at 50 uA, VCTRL 0.15 V
 Ndni vrep DNB dn_y VSS nmos_lvt nfin=8 l=20n
 
-* Replica servo. It holds the idle node at VCTRL by moving the DN gate, so
-* the DN current equals the UP current at the control voltage whatever the
-* mismatch of the two sources. NMOS pair for the top of the window.
-Nna na vrep ntail VSS nmos_lvt nfin=2 l=40n
-Nnb vbn VINT ntail VSS nmos_lvt nfin=2 l=40n
-Nntail ntail IBN VSS VSS nmos_lvt nfin=1 l=80n
+* Replica servo. It holds the idle node at VINT by moving the DN gate, so the
+* DN current equals the UP current at the control voltage whatever the
+* mismatch of the two sources. It follows VINT rather than VCTRL, so that the
+* kick of a relock does not wind it up. Each input is four devices, because
+* the servo offset sets most of the static phase error with mismatch.
+* NMOS pair for the top of the window.
+Nna0 na vrep ntail VSS nmos_lvt nfin=1 l=40n
+Nna1 na vrep ntail VSS nmos_lvt nfin=1 l=40n
+Nna2 na vrep ntail VSS nmos_lvt nfin=1 l=40n
+Nna3 na vrep ntail VSS nmos_lvt nfin=1 l=40n
+Nnb0 vbn VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb1 vbn VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb2 vbn VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb3 vbn VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nntail ntail IBN VSS VSS nmos_lvt nfin=1 l=80n ; 0.5 uA
 Nnla na na VDD VDD pmos_lvt nfin=1 l=40n
 Nnlb vbn na VDD VDD pmos_lvt nfin=1 l=40n
 
 * PMOS pair for the bottom, folded through mirrors to the same output
-Npa pda vrep ptail VDD pmos_lvt nfin=2 l=40n
-Npb pdb VINT ptail VDD pmos_lvt nfin=2 l=40n
-Nptail ptail IBP VDD VDD pmos_lvt nfin=1 l=80n
+Npa0 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
+Npa1 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
+Npa2 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
+Npa3 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
+Npb0 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
+Npb1 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
+Npb2 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
+Npb3 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
+Nptail ptail IBP VDD VDD pmos_lvt nfin=1 l=80n ; 0.5 uA
 Npda pda pda VSS VSS nmos_slvt nfin=1 l=40n
 Npdb pdb pdb VSS VSS nmos_slvt nfin=1 l=40n
 Npdao vbn pda VSS VSS nmos_slvt nfin=1 l=40n
 Npdbo pz pdb VSS VSS nmos_slvt nfin=1 l=40n
 Npz pz pz VDD VDD pmos_lvt nfin=1 l=40n
 Npzo vbn pz VDD VDD pmos_lvt nfin=1 l=40n
+
 * Servo compensation. The idle node capacitor holds the idle branch through
 * the few picoseconds when only one source is steered to VCTRL. The lag
-* network at the DN gate sets the servo crossover near 35 MHz.
+* network at the DN gate sets the servo crossover near 10 MHz.
 Crep vrep VSS {2p*cscale}
 Rz vbn vbn_z {12k*rscale}
 Cbn vbn_z VSS {4p*cscale}
@@ -117,9 +133,9 @@ Ndn2p dn2b DN2 VDD VDD pmos_lvt nfin=1 l=20n
 Ndn2n dn2b DN2 VSS VSS nmos_lvt nfin=1 l=20n
 Ndn2ip dn2i dn2b VDD VDD pmos_lvt nfin=1 l=20n
 Ndn2in dn2i dn2b VSS VSS nmos_lvt nfin=1 l=20n
-Ncup cup IBP VDD VDD pmos_lvt nfin=16 l=80n
+Ncup cup IBP VDD VDD pmos_lvt nfin=16 l=80n ; 8 uA
 Ncupsw VINT up2b cup VDD pmos_lvt nfin=2 l=20n
-Ncdn cdn IBN VSS VSS nmos_lvt nfin=16 l=80n
+Ncdn cdn IBN VSS VSS nmos_lvt nfin=16 l=80n ; 8 uA
 Ncdnsw VINT dn2i cdn VSS nmos_lvt nfin=2 l=20n
 
 * wire loads

@@ -13,7 +13,7 @@ Naoin1 rstb up_n aoi_m VSS nmos_lvt nfin=1 l=20n
 Naoin2 aoi_m dn_n VSS VSS nmos_lvt nfin=1 l=20n
 Naoin3 rstb enb VSS VSS nmos_lvt nfin=1 l=20n
 * the reset driver sets most of the 30 to 60 ps reset pulse
-Nrstp rst rstb VDD VDD pmos_lvt nfin=3 l=20n
+Nrstp rst rstb VDD VDD pmos_lvt nfin=3 l=20n ; drives four gates
 Nrstn rst rstb VSS VSS nmos_lvt nfin=1 l=20n
 
 * REF half, TSPC with reset
@@ -24,7 +24,7 @@ Nup_clr up_b up_a VDD VDD pmos_lvt nfin=2 l=20n
 Nup_set1 up_b up_a up_m VSS nmos_lvt nfin=2 l=20n
 Nup_set2 up_m REF VSS VSS nmos_lvt nfin=2 l=20n
 * keeper, holds up_b while REF is low, so the operating point is defined
-Nup_keep up_b up_n VDD VDD pmos_rvt nfin=1 l=40n
+Nup_keep up_b up_n VDD VDD pmos_rvt nfin=1 l=40n ; weak against the set stack
 Nup_keepn up_b up_n VSS VSS nmos_rvt nfin=1 l=40n
 
 * DIV half, the same
@@ -38,19 +38,19 @@ Ndn_keep dn_b dn_n VDD VDD pmos_rvt nfin=1 l=40n
 Ndn_keepn dn_b dn_n VSS VSS nmos_rvt nfin=1 l=40n
 
 * Complementary outputs. The true output goes through a resistor in place
-* of an inverter, so that each pair crosses at one time and the pump
-* switches make before they break. A pass gate here stops the operating
-* point at ff_cold (the model returns NaN).
+* of an inverter, so that each pair crosses at one time. The drivers are
+* skewed (UP side fast low, DN side fast high) so that the pump switches
+* make before they break.
 Nupn1p up_n up_b VDD VDD pmos_lvt nfin=2 l=20n
 Nupn1n up_n up_b VSS VSS nmos_lvt nfin=1 l=20n
-Nupbp UPB up_n VDD VDD pmos_lvt nfin=2 l=20n
+Nupbp UPB up_n VDD VDD pmos_lvt nfin=2 l=20n ; 16-fin switch gate
 Nupbn UPB up_n VSS VSS nmos_lvt nfin=4 l=20n
-Rupt up_b up_t {8k*rscale}
+Rupt up_b up_t {8k*rscale} ; an inverter delay
 Nupp UP up_t VDD VDD pmos_lvt nfin=2 l=20n
 Nupn UP up_t VSS VSS nmos_lvt nfin=4 l=20n
 Ndnn1p dn_n dn_b VDD VDD pmos_lvt nfin=2 l=20n
 Ndnn1n dn_n dn_b VSS VSS nmos_lvt nfin=1 l=20n
-Ndnbp DNB dn_n VDD VDD pmos_lvt nfin=6 l=20n
+Ndnbp DNB dn_n VDD VDD pmos_lvt nfin=6 l=20n ; 8-fin switch gate
 Ndnbn DNB dn_n VSS VSS nmos_lvt nfin=2 l=20n
 Rdnt dn_b dn_t {8k*rscale}
 Ndnp DN dn_t VDD VDD pmos_lvt nfin=6 l=20n
@@ -60,14 +60,14 @@ Ndnn DN dn_t VSS VSS nmos_lvt nfin=2 l=20n
 * of REF or DIV and samples whether both are high by then. It works on the
 * inputs, not on UP and DN, because a 30 ps pulse would not pass the window
 * delay.
-Nidlep1 idle_s REF VDD VDD pmos_lvt nfin=1 l=20n
-Nidlep2 idle DIV idle_s VDD pmos_lvt nfin=1 l=20n
-Nidlen1 idle REF VSS VSS nmos_lvt nfin=1 l=20n
-Nidlen2 idle DIV VSS VSS nmos_lvt nfin=1 l=20n
-Nwin1p win1 idle VDD VDD pmos_lvt nfin=1 l=20n
-Nwin1n win1 idle VSS VSS nmos_lvt nfin=1 l=20n
+Nneitherp1 neither_s REF VDD VDD pmos_lvt nfin=1 l=20n
+Nneitherp2 neither DIV neither_s VDD pmos_lvt nfin=1 l=20n
+Nneithern1 neither REF VSS VSS nmos_lvt nfin=1 l=20n
+Nneithern2 neither DIV VSS VSS nmos_lvt nfin=1 l=20n
+Nwin1p win1 neither VDD VDD pmos_lvt nfin=1 l=20n
+Nwin1n win1 neither VSS VSS nmos_lvt nfin=1 l=20n
 * window delay
-Cwin win1 VSS {3f*cscale}
+Cwin win1 VSS {3f*cscale} ; 50 ps at tt
 Nwin2p win2 win1 VDD VDD pmos_lvt nfin=1 l=20n
 Nwin2n win2 win1 VSS VSS nmos_lvt nfin=1 l=20n
 Nwin3p sample win2 VDD VDD pmos_lvt nfin=1 l=20n
@@ -86,13 +86,13 @@ Nff1n ff_x both VSS VSS nmos_lvt nfin=1 l=20n
 Nff2p ff_y sample VDD VDD pmos_lvt nfin=1 l=20n
 Nff2n1 ff_y ff_x ff_s2 VSS nmos_lvt nfin=1 l=20n
 Nff2n2 ff_s2 sample VSS VSS nmos_lvt nfin=1 l=20n
-Nff3p ff_qb ff_y VDD VDD pmos_lvt nfin=2 l=20n
+Nff3p ff_qb ff_y VDD VDD pmos_lvt nfin=2 l=20n ; beats the keeper
 Nff3n1 ff_qb sample ff_s3 VSS nmos_lvt nfin=2 l=20n
 Nff3n2 ff_s3 ff_y VSS VSS nmos_lvt nfin=2 l=20n
 Nphokp PHOK ff_qb VDD VDD pmos_lvt nfin=1 l=20n
 Nphokn PHOK ff_qb VSS VSS nmos_lvt nfin=1 l=20n
 * weak keeper, the flop output is held for the whole reference cycle
-Nkeepp ff_qb PHOK VDD VDD pmos_rvt nfin=1 l=40n
+Nkeepp ff_qb PHOK VDD VDD pmos_rvt nfin=1 l=40n ; weak
 Nkeepn ff_qb PHOK VSS VSS nmos_rvt nfin=1 l=40n
 
 * wire loads
@@ -109,8 +109,8 @@ Cw10 dn_s VSS {0.15f*wire}
 Cw11 dn_a VSS {0.15f*wire}
 Cw12 dn_b VSS {0.15f*wire}
 Cw13 dn_m VSS {0.15f*wire}
-Cw14 idle_s VSS {0.15f*wire}
-Cw15 idle VSS {0.15f*wire}
+Cw14 neither_s VSS {0.15f*wire}
+Cw15 neither VSS {0.15f*wire}
 Cw16 win1 VSS {0.15f*wire}
 Cw17 win2 VSS {0.15f*wire}
 Cw18 sample VSS {0.15f*wire}

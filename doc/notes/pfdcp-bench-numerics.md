@@ -1,0 +1,27 @@
+# pfdcp bench: numerics and wall time
+
+1. Symptom: `spice.read_table` rejected the raw transient output ("time is not strictly
+   increasing"), with pairs of equal time points at PWL breakpoints even at 12 digits. Cause:
+   ngspice stores some breakpoints twice. Fix: the charge is integrated in ngspice (`integ`) on
+   the raw points, and the deck writes a linearised table (2 ps for the detector deck, 10 ps for
+   the others); cycle charges are read from the integral at quiet instants, 2.5 ns after each REF
+   edge.
+2. Symptom: "timestep too small" at ff_cold with a 5 ps maximum step, at DIV edges of the curve
+   decks (the node named was the VINT source) and at the phase-window boundary in the detector
+   deck; at tt with trap and a 10 ps step at the first REF edge. Fix: gear integration, and every
+   deck that stops on a collapsed step is run again at 2 ps and then 1 ps. The detector deck starts
+   at 2 ps. A larger node shunt (`rshunt=1e8`) let the ff_cold curve deck pass at 5 ps, but it
+   moved the pump current by 0.5 % (1e7: 5 %), so the shunt stays at 1 GOhm.
+3. Missed target, wall time under 8 minutes a corner with two ngspice processes:
+
+   | corner | wall time | run |
+   |---|---|---|
+   | tt | 6 min 28 s | pfdcp bench, before the split servo pairs |
+   | ss_hot | 5 min 52 s | pfdcp bench, before the split servo pairs |
+   | ff_cold | 16 min 41 s | pfdcp bench, before the split servo pairs |
+
+   The machine carried three to four other ngspice runs at the same time. At ff_cold most decks
+   stop once at 5 ps and finish at 2 ps, which costs about 2.8 times the CPU time of a 5 ps run.
+   The bench runs about 370 reference cycles in all: 52 in the detector deck, 164 in the three
+   curve decks, 36 in the nine locked points and 120 in the 20 seeds. The final times are in the
+   design note.
