@@ -38,8 +38,8 @@ DIV_RESET_CYCLES = 14
 DIV_DELAY = 35e-12
 
 # settling run
-ST_CYCLES = 640
-ST_MAX_STEP = "10p"
+ST_CYCLES = 490
+ST_MAX_STEP = "5p"
 
 
 
