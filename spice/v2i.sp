@@ -3,17 +3,17 @@
 
 * ring reference
 NRI IRING IRING VSS VSS nmos_lvt nfin=4 l=40n
-NRM UP IRING VSS VSS nmos_lvt nfin=11 l=40n
+NRM UP IRING VSS VSS nmos_lvt nfin=12 l=40n
 
 * upper half of the control range
 NCN UP VCTRL SN VSS nmos_lvt nfin=2 l=40n
-RN SN VSS {50k*rscale}
+RN SN VSS {46k*rscale}
 NUP UP UP VDD VDD pmos_slvt nfin=8 l=40n
 NUM VSN UP VDD VDD pmos_slvt nfin=8 l=40n
 
 * lower half, subtracted
 NCP DN VCTRL SP VDD pmos_lvt nfin=2 l=40n
-RP VDD SP {50k*rscale}
+RP VDD SP {46k*rscale}
 NDN DN DN VSS VSS nmos_slvt nfin=8 l=40n
 NDM VSN DN VSS VSS nmos_slvt nfin=8 l=40n
 

@@ -30,3 +30,15 @@ the plan's Kvco. Ring bench after the fix (same settings):
 
 Tripling the inverter devices gave a still higher sensitivity (0.90 and 0.78) but cut the span of
 the bands (band 15 over band 0 fell from 2.4 to 2.0), so it was not taken.
+
+## Margin at ss_hot with doubled wire loads
+
+With that sizing the stretch rows at wire 2 were met at ss_hot, but fmax only just (ring bench,
+ss_hot, wire 2, 3 ps step): fmin 2.507 GHz, fmax 6.037 GHz, overlap 5.27%, reach margin 1.04%.
+Doubling the wire loads costs band 15 about 4.4% (tt, 7.989 to 7.638 GHz) because its node has
+the least fixed capacitance. To win margin, the V-to-I's fixed mirror went from 2.75 to 3.0 times
+IRING and the degeneration from 50 to 46 kOhm, so the ring current rose by 9% with the same
+relative control range. At ss_hot, wire 2, this gave fmin 2.608 GHz, fmax 6.197 GHz, overlap
+4.06% and reach margin 0.47%: the ring is less starved at the higher current, so only about a
+third of the extra current shows as frequency and the control range shrinks. The trade was kept
+because fmax is a row of the specification and the reach rule still holds.
