@@ -20,8 +20,8 @@ mu Cox UT^2 and does not depend on the threshold voltage. Three attempts were ne
    of its final value 80 ns after the enable at ss_hot. Cause: the core's 4.5 uA had to slew the
    filter capacitor by 0.4 V. Fix: a separate output stage drives the filter, the capacitor went
    to 0.25 pF with 13 MOhm (3.3 us, 49 kHz at tt, 69 kHz at ff_cold), and the filtered diode runs
-   at 9 uA. IRING is now within 1% 20 ns after the enable at tt and within 0.1% by 50 ns at
-   ss_hot (bias bench, 20 ps step), well inside the 100 ns short.
+   at 9 uA. IRING is now within 1% 20 ns after the enable at tt (bias bench, 20 ps step) and within
+   0.1% 35 ns after it at ss_hot (5 ps step), inside the short.
 
 Operating point at the corners (bias bench, transistors, loads: a 2-fin diode on IBN and IBP and
 a 4-fin 40 nm diode on IRING):

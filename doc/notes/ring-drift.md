@@ -1,0 +1,31 @@
+# Drift of one band over temperature and supply
+
+We held band 9 at VCTRL = vdd/2 on the tt model and moved the temperature and the supply, with the
+ring bench's chain (bias enabled through 1 kOhm, V-to-I, ring, buffer, output buffer into 20 fF,
+the divider and prescaler inputs as 1 fF), measured at CLKOUT 53 to 58 ns after the enable
+(`benches/ring_drift.py --band 9`, transistors, schematic, 3 ps step).
+
+| temperature (C) | vdd (V) | f (GHz) | drift from 25 C, 0.70 V |
+|---|---|---|---|
+| -40 | 0.665 | 4.277 | -20.1% |
+| -40 | 0.700 | 4.541 | -15.2% |
+| -40 | 0.735 | 4.780 | -10.7% |
+| 25 | 0.665 | 5.017 | -6.3% |
+| 25 | 0.700 | 5.352 | 0 |
+| 25 | 0.735 | 5.659 | +5.7% |
+| 125 | 0.665 | 5.680 | +6.1% |
+| 125 | 0.700 | 6.077 | +13.6% |
+| 125 | 0.735 | 6.450 | +20.5% |
+
+The band moves by about 0.14% per degree and by about 1.2% per percent of supply. The reach
+rule's 0.8% allowance is one count of the band search, so it covers none of this: a band chosen
+at one temperature is off by more than its whole reach (about 10% each way at tt) after a swing
+of about 70 C, and the loop then needs a new band search (the recalibration that a count 3 or
+more off starts) rather than more reach.
+
+The cause is the ring reference. Its current was meant to go as mu UT^2 (about T^0.5), but in the
+sizing used its pair is in moderate inversion, and IRING measured 0.77 times its 25 C value at
+-40 C and 1.33 times at 125 C (tt model, operating point, notes/ring-crossings.md). The ring
+follows about half of that. The same slope is what lets the three sign-off corners pass (slow
+silicon is hot, fast silicon cold), and it makes the crossings fail, as recorded in
+notes/ring-crossings.md.
