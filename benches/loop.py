@@ -133,7 +133,7 @@ def transistor_deck(corner, folder, band, trim, vctrl0):
               "Cload CLKOUT 0 {20f*cscale}",
               "Cclk8 CLK8 0 {0.5f*wire}",
               "Cphok PHOK 0 {0.5f*wire}",
-              ".option klu",
+              ".option klu rshunt=1e9",
               f".ic v(xpll.vctrl)={vctrl0:.4f} v(xpll.vint)={vctrl0:.4f} v(xpll.ring)=0 "
               f"v(xpll.xring.n1)={vdd} v(xpll.xring.n2)=0",
               ".control",
@@ -268,7 +268,7 @@ def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=()):
         lines.append(f"R{node.lower()} {node}_drv {node} 1k")
         lines.append(f"Cin_{node.lower()} {node} 0 0.3f")
     vectors = " ".join(f"v({v})" for v in SETTLING_VECTORS)
-    lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [".option klu rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {vectors}",
               f"tran 1p {t_stop:.6e} 0 {ST_MAX_STEP}",
               f"wrdata settling.dat {vectors}",
