@@ -22,3 +22,12 @@ At 20.7 ns a minute, 130 reference cycles (520 ns) would take 25 minutes on thei
 transistor run is therefore sized at 110 cycles (440 ns, about 21 minutes), which still leaves
 about 55 cycles of relock after the 1 ns step and 32 cycles for the spur and power. It runs at the
 same time as the settling run, on a second core.
+
+## The whole loop bench
+
+`signoff sim signoff/pll.toml loop --corner tt`, with two other benches running on the machine:
+characterisation 4 minutes (two runs at once), settling run 21.5 minutes and transistor run
+23.2 minutes side by side, 27.6 minutes for the bench. The settling run holds a 5 ps maximum step
+(doc/notes/loop-block-swaps.md), which makes it as long as the transistor run. In CI the three
+corners run at once beside the other benches, so the bench's limit is set to 90 minutes; the CI
+wall time is recorded below once measured.
