@@ -123,8 +123,8 @@ Npzo vbn pz VDD VDD pmos_lvt nfin=1 l=40n
 * the few picoseconds when only one source is steered to VCTRL. The lag
 * network at the DN gate sets the servo crossover near 10 MHz.
 Crep vrep VSS {2p*cscale}
-Rz vbn vbn_z {12k*rscale}
-Cbn vbn_z VSS {4p*cscale}
+Rz vbn vbn_z {8k*rscale}
+Cbn vbn_z VSS {6p*cscale}
 
 * coarse pair into VINT, 8 uA
 Nup2p up2b UP2 VDD VDD pmos_lvt nfin=1 l=20n

@@ -12,7 +12,13 @@
    deck that stops on a collapsed step is run again at 2 ps and then 1 ps. The detector deck starts
    at 2 ps. A larger node shunt (`rshunt=1e8`) let the ff_cold curve deck pass at 5 ps, but it
    moved the pump current by 0.5 % (1e7: 5 %), so the shunt stays at 1 GOhm.
-3. Missed target, wall time under 8 minutes a corner with two ngspice processes:
+3. Symptom: after the servo inputs were split, the ff_cold curve deck stopped at 2 ps as well,
+   exactly where the VCTRL source began a step (16 ns, VCTRL from 0 to 0.05 V), naming the VINT
+   source, and the run went on at 1 ps. Cause: VCTRL and VINT were ideal sources straight on the
+   pump. Fix: 100 Ohm in series with each (5 mV at 50 uA, and the charge is still read at the
+   source). The same deck then ran at 5 ps. Moving the sweep ends 2 mV inside the rails also
+   passed, but took 2.3 times as long.
+4. Missed target, wall time under 8 minutes a corner with two ngspice processes:
 
    | corner | wall time | run |
    |---|---|---|
