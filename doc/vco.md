@@ -150,3 +150,14 @@ starved at ss_hot. The pump trim must cover it.
 The planted fault tests/faults/ring_band_bits_reversed.patch wires BAND3 where BAND0 belongs and
 so on. Applied to a copy of the repository it gave overlap_pct = -22.9 at tt (fmin and fmax
 unchanged), so the band overlap row fails.
+
+## Known limits
+
+- The ring reference is not flat over temperature (0.77 to 1.33 of its 25 C value from -40 to
+  125 C at tt). It cancels against process at the three sign-off corners, but the crossings miss
+  the range (slow and cold 5.42 GHz top, fast and hot 4.79 GHz bottom), and a band drifts by
+  about 0.14% per degree after calibration. See notes/ring-crossings.md and notes/ring-drift.md.
+- The bias takes about 64 uW at tt against the plan's 60 uW.
+- The bench's windows hold three periods down to 0.8 of the tt frequency at 0 V control. Slower
+  points (band 0 at 0 V at slow and cold) stop the bench on a window with too few edges.
+- The bench takes 4.6 to 6.2 minutes a corner on two cores, over the 4 minutes aimed at.
