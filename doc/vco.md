@@ -97,7 +97,7 @@ zero supplies (`uic`); notes/ring-bench-numerics.md explains why, and the fall-b
 steps.
 
 The bench prints the specification's figures (fmin_ghz, fmax_ghz, overlap_pct), the reach margin
-of the plan's rule (each band must reach half its largest step to a neighbour plus 0.8% above and
+of the architecture's rule (each band must reach half its largest step to a neighbour plus 0.8% above and
 below its mid-control frequency), and per band the mid-control frequency and both reaches. The
 curves go to ring_curves.csv in the run folder (band, vctrl_v, vsp_v, vsn_v, f_ghz and
 vco_supply_ua, the supply current of bias, V-to-I, ring and buffer together).
@@ -157,7 +157,7 @@ unchanged), so the band overlap row fails.
   125 C at tt). It cancels against process at the three sign-off corners, but the crossings miss
   the range (slow and cold 5.42 GHz top, fast and hot 4.79 GHz bottom), and a band drifts by
   about 0.14% per degree after calibration. See notes/ring-crossings.md and notes/ring-drift.md.
-- The bias takes about 64 uW at tt against the plan's 60 uW.
+- The bias takes about 64 uW at tt against the architecture's 60 uW.
 - The bench's windows hold three periods down to 0.8 of the tt frequency at 0 V control. Slower
   points (band 0 at 0 V at slow and cold) stop the bench on a window with too few edges.
 - The bench takes 4.6 to 6.2 minutes a corner on two cores, over the 4 minutes aimed at.

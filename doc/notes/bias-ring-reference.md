@@ -32,5 +32,5 @@ a 4-fin 40 nm diode on IRING):
 | ss_hot | 10.07 | 9.27 | 9.28 | 0.3311 | 58.6 |
 | ff_cold | 10.61 | 10.56 | 9.19 | 0.3681 | 87.9 |
 
-The power includes the currents delivered on IBN, IBP and IRING. It is over the plan's 60 uW at
+The power includes the currents delivered on IBN, IBP and IRING. It is over the architecture's 60 uW at
 tt because the 30 kOhm VMID divider alone takes 16 uW and the faster filtered diode 6 uW.

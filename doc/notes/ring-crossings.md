@@ -13,7 +13,7 @@ the corner).
 Both miss the specification's range: slow and cold tops out at 5.42 GHz (band 15 at
 vdd - 0.15 V), and fast and hot cannot go below 4.79 GHz (band 0 at 0.15 V). Against tt the ring
 runs at about 0.63 (slow and cold, band 15 at mid control) and 1.43 (fast and hot, band 0), a
-spread of 2.3 where the plan allowed 1.6. The slow and cold run stopped its summary on a window
+spread of 2.3 where the architecture allows 1.6. The slow and cold run stopped its summary on a window
 with too few edges, because band 0 at 0 V ran at 1.6 GHz, below what the windows are sized for;
 its figures above were read from the same waveforms with the window widened by 0.3 ns.
 

@@ -21,7 +21,7 @@ devices took most of the 0.665 V headroom. The V-to-I gain also falls at ss_hot 
 Fix: the inverter devices were doubled (64 and 48 fins), which raised the sensitivity to 0.81%
 (tt) and 0.66% (ss_hot) per percent and the ss_hot to tt frequency ratio from 0.76 to 0.84 in the
 ideal-current bench. The degeneration went from 40 to 50 kOhm to bring the tt gain back near
-the plan's Kvco. Ring bench after the fix (same settings):
+the architecture's Kvco. Ring bench after the fix (same settings):
 
 | corner | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct |
 |---|---|---|---|---|
