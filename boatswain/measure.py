@@ -254,9 +254,14 @@ def _band_vectors(named):
 
 
 def band_overlap_pct(f_low, f_high):
-    """Worst overlap of adjacent bands in percent and the lower band of that pair."""
+    """Worst overlap of adjacent bands in percent and the lower band of that pair.
+
+    Band b + 1 must lie above band b at both ends of the window; a pair out of that order counts
+    as a negative overlap, however much its ranges share, because the band search relies on it."""
     f_low, f_high = _band_vectors({"f_low": f_low, "f_high": f_high})
     overlap = (f_high[:-1] - f_low[1:]) / f_low[1:] * 100
+    ordered = (f_low[1:] > f_low[:-1]) & (f_high[1:] > f_high[:-1])
+    overlap = np.where(ordered, overlap, -np.abs(overlap))
     worst = int(np.argmin(overlap))
     return float(overlap[worst]), worst
 

@@ -390,10 +390,12 @@ class BandOverlapTest(Case):
         worst, _ = measure.band_overlap_pct(f_low, f_high)
         self.assertAlmostEqual(worst, (1.08 / 1.04 - 1) * 100, delta=1e-9)
 
+        # with the bits reversed, codes 14 and 1 are neighbours and code 1 lies 13 steps lower:
+        # a pair out of order counts as minus its shared range, 1.08 * 1.04^13 - 1
         order = [int(f"{b:04b}"[::-1], 2) for b in range(16)]
         worst, band = measure.band_overlap_pct(f_low[order], f_high[order])
-        self.assertAlmostEqual(worst, (1.08 / 1.04 ** 8 - 1) * 100, delta=1e-9)
-        self.assertEqual(order[band + 1] - order[band], 8)
+        self.assertAlmostEqual(worst, -(1.08 * 1.04 ** 13 - 1) * 100, delta=1e-9)
+        self.assertEqual((order[band], order[band + 1]), (14, 1))
 
     def test_garbled_input(self):
         f = np.array([4.0e9, 4.5e9, 5.0e9])
@@ -581,3 +583,18 @@ class FrequencyTest(Case):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class BandOrderTest(Case):
+    def test_descending_bands_read_negative(self):
+        f_low = np.array([5.0e9, 4.6e9, 4.2e9])
+        f_high = np.array([5.6e9, 5.1e9, 4.7e9])
+        worst, band = measure.band_overlap_pct(f_low, f_high)
+        self.assertLess(worst, 0)
+
+    def test_one_pair_out_of_order(self):
+        f_low = np.array([4.0e9, 4.4e9, 4.3e9, 5.2e9])
+        f_high = np.array([4.5e9, 4.9e9, 4.8e9, 5.8e9])
+        worst, band = measure.band_overlap_pct(f_low, f_high)
+        self.assertLess(worst, 0)
+        self.assertEqual(band, 1)
