@@ -43,15 +43,18 @@ now. "Not covered yet" names the part of the project that will cover it.
      - serious
      - RC filter under 100 kHz on the ring's current reference, shorted during the bias wait; low
        gm/Id V2I output devices; bias and V2I each budgeted at -90 dBc/Hz.
-     - Built into bias and v2i. Jitter by source: not covered yet (noise bench).
+     - Built into bias (49 kHz filter on IRING) and v2i. Jitter by source: not covered yet
+       (noise bench).
    * - 4
      - The ring current followed the constant-gm reference, so at the crossings the ring moved by
        up to 2x and lost the 4 to 6 GHz span.
      - serious
      - The ring current comes from a resistor-free reference (IRING); the tt span is sized from
        the worst crossing.
-     - Ring bench at the three corners. The crossing runs (slow and cold, fast and hot at low
-       supply): not covered yet (crossing make target).
+     - Ring bench at the three corners. A one-off crossing run (doc/notes/ring-crossings.md)
+       misses the range: slow and cold tops out at 5.42 GHz, fast and hot bottoms at 4.79 GHz,
+       because IRING still moves 0.77x to 1.33x from -40 to 125 C. Listed as pending; the
+       crossing make target is not built.
    * - 5
      - Loss of lock fired during every 2 ns relock; restarting calibration there made relock a
        cold start and lost the codes.
@@ -74,13 +77,15 @@ now. "Not covered yet" names the part of the project that will cover it.
      - The divider must work up to the ring's frequency with VCTRL at the pump's rail (about
        7.2 GHz) and the prescaler above band 15 at mid control; the model drops edges beyond the
        measured limits.
-     - Divider bench fmax figures. Model relock at N = 24: not covered yet (model bench).
+     - Divider bench fmax figures (every ratio divides to the 9 GHz top of the sweep at the three
+       corners). Model relock at N = 24: not covered yet (model bench).
    * - 8
      - A 1.5 us transistor loop would take about 44 minutes a corner.
      - serious
      - The loop bench splits into a settling run (behavioural ring and dividers) and a transistor
        run of about 130 cycles started in lock, with its minutes set.
-     - Loop bench wall time, recorded in doc/notes/loop-runtime.md and the datasheet.
+     - Loop bench wall time, recorded in doc/notes/loop-runtime.md: 27.6 minutes at tt with the
+       transistor run cut to 110 cycles and run beside the settling run.
    * - 9
      - The cold-start table left out the burst cycles, and eight acquisition windows allowed a
        4.03 us cold start.
@@ -123,8 +128,10 @@ now. "Not covered yet" names the part of the project that will cover it.
        the window and lose lock.
      - serious
      - The worst fixed-band drift over temperature and supply is to be added to the reach rule.
-     - doc/notes/ring-drift.md records the drift measured so far; the bench check with the band
-       kept while temperature and supply move is not built yet (listed as pending).
+     - Still open and listed as pending. benches/ring_drift.py measured band 9 at mid control on
+       the tt model moving from -20.1% (-40 C, 0.665 V) to +20.5% (125 C, 0.735 V), far beyond any
+       reach allowance (doc/notes/ring-drift.md); the ring reference's temperature slope is the
+       cause and is still to be fixed.
    * - R2-2
      - A loop one or two counts off frequency never recalibrates, because recalibration needs
        three counts off.
