@@ -50,7 +50,7 @@ whatever the mismatch of the two sources and whatever the compliance of either a
 control window. The servo has an NMOS pair for the top of the window and a PMOS pair, folded
 through mirrors, for the bottom, each input split into four devices against offset. The idle node
 carries 2 pF, which holds it through the few picoseconds when only one source is on VCTRL, and a
-lag network (12 kOhm, 4 pF) on the DN gate keeps the servo stable around 10 MHz. The servo follows
+lag network (8 kOhm, 6 pF) on the DN gate keeps the servo stable with a crossover near 10 MHz. The servo follows
 VINT rather than VCTRL, so a relock kick of VCTRL does not wind it up; VCTRL returns to VINT within
 a few nanoseconds after each pulse (R C2 is 2.4 ns).
 
@@ -115,29 +115,41 @@ the run folder (default `build/pfdcp/<corner>`).
 
 ## Results
 
-Schematic (transistors), pfdcp bench, one run at each corner with the final design.
+Schematic (transistors), pfdcp bench, one run at each corner with the final design, 20 seeds.
 
 | figure | tt | ss_hot | ff_cold | target |
 |---|---|---|---|---|
-| up_down_mismatch_pct (locked, TRIM 17) | | | | 5 |
-| kick_mismatch_pct (VINT at mid supply) | | | | |
-| icp_ua (TRIM 17, vdd/2) | | | | 50 |
-| icp_trim0_ua / icp_trim31_ua | | | | 16 / 78 |
-| i2_ua | | | | 8 |
-| reset_pulse_ps | | | | 30 to 60 |
-| phok_window_ps (lag / lead) | | | | about 60 |
-| phok_settle_ps | | | | 1500 |
-| static_phase_error_nominal_ps | | | | |
-| static_phase_error_ps (20 seeds) | | | | 10 (stretch) |
-| pfd_power_uw (250 MHz) | | | | 60 |
-| cp_power_uw (TRIM 17) | | | | 150 |
-| wall time | | | | 8 min |
+| up_down_mismatch_pct (locked, TRIM 17) | 2.59 | 4.42 | 3.39 | 5 |
+| kick_mismatch_pct (VINT at mid supply) | 18.7 | 28.9 | 14.5 | |
+| icp_ua (TRIM 17, vdd/2) | 50.3 | 50.0 | 50.8 | 50 |
+| icp_trim0_ua / icp_trim31_ua | 16.5 / 77.0 | 16.9 / 74.8 | 16.6 / 78.5 | 16 / 78 |
+| trim range | 4.66 | 4.44 | 4.73 | 4.9 |
+| i2_ua (UP2 / DN2) | 8.03 (7.98 / 8.07) | 7.97 (7.93 / 8.01) | 8.07 (8.01 / 8.13) | 8 |
+| reset_pulse_ps | 42.7 | 57.1 | 33.3 | 30 to 60 |
+| phok_window_ps (lag / lead) | 50 (55 / 50) | 80 (85 / 80) | 30 (35 / 30) | about 60 |
+| phok_settle_ps | 73 | 132 | 68 | 1500 |
+| static_phase_error_nominal_ps | 0.25 | -0.25 | 1.37 | |
+| static_phase_error_ps (20 seeds) | 7.16 | 8.47 | 9.03 | 10 (stretch) |
+| pfd_power_uw (250 MHz) | 2.2 | 2.1 | 2.6 | 60 |
+| cp_power_uw (TRIM 17) | 52.1 | 49.4 | 55.0 | 150 |
+| wall time, two ngspice processes | 6 min 31 s | 6 min 49 s | 10 min 5 s | 8 min |
+
+The kick mismatch is the compliance of the two sources when VCTRL is away from VINT, which the
+servo does not correct within a kick; the model takes it from the kick curves. The cp power
+includes the 10 uA that IBP draws through the pump's diode; IBN's 10 uA comes from the bias
+block's supply. The PFD power includes driving the pump switch gates. The filter has no static
+current beyond leakage (not measured). At ff_cold the curve decks stop once at a 5 ps step and
+finish at 2 ps, and other simulations shared the machine, so the wall time misses its target
+(see `doc/notes/pfdcp-bench-numerics.md`).
 
 ## Open items
 
-- The servo starts from a DN gate at 0 V in about 1.6 us, because its integrator slews at about
-  0.25 mV/ns, and it winds up the same way if VINT sits at a rail. The cold-start sequence reaches
-  the PFD hand-off after about 2.3 us.
+- The servo integrator slews at about 1 uA into 6 pF (0.17 mV/ns), so from a DN gate at 0 V after
+  power-up it needs about 2.4 us to reach its 0.4 V, and it winds up the same way if VINT sits at a
+  rail. The cold-start sequence reaches the PFD hand-off after about 2.3 us, so a cold start on
+  transistors may hand off with the DN current still low. The 2.4 us is scaled from the slew
+  measured with 4 pF (0.26 mV/ns, VINT stepped from 0 V to mid supply at tt); no power-up run was
+  made. Every bench and loop deck starts from an operating point, where the servo is settled.
 - The trim range is short of 4.9:1 (see `doc/notes/cp-trim-range.md`).
 - At ff_cold the bench exceeds its 8-minute target (see `doc/notes/pfdcp-bench-numerics.md`).
 - A closed-loop deck that holds this PFD needs `.options rshunt=1e9` for its operating point at

@@ -22,12 +22,17 @@
 
    | corner | wall time | run |
    |---|---|---|
-   | tt | 6 min 28 s | pfdcp bench, before the split servo pairs |
-   | ss_hot | 5 min 52 s | pfdcp bench, before the split servo pairs |
-   | ff_cold | 16 min 41 s | pfdcp bench, before the split servo pairs |
+   | tt | 6 min 28 s | pfdcp bench, before the split servo inputs |
+   | ss_hot | 5 min 52 s | pfdcp bench, before the split servo inputs |
+   | ff_cold | 16 min 41 s | pfdcp bench, before the split servo inputs |
+   | ff_cold | 11 min 8 s | pfdcp bench, 100 Ohm in the control sources |
+   | tt | 6 min 31 s | pfdcp bench, final design |
+   | ss_hot | 6 min 49 s | pfdcp bench, final design |
+   | ff_cold | 10 min 5 s | pfdcp bench, final design |
 
-   The machine carried three to four other ngspice runs at the same time. At ff_cold most decks
-   stop once at 5 ps and finish at 2 ps, which costs about 2.8 times the CPU time of a 5 ps run.
-   The bench runs about 370 reference cycles in all: 52 in the detector deck, 164 in the three
-   curve decks, 36 in the nine locked points and 120 in the 20 seeds. The final times are in the
-   design note.
+   The machine carried three to four other ngspice runs at the same time. At ff_cold the three
+   curve decks still stop once at 5 ps (at DIV edges, naming REF) and finish at 2 ps, which costs
+   about 2.8 times the CPU time of a 5 ps run. The bench runs about 370 reference cycles in all:
+   52 in the detector deck, 164 in the three curve decks, 36 to 40 in the locked points and 120 in
+   the 20 seeds. The ff_cold target stays missed; starting the curve decks at 2 ps at -40 C would
+   save the lost first attempt (about a minute), not the 2.8 times.
