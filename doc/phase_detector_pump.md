@@ -47,7 +47,10 @@ The DN source is 16 NMOS devices whose gate comes from a servo, not from a mirro
 the idle node at VINT by moving the DN gate. Between pulses both sources flow through the idle
 node, so the servo makes the DN current equal the UP current at the voltage where the pump works,
 whatever the mismatch of the two sources and whatever the compliance of either at the edges of the
-control window. The servo has an NMOS pair for the top of the window and a PMOS pair, folded
+control window. Both sources are split into 16 devices, but they run at a gm/Id of about 16 (tt,
+TRIM 17), not a low one, because they must stay out of triode within 0.15 V of the rails; the
+servo, not the gm/Id, removes their mismatch (with mismatch on the sources and switches alone,
+seed 3 at ss_hot moved the zero-charge offset by 1.5 ps). The servo has an NMOS pair for the top of the window and a PMOS pair, folded
 through mirrors, for the bottom, each input split into four devices against offset. The idle node
 carries 2 pF, which holds it through the few picoseconds when only one source is on VCTRL, and a
 lag network (8 kOhm, 6 pF) on the DN gate keeps the servo stable with a crossover near 10 MHz. The servo follows
