@@ -264,6 +264,8 @@ def simulate(corner, folder, title, offsets_ps, trim, vctrl, steps=MAX_STEPS, **
 
 def mismatch_netlist(source, target, seed, blocks=("pfd", "cp")):
     """Copy of the cell netlist with a seeded delvtrand on every transistor of the blocks."""
+    # ASAP7 has no mismatch model, so the threshold offsets are set by hand on every device,
+    # drawn from a Gaussian of 15 mV sigma in netlist order.
     rng = np.random.default_rng(seed)
     text = pathlib.Path(source).read_text()
     joined = re.sub(r"\n\+", " ", text)
