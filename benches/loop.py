@@ -30,7 +30,8 @@ STEP_PS = 1000.0
 TR_CYCLES = 110
 TR_ALIGN_CYCLE = 3
 TR_STEP_CYCLE = 12
-TR_MAX_STEP = "4p"
+# a run that stops on a collapsed time step is repeated with the next, smaller step
+TR_MAX_STEPS = ("4p", "3p", "2p")
 
 # divider restart: the first DIV edge comes on the 14th input edge after DIV_RST falls, about
 # 35 ps after it (divider bench, every corner)
@@ -39,7 +40,7 @@ DIV_DELAY = 35e-12
 
 # settling run
 ST_CYCLES = 490
-ST_MAX_STEP = "5p"
+ST_MAX_STEPS = ("5p", "3p")
 
 
 
@@ -105,7 +106,20 @@ def characterise(corner, folder):
 # ----------------------------------------------------------------------------------------------
 # transistor run
 
-def transistor_deck(corner, folder, band, trim, vctrl0):
+def run_with_fallback(make_deck, steps, folder, name):
+    """Run a deck at the first maximum step of `steps` that does not stall."""
+    for attempt, max_step in enumerate(steps):
+        try:
+            spice.run(make_deck(max_step), folder, name)
+            return max_step
+        except spice.SimulationError as exc:
+            if "timestep too small" not in str(exc).lower() or attempt == len(steps) - 1:
+                raise
+            print(f"{name} run stalled at a {max_step} maximum step, repeated at {steps[attempt + 1]}",
+                  file=sys.stderr)
+
+
+def transistor_deck(corner, folder, band, trim, vctrl0, max_step=TR_MAX_STEPS[0]):
     vdd = corner.vdd
     # the divider restarts so that its first edge meets reference edge TR_ALIGN_CYCLE
     t_release = (REF_OFFSET + TR_ALIGN_CYCLE * T_REF - (DIV_RESET_CYCLES - 0.5) / F_TARGET
@@ -139,16 +153,17 @@ def transistor_deck(corner, folder, band, trim, vctrl0):
               ".control",
               "set wr_singlescale", "set wr_vecnames",
               "save v(REF) v(xpll.DIV) v(CLKOUT) v(CLK8) v(xpll.vctrl) i(Vdd) v(PHOK)",
-              f"tran 1p {t_stop:.6e} 0 {TR_MAX_STEP}",
+              f"tran 1p {t_stop:.6e} 0 {max_step}",
               "wrdata transistor.dat v(REF) v(xpll.DIV) v(CLKOUT) v(CLK8) v(xpll.vctrl) i(Vdd)",
               "echo ANALYSIS_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n", t_release, t_stop
 
 
 def transistor_run(corner, folder, band, trim, vctrl0):
-    deck, t_release, t_stop = transistor_deck(corner, folder, band, trim, vctrl0)
+    _, t_release, t_stop = transistor_deck(corner, folder, band, trim, vctrl0)
     start = time.time()
-    spice.run(deck, folder, "transistor")
+    step = run_with_fallback(lambda max_step: transistor_deck(corner, folder, band, trim, vctrl0, max_step)[0],
+                             TR_MAX_STEPS, folder, "transistor")
     wall = time.time() - start
     data = spice.read_table(folder / "transistor.dat", 6)
     t = data[:, 0]
@@ -184,6 +199,7 @@ def transistor_run(corner, folder, band, trim, vctrl0):
     after = float(np.interp(t_step + 12 * T_REF, t, vctrl))
     figures["step_correction_mv"] = (after - before) * 1e3
     figures["transistor_run_wall_min"] = wall / 60
+    figures["transistor_run_step_ps"] = float(step[:-1])
     np.savetxt(folder / "transistor_phase_error.csv", np.column_stack([t_ref, err]),
                header="t_ref_s phase_error_s (transistor run)", delimiter=",")
     return figures
@@ -233,7 +249,7 @@ SETTLING_VECTORS = ["REF", "DIV", "VCTRL", "VINT", "UP2", "DN2", "PFD_EN", "LOCK
                     "BAND0", "BAND1", "BAND2", "BAND3", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
 
 
-def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=()):
+def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=(), max_step=ST_MAX_STEPS[0]):
     """Every block but the ring and dividers on transistors, unless named in `behavioural`."""
     vdd = corner.vdd
     t_stop = REF_OFFSET + ST_CYCLES * T_REF
@@ -270,7 +286,7 @@ def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=()):
     vectors = " ".join(f"v({v})" for v in SETTLING_VECTORS)
     lines += [".option klu rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {vectors}",
-              f"tran 1p {t_stop:.6e} 0 {ST_MAX_STEP}",
+              f"tran 1p {t_stop:.6e} 0 {max_step}",
               f"wrdata settling.dat {vectors}",
               "echo ANALYSIS_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n", t_stop
@@ -279,9 +295,11 @@ def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=()):
 def settling_run(corner, folder, band, curve, ring_load_ff, behavioural=()):
     folder.mkdir(parents=True, exist_ok=True)
     logic = build_logic(folder, band)
-    deck, t_stop = settling_deck(corner, folder, logic.name, curve, ring_load_ff, behavioural)
+    _, t_stop = settling_deck(corner, folder, logic.name, curve, ring_load_ff, behavioural)
     start = time.time()
-    spice.run(deck, folder, "settling")
+    step = run_with_fallback(
+        lambda max_step: settling_deck(corner, folder, logic.name, curve, ring_load_ff, behavioural, max_step)[0],
+        ST_MAX_STEPS, folder, "settling")
     wall = time.time() - start
     data = spice.read_table(folder / "settling.dat", 18)
     t = data[:, 0]
@@ -305,7 +323,8 @@ def settling_run(corner, folder, band, curve, ring_load_ff, behavioural=()):
                "settling_trim": trim_read,
                "settling_vctrl_v": float(final[3]),
                "settling_cal_fail": int(final[9] > high),
-               "settling_run_wall_min": wall / 60}
+               "settling_run_wall_min": wall / 60,
+               "settling_run_step_ps": float(step[:-1])}
     np.savetxt(folder / "settling_phase_error.csv", np.column_stack([t_ref, err]),
                header="t_ref_s phase_error_s (settling run)", delimiter=",")
     return figures

@@ -114,11 +114,15 @@ def run(deck, folder, name="run", timeout=None):
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
     text = proc.stdout + proc.stderr
     log.write_text(text)
+    # a stalled time step is named first, so that a caller can repeat the run at a smaller step
+    for line in text.splitlines():
+        if "timestep too small" in line.lower():
+            raise SimulationError(f"{name}: {line.strip()[-160:]} (see {log})")
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode}, see {log}")
     for line in text.splitlines():
         low = line.lower()
-        if low.startswith("error") or "fatal" in low or "timestep too small" in low \
+        if low.startswith("error") or "fatal" in low \
                 or "simulation(s) aborted" in low or "could not find" in low:
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
     if "ANALYSIS_DONE" not in text:
