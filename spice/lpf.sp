@@ -14,8 +14,8 @@ Npresetin preseti presetb VSS VSS nmos_lvt nfin=1 l=20n
 
 * Preset gates. At mid supply both devices of a gate are barely on, so the
 * low-threshold devices are used: about 1 kOhm on C1 at ss_hot, small beside
-* the 10 kOhm of VMID. Off, either gate sits at least 0.15 V below threshold
-* inside the control window.
+* the 10 kOhm of VMID. Off, each device sees at least 0.15 V of reverse gate
+* bias inside the control window, so the leakage stays below 2 nA.
 Nintn VINT preseti VMID VSS nmos_slvt nfin=8 l=20n
 Nintp VINT presetb VMID VDD pmos_slvt nfin=8 l=20n
 Nctrln VCTRL preseti VMID VSS nmos_slvt nfin=2 l=20n

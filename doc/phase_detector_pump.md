@@ -80,8 +80,8 @@ VMID. At mid supply both devices of a gate are barely on, so the VINT gate has 8
 0.7 kOhm at tt and 1 kOhm at ss_hot. From a 10 kOhm VMID source the preset time constant is 66 ns at
 tt, 74 ns at ss_hot and 59 ns at ff_cold (a preset deck of the filter alone from 0 V, schematic),
 so after the sequencer's 32 cycles (128 ns) VINT is within 14 to 18 % of VMID if it started from
-0 V. The gates add 4 to 7 % to the time constant; the rest is the 10 kOhm. Off, either device of a
-gate sits at least 0.15 V below its threshold inside the control window.
+0 V. The gates add 4 to 7 % to the time constant; the rest is the 10 kOhm. Off, each device sees
+at least 0.15 V of reverse gate bias inside the control window.
 
 | port | direction | function |
 |---|---|---|
