@@ -7,7 +7,8 @@ figures_only=0
 [ "${1:-}" = "--figures" ] && figures_only=1
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
-build="${RTL_BUILD:-${SIGNOFF_DIR:-$root/build/rtl}}"
+build="${RTL_BUILD:-${SIGNOFF_DIR:+$SIGNOFF_DIR/rtl}}"
+build="${build:-$root/build/rtl}"
 jobs="${RTL_JOBS:-3}"
 limit="${RTL_CASE_SECONDS:-600}"
 misses_file="$root/tests/rtl/known_misses.txt"
