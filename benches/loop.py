@@ -137,7 +137,7 @@ def transistor_deck(corner, folder, band, trim, vctrl0, max_step=TR_MAX_STEPS[0]
     codes |= {"UP2": 0, "DN2": 0, "PRESET": 0, "BIAS_EN": 1}
     for node, value in codes.items():
         lines.append(logic_source(node.lower(), node, value, vdd))
-    # hand-off: divider restarted and detector enabled just after a reference edge
+    # hand-off: divider restarted and detector enabled ahead of the aligned reference edge
     lines += [f"Vdivrst divrst_drv 0 pwl(0 {vdd} {t_release:.6e} {vdd} {t_release + REF_EDGE:.6e} 0)",
               "Rdivrst divrst_drv DIV_RST 1k",
               f"Vpfden pfden_drv 0 pwl(0 0 {t_release:.6e} 0 {t_release + REF_EDGE:.6e} {vdd})",
@@ -187,7 +187,7 @@ def transistor_run(corner, folder, band, trim, vctrl0):
     figures["power_mw"] = measure.average_power(t, current, vdd, t_last32, t_ref[-1]) * 1e3
     figures["f_out_ghz"] = measure.frequency(out[out >= t_last32]) / 1e9
 
-    # first ten reference cycles after hand-off: CLK8 count against N * 10 / 8
+    # eight reference cycles after hand-off: CLK8 count against N
     t0 = t_ref[0]
     count = measure.edge_count(clk8, t0, t0 + 8 * T_REF)
     figures["count_8_cycles"] = count
