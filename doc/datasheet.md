@@ -1,0 +1,95 @@
+# Boatswain-clock datasheet
+
+Boatswain-clock is a 4.0 to 6.0 GHz integer-N ring PLL on ASAP7 at 0.7 V. It multiplies a
+250 MHz reference by N = 16 to 24, locks in two steps (a digital frequency comparator with a
+coarse pump, then the phase detector) and reads out its own frequency. This page is preliminary:
+the design is schematic only, the loop model and the noise budget are not built yet, and every
+figure names the run that made it.
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 0.70 V +-5% |
+| temperature | -40 to 125 C |
+| reference | 250 MHz, CMOS levels |
+| divide ratio N | 16 to 24 (DIV register) |
+| output | 4.0 to 6.0 GHz into 20 fF |
+| process corners signed off | tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C, R +20%, C +10%), ff_cold (0.735 V, -40 C, R -20%, C -10%) |
+
+## Pins of the analog top (spice/pll.sp)
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V and ground |
+| REF | in | reference clock |
+| CLKOUT | out | output clock |
+| BAND[3:0] | in | ring band, 0 slowest |
+| TRIM[4:0] | in | main pump current, Icp = Iu (8 + TRIM), Iu about 2 uA |
+| P[3:0] | in | divider setting, N = 16 + P |
+| UP2, DN2 | in | coarse pump into the filter capacitor |
+| PFD_EN | in | enables the phase detector |
+| PRESET | in | holds the loop filter at VMID |
+| DIV_RST | in | holds the divider in reset |
+| BIAS_EN | in | enables the references, the ring and so CLK8 |
+| CLK8 | out | ring divided by 8, to the counter |
+| PHOK | out | phase-window flag, sampled on the falling reference edge |
+
+The logic's ports, its sequence and its register map are in rtl/README.md. The system sees
+an APB3 slave on its own clock, and the status outputs LOCK, LOL (sticky), CAL_FAIL and REF_STOP.
+
+## Lock sequence
+
+After reset the bias and the ring start at once, so the watchdog runs even without a reference.
+The loop filter is held at VMID while the comparator searches the band over 64-cycle windows, then
+a fixed 32-cycle coarse burst measures the oscillator gain, dead-beat bursts bring the count to
+the target and the pump trim is set from the gain. At hand-off the divider restarts on a
+reference edge and the phase detector takes over. LOCK follows 64 consecutive cycles inside the
+phase window. A missed window only clears LOCK and sets LOL; the loop recalibrates when the count
+is three or more off in two windows, when LOCK has stayed clear for 256 cycles, after a ratio
+change and when a stopped reference returns.
+
+In the logic testbench (behavioural stand-in for the analog loop, one dead-beat correction) LOCK
+rose 564 to 568 reference cycles (2.26 us) after reset release at N = 16, 20 and 24. The cold-start
+row of the specification is judged on the loop model, which is not built yet.
+
+Note that the divider's first edge after a restart comes on the 14th input edge (divider bench),
+so the phase detector starts from (N - 14) input cycles of phase error at every hand-off, about
+1.2 ns at N = 20 (doc/notes/divider-restart-latency.md).
+
+## Performance
+
+The main figures, with the run that made each, are in the README's results table. A sign-off run
+writes every row at every corner to build/signoff/pll/spec/table.md.
+
+## Power by block
+
+From the block benches at tt (transistors, schematic); the loop figure is the whole analog top.
+
+| block | power | run |
+|---|---|---|
+| bias (with the currents it delivers) | 63.7 uW | ring bench, tt, band 8, 5.10 GHz, mid control |
+| V-to-I | 61.2 uW | same run |
+| ring | 266 uW | same run |
+| VCO buffer | 12.6 uW | same run |
+| divider, worst ratio | 15.2 uW | divider bench, tt, 6 GHz |
+| prescaler | 5.3 uW | same run |
+| output buffer into 22 fF | 79.3 uW | same run |
+| phase detector | 2.2 uW | pfdcp bench, tt, 250 MHz (standalone run) |
+| charge pump, TRIM 17 | 52.1 uW | same run |
+| whole analog top, locked at 5 GHz | 0.55 mW | loop bench transistor run, tt, last 32 cycles |
+
+The whole top draws far less than the 20 mW limit and the plan's 3.5 mW budget, mostly because the
+ring runs on about 0.4 mA; the noise bench, not built yet, will tell whether that current is
+enough for the jitter row.
+
+## Design pages
+
+| page | contents |
+|---|---|
+| doc/vco.md | bias, V-to-I, ring and buffer, the ring bench |
+| doc/phase_detector_pump.md | phase detector, charge pump and loop filter, the pump characterisation |
+| doc/dividers.md | 2/3 chain, prescaler and output buffer, the divider bench |
+| rtl/README.md | the control logic and its registers |
+| doc/design_review.rst | the review of the plan and what covers each finding |
+| doc/notes/ | every design failure met so far, with its cause and fix |
