@@ -31,3 +31,13 @@ characterisation 4 minutes (two runs at once), settling run 21.5 minutes and tra
 (doc/notes/loop-block-swaps.md), which makes it as long as the transistor run. In CI the three
 corners run at once beside the other benches, so the bench's limit is set to 90 minutes; the CI
 wall time is recorded below once measured.
+
+## CI wall time
+
+Sign-off run of commit dc73d27 from .ci/run on a clean clone: the unit and logic tests took about
+3 minutes, and the spec check (ring at three corners and twice the wire loads, divider, logic and
+loop at three corners, side by side) took 2474 s (41 minutes); the loop bench took 31.4 minutes at
+tt and 27.0 at ss_hot. That run ended in an error (the logic bench deleted signoff's own log) and
+was stopped during the planted faults, so no whole-CI time was measured. The next run, of commit
+33c5a70, started the loop benches later because the ring, divider and logic runs took the cores
+first (about 27 ngspice and Icarus processes on 8 cores).
