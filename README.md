@@ -45,6 +45,10 @@ learned to repeat a stalled run at a smaller step).
 | power of the analog top, locked at 5 GHz | <= 20 mW (tt) | 0.55 | 0.49 | stalled | transistors, loop bench transistor run |
 | logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | RTL testbench around a behavioural loop stand-in |
 
+The loop bench of the run of commit 33c5a70 repeated the tt figures exactly (5.65 ps, 0.62 ps,
+-45.0 dBc, 0.55 mW; 32.3 minutes). doc/plots/tuning_curves.png (ring bench, tt) and
+doc/plots/lock_transient.png (loop bench, tt) come from that run.
+
 The rows of the loop model (cold start, relock, bandwidth, phase margin, monitor, model agreement),
 the jitter estimate and the logic's flow are not built yet and stand in signoff/pending, as do the
 crossings, which a one-off ring run misses (doc/notes/ring-crossings.md), and the lock row at
