@@ -248,17 +248,8 @@ def prescaler_deck(corner, folder, frequencies, name):
 
 def simulate(deck, folder, name):
     """Run a deck at the first numerics that finish; the last failure is raised."""
-    for attempt, (method, max_step) in enumerate(NUMERICS):
-        try:
-            return spice.run(deck.replace("{method}", method).replace("{max_step}", max_step),
-                             folder, name)
-        except spice.SimulationError:
-            log = pathlib.Path(folder) / f"{name}.log"
-            stalled = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt == len(NUMERICS) - 1:
-                raise
-            print(f"{name}: timestep too small at {method} {max_step}, run again", file=sys.stderr)
-    raise BenchError(f"{name}: no numerics to try")
+    return spice.run_ladder(lambda numerics: deck.replace("{method}", numerics[0])
+                            .replace("{max_step}", numerics[1]), NUMERICS, folder, name)
 
 
 def rising_edges(t, v, vdd):

@@ -2,7 +2,6 @@
 """Loop bench: block characterisation at the corner, the settling run and the transistor run."""
 import argparse
 import concurrent.futures
-import math
 import os
 import pathlib
 import subprocess
@@ -30,8 +29,12 @@ STEP_PS = 1000.0
 TR_CYCLES = 110
 TR_ALIGN_CYCLE = 3
 TR_STEP_CYCLE = 12
-# a run that stops on a collapsed time step is repeated with the next, smaller step
-TR_MAX_STEPS = ("4p", "3p", "2p")
+# Numerics, (node shunt in ohm, maximum step), tried in turn while a run stalls on a collapsed
+# time step. The PFD's stack nets need a shunt to ground for an operating point at -40 C, but the
+# shunt also loads the ring reference's 13 MOhm filter node: 1 GOhm pulled it 13 mV low at tt and
+# ran the ring 10% fast, so the shunt is kept as large as the operating point allows.
+# (doc/notes/loop-node-shunt.md)
+TR_NUMERICS = (("1e12", "3p"), ("3e10", "3p"), ("1e10", "3p"), ("1e10", "2p"))
 
 # divider restart: the first DIV edge comes on the 14th input edge after DIV_RST falls, about
 # 35 ps after it (divider bench, every corner)
@@ -40,7 +43,7 @@ DIV_DELAY = 35e-12
 
 # settling run
 ST_CYCLES = 490
-ST_MAX_STEPS = ("5p", "3p")
+ST_NUMERICS = (("1e12", "5p"), ("3e10", "5p"), ("1e10", "5p"), ("1e10", "3p"))
 
 
 
@@ -106,20 +109,8 @@ def characterise(corner, folder):
 # ----------------------------------------------------------------------------------------------
 # transistor run
 
-def run_with_fallback(make_deck, steps, folder, name):
-    """Run a deck at the first maximum step of `steps` that does not stall."""
-    for attempt, max_step in enumerate(steps):
-        try:
-            spice.run(make_deck(max_step), folder, name)
-            return max_step
-        except spice.SimulationError as exc:
-            if "timestep too small" not in str(exc).lower() or attempt == len(steps) - 1:
-                raise
-            print(f"{name} run stalled at a {max_step} maximum step, repeated at {steps[attempt + 1]}",
-                  file=sys.stderr)
-
-
-def transistor_deck(corner, folder, band, trim, vctrl0, max_step=TR_MAX_STEPS[0]):
+def transistor_deck(corner, folder, band, trim, vctrl0, numerics=TR_NUMERICS[0]):
+    rshunt, max_step = numerics
     vdd = corner.vdd
     # the divider restarts so that its first edge meets reference edge TR_ALIGN_CYCLE
     t_release = (REF_OFFSET + TR_ALIGN_CYCLE * T_REF - (DIV_RESET_CYCLES - 0.5) / F_TARGET
@@ -147,7 +138,7 @@ def transistor_deck(corner, folder, band, trim, vctrl0, max_step=TR_MAX_STEPS[0]
               "Cload CLKOUT 0 {20f*cscale}",
               "Cclk8 CLK8 0 {0.5f*wire}",
               "Cphok PHOK 0 {0.5f*wire}",
-              ".option klu rshunt=1e9",
+              f".option klu rshunt={rshunt}",
               f".ic v(xpll.vctrl)={vctrl0:.4f} v(xpll.vint)={vctrl0:.4f} v(xpll.ring)=0 "
               f"v(xpll.xring.n1)={vdd} v(xpll.xring.n2)=0",
               ".control",
@@ -162,8 +153,9 @@ def transistor_deck(corner, folder, band, trim, vctrl0, max_step=TR_MAX_STEPS[0]
 def transistor_run(corner, folder, band, trim, vctrl0):
     _, t_release, t_stop = transistor_deck(corner, folder, band, trim, vctrl0)
     start = time.time()
-    step = run_with_fallback(lambda max_step: transistor_deck(corner, folder, band, trim, vctrl0, max_step)[0],
-                             TR_MAX_STEPS, folder, "transistor")
+    rshunt, step = spice.run_ladder(
+        lambda numerics: transistor_deck(corner, folder, band, trim, vctrl0, numerics)[0],
+        TR_NUMERICS, folder, "transistor")
     wall = time.time() - start
     data = spice.read_table(folder / "transistor.dat", 6)
     t = data[:, 0]
@@ -200,6 +192,7 @@ def transistor_run(corner, folder, band, trim, vctrl0):
     figures["step_correction_mv"] = (after - before) * 1e3
     figures["transistor_run_wall_min"] = wall / 60
     figures["transistor_run_step_ps"] = float(step[:-1])
+    figures["transistor_run_shunt_ohm"] = float(rshunt)
     np.savetxt(folder / "transistor_phase_error.csv", np.column_stack([t_ref, err]),
                header="t_ref_s phase_error_s (transistor run)", delimiter=",")
     return figures
@@ -249,7 +242,8 @@ SETTLING_VECTORS = ["REF", "DIV", "VCTRL", "VINT", "UP2", "DN2", "PFD_EN", "LOCK
                     "BAND0", "BAND1", "BAND2", "BAND3", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
 
 
-def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=(), max_step=ST_MAX_STEPS[0]):
+def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=(), numerics=ST_NUMERICS[0]):
+    rshunt, max_step = numerics
     """Every block but the ring and dividers on transistors, unless named in `behavioural`."""
     vdd = corner.vdd
     t_stop = REF_OFFSET + ST_CYCLES * T_REF
@@ -284,7 +278,7 @@ def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=(), ma
         lines.append(f"R{node.lower()} {node}_drv {node} 1k")
         lines.append(f"Cin_{node.lower()} {node} 0 0.3f")
     vectors = " ".join(f"v({v})" for v in SETTLING_VECTORS)
-    lines += [".option klu rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".option klu rshunt={rshunt}", ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {vectors}",
               f"tran 1p {t_stop:.6e} 0 {max_step}",
               f"wrdata settling.dat {vectors}",
@@ -297,9 +291,10 @@ def settling_run(corner, folder, band, curve, ring_load_ff, behavioural=()):
     logic = build_logic(folder, band)
     _, t_stop = settling_deck(corner, folder, logic.name, curve, ring_load_ff, behavioural)
     start = time.time()
-    step = run_with_fallback(
-        lambda max_step: settling_deck(corner, folder, logic.name, curve, ring_load_ff, behavioural, max_step)[0],
-        ST_MAX_STEPS, folder, "settling")
+    rshunt, step = spice.run_ladder(
+        lambda numerics: settling_deck(corner, folder, logic.name, curve, ring_load_ff, behavioural,
+                                       numerics)[0],
+        ST_NUMERICS, folder, "settling")
     wall = time.time() - start
     data = spice.read_table(folder / "settling.dat", 18)
     t = data[:, 0]
@@ -324,7 +319,8 @@ def settling_run(corner, folder, band, curve, ring_load_ff, behavioural=()):
                "settling_vctrl_v": float(final[3]),
                "settling_cal_fail": int(final[9] > high),
                "settling_run_wall_min": wall / 60,
-               "settling_run_step_ps": float(step[:-1])}
+               "settling_run_step_ps": float(step[:-1]),
+               "settling_run_shunt_ohm": float(rshunt)}
     np.savetxt(folder / "settling_phase_error.csv", np.column_stack([t_ref, err]),
                header="t_ref_s phase_error_s (settling run)", delimiter=",")
     return figures

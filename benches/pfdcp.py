@@ -242,19 +242,10 @@ def simulate(corner, folder, title, offsets_ps, trim, vctrl, steps=MAX_STEPS, **
     """Run one bench deck; a run that stops on a collapsed time step is repeated with a
     smaller maximum step (a flop sampling at the edge of the phase window can need 2 ps)."""
     folder = pathlib.Path(folder)
-    for attempt, max_step in enumerate(steps):
-        deck, t_stop = bench_deck(corner, folder, title, offsets_ps, trim, vctrl,
-                                  max_step=max_step, **options)
-        try:
-            spice.run(deck, folder, title)
-            break
-        except spice.SimulationError:
-            log = folder / f"{title}.log"
-            text = log.read_text().lower() if log.exists() else ""
-            if "timestep too small" not in text or attempt == len(steps) - 1:
-                raise
-            print(f"# {title}: time step collapsed at {max_step}, repeating at {steps[attempt + 1]}",
-                  file=sys.stderr)
+    _, t_stop = bench_deck(corner, folder, title, offsets_ps, trim, vctrl, max_step=steps[0], **options)
+    spice.run_ladder(lambda max_step: bench_deck(corner, folder, title, offsets_ps, trim, vctrl,
+                                                 max_step=max_step, **options)[0],
+                     steps, folder, title)
     vectors = options.get("vectors", DETECTOR_VECTORS)
     data = spice.read_table(folder / "data.txt", 4 + len(vectors))
     if data[-1, 0] < t_stop * (1 - 1e-6):

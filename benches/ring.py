@@ -31,6 +31,9 @@ T_CTRL_EDGE = 100e-12
 T_RAMP = 50e-12
 T_RESET = 3e-9
 MIN_EDGES = 3
+# A band far slower than its place suggests (a wiring fault, or a corner off the table) gets too
+# few edges in its window; it is measured again with windows this many times longer.
+LONG_WINDOWS = 3
 
 # Windows hold four periods of each band at zero control at typical, so at least three whole
 # periods where the ring runs slowest.
@@ -49,9 +52,10 @@ def window(band):
     return 4 / (low * (high / low) ** (band / 15) * 1e9)
 
 
-def schedule(bands, levels):
+def schedule(bands, levels, stretch=1):
     """Measurement windows in order: (band, level index, start, stop); the control steps
-    through its levels up and down in turn so that no step crosses the whole range."""
+    through its levels up and down in turn so that no step crosses the whole range; `stretch`
+    makes every window that many times longer."""
     windows = []
     t = T_BIAS
     for k, band in enumerate(bands):
@@ -59,8 +63,8 @@ def schedule(bands, levels):
         t += T_BAND
         for index in order:
             t += T_SETTLE
-            windows.append((band, index, t, t + window(band)))
-            t += window(band)
+            windows.append((band, index, t, t + stretch * window(band)))
+            t += stretch * window(band)
     return windows, t
 
 
@@ -81,8 +85,8 @@ def stepped(initial, changes, edge=T_EDGE):
     return points
 
 
-def deck(corner, folder, bands, levels):
-    windows, t_stop = schedule(bands, levels)
+def deck(corner, folder, bands, levels, stretch=1):
+    windows, t_stop = schedule(bands, levels, stretch)
     vdd = corner.vdd
 
     # control voltage and band bits, changed at the start of each settling interval
@@ -157,16 +161,8 @@ def deck(corner, folder, bands, levels):
 
 
 def run_with_fallback(text, folder, name):
-    for attempt, (method, max_step) in enumerate(NUMERICS):
-        try:
-            return spice.run(text.replace("{method}", method).replace("{max_step}", max_step),
-                             folder, name)
-        except spice.SimulationError:
-            log = pathlib.Path(folder) / f"{name}.log"
-            stalled = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt == len(NUMERICS) - 1:
-                raise
-            print(f"{folder.name}: timestep too small at {method} {max_step}, run again", file=sys.stderr)
+    return spice.run_ladder(lambda numerics: text.replace("{method}", numerics[0])
+                            .replace("{max_step}", numerics[1]), NUMERICS, folder, name)
 
 
 def window_rows(t, clkout, vsp, vsn, supply_currents, windows, levels, vdd):
@@ -188,15 +184,31 @@ def window_rows(t, clkout, vsp, vsn, supply_currents, windows, levels, vdd):
     return rows
 
 
-def simulate(corner, folder, bands, levels):
-    text, windows, t_stop, columns = deck(corner, folder, bands, levels)
+def short_bands(t, clkout, windows, vdd):
+    """Bands with a window that holds fewer than MIN_EDGES rising CLKOUT edges."""
+    rising = measure.edges(t, clkout, vdd / 2, "rise")
+    return sorted({band for band, _, start, stop in windows
+                   if np.count_nonzero((rising >= start) & (rising <= stop)) < MIN_EDGES})
+
+
+def simulate(corner, folder, bands, levels, stretch=1):
+    """Rows of window_rows for `bands`; bands too slow for their windows are run again, once,
+    with windows LONG_WINDOWS times longer, and fail if still too slow."""
+    text, windows, t_stop, columns = deck(corner, folder, bands, levels, stretch)
     run_with_fallback(text, folder, "ring")
     data = spice.read_table(folder / "ring.txt", columns)
     if data[-1, 0] < t_stop - 1e-12:
         raise spice.SimulationError(f"{folder}: data end at {data[-1, 0]:.6g} s, before {t_stop:.6g} s")
+    t, clkout = data[:, 0], data[:, 1]
     supplies = {name: -data[:, 4 + k] for k, name in enumerate(SUPPLIES)}
-    return window_rows(data[:, 0], data[:, 1], data[:, 2], data[:, 3], supplies, windows, levels,
-                       corner.vdd)
+    slow = short_bands(t, clkout, windows, corner.vdd) if stretch == 1 else []
+    kept = [w for w in windows if w[0] not in slow]
+    rows = window_rows(t, clkout, data[:, 2], data[:, 3], supplies, kept, levels, corner.vdd)
+    if slow:
+        print(f"{folder.name}: bands {slow} gave fewer than {MIN_EDGES} edges in a window; "
+              f"measured again with windows {LONG_WINDOWS} times longer", file=sys.stderr)
+        rows += simulate(corner, folder / "long", slow, levels, LONG_WINDOWS)
+    return rows
 
 
 def summary(rows, levels):

@@ -7,6 +7,7 @@ the locked corner table and the leaf blocks in spice/.
 import os
 import pathlib
 import subprocess
+import sys
 import threading
 import tomllib
 
@@ -128,6 +129,28 @@ def run(deck, folder, name="run", timeout=None):
     if "ANALYSIS_DONE" not in text:
         raise SimulationError(f"{name}: the analysis did not finish, see {log}")
     return text
+
+
+def stalled(exc):
+    """Whether a failed run stopped on a collapsed time step (in its operating point or its
+    transient), the one failure that other numerics may get past."""
+    return "timestep too small" in str(exc).lower()
+
+
+def run_ladder(make_deck, ladder, folder, name, timeout=None):
+    """Run the deck make_deck(setting) for each setting of `ladder` in turn until one does not
+    stall; return that setting. Any other failure, or a stall at the last setting, raises."""
+    if not ladder:
+        raise SimulationError(f"{name}: no numerics to try")
+    for attempt, setting in enumerate(ladder):
+        try:
+            run(make_deck(setting), folder, name, timeout)
+            return setting
+        except SimulationError as exc:
+            if not stalled(exc) or attempt == len(ladder) - 1:
+                raise
+            print(f"{pathlib.Path(folder).name}: {name} run stalled at {setting}, "
+                  f"repeated at {ladder[attempt + 1]}", file=sys.stderr)
 
 
 def read_table(path, columns):

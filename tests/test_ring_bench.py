@@ -64,6 +64,20 @@ class WindowTest(Case):
         with self.assertRaises(MeasurementError):
             self.measure([3.1e9, 5.0e9, 1.5e9])
 
+    def test_slow_band_found_either_order(self):
+        windows = self.windows()
+        for frequencies, slow in (([3.1e9, 5.0e9, 1.5e9], [8]), ([1.5e9, 5.0e9, 7.7e9], [3])):
+            t, v = clock(windows, frequencies)
+            self.assertEqual(bench.short_bands(t, v, windows, VDD), slow)
+        t, v = clock(windows, [3.1e9, 5.0e9, 7.7e9])
+        self.assertEqual(bench.short_bands(t, v, windows, VDD), [])
+
+    def test_long_windows(self):
+        short, _ = bench.schedule([3], LEVELS)
+        long, _ = bench.schedule([3], LEVELS, bench.LONG_WINDOWS)
+        for a, b in zip(short, long):
+            self.assertAlmostEqual(b[3] - b[2], bench.LONG_WINDOWS * (a[3] - a[2]), delta=1e-15)
+
     def test_garbled_waveform_fails(self):
         windows = self.windows()
         t, v = clock(windows, [3e9, 3e9, 3e9])

@@ -1,6 +1,8 @@
+import io
 import pathlib
 import tempfile
 import unittest
+import unittest.mock
 import warnings
 
 import numpy as np
@@ -129,3 +131,44 @@ class RepeatedTimeTest(Case):
         data = spice.read_table(path, 1)
         self.assertEqual(data.shape, (3, 2))
         self.assertEqual(list(data[:, 1]), [0.1, 0.3, 0.4])
+
+
+class LadderTest(Case):
+    """run_ladder with spice.run replaced by a stand-in that fails as told for each deck."""
+
+    def ladder(self, outcomes, ladder=("a", "b", "c")):
+        tried = []
+
+        def fake_run(deck, folder, name, timeout=None):
+            tried.append(deck)
+            outcome = outcomes.get(deck)
+            if outcome:
+                raise SimulationError(outcome)
+            return "ANALYSIS_DONE"
+
+        real = spice.run
+        spice.run = fake_run
+        try:
+            with tempfile.TemporaryDirectory() as folder, \
+                    unittest.mock.patch("sys.stderr", new=io.StringIO()):
+                return spice.run_ladder(lambda s: s, ladder, folder, "deck"), tried
+        finally:
+            spice.run = real
+
+    def test_first_setting_that_runs(self):
+        stall = "doAnalyses: TRAN:  Timestep too small; time = 9.1e-10"
+        self.assertEqual(self.ladder({}), ("a", ["a"]))
+        self.assertEqual(self.ladder({"a": stall}), ("b", ["a", "b"]))
+        op = "Error: Transient op failed, timestep too small"
+        self.assertEqual(self.ladder({"a": op, "b": stall}), ("c", ["a", "b", "c"]))
+
+    def test_other_failure_raises_at_once(self):
+        with self.assertRaises(SimulationError):
+            self.ladder({"a": "deck: ngspice exited 1"})
+
+    def test_last_stall_raises(self):
+        stall = "Timestep too small"
+        with self.assertRaises(SimulationError):
+            self.ladder({"a": stall, "b": stall, "c": stall})
+        with self.assertRaises(SimulationError):
+            self.ladder({}, ladder=())

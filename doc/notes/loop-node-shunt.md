@@ -1,0 +1,25 @@
+# Loop decks: the node shunt ran the ring 10% fast
+
+Symptom: in the sign-off run of commit 33c5a70 the transistor run did not start in lock (see
+loop-transistor-start.md). Its DIV edges came every 3.64 to 3.86 ns against a 4 ns reference,
+so the ring ran about 10% fast at the VCTRL that the ring bench gives for 5 GHz, and the loop
+settled with VCTRL at 0.0975 V at tt and 0.097 V at ss_hot, below the pump's 0.15 V window.
+The settling run also ended low (0.240 V at tt against 0.318 V from the ring bench).
+
+Cause: the loop decks set `.option rshunt=1e9` (1 GOhm from every net to ground), which the PFD's
+operating point at -40 C needs (pfd-operating-point.md). The ring reference's filter node in the
+bias (13 MOhm into 0.25 pF) carries no other DC current, so the shunt pulled it 12.9 mV below its
+mirror gate. An operating point of bias and V-to-I alone at tt gave 0.08 mV between the two nets
+without the shunt and 12.9 mV with it; IRING's gate then moved from 0.320 V to 0.330 V and VSN
+from 0.421 V to 0.439 V. The ring bench has no shunt and measured the unshifted ring, so the two
+disagreed. The bias itself is sound: its real leakage across the filter resistor is 0.08 mV at
+tt and 0.26 mV at ss_hot (same operating point, no shunt).
+
+Fix: the loop decks try the shunt as large as the operating point allows: 1 TOhm (13 uV on the
+filter node) first, then 30 GOhm and 10 GOhm, each tried only when the run before it stalls
+(boatswain/spice.py run_ladder). The bench prints the shunt that each run used
+(transistor_run_shunt_ohm, settling_run_shunt_ohm). Checked with the transistor deck for 1.5 ns
+at each corner: 1 TOhm converges at tt and ss_hot, and ff_cold needs 30 GOhm (1 TOhm and 100 GOhm
+fail its operating point); 30 GOhm failed the operating point at tt, so no single value serves.
+With 1 TOhm at tt the filter node sits 0.07 mV from its mirror gate and VSP and VSN match the
+ring bench (0.265 V and 0.423 V at VCTRL 0.3185 V).
