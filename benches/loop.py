@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from boatswain import measure, spice  # noqa: E402
+from boatswain import bench, measure, spice  # noqa: E402
 import ring as ring_bench  # noqa: E402
 
 F_REF = 250e6
@@ -358,13 +358,8 @@ def main():
         for name, job in jobs.items():
             figures |= job.result()
     figures["loop_bench_wall_min"] = (time.time() - start) / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "loop bench")

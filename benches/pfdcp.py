@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import measure, spice  # noqa: E402
+from boatswain import bench, measure, spice  # noqa: E402
 from boatswain.measure import MeasurementError  # noqa: E402
 
 T_REF = 4e-9
@@ -537,12 +537,8 @@ def main(argv=None):
           f"at seed {SEEDS[index] if index >= 0 else '-'}, {time.time() - started:.0f} s")
     for seed, value in zip(SEEDS, static):
         print(f"# seed {seed}: {value:+.2f} ps")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    bench.print_figures(figures, digits=4)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, MeasurementError) as exc:
-        sys.exit(f"pfdcp: {exc}")
+    bench.run_main(main, "pfdcp bench")

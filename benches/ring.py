@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import measure, spice  # noqa: E402
+from boatswain import bench, measure, spice  # noqa: E402
 
 BANDS = list(range(16))
 GROUPS = [BANDS[0::2], BANDS[1::2]]
@@ -275,13 +275,8 @@ def main():
     for name in SUPPLIES:
         figures[f"power_{name}_uw"] = nearest["currents"][name] * corner.vdd * 1e6
     figures["ring_bench_wall_s"] = time.time() - start
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as exc:
-        print(f"ring bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "ring bench")

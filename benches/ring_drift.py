@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import measure, spice  # noqa: E402
+from boatswain import bench, measure, spice  # noqa: E402
 
 TEMPS = [-40.0, 25.0, 125.0]
 SUPPLY_STEPS = [0.95, 1.0, 1.05]
@@ -87,8 +87,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as exc:
-        print(f"ring drift failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_main(main, "ring drift")
