@@ -43,7 +43,9 @@ DIV_DELAY = 35e-12
 
 # settling run
 ST_CYCLES = 490
-ST_NUMERICS = (("1e12", "5p"), ("3e10", "5p"), ("1e10", "5p"), ("1e10", "3p"))
+# At ff_cold the settling run's operating point fails at 1 TOhm, and 30 GOhm and 10 GOhm at 5 ps
+# stall part way (491 ns and 975 ns); 10 GOhm at 4 ps ran through (loop-node-shunt.md).
+ST_NUMERICS = (("1e12", "5p"), ("1e10", "4p"), ("1e10", "3p"))
 
 
 

@@ -16,6 +16,13 @@ Attempt 1 (this run): 12.48 ps, missed. Next: run the ss_hot transistor run long
 tail's time constant, then either a faster servo or a longer transistor run, within the bench's
 time budget.
 
-The ff_cold transistor run of the same sign-off run stopped at 0.91 ns with "timestep too small"
-at a 4 ps maximum step. The bench now repeats a stalled run at 3 ps and then 2 ps; a standalone
-ff_cold run got past the stall at 3 ps but was stopped before its end to free the machine for CI.
+Attempt 2 (standalone loop bench at ss_hot, `benches/loop.py --corner ss_hot`, commit ed79421,
+schematic): 0.94 ps, met. The cause of the miss was not the pump's servo but the node shunt of the
+loop deck, which ran the ring 10% fast and parked VCTRL at 0.097 V, below the pump's 0.15 V window
+(doc/notes/loop-node-shunt.md). With the shunt at 1 TOhm the run starts in lock and settles with
+VCTRL near its characterised 0.272 V; settled phase error -0.57 ps, spur -57.6 dBc.
+
+The ff_cold transistor run of commit dc73d27 stopped at 0.91 ns with "timestep too small" at a
+4 ps maximum step. The transistor run now starts at 3 ps (18 ns a wall minute at tt against 20.7
+at 4 ps); at ff_cold its operating point needs the 30 GOhm shunt, and the standalone run of
+commit ed79421 then ran through: lock_error_ps = 0.02.

@@ -23,3 +23,12 @@ at each corner: 1 TOhm converges at tt and ss_hot, and ff_cold needs 30 GOhm (1 
 fail its operating point); 30 GOhm failed the operating point at tt, so no single value serves.
 With 1 TOhm at tt the filter node sits 0.07 mV from its mirror gate and VSP and VSN match the
 ring bench (0.265 V and 0.423 V at VCTRL 0.3185 V).
+
+The settling run at ff_cold (standalone loop bench, commit ed79421) failed its operating point at
+1 TOhm and stalled part way at 30 GOhm and at 10 GOhm with a 5 ps step (491 ns and 975 ns, "singular
+matrix" at the pump's UP source node before each), then ran through at 10 GOhm and 3 ps in 48
+minutes: acquisition_lock_error_ps = 0.69, VCTRL 0.348 V against 0.358 V from the ring bench (the
+10 GOhm shunt leaves about 1.3 mV on the filter node). A separate run of the same deck at 10 GOhm
+and 4 ps also ran through (0.95 ps, 31 minutes), so the settling run now goes from 1 TOhm at 5 ps
+straight to 10 GOhm at 4 ps, then 3 ps. The bench took 54 minutes at ff_cold with the old ladder,
+29 at tt and 29 at ss_hot.
