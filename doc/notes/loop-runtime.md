@@ -41,3 +41,15 @@ tt and 27.0 at ss_hot. That run ended in an error (the logic bench deleted signo
 was stopped during the planted faults, so no whole-CI time was measured. The next run, of commit
 33c5a70, started the loop benches later because the ring, divider and logic runs took the cores
 first (about 27 ngspice and Icarus processes on 8 cores).
+The run of commit 33c5a70 ended after 3308 s (55 minutes) of .ci/run: the spec check was open
+(lock at ss_hot on the pending list) and the planted faults failed, because the faulted ring bench
+stopped at ss_hot instead of giving a value (doc/notes/ring-bench-slow-bands.md).
+
+## Transistor run at a 3 ps step
+
+The ff_cold transistor run stalls at a 4 ps step (0.91 ns, and 2.28 ns with other solver settings),
+so the transistor run now starts at 3 ps. The same deck at ff_cold ran 20 ns in 67 s at 3 ps, 18 ns a
+wall minute. Standalone loop benches of commit ed79421, the three corners side by side with one ring
+bench: transistor run 24.3, 23.7 and 26.4 minutes, settling run 18.1, 18.5 and 48.3 minutes (ff_cold
+after three stalled attempts, see loop-node-shunt.md), bench 29.5, 29.1 and 54.0 minutes at tt,
+ss_hot and ff_cold.
