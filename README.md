@@ -24,11 +24,9 @@ comes from an extracted layout. "Behavioural" marks a run that replaces the ring
 fitted models. The loop model and the noise budget are not built yet; their rows are open (see
 signoff/pending).
 
-The ring, divider and logic figures come from the sign-off run of .ci/run on a clean clone of
-commit 33c5a70 (the ring bench has changed since only in how it repeats a band too slow for its
-windows, which no band of the design is). The loop figures come from standalone loop bench runs
-(`benches/loop.py --corner C`, one corner each) of commit ed79421, whose circuits and decks are
-those of this commit except that the settling run's numerics ladder at ff_cold was then longer.
+Every figure below comes from the sign-off run of .ci/run on a clean clone of commit d72b1fb
+(SIGNOFF OPEN: every row met except the open rows of signoff/pending; both planted faults caught;
+62 minutes). The commits after it change only documents.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -40,18 +38,21 @@ those of this commit except that the settling run's numerics ladder at ff_cold w
 | divider, every ratio 16 to 24 | >= 6.0 GHz | 9 (sweep top) | 9 | 9 | transistors, divider bench |
 | prescaler | >= 6.0 GHz | 12 (sweep top) | 12 | 12 | transistors, divider bench |
 | lock after a 1 ns reference step, transistor run (lock_typical, lock) | <= 10 ps | 0.35 | 0.94 | 0.02 | transistors, loop bench transistor run, 110 cycles |
-| lock in the settling run (acquisition_lock) | <= 10 ps | 0.81 | 0.69 | 0.69 | loop bench settling run: behavioural ring and dividers, every other block transistors |
+| lock in the settling run (acquisition_lock) | <= 10 ps | 0.81 | 0.69 | 0.95 | loop bench settling run: behavioural ring and dividers, every other block transistors |
 | reference spur, last 32 cycles | <= -30 dBc | -63.8 | -57.6 | -78.8 | transistors, loop bench transistor run |
 | power of the analog top, locked at 5 GHz | <= 20 mW (tt) | 0.54 | 0.48 | 0.62 | transistors, loop bench transistor run |
 | logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | RTL testbench around a behavioural loop stand-in |
 
-The loop bench took 29.5, 29.1 and 54.0 minutes (tt, ss_hot, ff_cold, three corners side by side
-with one other bench); the transistor run starts in lock and takes the 1 ns step without a cycle
-slip. An earlier sign-off run (commit 33c5a70) had lock at 5.65 ps at tt and 12.48 ps at ss_hot,
-and stalled at ff_cold: its loop decks loaded the ring reference's filter node with the
-simulator's 1 GOhm node shunt, which ran the ring 10% fast (doc/notes/loop-node-shunt.md).
-doc/plots/tuning_curves.png comes from the ring bench at tt of the run of commit 33c5a70, and
-doc/plots/lock_transient.png from the standalone loop bench at tt of commit ed79421.
+The loop bench took 36.4, 33.0 and 35.3 minutes (tt, ss_hot, ff_cold) in that run; the
+transistor run starts in lock and takes the 1 ns step without a cycle slip. The planted fault with
+the ring's band bits reversed gave band overlaps of -138, -122 and -166 % and so failed the row.
+An earlier sign-off run (commit 33c5a70) had lock at 5.65 ps at tt and 12.48 ps at ss_hot, and
+stalled at ff_cold: its loop decks loaded the ring reference's filter node with the simulator's
+1 GOhm node shunt, which ran the ring 10% fast (doc/notes/loop-node-shunt.md).
+doc/plots/tuning_curves.png comes from the ring bench at tt of the run of commit 33c5a70 (the same
+ring figures as the run of d72b1fb), and doc/plots/lock_transient.png from a standalone loop bench
+at tt (`benches/loop.py --corner tt`) of commit ed79421, whose tt figures the run of d72b1fb
+repeated exactly (0.35 ps, 0.81 ps, -63.8 dBc, 0.54 mW).
 
 The rows of the loop model (cold start, relock, bandwidth, phase margin, monitor, model agreement),
 the jitter estimate and the logic's flow are not built yet and stand in signoff/pending, as do the

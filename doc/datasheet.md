@@ -77,7 +77,7 @@ From the block benches at tt (transistors, schematic); the loop figure is the wh
 | output buffer into 22 fF | 79.3 uW | same run |
 | phase detector | 2.2 uW | pfdcp bench, tt, 250 MHz (standalone run) |
 | charge pump, TRIM 17 | 52.1 uW | same run |
-| whole analog top, locked at 5 GHz | 0.54 mW | loop bench transistor run, tt, last 32 cycles (standalone run of commit ed79421) |
+| whole analog top, locked at 5 GHz | 0.54 mW | loop bench transistor run, tt, last 32 cycles (sign-off run of commit d72b1fb) |
 
 The whole top draws far less than the 20 mW limit and the plan's 3.5 mW budget, mostly because the
 ring runs on about 0.4 mA; the noise bench, not built yet, will tell whether that current is

@@ -53,3 +53,9 @@ wall minute. Standalone loop benches of commit ed79421, the three corners side b
 bench: transistor run 24.3, 23.7 and 26.4 minutes, settling run 18.1, 18.5 and 48.3 minutes (ff_cold
 after three stalled attempts, see loop-node-shunt.md), bench 29.5, 29.1 and 54.0 minutes at tt,
 ss_hot and ff_cold.
+
+The run of commit d72b1fb from .ci/run on a clean clone passed (SIGNOFF OPEN, both planted faults
+caught) in 62 minutes: the spec check took 2976 s (49.6 minutes) and the planted faults 670 s. The
+loop bench took 36.4, 33.0 and 35.3 minutes at tt, ss_hot and ff_cold (transistor run 28.7, 28.3
+and 30.3 minutes; settling run 22.2, 22.9 and 28.4 minutes, ff_cold at 10 GOhm and 4 ps after its
+operating point failed at 1 TOhm).
