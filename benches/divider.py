@@ -248,8 +248,7 @@ def prescaler_deck(corner, folder, frequencies, name):
 
 def simulate(deck, folder, name):
     """Run a deck at the first numerics that finish; the last failure is raised."""
-    return spice.run_ladder(lambda numerics: deck.replace("{method}", numerics[0])
-                            .replace("{max_step}", numerics[1]), NUMERICS, folder, name)
+    return spice.run_numerics(deck, NUMERICS, folder, name)
 
 
 def rising_edges(t, v, vdd):

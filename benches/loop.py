@@ -245,8 +245,8 @@ SETTLING_VECTORS = ["REF", "DIV", "VCTRL", "VINT", "UP2", "DN2", "PFD_EN", "LOCK
 
 
 def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=(), numerics=ST_NUMERICS[0]):
-    rshunt, max_step = numerics
     """Every block but the ring and dividers on transistors, unless named in `behavioural`."""
+    rshunt, max_step = numerics
     vdd = corner.vdd
     t_stop = REF_OFFSET + ST_CYCLES * T_REF
     lines = [f"* Boatswain-clock settling run, {corner.name}",

@@ -160,11 +160,6 @@ def deck(corner, folder, bands, levels, stretch=1):
     return "\n".join(lines) + "\n", windows, t_stop, len(vectors)
 
 
-def run_with_fallback(text, folder, name):
-    return spice.run_ladder(lambda numerics: text.replace("{method}", numerics[0])
-                            .replace("{max_step}", numerics[1]), NUMERICS, folder, name)
-
-
 def window_rows(t, clkout, vsp, vsn, supply_currents, windows, levels, vdd):
     """Frequency at CLKOUT, mean VSP and VSN and mean supply currents of every window;
     supply_currents maps a block to the current its supply delivers."""
@@ -195,7 +190,7 @@ def simulate(corner, folder, bands, levels, stretch=1):
     """Rows of window_rows for `bands`; bands too slow for their windows are run again, once,
     with windows LONG_WINDOWS times longer, and fail if still too slow."""
     text, windows, t_stop, columns = deck(corner, folder, bands, levels, stretch)
-    run_with_fallback(text, folder, "ring")
+    spice.run_numerics(text, NUMERICS, folder, "ring")
     data = spice.read_table(folder / "ring.txt", columns)
     if data[-1, 0] < t_stop - 1e-12:
         raise spice.SimulationError(f"{folder}: data end at {data[-1, 0]:.6g} s, before {t_stop:.6g} s")

@@ -153,6 +153,13 @@ def run_ladder(make_deck, ladder, folder, name, timeout=None):
                   f"repeated at {ladder[attempt + 1]}", file=sys.stderr)
 
 
+def run_numerics(deck, ladder, folder, name, timeout=None):
+    """run_ladder for a deck that holds the placeholders {method} and {max_step}; `ladder` is a
+    sequence of (method, max_step) pairs."""
+    return run_ladder(lambda numerics: deck.replace("{method}", numerics[0])
+                      .replace("{max_step}", numerics[1]), ladder, folder, name, timeout)
+
+
 def read_table(path, columns):
     """Read a wrdata file written with `set wr_singlescale` and `set wr_vecnames`: time, then the vectors."""
     path = pathlib.Path(path)

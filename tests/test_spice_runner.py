@@ -172,3 +172,24 @@ class LadderTest(Case):
             self.ladder({"a": stall, "b": stall, "c": stall})
         with self.assertRaises(SimulationError):
             self.ladder({}, ladder=())
+
+    def test_numerics_fill_the_deck(self):
+        tried = []
+
+        def fake_run(deck, folder, name, timeout=None):
+            tried.append(deck)
+            if "trap" in deck:
+                raise SimulationError("Timestep too small")
+            return "ANALYSIS_DONE"
+
+        real = spice.run
+        spice.run = fake_run
+        try:
+            with tempfile.TemporaryDirectory() as folder, \
+                    unittest.mock.patch("sys.stderr", new=io.StringIO()):
+                used = spice.run_numerics("m={method} s={max_step}", (("trap", "3p"), ("gear", "2p")),
+                                          folder, "deck")
+        finally:
+            spice.run = real
+        self.assertEqual(used, ("gear", "2p"))
+        self.assertEqual(tried, ["m=trap s=3p", "m=gear s=2p"])
