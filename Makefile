@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup signoff test unit-test rtl-test ring loop divider pfdcp plots clean
+.PHONY: setup signoff test unit-test rtl-test ring loop divider pfdcp model plots clean
 
 setup: $(VENV)/.done
 
@@ -17,8 +17,8 @@ $(VENV)/.done: requirements.txt
 signoff: setup
 	signoff run signoff/pll.toml
 
-# unit tests, logic tests, then the whole sign-off run
-test: unit-test rtl-test signoff
+# unit tests, then the whole sign-off run; the logic tests run inside it as the logic bench
+test: unit-test signoff
 
 unit-test: setup
 	$(PY) tests/run_unit.py
@@ -38,6 +38,9 @@ divider: setup
 
 pfdcp: setup
 	$(PY) benches/pfdcp.py --corner $(CORNER) --out build/pfdcp/$(CORNER)
+
+model: setup
+	$(PY) benches/model.py --corner $(CORNER) --out build/model/$(CORNER)
 
 plots: setup
 	$(PY) scripts/plot_tuning.py build/ring/$(CORNER)/ring_curves.csv doc/plots/tuning_curves.png
