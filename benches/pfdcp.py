@@ -23,7 +23,7 @@ T_REF = 4e-9
 REF_DELAY = 1.5e-9
 EDGE = 25e-12
 TRIM_NOMINAL = 17
-CURVE_TRIMS = (17, 0, 31)
+CURVE_TRIMS = (17, 0, 63)
 CURVE_PULSE = 1e-9
 WINDOW_MARGIN = 0.15
 SWEEP_OFFSETS_PS = (-20, -15, -10, -5, 0, 5, 10, 15, 20)
@@ -207,7 +207,7 @@ def bench_deck(corner, folder, title, offsets_ps, trim, vctrl, vint=None, up2=No
              f"Vdiv divsrc 0 {div}", "Rdiv divsrc div 1k",
              "* PFD_EN low at the operating point leaves the detector in its one static state",
              logic("en", "en", level_pwl([(0.0, 0.0), (0.5e-9, vdd)], ramp=EDGE), vdd).strip()]
-    for k in range(5):
+    for k in range(6):
         lines.append(logic(f"trim{k}", f"trim{k}", vdd * ((trim >> k) & 1), vdd).strip())
     lines.append(logic("up2", "up2", up2 or 0, vdd).strip())
     lines.append(logic("dn2", "dn2", dn2 or 0, vdd).strip())
@@ -218,7 +218,7 @@ def bench_deck(corner, folder, title, offsets_ps, trim, vctrl, vint=None, up2=No
               f"Vct vctrl_src 0 {vctrl}", "Rct vctrl_src vctrl 100",
               f"Vint vint_src 0 {vctrl if vint is None else vint}", "Rint vint_src vint 100",
               "Xpfd vddp 0 ref div en up upb dn dnb phok pfd",
-              "Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 ibn ibp vmid vctrl vint cp",
+              "Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp vmid vctrl vint cp",
               "* top-level wire loads and the logic input on PHOK",
               "Cwref ref 0 {2f*wire}", "Cwdiv div 0 {0.5f*wire}",
               "Cwup up 0 {0.5f*wire}", "Cwupb upb 0 {0.5f*wire}",
@@ -509,7 +509,7 @@ def main(argv=None):
     kick, _ = worst_mismatch_pct(kv, kup, kdn, WINDOW_MARGIN, vdd - WINDOW_MARGIN)
     icp = float(np.interp(vdd / 2, kv, (kup + kdn) / 2))
     spread = {}
-    for trim in (0, 31):
+    for trim in (0, 63):
         tv, tup, tdn = (np.array(column) for column in zip(*curves[trim]["rows"]))
         spread[trim] = float(np.interp(vdd / 2, tv, (tup + tdn) / 2))
     worst, index = worst_magnitude(static) if static else (math.nan, -1)
@@ -519,7 +519,7 @@ def main(argv=None):
         "kick_mismatch_pct": kick,
         "icp_ua": icp * 1e6,
         "icp_trim0_ua": spread[0] * 1e6,
-        "icp_trim31_ua": spread[31] * 1e6,
+        "icp_trim63_ua": spread[63] * 1e6,
         "i2_ua": (curves[TRIM_NOMINAL]["i2_up"] + curves[TRIM_NOMINAL]["i2_dn"]) / 2 * 1e6,
         "i2_up_ua": curves[TRIM_NOMINAL]["i2_up"] * 1e6,
         "i2_dn_ua": curves[TRIM_NOMINAL]["i2_dn"] * 1e6,

@@ -1,5 +1,5 @@
 * Boatswain-clock charge pump
-.subckt cp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBN IBP VMID VCTRL VINT
+.subckt cp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VMID VCTRL VINT
 
 * bias inputs, 0.5 uA a fin
 Nibn IBN IBN VSS VSS nmos_lvt nfin=20 l=80n ; 0.5 uA a fin, one trim step
@@ -16,6 +16,8 @@ Ntrim3p trimb3 TRIM3 VDD VDD pmos_lvt nfin=1 l=20n
 Ntrim3n trimb3 TRIM3 VSS VSS nmos_lvt nfin=1 l=20n
 Ntrim4p trimb4 TRIM4 VDD VDD pmos_lvt nfin=1 l=20n
 Ntrim4n trimb4 TRIM4 VSS VSS nmos_lvt nfin=1 l=20n
+Ntrim5p trimb5 TRIM5 VDD VDD pmos_lvt nfin=1 l=20n
+Ntrim5n trimb5 TRIM5 VSS VSS nmos_lvt nfin=1 l=20n
 
 * Trim DAC, 0.5 uA (8 + TRIM) out of the UP reference. Each leg is switched at
 * its gate, so no switch sits in series with the mirror.
@@ -25,16 +27,19 @@ Ndac1 pu dacg1 VSS VSS nmos_lvt nfin=2 l=80n
 Ndac2 pu dacg2 VSS VSS nmos_lvt nfin=4 l=80n
 Ndac3 pu dacg3 VSS VSS nmos_lvt nfin=8 l=80n
 Ndac4 pu dacg4 VSS VSS nmos_lvt nfin=16 l=80n
+Ndac5 pu dacg5 VSS VSS nmos_lvt nfin=32 l=80n
 Non0 dacg0 trimb0 IBN VDD pmos_slvt nfin=1 l=20n ; passes a gate level only
 Non1 dacg1 trimb1 IBN VDD pmos_slvt nfin=1 l=20n
 Non2 dacg2 trimb2 IBN VDD pmos_slvt nfin=1 l=20n
 Non3 dacg3 trimb3 IBN VDD pmos_slvt nfin=1 l=20n
 Non4 dacg4 trimb4 IBN VDD pmos_slvt nfin=1 l=20n
+Non5 dacg5 trimb5 IBN VDD pmos_slvt nfin=1 l=20n
 Noff0 dacg0 trimb0 VSS VSS nmos_lvt nfin=1 l=20n
 Noff1 dacg1 trimb1 VSS VSS nmos_lvt nfin=1 l=20n
 Noff2 dacg2 trimb2 VSS VSS nmos_lvt nfin=1 l=20n
 Noff3 dacg3 trimb3 VSS VSS nmos_lvt nfin=1 l=20n
 Noff4 dacg4 trimb4 VSS VSS nmos_lvt nfin=1 l=20n
+Noff5 dacg5 trimb5 VSS VSS nmos_lvt nfin=1 l=20n
 
 * UP reference, a quarter of the source. The always-on device repeats the
 * steering switch drop, so that the reference sees about the source's drain
@@ -167,4 +172,6 @@ Cw25 dn2i VSS {0.15f*wire}
 Cw26 cup VSS {0.15f*wire}
 Cw27 cdn VSS {0.15f*wire}
 Cw28 vbn_z VSS {0.15f*wire}
+Cw29 trimb5 VSS {0.15f*wire}
+Cw30 dacg5 VSS {0.15f*wire}
 .ends cp

@@ -1,5 +1,5 @@
 * Boatswain-clock analog top
-.subckt pll VDD VSS REF CLKOUT BAND0 BAND1 BAND2 BAND3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt pll VDD VSS REF CLKOUT BAND0 BAND1 BAND2 BAND3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + P0 P1 P2 P3 UP2 DN2 PFD_EN PRESET DIV_RST BIAS_EN CLK8 PHOK
 
 * references
@@ -7,7 +7,7 @@ Xbias VDD VSS BIAS_EN IBN IBP IRING VMID bias
 
 * phase path
 Xpfd VDD VSS REF DIV PFD_EN UP UPB DN DNB PHOK pfd
-Xcp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBN IBP VMID VCTRL VINT cp
+Xcp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VMID VCTRL VINT cp
 Xlpf VDD VSS VCTRL VINT PRESET VMID lpf
 
 * oscillator
@@ -49,6 +49,7 @@ Cw_trim1 TRIM1 VSS {0.5f*wire}
 Cw_trim2 TRIM2 VSS {0.5f*wire}
 Cw_trim3 TRIM3 VSS {0.5f*wire}
 Cw_trim4 TRIM4 VSS {0.5f*wire}
+Cw_trim5 TRIM5 VSS {0.5f*wire}
 Cw_p0 P0 VSS {0.5f*wire}
 Cw_p1 P1 VSS {0.5f*wire}
 Cw_p2 P2 VSS {0.5f*wire}
