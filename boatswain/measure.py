@@ -82,6 +82,13 @@ def _line_fit(edge_times):
     return offset, period, edge_times - (offset + period * n)
 
 
+def _mean_over(t, v, t_start, t_stop):
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(times, t, v)
+    return np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (t_stop - t_start)
+
+
 # edges and phase
 
 def edges(t, v, level, direction="rise"):
@@ -113,46 +120,62 @@ def edges(t, v, level, direction="rise"):
 
 
 def phase_errors(ref_edges, div_edges, period):
-    """Signed time from each REF edge to the nearest DIV edge (DIV later is positive),
-    wrapped into (-period/2, period/2].  Returns (t_ref, err).
+    """Signed time from each REF edge to its nearest DIV edge (DIV later is positive).
+    Returns (t_ref, err).
 
-    REF edges with no DIV edge within a period at either end of the DIV record are left
-    out of t_ref; a DIV gap of more than a period inside the record raises."""
+    The record has slipped, and raises, when a REF edge has no DIV edge within half a period,
+    when the DIV edges from half a period before the first REF edge to half a period after the
+    last do not number the REF edges, or when two consecutive errors differ by more than half
+    a period."""
     ref = _increasing(ref_edges, "ref_edges")
     div = _increasing(div_edges, "div_edges")
     period = _scalar(period, "period", positive=True)
-
-    # REF edges more than a period outside the DIV record have no DIV edge to pair with.
-    covered = (ref >= div[0] - period) & (ref <= div[-1] + period)
-    ref = ref[covered]
-    if ref.size == 0:
-        raise MeasurementError("no REF edge lies within the DIV record")
+    half = period / 2
 
     index = np.searchsorted(div, ref)
     later = div[np.minimum(index, div.size - 1)] - ref
     earlier = div[np.maximum(index - 1, 0)] - ref
-    offset = np.where(np.abs(earlier) < np.abs(later), earlier, later)
-    if np.any(np.abs(offset) > period):
-        gap = ref[np.argmax(np.abs(offset))]
-        raise MeasurementError(f"DIV has no edge within a period of the REF edge at {gap:.6g} s")
+    err = np.where(np.abs(earlier) < np.abs(later), earlier, later)
+    far = np.flatnonzero(np.abs(err) > half)
+    if far.size:
+        raise MeasurementError(
+            f"no DIV edge within half a period of the REF edge at {ref[far[0]]:.6g} s")
 
-    wrapped = offset - period * np.ceil(offset / period - 0.5)
-    return ref, wrapped
+    inside = np.count_nonzero((div >= ref[0] - half) & (div <= ref[-1] + half))
+    if inside != ref.size:
+        raise MeasurementError(
+            f"{inside} DIV edges against {ref.size} REF edges from {ref[0]:.6g} s to {ref[-1]:.6g} s")
+
+    jumps = np.flatnonzero(np.abs(np.diff(err)) > half)
+    if jumps.size:
+        k = jumps[0]
+        raise MeasurementError(
+            f"phase error jumps from {err[k]:.4g} s to {err[k + 1]:.4g} s at {ref[k + 1]:.6g} s")
+    return ref, err
 
 
-def lock_error(err, cycles=16):
-    """Largest departure of the last `cycles` phase errors from their mean."""
+def settled_value(err, cycles=4):
+    """Mean of the last `cycles` phase errors."""
     err = _vector(err, "err")
-    cycles = _count(cycles, "cycles", 2)
+    cycles = _count(cycles, "cycles", 1)
     if err.size < cycles:
         raise MeasurementError(f"err: {err.size} values, {cycles} needed")
-    tail = err[-cycles:]
-    return float(np.max(np.abs(tail - tail.mean())))
+    return float(err[-cycles:].mean())
 
 
-def settle_time(t_ref, err, band=10e-12, cycles=16):
-    """First REF edge time from which the phase error stays within band of its settled
-    value (mean of the last `cycles`) to the end, with at least `cycles` values from it."""
+def lock_error(err, cycles=16, settled_cycles=4):
+    """Largest departure of the last `cycles` phase errors from the settled value."""
+    err = _vector(err, "err")
+    cycles = _count(cycles, "cycles", 2)
+    settled_cycles = _count(settled_cycles, "settled_cycles", 1)
+    if err.size < max(cycles, settled_cycles):
+        raise MeasurementError(f"err: {err.size} values, {max(cycles, settled_cycles)} needed")
+    return float(np.max(np.abs(err[-cycles:] - settled_value(err, settled_cycles))))
+
+
+def settle_time(t_ref, err, band=10e-12, cycles=16, settled_cycles=4):
+    """First REF edge time from which the phase error stays within band of the settled value
+    to the end of the record, with at least `cycles` values from it."""
     t_ref = _increasing(t_ref, "t_ref")
     err = _vector(err, "err")
     _same_length(t_ref, err, "t_ref and err")
@@ -161,13 +184,65 @@ def settle_time(t_ref, err, band=10e-12, cycles=16):
     if err.size < cycles:
         raise MeasurementError(f"err: {err.size} values, {cycles} needed")
 
-    settled = err[-cycles:].mean()
+    settled = settled_value(err, settled_cycles)
     outside = np.flatnonzero(np.abs(err - settled) > band)
     start = 0 if outside.size == 0 else outside[-1] + 1
     if err.size - start < cycles:
         raise MeasurementError(
             f"phase error does not stay within {band:.3g} s of {settled:.4g} s for {cycles} cycles")
     return float(t_ref[start])
+
+
+def count_error(clk_edges, div_edges, start, ratio, intervals=10, prescale=8):
+    """Clock edges from the first DIV edge at or after `start` up to the DIV edge `intervals`
+    later, against intervals * ratio / prescale, as an absolute difference in counts."""
+    clk = _increasing(clk_edges, "clk_edges")
+    div = _increasing(div_edges, "div_edges")
+    start = _scalar(start, "start")
+    ratio = _count(ratio, "ratio", 1)
+    intervals = _count(intervals, "intervals", 1)
+    prescale = _count(prescale, "prescale", 1)
+
+    div = div[div >= start]
+    if div.size < intervals + 1:
+        raise MeasurementError(f"{div.size} DIV edges after {start:.6g} s, {intervals + 1} needed")
+    first, last = div[0], div[intervals]
+    if clk[0] >= first or clk[-1] < last:
+        raise MeasurementError(
+            f"clock record [{clk[0]:.6g}, {clk[-1]:.6g}] s does not span the DIV edges "
+            f"[{first:.6g}, {last:.6g}] s")
+    count = int(np.count_nonzero((clk >= first) & (clk < last)))
+    return abs(count - intervals * ratio / prescale)
+
+
+def correction_sign(t, v, t_step, period, cycles=10):
+    """+1 when the mean of v over `cycles` periods from t_step lies below its mean over the
+    period before it, -1 otherwise."""
+    t = _increasing(t, "t", 2)
+    v = _vector(v, "v", 2)
+    _same_length(t, v, "t and v")
+    t_step = _scalar(t_step, "t_step")
+    period = _scalar(period, "period", positive=True)
+    cycles = _count(cycles, "cycles", 1)
+    if t_step - period < t[0] or t_step + cycles * period > t[-1]:
+        raise MeasurementError(
+            f"window [{t_step - period:.6g}, {t_step + cycles * period:.6g}] s is outside the data "
+            f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+    before = _mean_over(t, v, t_step - period, t_step)
+    after = _mean_over(t, v, t_step, t_step + cycles * period)
+    return 1 if after < before else -1
+
+
+def step_response_error_pct(err, err_model, step):
+    """Largest difference of two phase-step responses, REF edge by REF edge, as a percentage of
+    the step."""
+    err = _vector(err, "err")
+    err_model = _vector(err_model, "err_model")
+    _same_length(err, err_model, "err and err_model")
+    step = _scalar(step, "step")
+    if step == 0:
+        raise MeasurementError("step must not be zero")
+    return float(np.max(np.abs(err - err_model)) / abs(step) * 100)
 
 
 # spectrum
@@ -224,11 +299,7 @@ def average_power(t, i, vdd, t_start, t_stop):
         raise MeasurementError(
             f"window [{t_start:.6g}, {t_stop:.6g}] s is outside the data [{t[0]:.6g}, {t[-1]:.6g}] s")
 
-    inside = (t > t_start) & (t < t_stop)
-    times = np.concatenate(([t_start], t[inside], [t_stop]))
-    currents = np.interp(times, t, i)
-    charge = np.sum(np.diff(times) * (currents[1:] + currents[:-1]) / 2)
-    power = vdd * charge / (t_stop - t_start)
+    power = vdd * _mean_over(t, i, t_start, t_stop)
 
     # ngspice reports a source's current flowing into its positive node, so a sign slip
     # would read as a negative power and pass any upper limit.

@@ -45,8 +45,9 @@ class Corner:
             self.process = env["SIGNOFF_PROCESS"]
             self.vdd = float(env["SIGNOFF_VDD"])
             self.temp = float(env["SIGNOFF_TEMP"])
-            self.rscale = float(env.get("SIGNOFF_RSCALE", "1"))
-            self.cscale = float(env.get("SIGNOFF_CSCALE", "1"))
+            self.rscale = self._required(env, "SIGNOFF_RSCALE")
+            self.cscale = self._required(env, "SIGNOFF_CSCALE")
+            # signoff sets SIGNOFF_WIRE only for a row that changes the wire loads
             self.wire = float(env.get("SIGNOFF_WIRE", "1"))
             self.wire_in_header = "SIGNOFF_WIRE" in env
             self.header = pathlib.Path(env["SIGNOFF_HEADER"])
@@ -67,6 +68,18 @@ class Corner:
             self.wire_in_header = wire is not None
             self.header = None
             self.netlist = None
+
+    @staticmethod
+    def _required(env, name):
+        if name not in env:
+            raise SimulationError(f"{name} is not set: the corner's passive spread is unknown")
+        try:
+            value = float(env[name])
+        except ValueError as exc:
+            raise SimulationError(f"{name} is not a number ({env[name]!r})") from exc
+        if not value > 0:
+            raise SimulationError(f"{name} must be positive, got {value}")
+        return value
 
     def include_lines(self, folder, blocks=None):
         """Lines that bring in models, corner parameters and the project's blocks."""

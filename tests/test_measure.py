@@ -98,7 +98,7 @@ class PhaseErrorsTest(Case):
         self.ref = 1e-6 + np.arange(40) * T_REF
 
     def test_div_late_and_early(self):
-        for offset in (12e-12, -12e-12):
+        for offset in (12e-12, -12e-12, -3e-12):
             with self.subTest(offset=offset):
                 t_ref, err = measure.phase_errors(self.ref, self.ref + offset, T_REF)
                 np.testing.assert_array_equal(t_ref, self.ref)
@@ -109,33 +109,49 @@ class PhaseErrorsTest(Case):
         _, err = measure.phase_errors(self.ref, self.ref + offsets, T_REF)
         np.testing.assert_allclose(err, offsets, atol=1e-18)
 
-    def test_wrap(self):
-        cases = [(0.6 * T_REF, -0.4 * T_REF), (-0.6 * T_REF, 0.4 * T_REF),
-                 (3.9e-9, -0.1e-9), (0.499 * T_REF, 0.499 * T_REF), (-0.501 * T_REF, 0.499 * T_REF)]
-        for offset, expected in cases:
+    def test_nearest_edge_either_side(self):
+        for offset in (0.4 * T_REF, -0.4 * T_REF, 0.49 * T_REF, -0.49 * T_REF):
             with self.subTest(offset=offset):
                 _, err = measure.phase_errors(self.ref, self.ref + offset, T_REF)
-                np.testing.assert_allclose(err, expected, atol=1e-17)
-                self.assertTrue(np.all(err > -T_REF / 2) and np.all(err <= T_REF / 2))
+                np.testing.assert_allclose(err, offset, atol=1e-17)
 
-    def test_half_period_wraps_to_positive(self):
-        period = 2.0 ** -28
-        ref = np.arange(1, 30) * period
-        for offset in (period / 2, -period / 2):
-            with self.subTest(offset=offset):
-                _, err = measure.phase_errors(ref, ref + offset, period)
-                np.testing.assert_array_equal(err, period / 2)
+    def test_div_a_cycle_ahead_reads_the_nearer_edge(self):
+        div = np.r_[self.ref[0] - T_REF, self.ref] + 0.6 * T_REF
+        _, err = measure.phase_errors(self.ref, div, T_REF)
+        np.testing.assert_allclose(err, -0.4 * T_REF, atol=1e-17)
 
-    def test_div_at_another_rate(self):
-        div = 1e-6 + 5e-12 + np.arange(44) * T_REF * 0.99
-        t_ref, err = measure.phase_errors(self.ref, div, T_REF)
-        np.testing.assert_allclose(err[:5], 5e-12 - np.arange(5) * 0.01 * T_REF, atol=1e-17)
+    def test_step_that_overshoots_through_zero(self):
+        # DIV 3 ps early in lock, then the reference 1 ns late from cycle 10 on
+        k = np.arange(120)
+        after = np.maximum(k - 10, 0)
+        err = np.where(k < 10, -3e-12,
+                       -3e-12 - 1e-9 * np.exp(-after / 12) * np.cos(after / 5))
+        ref = 1e-6 + k * T_REF + np.where(k >= 10, 1e-9, 0.0)
+        t_ref, measured = measure.phase_errors(ref, ref + err, T_REF)
+        np.testing.assert_allclose(measured, err, atol=1e-18)
+        self.assertGreater(measured.max(), 100e-12)
+        self.assertLess(measure.lock_error(measured), 1e-12)
+        self.assertEqual(measure.settle_time(t_ref, measured), t_ref[np.flatnonzero(
+            np.abs(err + 3e-12) > 10e-12)[-1] + 1])
 
-    def test_ref_beyond_div_record_is_dropped(self):
-        div = self.ref[10:30] + 20e-12
-        t_ref, err = measure.phase_errors(self.ref, div, T_REF)
-        np.testing.assert_array_equal(t_ref, self.ref[10:31])
-        np.testing.assert_allclose(err, 20e-12, atol=1e-18)
+    def test_deleted_div_edge_fails(self):
+        for k in (0, 17, 39):
+            with self.subTest(k=k), self.assertRaises(MeasurementError):
+                measure.phase_errors(self.ref, np.delete(self.ref + 5e-12, k), T_REF)
+
+    def test_inserted_div_edge_fails(self):
+        for extra in (self.ref[17] + 0.3 * T_REF, self.ref[17] + 25e-12, self.ref[0] - 0.45 * T_REF,
+                      self.ref[-1] + 0.45 * T_REF):
+            with self.subTest(extra=extra), self.assertRaises(MeasurementError):
+                measure.phase_errors(self.ref, np.sort(np.r_[self.ref + 5e-12, extra]), T_REF)
+
+    def test_jump_over_half_a_period_fails(self):
+        offsets = np.where(np.arange(self.ref.size) < 20, -0.3 * T_REF, 0.3 * T_REF)
+        for sign in (1, -1):
+            with self.subTest(sign=sign), self.assertRaises(MeasurementError):
+                measure.phase_errors(self.ref, self.ref + sign * offsets, T_REF)
+        _, err = measure.phase_errors(self.ref, self.ref + 0.24 * offsets / 0.3, T_REF)
+        self.assertAlmostEqual(err[20] - err[19], 0.48 * T_REF, delta=1e-18)
 
     def test_garbled_input(self):
         gap = np.delete(self.ref, [20, 21, 22])
@@ -149,45 +165,70 @@ class PhaseErrorsTest(Case):
             "period negative": (self.ref, self.ref, -T_REF),
             "period nan": (self.ref, self.ref, np.nan),
             "div stops inside the record": (self.ref, gap, T_REF),
+            "div ends early": (self.ref, self.ref[:30], T_REF),
+            "div starts late": (self.ref, self.ref[5:], T_REF),
             "no overlap": (self.ref, self.ref + 1e-6, T_REF),
+            "period halved": (self.ref, self.ref + 0.3 * T_REF, T_REF / 2),
         }
         for label, (ref, div, period) in cases.items():
             with self.subTest(label), self.assertRaises(MeasurementError):
                 measure.phase_errors(ref, div, period)
 
 
+class SettledValueTest(Case):
+    def test_mean_of_last_four(self):
+        err = np.r_[np.full(20, 50e-12), 1e-12, 2e-12, 3e-12, 6e-12]
+        self.assertAlmostEqual(measure.settled_value(err), 3e-12, delta=1e-20)
+        self.assertAlmostEqual(measure.settled_value(err, 2), 4.5e-12, delta=1e-20)
+
+    def test_garbled_input(self):
+        for label, (err, cycles) in {"empty": ([], 4), "too short": (np.zeros(3), 4),
+                                     "nan": (np.r_[np.zeros(5), np.nan], 4),
+                                     "zero cycles": (np.zeros(8), 0)}.items():
+            with self.subTest(label), self.assertRaises(MeasurementError):
+                measure.settled_value(err, cycles)
+
+
 class LockErrorTest(Case):
+    def test_drifting_loop_reads_from_the_settled_value(self):
+        # 1.2 ps a cycle: 9 ps against its own 16-cycle mean, 16.2 ps against the last four
+        ramp = 1.2e-12 * np.arange(40)
+        self.assertAlmostEqual(measure.lock_error(ramp), 16.2e-12, delta=1e-18)
+        self.assertAlmostEqual(measure.lock_error(-ramp), 16.2e-12, delta=1e-18)
+        self.assertGreaterEqual(measure.lock_error(ramp[::-1]), 16e-12)
+
     def test_alternating(self):
         err = np.r_[np.full(30, 400e-12), 7e-12 + 2e-12 * (-1.0) ** np.arange(16)]
         self.assertAlmostEqual(measure.lock_error(err), 2e-12, delta=1e-18)
 
     def test_worst_in_both_signs(self):
-        tail = np.full(16, 5e-12)
-        tail[3], tail[11] = 5e-12 + 9e-12, 5e-12 - 4e-12
-        for values in (tail, tail[::-1], 10e-12 - tail):
-            with self.subTest(values=values[3]):
-                centre = values.mean()
-                self.assertAlmostEqual(measure.lock_error(values), np.max(np.abs(values - centre)),
-                                       delta=1e-20)
-                self.assertGreater(measure.lock_error(values), 8e-12)
-                self.assertLess(measure.lock_error(values), 9e-12)
+        for high, low in ((9e-12, -4e-12), (4e-12, -9e-12)):
+            for first, second in ((3, 8), (8, 3)):
+                with self.subTest(high=high, low=low, first=first):
+                    err = np.full(16, 5e-12)
+                    err[first], err[second] = 5e-12 + high, 5e-12 + low
+                    self.assertAlmostEqual(measure.lock_error(err), 9e-12, delta=1e-20)
 
     def test_window_length(self):
         err = np.r_[np.full(10, 100e-12), 0.0, 3e-12, 0.0, 3e-12]
         self.assertAlmostEqual(measure.lock_error(err, cycles=4), 1.5e-12, delta=1e-20)
-        self.assertGreater(measure.lock_error(err, cycles=5), 20e-12)
+        self.assertAlmostEqual(measure.lock_error(err, cycles=5), 98.5e-12, delta=1e-20)
+        self.assertAlmostEqual(measure.lock_error(err, cycles=4, settled_cycles=1), 3e-12,
+                               delta=1e-20)
 
     def test_garbled_input(self):
         cases = {
-            "empty": ([], 16),
-            "too short": (np.zeros(15), 16),
-            "nan": (np.r_[np.zeros(15), np.nan], 16),
-            "one cycle": (np.zeros(16), 1),
-            "fractional cycles": (np.zeros(16), 2.5),
+            "empty": ([], 16, 4),
+            "too short": (np.zeros(15), 16, 4),
+            "nan": (np.r_[np.zeros(15), np.nan], 16, 4),
+            "one cycle": (np.zeros(16), 1, 4),
+            "fractional cycles": (np.zeros(16), 2.5, 4),
+            "no settled cycles": (np.zeros(16), 16, 0),
+            "settled longer than record": (np.zeros(16), 16, 17),
         }
-        for label, (err, cycles) in cases.items():
+        for label, (err, cycles, settled) in cases.items():
             with self.subTest(label), self.assertRaises(MeasurementError):
-                measure.lock_error(err, cycles)
+                measure.lock_error(err, cycles, settled)
 
 
 class SettleTimeTest(Case):
@@ -216,10 +257,19 @@ class SettleTimeTest(Case):
         with self.assertRaises(MeasurementError):
             measure.settle_time(self.t_ref, err, band=2.9e-12)
 
-    def test_settled_value_is_the_tail_mean(self):
+    def test_settled_value_is_the_last_four(self):
         err = np.r_[np.full(30, 0.0), np.full(30, 25e-12)]
         t_ref = np.arange(60) * T_REF
         self.assertEqual(measure.settle_time(t_ref, err), t_ref[30])
+        err[-4:] = 31e-12
+        self.assertEqual(measure.settle_time(t_ref, err), t_ref[30])
+        err[-4:] = 36e-12
+        with self.assertRaises(MeasurementError):
+            measure.settle_time(t_ref, err)
+
+    def test_drifting_loop_never_settles(self):
+        with self.assertRaises(MeasurementError):
+            measure.settle_time(self.t_ref, 1.2e-12 * np.arange(80))
 
     def test_never_settles(self):
         err = 20e-12 * (-1.0) ** np.arange(80)
@@ -251,6 +301,152 @@ class SettleTimeTest(Case):
         for label, (t_ref, values, band) in cases.items():
             with self.subTest(label), self.assertRaises(MeasurementError):
                 measure.settle_time(t_ref, values, band)
+
+
+class CountErrorTest(Case):
+    """A 5 GHz ring with its divider output every `ratio` edges and a prescaler every `prescale`."""
+
+    T_RING = 200e-12
+
+    def chain(self, ratio=20, prescale=8, div_delay=35e-12, clk_delay=20e-12, phase=3):
+        ring = 1e-9 + np.arange(600) * self.T_RING
+        div = ring[20::ratio] + div_delay
+        clk8 = ring[phase::prescale] + clk_delay
+        return clk8, div
+
+    def test_correct_chain_counts_exactly(self):
+        for phase in range(8):
+            for clk_delay in (0.0, 34e-12, 36e-12, 250e-12):
+                with self.subTest(phase=phase, clk_delay=clk_delay):
+                    clk8, div = self.chain(phase=phase, clk_delay=clk_delay)
+                    self.assertEqual(measure.count_error(clk8, div, 0.0, 20), 0)
+
+    def test_start_picks_the_first_div_edge(self):
+        clk8, div = self.chain(phase=1)
+        for start in (div[0], div[3] - 1e-12, div[3] + 1e-12):
+            with self.subTest(start=start):
+                self.assertEqual(measure.count_error(clk8, div, start, 20), 0)
+
+    def test_wrong_ratio_either_way(self):
+        for locked_ratio, error in ((19, 1.25), (21, 1.25), (16, 5)):
+            with self.subTest(locked_ratio=locked_ratio):
+                clk8, div = self.chain(ratio=locked_ratio, phase=5)
+                self.assertAlmostEqual(measure.count_error(clk8, div, 0.0, 20), error, delta=1)
+                self.assertGreaterEqual(measure.count_error(clk8, div, 0.0, 20), 1)
+
+    def test_wrong_prescaler_ratio(self):
+        for prescale, count in ((7, 200 / 7), (9, 200 / 9), (4, 50), (16, 12.5)):
+            with self.subTest(prescale=prescale):
+                clk8, div = self.chain(prescale=prescale)
+                self.assertAlmostEqual(measure.count_error(clk8, div, 0.0, 20), abs(count - 25),
+                                       delta=1)
+                self.assertGreaterEqual(measure.count_error(clk8, div, 0.0, 20), 2)
+
+    def test_swapped_columns(self):
+        clk8, div = self.chain()
+        self.assertEqual(measure.count_error(div, clk8, 10e-9, 20), 21)
+
+    def test_other_ratio_and_length(self):
+        clk8, div = self.chain(ratio=24)
+        self.assertEqual(measure.count_error(clk8, div, 0.0, 24), 0)
+        self.assertEqual(measure.count_error(clk8, div, 0.0, 24, intervals=4), 0)
+        self.assertEqual(measure.count_error(clk8, div, 0.0, 20), 5)
+
+    def test_garbled_input(self):
+        clk8, div = self.chain()
+        cases = {
+            "no clock": ([], div, 0.0, 20),
+            "no divider": (clk8, [], 0.0, 20),
+            "ten DIV edges": (clk8, div[:10], 0.0, 20),
+            "start too late": (clk8, div, div[-10], 20),
+            "clock ends early": (clk8[clk8 < div[8]], div, 0.0, 20),
+            "clock starts late": (clk8[clk8 > div[0]], div, 0.0, 20),
+            "nan": (np.r_[clk8[:-1], np.nan], div, 0.0, 20),
+            "clock reversed": (clk8[::-1], div, 0.0, 20),
+            "ratio zero": (clk8, div, 0.0, 0),
+            "ratio fractional": (clk8, div, 0.0, 20.5),
+            "start nan": (clk8, div, np.nan, 20),
+        }
+        for label, (clk, divider, start, ratio) in cases.items():
+            with self.subTest(label), self.assertRaises(MeasurementError):
+                measure.count_error(clk, divider, start, ratio)
+
+
+class CorrectionSignTest(Case):
+    """VCTRL with a pump kick every reference cycle, moving by `drift` volts a cycle after the step."""
+
+    T_STEP = 40e-9
+
+    def control(self, drift, kick=-30e-3):
+        t = np.arange(0, 120e-9, 10e-12)
+        cycles = np.maximum(t - self.T_STEP, 0) / T_REF
+        ripple = kick * (np.mod(t, T_REF) < 0.2e-9)
+        return t, 0.35 + drift * cycles + ripple
+
+    def test_falling_and_rising(self):
+        for drift, sign in ((-2e-3, 1), (2e-3, -1), (-0.1e-3, 1), (0.1e-3, -1)):
+            with self.subTest(drift=drift):
+                t, v = self.control(drift)
+                self.assertEqual(measure.correction_sign(t, v, self.T_STEP, T_REF), sign)
+
+    def test_kick_does_not_decide(self):
+        t, v = self.control(1e-3)
+        v = v - 0.2 * ((t >= self.T_STEP) & (t < self.T_STEP + 0.5e-9))
+        self.assertEqual(measure.correction_sign(t, v, self.T_STEP, T_REF), -1)
+
+    def test_flat_is_not_a_correction(self):
+        t, v = self.control(0.0, kick=0.0)
+        self.assertEqual(measure.correction_sign(t, v, self.T_STEP, T_REF), -1)
+
+    def test_garbled_input(self):
+        t, v = self.control(-2e-3)
+        cases = {
+            "empty": ([], [], self.T_STEP),
+            "lengths differ": (t, v[:-1], self.T_STEP),
+            "nan": (t, np.where(t == t[5], np.nan, v), self.T_STEP),
+            "step at the start": (t, v, 1e-9),
+            "record too short": (t[t < 70e-9], v[t < 70e-9], self.T_STEP),
+            "step nan": (t, v, np.nan),
+        }
+        for label, (times, values, t_step) in cases.items():
+            with self.subTest(label), self.assertRaises(MeasurementError):
+                measure.correction_sign(times, values, t_step, T_REF)
+        with self.assertRaises(MeasurementError):
+            measure.correction_sign(t, v, self.T_STEP, 0.0)
+
+
+class StepResponseErrorTest(Case):
+    def setUp(self):
+        k = np.arange(60)
+        self.response = -1e-9 * np.exp(-k / 10) * np.cos(k / 6)
+
+    def test_known_share(self):
+        model = self.response * 1.1
+        self.assertAlmostEqual(measure.step_response_error_pct(self.response, model, 1e-9), 10.0,
+                               delta=1e-9)
+        self.assertAlmostEqual(measure.step_response_error_pct(model, self.response, 1e-9), 10.0,
+                               delta=1e-9)
+        self.assertAlmostEqual(measure.step_response_error_pct(self.response, 2 * self.response,
+                                                               -1e-9), 100.0, delta=1e-9)
+
+    def test_worst_edge_in_both_orders(self):
+        model = self.response.copy()
+        model[5] += 50e-12
+        model[30] -= 80e-12
+        for a, b in ((self.response, model), (model, self.response)):
+            self.assertAlmostEqual(measure.step_response_error_pct(a, b, 1e-9), 8.0, delta=1e-9)
+
+    def test_garbled_input(self):
+        cases = {
+            "lengths differ": (self.response, self.response[:-1], 1e-9),
+            "empty": ([], [], 1e-9),
+            "nan": (self.response, np.where(np.arange(60) == 3, np.nan, self.response), 1e-9),
+            "step zero": (self.response, self.response, 0.0),
+            "step nan": (self.response, self.response, np.nan),
+        }
+        for label, (a, b, step) in cases.items():
+            with self.subTest(label), self.assertRaises(MeasurementError):
+                measure.step_response_error_pct(a, b, step)
 
 
 class SpurTest(Case):

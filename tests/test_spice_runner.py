@@ -193,3 +193,49 @@ class LadderTest(Case):
             spice.run = real
         self.assertEqual(used, ("gear", "2p"))
         self.assertEqual(tried, ["m=trap s=3p", "m=gear s=2p"])
+
+
+class SignoffCornerTest(Case):
+    """Corner read from the environment that signoff gives a command bench."""
+
+    def environment(self, **changes):
+        env = {"SIGNOFF_HEADER": "/nonexistent/header.spice", "SIGNOFF_NETLIST": "/nonexistent/cells.spice",
+               "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665",
+               "SIGNOFF_TEMP": "125", "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.1"}
+        env.update(changes)
+        return {name: value for name, value in env.items() if value is not None}
+
+    def corner(self, **changes):
+        with unittest.mock.patch.dict("os.environ", self.environment(**changes), clear=True):
+            return spice.Corner()
+
+    def test_values_from_the_environment(self):
+        corner = self.corner()
+        self.assertTrue(corner.under_signoff)
+        self.assertEqual((corner.name, corner.process), ("ss_hot", "ss"))
+        self.assertEqual((corner.vdd, corner.temp), (0.665, 125.0))
+        self.assertEqual((corner.rscale, corner.cscale), (1.2, 1.1))
+        self.assertEqual(corner.wire, 1.0)
+        self.assertFalse(corner.wire_in_header)
+        corner = self.corner(SIGNOFF_RSCALE="0.8", SIGNOFF_CSCALE="1.3", SIGNOFF_WIRE="2")
+        self.assertEqual((corner.rscale, corner.cscale, corner.wire), (0.8, 1.3, 2.0))
+        self.assertTrue(corner.wire_in_header)
+
+    def test_missing_passive_spread_fails(self):
+        for name in ("SIGNOFF_RSCALE", "SIGNOFF_CSCALE"):
+            with self.subTest(name), self.assertRaises(SimulationError):
+                self.corner(**{name: None})
+
+    def test_garbled_passive_spread_fails(self):
+        for value in ("", "one", "nan", "0", "-1.2"):
+            for name in ("SIGNOFF_RSCALE", "SIGNOFF_CSCALE"):
+                with self.subTest(name=name, value=value), self.assertRaises(SimulationError):
+                    self.corner(**{name: value})
+
+    def test_outside_signoff_the_table_rules(self):
+        with unittest.mock.patch.dict("os.environ", {}, clear=True):
+            corner = spice.Corner("ss_hot")
+        self.assertFalse(corner.under_signoff)
+        self.assertEqual((corner.rscale, corner.cscale, corner.wire), (1.2, 1.1, 1.0))
+        with self.assertRaises(SimulationError):
+            spice.Corner("nocorner")
