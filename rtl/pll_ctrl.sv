@@ -6,7 +6,7 @@
 // release directly, which starts the ring and CLK8 even with REF absent.
 module pll_ctrl #(
     parameter logic [4:0]  DIV_RESET    = 5'd20,
-    parameter logic [12:0] FORCE_RESET  = 13'd0,
+    parameter logic [13:0] FORCE_RESET  = 14'd0,
     parameter logic [15:0] THRESH_RESET = 16'h0831
 ) (
     input  logic        ref_clk,
@@ -28,7 +28,7 @@ module pll_ctrl #(
     // Analog side
     input  logic        phok,
     output logic [3:0]  band,
-    output logic [4:0]  trim,
+    output logic [5:0]  trim,
     output logic [3:0]  p,
     output logic        up2,
     output logic        dn2,
@@ -62,11 +62,11 @@ module pll_ctrl #(
     logic        recal_toggle;
     logic        lol_clear_toggle;
     logic [4:0]  n_pclk;
-    logic [12:0] force_pclk;
+    logic [13:0] force_pclk;
     logic [15:0] thresholds_pclk;
     logic [5:0]  flags_pclk;
     logic [3:0]  state_pclk;
-    logic [24:0] codes_pclk;
+    logic [25:0] codes_pclk;
     logic [11:0] freq_pclk;
 
     pll_regs #(
@@ -80,13 +80,13 @@ module pll_ctrl #(
         .lock(flags_pclk[0]), .lol(flags_pclk[1]), .cal_fail(flags_pclk[2]),
         .ref_stop(flags_pclk[3]), .freq_valid(flags_pclk[4]), .out_of_range(flags_pclk[5]),
         .state_code(state_pclk),
-        .band(codes_pclk[3:0]), .trim(codes_pclk[8:4]), .p(codes_pclk[12:9]),
-        .gain(codes_pclk[24:13]), .freq_count(freq_pclk)
+        .band(codes_pclk[3:0]), .trim(codes_pclk[9:4]), .p(codes_pclk[13:10]),
+        .gain(codes_pclk[25:14]), .freq_count(freq_pclk)
     );
 
     // PCLK to REF
     logic [4:0]  n_request;
-    logic [12:0] force_word;
+    logic [13:0] force_word;
     logic [15:0] thresholds;
     logic [1:0]  toggles_ref;
     logic [1:0]  toggles_last;
@@ -95,7 +95,7 @@ module pll_ctrl #(
     logic        ref_stop_seen;
 
     sync_bus #(.WIDTH(5),  .RESET(DIV_RESET))    n_sync      (.clk(ref_clk), .rst_n(ref_rst_n), .d(n_pclk),          .q(n_request));
-    sync_bus #(.WIDTH(13), .RESET(FORCE_RESET))  force_sync  (.clk(ref_clk), .rst_n(ref_rst_n), .d(force_pclk),      .q(force_word));
+    sync_bus #(.WIDTH(14), .RESET(FORCE_RESET))  force_sync  (.clk(ref_clk), .rst_n(ref_rst_n), .d(force_pclk),      .q(force_word));
     sync_bus #(.WIDTH(16), .RESET(THRESH_RESET)) thresh_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(thresholds_pclk), .q(thresholds));
     sync_cell #(.WIDTH(2)) toggle_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d({lol_clear_toggle, recal_toggle}), .q(toggles_ref));
     sync_cell stop_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_stop), .q(ref_stop_seen));
@@ -131,7 +131,7 @@ module pll_ctrl #(
     logic               trim_start;
     logic [11:0]        gain;
     logic               trim_busy;
-    logic [4:0]         trim_computed;
+    logic [5:0]         trim_computed;
     logic [4:0]         n;
     logic               up2_ref;
     logic               dn2_ref;
@@ -143,7 +143,7 @@ module pll_ctrl #(
         .clk(ref_clk), .rst_n(ref_rst_n),
         .n_request(n_request),
         .force_band_enable(force_word[0]),
-        .force_trim_enable(force_word[1]), .force_trim(force_word[12:8]),
+        .force_trim_enable(force_word[1]), .force_trim(force_word[13:8]),
         .recal_disable(force_word[2]),
         .lock_tolerance(thresholds[3:0]), .recal_tolerance(thresholds[7:4]),
         .recal_request(recal_request), .ref_stop_seen(ref_stop_seen), .locked(locked),
@@ -200,7 +200,7 @@ module pll_ctrl #(
         .d({out_of_range, freq_valid, ref_stop, cal_fail, lol, lock}), .q(flags_pclk)
     );
     sync_bus #(.WIDTH(4))  state_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(state_code), .q(state_pclk));
-    sync_bus #(.WIDTH(25)) codes_sync (.clk(pclk), .rst_n(pclk_rst_n), .d({gain, p, trim, band}), .q(codes_pclk));
+    sync_bus #(.WIDTH(26)) codes_sync (.clk(pclk), .rst_n(pclk_rst_n), .d({gain, p, trim, band}), .q(codes_pclk));
     sync_bus #(.WIDTH(12)) freq_sync  (.clk(pclk), .rst_n(pclk_rst_n), .d(freq_count), .q(freq_pclk));
 
 endmodule

@@ -6,7 +6,7 @@
 // with PSLVERR and changes nothing. Status arrives already synchronised.
 module pll_regs #(
     parameter logic [4:0]  DIV_RESET    = 5'd20,
-    parameter logic [12:0] FORCE_RESET  = 13'd0,
+    parameter logic [13:0] FORCE_RESET  = 14'd0,
     parameter logic [15:0] THRESH_RESET = 16'h0831
 ) (
     input  logic        pclk,
@@ -25,7 +25,7 @@ module pll_regs #(
     output logic        recal_toggle,
     output logic        lol_clear_toggle,
     output logic [4:0]  n,
-    output logic [12:0] force_word,
+    output logic [13:0] force_word,
     output logic [15:0] thresholds,
 
     // Status
@@ -37,7 +37,7 @@ module pll_regs #(
     input  logic        out_of_range,
     input  logic [3:0]  state_code,
     input  logic [3:0]  band,
-    input  logic [4:0]  trim,
+    input  logic [5:0]  trim,
     input  logic [3:0]  p,
     input  logic [11:0] gain,
     input  logic [11:0] freq_count
@@ -81,7 +81,7 @@ module pll_regs #(
                         recal_toggle <= !recal_toggle;
                 end
                 DIV:    n          <= pwdata[4:0];
-                FORCE:  force_word <= pwdata[12:0];
+                FORCE:  force_word <= pwdata[13:0];
                 STATUS: if (pwdata[1]) lol_clear_toggle <= !lol_clear_toggle;
                 THRESH: thresholds <= pwdata[15:0];
                 default: ;
@@ -95,10 +95,10 @@ module pll_regs #(
             case (index)
                 CTRL:   prdata[0]     = enable;
                 DIV:    prdata[4:0]   = n;
-                FORCE:  prdata[12:0]  = force_word;
+                FORCE:  prdata[13:0]  = force_word;
                 STATUS: prdata[11:0]  = {state_code, 2'b00, out_of_range, freq_valid,
                                          ref_stop, cal_fail, lol, lock};
-                CODES:  prdata        = {gain, p, 3'b000, trim, 4'b0000, band};
+                CODES:  prdata        = {gain, p, 2'b00, trim, 4'b0000, band};
                 FREQ:   prdata[17:0]  = {out_of_range, freq_valid, 4'b0000, freq_count};
                 THRESH: prdata[15:0]  = thresholds;
                 default: ;

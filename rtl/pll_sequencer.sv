@@ -15,7 +15,7 @@ module pll_sequencer #(
     parameter int GAIN_MIN          = 4,
     parameter int UNLOCK_LIMIT      = 256,
     parameter logic [4:0] DIV_RESET  = 5'd20,
-    parameter logic [4:0] TRIM_RESET = 5'd17
+    parameter logic [5:0] TRIM_RESET = 6'd17
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -24,7 +24,7 @@ module pll_sequencer #(
     input  logic [4:0]         n_request,
     input  logic               force_band_enable,
     input  logic               force_trim_enable,
-    input  logic [4:0]         force_trim,
+    input  logic [5:0]         force_trim,
     input  logic               recal_disable,
     input  logic [3:0]         lock_tolerance,
     input  logic [3:0]         recal_tolerance,
@@ -48,11 +48,11 @@ module pll_sequencer #(
     output logic               trim_start,
     output logic [WIDTH-1:0]   gain,
     input  logic               trim_busy,
-    input  logic [4:0]         trim_computed,
+    input  logic [5:0]         trim_computed,
 
     // Loop controls
     output logic [4:0]         n,
-    output logic [4:0]         trim,
+    output logic [5:0]         trim,
     output logic               up2,
     output logic               dn2,
     output logic               pfd_en,

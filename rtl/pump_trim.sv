@@ -8,7 +8,7 @@
 module pump_trim #(
     parameter int WIDTH = 12,
     parameter int SCALE = 18,
-    parameter logic [4:0] TRIM_RESET = 5'd17
+    parameter logic [5:0] TRIM_RESET = 6'd17
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -16,7 +16,7 @@ module pump_trim #(
     input  logic [4:0]       n,
     input  logic [WIDTH-1:0] gain,
     output logic             busy,
-    output logic [4:0]       trim
+    output logic [5:0]       trim
 );
 
     localparam int DIVIDEND = WIDTH + 1;
@@ -42,16 +42,16 @@ module pump_trim #(
     assign fits          = shifted >= {1'b0, divisor};
     assign quotient_next = {quotient, fits};
 
-    // Clamp round(K N / G) - 8 to 0..31
-    logic [4:0] clamped;
+    // Clamp round(K N / G) - 8 to 0..63
+    logic [5:0] clamped;
 
     always_comb
         if (quotient_next < DIVIDEND'(8))
-            clamped = 5'd0;
-        else if (quotient_next > DIVIDEND'(39))
-            clamped = 5'd31;
+            clamped = 6'd0;
+        else if (quotient_next > DIVIDEND'(71))
+            clamped = 6'd63;
         else
-            clamped = 5'(quotient_next - DIVIDEND'(8));
+            clamped = 6'(quotient_next - DIVIDEND'(8));
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

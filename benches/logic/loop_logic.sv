@@ -12,7 +12,7 @@ module loop_logic #(
   output logic       div,
   output logic       clk8,
   output logic [3:0] band,
-  output logic [4:0] trim,
+  output logic [5:0] trim,
   output logic       up2,
   output logic       dn2,
   output logic       pfd_en,
@@ -22,7 +22,7 @@ module loop_logic #(
   output logic       lock,
   output logic       cal_fail
 );
-  localparam logic [12:0] FORCE_BAND = {5'd0, 4'(START_BAND), 3'b000, 1'b1};
+  localparam logic [13:0] FORCE_BAND = {6'd0, 4'(START_BAND), 3'b000, 1'b1};
 
   // idle system bus
   logic pclk = 1'b0;

@@ -8,7 +8,7 @@
 module loop_model (
     input  logic       ref_clk,
     input  logic [3:0] band,
-    input  logic [4:0] trim,
+    input  logic [5:0] trim,
     input  logic [3:0] p,
     input  logic       up2,
     input  logic       dn2,

@@ -32,7 +32,7 @@ module tb_pll;
     wire       clk8;
     wire       phok;
     wire [3:0] band;
-    wire [4:0] trim;
+    wire [5:0] trim;
     wire [3:0] p;
     wire       up2;
     wire       dn2;
@@ -45,7 +45,7 @@ module tb_pll;
     wire       cal_fail;
     wire       ref_stop;
 
-    pll_ctrl #(.DIV_RESET(5'(DIV_RESET)), .FORCE_RESET(13'(FORCE_RESET))) dut (
+    pll_ctrl #(.DIV_RESET(5'(DIV_RESET)), .FORCE_RESET(14'(FORCE_RESET))) dut (
         .ref_clk(ref_clk), .clk8(clk8), .pclk(pclk), .rst_n(rst_n), .presetn(presetn),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
@@ -155,7 +155,7 @@ module tb_pll;
     end
 
     // No unknown output once checking starts
-    wire [67:0] outputs = {band, trim, p, up2, dn2, pfd_en, preset, div_rst, bias_en,
+    wire [68:0] outputs = {band, trim, p, up2, dn2, pfd_en, preset, div_rst, bias_en,
                            lock, lol, cal_fail, ref_stop, pready, pslverr, prdata};
 
     always @(posedge pclk)
@@ -254,8 +254,8 @@ module tb_pll;
         else begin
             expected = (18 * n + gain / 2) / gain - 8;
             if (expected < 0) expected = 0;
-            if (expected > 31) expected = 31;
-            if (codes[12:8] != expected || trim != expected)
+            if (expected > 63) expected = 63;
+            if (codes[13:8] != expected || trim != expected)
                 fail($sformatf("TRIM %0d for gain %0d, expected %0d", trim, gain, expected));
         end
         wait_cycles(600);

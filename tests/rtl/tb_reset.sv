@@ -18,7 +18,7 @@ module tb_reset;
     wire         pready;
     wire         pslverr;
     wire  [3:0]  band;
-    wire  [4:0]  trim;
+    wire  [5:0]  trim;
     wire  [3:0]  p;
     wire         up2;
     wire         dn2;
@@ -40,11 +40,11 @@ module tb_reset;
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ref_stop(ref_stop)
     );
 
-    wire [67:0] outputs = {band, trim, p, up2, dn2, pfd_en, preset, div_rst, bias_en,
+    wire [68:0] outputs = {band, trim, p, up2, dn2, pfd_en, preset, div_rst, bias_en,
                            lock, lol, cal_fail, ref_stop, pready, pslverr, prdata};
 
     // Values held in reset, 0 where a field is not listed
-    wire [67:0] reset_values = {4'd8, 5'd17, 4'd4, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0,
+    wire [68:0] reset_values = {4'd8, 6'd17, 4'd4, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0,
                                 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 32'd0};
 
     int unknowns = 0;

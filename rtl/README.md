@@ -23,7 +23,7 @@ Every crossing goes through `sync_cell` (two flops), `sync_bus` (two flops per b
 | `presetn`, `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | PCLK | APB3 |
 | `prdata[31:0]`, `pready`, `pslverr` | out | PCLK | APB3, PREADY always high |
 | `phok` | in | REF falling edge | PFD phase-window flag |
-| `band[3:0]`, `trim[4:0]`, `p[3:0]` | out | REF | ring band (0 slowest), pump trim, divider setting (N = 16 + P) |
+| `band[3:0]`, `trim[5:0]`, `p[3:0]` | out | REF | ring band (0 slowest), pump trim, divider setting (N = 16 + P) |
 | `up2`, `dn2` | out | REF | coarse pump |
 | `pfd_en`, `preset`, `div_rst` | out | REF | PFD enable, filter preset to VMID, divider reset |
 | `bias_en` | out | async | bias enable |
@@ -34,7 +34,7 @@ Every crossing goes through `sync_cell` (two flops), `sync_bus` (two flops per b
 
 After reset the sequencer holds PRESET (and DIV_RST) for 32 cycles. PRESET stays high through the band search, so every band is counted with VCTRL at VMID. The search sets one band bit per 68-cycle measurement (4 settling cycles and a 64-cycle window counted against T = 8N), from the top bit, keeping a bit while the count is below T. It ends on the highest band b below T. Band b + 1 has then always been counted, and b too unless it is band 0, so one more window is needed only there. The nearer of b and b + 1 is kept.
 
-Acquisition releases PRESET and applies a fixed burst of 32 cycles toward the target, even when the count is already within one, so that the gain G is always measured. A 68-cycle window measures the move. If the count is still more than one off, a dead-beat burst of round(32 |E| / move) cycles (40 at most) follows, then a check window, up to three times. A move of fewer than 4 counts, or a count still off after the third check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. At hand-off the trim is applied, and DIV_RST falls and PFD_EN rises on the same REF edge. TRIM = round(18 N / move) - 8, clamped to 0..31, which is round(K N / G) - 8 with K = 0.5625 (N = 20 and G = 0.45 counts a cycle give 17).
+Acquisition releases PRESET and applies a fixed burst of 32 cycles toward the target, even when the count is already within one, so that the gain G is always measured. A 68-cycle window measures the move. If the count is still more than one off, a dead-beat burst of round(32 |E| / move) cycles (40 at most) follows, then a check window, up to three times. A move of fewer than 4 counts, or a count still off after the third check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. At hand-off the trim is applied, and DIV_RST falls and PFD_EN rises on the same REF edge. TRIM = round(18 N / move) - 8, clamped to 0..63, which is round(K N / G) - 8 with K = 0.5625 (N = 20 and G = 0.45 counts a cycle give 17).
 
 | step | REF cycles |
 |---|---|
@@ -71,7 +71,7 @@ Offsets are byte addresses. An access to an offset above 0x18, or a DIV write ou
 | | | 1 TRIM_EN | RW | 0 | apply TRIM at hand-off instead of the computed trim |
 | | | 2 NO_RECAL | RW | 0 | no recalibration from window counts or the unlock timer |
 | | | 7:4 BAND | RW | 0 | forced band |
-| | | 12:8 TRIM | RW | 0 | forced trim |
+| | | 13:8 TRIM | RW | 0 | forced trim |
 | 0x0C | STATUS | 0 LOCK | R | 0 | |
 | | | 1 LOL | R, W1C | 0 | loss of lock, sticky |
 | | | 2 CAL_FAIL | R | 0 | |
@@ -79,7 +79,7 @@ Offsets are byte addresses. An access to an offset above 0x18, or a DIV write ou
 | | | 4 FREQ_VALID | R | 0 | FREQ holds a full window |
 | | | 5 OUT_OF_RANGE | R | 0 | FREQ further than RANGE_TOL from 32N |
 | | | 11:8 STATE | R | 0 | sequencer state (0 preset, 1 search, 2 first count, 3 fixed burst, 4 gain window, 5 dead-beat, 6 check, 7 hand-off, 8 tracking, 9 CAL_FAIL) |
-| 0x10 | CODES | 3:0 BAND, 12:8 TRIM, 19:16 P, 31:20 GAIN | R | 8, 17, 4, 0 | codes in use, and the fixed burst's move in counts |
+| 0x10 | CODES | 3:0 BAND, 13:8 TRIM, 19:16 P, 31:20 GAIN | R | 8, 17, 4, 0 | codes in use, and the fixed burst's move in counts |
 | 0x14 | FREQ | 11:0 COUNT, 16 VALID, 17 OUT_OF_RANGE | R | 0 | CLK8 cycles in the last 256 REF cycles (f = COUNT x 7.8125 MHz) |
 | 0x18 | THRESH | 3:0 LOCK_TOL | RW | 1 | counts, for hand-off and LOCK |
 | | | 7:4 RECAL_TOL | RW | 3 | counts, for recalibration |
