@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Loop bench: block characterisation at the corner, the settling run and the transistor run."""
+"""Loop bench: block characterisation and the model at the corner, the settling run, the
+transistor run and the model's answer to the same phase step."""
 import argparse
 import concurrent.futures
 import os
@@ -15,7 +16,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from boatswain import bench, measure, spice  # noqa: E402
-import ring as ring_bench  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -23,23 +23,21 @@ N_LOOP = 20
 F_TARGET = N_LOOP * F_REF
 REF_EDGE = 25e-12
 REF_OFFSET = 1e-9
-STEP_PS = 1000.0
+STEP = 1e-9
+TRIM_BITS = 6
 
 # transistor run
 TR_CYCLES = 110
 TR_ALIGN_CYCLE = 3
 TR_STEP_CYCLE = 12
+COUNT_INTERVALS = 10
+CORRECTION_CYCLES = 10
 # Numerics, (node shunt in ohm, maximum step), tried in turn while a run stalls on a collapsed
 # time step. The PFD's stack nets need a shunt to ground for an operating point at -40 C, but the
 # shunt also loads the ring reference's 13 MOhm filter node: 1 GOhm pulled it 13 mV low at tt and
 # ran the ring 10% fast, so the shunt is kept as large as the operating point allows.
 # (doc/notes/loop-node-shunt.md)
 TR_NUMERICS = (("1e12", "3p"), ("3e10", "3p"), ("1e10", "3p"), ("1e10", "2p"))
-
-# divider restart: the first DIV edge comes on the 14th input edge after DIV_RST falls, about
-# 35 ps after it (divider bench, every corner)
-DIV_RESET_CYCLES = 14
-DIV_DELAY = 35e-12
 
 # settling run
 ST_CYCLES = 490
@@ -48,17 +46,8 @@ ST_CYCLES = 490
 ST_NUMERICS = (("1e12", "5p"), ("1e10", "4p"), ("1e10", "3p"))
 
 
-
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
-
-
-def trim_for(kvco, cscale, n=N_LOOP):
-    """The trim the logic sets at hand-off for this gain: TRIM = round(18 N / move) - 8, where
-    move is the count change of the 32-cycle coarse burst (nominal 8 uA into C1 + C2)."""
-    volts = 8e-6 * 32 * T_REF / ((6e-12 + 0.2e-12) * cscale)
-    move = kvco * volts * 64 / (8 * F_REF)
-    return int(min(31, max(0, round(18 * n / move) - 8)))
 
 
 def ref_pwl(cycles, vdd, step_cycle=None, step=0.0):
@@ -67,143 +56,194 @@ def ref_pwl(cycles, vdd, step_cycle=None, step=0.0):
     for k in range(cycles):
         t = REF_OFFSET + k * T_REF + (step if step_cycle is not None and k >= step_cycle else 0.0)
         points += [(t, 0.0), (t + REF_EDGE, vdd), (t + T_REF / 2, vdd), (t + T_REF / 2 + REF_EDGE, 0.0)]
-    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    return text
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
 def logic_source(name, node, value, vdd):
     return f"V{name} {name}_drv 0 {vdd if value else 0}\nR{name} {name}_drv {node} 1k\n"
 
 
+def columns(data, names):
+    """The vectors of a wrdata table by name, time first."""
+    if data.shape[1] != len(names) + 1:
+        raise spice.SimulationError(f"{data.shape[1]} columns for {len(names)} vectors and time")
+    return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
+
+
+def record_edges(ref, t_end):
+    """REF edges whose nearest DIV edge, within half a period, lies inside the simulated time."""
+    return ref[ref + T_REF / 2 <= t_end]
+
+
 # ----------------------------------------------------------------------------------------------
 # characterisation at the corner
 
-# gate load of the ring's starving devices on VSP and VSN (AC run of the devices at tt)
-RING_GATE_LOAD_FF = 8.0
-
-
-def characterise(corner, folder):
-    """The band nearest the target at mid control, and its curve from 0 V to vdd."""
-    mid = corner.vdd / 2
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        parts = [pool.submit(ring_bench.simulate, corner, folder / f"mid{k}", bands, [mid])
-                 for k, bands in enumerate(ring_bench.GROUPS)]
-        rows = [row for part in parts for row in part.result()]
-    band = min(rows, key=lambda row: abs(row["f_ghz"] * 1e9 - F_TARGET))["band"]
-
-    levels = ring_bench.control_levels(corner.vdd)
-    curve = sorted(ring_bench.simulate(corner, folder / "curve", [band], levels),
-                   key=lambda row: row["vctrl_v"])
-    vctrl = np.array([row["vctrl_v"] for row in curve])
-    vsn = np.array([row["vsn_v"] for row in curve])
-    freq = np.array([row["f_ghz"] * 1e9 for row in curve])
+def ring_curve(params, band):
+    """VSN against frequency for one band, the oscillating points only, for the behavioural ring."""
+    for name in ("vsn_grid_v", f"band{band:02d}_hz"):
+        if name not in params:
+            raise measure.MeasurementError(f"the characterisation gives no {name}")
+    vsn = np.asarray(params["vsn_grid_v"], dtype=float)
+    freq = np.asarray(params[f"band{band:02d}_hz"], dtype=float)
+    if vsn.shape != freq.shape:
+        raise measure.MeasurementError(f"vsn_grid_v and band{band:02d}_hz differ in length")
+    running = freq > 0
+    vsn, freq = vsn[running], freq[running]
+    if vsn.size < 3:
+        raise measure.MeasurementError(f"band {band} oscillates at {vsn.size} control points")
     if np.any(np.diff(freq) <= 0) or np.any(np.diff(vsn) <= 0):
         raise measure.MeasurementError(f"band {band}: frequency or VSN not rising with VCTRL")
     if not freq[0] < F_TARGET < freq[-1]:
         raise measure.MeasurementError(f"band {band} does not reach {F_TARGET / 1e9:.2f} GHz")
-    v_lock = float(np.interp(F_TARGET, freq, vctrl))
-    window = (vctrl >= 0.15 - 1e-9) & (vctrl <= corner.vdd - 0.15 + 1e-9)
-    kvco = float(np.polyfit(vctrl[window], freq[window], 1)[0])
-    return {"band": band, "vctrl": v_lock, "kvco": kvco, "curve_vsn": (vsn, freq),
-            "curve_vctrl": (vctrl, freq)}
+    return vsn, freq
+
+
+def ring_gain(params, band, vdd):
+    """Slope of the band's curve over the control window, in Hz/V."""
+    vctrl = np.asarray(params["vctrl_grid_v"], dtype=float)
+    freq = np.asarray(params[f"band{band:02d}_hz"], dtype=float)
+    window = (vctrl >= 0.15 - 1e-9) & (vctrl <= vdd - 0.15 + 1e-9) & (freq > 0)
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasurementError(f"band {band} has fewer than two points in the control window")
+    return float(np.polyfit(vctrl[window], freq[window], 1)[0])
+
+
+def divider_fit(params):
+    """Restart latency in ring edges and ring-to-DIV delay of the characterised divider."""
+    for name in ("div_restart_edges", "div_delay_s"):
+        if name not in params:
+            raise measure.MeasurementError(f"the characterisation gives no {name}")
+    edges = float(params["div_restart_edges"])
+    delay = float(params["div_delay_s"])
+    if edges != round(edges) or not 1 <= edges <= 16:
+        raise measure.MeasurementError(f"div_restart_edges {edges} is not a ring edge count of 1 to 16")
+    if not 0 < delay < T_REF / 4:
+        raise measure.MeasurementError(f"div_delay_s {delay:.4g} s is out of range")
+    return int(edges), delay
+
+
+def gate_load(params):
+    if "ring_gate_load_f" not in params:
+        raise measure.MeasurementError("the characterisation gives no ring_gate_load_f")
+    load = float(params["ring_gate_load_f"])
+    if not 0 < load < 1e-12:
+        raise measure.MeasurementError(f"ring_gate_load_f {load:.4g} F is out of range")
+    return load
+
+
+def release_time(align_cycle, restart_edges, delay):
+    """DIV_RST release that puts the first DIV edge on REF edge `align_cycle` at the target."""
+    return REF_OFFSET + align_cycle * T_REF - (restart_edges - 0.5) / F_TARGET - delay
 
 
 # ----------------------------------------------------------------------------------------------
 # transistor run
 
-def transistor_deck(corner, folder, band, trim, vctrl0, numerics=TR_NUMERICS[0]):
+TR_VECTORS = ["REF", "DIV", "CLKOUT", "CLK8", "VCTRL", "IDD"]
+TR_PROBES = ["v(REF)", "v(xpll.DIV)", "v(CLKOUT)", "v(CLK8)", "v(xpll.vctrl)", "i(Vdd)"]
+
+
+def transistor_deck(corner, folder, start, t_release, numerics=TR_NUMERICS[0]):
     rshunt, max_step = numerics
     vdd = corner.vdd
-    # the divider restarts so that its first edge meets reference edge TR_ALIGN_CYCLE
-    t_release = (REF_OFFSET + TR_ALIGN_CYCLE * T_REF - (DIV_RESET_CYCLES - 0.5) / F_TARGET
-                 - DIV_DELAY)
     t_stop = REF_OFFSET + TR_CYCLES * T_REF
-    p = N_LOOP - 16
     lines = [f"* Boatswain-clock transistor run, {corner.name}",
              corner.include_lines(folder, blocks=["divider", "pll"]),
              f"Vdd VDD 0 {vdd}",
-             f"Vref refsrc 0 pwl({ref_pwl(TR_CYCLES + 1, vdd, TR_STEP_CYCLE, STEP_PS * 1e-12)})",
+             f"Vref refsrc 0 pwl({ref_pwl(TR_CYCLES + 1, vdd, TR_STEP_CYCLE, STEP)})",
              "Rref refsrc REF 1k"]
-    codes = {f"BAND{k}": b for k, b in enumerate(bits(band, 4))}
-    codes |= {f"TRIM{k}": b for k, b in enumerate(bits(trim, 5))}
-    codes |= {f"P{k}": b for k, b in enumerate(bits(p, 4))}
+    codes = {f"BAND{k}": b for k, b in enumerate(bits(start["band"], 4))}
+    codes |= {f"TRIM{k}": b for k, b in enumerate(bits(start["trim"], TRIM_BITS))}
+    codes |= {f"P{k}": b for k, b in enumerate(bits(N_LOOP - 16, 4))}
     codes |= {"UP2": 0, "DN2": 0, "PRESET": 0, "BIAS_EN": 1}
     for node, value in codes.items():
         lines.append(logic_source(node.lower(), node, value, vdd))
+    trims = " ".join(f"TRIM{k}" for k in range(TRIM_BITS))
+    probes = " ".join(TR_PROBES)
+
     # hand-off: divider restarted and detector enabled ahead of the aligned reference edge
     lines += [f"Vdivrst divrst_drv 0 pwl(0 {vdd} {t_release:.6e} {vdd} {t_release + REF_EDGE:.6e} 0)",
               "Rdivrst divrst_drv DIV_RST 1k",
               f"Vpfden pfden_drv 0 pwl(0 0 {t_release:.6e} 0 {t_release + REF_EDGE:.6e} {vdd})",
               "Rpfden pfden_drv PFD_EN 1k",
-              "Xpll VDD 0 REF CLKOUT BAND0 BAND1 BAND2 BAND3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4",
+              f"Xpll VDD 0 REF CLKOUT BAND0 BAND1 BAND2 BAND3 {trims}",
               "+ P0 P1 P2 P3 UP2 DN2 PFD_EN PRESET DIV_RST BIAS_EN CLK8 PHOK pll",
               "Cload CLKOUT 0 {20f*cscale}",
               "Cclk8 CLK8 0 {0.5f*wire}",
               "Cphok PHOK 0 {0.5f*wire}",
               f".option klu rshunt={rshunt}",
-              f".ic v(xpll.vctrl)={vctrl0:.4f} v(xpll.vint)={vctrl0:.4f} v(xpll.ring)=0 "
-              f"v(xpll.xring.n1)={vdd} v(xpll.xring.n2)=0",
+              f".ic v(xpll.vctrl)={start['vctrl_v']:.4f} v(xpll.vint)={start['vint_v']:.4f} "
+              f"v(xpll.ring)=0 v(xpll.xring.n1)={vdd} v(xpll.xring.n2)=0",
               ".control",
               "set wr_singlescale", "set wr_vecnames",
-              "save v(REF) v(xpll.DIV) v(CLKOUT) v(CLK8) v(xpll.vctrl) i(Vdd) v(PHOK)",
+              f"save {probes} v(PHOK)",
               f"tran 1p {t_stop:.6e} 0 {max_step}",
-              "wrdata transistor.dat v(REF) v(xpll.DIV) v(CLKOUT) v(CLK8) v(xpll.vctrl) i(Vdd)",
+              f"wrdata transistor.dat {probes}",
               "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", t_release, t_stop
+    return "\n".join(lines) + "\n", t_stop
 
 
-def transistor_run(corner, folder, band, trim, vctrl0):
-    _, t_release, t_stop = transistor_deck(corner, folder, band, trim, vctrl0)
-    start = time.time()
-    rshunt, step = spice.run_ladder(
-        lambda numerics: transistor_deck(corner, folder, band, trim, vctrl0, numerics)[0],
-        TR_NUMERICS, folder, "transistor")
-    wall = time.time() - start
-    data = spice.read_table(folder / "transistor.dat", 6)
-    t = data[:, 0]
-    if t[-1] < t_stop * 0.999:
-        raise spice.SimulationError(f"transistor run stopped at {t[-1]:.3e} s")
-    vdd = corner.vdd
-    ref = measure.edges(t, data[:, 1], vdd / 2)
-    div = measure.edges(t, data[:, 2], vdd / 2)
-    out = measure.edges(t, data[:, 3], vdd / 2)
-    clk8 = measure.edges(t, data[:, 4], vdd / 2)
-    vctrl = data[:, 5]
-    current = -data[:, 6]
+def transistor_figures(t, vectors, vdd, t_release):
+    """Figures of a transistor run from its table; also returns the phase-error record."""
+    high = vdd / 2
+    ref = measure.edges(t, vectors["REF"], high)
+    div = measure.edges(t, vectors["DIV"], high)
+    out = measure.edges(t, vectors["CLKOUT"], high)
+    clk8 = measure.edges(t, vectors["CLK8"], high)
+    current = -vectors["IDD"]
 
-    ref = ref[ref > t_release + T_REF]
+    ref = record_edges(ref[ref > t_release + T_REF], t[-1])
     t_ref, err = measure.phase_errors(ref, div, T_REF)
-    figures = {"lock_error_ps": measure.lock_error(err, 16) * 1e12,
-               "settled_phase_error_ps": float(np.mean(err[-16:])) * 1e12}
+    figures = {"lock_error_ps": measure.lock_error(err) * 1e12,
+               "settled_phase_error_ps": measure.settled_value(err) * 1e12}
 
     t_last32 = t_ref[-33]
     figures["spur_dbc"] = measure.spur_dbc(out[out >= t_last32], F_REF, cycles=32)
     figures["power_mw"] = measure.average_power(t, current, vdd, t_last32, t_ref[-1]) * 1e3
     figures["f_out_ghz"] = measure.frequency(out[out >= t_last32]) / 1e9
 
-    # eight reference cycles after hand-off: CLK8 count against N
-    t0 = t_ref[0]
-    count = measure.edge_count(clk8, t0, t0 + 8 * T_REF)
-    figures["count_8_cycles"] = count
-    figures["count_target"] = N_LOOP
+    # CLK8 and DIV both count ring edges, so the count between DIV edges is exact
+    figures["count_error"] = measure.count_error(clk8, div, t_release, N_LOOP, COUNT_INTERVALS)
+    figures["count_target"] = COUNT_INTERVALS * N_LOOP / 8
 
-    # a late reference must pull the control voltage down
+    # a late reference must slow the ring
     t_step = REF_OFFSET + TR_STEP_CYCLE * T_REF
-    before = float(np.interp(t_step - 0.5e-9, t, vctrl))
-    after = float(np.interp(t_step + 12 * T_REF, t, vctrl))
+    moved = t_ref[measure.step_index(t_ref, T_REF, STEP)]
+    if abs(moved - t_step - STEP) > T_REF / 4:
+        raise measure.MeasurementError(f"the reference step shows at {moved:.6g} s, not at "
+                                       f"{t_step + STEP:.6g} s")
+    figures["correction_sign"] = measure.correction_sign(t, vectors["VCTRL"], t_step, T_REF,
+                                                         CORRECTION_CYCLES)
+    before = float(np.interp(t_step - 0.5e-9, t, vectors["VCTRL"]))
+    after = float(np.interp(t_step + CORRECTION_CYCLES * T_REF, t, vectors["VCTRL"]))
     figures["step_correction_mv"] = (after - before) * 1e3
-    figures["transistor_run_wall_min"] = wall / 60
-    figures["transistor_run_step_ps"] = float(step[:-1])
-    figures["transistor_run_shunt_ohm"] = float(rshunt)
+    return figures, t_ref, err
+
+
+def transistor_run(corner, folder, start, divider):
+    t_release = release_time(TR_ALIGN_CYCLE, *divider)
+    _, t_stop = transistor_deck(corner, folder, start, t_release)
+    began = time.time()
+    rshunt, step = spice.run_ladder(
+        lambda numerics: transistor_deck(corner, folder, start, t_release, numerics)[0],
+        TR_NUMERICS, folder, "transistor")
+    wall = time.time() - began
+    t, vectors = columns(spice.read_table(folder / "transistor.dat", len(TR_VECTORS)), TR_VECTORS)
+    if t[-1] < t_stop * 0.999:
+        raise spice.SimulationError(f"transistor run stopped at {t[-1]:.3e} s")
+    figures, t_ref, err = transistor_figures(t, vectors, corner.vdd, t_release)
+    figures |= {"transistor_run_wall_min": wall / 60,
+                "transistor_run_step_ps": float(step[:-1]),
+                "transistor_run_shunt_ohm": float(rshunt)}
     np.savetxt(folder / "transistor_phase_error.csv", np.column_stack([t_ref, err]),
                header="t_ref_s phase_error_s (transistor run)", delimiter=",")
-    return figures
+    return figures, t_ref, err
 
 
 # ----------------------------------------------------------------------------------------------
 # settling run
 
-def build_logic(folder, band):
+def build_logic(folder, band, divider):
     """Compile the RTL with the bench's wrapper (behavioural dividers, register set-up)."""
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
@@ -212,8 +252,11 @@ def build_logic(folder, band):
     for path in sources:
         if not pathlib.Path(path).exists():
             raise spice.SimulationError(f"missing logic source {path}")
+    restart_edges, delay = divider
     target = folder / "loop_logic"
     cmd = ["iverilog", "-g2012", "-o", str(target), "-s", "loop_logic",
+           f"-DRING_DIVIDERS_RESTART_EDGES={restart_edges}",
+           f"-DRING_DIVIDERS_DELAY_NS={delay * 1e9:.6f}",
            f"-Ploop_logic.START_BAND={band}", f"-Ploop_logic.RATIO={N_LOOP}"] + sources
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0:
@@ -233,18 +276,21 @@ def oscillator_source(curve, control):
 BLOCK_LINES = {
     "bias": "Xbias VDD 0 BIAS_EN IBN IBP IRING VMID {}",
     "pfd": "Xpfd VDD 0 REF DIV PFD_EN UP UPB DN DNB PHOK {}",
-    "cp": "Xcp VDD 0 UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBN IBP VMID VCTRL VINT {}",
+    "cp": "Xcp VDD 0 UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VMID VCTRL VINT {}",
     "lpf": "Xlpf VDD 0 VCTRL VINT PRESET VMID {}",
     "v2i": "Xv2i VDD 0 VCTRL IRING VSP VSN {}",
 }
-LOGIC_OUTPUTS = ["div", "clk8", "band3", "band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1",
-                 "trim0", "up2", "dn2", "pfd_en", "preset", "div_rst", "bias_en", "lock", "cal_fail"]
+# d_cosim connects a vector port most significant bit first
+LOGIC_OUTPUTS = ["div", "clk8", "band3", "band2", "band1", "band0", "trim5", "trim4", "trim3", "trim2",
+                 "trim1", "trim0", "up2", "dn2", "pfd_en", "preset", "div_rst", "bias_en", "lock",
+                 "cal_fail"]
 LOGIC_NODES = {"div": "DIV", "clk8": "CLK8", "div_rst": "DIV_RST", "lock": "LOCK", "cal_fail": "CAL_FAIL"}
 SETTLING_VECTORS = ["REF", "DIV", "VCTRL", "VINT", "UP2", "DN2", "PFD_EN", "LOCK", "CAL_FAIL",
-                    "BAND0", "BAND1", "BAND2", "BAND3", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4"]
+                    "BAND0", "BAND1", "BAND2", "BAND3",
+                    "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]
 
 
-def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=(), numerics=ST_NUMERICS[0]):
+def settling_deck(corner, folder, logic, curve, ring_load, behavioural=(), numerics=ST_NUMERICS[0]):
     """Every block but the ring and dividers on transistors, unless named in `behavioural`."""
     rshunt, max_step = numerics
     vdd = corner.vdd
@@ -262,7 +308,7 @@ def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=(), nu
             lines.append(line.format(name + "_beh"))
         else:
             lines.append(line.format(name))
-    lines += [f"Cring_vsp VSP 0 {ring_load_ff:.3f}f", f"Cring_vsn VSN 0 {ring_load_ff:.3f}f"]
+    lines += [f"Cring_vsp VSP 0 {ring_load:.4e}", f"Cring_vsn VSN 0 {ring_load:.4e}"]
     for net in ["IBN", "IBP", "IRING", "VMID", "UP", "UPB", "DN", "DNB", "VCTRL", "VINT", "VSP", "VSN",
                 "DIV", "PHOK"]:
         lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
@@ -288,44 +334,75 @@ def settling_deck(corner, folder, logic, curve, ring_load_ff, behavioural=(), nu
     return "\n".join(lines) + "\n", t_stop
 
 
-def settling_run(corner, folder, band, curve, ring_load_ff, behavioural=()):
+def settling_figures(t, vectors, vdd):
+    """Figures of a settling run from its table; the phase-error record starts at hand-off."""
+    high = vdd / 2
+    if vectors["PFD_EN"].max() < high:
+        raise measure.MeasurementError("the logic never handed the loop to the detector")
+    t_handoff = measure.edges(t, vectors["PFD_EN"], high)[0]
+    ref = measure.edges(t, vectors["REF"], high)
+    div = measure.edges(t, vectors["DIV"], high)
+    ref = record_edges(ref[ref > t_handoff], t[-1])
+    t_ref, err = measure.phase_errors(ref, div, T_REF)
+
+    def code(name, width):
+        return sum(int(vectors[f"{name}{k}"][-1] > high) << k for k in range(width))
+
+    figures = {"acquisition_lock_error_ps": measure.lock_error(err) * 1e12,
+               "handoff_us": t_handoff * 1e6,
+               "settling_band": code("BAND", 4),
+               "settling_trim": code("TRIM", TRIM_BITS),
+               "settling_vctrl_v": float(vectors["VCTRL"][-1]),
+               "settling_cal_fail": int(vectors["CAL_FAIL"][-1] > high)}
+    return figures, t_ref, err
+
+
+def settling_run(corner, folder, band, curve, ring_load, divider, behavioural=()):
     folder.mkdir(parents=True, exist_ok=True)
-    logic = build_logic(folder, band)
-    _, t_stop = settling_deck(corner, folder, logic.name, curve, ring_load_ff, behavioural)
-    start = time.time()
+    logic = build_logic(folder, band, divider)
+    _, t_stop = settling_deck(corner, folder, logic.name, curve, ring_load, behavioural)
+    began = time.time()
     rshunt, step = spice.run_ladder(
-        lambda numerics: settling_deck(corner, folder, logic.name, curve, ring_load_ff, behavioural,
+        lambda numerics: settling_deck(corner, folder, logic.name, curve, ring_load, behavioural,
                                        numerics)[0],
         ST_NUMERICS, folder, "settling")
-    wall = time.time() - start
-    data = spice.read_table(folder / "settling.dat", 18)
-    t = data[:, 0]
+    wall = time.time() - began
+    data = spice.read_table(folder / "settling.dat", len(SETTLING_VECTORS))
+    t, vectors = columns(data, SETTLING_VECTORS)
     if t[-1] < t_stop * 0.999:
         raise spice.SimulationError(f"settling run stopped at {t[-1]:.3e} s")
-    vdd = corner.vdd
-    high = vdd / 2
-    if data[:, 7].max() < high:
-        raise measure.MeasurementError("the logic never handed the loop to the detector")
-    t_handoff = measure.edges(t, data[:, 7], high)[0]
-    ref = measure.edges(t, data[:, 1], high)
-    div = measure.edges(t, data[:, 2], high)
-    ref = ref[ref > t_handoff + T_REF]
-    t_ref, err = measure.phase_errors(ref, div, T_REF)
-    final = data[-1]
-    band_read = sum(int(final[10 + k] > high) << k for k in range(4))
-    trim_read = sum(int(final[14 + k] > high) << k for k in range(5))
-    figures = {"acquisition_lock_error_ps": measure.lock_error(err, 16) * 1e12,
-               "handoff_us": t_handoff * 1e6,
-               "settling_band": band_read,
-               "settling_trim": trim_read,
-               "settling_vctrl_v": float(final[3]),
-               "settling_cal_fail": int(final[9] > high),
-               "settling_run_wall_min": wall / 60,
-               "settling_run_step_ps": float(step[:-1]),
-               "settling_run_shunt_ohm": float(rshunt)}
+    figures, t_ref, err = settling_figures(t, vectors, corner.vdd)
+    figures |= {"settling_run_wall_min": wall / 60,
+                "settling_run_step_ps": float(step[:-1]),
+                "settling_run_shunt_ohm": float(rshunt)}
     np.savetxt(folder / "settling_phase_error.csv", np.column_stack([t_ref, err]),
                header="t_ref_s phase_error_s (settling run)", delimiter=",")
     return figures
+
+
+# ----------------------------------------------------------------------------------------------
+# model against transistors
+
+def model_error_pct(t_ref, err, t_model, err_model, minimum=64):
+    """Largest difference of the two records' phase errors, REF edge by REF edge from the step,
+    as a percentage of the step."""
+    first = measure.step_index(t_ref, T_REF, STEP)
+    first_model = measure.step_index(t_model, T_REF, STEP)
+    count = min(len(err) - first, len(err_model) - first_model)
+    if count < minimum:
+        raise measure.MeasurementError(f"{count} REF edges after the step in both records, "
+                                       f"{minimum} needed")
+    return measure.step_response_error_pct(err[first:first + count],
+                                           err_model[first_model:first_model + count], STEP)
+
+
+def model_step(step_response, params_path, folder, start):
+    t_model, err_model = step_response(
+        params_path, folder, N_LOOP, start["band"], start["trim"], start["vctrl_v"], start["vint_v"],
+        STEP, TR_STEP_CYCLE, TR_CYCLES, TR_ALIGN_CYCLE)
+    np.savetxt(folder / "model_phase_error.csv", np.column_stack([t_model, err_model]),
+               header="t_ref_s phase_error_s (model, same start and step)", delimiter=",")
+    return t_model, err_model
 
 
 # ----------------------------------------------------------------------------------------------
@@ -340,26 +417,59 @@ def main():
     corner = spice.Corner(args.corner, args.wire)
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/loop" / corner.name)
     folder.mkdir(parents=True, exist_ok=True)
+    began = time.time()
 
-    start = time.time()
-    char = characterise(corner, folder / "char")
-    band = char["band"]
-    print(f"loop characterisation: band {band}, VCTRL {char['vctrl']:.3f} V for {F_TARGET / 1e9:.2f} GHz, "
-          f"gain {char['kvco'] / 1e9:.2f} GHz/V")
-    trim = trim_for(char["kvco"], corner.cscale)
+    # imported here so that the unit tests can load this file on its own
+    import characterise
+    import model
 
-    figures = {"band": band, "trim": trim, "kvco_ghz_per_v": char["kvco"] / 1e9}
+    # block characterisation
+    params = characterise.characterise(corner, folder / "char")
+    params_path = folder / "params.txt"
+    characterise.write_params(params, params_path)
+    char_wall = time.time() - began
+    divider = divider_fit(params)
+    ring_load = gate_load(params)
+
+    # model cold start
+    mark = time.time()
+    cold = model.cold_start(params_path, folder / "model_cold", N_LOOP)
+    start = {"band": int(cold["band"]), "trim": int(cold["trim"]),
+             "vctrl_v": float(cold["vctrl_v"]), "vint_v": float(cold["vint_v"])}
+    if not 0 <= start["trim"] < 2 ** TRIM_BITS or not 0 <= start["band"] < 16:
+        raise measure.MeasurementError(f"model cold start gave band {start['band']}, trim {start['trim']}")
+    curve = ring_curve(params, start["band"])
+
+    # model step from the transistor run's start
+    t_model, err_model = model_step(model.step_response, params_path, folder / "model_step", start)
+    model_wall = time.time() - mark
+    print(f"loop start: band {start['band']}, TRIM {start['trim']}, VCTRL {start['vctrl_v']:.3f} V, "
+          f"VINT {start['vint_v']:.3f} V from the model's cold start at ratio {N_LOOP}")
+
+    figures = {"band": start["band"], "trim": start["trim"],
+               "kvco_ghz_per_v": ring_gain(params, start["band"], corner.vdd) / 1e9,
+               "model_vctrl_v": start["vctrl_v"],
+               "model_cold_start_us": float(cold["cold_start_us"]),
+               "div_restart_edges": divider[0],
+               "div_delay_ps": divider[1] * 1e12,
+               "ring_gate_load_ff": ring_load * 1e15,
+               "characterisation_wall_min": char_wall / 60,
+               "model_wall_min": model_wall / 60}
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         if args.only != "transistor":
-            jobs["settling"] = pool.submit(settling_run, corner, folder / "settling", band,
-                                           char["curve_vsn"], RING_GATE_LOAD_FF)
+            jobs["settling"] = pool.submit(settling_run, corner, folder / "settling", start["band"],
+                                           curve, ring_load, divider)
         if args.only != "settling":
-            jobs["transistor"] = pool.submit(transistor_run, corner, folder / "transistor", band, trim,
-                                             char["vctrl"])
-        for name, job in jobs.items():
-            figures |= job.result()
-    figures["loop_bench_wall_min"] = (time.time() - start) / 60
+            jobs["transistor"] = pool.submit(transistor_run, corner, folder / "transistor", start,
+                                             divider)
+        if "settling" in jobs:
+            figures |= jobs["settling"].result()
+        if "transistor" in jobs:
+            transistor, t_ref, err = jobs["transistor"].result()
+            figures |= transistor
+            figures["model_error_pct"] = model_error_pct(t_ref, err, t_model, err_model)
+    figures["loop_bench_wall_min"] = (time.time() - began) / 60
     bench.print_figures(figures)
 
 

@@ -233,6 +233,20 @@ def correction_sign(t, v, t_step, period, cycles=10):
     return 1 if after < before else -1
 
 
+def step_index(t_ref, period, step):
+    """Index of the first REF edge moved by a reference step: the one edge whose interval from
+    the edge before differs from the period by the step, within a quarter of the step."""
+    t_ref = _increasing(t_ref, "t_ref", 2)
+    period = _scalar(period, "period", positive=True)
+    step = _scalar(step, "step")
+    if step == 0:
+        raise MeasurementError("step must not be zero")
+    moved = np.flatnonzero(np.abs(np.diff(t_ref) - period - step) < abs(step) / 4)
+    if moved.size != 1:
+        raise MeasurementError(f"{moved.size} REF intervals show a {step:.4g} s step, one expected")
+    return int(moved[0] + 1)
+
+
 def step_response_error_pct(err, err_model, step):
     """Largest difference of two phase-step responses, REF edge by REF edge, as a percentage of
     the step."""

@@ -415,6 +415,38 @@ class CorrectionSignTest(Case):
             measure.correction_sign(t, v, self.T_STEP, 0.0)
 
 
+class StepIndexTest(Case):
+    def setUp(self):
+        self.ref = 1e-9 + np.arange(60) * T_REF
+
+    def test_late_and_early_reference(self):
+        for step, k in ((1e-9, 12), (-1e-9, 12), (1e-9, 1), (0.3e-9, 59)):
+            with self.subTest(step=step, k=k):
+                ref = self.ref + np.where(np.arange(60) >= k, step, 0.0)
+                self.assertEqual(measure.step_index(ref, T_REF, step), k)
+
+    def test_wrong_sign_or_size_is_not_found(self):
+        ref = self.ref + np.where(np.arange(60) >= 12, 1e-9, 0.0)
+        for step in (-1e-9, 2e-9, 0.5e-9):
+            with self.subTest(step=step), self.assertRaises(MeasurementError):
+                measure.step_index(ref, T_REF, step)
+
+    def test_garbled_input(self):
+        k = np.arange(60)
+        two = self.ref + np.where(k >= 12, 1e-9, 0.0) + np.where(k >= 40, 1e-9, 0.0)
+        cases = {
+            "no step": (self.ref, T_REF, 1e-9),
+            "two steps": (two, T_REF, 1e-9),
+            "missing REF edge": (np.delete(self.ref, 20), T_REF, 1e-9),
+            "one edge": (self.ref[:1], T_REF, 1e-9),
+            "step zero": (self.ref, T_REF, 0.0),
+            "period zero": (self.ref, 0.0, 1e-9),
+        }
+        for label, (ref, period, step) in cases.items():
+            with self.subTest(label), self.assertRaises(MeasurementError):
+                measure.step_index(ref, period, step)
+
+
 class StepResponseErrorTest(Case):
     def setUp(self):
         k = np.arange(60)

@@ -199,7 +199,8 @@ class SignoffCornerTest(Case):
     """Corner read from the environment that signoff gives a command bench."""
 
     def environment(self, **changes):
-        env = {"SIGNOFF_HEADER": "/nonexistent/header.spice", "SIGNOFF_NETLIST": "/nonexistent/cells.spice",
+        env = {"SIGNOFF_HEADER": "/nonexistent/header.spice",
+               "SIGNOFF_NETLIST": "/nonexistent/cells.spice",
                "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665",
                "SIGNOFF_TEMP": "125", "SIGNOFF_RSCALE": "1.2", "SIGNOFF_CSCALE": "1.1"}
         env.update(changes)

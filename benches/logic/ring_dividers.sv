@@ -1,9 +1,16 @@
 `timescale 1ns/1ps
 // Behavioural divider chain (N = 16 + P, held low in reset) and divide-by-8 prescaler, counted
-// on the behavioural oscillator's edges.  As in the transistor chain, the first DIV rising edge
+// on the behavioural oscillator's edges. As in the transistor chain, the first DIV rising edge
 // after reset comes on the RESET_CYCLES-th input edge, and LATENCY is the chain's input-to-output
 // delay in ns.
-module ring_dividers #(parameter int RESET_CYCLES = 14, parameter real LATENCY = 0.035) (
+//
+// The loop bench defines RING_DIVIDERS_RESTART_EDGES and RING_DIVIDERS_DELAY_NS (iverilog -D) from
+// the divider characterised at its corner. There are no defaults, so a compile without them fails
+// instead of falling back to a nominal chain.
+module ring_dividers #(
+  parameter int RESET_CYCLES = `RING_DIVIDERS_RESTART_EDGES,
+  parameter real LATENCY = `RING_DIVIDERS_DELAY_NS
+) (
   input  logic       vco,
   input  logic       div_rst,
   input  logic [3:0] p,
