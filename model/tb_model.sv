@@ -189,6 +189,7 @@ module tb_model;
     // Edge record and the run-time lock check
 
     real errors [$];
+    bit  lock_seen = 1'b0;
 
     always @(posedge ref_clk) begin
         model.update();
@@ -238,8 +239,6 @@ module tb_model;
                 tb_fail($sformatf("LOCK with the phase error %.2f ps from its 16-cycle mean", worst * 1.0e12));
         end
     end
-
-    bit lock_seen = 1'b0;
 
     always @(negedge lock)
         if (lock_seen)
