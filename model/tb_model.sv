@@ -33,6 +33,7 @@ module tb_model;
     int    sel;
     bit    logic_on = 1'b0;
     bit    recording = 1'b0;
+    bit    record_done = 1'b0;
     int    tb_assertions = 0;
 
     // ------------------------------------------------------------------
@@ -247,9 +248,13 @@ module tb_model;
     always @(posedge cal_fail)
         $display("@ CALFAIL %.6f", $realtime);
 
+    // The record starts on the hand-off edge itself, ahead of the first DIV edge
     always @(posedge pfd_en)
-        if (!direct)
+        if (!direct && ref_count > 0) begin
             $display("@ HANDOFF %.6f %0d %0d", $realtime, band, trim);
+            if (!record_done)
+                recording = 1'b1;
+        end
 
     function automatic void tb_fail(input string what);
         tb_assertions++;
@@ -302,6 +307,13 @@ module tb_model;
         end
     endtask
 
+    task automatic stop_recording();
+        if (recording)
+            $display("@ STOP %.6f", $realtime);
+        recording   = 1'b0;
+        record_done = 1'b1;
+    endtask
+
     task automatic print_state(input string label);
         model.update();
         $display("@ STATE %.6f %s %0d %0d %.6f %.6f %.6e", $realtime, label, band, trim, model.vctrl,
@@ -328,9 +340,9 @@ module tb_model;
             print_state("failed");
             return;
         end
-        recording = 1'b1;
         wait_lock(3000.0, locked);
         if (!locked) begin
+            stop_recording();
             print_state("unlocked");
             return;
         end
@@ -342,7 +354,7 @@ module tb_model;
             relock_step(step_size);
             relock_step(-step_size);
         end
-        recording = 1'b0;
+        stop_recording();
 
         if (monitor)
             monitor_sweep();
@@ -417,7 +429,7 @@ module tb_model;
         d_pfd_en  = 1'b1;
         $display("@ RELEASE %.6f %0d %0d", $realtime, start_band, start_trim);
         #(REF_OFFSET + cycles * REF_PERIOD + 0.5 - $realtime);
-        recording = 1'b0;
+        stop_recording();
         print_state("end");
     endtask
 

@@ -1,0 +1,409 @@
+#!/usr/bin/env python3
+"""Model bench: block characterisation at the corner, then the real-number loop model around the logic."""
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from boatswain import bench, measure, spice  # noqa: E402
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+RATIOS = tuple(range(16, 25))
+MONITOR_RATIOS = (16, 20, 24)
+RELOCK_STEP = 2e-9
+LOCK_CYCLES = 16
+WORKERS = 2
+# a guard against a hung simulator; every run also stops itself at a simulated time limit
+RUN_TIMEOUT_S = 900
+
+# record lines: tag, then the number of fields after it
+RECORD_FIELDS = {"RUN": 2, "PARAMS": 1, "TRIM17": 1, "RESET": 1, "HANDOFF": 3, "RELEASE": 3,
+                 "REF": 1, "DIV": 1, "LOCK": 1, "UNLOCK": 1, "CALFAIL": 1, "STEP": 2, "STOP": 1,
+                 "STATE": 7, "FREQ": 5, "ASSERTIONS": 1, "END": 1}
+
+
+# ----------------------------------------------------------------------------------------------
+# record
+
+def parse_record(text):
+    """Read a model testbench record (times in ns) into seconds and arrays. A line that does not
+    parse, a missing END or ASSERTIONS line, or an assertion count that disagrees with the
+    ASSERTION lines raises."""
+    record = {"ref": [], "div": [], "lock": [], "unlock": [], "step": [], "state": [], "freq": [],
+              "assertion_lines": [], "calfail": [], "handoff": []}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        if line.startswith("ASSERTION "):
+            record["assertion_lines"].append(line)
+            continue
+        fields = line.split()
+        if fields[0] != "@" or len(fields) < 2 or fields[1] not in RECORD_FIELDS:
+            raise measure.MeasurementError(f"record line {number}: unexpected {line!r}")
+        tag, values = fields[1], fields[2:]
+        if len(values) != RECORD_FIELDS[tag]:
+            raise measure.MeasurementError(
+                f"record line {number}: {tag} takes {RECORD_FIELDS[tag]} fields, got {len(values)}")
+        if "END" in record:
+            raise measure.MeasurementError(f"record line {number}: {tag} after END")
+        try:
+            if tag == "RUN":
+                record["scenario"], record["ratio"] = values[0], int(values[1])
+            elif tag in ("PARAMS",):
+                record["params"] = values[0]
+            elif tag == "TRIM17":
+                record["trim17_pct"] = float(values[0])
+            elif tag in ("RESET", "STOP", "END"):
+                record[tag.lower()] = float(values[0]) * 1e-9
+            elif tag in ("HANDOFF", "RELEASE"):
+                record["handoff"].append((float(values[0]) * 1e-9, int(values[1]), int(values[2])))
+            elif tag in ("REF", "DIV", "LOCK", "UNLOCK", "CALFAIL"):
+                record[tag.lower()].append(float(values[0]) * 1e-9)
+            elif tag == "STEP":
+                record["step"].append((float(values[0]) * 1e-9, float(values[1])))
+            elif tag == "STATE":
+                record["state"].append({"t": float(values[0]) * 1e-9, "label": values[1],
+                                        "band": int(values[2]), "trim": int(values[3]),
+                                        "vctrl_v": float(values[4]), "vint_v": float(values[5]),
+                                        "frequency_hz": float(values[6])})
+            elif tag == "FREQ":
+                record["freq"].append({"t": float(values[0]) * 1e-9, "count": int(values[1]),
+                                       "f_read": float(values[2]), "f_model": float(values[3]),
+                                       "label": values[4]})
+            elif tag == "ASSERTIONS":
+                record["assertions"] = int(values[0])
+        except ValueError as exc:
+            raise measure.MeasurementError(f"record line {number}: {line!r} ({exc})") from exc
+
+    for key in ("scenario", "assertions", "end"):
+        if key not in record:
+            raise measure.MeasurementError(f"record has no {key.upper()} line (truncated run?)")
+    if record["assertions"] != len(record["assertion_lines"]):
+        raise measure.MeasurementError(
+            f"record counts {record['assertions']} assertions but prints {len(record['assertion_lines'])}")
+    for key in ("ref", "div", "lock", "unlock", "calfail"):
+        record[key] = np.array(record[key])
+
+    # the hand-off that led to the first lock, or the last one
+    if record["handoff"]:
+        before = [h for h in record["handoff"] if not record["lock"].size or h[0] < record["lock"][0]]
+        record["start"], record["band"], record["trim"] = (before or record["handoff"])[-1]
+    return record
+
+
+def segment(record, start, stop):
+    """Phase error of the REF edges in [start, stop), each to its nearest DIV edge. REF edges
+    within half a period of the record's end are left out, because their DIV edge may come
+    after it."""
+    end = record.get("stop", record["end"])
+    ref = record["ref"]
+    ref = ref[(ref >= start) & (ref < min(stop, end - T_REF / 2))]
+    if ref.size < LOCK_CYCLES:
+        raise measure.MeasurementError(
+            f"{ref.size} REF edges between {start:.6g} s and {stop:.6g} s, {LOCK_CYCLES} needed")
+    return measure.phase_errors(ref, record["div"], T_REF)
+
+
+def lock_instant(t_ref, err):
+    """The REF edge on which the phase error has stayed within 10 ps of its settled value for 16
+    cycles."""
+    first = measure.settle_time(t_ref, err)
+    index = int(np.searchsorted(t_ref, first)) + LOCK_CYCLES - 1
+    return float(t_ref[index])
+
+
+def lock_checks(record, t_ref, err, t_from, label):
+    """Assertion lines for a LOCK that rose in this stretch before the lock definition was met."""
+    found = []
+    t_lock = lock_instant(t_ref, err)
+    risen = record["lock"][(record["lock"] >= t_from) & (record["lock"] <= t_ref[-1])]
+    if risen.size and risen[0] < t_lock:
+        found.append(f"ASSERTION {label}: LOCK at {risen[0] * 1e6:.4f} us before the phase error "
+                     f"settled at {t_lock * 1e6:.4f} us")
+    return found
+
+
+# ----------------------------------------------------------------------------------------------
+# build and run
+
+def build_model(folder):
+    """Compile the RTL, the model and its testbench into one Icarus image."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    model = sorted((ROOT / "model").glob("*.sv"))
+    if not rtl or not (ROOT / "model/pll_model.sv").exists() or not (ROOT / "model/tb_model.sv").exists():
+        raise spice.SimulationError("RTL or model sources missing")
+    image = folder / "model.vvp"
+    cmd = ["iverilog", "-g2012", "-s", "tb_model", "-o", str(image)] + [str(p) for p in rtl + model]
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    (folder / "build.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not image.exists():
+        raise spice.SimulationError("iverilog failed:\n" + proc.stdout + proc.stderr)
+    return image
+
+
+def run(image, params_path, folder, name, **plusargs):
+    """One model run; the log goes to folder/name.log and its record is returned."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cmd = ["vvp", "-n", str(pathlib.Path(image).resolve()), f"+params={pathlib.Path(params_path).resolve()}"]
+    cmd += [f"+{key}={value}" for key, value in plusargs.items()]
+    try:
+        proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired as exc:
+        raise spice.SimulationError(f"model run {name} timed out after {RUN_TIMEOUT_S} s") from exc
+    log = folder / f"{name}.log"
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or proc.stderr.strip():
+        raise spice.SimulationError(f"model run {name} failed (status {proc.returncode}), see {log}")
+    try:
+        return parse_record(proc.stdout)
+    except measure.MeasurementError as exc:
+        raise measure.MeasurementError(f"model run {name}: {exc}") from exc
+
+
+def model_image(folder):
+    image = pathlib.Path(folder) / "model.vvp"
+    return image if image.exists() else build_model(folder)
+
+
+# ----------------------------------------------------------------------------------------------
+# scenarios
+
+def cold_figures(record):
+    """Cold start from the record's reset, and the relock after each reference step."""
+    if "reset" not in record or "start" not in record:
+        raise measure.MeasurementError(f"N = {record['ratio']}: the logic never handed the loop over")
+    if record["calfail"].size:
+        raise measure.MeasurementError(f"N = {record['ratio']}: CAL_FAIL")
+    if record["lock"].size == 0:
+        raise measure.MeasurementError(f"N = {record['ratio']}: LOCK never rose")
+    steps = record["step"]
+    ends = [t for t, _ in steps] + [math.inf]
+
+    t_ref, err = segment(record, record["start"] + T_REF / 2, ends[0])
+    checks = lock_checks(record, t_ref, err, record["start"], f"N = {record['ratio']} cold start")
+    locked = [s for s in record["state"] if s["label"] == "locked"]
+    if not locked:
+        raise measure.MeasurementError(f"N = {record['ratio']}: no locked state in the record")
+    result = {"cold_start_us": (lock_instant(t_ref, err) - record["reset"]) * 1e6,
+              "lock_us": (record["lock"][0] - record["reset"]) * 1e6,
+              "band": record["band"], "trim": record["trim"],
+              "vctrl_v": locked[0]["vctrl_v"], "vint_v": locked[0]["vint_v"],
+              "t_ref": t_ref, "err": err, "relock_ns": [], "checks": checks}
+
+    # The first REF edge after a 2 ns step sits half a period from two DIV edges, so either
+    # could be its nearest. The relock record starts one edge later, timed from the step.
+    for (t_shifted, step), t_next in zip(steps, ends[1:]):
+        t_step = t_shifted - step
+        t_ref, err = segment(record, t_shifted + T_REF / 2, t_next)
+        result["relock_ns"].append((lock_instant(t_ref, err) - t_step) * 1e9)
+        result["checks"] += lock_checks(record, t_ref, err, t_shifted,
+                                        f"N = {record['ratio']} relock from {step * 1e9:+.1f} ns")
+    return result
+
+
+def cold_start(params_path, folder, n):
+    """Cold start at ratio n: reset to lock, with the codes, the locked voltages and the phase
+    error record from hand-off."""
+    folder = pathlib.Path(folder)
+    record = run(model_image(folder), params_path, folder, f"cold_n{n}", scenario="cold", ratio=n)
+    result = cold_figures(record)
+    if record["assertions"] or result["checks"]:
+        raise measure.MeasurementError(f"cold start at N = {n}: {record['assertions']} model assertions, "
+                                       f"{len(result['checks'])} from the record")
+    return {key: result[key] for key in ("cold_start_us", "band", "trim", "vctrl_v", "vint_v", "lock_us",
+                                         "t_ref", "err")}
+
+
+def start_run(params_path, folder, name, n, band, trim, vctrl_v, vint_v, cycles, align_cycle,
+              step_s=0.0, step_cycle=-1, phase_s=0.0, align_ring=False):
+    """The loop alone, started in hand-off at these codes and voltages."""
+    return run(model_image(folder), params_path, folder, name, scenario="start", ratio=n, band=band,
+               trim=trim, vctrl=f"{vctrl_v:.9g}", vint=f"{vint_v:.9g}", ref_step=f"{step_s:.9g}",
+               step_cycle=step_cycle, cycles=cycles, align_cycle=align_cycle, phase=f"{phase_s:.9g}",
+               align_ring=int(align_ring))
+
+
+def step_response(params_path, folder, n, band, trim, vctrl_v, vint_v, step_s, step_cycle, cycles,
+                  align_cycle):
+    """Phase error after a reference step, from the same start as the loop bench's transistor run:
+    the divider restarted to meet REF edge align_cycle, the reference delayed by step_s from REF
+    edge step_cycle on."""
+    record = start_run(params_path, folder, f"step_n{n}", n, band, trim, vctrl_v, vint_v, cycles,
+                       align_cycle, step_s=step_s, step_cycle=step_cycle)
+    if record["assertions"]:
+        raise measure.MeasurementError(f"step response: {record['assertions']} model assertions")
+    return segment(record, record["start"] + T_REF, math.inf)
+
+
+# ----------------------------------------------------------------------------------------------
+# loop dynamics
+
+def loop_gain(f, icp, kvco, r, c1, c2, n, t_ref):
+    """Open-loop gain at f (Hz): pump current icp (A), oscillator gain kvco (Hz/V), R from VCTRL to
+    VINT with C1 on VINT and C2 on VCTRL, divide ratio n, and the sampling delay e^(-s t_ref/2)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    series = c1 * c2 / (c1 + c2)
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
+    return icp * kvco * impedance / (n * s) * np.exp(-s * t_ref / 2)
+
+
+def bandwidth_margin(icp, kvco, r, c1, c2, n, t_ref):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of loop_gain."""
+    values = {"icp": icp, "kvco": kvco, "r": r, "c1": c1, "c2": c2, "n": n, "t_ref": t_ref}
+    for name, value in values.items():
+        try:
+            number = float(value)
+        except (TypeError, ValueError) as exc:
+            raise measure.MeasurementError(f"{name}: not a number ({value!r})") from exc
+        if not math.isfinite(number) or number < 0 or (number == 0 and name != "t_ref"):
+            raise measure.MeasurementError(f"{name} must be positive, got {value!r}")
+
+    def magnitude(f):
+        return abs(loop_gain(f, icp, kvco, r, c1, c2, n, t_ref))
+
+    low, high = 1e3, 1e11
+    if not magnitude(low) > 1 > magnitude(high):
+        raise measure.MeasurementError(
+            f"loop gain does not cross unity between {low:.0e} and {high:.0e} Hz")
+    # |L| falls monotonically for a type-II loop, so bisection on log f finds the one crossing
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-12:
+            break
+    crossing = math.sqrt(low * high)
+    delay_free = loop_gain(crossing, icp, kvco, r, c1, c2, n, 0.0)
+    margin = math.degrees(np.angle(-delay_free)) - math.degrees(2 * np.pi * crossing * t_ref / 2)
+    return crossing, margin
+
+
+def locked_gains(params, band, trim, vctrl):
+    """Pump current at TRIM and VCTRL (mean of UP and DN), and the band's slope at VCTRL."""
+    grid = params["pump_grid_v"]
+    share = trim / 63
+    currents = []
+    for side in ("up", "dn"):
+        low = np.interp(vctrl, grid, params[f"{side}_trim00_a"])
+        high = np.interp(vctrl, grid, params[f"{side}_trim63_a"])
+        currents.append(low + (high - low) * share)
+    icp = float(np.mean(currents))
+
+    vgrid = params["vctrl_grid_v"]
+    table = params[f"band{band:02d}_hz"]
+    delta = 1e-3
+    kvco = float((np.interp(vctrl + delta, vgrid, table) - np.interp(vctrl - delta, vgrid, table))
+                 / (2 * delta))
+    return icp, kvco
+
+
+# ----------------------------------------------------------------------------------------------
+
+def ratio_run(image, params_path, folder, n):
+    record = run(image, params_path, folder, f"ratio_n{n}", scenario="cold", ratio=n, relock=1,
+                 monitor=int(n in MONITOR_RATIOS))
+    return n, record
+
+
+def monitor_errors(record):
+    """Readout error of the settled window of each setting (the second of each pair)."""
+    errors = []
+    by_label = {}
+    for reading in record["freq"]:
+        by_label.setdefault(reading["label"], []).append(reading)
+    for label, readings in by_label.items():
+        if len(readings) != 2:
+            raise measure.MeasurementError(f"N = {record['ratio']}: {len(readings)} readouts for {label}")
+        reading = readings[1]
+        if reading["f_model"] <= 0:
+            raise measure.MeasurementError(f"N = {record['ratio']}: model frequency not positive ({label})")
+        errors.append((label, reading["f_model"],
+                       100 * abs(reading["f_read"] - reading["f_model"]) / reading["f_model"]))
+    return errors
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner")
+    parser.add_argument("--out")
+    parser.add_argument("--params", help="an existing parameter file instead of the characterisation")
+    args = parser.parse_args()
+    corner = spice.Corner(args.corner)
+    folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/model" / corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    import characterise
+
+    start = time.time()
+    params_path = folder / "params.txt"
+    if args.params:
+        params = characterise.read_params(args.params)
+        characterise.write_params(params, params_path, f"copied from {args.params}")
+    else:
+        params = characterise.characterise(corner, folder / "char")
+        characterise.write_params(params, params_path)
+    params = characterise.read_params(params_path)
+    characterisation_wall = time.time() - start
+
+    start_model = time.time()
+    image = build_model(folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        records = dict(pool.map(lambda n: ratio_run(image, params_path, folder, n), RATIOS))
+
+    lines = []
+    info = {}
+    assertions = []
+    for n in RATIOS:
+        record = records[n]
+        assertions += record["assertion_lines"]
+        result = cold_figures(record)
+        assertions += result["checks"]
+        if len(result["relock_ns"]) != 2:
+            raise measure.MeasurementError(f"N = {n}: {len(result['relock_ns'])} relocks, 2 expected")
+        lines.append(("cold_start_us", result["cold_start_us"]))
+        lines += [("relock_ns", value) for value in result["relock_ns"]]
+        icp, kvco = locked_gains(params, result["band"], result["trim"], result["vctrl_v"])
+        crossing, margin = bandwidth_margin(icp, kvco, params["r_ohm"], params["c1_f"], params["c2_f"], n,
+                                            T_REF)
+        lines.append(("bandwidth_mhz", crossing / 1e6))
+        lines.append(("phase_margin_deg", margin))
+        info |= {f"band_n{n}": result["band"], f"trim_n{n}": result["trim"],
+                 f"lock_us_n{n}": result["lock_us"], f"vctrl_n{n}_v": result["vctrl_v"],
+                 f"icp_n{n}_ua": icp * 1e6, f"kvco_n{n}_ghz_per_v": kvco / 1e9,
+                 f"relock_late_n{n}_ns": result["relock_ns"][0],
+                 f"relock_early_n{n}_ns": result["relock_ns"][1]}
+        if n in MONITOR_RATIOS:
+            for label, f_model, error in monitor_errors(record):
+                lines.append(("monitor_error_pct", error))
+                info[f"monitor_n{n}_{label}_ghz"] = f_model / 1e9
+
+    info["model_wall_min"] = (time.time() - start_model) / 60
+    info["characterisation_wall_min"] = characterisation_wall / 60
+    info["model_assertions"] = len(assertions)
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    bench.print_figures(info)
+    for line in assertions:
+        print(line, file=sys.stderr)
+    if assertions:
+        raise measure.MeasurementError(f"{len(assertions)} assertions in the model runs")
+
+
+if __name__ == "__main__":
+    bench.run_main(main, "model bench")
