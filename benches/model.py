@@ -205,10 +205,11 @@ def cold_figures(record):
               "t_ref": t_ref, "err": err, "relock_ns": [], "checks": checks}
 
     # The first REF edge after a 2 ns step sits half a period from two DIV edges, so either
-    # could be its nearest. The relock record starts one edge later, timed from the step.
+    # could be its nearest, and its DIV edge may fall in the next edge's half period. The relock
+    # record starts two edges after the step and is timed from the step.
     for (t_shifted, step), t_next in zip(steps, ends[1:]):
         t_step = t_shifted - step
-        t_ref, err = segment(record, t_shifted + T_REF / 2, t_next)
+        t_ref, err = segment(record, t_shifted + 1.5 * T_REF, t_next)
         result["relock_ns"].append((lock_instant(t_ref, err) - t_step) * 1e9)
         result["checks"] += lock_checks(record, t_ref, err, t_shifted,
                                         f"N = {record['ratio']} relock from {step * 1e9:+.1f} ns")
@@ -338,6 +339,53 @@ def monitor_errors(record):
     return errors
 
 
+def evaluate(records, params):
+    """Figure lines (name, value) judged by signoff, informative figures, and every assertion
+    line, from one cold-start record per ratio."""
+    lines = []
+    info = {}
+    assertions = []
+    for n in sorted(records):
+        record = records[n]
+        assertions += record["assertion_lines"]
+        result = cold_figures(record)
+        assertions += result["checks"]
+        if len(result["relock_ns"]) != 2:
+            raise measure.MeasurementError(f"N = {n}: {len(result['relock_ns'])} relocks, 2 expected")
+        lines.append(("cold_start_us", result["cold_start_us"]))
+        lines += [("relock_ns", value) for value in result["relock_ns"]]
+        icp, kvco = locked_gains(params, result["band"], result["trim"], result["vctrl_v"])
+        crossing, margin = bandwidth_margin(icp, kvco, params["r_ohm"], params["c1_f"], params["c2_f"], n,
+                                            T_REF)
+        lines.append(("bandwidth_mhz", crossing / 1e6))
+        lines.append(("phase_margin_deg", margin))
+        info |= {f"band_n{n}": result["band"], f"trim_n{n}": result["trim"],
+                 f"lock_us_n{n}": result["lock_us"], f"vctrl_n{n}_v": result["vctrl_v"],
+                 f"icp_n{n}_ua": icp * 1e6, f"kvco_n{n}_ghz_per_v": kvco / 1e9,
+                 f"relock_late_n{n}_ns": result["relock_ns"][0],
+                 f"relock_early_n{n}_ns": result["relock_ns"][1]}
+        if n in MONITOR_RATIOS:
+            if not record["freq"]:
+                raise measure.MeasurementError(f"N = {n}: no frequency readout in the record")
+            for label, f_model, error in monitor_errors(record):
+                lines.append(("monitor_error_pct", error))
+                info[f"monitor_n{n}_{label}_ghz"] = f_model / 1e9
+
+    info["model_assertions"] = len(assertions)
+    return lines, info, assertions
+
+
+def finish(lines, info, assertions):
+    """Print the figures; any assertion then fails the bench."""
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    bench.print_figures(info)
+    for line in assertions:
+        print(line, file=sys.stderr)
+    if assertions:
+        raise measure.MeasurementError(f"{len(assertions)} assertions in the model runs")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner")
@@ -366,43 +414,10 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         records = dict(pool.map(lambda n: ratio_run(image, params_path, folder, n), RATIOS))
 
-    lines = []
-    info = {}
-    assertions = []
-    for n in RATIOS:
-        record = records[n]
-        assertions += record["assertion_lines"]
-        result = cold_figures(record)
-        assertions += result["checks"]
-        if len(result["relock_ns"]) != 2:
-            raise measure.MeasurementError(f"N = {n}: {len(result['relock_ns'])} relocks, 2 expected")
-        lines.append(("cold_start_us", result["cold_start_us"]))
-        lines += [("relock_ns", value) for value in result["relock_ns"]]
-        icp, kvco = locked_gains(params, result["band"], result["trim"], result["vctrl_v"])
-        crossing, margin = bandwidth_margin(icp, kvco, params["r_ohm"], params["c1_f"], params["c2_f"], n,
-                                            T_REF)
-        lines.append(("bandwidth_mhz", crossing / 1e6))
-        lines.append(("phase_margin_deg", margin))
-        info |= {f"band_n{n}": result["band"], f"trim_n{n}": result["trim"],
-                 f"lock_us_n{n}": result["lock_us"], f"vctrl_n{n}_v": result["vctrl_v"],
-                 f"icp_n{n}_ua": icp * 1e6, f"kvco_n{n}_ghz_per_v": kvco / 1e9,
-                 f"relock_late_n{n}_ns": result["relock_ns"][0],
-                 f"relock_early_n{n}_ns": result["relock_ns"][1]}
-        if n in MONITOR_RATIOS:
-            for label, f_model, error in monitor_errors(record):
-                lines.append(("monitor_error_pct", error))
-                info[f"monitor_n{n}_{label}_ghz"] = f_model / 1e9
-
+    lines, info, assertions = evaluate(records, params)
     info["model_wall_min"] = (time.time() - start_model) / 60
     info["characterisation_wall_min"] = characterisation_wall / 60
-    info["model_assertions"] = len(assertions)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    bench.print_figures(info)
-    for line in assertions:
-        print(line, file=sys.stderr)
-    if assertions:
-        raise measure.MeasurementError(f"{len(assertions)} assertions in the model runs")
+    finish(lines, info, assertions)
 
 
 if __name__ == "__main__":

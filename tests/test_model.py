@@ -1,0 +1,290 @@
+import contextlib
+import importlib.util
+import io
+import math
+import pathlib
+import unittest
+
+import numpy as np
+
+from boatswain.measure import MeasurementError
+
+BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
+spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+T = 4e-9
+R, C1, C2 = 12e3, 6e-12, 0.2e-12
+
+
+def impedance(f, r=R, c1=C1, c2=C2):
+    w = 2 * math.pi * f
+    series = c1 * c2 / (c1 + c2)
+    return math.hypot(1, w * r * c1) / (w * (c1 + c2) * math.hypot(1, w * r * series))
+
+
+def gain_for_crossing(f, n=20, kvco=3e9, r=R, c1=C1, c2=C2):
+    """Pump current that puts the unity-gain frequency of the delay-free loop at f."""
+    return n * 2 * math.pi * f / (kvco * impedance(f, r, c1, c2))
+
+
+class LoopGain(unittest.TestCase):
+    def test_margin_at_the_geometric_mean_of_zero_and_pole(self):
+        # with the crossing at sqrt(wz wp), the margin is the filter's best: atan((b - 1) / 2 sqrt(b))
+        b = 1 + C1 / C2
+        f = math.sqrt(b) / (2 * math.pi * R * C1)
+        icp = gain_for_crossing(f)
+        crossing, margin = bench.bandwidth_margin(icp, 3e9, R, C1, C2, 20, 0.0)
+        self.assertAlmostEqual(crossing / f, 1, places=6)
+        self.assertAlmostEqual(margin, math.degrees(math.atan((b - 1) / (2 * math.sqrt(b)))), places=4)
+        self.assertAlmostEqual(margin, 69.6, places=1)
+
+    def test_sampling_delay_takes_w_t_over_2(self):
+        f = 12e6
+        icp = gain_for_crossing(f)
+        _, without = bench.bandwidth_margin(icp, 3e9, R, C1, C2, 20, 0.0)
+        crossing, with_delay = bench.bandwidth_margin(icp, 3e9, R, C1, C2, 20, T)
+        self.assertAlmostEqual(crossing / f, 1, places=6)
+        self.assertAlmostEqual(without - with_delay, math.degrees(2 * math.pi * f * T / 2), places=4)
+        self.assertAlmostEqual(without - with_delay, 8.64, places=2)
+
+    def test_second_order_closed_form(self):
+        # C2 -> 0: |L| = K sqrt(1 + (w R C1)^2) / (w^2 C1), so w^2 solves C1^2 x^2 - K^2 R^2 C1^2 x - K^2 = 0
+        icp, kvco, n = 50e-6, 2.5e9, 20
+        k = icp * kvco / n
+        a, b_, c = C1 ** 2, -(k * R * C1) ** 2, -k ** 2
+        w = math.sqrt((-b_ + math.sqrt(b_ ** 2 - 4 * a * c)) / (2 * a))
+        crossing, margin = bench.bandwidth_margin(icp, kvco, R, C1, 1e-24, n, 0.0)
+        self.assertAlmostEqual(crossing / (w / (2 * math.pi)), 1, places=6)
+        self.assertAlmostEqual(margin, math.degrees(math.atan(w * R * C1)), places=4)
+
+    def test_double_gain_moves_the_crossing(self):
+        crossing, margin = bench.bandwidth_margin(50e-6, 2.5e9, R, C1, C2, 20, T)
+        doubled, doubled_margin = bench.bandwidth_margin(100e-6, 2.5e9, R, C1, C2, 20, T)
+        self.assertGreater(doubled / crossing, 1.5)
+        self.assertLess(doubled / crossing, 2.1)
+        self.assertNotAlmostEqual(margin, doubled_margin, places=1)
+        halved_ratio, _ = bench.bandwidth_margin(50e-6, 2.5e9, R, C1, C2, 40, T)
+        self.assertLess(halved_ratio / crossing, 0.75)
+
+    def test_c1_and_c2_are_not_interchangeable(self):
+        _, right = bench.bandwidth_margin(50e-6, 2.5e9, R, C1, C2, 20, T)
+        _, swapped = bench.bandwidth_margin(50e-6, 2.5e9, R, C2, C1, 20, T)
+        self.assertGreater(right, 50)
+        self.assertLess(swapped, 20)
+
+    def test_c2_of_a_third_of_c1_loses_the_margin(self):
+        _, margin = bench.bandwidth_margin(50e-6, 2.5e9, R, C1, C1 / 3, 20, T)
+        self.assertLess(margin, 40)
+
+    def test_bad_inputs_fail(self):
+        for args in [(0, 2.5e9, R, C1, C2, 20, T), (50e-6, float("nan"), R, C1, C2, 20, T),
+                     (50e-6, 2.5e9, -R, C1, C2, 20, T), (50e-6, 2.5e9, R, C1, C2, 20, -T),
+                     (50e-6, 2.5e9, R, None, C2, 20, T), (1e-30, 1.0, R, C1, C2, 20, T)]:
+            with self.assertRaises(MeasurementError, msg=str(args)):
+                bench.bandwidth_margin(*args)
+
+
+def table_params():
+    grid = np.linspace(0, 0.7, 8)
+    params = {"vctrl_grid_v": grid, "pump_grid_v": grid, "r_ohm": R, "c1_f": C1, "c2_f": C2}
+    for b in range(16):
+        params[f"band{b:02d}_hz"] = 4e9 + 1e8 * b + 2e9 * grid
+    params["up_trim00_a"] = np.full(8, 16e-6)
+    params["dn_trim00_a"] = np.full(8, 18e-6)
+    params["up_trim63_a"] = np.full(8, 142e-6)
+    params["dn_trim63_a"] = np.full(8, 144e-6)
+    return params
+
+
+class LockedGains(unittest.TestCase):
+    def test_pump_current_and_slope(self):
+        icp, kvco = bench.locked_gains(table_params(), 5, 21, 0.35)
+        self.assertAlmostEqual(icp * 1e6, (16 + 126 / 3 + 18 + 126 / 3) / 2, places=6)
+        self.assertAlmostEqual(kvco / 1e9, 2.0, places=6)
+
+
+def record_text(errors, start_edge=500, steps=(), lock_edges=(), assertions=(), freq=(), end=True,
+                ratio=20, tail=""):
+    """A testbench record: REF edge k at 1 ns + k T (+ steps from their edge on), and a DIV edge
+    at each REF edge plus its error."""
+    shift = 0.0
+    lines = ["@ PARAMS params.txt", "@ TRIM17 0.4", f"@ RUN cold {ratio}", "@ RESET 9.500000"]
+    handoff = 1 + 4 * start_edge
+    lines.append(f"@ HANDOFF {handoff:.6f} 6 11")
+    steps = dict(steps)
+    for i, error in enumerate(errors):
+        k = start_edge + 1 + i
+        if k in steps:
+            shift += steps[k] * 1e9
+            lines.append(f"@ STEP {1 + 4 * k + shift:.6f} {steps[k]:.6e}")
+        t = 1 + 4 * k + shift
+        lines.append(f"@ REF {t:.6f}")
+        lines.append(f"@ DIV {t + error * 1e9:.6f}")
+        if k in lock_edges:
+            lines.append(f"@ LOCK {t:.6f}")
+            if k == lock_edges[0]:
+                lines.append(f"@ STATE {t:.6f} locked 6 11 0.381000 0.381000 5.000000e+09")
+    stop = 1 + 4 * (start_edge + len(errors)) + shift + 3
+    lines.append(f"@ STOP {stop:.6f}")
+    for t, count, f_read, f_model, label in freq:
+        lines.append(f"@ FREQ {t:.6f} {count} {f_read:.9e} {f_model:.9e} {label}")
+    lines += list(assertions)
+    lines.append(f"@ ASSERTIONS {len(assertions)}")
+    if end:
+        lines.append(f"@ END {stop:.6f}")
+    return "\n".join(lines) + "\n" + tail
+
+
+def decay(first, ratio, count):
+    return [first * ratio ** i for i in range(count)]
+
+
+def settle_index(errors, band=10e-12):
+    """First index from which every error stays within band of the mean of the last four."""
+    settled = sum(errors[-4:]) / 4
+    index = 0
+    for i, e in enumerate(errors):
+        if abs(e - settled) > band:
+            index = i + 1
+    return index
+
+
+class Record(unittest.TestCase):
+    def test_cold_start_known_answer(self):
+        errors = decay(-1e-9, 0.8, 80)
+        text = record_text(errors, lock_edges=(570,))
+        result = bench.cold_figures(bench.parse_record(text))
+        index = settle_index(errors)
+        t_lock = (1 + 4 * (501 + index + 15)) * 1e-9
+        self.assertAlmostEqual(result["cold_start_us"], (t_lock - 9.5e-9) * 1e6, places=6)
+        self.assertEqual(index, 21)
+        self.assertAlmostEqual(result["lock_us"], (1 + 4 * 570 - 9.5) * 1e-3, places=6)
+        self.assertEqual((result["band"], result["trim"]), (6, 11))
+        self.assertEqual(result["checks"], [])
+        np.testing.assert_allclose(result["err"], errors, atol=1e-15)
+
+    def test_relock_from_either_sign(self):
+        late = [-2e-9 + 5e-12] + decay(-1.6e-9, 0.85, 79)
+        early = [2e-9 - 5e-12] + decay(1.5e-9, 0.8, 79)
+        errors = decay(-1e-9, 0.8, 80) + late + early
+        steps = {581: 2e-9, 661: -2e-9}
+        text = record_text(errors, steps=steps, lock_edges=(570, 650, 730))
+        result = bench.cold_figures(bench.parse_record(text))
+        expected = []
+        for k, part, shift_after in ((581, late, 2), (661, early, 0)):
+            index = settle_index(part[2:]) + 2
+            t_lock = 1 + 4 * (k + index + 15) + shift_after
+            nominal = 1 + 4 * k + shift_after - steps[k] * 1e9
+            expected.append(t_lock - nominal)
+        self.assertEqual(len(result["relock_ns"]), 2)
+        for got, want in zip(result["relock_ns"], expected):
+            self.assertAlmostEqual(got, want, places=4)
+        self.assertNotAlmostEqual(result["relock_ns"][0], result["relock_ns"][1], places=1)
+        self.assertEqual(result["checks"], [])
+
+    def test_lock_before_the_definition_is_an_assertion(self):
+        errors = decay(-1e-9, 0.8, 80)
+        result = bench.cold_figures(bench.parse_record(record_text(errors, lock_edges=(520,))))
+        self.assertEqual(len(result["checks"]), 1)
+        self.assertIn("ASSERTION", result["checks"][0])
+
+    def test_truncated_record_fails(self):
+        text = record_text(decay(-1e-9, 0.8, 80), lock_edges=(570,), end=False)
+        with self.assertRaises(MeasurementError):
+            bench.parse_record(text)
+        cut = record_text(decay(-1e-9, 0.8, 80), lock_edges=(570,)).splitlines()[:-40]
+        with self.assertRaises(MeasurementError):
+            bench.parse_record("\n".join(cut))
+
+    def test_garbled_lines_fail(self):
+        good = record_text(decay(-1e-9, 0.8, 80), lock_edges=(570,))
+        bench.parse_record(good)
+        for bad in ["@ REF 12.3.4", "@ REF", "@ DIV 1 2", "@ WHAT 1", "VVP ERROR: out of memory", "@REF 1.0",
+                    "@ HANDOFF 1.0 six 11", "@ STATE 1 locked 6 11 0.3 0.3"]:
+            with self.assertRaises(MeasurementError, msg=bad):
+                bench.parse_record(good.replace("@ RESET 9.500000", "@ RESET 9.500000\n" + bad))
+
+    def test_missing_assertion_count_fails(self):
+        good = record_text(decay(-1e-9, 0.8, 80), lock_edges=(570,))
+        with self.assertRaises(MeasurementError):
+            bench.parse_record(good.replace("@ ASSERTIONS 0\n", ""))
+        with self.assertRaises(MeasurementError):
+            bench.parse_record(good.replace("@ ASSERTIONS 0", "@ ASSERTIONS 1"))
+
+    def test_slipped_record_fails(self):
+        errors = decay(-1e-9, 0.8, 80)
+        text = record_text(errors, lock_edges=(570,))
+        lines = [line for line in text.splitlines() if line != f"@ DIV {1 + 4 * 540 + errors[39] * 1e9:.6f}"]
+        self.assertEqual(len(lines), len(text.splitlines()) - 1)
+        with self.assertRaises(MeasurementError):
+            bench.cold_figures(bench.parse_record("\n".join(lines)))
+
+    def test_no_lock_fails(self):
+        with self.assertRaises(MeasurementError):
+            bench.cold_figures(bench.parse_record(record_text(decay(-1e-9, 0.8, 80))))
+
+
+def freq_lines(pairs):
+    lines = []
+    for i, (label, f_read, f_model) in enumerate(pairs):
+        for j in range(2):
+            lines.append((5000 + 1024 * (2 * i + j), int(f_read / 7.8125e6), f_read, f_model, label))
+    return lines
+
+
+class Bench(unittest.TestCase):
+    def monitor_record(self, assertions=(), pairs=(("locked", 5e9, 5e9), ("scale_0.970", 4.85e9, 4.86e9))):
+        errors = decay(-1e-9, 0.8, 80)
+        late = [-2e-9 + 5e-12] + decay(-1.6e-9, 0.85, 79)
+        early = [2e-9 - 5e-12] + decay(1.5e-9, 0.8, 79)
+        text = record_text(errors + late + early, steps={581: 2e-9, 661: -2e-9}, lock_edges=(570, 650, 730),
+                           assertions=assertions, freq=freq_lines(pairs))
+        return bench.parse_record(text)
+
+    def test_monitor_error_known_answer(self):
+        errors = bench.monitor_errors(self.monitor_record())
+        self.assertEqual([label for label, _, _ in errors], ["locked", "scale_0.970"])
+        self.assertAlmostEqual(errors[0][2], 0.0)
+        self.assertAlmostEqual(errors[1][2], 100 * 0.01e9 / 4.86e9, places=9)
+
+    def test_monitor_error_either_side(self):
+        high = bench.monitor_errors(self.monitor_record(pairs=(("a", 5.02e9, 5e9),)))[0][2]
+        low = bench.monitor_errors(self.monitor_record(pairs=(("a", 4.98e9, 5e9),)))[0][2]
+        self.assertAlmostEqual(high, 0.4, places=9)
+        self.assertAlmostEqual(low, 0.4, places=9)
+
+    def test_single_readout_fails(self):
+        record = self.monitor_record()
+        record["freq"] = record["freq"][:-1]
+        with self.assertRaises(MeasurementError):
+            bench.monitor_errors(record)
+
+    def test_figures_of_a_clean_record(self):
+        lines, info, assertions = bench.evaluate({20: self.monitor_record()}, table_params())
+        names = [name for name, _ in lines]
+        self.assertEqual(names.count("cold_start_us"), 1)
+        self.assertEqual(names.count("relock_ns"), 2)
+        self.assertEqual(names.count("monitor_error_pct"), 2)
+        self.assertIn("bandwidth_mhz", names)
+        self.assertEqual(assertions, [])
+        self.assertEqual(info["model_assertions"], 0)
+
+    def test_an_assertion_fails_the_bench(self):
+        record = self.monitor_record(assertions=["ASSERTION control voltage outside the rails at 2000.0 ns"])
+        lines, info, assertions = bench.evaluate({20: record}, table_params())
+        self.assertEqual(len(assertions), 1)
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
+            with self.assertRaises(MeasurementError):
+                bench.finish(lines, info, assertions)
+        self.assertIn("cold_start_us = ", output.getvalue())
+
+    def test_missing_readout_fails(self):
+        with self.assertRaises(MeasurementError):
+            bench.evaluate({20: self.monitor_record(pairs=())}, table_params())
+
+
+if __name__ == "__main__":
+    unittest.main()
