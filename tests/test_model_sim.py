@@ -114,12 +114,13 @@ class ModelRuns(unittest.TestCase):
         params = write(synthetic_params(), self.folder / "step.txt")
         late = bench.step_response(params, self.folder, 20, 6, 11, 0.381, 0.381, 1e-9, 12, 60, 3)
         early = bench.step_response(params, self.folder, 20, 6, 11, 0.381, 0.381, -1e-9, 12, 60, 3)
+        _, still = bench.step_response(params, self.folder, 20, 6, 11, 0.381, 0.381, 0.0, 12, 60, 3)
         for (t_ref, err), sign in ((late, -1), (early, 1)):
             shifted = 1e-9 + 12 * 4e-9 - sign * 1e-9
             after = err[t_ref > shifted - 0.1e-9]
             before = err[t_ref < shifted - 2.1e-9]
             self.assertAlmostEqual(after[0] - before[-1], sign * 1e-9, delta=0.1e-9)
-            self.assertLess(abs(after[-1] - before[-1]), 10e-12)
+            self.assertLess(abs(after[-1] - still[-1]), 10e-12)
 
     def test_cold_start(self):
         params = write(synthetic_params(), self.folder / "cold.txt")
