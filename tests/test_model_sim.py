@@ -112,9 +112,9 @@ class ModelRuns(unittest.TestCase):
 
     def test_step_response_follows_the_step(self):
         params = write(synthetic_params(), self.folder / "step.txt")
-        late = bench.step_response(params, self.folder, 20, 6, 11, 0.381, 0.381, 1e-9, 12, 60, 3)
-        early = bench.step_response(params, self.folder, 20, 6, 11, 0.381, 0.381, -1e-9, 12, 60, 3)
-        _, still = bench.step_response(params, self.folder, 20, 6, 11, 0.381, 0.381, 0.0, 12, 60, 3)
+        late = bench.step_response(params, self.folder, 20, 6, 11, 0.381, 0.381, 1e-9, 12, 110, 3)
+        early = bench.step_response(params, self.folder, 20, 6, 11, 0.381, 0.381, -1e-9, 12, 110, 3)
+        _, still = bench.step_response(params, self.folder, 20, 6, 11, 0.381, 0.381, 0.0, 12, 110, 3)
         for (t_ref, err), sign in ((late, -1), (early, 1)):
             shifted = 1e-9 + 12 * 4e-9 - sign * 1e-9
             after = err[t_ref > shifted - 0.1e-9]
