@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 
 // Control logic of the PLL. REF runs the sequencer, comparator, trim, lock
-// detector and readout; CLK8 runs the Gray counter and the REF watchdog; PCLK
-// runs the registers, so the bus never depends on REF. BIAS_EN follows reset
-// release directly, which starts the ring and CLK8 even with REF absent.
+// detector and readout, CLK8 runs the Gray counters and the REF watchdog, and
+// PCLK runs the registers, so the bus never depends on REF. BIAS_EN follows
+// reset release directly, which starts the ring and CLK8 even with REF absent.
+// Only rst_n resets the configuration; presetn holds the bus interface idle.
 module pll_ctrl #(
     parameter logic [4:0]  DIV_RESET    = 5'd20,
     parameter logic [13:0] FORCE_RESET  = 14'd0,
@@ -48,13 +49,15 @@ module pll_ctrl #(
     logic enable;
     logic core_rst_n;
     logic pclk_rst_n;
+    logic bus_rst_n;
     logic ref_rst_n;
     logic clk8_rst_n;
 
     assign core_rst_n = rst_n & enable;
     assign bias_en    = core_rst_n;
 
-    reset_sync pclk_reset (.clk(pclk),    .rst_n(rst_n & presetn), .rst_sync_n(pclk_rst_n));
+    reset_sync pclk_reset (.clk(pclk),    .rst_n(rst_n),           .rst_sync_n(pclk_rst_n));
+    reset_sync bus_reset  (.clk(pclk),    .rst_n(rst_n & presetn), .rst_sync_n(bus_rst_n));
     reset_sync ref_reset  (.clk(ref_clk), .rst_n(core_rst_n),      .rst_sync_n(ref_rst_n));
     reset_sync clk8_reset (.clk(clk8),    .rst_n(core_rst_n),      .rst_sync_n(clk8_rst_n));
 
@@ -64,7 +67,7 @@ module pll_ctrl #(
     logic [4:0]  n_pclk;
     logic [13:0] force_pclk;
     logic [15:0] thresholds_pclk;
-    logic [5:0]  flags_pclk;
+    logic [6:0]  flags_pclk;
     logic [3:0]  state_pclk;
     logic [25:0] codes_pclk;
     logic [11:0] freq_pclk;
@@ -72,13 +75,14 @@ module pll_ctrl #(
     pll_regs #(
         .DIV_RESET(DIV_RESET), .FORCE_RESET(FORCE_RESET), .THRESH_RESET(THRESH_RESET)
     ) regs (
-        .pclk(pclk), .rst_n(pclk_rst_n),
+        .pclk(pclk), .rst_n(pclk_rst_n), .bus_rst_n(bus_rst_n),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .enable(enable), .recal_toggle(recal_toggle), .lol_clear_toggle(lol_clear_toggle),
         .n(n_pclk), .force_word(force_pclk), .thresholds(thresholds_pclk),
         .lock(flags_pclk[0]), .lol(flags_pclk[1]), .cal_fail(flags_pclk[2]),
         .ref_stop(flags_pclk[3]), .freq_valid(flags_pclk[4]), .out_of_range(flags_pclk[5]),
+        .trim_clamped(flags_pclk[6]),
         .state_code(state_pclk),
         .band(codes_pclk[3:0]), .trim(codes_pclk[9:4]), .p(codes_pclk[13:10]),
         .gain(codes_pclk[25:14]), .freq_count(freq_pclk)
@@ -109,12 +113,13 @@ module pll_ctrl #(
     assign recal_request = toggles_ref[0] ^ toggles_last[0];
     assign lol_clear     = toggles_ref[1] ^ toggles_last[1];
 
-    // Counter, CLK8 into REF
+    // Counters, CLK8 into REF
     logic [11:0] ticks;
+    logic [11:0] half_ticks;
 
     freq_counter counter (
         .clk8(clk8), .clk8_rst_n(clk8_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
-        .ticks(ticks)
+        .ticks(ticks), .half_ticks(half_ticks)
     );
 
     // Sequencer and its helpers on REF
@@ -132,6 +137,7 @@ module pll_ctrl #(
     logic [11:0]        gain;
     logic               trim_busy;
     logic [5:0]         trim_computed;
+    logic               trim_clamped;
     logic [4:0]         n;
     logic               up2_ref;
     logic               dn2_ref;
@@ -159,7 +165,7 @@ module pll_ctrl #(
     );
 
     window_comparator comparator (
-        .clk(ref_clk), .rst_n(ref_rst_n), .ticks(ticks), .n(n),
+        .clk(ref_clk), .rst_n(ref_rst_n), .ticks(half_ticks), .n(n),
         .abort(comparator_abort), .search_start(search_start), .measure_start(measure_start),
         .track(track), .band_load(band_load), .band_value(force_word[7:4]),
         .band(band), .window_done(window_done), .count(count), .error(error),
@@ -168,7 +174,7 @@ module pll_ctrl #(
 
     pump_trim trimmer (
         .clk(ref_clk), .rst_n(ref_rst_n), .start(trim_start), .n(n), .gain(gain),
-        .busy(trim_busy), .trim(trim_computed)
+        .busy(trim_busy), .trim(trim_computed), .clamped(trim_clamped)
     );
 
     lock_detect lock_detector (
@@ -195,12 +201,13 @@ module pll_ctrl #(
     assign dn2 = dn2_ref & ~ref_stop;
 
     // REF and CLK8 to PCLK
-    sync_cell #(.WIDTH(6)) flags_sync (
+    // Flags and readout cross as one word, so STATUS and FREQ always agree
+    sync_bus #(.WIDTH(19)) status_sync (
         .clk(pclk), .rst_n(pclk_rst_n),
-        .d({out_of_range, freq_valid, ref_stop, cal_fail, lol, lock}), .q(flags_pclk)
+        .d({trim_clamped, out_of_range, freq_valid, ref_stop, cal_fail, lol, lock, freq_count}),
+        .q({flags_pclk, freq_pclk})
     );
     sync_bus #(.WIDTH(4))  state_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(state_code), .q(state_pclk));
     sync_bus #(.WIDTH(26)) codes_sync (.clk(pclk), .rst_n(pclk_rst_n), .d({gain, p, trim, band}), .q(codes_pclk));
-    sync_bus #(.WIDTH(12)) freq_sync  (.clk(pclk), .rst_n(pclk_rst_n), .d(freq_count), .q(freq_pclk));
 
 endmodule

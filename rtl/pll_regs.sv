@@ -3,7 +3,9 @@
 // APB3 register block on PCLK. Every access completes in its first access
 // cycle (PREADY is tied high), so a stopped reference never stalls the bus.
 // A DIV write outside 16..24, or an access to an unmapped offset, is answered
-// with PSLVERR and changes nothing. Status arrives already synchronised.
+// with PSLVERR and changes nothing. Status arrives already synchronised. The
+// configuration and the crossing toggles reset from the PLL's reset only, and
+// a bus reset just holds the interface idle, so it never retunes a running loop.
 module pll_regs #(
     parameter logic [4:0]  DIV_RESET    = 5'd20,
     parameter logic [13:0] FORCE_RESET  = 14'd0,
@@ -11,6 +13,7 @@ module pll_regs #(
 ) (
     input  logic        pclk,
     input  logic        rst_n,
+    input  logic        bus_rst_n,
     input  logic        psel,
     input  logic        penable,
     input  logic        pwrite,
@@ -35,6 +38,7 @@ module pll_regs #(
     input  logic        ref_stop,
     input  logic        freq_valid,
     input  logic        out_of_range,
+    input  logic        trim_clamped,
     input  logic [3:0]  state_code,
     input  logic [3:0]  band,
     input  logic [5:0]  trim,
@@ -57,7 +61,7 @@ module pll_regs #(
     logic       div_bad;
 
     assign index   = paddr[7:2];
-    assign access  = psel && penable;
+    assign access  = bus_rst_n && psel && penable;
     assign mapped  = index <= THRESH;
     assign div_bad = pwrite && index == DIV && (pwdata[31:0] < 32'd16 || pwdata[31:0] > 32'd24);
 
@@ -91,13 +95,13 @@ module pll_regs #(
     // Reads
     always_comb begin
         prdata = '0;
-        if (psel && !pwrite)
+        if (bus_rst_n && psel && !pwrite)
             case (index)
                 CTRL:   prdata[0]     = enable;
                 DIV:    prdata[4:0]   = n;
                 FORCE:  prdata[13:0]  = force_word;
-                STATUS: prdata[11:0]  = {state_code, 2'b00, out_of_range, freq_valid,
-                                         ref_stop, cal_fail, lol, lock};
+                STATUS: prdata[11:0]  = {state_code, 1'b0, trim_clamped, out_of_range,
+                                         freq_valid, ref_stop, cal_fail, lol, lock};
                 CODES:  prdata        = {gain, p, 2'b00, trim, 4'b0000, band};
                 FREQ:   prdata[17:0]  = {out_of_range, freq_valid, 4'b0000, freq_count};
                 THRESH: prdata[15:0]  = thresholds;

@@ -1,18 +1,21 @@
 `timescale 1ns/1ps
 
 // Start-up and recalibration sequence on REF. After PRESET holds the filter at
-// VMID, the comparator picks the band, and acquisition steers the coarse pump:
-// a fixed burst toward the target measures the gain, and up to three dead-beat
-// bursts sized from that gain, each followed by a check window, bring the count
-// within tolerance. Hand-off then releases the divider and enables the PFD, and
-// the loop is tracked for recalibration while the lock detector runs.
+// VMID, the comparator picks the band, and acquisition steers the coarse pump.
+// A burst of BURST cycles away from the target and one of 2 BURST toward it,
+// each followed by a window, measure the gain over a control span centred on
+// VMID. Up to three dead-beat bursts sized from that gain, each followed by a
+// check window, then bring the count within tolerance. Hand-off releases the
+// divider and enables the PFD, and the loop is tracked for recalibration while
+// the lock detector runs. Counts are in half CLK8 periods and the tolerances in
+// whole CLK8 periods.
 module pll_sequencer #(
     parameter int WIDTH             = 12,
     parameter int PRESET_CYCLES     = 32,
     parameter int BURST             = 32,
     parameter int DEADBEAT_MAX      = 40,
     parameter int CORRECTIONS       = 3,
-    parameter int GAIN_MIN          = 4,
+    parameter int GAIN_MIN          = 8,
     parameter int UNLOCK_LIMIT      = 256,
     parameter logic [4:0] DIV_RESET  = 5'd20,
     parameter logic [5:0] TRIM_RESET = 6'd17
@@ -67,20 +70,24 @@ module pll_sequencer #(
         S_PRESET   = 4'd0,
         S_SEARCH   = 4'd1,
         S_FIRST    = 4'd2,
-        S_BURST    = 4'd3,
-        S_GAIN     = 4'd4,
-        S_DEADBEAT = 4'd5,
-        S_CHECK    = 4'd6,
-        S_HANDOFF  = 4'd7,
-        S_TRACK    = 4'd8,
-        S_FAIL     = 4'd9
+        S_AWAY     = 4'd3,
+        S_BASE     = 4'd4,
+        S_TOWARD   = 4'd5,
+        S_GAIN     = 4'd6,
+        S_DEADBEAT = 4'd7,
+        S_CHECK    = 4'd8,
+        S_HANDOFF  = 4'd9,
+        S_TRACK    = 4'd10,
+        S_FAIL     = 4'd11
     } state_t;
 
     state_t state;
     assign state_code = state;
 
+    localparam int SPAN = 2 * BURST;
+
     logic [WIDTH-1:0] target;
-    assign target = WIDTH'(n) << 3;
+    assign target = WIDTH'(n) << 4;
 
     // Error magnitudes
     logic [WIDTH:0] error_size;
@@ -88,24 +95,25 @@ module pll_sequencer #(
 
     logic within_lock;
     logic beyond_recal;
-    assign within_lock  = error_size <= (WIDTH+1)'(lock_tolerance);
-    assign beyond_recal = error_size >= (WIDTH+1)'(recal_tolerance);
+    assign within_lock  = error_size <= (WIDTH+1)'({lock_tolerance, 1'b0});
+    assign beyond_recal = error_size >= (WIDTH+1)'({recal_tolerance, 1'b0});
 
     // Count at the chosen band, before any burst
     logic [WIDTH-1:0] first_count;
     assign first_count = (state == S_SEARCH) ? search_count : count;
 
-    // Signed move of the fixed burst, in the direction it pushed
-    logic [WIDTH-1:0]      start_count;
+    // Signed move across the two gain bursts, toward the target
+    logic [WIDTH-1:0]      base_count;
+    logic                  toward_up;
     logic                  burst_up;
     logic signed [WIDTH:0] moved;
-    assign moved = burst_up ? $signed({1'b0, count}) - $signed({1'b0, start_count})
-                            : $signed({1'b0, start_count}) - $signed({1'b0, count});
+    assign moved = toward_up ? $signed({1'b0, count}) - $signed({1'b0, base_count})
+                             : $signed({1'b0, base_count}) - $signed({1'b0, count});
 
     logic weak_gain;
     assign weak_gain = moved < $signed((WIDTH+1)'(GAIN_MIN));
 
-    // Dead-beat length, round(BURST |E| / gain), found a cycle at a time
+    // Dead-beat length, round(SPAN |E| / gain), found a cycle at a time
     localparam int BUDGET = WIDTH + 7;
     logic [BUDGET-1:0] budget;
     logic [BUDGET-1:0] spent;
@@ -144,7 +152,7 @@ module pll_sequencer #(
     assign band_load        = !restart && state == S_PRESET && timer == 0
                            && !ref_stop_seen && force_band_enable;
     assign measure_start    = !restart && (band_load
-                           || (state == S_BURST && timer == 0)
+                           || ((state == S_AWAY || state == S_TOWARD) && timer == 0)
                            || (state == S_DEADBEAT && !pump_more));
     assign track            = state == S_TRACK;
 
@@ -153,7 +161,8 @@ module pll_sequencer #(
             state             <= S_PRESET;
             n                 <= DIV_RESET;
             timer             <= 9'(PRESET_CYCLES - 1);
-            start_count       <= '0;
+            base_count        <= '0;
+            toward_up         <= 1'b0;
             burst_up          <= 1'b0;
             gain              <= '0;
             budget            <= '0;
@@ -198,32 +207,43 @@ module pll_sequencer #(
                     else
                         state <= S_SEARCH;
 
+                // Gain bursts run even when the count is already close
                 S_SEARCH, S_FIRST:
                     if ((state == S_SEARCH && search_done) || (state == S_FIRST && window_done)) begin
-                        start_count <= first_count;
-                        burst_up    <= first_count < target;
-                        up2         <= first_count < target;
-                        dn2         <= first_count >= target;
-                        preset      <= 1'b0;
-                        timer       <= 9'(BURST - 1);
-                        state       <= S_BURST;
+                        toward_up <= first_count < target;
+                        up2       <= first_count >= target;
+                        dn2       <= first_count < target;
+                        preset    <= 1'b0;
+                        timer     <= 9'(BURST - 1);
+                        state     <= S_AWAY;
                     end
 
-                // Fixed burst, applied even when the count is already close
-                S_BURST:
+                S_AWAY, S_TOWARD:
                     if (timer == 0) begin
                         up2   <= 1'b0;
                         dn2   <= 1'b0;
-                        state <= S_GAIN;
+                        if (state == S_AWAY)
+                            state <= S_BASE;
+                        else
+                            state <= S_GAIN;
                     end else
                         timer <= timer - 1'b1;
+
+                S_BASE:
+                    if (window_done) begin
+                        base_count <= count;
+                        up2        <= toward_up;
+                        dn2        <= !toward_up;
+                        timer      <= 9'(SPAN - 1);
+                        state      <= S_TOWARD;
+                    end
 
                 S_GAIN, S_CHECK:
                     if (window_done) begin
                         if (state == S_GAIN)
                             gain <= moved[WIDTH] ? '0 : moved[WIDTH-1:0];
 
-                        budget   <= BUDGET'(error_size) * BUDGET'(BURST) + BUDGET'(budget_gain >> 1);
+                        budget   <= BUDGET'(error_size) * BUDGET'(SPAN) + BUDGET'(budget_gain >> 1);
                         spent    <= '0;
                         length   <= '0;
                         burst_up <= error[WIDTH];

@@ -1,13 +1,14 @@
 `timescale 1ns/1ps
 
-// Pump trim from the measured loop gain. The fixed burst of BURST cycles moves
-// the count by `gain`, and Kvco is taken as proportional to G = gain / BURST, so
-// TRIM = round(K N / G) - 8 keeps Icp Kvco / N constant with Icp = Iu (8 + TRIM).
-// SCALE is K times BURST (18 puts N = 20 and G = 0.45 on TRIM = 17), and a
-// restoring divider finds the quotient one bit a cycle.
+// Pump trim from the measured loop gain. The gain bursts span SPAN coarse-pump
+// cycles and move the count by `gain` half CLK8 periods, and Kvco is taken as
+// proportional to G = gain / SPAN, so TRIM = round(K N / G) - 8 keeps
+// Icp Kvco / N constant with Icp = Iu (8 + TRIM). SCALE is K times SPAN, and a
+// restoring divider finds the quotient one bit a cycle. A quotient outside
+// 8..71 is clamped to TRIM 0 or 63 and flagged.
 module pump_trim #(
     parameter int WIDTH = 12,
-    parameter int SCALE = 18,
+    parameter int SCALE = 60,
     parameter logic [5:0] TRIM_RESET = 6'd17
 ) (
     input  logic             clk,
@@ -16,7 +17,8 @@ module pump_trim #(
     input  logic [4:0]       n,
     input  logic [WIDTH-1:0] gain,
     output logic             busy,
-    output logic [5:0]       trim
+    output logic [5:0]       trim,
+    output logic             clamped
 );
 
     localparam int DIVIDEND = WIDTH + 1;
@@ -43,15 +45,18 @@ module pump_trim #(
     assign quotient_next = {quotient, fits};
 
     // Clamp round(K N / G) - 8 to 0..63
-    logic [5:0] clamped;
+    logic [5:0] bounded;
+    logic       outside;
+
+    assign outside = quotient_next < DIVIDEND'(8) || quotient_next > DIVIDEND'(71);
 
     always_comb
         if (quotient_next < DIVIDEND'(8))
-            clamped = 6'd0;
+            bounded = 6'd0;
         else if (quotient_next > DIVIDEND'(71))
-            clamped = 6'd63;
+            bounded = 6'd63;
         else
-            clamped = 6'(quotient_next - DIVIDEND'(8));
+            bounded = 6'(quotient_next - DIVIDEND'(8));
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -62,6 +67,7 @@ module pump_trim #(
             steps     <= '0;
             running   <= 1'b0;
             trim      <= TRIM_RESET;
+            clamped   <= 1'b0;
         end else begin
             if (start) begin
                 dividend  <= numerator;
@@ -70,6 +76,7 @@ module pump_trim #(
                 remainder <= '0;
                 steps     <= 4'(DIVIDEND - 1);
                 running   <= 1'b1;
+                clamped   <= 1'b0;
             end else if (running) begin
                 dividend  <= dividend << 1;
                 quotient  <= quotient_next[DIVIDEND-2:0];
@@ -77,7 +84,8 @@ module pump_trim #(
 
                 if (steps == 0) begin
                     running <= 1'b0;
-                    trim    <= clamped;
+                    trim    <= bounded;
+                    clamped <= outside;
                 end else
                     steps <= steps - 1'b1;
             end

@@ -1,11 +1,12 @@
 `timescale 1ns/1ps
 
-// Counts 64-cycle windows against the target T = 8N and runs the band search.
-// A measurement waits 4 settling cycles and counts one window, and in track mode
-// windows follow back to back. The search sets one band bit per window from the
-// top and keeps it while the count is below T, so it ends on the highest band b
-// below the target. It then keeps whichever of b and b+1 is nearer, and counts
-// one more window only when b is band 0, the one band the search never counts.
+// Counts 64-cycle windows in half CLK8 periods against the target T = 16N and
+// runs the band search. A measurement waits 4 settling cycles and counts one
+// window, and in track mode windows follow back to back. The search sets one
+// band bit per window from the top and keeps it while the count is below T, so
+// it ends on the highest band b below the target. It then keeps whichever of b
+// and b+1 is nearer, and counts one more window only when b is band 0, the one
+// band the search never counts.
 module window_comparator #(
     parameter int WIDTH  = 12,
     parameter int SETTLE = 4,
@@ -30,7 +31,7 @@ module window_comparator #(
 );
 
     logic [WIDTH-1:0] target;
-    assign target = WIDTH'(n) << 3;
+    assign target = WIDTH'(n) << 4;
 
     // Window engine
     typedef enum logic [1:0] {W_IDLE, W_SETTLE, W_COUNT} window_state_t;

@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 
-// Behavioural stand-in for the analog loop, for the logic testbench. The ring
-// frequency follows a band table and a real VCTRL, the filter and both pumps
-// are integrated on a fixed 5 ps grid, and the divider, prescaler and PFD flag
-// are derived from the integrated phase. The grid is offset by 2 ps so that no
-// step ever lands on a reference edge.
+// Behavioural stand-in for the analog loop, for the logic testbench, with the
+// ports and knobs of pll_model. The ring frequency follows a band table and a
+// real VCTRL, the filter and both pumps are integrated on a fixed 5 ps grid,
+// and the divider, prescaler and PFD flag are derived from the integrated
+// phase. The grid is offset by 2 ps so that no step ever lands on a reference
+// edge.
 module loop_model (
     input  logic       ref_clk,
     input  logic [3:0] band,
@@ -17,7 +18,8 @@ module loop_model (
     input  logic       div_rst,
     input  logic       bias_en,
     output logic       clk8,
-    output logic       phok
+    output logic       phok,
+    output logic       div
 );
 
     // Circuit values
@@ -31,12 +33,17 @@ module loop_model (
     real reset_delay = 40.0e-12;
     real phok_window = 60.0e-12;
 
-    // Oscillator, f = f_mid[band] (1 + kv dv + kq dv^2) freq_scale
+    // Oscillator table, f_mid[band] (1 + kv dv + kq dv^2) with dv = VCTRL - VMID
     real f_mid [16];
     real kv          = 0.5;
     real kq          = -0.4;
-    real freq_scale  = 1.0;
-    real pump_scale  = 1.0;
+
+    // Knobs
+    real freq_scale   = 1.0;
+    real band_scale [16];
+    real gain_scale   = 1.0;
+    real pump_scale   = 1.0;
+    real coarse_scale = 1.0;
 
     // Directed PHOK, used instead of the model's when set
     bit  phok_forced = 0;
@@ -56,25 +63,43 @@ module loop_model (
     real last_error = 0.0;
     int  ref_edges = 0;
     int  div_edges = 0;
+    bit  div_scheduled = 0;
 
     localparam real STEP = 5.0e-12;
 
     initial begin
-        for (int b = 0; b < 16; b++)
-            f_mid[b] = 3.3e9 * (1.08 ** b);
+        for (int b = 0; b < 16; b++) begin
+            f_mid[b]      = 3.3e9 * (1.08 ** b);
+            band_scale[b] = 1.0;
+        end
         clk8 = 1'b0;
         phok = 1'b0;
+        div  = 1'b0;
     end
 
-    function automatic real oscillator(input int b, input real v);
+    function automatic real table_frequency(input int b, input real volts);
         real dv;
         real f;
-        if (v < 0.0) v = 0.0;
-        if (v > vdd) v = vdd;
-        dv = v - vmid;
-        f = f_mid[b] * (1.0 + kv * dv + kq * dv * dv) * freq_scale;
+        if (volts < 0.0) volts = 0.0;
+        if (volts > vdd) volts = vdd;
+        dv = volts - vmid;
+        f = f_mid[b] * (1.0 + kv * dv + kq * dv * dv);
         return f > 0.0 ? f : 0.0;
     endfunction
+
+    function automatic real oscillator(input int b, input real v);
+        real centre;
+        real f;
+        centre = table_frequency(b, vmid);
+        f = freq_scale * band_scale[b] * (centre + gain_scale * (table_frequency(b, v) - centre));
+        return f > 0.0 ? f : 0.0;
+    endfunction
+
+    // Moves the ring's phase as a reference step would, positive for a late ring
+    task automatic phase_kick(input real seconds);
+        phase     = phase - seconds * frequency;
+        div_phase = div_phase - seconds * frequency;
+    endtask
 
     function automatic real overlap(input real on, input real off, input real t0, input real t1);
         real a;
@@ -120,11 +145,21 @@ module loop_model (
                 clk8 = ~clk8;
 
             // Divider, first edge N cycles after release
-            if (div_rst || !bias_en)
+            // The DIV output is scheduled at its interpolated edge, inside the next step
+            if (div_rst || !bias_en) begin
                 div_phase = 0.0;
-            else begin
+                div = 1'b0;
+            end else begin
                 div_phase = div_phase + frequency * STEP;
+                if (div_phase >= n / 2.0 && div_phase < n)
+                    div = 1'b0;
+                if (frequency > 0.0 && div_phase < n && div_phase + frequency * STEP >= n) begin
+                    div <= #(((n - div_phase) / frequency) * 1.0e9) 1'b1;
+                    div_scheduled = 1;
+                end
                 if (div_phase >= n) begin
+                    if (!div_scheduled) div = 1'b1;
+                    div_scheduled = 0;
                     div_phase = div_phase - n;
                     last_div  = t1 - div_phase / frequency;
                     div_edges++;
@@ -151,8 +186,8 @@ module loop_model (
 
             // Coarse pump into VINT
             coarse = 0.0;
-            if (bias_en && up2) coarse = coarse + i2 * STEP;
-            if (bias_en && dn2) coarse = coarse - i2 * STEP;
+            if (bias_en && up2) coarse = coarse + i2 * coarse_scale * STEP;
+            if (bias_en && dn2) coarse = coarse - i2 * coarse_scale * STEP;
 
             // Filter, VCTRL on C2 and through R to VINT on C1
             i_r   = (vctrl - vint) / r;

@@ -9,7 +9,8 @@ figures_only=0
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 build="${RTL_BUILD:-${SIGNOFF_DIR:+$SIGNOFF_DIR/rtl}}"
 build="${build:-$root/build/rtl}"
-jobs="${RTL_JOBS:-3}"
+# one case at a time by default, because signoff counts this bench as one core
+jobs="${RTL_JOBS:-1}"
 limit="${RTL_CASE_SECONDS:-600}"
 misses_file="$root/tests/rtl/known_misses.txt"
 mkdir -p "$build"
@@ -39,6 +40,9 @@ cases=(
     pslverr_div:20
     force_band:f
     enable_off:20
+    monitor_away:20
+    trim_clamped:24
+    apb_reset:20
 )
 
 # Build
@@ -57,20 +61,25 @@ for image in 16 20 24 f; do
         build_failed=1
     fi
 done
-if ! iverilog -g2012 -o "$build/tb_reset.vvp" "$root"/rtl/*.sv "$root/tests/rtl/tb_reset.sv" \
-        > "$build/build_reset.log" 2>&1; then
-    echo "BUILD tb_reset failed, see $build/build_reset.log"
-    build_failed=1
-fi
+for bench in reset gain; do
+    if ! iverilog -g2012 -o "$build/tb_$bench.vvp" "$root"/rtl/*.sv "$root/tests/rtl/tb_$bench.sv" \
+            > "$build/build_$bench.log" 2>&1; then
+        echo "BUILD tb_$bench failed, see $build/build_$bench.log"
+        build_failed=1
+    fi
+done
 
 # Run, a few at a time
 run_case() {
     local name="$1" image="$build/tb_pll_$2.vvp"
-    [ "$name" = reset_unknowns ] && image="$build/tb_reset.vvp"
+    case "$2" in
+        reset|gain) image="$build/tb_$2.vvp" ;;
+    esac
     timeout "$limit" vvp -n "$image" +case="$name" > "$build/$name.log" 2>&1
 }
 
-all=("${cases[@]}" reset_unknowns:reset)
+all=("${cases[@]}" gain_ss_hot:gain gain_ff_cold:gain gain_clamp:gain reset_unknowns:reset)
+started=$(date +%s)
 for entry in "${all[@]}"; do
     while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n; done
     run_case "${entry%%:*}" "${entry##*:}" &
@@ -78,6 +87,7 @@ done
 wait
 
 # Results
+wall=$(( $(date +%s) - started ))
 passed=0
 failed=0
 missed=0
@@ -107,7 +117,7 @@ for entry in "${all[@]}"; do
         fi
         grep "^  error" "$log" 2>/dev/null | head -5 | sed 's/^/      /'
     fi
-    grep -E "^  (cold start|relock|recalibration|CAL_FAIL|LOCK after|lock from|restart|REF_STOP)" "$log" 2>/dev/null | sed 's/^ */      /'
+    grep -E "^  (cold start|relock|recalibration|CAL_FAIL|LOCK after|lock from|restart|REF_STOP|bus reset|0.5 GHz)" "$log" 2>/dev/null | sed 's/^ */      /'
 done
 
 # Figures
@@ -117,7 +127,7 @@ unknown="$(sed -n 's/^  \([0-9]*\) unknown outputs.*/\1/p' "$build/reset_unknown
 echo "failures = $((failed + missed + build_failed))"
 echo "calibration_failure_flagged = $flagged"
 echo "reset_unknown_outputs = ${unknown:-999}"
-echo "rtl tests: $passed passed, $failed failed, $missed known misses"
+echo "rtl tests: $passed passed, $failed failed, $missed known misses, ${wall} s with $jobs at a time"
 
 if [ "$figures_only" = 1 ]; then
     [ "$build_failed" -eq 0 ] && [ -n "$unknown" ]

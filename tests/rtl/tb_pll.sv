@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Logic testbench around the behavioural loop; +case=NAME picks the scenario
+// Logic testbench around the loop model; +case=NAME picks the scenario
 module tb_pll;
 
     parameter int DIV_RESET   = 20;
@@ -13,6 +13,10 @@ module tb_pll;
     localparam logic [7:0] CODES  = 8'h10;
     localparam logic [7:0] FREQ   = 8'h14;
     localparam logic [7:0] THRESH = 8'h18;
+
+    localparam real F_REF      = 250.0e6;
+    localparam real HALF_COUNT = 15.625e6;
+    localparam int  S_DEADBEAT = 7;
 
     // Clocks, reset and bus
     logic        ref_clk = 0;
@@ -31,6 +35,7 @@ module tb_pll;
     // Loop signals
     wire       clk8;
     wire       phok;
+    wire       div;
     wire [3:0] band;
     wire [5:0] trim;
     wire [3:0] p;
@@ -57,7 +62,7 @@ module tb_pll;
     loop_model model (
         .ref_clk(ref_clk), .band(band), .trim(trim), .p(p), .up2(up2), .dn2(dn2),
         .pfd_en(pfd_en), .preset(preset), .div_rst(div_rst), .bias_en(bias_en),
-        .clk8(clk8), .phok(phok)
+        .clk8(clk8), .phok(phok), .div(div)
     );
 
     // Reference, 250 MHz, with a stop and a one-off delay
@@ -99,6 +104,7 @@ module tb_pll;
     int    phok_run = 0;
     int    bursts[$];
     int    burst_length = 0;
+    bit    burst_up = 0;
     bit    burst_active = 0;
     int    clk8_edges = 0;
     bit    out_checks = 0;
@@ -126,32 +132,63 @@ module tb_pll;
             fail($sformatf("LOCK after %0d consecutive PHOK cycles", phok_run));
     end
 
+    // Phase record from each hand-off, REF and DIV rising edges
+    real ref_times[$];
+    real div_times[$];
+
     always @(negedge div_rst)
         if (rst_n) begin
             handoffs++;
             handoff_cycle = cycles;
+            ref_times.delete();
+            div_times.delete();
         end
+
+    always @(posedge ref_clk)
+        if (!div_rst) ref_times.push_back($realtime);
+
+    always @(posedge div)
+        if (!div_rst) div_times.push_back($realtime);
 
     always @(posedge preset)
         if (rst_n) presets++;
 
-    // Largest tracking-window error since the last clear
+    // Largest tracking-window error since the last clear, in half-counts
     int worst_window = 0;
     always @(posedge ref_clk)
         if (dut.track && dut.window_done)
             if ((dut.error < 0 ? -dut.error : dut.error) > worst_window)
                 worst_window = dut.error < 0 ? -dut.error : dut.error;
 
-    // Coarse bursts in reference cycles
+    // Coarse bursts in reference cycles, positive up
     always @(posedge ref_clk) begin
         if (up2 || dn2) begin
             burst_length++;
+            burst_up     = up2;
             burst_active = 1;
         end else if (burst_active) begin
-            bursts.push_back(burst_length);
+            bursts.push_back(burst_up ? burst_length : -burst_length);
             burst_length = 0;
             burst_active = 0;
         end
+    end
+
+    // CLK8 edges counted here over each readout window. The readout takes the
+    // counter three REF edges late (two synchroniser flops and the decoder).
+    localparam int HISTORY = 1024;
+    int clk8_at [HISTORY];
+    int ref_index = 0;
+    int freq_expected = -1;
+    int freq_windows = 0;
+
+    always @(posedge ref_clk) begin
+        clk8_at[ref_index % HISTORY] = clk8_edges;
+        if (dut.monitor.timer == 0 && !dut.monitor.ref_stop_seen
+                && dut.monitor.n == dut.monitor.window_n && ref_index >= 259) begin
+            freq_expected = clk8_at[(ref_index - 3) % HISTORY] - clk8_at[(ref_index - 259) % HISTORY];
+            freq_windows++;
+        end
+        ref_index++;
     end
 
     // No unknown output once checking starts
@@ -206,11 +243,44 @@ module tb_pll;
         if (error) fail($sformatf("PSLVERR on read of %h", address));
     endtask
 
-    // Model set-up
-    task automatic band_table(input real f0, input real ratio);
-        for (int b = 0; b < 16; b++)
-            model.f_mid[b] = f0 * (ratio ** b);
+    // Model set-up through its scales
+    function automatic real mid_frequency(input int b);
+        return model.freq_scale * model.band_scale[b] * model.table_frequency(b, model.vmid);
+    endfunction
+
+    // Band b at VMID reads `ratio` times the target of N = n
+    task automatic place_band(input int b, input int n, input real ratio);
+        model.freq_scale = ratio * n * F_REF / (model.band_scale[b] * model.table_frequency(b, model.vmid));
     endtask
+
+    // Band nearest the target at VMID, and whether its neighbour is within two half-counts of a tie
+    task automatic nearest_band(input int n, output int best, output bit tie);
+        real target;
+        real distance;
+        real best_distance;
+        real second;
+        target = n * F_REF;
+        best = 0;
+        best_distance = 1.0e30;
+        second = 1.0e30;
+        for (int b = 0; b < 16; b++) begin
+            distance = mid_frequency(b) - target;
+            if (distance < 0.0) distance = -distance;
+            if (distance < best_distance) begin
+                second = best_distance;
+                best_distance = distance;
+                best = b;
+            end else if (distance < second)
+                second = distance;
+        end
+        tie = second - best_distance < 2.0 * HALF_COUNT;
+    endtask
+
+    // Tuning slope of band b about VMID, scales applied, in Hz/V
+    function automatic real band_slope(input int b);
+        return model.freq_scale * model.band_scale[b] * model.gain_scale
+             * (model.table_frequency(b, model.vmid + 0.15) - model.table_frequency(b, model.vmid - 0.15)) / 0.3;
+    endfunction
 
     // Reset release and waits
     task automatic start(input bit with_ref = 1);
@@ -238,76 +308,181 @@ module tb_pll;
         end
     endtask
 
-    // Count at N, TRIM against the stored gain, readout against 32N
+
+    // FREQ against the testbench's own CLK8 count of the same 256 cycles, and
+    // the range flag against the distance of that count from 32N
+    task automatic check_freq(input int n, output int count);
+        logic [31:0] freq;
+        logic [31:0] status;
+        logic [31:0] thresholds;
+        int windows;
+        int deadline;
+        int expected;
+        int distance;
+        int tolerance;
+        windows  = freq_windows;
+        deadline = cycles + 600;
+        count    = -1;
+        while (freq_windows == windows && cycles < deadline) @(posedge ref_clk);
+        if (freq_windows == windows) begin
+            fail("no readout window ended");
+            return;
+        end
+        expected = freq_expected;
+        wait_cycles(20);
+        apb_read(FREQ, freq);
+        apb_read(STATUS, status);
+        apb_read(THRESH, thresholds);
+        count     = freq[11:0];
+        tolerance = thresholds[15:8];
+        distance  = expected > 32 * n ? expected - 32 * n : 32 * n - expected;
+        $display("  FREQ %0d (%0d counted here, 32N = %0d), valid %0b, out of range %0b",
+                 count, expected, 32 * n, freq[16], freq[17]);
+        if (!freq[16]) fail("FREQ not valid");
+        if (count - expected > 1 || expected - count > 1)
+            fail($sformatf("FREQ %0d against %0d CLK8 cycles counted over the window", count, expected));
+        if (distance > tolerance + 1 && !freq[17])
+            fail($sformatf("out-of-range flag clear %0d counts from 32N", distance));
+        if (distance < tolerance - 1 && freq[17])
+            fail($sformatf("out-of-range flag set %0d counts from 32N", distance));
+        if (status[5:4] != freq[17:16])
+            fail("STATUS and FREQ flags disagree");
+    endtask
+
+    // First hand-off cycle from which the phase error stays within 10 ps of
+    // its settled value (mean of the last four) to the end of the record, or
+    // -1 when that holds for fewer than 16 cycles or an edge is missing
+    real errors_ps[$];
+
+    task automatic phase_settle(output int settle_cycle, output real settled);
+        real error;
+        real nearest;
+        int  j;
+        int  first;
+        int  last_off;
+        int  size;
+        settle_cycle = -1;
+        settled = 0.0;
+        errors_ps.delete();
+        j = 0;
+        first = -1;
+        for (int i = 0; i < ref_times.size(); i++) begin
+            nearest = 1.0e9;
+            while (j < div_times.size() && div_times[j] < ref_times[i] - 2.0) j++;
+            for (int k = j; k < div_times.size() && div_times[k] <= ref_times[i] + 2.0; k++)
+                if ((div_times[k] - ref_times[i]) * (div_times[k] - ref_times[i]) < nearest * nearest)
+                    nearest = div_times[k] - ref_times[i];
+            if (nearest > 2.0) begin
+                if (first >= 0) begin
+                    fail($sformatf("no DIV edge within half a period of REF edge %0d after hand-off", i));
+                    return;
+                end
+            end else begin
+                if (first < 0) first = i;
+                errors_ps.push_back(nearest * 1000.0);
+            end
+        end
+        size = errors_ps.size();
+        if (size < 20) begin
+            fail("phase record too short");
+            return;
+        end
+        for (int i = size - 4; i < size; i++)
+            settled = settled + errors_ps[i] / 4.0;
+        last_off = -1;
+        for (int i = 0; i < size; i++) begin
+            error = errors_ps[i] - settled;
+            if (error > 10.0 || error < -10.0) last_off = i;
+        end
+        if (size - (last_off + 1) < 16) return;
+        settle_cycle = handoff_cycle + 1 + first + last_off + 1;
+    endtask
+
+    // Codes against the stored gain, readout against the count and 32N
     task automatic check_locked_codes(input int n);
         logic [31:0] codes;
-        logic [31:0] freq;
+        logic [31:0] status;
         int gain;
+        int quotient;
         int expected;
-        int target;
+        int count;
         real error_pct;
         apb_read(CODES, codes);
+        apb_read(STATUS, status);
         gain = codes[31:20];
         if (codes[3:0] !== band) fail("CODES.BAND differs from the port");
         if (codes[19:16] !== p) fail("CODES.P differs from the port");
-        if (gain < 4) fail($sformatf("gain of %0d counts", gain));
+        if (gain < 8) fail($sformatf("gain of %0d half-counts", gain));
         else begin
-            expected = (18 * n + gain / 2) / gain - 8;
-            if (expected < 0) expected = 0;
-            if (expected > 63) expected = 63;
+            quotient = (60 * n + gain / 2) / gain;
+            expected = quotient < 8 ? 0 : quotient > 71 ? 63 : quotient - 8;
             if (codes[13:8] != expected || trim != expected)
                 fail($sformatf("TRIM %0d for gain %0d, expected %0d", trim, gain, expected));
+            if (status[6] != (quotient < 8 || quotient > 71))
+                fail($sformatf("TRIM_CLAMPED %0b for quotient %0d", status[6], quotient));
         end
-        wait_cycles(600);
-        apb_read(FREQ, freq);
-        target = 32 * n;
-        error_pct = 100.0 * (real'(freq[11:0]) - target) / target;
-        if (!freq[16]) fail("FREQ not valid in lock");
+
+        // The first window may still hold acquisition
+        check_freq(n, count);
+        check_freq(n, count);
+        error_pct = 100.0 * (real'(count) - 32 * n) / (32 * n);
         if (error_pct > 0.5 || error_pct < -0.5)
-            fail($sformatf("FREQ %0d against %0d (%.2f%%)", freq[11:0], target, error_pct));
-        if (freq[17]) fail("out-of-range flag in lock");
-        $display("  band %0d, gain %0d counts in 32 cycles, TRIM %0d, FREQ %0d of %0d (%.2f%%)",
-                 band, gain, trim, freq[11:0], target, error_pct);
+            fail($sformatf("FREQ %0d against 32N = %0d (%.2f%%) in lock", count, 32 * n, error_pct));
+        $display("  band %0d, gain %0d half-counts over 64 cycles, TRIM %0d, FREQ %0d of %0d (%.2f%%)",
+                 band, gain, trim, count, 32 * n, error_pct);
     endtask
 
-    // Cold start to lock
+    // Bursts of a calibration: away, toward, then dead-beat
+    task automatic check_bursts();
+        if (bursts.size() < 2) begin
+            fail($sformatf("%0d coarse bursts", bursts.size()));
+            return;
+        end
+        if (bursts[0] != 32 && bursts[0] != -32)
+            fail($sformatf("first gain burst of %0d cycles", bursts[0]));
+        if (bursts[1] != -2 * bursts[0])
+            fail($sformatf("second gain burst of %0d cycles after %0d", bursts[1], bursts[0]));
+        for (int i = 2; i < bursts.size(); i++)
+            if (bursts[i] > 40 || bursts[i] < -40)
+                fail($sformatf("dead-beat burst of %0d cycles", bursts[i]));
+        if (bursts.size() > 5) fail($sformatf("%0d bursts", bursts.size()));
+    endtask
+
+    // Cold start to lock, timed from reset release to the settled phase
     task automatic cold_start(input int n, input int expected_band);
         bit ok;
+        int settle_cycle;
+        real settled;
         start();
         wait_lock(2000, ok);
         if (!ok) begin
             fail($sformatf("no lock at N = %0d (band %0d, cal_fail %0b)", n, band, cal_fail));
             return;
         end
-        $display("  cold start at N = %0d: %0d reference cycles (%.2f us), hand-off at cycle %0d",
-                 n, lock_cycle, lock_cycle * 0.004, handoff_cycle);
         if (expected_band >= 0 && band != expected_band)
             fail($sformatf("band %0d, expected %0d", band, expected_band));
-        if (bursts.size() < 1 || bursts[0] != 32)
-            fail($sformatf("fixed burst of %0d cycles", bursts.size() ? bursts[0] : 0));
-        for (int i = 1; i < bursts.size(); i++)
-            if (bursts[i] > 40) fail($sformatf("dead-beat burst of %0d cycles", bursts[i]));
-        if (bursts.size() > 4) fail($sformatf("%0d bursts", bursts.size()));
-        if (lock_cycle * 4.0 > 4000.0) fail("cold start over 4 us");
+        check_bursts();
         check_locked_codes(n);
+        phase_settle(settle_cycle, settled);
+        $display("  cold start at N = %0d: hand-off at cycle %0d, phase settled (%.1f ps) from cycle %0d (%.2f us), LOCK at cycle %0d, %0d bursts",
+                 n, handoff_cycle, settled, settle_cycle, settle_cycle * 0.004, lock_cycle, bursts.size());
+        if (settle_cycle < 0) fail("phase never settled");
+        else begin
+            if (settle_cycle > 1000) fail("cold start over 4 us");
+            if (lock_cycle < settle_cycle + 16) fail("LOCK before the phase had settled for 16 cycles");
+        end
     endtask
 
     // Cases
-    task automatic case_cold(input real f0, input real ratio, input int expected_band);
-        band_table(f0, ratio);
+    task automatic case_cold(input int expected_band);
         cold_start(n_value, expected_band);
         if (presets != 0) fail("recalibration during cold start");
     endtask
 
-    task automatic case_cal_fail(input bit no_gain, input int expected_band);
+    task automatic case_cal_fail(input int expected_band);
         logic [31:0] status;
         bit error;
         int fail_cycle;
-        int held_band;
-        if (no_gain) begin
-            model.kv = 0.0;
-            model.kq = 0.0;
-        end
         start();
         while (!cal_fail && cycles < 3000) @(posedge ref_clk);
         if (!cal_fail) begin
@@ -325,7 +500,6 @@ module tb_pll;
         if (!status[2]) fail("STATUS.CAL_FAIL clear");
 
         // Software restarts it, and it fails again
-        held_band = band;
         apb_write(CTRL, 32'h3, error);
         while (cal_fail && cycles < fail_cycle + 600) @(posedge ref_clk);
         if (cal_fail) fail("RECAL did not clear CAL_FAIL");
@@ -335,22 +509,36 @@ module tb_pll;
 
     task automatic case_within_one();
         bit ok;
-        logic [31:0] codes;
-        // band 5 sits 0.25% above the target, within one count
-        band_table(5.0125e9 / (1.08 ** 5), 1.08);
+        place_band(5, n_value, 1.0025);
         start();
-        while (preset && cycles < 2000) @(posedge ref_clk);
         wait_lock(2000, ok);
         if (!ok) begin
             fail("no lock");
             return;
         end
         if (band != 5) fail($sformatf("band %0d, expected 5", band));
-        if (bursts.size() < 1 || bursts[0] != 32)
-            fail("fixed burst not applied although the count was within one");
         for (int i = 0; i < bursts.size(); i++)
             $display("  burst %0d: %0d cycles", i, bursts[i]);
+        check_bursts();
         check_locked_codes(n_value);
+    endtask
+
+    // The coarse pump weakens once the gain is measured, as a tuning curve
+    // whose slope near the target differs from the one measured would
+    task automatic case_gain_shift();
+        int deadbeats;
+        place_band(5, n_value, 1.0);
+        fork
+            begin
+                wait (dut.state_code == S_DEADBEAT);
+                model.coarse_scale = 0.75;
+            end
+        join_none
+        cold_start(n_value, 5);
+        deadbeats = bursts.size() - 2;
+        for (int i = 0; i < bursts.size(); i++)
+            $display("  burst %0d: %0d cycles", i, bursts[i]);
+        if (deadbeats < 2) fail($sformatf("%0d dead-beat corrections, expected two or more", deadbeats));
     endtask
 
     task automatic case_relock();
@@ -361,7 +549,6 @@ module tb_pll;
         int relocked;
         logic [31:0] status;
         bit error;
-        band_table(3.3e9, 1.08);
         start();
         wait_lock(2000, ok);
         if (!ok) begin
@@ -388,7 +575,7 @@ module tb_pll;
         relocked = cycles;
         wait_lock(1000, ok);
         if (!ok) fail("no relock");
-        else $display("  relock from 2 ns at N = %0d: LOCK back after %0d reference cycles, windows up to %0d counts off",
+        else $display("  relock from 2 ns at N = %0d: LOCK back after %0d reference cycles, windows up to %0d half-counts off",
                       n_value, cycles - relocked, worst_window);
         wait_cycles(500);
         if (presets != presets_before) fail("2 ns step started a recalibration");
@@ -407,7 +594,6 @@ module tb_pll;
         bit ok;
         bit error;
         int edges;
-        band_table(3.3e9, 1.08);
         start();
         wait_lock(2000, ok);
         if (!ok) begin
@@ -436,16 +622,17 @@ module tb_pll;
         bit ok;
         int first_handoff;
         int recal_cycle;
-        band_table(3.3e9, 1.08);
+        real scale;
         start();
         @(negedge div_rst);
         first_handoff = cycles;
+        scale = model.freq_scale;
         model.pump_scale = 0.0;
-        model.freq_scale = (8.0 * n_value + 1.5) * 2.0e9 / 64.0 / model.frequency;
+        model.freq_scale = scale * (8.0 * n_value + 1.5) * 2.0e9 / 64.0 / model.frequency;
         while (!preset && cycles < first_handoff + 1000) @(posedge ref_clk);
         recal_cycle = cycles - first_handoff;
         model.pump_scale = 1.0;
-        model.freq_scale = 1.0;
+        model.freq_scale = scale;
         if (!preset) begin
             fail("no recalibration while stuck off frequency");
             return;
@@ -462,8 +649,7 @@ module tb_pll;
         real stopped_at;
         logic [31:0] status;
         logic [31:0] freq;
-        bit error;
-        band_table(3.3e9, 1.08);
+        int count;
         start();
         wait_lock(2000, ok);
         if (!ok) begin
@@ -481,6 +667,9 @@ module tb_pll;
         if (lock) fail("LOCK still set with REF_STOP");
         if (!lol) fail("LOL not set by REF_STOP");
         if (up2 || dn2) fail("coarse pump active with REF stopped");
+
+        // Status takes up to four PCLK cycles to cross
+        repeat (4) @(posedge pclk);
         apb_read(STATUS, status);
         if (!status[3] || status[0] || !status[1] || status[4])
             fail($sformatf("STATUS %h with REF stopped", status));
@@ -496,17 +685,13 @@ module tb_pll;
         if (!ok) fail("no lock after REF returned");
         if (presets < 1) fail("no recalibration after REF returned");
         if (!lol) fail("LOL not sticky");
-        apb_read(FREQ, freq);
-        wait_cycles(600);
-        apb_read(FREQ, freq);
-        if (!freq[16]) fail("FREQ not valid again");
+        check_freq(n_value, count);
     endtask
 
     task automatic case_ref_absent();
         bit ok;
         logic [31:0] status;
         int edges_in_reset;
-        band_table(3.3e9, 1.08);
         ref_run = 0;
         #300;
         edges_in_reset = clk8_edges;
@@ -520,6 +705,7 @@ module tb_pll;
         wait (ref_stop);
         $display("  REF_STOP %.1f ns after reset release, with %0d CLK8 edges", $realtime - released_at, clk8_edges);
         if ($realtime - released_at > 200.0) fail("REF_STOP late");
+        repeat (4) @(posedge pclk);
         apb_read(STATUS, status);
         if (!status[3]) fail("STATUS.REF_STOP clear");
         if (lock || pfd_en || up2 || dn2) fail("loop active without REF");
@@ -535,7 +721,6 @@ module tb_pll;
         bit error;
         int write_cycle;
         int presets_before;
-        band_table(3.3e9, 1.08);
         start();
         wait_lock(2000, ok);
         if (!ok) begin
@@ -564,13 +749,13 @@ module tb_pll;
             fail("no lock at N = 22");
             return;
         end
+        check_bursts();
         check_locked_codes(22);
     endtask
 
     // Directed PHOK from hand-off: 63 good cycles, one miss, then good
     task automatic case_lock_64();
         int miss_cycle;
-        band_table(3.3e9, 1.08);
         start();
         @(negedge div_rst);
         model.phok_forced = 1;
@@ -601,7 +786,7 @@ module tb_pll;
         bit error;
         int changes;
         logic [3:0] last_band;
-        band_table(3.3e9, 1.08);
+        place_band(5, n_value, 1.0);
         start();
         changes = 0;
         last_band = band;
@@ -631,7 +816,6 @@ module tb_pll;
         bit error;
         logic [31:0] data;
         real t;
-        band_table(3.3e9, 1.08);
         start();
         wait_lock(2000, ok);
         if (!ok) begin
@@ -662,7 +846,6 @@ module tb_pll;
         logic [31:0] data;
         int presets_before;
         int bad[5] = '{15, 25, 0, 31, 255};
-        band_table(3.3e9, 1.08);
         start();
         wait_lock(2000, ok);
         if (!ok) begin
@@ -688,48 +871,206 @@ module tb_pll;
         if (data != 24) fail("DIV = 24 not taken");
     endtask
 
+    // Readout away from 32N with the pumps idle in CAL_FAIL, then in lock
+    task automatic case_monitor();
+        bit ok;
+        bit error;
+        bit set_seen;
+        bit clear_seen;
+        int count;
+        real ratios[6] = '{0.96, 0.994, 1.0, 1.007, 1.05, 1.15};
+        logic [31:0] freq;
+        model.gain_scale = 0.0;
+        start();
+        while (!cal_fail && cycles < 3000) @(posedge ref_clk);
+        if (!cal_fail) begin
+            fail("no CAL_FAIL to park the loop");
+            return;
+        end
+        set_seen = 0;
+        clear_seen = 0;
+        foreach (ratios[i]) begin
+            model.freq_scale = model.freq_scale * ratios[i] * n_value * F_REF / model.frequency;
+            $display("  ring at %.3f of 32N", ratios[i]);
+            check_freq(n_value, count);
+            check_freq(n_value, count);
+            apb_read(FREQ, freq);
+            if (freq[17]) set_seen = 1;
+            else clear_seen = 1;
+        end
+        if (!set_seen || !clear_seen) fail("the sweep did not both set and clear OUT_OF_RANGE");
+
+        // Flag set, then cleared by a good calibration
+        if (!freq[17]) fail("OUT_OF_RANGE clear at 1.15 of 32N");
+        model.gain_scale = 1.0;
+        model.freq_scale = 1.0;
+        lock_cycle = -1;
+        bursts.delete();
+        apb_write(CTRL, 32'h3, error);
+        wait_lock(3000, ok);
+        if (!ok) begin
+            fail("no lock after RECAL");
+            return;
+        end
+        check_locked_codes(n_value);
+        apb_read(FREQ, freq);
+        if (freq[17]) fail("OUT_OF_RANGE still set in lock");
+    endtask
+
+    // Too little gain at N = 24 clamps TRIM at 63, and a good gain clears the flag
+    task automatic case_trim_clamped();
+        bit ok;
+        bit error;
+        bit tie;
+        int b;
+        logic [31:0] status;
+        nearest_band(n_value, b, tie);
+        place_band(b, n_value, 1.003);
+        model.gain_scale = model.gain_scale * 0.5e9 / band_slope(b);
+        start();
+        wait_lock(3000, ok);
+        if (!ok) begin
+            fail($sformatf("no lock with 0.5 GHz/V (cal_fail %0b)", cal_fail));
+            return;
+        end
+        check_locked_codes(n_value);
+        apb_read(STATUS, status);
+        $display("  0.5 GHz/V at N = %0d: TRIM %0d, TRIM_CLAMPED %0b", n_value, trim, status[6]);
+        if (trim != 63 || !status[6]) fail("TRIM not clamped at 63 with TRIM_CLAMPED");
+
+        model.gain_scale = 1.0;
+        lock_cycle = -1;
+        bursts.delete();
+        apb_write(CTRL, 32'h3, error);
+        wait_lock(3000, ok);
+        if (!ok) begin
+            fail("no lock after RECAL");
+            return;
+        end
+        check_locked_codes(n_value);
+        apb_read(STATUS, status);
+        $display("  nominal gain: TRIM %0d, TRIM_CLAMPED %0b", trim, status[6]);
+        if (status[6]) fail("TRIM_CLAMPED still set");
+    endtask
+
+    // A bus reset while locked at N = 22 with LOL set leaves the loop alone
+    task automatic case_apb_reset();
+        bit ok;
+        bit error;
+        bit dropped;
+        int presets_before;
+        logic [31:0] data;
+        logic [31:0] status;
+        start();
+        wait_lock(2000, ok);
+        apb_write(THRESH, 32'h0000_0A31, error);
+        apb_write(DIV, 22, error);
+        wait_cycles(20);
+        wait_lock(3000, ok);
+        if (!ok || p != 6) begin
+            fail("no lock at N = 22");
+            return;
+        end
+        wait_cycles(100);
+        ref_delay = 2;
+        wait_cycles(20);
+        wait_lock(1000, ok);
+        apb_read(STATUS, status);
+        if (!ok || !status[1]) begin
+            fail("no relock with LOL set after a 2 ns step");
+            return;
+        end
+        wait_cycles(50);
+
+        presets_before = presets;
+        dropped = 0;
+        fork
+            begin
+                repeat (300) begin
+                    @(posedge ref_clk);
+                    if (!lock) dropped = 1;
+                end
+            end
+            begin
+                @(posedge pclk);
+                #2 presetn = 0;
+                #30;
+                // A write while the bus is in reset is not taken
+                apb_write(DIV, 16, error);
+                #30 presetn = 1;
+            end
+        join
+        apb_read(DIV, data);
+        if (data != 22) fail($sformatf("DIV reads %0d after a bus reset", data));
+        apb_read(THRESH, data);
+        if (data[15:0] != 16'h0A31) fail($sformatf("THRESH reads %h after a bus reset", data[15:0]));
+        apb_read(CTRL, data);
+        if (data[0] != 1) fail("CTRL.ENABLE cleared by a bus reset");
+        apb_read(STATUS, status);
+        $display("  bus reset at N = 22: P %0d, LOCK %0b, LOL %0b, STATUS %h", p, lock, lol, status);
+        if (p != 6) fail($sformatf("P = %0d after a bus reset", p));
+        if (presets != presets_before) fail("a bus reset restarted the loop");
+        if (dropped || !lock || !status[0]) fail("LOCK dropped by a bus reset");
+        if (!lol || !status[1]) fail("LOL cleared by a bus reset");
+    endtask
+
     // Run one case
     initial begin
         if (!$value$plusargs("case=%s", case_name)) case_name = "cold_n20";
         n_value = DIV_RESET;
         fork
             begin
-                // band 0 above the target, 2.4% down
-                if (case_name == "cold_n16_band0")
-                    case_cold(4.1e9, 1.08, 0);
-                else if (case_name == "cold_n20")
-                    case_cold(3.3e9, 1.08, 5);
-                // strongly curved tuning, so the gain near the target is far from the burst's
-                else if (case_name == "cold_n20_curved") begin
-                    real kq;
-                    if (!$value$plusargs("kq=%f", kq)) kq = 3.0;
-                    model.kq = kq;
-                    case_cold(3.3e9, 1.08, -1);
-                    for (int i = 0; i < bursts.size(); i++)
-                        $display("  burst %0d: %0d cycles", i, bursts[i]);
+                // band 0 above the target, 2.5% down
+                if (case_name == "cold_n16_band0") begin
+                    place_band(0, n_value, 1.025);
+                    case_cold(0);
                 end
+                else if (case_name == "cold_n20") begin
+                    int b;
+                    bit tie;
+                    nearest_band(n_value, b, tie);
+                    case_cold(tie ? -1 : b);
+                end
+                else if (case_name == "cold_n20_curved")
+                    case_gain_shift();
                 // 10% steps and 7% reach, the target 2% under band 8: band 7 can't reach it
                 else if (case_name == "cold_n16_band_top" || case_name == "cold_n20_band_top"
                          || case_name == "cold_n24_band_top") begin
-                    model.kv = 0.35;
-                    model.kq = 0.0;
-                    case_cold(1.02 * n_value * 250.0e6 / (1.10 ** 8), 1.10, 8);
+                    real slope;
+                    model.freq_scale = 1.0;
+                    for (int b = 0; b < 16; b++)
+                        model.band_scale[b] = 1.02 * n_value * F_REF * (1.10 ** (b - 8))
+                                            / model.table_frequency(b, model.vmid);
+                    slope = band_slope(8);
+                    model.gain_scale = model.gain_scale * 0.35 * mid_frequency(8) / slope;
+                    case_cold(8);
                 end
                 // band 15 reads 187 against 192 at mid control
-                else if (case_name == "cold_n24_band15")
-                    case_cold(187.0 * 2.0e9 / 64.0 / (1.08 ** 15), 1.08, 15);
-                // band 15 at mid control 20% under the target
+                else if (case_name == "cold_n24_band15") begin
+                    place_band(15, n_value, 187.0 / 192.0);
+                    case_cold(15);
+                end
+                // band 15 at mid control 20% under the target, and short of it at the top rail
                 else if (case_name == "cal_fail_reach") begin
-                    band_table(4.8e9 / (1.08 ** 15), 1.08);
-                    case_cal_fail(0, 15);
+                    real scale;
+                    place_band(15, n_value, 0.8);
+                    scale = 0.95 * n_value * F_REF / model.table_frequency(15, 2.0 * model.vmid);
+                    if (scale < model.freq_scale) model.freq_scale = scale;
+                    case_cal_fail(15);
                 end
-                // band 0 at mid control 35% over the target
+                // band 0 at mid control 35% over the target, and above it at the bottom rail
                 else if (case_name == "cal_fail_band0") begin
-                    band_table(5.4e9, 1.08);
-                    case_cal_fail(0, 0);
+                    real bottom;
+                    place_band(0, n_value, 1.35);
+                    bottom = model.table_frequency(0, 0.0);
+                    if (bottom > 0.0 && 1.05 * n_value * F_REF / bottom > model.freq_scale)
+                        model.freq_scale = 1.05 * n_value * F_REF / bottom;
+                    case_cal_fail(0);
                 end
-                else if (case_name == "cal_fail_no_gain")
-                    case_cal_fail(1, -1);
+                else if (case_name == "cal_fail_no_gain") begin
+                    model.gain_scale = 0.0;
+                    case_cal_fail(-1);
+                end
                 else if (case_name == "force_band")
                     case_force_band();
                 else if (case_name == "search_within_one")
@@ -752,6 +1093,12 @@ module tb_pll;
                     case_apb_ref_stopped();
                 else if (case_name == "pslverr_div")
                     case_pslverr();
+                else if (case_name == "monitor_away")
+                    case_monitor();
+                else if (case_name == "trim_clamped")
+                    case_trim_clamped();
+                else if (case_name == "apb_reset")
+                    case_apb_reset();
                 else
                     fail({"unknown case ", case_name});
             end
