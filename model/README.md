@@ -1,0 +1,82 @@
+# Loop model
+
+`pll_model.sv` is a real-number model of everything on the analog side of `pll_ctrl`: bias, V-to-I, ring, pumps, filter, PFD, divider and prescaler. Every number in it comes from the parameter file that `benches/characterise.py` writes from the transistor benches of one corner, read at time 0 through `+params=PATH`. The logic around it is the unchanged RTL of rtl/. `tb_model.sv` closes the loop and runs the scenarios, and `benches/model.py` compiles both with the RTL, runs them and turns their records into figures.
+
+## Equations
+
+The ring runs at the band's table value at VCTRL, interpolated linearly over the VCTRL grid (0 V to vdd) and held at the end values outside it. The hooks scale it as
+
+f = (f_b(VMID) + gain_scale (f_b(VCTRL) - f_b(VMID))) band_scale[b] freq_scale.
+
+The phase is the integral of f, taken by Simpson's rule over each step between events. A rising edge is scheduled by Newton's method on that integral, so the edge times do not drift with the step size. Only edges that move an output (CLK8, DIV) become events. The others are counted in passing.
+
+The filter is R from VCTRL to VINT, C2 on VCTRL and C1 on VINT, with the corner's rscale and cscale already in the file. With both pump currents held, the total charge ramps and the difference VCTRL - VINT relaxes with tau = R C1 C2 / (C1 + C2), so a step is exact in closed form. The currents are evaluated at the start of each step, and a step is cut short so that neither node moves more than 2 mV while a pump is on. PRESET holds both nodes at VMID.
+
+| current | into | value |
+|---|---|---|
+| main UP | VCTRL | up_trim00 + (up_trim63 - up_trim00) TRIM / 63 at VCTRL, times pump_scale |
+| main DN | out of VCTRL | the same from the dn tables |
+| coarse UP2 | VINT | up2_a at VINT, times coarse_scale |
+| coarse DN2 | out of VINT | dn2_a at VINT, times coarse_scale |
+
+A source gives no current once its node is past its own rail. Every current needs BIAS_EN.
+
+The PFD sets UP on a REF edge and DN on a DIV edge while PFD_EN is high, and clears both pfd_reset_s after the later of the two. An edge that arrives during the reset is lost. PHOK is decided 0.75 ns after each REF edge, high when the last REF and DIV edges were closer than phok_window_s. The logic samples it on the REF falling edge, which the 0.75 ns keeps clear even in the 2 ns period of a -2 ns reference step.
+
+The divider gives its first DIV edge on the div_restart_edges-th ring edge after DIV_RST falls and then one every N = 16 + P edges, each div_delay_s after its ring edge. The prescaler toggles CLK8 every four ring edges. Above div_fmax_hz the divider misses every other ring edge, and above prescaler_fmax_hz the prescaler does. The divider bench reports the top of its sweep when nothing failed, so in practice neither limit is reached.
+
+## Hooks
+
+| name | kind | use |
+|---|---|---|
+| `vctrl`, `vint`, `frequency`, `phase` | real | present state (V, Hz, ring cycles); call `update()` first to bring them to the present time |
+| `freq_scale`, `band_scale[16]`, `gain_scale` | real | scale the tuning curves, default 1 |
+| `pump_scale`, `coarse_scale` | real | scale the main and the coarse pump currents, default 1 |
+| `phok_forced`, `phok_value` | bit | force PHOK |
+| `vmid`, `vdd` | real | from the file |
+| `table_frequency(band, volts)` | function | the file's frequency, no scale applied |
+| `set_voltages(vctrl, vint)` | function | move both filter nodes now |
+| `set_phase(cycles)` | function | set the ring phase |
+| `phase_kick(seconds)` | function | move the ring's phase as a reference step of -seconds would; positive makes the ring late |
+| `assertions` | int | count of model assertions |
+
+A write to `vctrl` or `vint` from a testbench takes effect at once, like `set_voltages`. A negative `phase_kick` can pass several ring edges, which then come out together.
+
+## Assertions
+
+Each prints a line starting with `ASSERTION` and is counted. The record's `@ ASSERTIONS` line gives the total, and the bench fails on any.
+
+| check | where |
+|---|---|
+| VCTRL or VINT more than 5 mV outside 0 V to vdd | model, every step |
+| the divider or the prescaler takes two edges in a row above its limit | model, every counted edge |
+| LOCK rises while the last 16 phase errors are more than 10 ps from their own mean | testbench, at LOCK |
+| LOCK rises before the phase error has stayed within 10 ps of its settled value for 16 cycles | bench, from the record |
+
+The testbench checks the weaker run-time condition, because the settled value (the mean of the last four cycles) is only known at the end of the run. The bench checks the full definition from the record.
+
+## Scenarios
+
+`+scenario=cold +ratio=N` resets the logic and runs to lock. `+relock=1` then delays the reference by 2 ns, waits for LOCK, and advances it by 2 ns. `+monitor=1` then turns recalibration off (FORCE.NO_RECAL), idles both pumps and reads FREQ at lock, with the ring scaled by 0.97, 1.02 and 1.045, and with VCTRL 0.1 V either side of VMID. One image holds a `pll_ctrl` for every ratio, since DIV_RESET is a parameter, and only the selected one is clocked.
+
+`+scenario=start` drives the model directly, as the loop bench's transistor run does: the codes and voltages given, REF edge k at 1 ns + 4 ns k (delayed by `+ref_step` from `+step_cycle` on), DIV_RST released and PFD_EN raised so that the first DIV edge meets REF edge `+align_cycle` (`+phase` later), and `+cycles` reference periods in all. `+align_ring=1` also sets the ring's phase at release so the first edge lands exactly.
+
+Every record line starts with `@ `. Times are in ns.
+
+| line | fields |
+|---|---|
+| `RUN` | scenario, ratio |
+| `RESET`, `STOP`, `END` | time |
+| `HANDOFF`, `RELEASE` | time, band, trim |
+| `REF`, `DIV` | edge time, from hand-off to STOP |
+| `LOCK`, `UNLOCK`, `CALFAIL` | time |
+| `STEP` | time of the first shifted REF edge, step in s |
+| `STATE` | time, label, band, trim, VCTRL, VINT, frequency |
+| `FREQ` | time, count, logic's frequency, model's mean frequency over the same 256 cycles, label |
+| `ASSERTIONS` | count |
+
+The FREQ count taken on REF edge E holds the Gray counter's samples from edges E - 259 and E - 3, so the model's mean is taken over that window. A probe of the model's own CLK8 edges matched the count exactly with that lag on every readout it was checked on (a development run at N = 20).
+
+## What it leaves out
+
+Noise of any kind, supply and temperature drift within a run, the pump's switching charge and its output resistance within a step, the V-to-I's and the ring's settling after a VCTRL change (about 0.6 ns on transistors), the PFD's dead zone beyond its reset width, leakage of the filter nodes, and the loading of VCTRL by anything but C2. The ring has no startup: BIAS_EN gives the table frequency at once.
