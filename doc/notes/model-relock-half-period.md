@@ -1,6 +1,6 @@
 # Relock record after a 2 ns step
 
-Symptom: reading the relock records with the phase error of interface rules (each REF edge to its nearest DIV edge within half a period, no jump of more than half a period between edges) failed for the early step in a hand-made test record, with one DIV edge too many in the window.
+Symptom: the phase error of a relock record (each REF edge to its nearest DIV edge within half a period, with no jump of more than half a period between edges) could not be read for the early step of a hand-made test record. The window held one DIV edge more than REF edges.
 
 Cause: 2 ns is exactly half the reference period. The first REF edge after the step is equally far from two DIV edges, so which one is nearest depends on a few picoseconds of static error, and that edge's own DIV edge can fall into the half period of the next REF edge.
 
