@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup signoff test unit-test rtl-test ring loop divider pfdcp model plots clean
+.PHONY: setup signoff test unit-test rtl-test ring loop divider pfdcp model lock-map plots clean
 
 setup: $(VENV)/.done
 
@@ -41,6 +41,10 @@ pfdcp: setup
 
 model: setup
 	$(PY) benches/model.py --corner $(CORNER) --out build/model/$(CORNER)
+
+# lock time of the model at tt against initial phase and frequency error
+lock-map: setup
+	$(PY) scripts/lock_map.py --params model/params_tt.txt --out build/lock_map --png doc/plots/lock_map.png
 
 plots: setup
 	$(PY) scripts/plot_tuning.py build/ring/$(CORNER)/ring_curves.csv doc/plots/tuning_curves.png
