@@ -371,6 +371,9 @@ def evaluate(records, params):
                 lines.append(("monitor_error_pct", error))
                 info[f"monitor_n{n}_{label}_ghz"] = f_model / 1e9
 
+    trim17 = [records[n]["trim17_pct"] for n in records if "trim17_pct" in records[n]]
+    if trim17:
+        info["trim17_interpolation_error_pct"] = trim17[0]
     info["model_assertions"] = len(assertions)
     return lines, info, assertions
 

@@ -221,7 +221,7 @@ module pll_model (
         int    fd;
         int    line_number;
         int    count;
-        int    row;
+        int    vsn_at;
         int    band_index;
 
         if (!$value$plusargs("params=%s", path))
@@ -317,8 +317,9 @@ module pll_model (
                 up2_at = keep(line_number);
             else if (name == "dn2_a")
                 dn2_at = keep(line_number);
+            // read for the loop bench's behavioural ring, unused here
             else if (name == "vsn_grid_v")
-                row = keep(line_number);
+                vsn_at = keep(line_number);
             else
                 $fatal(1, "params line %0d: unknown name %s", line_number, name);
         end
@@ -343,6 +344,9 @@ module pll_model (
                 $fatal(1, "params: %s has %0d values against %0d pump points", name, length_of(name),
                        pump_points);
         end
+        if (length_of("vsn_grid_v") >= 0 && length_of("vsn_grid_v") != vctrl_points)
+            $fatal(1, "params: vsn_grid_v has %0d values against %0d VCTRL points", length_of("vsn_grid_v"),
+                   vctrl_points);
         if (length_of("up2_a") != vint_points || length_of("dn2_a") != vint_points)
             $fatal(1, "params: up2_a and dn2_a need %0d values, one per VINT point", vint_points);
 
