@@ -402,7 +402,7 @@ module tb_model;
         real f;
         int  n;
 
-        n = 16 + ratio - 16;
+        n = ratio;
         d_band    = 4'(start_band);
         d_trim    = 6'(start_trim);
         d_p       = 4'(ratio - 16);
