@@ -1,20 +1,18 @@
 `timescale 1ns/1ps
 
 // Start-up and recalibration sequence on REF. After PRESET holds the filter at
-// VMID, the comparator picks the band, and acquisition steers the coarse pump.
-// A burst of BURST cycles away from the target and one of 2 BURST toward it,
-// each followed by a window, measure the gain over a control span centred on
-// VMID. Up to three dead-beat bursts sized from that gain, each followed by a
-// check window, then bring the count within tolerance. Hand-off releases the
-// divider and enables the PFD, and the loop is tracked for recalibration while
-// the lock detector runs. Counts are in half CLK8 periods and the tolerances in
-// whole CLK8 periods.
+// VMID, the comparator picks the band, and a burst away from the target and one
+// twice as long toward it measure the gain across a span centred on VMID. Up to
+// two dead-beat bursts sized from that gain, each with a check window, bring the
+// count within tolerance, and hand-off then releases the divider and enables the
+// PFD. Counts are in half CLK8 periods, tolerances in whole ones.
 module pll_sequencer #(
     parameter int WIDTH             = 12,
     parameter int PRESET_CYCLES     = 32,
     parameter int BURST             = 32,
     parameter int DEADBEAT_MAX      = 40,
-    parameter int CORRECTIONS       = 3,
+    // A third correction would take the slowest cold start past 4 us
+    parameter int CORRECTIONS       = 2,
     parameter int GAIN_MIN          = 8,
     parameter int UNLOCK_LIMIT      = 256,
     parameter logic [4:0] DIV_RESET  = 5'd20,

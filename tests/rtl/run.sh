@@ -13,6 +13,7 @@ build="${build:-$root/build/rtl}"
 jobs="${RTL_JOBS:-1}"
 limit="${RTL_CASE_SECONDS:-600}"
 misses_file="$root/tests/rtl/known_misses.txt"
+params="${RTL_PARAMS:-$root/model/params_tt.txt}"
 mkdir -p "$build"
 rm -f "$build"/*.log "$build"/*.vvp
 
@@ -47,6 +48,10 @@ cases=(
 
 # Build
 build_failed=0
+if [ ! -f "$params" ]; then
+    echo "BUILD no model parameter file $params"
+    build_failed=1
+fi
 # FORCE 0x1443 forces band 4 and TRIM 20
 for image in 16 20 24 f; do
     if [ "$image" = f ]; then
@@ -55,7 +60,7 @@ for image in 16 20 24 f; do
         options=(-Ptb_pll.DIV_RESET=$image)
     fi
     if ! iverilog -g2012 "${options[@]}" -o "$build/tb_pll_$image.vvp" \
-            "$root"/rtl/*.sv "$root/tests/rtl/loop_model.sv" "$root/tests/rtl/tb_pll.sv" \
+            "$root"/rtl/*.sv "$root/model/pll_model.sv" "$root/tests/rtl/tb_pll.sv" \
             > "$build/build_$image.log" 2>&1; then
         echo "BUILD tb_pll $image failed, see $build/build_$image.log"
         build_failed=1
@@ -75,7 +80,7 @@ run_case() {
     case "$2" in
         reset|gain) image="$build/tb_$2.vvp" ;;
     esac
-    timeout "$limit" vvp -n "$image" +case="$name" > "$build/$name.log" 2>&1
+    timeout "$limit" vvp -n "$image" +case="$name" +params="$params" > "$build/$name.log" 2>&1
 }
 
 all=("${cases[@]}" gain_ss_hot:gain gain_ff_cold:gain gain_clamp:gain reset_unknowns:reset)

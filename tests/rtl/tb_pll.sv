@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
-// Logic testbench around the loop model; +case=NAME picks the scenario
+// Logic testbench around the real-number loop model; +case=NAME picks the
+// scenario and +params=PATH the model's parameter file
 module tb_pll;
 
     parameter int DIV_RESET   = 20;
@@ -59,7 +60,7 @@ module tb_pll;
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ref_stop(ref_stop)
     );
 
-    loop_model model (
+    pll_model model (
         .ref_clk(ref_clk), .band(band), .trim(trim), .p(p), .up2(up2), .dn2(dn2),
         .pfd_en(pfd_en), .preset(preset), .div_rst(div_rst), .bias_en(bias_en),
         .clk8(clk8), .phok(phok), .div(div)
@@ -464,7 +465,7 @@ module tb_pll;
         check_bursts();
         check_locked_codes(n);
         phase_settle(settle_cycle, settled);
-        $display("  cold start at N = %0d: hand-off at cycle %0d, phase settled (%.1f ps) from cycle %0d (%.2f us), LOCK at cycle %0d, %0d bursts",
+        $display("  cold start at N = %0d: hand-off at cycle %0d, phase settled (%.2f ps) from cycle %0d (%.2f us), LOCK at cycle %0d, %0d bursts",
                  n, handoff_cycle, settled, settle_cycle, settle_cycle * 0.004, lock_cycle, bursts.size());
         if (settle_cycle < 0) fail("phase never settled");
         else begin
@@ -628,6 +629,7 @@ module tb_pll;
         first_handoff = cycles;
         scale = model.freq_scale;
         model.pump_scale = 0.0;
+        model.update();
         model.freq_scale = scale * (8.0 * n_value + 1.5) * 2.0e9 / 64.0 / model.frequency;
         while (!preset && cycles < first_handoff + 1000) @(posedge ref_clk);
         recal_cycle = cycles - first_handoff;
@@ -890,6 +892,7 @@ module tb_pll;
         set_seen = 0;
         clear_seen = 0;
         foreach (ratios[i]) begin
+            model.update();
             model.freq_scale = model.freq_scale * ratios[i] * n_value * F_REF / model.frequency;
             $display("  ring at %.3f of 32N", ratios[i]);
             check_freq(n_value, count);
