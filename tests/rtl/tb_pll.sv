@@ -154,6 +154,13 @@ module tb_pll;
     always @(posedge preset)
         if (rst_n) presets++;
 
+    // Sequencer states with their cycle, with +trace
+    bit trace = 0;
+    initial trace = $test$plusargs("trace");
+
+    always @(dut.state_code)
+        if (trace) $display("  state %0d at cycle %0d", dut.state_code, cycles);
+
     // Largest tracking-window error since the last clear, in half-counts
     int worst_window = 0;
     always @(posedge ref_clk)

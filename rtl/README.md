@@ -1,52 +1,70 @@
 # Control logic
 
-The logic calibrates the loop, hands it to the PFD, watches lock and reads out the frequency. The top is `pll_ctrl`. It counts the ring through the divide-by-8 prescaler (CLK8) over reference windows, picks one of the 16 bands, steers the coarse pump (UP2/DN2) until the count matches the target, sets the pump trim from the gain that it measured on the way, and then releases the divider and enables the PFD. The same counter feeds the 256-cycle frequency readout.
+The logic calibrates the loop, hands it to the PFD, watches lock and reads out the frequency. The top is `pll_ctrl`. It counts the ring through the divide-by-8 prescaler (CLK8) over reference windows, picks one of the 16 bands, measures the loop gain with two coarse-pump bursts, steers the coarse pump (UP2/DN2) until the count matches the target, sets the pump trim from the measured gain, and then releases the divider and enables the PFD. The same counter feeds the 256-cycle frequency readout.
 
 Three asynchronous clocks meet here.
 
 | domain | clock | contents | period to time at |
 |---|---|---|---|
-| REF | `ref_clk`, 250 MHz | sequencer, window comparator, pump trim, lock detector, readout, counter sample | 4 ns |
-| CLK8 | `clk8`, ring / 8 | 12-bit Gray counter, REF watchdog | 0.8 ns (a 10 GHz ring) |
+| REF | `ref_clk`, 250 MHz | sequencer, window comparator, pump trim, lock detector, readout, counter samples | 4 ns |
+| CLK8 | `clk8`, ring / 8 | two 12-bit Gray counters (rising and falling edge), REF watchdog | 0.8 ns (a 10 GHz ring), 0.4 ns from the rising to the falling edge |
 | PCLK | `pclk`, system APB clock | registers | system's |
 
-Every crossing goes through `sync_cell` (two flops), `sync_bus` (two flops per bit, and a word is taken only when two successive samples agree) or a toggle through `sync_cell`. The Gray counter is sampled bit by bit, which is safe because only one bit moves at a time. The clocks should be constrained as asynchronous groups. REF_STOP, a CLK8 flop, also gates LOCK, LOL, FREQ_VALID, UP2 and DN2 directly, because those must change with REF stopped.
+Every crossing goes through `sync_cell` (two flops), `sync_bus` (two flops per bit, and a word is taken only when two successive samples agree) or a toggle through `sync_cell`. The Gray counters are sampled bit by bit, which is safe because only one bit of each moves at a time. The clocks should be constrained as asynchronous groups. The falling-edge counter leaves reset on a rising edge of CLK8, so its recovery check is a half-cycle path. REF_STOP, a CLK8 flop, also gates LOCK, LOL, FREQ_VALID, UP2 and DN2 directly, because those must change with REF stopped.
 
-`rst_n` clears every flop asynchronously, and each domain leaves reset on its own second clock edge (`reset_sync`). `presetn` also resets the registers. BIAS_EN is `rst_n` AND CTRL.ENABLE with no flop in between, so the bias, the ring and CLK8 start at reset release even when REF is absent, and the watchdog can then raise REF_STOP.
+`rst_n` clears every flop asynchronously, and each domain leaves reset on its own second clock edge (`reset_sync`). The configuration registers (CTRL, DIV, FORCE, THRESH), the crossing toggles and the status synchronisers reset from `rst_n` only. `presetn` resets only the bus interface. While it is low, no transfer is taken and reads return zero, so a bus reset never retunes or restarts a running loop. BIAS_EN is `rst_n` AND CTRL.ENABLE with no flop in between, so the bias, the ring and CLK8 start at reset release even when REF is absent, and the watchdog can then raise REF_STOP.
 
 ## Ports
 
 | port | dir | domain | function |
 |---|---|---|---|
 | `ref_clk`, `clk8`, `pclk` | in | | the three clocks |
-| `rst_n` | in | async | system reset, active low |
-| `presetn`, `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | PCLK | APB3 |
+| `rst_n` | in | async | PLL reset, active low |
+| `presetn` | in | async | APB bus reset, active low, bus interface only |
+| `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | PCLK | APB3 |
 | `prdata[31:0]`, `pready`, `pslverr` | out | PCLK | APB3, PREADY always high |
 | `phok` | in | REF falling edge | PFD phase-window flag |
-| `band[3:0]`, `trim[5:0]`, `p[3:0]` | out | REF | ring band (0 slowest), pump trim, divider setting (N = 16 + P) |
+| `band[3:0]`, `trim[5:0]`, `p[3:0]` | out | REF | ring band (0 slowest), pump trim (Icp = Iu (8 + TRIM)), divider setting (N = 16 + P) |
 | `up2`, `dn2` | out | REF | coarse pump |
 | `pfd_en`, `preset`, `div_rst` | out | REF | PFD enable, filter preset to VMID, divider reset |
 | `bias_en` | out | async | bias enable |
 | `lock`, `lol`, `cal_fail` | out | REF | status, also in STATUS |
 | `ref_stop` | out | CLK8 | no REF edge for 32 CLK8 cycles |
 
+## Counting
+
+The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. With the prescaler's 50% duty, one step of the sum is half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The lock and recalibration tolerances in THRESH stay in whole CLK8 periods and are doubled before the comparison. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
+
 ## Sequence
 
-After reset the sequencer holds PRESET (and DIV_RST) for 32 cycles. PRESET stays high through the band search, so every band is counted with VCTRL at VMID. The search sets one band bit per 68-cycle measurement (4 settling cycles and a 64-cycle window counted against T = 8N), from the top bit, keeping a bit while the count is below T. It ends on the highest band b below T. Band b + 1 has then always been counted, and b too unless it is band 0, so one more window is needed only there. The nearer of b and b + 1 is kept.
+After reset the sequencer holds PRESET (and DIV_RST) for 32 cycles. PRESET stays high through the band search, so every band is counted with VCTRL at VMID. The search sets one band bit per 68-cycle measurement (4 settling cycles and a 64-cycle window), from the top bit, keeping a bit while the count is below T. It ends on the highest band b below T. Band b + 1 has then always been counted, and b too unless it is band 0, so one more window is needed only there. The nearer of b and b + 1 is kept.
 
-Acquisition releases PRESET and applies a fixed burst of 32 cycles toward the target, even when the count is already within one, so that the gain G is always measured. A 68-cycle window measures the move. If the count is still more than one off, a dead-beat burst of round(32 |E| / move) cycles (40 at most) follows, then a check window, up to three times. A move of fewer than 4 counts, or a count still off after the third check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. At hand-off the trim is applied, and DIV_RST falls and PFD_EN rises on the same REF edge. TRIM = round(18 N / move) - 8, clamped to 0..63, which is round(K N / G) - 8 with K = 0.5625 (N = 20 and G = 0.45 counts a cycle give 17).
+Acquisition releases PRESET and measures the gain with two bursts, even when the count is already within one. The first runs B = 32 cycles away from the target and is followed by a window, the second runs 2B = 64 cycles toward it and is followed by the gain window. The move between these two windows spans 2B cycles of the coarse pump, from VMID - B to VMID + B, which is about 0.15 V either side of VMID at 8 uA into 6.2 pF and stays inside the control window at every corner. The move G, in half-counts, is the gain stored in CODES.GAIN.
+
+If the gain window is still more than LOCK_TOL off, a dead-beat burst of round(2B |E| / G) cycles (40 at most) starts from where the second burst ended, followed by a check window, at most twice. A gain under 8 half-counts, or a count still off after the second check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. At hand-off the trim is applied, and DIV_RST falls and PFD_EN rises on the same REF edge. The band is chosen with its count nearest the target at VMID, so the second burst usually ends about B cycles past the target, and one correction of about 32 cycles brings it back.
+
+TRIM = round(60 N / G) - 8, which is round(K N / G') - 8 with G' = G / 64 half-counts a cycle and K = 0.94. A quotient outside 8..71 is clamped to TRIM 0 or 63 and sets STATUS.TRIM_CLAMPED. K puts the corner extremes in the middle of the pump's range. At ss_hot (Kvco 1.2 GHz/V, 6.8 pF) G is 23 half-counts and N = 24 needs TRIM 54. At ff_cold (Kvco 4.7 GHz/V, 5.6 pF) G is 110 and N = 16 needs TRIM 1. Both stay unclamped with each window count one off in the worst direction (TRIM 61 and 1). At tt (Kvco 2.5 GHz/V) N = 20 gives TRIM 15, which is Icp = 46 uA.
+
+The gain resolution is set by the two counts, each off by up to one half-count. At ss_hot, the lowest gain, that is 2 in 23, or 8.7%. At tt it is 3.8% and at ff_cold 1.8%.
 
 | step | REF cycles |
 |---|---|
 | reset synchroniser and PRESET | 2 + 32 |
-| band search | 4 x 68 |
-| band choice | 0, or 68 when the search ends on band 0 |
-| fixed burst and gain window | 32 + 68 |
-| dead-beat burst and check window, up to 3 times | up to 40 + 68 each |
-| hand-off, waiting for the trim divider | 1 to 14 |
-| lock detection after the phase settles | 64 |
+| band search | 4 x 68, plus 2 |
+| band choice, only when the search ends on band 0 | 68 |
+| burst away, window, burst toward, gain window | 32 + 69 + 64 + 69 |
+| dead-beat burst and check window, at most twice | up to 41 + 69 each |
+| hand-off, waiting for the trim divider when no correction ran | 1 to 14 |
+| phase within 10 ps of its settled value for 16 cycles | about 66 |
 
-In the testbench (behavioural loop, one dead-beat correction) LOCK rose 564 to 568 cycles (2.26 us) after reset release at N = 16, 20 and 24, and 637 cycles (2.55 us) at N = 16 when the search ended on band 0.
+| path | hand-off | lock | time |
+|---|---|---|---|
+| no correction | 556 | 622 | 2.49 us |
+| one correction of 32 cycles, the usual path | 645 | 711 | 2.84 us |
+| band 0 and two corrections of 40 cycles | 831 | 897 | 3.59 us |
+| the same with a third correction | 941 | 1007 | 4.03 us |
+
+The last row is over the 4 us limit, which is why the sequencer allows two corrections. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench around the model, the phase settled 50 to 69 cycles after hand-off, and LOCK rose 38 to 72 cycles after that.
 
 Once handed off, back-to-back 64-cycle windows run. LOCK is set after 64 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. A missed PHOK clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
 
@@ -78,21 +96,31 @@ Offsets are byte addresses. An access to an offset above 0x18, or a DIV write ou
 | | | 3 REF_STOP | R | 0 | |
 | | | 4 FREQ_VALID | R | 0 | FREQ holds a full window |
 | | | 5 OUT_OF_RANGE | R | 0 | FREQ further than RANGE_TOL from 32N |
-| | | 11:8 STATE | R | 0 | sequencer state (0 preset, 1 search, 2 first count, 3 fixed burst, 4 gain window, 5 dead-beat, 6 check, 7 hand-off, 8 tracking, 9 CAL_FAIL) |
-| 0x10 | CODES | 3:0 BAND, 13:8 TRIM, 19:16 P, 31:20 GAIN | R | 8, 17, 4, 0 | codes in use, and the fixed burst's move in counts |
+| | | 6 TRIM_CLAMPED | R | 0 | the last computed TRIM was clamped to 0 or 63 |
+| | | 11:8 STATE | R | 0 | sequencer state |
+| 0x10 | CODES | 3:0 BAND, 13:8 TRIM, 19:16 P, 31:20 GAIN | R | 8, 17, 4, 0 | codes in use, and the gain move in half-counts |
 | 0x14 | FREQ | 11:0 COUNT, 16 VALID, 17 OUT_OF_RANGE | R | 0 | CLK8 cycles in the last 256 REF cycles (f = COUNT x 7.8125 MHz) |
 | 0x18 | THRESH | 3:0 LOCK_TOL | RW | 1 | counts, for hand-off and LOCK |
 | | | 7:4 RECAL_TOL | RW | 3 | counts, for recalibration |
 | | | 15:8 RANGE_TOL | RW | 8 | counts over 256 cycles, for OUT_OF_RANGE |
 
-Status reaches PCLK through synchronisers, so it lags the REF domain by two or three PCLK cycles.
+| STATE | meaning | STATE | meaning |
+|---|---|---|---|
+| 0 | preset | 6 | gain window |
+| 1 | band search | 7 | dead-beat burst |
+| 2 | first count of a forced band | 8 | check window |
+| 3 | burst away | 9 | hand-off |
+| 4 | window after the burst away | 10 | tracking |
+| 5 | burst toward | 11 | CAL_FAIL |
 
-The parameters `DIV_RESET`, `FORCE_RESET` (the FORCE reset value) and `THRESH_RESET` of `pll_ctrl` let a bench start without bus writes. For example `iverilog -Ppll_ctrl.FORCE_RESET=5187` (0x1443) starts acquisition from band 4 with TRIM 20.
+The flags of STATUS and the FREQ count cross to PCLK as one word, so the two registers always agree. Status lags the REF domain by three or four PCLK cycles.
 
-In ngspice the logic runs in d_cosim with `simulation="ivlng"` from an image compiled by `iverilog -g2012`. A smoke run with a wrapper around `pll_ctrl` (APB tied off) showed that d_cosim connects a vector port most significant bit first, so a deck lists BAND3 to BAND0 in that order.
+The parameters `DIV_RESET`, `FORCE_RESET` (the FORCE reset value, 14 bits) and `THRESH_RESET` of `pll_ctrl` let a bench start without bus writes. For example `iverilog -Ppll_ctrl.FORCE_RESET=5187` (0x1443) starts acquisition from band 4 with TRIM 20.
+
+In ngspice the logic runs in d_cosim with `simulation="ivlng"` from an image compiled by `iverilog -g2012`. A smoke run with a wrapper around `pll_ctrl` (APB tied off) showed that d_cosim connects a vector port most significant bit first, so a deck lists BAND3 to BAND0 and TRIM5 to TRIM0 in that order.
 
 ## Tests and synthesis
 
-`bash tests/rtl/run.sh` compiles the RTL with Icarus (`iverilog -g2012`), runs every case around a behavioural loop (tests/rtl/loop_model.sv) and the reset test, prints a line per case, and exits non-zero when a case fails that tests/rtl/known_misses.txt does not list. It also prints `failures`, `calibration_failure_flagged` and `reset_unknown_outputs`.
+`bash tests/rtl/run.sh` compiles the RTL with Icarus (`iverilog -g2012`), runs every case of tests/rtl/README.md one at a time around the real-number model `pll_model` with model/params_tt.txt, and then the gain-path and reset tests. It prints a line per case and exits non-zero when a case fails that tests/rtl/known_misses.txt does not list. It also prints `failures`, `calibration_failure_flagged` and `reset_unknown_outputs`.
 
-The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 2932 generic cells, 737 of them flops.
+The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3197 generic cells, 824 of them flops.

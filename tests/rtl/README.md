@@ -1,20 +1,24 @@
 # Logic tests
 
-`bash run.sh` builds the RTL with Icarus and runs every case below in `tb_pll.sv`, plus the reset test in `tb_reset.sv`. The loop around the logic is `loop_model.sv`, a behavioural stand-in: the ring frequency follows a band table and a real VCTRL (f = f_mid(band) (1 + kv dv + kq dv^2), dv = VCTRL - VMID), the filter (12 kOhm, 6 pF, 0.2 pF) and both pumps (Iu (8 + TRIM) with Iu = 2 uA, and 8 uA into VINT) are integrated on a 5 ps grid, and PHOK is high when the REF and DIV edges of the last comparison were within 60 ps. The default table is 3.3 GHz x 1.08^band with kv = 0.5/V and kq = -0.4/V^2.
+`bash run.sh` builds the RTL with Icarus and runs every case below, one at a time. The cases of `tb_pll.sv` close the loop around the real-number model `pll_model` (model/pll_model.sv) with the tt parameter file model/params_tt.txt, which the characterisation bench writes from transistor runs. `RTL_PARAMS` points the run at another parameter file, `RTL_JOBS` runs several cases at once, and `+trace` on a case prints each sequencer state with its cycle.
 
-Every case also checks that no output is ever unknown once reset is released, and that LOCK never rises before 64 consecutive PHOK cycles. A cold start must lock within 4 us, with a fixed burst of exactly 32 cycles, dead-beat bursts of at most 40, TRIM equal to round(18 N / gain) - 8 from the gain in CODES, and FREQ within 0.5% of 32N.
+The cases shape the model only through its knobs. `freq_scale` and `band_scale` place a band at a given distance from the target at VMID, computed from the model's own `table_frequency`, `gain_scale` sets the tuning slope about VMID, `coarse_scale` and `pump_scale` weaken the pumps, and `phok_forced` drives PHOK directly.
+
+Every case also checks that no output is ever unknown once reset is released, and that LOCK never rises before 64 consecutive PHOK cycles. A cold start must bring the phase within 10 ps of its settled value (the mean of the last four cycles of the record) and hold it to the end of the record from cycle 1000 (4 us) at the latest, and LOCK must not rise before that has held for 16 cycles. The gain bursts must be 32 cycles away from the target and 64 toward it, dead-beat bursts at most 40, TRIM must equal round(60 N / gain) - 8 from the gain in CODES, and STATUS.TRIM_CLAMPED must be set exactly when that was clamped.
+
+FREQ is checked against the testbench's own count of CLK8 rising edges over the same 256 reference cycles (the readout samples the counter three REF edges late), within one count, and OUT_OF_RANGE against the distance of that count from 32N. In lock FREQ must also be within 0.5% of 32N.
 
 | case | N | what it shows |
 |---|---|---|
-| cold_n16_band0 | 16 | every band reads above the target; the search ends on band 0, counts it, keeps it and acquires downward |
-| cold_n16_band_top, cold_n20_band_top, cold_n24_band_top | 16, 20, 24 | 10% band steps and 7% reach with the target 2% under band 8, where band 7 can't reach it; band 8 is chosen |
-| cold_n20 | 20 | ordinary cold start between two bands |
-| cold_n20_curved | 20 | strongly curved tuning (kq = 3), so acquisition needs two dead-beat corrections |
+| cold_n16_band0 | 16 | band 0 reads 2.5% above the target, so every band reads above it; the search ends on band 0, counts it, keeps it and acquires downward |
+| cold_n16_band_top, cold_n20_band_top, cold_n24_band_top | 16, 20, 24 | bands rescaled to 10% steps with 7% reach per 0.2 V, the target 2% under band 8, where band 7 can't reach it; band 8 is chosen |
+| cold_n20 | 20 | ordinary cold start on the model's own table; the band nearest the target at VMID is chosen |
+| cold_n20_curved | 20 | the coarse pump drops to 0.75 once the gain is measured, as a tuning curve whose slope near the target differs from the one measured would, so acquisition needs two dead-beat corrections |
 | cold_n24_band15 | 24 | band 15 reads 187 against 192 at mid control and is acquired upward |
-| cal_fail_reach | 24 | band 15 is 20% short of the target: CAL_FAIL after three corrections, pumps and PFD off, DIV_RST and PRESET held, then RECAL runs it again to CAL_FAIL |
+| cal_fail_reach | 24 | band 15 is 20% short of the target at VMID and still short at the top rail: CAL_FAIL after two corrections, pumps and PFD off, DIV_RST and PRESET held, then RECAL runs it again to CAL_FAIL |
 | cal_fail_band0 | 16 | band 0 is 35% above the target: CAL_FAIL at band 0 |
-| cal_fail_no_gain | 20 | the ring does not tune: CAL_FAIL after the gain window |
-| search_within_one | 20 | the chosen band is within one count, and the fixed burst still runs and sets TRIM |
+| cal_fail_no_gain | 20 | the ring does not tune (`gain_scale` 0): CAL_FAIL after the gain window |
+| search_within_one | 20 | band 5 sits 0.25% above the target, within one count, and both gain bursts still run and set TRIM |
 | relock_2ns, relock_2ns_n24 | 20, 24 | a 2 ns REF step a few cycles before a window ends drops LOCK and sets LOL, with no recalibration and the band kept; LOCK returns, and a write clears LOL |
 | stuck_off | 20 | after hand-off the loop is held 1.5 counts off with no pump; recalibration starts 256 cycles after hand-off |
 | ref_stop | 20 | REF stops in lock: REF_STOP rises, LOCK clears, LOL sets, FREQ and the range flag are invalid and the coarse pump is off, all with no REF edge; after REF returns the loop recalibrates and relocks, and LOL stays set |
@@ -25,6 +29,12 @@ Every case also checks that no output is ever unknown once reset is released, an
 | pslverr_div | 20 | DIV writes of 15, 25, 0, 31 and 255 get PSLVERR and change nothing, an unmapped offset gets PSLVERR, and 16 and 24 are accepted |
 | force_band | 20 | FORCE set at reset (band 4, TRIM 20) skips the search; FORCE over the bus and RECAL move it to band 6 with TRIM 12 |
 | enable_off | 20 | CTRL.ENABLE low stops the bias and CLK8 without a false REF_STOP; high again gives a new cold start |
-| reset_unknowns | | reset from unknown with every clock stopped, with clocks, in operation and with clocks stopped again: every output known and at its reset value |
+| monitor_away | 20 | the loop parked in CAL_FAIL with the pumps idle, the ring at 0.96, 0.994, 1.0, 1.007, 1.05 and 1.15 of 32N: FREQ matches the count each time, and OUT_OF_RANGE sets and clears with the distance; after a good RECAL it clears in lock |
+| trim_clamped | 24 | a tuning slope of 0.5 GHz/V: TRIM clamps at 63 and sets TRIM_CLAMPED; a RECAL at the nominal slope clears it |
+| apb_reset | 20 | locked at N = 22 with LOL set and THRESH changed, a bus reset (and a DIV write during it) leaves DIV, THRESH, ENABLE, P, LOCK and LOL alone and starts no recalibration |
+| gain_ss_hot, gain_ff_cold, gain_clamp | 16, 24 | `tb_gain.sv`, below |
+| reset_unknowns | | `tb_reset.sv`: reset from unknown with every clock stopped, with clocks, in operation and with clocks stopped again; every output known and at its reset value |
+
+`tb_gain.sv` runs the sequencer and the pump trim alone, with a window engine that reads each count from a synthetic loop (8 uA into 6.2 pF times the corner's capacitor scale, and a linear Kvco). The windows after the two gain bursts are read one count off their rounded values in the worst direction, both ways, with the target above and below VMID. gain_ss_hot uses 1.2 and 1.5 GHz/V at cscale 1.1 and gain_ff_cold 4.7 and 3.0 GHz/V at cscale 0.9, at N = 16 and 24, and each requires the gain within 10% of the true move, TRIM unclamped and equal to the formula. gain_clamp needs TRIM 63 with the flag at 0.6 GHz/V and N = 24, and TRIM 0 with the flag at 9 GHz/V and N = 16.
 
 A case that fails after a fix attempt is listed in `known_misses.txt` with its reason. The runner still prints it, as MISS, and counts it in `failures`, but does not exit non-zero for it.
