@@ -13,8 +13,8 @@ Fix: we raised the count's resolution and the span of the move instead of the wi
 | corner | Kvco | move G, half-counts | worst read | TRIM at N = 16 and 24 |
 |---|---|---|---|---|
 | ss_hot | 1.2 GHz/V | 23.1 | -8.9% | 34, 54 |
-| ss_hot | 1.5 GHz/V | 28.8 | -6.3% | 25, 42 |
-| tt | 2.5 GHz/V | 52.9 | 3.8% | 10, 19 |
+| ss_hot | 1.5 GHz/V | 28.8 | +7.5% | 25, 42 |
+| tt | 2.5 GHz/V | 52.9 | 3.8% (two half-counts) | 10, 19 |
 | ff_cold | 4.7 GHz/V | 110.4 | -2.2% | 1, 5 |
 
 The moves are computed from 8 uA into 6.2 pF times cscale (1.1 at ss_hot, 0.9 at ff_cold). The worst reads are the directed gain test (`tests/rtl/tb_gain.sv`, cases gain_ss_hot and gain_ff_cold) with each window count read one off its rounded value in the worst direction, and every TRIM stays unclamped there (61 at most at ss_hot, 1 at least at ff_cold). The tt row is computed, not simulated.
