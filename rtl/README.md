@@ -33,7 +33,7 @@ Every crossing goes through `sync_cell` (two flops), `sync_bus` (two flops per b
 
 ## Counting
 
-The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. With the prescaler's 50% duty, one step of the sum is half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The lock and recalibration tolerances in THRESH stay in whole CLK8 periods and are doubled before the comparison. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
+The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. The prescaler is a chain of toggle stages, so each half of CLK8 lasts four ring periods apart from the difference between its rise and fall delays. One step of the sum is therefore half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The lock and recalibration tolerances in THRESH stay in whole CLK8 periods and are doubled before the comparison. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
 
 ## Sequence
 
