@@ -18,6 +18,11 @@ RATIOS = tuple(range(16, 25))
 LATENCY_RATIOS = (16, 20, 24)
 DIVIDER_GHZ = (4.0, 5.0, 6.0, 6.5, 7.0, 7.5, 8.0, 9.0)
 PRESCALER_GHZ = (4.0, 5.0, 6.0, 6.5, 7.0, 7.5, 8.0, 9.0, 10.0, 11.0, 12.0)
+# The sweep runs these steps first and the fine steps above only between the highest coarse step
+# that passed and the first that failed, for every ratio, so it reports the same step as a sweep
+# of every fine step would.
+DIVIDER_COARSE_GHZ = (4.0, 5.0, 6.0, 9.0)
+PRESCALER_COARSE_GHZ = (4.0, 5.0, 6.0, 9.0, 12.0)
 LOW_GHZ = (3.0, 2.0, 1.5, 1.0, 0.7, 0.5, 0.3)
 LOW_RATIOS = (16, 24)
 POWER_GHZ = 6.0
@@ -38,7 +43,8 @@ TAIL_CYCLES = 3
 # back to smaller steps and then to gear on "timestep too small"
 NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
 PERIOD_TOLERANCE = 0.03
-WORKERS = 2
+# signoff counts one core for each bench
+WORKERS = 1
 
 # the clock driver copies one branch of the oscillator buffer
 DRIVER_PFIN = 4
@@ -95,6 +101,8 @@ def check_steps(input_edges, output_edges, ratio, frequencies_ghz, tolerance=PER
 
 def highest_passing(passed):
     """Highest frequency reached from the lowest one without a failure, 0 if the lowest fails."""
+    if not passed:
+        raise measure.MeasurementError("no swept frequency")
     best = 0.0
     for f in sorted(passed):
         if not passed[f]:
@@ -105,12 +113,40 @@ def highest_passing(passed):
 
 def lowest_passing(passed):
     """Lowest frequency reached from the highest one without a failure, NaN if the highest fails."""
+    if not passed:
+        raise measure.MeasurementError("no swept frequency")
     best = float("nan")
     for f in sorted(passed, reverse=True):
         if not passed[f]:
             break
         best = f
     return best
+
+
+def fine_steps(results, fine):
+    """Steps of a second sweep after a coarse one: every fine step between the highest passing
+    and the first failing coarse step of each result, led by the highest coarse step below them
+    at which every result passed. Empty when no result failed above a passing step."""
+    if not results or any(set(passed) != set(results[0]) for passed in results):
+        raise measure.MeasurementError("coarse results missing or swept at different steps")
+    gaps = set()
+    for passed in results:
+        top = highest_passing(passed)
+        failed = [f for f in sorted(passed) if f > top]
+        if top and failed:
+            gaps.update(f for f in fine if top < f < failed[0])
+    if not gaps:
+        return ()
+    below = [f for f in results[0] if f < min(gaps) and all(passed[f] for passed in results)]
+    lead = (max(below),) if below else ()
+    return lead + tuple(sorted(gaps))
+
+
+def merged(coarse, fine):
+    """Pass marks of both sweeps; the second decides where both ran a step."""
+    result = dict(coarse)
+    result.update(fine or {})
+    return result
 
 
 def reset_latency(input_edges, output_edges, release):
@@ -181,7 +217,9 @@ def divider_schedule(ratio, frequencies, latency):
     return periods
 
 
-def divider_deck(corner, folder, ratio, frequencies, latency, release_phase=RELEASE_PHASE):
+def divider_deck(corner, folder, ratio, frequencies, latency, release_phase=RELEASE_PHASE,
+                 name=None):
+    name = name or f"divider_n{ratio}"
     vdd = corner.vdd
     periods = divider_schedule(ratio, frequencies, latency)
     points, starts, tstop = clock_points(periods, vdd)
@@ -207,7 +245,7 @@ def divider_deck(corner, folder, ratio, frequencies, latency, release_phase=RELE
               "Nloadn divload div 0 0 nmos_lvt nfin=2 l=20n",
               "Cdivload divload 0 0.2f",
               "Cwdiv div 0 {0.5f*wire}"]
-    lines += control_lines([f"divider_n{ratio}.dat", "v(cin)", "v(div)", "i(Vdiv)"], tstop)
+    lines += control_lines([f"{name}.dat", "v(cin)", "v(div)", "i(Vdiv)"], tstop)
     return "\n".join(lines) + "\n", release, tstop
 
 
@@ -265,10 +303,11 @@ def load(folder, name, columns, tstop):
     return data
 
 
-def run_divider(corner, folder, ratio, frequencies, latency, release_phase=RELEASE_PHASE):
+def run_divider(corner, folder, ratio, frequencies, latency, release_phase=RELEASE_PHASE,
+                name=None):
+    name = name or f"divider_n{ratio}"
     deck, release, tstop = divider_deck(corner, folder, ratio, frequencies, latency,
-                                        release_phase)
-    name = f"divider_n{ratio}"
+                                        release_phase, name)
     simulate(deck, folder, name)
     data = load(folder, name, 3, tstop)
     t = data[:, 0]
@@ -290,11 +329,12 @@ def run_divider(corner, folder, ratio, frequencies, latency, release_phase=RELEA
     return result
 
 
-def divider_ratio(corner, folder, ratio, frequencies, release_phase=RELEASE_PHASE):
+def divider_ratio(corner, folder, ratio, frequencies, release_phase=RELEASE_PHASE, name=None):
     """One ratio over the sweep; a second run when the reset latency differs from the guess."""
-    result = run_divider(corner, folder, ratio, frequencies, LATENCY_GUESS, release_phase)
+    result = run_divider(corner, folder, ratio, frequencies, LATENCY_GUESS, release_phase, name)
     if "passed" not in result:
-        result = run_divider(corner, folder, ratio, frequencies, result["latency"], release_phase)
+        result = run_divider(corner, folder, ratio, frequencies, result["latency"], release_phase,
+                             name)
     if "passed" not in result:
         raise BenchError(f"N = {ratio}: the reset latency moved between runs")
     return result
@@ -333,24 +373,57 @@ def crossing(name, wire=None):
     return corner
 
 
+def run_sweep(corner, folder, ratios, frequencies, prescaler_steps, release_phase, suffix=""):
+    """Every ratio over `frequencies` and the prescaler over `prescaler_steps`; an empty
+    sequence skips its part."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {}
+        if frequencies:
+            jobs = {pool.submit(divider_ratio, corner, folder, n, frequencies, release_phase,
+                                f"divider_n{n}{suffix}"): n
+                    for n in sorted(ratios, reverse=True)}
+        prescaler = None
+        if prescaler_steps:
+            prescaler = pool.submit(run_prescaler, corner, folder, prescaler_steps,
+                                    f"prescaler{suffix}")
+        results = {jobs[job]: job.result() for job in concurrent.futures.as_completed(jobs)}
+        pre = prescaler.result() if prescaler else None
+    return results, pre
+
+
 def sweep(corner, folder, low=False, steps=None, ratios=None, release_phase=RELEASE_PHASE):
-    frequencies = LOW_GHZ if low else DIVIDER_GHZ
-    prescaler_steps = LOW_GHZ if low else PRESCALER_GHZ
-    if steps:
-        frequencies = prescaler_steps = tuple(steps)
     ratios = tuple(ratios or (LOW_RATIOS if low else RATIOS))
+    refine = not low and not steps
+    if low:
+        frequencies = prescaler_steps = LOW_GHZ
+    elif steps:
+        frequencies = prescaler_steps = tuple(steps)
+    else:
+        frequencies, prescaler_steps = DIVIDER_COARSE_GHZ, PRESCALER_COARSE_GHZ
     figures = {}
     # the corner's header and cell netlist are written once, before the workers share them
     corner.include_lines(folder, blocks=["divider"])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {pool.submit(divider_ratio, corner, folder, n, frequencies, release_phase): n
-                for n in sorted(ratios, reverse=True)}
-        prescaler = pool.submit(run_prescaler, corner, folder, prescaler_steps,
-                                "prescaler_low" if low else "prescaler")
-        results = {jobs[job]: job.result() for job in concurrent.futures.as_completed(jobs)}
-        pre = prescaler.result()
+    results, pre = run_sweep(corner, folder, ratios, frequencies, prescaler_steps, release_phase,
+                             "_low" if low else "")
 
-    passed = {f: all(results[n]["passed"][f] for n in ratios) for f in frequencies}
+    if refine:
+        passed = {f: all(results[n]["passed"][f] for n in ratios) for f in frequencies}
+        divider_fine = fine_steps([passed], DIVIDER_GHZ)
+        prescaler_fine = fine_steps([pre["passed"], pre["outbuf_passed"]], PRESCALER_GHZ)
+        if divider_fine or prescaler_fine:
+            print(f"{folder.name}: a coarse step failed; fine steps {list(divider_fine)} GHz for "
+                  f"every ratio and {list(prescaler_fine)} GHz for the prescaler", file=sys.stderr)
+            again, pre_again = run_sweep(corner, folder, ratios, divider_fine, prescaler_fine,
+                                         release_phase, "_fine")
+            for n in ratios:
+                if n in again:
+                    results[n]["passed"] = merged(results[n]["passed"], again[n]["passed"])
+            if pre_again:
+                for key in ("passed", "outbuf_passed"):
+                    pre[key] = merged(pre[key], pre_again[key])
+
+    swept = sorted(results[ratios[0]]["passed"])
+    passed = {f: all(results[n]["passed"][f] for n in ratios) for f in swept}
     if low:
         figures["fmin_ghz"] = lowest_passing(passed)
         figures["prescaler_fmin_ghz"] = lowest_passing(pre["passed"])
@@ -365,15 +438,16 @@ def sweep(corner, folder, low=False, steps=None, ratios=None, release_phase=RELE
             figures["divider_power_uw"] = max(results[n]["power_uw"] for n in ratios)
             figures["prescaler_power_uw"] = pre["prescaler_power_uw"]
             figures["outbuf_power_uw"] = pre["outbuf_power_uw"]
-    table = ["ratio " + " ".join(f"{f:g}" for f in frequencies)]
+    table = ["ratio " + " ".join(f"{f:g}" for f in swept)]
     for n in sorted(ratios):
-        marks = ("1" if results[n]["passed"][f] else "0" for f in frequencies)
+        marks = ("1" if results[n]["passed"][f] else "0" for f in swept)
         table.append(f"{n} " + " ".join(marks))
-    steps = sorted(pre["passed"])
-    table.append("prescaler " + " ".join(f"{f:g}" for f in steps))
-    table.append("/8 " + " ".join("1" if pre["passed"][f] else "0" for f in steps))
+    prescaler_steps = sorted(pre["passed"])
+    table.append("prescaler " + " ".join(f"{f:g}" for f in prescaler_steps))
+    table.append("/8 " + " ".join("1" if pre["passed"][f] else "0" for f in prescaler_steps))
     if "outbuf_passed" in pre:
-        table.append("outbuf " + " ".join("1" if pre["outbuf_passed"][f] else "0" for f in steps))
+        table.append("outbuf " + " ".join("1" if pre["outbuf_passed"][f] else "0"
+                                          for f in prescaler_steps))
     (folder / ("low_table.txt" if low else "table.txt")).write_text("\n".join(table) + "\n")
     return figures
 

@@ -1,5 +1,9 @@
+import contextlib
 import importlib.util
+import io
 import pathlib
+import shutil
+import tempfile
 import unittest
 
 import numpy as np
@@ -155,6 +159,123 @@ class ResetLatencyTest(Case):
             bench.reset_latency(cin, [], 2e-9)
         with self.assertRaises(MeasurementError):
             bench.reset_latency(cin[cin > 3e-9], [5e-9], 2e-9)
+
+
+class FakeCorner:
+    def include_lines(self, folder, blocks=None):
+        return ""
+
+
+class CoarseSweepTest(Case):
+    """sweep() around a stand-in for the simulations: ratio n divides up to limits[n] GHz."""
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        self.real_run_sweep = bench.run_sweep
+        bench.run_sweep = self.fake_run_sweep
+        self.calls = []
+        self.limits = {}
+        self.prescaler_limit = self.outbuf_limit = 20.0
+
+    def tearDown(self):
+        bench.run_sweep = self.real_run_sweep
+        shutil.rmtree(self.folder)
+
+    def fake_run_sweep(self, corner, folder, ratios, frequencies, prescaler_steps, release_phase,
+                       suffix=""):
+        self.calls.append((tuple(ratios) if frequencies else (), tuple(frequencies),
+                           tuple(prescaler_steps)))
+        results = {n: {"ratio": n, "latency": 14, "power_uw": 10.0 + n,
+                       "passed": {f: f <= self.limits.get(n, 20.0) for f in frequencies}}
+                   for n in ratios} if frequencies else {}
+        pre = None
+        if prescaler_steps:
+            pre = {"passed": {f: f <= self.prescaler_limit for f in prescaler_steps},
+                   "outbuf_passed": {f: f <= self.outbuf_limit for f in prescaler_steps},
+                   "prescaler_power_uw": 5.0, "outbuf_power_uw": 80.0}
+        return results, pre
+
+    def sweep(self):
+        with contextlib.redirect_stderr(io.StringIO()):
+            return bench.sweep(FakeCorner(), self.folder)
+
+    @staticmethod
+    def full(grid, limit):
+        return bench.highest_passing({f: f <= limit for f in grid})
+
+    def test_everything_passes_in_one_coarse_sweep(self):
+        figures = self.sweep()
+        self.assertEqual(len(self.calls), 1)
+        self.assertEqual(self.calls[0][1], bench.DIVIDER_COARSE_GHZ)
+        self.assertEqual(self.calls[0][2], bench.PRESCALER_COARSE_GHZ)
+        self.assertEqual(figures["fmax_ghz"], 9.0)
+        self.assertEqual(figures["prescaler_fmax_ghz"], 12.0)
+        self.assertEqual(figures["outbuf_fmax_ghz"], 12.0)
+        self.assertEqual(figures["divider_power_uw"], 34.0)
+        self.assertEqual(figures["reset_latency_cycles_n20"], 14)
+
+    def test_divider_limit_matches_full_sweep_either_ratio(self):
+        for limit in (3.5, 4.0, 4.7, 5.0, 6.0, 6.3, 6.5, 7.0, 7.7, 8.0, 8.5):
+            for slow, fast in ((16, 24), (24, 16)):
+                with self.subTest(limit=limit, slow=slow):
+                    self.calls = []
+                    self.limits = {slow: limit, fast: limit + 1.0}
+                    figures = self.sweep()
+                    self.assertEqual(figures["fmax_ghz"], self.full(bench.DIVIDER_GHZ, limit))
+                    self.assertEqual(figures["prescaler_fmax_ghz"], 12.0)
+                    if len(self.calls) > 1:
+                        ratios, steps, prescaler_steps = self.calls[1]
+                        self.assertEqual(sorted(ratios), list(bench.RATIOS))
+                        self.assertEqual(prescaler_steps, ())
+                        self.assertLess(steps[0], steps[1])
+
+    def test_prescaler_and_outbuf_limits_either_order(self):
+        for low, high in ((7.2, 10.5), (10.5, 7.2), (5.0, 11.0), (3.0, 12.0)):
+            with self.subTest(prescaler=low, outbuf=high):
+                self.calls = []
+                self.limits = {}
+                self.prescaler_limit, self.outbuf_limit = low, high
+                figures = self.sweep()
+                self.assertEqual(figures["prescaler_fmax_ghz"], self.full(bench.PRESCALER_GHZ, low))
+                self.assertEqual(figures["outbuf_fmax_ghz"], self.full(bench.PRESCALER_GHZ, high))
+                self.assertEqual(figures["fmax_ghz"], 9.0)
+
+    def test_fine_steps(self):
+        coarse = bench.DIVIDER_COARSE_GHZ
+        passing = {f: True for f in coarse}
+        self.assertEqual(bench.fine_steps([passing], bench.DIVIDER_GHZ), ())
+        top_fails = {**passing, 9.0: False}
+        self.assertEqual(bench.fine_steps([top_fails], bench.DIVIDER_GHZ),
+                         (6.0, 6.5, 7.0, 7.5, 8.0))
+        self.assertEqual(bench.fine_steps([{f: False for f in coarse}], bench.DIVIDER_GHZ), ())
+        # the lead step must pass in every result
+        first = {4.0: True, 5.0: True, 6.0: True, 9.0: False}
+        second = {4.0: True, 5.0: True, 6.0: False, 9.0: True}
+        for results in ([first, second], [second, first]):
+            self.assertEqual(bench.fine_steps(results, bench.DIVIDER_GHZ),
+                             (5.0, 6.5, 7.0, 7.5, 8.0))
+
+    def test_fine_steps_need_matching_results(self):
+        with self.assertRaises(MeasurementError):
+            bench.fine_steps([], bench.DIVIDER_GHZ)
+        with self.assertRaises(MeasurementError):
+            bench.fine_steps([{4.0: True, 9.0: False}, {4.0: True}], bench.DIVIDER_GHZ)
+        with self.assertRaises(MeasurementError):
+            bench.highest_passing({})
+        with self.assertRaises(MeasurementError):
+            bench.lowest_passing({})
+
+    def test_merged_second_sweep_decides(self):
+        self.assertEqual(bench.merged({6.0: True, 9.0: False}, {6.0: False, 7.0: True}),
+                         {6.0: False, 7.0: True, 9.0: False})
+        self.assertEqual(bench.merged({6.0: True}, None), {6.0: True})
+
+    def test_coarse_steps_lie_on_the_fine_grid(self):
+        for coarse, fine in ((bench.DIVIDER_COARSE_GHZ, bench.DIVIDER_GHZ),
+                             (bench.PRESCALER_COARSE_GHZ, bench.PRESCALER_GHZ)):
+            self.assertTrue(set(coarse) <= set(fine))
+            self.assertEqual((min(coarse), max(coarse)), (min(fine), max(fine)))
+            self.assertIn(bench.POWER_GHZ, coarse)
 
 
 if __name__ == "__main__":
