@@ -192,6 +192,10 @@ def cold_figures(record):
         raise measure.MeasurementError(f"N = {record['ratio']}: LOCK never rose")
     steps = record["step"]
     ends = [t for t, _ in steps] + [math.inf]
+    again = [t for t, _, _ in record["handoff"] if record["lock"][0] < t < record.get("stop", record["end"])]
+    if again:
+        raise measure.MeasurementError(
+            f"N = {record['ratio']}: the logic recalibrated at {again[0] * 1e6:.4f} us, so the codes were not kept")
 
     t_ref, err = segment(record, record["start"] + T_REF / 2, ends[0])
     checks = lock_checks(record, t_ref, err, record["start"], f"N = {record['ratio']} cold start")

@@ -221,6 +221,12 @@ class Record(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             bench.cold_figures(bench.parse_record("\n".join(lines)))
 
+    def test_recalibration_during_relock_fails(self):
+        errors = decay(-1e-9, 0.8, 80)
+        text = record_text(errors, lock_edges=(570,)).replace("@ STOP", "@ HANDOFF 2300.000000 7 12\n@ STOP")
+        with self.assertRaises(MeasurementError):
+            bench.cold_figures(bench.parse_record(text))
+
     def test_no_lock_fails(self):
         with self.assertRaises(MeasurementError):
             bench.cold_figures(bench.parse_record(record_text(decay(-1e-9, 0.8, 80))))
