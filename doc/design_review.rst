@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 specification and the plan. They worked concrete cases through it (headroom, range, stability and
 start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported
 only faults they could show. A second reading of the plan later added the cases R2-1 to R2-6.
-Nothing was simulated in either review. The table keeps each case, the fix taken and what covers it
+Nothing was simulated in either review. A review of the first transistor loop (its netlists,
+benches, measurements, logic and tests, with short runs of its own) added R3-1 to R3-16. The table keeps each case, the fix taken and what covers it
 now. "Not covered yet" names the part of the project that will cover it.
 
 .. list-table::
@@ -26,8 +27,8 @@ now. "Not covered yet" names the part of the project that will cover it.
        reach half its largest step plus one count (0.8%) either side of mid control. CAL_FAIL is
        raised only after acquisition fails.
      - Ring bench: band_NN_reach_up_pct, band_NN_reach_down_pct and reach_margin_pct at every
-       corner. Logic tests: target just under the top of a band, end bands. Model cold start at
-       N = 16 and 24: not covered yet (model bench).
+       corner. Logic tests: target just under the top of a band, end bands. Model bench:
+       cold_start_us at every ratio 16 to 24 at every corner.
    * - 2
      - TRIM came from the residual acquisition steps, 2 to 9 counts read with one count of
        quantisation, so the gain could err by 67%; a search that landed within one count measured
@@ -35,8 +36,8 @@ now. "Not covered yet" names the part of the project that will cover it.
      - serious
      - A fixed 32-cycle coarse burst, applied even when the count is already close, moves the
        count by at least 13 and measures the gain to about 8%.
-     - Logic test where the search lands within one count. Model bandwidth and phase margin after
-       trim: not covered yet (model bench).
+     - Logic test where the search lands within one count. Model bench: bandwidth_mhz and
+       phase_margin_deg after trim at every ratio and corner. The burst itself was replaced (R3-4).
    * - 3
      - Three quarters of the ring current came unfiltered from a 20 uA bias branch, so bias and
        V2I noise took the jitter to about 6 ps against 4 ps.
@@ -61,8 +62,8 @@ now. "Not covered yet" names the part of the project that will cover it.
      - serious
      - A missed PHOK only clears LOCK and sets sticky LOL. Recalibration needs a count three or
        more off in two consecutive windows.
-     - Logic test of a 2 ns step that drops LOCK without recalibrating. Model relock at every
-       ratio: not covered yet (model bench).
+     - Logic test of a 2 ns step that drops LOCK without recalibrating. Model bench: relock_ns
+       from 2 ns of either sign at every ratio and corner.
    * - 6
      - With the registers on the reference clock, a stopped reference stalled the bus and
        REF_STOP could never be read; the holdover claim was false.
@@ -78,7 +79,7 @@ now. "Not covered yet" names the part of the project that will cover it.
        7.2 GHz) and the prescaler above band 15 at mid control; the model drops edges beyond the
        measured limits.
      - Divider bench fmax figures (every ratio divides to the 9 GHz top of the sweep at the three
-       corners). Model relock at N = 24: not covered yet (model bench).
+       corners). Model bench: relock at N = 24 with the measured divider and prescaler limits.
    * - 8
      - A 1.5 us transistor loop would take about 44 minutes a corner.
      - serious
@@ -91,14 +92,15 @@ now. "Not covered yet" names the part of the project that will cover it.
        4.03 us cold start.
      - moderate
      - Bursts counted, at most three corrections, worst success 3.6 us.
-     - Logic tests time the cold start in reference cycles. Model cold start at every corner:
-       not covered yet (model bench).
+     - Logic tests time the cold start in reference cycles. Model bench: cold_start_us at every
+       ratio and corner. With the two-burst gain measurement (R3-4) a third correction took the
+       slowest cold start to 4.03 us, so at most two are allowed.
    * - 10
      - A 2 ns relock kicks VCTRL about 0.35 V outside the characterised window.
      - moderate
      - Ring, V2I and pump are characterised from 0 V to vdd.
-     - Ring bench writes ring_curves.csv from 0 V to vdd; the pump characterisation writes
-       pump_curves.csv. The model that reads them: not covered yet.
+     - benches/characterise.py measures every band, the pump at TRIM 0, 17 and 63 and the coarse
+       pair from 0 V to vdd at the corner, and the model reads them (model_agreement row).
    * - 11
      - The CI estimate left out the fault reruns and the mismatch seeds.
      - moderate
@@ -116,12 +118,12 @@ now. "Not covered yet" names the part of the project that will cover it.
        window.
      - moderate
      - Plant a 252-cycle monitor window against the logic bench instead.
-     - Not covered yet (the monitor fault comes with the logic bench).
+     - The planted fault monitor_window_252, caught by the logic bench.
    * - 14
      - The slowest relock is at the high R C1 corner, not at the lowest bandwidth.
      - moderate
      - Statement corrected; relock_fast stays printed.
-     - Not covered yet (model bench).
+     - Model bench: relock_ns against the relock_fast stretch row at every corner.
    * - R2-1
      - Band reach has no allowance for drift after calibration. A band chosen at -40 C midway
        between two bands keeps only 0.8% of control range; heating to 125 C can drive VCTRL out of
@@ -162,4 +164,149 @@ now. "Not covered yet" names the part of the project that will cover it.
      - moderate
      - LOCK needs 64 consecutive PHOK cycles. The model is to time lock from the phase error
        itself.
-     - Logic test "LOCK not before 64 PHOK cycles". The model's timing: not covered yet.
+     - Logic test "LOCK not before 64 PHOK cycles"; every logic case checks that LOCK does not
+       rise before the phase error has held within 10 ps of its settled value for 16 cycles. The
+       model bench times cold start and relock from the phase error.
+   * - R3-1
+     - The lock error was taken against the mean of its own 16 cycles, so a loop still drifting at
+       1.2 ps a cycle read 9.0 ps and passed, where its departure from the final value is 18 ps.
+     - serious
+     - The settled value is the mean of the run's last four reference cycles, in the transistor
+       run, the settling run and the model's lock timing (measure.settled_value, lock_error,
+       settle_time).
+     - tests/test_measure.py: test_drifting_loop_reads_from_the_settled_value (a 1.2 ps/cycle ramp
+       reads 16 ps or more), test_settled_value_is_the_last_four, test_drifting_loop_never_settles.
+       Rows lock, lock_typical, acquisition_lock.
+   * - R3-2
+     - phase_errors paired each REF edge with its nearest DIV edge, so one deleted or one inserted
+       DIV edge left the lock error at 0 ps. A rule of one DIV edge in every reference cycle would
+       in turn give no figure for a correct loop (DIV 3 ps early, or a step overshooting through
+       zero).
+     - serious
+     - Signed error to the nearest DIV edge within half a period. A record whose DIV edges don't
+       number its REF edges, or whose consecutive errors jump by more than half a period, raises.
+       The settling run's record starts at hand-off.
+     - tests/test_measure.py: test_div_late_and_early (DIV 3 ps early reads -3 ps),
+       test_step_that_overshoots_through_zero, test_deleted_div_edge_fails,
+       test_inserted_div_edge_fails, test_jump_over_half_a_period_fails;
+       tests/test_loop_bench.py: test_extra_div_edge_fails.
+   * - R3-3
+     - Nothing judged the transistor run's count or the sign of its correction, so a loop locked
+       at N = 19 (4.75 GHz) passed every loop row. A count over ten reference cycles can also read
+       one off on a correct circuit when a CLK8 edge sits near the closing REF edge.
+     - serious
+     - The loop bench prints count_error (CLK8 rising edges between the first and the eleventh DIV
+       edge after hand-off against 10 N / 8, from the same ring edges, so exact) and
+       correction_sign (+1 when VCTRL falls within ten cycles of the 1 ns late-reference step),
+       judged by the locked rows transistor_count and correction_sign.
+     - tests/test_measure.py: test_correct_chain_counts_exactly, test_wrong_ratio_either_way,
+       test_wrong_prescaler_ratio, test_swapped_columns, test_falling_and_rising,
+       test_flat_is_not_a_correction. Rows transistor_count and correction_sign at every corner.
+   * - R3-4
+     - The gain burst moved the count only 6 to 7 at ss_hot over 64 cycles (I2 8 uA into 6.8 pF,
+       Kvco 1.2 to 1.5 GHz/V), where one count is 15% of the gain, and TRIM clamped at 31 at every
+       ratio; the loop needs about 6:1 of pump range. A 128-cycle window can't give 10% either,
+       and 256-cycle windows would take cold start past 4 us.
+     - serious
+     - The count runs in half CLK8 periods (a second Gray counter on the falling edge), and two
+       bursts (32 cycles away from the target, then 64 toward it) span both sides of VMID, about
+       26 half-counts at ss_hot. The pump has a sixth TRIM bit (Icp = Iu (8 + TRIM), TRIM 0 to 63),
+       and STATUS.TRIM_CLAMPED reports a clamped TRIM. At most two dead-beat corrections, so the
+       slowest cold start stays under 4 us.
+     - Logic tests gain_ss_hot and gain_ff_cold (N = 16 and 24, counts one off in the worst
+       direction: gain within 10%, TRIM unclamped), gain_clamp, trim_clamped, cold_n20_curved
+       (both corrections used). Model rows cold_start, bandwidth and phase_margin at every ratio
+       and corner.
+   * - R3-5
+     - The monitor checks could not fail. FREQ was only compared in lock, where it equals 32N, and
+       OUT_OF_RANGE only checked to be 0, so a monitor stuck at its target passed all 23 cases.
+     - serious
+     - FREQ is compared with the testbench's own CLK8 count over the same 256 cycles at
+       frequencies away from 32N, and the flags and the count cross to PCLK as one word.
+     - Logic test monitor_away (0.96 to 1.15 of 32N, OUT_OF_RANGE set and cleared); model row
+       monitor at several frequencies; the planted 252-cycle monitor window.
+   * - R3-6
+     - An APB reset on its own put DIV back to 20, restarted the loop at N = 22 and cleared sticky
+       LOL.
+     - serious
+     - The configuration and the crossing toggles reset from the PLL's reset only.
+     - Logic test apb_reset (locked at N = 22 with LOL set, a bus reset leaves N, LOCK and LOL).
+   * - R3-7
+     - The settling run's dividers and the ring's gate load were nominal values, and the
+       transistor run's TRIM came from a Python copy of the logic's formula, so a change in the
+       logic or a corner's divider could not reach the loop bench.
+     - moderate
+     - The divider restart, its delay and the ring's gate load come from the characterisation at
+       the corner, and the transistor run starts from the band, TRIM and VCTRL of the model's cold
+       start around the logic.
+     - tests/test_loop_bench.py: test_divider_and_load, test_ring_gain,
+       test_release_puts_the_first_div_edge_on_the_aligned_reference_edge. Loop bench at every
+       corner.
+   * - R3-8
+     - Under signoff, a missing SIGNOFF_RSCALE or SIGNOFF_CSCALE fell back to 1, so the passive
+       spread could vanish from every bench without a failure.
+     - moderate
+     - A missing or garbled passive spread under signoff raises.
+     - tests/test_spice_runner.py: test_missing_passive_spread_fails,
+       test_garbled_passive_spread_fails.
+   * - R3-9
+     - The logic bench closed its loops around a stand-in whose divider gave its first edge N
+       cycles after release; the real chain gives it on the 14th edge, which moved cold start at
+       N = 24 from 565 to 594 cycles.
+     - serious
+     - The logic bench runs around the real-number model (model/pll_model.sv) with the tt
+       parameter file that the characterisation writes from transistor runs.
+     - Logic bench (every case of tests/rtl around pll_model); model rows at every corner.
+   * - R3-10
+     - CI took 62 minutes on 8 cores, about 270 CPU minutes, because signoff counts one core per
+       command bench while the ring, divider, loop and logic benches ran two or three simulators
+       each, so the loop benches started late. A rerun beside two other simulations failed: the
+       divider bench was still at N = 21 after its 10-minute limit.
+     - serious
+     - Loop bench first; the divider bench runs one simulator with a coarse sweep; the logic
+       tests run once, as the logic bench, one case at a time; every bench's limit at least twice
+       its wall time measured in CI.
+     - CI wall time, each bench's wall time and the CPU minutes in doc/notes/loop-runtime.md.
+   * - R3-11
+     - No transistor carries junction area or perimeter, so the kit's cards give no junction
+       capacitance. The ring at ss_hot, band 15, top of the window ran at 6.48 GHz as drawn and
+       about 5.5 GHz with a per-fin junction estimate, below the 6.0 GHz row.
+     - serious
+     - Junction area and perimeter per fin on every device from one stated geometry, and the
+       ring's range restored.
+     - Not covered yet: open in signoff/pending (the ring's parasitic step).
+   * - R3-12
+     - IRING moved 0.77x to 1.33x from -40 to 125 C, because the triode device and its diode have
+       different lengths, so a fixed band drifted by -20% to +20% and the crossings missed the
+       range.
+     - serious
+     - Null the slope by sizing; a VCTRL window detector and a band step where the ring alone
+       can't hold the drift.
+     - Not covered yet: the crossing rows and band-drift-reach are open in signoff/pending.
+   * - R3-13
+     - The logic sees only CLK8 and PHOK, which are good in lock whatever VCTRL is, so it can never
+       step the band when VCTRL nears a window edge after a supply or temperature drift.
+     - serious
+     - A VCTRL window detector read through synchronisers, with a band step after a dwell.
+     - Not covered yet: band-drift-reach in signoff/pending.
+   * - R3-14
+     - The pump currents follow the constant-gm reference (1/mu) while Kvco barely moves, so a
+       loop trimmed at -40 C with slow passives reaches 20.6 to 26 MHz and 41 to 49 degrees at
+       125 C with codes kept. The per-corner trim in CI can't see this.
+     - serious
+     - The pump reference tracks Kvco over temperature, or is flat.
+     - Not covered yet: the crossings target (signoff/pending, crossings).
+   * - R3-15
+     - A wrong loop filter capacitor (C2 at C1/3) would pass every row that takes R, C1 and C2 from
+       nominal values.
+     - moderate
+     - The characterisation fits R, C1 and C2 from a simulation of the filter netlist at the
+       corner, and the model takes them from there.
+     - The planted fault wrong_c2 (phase margin about 26 degrees at tt, against 50).
+   * - R3-16
+     - The trim DAC covered 8 to 39 units (4.9:1), short of the 6:1 that the spread of Kvco and N
+       needs.
+     - serious
+     - A sixth trim bit, a 32-unit leg, so Icp = Iu (8 + TRIM) over 8 to 71 units.
+     - pfdcp bench curves at TRIM 0, 17 and 63; characterisation of the pump at TRIM 0, 17 and 63
+       at every corner.
