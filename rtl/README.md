@@ -64,7 +64,7 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 | band 0 and two corrections of 40 cycles | 831 | 897 | 3.59 us |
 | the same with a third correction | 941 | 1007 | 4.03 us |
 
-The last row is over the 4 us limit, which is why the sequencer allows two corrections. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench around the model, the phase settled 50 to 69 cycles after hand-off, and LOCK rose 38 to 72 cycles after that.
+The last row is over the 4 us limit, which is why the sequencer allows two corrections. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit d9b55f2 (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 34 to 63 cycles after hand-off and 2.74 to 3.13 us after reset release, and LOCK rose 39 to 70 cycles after that.
 
 Once handed off, back-to-back 64-cycle windows run. LOCK is set after 64 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. A missed PHOK clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
 
