@@ -17,6 +17,13 @@ from boatswain import bench, measure, spice  # noqa: E402
 
 BANDS = list(range(16))
 GROUPS = [BANDS[0::2], BANDS[1::2]]
+# One ngspice run covers every band, because signoff counts one core for each bench and a second
+# run would repeat the bias start.
+WORKERS = 1
+# A band's frequency depends on the path to it by up to 0.1%, so the bench runs the even bands and
+# then the odd ones. Every band keeps the sweep direction that it has in its half of GROUPS, and
+# the even half ends at 0 V, where the odd half starts.
+ORDER = GROUPS[0] + GROUPS[1]
 # TSPC nets of the divider at ff_cold can stall ngspice while the ring is still slow, so a run
 # that stops on "timestep too small" is repeated with a smaller step and then with gear.
 NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
@@ -24,8 +31,10 @@ NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
 # schedule (s)
 T_ENABLE = 2e-9
 T_BIAS = 52e-9
-T_BAND = 0.3e-9
-T_SETTLE = 0.65e-9
+# A control step settles to 0.02% of the window's frequency within 0.55 ns at tt and ss_hot, but
+# a band change has a slower tail, so it gets 0.95 ns in all.
+T_BAND = 0.4e-9
+T_SETTLE = 0.55e-9
 T_EDGE = 25e-12
 T_CTRL_EDGE = 100e-12
 T_RAMP = 50e-12
@@ -236,14 +245,17 @@ def main():
     args = parser.parse_args()
     corner = spice.Corner(args.corner, args.wire)
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring" / corner.name)
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
 
     levels = control_levels(corner.vdd)
     corner.include_lines(folder)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    size = len(ORDER) // WORKERS
+    groups = [ORDER[k * size:(k + 1) * size] for k in range(WORKERS)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(simulate, corner, folder / f"bands_{group[0]:02d}_{group[-1]:02d}", group, levels)
-                for group in GROUPS]
+                for group in groups]
         rows = [row for job in jobs for row in job.result()]
 
     table, figures = summary(rows, levels)

@@ -126,7 +126,7 @@ class SummaryTest(Case):
 
 class ScheduleTest(Case):
     def test_windows_ordered_and_complete(self):
-        for group in bench.GROUPS:
+        for group in bench.GROUPS + [bench.ORDER]:
             windows, stop = bench.schedule(group, LEVELS)
             starts = [w[2] for w in windows]
             self.assertTrue(all(b > a for a, b in zip(starts, starts[1:])))
@@ -136,6 +136,27 @@ class ScheduleTest(Case):
             for band in group:
                 self.assertEqual(sorted(w[1] for w in windows if w[0] == band), list(range(len(LEVELS))))
         self.assertEqual(sorted(bench.GROUPS[0] + bench.GROUPS[1]), bench.BANDS)
+
+    def test_one_run_steps_one_level_at_a_time(self):
+        windows, _ = bench.schedule(bench.ORDER, LEVELS)
+        self.assertEqual(sorted(bench.ORDER), bench.BANDS)
+        self.assertEqual([w[0] for w in windows[::len(LEVELS)]], bench.ORDER)
+        for before, after in zip(windows, windows[1:]):
+            if before[0] == after[0]:
+                self.assertEqual(abs(after[1] - before[1]), 1)
+                self.assertAlmostEqual(after[2] - before[3], bench.T_SETTLE, delta=1e-15)
+            else:
+                self.assertEqual(after[1], before[1])
+                self.assertAlmostEqual(after[2] - before[3], bench.T_BAND + bench.T_SETTLE,
+                                       delta=1e-15)
+
+    def test_one_run_keeps_sweep_directions(self):
+        def directions(bands):
+            windows, _ = bench.schedule(bands, LEVELS)
+            return {band: [w[1] for w in windows if w[0] == band] for band in bands}
+        split = {**directions(bench.GROUPS[0]), **directions(bench.GROUPS[1])}
+        self.assertEqual(directions(bench.ORDER), split)
+        self.assertNotEqual(directions(bench.BANDS), split)
 
     def test_three_periods_at_slow_corner(self):
         # ss_hot runs about 0.8 of typical; band 0 at zero control is the slowest point
