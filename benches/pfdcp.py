@@ -8,6 +8,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import sys
 import time
 
@@ -24,6 +25,7 @@ REF_DELAY = 1.5e-9
 EDGE = 25e-12
 TRIM_NOMINAL = 17
 CURVE_TRIMS = (17, 0, 63)
+LOCKED_TRIMS = (0, 17, 63)
 CURVE_PULSE = 1e-9
 WINDOW_MARGIN = 0.15
 SWEEP_OFFSETS_PS = (-20, -15, -10, -5, 0, 5, 10, 15, 20)
@@ -34,6 +36,11 @@ SEARCH_OFFSETS_PS = (-16, -6, 6, 16)
 WIDE_OFFSETS_PS = (40, 80, 160)
 MAX_STEPS = ("5p", "2p", "1p")
 DETECTOR_VECTORS = ("v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(phok)")
+# Each control source has 100 Ohm in series, which stops a step of it collapsing at ff_cold.
+# The locked points hold VCTRL still, so they use 10 Ohm: at 142 uA, 100 Ohm would set the UP
+# and DN pulses 28 mV apart on VCTRL, where either source may be near triode.
+STEP_SOURCE_OHMS = 100
+LOCKED_SOURCE_OHMS = 10
 WORKERS = 2
 
 
@@ -138,6 +145,23 @@ def phase_window(offsets, flags):
     return result[0], result[1]
 
 
+def worst_of_trims(results):
+    """The worst of {trim: (percent, vctrl)}; returns (percent, vctrl, trim)."""
+    if not results:
+        raise MeasurementError("no trim results")
+    checked = {}
+    for trim, pair in results.items():
+        try:
+            percent, vctrl = (float(x) for x in pair)
+        except (TypeError, ValueError) as exc:
+            raise MeasurementError(f"garbled result at TRIM {trim}: {pair!r}") from exc
+        if not (np.isfinite(percent) and np.isfinite(vctrl)) or percent < 0:
+            raise MeasurementError(f"garbled result at TRIM {trim}: {pair!r}")
+        checked[trim] = (percent, vctrl)
+    trim = max(checked, key=lambda k: checked[k][0])
+    return checked[trim][0], checked[trim][1], trim
+
+
 def worst_magnitude(values):
     """Largest magnitude of a list of figures and its index."""
     values = np.asarray(values, dtype=float)
@@ -189,10 +213,11 @@ def logic(name, node, value, vdd):
 
 
 def bench_deck(corner, folder, title, offsets_ps, trim, vctrl, vint=None, up2=None, dn2=None,
-               netlist=None, vectors=DETECTOR_VECTORS, grid="2p", max_step="5p"):
+               netlist=None, vectors=DETECTOR_VECTORS, grid="2p", max_step="5p",
+               source_ohms=STEP_SOURCE_OHMS):
     """PFD driving the pump, REF and DIV through 1 kOhm; cycle n has DIV offset offsets_ps[n].
     vctrl is a number or a PWL text for the source that holds VCTRL; VINT follows it unless
-    vint is given."""
+    vint is given. The bias block feeds both blocks."""
     vdd = corner.vdd
     include = corner.include_lines(folder)
     if netlist is not None:
@@ -211,12 +236,16 @@ def bench_deck(corner, folder, title, offsets_ps, trim, vctrl, vint=None, up2=No
         lines.append(logic(f"trim{k}", f"trim{k}", vdd * ((trim >> k) & 1), vdd).strip())
     lines.append(logic("up2", "up2", up2 or 0, vdd).strip())
     lines.append(logic("dn2", "dn2", dn2 or 0, vdd).strip())
-    lines += ["* bias currents stand in for the bias block",
-              "Vddb vddb 0 {vdd}".format(vdd=vdd),
-              "Iibn vddb ibn 10u", "Iibp ibp 0 10u", f"Vmid vmid 0 {vdd / 2}",
-              "* 100 Ohm in each control source stops the step collapsing at ff_cold",
-              f"Vct vctrl_src 0 {vctrl}", "Rct vctrl_src vctrl 100",
-              f"Vint vint_src 0 {vctrl if vint is None else vint}", "Rint vint_src vint 100",
+    lines += ["* bias block, enabled from the start, with the V-to-I input diode on IRING",
+              f"Vddb vddb 0 {vdd}",
+              "Xbias vddb 0 vddb ibn ibp iring vmid bias",
+              "Nvi iring iring 0 0 nmos_lvt nfin=4 l=40n",
+              "Cwibn ibn 0 {0.5f*wire}", "Cwibp ibp 0 {0.5f*wire}",
+              "Cwiring iring 0 {0.5f*wire}", "Cwvmid vmid 0 {0.5f*wire}",
+              "* control voltages",
+              f"Vct vctrl_src 0 {vctrl}", f"Rct vctrl_src vctrl {source_ohms}",
+              f"Vint vint_src 0 {vctrl if vint is None else vint}",
+              f"Rint vint_src vint {source_ohms}",
               "Xpfd vddp 0 ref div en up upb dn dnb phok pfd",
               "Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp vmid vctrl vint cp",
               "* top-level wire loads and the logic input on PHOK",
@@ -337,12 +366,12 @@ def run_curves(corner, folder, trim, coarse):
     return result
 
 
-def run_tracking(corner, folder, vctrl):
-    """UP and DN currents at TRIM 17 locked at one control voltage (VCTRL = VINT)."""
+def run_tracking(corner, folder, vctrl, trim):
+    """UP and DN currents locked at one control voltage (VCTRL = VINT)."""
     pulse_ps = CURVE_PULSE * 1e12
     offsets = [0, 0, -pulse_ps, pulse_ps]
-    data = simulate(corner, folder, "tracking", offsets, TRIM_NOMINAL, vctrl,
-                    vectors=("v(up)",), grid="10p")
+    data = simulate(corner, folder, "tracking", offsets, trim, vctrl,
+                    vectors=("v(up)",), grid="10p", source_ohms=LOCKED_SOURCE_OHMS)
     charge = cycle_charges(data[:, 0], data[:, 1], np.arange(len(offsets) + 1) * T_REF)
     return (vctrl, *pulse_currents(charge, 1))
 
@@ -437,15 +466,16 @@ def run_seed(corner, folder, seed):
 # ----------------------------------------------------------------------------------------------
 
 def write_curves(path, curves, tracking, vdd):
-    """Kick curves (VINT at mid supply) for every trim, then the locked points at TRIM 17."""
+    """Kick curves (VINT at mid supply) for every trim, then the locked points of every trim."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["trim", "vint_v", "vctrl_v", "up_ua", "dn_ua"])
         for trim in CURVE_TRIMS:
             for v, up, dn in curves[trim]["rows"]:
                 writer.writerow([trim, f"{vdd / 2:.4f}", f"{v:.4f}", f"{up * 1e6:.4f}", f"{dn * 1e6:.4f}"])
-        for v, up, dn in tracking:
-            writer.writerow([TRIM_NOMINAL, f"{v:.4f}", f"{v:.4f}", f"{up * 1e6:.4f}", f"{dn * 1e6:.4f}"])
+        for trim in LOCKED_TRIMS:
+            for v, up, dn in tracking[trim]:
+                writer.writerow([trim, f"{v:.4f}", f"{v:.4f}", f"{up * 1e6:.4f}", f"{dn * 1e6:.4f}"])
 
 
 def write_charge(path, detector):
@@ -489,22 +519,28 @@ def main(argv=None):
     jobs = {"detector": (run_detector, folder / "detector")}
     for trim in CURVE_TRIMS:
         jobs[f"curves{trim}"] = (run_curves, folder / f"curves_trim{trim}", trim, trim == TRIM_NOMINAL)
-    for k, v in enumerate(window_points(corner.vdd)):
-        jobs[f"tracking{k}"] = (run_tracking, folder / f"tracking{k}", v)
+    points = window_points(corner.vdd)
+    for trim in LOCKED_TRIMS:
+        for k, v in enumerate(points):
+            jobs[f"tracking{trim}_{k}"] = (run_tracking, folder / f"tracking_trim{trim}_{k}", v, trim)
     for seed in SEEDS[:args.seeds]:
         jobs[f"seed{seed}"] = (run_seed, folder / f"seed{seed}", seed)
     results = run_jobs(corner, jobs)
 
     detector = results["detector"]
     curves = {trim: results[f"curves{trim}"] for trim in CURVE_TRIMS}
-    tracking = [results[f"tracking{k}"] for k in range(len(window_points(corner.vdd)))]
+    tracking = {trim: [results[f"tracking{trim}_{k}"] for k in range(len(points))]
+                for trim in LOCKED_TRIMS}
     static = [results[f"seed{seed}"] for seed in SEEDS[:args.seeds]]
 
     vdd = corner.vdd
     write_curves(folder / "pump_curves.csv", curves, tracking, vdd)
     write_charge(folder / "charge_vs_offset.csv", detector)
-    v, up, dn = (np.array(column) for column in zip(*tracking))
-    mismatch, at = worst_mismatch_pct(v, up, dn, WINDOW_MARGIN, vdd - WINDOW_MARGIN)
+    locked = {}
+    for trim in LOCKED_TRIMS:
+        v, up, dn = (np.array(column) for column in zip(*tracking[trim]))
+        locked[trim] = worst_mismatch_pct(v, up, dn, WINDOW_MARGIN, vdd - WINDOW_MARGIN)
+    mismatch, at, at_trim = worst_of_trims(locked)
     kv, kup, kdn = (np.array(column) for column in zip(*curves[TRIM_NOMINAL]["rows"]))
     kick, _ = worst_mismatch_pct(kv, kup, kdn, WINDOW_MARGIN, vdd - WINDOW_MARGIN)
     icp = float(np.interp(vdd / 2, kv, (kup + kdn) / 2))
@@ -516,6 +552,7 @@ def main(argv=None):
 
     figures = {
         "up_down_mismatch_pct": mismatch,
+        **{f"up_down_mismatch_trim{trim}_pct": locked[trim][0] for trim in LOCKED_TRIMS},
         "kick_mismatch_pct": kick,
         "icp_ua": icp * 1e6,
         "icp_trim0_ua": spread[0] * 1e6,
@@ -533,8 +570,10 @@ def main(argv=None):
         "pfd_power_uw": detector["pfd_power_uw"],
         "cp_power_uw": detector["cp_power_uw"],
     }
-    print(f"# pfdcp at {corner.name}: mismatch worst at {at:.3f} V, static phase error worst "
-          f"at seed {SEEDS[index] if index >= 0 else '-'}, {time.time() - started:.0f} s")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# pfdcp at {corner.name}: mismatch worst at TRIM {at_trim}, {at:.3f} V, static phase "
+          f"error worst at seed {SEEDS[index] if index >= 0 else '-'}, {time.time() - started:.0f} s "
+          f"wall, {children.ru_utime + children.ru_stime:.0f} s simulator CPU")
     for seed, value in zip(SEEDS, static):
         print(f"# seed {seed}: {value:+.2f} ps")
     bench.print_figures(figures, digits=4)

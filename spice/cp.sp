@@ -44,68 +44,74 @@ Noff5 dacg5 trimb5 VSS VSS nmos_lvt nfin=1 l=20n
 * UP reference, a quarter of the source. The always-on device repeats the
 * steering switch drop, so that the reference sees about the source's drain
 * voltage at mid supply.
-Npu pu_d pu VDD VDD pmos_rvt nfin=8 l=40n ; a quarter of 16 x 2 fins
-Npurep pu VSS pu_d VDD pmos_slvt nfin=4 l=20n ; a quarter of the switch
+Npu pu_d pu VDD VDD pmos_rvt nfin=32 l=40n ; a quarter of 16 x 8 fins
+Npurep pu VSS pu_d VDD pmos_slvt nfin=6 l=20n ; a quarter of the switch
 
 * UP source, 16 devices against mismatch
-Nup0 up_x pu VDD VDD pmos_rvt nfin=2 l=40n ; 1.6 uA a fin at TRIM 17
-Nup1 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup2 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup3 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup4 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup5 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup6 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup7 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup8 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup9 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup10 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup11 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup12 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup13 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup14 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
-Nup15 up_x pu VDD VDD pmos_rvt nfin=2 l=40n
+Nup0 up_x pu VDD VDD pmos_rvt nfin=8 l=40n ; 1.1 uA a fin at TRIM 63, for headroom at VCTRL 0.55 V
+Nup1 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup2 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup3 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup4 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup5 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup6 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup7 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup8 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup9 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup10 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup11 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup12 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup13 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup14 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup15 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
 
 * DN source, gate from the servo
-Ndn0 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n ; 3.1 uA at TRIM 17
-Ndn1 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn2 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn3 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn4 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn5 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn6 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn7 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn8 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn9 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn10 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn11 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn12 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn13 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn14 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
-Ndn15 dn_y vbn VSS VSS nmos_rvt nfin=1 l=40n
+Ndn0 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n ; 142 uA with 0.1 V across at VCTRL 0.15 V
+Ndn1 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn2 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn3 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn4 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn5 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn6 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn7 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn8 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn9 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn10 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn11 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn12 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn13 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn14 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn15 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
 
 * steering switches, output or idle
-Nupo VCTRL UPB up_x VDD pmos_slvt nfin=16 l=20n ; 20 mV at 50 uA, VCTRL 0.55 V
-Nupi vrep UP up_x VDD pmos_slvt nfin=16 l=20n
-Ndno VCTRL DN dn_y VSS nmos_lvt nfin=8 l=20n ; 40 mV at 50 uA, VCTRL 0.15 V
-Ndni vrep DNB dn_y VSS nmos_lvt nfin=8 l=20n
+Nupo VCTRL UPB up_x VDD pmos_slvt nfin=24 l=20n ; 40 mV at 142 uA, VCTRL 0.55 V
+Nupi vrep UP up_x VDD pmos_slvt nfin=24 l=20n
+Ndno VCTRL DN dn_y VSS nmos_slvt nfin=16 l=20n ; 51 mV at 142 uA, VCTRL 0.15 V
+Ndni vrep DNB dn_y VSS nmos_slvt nfin=16 l=20n
 
 * Replica servo. It holds the idle node at VINT by moving the DN gate, so the
 * DN current equals the UP current at the control voltage whatever the
 * mismatch of the two sources. It follows VINT rather than VCTRL, so that the
 * kick of a relock does not wind it up. Each input is four devices, because
 * the servo offset sets most of the static phase error with mismatch.
-* NMOS pair for the top of the window.
+* NMOS pair for the top of the window. Its output is folded through mirrors
+* like the PMOS pair's, so that the DN gate can go below the pair's tail,
+* which the strong DN source needs at TRIM 0 near the top of the window.
 Nna0 na vrep ntail VSS nmos_lvt nfin=1 l=40n
 Nna1 na vrep ntail VSS nmos_lvt nfin=1 l=40n
 Nna2 na vrep ntail VSS nmos_lvt nfin=1 l=40n
 Nna3 na vrep ntail VSS nmos_lvt nfin=1 l=40n
-Nnb0 vbn VINT ntail VSS nmos_lvt nfin=1 l=40n
-Nnb1 vbn VINT ntail VSS nmos_lvt nfin=1 l=40n
-Nnb2 vbn VINT ntail VSS nmos_lvt nfin=1 l=40n
-Nnb3 vbn VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb0 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb1 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb2 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb3 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
 Nntail ntail IBN VSS VSS nmos_lvt nfin=1 l=80n ; 0.5 uA
 Nnla na na VDD VDD pmos_lvt nfin=1 l=40n
 Nnlb vbn na VDD VDD pmos_lvt nfin=1 l=40n
+Nnlc nb nb VDD VDD pmos_lvt nfin=1 l=40n
+Nnlo nz nb VDD VDD pmos_lvt nfin=1 l=40n
+Nnz nz nz VSS VSS nmos_slvt nfin=1 l=40n
+Nnzo vbn nz VSS VSS nmos_slvt nfin=1 l=40n
 
 * PMOS pair for the bottom, folded through mirrors to the same output
 Npa0 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
@@ -125,11 +131,13 @@ Npz pz pz VDD VDD pmos_lvt nfin=1 l=40n
 Npzo vbn pz VDD VDD pmos_lvt nfin=1 l=40n
 
 * Servo compensation. The idle node capacitor holds the idle branch through
-* the few picoseconds when only one source is steered to VCTRL. The lag
-* network at the DN gate sets the servo crossover near 10 MHz.
-Crep vrep VSS {2p*cscale}
-Rz vbn vbn_z {8k*rscale}
-Cbn vbn_z VSS {6p*cscale}
+* the few picoseconds when only one source is steered to VCTRL, and at 4 pF
+* it moves only 36 mV in a 1 ns pulse at TRIM 63, which keeps the DN gate
+* still. The lag network at the DN gate keeps the servo stable from TRIM 0,
+* where it is slowest, to TRIM 63.
+Crep vrep VSS {4p*cscale}
+Rz vbn vbn_z {4k*rscale}
+Cbn vbn_z VSS {12p*cscale}
 
 * coarse pair into VINT, 8 uA
 Nup2p up2b UP2 VDD VDD pmos_lvt nfin=1 l=20n
@@ -174,4 +182,6 @@ Cw27 cdn VSS {0.15f*wire}
 Cw28 vbn_z VSS {0.15f*wire}
 Cw29 trimb5 VSS {0.15f*wire}
 Cw30 dacg5 VSS {0.15f*wire}
+Cw31 nb VSS {0.15f*wire}
+Cw32 nz VSS {0.15f*wire}
 .ends cp

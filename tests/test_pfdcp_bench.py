@@ -75,6 +75,21 @@ class WorstMismatchTest(Case):
             pfdcp.worst_mismatch_pct([0.3], [-1e-6], [-1e-6], 0.15, 0.55)
 
 
+class WorstOfTrimsTest(Case):
+    def test_known_worst_and_both_orders(self):
+        results = {0: (1.2, 0.55), 17: (0.4, 0.15), 63: (3.1, 0.35)}
+        self.assertEqual(pfdcp.worst_of_trims(results), (3.1, 0.35, 63))
+        reordered = {63: (0.4, 0.15), 17: (1.2, 0.55), 0: (3.1, 0.35)}
+        self.assertEqual(pfdcp.worst_of_trims(reordered), (3.1, 0.35, 0))
+        self.assertEqual(pfdcp.worst_of_trims({17: (2.0, 0.2), 0: (0.5, 0.5)}), (2.0, 0.2, 17))
+
+    def test_empty_or_garbled_fails(self):
+        for results in ({}, {0: (1.0,)}, {0: (np.nan, 0.3)}, {0: (1.0, 0.3), 17: ("x", 0.3)},
+                        {0: (-1.0, 0.3)}, {0: None}):
+            with self.assertRaises(MeasurementError):
+                pfdcp.worst_of_trims(results)
+
+
 class ZeroCrossingTest(Case):
     def test_linear_charge(self):
         offsets = np.array([-16.0, -6.0, 6.0, 16.0])
@@ -181,3 +196,31 @@ class MismatchNetlistTest(Case):
         self.assertIn("nfin=2 l=20n delvtrand=", text)
         self.assertIn("; keeper", text)
         self.assertNotEqual(self.draws(8)[0], values)
+
+
+class DeckTest(Case):
+    def deck(self, trim, **options):
+        with tempfile.TemporaryDirectory() as folder:
+            corner = pfdcp.spice.Corner("tt")
+            text, _ = pfdcp.bench_deck(corner, folder, "test", [0, 0], trim, 0.35, **options)
+        return text
+
+    def trim_levels(self, text):
+        levels = {}
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].startswith("Vtrim"):
+                levels[int(words[0][5:])] = float(words[3])
+        return levels
+
+    def test_six_trim_bits_least_significant_first(self):
+        self.assertEqual(self.trim_levels(self.deck(32)), {0: 0, 1: 0, 2: 0, 3: 0, 4: 0, 5: 0.7})
+        self.assertEqual(self.trim_levels(self.deck(1)), {0: 0.7, 1: 0, 2: 0, 3: 0, 4: 0, 5: 0})
+        self.assertEqual(set(self.trim_levels(self.deck(63)).values()), {0.7})
+
+    def test_bias_block_feeds_pump_and_sources_take_their_resistance(self):
+        text = self.deck(17, source_ohms=10)
+        self.assertIn("Xbias vddb 0 vddb ibn ibp iring vmid bias", text)
+        self.assertIn("trim4 trim5 ibn ibp vmid vctrl vint cp", text)
+        self.assertIn("Rct vctrl_src vctrl 10\n", text)
+        self.assertNotIn("Iibn", text)
