@@ -300,14 +300,13 @@ def bandwidth_margin(icp, kvco, r, c1, c2, n, t_ref):
 
 
 def locked_gains(params, band, trim, vctrl):
-    """Pump current at TRIM and VCTRL (mean of UP and DN), and the band's slope at VCTRL."""
+    """Pump current at TRIM and VCTRL (mean of UP and DN, piecewise linear in TRIM through the
+    TRIM 0, 17 and 63 tables, as the model has it), and the band's slope at VCTRL."""
     grid = params["pump_grid_v"]
-    share = trim / 63
     currents = []
     for side in ("up", "dn"):
-        low = np.interp(vctrl, grid, params[f"{side}_trim00_a"])
-        high = np.interp(vctrl, grid, params[f"{side}_trim63_a"])
-        currents.append(low + (high - low) * share)
+        tables = [np.interp(vctrl, grid, params[f"{side}_trim{t:02d}_a"]) for t in (0, 17, 63)]
+        currents.append(np.interp(trim, (0, 17, 63), tables))
     icp = float(np.mean(currents))
 
     vgrid = params["vctrl_grid_v"]

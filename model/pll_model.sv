@@ -445,24 +445,34 @@ module pll_model (
         return f > STOPPED_HZ ? f : 0.0;
     endfunction
 
+    // Main pump current of one side at TRIM, piecewise linear through the TRIM 0, 17 and 63
+    // tables. A straight line from 0 to 63 misses TRIM 17 by up to a quarter near the window
+    // edges, where the wide DAC setting runs out of headroom first.
+    function automatic real trim_current(input real v, input int at00, input int at17, input int at63);
+        real low;
+        real high;
+        if (trim_q <= 17) begin
+            low  = interpolate(v, pump_grid_at, at00, pump_points);
+            high = interpolate(v, pump_grid_at, at17, pump_points);
+            return low + (high - low) * trim_q / 17.0;
+        end
+        low  = interpolate(v, pump_grid_at, at17, pump_points);
+        high = interpolate(v, pump_grid_at, at63, pump_points);
+        return low + (high - low) * (trim_q - 17) / 46.0;
+    endfunction
+
     // A source pushing past its own rail has no headroom left, so it gives no current there
     function automatic real main_current(input real v);
         real up;
         real dn;
-        real t;
         if (!bias_q)
             return 0.0;
-        t = trim_q / 63.0;
         up = 0.0;
         dn = 0.0;
-        if (up_q && v < vdd) begin
-            up = interpolate(v, pump_grid_at, up00_at, pump_points);
-            up = up + (interpolate(v, pump_grid_at, up63_at, pump_points) - up) * t;
-        end
-        if (dn_q && v > 0.0) begin
-            dn = interpolate(v, pump_grid_at, dn00_at, pump_points);
-            dn = dn + (interpolate(v, pump_grid_at, dn63_at, pump_points) - dn) * t;
-        end
+        if (up_q && v < vdd)
+            up = trim_current(v, up00_at, up17_at, up63_at);
+        if (dn_q && v > 0.0)
+            dn = trim_current(v, dn00_at, dn17_at, dn63_at);
         return (up - dn) * pump_scale_q;
     endfunction
 

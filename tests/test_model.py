@@ -95,14 +95,20 @@ def table_params():
     params["dn_trim00_a"] = np.full(8, 18e-6)
     params["up_trim63_a"] = np.full(8, 142e-6)
     params["dn_trim63_a"] = np.full(8, 144e-6)
+    params["up_trim17_a"] = np.full(8, 48e-6)
+    params["dn_trim17_a"] = np.full(8, 52e-6)
     return params
 
 
 class LockedGains(unittest.TestCase):
     def test_pump_current_and_slope(self):
-        icp, kvco = bench.locked_gains(table_params(), 5, 21, 0.35)
-        self.assertAlmostEqual(icp * 1e6, (16 + 126 / 3 + 18 + 126 / 3) / 2, places=6)
+        icp, kvco = bench.locked_gains(table_params(), 5, 40, 0.35)
+        self.assertAlmostEqual(icp * 1e6, (48 + 94 / 2 + 52 + 92 / 2) / 2, places=6)
         self.assertAlmostEqual(kvco / 1e9, 2.0, places=6)
+
+    def test_pump_current_below_trim_17(self):
+        icp, _ = bench.locked_gains(table_params(), 5, 4, 0.35)
+        self.assertAlmostEqual(icp * 1e6, (16 + 32 * 4 / 17 + 18 + 34 * 4 / 17) / 2, places=6)
 
 
 def record_text(errors, start_edge=500, steps=(), lock_edges=(), assertions=(), freq=(), end=True,
