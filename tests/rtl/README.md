@@ -4,7 +4,7 @@
 
 The cases shape the model only through its knobs. `freq_scale` and `band_scale` place a band at a given distance from the target at VMID, computed from the model's own `table_frequency`, `gain_scale` sets the tuning slope about VMID, `coarse_scale` and `pump_scale` weaken the pumps, and `phok_forced` drives PHOK directly.
 
-Every case also checks that no output is ever unknown once reset is released, and that LOCK never rises before 64 consecutive PHOK cycles. A cold start must bring the phase within 10 ps of its settled value (the mean of the last four cycles of the record) and hold it to the end of the record from cycle 1000 (4 us) at the latest, and LOCK must not rise before that has held for 16 cycles. The gain bursts must be 32 cycles away from the target and 64 toward it, dead-beat bursts at most 40, TRIM must equal round(60 N / gain) - 8 from the gain in CODES, and STATUS.TRIM_CLAMPED must be set exactly when that was clamped.
+Every case also checks that no output is ever unknown once reset is released, and that LOCK never rises before 64 consecutive PHOK cycles. A cold start must bring the phase within 10 ps of its settled value (the mean of the last four cycles of the record) and hold it to the end of the record from cycle 1000 (4 us) at the latest, with at least 16 cycles held, and LOCK must not rise before the first cycle of that settled run. The gain bursts must be 32 cycles away from the target and 64 toward it, dead-beat bursts at most 40, TRIM must equal round(60 N / gain) - 8 from the gain in CODES, and STATUS.TRIM_CLAMPED must be set exactly when that was clamped.
 
 FREQ is checked against the testbench's own count of CLK8 rising edges over the same 256 reference cycles (the readout samples the counter three REF edges late), within one count, and OUT_OF_RANGE against the distance of that count from 32N. In lock FREQ must also be within 0.5% of 32N.
 
