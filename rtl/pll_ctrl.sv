@@ -4,7 +4,7 @@
 // detector and readout, CLK8 runs the Gray counters and the REF watchdog, and
 // PCLK runs the registers, so the bus never depends on REF. BIAS_EN follows
 // reset release directly, which starts the ring and CLK8 even with REF absent.
-// Only rst_n resets the configuration; presetn holds the bus interface idle.
+// Only rst_n resets the configuration, and presetn just holds the bus idle.
 module pll_ctrl #(
     parameter logic [4:0]  DIV_RESET    = 5'd20,
     parameter logic [13:0] FORCE_RESET  = 14'd0,
