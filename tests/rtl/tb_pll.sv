@@ -362,7 +362,7 @@ module tb_pll;
     // -1 when that holds for fewer than 16 cycles or an edge is missing
     real errors_ps[$];
 
-    task automatic phase_settle(output int settle_cycle, output real settled);
+    task automatic phase_settle(output int settle_cycle, output real settled, output real settle_time);
         real error;
         real nearest;
         int  j;
@@ -371,10 +371,12 @@ module tb_pll;
         int  size;
         settle_cycle = -1;
         settled = 0.0;
+        settle_time = -1.0;
         errors_ps.delete();
         j = 0;
         first = -1;
-        for (int i = 0; i < ref_times.size(); i++) begin
+        // A REF edge within half a period of now may still get its DIV edge
+        for (int i = 0; i < ref_times.size() && ref_times[i] + 2.0 < $realtime; i++) begin
             nearest = 1.0e9;
             while (j < div_times.size() && div_times[j] < ref_times[i] - 2.0) j++;
             for (int k = j; k < div_times.size() && div_times[k] <= ref_times[i] + 2.0; k++)
@@ -382,7 +384,7 @@ module tb_pll;
                     nearest = div_times[k] - ref_times[i];
             if (nearest > 2.0) begin
                 if (first >= 0) begin
-                    fail($sformatf("no DIV edge within half a period of REF edge %0d after hand-off", i));
+                    fail($sformatf("no DIV edge within half a period of REF edge %0d of the record", i));
                     return;
                 end
             end else begin
@@ -404,6 +406,7 @@ module tb_pll;
         end
         if (size - (last_off + 1) < 16) return;
         settle_cycle = handoff_cycle + 1 + first + last_off + 1;
+        settle_time  = ref_times[first + last_off + 1];
     endtask
 
     // Codes against the stored gain, readout against the count and 32N
@@ -461,6 +464,7 @@ module tb_pll;
         bit ok;
         int settle_cycle;
         real settled;
+        real settle_time;
         start();
         wait_lock(2000, ok);
         if (!ok) begin
@@ -471,7 +475,7 @@ module tb_pll;
             fail($sformatf("band %0d, expected %0d", band, expected_band));
         check_bursts();
         check_locked_codes(n);
-        phase_settle(settle_cycle, settled);
+        phase_settle(settle_cycle, settled, settle_time);
         $display("  cold start at N = %0d: hand-off at cycle %0d, phase settled (%.2f ps) from cycle %0d (%.2f us), LOCK at cycle %0d, %0d bursts",
                  n, handoff_cycle, settled, settle_cycle, settle_cycle * 0.004, lock_cycle, bursts.size());
         if (settle_cycle < 0) fail("phase never settled");
@@ -555,6 +559,11 @@ module tb_pll;
         int presets_before;
         int dropped;
         int relocked;
+        int settle_cycle;
+        real settled;
+        real settle_time;
+        real step_time;
+        real relock_time;
         logic [31:0] status;
         bit error;
         start();
@@ -573,6 +582,12 @@ module tb_pll;
         worst_window = 0;
         ref_delay = 2;
         wait_cycles(1);
+        step_time = $realtime;
+
+        // The record restarts once the error is inside half a period again
+        wait_cycles(2);
+        ref_times.delete();
+        div_times.delete();
         dropped = -1;
         for (int i = 0; i < 20 && dropped < 0; i++) begin
             @(posedge ref_clk);
@@ -582,10 +597,20 @@ module tb_pll;
         if (!lol) fail("LOL not set");
         relocked = cycles;
         wait_lock(1000, ok);
+        relock_time = $realtime;
         if (!ok) fail("no relock");
         else $display("  relock from 2 ns at N = %0d: LOCK back after %0d reference cycles, windows up to %0d half-counts off",
                       n_value, cycles - relocked, worst_window);
         wait_cycles(500);
+
+        // LOCK again only once the phase has settled after the step
+        phase_settle(settle_cycle, settled, settle_time);
+        if (settle_time < 0.0) fail("phase never settled after the step");
+        else begin
+            $display("  phase settled (%.2f ps) %.0f ns after the step, LOCK back %.0f ns after it",
+                     settled, settle_time - step_time, relock_time - step_time);
+            if (relock_time < settle_time) fail("LOCK back before the phase had settled");
+        end
         if (presets != presets_before) fail("2 ns step started a recalibration");
         if (band != held_band) fail("band changed");
         if (!lock) fail("LOCK lost after relock");

@@ -19,7 +19,7 @@ FREQ is checked against the testbench's own count of CLK8 rising edges over the 
 | cal_fail_band0 | 16 | band 0 is 35% above the target: CAL_FAIL at band 0 |
 | cal_fail_no_gain | 20 | the ring does not tune (`gain_scale` 0): CAL_FAIL after the gain window |
 | search_within_one | 20 | band 5 sits 0.25% above the target, within one count, and both gain bursts still run and set TRIM |
-| relock_2ns, relock_2ns_n24 | 20, 24 | a 2 ns REF step a few cycles before a window ends drops LOCK and sets LOL, with no recalibration and the band kept; LOCK returns, and a write clears LOL |
+| relock_2ns, relock_2ns_n24 | 20, 24 | a 2 ns REF step a few cycles before a window ends drops LOCK and sets LOL, with no recalibration and the band kept; LOCK returns, not before the phase has settled again, and a write clears LOL |
 | stuck_off | 20 | after hand-off the loop is held 1.5 counts off with no pump; recalibration starts 256 cycles after hand-off |
 | ref_stop | 20 | REF stops in lock: REF_STOP rises, LOCK clears, LOL sets, FREQ and the range flag are invalid and the coarse pump is off, all with no REF edge; after REF returns the loop recalibrates and relocks, and LOL stays set |
 | ref_absent | 20 | REF is absent from reset: BIAS_EN rises at reset release, CLK8 runs only then, REF_STOP rises and reads back; the loop locks once REF starts |
