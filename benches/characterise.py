@@ -147,7 +147,13 @@ LEVEL_SETTLE = 0.4e-9
 # The control ramps up and back down in each band, and the two sweeps are averaged, which
 # cancels the lag of the V-to-I converter to first order.
 RAMP = 3e-9
-RING_NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
+# Numerics tried in turn: start, method, maximum step. A run that still stalls starts from zero
+# supplies as the ring bench does, which adds the bias start-up to the run.
+RING_NUMERICS = (("op", "trap", "3p"), ("ramp", "trap", "3p"), ("ramp", "trap", "2p"),
+                 ("ramp", "gear", "2p"))
+T_ENABLE = 2e-9
+T_BIAS = 52e-9
+SUPPLY_RAMP = 50e-12
 RING_SUPPLIES = ("bias", "v2i", "ring", "vcobuf", "loads")
 RING_VECTORS = ("v(CLKOUT)", "v(VCTRL)", "v(VSN)", "v(RING)", "v(OUTA)")
 LONG_DWELL = 3
@@ -164,11 +170,10 @@ def dwell(band, stretch=1):
     return stretch * DWELL_PERIODS / (low * (high / low) ** (band / 15))
 
 
-def ring_schedule(bands, vdd, stretch=1):
-    """Per band: (band, start, dwell at 0 V, ramp up, dwell at vdd, ramp down) as times; the
-    control is at 0 V when each band is switched in."""
+def ring_schedule(bands, vdd, stretch=1, t=0.2e-9):
+    """Per band from time t on: (band, start, dwell at 0 V, ramp up, dwell at vdd, ramp down) as
+    times; the control is at 0 V when each band is switched in."""
     plan = []
-    t = 0.2e-9
     for band in bands:
         hold = dwell(band, stretch)
         low_end = t + BAND_SETTLE + hold
@@ -187,16 +192,24 @@ def pwl(points):
 
 
 def ring_deck(corner, folder, bands, stretch=1, numerics=RING_NUMERICS[0]):
+    start, method, max_step = numerics
     vdd = corner.vdd
-    plan, t_stop = ring_schedule(bands, vdd, stretch)
+    from_zero = start == "ramp"
+    plan, t_stop = ring_schedule(bands, vdd, stretch, T_BIAS if from_zero else 0.2e-9)
+    rail = pwl([(0.0, 0.0), (SUPPLY_RAMP, vdd)]) if from_zero else vdd
+    enable = pwl([(0.0, 0.0), (T_ENABLE, 0.0), (T_ENABLE + EDGE, vdd)]) if from_zero else vdd
     control = [(0.0, 0.0)]
     for step in plan:
         control += [(step["up"][0], 0.0), (step["up"][1], vdd), (step["down"][0], vdd),
                     (step["down"][1], 0.0)]
     lines = [f"* ring characterisation, bands {' '.join(str(b) for b in bands)}",
              corner.include_lines(folder).rstrip()]
+    # The loads' supply rises after the operating point, because at -40 C the operating point
+    # of their TSPC nets fails unless every node carries a shunt of 100 GOhm or less, and such a
+    # shunt on the ring reference's 13 MOhm filter node runs the ring 0.2% to 0.4% fast.
     for name in RING_SUPPLIES:
-        lines.append(f"V{name} vdd_{name} 0 {vdd}")
+        supply = pwl([(0.0, 0.0), (SUPPLY_RAMP, vdd)]) if name == "loads" else rail
+        lines.append(f"V{name} vdd_{name} 0 {supply}")
     lines += ["",
               "* blocks under test",
               "Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
@@ -216,10 +229,10 @@ def ring_deck(corner, folder, bands, stretch=1, numerics=RING_NUMERICS[0]):
               "",
               "* the pump's reference diodes on IBN and IBP",
               "Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n",
-              "Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n",
+              "Nibp IBP IBP vdd_bias vdd_bias pmos_lvt nfin=2 l=100n",
               "",
               "* logic inputs through 1 kOhm",
-              f"Ven en_drive 0 {vdd}",
+              f"Ven en_drive 0 {enable}",
               "Ren en_drive BIAS_EN 1k"]
     for bit in range(4):
         points = [(0.0, vdd * ((plan[0]["band"] >> bit) & 1))]
@@ -240,9 +253,9 @@ def ring_deck(corner, folder, bands, stretch=1, numerics=RING_NUMERICS[0]):
     # The operating point holds the ring in a set state, so it starts at once and the bias
     # starts settled, which saves the 50 ns start-up of a run from zero supplies.
     lines += ["", f".ic v(RING)=0 v(xring.n1)={vdd} v(xring.n2)=0",
-              f".options method={numerics[0]} rshunt=1e12",
+              f".options method={method} rshunt=1e12",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {t_stop:.6e} 0 {numerics[1]}",
+              f"tran 1p {t_stop:.6e} 0 {max_step}{' uic' if from_zero else ''}",
               "wrdata ring.txt " + " ".join(RING_VECTORS),
               "echo ANALYSIS_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n", plan, t_stop
@@ -346,9 +359,9 @@ def ring_group(corner, folder, bands, grid, stretch=1):
     """Curves of a group of bands from one run; bands whose dwells were too short for them are
     run again once with longer dwells."""
     folder = pathlib.Path(folder)
-    _, plan, t_stop = ring_deck(corner, folder, bands, stretch)
-    spice.run_ladder(lambda numerics: ring_deck(corner, folder, bands, stretch, numerics)[0],
-                     RING_NUMERICS, folder, "ring")
+    numerics = spice.run_ladder(lambda numerics: ring_deck(corner, folder, bands, stretch, numerics)[0],
+                                RING_NUMERICS, folder, "ring")
+    _, plan, t_stop = ring_deck(corner, folder, bands, stretch, numerics)
     data = spice.read_table(folder / "ring.txt", len(RING_VECTORS))
     if data[-1, 0] < t_stop * (1 - 1e-6):
         raise spice.SimulationError(f"{folder}: data end at {data[-1, 0]:.6g} s, before {t_stop:.6g} s")
@@ -386,18 +399,18 @@ PUMP_VECTORS = ("i(Vct)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(phok)")
 
 
 def pump_schedule(grid, detector):
-    """DIV offsets (s) of each cycle and the VCTRL steps: an aligned cycle, a DN pulse and an UP
-    pulse at each grid point; with `detector`, then two aligned cycles and the phase window's
-    offsets at mid grid."""
+    """DIV offsets (s) of each cycle and the VCTRL steps. The curves take an aligned cycle, then
+    a DN pulse and an UP pulse at each grid point. The detector takes three aligned cycles and
+    then the phase window's offsets, late and early in turn, at mid grid."""
+    if detector:
+        offsets = [0.0, 0.0, 0.0]
+        for o in PHOK_OFFSETS_PS:
+            offsets += [o * 1e-12, -o * 1e-12]
+        return offsets, [(0.0, float(grid[len(grid) // 2]))]
     offsets, steps = [0.0], []
     for v in grid:
         steps.append((len(offsets) * T_CYCLE, float(v)))
         offsets += [-PULSE, PULSE]
-    if detector:
-        steps.append((len(offsets) * T_CYCLE, float(grid[len(grid) // 2])))
-        offsets += [0.0, 0.0]
-        for o in PHOK_OFFSETS_PS:
-            offsets += [o * 1e-12, -o * 1e-12]
     return offsets, steps
 
 
@@ -420,7 +433,7 @@ def pump_deck(corner, folder, trim, grid, vint, detector, max_step=PUMP_NUMERICS
         control += [(t + 50e-12, control[-1][1]), (t + 150e-12, v)]
     codes = {f"trim{k}": (trim >> k) & 1 for k in range(TRIM_BITS)}
     codes |= {"up2": 0, "dn2": 0}
-    lines = [f"* pump and detector characterisation, TRIM {trim}",
+    lines = [f"* {'detector' if detector else 'pump'} characterisation, TRIM {trim}",
              corner.include_lines(folder).rstrip(),
              f"Vddb vddb 0 {vdd}", f"Vddp vddp 0 {vdd}", f"Vddc vddc 0 {vdd}",
              f"Vref refsrc 0 {pwl(clock_points(ref, vdd))}", "Rref refsrc ref 1k",
@@ -541,28 +554,28 @@ def read_sweep(path):
 
 
 def pump_run(corner, folder, trim, detector):
-    """Pump curves at one trim; with `detector` also the coarse pair, the reset and the window."""
+    """Pump curves at one trim, or with `detector` the reset, the phase window and the coarse pair."""
     folder = pathlib.Path(folder)
     grid = pump_grid(corner.vdd)
     vint = corner.vdd / 2
     _, offsets, t_stop = pump_deck(corner, folder, trim, grid, vint, detector)
+    title = "detector" if detector else f"pump_trim{trim}"
     spice.run_ladder(lambda step: pump_deck(corner, folder, trim, grid, vint, detector, step)[0],
-                     PUMP_NUMERICS, folder, f"pump_trim{trim}")
+                     PUMP_NUMERICS, folder, title)
     data = spice.read_table(folder / "pump.txt", len(PUMP_VECTORS))
     if data[-1, 0] < t_stop * (1 - 1e-6):
         raise spice.SimulationError(f"{folder}: data end at {data[-1, 0]:.6g} s, before {t_stop:.6g} s")
     t, current = data[:, 0], data[:, 1]
     up_on, dn_on = data[:, 2] - data[:, 3], data[:, 4] - data[:, 5]
-    up, dn = pulse_currents(t, current, up_on, dn_on, grid.size)
-    result = {"grid": grid, "up": up, "dn": dn}
-    if detector:
-        result["reset"], result["window"], result["window_sides"] = detector_figures(
-            t, up_on, dn_on, data[:, 6], corner.vdd, 2 * grid.size + 1)
-        vint_grid, up2 = read_sweep(folder / "coarse_up.txt")
-        _, dn2 = read_sweep(folder / "coarse_dn.txt")
-        _, off = read_sweep(folder / "coarse_off.txt")
-        result |= {"vint_grid": vint_grid, "up2": up2 - off, "dn2": off - dn2}
-    return result
+    if not detector:
+        up, dn = pulse_currents(t, current, up_on, dn_on, grid.size)
+        return {"grid": grid, "up": up, "dn": dn}
+    reset, window, sides = detector_figures(t, up_on, dn_on, data[:, 6], corner.vdd, 1)
+    vint_grid, up2 = read_sweep(folder / "coarse_up.txt")
+    _, dn2 = read_sweep(folder / "coarse_dn.txt")
+    _, off = read_sweep(folder / "coarse_off.txt")
+    return {"reset": reset, "window": window, "window_sides": sides, "vint_grid": vint_grid,
+            "up2": up2 - off, "dn2": off - dn2}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -770,12 +783,11 @@ def measure_blocks(corner, folder, workers=2):
 
     jobs = {f"ring{k}": (ring_group, corner, folder / f"ring_{k}", group, grid)
             for k, group in enumerate(RING_GROUPS)}
-    jobs["pump17"] = (pump_run, corner, folder / "pump_trim17", 17, True)
+    jobs["detector"] = (pump_run, corner, folder / "detector", 17, True)
+    for trim in CURVE_TRIMS:
+        jobs[f"pump{trim}"] = (pump_run, corner, folder / f"pump_trim{trim}", trim, False)
     for ratio in DIVIDER_RATIOS:
         jobs[f"divider{ratio}"] = (divider_run, corner, folder / "divider", ratio)
-    for trim in CURVE_TRIMS:
-        if trim != 17:
-            jobs[f"pump{trim}"] = (pump_run, corner, folder / f"pump_trim{trim}", trim, False)
     jobs["prescaler"] = (prescaler_run, corner, folder / "divider")
     jobs["small"] = (small_signal, corner, folder / "small_signal")
     results = run_jobs(jobs, workers)
@@ -801,10 +813,11 @@ def measure_blocks(corner, folder, workers=2):
     for trim in CURVE_TRIMS:
         params[f"up_trim{trim:02d}_a"] = pump[trim]["up"]
         params[f"dn_trim{trim:02d}_a"] = pump[trim]["dn"]
-    params["vint_grid_v"] = pump[17]["vint_grid"]
-    params["up2_a"], params["dn2_a"] = pump[17]["up2"], pump[17]["dn2"]
-    params["pfd_reset_s"] = pump[17]["reset"]
-    params["phok_window_s"] = pump[17]["window"]
+    detector = results["detector"]
+    params["vint_grid_v"] = detector["vint_grid"]
+    params["up2_a"], params["dn2_a"] = detector["up2"], detector["dn2"]
+    params["pfd_reset_s"] = detector["reset"]
+    params["phok_window_s"] = detector["window"]
 
     dividers = [results[f"divider{ratio}"] for ratio in DIVIDER_RATIOS]
     latencies = {d["latency"] for d in dividers}
@@ -822,7 +835,7 @@ def measure_blocks(corner, folder, workers=2):
                                                       for b in results[f"ring{k}"][0]),
                          "buffer_delay_s": float(buffer),
                          "gate_sp_f": small["gate_sp"], "gate_sn_f": small["gate_sn"],
-                         "phok_sides_ps": pump[17]["window_sides"]}
+                         "phok_sides_ps": detector["window_sides"]}
     check_params(params)
     return params, details
 

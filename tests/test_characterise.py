@@ -312,3 +312,42 @@ class DelayTest(Case):
         ring = np.where((t % period) < period / 2, VDD, 0.0)
         outa = np.where(((t - 23e-12) % period) < period / 2, VDD, 0.0)
         self.assertAlmostEqual(char.buffer_delay(t, ring, outa, VDD), 23e-12, delta=1e-12)
+
+
+class ScheduleTest(Case):
+    def test_grids(self):
+        for vdd in (0.665, 0.7, 0.735):
+            grid = char.control_grid(vdd)
+            self.assertEqual(grid.size, 15)
+            self.assertTrue(np.all(np.diff(grid) > 0))
+            for point in (0.0, 0.15, vdd - 0.15, vdd):
+                self.assertTrue(np.any(np.isclose(grid, point)))
+            pump = char.pump_grid(vdd)
+            self.assertTrue(np.all(np.diff(pump) > 0))
+            self.assertTrue(np.isclose(pump[0], 0) and np.isclose(pump[-1], vdd))
+
+    def test_ring_deck_start(self):
+        from boatswain import spice
+        corner = spice.Corner("tt")
+        with tempfile.TemporaryDirectory() as folder:
+            settled, plan, _ = char.ring_deck(corner, pathlib.Path(folder), [0, 2])
+            ramped, late, _ = char.ring_deck(corner, pathlib.Path(folder), [0, 2],
+                                             numerics=char.RING_NUMERICS[1])
+        self.assertNotIn(" uic", settled)
+        self.assertIn(" uic", ramped)
+        self.assertAlmostEqual(late[0]["start"] - plan[0]["start"], char.T_BIAS - 0.2e-9)
+        self.assertLess(plan[0]["low"][1], plan[0]["up"][1])
+        self.assertLess(plan[0]["down"][1], plan[1]["low"][0])
+
+    def test_pump_schedule(self):
+        grid = char.pump_grid(VDD)
+        offsets, steps = char.pump_schedule(grid, detector=False)
+        self.assertEqual(offsets[:3], [0.0, -char.PULSE, char.PULSE])
+        self.assertEqual(len(offsets), 1 + 2 * grid.size)
+        self.assertAlmostEqual(steps[1][0], 3 * char.T_CYCLE)
+        offsets, steps = char.pump_schedule(grid, detector=True)
+        self.assertEqual(offsets[:5], [0.0, 0.0, 0.0, 20e-12, -20e-12])
+        self.assertEqual(len(steps), 1)
+        # an UP pulse's DIV edge and its high time end before the next cycle's early DIV edge
+        self.assertLess(char.REF_AT + char.PULSE + char.CLOCK_HIGH + char.EDGE,
+                        char.T_CYCLE + char.REF_AT - char.PULSE)
