@@ -55,12 +55,12 @@ def parse_record(text):
         if len(values) != RECORD_FIELDS[tag]:
             raise measure.MeasurementError(
                 f"record line {number}: {tag} takes {RECORD_FIELDS[tag]} fields, got {len(values)}")
-        if "END" in record:
+        if "end" in record:
             raise measure.MeasurementError(f"record line {number}: {tag} after END")
         try:
             if tag == "RUN":
                 record["scenario"], record["ratio"] = values[0], int(values[1])
-            elif tag in ("PARAMS",):
+            elif tag == "PARAMS":
                 record["params"] = values[0]
             elif tag == "TRIM17":
                 record["trim17_pct"] = float(values[0])
@@ -321,7 +321,7 @@ def locked_gains(params, band, trim, vctrl):
 
 def ratio_run(image, params_path, folder, n):
     record = run(image, params_path, folder, f"ratio_n{n}", scenario="cold", ratio=n, relock=1,
-                 monitor=int(n in MONITOR_RATIOS))
+                 step_ns=f"{RELOCK_STEP * 1e9:g}", monitor=int(n in MONITOR_RATIOS))
     return n, record
 
 

@@ -212,6 +212,11 @@ class Record(unittest.TestCase):
             with self.assertRaises(MeasurementError, msg=bad):
                 bench.parse_record(good.replace("@ RESET 9.500000", "@ RESET 9.500000\n" + bad))
 
+    def test_line_after_end_fails(self):
+        good = record_text(decay(-1e-9, 0.8, 80), lock_edges=(570,))
+        with self.assertRaises(MeasurementError):
+            bench.parse_record(good + "@ REF 9999.000000\n")
+
     def test_missing_assertion_count_fails(self):
         good = record_text(decay(-1e-9, 0.8, 80), lock_edges=(570,))
         with self.assertRaises(MeasurementError):
