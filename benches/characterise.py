@@ -395,6 +395,8 @@ PULSE = 0.4e-9
 PULSE_SKIP = (60e-12, 30e-12)
 PHOK_OFFSETS_PS = tuple(range(20, 115, 5))
 PUMP_NUMERICS = ("5p", "3p", "2p")
+# the detector run stalls at 5 ps at ff_cold and runs through at 4 ps
+DETECTOR_NUMERICS = ("4p", "3p", "2p")
 PUMP_VECTORS = ("i(Vct)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(phok)")
 
 
@@ -561,7 +563,7 @@ def pump_run(corner, folder, trim, detector):
     _, offsets, t_stop = pump_deck(corner, folder, trim, grid, vint, detector)
     title = "detector" if detector else f"pump_trim{trim}"
     spice.run_ladder(lambda step: pump_deck(corner, folder, trim, grid, vint, detector, step)[0],
-                     PUMP_NUMERICS, folder, title)
+                     DETECTOR_NUMERICS if detector else PUMP_NUMERICS, folder, title)
     data = spice.read_table(folder / "pump.txt", len(PUMP_VECTORS))
     if data[-1, 0] < t_stop * (1 - 1e-6):
         raise spice.SimulationError(f"{folder}: data end at {data[-1, 0]:.6g} s, before {t_stop:.6g} s")

@@ -111,6 +111,18 @@ class ParameterFileTest(Case):
         with self.assertRaisesRegex(MeasurementError, "pump_grid_v"):
             char.read_params(self.path)
 
+    def test_not_finite(self):
+        self.write_lines(lambda lines: [l.replace("6e-12", "nan") if l.startswith("c1_f") else l
+                                        for l in lines])
+        with self.assertRaisesRegex(MeasurementError, "not finite"):
+            char.read_params(self.path)
+
+    def test_write_needs_the_corner(self):
+        params = sample_params()
+        del params["corner"]
+        with self.assertRaisesRegex(MeasurementError, "corner"):
+            char.write_params(params, self.path)
+
     def test_write_refuses_a_short_row(self):
         params = sample_params()
         params["up_trim63_a"] = params["up_trim63_a"][:-1]
