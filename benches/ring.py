@@ -20,10 +20,10 @@ GROUPS = [BANDS[0::2], BANDS[1::2]]
 # One ngspice run covers every band, because signoff counts one core for each bench and a second
 # run would repeat the bias start.
 WORKERS = 1
-# A band's frequency depends on the path to it by up to 0.1%, so the bench runs the even bands and
-# then the odd ones. Every band keeps the sweep direction that it has in its half of GROUPS, and
-# the even half ends at 0 V, where the odd half starts.
-ORDER = GROUPS[0] + GROUPS[1]
+# A band's frequency depends on the path to it by up to 0.1%, so the one run never changes by more
+# than two bands at a time, as each half of GROUPS did, and every band keeps the sweep direction
+# that it had in its half.
+ORDER = [0, 2, 1, 3, 4, 6, 5, 7, 8, 10, 9, 11, 12, 14, 13, 15]
 # TSPC nets of the divider at ff_cold can stall ngspice while the ring is still slow, so a run
 # that stops on "timestep too small" is repeated with a smaller step and then with gear.
 NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
@@ -31,10 +31,8 @@ NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
 # schedule (s)
 T_ENABLE = 2e-9
 T_BIAS = 52e-9
-# A control step settles to 0.02% of the window's frequency within 0.55 ns at tt and ss_hot, but
-# a band change has a slower tail, so it gets 0.95 ns in all.
-T_BAND = 0.4e-9
-T_SETTLE = 0.55e-9
+T_BAND = 0.3e-9
+T_SETTLE = 0.65e-9
 T_EDGE = 25e-12
 T_CTRL_EDGE = 100e-12
 T_RAMP = 50e-12

@@ -158,6 +158,11 @@ class ScheduleTest(Case):
         self.assertEqual(directions(bench.ORDER), split)
         self.assertNotEqual(directions(bench.BANDS), split)
 
+    def test_one_run_moves_one_or_two_bands(self):
+        steps = np.abs(np.diff(bench.ORDER))
+        self.assertTrue(np.all((steps >= 1) & (steps <= 2)))
+        self.assertEqual(bench.ORDER[0], 0)
+
     def test_three_periods_at_slow_corner(self):
         # ss_hot runs about 0.8 of typical; band 0 at zero control is the slowest point
         low, high = bench.F_ZERO_GHZ
