@@ -18,6 +18,8 @@ SUPPLY_STEPS = [0.95, 1.0, 1.05]
 T_ENABLE = 2e-9
 T_START = 55e-9
 T_STOP = 60e-9
+# a study outside sign-off, so two runs share the nine points
+WORKERS = 2
 
 
 def deck(corner, folder, band):
@@ -71,10 +73,10 @@ def main():
     parser.add_argument("--band", type=int, default=9)
     parser.add_argument("--out")
     args = parser.parse_args()
-    folder = pathlib.Path(args.out or ROOT / "build/ring_drift")
+    folder = pathlib.Path(args.out or ROOT / "build/ring_drift").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     jobs = [(folder, temp, scale, args.band) for temp in TEMPS for scale in SUPPLY_STEPS]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(point, jobs))
     nominal = next(f for temp, vdd, f in results if temp == 25.0 and abs(vdd - 0.7) < 1e-6)
     print(f"band {args.band} at VCTRL = vdd/2, tt model: frequency and drift from 25 C, 0.70 V")
