@@ -133,6 +133,7 @@ module pll_ctrl #(
     logic signed [12:0] error;
     logic               search_done;
     logic [11:0]        search_count;
+    logic               search_extended;
     logic               trim_start;
     logic [11:0]        gain;
     logic               trim_busy;
@@ -156,7 +157,7 @@ module pll_ctrl #(
         .comparator_abort(comparator_abort), .search_start(search_start),
         .measure_start(measure_start), .track(track), .band_load(band_load),
         .window_done(window_done), .count(count), .error(error),
-        .search_done(search_done), .search_count(search_count),
+        .search_done(search_done), .search_count(search_count), .search_extended(search_extended),
         .trim_start(trim_start), .gain(gain), .trim_busy(trim_busy),
         .trim_computed(trim_computed),
         .n(n), .trim(trim), .up2(up2_ref), .dn2(dn2_ref), .pfd_en(pfd_en),
@@ -169,7 +170,7 @@ module pll_ctrl #(
         .abort(comparator_abort), .search_start(search_start), .measure_start(measure_start),
         .track(track), .band_load(band_load), .band_value(force_word[7:4]),
         .band(band), .window_done(window_done), .count(count), .error(error),
-        .search_done(search_done), .search_count(search_count)
+        .search_done(search_done), .search_count(search_count), .search_extended(search_extended)
     );
 
     pump_trim trimmer (

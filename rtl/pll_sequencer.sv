@@ -3,16 +3,17 @@
 // Start-up and recalibration sequence on REF. After PRESET holds the filter at
 // VMID, the comparator picks the band, and a burst away from the target and one
 // twice as long toward it measure the gain across a span centred on VMID. Up to
-// two dead-beat bursts sized from that gain, each with a check window, bring the
-// count within tolerance, and hand-off then releases the divider and enables the
-// PFD. Counts are in half CLK8 periods, tolerances in whole ones.
+// three dead-beat bursts sized from that gain, each with a check window, bring
+// the count within tolerance, and hand-off then releases the divider and enables
+// the PFD. Counts are in half CLK8 periods, tolerances in whole ones.
 module pll_sequencer #(
     parameter int WIDTH             = 12,
     parameter int PRESET_CYCLES     = 32,
     parameter int BURST             = 32,
     parameter int DEADBEAT_MAX      = 40,
-    // A third correction would take the slowest cold start past 4 us
-    parameter int CORRECTIONS       = 2,
+    // One correction fewer after a search that needed its fifth window, because
+    // a third would then take the slowest cold start past 4 us
+    parameter int CORRECTIONS       = 3,
     parameter int GAIN_MIN          = 8,
     parameter int UNLOCK_LIMIT      = 256,
     parameter logic [4:0] DIV_RESET  = 5'd20,
@@ -44,6 +45,7 @@ module pll_sequencer #(
     input  logic signed [WIDTH:0] error,
     input  logic               search_done,
     input  logic [WIDTH-1:0]   search_count,
+    input  logic               search_extended,
 
     // Pump trim
     output logic               trim_start,
@@ -93,7 +95,9 @@ module pll_sequencer #(
 
     logic within_lock;
     logic beyond_recal;
-    assign within_lock  = error_size <= (WIDTH+1)'({lock_tolerance, 1'b0});
+    // The lock tolerance allows one more half-count for the reading itself, so that
+    // a pump step of nearly two half-counts at ff_cold still lands inside it
+    assign within_lock  = error_size <= (WIDTH+1)'({lock_tolerance, 1'b1});
     assign beyond_recal = error_size >= (WIDTH+1)'({recal_tolerance, 1'b0});
 
     // Count at the chosen band, before any burst
@@ -118,7 +122,10 @@ module pll_sequencer #(
     logic [BUDGET-1:0] spent_next;
     logic [5:0]        length;
     logic [1:0]        corrections;
+    logic [1:0]        correction_limit;
     logic              pump_more;
+
+    assign correction_limit = search_extended ? 2'(CORRECTIONS - 1) : 2'(CORRECTIONS);
 
     logic [WIDTH-1:0] budget_gain;
     assign budget_gain = (state == S_GAIN) ? moved[WIDTH-1:0] : gain;
@@ -254,7 +261,7 @@ module pll_sequencer #(
 
                             if (within_lock)
                                 state <= S_HANDOFF;
-                            else if (state == S_CHECK && corrections == 2'(CORRECTIONS))
+                            else if (state == S_CHECK && corrections == correction_limit)
                                 state <= S_FAIL;
                             else begin
                                 corrections <= (state == S_GAIN) ? 2'd1 : corrections + 1'b1;

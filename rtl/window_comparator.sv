@@ -27,7 +27,8 @@ module window_comparator #(
     output logic [WIDTH-1:0]   count,
     output logic signed [WIDTH:0] error,
     output logic               search_done,
-    output logic [WIDTH-1:0]   search_count
+    output logic [WIDTH-1:0]   search_count,
+    output logic               search_extended
 );
 
     logic [WIDTH-1:0] target;
@@ -126,27 +127,30 @@ module window_comparator #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            search_state <= S_IDLE;
-            band         <= 4'd8;
-            bit_index    <= 2'd3;
-            low_count    <= '0;
-            high_count   <= '0;
-            search_done  <= 1'b0;
-            search_count <= '0;
+            search_state    <= S_IDLE;
+            band            <= 4'd8;
+            bit_index       <= 2'd3;
+            low_count       <= '0;
+            high_count      <= '0;
+            search_done     <= 1'b0;
+            search_count    <= '0;
+            search_extended <= 1'b0;
         end else begin
             search_done <= 1'b0;
 
             if (abort) begin
                 search_state <= S_IDLE;
             end else if (band_load) begin
-                band <= band_value;
+                band            <= band_value;
+                search_extended <= 1'b0;
             end else begin
                 case (search_state)
                     S_IDLE:
                         if (search_start) begin
-                            search_state <= S_BITS;
-                            band         <= 4'd8;
-                            bit_index    <= 2'd3;
+                            search_state    <= S_BITS;
+                            band            <= 4'd8;
+                            bit_index       <= 2'd3;
+                            search_extended <= 1'b0;
                         end
 
                     S_BITS:
@@ -167,8 +171,9 @@ module window_comparator #(
                                 search_done  <= 1'b1;
                             end else if (kept_band == 4'd0) begin
                                 // band 0 was never counted
-                                band         <= 4'd0;
-                                search_state <= S_CHOICE;
+                                band            <= 4'd0;
+                                search_extended <= 1'b1;
+                                search_state    <= S_CHOICE;
                             end else begin
                                 band         <= kept_band;
                                 search_state <= S_CHOICE;

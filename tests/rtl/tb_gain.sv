@@ -52,7 +52,7 @@ module tb_gain;
         .comparator_abort(comparator_abort), .search_start(search_start),
         .measure_start(measure_start), .track(track), .band_load(band_load),
         .window_done(window_done), .count(count), .error(error),
-        .search_done(1'b0), .search_count(12'd0),
+        .search_done(1'b0), .search_count(12'd0), .search_extended(1'b0),
         .trim_start(trim_start), .gain(gain), .trim_busy(trim_busy),
         .trim_computed(trim_computed),
         .n(n), .trim(trim), .up2(up2), .dn2(dn2), .pfd_en(pfd_en),

@@ -18,6 +18,7 @@ module tb_pll;
     localparam real F_REF      = 250.0e6;
     localparam real HALF_COUNT = 15.625e6;
     localparam int  S_DEADBEAT = 7;
+    localparam int  S_CHECK    = 8;
 
     // Clocks, reset and bus
     logic        ref_clk = 0;
@@ -491,7 +492,8 @@ module tb_pll;
         if (presets != 0) fail("recalibration during cold start");
     endtask
 
-    task automatic case_cal_fail(input int expected_band);
+    // Bursts before CAL_FAIL: two for the gain, then the dead-beat corrections
+    task automatic case_cal_fail(input int expected_band, input int expected_bursts);
         logic [31:0] status;
         bit error;
         int fail_cycle;
@@ -503,6 +505,8 @@ module tb_pll;
         end
         fail_cycle = cycles;
         $display("  CAL_FAIL at cycle %0d, band %0d, %0d bursts", fail_cycle, band, bursts.size());
+        if (bursts.size() != expected_bursts)
+            fail($sformatf("%0d bursts before CAL_FAIL, expected %0d", bursts.size(), expected_bursts));
         if (expected_band >= 0 && band != expected_band)
             fail($sformatf("band %0d, expected %0d", band, expected_band));
         wait_cycles(500);
@@ -535,15 +539,17 @@ module tb_pll;
         check_locked_codes(n_value);
     endtask
 
-    // The coarse pump weakens once the gain is measured, as a tuning curve
-    // whose slope near the target differs from the one measured would
+    // The coarse pump runs at half strength through the first dead-beat burst,
+    // as a tuning curve whose slope there differs from the one measured would
     task automatic case_gain_shift();
         int deadbeats;
         place_band(5, n_value, 1.0);
         fork
             begin
                 wait (dut.state_code == S_DEADBEAT);
-                model.coarse_scale = 0.75;
+                model.coarse_scale = 0.5;
+                wait (dut.state_code == S_CHECK);
+                model.coarse_scale = 1.0;
             end
         join_none
         cold_start(n_value, 5);
@@ -1092,7 +1098,7 @@ module tb_pll;
                     place_band(15, n_value, 0.8);
                     scale = 0.95 * n_value * F_REF / model.table_frequency(15, 2.0 * model.vmid);
                     if (scale < model.freq_scale) model.freq_scale = scale;
-                    case_cal_fail(15);
+                    case_cal_fail(15, 5);
                 end
                 // band 0 at mid control 35% over the target, and above it at the bottom rail
                 else if (case_name == "cal_fail_band0") begin
@@ -1101,11 +1107,11 @@ module tb_pll;
                     bottom = model.table_frequency(0, 0.0);
                     if (bottom > 0.0 && 1.05 * n_value * F_REF / bottom > model.freq_scale)
                         model.freq_scale = 1.05 * n_value * F_REF / bottom;
-                    case_cal_fail(0);
+                    case_cal_fail(0, 4);
                 end
                 else if (case_name == "cal_fail_no_gain") begin
                     model.gain_scale = 0.0;
-                    case_cal_fail(-1);
+                    case_cal_fail(-1, 2);
                 end
                 else if (case_name == "force_band")
                     case_force_band();

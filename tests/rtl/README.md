@@ -13,10 +13,10 @@ FREQ is checked against the testbench's own count of CLK8 rising edges over the 
 | cold_n16_band0 | 16 | band 0 reads 2.5% above the target, so every band reads above it; the search ends on band 0, counts it, keeps it and acquires downward |
 | cold_n16_band_top, cold_n20_band_top, cold_n24_band_top | 16, 20, 24 | bands rescaled to 10% steps with 7% reach per 0.2 V, the target 2% under band 8, where band 7 can't reach it; band 8 is chosen |
 | cold_n20 | 20 | ordinary cold start on the model's own table; the band nearest the target at VMID is chosen |
-| cold_n20_curved | 20 | the coarse pump drops to 0.75 once the gain is measured, as a tuning curve whose slope near the target differs from the one measured would, so acquisition needs two dead-beat corrections |
+| cold_n20_curved | 20 | the coarse pump runs at half strength through the first dead-beat burst, as a tuning curve whose slope there differs from the one measured would, so acquisition needs two dead-beat corrections |
 | cold_n24_band15 | 24 | band 15 reads 187 against 192 at mid control and is acquired upward |
-| cal_fail_reach | 24 | band 15 is 20% short of the target at VMID and still short at the top rail: CAL_FAIL after two corrections, pumps and PFD off, DIV_RST and PRESET held, then RECAL runs it again to CAL_FAIL |
-| cal_fail_band0 | 16 | band 0 is 35% above the target: CAL_FAIL at band 0 |
+| cal_fail_reach | 24 | band 15 is 20% short of the target at VMID and still short at the top rail: CAL_FAIL after three corrections, pumps and PFD off, DIV_RST and PRESET held, then RECAL runs it again to CAL_FAIL |
+| cal_fail_band0 | 16 | band 0 is 35% above the target: CAL_FAIL at band 0 after two corrections, one fewer because the search needed its fifth window |
 | cal_fail_no_gain | 20 | the ring does not tune (`gain_scale` 0): CAL_FAIL after the gain window |
 | search_within_one | 20 | band 5 sits 0.25% above the target, within one count, and both gain bursts still run and set TRIM |
 | relock_2ns, relock_2ns_n24 | 20, 24 | a 2 ns REF step a few cycles before a window ends drops LOCK and sets LOL, with no recalibration and the band kept; LOCK returns, not before the phase has settled again, and a write clears LOL |
