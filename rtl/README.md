@@ -33,7 +33,7 @@ Every crossing goes through `sync_cell` (two flops), `sync_bus` (two flops per b
 
 ## Counting
 
-The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. The prescaler is a chain of toggle stages, so each half of CLK8 lasts four ring periods apart from the difference between its rise and fall delays. One step of the sum is therefore half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The lock and recalibration tolerances in THRESH stay in whole CLK8 periods and are doubled before the comparison. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
+The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. The prescaler is a chain of toggle stages, so each half of CLK8 lasts four ring periods apart from the difference between its rise and fall delays. One step of the sum is therefore half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The lock and recalibration tolerances in THRESH stay in whole CLK8 periods. A window is within the lock tolerance when it is at most 2 LOCK_TOL + 1 half-counts off, which allows one half-count for the reading itself, and beyond the recalibration tolerance when it is at least 2 RECAL_TOL half-counts off. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
 
 ## Sequence
 
@@ -41,7 +41,7 @@ After reset the sequencer holds PRESET (and DIV_RST) for 32 cycles. PRESET stays
 
 Acquisition releases PRESET and measures the gain with two bursts, even when the count is already within one. The first runs B = 32 cycles away from the target and is followed by a window, the second runs 2B = 64 cycles toward it and is followed by the gain window. The move between these two windows spans 2B cycles of the coarse pump, from B cycles below VMID to B cycles above it. At 8 uA into 6.2 pF times cscale that is 0.15 V (ss_hot) to 0.18 V (ff_cold) either side of VMID, inside the control window at every corner. The move G, in half-counts, is the gain stored in CODES.GAIN.
 
-If the gain window is still more than LOCK_TOL off, a dead-beat burst of round(2B |E| / G) cycles (40 at most) starts from where the second burst ended, followed by a check window, at most twice. A gain under 8 half-counts, or a count still off after the second check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. At hand-off the trim is applied, and DIV_RST falls and PFD_EN rises on the same REF edge. The band is chosen with its count nearest the target at VMID, so the second burst usually ends about B cycles past the target, and one correction of about 32 cycles brings it back.
+If the gain window is outside the lock tolerance, a dead-beat burst of round(2B |E| / G) cycles (40 at most) starts from where the second burst ended, followed by a check window. This repeats up to three times, or twice when the search needed its fifth window, which keeps the slowest cold start under 4 us. A gain under 8 half-counts, or a count still off after the last check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. At hand-off the trim is applied, and DIV_RST falls and PFD_EN rises on the same REF edge. The band is chosen with its count nearest the target at VMID, so the second burst usually ends about B cycles past the target, and one correction of about 32 cycles brings it back.
 
 TRIM = round(60 N / G) - 8, which is round(K N / G') - 8 with G' = G / 64 half-counts a cycle and K = 0.94. A quotient outside 8..71 is clamped to TRIM 0 or 63 and sets STATUS.TRIM_CLAMPED. K puts the corner extremes in the middle of the pump's range. At ss_hot (Kvco 1.2 GHz/V, 6.8 pF) G is 23 half-counts and N = 24 needs TRIM 54. At ff_cold (Kvco 4.7 GHz/V, 5.6 pF) G is 110 and N = 16 needs TRIM 1. Both stay unclamped with each window count one off in the worst direction (TRIM 61 and 1). At tt (Kvco 2.5 GHz/V) N = 20 gives TRIM 15, which is Icp = 46 uA. In the logic bench around the model at tt, the cold start at N = 20 measured G = 61 and set TRIM 12.
 
@@ -53,7 +53,7 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 | band search | 4 x 68, plus 2 |
 | band choice, only when the search ends on band 0 | 68 |
 | burst away, window, burst toward, gain window | 32 + 69 + 64 + 69 |
-| dead-beat burst and check window, at most twice | up to 41 + 69 each |
+| dead-beat burst and check window, up to three times (twice after band choice) | up to 41 + 69 each |
 | hand-off, waiting for the trim divider when no correction ran | 1 to 14 |
 | phase within 10 ps of its settled value for 16 cycles | about 66 |
 
@@ -61,10 +61,11 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 |---|---|---|---|
 | no correction | 556 | 622 | 2.49 us |
 | one correction of 32 cycles, the usual path | 645 | 711 | 2.84 us |
+| three corrections of 40 cycles | 873 | 939 | 3.76 us |
 | band 0 and two corrections of 40 cycles | 831 | 897 | 3.59 us |
-| the same with a third correction | 941 | 1007 | 4.03 us |
+| band 0 and three corrections of 40 cycles | 941 | 1007 | 4.03 us |
 
-The last row is over the 4 us limit, which is why the sequencer allows two corrections. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit d9b55f2 (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 34 to 63 cycles after hand-off and 2.74 to 3.13 us after reset release, and LOCK rose 39 to 70 cycles after that.
+The last row is over the 4 us limit, which is why the sequencer allows one correction fewer after a search that ended on band 0. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit d9b55f2 (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 34 to 63 cycles after hand-off and 2.74 to 3.13 us after reset release, and LOCK rose 39 to 70 cycles after that.
 
 Once handed off, back-to-back 64-cycle windows run. LOCK is set after 64 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. A missed PHOK clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
 
@@ -123,4 +124,4 @@ In ngspice the logic runs in d_cosim with `simulation="ivlng"` from an image com
 
 `bash tests/rtl/run.sh` compiles the RTL with Icarus (`iverilog -g2012`), runs every case of tests/rtl/README.md one at a time around the real-number model `pll_model` with model/params_tt.txt, and then the gain-path and reset tests. It prints a line per case and exits non-zero when a case fails that tests/rtl/known_misses.txt does not list. It also prints `failures`, `calibration_failure_flagged` and `reset_unknown_outputs`.
 
-The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3197 generic cells, 824 of them flops.
+The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3202 generic cells, 825 of them flops.

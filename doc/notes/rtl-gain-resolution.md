@@ -19,4 +19,4 @@ Fix: we raised the count's resolution and the span of the move instead of the wi
 
 The moves are computed from 8 uA into 6.2 pF times cscale (1.1 at ss_hot, 0.9 at ff_cold). The worst reads are the directed gain test (`tests/rtl/tb_gain.sv`, cases gain_ss_hot and gain_ff_cold) with each window count read one off its rounded value in the worst direction, and every TRIM stays unclamped there (61 at most at ss_hot, 1 at least at ff_cold). The tt row is computed, not simulated.
 
-The gain bursts add 132 cycles to cold start. With three dead-beat corrections, the slowest path (the search ending on band 0 and every correction at its 40-cycle cap) hands off at cycle 941 and locks at about 1007, which is 4.03 us against the 4 us limit. The sequencer therefore allows two corrections, which gives 897 cycles (3.59 us) on that path.
+The gain bursts add 132 cycles to cold start. With three dead-beat corrections, the slowest path (the search ending on band 0 and every correction at its 40-cycle cap) hands off at cycle 941 and locks at about 1007, which is 4.03 us against the 4 us limit. The sequencer first allowed two corrections everywhere, which gives 897 cycles (3.59 us) on that path, and now allows two only after a search that ended on band 0 and three otherwise (939 cycles, 3.76 us at most), for the reason in the note on the dead-beat at ff_cold.
