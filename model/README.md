@@ -77,6 +77,22 @@ Every record line starts with `@ `. Times are in ns.
 
 The FREQ count taken on REF edge E holds the Gray counter's samples from edges E - 259 and E - 3, so the model's mean is taken over that window. A probe of the model's own CLK8 edges matched the count exactly with that lag on every readout it was checked on (a development run at N = 20).
 
+## Results
+
+The figures below come from the model with parameters that `benches/characterise.py` measured on transistors (schematic) at each corner, in one standalone run of `python3 benches/model.py --corner CORNER` per corner from the working tree at commit 920d9ad. Each range covers the nine ratios 16 to 24, and relock covers both signs of the 2 ns step.
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| cold start (us) | <= 4.0 | 2.70 to 2.85 | 2.68 to 2.89 | 3.04 to 3.36 |
+| relock (ns) | <= 500 | 310 to 326 | 362 to 442 | 242 to 250 |
+| bandwidth after trim (MHz) | 6 to 20 | 11.6 to 12.3 | 10.5 to 14.4 | 9.0 to 9.9 |
+| phase margin (deg) | >= 50 | 60.7 to 61.2 | 57.4 to 61.9 | 59.3 to 59.7 |
+| monitor error (%) | <= 0.5 | 0.12 at most | 0.15 at most | 0.15 at most |
+| TRIM chosen | | 11 to 13 | 26 to 30 | 3 |
+| wall time (min), of which the model | | 5.2, 0.6 | 4.5, 0.8 | 5.6, 0.7 |
+
+No run raised an assertion. LOCK rose 0.01 to 0.18 us after the phase error had met the lock definition. The 250 ns relock stretch row is missed at tt and ss_hot. The planted fault tests/faults/wrong_c2.patch (C2 = 2 pF) gave phase margins of 26.2 to 26.9 degrees at tt. `make lock-map` draws doc/plots/lock_map.png from the tt parameter file: at N = 20 the loop locks in 60 to 340 ns from any start within 1.8 ns and 2% of lock.
+
 ## What it leaves out
 
 Noise of any kind, supply and temperature drift within a run, the pump's switching charge and its output resistance within a step, the V-to-I's and the ring's settling after a VCTRL change (about 0.6 ns on transistors), the PFD's dead zone beyond its reset width, leakage of the filter nodes, and the loading of VCTRL by anything but C2. The ring has no startup: BIAS_EN gives the table frequency at once.
