@@ -77,17 +77,18 @@ netlist, the fit at tt gave R = 12.0 kOhm, C1 = 6.00 pF and C2 = 2.001 pF.
 ## Run times
 
 Standalone runs of `benches/characterise.py --corner NAME` with two ngspice runs at once, on a
-machine that other benches kept fully loaded, with the code of the final commit:
+machine that other benches kept fully loaded (load average 8 to 10 on 8 cores), with the code
+of the commit that brought this table:
 
 | corner | wall | CPU |
 |---|---|---|
 | tt | 4.5 min | 6.7 min |
-| ss_hot | 3.9 min | 7.2 min |
+| ss_hot | 5.3 min | 7.4 min |
 | ff_cold | 3.8 min | 5.9 min |
 
-About half of the CPU goes into the two ring runs (109 s each at ss_hot). The detector took 56 s,
-the three curve runs 23 to 31 s each, the divider runs 14 and 22 s, the prescaler 11 s and the
-small-signal run 4 s. Ramps of 2 ns instead of 3 ns would save a quarter of the ring time, but
+About half of the CPU goes into the two ring runs (109 s each in an earlier ss_hot run). In that
+run the detector took 56 s at 5 ps, the three curve runs 23 to 31 s each, the divider runs 14 and
+22 s, the prescaler 11 s and the small-signal run 4 s. Ramps of 2 ns instead of 3 ns would save a quarter of the ring time, but
 they moved the curves of bands 0, 8 and 15 at tt by up to 0.3% near the top of the window, where
-the curves bend, so the ramps stay at 3 ns. The aim of 5 minutes of CPU is missed by 1 to 2
+the curves bend, so the ramps stay at 3 ns. The aim of 5 minutes of CPU is missed by 1 to 2.5
 minutes.
