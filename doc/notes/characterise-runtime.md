@@ -88,7 +88,7 @@ of the commit that brought this table:
 
 About half of the CPU goes into the two ring runs (109 s each in an earlier ss_hot run). In that
 run the detector took 56 s at 5 ps, the three curve runs 23 to 31 s each, the divider runs 14 and
-22 s, the prescaler 11 s and the small-signal run 4 s. Ramps of 2 ns instead of 3 ns would save a quarter of the ring time, but
-they moved the curves of bands 0, 8 and 15 at tt by up to 0.3% near the top of the window, where
-the curves bend, so the ramps stay at 3 ns. The aim of 5 minutes of CPU is missed by 1 to 2.5
-minutes.
+22 s, the prescaler 11 s and the small-signal run 4 s. Ramps of 2 ns instead of 3 ns would save a
+quarter of the ring time, but they moved the curves of bands 0, 8 and 15 at tt by up to 0.3% near
+the top of the window, where the curves bend, so the ramps stay at 3 ns. The aim of 5 minutes of
+CPU is missed by 1 to 2.5 minutes.
