@@ -542,7 +542,8 @@ def detector_figures(t, up_on, dn_on, phok, vdd, first_cycle):
     return reset, min(late, early) * 1e-12, (late, early)
 
 
-def read_sweep(path):
+def read_columns(path, columns):
+    """A wrdata table of a DC or AC run: the sweep variable, then `columns` values a row."""
     path = pathlib.Path(path)
     if not path.exists():
         raise spice.SimulationError(f"missing simulation output {path}")
@@ -550,9 +551,10 @@ def read_sweep(path):
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as exc:
         raise spice.SimulationError(f"{path}: unreadable data ({exc})") from exc
-    if data.shape[1] != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path}: expected two finite columns, got shape {data.shape}")
-    return data[:, 0], data[:, 1]
+    if data.shape[1] != columns + 1 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(
+            f"{path}: expected {columns + 1} finite columns, got shape {data.shape}")
+    return data
 
 
 def pump_run(corner, folder, trim, detector):
@@ -573,11 +575,9 @@ def pump_run(corner, folder, trim, detector):
         up, dn = pulse_currents(t, current, up_on, dn_on, grid.size)
         return {"grid": grid, "up": up, "dn": dn}
     reset, window, sides = detector_figures(t, up_on, dn_on, data[:, 6], corner.vdd, 1)
-    vint_grid, up2 = read_sweep(folder / "coarse_up.txt")
-    _, dn2 = read_sweep(folder / "coarse_dn.txt")
-    _, off = read_sweep(folder / "coarse_off.txt")
-    return {"reset": reset, "window": window, "window_sides": sides, "vint_grid": vint_grid,
-            "up2": up2 - off, "dn2": off - dn2}
+    up2, dn2, off = (read_columns(folder / f"coarse_{name}.txt", 1) for name in ("up", "dn", "off"))
+    return {"reset": reset, "window": window, "window_sides": sides, "vint_grid": up2[:, 0],
+            "up2": up2[:, 1] - off[:, 1], "dn2": off[:, 1] - dn2[:, 1]}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -737,13 +737,13 @@ def small_signal(corner, folder):
     vmid = [line.split()[1] for line in log.splitlines() if line.startswith("VMID_AT_OP")]
     if len(vmid) != 1:
         raise spice.SimulationError(f"{folder}: no VMID in the operating point")
-    data = np.loadtxt(folder / "filter.txt", skiprows=1, ndmin=2)
+    data = read_columns(folder / "filter.txt", 2)
     frequency, admittance = data[:, 0], data[:, 1] + 1j * data[:, 2]
     band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     r, c1, c2 = fit_filter(frequency[band], admittance[band])
     loads = []
     for name in ("gate_sp", "gate_sn"):
-        gate = np.loadtxt(folder / f"{name}.txt", skiprows=1, ndmin=2)
+        gate = read_columns(folder / f"{name}.txt", 4)
         # the source's current flows out of the ring's gate node, hence the sign
         loads.append(gate_capacitance(gate[:, 0], -(gate[:, 1] + 1j * gate[:, 2]),
                                       gate[:, 3] + 1j * gate[:, 4]))
@@ -770,7 +770,8 @@ def run_jobs(jobs, workers):
 
 
 def characterise(corner, folder, workers=2):
-    """Every parameter of the loop model, measured on transistors at the corner."""
+    """Every parameter of the loop model, measured on transistors at the corner: floats and numpy
+    arrays under the names of the parameter file, and the corner's name under "corner"."""
     return measure_blocks(corner, folder, workers)[0]
 
 

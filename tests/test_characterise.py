@@ -363,3 +363,19 @@ class ScheduleTest(Case):
         # an UP pulse's DIV edge and its high time end before the next cycle's early DIV edge
         self.assertLess(char.REF_AT + char.PULSE + char.CLOCK_HIGH + char.EDGE,
                         char.T_CYCLE + char.REF_AT - char.PULSE)
+
+
+class ReadColumnsTest(Case):
+    def test_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "sweep.txt"
+            path.write_text(" v-sweep i(vint)\n 0 1e-6\n 0.35 2e-6\n 0.7 3e-6\n")
+            data = char.read_columns(path, 1)
+            np.testing.assert_allclose(data[:, 1], [1e-6, 2e-6, 3e-6])
+            with self.assertRaises(char.spice.SimulationError):
+                char.read_columns(path, 2)
+            path.write_text(" v-sweep i(vint)\n 0 1e-6\n 0.35 nan\n")
+            with self.assertRaises(char.spice.SimulationError):
+                char.read_columns(path, 1)
+            with self.assertRaises(char.spice.SimulationError):
+                char.read_columns(pathlib.Path(folder) / "missing.txt", 1)
