@@ -1,7 +1,6 @@
 `timescale 1ns/1fs
 
-// Model testbench: pll_ctrl and the real-number loop, or the loop alone started from a state.
-// +scenario=cold|start picks the run, and every record line starts with "@ ".
+// Model testbench: pll_ctrl around the real-number loop, or the loop alone from a given state
 module tb_model;
 
     localparam real REF_OFFSET = 1.0;
