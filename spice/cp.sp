@@ -2,8 +2,26 @@
 .subckt cp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VMID VCTRL VINT
 
 * bias inputs, 0.5 uA a fin
-Nibn IBN IBN VSS VSS nmos_lvt nfin=20 l=80n ; 0.5 uA a fin, one trim step
-Nibp IBP IBP VDD VDD pmos_lvt nfin=20 l=80n
+Nibn0 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n ; 0.5 uA a fin, one trim step, split against mismatch
+Nibn1 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n
+Nibn2 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n
+Nibn3 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n
+Nibn4 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n
+Nibn5 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n
+Nibn6 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n
+Nibn7 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n
+Nibn8 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n
+Nibn9 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n
+Nibp0 IBP IBP VDD VDD pmos_lvt nfin=2 l=80n
+Nibp1 IBP IBP VDD VDD pmos_lvt nfin=2 l=80n
+Nibp2 IBP IBP VDD VDD pmos_lvt nfin=2 l=80n
+Nibp3 IBP IBP VDD VDD pmos_lvt nfin=2 l=80n
+Nibp4 IBP IBP VDD VDD pmos_lvt nfin=2 l=80n
+Nibp5 IBP IBP VDD VDD pmos_lvt nfin=2 l=80n
+Nibp6 IBP IBP VDD VDD pmos_lvt nfin=2 l=80n
+Nibp7 IBP IBP VDD VDD pmos_lvt nfin=2 l=80n
+Nibp8 IBP IBP VDD VDD pmos_lvt nfin=2 l=80n
+Nibp9 IBP IBP VDD VDD pmos_lvt nfin=2 l=80n
 
 * trim inputs
 Ntrim0p trimb0 TRIM0 VDD VDD pmos_lvt nfin=1 l=20n
@@ -44,56 +62,57 @@ Noff5 dacg5 trimb5 VSS VSS nmos_lvt nfin=1 l=20n
 * UP reference, a quarter of the source. The always-on device repeats the
 * steering switch drop, so that the reference sees about the source's drain
 * voltage at mid supply.
-Npu pu_d pu VDD VDD pmos_rvt nfin=32 l=40n ; a quarter of 16 x 8 fins
-Npurep pu VSS pu_d VDD pmos_slvt nfin=6 l=20n ; a quarter of the switch
+Npu pu_d pu VDD VDD pmos_rvt nfin=16 l=40n ; a quarter of 16 x 4 fins
+Npurep pu VSS pu_d VDD pmos_slvt nfin=4 l=20n ; a quarter of the switch
 
 * UP source, 16 devices against mismatch
-Nup0 up_x pu VDD VDD pmos_rvt nfin=8 l=40n ; 1.1 uA a fin at TRIM 63, for headroom at VCTRL 0.55 V
-Nup1 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup2 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup3 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup4 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup5 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup6 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup7 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup8 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup9 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup10 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup11 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup12 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup13 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup14 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
-Nup15 up_x pu VDD VDD pmos_rvt nfin=8 l=40n
+Nup0 up_x pu VDD VDD pmos_rvt nfin=4 l=40n ; 2.2 uA a fin at TRIM 63, for headroom at VCTRL 0.55 V
+Nup1 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup2 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup3 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup4 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup5 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup6 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup7 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup8 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup9 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup10 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup11 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup12 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup13 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup14 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
+Nup15 up_x pu VDD VDD pmos_rvt nfin=4 l=40n
 
 * DN source, gate from the servo
-Ndn0 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n ; 142 uA with 0.1 V across at VCTRL 0.15 V
-Ndn1 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn2 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn3 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn4 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn5 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn6 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn7 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn8 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn9 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn10 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn11 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn12 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn13 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn14 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
-Ndn15 dn_y vbn VSS VSS nmos_lvt nfin=5 l=40n
+Ndn0 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n ; 142 uA with 0.1 V across at VCTRL 0.15 V
+Ndn1 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn2 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn3 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn4 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn5 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn6 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn7 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn8 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn9 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn10 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn11 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn12 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn13 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn14 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
+Ndn15 dn_y vbn VSS VSS nmos_lvt nfin=3 l=40n
 
 * steering switches, output or idle
-Nupo VCTRL UPB up_x VDD pmos_slvt nfin=24 l=20n ; 40 mV at 142 uA, VCTRL 0.55 V
-Nupi vrep UP up_x VDD pmos_slvt nfin=24 l=20n
+Nupo VCTRL UPB up_x VDD pmos_slvt nfin=16 l=20n ; 47 mV at 142 uA, VCTRL 0.55 V
+Nupi vrep UP up_x VDD pmos_slvt nfin=16 l=20n
 Ndno VCTRL DN dn_y VSS nmos_slvt nfin=16 l=20n ; 51 mV at 142 uA, VCTRL 0.15 V
 Ndni vrep DNB dn_y VSS nmos_slvt nfin=16 l=20n
 
 * Replica servo. It holds the idle node at VINT by moving the DN gate, so the
 * DN current equals the UP current at the control voltage whatever the
 * mismatch of the two sources. It follows VINT rather than VCTRL, so that the
-* kick of a relock does not wind it up. Each input is four devices, because
-* the servo offset sets most of the static phase error with mismatch.
+* kick of a relock does not wind it up. The servo offset sets most of the
+* static phase error with mismatch, so each input is eight devices and each
+* mirror device four long ones.
 * NMOS pair for the top of the window. Its output is folded through mirrors
 * like the PMOS pair's, so that the DN gate can go below the pair's tail,
 * which the strong DN source needs at TRIM 0 near the top of the window.
@@ -101,34 +120,86 @@ Nna0 na vrep ntail VSS nmos_lvt nfin=1 l=40n
 Nna1 na vrep ntail VSS nmos_lvt nfin=1 l=40n
 Nna2 na vrep ntail VSS nmos_lvt nfin=1 l=40n
 Nna3 na vrep ntail VSS nmos_lvt nfin=1 l=40n
+Nna4 na vrep ntail VSS nmos_lvt nfin=1 l=40n
+Nna5 na vrep ntail VSS nmos_lvt nfin=1 l=40n
+Nna6 na vrep ntail VSS nmos_lvt nfin=1 l=40n
+Nna7 na vrep ntail VSS nmos_lvt nfin=1 l=40n
 Nnb0 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
 Nnb1 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
 Nnb2 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
 Nnb3 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb4 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb5 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb6 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
+Nnb7 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
 Nntail ntail IBN VSS VSS nmos_lvt nfin=1 l=80n ; 0.5 uA
-Nnla na na VDD VDD pmos_lvt nfin=1 l=40n
-Nnlb vbn na VDD VDD pmos_lvt nfin=1 l=40n
-Nnlc nb nb VDD VDD pmos_lvt nfin=1 l=40n
-Nnlo nz nb VDD VDD pmos_lvt nfin=1 l=40n
-Nnz nz nz VSS VSS nmos_slvt nfin=1 l=40n
-Nnzo vbn nz VSS VSS nmos_slvt nfin=1 l=40n
+Nnla0 na na VDD VDD pmos_lvt nfin=1 l=160n
+Nnla1 na na VDD VDD pmos_lvt nfin=1 l=160n
+Nnla2 na na VDD VDD pmos_lvt nfin=1 l=160n
+Nnla3 na na VDD VDD pmos_lvt nfin=1 l=160n
+Nnlb0 vbn na VDD VDD pmos_lvt nfin=1 l=160n
+Nnlb1 vbn na VDD VDD pmos_lvt nfin=1 l=160n
+Nnlb2 vbn na VDD VDD pmos_lvt nfin=1 l=160n
+Nnlb3 vbn na VDD VDD pmos_lvt nfin=1 l=160n
+Nnlc0 nb nb VDD VDD pmos_lvt nfin=1 l=160n
+Nnlc1 nb nb VDD VDD pmos_lvt nfin=1 l=160n
+Nnlc2 nb nb VDD VDD pmos_lvt nfin=1 l=160n
+Nnlc3 nb nb VDD VDD pmos_lvt nfin=1 l=160n
+Nnlo0 nz nb VDD VDD pmos_lvt nfin=1 l=160n
+Nnlo1 nz nb VDD VDD pmos_lvt nfin=1 l=160n
+Nnlo2 nz nb VDD VDD pmos_lvt nfin=1 l=160n
+Nnlo3 nz nb VDD VDD pmos_lvt nfin=1 l=160n
+Nnz0 nz nz VSS VSS nmos_slvt nfin=1 l=160n
+Nnz1 nz nz VSS VSS nmos_slvt nfin=1 l=160n
+Nnz2 nz nz VSS VSS nmos_slvt nfin=1 l=160n
+Nnz3 nz nz VSS VSS nmos_slvt nfin=1 l=160n
+Nnzo0 vbn nz VSS VSS nmos_slvt nfin=1 l=160n
+Nnzo1 vbn nz VSS VSS nmos_slvt nfin=1 l=160n
+Nnzo2 vbn nz VSS VSS nmos_slvt nfin=1 l=160n
+Nnzo3 vbn nz VSS VSS nmos_slvt nfin=1 l=160n
 
 * PMOS pair for the bottom, folded through mirrors to the same output
 Npa0 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
 Npa1 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
 Npa2 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
 Npa3 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
+Npa4 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
+Npa5 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
+Npa6 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
+Npa7 pda vrep ptail VDD pmos_lvt nfin=1 l=40n
 Npb0 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
 Npb1 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
 Npb2 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
 Npb3 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
+Npb4 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
+Npb5 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
+Npb6 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
+Npb7 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
 Nptail ptail IBP VDD VDD pmos_lvt nfin=1 l=80n ; 0.5 uA
-Npda pda pda VSS VSS nmos_slvt nfin=1 l=40n
-Npdb pdb pdb VSS VSS nmos_slvt nfin=1 l=40n
-Npdao vbn pda VSS VSS nmos_slvt nfin=1 l=40n
-Npdbo pz pdb VSS VSS nmos_slvt nfin=1 l=40n
-Npz pz pz VDD VDD pmos_lvt nfin=1 l=40n
-Npzo vbn pz VDD VDD pmos_lvt nfin=1 l=40n
+Npda0 pda pda VSS VSS nmos_slvt nfin=1 l=160n
+Npda1 pda pda VSS VSS nmos_slvt nfin=1 l=160n
+Npda2 pda pda VSS VSS nmos_slvt nfin=1 l=160n
+Npda3 pda pda VSS VSS nmos_slvt nfin=1 l=160n
+Npdb0 pdb pdb VSS VSS nmos_slvt nfin=1 l=160n
+Npdb1 pdb pdb VSS VSS nmos_slvt nfin=1 l=160n
+Npdb2 pdb pdb VSS VSS nmos_slvt nfin=1 l=160n
+Npdb3 pdb pdb VSS VSS nmos_slvt nfin=1 l=160n
+Npdao0 vbn pda VSS VSS nmos_slvt nfin=1 l=160n
+Npdao1 vbn pda VSS VSS nmos_slvt nfin=1 l=160n
+Npdao2 vbn pda VSS VSS nmos_slvt nfin=1 l=160n
+Npdao3 vbn pda VSS VSS nmos_slvt nfin=1 l=160n
+Npdbo0 pz pdb VSS VSS nmos_slvt nfin=1 l=160n
+Npdbo1 pz pdb VSS VSS nmos_slvt nfin=1 l=160n
+Npdbo2 pz pdb VSS VSS nmos_slvt nfin=1 l=160n
+Npdbo3 pz pdb VSS VSS nmos_slvt nfin=1 l=160n
+Npz0 pz pz VDD VDD pmos_lvt nfin=1 l=160n
+Npz1 pz pz VDD VDD pmos_lvt nfin=1 l=160n
+Npz2 pz pz VDD VDD pmos_lvt nfin=1 l=160n
+Npz3 pz pz VDD VDD pmos_lvt nfin=1 l=160n
+Npzo0 vbn pz VDD VDD pmos_lvt nfin=1 l=160n
+Npzo1 vbn pz VDD VDD pmos_lvt nfin=1 l=160n
+Npzo2 vbn pz VDD VDD pmos_lvt nfin=1 l=160n
+Npzo3 vbn pz VDD VDD pmos_lvt nfin=1 l=160n
 
 * Servo compensation. The idle node capacitor holds the idle branch through
 * the few picoseconds when only one source is steered to VCTRL, and at 4 pF
