@@ -41,7 +41,7 @@ After reset the sequencer holds PRESET (and DIV_RST) for 32 cycles. PRESET stays
 
 Acquisition releases PRESET and measures the gain with two bursts, even when the count is already within one. The first runs B = 32 cycles away from the target and is followed by a window, the second runs 2B = 64 cycles toward it and is followed by the gain window. The move between these two windows spans 2B cycles of the coarse pump, from B cycles below VMID to B cycles above it. At 8 uA into 6.2 pF times cscale that is 0.15 V (ss_hot) to 0.18 V (ff_cold) either side of VMID, inside the control window at every corner. The move G, in half-counts, is the gain stored in CODES.GAIN.
 
-If the gain window is outside the lock tolerance, a dead-beat burst of round(2B |E| / G) cycles (40 at most) starts from where the second burst ended, followed by a check window. This repeats up to three times, or twice when the search needed its fifth window, which keeps the slowest cold start under 4 us. A gain under 8 half-counts, or a count still off after the last check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. At hand-off the trim is applied, and DIV_RST falls and PFD_EN rises on the same REF edge. The band is chosen with its count nearest the target at VMID, so the second burst usually ends about B cycles past the target, and one correction of about 32 cycles brings it back.
+If the gain window is outside the lock tolerance, a dead-beat burst of round(2B |E| / G) cycles (40 at most) starts from where the second burst ended, followed by a check window. This repeats up to three times, or twice when the search ended on band 0 and needed its fifth window, which keeps the slowest cold start under 4 us. A gain under 8 half-counts, or a count still off after the last check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. At hand-off the trim is applied, and DIV_RST falls and PFD_EN rises on the same REF edge. The band is chosen with its count nearest the target at VMID, so the second burst usually ends about B cycles past the target, and one correction of about 32 cycles brings it back.
 
 TRIM = round(60 N / G) - 8, which is round(K N / G') - 8 with G' = G / 64 half-counts a cycle and K = 0.94. A quotient outside 8..71 is clamped to TRIM 0 or 63 and sets STATUS.TRIM_CLAMPED. K puts the corner extremes in the middle of the pump's range. At ss_hot (Kvco 1.2 GHz/V, 6.8 pF) G is 23 half-counts and N = 24 needs TRIM 54. At ff_cold (Kvco 4.7 GHz/V, 5.6 pF) G is 110 and N = 16 needs TRIM 1. Both stay unclamped with each window count one off in the worst direction (TRIM 61 and 1). At tt (Kvco 2.5 GHz/V) N = 20 gives TRIM 15, which is Icp = 46 uA. In the logic bench around the model at tt, the cold start at N = 20 measured G = 61 and set TRIM 12.
 
@@ -53,7 +53,7 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 | band search | 4 x 68, plus 2 |
 | band choice, only when the search ends on band 0 | 68 |
 | burst away, window, burst toward, gain window | 32 + 69 + 64 + 69 |
-| dead-beat burst and check window, up to three times (twice after band choice) | up to 41 + 69 each |
+| dead-beat burst and check window, up to three times (twice after the band 0 window) | up to 41 + 69 each |
 | hand-off, waiting for the trim divider when no correction ran | 1 to 14 |
 | phase within 10 ps of its settled value for 16 cycles | about 66 |
 
