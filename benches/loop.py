@@ -40,7 +40,9 @@ CORRECTION_CYCLES = 10
 TR_NUMERICS = (("1e12", "3p"), ("3e10", "3p"), ("1e10", "3p"), ("1e10", "2p"))
 
 # settling run
-ST_CYCLES = 600
+# Hand-off comes about 510 cycles in at tt since the gain takes two bursts, and the zero's tail
+# (R C1, about 18 cycles) needs about 100 cycles after it (doc/notes/loop-settling-length.md).
+ST_CYCLES = 660
 # At ff_cold the settling run's operating point fails at 1 TOhm, and 30 GOhm and 10 GOhm at 5 ps
 # stall part way (491 ns and 975 ns); 10 GOhm at 4 ps ran through (loop-node-shunt.md).
 ST_NUMERICS = (("1e12", "5p"), ("1e10", "4p"), ("1e10", "3p"))
