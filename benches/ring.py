@@ -20,10 +20,10 @@ GROUPS = [BANDS[0::2], BANDS[1::2]]
 # One ngspice run covers every band, because signoff counts one core for each bench and a second
 # run would repeat the bias start.
 WORKERS = 1
-# A band's frequency depends on the path to it by up to 0.1%, so the one run never changes by more
-# than two bands at a time, as each half of GROUPS did, and every band keeps the sweep direction
-# that it had in its half.
-ORDER = [0, 2, 1, 3, 4, 6, 5, 7, 8, 10, 9, 11, 12, 14, 13, 15]
+# A band's frequency depends on the path to it by up to 0.1%, so the one run takes the even bands
+# and then the odd ones. Every band but band 1 follows the same band at the same control level as
+# in its half of GROUPS, and the even half ends at 0 V, where band 1 starts.
+ORDER = GROUPS[0] + GROUPS[1]
 # TSPC nets of the divider at ff_cold can stall ngspice while the ring is still slow, so a run
 # that stops on "timestep too small" is repeated with a smaller step and then with gear.
 NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))

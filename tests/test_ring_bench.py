@@ -158,9 +158,14 @@ class ScheduleTest(Case):
         self.assertEqual(directions(bench.ORDER), split)
         self.assertNotEqual(directions(bench.BANDS), split)
 
-    def test_one_run_moves_one_or_two_bands(self):
-        steps = np.abs(np.diff(bench.ORDER))
-        self.assertTrue(np.all((steps >= 1) & (steps <= 2)))
+    def test_one_run_keeps_each_path(self):
+        def previous(bands):
+            windows, _ = bench.schedule(bands, LEVELS)
+            return {(w[0], w[1]): (p[0], p[1]) for p, w in zip(windows, windows[1:])}
+        split = {**previous(bench.GROUPS[0]), **previous(bench.GROUPS[1])}
+        one = previous(bench.ORDER)
+        changed = sorted(key for key in one if one[key] != split.get(key))
+        self.assertEqual(changed, [(1, 0)])
         self.assertEqual(bench.ORDER[0], 0)
 
     def test_three_periods_at_slow_corner(self):
