@@ -464,19 +464,54 @@ def pump_deck(corner, folder, trim, grid, vint, detector, max_step=PUMP_NUMERICS
               ".options rshunt=1e9 method=gear klu",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 2p {t_stop:.6e} 0 {max_step}",
-              "wrdata pump.txt " + " ".join(PUMP_VECTORS)]
-    if detector:
-        lines += coarse_lines(vdd)
-    lines += ["echo ANALYSIS_DONE", ".endc", ".end"]
+              "wrdata pump.txt " + " ".join(PUMP_VECTORS),
+              "echo ANALYSIS_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n", offsets, t_stop
 
 
-def coarse_lines(vdd):
-    """DC sweeps of VINT with the detector off: UP2 on, DN2 on, then both off."""
+def coarse_deck(corner, folder):
+    """Bias and pump with UP and DN idle; DC sweeps of VINT with UP2 on, DN2 on, then both off."""
+    vdd = corner.vdd
+    lines = ["* coarse pair characterisation", corner.include_lines(folder).rstrip(),
+             f"Vdd vdd 0 {vdd}", f"Vbiasen biasen_drv 0 {vdd}", "Rbiasen biasen_drv biasen 1k"]
+    for name, value in {"upb": vdd, "up": 0, "dnb": vdd, "dn": 0, "up2": 0, "dn2": 0}.items():
+        lines += [f"V{name} {name}_drv 0 {value}", f"R{name} {name}_drv {name} 1k"]
+    for k in range(TRIM_BITS):
+        lines += [f"Vtrim{k} trim{k}_drv 0 {vdd * ((17 >> k) & 1)}", f"Rtrim{k} trim{k}_drv trim{k} 1k"]
+    trims = " ".join(f"trim{k}" for k in range(TRIM_BITS))
     sweep = f"dc Vint 0 {vdd:.4f} {vdd / 14:.6f}"
-    return [f"alter Vup2 dc = {vdd}", sweep, "wrdata coarse_up.txt i(Vint)",
-            "alter Vup2 dc = 0", f"alter Vdn2 dc = {vdd}", sweep, "wrdata coarse_dn.txt i(Vint)",
-            "alter Vdn2 dc = 0", sweep, "wrdata coarse_off.txt i(Vint)"]
+    lines += [f"Vct vctrl_src 0 {vdd / 2}", "Rct vctrl_src vctrl 100",
+              "Vint vint_src 0 0", "Rint vint_src vint 100",
+              "Xbias vdd 0 biasen ibn ibp iring VMID bias",
+              "Niring iring iring 0 0 nmos_lvt nfin=4 l=40n",
+              f"Xcp vdd 0 up upb dn dnb up2 dn2 {trims} ibn ibp VMID vctrl vint cp",
+              ".options rshunt=1e12",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"alter Vup2 dc = {vdd}", sweep, "wrdata coarse_up.txt i(Vint)",
+              "alter Vup2 dc = 0", f"alter Vdn2 dc = {vdd}", sweep, "wrdata coarse_dn.txt i(Vint)",
+              "alter Vdn2 dc = 0", sweep, "wrdata coarse_off.txt i(Vint)",
+              "echo ANALYSIS_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def coarse_currents(up2_on, dn2_on, both_off):
+    """UP2 current into VINT and DN2 current out of it from the three sweeps of the current
+    into the VINT source (sweep value, current); the off sweep's leakage is removed."""
+    tables = [np.asarray(table, dtype=float) for table in (up2_on, dn2_on, both_off)]
+    if any(t.ndim != 2 or t.shape[1] != 2 for t in tables):
+        raise MeasurementError("each sweep must be a table of sweep value and current")
+    if not (np.array_equal(tables[0][:, 0], tables[1][:, 0])
+            and np.array_equal(tables[0][:, 0], tables[2][:, 0])):
+        raise MeasurementError("the three sweeps do not share their VINT points")
+    up2, dn2, off = (t[:, 1] for t in tables)
+    return {"vint_grid": tables[0][:, 0], "up2": up2 - off, "dn2": off - dn2}
+
+
+def coarse_run(corner, folder):
+    folder = pathlib.Path(folder)
+    spice.run(coarse_deck(corner, folder), folder, "coarse")
+    return coarse_currents(*(read_columns(folder / f"coarse_{name}.txt", 1)
+                             for name in ("up", "dn", "off")))
 
 
 def pump_grid(vdd):
@@ -558,7 +593,7 @@ def read_columns(path, columns):
 
 
 def pump_run(corner, folder, trim, detector):
-    """Pump curves at one trim, or with `detector` the reset, the phase window and the coarse pair."""
+    """Pump curves at one trim, or with `detector` the reset and the phase window."""
     folder = pathlib.Path(folder)
     grid = pump_grid(corner.vdd)
     vint = corner.vdd / 2
@@ -575,9 +610,7 @@ def pump_run(corner, folder, trim, detector):
         up, dn = pulse_currents(t, current, up_on, dn_on, grid.size)
         return {"grid": grid, "up": up, "dn": dn}
     reset, window, sides = detector_figures(t, up_on, dn_on, data[:, 6], corner.vdd, 1)
-    up2, dn2, off = (read_columns(folder / f"coarse_{name}.txt", 1) for name in ("up", "dn", "off"))
-    return {"reset": reset, "window": window, "window_sides": sides, "vint_grid": up2[:, 0],
-            "up2": up2[:, 1] - off[:, 1], "dn2": off[:, 1] - dn2[:, 1]}
+    return {"reset": reset, "window": window, "window_sides": sides}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -792,6 +825,7 @@ def measure_blocks(corner, folder, workers=2):
     for ratio in DIVIDER_RATIOS:
         jobs[f"divider{ratio}"] = (divider_run, corner, folder / "divider", ratio)
     jobs["prescaler"] = (prescaler_run, corner, folder / "divider")
+    jobs["coarse"] = (coarse_run, corner, folder / "coarse")
     jobs["small"] = (small_signal, corner, folder / "small_signal")
     results = run_jobs(jobs, workers)
 
@@ -816,9 +850,9 @@ def measure_blocks(corner, folder, workers=2):
     for trim in CURVE_TRIMS:
         params[f"up_trim{trim:02d}_a"] = pump[trim]["up"]
         params[f"dn_trim{trim:02d}_a"] = pump[trim]["dn"]
-    detector = results["detector"]
-    params["vint_grid_v"] = detector["vint_grid"]
-    params["up2_a"], params["dn2_a"] = detector["up2"], detector["dn2"]
+    detector, coarse = results["detector"], results["coarse"]
+    params["vint_grid_v"] = coarse["vint_grid"]
+    params["up2_a"], params["dn2_a"] = coarse["up2"], coarse["dn2"]
     params["pfd_reset_s"] = detector["reset"]
     params["phok_window_s"] = detector["window"]
 

@@ -379,3 +379,22 @@ class ReadColumnsTest(Case):
                 char.read_columns(path, 1)
             with self.assertRaises(char.spice.SimulationError):
                 char.read_columns(pathlib.Path(folder) / "missing.txt", 1)
+
+
+class CoarseTest(Case):
+    def test_signs_and_leakage(self):
+        vint = np.linspace(0, VDD, 5)
+        off = np.column_stack([vint, np.full(5, 1e-9)])
+        up = np.column_stack([vint, 8e-6 + 1e-9 + 0 * vint])
+        dn = np.column_stack([vint, -9e-6 + 1e-9 + 0 * vint])
+        result = char.coarse_currents(up, dn, off)
+        np.testing.assert_allclose(result["up2"], 8e-6, rtol=1e-9)
+        np.testing.assert_allclose(result["dn2"], 9e-6, rtol=1e-9)
+        swapped = char.coarse_currents(dn, up, off)
+        np.testing.assert_allclose(swapped["up2"], -9e-6, rtol=1e-9)
+
+    def test_mismatched_sweeps_fail(self):
+        vint = np.linspace(0, VDD, 5)
+        table = np.column_stack([vint, np.zeros(5)])
+        with self.assertRaises(MeasurementError):
+            char.coarse_currents(table, table[:4], table)
