@@ -43,7 +43,7 @@ Acquisition releases PRESET and measures the gain with two bursts, even when the
 
 If the gain window is outside the lock tolerance, a dead-beat burst of round(2B |E| / G) cycles (40 at most) starts from where the second burst ended, followed by a check window. This repeats up to three times, or twice when the search ended on band 0 and needed its fifth window, which keeps the slowest cold start under 4 us. A gain under 8 half-counts, or a count still off after the last check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. At hand-off the trim is applied, and DIV_RST falls and PFD_EN rises on the same REF edge. The band is chosen with its count nearest the target at VMID, so the second burst usually ends about B cycles past the target, and one correction of about 32 cycles brings it back.
 
-TRIM = round(60 N / G) - 8, which is round(K N / G') - 8 with G' = G / 64 half-counts a cycle and K = 0.94. A quotient outside 8..71 is clamped to TRIM 0 or 63 and sets STATUS.TRIM_CLAMPED. K puts the corner extremes in the middle of the pump's range. At ss_hot (Kvco 1.2 GHz/V, 6.8 pF) G is 23 half-counts and N = 24 needs TRIM 54. At ff_cold (Kvco 4.7 GHz/V, 5.6 pF) G is 110 and N = 16 needs TRIM 1. Both stay unclamped with each window count one off in the worst direction (TRIM 61 and 1). At tt (Kvco 2.5 GHz/V) N = 20 gives TRIM 15, which is Icp = 46 uA. In the logic bench around the model at tt, the cold start at N = 20 measured G = 61 and set TRIM 12.
+TRIM = round(60 N / G) - 8, which is round(K N / G') - 8 with G' = G / 64 half-counts a cycle and K = 0.94. A quotient outside 8..71 is clamped to TRIM 0 or 63 and sets STATUS.TRIM_CLAMPED. K puts the corner extremes in the middle of the pump's range. At ss_hot (Kvco 1.2 GHz/V, 6.8 pF) G is 23 half-counts and N = 24 needs TRIM 54. At ff_cold (Kvco 4.7 GHz/V, 5.6 pF) G is 110 and N = 16 needs TRIM 1. Both stay unclamped with each window count one off in the worst direction (TRIM 61 and 1). At tt (Kvco 2.5 GHz/V) N = 20 gives TRIM 15, which is Icp = 46 uA. In the logic bench around the model at tt, the cold start at N = 20 measured G = 62 and set TRIM 11.
 
 The gain resolution is set by the two counts, each off by up to one half-count. At ss_hot, the lowest gain, that is 2 in 23, or 8.7%. At tt it is 3.8% and at ff_cold 1.8%.
 
@@ -65,7 +65,7 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 | band 0 and two corrections of 40 cycles | 831 | 897 | 3.59 us |
 | band 0 and three corrections of 40 cycles | 941 | 1007 | 4.03 us |
 
-The last row is over the 4 us limit, which is why the sequencer allows one correction fewer after a search that ended on band 0. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit d9b55f2 (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 34 to 63 cycles after hand-off and 2.74 to 3.13 us after reset release, and LOCK rose 39 to 70 cycles after that.
+The last row is over the 4 us limit, which is why the sequencer allows one correction fewer after a search that ended on band 0. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit 5dbf05c (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 30 to 61 cycles after hand-off and 2.71 to 3.14 us after reset release, and LOCK rose 32 to 44 cycles after that.
 
 Once handed off, back-to-back 64-cycle windows run. LOCK is set after 64 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. A missed PHOK clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
 
