@@ -37,6 +37,6 @@ FREQ is checked against the testbench's own count of CLK8 rising edges over the 
 
 `tb_gain.sv` runs the sequencer and the pump trim alone, with a window engine that reads each count from a synthetic loop (8 uA into 6.2 pF times the corner's capacitor scale, and a linear Kvco). The windows after the two gain bursts are read one count off their rounded values in the worst direction, both ways, with the target above and below VMID. gain_ss_hot uses 1.2 and 1.5 GHz/V at cscale 1.1 and gain_ff_cold 4.7 and 3.0 GHz/V at cscale 0.9, at N = 16 and 24, and each requires the gain within 10% of the true move, TRIM unclamped and equal to the formula. gain_clamp needs TRIM 63 with the flag at 0.6 GHz/V and N = 24, and TRIM 0 with the flag at 9 GHz/V and N = 16.
 
-At commit 5dbf05c with model/params_tt.txt, every case passed (`failures = 0`, `calibration_failure_flagged = 1`, `reset_unknown_outputs = 0`), in 116 s of wall time one case at a time, and the same through `signoff sim signoff/pll.toml logic --corner tt`. With the planted 252-cycle monitor window applied to a copy, 12 cases failed. Runs of the same tree with the ss_hot and ff_cold parameter files of the characterisation bench (development files under build/, not part of the bench) also passed every case.
+At commit 5dbf05c with model/params_tt.txt, every case passed (`failures = 0`, `calibration_failure_flagged = 1`, `reset_unknown_outputs = 0`), in 116 s of wall time one case at a time, and the same through `signoff sim signoff/pll.toml logic --corner tt`. With the planted 252-cycle monitor window applied to a copy, 12 cases failed. Runs of the same RTL and testbench with the ss_hot and ff_cold parameter files of the characterisation and model benches (development files under build/, not part of the bench) also passed every case.
 
 A case that fails after a fix attempt is listed in `known_misses.txt` with its reason. The runner still prints it, as MISS, and counts it in `failures`, but does not exit non-zero for it.
