@@ -3,8 +3,8 @@
 Boatswain-clock is a 4.0 to 6.0 GHz integer-N ring PLL on ASAP7 at 0.7 V. It multiplies a
 250 MHz reference by N = 16 to 24, locks in two steps (a digital frequency comparator with a
 coarse pump, then the phase detector) and reads out its own frequency. This page is preliminary:
-the design is schematic only, the loop model and the noise budget are not built yet, and every
-figure names the run that made it.
+the design is schematic only, the noise budget is not built yet, and every figure names the run
+that made it.
 
 ## Operating conditions
 
@@ -25,7 +25,7 @@ figure names the run that made it.
 | REF | in | reference clock |
 | CLKOUT | out | output clock |
 | BAND[3:0] | in | ring band, 0 slowest |
-| TRIM[4:0] | in | main pump current, Icp = Iu (8 + TRIM), Iu about 2 uA |
+| TRIM[5:0] | in | main pump current, Icp = Iu (8 + TRIM), Iu about 2 uA, TRIM 0 to 63 |
 | P[3:0] | in | divider setting, N = 16 + P |
 | UP2, DN2 | in | coarse pump into the filter capacitor |
 | PFD_EN | in | enables the phase detector |
@@ -41,17 +41,21 @@ an APB3 slave on its own clock, and the status outputs LOCK, LOL (sticky), CAL_F
 ## Lock sequence
 
 After reset the bias and the ring start at once, so the watchdog runs even without a reference.
-The loop filter is held at VMID while the comparator searches the band over 64-cycle windows, then
-a fixed 32-cycle coarse burst measures the oscillator gain, dead-beat bursts bring the count to
-the target and the pump trim is set from the gain. At hand-off the divider restarts on a
-reference edge and the phase detector takes over. LOCK follows 64 consecutive cycles inside the
-phase window. A missed window only clears LOCK and sets LOL; the loop recalibrates when the count
-is three or more off in two windows, when LOCK has stayed clear for 256 cycles, after a ratio
-change and when a stopped reference returns.
+The loop filter is held at VMID while the comparator searches the band over 64-cycle windows. The
+gain is then measured with the filter released: a 32-cycle coarse burst away from the target and a
+64-cycle burst toward it, each followed by a window counted in half CLK8 periods, so the move spans
+both sides of VMID and reads to better than 10% at every corner. Up to three dead-beat bursts (two
+when the search ended on band 0) bring the count to the target, and the pump trim is set from the
+gain so that Icp Kvco / N meets its target (TRIM = round(60 N / gain) - 8, STATUS.TRIM_CLAMPED when
+it clamps at 0 or 63). At hand-off the divider restarts on a reference edge and the phase detector
+takes over. LOCK follows 64 consecutive cycles inside the phase window. A missed window only clears
+LOCK and sets LOL; the loop recalibrates when the count is three or more off in two windows, when
+LOCK has stayed clear for 256 cycles, after a ratio change and when a stopped reference returns. A
+bus reset leaves the configuration and the loop alone.
 
-In the logic testbench (behavioural stand-in for the analog loop, one dead-beat correction) LOCK
-rose 564 to 568 reference cycles (2.26 us) after reset release at N = 16, 20 and 24. The cold-start
-row of the specification is judged on the loop model, which is not built yet.
+The cold-start and relock rows are judged on the real-number loop model around the logic, with
+parameters from the block benches at each corner (the model bench). Their figures are in the
+README's results table.
 
 Note that the divider's first edge after a restart comes on the 14th input edge (divider bench),
 so the phase detector starts from (N - 14) input cycles of phase error at every hand-off, about
