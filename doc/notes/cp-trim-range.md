@@ -18,6 +18,10 @@ replica switch (a quarter of the output switch) brings the source and reference 
 0.05 V of each other at mid supply. The remaining error is the DAC legs (+3 % at TRIM 0, their
 drain is the UP reference node at 0.29 to 0.38 V) and the source at TRIM 31 (-1.7 %).
 
-The final ranges at each corner are in the design note. The loop logic sets TRIM from the
-measured loop gain, so the shortfall narrows the range of gain that trim can cover, by about 4 %
-at each end; the model reads the real TRIM 0 and 31 currents from `pump_curves.csv`.
+The loop needs about 6:1, which five bits could not give. The sixth bit (a 32-fin leg) makes the
+nominal range 71/8 = 8.9. With the bias block feeding the pump, the pfdcp bench at tt gave
+17.98 uA at TRIM 0 and 150.2 uA at TRIM 63 (commit 6df0018), a range of 8.35. Each unit is
+2.25 uA at the bottom and 2.12 uA at the top, because the mirror error at high current remains.
+The ranges at each corner are in the design page. The loop logic sets TRIM from the measured
+loop gain, and the model takes the real currents at TRIM 0, 17 and 63 from the
+characterisation at its corner.

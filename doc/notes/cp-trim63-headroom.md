@@ -10,10 +10,12 @@ is larger.
    and 0.15 V at tt (UP 140.9 uA, DN 110.4 uA), and +53 % at ss_hot. UP fell to 93 uA at 0.55 V.
    Cause: the DN switch (lvt, 8 fins) dropped 115 mV at 142 uA, which left the DN source 35 mV,
    and the servo ran its DN gate to the rail. At the top, the UP source had about 0.1 V across
-   it. Fix: the DN switch became slvt with 16 fins (51 mV at 142 uA), the DN source 16 lvt
-   devices of 5 fins, the UP source 16 devices of 8 fins (reference 32 fins) and the UP switch
-   24 fins. The UP source is still soft at 0.55 V, because an ASAP7 PMOS loses about 2 % of its
-   current for every 10 mV below 0.12 V across it, at any width.
+   it. Fix: the DN switch became slvt with 16 fins (51 mV at 142 uA) and the DN source 16 lvt
+   devices. The sources were first widened to 16 x 8 fins (UP) and 16 x 5 fins (DN) with a 24-fin
+   UP switch, and then brought back to 16 x 4 and 16 x 3 fins with a 16-fin UP switch for the
+   static phase error (see the static mismatch note). The UP source stays soft at the top of the
+   window, because an ASAP7 PMOS loses about 2 % of its current for every 10 mV below 0.12 V
+   across it, whatever its width.
 2. Symptom: with the stronger DN source, DN beat UP by 12.6 % at TRIM 63 and 0.55 V at tt, and by
    7.8 % at TRIM 0. Cause: the NMOS input pair of the servo pulled the DN gate down directly, so
    the gate could not go below the pair's tail (about 0.35 V at VINT = 0.55 V). The idle node then
@@ -34,7 +36,8 @@ is larger.
 5. Symptom: the larger switches moved the zero-charge offset of the nominal detector deck at tt
    from 0.29 ps to 1.54 ps, and to 2.84 ps with a 24-fin DN switch. Cause: the PFD's output
    drivers were sized for the old switch gates, so the slow edge of each pair is later. Fix: the
-   DN switch stays at 16 fins. The PFD drivers were not resized.
+   DN switch stays at 16 fins, and the UP switch went back to its five-bit size of 16 fins. The
+   PFD drivers were not resized.
 6. Open: after a 50 mV step of VINT, the servo at TRIM 0 overshoots by 13.7 mV and settles in about
    400 ns at ff_cold, against 7 mV and 150 ns for the five-bit design (a step deck of the pump
    alone). The crossover falls with the DN transconductance, and TRIM 0 sets it. VINT moves far

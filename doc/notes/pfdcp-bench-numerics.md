@@ -26,9 +26,9 @@
    | ss_hot | 5 min 52 s | pfdcp bench, before the split servo inputs |
    | ff_cold | 16 min 41 s | pfdcp bench, before the split servo inputs |
    | ff_cold | 11 min 8 s | pfdcp bench, 100 Ohm in the control sources |
-   | tt | 6 min 31 s | pfdcp bench, final design |
-   | ss_hot | 6 min 49 s | pfdcp bench, final design |
-   | ff_cold | 10 min 5 s | pfdcp bench, final design |
+   | tt | 6 min 31 s | pfdcp bench, five-bit pump |
+   | ss_hot | 6 min 49 s | pfdcp bench, five-bit pump |
+   | ff_cold | 10 min 5 s | pfdcp bench, five-bit pump |
 
    The machine carried three to four other ngspice runs at the same time. At ff_cold the three
    curve decks still stop once at 5 ps (at DIV edges, naming REF) and finish at 2 ps, which costs
@@ -36,3 +36,12 @@
    52 in the detector deck, 164 in the three curve decks, 36 to 40 in the locked points and 120 in
    the 20 seeds. The ff_cold target stays missed; starting the curve decks at 2 ps at -40 C would
    save the lost first attempt (about a minute), not the 2.8 times.
+5. Wall time of the six-bit pump (commit 6df0018). The bench now feeds the blocks from the bias
+   block, runs three times as many locked points (TRIM 0, 17 and 63), and the pump has 181
+   transistors instead of 102. It runs two ngspice processes at a time, because one would take about 28 minutes at
+   tt, over the 20 minutes that a command bench should take at one corner. The machine carried
+   six to eight other ngspice runs (load average 8 to 10 on 8 cores).
+
+   | corner | wall time | simulator CPU | run |
+   |---|---|---|---|
+   | tt | 14 min 44 s | 28.4 min | `benches/pfdcp.py --corner tt`, standalone |
