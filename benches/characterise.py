@@ -668,6 +668,10 @@ def prescaler_run(corner, folder):
 AC_POINTS = "ac dec 10 10k 10g"
 FIT_BAND = (100e3, 2e9)
 GATE_LOAD_HZ = 10e6
+# Node shunts tried in turn while the operating point fails. At ff_cold it fails with 1 TOhm, and
+# only after three minutes, so the first try is 10 GOhm. Even 1 GOhm on VCTRL and VINT is a
+# thousandth of the filter's admittance at the fit's lowest frequency.
+SMALL_SIGNAL_SHUNTS = ("1e10", "1e9")
 
 
 def filter_admittance(frequency, r, c1, c2):
@@ -720,7 +724,7 @@ def gate_capacitance(frequency, current, voltage, at=GATE_LOAD_HZ):
     return float(c)
 
 
-def small_signal_deck(corner, folder):
+def small_signal_deck(corner, folder, shunt=SMALL_SIGNAL_SHUNTS[0]):
     vdd = corner.vdd
     lines = ["* loop filter, VMID and ring gate load at mid control",
              corner.include_lines(folder).rstrip(),
@@ -745,7 +749,7 @@ def small_signal_deck(corner, folder):
     for net in ("IBN", "IBP", "IRING", "VMID", "VCTRL", "VINT", "VSP", "VSN", "UP", "UPB", "DN",
                 "DNB", "PRESET", "BIAS_EN"):
         lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
-    lines += [".options rshunt=1e12",
+    lines += [f".options rshunt={shunt}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               "op", "echo VMID_AT_OP $&v(VMID)",
               AC_POINTS,
@@ -766,7 +770,9 @@ def small_signal_deck(corner, folder):
 def small_signal(corner, folder):
     """R, C1 and C2 seen at VCTRL, VMID, and the ring's gate load on VSP and VSN."""
     folder = pathlib.Path(folder)
-    log = spice.run(small_signal_deck(corner, folder), folder, "small_signal")
+    spice.run_ladder(lambda shunt: small_signal_deck(corner, folder, shunt), SMALL_SIGNAL_SHUNTS,
+                     folder, "small_signal")
+    log = (folder / "small_signal.log").read_text()
     vmid = [line.split()[1] for line in log.splitlines() if line.startswith("VMID_AT_OP")]
     if len(vmid) != 1:
         raise spice.SimulationError(f"{folder}: no VMID in the operating point")
