@@ -46,7 +46,8 @@ The pump is fed from the bias block, driven by the PFD through 1 kOhm, and measu
 current into a VCTRL source (100 Ohm) over the middle of a 0.4 ns pulse. Each grid point takes a
 DN cycle and an UP cycle of 1.2 ns instead of 4 ns, and VINT is held at mid supply, as in a relock
 kick. The reset overlap and the phase window (5 ps steps from 20 to 110 ps) come from a separate
-run at TRIM 17 and mid control, and the coarse pair from DC sweeps of VINT after it.
+run at TRIM 17 and mid control, and the coarse pair from DC sweeps of VINT in a run of the bias
+and the pump alone, with UP and DN idle.
 
 At the rails the mean includes the charge that the source's drain node shares with VCTRL when the
 switch closes, so the DN current at 0 V and the UP current at vdd can come out slightly negative.
@@ -57,6 +58,13 @@ or more (trap or gear, KLU or sparse, 1 kOhm or 1 Ohm on REF, itl4 = 60), so the
 At ff_cold the detector run stalled at 5 ps (13 ns in with trap, 45 ns with gear) and ran through
 at 4 ps, so the detector starts at 4 ps. The reset overlap at ff_cold was 32.4 ps at 3 ps and
 33.0 ps at 4 ps.
+
+Symptom: with the final pump (38815e5) the detector run at ff_cold stopped in its DC sweeps of
+VINT ("DC: Timestep too small; vint = 0.0525", trouble with node ref), after the transient had
+finished, and a smaller step could not help a DC sweep. Cause: not isolated further. The sweeps
+shared the deck of the PFD, and the message names the PFD's input. Fix: the coarse pair has its
+own deck of the bias and the pump, without the PFD, which sweeps in 6.5 s at ff_cold and gives
+the same currents at tt to 0.05%.
 
 ## Divider
 
@@ -70,8 +78,13 @@ ring runs at periods within 10% of 5 GHz.
 ## Loop filter
 
 The filter is fitted from an AC run at VCTRL with the pump, the V-to-I converter and the bias
-attached, so C2 includes the about 1 fF of device and wire load on VCTRL (200.9 fF at tt against
-the drawn 200 fF). With the planted fault tests/faults/wrong_c2.patch applied to a copy of the cell
+attached, so C2 includes the about 1 fF of device and wire load on VCTRL (201.0 fF at tt against
+the drawn 200 fF).
+
+Symptom: with the final pump the operating point of this run failed at ff_cold with a node shunt
+of 1 TOhm, after about three minutes of gmin and source stepping. Fix: the run starts with a
+shunt of 10 GOhm and falls back to 1 GOhm. At tt, 10 GOhm against 1 TOhm moved R, C1 and C2 by
+less than 0.002% and the ring's gate load by 0.1%. With the planted fault tests/faults/wrong_c2.patch applied to a copy of the cell
 netlist, the fit at tt gave R = 12.0 kOhm, C1 = 6.00 pF and C2 = 2.001 pF.
 
 ## Run times
