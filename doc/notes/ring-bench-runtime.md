@@ -61,11 +61,17 @@ band 13 at vdd - 0.15 V read 152 ppm lower. It sets both the least overlap (with
 ## Planted fault
 
 With the band bits reversed, the bands that run slower than their windows expect are measured
-again in a second run with windows three times longer, which repeats the 52 ns bias wait. At
-ss_hot, bands 8, 12 and 14 went to that second run and the bench printed overlap_pct = -122.4,
-so the row still fails. The bench took 16.8 minutes with a load average near 9. That run used an
-earlier state of this change (even bands, then odd, and 0.55 ns of settling), which simulates 4%
-less than the final one.
+again in a second run with windows three times longer, which repeats the 52 ns bias wait. We ran
+the faulted bench of commit 4aac8f0 on a patched copy of the tree at ss_hot and ff_cold, side by
+side, with a load average of 7 to 9.
+
+| corner | bands measured again | overlap_pct | wall | CPU |
+|---|---|---|---|---|
+| ss_hot | 8, 10, 12 and 14 | -122.4 | 18.4 min | 17.3 min |
+| ff_cold | none | -165.5 | 13.3 min | 12.0 min |
+
+The row fails at both corners, as it must. The faulted run at ss_hot is the longest ring run we
+have, so it sets the bench's time limit.
 
 ## What was tried and not kept
 
