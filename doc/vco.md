@@ -89,8 +89,9 @@ load, so a load's kickback does not reach the ring node directly.
 buffer as loads, 20 fF plus 2 fF times wire on CLKOUT, 0.5 fF times wire on every net between
 blocks, and the pump's reference diodes on IBN and IBP. BIAS_EN rises through 1 kOhm at 2 ns, the
 P bits (N = 20) and DIV_RST are held through 1 kOhm, and the bands step through 1 kOhm with 25 ps
-edges. Two ngspice runs share the bands (even and odd) and each waits 50 ns for the bias. Then for
-every band VCTRL steps through 0, 0.15, 0.25, vdd/2, 0.45, vdd - 0.15 and vdd (up in one band,
+edges. One ngspice run takes every band, even bands first and then odd, after a single 52 ns wait
+for the bias (doc/notes/ring-bench-runtime.md has the run times before and after). Then for every
+band VCTRL steps through 0, 0.15, 0.25, vdd/2, 0.45, vdd - 0.15 and vdd (up in one band,
 down in the next), through 1 kOhm and 50 fF with 100 ps ramps. After 0.65 ns of settling the
 frequency is fitted to the CLKOUT rising edges over four periods of the band. The runs start from
 zero supplies (`uic`); notes/ring-bench-numerics.md explains why, and the fall-back to smaller
@@ -109,7 +110,8 @@ python3 benches/ring.py --corner ss_hot --wire 2 --out build/ring/ss_hot_wire2
 ## Results
 
 Ring bench, transistors (schematic), 3 ps maximum step, trap, none of the runs needed the
-fall-back. Wall time is for two ngspice runs side by side on a shared machine.
+fall-back. Wall time is for two ngspice runs side by side on a shared machine, as the bench ran
+before it became one run; the one-run bench reads the same to 0.02 points of overlap.
 
 | corner | wire | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | wall (s) |
 |---|---|---|---|---|---|---|
