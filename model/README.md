@@ -79,17 +79,17 @@ The FREQ count taken on REF edge E holds the Gray counter's samples from edges E
 
 ## Results
 
-The figures below come from the model with parameters that `benches/characterise.py` measured on transistors (schematic) at each corner, each from one standalone run of `python3 benches/model.py --corner CORNER`. The tt and ss_hot runs used the tree with the final pump netlist (commit 38815e5 and the logic of 6885376). At ff_cold the characterisation's small-signal deck does not reach an operating point with that pump, so the bench stops there, and the ff_cold column comes from the last complete run, on commit 920d9ad with the previous pump (df918c7). Each range covers the nine ratios 16 to 24, and relock covers both signs of the 2 ns step.
+The figures below come from the model with parameters that `benches/characterise.py` measured on transistors (schematic) at each corner, each from one standalone run of `python3 benches/model.py --corner CORNER`. Every run used the final pump netlist (commit 38815e5) and the logic of 6885376. The ff_cold run is on commit 0966f21, whose characterisation reaches the small-signal operating point at -40 C that the earlier script missed with this pump. Each range covers the nine ratios 16 to 24, and relock covers both signs of the 2 ns step.
 
-| row | limit | tt | ss_hot | ff_cold (920d9ad) |
+| row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| cold start (us) | <= 4.0 | 2.74 to 2.85 | 2.68 to 2.89 | 3.04 to 3.36 |
-| relock (ns) | <= 500 | 310 to 326 | 366 to 450 | 242 to 250 |
-| bandwidth after trim (MHz) | 6 to 20 | 11.4 to 12.1 | 9.8 to 13.7 | 9.0 to 9.9 |
-| phase margin (deg) | >= 50 | 60.9 to 61.3 | 58.3 to 62.5 | 59.3 to 59.7 |
-| monitor error (%) | <= 0.5 | 0.12 at most | 0.15 at most | 0.15 at most |
-| TRIM chosen | | 11 to 13 | 26 to 30 | 3 |
-| wall time (min), of which the model | | 5.7, 0.8 | 4.5, 0.7 | 5.6, 0.7 |
+| cold start (us) | <= 4.0 | 2.74 to 2.85 | 2.68 to 2.89 | 3.03 to 3.35 |
+| relock (ns) | <= 500 | 310 to 326 | 366 to 450 | 242 to 246 |
+| bandwidth after trim (MHz) | 6 to 20 | 11.4 to 12.1 | 9.8 to 13.7 | 9.1 to 9.8 |
+| phase margin (deg) | >= 50 | 60.9 to 61.3 | 58.3 to 62.5 | 59.3 to 59.6 |
+| monitor error (%) | <= 0.5 | 0.12 at most | 0.15 at most | 0.17 at most |
+| TRIM chosen | | 11 to 13 | 26 to 30 | 3 to 4 |
+| wall time (min), of which the model | | 5.7, 0.8 | 4.5, 0.7 | 4.6, 0.6 |
 
 No run raised an assertion. LOCK rose 0.01 to 0.18 us after the phase error had met the lock definition. The 250 ns relock stretch row is missed at tt and ss_hot. The planted fault tests/faults/wrong_c2.patch (C2 = 2 pF) gave phase margins of 25.1 to 25.9 degrees at tt. `make lock-map` draws doc/plots/lock_map.png from the tt parameter file (commit 0cfad59): at N = 20 with the codes kept, the loop locks in 60 to 340 ns from any start within 1.8 ns and 2% of lock, and six of the 35 starts go through a cycle slip on the way.
 
