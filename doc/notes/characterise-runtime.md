@@ -89,15 +89,18 @@ netlist, the fit at tt gave R = 12.0 kOhm, C1 = 6.00 pF and C2 = 2.001 pF.
 
 ## Run times
 
-Standalone runs of `benches/characterise.py --corner NAME` with two ngspice runs at once, on a
-machine that other benches kept fully loaded (load average 8 to 10 on 8 cores), with the code
-of the commit that brought this table:
+Standalone runs of `benches/characterise.py --corner NAME` with two ngspice runs at once, the final
+pump and the code of commit 0966f21, on a machine that other benches kept fully loaded (load
+average 8 to 10 on 8 cores):
 
-| corner | wall | CPU |
-|---|---|---|
-| tt | 4.5 min | 6.7 min |
-| ss_hot | 5.3 min | 7.4 min |
-| ff_cold | 3.8 min | 5.9 min |
+| corner | wall | CPU | retries |
+|---|---|---|---|
+| tt | 4.5 min | 8.9 min | none |
+| ss_hot | 3.3 min | 6.4 min | none |
+| ff_cold | 3.6 min | 7.0 min | none |
+
+The CPU time moves with the load: the same decks at tt took 6.5 to 7.0 minutes of CPU in earlier
+runs on a less loaded machine.
 
 About half of the CPU goes into the two ring runs (109 s each in an earlier ss_hot run). In that
 run the detector took 56 s at 5 ps, the three curve runs 23 to 31 s each, the divider runs 14 and
