@@ -99,7 +99,7 @@ average 8 to 10 on 8 cores):
 | ss_hot | 3.3 min | 6.4 min | none |
 | ff_cold | 3.6 min | 7.0 min | none |
 
-The CPU time moves with the load: the same decks at tt took 6.5 to 7.0 minutes of CPU in earlier
+The CPU time moves with the load: nearly the same decks at tt took 6.5 to 7.0 minutes of CPU in earlier
 runs on a less loaded machine.
 
 About half of the CPU goes into the two ring runs (109 s each in an earlier ss_hot run). In that
@@ -107,4 +107,4 @@ run the detector took 56 s at 5 ps, the three curve runs 23 to 31 s each, the di
 22 s, the prescaler 11 s and the small-signal run 4 s. Ramps of 2 ns instead of 3 ns would save a
 quarter of the ring time, but they moved the curves of bands 0, 8 and 15 at tt by up to 0.3% near
 the top of the window, where the curves bend, so the ramps stay at 3 ns. The aim of 5 minutes of
-CPU is missed by 1 to 2.5 minutes.
+CPU is missed by 1.4 to 3.9 minutes.
