@@ -41,6 +41,7 @@ DETECTOR_VECTORS = ("v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(phok)")
 # and DN pulses 28 mV apart on VCTRL, where either source may be near triode.
 STEP_SOURCE_OHMS = 100
 LOCKED_SOURCE_OHMS = 10
+# Two ngspice runs at a time, because one would take about 28 minutes at tt.
 WORKERS = 2
 
 
@@ -285,7 +286,7 @@ def simulate(corner, folder, title, offsets_ps, trim, vctrl, steps=MAX_STEPS, **
 def mismatch_netlist(source, target, seed, blocks=("pfd", "cp")):
     """Copy of the cell netlist with a seeded delvtrand on every transistor of the blocks."""
     # ASAP7 has no mismatch model, so the threshold offsets are set by hand on every device,
-    # drawn from a Gaussian of 15 mV sigma in netlist order.
+    # drawn from a Gaussian of 15 mV sigma in netlist order. The bias block stays nominal.
     rng = np.random.default_rng(seed)
     text = pathlib.Path(source).read_text()
     joined = re.sub(r"\n\+", " ", text)

@@ -40,7 +40,7 @@ is larger.
    PFD drivers were not resized.
 6. Open: after a 50 mV step of VINT, the servo at TRIM 0 overshoots by 13.7 mV and settles in about
    400 ns at ff_cold, against 7 mV and 150 ns for the five-bit design (a step deck of the pump
-   alone). The crossover falls with the DN transconductance, and TRIM 0 sets it. VINT moves far
+   alone, run on the pump of commit df918c7, which has the final compensation). The crossover falls with the DN transconductance, and TRIM 0 sets it. VINT moves far
    slower than this in a locked loop.
 
 The figures of the final design at each corner are in the design page.

@@ -45,3 +45,4 @@
    | corner | wall time | simulator CPU | run |
    |---|---|---|---|
    | tt | 14 min 44 s | 28.4 min | `benches/pfdcp.py --corner tt`, standalone |
+   | ss_hot | 19 min 38 s | 36.4 min | `signoff sim` of the bench |
