@@ -99,8 +99,8 @@ average 8 to 10 on 8 cores):
 | ss_hot | 3.3 min | 6.4 min | none |
 | ff_cold | 3.6 min | 7.0 min | none |
 
-The CPU time moves with the load: nearly the same decks at tt took 6.5 to 7.0 minutes of CPU in earlier
-runs on a less loaded machine.
+The CPU time moves with the load: nearly the same decks at tt took 6.5 to 7.0 minutes of CPU in
+earlier runs on a less loaded machine.
 
 About half of the CPU goes into the two ring runs (109 s each in an earlier ss_hot run). In that
 run the detector took 56 s at 5 ps, the three curve runs 23 to 31 s each, the divider runs 14 and
