@@ -91,7 +91,7 @@ The figures below come from the model with parameters that `benches/characterise
 | TRIM chosen | | 11 to 13 | 26 to 30 | 3 to 4 |
 | wall time (min), of which the model | | 5.7, 0.8 | 4.5, 0.7 | 4.6, 0.6 |
 
-No run raised an assertion. LOCK rose 0.01 to 0.18 us after the phase error had met the lock definition. The 250 ns relock stretch row is missed at tt and ss_hot. The planted fault tests/faults/wrong_c2.patch (C2 = 2 pF) gave phase margins of 25.1 to 25.9 degrees at tt. `make lock-map` draws doc/plots/lock_map.png from the tt parameter file (commit 0cfad59): at N = 20 with the codes kept, the loop locks in 60 to 340 ns from any start within 1.8 ns and 2% of lock, and six of the 35 starts go through a cycle slip on the way.
+No run raised an assertion. LOCK rose 0.01 to 0.18 us after the phase error had met the lock definition. The 250 ns relock stretch row is missed at tt and ss_hot. The planted fault tests/faults/wrong_c2.patch (C2 = 2 pF) gave phase margins of 25.3 to 26.2 degrees at tt on a patched copy of commit 84709ce. `make lock-map` draws doc/plots/lock_map.png from the tt parameter file (commit 0cfad59): at N = 20 with the codes kept, the loop locks in 60 to 340 ns from any start within 1.8 ns and 2% of lock, and six of the 35 starts go through a cycle slip on the way.
 
 ## What it leaves out
 
