@@ -50,7 +50,7 @@ Nupp UP up_t VDD VDD pmos_lvt nfin=2 l=20n
 Nupn UP up_t VSS VSS nmos_lvt nfin=4 l=20n
 Ndnn1p dn_n dn_b VDD VDD pmos_lvt nfin=2 l=20n
 Ndnn1n dn_n dn_b VSS VSS nmos_lvt nfin=1 l=20n
-Ndnbp DNB dn_n VDD VDD pmos_lvt nfin=6 l=20n ; 16-fin switch gate since the six-bit pump
+Ndnbp DNB dn_n VDD VDD pmos_lvt nfin=6 l=20n ; 16-fin switch gate
 Ndnbn DNB dn_n VSS VSS nmos_lvt nfin=2 l=20n
 Rdnt dn_b dn_t {8k*rscale}
 Ndnp DN dn_t VDD VDD pmos_lvt nfin=6 l=20n
