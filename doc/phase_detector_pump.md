@@ -146,28 +146,27 @@ run folder (`$SIGNOFF_DIR` under signoff, `build/pfdcp/<corner>` otherwise).
 
 Schematic (transistors), pfdcp bench on commit 6df0018, 20 seeds, bias block feeding the PFD and
 the pump. The tt column comes from a standalone run (`benches/pfdcp.py --corner tt`), the ss_hot
-column from `signoff sim` of the bench at that corner. The ff_cold run had not finished when this
-page was written.
+and ff_cold columns from `signoff sim` of the bench at that corner.
 
-| figure | tt | ss_hot | target |
-|---|---|---|---|
-| up_down_mismatch_pct (locked, worst of TRIM 0, 17, 63) | 1.56 | 1.67 | 5 |
-| the same at TRIM 0 / 17 / 63 | 0.37 / 0.88 / 1.56 | 0.40 / 0.62 / 1.67 | 5 |
-| UP at TRIM 63, locked at 0.15 V / mid / vdd - 0.15 V (uA) | 156 / 151 / 115 | 166 / 151 / 96 | |
-| kick_mismatch_pct (TRIM 17, VINT at mid supply) | 14.7 | 22.9 | |
-| icp_ua (TRIM 17, vdd/2) | 55.0 | 58.7 | 50 |
-| icp_trim0_ua / icp_trim63_ua | 18.0 / 150.2 | 19.5 / 149.3 | 16 / 142 |
-| trim range | 8.35 | 7.64 | about 6 needed |
-| i2_ua (UP2 / DN2) | 8.69 (8.66 / 8.72) | 9.02 (8.89 / 9.15) | 8 |
-| reset_pulse_ps | 42.6 | 56.9 | 30 to 60 |
-| phok_window_ps (lag / lead) | 50 (55 / 50) | 80 (85 / 80) | about 60 |
-| phok_settle_ps | 73 | 132 | 1500 |
-| static_phase_error_nominal_ps | 0.84 | 0.16 | |
-| static_phase_error_ps (20 seeds) | 8.97 | 9.10 | 10 (stretch) |
-| pfd_power_uw (250 MHz) | 2.29 | 2.16 | 60 |
-| cp_power_uw (TRIM 17) | 57.6 | 58.2 | 150 |
-| wall time, two ngspice processes | 14 min 44 s | 19 min 38 s | |
-| simulator CPU | 28.4 min | 36.4 min | |
+| figure | tt | ss_hot | ff_cold | target |
+|---|---|---|---|---|
+| up_down_mismatch_pct (locked, worst of TRIM 0, 17, 63) | 1.56 | 1.67 | 2.39 | 5 |
+| the same at TRIM 0 / 17 / 63 | 0.37 / 0.88 / 1.56 | 0.40 / 0.62 / 1.67 | 0.67 / 1.53 / 2.39 | 5 |
+| UP at TRIM 63, locked at 0.15 V / mid / vdd - 0.15 V (uA) | 156 / 151 / 115 | 166 / 151 / 96 | 158 / 154 / 131 | |
+| kick_mismatch_pct (TRIM 17, VINT at mid supply) | 14.7 | 22.9 | 14.2 | |
+| icp_ua (TRIM 17, vdd/2) | 55.0 | 58.7 | 55.4 | 50 |
+| icp_trim0_ua / icp_trim63_ua | 18.0 / 150.2 | 19.5 / 149.3 | 18.0 / 153.6 | 16 / 142 |
+| trim range | 8.35 | 7.64 | 8.54 | about 6 needed |
+| i2_ua (UP2 / DN2) | 8.69 (8.66 / 8.72) | 9.02 (8.89 / 9.15) | 8.82 (8.83 / 8.81) | 8 |
+| reset_pulse_ps | 42.6 | 56.9 | 33.2 | 30 to 60 |
+| phok_window_ps (lag / lead) | 50 (55 / 50) | 80 (85 / 80) | 30 (35 / 30) | about 60 |
+| phok_settle_ps | 73 | 132 | 68 | 1500 |
+| static_phase_error_nominal_ps | 0.84 | 0.16 | 2.35 | |
+| static_phase_error_ps (20 seeds) | 8.97 | 9.10 | 13.40 (missed) | 10 (stretch) |
+| pfd_power_uw (250 MHz) | 2.29 | 2.16 | 2.69 | 60 |
+| cp_power_uw (TRIM 17) | 57.6 | 58.2 | 60.9 | 150 |
+| wall time, two ngspice processes | 14 min 44 s | 19 min 38 s | 24 min 34 s | |
+| simulator CPU | 28.4 min | 36.4 min | 48.8 min | |
 
 The bias block delivers somewhat more than 10 uA, so every pump current is 10 to 20 % above its
 nominal unit of 2 uA. The trim that the logic measures absorbs this. The locked points hold UP and
@@ -177,7 +176,9 @@ across it. The kick mismatch is the compliance of the two sources when VCTRL is 
 which the servo does not correct within a kick.
 The cp power includes the current that IBP draws through the pump's diode, and the PFD power
 includes driving the pump switch gates. The filter has no static current beyond leakage (not
-measured). The machine carried six to eight other ngspice runs during these runs.
+measured). The machine carried six to eight other ngspice runs during these runs. The static
+phase error misses its stretch limit at ff_cold, where the nominal offset is already 2.35 ps
+(`doc/notes/cp-static-mismatch.md`).
 
 ## Open items
 

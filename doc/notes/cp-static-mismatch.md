@@ -30,3 +30,7 @@ Fix: the last row is the design (commit 6df0018). The smaller sources give back 
 headroom at TRIM 63 (the UP current at vdd - 0.15 V falls further below its mid-supply value),
 but the locked-point mismatch stays within 5 %. With an RMS near 5 ps, the worst of 20 seeds can
 still land either side of 10 ps; the figures of the bench at each corner are in the design page.
+
+The design's bench runs gave 8.97 ps at tt, 9.10 ps at ss_hot and 13.4 ps at ff_cold (worst of 20
+seeds, nominal offset 0.84, 0.16 and 2.35 ps). The ff_cold figure misses the 10 ps stretch limit
+and stays a listed miss.

@@ -47,6 +47,6 @@
    | tt | 14 min 44 s | 28.4 min | `benches/pfdcp.py --corner tt`, standalone |
    | ss_hot | 19 min 38 s | 36.4 min | `signoff sim` of the bench |
 
-   At ff_cold (`signoff sim`) the three curve decks again stalled at 5 ps and were repeated at
-   2 ps, and after 16 minutes the bench had only reached its locked points. That run had not
-   finished when this note was written, so the ff_cold wall time of the six-bit pump is not known.
+   | ff_cold | 24 min 34 s | 48.8 min | `signoff sim` of the bench |
+
+   At ff_cold the three curve decks again stalled at 5 ps and were repeated at 2 ps.
