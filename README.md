@@ -72,10 +72,12 @@ of requirements.txt).
 | command | what it does |
 |---|---|
 | `make signoff` | the main job: `signoff run signoff/pll.toml`, every bench at every corner, the planted faults, the locked limits |
-| `make test` | the tests: unit tests of the measurements, the logic tests in Icarus, then the whole sign-off run |
+| `make test` | the tests: unit tests of the measurements and benches, then the whole sign-off run, whose logic bench runs the logic tests in Icarus |
 
 While designing, one bench at one corner: `make ring CORNER=tt`, `make loop CORNER=ss_hot`,
-`make divider`, `make pfdcp`, and `make plots` after a ring and a loop run at the same corner.
+`make divider`, `make pfdcp`, `make model`, and `make plots` after a ring and a loop run at the same
+corner. `make rtl-test` runs the logic tests alone, and `make lock-map` maps the model's lock time
+against initial phase and frequency error into doc/plots/lock_map.png.
 
 ## Tools
 
@@ -95,9 +97,10 @@ for the rest.
 |---|---|
 | spice/ | one subcircuit per analog block, and the analog top pll.sp |
 | rtl/ | the control logic (SystemVerilog), with its own README and register map |
-| benches/ | the benches that signoff runs (ring, divider, loop, logic), behavioural stand-ins for the first closed loop, the loop bench's logic wrapper |
+| benches/ | the benches that signoff runs (loop, pfdcp, ring, model, divider), the block characterisation that feeds the model, behavioural stand-ins for the first closed loop, the loop bench's logic wrapper |
+| model/ | the real-number loop model around the logic (SystemVerilog), its testbench, and the tt parameter file that the logic tests read (generated) |
 | boatswain/ | the ngspice runner and the measurements that the benches use |
-| tests/ | unit tests, logic tests (tests/rtl), planted faults (tests/faults) |
+| tests/ | unit tests, logic tests (tests/rtl, the logic bench), planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design pages, the design review table, notes on every design failure, plots |
 | scripts/ | plot scripts |
