@@ -59,3 +59,30 @@ caught) in 62 minutes: the spec check took 2976 s (49.6 minutes) and the planted
 loop bench took 36.4, 33.0 and 35.3 minutes at tt, ss_hot and ff_cold (transistor run 28.7, 28.3
 and 30.3 minutes; settling run 22.2, 22.9 and 28.4 minutes, ff_cold at 10 GOhm and 4 ps after its
 operating point failed at 1 TOhm).
+
+## Benches with the loop model
+
+The loop bench now runs the block characterisation and the model's cold start before its two
+runs, and its settling run grew from 490 to 660 reference cycles, because the two gain bursts
+hand the loop to the detector about 132 cycles later than the single burst did. Standalone runs
+from clean exports, on a machine with a load average of 3 to 12:
+
+| bench | corner | commit | wall | CPU | processes |
+|---|---|---|---|---|---|
+| loop (600-cycle settling run, pump before its resize) | tt | 50b107e | 41.9 min | 68 min | 2 |
+| loop (660 cycles, final pump) | ss_hot | 51f3c9a | 51.7 min | 88 min | 2 |
+| model | tt, ss_hot, ff_cold | c619a7b, 0966f21 | 5.7, 4.5, 4.6 min | 9.2, 8.4, 8.7 min | 2 |
+| characterisation alone | tt, ss_hot, ff_cold | 0966f21 | 4.5, 3.3, 3.6 min | 8.9, 6.4, 7.0 min | 2 |
+| pfdcp | tt, ss_hot, ff_cold | 6df0018 and after | 14.7, 19.6, 24.6 min | 28.4, 36.4, 48.8 min | 2 |
+| ring | tt, ss_hot, ff_cold | 4aac8f0, a5644a3 | 9.8, 9.4, 13.2 min | 9.8, 9.3, 10.7 min | 1 |
+| ring, band bits reversed | ss_hot, ff_cold | 4aac8f0 | 18.4, 13.3 min | 17.3, 12.0 min | 1 |
+| divider | tt, ss_hot, ff_cold | 4ded808 | 4.8, 6.2, 6.9 min | 4.8 min (tt) | 1 |
+| logic | none | 6813f7d | 1.9 min | 1.9 min | 1 |
+
+The loop, model and pfdcp benches still run two simulators each while signoff counts one core. The
+loop bench needs both (the settling and transistor runs side by side, each about 40 minutes), and
+the pfdcp bench would take about 28 minutes at tt on one. Summed over a sign-off run (three
+corners of every bench, the ring at eight points, and the planted faults) this comes to about
+500 CPU minutes, so the run can't be shorter than about an hour on 8 cores, and it would not fit
+CI's 120 minutes on a 2-core machine. The largest shares are the loop bench (about 210 CPU
+minutes), the pfdcp bench's mismatch seeds (about 110) and the eleven ring runs (about 115).
