@@ -1,0 +1,98 @@
+# Charge pump: servo settling after the trim change at hand-off
+
+The pump's replica servo holds the idle node (vrep) at VINT by moving the DN gate (vbn), which is
+loaded by the 4 kOhm and 12 pF lag network. Each of its two input pairs has a 0.5 uA tail, so the
+servo can drive at most about 1 uA into the 12 pF, which limits vbn to about 0.09 mV/ns. That is
+plenty for the slow moves of VINT in a locked loop, but not for a sudden change of the UP current.
+
+## Symptom
+
+The settling run of the loop bench at ss_hot (commit 51f3c9a, behavioural ring and dividers,
+every other block transistors) missed the acquisition lock row with 12.5 ps. After hand-off at
+2.05 us the phase error sat near -128 ps and then crept toward zero with a time constant of about
+260 ns, while VINT followed VCTRL within 0.07 mV (see the note "Settling run at ss_hot misses the
+acquisition lock row"). So the pump delivered zero net charge with DIV leading REF, which means
+that UP and DN were out of balance for several hundred nanoseconds.
+
+## Cause
+
+The logic changes TRIM from 17 to 31 on the same REF edge that raises PFD_EN (both at 2.053 us in
+the settling record). The UP source follows the new code at once and grows by 56 %, while the DN
+source stays where the servo left it. The surplus UP current drives the idle node about 0.2 to
+0.3 V above VINT, and the servo then slews vbn at its limit. Until vbn has moved about 27 mV, the
+pump adds UP charge every cycle even with REF and DIV aligned, and the loop cancels that charge by
+letting DIV lead. The coarse bursts before hand-off are not the cause, and neither is charge from
+the coarse pair into VINT.
+
+We showed this with two scratch decks (bias, PFD and pump as transistors at ss_hot, with the cell
+netlist of commit 8ee6a48, whose pump is that of 38815e5). Neither is part of the project.
+
+The step deck holds VCTRL = VINT = 0.273 V with sources through 10 Ohm, runs REF and DIV aligned
+at 250 MHz and changes TRIM from 17 to 31 at 100 ns. The run covered 0.5 us and took 507 s. The
+equivalent offset is the net pump charge of a cycle divided by Icp at TRIM 31 (79.2 uA, interpolated
+between TRIM 17 and 63 in the ss_hot tables of the loop bench's characterisation). It is the DIV lead that a locked loop needs
+to cancel that charge.
+
+| time after the trim change | net charge per cycle | equivalent offset | vrep - VINT | vbn |
+|---|---|---|---|---|
+| before | -0.03 fC | -0.4 ps | -0.3 mV | 0.2808 V |
+| 8 ns | +2.10 fC | 26.5 ps | +49 mV | 0.2843 V |
+| 68 ns | +3.04 fC | 38.4 ps | +195 mV | 0.2921 V |
+| 128 ns | +2.48 fC | 31.3 ps | +178 mV | 0.2976 V |
+| 188 ns | +1.68 fC | 21.2 ps | +134 mV | 0.3028 V |
+| 248 ns | +0.89 fC | 11.3 ps | +78 mV | 0.3067 V |
+| 308 ns | +0.39 fC | 4.9 ps | +34 mV | 0.3079 V |
+| 380 ns | +0.15 fC | 1.9 ps | +11 mV | 0.3081 V |
+
+The offset stays above 10 ps for 66 cycles and above 2 ps for 98 cycles. Its first 300 ns are a
+straight ramp of vbn at 0.09 mV/ns, which is the servo's slew limit (1.1 uA into 12 pF), so the
+slow node is the lag capacitor at the DN gate, with the idle node carrying the error.
+
+The replay deck adds the loop filter and the V2I, starts the filter at the record's VCTRL and
+VINT at 1.30 us, and replays UP2, DN2, PFD_EN, TRIM and the DIV edges of the settling record up to
+2.641 us (1.34 us simulated, 22 minutes). Because DIV comes from the record, the replay runs open
+loop. Its VCTRL drifted down to 0.12 V after hand-off, so it does not reproduce the phase error,
+and we use it only for the inner nodes.
+
+| event in the replay | vrep - VINT | vbn |
+|---|---|---|
+| 17-cycle UP2 burst (1.393 us) | down to -53 mV | moved 6 mV |
+| 8-cycle DN2 burst (1.741 us) | up to +29 mV | moved 3 mV |
+| 10 ns before hand-off | -1.4 mV | 0.2818 V |
+| 63 ns after hand-off (TRIM 17 to 31) | +295 mV | 0.2933 V |
+| 580 ns after hand-off | +31 mV | 0.3234 V, still rising |
+
+So the servo had settled before hand-off, and the trim change wound it up. The coarse pair put
+0.03 fC a cycle into VINT between bursts in both decks, which is worth less than 1 ps. At tt the
+logic chose TRIM 12 in the settling run of commit 50b107e, which is a smaller step (5 codes
+down rather than 14 up). This was not simulated.
+
+One difference between the replay and the record was left open. Between bursts, with the PFD off,
+the record keeps VCTRL 1.7 to 5.7 mV above VINT (0.1 to 0.4 uA into VCTRL), while the replay holds
+them within 0.1 mV.
+
+## Proposed fix, not verified
+
+Two changes address the cause, and they can be combined.
+
+1. Raise both servo tails from 0.5 to 2 uA (Nntail and Nptail from 1 to 4 fins). This makes the
+   servo slew and its crossover four times faster. From the slew rate alone, the ramp of this
+   case would shrink from about 300 ns to about 75 ns, or about 20 cycles. The cost is 3 uA. The
+   crossover then moves closer to the lag zero (4 kOhm and 12 pF, 48 ns), so stability must be
+   checked first. Cutting the lag capacitor to 3 pF gives the same slew for free, but it also
+   moves the zero to 12 ns, which costs more margin.
+2. Apply the new TRIM when the gain window closes rather than at hand-off. In this run that is at
+   1.385 us, 668 ns before hand-off, and the step deck shows that the servo needs about 380 ns
+   for this step. The dead-beat bursts that follow barely move the servo. This change is in the
+   logic, leaves the pump alone and carries no stability risk. However, a larger step (for
+   example 17 to 63) or the slower servo at TRIM 0 and ff_cold may need more than the time
+   available, so it is safest together with the first change.
+
+## What was not run
+
+The step deck with the faster servo (tails of 2 uA) was started at ss_hot but stopped before it
+finished, because the sign-off run needed every core. Neither fix has been simulated. The stability
+checks (step response at TRIM 0, 17 and 63 at tt, ss_hot and ff_cold) and the UP and DN match at
+TRIM 63 at the window edges have not been run. No deck was run at tt or ff_cold. Before either fix
+is adopted, the step deck must be run with the fix, together with those checks and a settling run
+of the loop bench at ss_hot.
