@@ -21,48 +21,61 @@ divider on a reference edge. The same counter serves as an on-chip frequency mon
 Every figure names the run that made it. "Transistors" means the hand-written schematic netlists
 of spice/ simulated in ngspice with the kit's BSIM-CMG models; no block is drawn, so no figure
 comes from an extracted layout. "Behavioural" marks a run that replaces the ring and dividers by
-fitted models. The loop model and the noise budget are not built yet; their rows are open (see
-signoff/pending).
+fitted models, and "model" the real-number loop model around the logic, with its parameters
+measured on transistors at the same corner by benches/characterise.py. The noise budget and the
+logic's flow are not built yet; their rows are open (see signoff/pending).
 
-Every figure below comes from the sign-off run of .ci/run on a clean clone of commit d72b1fb
-(SIGNOFF OPEN: every row met except the open rows of signoff/pending; both planted faults caught;
-62 minutes). The commits after it change only documents.
+Every figure below comes from the sign-off run of .ci/run on a clean clone of commit d13696a
+(VERDICT_TBD). The commits after it change documents, the pending list and the benches' time
+limits, which are now at least twice each bench's wall time in that run.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | output range low, fmin | <= 4.0 GHz | 3.18 | 2.64 | 3.38 | transistors, ring bench |
 | output range high, fmax | >= 6.0 GHz | 8.34 | 6.48 | 9.83 | transistors, ring bench |
-| band overlap | >= 2 % | 14.9 | 4.14 | 33.5 | transistors, ring bench |
-| the three above with doubled wire loads (stretch) | same | 3.15, 7.97, 15.0 | 2.61, 6.20, 4.06 | 3.35, 9.40, 33.8 | transistors, ring bench |
-| band reach margin (the plan's rule, not a row) | >= 0 % | 4.99 | 0.52 | 11.7 | transistors, ring bench |
+| band overlap | >= 2 % | 14.9 | 4.13 | 33.5 | transistors, ring bench |
+| the three above with doubled wire loads (stretch) | same | 3.15, 7.98, 15.0 | 2.61, 6.20, 4.06 | 3.35, 9.40, 33.8 | transistors, ring bench |
+| fmin and overlap at ff_cold, 125 C, 0.665 V (crossing, open) | <= 4.0 GHz, >= 2 % | | | 4.79, 5.77 | transistors, ring bench |
+| fmax and overlap at ss_hot, -40 C (crossing, open) | >= 6.0 GHz, >= 2 % | | no value (limit reached) | | transistors, ring bench |
+| band reach margin (the plan's rule, not a row) | >= 0 % | 4.99 | 0.51 | 11.7 | transistors, ring bench |
 | divider, every ratio 16 to 24 | >= 6.0 GHz | 9 (sweep top) | 9 | 9 | transistors, divider bench |
 | prescaler | >= 6.0 GHz | 12 (sweep top) | 12 | 12 | transistors, divider bench |
-| lock after a 1 ns reference step, transistor run (lock_typical, lock) | <= 10 ps | 0.35 | 0.94 | 0.02 | transistors, loop bench transistor run, 110 cycles |
-| lock in the settling run (acquisition_lock) | <= 10 ps | 0.81 | 0.69 | 0.95 | loop bench settling run: behavioural ring and dividers, every other block transistors |
-| reference spur, last 32 cycles | <= -30 dBc | -63.8 | -57.6 | -78.8 | transistors, loop bench transistor run |
-| power of the analog top, locked at 5 GHz | <= 20 mW (tt) | 0.54 | 0.48 | 0.62 | transistors, loop bench transistor run |
-| logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | RTL testbench around a behavioural loop stand-in |
+| cold start, worst of N = 16 to 24 | <= 4 us | 2.85 | 2.89 | 3.35 | model bench |
+| relock from 2 ns of either sign, worst of N = 16 to 24 | <= 500 ns | 326 | 450 | 246 | model bench |
+| relock (stretch) | <= 250 ns | 326 | 450 | 246 | model bench |
+| bandwidth after trim, N = 16 to 24 | 6 to 20 MHz | 11.4 to 12.1 | 9.79 to 13.7 | 9.14 to 9.77 | model bench |
+| phase margin after trim, worst of N = 16 to 24 | >= 50 deg | 60.9 | 58.3 | 59.3 | model bench |
+| monitor readout against the model's frequency, worst | <= 0.5 % | 0.12 | 0.15 | 0.17 | model bench, logic around the model |
+| lock after a 1 ns reference step, transistor run (lock_typical, lock) | <= 10 ps | 0.162 | 1.49 | 0.581 | transistors, loop bench transistor run, 110 cycles |
+| CLK8 count between the 1st and 11th DIV edge, against 10 N / 8 (transistor_count) | 0 | 0 | 0 | 0 | transistors, loop bench transistor run |
+| sign of the correction after the late step (correction_sign) | +1 | +1 | +1 | +1 | transistors, loop bench transistor run |
+| model against transistors on the 1 ns step (model_agreement) | <= 20 % | 5.85 | 11.8 | 8.8 | loop bench: transistor run and the model from its state |
+| lock in the settling run (acquisition_lock) | <= 10 ps | 0.50 | 12.5 | 12.0 | loop bench settling run: behavioural ring and dividers, every other block transistors |
+| reference spur, last 32 cycles | <= -30 dBc | -66 | -57.2 | -73.3 | transistors, loop bench transistor run |
+| power of the analog top, locked at 5 GHz | <= 20 mW (tt) | 0.529 | 0.478 | 0.609 | transistors, loop bench transistor run |
+| static phase error, worst of 20 mismatch seeds (stretch) | <= 10 ps | 8.97 | 9.10 | 13.4 | transistors, pfdcp bench, 15 mV sigma delvtrand |
+| logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | RTL testbench around the model with the tt parameter file |
 
-The loop bench took 36.4, 33.0 and 35.3 minutes (tt, ss_hot, ff_cold) in that run; the
-transistor run starts in lock and takes the 1 ns step without a cycle slip. The planted fault with
-the ring's band bits reversed gave band overlaps of -138, -122 and -166 % and so failed the row.
-An earlier sign-off run (commit 33c5a70) had lock at 5.65 ps at tt and 12.48 ps at ss_hot, and
-stalled at ff_cold: its loop decks loaded the ring reference's filter node with the simulator's
-1 GOhm node shunt, which ran the ring 10% fast (doc/notes/loop-node-shunt.md).
-doc/plots/tuning_curves.png comes from the ring bench at tt of the run of commit 33c5a70 (the same
-ring figures as the run of d72b1fb), and doc/plots/lock_transient.png from a standalone loop bench
-at tt (`benches/loop.py --corner tt`) of commit ed79421, whose tt figures the run of d72b1fb
-repeated exactly (0.35 ps, 0.81 ps, -63.8 dBc, 0.54 mW).
+The loop bench took 66.8, 58.8 and 67.7 minutes (tt, ss_hot, ff_cold) in that run, about 20
+minutes of it in the characterisation at the start, when every bench starts at once. FAULTS_TBD
 
-The rows of the loop model (cold start, relock, bandwidth, phase margin, monitor, model agreement),
-the jitter estimate and the logic's flow are not built yet and stand in signoff/pending, as do the
-crossings, which a one-off ring run misses (doc/notes/ring-crossings.md).
-scripts/results_table.py turns a run's values.csv into a
-table of every row at every corner; the full table of the latest run is in
-build/signoff/pll/spec/table.md.
+The acquisition_lock row regressed at ss_hot and ff_cold when the pump was resized for its sixth
+trim bit (0.69 and 0.95 ps in the run of d72b1fb). The logic changes TRIM from 17 to its trimmed value on the same
+reference edge that enables the detector, and the pump's servo then takes about 300 ns to bring
+the DN source after the UP source (doc/notes/cp-servo-settling.md), so the loop balances at a
+slowly moving phase offset. The row stands in signoff/pending with that cause. The ring's
+crossings miss as expected until the ring's reference is made flat over temperature
+(doc/notes/ring-crossings.md); at ss_hot and -40 C the ring bench ran past its 40-minute limit
+because most bands gave too few edges in a window.
+
+doc/plots/tuning_curves.png comes from the ring bench at tt of the run of commit 33c5a70 (the ring
+figures of the run of d13696a are the same to 0.02 points of overlap), doc/plots/lock_transient.png
+from a standalone loop bench at tt of commit ed79421, before the model and the six-bit pump, and
+doc/plots/lock_map.png from `make lock-map` (model, tt parameter file of commit 93a7856).
 
 The full table of every row at every corner is written by each sign-off run to
-build/signoff/pll/spec/table.md. The datasheet is doc/datasheet.md.
+build/signoff/pll/spec/table.md, and scripts/results_table.py turns a run's values.csv into the
+same table. The datasheet is doc/datasheet.md.
 
 ## Commands
 
