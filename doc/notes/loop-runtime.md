@@ -86,3 +86,12 @@ corners of every bench, the ring at eight points, and the planted faults) this c
 500 CPU minutes, so the run can't be shorter than about an hour on 8 cores, and it would not fit
 CI's 120 minutes on a 2-core machine. The largest shares are the loop bench (about 210 CPU
 minutes), the pfdcp bench's mismatch seeds (about 110) and the eleven ring runs (about 115).
+
+The sign-off run of commit d13696a from .ci/run on a clean clone took 4865 s (81 minutes) for the
+spec check, with the loop bench at 66.8, 58.8 and 67.7 minutes (tt, ss_hot, ff_cold), pfdcp at
+24.9, 23.8 and 27.6 minutes, the model bench at 9.7 to 10.5 minutes, the divider at 8.7 to 9.3
+minutes and the ring at 12 to 14 minutes a point. The ring at ss_hot and -40 C ran into its
+40-minute limit. The loop benches' settling runs at tt and ff_cold failed their first operating
+point at 1 TOhm with the resized pump and ran at 10 GOhm and 4 ps, which made them the slowest
+runs. The 45-minute aim was missed. Every bench's limit is now at least twice its wall time in
+that run.
