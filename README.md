@@ -56,8 +56,9 @@ limits, which are now at least twice each bench's wall time in that run.
 | static phase error, worst of 20 mismatch seeds (stretch) | <= 10 ps | 8.97 | 9.10 | 13.4 | transistors, pfdcp bench, 15 mV sigma delvtrand |
 | logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | RTL testbench around the model with the tt parameter file |
 
-The loop bench took 66.8, 58.8 and 67.7 minutes (tt, ss_hot, ff_cold) in that run, about 20
-minutes of it in the characterisation at the start, when every bench starts at once. FAULTS_TBD
+The loop bench took 66.8, 58.8 and 67.7 minutes (tt, ss_hot, ff_cold) in that run. The
+settling runs at tt and ff_cold took 59.5 and 59.8 minutes, because their operating point failed
+at the 1 TOhm node shunt with the resized pump and they ran at 10 GOhm and a 4 ps step. FAULTS_TBD
 
 The acquisition_lock row regressed at ss_hot and ff_cold when the pump was resized for its sixth
 trim bit (0.69 and 0.95 ps in the run of d72b1fb). The logic changes TRIM from 17 to its trimmed value on the same

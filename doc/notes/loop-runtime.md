@@ -92,6 +92,7 @@ spec check, with the loop bench at 66.8, 58.8 and 67.7 minutes (tt, ss_hot, ff_c
 24.9, 23.8 and 27.6 minutes, the model bench at 9.7 to 10.5 minutes, the divider at 8.7 to 9.3
 minutes and the ring at 12 to 14 minutes a point. The ring at ss_hot and -40 C ran into its
 40-minute limit. The loop benches' settling runs at tt and ff_cold failed their first operating
-point at 1 TOhm with the resized pump and ran at 10 GOhm and 4 ps, which made them the slowest
-runs. The 45-minute aim was missed. Every bench's limit is now at least twice its wall time in
+point at 1 TOhm with the resized pump and ran at 10 GOhm and 4 ps (59.5 and 59.8 minutes, against
+50.7 at ss_hot at 1 TOhm and 5 ps), which made them the slowest runs; the characterisation took
+7.2 to 8.0 minutes of each loop bench. The 45-minute aim was missed. Every bench's limit is now at least twice its wall time in
 that run.
