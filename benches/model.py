@@ -382,14 +382,14 @@ def evaluate(records, params):
 
 
 def finish(lines, info, assertions):
-    """Print the figures; any assertion then fails the bench."""
+    """Print the figures and the assertion lines. The count is printed as model_assertions, which
+    the configuration's own row holds at 0: an exit status would throw away every other figure of
+    the corner, so a planted fault that makes the loop ring could no longer move its own row."""
     for name, value in lines:
         print(f"{name} = {value:.6g}")
     bench.print_figures(info)
     for line in assertions:
         print(line, file=sys.stderr)
-    if assertions:
-        raise measure.MeasurementError(f"{len(assertions)} assertions in the model runs")
 
 
 def main():

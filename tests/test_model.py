@@ -288,15 +288,17 @@ class Bench(unittest.TestCase):
         self.assertEqual(assertions, [])
         self.assertEqual(info["model_assertions"], 0)
 
-    def test_an_assertion_fails_the_bench(self):
+    def test_an_assertion_is_counted_beside_the_figures(self):
         record = self.monitor_record(assertions=["ASSERTION control voltage outside the rails at 2000.0 ns"])
         lines, info, assertions = bench.evaluate({20: record}, table_params())
         self.assertEqual(len(assertions), 1)
+        self.assertEqual(info["model_assertions"], 1)
         output = io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
-            with self.assertRaises(MeasurementError):
-                bench.finish(lines, info, assertions)
+            bench.finish(lines, info, assertions)
         self.assertIn("cold_start_us = ", output.getvalue())
+        self.assertIn("model_assertions = 1", output.getvalue())
+        self.assertIn("ASSERTION control voltage", output.getvalue())
 
     def test_missing_readout_fails(self):
         with self.assertRaises(MeasurementError):
