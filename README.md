@@ -26,7 +26,8 @@ measured on transistors at the same corner by benches/characterise.py. The noise
 logic's flow are not built yet; their rows are open (see signoff/pending).
 
 Every figure below comes from the sign-off run of .ci/run on a clean clone of commit d13696a
-(VERDICT_TBD). The commits after it change documents, the pending list and the benches' time
+(SIGNOFF FAIL: the spec check was open only on the rows of signoff/pending, but the planted fault
+wrong_c2 was not caught, see below; 81 minutes for the spec check and 18 for the faults). The commits after it change documents, the pending list and the benches' time
 limits, which are now at least twice each bench's wall time in that run.
 
 | row | limit | tt | ss_hot | ff_cold | source |
@@ -58,7 +59,12 @@ limits, which are now at least twice each bench's wall time in that run.
 
 The loop bench took 66.8, 58.8 and 67.7 minutes (tt, ss_hot, ff_cold) in that run. The
 settling runs at tt and ff_cold took 59.5 and 59.8 minutes, because their operating point failed
-at the 1 TOhm node shunt with the resized pump and they ran at 10 GOhm and a 4 ps step. FAULTS_TBD
+at the 1 TOhm node shunt with the resized pump and they ran at 10 GOhm and a 4 ps step. The planted faults with the ring's band bits
+reversed and with a 252-cycle monitor window were caught. The wrong-C2 fault was not: at ss_hot its
+underdamped loop raised a model assertion, the model bench exited with status 1 and so gave no
+phase margin there, although it read 21 degrees in the log (26 at tt). The model bench now prints
+the assertion count as a figure held at 0 by a row of its own instead, which was not run through a
+whole sign-off in this work (doc/notes/model-bench-assertion-exit.md).
 
 The acquisition_lock row regressed at ss_hot and ff_cold when the pump was resized for its sixth
 trim bit (0.69 and 0.95 ps in the run of d72b1fb). The logic changes TRIM from 17 to its trimmed value on the same
