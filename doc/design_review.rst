@@ -302,7 +302,10 @@ now. "Not covered yet" names the part of the project that will cover it.
      - moderate
      - The characterisation fits R, C1 and C2 from a simulation of the filter netlist at the
        corner, and the model takes them from there.
-     - The planted fault wrong_c2 (phase margin about 26 degrees at tt, against 50).
+     - The planted fault wrong_c2 (phase margin about 26 degrees at tt, against 50). In the
+       sign-off run of d13696a it was not caught, because an assertion at ss_hot ended the model
+       bench without figures; the assertions are now a figure of their own (model_assertions),
+       not yet run through a whole sign-off.
    * - R3-16
      - The trim DAC covered 8 to 39 units (4.9:1), short of the 6:1 that the spread of Kvco and N
        needs.
