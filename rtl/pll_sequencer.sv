@@ -5,7 +5,10 @@
 // twice as long toward it measure the gain across a span centred on VMID. Up to
 // three dead-beat bursts sized from that gain, each with a check window, bring
 // the count within tolerance, and hand-off then releases the divider and enables
-// the PFD. Counts are in half CLK8 periods, tolerances in whole ones.
+// the PFD. Counts are in half CLK8 periods, tolerances in whole ones. The new
+// TRIM is applied as soon as it is computed, while the PFD is still off, and
+// hand-off waits until it has stood for TRIM_SETTLE cycles, so that the pump's
+// DN servo has followed the new UP current before the loop closes.
 module pll_sequencer #(
     parameter int WIDTH             = 12,
     parameter int PRESET_CYCLES     = 32,
@@ -16,6 +19,9 @@ module pll_sequencer #(
     parameter int CORRECTIONS       = 3,
     parameter int GAIN_MIN          = 8,
     parameter int UNLOCK_LIMIT      = 256,
+    // The pump's servo needs about 0.4 us to follow a TRIM step of 17 to 63 at
+    // ss_hot; 150 cycles are 0.4 us at the fastest reference, 6 GHz / 16
+    parameter int TRIM_SETTLE       = 150,
     parameter logic [4:0] DIV_RESET  = 5'd20,
     parameter logic [5:0] TRIM_RESET = 6'd17
 ) (
@@ -135,6 +141,10 @@ module pll_sequencer #(
 
     // Timers
     logic [8:0] timer;
+    logic       trim_pending;
+    logic [7:0] trim_settle;
+    logic [5:0] trim_next;
+    assign trim_next = force_trim_enable ? force_trim : trim_computed;
     logic       window_off_before;
     logic [8:0] unlocked_cycles;
 
@@ -177,6 +187,8 @@ module pll_sequencer #(
             window_off_before <= 1'b0;
             unlocked_cycles   <= '0;
             trim              <= TRIM_RESET;
+            trim_pending      <= 1'b0;
+            trim_settle       <= '0;
             up2               <= 1'b0;
             dn2               <= 1'b0;
             pfd_en            <= 1'b0;
@@ -198,8 +210,18 @@ module pll_sequencer #(
             cal_fail   <= 1'b0;
             count_ok   <= 1'b0;
             trim_start <= 1'b0;
+            trim_pending <= 1'b0;
         end else begin
             trim_start <= 1'b0;
+
+            // A computed TRIM that differs from the present one restarts the settling time
+            if (trim_pending && !trim_busy) begin
+                trim         <= trim_next;
+                trim_pending <= 1'b0;
+                if (trim_next != trim)
+                    trim_settle <= 8'(TRIM_SETTLE);
+            end else if (trim_settle != 0)
+                trim_settle <= trim_settle - 1'b1;
 
             case (state)
                 S_PRESET:
@@ -257,7 +279,10 @@ module pll_sequencer #(
                         if (state == S_GAIN && weak_gain)
                             state <= S_FAIL;
                         else begin
-                            trim_start <= state == S_GAIN;
+                            if (state == S_GAIN) begin
+                                trim_start   <= 1'b1;
+                                trim_pending <= 1'b1;
+                            end
 
                             if (within_lock)
                                 state <= S_HANDOFF;
@@ -282,10 +307,10 @@ module pll_sequencer #(
                         state <= S_CHECK;
                     end
 
-                // Divider released and PFD enabled on the same REF edge
+                // Divider released and PFD enabled on the same REF edge, once the
+                // new TRIM has stood for TRIM_SETTLE cycles
                 S_HANDOFF:
-                    if (!trim_busy) begin
-                        trim              <= force_trim_enable ? force_trim : trim_computed;
+                    if (!trim_busy && !trim_pending && trim_settle == 0) begin
                         div_rst           <= 1'b0;
                         pfd_en            <= 1'b1;
                         count_ok          <= 1'b1;

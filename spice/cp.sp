@@ -132,7 +132,7 @@ Nnb4 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
 Nnb5 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
 Nnb6 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
 Nnb7 nb VINT ntail VSS nmos_lvt nfin=1 l=40n
-Nntail ntail IBN VSS VSS nmos_lvt nfin=1 l=80n ; 0.5 uA
+Nntail ntail IBN VSS VSS nmos_lvt nfin=4 l=80n ; 2 uA, so that the servo follows a TRIM step of 17 to 63 in about 0.4 us
 Nnla0 na na VDD VDD pmos_lvt nfin=1 l=160n
 Nnla1 na na VDD VDD pmos_lvt nfin=1 l=160n
 Nnla2 na na VDD VDD pmos_lvt nfin=1 l=160n
@@ -175,7 +175,7 @@ Npb4 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
 Npb5 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
 Npb6 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
 Npb7 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n
-Nptail ptail IBP VDD VDD pmos_lvt nfin=1 l=80n ; 0.5 uA
+Nptail ptail IBP VDD VDD pmos_lvt nfin=4 l=80n ; 2 uA, as the NMOS pair's tail
 Npda0 pda pda VSS VSS nmos_slvt nfin=1 l=160n
 Npda1 pda pda VSS VSS nmos_slvt nfin=1 l=160n
 Npda2 pda pda VSS VSS nmos_slvt nfin=1 l=160n
@@ -205,7 +205,9 @@ Npzo3 vbn pz VDD VDD pmos_lvt nfin=1 l=160n
 * the few picoseconds when only one source is steered to VCTRL, and at 4 pF
 * it moves only 36 mV in a 1 ns pulse at TRIM 63, which keeps the DN gate
 * still. The lag network at the DN gate keeps the servo stable from TRIM 0,
-* where it is slowest, to TRIM 63.
+* where it is slowest, to TRIM 63. With 2 uA tails the servo slews the DN gate
+* at about 0.35 mV/ns and settles a TRIM step of 17 to 0 at ff_cold without the
+* ringing that 0.5 uA tails gave (doc/notes/cp-servo-settling.md).
 Crep vrep VSS {4p*cscale}
 Rz vbn vbn_z {4k*rscale}
 Cbn vbn_z VSS {12p*cscale}

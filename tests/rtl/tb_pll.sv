@@ -155,6 +155,24 @@ module tb_pll;
     always @(posedge preset)
         if (rst_n) presets++;
 
+    // The pump's DN servo needs SERVO_NS after a TRIM change before the PFD closes
+    // the loop (the pump's step deck at ss_hot and ff_cold). The sequencer counts
+    // the wait in REF cycles, so it is checked here at the fastest reference the
+    // specification allows, 6 GHz / 16, whatever this bench's own REF.
+    localparam real SERVO_NS    = 400.0;
+    localparam real F_REF_FAST  = 375.0e6;
+    int trim_changed_cycle = 0;
+
+    always @(trim)
+        trim_changed_cycle = cycles;
+
+    always @(posedge pfd_en)
+        if (rst_n) begin
+            if ((cycles - trim_changed_cycle) * 1.0e9 / F_REF_FAST < SERVO_NS)
+                fail($sformatf("PFD enabled %0d REF cycles after a TRIM change, under %0.0f ns at 375 MHz",
+                               cycles - trim_changed_cycle, SERVO_NS));
+        end
+
     // Sequencer states with their cycle, with +trace
     bit trace = 0;
     initial trace = $test$plusargs("trace");
