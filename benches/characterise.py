@@ -469,7 +469,13 @@ def pump_deck(corner, folder, trim, grid, vint, detector, max_step=PUMP_NUMERICS
     return "\n".join(lines) + "\n", offsets, t_stop
 
 
-def coarse_deck(corner, folder):
+# Node shunts tried in turn while the coarse pair's operating point fails: with the pump's 2 uA
+# servo tails the first point at VINT = 0 failed at ff_cold under 1 TOhm. 10 GOhm leaks at most
+# 70 pA, and the sweep with both switches off removes it with the rest of the leakage.
+COARSE_SHUNTS = ("1e12", "1e10")
+
+
+def coarse_deck(corner, folder, rshunt=COARSE_SHUNTS[0]):
     """Bias and pump with UP and DN idle; DC sweeps of VINT with UP2 on, DN2 on, then both off."""
     vdd = corner.vdd
     lines = ["* coarse pair characterisation", corner.include_lines(folder).rstrip(),
@@ -485,7 +491,7 @@ def coarse_deck(corner, folder):
               "Xbias vdd 0 biasen ibn ibp iring VMID bias",
               "Niring iring iring 0 0 nmos_lvt nfin=4 l=40n",
               f"Xcp vdd 0 up upb dn dnb up2 dn2 {trims} ibn ibp VMID vctrl vint cp",
-              ".options rshunt=1e12",
+              f".options rshunt={rshunt}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"alter Vup2 dc = {vdd}", sweep, "wrdata coarse_up.txt i(Vint)",
               "alter Vup2 dc = 0", f"alter Vdn2 dc = {vdd}", sweep, "wrdata coarse_dn.txt i(Vint)",
@@ -509,7 +515,8 @@ def coarse_currents(up2_on, dn2_on, both_off):
 
 def coarse_run(corner, folder):
     folder = pathlib.Path(folder)
-    spice.run(coarse_deck(corner, folder), folder, "coarse")
+    spice.run_ladder(lambda rshunt: coarse_deck(corner, folder, rshunt), COARSE_SHUNTS,
+                     folder, "coarse")
     return coarse_currents(*(read_columns(folder / f"coarse_{name}.txt", 1)
                              for name in ("up", "dn", "off")))
 

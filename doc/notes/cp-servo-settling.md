@@ -71,7 +71,7 @@ One difference between the replay and the record was left open. Between bursts, 
 the record keeps VCTRL 1.7 to 5.7 mV above VINT (0.1 to 0.4 uA into VCTRL), while the replay holds
 them within 0.1 mV.
 
-## Proposed fix, not verified
+## Proposed fix (before it was tried)
 
 Two changes address the cause, and they can be combined.
 
@@ -96,3 +96,49 @@ checks (step response at TRIM 0, 17 and 63 at tt, ss_hot and ff_cold) and the UP
 TRIM 63 at the window edges have not been run. No deck was run at tt or ff_cold. Before either fix
 is adopted, the step deck must be run with the fix, together with those checks and a settling run
 of the loop bench at ss_hot.
+
+## The fix made: both changes
+
+Both changes are now in the design (commit 246c0ac): the servo tails are 2 uA (Nntail and
+Nptail 4 fins), and the logic applies the new TRIM as soon as the trim divider has it, while the
+PFD is still off, and holds hand-off until the code has stood for TRIM_SETTLE = 150 reference
+cycles (0.4 us at the fastest reference, 6 GHz / 16; 0.6 us at 250 MHz). A TRIM equal to the
+old one starts no wait. The logic bench checks, at every hand-off of every case, that TRIM has
+not changed within the last 0.4 us at 375 MHz (tests/rtl/tb_pll.sv); with TRIM_SETTLE set to 0
+on a scratch copy, 21 of the 25 cases of tests/rtl/tb_pll.sv fail that check.
+
+### Step decks
+
+A scratch deck (build/servo/step.py, not part of the project) runs the bias, PFD and pump as
+transistors from the cell netlist of commit 246c0ac's parent, with a copy of spice/cp.sp for the
+2 uA tails. VCTRL and VINT are held by sources through 10 Ohm, REF and DIV are aligned at
+250 MHz, PFD_EN is high and TRIM steps at 80.2 ns. The table gives the largest change of the net pump charge of a reference cycle after the step
+(the DIV lead a locked loop would need is that charge over Icp) and the time after the step from
+which it stays within 0.1 fC of its final value (the mean of the last five cycles). 0.1 fC is
+0.7 ps at TRIM 63 and ss_hot (136 uA) and 4 ps at TRIM 3 and ff_cold (25 uA). Each run covered
+0.6 to 0.8 us after the step and took 6 to 10 minutes with one thread.
+
+| corner, VCTRL | TRIM step | 0.5 uA tails | 2 uA tails |
+|---|---|---|---|
+| ss_hot, 0.273 V | 17 to 31 | peak 3.08 fC, within 0.1 fC after 384 ns | peak 1.80 fC, after 176 ns |
+| ss_hot, 0.273 V | 17 to 63 | peak 8.15 fC, still 1.3 fC (10 ps) and moving at 712 ns | peak 5.83 fC, after 396 ns |
+| ff_cold, 0.357 V | 17 to 3 | peak 5.67 fC, rings with a period of about 0.2 us, still moving at 512 ns | peak 1.05 fC, after 72 ns |
+| ff_cold, 0.357 V | 17 to 0 | peak 6.72 fC, rings, still moving at 712 ns | peak 1.75 fC, after 168 ns |
+| ff_cold, 0.357 V | 17 to 63 | not run | peak 5.41 fC, after 88 ns |
+| tt, 0.32 V | 17 to 0 | not run | peak 2.43 fC, after 256 ns |
+
+The final charge of a cycle with aligned edges is the pump's nominal offset, not a servo error:
++0.26 fC at ff_cold and TRIM 3 (10 ps at 25 uA), -0.13 fC at ff_cold and TRIM 63, +0.19 fC at
+tt and TRIM 0, -0.11 fC at ss_hot and TRIM 63. It sets the static phase error, not the
+acquisition, which is measured against the settled phase.
+
+The 2 uA tails make the servo two to four times faster and remove the ringing at low TRIM and
+ff_cold, where the DN source's small transconductance had put the crossover near the lag zero.
+No step ran at ss_hot or tt with TRIM 0 under the 2 uA tails, and no deck at the crossings.
+The 0.4 us wait covers the slowest step measured (ss_hot, 17 to 63, 396 ns to within 0.1 fC).
+
+### What is still to show
+
+The settling runs of the loop bench at the three corners with this change, and the pfdcp bench
+(static phase error with mismatch) with the new tails. Their figures go into
+doc/notes/loop-acquisition-ss-hot.md and the README once run.
