@@ -66,11 +66,13 @@ phase margin there, although it read 21 degrees in the log (26 at tt). The model
 the assertion count as a figure held at 0 by a row of its own instead, which was not run through a
 whole sign-off in this work (doc/notes/model-bench-assertion-exit.md).
 
-The acquisition_lock row regressed at ss_hot and ff_cold when the pump was resized for its sixth
-trim bit (0.69 and 0.95 ps in the run of d72b1fb). The logic changes TRIM from 17 to its trimmed value on the same
-reference edge that enables the detector, and the pump's servo then takes about 300 ns to bring
-the DN source after the UP source (doc/notes/cp-servo-settling.md), so the loop balances at a
-slowly moving phase offset. The row stands in signoff/pending with that cause. The ring's
+The acquisition_lock row regressed at ss_hot and ff_cold in that run, when the pump was resized
+for its sixth trim bit (0.69 and 0.95 ps in the run of d72b1fb). The logic changed TRIM on the
+reference edge that enabled the detector, and the pump's servo then took about 300 ns to bring the
+DN source after the UP source (doc/notes/cp-servo-settling.md). The servo's tails are now 2 uA
+instead of 0.5 uA, and the logic applies TRIM when it is computed and hands off 150 reference
+cycles later; standalone loop benches after that change gave 0.75 / 0.75 / 0.15 ps
+(doc/notes/loop-acquisition-ss-hot.md), and the row is off the pending list. The ring's
 crossings miss as expected until the ring's reference is made flat over temperature
 (doc/notes/ring-crossings.md); at ss_hot and -40 C the ring bench ran past its 40-minute limit
 because most bands gave too few edges in a window.
