@@ -47,8 +47,10 @@ gain is then measured with the filter released: a 32-cycle coarse burst away fro
 both sides of VMID and reads to better than 10% at every corner. Up to three dead-beat bursts (two
 when the search ended on band 0) bring the count to the target, and the pump trim is set from the
 gain so that Icp Kvco / N meets its target (TRIM = round(60 N / gain) - 8, STATUS.TRIM_CLAMPED when
-it clamps at 0 or 63). At hand-off the divider restarts on a reference edge and the phase detector
-takes over. LOCK follows 64 consecutive cycles inside the phase window. A missed window only clears
+it clamps at 0 or 63). The new trim is applied as soon as it is computed, while the detector is
+still off, and hand-off comes at least 150 reference cycles after a changed trim, so that the
+pump's DN servo has followed the new UP current. At hand-off the divider restarts on a reference
+edge and the phase detector takes over. LOCK follows 64 consecutive cycles inside the phase window. A missed window only clears
 LOCK and sets LOL; the loop recalibrates when the count is three or more off in two windows, when
 LOCK has stayed clear for 256 cycles, after a ratio change and when a stopped reference returns. A
 bus reset leaves the configuration and the loop alone.
@@ -80,7 +82,7 @@ From the block benches at tt (transistors, schematic); the loop figure is the wh
 | prescaler | 5.3 uW | same run |
 | output buffer into 22 fF | 79.3 uW | same run |
 | phase detector | 2.2 uW | pfdcp bench, tt, 250 MHz (standalone run) |
-| charge pump, TRIM 17 | 52.1 uW | same run |
+| charge pump, TRIM 17 | 52.1 uW | same run, before the servo's tails went from 0.5 to 2 uA (3 uA more from 0.7 V, about 2.1 uW, not simulated) |
 | whole analog top, locked at 5 GHz | 0.54 mW | loop bench transistor run, tt, last 32 cycles (sign-off run of commit d72b1fb) |
 
 The whole top draws far less than the 20 mW limit and the plan's 3.5 mW budget, mostly because the

@@ -71,7 +71,14 @@ is on VCTRL and keeps its swing to 36 mV in a 1 ns pulse at TRIM 63. A lag netwo
 on the DN gate keeps the servo stable. The servo is slowest at TRIM 0. There a 50 mV step of VINT
 overshot by 13.7 mV and settled in about 400 ns at ff_cold, against 7 mV and 150 ns in the five-bit
 design (a step deck of the pump alone, run on the pump of commit df918c7, which has the same
-compensation; not repeated on the final split servo). The servo follows VINT rather than VCTRL, so
+compensation; not repeated on the final split servo). Each pair's tail is 2 uA. With 0.5 uA tails
+the servo slewed the DN gate at about 0.09 mV/ns, took more than 0.7 us to follow a TRIM step of
+17 to 63 at ss_hot and rang for more than 0.5 us after a step of 17 to 0 or 3 at ff_cold, which
+spoiled the acquisition after hand-off. With 2 uA tails the slowest step measured, 17 to 63 at
+ss_hot, is within 0.1 fC a cycle of its final charge 396 ns after the step, and the ff_cold steps
+settle in 72 to 168 ns with at most one small overshoot (doc/notes/cp-servo-settling.md, scratch
+step decks on the cell netlist of commit 78f910a). The logic waits 150 reference cycles after a
+trim change before it hands off. The servo follows VINT rather than VCTRL, so
 a relock kick of VCTRL does not wind it up; VCTRL returns to VINT within a few nanoseconds after
 each pulse (R C2 is 2.4 ns).
 

@@ -41,7 +41,7 @@ After reset the sequencer holds PRESET (and DIV_RST) for 32 cycles. PRESET stays
 
 Acquisition releases PRESET and measures the gain with two bursts, even when the count is already within one. The first runs B = 32 cycles away from the target and is followed by a window, the second runs 2B = 64 cycles toward it and is followed by the gain window. The move between these two windows spans 2B cycles of the coarse pump, from B cycles below VMID to B cycles above it. At 8 uA into 6.2 pF times cscale that is 0.15 V (ss_hot) to 0.18 V (ff_cold) either side of VMID, inside the control window at every corner. The move G, in half-counts, is the gain stored in CODES.GAIN.
 
-If the gain window is outside the lock tolerance, a dead-beat burst of round(2B |E| / G) cycles (40 at most) starts from where the second burst ended, followed by a check window. This repeats up to three times, or twice when the search ended on band 0 and needed its fifth window, which keeps the slowest cold start under 4 us. A gain under 8 half-counts, or a count still off after the last check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. At hand-off the trim is applied, and DIV_RST falls and PFD_EN rises on the same REF edge. The band is chosen with its count nearest the target at VMID, so the second burst usually ends about B cycles past the target, and one correction of about 32 cycles brings it back.
+If the gain window is outside the lock tolerance, a dead-beat burst of round(2B |E| / G) cycles (40 at most) starts from where the second burst ended, followed by a check window. This repeats up to three times, or twice when the search ended on band 0 and needed its fifth window, which keeps the slowest cold start under 4 us. A gain under 8 half-counts, or a count still off after the last check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. The trim is applied as soon as the trim divider has it, while the PFD is still off, and hand-off waits until a changed TRIM has stood for 150 REF cycles (TRIM_SETTLE, 0.4 us at the fastest reference, 6 GHz / 16), so that the pump's DN servo has followed the new UP current (doc/notes/cp-servo-settling.md). At hand-off DIV_RST falls and PFD_EN rises on the same REF edge. The band is chosen with its count nearest the target at VMID, so the second burst usually ends about B cycles past the target, and one correction of about 32 cycles brings it back.
 
 TRIM = round(60 N / G) - 8, which is round(K N / G') - 8 with G' = G / 64 half-counts a cycle and K = 0.94. A quotient outside 8..71 is clamped to TRIM 0 or 63 and sets STATUS.TRIM_CLAMPED. K puts the corner extremes in the middle of the pump's range. At ss_hot (Kvco 1.2 GHz/V, 6.8 pF) G is 23 half-counts and N = 24 needs TRIM 54. At ff_cold (Kvco 4.7 GHz/V, 5.6 pF) G is 110 and N = 16 needs TRIM 1. Both stay unclamped with each window count one off in the worst direction (TRIM 61 and 1). At tt (Kvco 2.5 GHz/V) N = 20 gives TRIM 15, which is Icp = 46 uA. In the logic bench around the model at tt, the cold start at N = 20 measured G = 62 and set TRIM 11.
 
@@ -54,18 +54,19 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 | band choice, only when the search ends on band 0 | 68 |
 | burst away, window, burst toward, gain window | 32 + 69 + 64 + 69 |
 | dead-beat burst and check window, up to three times (twice after the band 0 window) | up to 41 + 69 each |
-| hand-off, waiting for the trim divider when no correction ran | 1 to 14 |
+| trim divider, from the end of the gain window | 14 |
+| hand-off, waiting until a changed TRIM has stood 150 cycles | up to 150 |
 | phase within 10 ps of its settled value for 16 cycles | about 66 |
 
 | path | hand-off | lock | time |
 |---|---|---|---|
-| no correction | 556 | 622 | 2.49 us |
-| one correction of 32 cycles, the usual path | 645 | 711 | 2.84 us |
+| no correction | 707 | 773 | 3.09 us |
+| one correction of 32 cycles, the usual path | 707 | 773 | 3.09 us |
 | three corrections of 40 cycles | 873 | 939 | 3.76 us |
 | band 0 and two corrections of 40 cycles | 831 | 897 | 3.59 us |
 | band 0 and three corrections of 40 cycles | 941 | 1007 | 4.03 us |
 
-The last row is over the 4 us limit, which is why the sequencer allows one correction fewer after a search that ended on band 0. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit 5dbf05c (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 30 to 61 cycles after hand-off and 2.71 to 3.14 us after reset release, and LOCK rose 32 to 44 cycles after that.
+The last row is over the 4 us limit, which is why the sequencer allows one correction fewer after a search that ended on band 0. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit 5dbf05c (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 30 to 61 cycles after hand-off and 2.71 to 3.14 us after reset release, and LOCK rose 32 to 44 cycles after that. That was before the 150-cycle trim wait, which moves the first two paths from 556 and 645 to 707 cycles: the model bench at tt on the tree of commit 7d5da50 (`python3 benches/model.py --corner tt --params model/params_tt.txt`) gave cold starts of 2.96 to 3.12 us over N = 16 to 24, and at ss_hot and ff_cold (parameter files of the loop benches of the same change) 2.94 to 3.19 and 3.10 to 3.35 us.
 
 Once handed off, back-to-back 64-cycle windows run. LOCK is set after 64 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. A missed PHOK clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
 
@@ -87,7 +88,7 @@ Offsets are byte addresses. An access to an offset above 0x18, or a DIV write ou
 | | | 1 RECAL | W | | 1 restarts calibration |
 | 0x04 | DIV | 4:0 N | RW | 20 | divide ratio, 16 to 24 |
 | 0x08 | FORCE | 0 BAND_EN | RW | 0 | skip the band search and start acquisition from BAND |
-| | | 1 TRIM_EN | RW | 0 | apply TRIM at hand-off instead of the computed trim |
+| | | 1 TRIM_EN | RW | 0 | apply the forced TRIM instead of the computed trim, when the next calibration sets it |
 | | | 2 NO_RECAL | RW | 0 | no recalibration from window counts or the unlock timer |
 | | | 7:4 BAND | RW | 0 | forced band |
 | | | 13:8 TRIM | RW | 0 | forced trim |
