@@ -20,7 +20,7 @@ module pll_sequencer #(
     parameter int GAIN_MIN          = 8,
     parameter int UNLOCK_LIMIT      = 256,
     // The pump's servo needs about 0.4 us to follow a TRIM step of 17 to 63 at
-    // ss_hot; 150 cycles are 0.4 us at the fastest reference, 6 GHz / 16
+    // ss_hot; 150 cycles are 0.4 us at the fastest reference, 6 GHz / 16 (at most 255)
     parameter int TRIM_SETTLE       = 150,
     parameter logic [4:0] DIV_RESET  = 5'd20,
     parameter logic [5:0] TRIM_RESET = 6'd17

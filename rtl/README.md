@@ -125,4 +125,4 @@ In ngspice the logic runs in d_cosim with `simulation="ivlng"` from an image com
 
 `bash tests/rtl/run.sh` compiles the RTL with Icarus (`iverilog -g2012`), runs every case of tests/rtl/README.md one at a time around the real-number model `pll_model` with model/params_tt.txt, and then the gain-path and reset tests. It prints a line per case and exits non-zero when a case fails that tests/rtl/known_misses.txt does not list. It also prints `failures`, `calibration_failure_flagged` and `reset_unknown_outputs`.
 
-The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3202 generic cells, 825 of them flops.
+The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3276 generic cells, 834 of them flops (Yosys run on commit d9cb65e).
