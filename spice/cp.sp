@@ -207,10 +207,14 @@ Npzo3 vbn pz VDD VDD pmos_lvt nfin=1 l=160n
 * still. The lag network at the DN gate keeps the servo stable from TRIM 0,
 * where it is slowest, to TRIM 63. With 2 uA tails the servo slews the DN gate
 * at about 0.35 mV/ns and settles a TRIM step of 17 to 0 at ff_cold without the
-* ringing that 0.5 uA tails gave (doc/notes/cp-servo-settling.md).
+* ringing that 0.5 uA tails gave (doc/notes/cp-servo-settling.md). The 1 pF on
+* the DN gate itself keeps a nanosecond pulse from moving it through Rz.
 Crep vrep VSS {4p*cscale}
 Rz vbn vbn_z {4k*rscale}
 Cbn vbn_z VSS {12p*cscale}
+* Without it, the 2 uA tails' current through Rz stepped the DN gate by up to 8 mV
+* within a 1 ns DN pulse, and DN read 9 % above UP at TRIM 63 and ff_cold
+Cbnhf vbn VSS {1p*cscale}
 
 * coarse pair into VINT, 8 uA
 Nup2p up2b UP2 VDD VDD pmos_lvt nfin=1 l=20n

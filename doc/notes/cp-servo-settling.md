@@ -142,3 +142,41 @@ The 0.4 us wait covers the slowest step measured (ss_hot, 17 to 63, 396 ns to wi
 The settling runs of the loop bench at the three corners with this change, and the pfdcp bench
 (static phase error with mismatch) with the new tails. Their figures go into
 doc/notes/loop-acquisition-ss-hot.md and the README once run.
+
+## Side effect of the 2 uA tails: DN above UP in nanosecond pulses
+
+Symptom: the pfdcp bench of the sign-off run of commit c1a91aa (schematic) read the locked UP and
+DN currents 6.28 % apart at tt, 3.80 % at ss_hot and 9.25 % at ff_cold (worst at TRIM 63, VCTRL
+0.35 V; DN above UP), against 1.56 / 1.67 / 2.39 % with 0.5 uA tails and the plan's 5 % for the
+pump. The static phase error with mismatch barely moved (8.90 / 8.26 / 14.05 ps, from 8.97 /
+9.10 / 13.4 ps), and every loop row was met in the same run.
+
+Cause: the bench measures each current from a 1 ns pulse of one source alone. During a DN pulse
+the idle node sees only the UP current and rises about 36 mV, the servo slews at its full tail
+current, and that current flows through Rz (4 kOhm) before Cbn can take it, so the DN gate steps
+by up to 2 uA x 4 kOhm = 8 mV within the pulse and the DN current rises with it. With 0.5 uA tails
+the step was 2 mV. A relock kick of a few nanoseconds sees the same asymmetry; a locked loop,
+whose pulses last a few tens of picoseconds, hardly does.
+
+Fix: 1 pF from the DN gate to ground (Cbnhf), which holds the gate through a nanosecond pulse and
+leaves the lag zero (Rz Cbn) where it was; its pole with Rz is at 40 MHz. Scratch decks
+(build/track/track.py and the step deck above, not part of the project, on copies of spice/cp.sp)
+gave, for the locked point of the bench (UP and DN mismatch, DN above UP when negative):
+
+| corner | TRIM, VCTRL | 0.5 uA tails | 2 uA tails | 2 uA tails and 1 pF | 2 uA tails and 3 pF |
+|---|---|---|---|---|---|
+| ff_cold | 63, 0.35 V | -2.33 % | -9.25 % | -1.39 % | -0.59 % |
+| ff_cold | 63, 0.15 / 0.585 V | | -4.37 / -3.97 % | -0.76 / -0.31 % | |
+| ff_cold | 17, 0.35 V / 0, 0.15 V | | -5.46 / -1.62 % | -0.71 / -0.46 % | |
+| tt | 63, 0.35 / 0.15 V | | -6.28 / -2.10 % | -0.79 / -0.02 % | |
+| tt | 17, 0.35 V | | -3.76 % | -0.44 % | |
+| ss_hot | 63, 0.35 / 0.15 V | | -3.80 / +1.35 % | -0.40 / +1.97 % | |
+| ss_hot | 0, 0.5 V | | -0.60 % | +0.13 % | |
+
+With the 1 pF the TRIM steps settle as before, with somewhat more overshoot (largest excursion past
+the final charge, then the time to stay within 0.1 fC): ss_hot 17 to 63, 0.11 fC and 400 ns
+(0.16 fC and 396 ns without it); ff_cold 17 to 0, 0.27 fC and 192 ns (0.18 fC, 168 ns); ff_cold
+17 to 63, 0.38 fC and 112 ns (0.29 fC, 88 ns); tt 17 to 0, 0.33 fC and 280 ns (0.23 fC, 256 ns).
+The final charge with aligned edges moved closer to zero: +0.002 fC at ss_hot and TRIM 63 (-0.107
+without it), -0.030 fC at ff_cold and TRIM 63 (-0.127). 1 pF is the smaller of the two values
+tried, chosen for the smaller phase lag in the servo loop.
