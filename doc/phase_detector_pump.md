@@ -78,7 +78,11 @@ spoiled the acquisition after hand-off. With 2 uA tails the slowest step measure
 ss_hot, is within 0.1 fC a cycle of its final charge 396 ns after the step, and the ff_cold steps
 settle in 72 to 168 ns with at most one small overshoot (doc/notes/cp-servo-settling.md, scratch
 step decks on the cell netlist of commit 78f910a). The logic waits 150 reference cycles after a
-trim change before it hands off. The servo follows VINT rather than VCTRL, so
+trim change before it hands off. The faster servo also stepped the DN gate by up to 8 mV through the 4 kOhm
+of the lag network within a 1 ns pulse, which made DN read up to 9 % above UP in this bench's
+locked points (sign-off run of c1a91aa); 1 pF from the DN gate to ground holds the gate through
+such a pulse and brings them within 2 % in scratch decks (doc/notes/cp-servo-settling.md). The
+results table below predates both changes. The servo follows VINT rather than VCTRL, so
 a relock kick of VCTRL does not wind it up; VCTRL returns to VINT within a few nanoseconds after
 each pulse (R C2 is 2.4 ns).
 

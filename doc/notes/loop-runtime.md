@@ -96,3 +96,16 @@ point at 1 TOhm with the resized pump and ran at 10 GOhm and 4 ps (59.5 and 59.8
 50.7 at ss_hot at 1 TOhm and 5 ps), which made them the slowest runs; the characterisation took
 7.2 to 8.0 minutes of each loop bench. The 45-minute aim was missed. Every bench's limit is now at least twice its wall time in
 that run.
+
+The sign-off run of commit c1a91aa (.ci/run on a clean clone, empty HOME, 8 cores, nothing else
+running for most of it) took 84 minutes of wall time (5063 s for the whole of .ci/run): 4049 s
+(67.5 minutes) for the spec check and 995 s for the faults. The loop bench took 57.4, 51.4 and 58.6
+minutes (tt, ss_hot, ff_cold), of which the characterisation 4.3 to 6.4 minutes and the settling
+run 52.9, 46.4 and 52.1 minutes (tt and ff_cold at 10 GOhm and 4 ps after the 1 TOhm operating
+point failed). pfdcp took 24.9, 25.2 and 29.6 minutes (30.0, 30.7 and 45.3 simulator CPU minutes),
+the model bench's characterisation 4.8 to 7.8 minutes and its model 1.0 to 1.3, the divider 5.3 to
+6.3 minutes, and the ring 7.7 to 9.0 minutes a point except ss_hot at -40 C, 33.2 minutes (its
+limit is 60). The run's CPU time was not recorded as a whole; from each bench's wall time and
+number of simulators it comes to about 600 CPU minutes (loop about 270, pfdcp 106 measured, ring
+92, faults about 85, model about 40, divider 17). The 45-minute aim was missed by the loop bench
+alone, whose settling run needs about 50 minutes.
