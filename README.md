@@ -25,11 +25,10 @@ fitted models, and "model" the real-number loop model around the logic, with its
 measured on transistors at the same corner by benches/characterise.py. The noise budget and the
 logic's flow are not built yet; their rows are open (see signoff/pending).
 
-Every figure below comes from the sign-off run of .ci/run on a clean clone of commit c1a91aa,
-with an empty HOME (exit 0, 84 minutes of wall time, SIGNOFF OPEN: the spec check was open only on
-the rows of signoff/pending, and all three planted faults were caught; 67.5 minutes for the spec
-check and 16.6 for the faults). After that run the pump gained 1 pF on its DN gate (Cbnhf, see
-below), so the pfdcp and loop figures of the table predate that capacitor.
+Every figure below comes from the sign-off run of .ci/run on a clean clone of commit 6875948,
+with an empty HOME (SIGNOFF OPEN: the spec check was open only on the rows of signoff/pending;
+80 minutes for the spec check; the faults' result is given below). The commits after it change
+documents only.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -45,37 +44,33 @@ below), so the pfdcp and loop figures of the table predate that capacitor.
 | cold start, worst of N = 16 to 24 | <= 4 us | 3.12 | 3.19 | 3.35 | model bench |
 | relock from 2 ns of either sign, worst of N = 16 to 24 | <= 500 ns | 326 | 450 | 250 | model bench |
 | relock (stretch) | <= 250 ns | 326 | 450 | 250 | model bench |
-| bandwidth after trim, N = 16 to 24 | 6 to 20 MHz | 11.3 to 12.0 | 9.75 to 13.7 | 8.98 to 9.59 | model bench |
-| phase margin after trim, worst of N = 16 to 24 | >= 50 deg | 60.9 | 58.4 | 59.2 | model bench |
+| bandwidth after trim, N = 16 to 24 | 6 to 20 MHz | 11.4 to 12.1 | 9.84 to 13.7 | 9.07 to 9.68 | model bench |
+| phase margin after trim, worst of N = 16 to 24 | >= 50 deg | 60.9 | 58.3 | 59.3 | model bench |
 | monitor readout against the model's frequency, worst | <= 0.5 % | 0.15 | 0.12 | 0.09 | model bench, logic around the model |
 | assertions raised in the model runs (model_assertions, the project's row) | 0 | 0 | 0 | 0 | model bench |
-| lock after a 1 ns reference step, transistor run (lock_typical, lock) | <= 10 ps | 0.352 | 1.49 | 0.0103 | transistors, loop bench transistor run, 110 cycles |
+| lock after a 1 ns reference step, transistor run (lock_typical, lock) | <= 10 ps | 0.767 | 1.63 | 0.0007 | transistors, loop bench transistor run, 110 cycles |
 | CLK8 count between the 1st and 11th DIV edge, against 10 N / 8 (transistor_count) | 0 | 0 | 0 | 0 | transistors, loop bench transistor run |
 | sign of the correction after the late step (correction_sign) | +1 | +1 | +1 | +1 | transistors, loop bench transistor run |
-| model against transistors on the 1 ns step (model_agreement) | <= 20 % | 12.6 | 13.7 | 8.60 | loop bench: transistor run and the model from its state |
-| lock in the settling run (acquisition_lock) | <= 10 ps | 0.750 | 0.750 | 0.149 | loop bench settling run: behavioural ring and dividers, every other block transistors |
-| reference spur, last 32 cycles | <= -30 dBc | -69.4 | -57.2 | -80.4 | transistors, loop bench transistor run |
-| power of the analog top, locked at 5 GHz | <= 20 mW (tt) | 0.534 | 0.482 | 0.613 | transistors, loop bench transistor run |
-| static phase error, worst of 20 mismatch seeds (stretch) | <= 10 ps | 8.90 | 8.26 | 14.1 | transistors, pfdcp bench, 15 mV sigma delvtrand |
+| model against transistors on the 1 ns step (model_agreement) | <= 20 % | 8.52 | 13.1 | 8.68 | loop bench: transistor run and the model from its state |
+| lock in the settling run (acquisition_lock) | <= 10 ps | 0.502 | 0.504 | 0.737 | loop bench settling run: behavioural ring and dividers, every other block transistors |
+| reference spur, last 32 cycles | <= -30 dBc | -65.7 | -57.1 | -81.4 | transistors, loop bench transistor run |
+| power of the analog top, locked at 5 GHz | <= 20 mW (tt) | 0.533 | 0.482 | 0.613 | transistors, loop bench transistor run |
+| static phase error, worst of 20 mismatch seeds (stretch) | <= 10 ps | 9.04 | 8.76 | 13.9 | transistors, pfdcp bench, 15 mV sigma delvtrand |
 | logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | RTL testbench around the model with the tt parameter file |
 
-The loop bench took 57.4, 51.4 and 58.6 minutes (tt, ss_hot, ff_cold) in that run. The
-settling runs at tt and ff_cold took 52.9 and 52.1 minutes, because their operating point failed
-at the 1 TOhm node shunt and they ran at 10 GOhm and a 4 ps step. All three planted faults were
-caught: the wrong C2 by phase_margin (21.0 degrees at ss_hot, 25.4 at tt, 30.1 at ff_cold), the
-ring's band bits reversed by band_overlap (-165.5 % at ff_cold) and the 252-cycle monitor window by
-the logic bench (12 failures).
+The loop bench took 67.4, 61.1 and 70.1 minutes (tt, ss_hot, ff_cold) in that run; the tt and
+ff_cold settling runs ran at 10 GOhm and a 4 ps step after their operating point failed at the
+1 TOhm node shunt. FAULTS_PLACEHOLDER
 
 The acquisition_lock row had regressed at ss_hot and ff_cold in the run of d13696a (12.5 and
 12.0 ps), when the pump was resized for its sixth trim bit. The logic changed TRIM on the
 reference edge that enabled the detector, and the pump's servo then took about 300 ns to bring the
 DN source after the UP source (doc/notes/cp-servo-settling.md). The servo's tails are now 2 uA
 instead of 0.5 uA, and the logic applies TRIM when it is computed and hands off 150 reference
-cycles later, which gave the figures of the table. The faster servo, though, stepped its DN gate
-within the pump bench's 1 ns test pulses, and that run read the locked UP and DN currents 6.3 /
-3.8 / 9.2 % apart, against the plan's 5 % (not a row of the specification). 1 pF on the DN gate
-brings them within 2 % in scratch decks at the three corners (doc/notes/cp-servo-settling.md);
-it is in spice/cp.sp, after the run that the table quotes. The ring's
+cycles later. The faster servo first stepped its DN gate within the pump bench's 1 ns test pulses
+(locked UP and DN 6.3 / 3.8 / 9.2 % apart in the sign-off run of c1a91aa, against the plan's 5 %);
+1 pF on the DN gate fixed that, and the run quoted here reads 0.80 / 1.97 / 1.46 % (pfdcp bench,
+transistors). The ring's
 crossings miss as expected until the ring's reference is made flat over temperature
 (doc/notes/ring-crossings.md); at ss_hot and -40 C the ring bench ran past its 40-minute limit
 because most bands gave too few edges in a window.

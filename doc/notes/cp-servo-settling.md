@@ -180,3 +180,7 @@ the final charge, then the time to stay within 0.1 fC): ss_hot 17 to 63, 0.11 fC
 The final charge with aligned edges moved closer to zero: +0.002 fC at ss_hot and TRIM 63 (-0.107
 without it), -0.030 fC at ff_cold and TRIM 63 (-0.127). 1 pF is the smaller of the two values
 tried, chosen for the smaller phase lag in the servo loop.
+
+The sign-off run of commit 6875948, with the 1 pF, read the locked UP and DN currents 0.80 / 1.97 /
+1.46 % apart at tt / ss_hot / ff_cold (pfdcp bench, transistors), the static phase error with
+mismatch 9.04 / 8.76 / 13.94 ps, and acquisition_lock 0.502 / 0.504 / 0.737 ps.

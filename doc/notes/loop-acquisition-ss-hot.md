@@ -18,6 +18,8 @@ gives a time constant of 65 reference cycles (260 ns).
 | 660-cycle settling run | ss_hot, commit 51f3c9a | 146 | 12.50 |
 | sign-off run, six-bit pump | tt / ss_hot / ff_cold, commit d13696a | 214 / 147 / 136 | 0.50 / 12.50 / 11.97 |
 | 2 uA servo tails, TRIM applied 150 cycles before hand-off | tt, ss_hot: commit 246c0ac; ff_cold: tree of 7d5da50 | 147 / 147 / 136 | 0.75 / 0.75 / 0.15 (met) |
+| sign-off run, as above | tt / ss_hot / ff_cold, commit c1a91aa | 147 / 147 / 136 | 0.750 / 0.750 / 0.149 (met) |
+| sign-off run, 1 pF on the pump's DN gate added | tt / ss_hot / ff_cold, commit 6875948 | | 0.502 / 0.504 / 0.737 (met) |
 
 Cause (at the time of the 660-cycle run): not found yet. The loop filter has settled, because VINT follows VCTRL with the R C1 time
 constant (about 24 cycles at ss_hot). The two were 7.8 mV apart 160 ns after hand-off and 0.07 mV

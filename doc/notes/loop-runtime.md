@@ -109,3 +109,13 @@ limit is 60). The run's CPU time was not recorded as a whole; from each bench's 
 number of simulators it comes to about 600 CPU minutes (loop about 270, pfdcp 106 measured, ring
 92, faults about 85, model about 40, divider 17). The 45-minute aim was missed by the loop bench
 alone, whose settling run needs about 50 minutes.
+
+The sign-off run of commit 6875948 (the same way, with the machine otherwise idle) took 4801 s (80
+minutes) for the spec check. The loop bench took 67.4, 61.1 and 70.1 minutes (settling runs 62.4,
+55.3 and 62.8 minutes; characterisation 4.9 to 7.1), pfdcp 28.6, 28.8 and 35.3 minutes (34.3,
+35.8 and 54.9 simulator CPU minutes), the ring 8.7 to 10.0 minutes a point and 37.3 at ss_hot and
+-40 C, the model bench's characterisation 5.2 to 8.2 minutes and its model about 1, and the
+divider 5.9 to 6.1 minutes. Every bench ran about 15 % slower than in the run of c1a91aa. After
+it, the limits of the loop, pfdcp and ring benches were raised to 150, 75 and 80 minutes, so that
+each is again at least twice its wall time in CI (the loop bench at ff_cold had reached 70.1 of
+its 140).
