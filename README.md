@@ -26,9 +26,11 @@ measured on transistors at the same corner by benches/characterise.py. The noise
 logic's flow are not built yet; their rows are open (see signoff/pending).
 
 Every figure below comes from the sign-off run of .ci/run on a clean clone of commit 6875948,
-with an empty HOME (SIGNOFF OPEN: the spec check was open only on the rows of signoff/pending;
-80 minutes for the spec check; the faults' result is given below). The commits after it change
-documents only.
+with an empty HOME (exit 0, 98 minutes of wall time, SIGNOFF OPEN: the spec check was open only
+on the rows of signoff/pending, and all three planted faults were caught; 80 minutes for the spec
+check and 17.8 for the faults). The commits after it change documents, the reasons on
+signoff/pending and the benches' time limits, which are now at least twice each bench's wall time
+in that run.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -60,7 +62,9 @@ documents only.
 
 The loop bench took 67.4, 61.1 and 70.1 minutes (tt, ss_hot, ff_cold) in that run; the tt and
 ff_cold settling runs ran at 10 GOhm and a 4 ps step after their operating point failed at the
-1 TOhm node shunt. FAULTS_PLACEHOLDER
+1 TOhm node shunt. All three planted faults were caught: the wrong C2 by phase_margin (20.9
+degrees at ss_hot), the ring's band bits reversed by band_overlap (-165.5 % at ff_cold) and the
+252-cycle monitor window by the logic bench (12 failures).
 
 The acquisition_lock row had regressed at ss_hot and ff_cold in the run of d13696a (12.5 and
 12.0 ps), when the pump was resized for its sixth trim bit. The logic changed TRIM on the

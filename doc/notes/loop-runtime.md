@@ -110,8 +110,9 @@ number of simulators it comes to about 600 CPU minutes (loop about 270, pfdcp 10
 92, faults about 85, model about 40, divider 17). The 45-minute aim was missed by the loop bench
 alone, whose settling run needs about 50 minutes.
 
-The sign-off run of commit 6875948 (the same way, with the machine otherwise idle) took 4801 s (80
-minutes) for the spec check. The loop bench took 67.4, 61.1 and 70.1 minutes (settling runs 62.4,
+The sign-off run of commit 6875948 (the same way, with the machine otherwise idle) took 98 minutes
+of wall time (5888 s for the whole of .ci/run): 4801 s (80 minutes) for the spec check and 1065 s
+for the faults. The loop bench took 67.4, 61.1 and 70.1 minutes (settling runs 62.4,
 55.3 and 62.8 minutes; characterisation 4.9 to 7.1), pfdcp 28.6, 28.8 and 35.3 minutes (34.3,
 35.8 and 54.9 simulator CPU minutes), the ring 8.7 to 10.0 minutes a point and 37.3 at ss_hot and
 -40 C, the model bench's characterisation 5.2 to 8.2 minutes and its model about 1, and the
