@@ -82,7 +82,7 @@ From the block benches at tt (transistors, schematic); the loop figure is the wh
 | prescaler | 5.3 uW | same run |
 | output buffer into 22 fF | 79.3 uW | same run |
 | phase detector | 2.2 uW | pfdcp bench, tt, 250 MHz (standalone run) |
-| charge pump, TRIM 17 | 52.1 uW | same run, before the servo's tails went from 0.5 to 2 uA (3 uA more from 0.7 V, about 2.1 uW, not simulated) |
+| charge pump, TRIM 17 | 61.8 uW | pfdcp bench, tt, 250 MHz, sign-off run of commit 6875948 (schematic), with the servo's 2 uA tails and the DN gate's 1 pF |
 | whole analog top, locked at 5 GHz | 0.54 mW | loop bench transistor run, tt, last 32 cycles (sign-off run of commit d72b1fb) |
 
 The whole top draws far less than the 20 mW limit and the plan's 3.5 mW budget, mostly because the
