@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from boatswain import bench, measure, spice  # noqa: E402
+from boatswain import bench, junction, measure, spice  # noqa: E402
 from boatswain.measure import MeasurementError  # noqa: E402
 import divider as divider_bench  # noqa: E402
 import pfdcp as pfdcp_bench  # noqa: E402
@@ -228,8 +228,8 @@ def ring_deck(corner, folder, bands, stretch=1, numerics=RING_NUMERICS[0]):
               "Cclk8 CLK8 0 0.3f",
               "",
               "* the pump's reference diodes on IBN and IBP",
-              "Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n",
-              "Nibp IBP IBP vdd_bias vdd_bias pmos_lvt nfin=2 l=100n",
+              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
+              f"Nibp IBP IBP vdd_bias vdd_bias pmos_lvt nfin=2 l=100n {junction.params(2)}",
               "",
               "* logic inputs through 1 kOhm",
               f"Ven en_drive 0 {enable}",
@@ -451,7 +451,7 @@ def pump_deck(corner, folder, trim, grid, vint, detector, max_step=PUMP_NUMERICS
               f"Vint vint_src 0 {vint}", "Rint vint_src vint 100",
               "Xbias vddb 0 biasen ibn ibp iring VMID bias",
               "* the V-to-I converter's reference diode on IRING",
-              "Niring iring iring 0 0 nmos_lvt nfin=4 l=40n",
+              f"Niring iring iring 0 0 nmos_lvt nfin=4 l=40n {junction.params(4)}",
               "Xpfd vddp 0 ref div en up upb dn dnb phok pfd",
               f"Xcp vddc 0 up upb dn dnb up2 dn2 {trims} ibn ibp VMID vctrl vint cp",
               "* top-level wire loads and the logic input on PHOK",
@@ -489,7 +489,7 @@ def coarse_deck(corner, folder, rshunt=COARSE_SHUNTS[0]):
     lines += [f"Vct vctrl_src 0 {vdd / 2}", "Rct vctrl_src vctrl 100",
               "Vint vint_src 0 0", "Rint vint_src vint 100",
               "Xbias vdd 0 biasen ibn ibp iring VMID bias",
-              "Niring iring iring 0 0 nmos_lvt nfin=4 l=40n",
+              f"Niring iring iring 0 0 nmos_lvt nfin=4 l=40n {junction.params(4)}",
               f"Xcp vdd 0 up upb dn dnb up2 dn2 {trims} ibn ibp VMID vctrl vint cp",
               f".options rshunt={rshunt}",
               ".control", "set wr_singlescale", "set wr_vecnames",

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import measure, spice  # noqa: E402
+from boatswain import junction, measure, spice  # noqa: E402
 
 RATIOS = tuple(range(16, 25))
 LATENCY_RATIOS = (16, 20, 24)
@@ -192,8 +192,8 @@ def supply(name, node, level):
 
 
 def driver_lines(source, node, rail):
-    return [f"Ndrvp{node} {node} {source} {rail} {rail} pmos_lvt nfin={DRIVER_PFIN} l=20n",
-            f"Ndrvn{node} {node} {source} 0 0 nmos_lvt nfin={DRIVER_NFIN} l=20n",
+    return [f"Ndrvp{node} {node} {source} {rail} {rail} pmos_lvt nfin={DRIVER_PFIN} l=20n {junction.params(DRIVER_PFIN)}",
+            f"Ndrvn{node} {node} {source} 0 0 nmos_lvt nfin={DRIVER_NFIN} l=20n {junction.params(DRIVER_NFIN)}",
             f"Cw{node} {node} 0 {{0.5f*wire}}"]
 
 
@@ -241,8 +241,8 @@ def divider_deck(corner, folder, ratio, frequencies, latency, release_phase=RELE
               "Cwrst div_rst 0 {0.5f*wire}",
               "Xdut vdiv 0 cin p0 p1 p2 p3 div_rst div divider",
               "* detector input",
-              "Nloadp divload div vdrv vdrv pmos_lvt nfin=1 l=20n",
-              "Nloadn divload div 0 0 nmos_lvt nfin=2 l=20n",
+              f"Nloadp divload div vdrv vdrv pmos_lvt nfin=1 l=20n {junction.params(1)}",
+              f"Nloadn divload div 0 0 nmos_lvt nfin=2 l=20n {junction.params(2)}",
               "Cdivload divload 0 0.2f",
               "Cwdiv div 0 {0.5f*wire}"]
     lines += control_lines([f"{name}.dat", "v(cin)", "v(div)", "i(Vdiv)"], tstop)
@@ -270,8 +270,8 @@ def prescaler_deck(corner, folder, frequencies, name):
     lines += driver_lines("src", "ckout", "vdrv")
     lines += ["Xpre vpre 0 ckpre clk8 prescaler",
               "* counter input",
-              "Nloadp clk8load clk8 vdrv vdrv pmos_lvt nfin=2 l=20n",
-              "Nloadn clk8load clk8 0 0 nmos_lvt nfin=2 l=20n",
+              f"Nloadp clk8load clk8 vdrv vdrv pmos_lvt nfin=2 l=20n {junction.params(2)}",
+              f"Nloadn clk8load clk8 0 0 nmos_lvt nfin=2 l=20n {junction.params(2)}",
               "Cclk8load clk8load 0 0.2f",
               "Cwclk8 clk8 0 {0.5f*wire}",
               "Xout vout 0 ckout clkout outbuf",

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import bench, measure, spice  # noqa: E402
+from boatswain import bench, junction, measure, spice  # noqa: E402
 from boatswain.measure import MeasurementError  # noqa: E402
 
 T_REF = 4e-9
@@ -240,7 +240,7 @@ def bench_deck(corner, folder, title, offsets_ps, trim, vctrl, vint=None, up2=No
     lines += ["* bias block, enabled from the start, with the V-to-I input diode on IRING",
               f"Vddb vddb 0 {vdd}",
               "Xbias vddb 0 vddb ibn ibp iring vmid bias",
-              "Nvi iring iring 0 0 nmos_lvt nfin=4 l=40n",
+              f"Nvi iring iring 0 0 nmos_lvt nfin=4 l=40n {junction.params(4)}",
               "Cwibn ibn 0 {0.5f*wire}", "Cwibp ibp 0 {0.5f*wire}",
               "Cwiring iring 0 {0.5f*wire}", "Cwvmid vmid 0 {0.5f*wire}",
               "* control voltages",

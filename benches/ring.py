@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import bench, measure, spice  # noqa: E402
+from boatswain import bench, junction, measure, spice  # noqa: E402
 
 BANDS = list(range(16))
 GROUPS = [BANDS[0::2], BANDS[1::2]]
@@ -127,8 +127,8 @@ def deck(corner, folder, bands, levels, stretch=1):
               "Cclk8 CLK8 0 0.3f",
               "",
               "* the pump's reference diodes on IBN and IBP",
-              "Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n",
-              "Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n",
+              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
+              f"Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n {junction.params(2)}",
               "",
               "* logic inputs through 1 kOhm",
               f"Ven en_drive 0 {pwl([(0, 0), (T_ENABLE, 0), (T_ENABLE + T_EDGE, vdd)])}",

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import bench, measure, spice  # noqa: E402
+from boatswain import bench, junction, measure, spice  # noqa: E402
 
 TEMPS = [-40.0, 25.0, 125.0]
 SUPPLY_STEPS = [0.95, 1.0, 1.05]
@@ -37,8 +37,8 @@ def deck(corner, folder, band):
               "Cw_clkout CLKOUT 0 {2f*wire}",
               "* divider and prescaler inputs as their gate capacitance",
               "Couta OUTA 0 1f", "Coutb OUTB 0 1f",
-              "Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n",
-              "Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n",
+              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
+              f"Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n {junction.params(2)}",
               f"Ven en_drive 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 25e-12} {vdd})",
               "Ren en_drive BIAS_EN 1k",
               f"Vctrl VCTRL 0 {vdd / 2}"]

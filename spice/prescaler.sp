@@ -2,41 +2,41 @@
 .subckt prescaler VDD VSS CIN CLK8
 
 * stage 1, Q1 is the inverted state; two fins throughout for a 12 GHz first stage
-Np1a S1AU Q1 VDD VDD pmos_lvt nfin=2 l=20n
-Np1b S1A CIN S1AU VDD pmos_lvt nfin=2 l=20n
-Nn1a S1A Q1 VSS VSS nmos_lvt nfin=2 l=20n
-Np1c S1B CIN VDD VDD pmos_lvt nfin=2 l=20n
-Nn1b S1B S1A S1BD VSS nmos_lvt nfin=2 l=20n
-Nn1c S1BD CIN VSS VSS nmos_lvt nfin=2 l=20n
-Np1d Q1 S1B VDD VDD pmos_lvt nfin=2 l=20n
-Nn1d Q1 CIN S1CD VSS nmos_lvt nfin=2 l=20n
-Nn1e S1CD S1B VSS VSS nmos_lvt nfin=2 l=20n
+Np1a S1AU Q1 VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np1b S1A CIN S1AU VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn1a S1A Q1 VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np1c S1B CIN VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn1b S1B S1A S1BD VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn1c S1BD CIN VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np1d Q1 S1B VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn1d Q1 CIN S1CD VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn1e S1CD S1B VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 
 * stage 2, Q2 is the inverted state
-Np2a S2AU Q2 VDD VDD pmos_lvt nfin=2 l=20n
-Np2b S2A Q1 S2AU VDD pmos_lvt nfin=2 l=20n
-Nn2a S2A Q2 VSS VSS nmos_lvt nfin=2 l=20n
-Np2c S2B Q1 VDD VDD pmos_lvt nfin=2 l=20n
-Nn2b S2B S2A S2BD VSS nmos_lvt nfin=2 l=20n
-Nn2c S2BD Q1 VSS VSS nmos_lvt nfin=2 l=20n
-Np2d Q2 S2B VDD VDD pmos_lvt nfin=2 l=20n
-Nn2d Q2 Q1 S2CD VSS nmos_lvt nfin=2 l=20n
-Nn2e S2CD S2B VSS VSS nmos_lvt nfin=2 l=20n
+Np2a S2AU Q2 VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np2b S2A Q1 S2AU VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn2a S2A Q2 VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np2c S2B Q1 VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn2b S2B S2A S2BD VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn2c S2BD Q1 VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np2d Q2 S2B VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn2d Q2 Q1 S2CD VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn2e S2CD S2B VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 
 * stage 3, Q3 is the inverted state
-Np3a S3AU Q3 VDD VDD pmos_lvt nfin=2 l=20n
-Np3b S3A Q2 S3AU VDD pmos_lvt nfin=2 l=20n
-Nn3a S3A Q3 VSS VSS nmos_lvt nfin=2 l=20n
-Np3c S3B Q2 VDD VDD pmos_lvt nfin=2 l=20n
-Nn3b S3B S3A S3BD VSS nmos_lvt nfin=2 l=20n
-Nn3c S3BD Q2 VSS VSS nmos_lvt nfin=2 l=20n
-Np3d Q3 S3B VDD VDD pmos_lvt nfin=2 l=20n
-Nn3d Q3 Q2 S3CD VSS nmos_lvt nfin=2 l=20n
-Nn3e S3CD S3B VSS VSS nmos_lvt nfin=2 l=20n
+Np3a S3AU Q3 VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np3b S3A Q2 S3AU VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn3a S3A Q3 VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np3c S3B Q2 VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn3b S3B S3A S3BD VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn3c S3BD Q2 VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np3d Q3 S3B VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn3d Q3 Q2 S3CD VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nn3e S3CD S3B VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 
 * output inverter for the counter's clock line
-NpO CLK8 Q3 VDD VDD pmos_lvt nfin=2 l=20n
-NnO CLK8 Q3 VSS VSS nmos_lvt nfin=2 l=20n
+NpO CLK8 Q3 VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+NnO CLK8 Q3 VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 
 * wire loads
 Cw1 S1AU VSS {0.15f*wire}
