@@ -275,7 +275,8 @@ def prescaler_deck(corner, folder, frequencies, name):
               "Cclk8load clk8load 0 0.2f",
               "Cwclk8 clk8 0 {0.5f*wire}",
               "Xout vout 0 ckout clkout outbuf",
-              "Cload clkout 0 {20f*cscale}",
+              "* the system's clock tree, outside the IP, so not scaled by cscale",
+              "Cload clkout 0 20f",
               "Cwclkout clkout 0 {2f*wire}"]
     lines += control_lines([f"{name}.dat", "v(ckpre)", "v(clk8)", "v(ckout)", "v(clkout)",
                             "i(Vpre)", "i(Vout)"], tstop)

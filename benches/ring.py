@@ -121,6 +121,7 @@ def deck(corner, folder, bands, levels, stretch=1):
               "Xdivider vdd_loads 0 OUTA P0 P1 P2 P3 DIV_RST DIV divider",
               "Xprescaler vdd_loads 0 OUTB CLK8 prescaler",
               "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
+              "* the system's clock tree, outside the IP, so not scaled by cscale",
               "Cclkout CLKOUT 0 20f",
               "Cw_clkout CLKOUT 0 {2f*wire}",
               "Cdiv DIV 0 0.3f",

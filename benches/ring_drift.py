@@ -33,6 +33,7 @@ def deck(corner, folder, band):
               "Xring vdd_ring 0 VSP VSN BAND0 BAND1 BAND2 BAND3 RING ring",
               "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf",
               "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
+              "* the system's clock tree, outside the IP, so not scaled by cscale",
               "Cclkout CLKOUT 0 20f",
               "Cw_clkout CLKOUT 0 {2f*wire}",
               "* divider and prescaler inputs as their gate capacitance",
