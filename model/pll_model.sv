@@ -5,6 +5,7 @@
 // closed form between events with the pump currents held over each short step. The
 // PFD, divider and prescaler act on the ring's rising edges and drop edges above
 // their measured speed limits. Every parameter comes from +params=PATH at time 0.
+// The window detector's flags compare VCTRL with two thresholds while PFD_EN is high.
 module pll_model (
     input  logic       ref_clk,
     input  logic [3:0] band,
@@ -18,7 +19,9 @@ module pll_model (
     input  logic       bias_en,
     output logic       clk8,
     output logic       phok,
-    output logic       div
+    output logic       div,
+    output logic       vctrl_high,
+    output logic       vctrl_low
 );
 
     // Hooks for testbenches
@@ -53,6 +56,8 @@ module pll_model (
     real div_fmax;
     real prescaler_fmax;
     real ring_gate_load;
+    real vwin_low;
+    real vwin_high;
     int  div_restart_edges;
 
     // Tables, kept in one store and found by offset
@@ -118,6 +123,8 @@ module pll_model (
     localparam real RAIL_MARGIN  = 5.0e-3;
     localparam real PHOK_DELAY   = 0.75;
     localparam real STOPPED_HZ   = 1.0e6;
+    // Window detector thresholds from each rail, for files that do not give them
+    localparam real VWIN_EDGE_DEFAULT = 0.2;
 
     // ------------------------------------------------------------------
     // Parameter file
@@ -289,6 +296,10 @@ module pll_model (
                 prescaler_fmax = single(line_number);
             else if (name == "ring_gate_load_f")
                 ring_gate_load = single(line_number);
+            else if (name == "vwin_low_v")
+                vwin_low = single(line_number);
+            else if (name == "vwin_high_v")
+                vwin_high = single(line_number);
             else if (name == "vctrl_grid_v") begin
                 vctrl_grid_at = keep(line_number);
                 vctrl_points = count;
@@ -325,6 +336,11 @@ module pll_model (
         end
         $fclose(fd);
 
+        if (length_of("vwin_low_v") < 0)
+            vwin_low = VWIN_EDGE_DEFAULT;
+        if (length_of("vwin_high_v") < 0)
+            vwin_high = vdd - VWIN_EDGE_DEFAULT;
+
         // Every required name, each row of its grid's length
         foreach (REQUIRED[k]) begin
             name = REQUIRED[k];
@@ -355,6 +371,8 @@ module pll_model (
             $fatal(1, "params: vdd_v %g and vmid_v %g out of order", vdd, vmid);
         if (r <= 0.0 || c1 <= 0.0 || c2 <= 0.0)
             $fatal(1, "params: r_ohm, c1_f and c2_f must be positive");
+        if (vwin_low <= 0.0 || vwin_high >= vdd || vwin_low >= vwin_high)
+            $fatal(1, "params: window thresholds %g and %g V out of order", vwin_low, vwin_high);
         if (pfd_reset <= 0.0 || phok_window <= 0.0 || div_delay < 0.0 || div_fmax <= 0.0 || prescaler_fmax <= 0.0)
             $fatal(1, "params: timing or speed limit not positive");
         check_grid("vctrl_grid_v", vctrl_grid_at, vctrl_points);
@@ -368,6 +386,7 @@ module pll_model (
             band_mid[b] = interpolate(vmid, vctrl_grid_at, band_at[b], vctrl_points);
         loaded = 1'b1;
         $display("@ PARAMS %s", path);
+        $display("@ VWIN %.6f %.6f", vwin_low, vwin_high);
         report_trim17();
     endtask
 
@@ -572,6 +591,12 @@ module pll_model (
         vctrl_written = vctrl;
         vint_written  = vint;
         frequency     = ring_frequency(vctrl);
+        window_flags();
+    endfunction
+
+    function automatic void window_flags();
+        vctrl_high = bias_q && pfd_en_q && vctrl > vwin_high;
+        vctrl_low  = bias_q && pfd_en_q && vctrl < vwin_low;
     endfunction
 
     function automatic void check_rails();
@@ -606,6 +631,7 @@ module pll_model (
         vctrl_written = vc;
         vint_written  = vi;
         frequency     = ring_frequency(vctrl);
+        window_flags();
         reschedule();
     endfunction
 
@@ -749,6 +775,8 @@ module pll_model (
         clk8 = 1'b0;
         phok = 1'b0;
         div  = 1'b0;
+        vctrl_high = 1'b0;
+        vctrl_low  = 1'b0;
         read_params();
         vctrl         = vmid;
         vint          = vmid;
@@ -820,6 +848,7 @@ module pll_model (
         frequency = ring_frequency(vctrl);
         vctrl_written = vctrl;
         vint_written  = vint;
+        window_flags();
     endfunction
 
     // Edges passed since the last wake are counted under the inputs they met

@@ -93,6 +93,8 @@ module tb_model;
     wire         clk8;
     wire         phok;
     wire         div;
+    wire         vctrl_high;
+    wire         vctrl_low;
 
     wire [RATIOS*4-1:0]  band_bus;
     wire [RATIOS*6-1:0]  trim_bus;
@@ -123,7 +125,8 @@ module tb_model;
             .rst_n(rst_n & on), .presetn(rst_n & on),
             .psel(psel & on), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
             .prdata(prdata), .pready(pready), .pslverr(pslverr),
-            .phok(phok), .band(band_bus[k*4 +: 4]), .trim(trim_bus[k*6 +: 6]), .p(p_bus[k*4 +: 4]),
+            .phok(phok), .vctrl_high(vctrl_high), .vctrl_low(vctrl_low),
+            .band(band_bus[k*4 +: 4]), .trim(trim_bus[k*6 +: 6]), .p(p_bus[k*4 +: 4]),
             .up2(up2_bus[k]), .dn2(dn2_bus[k]), .pfd_en(pfd_en_bus[k]), .preset(preset_bus[k]),
             .div_rst(div_rst_bus[k]), .bias_en(bias_en_bus[k]),
             .lock(lock_bus[k]), .lol(lol), .cal_fail(cal_fail_bus[k]), .ref_stop(ref_stop)
@@ -168,7 +171,7 @@ module tb_model;
     pll_model model (
         .ref_clk(ref_clk), .band(band), .trim(trim), .p(p), .up2(up2), .dn2(dn2),
         .pfd_en(pfd_en), .preset(preset), .div_rst(div_rst), .bias_en(bias_en),
-        .clk8(clk8), .phok(phok), .div(div)
+        .clk8(clk8), .phok(phok), .div(div), .vctrl_high(vctrl_high), .vctrl_low(vctrl_low)
     );
 
     task automatic apb_write(input logic [7:0] address, input logic [31:0] data);

@@ -5,6 +5,7 @@
 // cycles while the last window count is within tolerance. A missed PHOK clears
 // LOCK and sets the sticky LOL, which only a register write clears. REF_STOP
 // gates both outputs directly, since with REF stopped no edge reaches the flops.
+// A band step clears LOCK without LOL, because the loop is meant to pull in again.
 module lock_detect #(
     parameter int RUN = 64
 ) (
@@ -12,6 +13,7 @@ module lock_detect #(
     input  logic rst_n,
     input  logic phok,
     input  logic enable,
+    input  logic restart,
     input  logic count_ok,
     input  logic ref_stop,
     input  logic ref_stop_seen,
@@ -41,19 +43,19 @@ module lock_detect #(
             locked <= 1'b0;
             lost   <= 1'b0;
         end else begin
-            if (!enable || !phok_fall || ref_stop_seen)
+            if (!enable || !phok_fall || ref_stop_seen || restart)
                 run <= '0;
             else if (run != COUNT'(RUN))
                 run <= run + 1'b1;
 
-            if (!enable || ref_stop_seen)
+            if (!enable || ref_stop_seen || restart)
                 locked <= 1'b0;
             else if (locked && !phok_fall)
                 locked <= 1'b0;
             else if (run >= COUNT'(RUN - 1) && phok_fall && count_ok)
                 locked <= 1'b1;
 
-            if (ref_stop_seen || (enable && locked && !phok_fall))
+            if (ref_stop_seen || (enable && locked && !phok_fall && !restart))
                 lost <= 1'b1;
             else if (lol_clear)
                 lost <= 1'b0;

@@ -5,6 +5,7 @@
 // PCLK runs the registers, so the bus never depends on REF. BIAS_EN follows
 // reset release directly, which starts the ring and CLK8 even with REF absent.
 // Only rst_n resets the configuration, and presetn just holds the bus idle.
+// In lock, the VCTRL window flags step the band by one before VCTRL reaches a rail.
 module pll_ctrl #(
     parameter logic [4:0]  DIV_RESET    = 5'd20,
     parameter logic [13:0] FORCE_RESET  = 14'd0,
@@ -28,6 +29,8 @@ module pll_ctrl #(
 
     // Analog side
     input  logic        phok,
+    input  logic        vctrl_high,
+    input  logic        vctrl_low,
     output logic [3:0]  band,
     output logic [5:0]  trim,
     output logic [3:0]  p,
@@ -67,7 +70,8 @@ module pll_ctrl #(
     logic [4:0]  n_pclk;
     logic [13:0] force_pclk;
     logic [15:0] thresholds_pclk;
-    logic [6:0]  flags_pclk;
+    logic [7:0]  flags_pclk;
+    logic [3:0]  steps_pclk;
     logic [3:0]  state_pclk;
     logic [25:0] codes_pclk;
     logic [11:0] freq_pclk;
@@ -82,7 +86,7 @@ module pll_ctrl #(
         .n(n_pclk), .force_word(force_pclk), .thresholds(thresholds_pclk),
         .lock(flags_pclk[0]), .lol(flags_pclk[1]), .cal_fail(flags_pclk[2]),
         .ref_stop(flags_pclk[3]), .freq_valid(flags_pclk[4]), .out_of_range(flags_pclk[5]),
-        .trim_clamped(flags_pclk[6]),
+        .trim_clamped(flags_pclk[6]), .band_limit(flags_pclk[7]), .band_steps(steps_pclk),
         .state_code(state_pclk),
         .band(codes_pclk[3:0]), .trim(codes_pclk[9:4]), .p(codes_pclk[13:10]),
         .gain(codes_pclk[25:14]), .freq_count(freq_pclk)
@@ -145,6 +149,11 @@ module pll_ctrl #(
     logic               count_ok;
     logic [3:0]         state_code;
     logic               locked;
+    logic               relocking;
+    logic               step_up;
+    logic               step_down;
+    logic [3:0]         band_steps;
+    logic               band_limit;
 
     pll_sequencer #(.DIV_RESET(DIV_RESET)) sequencer (
         .clk(ref_clk), .rst_n(ref_rst_n),
@@ -154,6 +163,7 @@ module pll_ctrl #(
         .recal_disable(force_word[2]),
         .lock_tolerance(thresholds[3:0]), .recal_tolerance(thresholds[7:4]),
         .recal_request(recal_request), .ref_stop_seen(ref_stop_seen), .locked(locked),
+        .relocking(relocking),
         .comparator_abort(comparator_abort), .search_start(search_start),
         .measure_start(measure_start), .track(track), .band_load(band_load),
         .window_done(window_done), .count(count), .error(error),
@@ -169,6 +179,7 @@ module pll_ctrl #(
         .clk(ref_clk), .rst_n(ref_rst_n), .ticks(half_ticks), .n(n),
         .abort(comparator_abort), .search_start(search_start), .measure_start(measure_start),
         .track(track), .band_load(band_load), .band_value(force_word[7:4]),
+        .step_up(step_up), .step_down(step_down),
         .band(band), .window_done(window_done), .count(count), .error(error),
         .search_done(search_done), .search_count(search_count), .search_extended(search_extended)
     );
@@ -179,9 +190,24 @@ module pll_ctrl #(
     );
 
     lock_detect lock_detector (
-        .clk(ref_clk), .rst_n(ref_rst_n), .phok(phok), .enable(track), .count_ok(count_ok),
+        .clk(ref_clk), .rst_n(ref_rst_n), .phok(phok), .enable(track), .restart(step_up | step_down),
+        .count_ok(count_ok),
         .ref_stop(ref_stop), .ref_stop_seen(ref_stop_seen), .lol_clear(lol_clear),
         .locked(locked), .lock(lock), .lol(lol)
+    );
+
+    // VCTRL window, asynchronous from the comparators
+    logic [1:0] window_ref;
+
+    sync_cell #(.WIDTH(2)) window_sync (
+        .clk(ref_clk), .rst_n(ref_rst_n), .d({vctrl_high, vctrl_low}), .q(window_ref)
+    );
+
+    band_step stepper (
+        .clk(ref_clk), .rst_n(ref_rst_n), .clear(!track), .enable(!force_word[3]), .locked(locked),
+        .window_high(window_ref[1]), .window_low(window_ref[0]), .band(band),
+        .step_up(step_up), .step_down(step_down), .relocking(relocking),
+        .steps(band_steps), .limit(band_limit)
     );
 
     // Readout and watchdog
@@ -203,10 +229,11 @@ module pll_ctrl #(
 
     // REF and CLK8 to PCLK
     // Flags and readout cross as one word, so STATUS and FREQ always agree
-    sync_bus #(.WIDTH(19)) status_sync (
+    sync_bus #(.WIDTH(24)) status_sync (
         .clk(pclk), .rst_n(pclk_rst_n),
-        .d({trim_clamped, out_of_range, freq_valid, ref_stop, cal_fail, lol, lock, freq_count}),
-        .q({flags_pclk, freq_pclk})
+        .d({band_steps, band_limit, trim_clamped, out_of_range, freq_valid, ref_stop, cal_fail, lol, lock,
+            freq_count}),
+        .q({steps_pclk, flags_pclk, freq_pclk})
     );
     sync_bus #(.WIDTH(4))  state_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(state_code), .q(state_pclk));
     sync_bus #(.WIDTH(26)) codes_sync (.clk(pclk), .rst_n(pclk_rst_n), .d({gain, p, trim, band}), .q(codes_pclk));

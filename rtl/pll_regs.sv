@@ -39,6 +39,8 @@ module pll_regs #(
     input  logic        freq_valid,
     input  logic        out_of_range,
     input  logic        trim_clamped,
+    input  logic        band_limit,
+    input  logic [3:0]  band_steps,
     input  logic [3:0]  state_code,
     input  logic [3:0]  band,
     input  logic [5:0]  trim,
@@ -100,7 +102,7 @@ module pll_regs #(
                 CTRL:   prdata[0]     = enable;
                 DIV:    prdata[4:0]   = n;
                 FORCE:  prdata[13:0]  = force_word;
-                STATUS: prdata[11:0]  = {state_code, 1'b0, trim_clamped, out_of_range,
+                STATUS: prdata[15:0]  = {band_steps, state_code, band_limit, trim_clamped, out_of_range,
                                          freq_valid, ref_stop, cal_fail, lol, lock};
                 CODES:  prdata        = {gain, p, 2'b00, trim, 4'b0000, band};
                 FREQ:   prdata[17:0]  = {out_of_range, freq_valid, 4'b0000, freq_count};

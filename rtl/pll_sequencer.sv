@@ -39,6 +39,7 @@ module pll_sequencer #(
     input  logic               recal_request,
     input  logic               ref_stop_seen,
     input  logic               locked,
+    input  logic               relocking,
 
     // Window comparator
     output logic               comparator_abort,
@@ -154,7 +155,8 @@ module pll_sequencer #(
     logic new_ratio;
 
     assign new_ratio  = n_request != n;
-    assign recal_auto = state == S_TRACK && !recal_disable
+    // A band step holds both automatic recalibrations off while the loop pulls in
+    assign recal_auto = state == S_TRACK && !recal_disable && !relocking
                      && ((window_done && beyond_recal && window_off_before)
                          || unlocked_cycles == 9'(UNLOCK_LIMIT));
     assign restart    = new_ratio || recal_request || recal_auto
@@ -320,13 +322,13 @@ module pll_sequencer #(
                     end
 
                 S_TRACK: begin
-                    if (locked)
+                    if (locked || relocking)
                         unlocked_cycles <= '0;
                     else if (unlocked_cycles != 9'(UNLOCK_LIMIT))
                         unlocked_cycles <= unlocked_cycles + 1'b1;
 
                     if (window_done) begin
-                        window_off_before <= beyond_recal;
+                        window_off_before <= beyond_recal && !relocking;
                         count_ok          <= within_lock;
                     end
                 end

@@ -6,7 +6,7 @@
 // band bit per window from the top and keeps it while the count is below T, so
 // it ends on the highest band b below the target. It then keeps whichever of b
 // and b+1 is nearer, and counts one more window only when b is band 0, the one
-// band the search never counts.
+// band the search never counts. In lock the band can also be stepped by one.
 module window_comparator #(
     parameter int WIDTH  = 12,
     parameter int SETTLE = 4,
@@ -22,6 +22,8 @@ module window_comparator #(
     input  logic               track,
     input  logic               band_load,
     input  logic [3:0]         band_value,
+    input  logic               step_up,
+    input  logic               step_down,
     output logic [3:0]         band,
     output logic               window_done,
     output logic [WIDTH-1:0]   count,
@@ -151,7 +153,10 @@ module window_comparator #(
                             band            <= 4'd8;
                             bit_index       <= 2'd3;
                             search_extended <= 1'b0;
-                        end
+                        end else if (step_up && band != 4'd15)
+                            band <= band + 1'b1;
+                        else if (step_down && band != 4'd0)
+                            band <= band - 1'b1;
 
                     S_BITS:
                         if (window_end) begin

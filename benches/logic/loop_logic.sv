@@ -8,6 +8,8 @@ module loop_logic #(
   input  logic       ref_clk,
   input  logic       vco,
   input  logic       phok,
+  input  logic       vctrl_high,
+  input  logic       vctrl_low,
   input  logic       rst_n,
   output logic       div,
   output logic       clk8,
@@ -36,7 +38,7 @@ module loop_logic #(
     .ref_clk(ref_clk), .clk8(clk8), .pclk(pclk), .rst_n(rst_n), .presetn(rst_n),
     .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'd0), .pwdata(32'd0),
     .prdata(prdata), .pready(pready), .pslverr(pslverr),
-    .phok(phok), .band(band), .trim(trim), .p(p), .up2(up2), .dn2(dn2), .pfd_en(pfd_en),
+    .phok(phok), .vctrl_high(vctrl_high), .vctrl_low(vctrl_low), .band(band), .trim(trim), .p(p), .up2(up2), .dn2(dn2), .pfd_en(pfd_en),
     .preset(preset), .div_rst(div_rst), .bias_en(bias_en),
     .lock(lock), .lol(lol), .cal_fail(cal_fail), .ref_stop(ref_stop)
   );

@@ -38,6 +38,8 @@ module tb_pll;
     wire       clk8;
     wire       phok;
     wire       div;
+    wire       vctrl_high;
+    wire       vctrl_low;
     wire [3:0] band;
     wire [5:0] trim;
     wire [3:0] p;
@@ -56,7 +58,8 @@ module tb_pll;
         .ref_clk(ref_clk), .clk8(clk8), .pclk(pclk), .rst_n(rst_n), .presetn(presetn),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
-        .phok(phok), .band(band), .trim(trim), .p(p), .up2(up2), .dn2(dn2), .pfd_en(pfd_en),
+        .phok(phok), .vctrl_high(vctrl_high), .vctrl_low(vctrl_low),
+        .band(band), .trim(trim), .p(p), .up2(up2), .dn2(dn2), .pfd_en(pfd_en),
         .preset(preset), .div_rst(div_rst), .bias_en(bias_en),
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ref_stop(ref_stop)
     );
@@ -64,7 +67,7 @@ module tb_pll;
     pll_model model (
         .ref_clk(ref_clk), .band(band), .trim(trim), .p(p), .up2(up2), .dn2(dn2),
         .pfd_en(pfd_en), .preset(preset), .div_rst(div_rst), .bias_en(bias_en),
-        .clk8(clk8), .phok(phok), .div(div)
+        .clk8(clk8), .phok(phok), .div(div), .vctrl_high(vctrl_high), .vctrl_low(vctrl_low)
     );
 
     // Reference, 250 MHz, with a stop and a one-off delay

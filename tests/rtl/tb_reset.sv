@@ -14,6 +14,8 @@ module tb_reset;
     logic [7:0]  paddr   = 0;
     logic [31:0] pwdata  = 0;
     logic        phok    = 0;
+    logic        vctrl_high = 0;
+    logic        vctrl_low  = 0;
     wire  [31:0] prdata;
     wire         pready;
     wire         pslverr;
@@ -35,7 +37,7 @@ module tb_reset;
         .ref_clk(ref_clk), .clk8(clk8), .pclk(pclk), .rst_n(rst_n), .presetn(presetn),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
-        .phok(phok), .band(band), .trim(trim), .p(p), .up2(up2), .dn2(dn2), .pfd_en(pfd_en),
+        .phok(phok), .vctrl_high(vctrl_high), .vctrl_low(vctrl_low), .band(band), .trim(trim), .p(p), .up2(up2), .dn2(dn2), .pfd_en(pfd_en),
         .preset(preset), .div_rst(div_rst), .bias_en(bias_en),
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ref_stop(ref_stop)
     );
@@ -84,13 +86,15 @@ module tb_reset;
         #200;
         check("in reset with clocks", 1);
 
-        // Release and run; the stand-in PHOK toggles
+        // Release and run; the stand-in PHOK and window flags toggle
         watch = 1;
         rst_n   = 1;
         presetn = 1;
         repeat (500) begin
             @(negedge ref_clk);
-            phok = $urandom_range(0, 1);
+            phok       = $urandom_range(0, 1);
+            vctrl_high = $urandom_range(0, 1);
+            vctrl_low  = $urandom_range(0, 1);
         end
 
         // Register traffic

@@ -6,7 +6,7 @@ Three asynchronous clocks meet here.
 
 | domain | clock | contents | period to time at |
 |---|---|---|---|
-| REF | `ref_clk`, 250 MHz | sequencer, window comparator, pump trim, lock detector, readout, counter samples | 4 ns |
+| REF | `ref_clk`, 250 MHz | sequencer, window comparator, pump trim, lock detector, band step, readout, counter samples | 4 ns |
 | CLK8 | `clk8`, ring / 8 | two 12-bit Gray counters (rising and falling edge), REF watchdog | 0.8 ns (a 10 GHz ring), 0.4 ns from the rising to the falling edge |
 | PCLK | `pclk`, system APB clock | registers | system's |
 
@@ -24,6 +24,7 @@ Every crossing goes through `sync_cell` (two flops), `sync_bus` (two flops per b
 | `psel`, `penable`, `pwrite`, `paddr[7:0]`, `pwdata[31:0]` | in | PCLK | APB3 |
 | `prdata[31:0]`, `pready`, `pslverr` | out | PCLK | APB3, PREADY always high |
 | `phok` | in | REF falling edge | PFD phase-window flag |
+| `vctrl_high`, `vctrl_low` | in | async | window detector: VCTRL above its upper or below its lower threshold |
 | `band[3:0]`, `trim[5:0]`, `p[3:0]` | out | REF | ring band (0 slowest), pump trim (Icp = Iu (8 + TRIM)), divider setting (N = 16 + P) |
 | `up2`, `dn2` | out | REF | coarse pump |
 | `pfd_en`, `preset`, `div_rst` | out | REF | PFD enable, filter preset to VMID, divider reset |
@@ -78,6 +79,16 @@ Once handed off, back-to-back 64-cycle windows run. LOCK is set after 64 consecu
 
 The watchdog raises REF_STOP when CLK8 sees no change of a REF-domain toggle (one change every two REF cycles) for 32 CLK8 cycles, and drops it after four changes. REF_STOP at once clears LOCK, sets LOL, marks FREQ and the range flag invalid and parks the coarse pump, with no REF edge needed. PFD_EN stays as it was, so the loop runs down to the bottom of its band. REF_STOP also sets LOL when REF is absent from reset.
 
+## Band step in lock
+
+A band is chosen at one temperature and supply, and the ring then drifts by up to about 20% either way over -40 to 125 C and 5% of supply (doc/notes/ring-drift.md), which is more than a band reaches. The counts and PHOK stay good while the loop follows the drift, so the logic could not see VCTRL walking toward a rail. The window detector (spice/vwin.sp) compares VCTRL with a threshold near each edge of the control window (0.15 V to vdd - 0.15 V) and gives two flags, which cross into REF through `sync_cell`. The detector is enabled by PFD_EN.
+
+In the tracking state, with LOCK set, a flag that stays high for DWELL = 128 REF cycles (0.51 us) steps BAND by one: `vctrl_high` to the next faster band (BAND + 1, band 15 being the fastest) and `vctrl_low` to the next slower one. The PFD keeps running through the step and pulls the loop in, because a band step of 5 to 10% is well inside what the PFD and the main pump pull in without help, and any preset of the filter would have to stop the PFD. The step clears LOCK without setting LOL, since the loss is intended. Until LOCK is back, or for RELOCK = 512 cycles at most, both automatic recalibrations are held off (two windows off by the recalibration tolerance, and the unlock timer), because the windows during the pull-in read the step itself. If LOCK has not returned by then, the usual rules apply again and a recalibration follows.
+
+The dwell counts only while LOCK is set, so the VCTRL swing after a 2 ns reference step, which clears LOCK, never adds to it, and a flag that drops or a LOCK that falls restarts it. Drift is slow (a degree takes milliseconds), so a dwell of half a microsecond costs nothing. A step in the direction opposite to the last one needs both flags to have stayed low for a whole dwell in lock after the relock. A band step that lands VCTRL beyond the other threshold therefore cannot start a step back, and one drift gives one step. A second step in the same direction is allowed, after its own dwell, when the drift carries on.
+
+A band at 15 with `vctrl_high` (or 0 with `vctrl_low`) that has dwelt the full time stays where it is and sets STATUS.BAND_LIMIT. STATUS.BAND_STEPS counts the steps (saturating at 15). Both clear when the loop leaves tracking, so they describe the loop since its last hand-off. FORCE.NO_STEP turns the band step off.
+
 ## Registers
 
 Offsets are byte addresses. An access to an offset above 0x18, or a DIV write outside 16..24, gets PSLVERR and changes nothing.
@@ -90,6 +101,7 @@ Offsets are byte addresses. An access to an offset above 0x18, or a DIV write ou
 | 0x08 | FORCE | 0 BAND_EN | RW | 0 | skip the band search and start acquisition from BAND |
 | | | 1 TRIM_EN | RW | 0 | apply the forced TRIM instead of the computed trim, when the next calibration sets it |
 | | | 2 NO_RECAL | RW | 0 | no recalibration from window counts or the unlock timer |
+| | | 3 NO_STEP | RW | 0 | no band step in lock |
 | | | 7:4 BAND | RW | 0 | forced band |
 | | | 13:8 TRIM | RW | 0 | forced trim |
 | 0x0C | STATUS | 0 LOCK | R | 0 | |
@@ -99,7 +111,9 @@ Offsets are byte addresses. An access to an offset above 0x18, or a DIV write ou
 | | | 4 FREQ_VALID | R | 0 | FREQ holds a full window |
 | | | 5 OUT_OF_RANGE | R | 0 | FREQ further than RANGE_TOL from 32N |
 | | | 6 TRIM_CLAMPED | R | 0 | the last computed TRIM was clamped to 0 or 63 |
+| | | 7 BAND_LIMIT | R | 0 | a band step was due at band 0 or 15, since hand-off |
 | | | 11:8 STATE | R | 0 | sequencer state |
+| | | 15:12 BAND_STEPS | R | 0 | band steps since hand-off, saturating at 15 |
 | 0x10 | CODES | 3:0 BAND, 13:8 TRIM, 19:16 P, 31:20 GAIN | R | 8, 17, 4, 0 | codes in use, and the gain move in half-counts |
 | 0x14 | FREQ | 11:0 COUNT, 16 VALID, 17 OUT_OF_RANGE | R | 0 | CLK8 cycles in the last 256 REF cycles (f = COUNT x 7.8125 MHz) |
 | 0x18 | THRESH | 3:0 LOCK_TOL | RW | 1 | counts, for hand-off and LOCK |
@@ -125,4 +139,4 @@ In ngspice the logic runs in d_cosim with `simulation="ivlng"` from an image com
 
 `bash tests/rtl/run.sh` compiles the RTL with Icarus (`iverilog -g2012`), runs every case of tests/rtl/README.md one at a time around the real-number model `pll_model` with model/params_tt.txt, and then the gain-path and reset tests. It prints a line per case and exits non-zero when a case fails that tests/rtl/known_misses.txt does not list. It also prints `failures`, `calibration_failure_flagged` and `reset_unknown_outputs`.
 
-The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3276 generic cells, 834 of them flops (Yosys run on commit d9cb65e).
+The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3496 generic cells, 894 of them flops, with no warning from the front end (Yosys run on the tree with the band step). `tests/rtl/run.sh` does not run Yosys.
