@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup signoff test unit-test rtl-test ring loop divider pfdcp model lock-map plots clean
+.PHONY: setup signoff test unit-test rtl-test ring loop divider pfdcp model lock-map plots crossings wire-study clean
 
 setup: $(VENV)/.done
 
@@ -45,6 +45,13 @@ model: setup
 # lock time of the model at tt against initial phase and frequency error
 lock-map: setup
 	$(PY) scripts/lock_map.py --params model/params_tt.txt --out build/lock_map --png doc/plots/lock_map.png
+
+# studies outside sign-off; ONLY=cases,blocks narrows them
+crossings: setup
+	$(PY) scripts/crossings.py --only "$(ONLY)"
+
+wire-study: setup
+	$(PY) scripts/wire_study.py --only "$(ONLY)"
 
 plots: setup
 	$(PY) scripts/plot_tuning.py build/ring/$(CORNER)/ring_curves.csv doc/plots/tuning_curves.png
