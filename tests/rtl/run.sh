@@ -44,6 +44,12 @@ cases=(
     monitor_away:20
     trim_clamped:24
     apb_reset:20
+    drift_slow:20
+    drift_fast:20
+    window_pulse:20
+    band_limit_top:24
+    band_limit_bottom:16
+    no_step:20
 )
 
 # Build
@@ -122,7 +128,7 @@ for entry in "${all[@]}"; do
         fi
         grep "^  error" "$log" 2>/dev/null | head -5 | sed 's/^/      /'
     fi
-    grep -E "^  (cold start|relock|recalibration|CAL_FAIL|LOCK after|lock from|restart|REF_STOP|bus reset|0.5 GHz|phase settled)" "$log" 2>/dev/null | sed 's/^ */      /'
+    grep -E "^  (cold start|relock|recalibration|CAL_FAIL|LOCK after|lock from|restart|REF_STOP|bus reset|0.5 GHz|phase settled|band step|flag held)" "$log" 2>/dev/null | sed 's/^ */      /'
 done
 
 # Figures

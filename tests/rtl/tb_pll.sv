@@ -1077,6 +1077,198 @@ module tb_pll;
         if (!lol || !status[1]) fail("LOL cleared by a bus reset");
     endtask
 
+    // Band steps in lock, each as the band moves and where LOCK returns
+    localparam int DWELL  = 128;
+    localparam int RELOCK = 512;
+    int step_cycles[$];
+    int step_bands[$];
+    int relock_cycles[$];
+    int step_losses = 0;
+    logic [3:0] band_seen = 0;
+
+    always @(posedge ref_clk)
+        if (rst_n && dut.track) begin
+            if (band != band_seen) begin
+                step_cycles.push_back(cycles);
+                step_bands.push_back(band);
+                relock_cycles.push_back(-1);
+            end
+            if (lock && relock_cycles.size() > 0 && relock_cycles[relock_cycles.size() - 1] < 0)
+                relock_cycles[relock_cycles.size() - 1] = cycles - step_cycles[step_cycles.size() - 1];
+            band_seen = band;
+        end else
+            band_seen = band;
+
+    // LOL set while tracking with no reference step
+    always @(posedge lol)
+        if (rst_n && dut.track && ref_delay == 0 && ref_run) step_losses++;
+
+    // Ring frequency ramped from its present scale to `to` over `count` cycles
+    task automatic ramp(input real to, input int count);
+        real from;
+        from = model.freq_scale;
+        for (int i = 1; i <= count; i++) begin
+            @(posedge ref_clk);
+            model.freq_scale = from + (to - from) * i / count;
+        end
+    endtask
+
+    // Steps since `first`, all by one in direction `sign`, each with LOCK back inside RELOCK
+    task automatic check_steps(input int first, input int sign, input string label, output int count);
+        int worst;
+        int last;
+        count = 0;
+        worst = 0;
+        last  = -1;
+        for (int i = first; i < step_cycles.size(); i++) begin
+            int previous;
+            previous = i == 0 ? -1 : step_bands[i - 1];
+            count++;
+            if (previous >= 0 && step_bands[i] - previous != sign)
+                fail($sformatf("%s: band %0d to %0d", label, previous, step_bands[i]));
+            if (relock_cycles[i] < 0)
+                fail($sformatf("%s: no LOCK after the step to band %0d", label, step_bands[i]));
+            else if (relock_cycles[i] > RELOCK)
+                fail($sformatf("%s: LOCK back %0d cycles after the step to band %0d", label, relock_cycles[i],
+                               step_bands[i]));
+            if (relock_cycles[i] > worst) worst = relock_cycles[i];
+            if (last >= 0 && step_cycles[i] - last < DWELL)
+                fail($sformatf("%s: steps %0d cycles apart", label, step_cycles[i] - last));
+            last = step_cycles[i];
+        end
+        $display("  band step %s: %0d steps to band %0d, LOCK back within %0d reference cycles",
+                 label, count, band, worst);
+    endtask
+
+    // The ring drifts 20% one way with the codes kept, holds, then drifts back
+    task automatic case_drift(input real scale);
+        bit ok;
+        int first;
+        int count_out;
+        int count_back;
+        int start_band;
+        int presets_before;
+        logic [31:0] status;
+        start();
+        wait_lock(2000, ok);
+        if (!ok) begin
+            fail("no first lock");
+            return;
+        end
+        wait_cycles(100);
+        start_band = band;
+        presets_before = presets;
+        step_cycles.delete();
+        step_bands.delete();
+        relock_cycles.delete();
+        step_bands.push_back(start_band);
+        step_cycles.push_back(cycles);
+        relock_cycles.push_back(0);
+
+        // 20% over 16 us, then held
+        ramp(model.freq_scale * scale, 4000);
+        wait_cycles(1000);
+        check_steps(1, scale < 1.0 ? 1 : -1, scale < 1.0 ? "ring slowing" : "ring speeding", count_out);
+        if (count_out == 0) fail("no band step over the drift");
+        first = step_cycles.size();
+        wait_cycles(1000);
+        if (step_cycles.size() != first) fail("band stepped with the drift held");
+        apb_read(STATUS, status);
+        if (status[15:12] != count_out) fail($sformatf("STATUS.BAND_STEPS %0d after %0d steps", status[15:12], count_out));
+        if (status[7]) fail("BAND_LIMIT set inside the band range");
+
+        // Back to where it started
+        ramp(model.freq_scale / scale, 4000);
+        wait_cycles(1000);
+        check_steps(first, scale < 1.0 ? -1 : 1, "drifting back", count_back);
+        if (count_back == 0) fail("no band step on the way back");
+        if (band > start_band + 1 || band + 1 < start_band)
+            fail($sformatf("band %0d after the drift back, started at %0d", band, start_band));
+        if (!lock) fail("LOCK clear at the end");
+        if (presets != presets_before) fail("recalibration during the drift");
+        if (step_losses != 0 || lol) fail("LOL set by a band step");
+    endtask
+
+    // Window flag held for less than the dwell, then for longer
+    task automatic case_window_pulse();
+        bit ok;
+        int held_band;
+        logic [31:0] status;
+        start();
+        wait_lock(2000, ok);
+        if (!ok) begin
+            fail("no first lock");
+            return;
+        end
+        wait_cycles(100);
+        held_band = band;
+        step_cycles.delete();
+
+        force vctrl_high = 1'b1;
+        wait_cycles(DWELL - 8);
+        release vctrl_high;
+        wait_cycles(400);
+        if (band != held_band || step_cycles.size() != 0)
+            fail($sformatf("a flag of %0d cycles moved the band", DWELL - 8));
+
+        force vctrl_low = 1'b1;
+        wait_cycles(DWELL + 20);
+        release vctrl_low;
+        wait_lock(RELOCK, ok);
+        $display("  flag held %0d cycles: band %0d to %0d, LOCK %0b", DWELL + 20, held_band, band, ok);
+        if (band != held_band - 1) fail($sformatf("band %0d, expected %0d", band, held_band - 1));
+        if (!ok) fail("no LOCK after the step");
+        wait_cycles(300);
+        apb_read(STATUS, status);
+        if (status[15:12] != 1) fail($sformatf("STATUS.BAND_STEPS %0d after one step", status[15:12]));
+    endtask
+
+    // A step due at band 15 or band 0 sets BAND_LIMIT and never wraps
+    task automatic case_band_limit(input int edge_band);
+        bit ok;
+        logic [31:0] status;
+        start();
+        wait_lock(2000, ok);
+        if (!ok || band != edge_band) begin
+            fail($sformatf("no lock on band %0d (band %0d)", edge_band, band));
+            return;
+        end
+        wait_cycles(100);
+        if (edge_band == 15) force vctrl_high = 1'b1;
+        else force vctrl_low = 1'b1;
+        wait_cycles(3 * DWELL);
+        release vctrl_high;
+        release vctrl_low;
+        wait_cycles(20);
+        apb_read(STATUS, status);
+        $display("  flag held at band %0d: band %0d, BAND_LIMIT %0b, BAND_STEPS %0d", edge_band, band, status[7],
+                 status[15:12]);
+        if (band != edge_band) fail("band wrapped");
+        if (!status[7]) fail("BAND_LIMIT clear");
+        if (status[15:12] != 0) fail("BAND_STEPS counted a step at the limit");
+        if (!lock) fail("LOCK lost");
+    endtask
+
+    // FORCE.NO_STEP keeps the band with the flag held
+    task automatic case_no_step();
+        bit ok;
+        bit error;
+        int held_band;
+        start();
+        wait_lock(2000, ok);
+        if (!ok) begin
+            fail("no first lock");
+            return;
+        end
+        apb_write(FORCE, 32'h8, error);
+        wait_cycles(20);
+        held_band = band;
+        force vctrl_high = 1'b1;
+        wait_cycles(3 * DWELL);
+        release vctrl_high;
+        if (band != held_band) fail("band stepped with NO_STEP set");
+    endtask
+
     // Run one case
     initial begin
         if (!$value$plusargs("case=%s", case_name)) case_name = "cold_n20";
@@ -1162,11 +1354,28 @@ module tb_pll;
                     case_trim_clamped();
                 else if (case_name == "apb_reset")
                     case_apb_reset();
+                else if (case_name == "drift_slow")
+                    case_drift(0.8);
+                else if (case_name == "drift_fast")
+                    case_drift(1.2);
+                else if (case_name == "window_pulse")
+                    case_window_pulse();
+                else if (case_name == "band_limit_top") begin
+                    place_band(15, n_value, 187.0 / 192.0);
+                    case_band_limit(15);
+                end
+                else if (case_name == "band_limit_bottom") begin
+                    place_band(0, n_value, 1.025);
+                    case_band_limit(0);
+                end
+                else if (case_name == "no_step")
+                    case_no_step();
                 else
                     fail({"unknown case ", case_name});
             end
             begin
-                #40000;
+                // the drift cases run about 40 us of loop time
+                #(case_name.substr(0, 4) == "drift" ? 80000 : 40000);
                 fail("time-out");
             end
         join_any

@@ -2,7 +2,7 @@
 
 `bash run.sh` builds the RTL with Icarus and runs every case below, one at a time. The cases of `tb_pll.sv` close the loop around the real-number model `pll_model` (model/pll_model.sv) with the tt parameter file model/params_tt.txt, which the characterisation bench writes from transistor runs. `RTL_PARAMS` points the run at another parameter file, `RTL_JOBS` runs several cases at once, and `+trace` on a case prints each sequencer state with its cycle.
 
-The cases shape the model only through its knobs. `freq_scale` and `band_scale` place a band at a given distance from the target at VMID, computed from the model's own `table_frequency`, `gain_scale` sets the tuning slope about VMID, `coarse_scale` and `pump_scale` weaken the pumps, and `phok_forced` drives PHOK directly.
+The cases shape the model only through its knobs, and the band step cases also force the window flags on the testbench's nets. `freq_scale` and `band_scale` place a band at a given distance from the target at VMID, computed from the model's own `table_frequency`, `gain_scale` sets the tuning slope about VMID, `coarse_scale` and `pump_scale` weaken the pumps, and `phok_forced` drives PHOK directly.
 
 Every case also checks that no output is ever unknown once reset is released, and that LOCK never rises before 64 consecutive PHOK cycles. A cold start must bring the phase within 10 ps of its settled value (the mean of the last four cycles of the record) and hold it to the end of the record from cycle 1000 (4 us) at the latest, with at least 16 cycles held, and LOCK must not rise before the first cycle of that settled run. The gain bursts must be 32 cycles away from the target and 64 toward it, dead-beat bursts at most 40, TRIM must equal round(60 N / gain) - 8 from the gain in CODES, and STATUS.TRIM_CLAMPED must be set exactly when that was clamped.
 
@@ -32,6 +32,10 @@ FREQ is checked against the testbench's own count of CLK8 rising edges over the 
 | monitor_away | 20 | the loop parked in CAL_FAIL with the pumps idle, the ring at 0.96, 0.994, 1.0, 1.007, 1.05 and 1.15 of 32N: FREQ matches the count each time, and OUT_OF_RANGE sets and clears with the distance; after a good RECAL it clears in lock |
 | trim_clamped | 24 | a tuning slope of 0.5 GHz/V: TRIM clamps at 63 and sets TRIM_CLAMPED; a RECAL at the nominal slope clears it |
 | apb_reset | 20 | locked at N = 22 with LOL set and THRESH changed, a bus reset (and a DIV write during it) leaves DIV, THRESH, ENABLE, P, LOCK and LOL alone and starts no recalibration |
+| drift_slow, drift_fast | 20 | in lock with the codes kept, `freq_scale` ramps by -20% (or +20%) over 4000 cycles, holds for 2000 and ramps back: every band step is by one in the direction of the drift, at least a dwell after the last, with LOCK back within 512 cycles, none while the drift is held, STATUS.BAND_STEPS matches, and there is no LOL and no recalibration; the way back ends within one band of the start |
+| window_pulse | 20 | `vctrl_high` forced for 120 cycles, under the 128-cycle dwell, moves nothing; `vctrl_low` forced for 148 cycles steps the band down by exactly one and LOCK returns |
+| band_limit_top, band_limit_bottom | 24, 16 | locked on band 15 (or 0) with `vctrl_high` (or `vctrl_low`) forced for three dwells: the band stays, BAND_LIMIT sets, BAND_STEPS stays 0 and LOCK holds |
+| no_step | 20 | with FORCE.NO_STEP, `vctrl_high` forced for three dwells leaves the band alone |
 | gain_ss_hot, gain_ff_cold, gain_clamp | 16, 24 | `tb_gain.sv`, below |
 | reset_unknowns | | `tb_reset.sv`: reset from unknown with every clock stopped, with clocks, in operation and with clocks stopped again; every output known and at its reset value |
 
