@@ -19,7 +19,7 @@ OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # leaf blocks, in the order the cell netlist lists them; parents are included after
-LEAF_BLOCKS = ["bias", "pfd", "cp", "lpf", "v2i", "ring", "vcobuf", "div23",
+LEAF_BLOCKS = ["bias", "pfd", "cp", "lpf", "vwin", "v2i", "ring", "vcobuf", "div23",
                "prescaler", "outbuf"]
 PARENT_BLOCKS = ["divider", "pll"]
 
