@@ -103,6 +103,12 @@ While designing, one bench at one corner: `make ring CORNER=tt`, `make loop CORN
 corner. `make rtl-test` runs the logic tests alone, and `make lock-map` maps the model's lock time
 against initial phase and frequency error into doc/plots/lock_map.png.
 
+Two studies run outside CI. `make crossings` runs each block's shortest bench once at the
+crossings of the specification's ranges (slow and cold, fast and hot at low supply, and passives
+against transistors), with results in doc/notes/crossings.md. `make wire-study` reruns the benches
+with every wire load doubled and tabulates each margin at wire = 1 and wire = 2
+(doc/wire_study.md).
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, which holds
