@@ -172,13 +172,18 @@ def run_name(root=ROOT):
         done = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
         if done.returncode != 0:
             raise MeasurementError(f"git {' '.join(args)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
+        return done.stdout
 
-    commit = git("rev-parse", "--short=7", "HEAD")
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", *DESIGN_PATHS)
-    files = [line[3:] for line in changed.splitlines() if line.strip()]
+    commit = git("rev-parse", "--short=7", "HEAD").strip()
+    files = changed_files(git("status", "--porcelain", "--untracked-files=no", "--",
+                              *DESIGN_PATHS))
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return {"commit": commit, "date": date, "changed": files}
+
+
+def changed_files(porcelain):
+    """Paths of `git status --porcelain`: two status letters, a space, then the path."""
+    return [line[3:] for line in porcelain.splitlines() if len(line) > 3]
 
 
 def run_label(run):

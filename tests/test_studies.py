@@ -175,6 +175,13 @@ class Records(Case):
         self.assertEqual(at, ["temp=125", "vdd=0.665", "wire=1", "rscale=0.8", "cscale=0.9"])
 
 
+class RunNames(Case):
+    def test_changed_files(self):
+        text = " M spice/lpf.sp\nM  benches/ring.py\n"
+        self.assertEqual(study.changed_files(text), ["spice/lpf.sp", "benches/ring.py"])
+        self.assertEqual(study.changed_files(""), [])
+
+
 class Crossings(Case):
     def test_crossings_agree_with_divider_table(self):
         for ours, theirs in (("slow_cold", "ss_cold"), ("fast_hot", "ff_hot")):
