@@ -94,7 +94,10 @@ def control_for(params, band, frequency):
     raise MeasurementError(f"band {band} spans {span}, {frequency / 1e9:.3g} GHz needed")
 
 
-def pump_reference(extreme, folder, workers):
+def pump_reference(extreme, folder, workers, given=None):
+    """Characterise both temperature ends (or read the parameter files `given` for them), cold
+    start every ratio at each end, and print the locked bandwidth and phase margin of those
+    codes with the other end's parameters."""
     import characterise
     import model
 
@@ -102,6 +105,10 @@ def pump_reference(extreme, folder, workers):
     base = EXTREMES[extreme]
     paths, params = {}, {}
     for end, temp in ENDS.items():
+        if given and given.get(end):
+            paths[end] = pathlib.Path(given[end]).resolve()
+            params[end] = characterise.read_params(paths[end])
+            continue
         corner = spice.Corner(base)
         corner.temp = temp
         corner.name = f"{base}_at_{temp:g}C"
@@ -200,11 +207,14 @@ def main():
                         help="write the table from the kept records and run nothing")
     parser.add_argument("--pump-reference", choices=sorted(EXTREMES),
                         help="run one pump-reference case in this process")
+    parser.add_argument("--params-cold", help="pump reference: this parameter file for -40 C")
+    parser.add_argument("--params-hot", help="pump reference: this parameter file for 125 C")
     args = parser.parse_args()
     folder = pathlib.Path(args.out).resolve()
 
     if args.pump_reference:
-        bench.run_main(lambda: pump_reference(args.pump_reference, folder, args.workers),
+        given = {"cold": args.params_cold, "hot": args.params_hot}
+        bench.run_main(lambda: pump_reference(args.pump_reference, folder, args.workers, given),
                        "pump reference")
         return 0
 
