@@ -330,14 +330,21 @@ def run_divider(corner, folder, ratio, frequencies, latency, release_phase=RELEA
     return result
 
 
-def divider_ratio(corner, folder, ratio, frequencies, release_phase=RELEASE_PHASE, name=None):
-    """One ratio over the sweep; a second run when the reset latency differs from the guess."""
-    result = run_divider(corner, folder, ratio, frequencies, LATENCY_GUESS, release_phase, name)
+def divider_ratio(corner, folder, ratio, frequencies, release_phase=RELEASE_PHASE, name=None,
+                  guess=None):
+    """One ratio over the sweep; a second run when the reset latency differs from the guess.
+
+    `guess` holds the latency to try first under "latency" and is updated with the one measured,
+    so that later ratios at the same corner start from it."""
+    guess = guess if guess is not None else {}
+    result = run_divider(corner, folder, ratio, frequencies, guess.get("latency", LATENCY_GUESS),
+                         release_phase, name)
     if "passed" not in result:
         result = run_divider(corner, folder, ratio, frequencies, result["latency"], release_phase,
                              name)
     if "passed" not in result:
         raise BenchError(f"N = {ratio}: the reset latency moved between runs")
+    guess["latency"] = result["latency"]
     return result
 
 
@@ -377,11 +384,13 @@ def crossing(name, wire=None):
 def run_sweep(corner, folder, ratios, frequencies, prescaler_steps, release_phase, suffix=""):
     """Every ratio over `frequencies` and the prescaler over `prescaler_steps`; an empty
     sequence skips its part."""
+    # every ratio leaves reset with the same latency, so the first one measured is the next guess
+    guess = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {}
         if frequencies:
             jobs = {pool.submit(divider_ratio, corner, folder, n, frequencies, release_phase,
-                                f"divider_n{n}{suffix}"): n
+                                f"divider_n{n}{suffix}", guess): n
                     for n in sorted(ratios, reverse=True)}
         prescaler = None
         if prescaler_steps:

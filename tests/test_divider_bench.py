@@ -161,6 +161,49 @@ class ResetLatencyTest(Case):
             bench.reset_latency(cin[cin > 3e-9], [5e-9], 2e-9)
 
 
+class LatencyGuessTest(Case):
+    """divider_ratio() around a stand-in run whose divider leaves reset after `self.latencies`."""
+
+    def setUp(self):
+        self.real_run_divider = bench.run_divider
+        bench.run_divider = self.fake_run_divider
+        self.tried = []
+        self.latencies = []
+
+    def tearDown(self):
+        bench.run_divider = self.real_run_divider
+
+    def fake_run_divider(self, corner, folder, ratio, frequencies, latency, release_phase=0.4,
+                         name=None):
+        self.tried.append((ratio, latency))
+        measured = self.latencies.pop(0) if len(self.latencies) > 1 else self.latencies[0]
+        result = {"ratio": ratio, "latency": measured, "release": 1e-9}
+        if measured == latency:
+            result["passed"] = {f: True for f in frequencies}
+        return result
+
+    def test_measured_latency_is_the_next_guess(self):
+        for other in (13, 15, 16):
+            with self.subTest(latency=other):
+                self.tried, self.latencies, guess = [], [other], {}
+                first = bench.divider_ratio(None, None, 24, (4.0,), guess=guess)
+                second = bench.divider_ratio(None, None, 23, (4.0,), guess=guess)
+                self.assertEqual((first["latency"], second["latency"]), (other, other))
+                self.assertEqual(self.tried, [(24, bench.LATENCY_GUESS), (24, other), (23, other)])
+
+    def test_guess_right_first_time(self):
+        self.latencies = [bench.LATENCY_GUESS]
+        bench.divider_ratio(None, None, 16, (4.0,))
+        self.assertEqual(self.tried, [(16, bench.LATENCY_GUESS)])
+
+    def test_latency_that_moves_fails(self):
+        self.latencies = [15, 16]
+        guess = {}
+        with self.assertRaises(bench.BenchError):
+            bench.divider_ratio(None, None, 20, (4.0,), guess=guess)
+        self.assertEqual(guess, {})
+
+
 class FakeCorner:
     def include_lines(self, folder, blocks=None):
         return ""
