@@ -169,7 +169,7 @@ def transistor_deck(corner, folder, start, t_release, numerics=TR_NUMERICS[0]):
               f"Vpfden pfden_drv 0 pwl(0 0 {t_release:.6e} 0 {t_release + REF_EDGE:.6e} {vdd})",
               "Rpfden pfden_drv PFD_EN 1k",
               f"Xpll VDD 0 REF CLKOUT BAND0 BAND1 BAND2 BAND3 {trims}",
-              "+ P0 P1 P2 P3 UP2 DN2 PFD_EN PRESET DIV_RST BIAS_EN CLK8 PHOK pll",
+              "+ P0 P1 P2 P3 UP2 DN2 PFD_EN PRESET DIV_RST BIAS_EN CLK8 PHOK VHI VLO pll",
               "* the system's clock tree, outside the IP, so not scaled by cscale",
               "Cload CLKOUT 0 20f",
               "Cclk8 CLK8 0 {0.5f*wire}",
@@ -321,8 +321,11 @@ def settling_deck(corner, folder, logic, curve, ring_load, behavioural=(), numer
               f".model to_digital adc_bridge in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} "
               "rise_delay=1p fall_delay=1p",
               f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=25p t_fall=25p",
-              "ain [REF PHOK rst] [dref dphok drst] to_digital",
-              "alogic [dref vco dphok drst] [" + " ".join("d_" + o for o in LOGIC_OUTPUTS) + "] logic",
+              "Xvwin VDD 0 VCTRL PFD_EN VHI VLO vwin",
+              "Cw_vhi VHI 0 {0.5f*wire}",
+              "Cw_vlo VLO 0 {0.5f*wire}",
+              "ain [REF PHOK rst VHI VLO] [dref dphok drst dvhi dvlo] to_digital",
+              "alogic [dref vco dphok dvhi dvlo drst] [" + " ".join("d_" + o for o in LOGIC_OUTPUTS) + "] logic",
               "aout [" + " ".join("d_" + o for o in LOGIC_OUTPUTS) + "] [" +
               " ".join(n + "_drv" for n in nodes) + "] to_analog"]
     for node in nodes:

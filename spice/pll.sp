@@ -1,6 +1,6 @@
 * Boatswain-clock analog top
 .subckt pll VDD VSS REF CLKOUT BAND0 BAND1 BAND2 BAND3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ P0 P1 P2 P3 UP2 DN2 PFD_EN PRESET DIV_RST BIAS_EN CLK8 PHOK
++ P0 P1 P2 P3 UP2 DN2 PFD_EN PRESET DIV_RST BIAS_EN CLK8 PHOK VHI VLO
 
 * references
 Xbias VDD VSS BIAS_EN IBN IBP IRING VMID bias
@@ -9,6 +9,7 @@ Xbias VDD VSS BIAS_EN IBN IBP IRING VMID bias
 Xpfd VDD VSS REF DIV PFD_EN UP UPB DN DNB PHOK pfd
 Xcp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VMID VCTRL VINT cp
 Xlpf VDD VSS VCTRL VINT PRESET VMID lpf
+Xvwin VDD VSS VCTRL PFD_EN VHI VLO vwin
 
 * oscillator
 Xv2i VDD VSS VCTRL IRING VSP VSN v2i
@@ -40,6 +41,8 @@ Cw_ckout CKOUT VSS {0.5f*wire}
 Cw_div DIV VSS {0.5f*wire}
 Cw_clk8 CLK8 VSS {0.5f*wire}
 Cw_phok PHOK VSS {0.5f*wire}
+Cw_vhi VHI VSS {0.5f*wire}
+Cw_vlo VLO VSS {0.5f*wire}
 Cw_band0 BAND0 VSS {0.5f*wire}
 Cw_band1 BAND1 VSS {0.5f*wire}
 Cw_band2 BAND2 VSS {0.5f*wire}
