@@ -24,13 +24,20 @@ MONITOR_RATIOS = (16, 20, 24)
 RELOCK_STEP = 2e-9
 LOCK_CYCLES = 16
 WORKERS = 2
+# Drift of one band from 25 C and 0.70 V to -40 C and 0.665 V, and to 125 C and 0.735 V (the
+# ring drift study's table, band 9 on transistors at tt), each ramped over DRIFT_US at N = 20
+DRIFTS_PCT = (-20.1, 20.5)
+DRIFT_US = 20
+DRIFT_RATIO = 20
+WINDOW_EDGE_V = 0.15
 # a guard against a hung simulator; every run also stops itself at a simulated time limit
 RUN_TIMEOUT_S = 900
 
 # record lines: tag, then the number of fields after it
 RECORD_FIELDS = {"RUN": 2, "PARAMS": 1, "TRIM17": 1, "RESET": 1, "HANDOFF": 3, "RELEASE": 3,
                  "REF": 1, "DIV": 1, "LOCK": 1, "UNLOCK": 1, "CALFAIL": 1, "STEP": 2, "STOP": 1,
-                 "STATE": 7, "FREQ": 5, "ASSERTIONS": 1, "END": 1}
+                 "STATE": 7, "FREQ": 5, "ASSERTIONS": 1, "END": 1, "VWIN": 2, "BAND": 2, "DRIFT": 3,
+                 "VRANGE": 2}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -41,7 +48,7 @@ def parse_record(text):
     parse, a missing END or ASSERTIONS line, or an assertion count that disagrees with the
     ASSERTION lines raises."""
     record = {"ref": [], "div": [], "lock": [], "unlock": [], "step": [], "state": [], "freq": [],
-              "assertion_lines": [], "calfail": [], "handoff": []}
+              "assertion_lines": [], "calfail": [], "handoff": [], "band_change": []}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
@@ -83,6 +90,14 @@ def parse_record(text):
                                        "label": values[4]})
             elif tag == "ASSERTIONS":
                 record["assertions"] = int(values[0])
+            elif tag == "VWIN":
+                record["vwin_v"] = (float(values[0]), float(values[1]))
+            elif tag == "BAND":
+                record["band_change"].append((float(values[0]) * 1e-9, int(values[1])))
+            elif tag == "DRIFT":
+                record["drift"] = (float(values[0]) * 1e-9, float(values[1]) * 1e-9, float(values[2]))
+            elif tag == "VRANGE":
+                record["vctrl_range_v"] = (float(values[0]), float(values[1]))
         except ValueError as exc:
             raise measure.MeasurementError(f"record line {number}: {line!r} ({exc})") from exc
 
@@ -254,6 +269,78 @@ def step_response(params_path, folder, n, band, trim, vctrl_v, vint_v, step_s, s
     return segment(record, record["start"] + T_REF, math.inf)
 
 
+def drift_margin_pct(vctrl_range, vdd):
+    """Least distance of VCTRL from the nearer edge of the control window (0.15 V to vdd - 0.15 V),
+    as a percentage of the window's width. Negative once VCTRL has left the window."""
+    try:
+        low, high = (float(v) for v in vctrl_range)
+        vdd = float(vdd)
+    except (TypeError, ValueError) as exc:
+        raise measure.MeasurementError(f"VCTRL range {vctrl_range!r} or vdd {vdd!r} unreadable") from exc
+    if not all(math.isfinite(v) for v in (low, high, vdd)) or low > high or vdd <= 2 * WINDOW_EDGE_V:
+        raise measure.MeasurementError(f"VCTRL range {low} to {high} V with vdd {vdd} V makes no sense")
+    width = vdd - 2 * WINDOW_EDGE_V
+    return 100 * min(low - WINDOW_EDGE_V, vdd - WINDOW_EDGE_V - high) / width
+
+
+def drift_figures(record, vdd):
+    """Band steps, relocks and the window margin of one drift run, from its first LOCK on."""
+    for key in ("drift", "vctrl_range_v"):
+        if key not in record:
+            raise measure.MeasurementError(f"drift record has no {key} line (truncated run?)")
+    if record["lock"].size == 0:
+        raise measure.MeasurementError("drift run: LOCK never rose")
+    first = record["lock"][0]
+    end = record["end"]
+    handoffs = [(t, band) for t, band, _ in record["handoff"] if t > first]
+    steps = [(t, band) for t, band in record["band_change"] if t > first]
+    relock_ns = []
+    for k, (t_step, _) in enumerate(steps):
+        t_next = min([t for t, _ in steps[k + 1:] + handoffs if t > t_step] + [end])
+        back = record["lock"][(record["lock"] > t_step) & (record["lock"] < t_next)]
+        relock_ns.append((back[0] - t_step) * 1e9 if back.size else math.inf)
+
+    # a step moves the band by one from the last step or the last hand-off
+    moves = []
+    band = record["band"]
+    for t, value, is_step in sorted([(t, b, True) for t, b in steps] + [(t, b, False) for t, b in handoffs]):
+        if is_step:
+            moves.append(value - band)
+        band = value
+    if any(abs(m) != 1 for m in moves):
+        raise measure.MeasurementError(f"drift run: band moved {moves}, not by one at a time")
+    return {"margin_pct": drift_margin_pct(record["vctrl_range_v"], vdd), "steps": len(steps),
+            "moves": moves, "relock_ns": relock_ns, "recalibrations": len(handoffs),
+            "vctrl_range_v": record["vctrl_range_v"], "scale": record["drift"][2]}
+
+
+def drift_evaluate(runs, vdd):
+    """Figure lines and informative figures of the drift runs, keyed by drift in percent."""
+    lines = []
+    info = {}
+    results = {pct: drift_figures(record, vdd) for pct, record in runs.items()}
+    lines.append(("band_drift_margin_pct", min(r["margin_pct"] for r in results.values())))
+    relocks = [ns for r in results.values() for ns in r["relock_ns"]]
+    info["band_drift_steps"] = sum(r["steps"] for r in results.values())
+    info["band_drift_steps_without_relock"] = sum(1 for ns in relocks if not math.isfinite(ns))
+    info["band_drift_recalibrations"] = sum(r["recalibrations"] for r in results.values())
+    finite = [ns for ns in relocks if math.isfinite(ns)]
+    if finite:
+        info["band_drift_relock_worst_ns"] = max(finite)
+    for pct, r in sorted(results.items()):
+        label = "slow" if pct < 0 else "fast"
+        info[f"band_drift_{label}_margin_pct"] = r["margin_pct"]
+        info[f"band_drift_{label}_steps"] = r["steps"]
+        info[f"band_drift_{label}_vctrl_min_v"], info[f"band_drift_{label}_vctrl_max_v"] = r["vctrl_range_v"]
+    return lines, info
+
+
+def drift_run(image, params_path, folder, pct):
+    record = run(image, params_path, folder, f"drift_{'slow' if pct < 0 else 'fast'}", scenario="cold",
+                 ratio=DRIFT_RATIO, drift_pct=f"{pct:g}", drift_us=f"{DRIFT_US:g}")
+    return pct, record
+
+
 # ----------------------------------------------------------------------------------------------
 # loop dynamics
 
@@ -418,9 +505,17 @@ def main():
     start_model = time.time()
     image = build_model(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        drifts = [pool.submit(drift_run, image, params_path, folder, pct) for pct in DRIFTS_PCT]
         records = dict(pool.map(lambda n: ratio_run(image, params_path, folder, n), RATIOS))
+        drift_records = dict(job.result() for job in drifts)
 
     lines, info, assertions = evaluate(records, params)
+    drift_lines, drift_info = drift_evaluate(drift_records, float(params["vdd_v"]))
+    lines += drift_lines
+    info |= drift_info
+    for record in drift_records.values():
+        assertions += record["assertion_lines"]
+    info["model_assertions"] = len(assertions)
     info["model_wall_min"] = (time.time() - start_model) / 60
     info["characterisation_wall_min"] = characterisation_wall / 60
     finish(lines, info, assertions)

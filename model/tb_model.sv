@@ -27,6 +27,9 @@ module tb_model;
     int    cycles      = 100;
     real   phase_offset = 0.0;
     bit    align_ring  = 1'b0;
+    real   drift_pct   = 0.0;
+    real   drift_us    = 20.0;
+    bit    no_step     = 1'b0;
 
     bit    direct;
     int    sel;
@@ -144,6 +147,12 @@ module tb_model;
     end
     wire [8:0] monitor_timer = monitor_timer_bus[sel*9 +: 9];
 
+    wire [RATIOS-1:0] track_bus;
+    for (genvar k = 0; k < RATIOS; k++) begin : track_tap
+        assign track_bus[k] = ratio_logic[k].dut.track;
+    end
+    wire tracking = track_bus[sel];
+
     // Direct drive of the loop, for starts from a given state
     logic [3:0] d_band = '0;
     logic [5:0] d_trim = '0;
@@ -250,6 +259,22 @@ module tb_model;
     always @(posedge cal_fail)
         $display("@ CALFAIL %.6f", $realtime);
 
+    // Band steps in tracking and the VCTRL range after the first LOCK, for the drift run
+    real vctrl_min = 1.0e9;
+    real vctrl_max = -1.0e9;
+    bit  drift_done = 1'b0;
+
+    always @(band)
+        if (lock_seen && !direct && tracking)
+            $display("@ BAND %.6f %0d", $realtime, band);
+
+    always @(ref_clk)
+        if (lock_seen && !direct && drift_pct != 0.0 && !drift_done) begin
+            model.update();
+            if (model.vctrl < vctrl_min) vctrl_min = model.vctrl;
+            if (model.vctrl > vctrl_max) vctrl_max = model.vctrl;
+        end
+
     // The record starts on the hand-off edge itself, ahead of the first DIV edge
     always @(posedge pfd_en)
         if (!direct && ref_count > 0) begin
@@ -351,6 +376,11 @@ module tb_model;
         wait_cycles(TAIL_CYCLES);
         print_state("locked");
 
+        if (drift_pct != 0.0) begin
+            drift();
+            return;
+        end
+
         // Relock with codes kept, late reference first
         if (relock) begin
             relock_step(step_size);
@@ -360,6 +390,28 @@ module tb_model;
 
         if (monitor)
             monitor_sweep();
+    endtask
+
+    // The ring's frequency ramped by drift_pct over drift_us with the codes kept, then held
+    task automatic drift();
+        int  steps;
+        real from;
+        real to;
+        stop_recording();
+        if (no_step)
+            apb_write(8'h08, 32'h8);
+        steps = int'(drift_us * 1.0e3 / REF_PERIOD);
+        from  = model.freq_scale;
+        to    = from * (1.0 + drift_pct / 100.0);
+        $display("@ DRIFT %.6f %.6f %.6f", $realtime, $realtime + steps * REF_PERIOD, to / from);
+        for (int i = 1; i <= steps; i++) begin
+            @(posedge ref_clk);
+            model.freq_scale = from + (to - from) * i / steps;
+        end
+        wait_cycles(500);
+        drift_done = 1'b1;
+        $display("@ VRANGE %.6f %.6f", vctrl_min, vctrl_max);
+        print_state("drifted");
     endtask
 
     task automatic relock_step(input real ns);
@@ -453,6 +505,9 @@ module tb_model;
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("phase=%f", phase_offset));
         void'($value$plusargs("align_ring=%d", align_ring));
+        void'($value$plusargs("drift_pct=%f", drift_pct));
+        void'($value$plusargs("drift_us=%f", drift_us));
+        void'($value$plusargs("no_step=%d", no_step));
         if (ratio < 16 || ratio > 24)
             $fatal(1, "ratio %0d outside 16 to 24", ratio);
         sel = ratio - 16;

@@ -307,3 +307,88 @@ class Bench(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def drift_text(vrange=(0.31, 0.52), bands=((12749, 9), (17041, 10)), locks=(3209, 13189, 17489),
+               handoffs=((2841, 8, 11),), drift=True):
+    lines = ["@ PARAMS params.txt", "@ VWIN 0.200000 0.500000", "@ RUN cold 20", "@ RESET 9.500000"]
+    events = [(t, f"@ HANDOFF {t:.6f} {b} {trim}") for t, b, trim in handoffs]
+    events += [(t, f"@ LOCK {t:.6f}") for t in locks]
+    events += [(t, f"@ BAND {t:.6f} {b}") for t, b in bands]
+    if drift:
+        events.append((3405, "@ DRIFT 3405.000000 23405.000000 0.799000"))
+    lines += [line for _, line in sorted(events)]
+    if vrange is not None:
+        lines.append(f"@ VRANGE {vrange[0]:.6f} {vrange[1]:.6f}")
+    lines += ["@ ASSERTIONS 0", "@ END 25405.000000"]
+    return "\n".join(lines) + "\n"
+
+
+class Drift(unittest.TestCase):
+    def test_margin_known_answer(self):
+        # 0.55 - 0.52 = 30 mV from the upper edge of a 0.4 V window
+        self.assertAlmostEqual(bench.drift_margin_pct((0.31, 0.52), 0.7), 7.5, places=9)
+        self.assertAlmostEqual(bench.drift_margin_pct((0.19, 0.40), 0.7), 10.0, places=9)
+        self.assertAlmostEqual(bench.drift_margin_pct((0.20, 0.45), 0.665), 100 * 0.05 / 0.365, places=9)
+
+    def test_nearer_edge_in_both_orders(self):
+        self.assertAlmostEqual(bench.drift_margin_pct((0.17, 0.45), 0.7), 5.0, places=9)
+        self.assertAlmostEqual(bench.drift_margin_pct((0.25, 0.53), 0.7), 5.0, places=9)
+        self.assertAlmostEqual(bench.drift_margin_pct((0.25, 0.45), 0.7), 25.0, places=9)
+
+    def test_outside_the_window_is_negative(self):
+        self.assertAlmostEqual(bench.drift_margin_pct((0.05, 0.40), 0.7), -25.0, places=9)
+        self.assertAlmostEqual(bench.drift_margin_pct((0.30, 0.63), 0.7), -20.0, places=9)
+
+    def test_bad_range_fails(self):
+        for vrange, vdd in (((0.5, 0.3), 0.7), ((float("nan"), 0.4), 0.7), ((0.2, 0.4), 0.2),
+                            (("x", 0.4), 0.7), ((0.2,), 0.7), (None, 0.7)):
+            with self.assertRaises(MeasurementError, msg=repr(vrange)):
+                bench.drift_margin_pct(vrange, vdd)
+
+    def test_drift_record_known_answer(self):
+        result = bench.drift_figures(bench.parse_record(drift_text()), 0.7)
+        self.assertAlmostEqual(result["margin_pct"], 7.5, places=6)
+        self.assertEqual(result["steps"], 2)
+        self.assertEqual(result["moves"], [1, 1])
+        np.testing.assert_allclose(result["relock_ns"], [440.0, 448.0], atol=1e-6)
+        self.assertEqual(result["recalibrations"], 0)
+
+    def test_step_without_relock_and_recalibration_are_counted(self):
+        text = drift_text(locks=(3209, 13189), handoffs=((2841, 8, 11), (20000, 8, 12)))
+        result = bench.drift_figures(bench.parse_record(text), 0.7)
+        self.assertAlmostEqual(result["relock_ns"][0], 440.0, places=6)
+        self.assertTrue(math.isinf(result["relock_ns"][1]))
+        self.assertEqual(result["recalibrations"], 1)
+
+    def test_steps_after_a_recalibration_count_from_its_band(self):
+        text = drift_text(bands=((12749, 9), (17041, 10), (22000, 6)), locks=(3209, 13189, 17489, 21000, 22440),
+                          handoffs=((2841, 8, 11), (20000, 5, 12)))
+        result = bench.drift_figures(bench.parse_record(text), 0.7)
+        self.assertEqual(result["moves"], [1, 1, 1])
+        self.assertEqual(result["recalibrations"], 1)
+        np.testing.assert_allclose(result["relock_ns"], [440.0, 448.0, 440.0], atol=1e-6)
+
+    def test_step_back_is_seen(self):
+        text = drift_text(bands=((12749, 9), (17041, 8)))
+        self.assertEqual(bench.drift_figures(bench.parse_record(text), 0.7)["moves"], [1, -1])
+        with self.assertRaises(MeasurementError):
+            bench.drift_figures(bench.parse_record(drift_text(bands=((12749, 10),))), 0.7)
+
+    def test_missing_lines_fail(self):
+        for text in (drift_text(vrange=None), drift_text(drift=False), drift_text(locks=())):
+            with self.assertRaises(MeasurementError):
+                bench.drift_figures(bench.parse_record(text), 0.7)
+        with self.assertRaises(MeasurementError):
+            bench.parse_record(drift_text().replace("@ VRANGE 0.310000 0.520000", "@ VRANGE 0.31"))
+
+    def test_evaluate_takes_the_worse_direction(self):
+        runs = {-20.1: bench.parse_record(drift_text(vrange=(0.31, 0.52))),
+                20.5: bench.parse_record(drift_text(vrange=(0.19, 0.40)))}
+        lines, info = bench.drift_evaluate(runs, 0.7)
+        self.assertEqual(lines, [("band_drift_margin_pct", lines[0][1])])
+        self.assertAlmostEqual(lines[0][1], 7.5, places=6)
+        self.assertEqual(info["band_drift_steps"], 4)
+        self.assertEqual(info["band_drift_steps_without_relock"], 0)
+        swapped = {-20.1: runs[20.5], 20.5: runs[-20.1]}
+        self.assertAlmostEqual(bench.drift_evaluate(swapped, 0.7)[0][0][1], 7.5, places=6)

@@ -131,6 +131,28 @@ class ModelRuns(unittest.TestCase):
         f = band_frequency(result["band"], result["vctrl_v"])
         self.assertAlmostEqual(f / 5e9, 1, delta=0.002)
 
+    def test_drift_steps_the_band_and_keeps_vctrl_inside(self):
+        # 15% slower over 10 us on 5% bands: the window flags must step the band up two or three times
+        params = write(synthetic_params(), self.folder / "drift.txt")
+        record = bench.run(self.image, params, self.folder, "drift", scenario="cold", ratio=20, drift_pct=-15,
+                           drift_us=10)
+        self.assertEqual(record["vwin_v"], (0.2, 0.5))
+        result = bench.drift_figures(record, VDD)
+        self.assertGreaterEqual(result["steps"], 2)
+        self.assertEqual(set(result["moves"]), {1})
+        self.assertTrue(all(math.isfinite(ns) and ns < 2000 for ns in result["relock_ns"]))
+        self.assertEqual(result["recalibrations"], 0)
+        self.assertGreater(result["margin_pct"], 0)
+
+    def test_drift_without_the_band_step_leaves_the_window(self):
+        params = write(synthetic_params(vwin_low_v=[0.21], vwin_high_v=[0.49]), self.folder / "drift_off.txt")
+        record = bench.run(self.image, params, self.folder, "drift_off", scenario="cold", ratio=20,
+                           drift_pct=-15, drift_us=10, no_step=1)
+        self.assertEqual(record["vwin_v"], (0.21, 0.49))
+        result = bench.drift_figures(record, VDD)
+        self.assertEqual(result["steps"], 0)
+        self.assertLess(result["margin_pct"], 0)
+
     def test_bad_parameter_files_fail(self):
         good = synthetic_params()
         cases = {
@@ -140,6 +162,8 @@ class ModelRuns(unittest.TestCase):
             "two_values": dict(good, r_ohm=[12e3, 13e3]),
             "falling_grid": dict(good, pump_grid_v=GRID[::-1]),
             "half_edges": dict(good, div_restart_edges=[13.5]),
+            "window_reversed": dict(good, vwin_low_v=[0.5], vwin_high_v=[0.2]),
+            "window_past_rail": dict(good, vwin_high_v=[0.75]),
         }
         for name, rows in cases.items():
             with self.assertRaises(SimulationError, msg=name):
