@@ -31,7 +31,7 @@ EDGE = 25e-12
 SCALARS = ("corner_temp_c", "vdd_v", "vmid_v", "r_ohm", "c1_f", "c2_f", "pfd_reset_s",
            "phok_window_s", "div_restart_edges", "div_delay_s", "div_fmax_hz",
            "prescaler_fmax_hz")
-OPTIONAL_SCALARS = ("ring_gate_load_f",)
+OPTIONAL_SCALARS = ("ring_gate_load_f", "vwin_low_v", "vwin_high_v")
 GRIDS = {"vctrl_grid_v": [f"band{b:02d}_hz" for b in BANDS],
          "pump_grid_v": [f"{side}_trim{trim:02d}_a" for trim in (0, 63, 17) for side in ("up", "dn")],
          "vint_grid_v": ["up2_a", "dn2_a"]}
@@ -522,6 +522,50 @@ def coarse_run(corner, folder):
                              for name in ("up", "dn", "off")))
 
 
+def window_deck(corner, folder):
+    """The VCTRL window detector alone, enabled, with VCTRL swept over the supply."""
+    vdd = corner.vdd
+    lines = ["* window detector thresholds", corner.include_lines(folder).rstrip(),
+             f"Vdd vdd 0 {vdd}", f"Ven en_drv 0 {vdd}", "Ren en_drv en 1k",
+             "Vct vctrl_src 0 0", "Rct vctrl_src vctrl 100",
+             "Xvwin vdd 0 vctrl en vhi vlo vwin",
+             "Cw_vhi vhi 0 {0.5f*wire}", "Cw_vlo vlo 0 {0.5f*wire}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"dc Vct 0 {vdd:.4f} 0.001", "wrdata window.txt v(vhi) v(vlo)",
+             "echo ANALYSIS_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossing(sweep, signal, level, rising):
+    """The one sweep value where `signal` crosses `level` in the given direction."""
+    above = signal > level
+    turns = np.flatnonzero(above[1:] != above[:-1])
+    if turns.size != 1 or bool(above[turns[0] + 1]) != rising:
+        raise MeasurementError(f"expected one {'rising' if rising else 'falling'} crossing of "
+                               f"{level:.3f} V, found {turns.size} crossings")
+    k = turns[0]
+    return float(sweep[k] + (level - signal[k]) * (sweep[k + 1] - sweep[k])
+                 / (signal[k + 1] - signal[k]))
+
+
+def window_thresholds(table, vdd):
+    """VLO falls and VHI rises as VCTRL rises; their thresholds at half the supply."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise MeasurementError("the window sweep must be a table of VCTRL, VHI and VLO")
+    low = crossing(table[:, 0], table[:, 2], vdd / 2, rising=False)
+    high = crossing(table[:, 0], table[:, 1], vdd / 2, rising=True)
+    if not low < high:
+        raise MeasurementError(f"the low threshold {low:.3f} V is not below the high {high:.3f} V")
+    return low, high
+
+
+def window_run(corner, folder):
+    folder = pathlib.Path(folder)
+    spice.run(window_deck(corner, folder), folder, "window")
+    return window_thresholds(read_columns(folder / "window.txt", 2), corner.vdd)
+
+
 def pump_grid(vdd):
     """Control points for the pump: dense near the rails, where the sources run out of headroom."""
     return np.round([0.0, 0.05, 0.1, 0.15, 0.25, vdd / 2, vdd - 0.25, vdd - 0.15, vdd - 0.1,
@@ -841,6 +885,7 @@ def measure_blocks(corner, folder, workers=2):
     jobs["prescaler"] = (prescaler_run, corner, folder / "divider")
     jobs["coarse"] = (coarse_run, corner, folder / "coarse")
     jobs["small"] = (small_signal, corner, folder / "small_signal")
+    jobs["window"] = (window_run, corner, folder / "window")
     results = run_jobs(jobs, workers)
 
     params = {"corner": corner.name, "corner_temp_c": corner.temp, "vdd_v": vdd}
@@ -869,6 +914,7 @@ def measure_blocks(corner, folder, workers=2):
     params["up2_a"], params["dn2_a"] = coarse["up2"], coarse["dn2"]
     params["pfd_reset_s"] = detector["reset"]
     params["phok_window_s"] = detector["window"]
+    params["vwin_low_v"], params["vwin_high_v"] = results["window"]
 
     dividers = [results[f"divider{ratio}"] for ratio in DIVIDER_RATIOS]
     latencies = {d["latency"] for d in dividers}

@@ -398,3 +398,37 @@ class CoarseTest(Case):
         table = np.column_stack([vint, np.zeros(5)])
         with self.assertRaises(MeasurementError):
             char.coarse_currents(table, table[:4], table)
+
+
+class WindowThresholdTest(Case):
+    def table(self, low=0.2, high=0.5, vdd=0.7):
+        sweep = np.arange(0, vdd + 1e-9, 0.001)
+        vhi = np.where(sweep > high, vdd, 0.0)
+        vlo = np.where(sweep < low, vdd, 0.0)
+        return np.column_stack([sweep, vhi, vlo])
+
+    def test_known_thresholds(self):
+        low, high = char.window_thresholds(self.table(0.2004, 0.4987), 0.7)
+        self.assertAlmostEqual(low, 0.2004, delta=0.001)
+        self.assertAlmostEqual(high, 0.4987, delta=0.001)
+
+    def test_swapped_outputs_fail(self):
+        table = self.table()[:, [0, 2, 1]]
+        with self.assertRaises(MeasurementError):
+            char.window_thresholds(table, 0.7)
+
+    def test_flag_that_never_trips_fails(self):
+        table = self.table()
+        table[:, 1] = 0.0
+        with self.assertRaises(MeasurementError):
+            char.window_thresholds(table, 0.7)
+
+    def test_chattering_flag_fails(self):
+        table = self.table()
+        table[600, 1] = 0.0
+        with self.assertRaises(MeasurementError):
+            char.window_thresholds(table, 0.7)
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(MeasurementError):
+            char.window_thresholds(self.table()[:, :2], 0.7)
