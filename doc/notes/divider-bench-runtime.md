@@ -65,3 +65,17 @@ prescaler's are about a quarter of the new run. The prescaler divided correctly 
 output edge at tt, but we checked that at tt only, and the divider's reset latency is measured
 in its warm-up, so both stay. The 3 ps maximum step stays for the TSPC stalls of
 divider-bench-numerics.md.
+
+## Reset latency at ss_hot after the junction areas
+
+Symptom: with junction area and perimeter on every device (commit fd85281), the bench took
+9.7 minutes at ss_hot against 4.4 at tt and 4.9 at ff_cold, standalone with one other bench on
+the machine. The sign-off run of 6875948 had taken 5.9 to 6.1 minutes a corner.
+
+Cause: the junction capacitance slows the reset inverters, so at ss_hot the first DIV edge now
+follows the 15th CIN edge after a release at 0.4 of the period, not the 14th. Every ratio
+started from the fixed guess of 14, found 15 in its warm-up and ran a second time.
+
+Fix: the measured latency is the next ratio's guess, so only the first ratio of a corner can run
+twice. At ss_hot the bench then took 4.5 minutes with the same figures (commit b3ff740). The
+characterisation's own divider runs still start from 14 and repeat at ss_hot.
