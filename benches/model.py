@@ -27,7 +27,7 @@ WORKERS = 2
 # Drift of one band from 25 C and 0.70 V to -40 C and 0.665 V, and to 125 C and 0.735 V (the
 # ring drift study's table, band 9 on transistors at tt), each ramped over DRIFT_US at N = 20
 DRIFTS_PCT = (-20.1, 20.5)
-DRIFT_US = 20
+DRIFT_US = 40
 DRIFT_RATIO = 20
 WINDOW_EDGE_V = 0.15
 # a guard against a hung simulator; every run also stops itself at a simulated time limit
@@ -37,7 +37,7 @@ RUN_TIMEOUT_S = 900
 RECORD_FIELDS = {"RUN": 2, "PARAMS": 1, "TRIM17": 1, "RESET": 1, "HANDOFF": 3, "RELEASE": 3,
                  "REF": 1, "DIV": 1, "LOCK": 1, "UNLOCK": 1, "CALFAIL": 1, "STEP": 2, "STOP": 1,
                  "STATE": 7, "FREQ": 5, "ASSERTIONS": 1, "END": 1, "VWIN": 2, "BAND": 2, "DRIFT": 3,
-                 "VRANGE": 2}
+                 "VRANGE": 4}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -98,6 +98,7 @@ def parse_record(text):
                 record["drift"] = (float(values[0]) * 1e-9, float(values[1]) * 1e-9, float(values[2]))
             elif tag == "VRANGE":
                 record["vctrl_range_v"] = (float(values[0]), float(values[1]))
+                record["locked_range_v"] = (float(values[2]), float(values[3]))
         except ValueError as exc:
             raise measure.MeasurementError(f"record line {number}: {line!r} ({exc})") from exc
 
@@ -309,7 +310,8 @@ def drift_figures(record, vdd):
         band = value
     if any(abs(m) != 1 for m in moves):
         raise measure.MeasurementError(f"drift run: band moved {moves}, not by one at a time")
-    return {"margin_pct": drift_margin_pct(record["vctrl_range_v"], vdd), "steps": len(steps),
+    return {"margin_pct": drift_margin_pct(record["vctrl_range_v"], vdd),
+            "locked_margin_pct": drift_margin_pct(record["locked_range_v"], vdd), "steps": len(steps),
             "moves": moves, "relock_ns": relock_ns, "recalibrations": len(handoffs),
             "vctrl_range_v": record["vctrl_range_v"], "scale": record["drift"][2]}
 
@@ -330,6 +332,7 @@ def drift_evaluate(runs, vdd):
     for pct, r in sorted(results.items()):
         label = "slow" if pct < 0 else "fast"
         info[f"band_drift_{label}_margin_pct"] = r["margin_pct"]
+        info[f"band_drift_{label}_locked_margin_pct"] = r["locked_margin_pct"]
         info[f"band_drift_{label}_steps"] = r["steps"]
         info[f"band_drift_{label}_vctrl_min_v"], info[f"band_drift_{label}_vctrl_max_v"] = r["vctrl_range_v"]
     return lines, info

@@ -123,8 +123,10 @@ module pll_model (
     localparam real RAIL_MARGIN  = 5.0e-3;
     localparam real PHOK_DELAY   = 0.75;
     localparam real STOPPED_HZ   = 1.0e6;
-    // Window detector thresholds from each rail, for files that do not give them
-    localparam real VWIN_EDGE_DEFAULT = 0.2;
+    // Window detector thresholds as fractions of vdd, the ladder taps of spice/vwin.sp, for
+    // files that do not give them
+    localparam real VWIN_LOW_DEFAULT  = 2.0 / 7.0;
+    localparam real VWIN_HIGH_DEFAULT = 5.0 / 7.0;
 
     // ------------------------------------------------------------------
     // Parameter file
@@ -337,9 +339,9 @@ module pll_model (
         $fclose(fd);
 
         if (length_of("vwin_low_v") < 0)
-            vwin_low = VWIN_EDGE_DEFAULT;
+            vwin_low = VWIN_LOW_DEFAULT * vdd;
         if (length_of("vwin_high_v") < 0)
-            vwin_high = vdd - VWIN_EDGE_DEFAULT;
+            vwin_high = VWIN_HIGH_DEFAULT * vdd;
 
         // Every required name, each row of its grid's length
         foreach (REQUIRED[k]) begin

@@ -262,6 +262,8 @@ module tb_model;
     // Band steps in tracking and the VCTRL range after the first LOCK, for the drift run
     real vctrl_min = 1.0e9;
     real vctrl_max = -1.0e9;
+    real locked_min = 1.0e9;
+    real locked_max = -1.0e9;
     bit  drift_done = 1'b0;
 
     always @(band)
@@ -273,6 +275,8 @@ module tb_model;
             model.update();
             if (model.vctrl < vctrl_min) vctrl_min = model.vctrl;
             if (model.vctrl > vctrl_max) vctrl_max = model.vctrl;
+            if (lock && model.vctrl < locked_min) locked_min = model.vctrl;
+            if (lock && model.vctrl > locked_max) locked_max = model.vctrl;
         end
 
     // The record starts on the hand-off edge itself, ahead of the first DIV edge
@@ -410,7 +414,7 @@ module tb_model;
         end
         wait_cycles(500);
         drift_done = 1'b1;
-        $display("@ VRANGE %.6f %.6f", vctrl_min, vctrl_max);
+        $display("@ VRANGE %.6f %.6f %.6f %.6f", vctrl_min, vctrl_max, locked_min, locked_max);
         print_state("drifted");
     endtask
 

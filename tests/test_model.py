@@ -309,7 +309,7 @@ if __name__ == "__main__":
     unittest.main()
 
 
-def drift_text(vrange=(0.31, 0.52), bands=((12749, 9), (17041, 10)), locks=(3209, 13189, 17489),
+def drift_text(vrange=(0.31, 0.52, 0.32, 0.51), bands=((12749, 9), (17041, 10)), locks=(3209, 13189, 17489),
                handoffs=((2841, 8, 11),), drift=True):
     lines = ["@ PARAMS params.txt", "@ VWIN 0.200000 0.500000", "@ RUN cold 20", "@ RESET 9.500000"]
     events = [(t, f"@ HANDOFF {t:.6f} {b} {trim}") for t, b, trim in handoffs]
@@ -319,7 +319,7 @@ def drift_text(vrange=(0.31, 0.52), bands=((12749, 9), (17041, 10)), locks=(3209
         events.append((3405, "@ DRIFT 3405.000000 23405.000000 0.799000"))
     lines += [line for _, line in sorted(events)]
     if vrange is not None:
-        lines.append(f"@ VRANGE {vrange[0]:.6f} {vrange[1]:.6f}")
+        lines.append("@ VRANGE " + " ".join(f"{v:.6f}" for v in vrange))
     lines += ["@ ASSERTIONS 0", "@ END 25405.000000"]
     return "\n".join(lines) + "\n"
 
@@ -349,6 +349,7 @@ class Drift(unittest.TestCase):
     def test_drift_record_known_answer(self):
         result = bench.drift_figures(bench.parse_record(drift_text()), 0.7)
         self.assertAlmostEqual(result["margin_pct"], 7.5, places=6)
+        self.assertAlmostEqual(result["locked_margin_pct"], 10.0, places=6)
         self.assertEqual(result["steps"], 2)
         self.assertEqual(result["moves"], [1, 1])
         np.testing.assert_allclose(result["relock_ns"], [440.0, 448.0], atol=1e-6)
@@ -381,10 +382,12 @@ class Drift(unittest.TestCase):
                 bench.drift_figures(bench.parse_record(text), 0.7)
         with self.assertRaises(MeasurementError):
             bench.parse_record(drift_text().replace("@ VRANGE 0.310000 0.520000", "@ VRANGE 0.31"))
+        with self.assertRaises(MeasurementError):
+            bench.drift_figures(bench.parse_record(drift_text(vrange=(0.31, 0.52, 1e9, -1e9))), 0.7)
 
     def test_evaluate_takes_the_worse_direction(self):
-        runs = {-20.1: bench.parse_record(drift_text(vrange=(0.31, 0.52))),
-                20.5: bench.parse_record(drift_text(vrange=(0.19, 0.40)))}
+        runs = {-20.1: bench.parse_record(drift_text(vrange=(0.31, 0.52, 0.32, 0.51))),
+                20.5: bench.parse_record(drift_text(vrange=(0.19, 0.40, 0.2, 0.39)))}
         lines, info = bench.drift_evaluate(runs, 0.7)
         self.assertEqual(lines, [("band_drift_margin_pct", lines[0][1])])
         self.assertAlmostEqual(lines[0][1], 7.5, places=6)

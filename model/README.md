@@ -23,7 +23,7 @@ A source gives no current once its node is past its own rail. Every current need
 
 The PFD sets UP on a REF edge and DN on a DIV edge while PFD_EN is high, and clears both pfd_reset_s after the later of the two. An edge that arrives during the reset is lost. PHOK is decided 0.75 ns after each REF edge, high when the last REF and DIV edges were closer than phok_window_s. The logic samples it on the REF falling edge, which the 0.75 ns keeps clear even in the 2 ns period of a -2 ns reference step.
 
-The window detector's flags `vctrl_high` and `vctrl_low` are VCTRL above `vwin_high_v` and below `vwin_low_v`, while PFD_EN and BIAS_EN are high, updated whenever the model advances (at least every REF edge). Both names are optional in the parameter file. Until the characterisation writes them, the model takes 0.2 V and vdd - 0.2 V, which the detector's transistor deck gives within 2 mV at tt (doc/notes/vwin-comparator.md). The flags have no hysteresis or delay, unlike the circuit's 1 to 2 ns.
+The window detector's flags `vctrl_high` and `vctrl_low` are VCTRL above `vwin_high_v` and below `vwin_low_v`, while PFD_EN and BIAS_EN are high, updated whenever the model advances (at least every REF edge). The characterisation measures both on the detector's transistors. A file without them gets 2/7 and 5/7 of vdd, the detector's ladder taps, which the transistor sweeps of doc/notes/vwin-comparator.md match within 2 mV at every corner. The flags have no hysteresis and no delay, where the circuit takes 1 to 2 ns.
 
 The divider gives its first DIV edge on the div_restart_edges-th ring edge after DIV_RST falls and then one every N = 16 + P edges, each div_delay_s after its ring edge. The prescaler toggles CLK8 every four ring edges. Above div_fmax_hz the divider misses every other ring edge, and above prescaler_fmax_hz the prescaler does. The divider bench reports the top of its sweep when nothing failed, so in practice neither limit is reached.
 
@@ -61,7 +61,7 @@ The testbench checks the weaker run-time condition, because the settled value (t
 
 `+scenario=cold +ratio=N` resets the logic and runs to lock. `+relock=1` then delays the reference by 2 ns, waits for LOCK, and advances it by 2 ns. `+monitor=1` then turns recalibration off (FORCE.NO_RECAL), idles both pumps and reads FREQ at lock, with the ring scaled by 0.97, 1.02 and 1.045, and with VCTRL 0.1 V either side of VMID. One image holds a `pll_ctrl` for every ratio, since DIV_RESET is a parameter, and only the selected one is clocked.
 
-`+drift_pct=P` (with `+scenario=cold`) runs the drift instead of the relock and the readout. After the lock tail, `freq_scale` is ramped by P percent over `+drift_us` (20 by default) one REF cycle at a time with the codes kept, and held for 500 cycles. The VCTRL range from the first LOCK to the end goes into the `VRANGE` line. `+no_step=1` sets FORCE.NO_STEP first, for comparison.
+`+drift_pct=P` (with `+scenario=cold`) runs the drift instead of the relock and the readout. After the lock tail, `freq_scale` is ramped by P percent over `+drift_us` (20 by default) one REF cycle at a time with the codes kept, and held for 500 cycles. VCTRL is sampled on both REF edges from the first LOCK to the end, and its range goes into the `VRANGE` line, once over the whole run and once over the cycles with LOCK set. `+no_step=1` sets FORCE.NO_STEP first, for comparison.
 
 `+scenario=start` drives the model directly, as the loop bench's transistor run does: the codes and voltages given, REF edge k at 1 ns + 4 ns k (delayed by `+ref_step` from `+step_cycle` on), DIV_RST released and PFD_EN raised so that the first DIV edge meets REF edge `+align_cycle` (`+phase` later), and `+cycles` reference periods in all. `+align_ring=1` also sets the ring's phase at release so the first edge lands exactly.
 
@@ -81,7 +81,7 @@ Every record line starts with `@ `. Times are in ns.
 | `VWIN` | lower and upper window thresholds (V) |
 | `BAND` | time, band, on every band change in tracking after the first LOCK |
 | `DRIFT` | start and end of the ramp, scale reached |
-| `VRANGE` | lowest and highest VCTRL from the first LOCK to the end of a drift run (V) |
+| `VRANGE` | lowest and highest VCTRL from the first LOCK to the end of a drift run, then the same while LOCK is set (V) |
 
 The FREQ count taken on REF edge E holds the Gray counter's samples from edges E - 259 and E - 3, so the model's mean is taken over that window. A probe of the model's own CLK8 edges matched the count exactly with that lag on every readout it was checked on (a development run at N = 20).
 
@@ -103,9 +103,17 @@ No run raised an assertion. LOCK rose 0.01 to 0.18 us after the phase error had 
 
 ## Drift run
 
-The bench runs two drift runs at N = 20 alongside the ratio runs: -20.1% and +20.5% over 20 us, the drift of one band from 25 C and 0.70 V to -40 C and 0.665 V and to 125 C and 0.735 V (doc/notes/ring-drift.md). It prints `band_drift_margin_pct`, the least distance of VCTRL from the nearer window edge (0.15 V or vdd - 0.15 V) over the window's width (vdd - 0.3 V), worst of both runs, and beside it the number of band steps, the steps after which LOCK did not return before the next step, the recalibrations and the slowest relock.
+The bench runs two drift runs at N = 20 alongside the ratio runs: -20.1% and +20.5% over 40 us, the drift of one band from 25 C and 0.70 V to -40 C and 0.665 V and to 125 C and 0.735 V (doc/notes/ring-drift.md). It prints `band_drift_margin_pct`, the least distance of VCTRL from the nearer window edge (0.15 V or vdd - 0.15 V) over the window's width (vdd - 0.3 V), worst of both runs, and beside it the number of band steps, the steps after which LOCK did not return before the next step, the recalibrations, the slowest relock and the margin counted only while LOCK is set.
 
-With model/params_tt.txt (`python3 benches/model.py --corner tt --params model/params_tt.txt`, model figures at tt), each direction took three steps, LOCK came back 440 to 448 ns after every step, there was no recalibration and the margin was 7.0% (VCTRL up to 0.522 V) slowing and 10.2% (down to 0.191 V) speeding. The same runs with `+no_step=1` left the window (VCTRL 0.627 V and 0.052 V, margins of -19% and -24%) and recalibrated. The bench took 0.86 minutes for the model with both drift runs.
+Model figures, each from one standalone run of `python3 benches/model.py --corner CORNER --params FILE` on the tree with the band step, with model/params_tt.txt at tt and, at ss_hot and ff_cold, the parameter files of the loop benches of commit 7d5da50 (development files under build/, without the window thresholds, so at 2/7 and 5/7 of vdd).
+
+| corner | steps slowing, speeding | relock after a step (ns) | recalibrations | margin (%) | margin in lock (%) | model wall time (min) |
+|---|---|---|---|---|---|---|
+| tt | 3, 3 | 420 to 452 | 0 | 9.76 | 9.78 | 1.23 |
+| ss_hot | 3, 3 | 448 to 488 | 0 | -3.98 | 6.13 | 1.32 |
+| ff_cold | 3, 2 | 388 to 488 | 0 | 12.4 | 12.4 | 1.09 |
+
+At ss_hot, VCTRL dips to 0.135 V for a few tens of nanoseconds while the loop pulls in after a step to a faster band, which is the whole of the miss (doc/notes/rtl-band-step.md). The same runs at tt with FORCE.NO_STEP (`+no_step=1`, 20 us ramps) left the window (VCTRL 0.627 V and 0.052 V, margins of -19% and -24%) and recalibrated.
 
 ## What it leaves out
 
