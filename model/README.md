@@ -105,16 +105,8 @@ No run raised an assertion. LOCK rose 0.01 to 0.18 us after the phase error had 
 
 The bench runs two drift runs at N = 20 alongside the ratio runs: -20.1% and +20.5% over 40 us, the drift of one band from 25 C and 0.70 V to -40 C and 0.665 V and to 125 C and 0.735 V (doc/notes/ring-drift.md). It prints `band_drift_margin_pct`, the least distance of VCTRL from the nearer window edge (0.15 V or vdd - 0.15 V) over the window's width (vdd - 0.3 V), worst of both runs, and beside it the number of band steps, the steps after which LOCK did not return before the next step, the recalibrations, the slowest relock and the margin counted only while LOCK is set.
 
-Model figures, each from one standalone run of `python3 benches/model.py --corner CORNER --params FILE` on the tree with the band step, with model/params_tt.txt at tt and, at ss_hot and ff_cold, the parameter files of the loop benches of commit 7d5da50 (development files under build/, without the window thresholds, so at 2/7 and 5/7 of vdd).
-
-| corner | steps slowing, speeding | relock after a step (ns) | recalibrations | margin (%) | margin in lock (%) | model wall time (min) |
-|---|---|---|---|---|---|---|
-| tt | 3, 3 | 420 to 452 | 0 | 9.76 | 9.78 | 1.23 |
-| ss_hot | 3, 3 | 448 to 488 | 0 | -3.98 | 6.13 | 1.32 |
-| ff_cold | 3, 2 | 388 to 488 | 0 | 12.4 | 12.4 | 1.09 |
-
-At ss_hot, VCTRL dips to 0.135 V for a few tens of nanoseconds while the loop pulls in after a step to a faster band, which is the whole of the miss (doc/notes/rtl-band-step.md). The same runs at tt with FORCE.NO_STEP (`+no_step=1`, 20 us ramps) left the window (VCTRL 0.627 V and 0.052 V, margins of -19% and -24%) and recalibrated.
+The figures of the drift runs at the three corners, and the FORCE.NO_STEP comparison, are in doc/notes/rtl-band-step.md.
 
 ## What it leaves out
 
-Noise of any kind, supply and temperature drift within a run, the pump's switching charge and its output resistance within a step, the V-to-I's and the ring's settling after a VCTRL change (about 0.6 ns on transistors), the PFD's dead zone beyond its reset width, leakage of the filter nodes, and the loading of VCTRL by anything but C2. The ring has no startup: BIAS_EN gives the table frequency at once.
+Noise of any kind, supply and temperature drift within a run (the drift run scales only the ring), the pump's switching charge and its output resistance within a step, the V-to-I's and the ring's settling after a VCTRL change (about 0.6 ns on transistors), the PFD's dead zone beyond its reset width, leakage of the filter nodes, and the loading of VCTRL by anything but C2. The ring has no startup: BIAS_EN gives the table frequency at once.

@@ -83,7 +83,7 @@ The watchdog raises REF_STOP when CLK8 sees no change of a REF-domain toggle (on
 
 A band is chosen at one temperature and supply, and the ring then drifts by up to about 20% either way over -40 to 125 C and 5% of supply (doc/notes/ring-drift.md), which is more than a band reaches. The counts and PHOK stay good while the loop follows the drift, so the logic could not see VCTRL walking toward a rail. The window detector (spice/vwin.sp) compares VCTRL with a threshold near each edge of the control window (0.15 V to vdd - 0.15 V) and gives two flags, which cross into REF through `sync_cell`. The detector is enabled by PFD_EN.
 
-In the tracking state, with LOCK set, a flag that stays high for DWELL = 128 REF cycles (0.51 us) steps BAND by one: `vctrl_high` to the next faster band (BAND + 1, band 15 being the fastest) and `vctrl_low` to the next slower one. The PFD keeps running through the step and pulls the loop in, because a band step of 5 to 10% is well inside what the PFD and the main pump pull in without help, and any preset of the filter would have to stop the PFD. The step clears LOCK without setting LOL, since the loss is intended. Until LOCK is back, or for RELOCK = 512 cycles at most, both automatic recalibrations are held off (two windows off by the recalibration tolerance, and the unlock timer), because the windows during the pull-in read the step itself. If LOCK has not returned by then, the usual rules apply again and a recalibration follows.
+In the tracking state, with LOCK set, a flag that stays high for DWELL = 128 REF cycles (0.51 us) steps BAND by one: `vctrl_high` to the next faster band (BAND + 1, band 15 being the fastest) and `vctrl_low` to the next slower one. The PFD keeps running through the step and pulls the loop in. A band step of 3 to 7% (the ring's spacing in the parameter files) is a frequency error that the PFD and the main pump pull in within 390 to 490 ns in the model, and they start from the right phase. A short PRESET to VMID, with or without a divider restart, and a coarse burst sized from the gain were tried and did no better (doc/notes/rtl-band-step.md). The step clears LOCK without setting LOL, since the loss is intended. Until LOCK is back, or for RELOCK = 512 cycles at most, both automatic recalibrations are held off (two windows off by the recalibration tolerance, and the unlock timer), because the windows during the pull-in read the step itself. If LOCK has not returned by then, the usual rules apply again and a recalibration follows.
 
 The dwell counts only while LOCK is set, so the VCTRL swing after a 2 ns reference step, which clears LOCK, never adds to it, and a flag that drops or a LOCK that falls restarts it. Drift is slow (a degree takes milliseconds), so a dwell of half a microsecond costs nothing. A step in the direction opposite to the last one needs both flags to have stayed low for a whole dwell in lock after the relock. A band step that lands VCTRL beyond the other threshold therefore cannot start a step back, and one drift gives one step. A second step in the same direction is allowed, after its own dwell, when the drift carries on.
 
