@@ -322,6 +322,7 @@ def drift_evaluate(runs, vdd):
     info = {}
     results = {pct: drift_figures(record, vdd) for pct, record in runs.items()}
     lines.append(("band_drift_margin_pct", min(r["margin_pct"] for r in results.values())))
+    info["band_drift_locked_margin_pct"] = min(r["locked_margin_pct"] for r in results.values())
     relocks = [ns for r in results.values() for ns in r["relock_ns"]]
     info["band_drift_steps"] = sum(r["steps"] for r in results.values())
     info["band_drift_steps_without_relock"] = sum(1 for ns in relocks if not math.isfinite(ns))

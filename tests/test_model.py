@@ -392,6 +392,7 @@ class Drift(unittest.TestCase):
         self.assertEqual(lines, [("band_drift_margin_pct", lines[0][1])])
         self.assertAlmostEqual(lines[0][1], 7.5, places=6)
         self.assertEqual(info["band_drift_steps"], 4)
+        self.assertAlmostEqual(info["band_drift_locked_margin_pct"], 10.0, places=6)
         self.assertEqual(info["band_drift_steps_without_relock"], 0)
         swapped = {-20.1: runs[20.5], 20.5: runs[-20.1]}
         self.assertAlmostEqual(bench.drift_evaluate(swapped, 0.7)[0][0][1], 7.5, places=6)

@@ -43,4 +43,6 @@ FREQ is checked against the testbench's own count of CLK8 rising edges over the 
 
 At commit 5dbf05c with model/params_tt.txt, every case passed (`failures = 0`, `calibration_failure_flagged = 1`, `reset_unknown_outputs = 0`), in 116 s of wall time one case at a time, and the same through `signoff sim signoff/pll.toml logic --corner tt`. With the planted 252-cycle monitor window applied to a copy, 12 cases failed. Runs of the same RTL and testbench with the ss_hot and ff_cold parameter files of the characterisation and model benches (development files under build/, not part of the bench) also passed every case.
 
+With the band step cases added (commit 3fe3801), all 35 cases passed in 153 s of wall time at two at a time (`RTL_JOBS=2`), with `failures = 0`, `calibration_failure_flagged = 1` and `reset_unknown_outputs = 0`.
+
 A case that fails after a fix attempt is listed in `known_misses.txt` with its reason. The runner still prints it, as MISS, and counts it in `failures`, but does not exit non-zero for it.
