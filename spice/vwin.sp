@@ -14,7 +14,7 @@ RL3 VREFL VSS {300k*rscale}
 CREFH VREFH VSS {20f*cscale}
 CREFL VREFL VSS {20f*cscale}
 
-* Tail bias, about 0.4 uA from the supply through a resistor into a diode
+* Tail bias, about 0.5 uA from the supply through a resistor into a diode
 Nbiasp BT ENB VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; switch, small beside the resistor
 RB BT NB {800k*rscale}
 Nbiasd NB NB VSS VSS nmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode, long for a steady mirror
