@@ -348,6 +348,17 @@ def divider_ratio(corner, folder, ratio, frequencies, release_phase=RELEASE_PHAS
     return result
 
 
+def settled(input_edges, output_edges, cycles=PRESCALER_CYCLES):
+    """Output edges after the first `cycles` input edges.
+
+    The prescaler has no reset and powers up in any state, so its first interval can hold
+    anything from 1 to 8 input edges; the warm-up of the schedule leaves `cycles` more at the
+    first frequency to be counted."""
+    inputs = measure._increasing(input_edges, "input_edges", cycles + 1)
+    outputs = measure._increasing(output_edges, "output_edges", 2)
+    return outputs[outputs > inputs[cycles - 1]]
+
+
 def run_prescaler(corner, folder, frequencies, name="prescaler"):
     deck, tstop = prescaler_deck(corner, folder, frequencies, name)
     simulate(deck, folder, name)
@@ -359,8 +370,8 @@ def run_prescaler(corner, folder, frequencies, name="prescaler"):
     ckout = rising_edges(t, data[:, 3], vdd)
     clkout = rising_edges(t, data[:, 4], vdd)
     # an output edge that the last input edge starts closes no interval
-    clk8 = clk8[clk8 < ckpre[-1]]
-    clkout = clkout[clkout < ckout[-1]]
+    clk8 = settled(ckpre, clk8[clk8 < ckpre[-1]])
+    clkout = settled(ckout, clkout[clkout < ckout[-1]])
     result = {"passed": check_steps(ckpre, clk8, 8, frequencies),
               "outbuf_passed": check_steps(ckout, clkout, 1, frequencies)}
     if POWER_GHZ in frequencies:

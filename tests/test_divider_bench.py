@@ -161,6 +161,47 @@ class ResetLatencyTest(Case):
             bench.reset_latency(cin[cin > 3e-9], [5e-9], 2e-9)
 
 
+class PrescalerStartTest(Case):
+    frequencies = (4.0, 6.0)
+
+    def edges(self, start_state):
+        """CIN edges of the prescaler schedule and CLK8 edges of a /8 that powered up
+        `start_state` counts along."""
+        cin = schedule_edges(bench.prescaler_schedule(self.frequencies))
+        clk8 = cin[8 - start_state::8] + DELAY
+        return cin, clk8[clk8 < cin[-1]]
+
+    def test_any_power_up_state_passes(self):
+        for state in range(8):
+            with self.subTest(state=state):
+                cin, clk8 = self.edges(state)
+                passed = bench.check_steps(cin, bench.settled(cin, clk8), 8, self.frequencies)
+                self.assertEqual(passed, {4.0: True, 6.0: True})
+
+    def test_short_first_interval_fails_without_settling(self):
+        cin, clk8 = self.edges(4)
+        early = np.concatenate(([cin[0] + DELAY], clk8))
+        self.assertEqual(bench.division_counts(cin, early)[0], 4)
+        self.assertFalse(bench.check_steps(cin, early, 8, self.frequencies)[4.0])
+        self.assertTrue(bench.check_steps(cin, bench.settled(cin, early), 8, self.frequencies)[4.0])
+
+    def test_error_after_warm_up_still_fails(self):
+        cin, clk8 = self.edges(0)
+        at_six = np.flatnonzero(clk8 > cin[2 * bench.PRESCALER_CYCLES + bench.PRESCALER_CYCLES])[1]
+        broken = np.delete(clk8, at_six)
+        passed = bench.check_steps(cin, bench.settled(cin, broken), 8, self.frequencies)
+        self.assertEqual(passed, {4.0: True, 6.0: False})
+        late = bench.settled(cin, np.delete(clk8, 5))
+        self.assertFalse(bench.check_steps(cin, late, 8, self.frequencies)[4.0])
+
+    def test_missing_or_garbled_input(self):
+        cin, clk8 = self.edges(0)
+        for inputs, outputs in ((cin[:20], clk8), (cin, []), (cin, clk8[:1]),
+                                (cin[::-1], clk8), (cin, "clk8")):
+            with self.assertRaises(MeasurementError):
+                bench.settled(inputs, outputs)
+
+
 class LatencyGuessTest(Case):
     """divider_ratio() around a stand-in run whose divider leaves reset after `self.latencies`."""
 
