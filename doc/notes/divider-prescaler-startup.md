@@ -14,5 +14,6 @@ because their first CLK8 edge came before the clock started or after a full coun
 
 Fix: the prescaler and output buffer are counted only from the 33rd input edge on (commit
 5f4b80f). The 32 warm-up cycles after it still count at the first frequency, so a prescaler
-that divides wrongly there still fails. The counter in the logic reads CLK8 only after its own
-start-up, so nothing changes in the design.
+that divides wrongly there still fails. The logic counts CLK8 over reference windows that start
+after the 32 PRESET cycles, long after the prescaler's first toggle, so nothing changes in the
+design.
