@@ -9,10 +9,10 @@ Nenn enb PFD_EN VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1
 Naoip1 aoi_s up_n VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; two fins, in series with Naoip3
 Naoip2 aoi_s dn_n VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; two fins, in series with Naoip3
 Naoip3 rstb enb aoi_s VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; two fins, in series with Naoip1 or 2
-Naoin1 rstb up_n aoi_m VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; minimum, part of the 30 to 60 ps reset
-Naoin2 aoi_m dn_n VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; minimum, in series with Naoin1
+Naoin1 rstb up_n aoi_m VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; two fins, part of the 30 to 60 ps reset
+Naoin2 aoi_m dn_n VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; in series with Naoin1
 Naoin3 rstb enb VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; static enable path, minimum
-* the reset driver sets most of the 30 to 60 ps reset pulse
+* reset driver, which with the AOI and the clear devices sets the 30 to 60 ps reset pulse
 Nrstp rst rstb VDD VDD pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; drives four gates
 Nrstn rst rstb VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; minimum, the release has most of a cycle
 
@@ -20,7 +20,7 @@ Nrstn rst rstb VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.
 Nup_arm_p1 up_s rst VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; precharge has half a REF cycle
 Nup_arm_p2 up_a REF up_s VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; precharge has half a REF cycle
 Nup_arm_n up_a rst VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; minimum, light arm net
-Nup_clr up_b up_a VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; clears UP, in the reset path
+Nup_clr up_b up_a VDD VDD pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; clears UP, in the reset path
 Nup_set1 up_b up_a up_m VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; stack of two, REF edge to UP
 Nup_set2 up_m REF VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; stack of two, REF edge to UP
 * keeper, holds up_b while REF is low, so the operating point is defined
@@ -31,7 +31,7 @@ Nup_keepn up_b up_n VSS VSS nmos_rvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 ps
 Ndn_arm_p1 dn_s rst VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; precharge has half a REF cycle
 Ndn_arm_p2 dn_a DIV dn_s VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; precharge has half a REF cycle
 Ndn_arm_n dn_a rst VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; minimum, light arm net
-Ndn_clr dn_b dn_a VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; clears DN, in the reset path
+Ndn_clr dn_b dn_a VDD VDD pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; clears DN, in the reset path
 Ndn_set1 dn_b dn_a dn_m VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; stack of two, DIV edge to DN
 Ndn_set2 dn_m DIV VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; stack of two, DIV edge to DN
 Ndn_keep dn_b dn_n VDD VDD pmos_rvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; weak against the set stack
@@ -42,14 +42,14 @@ Ndn_keepn dn_b dn_n VSS VSS nmos_rvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 ps
 * skewed (UP side fast low, DN side fast high) so that the pump switches
 * make before they break.
 Nupn1p up_n up_b VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; drives the AOI, keeper and UPB stage
-Nupn1n up_n up_b VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; drives the AOI, keeper and UPB stage
+Nupn1n up_n up_b VSS VSS nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; ends the UP pulse, sets UP against DN
 Nupbp UPB up_n VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; slow rise, 16-fin switch gate
 Nupbn UPB up_n VSS VSS nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; fast fall, make before break
 Rupt up_b up_t {8k*rscale} ; an inverter delay
 Nupp UP up_t VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; slow rise, 16-fin switch gate
 Nupn UP up_t VSS VSS nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; fast fall, make before break
 Ndnn1p dn_n dn_b VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; drives the AOI, keeper and DNB stage
-Ndnn1n dn_n dn_b VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; drives the AOI, keeper and DNB stage
+Ndnn1n dn_n dn_b VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; ends the DN pulse, sets DN against UP
 Ndnbp DNB dn_n VDD VDD pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07 ; fast rise into a 16-fin switch gate
 Ndnbn DNB dn_n VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; slow fall, make before break
 Rdnt dn_b dn_t {8k*rscale}
