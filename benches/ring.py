@@ -42,12 +42,26 @@ MIN_EDGES = 3
 # few edges in its window; it is measured again with windows this many times longer.
 LONG_WINDOWS = 3
 
-# Windows hold four periods of each band at zero control at typical, so at least three whole
-# periods where the ring runs slowest.
-F_ZERO_GHZ = (2.57, 6.20)
+# Windows hold five periods of each band at zero control at typical, so at least three whole
+# periods where the ring runs slowest (about 0.7 of typical at ss_hot and the slow and cold
+# crossing).
+PERIODS = 5
+F_ZERO_GHZ = (2.67, 7.06)
 
 SUPPLIES = ["bias", "v2i", "ring", "vcobuf", "loads"]
 VCO_BLOCKS = ["bias", "v2i", "ring", "vcobuf"]
+
+# ring reference over temperature, operating points only
+IRING_TEMPS = (-40, 25, 125)
+
+# Pushing comes from two short runs of one band at mid control with every supply moved. The
+# reference's filter holds IRING for microseconds after a supply step, so a step inside the long
+# run would miss the reference's share. Both runs settle alike, so their difference is good
+# before the bias has fully settled.
+PUSH_BAND = 8
+PUSH_STEP = 0.01
+T_PUSH_START = 36e-9
+T_PUSH_STOP = 40e-9
 
 
 def control_levels(vdd):
@@ -56,7 +70,7 @@ def control_levels(vdd):
 
 def window(band):
     low, high = F_ZERO_GHZ
-    return 4 / (low * (high / low) ** (band / 15) * 1e9)
+    return PERIODS / (low * (high / low) ** (band / 15) * 1e9)
 
 
 def schedule(bands, levels, stretch=1):
@@ -214,6 +228,118 @@ def simulate(corner, folder, bands, levels, stretch=1):
     return rows
 
 
+def iring_deck(corner, folder):
+    """Bias with the V-to-I as IRING's load, an operating point at each of IRING_TEMPS."""
+    vdd = corner.vdd
+    lines = ["* ring reference over temperature", corner.include_lines(folder).rstrip(),
+             f"Vsupply vdd 0 {vdd}", f"Ven BIAS_EN 0 {vdd}", f"Vctrl VCTRL 0 {vdd / 2}",
+             "Xbias vdd 0 BIAS_EN IBN IBP IRING VMID bias",
+             "Vsense IRING iring_load 0",
+             "Xv2i vdd 0 VCTRL iring_load VSP VSN v2i",
+             f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
+             f"Nibp IBP IBP vdd vdd pmos_lvt nfin=2 l=100n {junction.params(2)}",
+             ".control"]
+    for temp in IRING_TEMPS:
+        lines += [f"set temp = {temp}", "op", "print i(Vsense)"]
+    lines += ["echo ANALYSIS_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def iring_from_log(text):
+    """IRING (A) at each of IRING_TEMPS from the log of iring_deck: every operating point must
+    name its temperature and print one current."""
+    temps, currents = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("Doing analysis at TEMP"):
+            temps.append(float(line.split("=")[1].split()[0]))
+        elif words[:2] == ["i(vsense)", "="]:
+            try:
+                currents.append(float(words[2]))
+            except (IndexError, ValueError) as exc:
+                raise measure.MeasurementError(f"unreadable IRING line {line!r}") from exc
+    if len(temps) != len(IRING_TEMPS) or len(currents) != len(IRING_TEMPS):
+        raise measure.MeasurementError(
+            f"{len(temps)} temperatures and {len(currents)} IRING values, "
+            f"expected {len(IRING_TEMPS)} of each")
+    if any(abs(t - want) > 1e-6 for t, want in zip(temps, IRING_TEMPS)):
+        raise measure.MeasurementError(f"operating points at {temps} C, expected {list(IRING_TEMPS)}")
+    if not all(np.isfinite(currents)) or any(i <= 0 for i in currents):
+        raise measure.MeasurementError(f"IRING must be positive, got {currents}")
+    return dict(zip(IRING_TEMPS, currents))
+
+
+def push_deck(corner, folder, supply, vctrl):
+    """One band at a fixed VCTRL with every supply at `supply`; the divider and prescaler inputs
+    are their gate capacitance."""
+    lines = [f"* ring pushing, band {PUSH_BAND}, supply {supply:.4f} V",
+             corner.include_lines(folder).rstrip()]
+    for name in SUPPLIES:
+        lines.append(f"V{name} vdd_{name} 0 {pwl([(0, 0), (T_RAMP, supply)])}")
+    lines += ["Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
+              "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
+              "Xring vdd_ring 0 VSP VSN BAND0 BAND1 BAND2 BAND3 RING ring",
+              "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf",
+              "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
+              "Cclkout CLKOUT 0 20f", "Cw_clkout CLKOUT 0 {2f*wire}",
+              "Couta OUTA 0 1f", "Coutb OUTB 0 1f",
+              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
+              f"Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n {junction.params(2)}",
+              f"Ven en_drive 0 {pwl([(0, 0), (T_ENABLE, 0), (T_ENABLE + T_EDGE, supply)])}",
+              "Ren en_drive BIAS_EN 1k",
+              f"Vctrl VCTRL 0 {vctrl:.6g}"]
+    for bit in range(4):
+        lines += [f"Vband{bit} band{bit}_drive 0 {pwl([(0, 0), (T_RAMP, supply * ((PUSH_BAND >> bit) & 1))])}",
+                  f"Rband{bit} band{bit}_drive BAND{bit} 1k"]
+    for net in ["BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN", "BAND0", "BAND1",
+                "BAND2", "BAND3", "RING", "OUTA", "OUTB", "OUTC"]:
+        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
+    lines += [f".ic v(RING)=0 v(xring.n1)={supply} v(xring.n2)=0", "",
+              ".options method={method}", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {T_PUSH_STOP:.6g} 0 {{max_step}} uic",
+              f"wrdata {folder}/push.txt v(CLKOUT)",
+              "echo ANALYSIS_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def push_frequency(t, clkout, supply):
+    """Frequency at CLKOUT over the pushing window."""
+    rising = measure.edges(t, clkout, supply / 2, "rise")
+    inside = rising[(rising >= T_PUSH_START) & (rising <= T_PUSH_STOP)]
+    if inside.size < MIN_EDGES:
+        raise measure.MeasurementError(f"supply {supply:.4f} V: {inside.size} CLKOUT edges in the pushing window")
+    return measure.frequency(inside)
+
+
+def pushing_ghz_per_v(f_low_supply, f_high_supply, step):
+    """Slope of frequency against supply from runs at vdd - step and vdd + step."""
+    for name, value in (("f_low_supply", f_low_supply), ("f_high_supply", f_high_supply), ("step", step)):
+        if not np.isfinite(value) or value <= 0:
+            raise measure.MeasurementError(f"{name} must be positive, got {value}")
+    return (f_high_supply - f_low_supply) / (2 * step) / 1e9
+
+
+def reference_figures(corner, folder):
+    """IRING at IRING_TEMPS and the supply pushing of PUSH_BAND at mid control."""
+    log = spice.run(iring_deck(corner, folder / "iring"), folder / "iring", "iring")
+    iring = iring_from_log(log)
+    figures = {f"iring_{'m' if t < 0 else ''}{abs(t)}_ua": i * 1e6 for t, i in iring.items()}
+
+    frequencies = []
+    for sign in (-1, 1):
+        supply = corner.vdd + sign * PUSH_STEP
+        sub = folder / f"push_{'low' if sign < 0 else 'high'}"
+        spice.run_numerics(push_deck(corner, sub, supply, corner.vdd / 2), NUMERICS, sub, "push")
+        data = spice.read_table(sub / "push.txt", 1)
+        if data[-1, 0] < T_PUSH_STOP - 1e-12:
+            raise spice.SimulationError(f"{sub}: data end at {data[-1, 0]:.6g} s, before {T_PUSH_STOP:.6g} s")
+        frequencies.append(push_frequency(data[:, 0], data[:, 1], supply))
+    figures["pushing_band"] = PUSH_BAND
+    figures["pushing_f_ghz"] = (frequencies[0] + frequencies[1]) / 2e9
+    figures["pushing_ghz_per_v"] = pushing_ghz_per_v(frequencies[0], frequencies[1], PUSH_STEP)
+    return figures
+
+
 def summary(rows, levels):
     """Rows by (band, VCTRL) and the bench's figures: range, overlap and reach of every band."""
     table = {(row["band"], row["vctrl_v"]): row for row in rows}
@@ -280,6 +406,9 @@ def main():
     figures["power_f_ghz"] = nearest["f_ghz"]
     for name in SUPPLIES:
         figures[f"power_{name}_uw"] = nearest["currents"][name] * corner.vdd * 1e6
+    extra = time.time()
+    figures.update(reference_figures(corner, folder))
+    figures["ring_bench_reference_s"] = time.time() - extra
     figures["ring_bench_wall_s"] = time.time() - start
     bench.print_figures(figures)
 

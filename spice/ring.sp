@@ -2,27 +2,29 @@
 .subckt ring VDD VSS VSP VSN BAND0 BAND1 BAND2 BAND3 OUT
 
 * band inputs, a bank is switched in while its bit is low
-NBP0 BANDB0 BAND0 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-NBN0 BANDB0 BAND0 VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-NBP1 BANDB1 BAND1 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-NBN1 BANDB1 BAND1 VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-NBP2 BANDB2 BAND2 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-NBN2 BANDB2 BAND2 VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-NBP3 BANDB3 BAND3 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-NBN3 BANDB3 BAND3 VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+NBP0 BANDB0 BAND0 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; inverts the band bit
+NBN0 BANDB0 BAND0 VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; inverts the band bit
+NBP1 BANDB1 BAND1 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; inverts the band bit
+NBN1 BANDB1 BAND1 VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; inverts the band bit
+NBP2 BANDB2 BAND2 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; inverts the band bit
+NBN2 BANDB2 BAND2 VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; inverts the band bit
+NBP3 BANDB3 BAND3 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; inverts the band bit
+NBN3 BANDB3 BAND3 VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; inverts the band bit
 
 * stages
 X1 VDD VSS VSP VSN OUT N1 BANDB0 BANDB1 BANDB2 BANDB3 ring_stage
 X2 VDD VSS VSP VSN N1 N2 BANDB0 BANDB1 BANDB2 BANDB3 ring_stage
 X3 VDD VSS VSP VSN N2 OUT BANDB0 BANDB1 BANDB2 BANDB3 ring_stage
 
-* dummy buffer loads, matching the buffer and its wire on OUT
-NDP1 D1 N1 VDD VDD pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07
-NDN1 D1 N1 VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-NDP2 D2 N2 VDD VDD pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07
-NDN2 D2 N2 VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-CD1 D1 VSS {1f*cscale}
-CD2 D2 VSS {1f*cscale}
+* dummy buffers, so that N1 and N2 carry the load of OUT
+NDP1 D1 N1 VDD VDD pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; copy of the buffer's input inverter
+NDN1 D1 N1 VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; copy of the buffer's input inverter
+NDP2 D2 N2 VDD VDD pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; copy of the buffer's input inverter
+NDN2 D2 N2 VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; copy of the buffer's input inverter
+NDP1B E1 D1 VDD VDD pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06 ; the buffer's three branches as one
+NDN1B E1 D1 VSS VSS nmos_lvt nfin=9 l=20n asej=8.262e-15 adej=8.262e-15 psej=1.098e-06 pdej=1.098e-06 ; the buffer's three branches as one
+NDP2B E2 D2 VDD VDD pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06 ; the buffer's three branches as one
+NDN2B E2 D2 VSS VSS nmos_lvt nfin=9 l=20n asej=8.262e-15 adej=8.262e-15 psej=1.098e-06 pdej=1.098e-06 ; the buffer's three branches as one
 CX1 N1 VSS {0.35f*wire}
 CX2 N2 VSS {0.35f*wire}
 
@@ -34,26 +36,28 @@ C5 BANDB2 VSS {0.15f*wire}
 C6 BANDB3 VSS {0.15f*wire}
 C7 D1 VSS {0.15f*wire}
 C8 D2 VSS {0.15f*wire}
+C9 E1 VSS {0.15f*wire}
+C10 E2 VSS {0.15f*wire}
 .ends ring
 
 .subckt ring_stage VDD VSS VSP VSN IN OUT S0 S1 S2 S3
 
 * starved inverter, starving devices 16x the bias diodes in v2i
-NPS VP VSP VDD VDD pmos_lvt nfin=64 l=40n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
-NP OUT IN VP VDD pmos_lvt nfin=64 l=20n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
-NN OUT IN VN VSS nmos_lvt nfin=48 l=20n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06
-NNS VN VSN VSS VSS nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06
+NPS VP VSP VDD VDD pmos_lvt nfin=64 l=40n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; 16x the VSP diode, twice minimum length
+NP OUT IN VP VDD pmos_lvt nfin=64 l=20n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; wide, so NPS sets the current at ss_hot
+NN OUT IN VN VSS nmos_lvt nfin=48 l=20n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06 ; wide, so NNS sets the current at ss_hot
+NNS VN VSN VSS VSS nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06 ; 16x the VSN diode, twice minimum length
 
 * fixed load and band bank
-CF OUT VSS {12f*cscale}
-CB0 OUT B0 {1.8f*cscale}
-CB1 OUT B1 {3.6f*cscale}
-CB2 OUT B2 {7.2f*cscale}
-CB3 OUT B3 {14.4f*cscale}
-NS0 B0 S0 VSS VSS nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07
-NS1 B1 S1 VSS VSS nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07
-NS2 B2 S2 VSS VSS nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
-NS3 B3 S3 VSS VSS nmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=2.928e-06 pdej=2.928e-06
+CF OUT VSS {4f*cscale}
+CB0 OUT B0 {2.4f*cscale}
+CB1 OUT B1 {4.8f*cscale}
+CB2 OUT B2 {9.6f*cscale}
+CB3 OUT B3 {19.2f*cscale}
+NS0 B0 S0 VSS VSS nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; on-resistance scaled to its bank
+NS1 B1 S1 VSS VSS nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07 ; on-resistance scaled to its bank
+NS2 B2 S2 VSS VSS nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06 ; on-resistance scaled to its bank
+NS3 B3 S3 VSS VSS nmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=2.928e-06 pdej=2.928e-06 ; on-resistance scaled to its bank
 
 C1 VP VSS {0.15f*wire}
 C2 VN VSS {0.15f*wire}

@@ -169,10 +169,10 @@ class ScheduleTest(Case):
         self.assertEqual(bench.ORDER[0], 0)
 
     def test_three_periods_at_slow_corner(self):
-        # ss_hot runs about 0.8 of typical; band 0 at zero control is the slowest point
+        # ss_hot and the slow and cold crossing run about 0.72 of typical at zero control
         low, high = bench.F_ZERO_GHZ
         for band in (0, 15):
-            f = 0.8 * low * (high / low) ** (band / 15) * 1e9
+            f = 0.72 * low * (high / low) ** (band / 15) * 1e9
             self.assertGreaterEqual(bench.window(band) * f, 3.0)
 
     def test_stepped_source(self):
@@ -180,3 +180,59 @@ class ScheduleTest(Case):
         expected = [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.15), (3e-9, 0.15), (3.1e-9, 0.0)]
         self.assertTrue(np.allclose(points, expected, rtol=0, atol=1e-18))
         self.assertEqual(bench.pwl([(0.0, 0.35)]), "0.35")
+
+
+def iring_log(temps=(-40, 25, 125), currents=(9.1e-6, 9.3e-6, 9.2e-6)):
+    lines = ["Circuit: * ring reference over temperature"]
+    for temp, current in zip(temps, currents):
+        lines += [f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000", "",
+                  f"i(vsense) = {current:e}"]
+    return "\n".join(lines + ["ANALYSIS_DONE"])
+
+
+class ReferenceTest(Case):
+    def test_iring_by_temperature(self):
+        iring = bench.iring_from_log(iring_log())
+        self.assertEqual(list(iring), [-40, 25, 125])
+        self.assertAlmostEqual(iring[-40], 9.1e-6, delta=1e-12)
+        self.assertAlmostEqual(iring[125], 9.2e-6, delta=1e-12)
+        # a negative reading (current into the bias) is refused, not folded
+        with self.assertRaises(MeasurementError):
+            bench.iring_from_log(iring_log(currents=(9.1e-6, -9.3e-6, 9.2e-6)))
+
+    def test_iring_missing_or_garbled_fails(self):
+        text = iring_log()
+        for broken in (text.replace("i(vsense) = 9.300000e-06", ""),
+                       text.replace("9.300000e-06", "nan"),
+                       text.replace("9.300000e-06", "9.3e-06x"),
+                       iring_log(temps=(-40, 27, 125)),
+                       ""):
+            with self.assertRaises(MeasurementError):
+                bench.iring_from_log(broken)
+
+    def test_iring_deck_runs_every_temperature(self):
+        class Corner:
+            vdd = 0.7
+
+            def include_lines(self, folder):
+                return ".include x\n"
+        text = bench.iring_deck(Corner(), "unused")
+        self.assertEqual([line for line in text.splitlines() if line.startswith("set temp")],
+                         ["set temp = -40", "set temp = 25", "set temp = 125"])
+        self.assertEqual(text.count("\nop\n"), 3)
+
+    def test_pushing_known_slope_and_sign(self):
+        self.assertAlmostEqual(bench.pushing_ghz_per_v(4.95e9, 5.05e9, 0.01), 5.0, places=9)
+        self.assertAlmostEqual(bench.pushing_ghz_per_v(5.05e9, 4.95e9, 0.01), -5.0, places=9)
+        for bad in ((0.0, 5e9, 0.01), (5e9, float("nan"), 0.01), (5e9, 5e9, 0.0)):
+            with self.assertRaises(MeasurementError):
+                bench.pushing_ghz_per_v(*bad)
+
+    def test_push_window_frequency(self):
+        window = [(8, 3, bench.T_PUSH_START, bench.T_PUSH_STOP)]
+        for f in (4.2e9, 6.1e9):
+            t, v = clock(window, [f])
+            self.assertAlmostEqual(bench.push_frequency(t, v, VDD), f, delta=f * 2e-3)
+        t, v = clock(window, [0.5e9])
+        with self.assertRaises(MeasurementError):
+            bench.push_frequency(t, v, VDD)
