@@ -4,7 +4,9 @@ The oscillator buffer has three branches, and each drives one block of this page
 2/3 chain (`divider`), whose DIV goes to the phase detector. OUTB clocks the divide-by-8
 prescaler, whose CLK8 runs the frequency counter in the logic. OUTC drives the output buffer into
 the 20 fF CLKOUT line. Everything is single-phase-clock (TSPC) or static CMOS on lvt devices at
-minimum length, with 0.15 fF of wire load on every internal net, stack nets included.
+minimum length, with 0.15 fF of wire load on every internal net, stack nets included. Every
+device carries junction area and perimeter in proportion to its fins, and its netlist line gives
+the reason for its size.
 
 ## 2/3 chain
 
@@ -54,7 +56,7 @@ its output stages from fighting the pull-ups.
 
 DIV is MODOUT of the first cell through two inverters. It is a positive pulse one input period
 wide (about 110 to 250 ps over 4 to 9 GHz), and it rises a fixed delay after a CIN rising edge
-(34 ps at tt, 45 ps at ss_hot). DIV_RST high holds DIV low.
+(44 ps at tt, 60 ps at ss_hot, 34 ps at ff_cold). DIV_RST high holds DIV low.
 
 After DIV_RST falls, the first DIV rising edge follows the 14th or the 15th CIN rising edge
 counted from the release, at every ratio. The cells leave reset when the RST inverter inside each
@@ -62,15 +64,19 @@ of them turns, so the count depends on where that falls in the CIN cycle: 14 whe
 enough in the CIN high phase for the first cell to act before CIN falls, 15 otherwise. With the
 bench's release through 1 kOhm and 0.5 fF, at 4 GHz:
 
-| release, share of the period after a CIN rising edge | 0.05 | 0.2 | 0.4 | 0.45 | 0.55 | 0.8 | 0.95 |
-|---|---|---|---|---|---|---|---|
-| tt, first DIV edge after CIN edge number | 15 | 14 | 14 | 14 | 15 | 15 | 15 |
-| ss_hot | | | 14 | 15 | 15 | | |
+| release, share of the period after a CIN rising edge | 0.2 | 0.3 | 0.4 | 0.45 | 0.5 | 0.55 |
+|---|---|---|---|---|---|---|
+| tt, first DIV edge after CIN edge number | 14 | 14 | 14 | 15 | 15 | 15 |
+| ss_hot | 14 | 14 | 15 | 15 | 15 | 15 |
 
 Runs: `benches/divider.py --corner tt --ratios 16,24 --steps 4,6 --release-phase X` (and the
-same at ss_hot); N = 16 and 24 gave the same count in every run. At 0.05 the CIN edge that
-starts the high phase crosses half the supply just after the release time, so it is counted,
-and the cells then act within that high phase as they do at 0.2.
+same at ss_hot), commit b3ff740; N = 16 and 24 gave the same count in every run. The junction
+capacitance slows the RST inverters, so the change from 14 to 15 now comes earlier in the cycle
+than before the junction areas (between 0.45 and 0.55 at tt, between 0.4 and 0.45 at ss_hot).
+The bench releases at 0.4, so it reads 14 at tt and ff_cold and 15 at ss_hot. Before the
+junction areas a release at 0.05 also gave 15 at tt, because the CIN edge that starts the high
+phase crosses half the supply just after the release time and is counted; that point was not
+rerun.
 The hand-off releases DIV_RST on a REF edge, where the CIN phase is not known, so the first DIV
 edge lands 14 or 15 CIN periods (plus the DIV delay) after the release: 3.5 to 3.75 ns at 4 GHz,
 2.3 to 2.5 ns at 6 GHz. The uncertainty is one CIN period, which the detector sees as an initial
@@ -87,7 +93,8 @@ output-stage hazard of the TSPC flop cannot show on CLK8.
 
 Three inverters of 2, 6 and 20 fins per device drive CLKOUT, so CLKOUT is OUTC inverted. The
 first stage loads OUTC like a 2-fin inverter. Into 20 fF and the 2 fF line the last stage gives
-20 to 80% edges of 18 ps (rise) and 14 ps (fall) at tt, 29 and 22 ps at ss_hot.
+20 to 80% edges of 19 ps (rise) and 16 ps (fall) at tt, 29 and 22 ps at ss_hot, and 13 and 12 ps
+at ff_cold.
 
 ## Devices
 
@@ -107,26 +114,39 @@ inverter like the detector's input and CLK8 with a counter-like inverter, and lo
 step lasts exactly N input periods and starts on the CIN edge that a DIV edge follows, so every DIV
 interval sees a single frequency. A step passes when every DIV interval timed wholly at its
 frequency holds exactly N CIN edges. fmax_ghz is the highest step reached from 4 GHz without a
-failure at any ratio. The prescaler is counted the same way over steps of 32 periods.
+failure at any ratio. The prescaler is counted the same way over steps of 32 periods, from the
+33rd input edge on, because it has no reset and its first interval after power-up can hold any
+count from 1 to 8 (doc/notes/divider-prescaler-startup.md).
 
-All figures below are from the schematic on transistors.
+All figures below are from the schematic on transistors, with junction areas, in standalone runs
+of commits fd85281 and b3ff740 (the same netlists). Runs: `benches/divider.py --corner tt`,
+`--corner ss_hot` and `--corner ff_cold`, and the same with `--steps 9,10,11,12,13,14` for the
+speed limits above the sweep tops.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
 | fmax_ghz (every ratio 16 to 24, sweep top 9) | 9 | 9 | 9 | GHz |
 | prescaler_fmax_ghz (sweep top 12) | 12 | 12 | 12 | GHz |
-| reset_latency_cycles_n16, n20, n24 | 14 | 14 | 14 | CIN periods |
-| divider_power_uw at 6 GHz, worst ratio | 15.2 | 13.4 | 18.3 | uW |
-| prescaler_power_uw at 6 GHz | 5.3 | 4.7 | 6.4 | uW |
-| outbuf_power_uw at 6 GHz into 22 fF | 79.3 | 75.1 | 83.3 | uW |
-| bench wall time, two ngspice processes | 3.5 | 3.4 | 3.9 | min |
+| chain, highest step from 9 to 14 GHz | 14 or more | 11 | 14 or more | GHz |
+| prescaler, highest step from 9 to 14 GHz | 14 or more | 14 or more | 14 or more | GHz |
+| reset_latency_cycles_n16, n20, n24 | 14 | 15 | 14 | CIN periods |
+| divider_power_uw at 6 GHz, worst ratio | 24.0 | 21.6 | 27.9 | uW |
+| prescaler_power_uw at 6 GHz | 8.5 | 7.5 | 9.8 | uW |
+| outbuf_power_uw at 6 GHz into 22 fF | 88.5 | 78.1 | 99.9 | uW |
+| bench wall time, one ngspice process | 4.4 | 4.5 | 4.9 | min |
 
-Runs: `benches/divider.py --corner tt`, `--corner ss_hot` and `--corner ff_cold`.
+The sweep stops at 9 GHz for the chain and 12 GHz for the prescaler, above the ring's range, and
+the model takes those tops as its divider and prescaler limits. The chain first fails at ss_hot,
+where the odd ratios count N + 1 from 12 GHz on. P0 sets the swallow of the first cell, which runs
+at CIN, and the even ratios still divided at 14 GHz.
 
-The sweep stops at 9 GHz for the chain and 12 GHz for the prescaler, above the ring's range. At
-ss_hot, a sweep from 9 to 14 GHz (`--corner ss_hot --steps 9,10,11,12,13,14`) still divided
-correctly at every ratio and step, chain and prescaler alike, so the model's divider and
-prescaler limits can be taken as the sweep tops.
+The junction areas left every pass mark of the three corners where it was. The sign-off run of
+commit 6875948, before them, read the same 9 and 12 GHz at every corner, and this page's earlier
+standalone runs read a latency of 14 at every corner and passed every ratio and step of a sweep
+to 14 GHz at ss_hot. The junction capacitance raised the chain's power by 50 to 60 % (15.2, 13.4
+and 18.3 uW before), the prescaler's by 50 to 60 % (5.3, 4.7 and 6.4 uW) and the output buffer's
+by 4 to 20 % (79.3, 75.1 and 83.3 uW), and it lengthened the DIV delay from 34 to 44 ps at tt and
+from 45 to 60 ps at ss_hot.
 
 ### Lowest working frequency
 
@@ -137,22 +157,29 @@ reports the lowest step reached without a failure.
 
 | run | chain | prescaler |
 |---|---|---|
-| tt | 0.3 GHz or lower | 0.3 GHz or lower |
-| ss_hot | 1.0 GHz (fails at 0.7) | 0.3 GHz or lower |
-| ff_cold | 0.3 GHz or lower | 0.3 GHz or lower |
-| ff, 0.665 V, 125 C (`--crossing ff_hot`) | 1.5 GHz (fails at 1.0) | 0.5 GHz (fails at 0.3) |
+| ss_hot | 0.5 GHz (fails at 0.3) | 0.3 GHz or lower |
+| ff_cold at 125 C and 0.665 V (`--crossing ff_hot`) | 1.0 GHz (fails at 0.7) | 0.3 GHz or lower |
 
-The loop never runs the ring below about 3 GHz, so the worst case keeps a factor of 2.
+These are runs of commits b3ff740 and 5f4b80f, with junction areas. Before them the chain held
+down to 1.0 GHz at ss_hot and 1.5 GHz at the crossing. The lower limits now are most likely due
+to the junction capacitance, which holds the dynamic nets longer. tt and ff_cold were not rerun; before the junction areas both reached
+0.3 GHz or lower, chain and prescaler. The loop never runs the ring below about 3 GHz, so the
+worst case keeps a factor of 3.
 
 ### Crossings and doubled wire loads
 
-| run | fmax_ghz | prescaler_fmax_ghz | latency | divider_power_uw |
-|---|---|---|---|---|
-| ss, 0.665 V, -40 C (`--crossing ss_cold`) | 9 | 12 | 14 | 12.2 |
-| ff, 0.665 V, 125 C (`--crossing ff_hot`) | 9 | 12 | 14 | 16.1 |
-| ss_hot with every wire load doubled (`--wire 2`) | 9 | 12 | 14 | 18.5 |
-| tt with every wire load doubled (`--wire 2`) | 9 | 12 | 14 | 20.7 |
+The crossings are the corners' own passives and process with the other end of the temperature
+range: ss_hot at -40 C, and ff_cold at 125 C and 0.665 V (`--crossing ss_cold` and
+`--crossing ff_hot`, which match the ring's crossing rows). Runs of commit b3ff740, transistors.
 
-Doubled wire loads raise the chain's power by about a third (15.2 to 20.7 uW at tt) and leave the
-speed limits and the latency where they were. The output buffer at ss_hot then follows CIN up to
-11 GHz and misses the 12 GHz step, well above the ring's range.
+| run | fmax_ghz | prescaler_fmax_ghz | from 9 to 14 GHz, chain and prescaler | latency | divider_power_uw |
+|---|---|---|---|---|---|
+| ss_hot at -40 C | 9 | 12 | 12, 14 or more | 14 | 19.7 |
+| ff_cold at 125 C and 0.665 V | 9 | 12 | 14 or more, 14 or more | 14 | 24.5 |
+| ss_hot with every wire load doubled (`--wire 2`) | 9 | 12 | not run | 15 | 26.5 |
+| tt with every wire load doubled (`--wire 2`) | 9 | 12 | not run | 14 | 29.3 |
+
+At ss_hot and -40 C the even ratios fail first, from 13 GHz on. Doubled wire loads raise the
+chain's power by about a fifth (24.0 to 29.3 uW at tt) and leave the speed figures and the
+latency where they were; the output buffer followed CIN up to the 12 GHz sweep top in both.
+Before the junction areas both crossings also read 9 and 12 GHz.
