@@ -24,7 +24,8 @@ def case_name(bench, corner, wire):
 
 def all_cases(folder, corners, wires):
     cases = []
-    for wire in wires:
+    # the doubled loads first, because the wire = 1 side may come from a sign-off report
+    for wire in sorted(wires, reverse=True):
         for bench, names in BENCHES.items():
             for corner in names:
                 name = case_name(bench, corner, wire)

@@ -50,9 +50,10 @@ class Figures(Case):
 
     def test_captured_model_worst(self):
         figures = study.parse_figures((CASES / "model_tt_output.log").read_text())
-        found = {r.name: (value, margin) for r, value, margin in
-                 ((r, *study.worst(r, figures[r.quantity]))
-                  for r in study.applicable(ROWS, "model", "tt", CORNERS["tt"]))}
+        # rows added after the capture have no figure in it
+        found = {r.name: study.worst(r, figures[r.quantity])
+                 for r in study.applicable(ROWS, "model", "tt", CORNERS["tt"])
+                 if r.quantity in figures}
         self.assertAlmostEqual(found["bandwidth"][0], 11.592)
         self.assertAlmostEqual(found["bandwidth"][1], 5.592)
         self.assertAlmostEqual(found["phase_margin"][1], 10.7222)
