@@ -13,13 +13,13 @@ Npresetip preseti presetb VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e
 Npresetin preseti presetb VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; drives four gates once a preset, minimum
 
 * Preset gates. At mid supply both devices of a gate are barely on, so the
-* super-low-threshold devices are used: about 1 kOhm on C1 at ss_hot, small beside
-* the 7.5 kOhm (times rscale) of the VMID divider. Off, each device sees only
+* super-low-threshold devices are used: about 1.2 kOhm on C1 at ss_hot, small beside
+* the 9.7 kOhm that the VMID divider presents there. Off, each device sees only
 * 0.15 V of reverse gate bias at the window edges, so at 125 C the VINT gate leaks
-* up to 4.4 nA and the VCTRL gate 1.1 nA (ff_cold, vdd - 0.15 V). The pump cancels
+* up to 4.4 nA and the VCTRL gate 1.1 nA (ff_cold models, vdd - 0.15 V). The pump cancels
 * that with about 0.4 ps of static phase error at TRIM 17.
-Nintn VINT preseti VMID VSS nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; with Nintp about 1 kOhm at mid supply, ss_hot
-Nintp VINT presetb VMID VDD pmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; with Nintn about 1 kOhm at mid supply, ss_hot
+Nintn VINT preseti VMID VSS nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; with Nintp about 1.2 kOhm at mid supply, ss_hot
+Nintp VINT presetb VMID VDD pmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; with Nintn about 1.2 kOhm at mid supply, ss_hot
 Nctrln VCTRL preseti VMID VSS nmos_slvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; C2 is a thirtieth of C1
 Nctrlp VCTRL presetb VMID VDD pmos_slvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; C2 is a thirtieth of C1
 
