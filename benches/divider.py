@@ -17,12 +17,13 @@ from boatswain import junction, measure, spice  # noqa: E402
 RATIOS = tuple(range(16, 25))
 LATENCY_RATIOS = (16, 20, 24)
 DIVIDER_GHZ = (4.0, 5.0, 6.0, 6.5, 7.0, 7.5, 8.0, 9.0)
-PRESCALER_GHZ = (4.0, 5.0, 6.0, 6.5, 7.0, 7.5, 8.0, 9.0, 10.0, 11.0, 12.0)
+# the prescaler's top lies above band 15 at the top of the control window at ff_cold, 12 GHz
+PRESCALER_GHZ = (4.0, 5.0, 6.0, 6.5, 7.0, 7.5, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0)
 # The sweep runs these steps first and the fine steps above only between the highest coarse step
 # that passed and the first that failed, for every ratio, so it reports the same step as a sweep
 # of every fine step would.
 DIVIDER_COARSE_GHZ = (4.0, 5.0, 6.0, 9.0)
-PRESCALER_COARSE_GHZ = (4.0, 5.0, 6.0, 9.0, 12.0)
+PRESCALER_COARSE_GHZ = (4.0, 5.0, 6.0, 9.0, 12.0, 14.0)
 LOW_GHZ = (3.0, 2.0, 1.5, 1.0, 0.7, 0.5, 0.3)
 LOW_RATIOS = (16, 24)
 POWER_GHZ = 6.0

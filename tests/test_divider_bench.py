@@ -293,8 +293,8 @@ class CoarseSweepTest(Case):
         self.assertEqual(self.calls[0][1], bench.DIVIDER_COARSE_GHZ)
         self.assertEqual(self.calls[0][2], bench.PRESCALER_COARSE_GHZ)
         self.assertEqual(figures["fmax_ghz"], 9.0)
-        self.assertEqual(figures["prescaler_fmax_ghz"], 12.0)
-        self.assertEqual(figures["outbuf_fmax_ghz"], 12.0)
+        self.assertEqual(figures["prescaler_fmax_ghz"], 14.0)
+        self.assertEqual(figures["outbuf_fmax_ghz"], 14.0)
         self.assertEqual(figures["divider_power_uw"], 34.0)
         self.assertEqual(figures["reset_latency_cycles_n20"], 14)
 
@@ -306,7 +306,7 @@ class CoarseSweepTest(Case):
                     self.limits = {slow: limit, fast: limit + 1.0}
                     figures = self.sweep()
                     self.assertEqual(figures["fmax_ghz"], self.full(bench.DIVIDER_GHZ, limit))
-                    self.assertEqual(figures["prescaler_fmax_ghz"], 12.0)
+                    self.assertEqual(figures["prescaler_fmax_ghz"], 14.0)
                     if len(self.calls) > 1:
                         ratios, steps, prescaler_steps = self.calls[1]
                         self.assertEqual(sorted(ratios), list(bench.RATIOS))
@@ -314,7 +314,8 @@ class CoarseSweepTest(Case):
                         self.assertLess(steps[0], steps[1])
 
     def test_prescaler_and_outbuf_limits_either_order(self):
-        for low, high in ((7.2, 10.5), (10.5, 7.2), (5.0, 11.0), (3.0, 12.0)):
+        for low, high in ((7.2, 10.5), (10.5, 7.2), (5.0, 11.0), (3.0, 12.0), (12.5, 13.5),
+                          (13.5, 12.5)):
             with self.subTest(prescaler=low, outbuf=high):
                 self.calls = []
                 self.limits = {}
