@@ -669,10 +669,11 @@ def pump_run(corner, folder, trim, detector):
 # divider chain and prescaler
 
 # The divider bench's full sweep (every ratio, eight steps) takes longer than the whole
-# characterisation should, so only the end ratios run, over a short sweep.
+# characterisation should, so only the end ratios run, over a short sweep. The prescaler is swept
+# to 14 GHz because band 15 at ff_cold reaches about 12.3 GHz with VCTRL at the supply.
 DIVIDER_RATIOS = (16, 24)
 DIVIDER_GHZ = (6.0, 7.5, 9.0)
-PRESCALER_GHZ = (6.0, 9.0, 12.0)
+PRESCALER_GHZ = (6.0, 9.0, 12.0, 14.0)
 
 
 def output_delay(input_edges, output_edges):
