@@ -50,10 +50,10 @@ NNS VN VSN VSS VSS nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=5.8
 
 * fixed load and band bank
 CF OUT VSS {4f*cscale}
-CB0 OUT B0 {2.4f*cscale}
-CB1 OUT B1 {4.8f*cscale}
-CB2 OUT B2 {9.6f*cscale}
-CB3 OUT B3 {19.2f*cscale}
+CB0 OUT B0 {2.7f*cscale}
+CB1 OUT B1 {5.4f*cscale}
+CB2 OUT B2 {10.8f*cscale}
+CB3 OUT B3 {21.6f*cscale}
 NS0 B0 S0 VSS VSS nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; on-resistance scaled to its bank
 NS1 B1 S1 VSS VSS nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07 ; on-resistance scaled to its bank
 NS2 B2 S2 VSS VSS nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06 ; on-resistance scaled to its bank
