@@ -211,6 +211,7 @@ class Case:
     # the figures judged, by name; empty for every figure that has a row
     quantities: tuple = ()
     through_signoff: bool = True
+    note: str = ""
 
 
 def bench_minutes(bench, root=ROOT):
@@ -254,7 +255,8 @@ def judge_case(case, status, output, rows):
     """The case's record from its finished process: status is the exit code, or "timeout"."""
     record = {"case": case.name, "bench": case.bench, "corner": case.corner,
               "conditions": case.conditions, "qualifiers": list(case.qualifiers),
-              "quantities": list(case.quantities), "figures": {}, "failed": ""}
+              "quantities": list(case.quantities), "figures": {}, "failed": "",
+              "note": case.note}
     if status == "timeout":
         record["failed"] = f"timed out after {case.minutes * 1.25 + 5:.0f} minutes"
         return record
@@ -273,7 +275,8 @@ def judge_case(case, status, output, rows):
         if unmeasured:
             record["failed"] = unmeasured[0]
     elif status != 0:
-        record["failed"] = f"exited {status}: {tail(output)}"
+        said = [line.strip() for line in output.splitlines() if " failed: " in line]
+        record["failed"] = f"exited {status}: {said[-1] if said else tail(output)}"
     try:
         record["figures"] = parse_figures(text)
     except MeasurementError as exc:

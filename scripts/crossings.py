@@ -2,6 +2,7 @@
 """Each block's shortest bench once at the crossings of the corner ranges, and the pump-reference case."""
 import argparse
 import datetime
+import json
 import pathlib
 import sys
 
@@ -118,22 +119,28 @@ def pump_reference(extreme, folder, workers, given=None):
             f"scripts/crossings.py --pump-reference {extreme}: {base} at {temp:g} C")
         params[end] = characterise.read_params(paths[end])
 
-    starts = {end: {n: model.cold_start(paths[end], folder / f"model_{end}", n)
-                    for n in model.RATIOS} for end in ENDS}
+    # A ratio whose cold start or band fails is reported at the end, after the others' figures.
+    problems = []
+    starts = {end: {} for end in ENDS}
+    for end in ENDS:
+        for n in model.RATIOS:
+            try:
+                starts[end][n] = model.cold_start(paths[end], folder / f"model_{end}", n)
+            except MeasurementError as exc:
+                problems.append(f"cold start at {ENDS[end]:g} C: {exc}")
 
     figures = {}
-    unreachable = []
     for trim_end, run_end in (("cold", "hot"), ("hot", "cold")):
         label = f"trim_{trim_end}"
         there = params[run_end]
-        for n in model.RATIOS:
+        for n in sorted(starts[trim_end]):
             start = starts[trim_end][n]
             band, trim = start["band"], start["trim"]
             try:
                 vctrl = control_for(there, band, n * model.F_REF)
             except MeasurementError as exc:
-                unreachable.append(f"trimmed at {ENDS[trim_end]:g} C, run at {ENDS[run_end]:g} C, "
-                                   f"N = {n}: {exc}")
+                problems.append(f"trimmed at {ENDS[trim_end]:g} C, run at {ENDS[run_end]:g} C, "
+                                f"N = {n}: {exc}")
                 continue
             icp, kvco = model.locked_gains(there, band, trim, vctrl)
             crossing, margin = model.bandwidth_margin(icp, kvco, there["r_ohm"], there["c1_f"],
@@ -160,8 +167,21 @@ def pump_reference(extreme, folder, workers, given=None):
                                  f"{label}.icp_trimmed_n{n}_ua": icp_here,
                                  f"{label}.icp_run_n{n}_ua": icp,
                                  f"{label}.kvco_run_n{n}_ghz_per_v": kvco})
-    if unreachable:
-        raise MeasurementError("; ".join(unreachable))
+    if problems:
+        raise MeasurementError("; ".join(problems))
+
+
+def reuse(cases):
+    for case in cases:
+        if case.through_signoff:
+            continue
+        files = [case.folder / f"params_{end}.txt" for end in ENDS]
+        earlier = case.folder / "record.json"
+        if not all(path.is_file() for path in files) or not earlier.is_file():
+            raise SystemExit(f"{case.name}: no parameter files and record of an earlier run")
+        run = json.loads(earlier.read_text())["run"]
+        case.command += ["--params-cold", str(files[0]), "--params-hot", str(files[1])]
+        case.note = f"parameter files characterised in the run of {study.run_label(run)}"
 
 
 # table
@@ -184,12 +204,16 @@ def write_table(folder, rows):
                           row.limit_text(), "pass" if margin >= 0 else "miss", label])
         if record["failed"]:
             lines.append([name, record["bench"], "", "", "", f"failed: {record['failed']}", label])
+    notes = [f"- {name}: {record['note']}" for name, record in sorted(records.items())
+             if record.get("note")]
     commits = sorted({record["run"]["commit"] for record in records.values()})
     written = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     text = (f"Crossings of commit {', '.join(commits) or 'none'}, table written {written}\n\n"
             + study.markdown(["case", "block", "figure", "value", "limit", "pass/miss", "run"],
                              lines)
             + "\n" + runs.legend() + "\n")
+    if notes:
+        text += "\n" + "\n".join(notes) + "\n"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "table.md").write_text(text)
     return text
@@ -203,6 +227,9 @@ def main():
     parser.add_argument("--workers", type=int, default=2,
                         help="simulators of each pump-reference characterisation")
     parser.add_argument("--out", default=str(ROOT / "build/crossings"))
+    parser.add_argument("--reuse-params", action="store_true",
+                        help="pump reference: take the parameter files that an earlier run of "
+                             "the case left in its folder instead of characterising again")
     parser.add_argument("--table", action="store_true",
                         help="write the table from the kept records and run nothing")
     parser.add_argument("--pump-reference", choices=sorted(EXTREMES),
@@ -223,6 +250,8 @@ def main():
         corners = study.corner_table()
         cases = chosen(crossing_cases(folder, corners)
                        + pump_reference_cases(folder, corners, args.workers), args.only)
+        if args.reuse_params:
+            reuse(cases)
         records = study.run_cases(cases, args.slots, rows,
                                   on_done=lambda record: write_table(folder, rows))
     else:
