@@ -118,35 +118,40 @@ failure at any ratio. The prescaler is counted the same way over steps of 32 per
 33rd input edge on, because it has no reset and its first interval after power-up can hold any
 count from 1 to 8 (doc/notes/divider-prescaler-startup.md).
 
-All figures below are from the schematic on transistors, with junction areas, in standalone runs
-of commits fd85281 and b3ff740 (the same netlists). Runs: `benches/divider.py --corner tt`,
-`--corner ss_hot` and `--corner ff_cold`, and the same with `--steps 9,10,11,12,13,14` for the
-speed limits above the sweep tops.
+All figures below are from the schematic on transistors, with junction areas. The netlists are
+those of commit fd85281 in every run quoted. The two speed rows come from the bench of commit
+ff4f457 (`signoff sim signoff/pll.toml divider` at ss_hot and ff_cold, `benches/divider.py
+--corner tt` at tt), the rest from standalone runs of fd85281 and b3ff740, whose pass marks up
+to 12 GHz and figures are the same. The limits above the sweep tops come from `--steps 9,10,11,12,13,14`.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
 | fmax_ghz (every ratio 16 to 24, sweep top 9) | 9 | 9 | 9 | GHz |
-| prescaler_fmax_ghz (sweep top 12) | 12 | 12 | 12 | GHz |
+| prescaler_fmax_ghz (sweep top 14) | 14 | 14 | 14 | GHz |
 | chain, highest step from 9 to 14 GHz | 14 or more | 11 | 14 or more | GHz |
-| prescaler, highest step from 9 to 14 GHz | 14 or more | 14 or more | 14 or more | GHz |
 | reset_latency_cycles_n16, n20, n24 | 14 | 15 | 14 | CIN periods |
 | divider_power_uw at 6 GHz, worst ratio | 24.0 | 21.6 | 27.9 | uW |
 | prescaler_power_uw at 6 GHz | 8.5 | 7.5 | 9.8 | uW |
 | outbuf_power_uw at 6 GHz into 22 fF | 88.5 | 78.1 | 99.9 | uW |
-| bench wall time, one ngspice process | 4.4 | 4.5 | 4.9 | min |
+| bench wall time, one ngspice process | 5.3 | 4.3 | 5.2 | min |
 
-The sweep stops at 9 GHz for the chain and 12 GHz for the prescaler, above the ring's range, and
-the model takes those tops as its divider and prescaler limits. The chain first fails at ss_hot,
-where the odd ratios count N + 1 from 12 GHz on. P0 sets the swallow of the first cell, which runs
-at CIN, and the even ratios still divided at 14 GHz.
+The ring sets the sweep tops. At ff_cold, where it is fastest, band 15 reaches 11.95 GHz at the
+top of the control window, and the highest band that holds 6.0 GHz inside the window reaches
+7.83 GHz with VCTRL at the supply (ring runs of commit 65d9c5f, transistors). The prescaler must
+count in every band the search can pick, so its sweep goes to 14 GHz. DIV only matters once the
+detector is enabled at hand-off, in the locked band, so the chain's 9 GHz leaves it 15 % above
+the ring. The model's divider and prescaler limits come from the characterisation's shorter
+sweeps of the same decks. The chain first fails at ss_hot, where the odd ratios count N + 1 from
+12 GHz on. P0 sets the swallow of the first cell, which runs at CIN, and the even ratios still
+divided at 14 GHz.
 
 The junction areas left every pass mark of the three corners where it was. The sign-off run of
-commit 6875948, before them, read the same 9 and 12 GHz at every corner, and this page's earlier
-standalone runs read a latency of 14 at every corner and passed every ratio and step of a sweep
-to 14 GHz at ss_hot. The junction capacitance raised the chain's power by 50 to 60 % (15.2, 13.4
-and 18.3 uW before), the prescaler's by 50 to 60 % (5.3, 4.7 and 6.4 uW) and the output buffer's
-by 4 to 20 % (79.3, 75.1 and 83.3 uW), and it lengthened the DIV delay from 34 to 44 ps at tt and
-from 45 to 60 ps at ss_hot.
+commit 6875948, before them, read 9 and 12 GHz (the sweep tops then) at every corner, and this
+page's earlier standalone runs read a latency of 14 at every corner and passed every ratio and step
+of a sweep to 14 GHz at ss_hot. The junction capacitance raised the chain's power by 50 to 60 %
+(15.2, 13.4 and 18.3 uW before), the prescaler's by 50 to 60 % (5.3, 4.7 and 6.4 uW) and the output
+buffer's by 4 to 20 % (79.3, 75.1 and 83.3 uW), and it lengthened the DIV delay from 34 to 44 ps at
+tt and from 45 to 60 ps at ss_hot.
 
 ### Lowest working frequency
 
@@ -160,26 +165,31 @@ reports the lowest step reached without a failure.
 | ss_hot | 0.5 GHz (fails at 0.3) | 0.3 GHz or lower |
 | ff_cold at 125 C and 0.665 V (`--crossing ff_hot`) | 1.0 GHz (fails at 0.7) | 0.3 GHz or lower |
 
-These are runs of commits b3ff740 and 5f4b80f, with junction areas. Before them the chain held
-down to 1.0 GHz at ss_hot and 1.5 GHz at the crossing. The lower limits now are most likely due
-to the junction capacitance, which holds the dynamic nets longer. tt and ff_cold were not rerun; before the junction areas both reached
-0.3 GHz or lower, chain and prescaler. The loop never runs the ring below about 3 GHz, so the
-worst case keeps a factor of 3.
+These are runs of commits b3ff740 and 5f4b80f, with junction areas. Before them the chain held down
+to 1.0 GHz at ss_hot and 1.5 GHz at the crossing. The lower limits now are most likely due to the
+junction capacitance, which holds the dynamic nets longer. tt and ff_cold were not rerun; before
+the junction areas both reached 0.3 GHz or lower, chain and prescaler. The loop never runs the ring
+below about 3 GHz, so the worst case keeps a factor of 3.
 
 ### Crossings and doubled wire loads
 
-The crossings are the corners' own passives and process with the other end of the temperature
-range: ss_hot at -40 C, and ff_cold at 125 C and 0.665 V (`--crossing ss_cold` and
-`--crossing ff_hot`, which match the ring's crossing rows). Runs of commit b3ff740, transistors.
+The crossings are the corners' own process and passives at the other end of the temperature
+range: ss_hot at -40 C, and ff_cold at 125 C and 0.665 V. The rows come from `signoff sim
+signoff/pll.toml divider --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at
+vdd=0.665` with the bench of commit ff4f457, and the standalone `--crossing ss_cold` and
+`--crossing ff_hot` of fd85281 and b3ff740 gave the same figures up to 12 GHz. The limits above
+the sweep tops and the doubled wire loads come from standalone runs of b3ff740, whose prescaler sweep stopped at
+12 GHz. All are transistors.
 
-| run | fmax_ghz | prescaler_fmax_ghz | from 9 to 14 GHz, chain and prescaler | latency | divider_power_uw |
+| run | fmax_ghz | prescaler_fmax_ghz | chain, highest step from 9 to 14 GHz | latency | divider_power_uw |
 |---|---|---|---|---|---|
-| ss_hot at -40 C | 9 | 12 | 12, 14 or more | 14 | 19.7 |
-| ff_cold at 125 C and 0.665 V | 9 | 12 | 14 or more, 14 or more | 14 | 24.5 |
-| ss_hot with every wire load doubled (`--wire 2`) | 9 | 12 | not run | 15 | 26.5 |
-| tt with every wire load doubled (`--wire 2`) | 9 | 12 | not run | 14 | 29.3 |
+| ss_hot at -40 C | 9 | 14 | 12 | 14 | 19.7 |
+| ff_cold at 125 C and 0.665 V | 9 | 14 | 14 or more | 14 | 24.5 |
+| ss_hot with every wire load doubled (`--wire 2`) | 9 | 12 (top) | not run | 15 | 26.5 |
+| tt with every wire load doubled (`--wire 2`) | 9 | 12 (top) | not run | 14 | 29.3 |
 
-At ss_hot and -40 C the even ratios fail first, from 13 GHz on. Doubled wire loads raise the
-chain's power by about a fifth (24.0 to 29.3 uW at tt) and leave the speed figures and the
-latency where they were; the output buffer followed CIN up to the 12 GHz sweep top in both.
-Before the junction areas both crossings also read 9 and 12 GHz.
+At ss_hot and -40 C the even ratios fail first, from 13 GHz on, and the prescaler divided at
+14 GHz at both crossings. Doubled wire loads raise the chain's power by about a fifth (24.0 to
+29.3 uW at tt) and leave the speed figures and the latency where they were. The output buffer
+followed CIN up to 12 GHz in both. Before the junction areas both crossings read 9 and 12 GHz,
+the sweep tops then.
