@@ -119,10 +119,11 @@ failure at any ratio. The prescaler is counted the same way over steps of 32 per
 count from 1 to 8 (doc/notes/divider-prescaler-startup.md).
 
 All figures below are from the schematic on transistors, with junction areas. The netlists are
-those of commit fd85281 in every run quoted. The two speed rows come from the bench of commit
-ff4f457 (`signoff sim signoff/pll.toml divider` at ss_hot and ff_cold, `benches/divider.py
---corner tt` at tt), the rest from standalone runs of fd85281 and b3ff740, whose pass marks up
-to 12 GHz and figures are the same. The limits above the sweep tops come from `--steps 9,10,11,12,13,14`.
+those of commit fd85281 in every run quoted. The two speed rows and the wall times come from the
+bench of commit ff4f457 (`signoff sim signoff/pll.toml divider` at ss_hot and ff_cold,
+`benches/divider.py --corner tt` at tt), the rest from standalone runs of fd85281 and b3ff740,
+whose pass marks up to 12 GHz and figures are the same. The limits above the sweep tops come from
+`--steps 9,10,11,12,13,14`.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
