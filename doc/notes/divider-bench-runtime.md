@@ -79,3 +79,7 @@ started from the fixed guess of 14, found 15 in its warm-up and ran a second tim
 Fix: the measured latency is the next ratio's guess, so only the first ratio of a corner can run
 twice. At ss_hot the bench then took 4.5 minutes with the same figures (commit b3ff740). The
 characterisation's own divider runs still start from 14 and repeat at ss_hot.
+
+With the prescaler's sweep raised to 14 GHz (commit ff4f457), the bench took 5.3 minutes at tt
+(standalone), 4.3 at ss_hot and 5.2 at ff_cold (`signoff sim`), and 3.9 and 5.0 at the two
+crossings, with two to four other simulators on the machine.
