@@ -82,4 +82,4 @@ characterisation's own divider runs still start from 14 and repeat at ss_hot.
 
 With the prescaler's sweep raised to 14 GHz (commit ff4f457), the bench took 5.3 minutes at tt
 (standalone), 4.3 at ss_hot and 5.2 at ff_cold (`signoff sim`), and 3.9 and 5.0 at the two
-crossings, with two to four other simulators on the machine.
+crossings, with other benches running on the machine.
