@@ -1,32 +1,11 @@
-* bias: constant-gm reference for the pumps, resistor-free ring reference, mid-supply
+* bias: resistor-free reference for the ring and the pumps, mid-supply
 .subckt bias VDD VSS BIAS_EN IBN IBP IRING VMID
 
 * enable
-NEP1 ENB BIAS_EN VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; drives both enable lines
-NEN1 ENB BIAS_EN VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; drives both enable lines
-NEP2 EN ENB VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; gate load only
-NEN2 EN ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; gate load only
-
-* constant-gm core
-NGP1 NG PG VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; long for mirror accuracy
-NGP2 PG PG VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; long for mirror accuracy
-NGN1 NG NG VSS VSS nmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; unit device of the gm loop
-NGN2 PG NG GS VSS nmos_lvt nfin=8 l=100n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; 4x the unit, sets the gm ratio
-RG GS VSS {21k*rscale}
-CGP PG VDD {50f*cscale}
-CGN NG VSS {50f*cscale}
-NGOFFP PG EN VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; pulls PG to the rail while off
-NGOFFN NG ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; pulls NG to ground while off
-
-* constant-gm start-up
-NGSU GST ENB VDD VDD pmos_lvt nfin=1 l=200n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; weak pull-up, a few uA at most
-NGSD GST NG VSS VSS nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; turns the start-up off once NG rises
-NGSO GST ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; holds the start-up off while disabled
-NGST PG GST VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; start-up kick into PG
-
-* pump outputs
-NIBN IBN PG VDD VDD pmos_lvt nfin=7 l=100n asej=6.426e-15 adej=6.426e-15 psej=8.54e-07 pdej=8.54e-07 ; 3.5x the core, 10 uA into the pump
-NIBP IBP NG VSS VSS nmos_lvt nfin=7 l=100n asej=6.426e-15 adej=6.426e-15 psej=8.54e-07 pdej=8.54e-07 ; 3.5x the core, 10 uA from the pump
+NEP1 ENB BIAS_EN VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; inverts BIAS_EN
+NEN1 ENB BIAS_EN VSS VSS nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; inverts BIAS_EN
+NEP2 EN ENB VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; makes EN from ENB
+NEN2 EN ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; makes EN from ENB
 
 * ring reference core, current set by fin ratios and the thermal voltage
 NRP1 GA PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; unit PMOS mirror of the ring core
@@ -53,13 +32,19 @@ NRQ2 PQ NQ VSS VSS nmos_lvt nfin=16 l=100n asej=1.469e-14 adej=1.469e-14 psej=1.
 NRPQ PQ PQ VDD VDD pmos_lvt nfin=8 l=100n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; diode behind the filter
 NROFFQ NQ ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; NQ to ground while off
 
+* pump outputs, flat over temperature like IRING
+NRQ3 PB NQ VSS VSS nmos_lvt nfin=8 l=100n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; copies the core current for IBN
+NPB PB PB VDD VDD pmos_lvt nfin=4 l=100n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; as dense as the filtered diode, but fast
+NIBN IBN PB VDD VDD pmos_lvt nfin=14 l=100n asej=1.285e-14 adej=1.285e-14 psej=1.708e-06 pdej=1.708e-06 ; 3.5x the core, 10.4 uA
+NIBP IBP NQ VSS VSS nmos_lvt nfin=28 l=100n asej=2.57e-14 adej=2.57e-14 psej=3.416e-06 pdej=3.416e-06 ; 3.5x the core, 10.0 uA
+
 * ring reference filter, shorted for about 100 ns after enable
 RD EN DL {500k*rscale}
 CD DL VSS {200f*cscale}
-NDP1 SH DL VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; gate load only
-NDN1 SH DL VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; gate load only
-NDP2 SHB SH VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; gate load only
-NDN2 SHB SH VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; gate load only
+NDP1 SH DL VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; squares the RC delay up
+NDN1 SH DL VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; squares the RC delay up
+NDP2 SHB SH VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; SHB for the short's PMOS
+NDN2 SHB SH VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; SHB for the short's PMOS
 RF PQ PF {13meg*rscale}
 CF PF VDD {0.25p*cscale}
 NFN PQ SH PF VSS nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; short across RF, a few kOhm
@@ -75,21 +60,18 @@ NMN MB EN VSS VSS nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=7.32e
 
 C1 ENB VSS {0.15f*wire}
 C2 EN VSS {0.15f*wire}
-C3 NG VSS {0.15f*wire}
-C4 PG VSS {0.15f*wire}
-C5 GS VSS {0.15f*wire}
-C6 GST VSS {0.15f*wire}
-C7 GA VSS {0.15f*wire}
-C8 PR VSS {0.15f*wire}
-C9 VR VSS {0.15f*wire}
-C10 X VSS {0.15f*wire}
-C11 RST VSS {0.15f*wire}
-C12 DL VSS {0.15f*wire}
-C13 SH VSS {0.15f*wire}
-C14 SHB VSS {0.15f*wire}
-C15 PF VSS {0.15f*wire}
-C16 MT VSS {0.15f*wire}
-C17 MB VSS {0.15f*wire}
-C18 NQ VSS {0.15f*wire}
-C19 PQ VSS {0.15f*wire}
+C3 GA VSS {0.15f*wire}
+C4 PR VSS {0.15f*wire}
+C5 VR VSS {0.15f*wire}
+C6 X VSS {0.15f*wire}
+C7 RST VSS {0.15f*wire}
+C8 DL VSS {0.15f*wire}
+C9 SH VSS {0.15f*wire}
+C10 SHB VSS {0.15f*wire}
+C11 PF VSS {0.15f*wire}
+C12 MT VSS {0.15f*wire}
+C13 MB VSS {0.15f*wire}
+C14 NQ VSS {0.15f*wire}
+C15 PQ VSS {0.15f*wire}
+C16 PB VSS {0.15f*wire}
 .ends bias
