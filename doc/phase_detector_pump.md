@@ -13,17 +13,25 @@ Synthesizers for Mobile Communications", section 4.3.2. The arm net (up_a) is pr
 is low; the REF edge then pulls up_b low, which is UP. The reset (UP and DN, or PFD_EN low) pulls
 the arm net low, which clears up_b, and up_b stays high until the next REF edge whatever REF does.
 A weak full keeper holds up_b while REF is low, so every net has a DC state. The reset path is the
-AOI, one driver and the clear devices, about 43 ps at tt with no extra delay line.
+AOI, one driver and the clear devices, about 43 ps at tt with no extra delay line. The junction
+capacitance of the devices had stretched it to 61 ps at tt and 83 ps at ss_hot, so the AOI's NMOS
+stack now has 2 fins and the clear devices 3 (doc/notes/pfd-junction-capacitance.md).
 
 Each side has a complementary pair for the pump switches. The inverted output goes through two
 inverters and the true output through a resistor of one inverter delay and one inverter, so the
 pair crosses at one time. The drivers are skewed (UP side fast falling, DN side fast rising) so
-that each pump switch closes before its partner opens.
+that each pump switch closes before its partner opens. The inverters that end each pulse (Nupn1n
+with 3 fins, Ndnn1n with 2) make UP end about 5 ps before DN. That cancels the net UP charge that
+the junction capacitance of the pump's switching nodes leaves after an aligned comparison, which
+had moved the zero-charge offset to -5.6 ps at tt.
 
-PHOK is a TSPC flop with a keeper. It is clocked one window (about 50 ps at tt) after the first
+PHOK is a TSPC flop with a keeper. It is clocked one window (about 55 ps at tt) after the first
 rising edge of REF or DIV and samples REF-and-DIV, so it is high when the two edges of the last
-comparison were within the window. It changes about 70 ps after the REF edge (130 ps at ss_hot)
-and holds for the rest of the cycle. PFD_EN low holds the reset, so UP = DN = 0 and PHOK keeps its
+comparison were within the window. It usually changes 70 to 160 ps after the REF edge and holds
+for the rest of the cycle. When the second edge lands on the flop's decision point it takes
+longer, so in the pfdcp bench at tt the comparison at -60 ps, the first one outside the window,
+let PHOK fall only 0.92 ns after the REF edge. The logic samples PHOK on the REF falling edge,
+2 ns after it. PFD_EN low holds the reset, so UP = DN = 0 and PHOK keeps its
 last value.
 
 | port | direction | function |
@@ -105,12 +113,41 @@ not used.
 
 R1 (12 kOhm) runs from VCTRL to VINT, C1 (6 pF) sits on VINT and C2 (0.2 pF) on VCTRL. PRESET
 (through an inverter) closes two transmission gates of slvt devices that tie VINT and VCTRL to
-VMID. At mid supply both devices of a gate are barely on, so the VINT gate has 8 fins of each, about
-0.7 kOhm at tt and 1 kOhm at ss_hot. From a 10 kOhm VMID source the preset time constant is 66 ns at
-tt, 74 ns at ss_hot and 59 ns at ff_cold (a preset deck of the filter alone from 0 V, schematic),
-so after the sequencer's 32 cycles (128 ns) VINT is within 14 to 18 % of VMID if it started from
-0 V. The gates add 4 to 7 % to the time constant; the rest is the 10 kOhm. Off, each device sees
-at least 0.15 V of reverse gate bias inside the control window.
+VMID. At mid supply both devices of a gate are barely on, so the VINT gate has 8 fins of each.
+
+VMID comes from the bias block's divider, two 15 kOhm resistors (times rscale) behind the enable
+switches, so the preset path sees 7.95 kOhm at tt, 9.67 kOhm at ss_hot and 6.33 kOhm at ff_cold
+(operating points of the bias block with 1 uA drawn from VMID and then sunk into it). The VINT
+gate adds about 0.75 kOhm at tt and 1.2 kOhm at ss_hot to that. A preset deck of the bias block and the filter (schematic, BIAS_EN and PRESET rising
+together, both filter nodes starting at 0 V or at vdd, as after power-up) gives these figures:
+
+| corner | time constant | VINT from VMID after 32 cycles (128 ns), from 0 V | the same 4 cycles later | after 100 cycles |
+|---|---|---|---|---|
+| tt | 54 ns | 32 mV (9.3 %) | 24 mV | 0.2 mV |
+| ss_hot | 73 to 75 ns | 57 mV (17 %) | 46 mV | 1.3 mV |
+| ff_cold | 38 ns | 13 mV (3.5 %) | 9 mV | 0.0 mV |
+
+Most of the time constant is the divider, since VMID itself is pulled down to about 0.05 V at
+first and then follows VINT within a few millivolts. PRESET stays high through the band search,
+so only the first 64-cycle window, which decides the top band bit, counts with VCTRL still
+settling, and by its end VINT is within 1.3 mV at every corner. The top bit is a step of eight
+bands, and the bands that end the search are compared in later windows, so the preset settles
+in time.
+
+Off, each device sees only 0.15 V of reverse gate bias at the window edges, and at 125 C the
+gates leak a few nanoamperes toward VMID (operating points of the filter with PRESET low and VMID
+held at vdd/2, schematic):
+
+| corner, temperature | VINT gate at 0.15 V / vdd - 0.15 V | VCTRL gate at 0.15 V / vdd - 0.15 V |
+|---|---|---|
+| ss_hot, 125 C | 1.1 / 2.7 nA | 0.28 / 0.68 nA |
+| ff_cold models, 125 C | 2.6 / 4.4 nA | 0.65 / 1.1 nA |
+| tt, 125 C | 1.8 / 3.5 nA | 0.45 / 0.88 nA |
+| tt, 25 C | 0.025 / 0.044 nA | 0.006 / 0.011 nA |
+
+In lock the pump makes up the worst of these, 5.5 nA, every cycle, which costs about 0.4 ps of
+static phase error at TRIM 17 and 1.2 ps at TRIM 0. With the PFD off, VINT drifts toward VMID by
+less than 1 mV/us. That is small beside the pump's own offsets, so the slvt gates are kept.
 
 | port | direction | function |
 |---|---|---|
@@ -155,41 +192,50 @@ run folder (`$SIGNOFF_DIR` under signoff, `build/pfdcp/<corner>` otherwise).
 
 ## Results
 
-Schematic (transistors), pfdcp bench on commit 6df0018, 20 seeds, bias block feeding the PFD and
-the pump. The tt column comes from a standalone run (`benches/pfdcp.py --corner tt`), the ss_hot
-and ff_cold columns from `signoff sim` of the bench at that corner.
+Schematic (transistors), pfdcp bench, 20 seeds, bias block feeding the PFD and the pump. The
+columns of commit 6875948 come from its sign-off run, before the devices carried junction areas.
+The columns of commit e9a7ed4 come from standalone runs (`benches/pfdcp.py --corner <corner>`) with
+junction areas on every device and the PFD resized for them; the bias block is that of commit
+65d9c5f, whose pump outputs (IBN, IBP) are unchanged. The standalone runs shared the machine with
+five to seven other ngspice runs, the sign-off run with more, so the wall times differ by load.
 
-| figure | tt | ss_hot | ff_cold | target |
-|---|---|---|---|---|
-| up_down_mismatch_pct (locked, worst of TRIM 0, 17, 63) | 1.56 | 1.67 | 2.39 | 5 |
-| the same at TRIM 0 / 17 / 63 | 0.37 / 0.88 / 1.56 | 0.40 / 0.62 / 1.67 | 0.67 / 1.53 / 2.39 | 5 |
-| UP at TRIM 63, locked at 0.15 V / mid / vdd - 0.15 V (uA) | 156 / 151 / 115 | 166 / 151 / 96 | 158 / 154 / 131 | |
-| kick_mismatch_pct (TRIM 17, VINT at mid supply) | 14.7 | 22.9 | 14.2 | |
-| icp_ua (TRIM 17, vdd/2) | 55.0 | 58.7 | 55.4 | 50 |
-| icp_trim0_ua / icp_trim63_ua | 18.0 / 150.2 | 19.5 / 149.3 | 18.0 / 153.6 | 16 / 142 |
-| trim range | 8.35 | 7.64 | 8.54 | about 6 needed |
-| i2_ua (UP2 / DN2) | 8.69 (8.66 / 8.72) | 9.02 (8.89 / 9.15) | 8.82 (8.83 / 8.81) | 8 |
-| reset_pulse_ps | 42.6 | 56.9 | 33.2 | 30 to 60 |
-| phok_window_ps (lag / lead) | 50 (55 / 50) | 80 (85 / 80) | 30 (35 / 30) | about 60 |
-| phok_settle_ps | 73 | 132 | 68 | 1500 |
-| static_phase_error_nominal_ps | 0.84 | 0.16 | 2.35 | |
-| static_phase_error_ps (20 seeds) | 8.97 | 9.10 | 13.40 (missed) | 10 (stretch) |
-| pfd_power_uw (250 MHz) | 2.29 | 2.16 | 2.69 | 60 |
-| cp_power_uw (TRIM 17) | 57.6 | 58.2 | 60.9 | 150 |
-| wall time, two ngspice processes | 14 min 44 s | 19 min 38 s | 24 min 34 s | |
-| simulator CPU | 28.4 min | 36.4 min | 48.8 min | |
+| figure | tt, 6875948 | tt, e9a7ed4 | ss_hot, 6875948 | ss_hot, e9a7ed4 | ff_cold, 6875948 | ff_cold, e9a7ed4 |
+|---|---|---|---|---|---|---|
+| up_down_mismatch_pct (locked, worst of TRIM 0, 17, 63) | 0.80 | 0.73 | 1.97 | 1.95 | 1.46 | 1.27 |
+| the same at TRIM 0 / 17 / 63 | 0.35 / 0.45 / 0.80 | 0.39 / 0.31 / 0.73 | 0.37 / 0.35 / 1.97 | 0.15 / 0.18 / 1.95 | 0.58 / 0.97 / 1.46 | 0.50 / 0.68 / 1.27 |
+| kick_mismatch_pct (TRIM 17, VINT at mid supply) | 16.8 | 18.8 | 22.3 | 22.2 | 18.4 | 20.6 |
+| icp_ua (TRIM 17, vdd/2) | 54.5 | 54.4 | 58.4 | 58.4 | 54.4 | 54.4 |
+| icp_trim0_ua / icp_trim63_ua | 17.9 / 146.9 | 17.8 / 146.9 | 19.5 / 147.6 | 19.3 / 147.6 | 18.0 / 148.1 | 18.0 / 148.0 |
+| i2_ua (UP2 / DN2) | 8.66 / 8.72 | 8.66 / 8.72 | 8.89 / 9.15 | 8.89 / 9.15 | 8.83 / 8.81 | 8.83 / 8.81 |
+| reset_pulse_ps | 42.6 | 43.1 | 56.9 | 58.5 | 33.2 | 32.8 |
+| phok_window_ps (lag / lead) | 55 / 50 | 60 / 55 | 85 / 80 | 95 / 90 | 35 / 30 | 40 / 35 |
+| phok_settle_ps | 73 | 922 | 132 | 156 | 68 | 72 |
+| static_phase_error_nominal_ps | 1.78 | -0.61 | 1.56 | -1.28 | 3.03 | 1.36 |
+| static_phase_error_ps (20 seeds) | 9.04 | 9.12 | 8.76 | 10.05 | 13.94 | 16.03 |
+| pfd_power_uw (250 MHz) | 2.29 | 3.02 | 2.16 | 2.82 | 2.69 | 3.50 |
+| cp_power_uw (TRIM 17) | 61.8 | 61.8 | 62.5 | 62.5 | 65.4 | 65.4 |
+| wall time / simulator CPU, minutes | 28.6 / 34.3 | 14.7 / 29.2 | 28.8 / 35.8 | 15.9 / 31.6 | 35.3 / 54.9 | 17.6 / 35.1 |
 
-The bias block delivers somewhat more than 10 uA, so every pump current is 10 to 20 % above its
-nominal unit of 2 uA. The trim that the logic measures absorbs this. The locked points hold UP and
-DN within 1.7 %, but at TRIM 63 the UP current, and DN with it, falls from about 150 uA at mid
-supply to 96 uA at the top of the window at ss_hot, where the UP source has less than 0.12 V
-across it. The kick mismatch is the compliance of the two sources when VCTRL is away from VINT,
-which the servo does not correct within a kick.
-The cp power includes the current that IBP draws through the pump's diode, and the PFD power
-includes driving the pump switch gates. The filter has no static current beyond leakage (not
-measured). The machine carried six to eight other ngspice runs during these runs. The static
-phase error misses its stretch limit at ff_cold, where the nominal offset is already 2.35 ps
-(`doc/notes/cp-static-mismatch.md`).
+The junction areas leave the pump's currents where they were, and the locked points still hold
+UP and DN within 2 %. At TRIM 63 the UP current, and DN with it, still falls from about 150 uA at
+mid supply to 115 uA (tt) and 96 uA (ss_hot) at the top of the window, where the UP source has
+less than 0.12 V across it. The bias block delivers somewhat more than 10 uA, so every pump
+current is 10 to 20 % above its nominal unit of 2 uA; the trim that the logic measures absorbs
+this. The kick mismatch is the compliance of the two sources when VCTRL is away from VINT, which
+the servo does not correct within a kick.
+
+The reset pulse and the nominal offset moved with the junction areas and were brought back by the
+PFD resize (doc/notes/pfd-junction-capacitance.md). The spread of the seeds did not come back.
+Its standard deviation went from 4.3 / 4.6 / 4.6 ps to 5.3 / 4.8 / 6.5 ps (tt / ss_hot / ff_cold),
+because the junctions add to the capacitance of the two source drains, which turns the servo's
+offset into charge at every changeover (doc/notes/cp-static-mismatch.md). The same seed is the
+same draw in both columns, since no device was added. So the static phase error is 9.12 ps at tt
+but 10.05 ps at ss_hot (seed 2) and 16.03 ps at ff_cold (seed 8), against the 10 ps stretch limit.
+
+The phase window widened by 5 to 10 ps, the spread of a gate delay. The PFD power rose by about
+30 %, which is the charge of the new junctions. The cp power includes the current that IBP draws
+through the pump's diode, and the PFD power includes driving the pump switch gates. The filter has
+no static current beyond the preset gates' leakage (see the loop filter).
 
 ## Open items
 
@@ -202,6 +248,17 @@ phase error misses its stretch limit at ff_cold, where the nominal offset is alr
   and loop deck starts from an operating point, where the servo is settled.
 - The DN switches now have 16 fins, twice the gate that the PFD's DN drivers were sized for, and
   the nominal zero-charge offset grew with them (`doc/notes/cp-trim63-headroom.md`, item 5). The
-  PFD drivers were not resized.
+  PFD's output drivers were not resized; only the inverters that end each pulse were, for the
+  junction areas.
+- The static phase error with mismatch misses its 10 ps stretch limit at ss_hot (10.05 ps) and
+  ff_cold (16.03 ps) since the junction areas. Smaller switches or a lower servo offset would cut
+  the charge that each changeover moves, but neither was tried.
+- The phase window is a chain of gate delays and spans 35 ps at ff_cold to 90 ps at ss_hot. At
+  ss_hot PHOK can therefore stay high while the phase error is still far above the 10 ps of the
+  lock definition. A window set by a resistor into Cwin would follow the passive spread (0.72 to
+  1.32) instead; it was not tried.
+- The pump's reference still follows the constant-gm core. In operating points at tt with TRIM 17
+  and UP steered to VCTRL at mid supply, the UP current is 43.3 uA at -40 C, 55.3 uA at 25 C and
+  75.0 uA at 125 C (bias block of commit 65d9c5f).
 - A closed-loop deck that holds this PFD needs `.options rshunt=1e9` for its operating point at
   ff_cold (see `doc/notes/pfd-operating-point.md`).

@@ -34,3 +34,14 @@ still land either side of 10 ps; the figures of the bench at each corner are in 
 The design's bench runs gave 8.97 ps at tt, 9.10 ps at ss_hot and 13.4 ps at ff_cold (worst of 20
 seeds, nominal offset 0.84, 0.16 and 2.35 ps). The ff_cold figure misses the 10 ps stretch limit
 and stays a listed miss.
+
+## With junction areas
+
+The sign-off run of commit 6875948 (2 uA servo tails, 1 pF on the DN gate, no junction areas)
+gave 9.04 / 8.76 / 13.94 ps at tt / ss_hot / ff_cold. With junction areas on every device and the
+PFD resized for them (commit e9a7ed4, pfdcp bench standalone, the same 20 draws since no device
+was added), the figures are 9.12 / 10.05 / 16.03 ps, with RMS 5.4 / 5.2 / 6.9 ps and nominal
+offsets -0.61 / -1.28 / +1.36 ps. The junctions add to C_X and C_Y, so every seed's error grows
+with them: seed 8 at ff_cold went from +13.9 to +16.0 ps and seed 2 at ss_hot from -6.6 to
+-10.1 ps. No attempt against the wider spread was run. Smaller steering switches or a lower servo
+offset are the two handles.
