@@ -94,6 +94,15 @@ results table below predates both changes. The servo follows VINT rather than VC
 a relock kick of VCTRL does not wind it up; VCTRL returns to VINT within a few nanoseconds after
 each pulse (R C2 is 2.4 ns).
 
+IBN and IBP now come from the bias block's flat reference (commit aa4ed75) instead of its
+constant-gm core, so the pump current holds over temperature. In operating points at tt with
+TRIM 17 and UP steered to VCTRL at mid supply (IBN and IBP from the bias block, schematic):
+
+| bias block | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| constant-gm core (commit 65d9c5f) | 43.3 uA | 55.3 uA | 75.0 uA |
+| flat reference (commit aa4ed75) | 53.8 uA | 55.2 uA | 57.7 uA |
+
 The coarse pair sources (UP2 high) or sinks (DN2 high) 8 uA into VINT through series switches,
 mirrored from IBP and IBN. Every logic input (TRIM, UP2, DN2) enters through an inverter. VMID is
 not used.
@@ -257,8 +266,5 @@ no static current beyond the preset gates' leakage (see the loop filter).
   ss_hot PHOK can therefore stay high while the phase error is still far above the 10 ps of the
   lock definition. A window set by a resistor into Cwin would follow the passive spread (0.72 to
   1.32) instead; it was not tried.
-- The pump's reference still follows the constant-gm core. In operating points at tt with TRIM 17
-  and UP steered to VCTRL at mid supply, the UP current is 43.3 uA at -40 C, 55.3 uA at 25 C and
-  75.0 uA at 125 C (bias block of commit 65d9c5f).
 - A closed-loop deck that holds this PFD needs `.options rshunt=1e9` for its operating point at
   ff_cold (see `doc/notes/pfd-operating-point.md`).
