@@ -1,0 +1,132 @@
+# Crossings of the corner ranges
+
+The three sign-off corners pair the slow devices with heat and the fast devices with cold, and
+each carries its own passive spread. The specification's ranges also allow the points in between,
+which no corner reaches, and `make crossings` (scripts/crossings.py) runs each block's shortest
+bench once at each of them:
+
+| crossing | devices | vdd (V) | temp (C) | rscale, cscale | signoff sim arguments |
+|---|---|---|---|---|---|
+| slow_cold | ss | 0.665 | -40 | 1.2, 1.1 | `--corner ss_hot --at temp=-40` |
+| fast_hot | ff | 0.665 | 125 | 0.8, 0.9 | `--corner ff_cold --at temp=125 --at vdd=0.665` |
+| slow_low_passives | ss | 0.665 | 125 | 0.8, 0.9 | `--corner ss_hot --at rscale=0.8 --at cscale=0.9` |
+| fast_high_passives | ff | 0.735 | -40 | 1.2, 1.1 | `--corner ff_cold --at rscale=1.2 --at cscale=1.1` |
+
+The ring, pfdcp and model benches run at all four. The divider bench runs at the first two only,
+because its cells hold no resistor or capacitor, so its passive crossings would repeat its corner
+runs. For the loop the passive crossings are the model bench's bandwidth and phase margin with the
+passives of the opposite corner. The script gives signoff all five conditions (temp, vdd, wire,
+rscale, cscale) on every call. Otherwise the ring's crossing and wire-2 rows, which carry their
+own `at`, would add runs of their own. It runs at most two simulators at once (the pfdcp and model
+benches count two), reads the bench's own log and parses every `name = value` line. Every figure
+that has a specification row is judged against the limits of signoff/pll.limits.toml (and the
+configuration's own rows), at its worst value where the bench prints one for each ratio or seed.
+A case that crashes, times out, prints a garbled figure or leaves one out is a row marked failed
+with its reason. The table goes to build/crossings/table.md. Its first line names the commits, and
+every row names its run (commit, start time, and the design files that differed from the commit
+in the working tree, because the benches run on the working tree).
+
+## Pump-reference case
+
+The logic trims the pump current (TRIM) and picks the band at a cold start, and keeps both codes
+while the die warms or cools. The case characterises the blocks at -40 C and at 125 C with the
+same devices, supply and passives (benches/characterise.py), cold starts the model at every ratio
+at each end, and computes the locked bandwidth and phase margin of those codes with the other
+end's parameters: the pump current at the kept TRIM, the oscillator gain of the kept band at the
+VCTRL where that band reaches N x 250 MHz, and the loop filter, all from the other end
+(`locked_gains` and `bandwidth_margin` of benches/model.py). It runs at the two passive extremes:
+
+| case | devices | vdd (V) | rscale, cscale |
+|---|---|---|---|
+| pump_reference_slow | ss | 0.665 | 1.2, 1.1 |
+| pump_reference_fast | ff | 0.735 | 0.8, 0.9 |
+
+A ratio whose cold start fails, or whose band cannot reach its frequency at the other end, gives no
+figure and fails the case with its reason, after the other ratios' figures.
+
+## Results
+
+Figures are from the schematic netlists (transistors) for the ring and divider benches, and from
+the real-number loop model with parameters measured on transistors at the same point for the model
+bench and the pump-reference case.
+
+The table as scripts/crossings.py wrote it (build/crossings/table.md), with the runs below it.
+
+| case | block | figure | value | limit | pass/miss | run |
+|---|---|---|---|---|---|---|
+| divider_fast_hot | divider | fmax_ghz (divider_speed) | 9 | >= 6 GHz | pass | r1 |
+| divider_fast_hot | divider | prescaler_fmax_ghz (prescaler_speed) | 12 | >= 6 GHz | pass | r1 |
+| divider_slow_cold | divider | fmax_ghz (divider_speed) | 9 | >= 6 GHz | pass | r2 |
+| divider_slow_cold | divider | prescaler_fmax_ghz (prescaler_speed) | 12 | >= 6 GHz | pass | r2 |
+| pump_reference_fast, trimmed at -40 C, run at 125 C | model | bandwidth_mhz (bandwidth) | 11.71 (worst of 9) | 6 to 20 MHz | pass | r3 |
+| pump_reference_fast, trimmed at -40 C, run at 125 C | model | phase_margin_deg (phase_margin) | 58.96 (worst of 9) | >= 50 deg | pass | r3 |
+| pump_reference_fast, trimmed at 125 C, run at -40 C | model | bandwidth_mhz (bandwidth) | 7.667 (worst of 8) | 6 to 20 MHz | pass | r3 |
+| pump_reference_fast, trimmed at 125 C, run at -40 C | model | phase_margin_deg (phase_margin) | 57.98 (worst of 8) | >= 50 deg | pass | r3 |
+| pump_reference_fast | model |  |  |  | failed: exited 1: pump reference failed: cold start at 125 C: N = 21: the logic never handed the loop over | r3 |
+| pump_reference_slow, trimmed at -40 C, run at 125 C | model | bandwidth_mhz (bandwidth) | 18.45 (worst of 9) | 6 to 20 MHz | pass | r3 |
+| pump_reference_slow, trimmed at -40 C, run at 125 C | model | phase_margin_deg (phase_margin) | 51.73 (worst of 9) | >= 50 deg | pass | r3 |
+| pump_reference_slow, trimmed at 125 C, run at -40 C | model | bandwidth_mhz (bandwidth) | 9.118 (worst of 7) | 6 to 20 MHz | pass | r3 |
+| pump_reference_slow, trimmed at 125 C, run at -40 C | model | phase_margin_deg (phase_margin) | 61.32 (worst of 7) | >= 50 deg | pass | r3 |
+| pump_reference_slow | model |  |  |  | failed: exited 1: pump reference failed: cold start at 125 C: cold start at N = 21: 0 model assertions, 1 from the record; cold start at 125 C: cold start at N = 22: 0 model assertions, 1 from the record | r3 |
+| ring_fast_hot | ring | fmin_ghz (range_low, range_low_fast_hot) | 3.71 | <= 4 GHz | pass | r4 |
+| ring_fast_hot | ring | fmax_ghz (range_high) | 10.23 | >= 6 GHz | pass | r4 |
+| ring_fast_hot | ring | overlap_pct (band_overlap, band_overlap_fast_hot) | 10.03 | >= 2 % | pass | r4 |
+| ring_slow_cold | ring | fmin_ghz (range_low) | 1.68 | <= 4 GHz | pass | r5 |
+| ring_slow_cold | ring | fmax_ghz (range_high, range_high_slow_cold) | 4.173 | >= 6 GHz | miss | r5 |
+| ring_slow_cold | ring | overlap_pct (band_overlap, band_overlap_slow_cold) | 21.36 | >= 2 % | pass | r5 |
+
+- r1: commit 336938f, 2026-12-21 07:10 UTC, with local changes to benches/divider.py, benches/loop.py, benches/ring.py, spice/div23.sp, spice/divider.sp, spice/lpf.sp, spice/outbuf.sp, spice/pll.sp, spice/prescaler.sp
+- r2: commit a69e0bb, 2026-12-21 07:02 UTC, with local changes to spice/lpf.sp
+- r3: commit 8640395, 2026-12-21 08:19 UTC
+- r4: commit c05b313, 2026-12-21 07:39 UTC, with local changes to benches/ring.py, spice/bias.sp, spice/ring.sp, spice/v2i.sp, spice/vcobuf.sp
+- r5: commit a23027c, 2026-12-21 07:14 UTC, with local changes to benches/model.py, benches/ring.py, model/tb_model.sv, spice/lpf.sp
+
+- pump_reference_slow: parameter files characterised in the run of commit 48268b9, 2026-12-21 07:52 UTC
+
+## Ring range at slow and cold
+
+Symptom: at slow and cold the highest band tops out at 4.17 GHz at the top of the control window,
+against at least 6.0 GHz (run of a23027c, ring bench, transistors). A run of the same crossing
+before the junction areas gave 5.42 GHz (doc/notes/ring-crossings.md).
+
+Cause: the ring reference fell from 1.0 to about 0.6 of its tt current at ss, 0.665 V and -40 C,
+and the junction capacitance that every device carries since 908a46b slows every band further.
+
+Fix: the ring reference was made flat over temperature in 65d9c5f (9.14, 9.18 and 9.20 uA at
+-40, 25 and 125 C at tt). The fast and hot row above already ran on an earlier working copy of
+that change and meets its range (fmin 3.71 GHz). The slow and cold run has not been repeated on
+the new reference yet.
+
+## Pump current over temperature with the codes kept
+
+Both pump-reference cases ran on the pump reference of the constant-gm core, before aa4ed75 moved
+IBN and IBP onto the flat ring reference. With the codes of a cold start kept, the pump current
+moves by a factor of 1.5 to 1.75 between -40 C and 125 C. These are model figures with
+parameters measured on transistors: the fast case characterised and ran at 8640395, and the slow
+case ran at 8640395 on parameter files characterised at 48268b9, before the ring's bank change
+of 477ba48.
+
+| case | direction | pump current (uA) | bandwidth (MHz) | phase margin (deg) |
+|---|---|---|---|---|
+| pump_reference_slow | trimmed at -40 C, run at 125 C | 41 to 49 becomes 65 to 71 | 10.39 to 18.45 | 51.73 to 61.90 |
+| pump_reference_slow | trimmed at 125 C, run at -40 C | 48 to 56 becomes 30 to 35 | 9.12 to 10.99 | 61.32 to 62.94 |
+| pump_reference_fast | trimmed at -40 C, run at 125 C | 33 to 34 becomes 58 to 60 | 11.71 to 14.20 | 58.96 to 59.76 |
+| pump_reference_fast | trimmed at 125 C, run at -40 C | 46 to 49 becomes 26 to 28 | 7.67 to 8.08 | 57.99 to 58.46 |
+
+Every figure stays inside 6 to 20 MHz and 50 degrees, but the slow case trimmed cold comes within
+1.6 MHz of the bandwidth's upper limit and 1.7 degrees of the phase margin's. The cases are marked
+failed because some cold starts at 125 C did not finish (next section), so those ratios give no
+figure. They should be repeated on aa4ed75, whose pump reference is meant to be flat.
+
+## Cold starts at 125 C
+
+Symptom: with the parameters of the slow extreme at 125 C (ss, 0.665 V, rscale 1.2, cscale 1.1,
+which is the ss_hot corner), the model's cold start at N = 21 and N = 22 raises LOCK before the
+phase error has settled (one assertion from the record each). With those of the fast extreme at
+125 C (ff, 0.735 V, rscale 0.8, cscale 0.9) the cold start at N = 21 ends in CAL_FAIL after
+3.21 us, in band 5 at TRIM 4 and VCTRL 0.368 V. Every other ratio at either end locks.
+
+Cause: not found yet. The logic and the model gained band steps in lock from the control window
+flags in a69e0bb to 7adb03f, after the last sign-off run.
+
+Fix: none yet.
