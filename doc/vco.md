@@ -15,22 +15,34 @@ from transistor simulation of the schematic.
 | BIAS_EN | in | high enables every current; enters through an inverter |
 | IBN | out | sources 10 uA into the pump's NMOS diode |
 | IBP | out | sinks 10 uA from the pump's PMOS diode |
-| IRING | out | sources about 9.3 uA into the V-to-I's NMOS diode |
+| IRING | out | sources about 9.2 uA into the V-to-I's NMOS diode (tt) |
 | VMID | out | vdd/2 from a 2 x 15 kOhm divider (7.5 kOhm Thevenin, 9 kOhm at ss_hot) with 100 fF |
 
-The pump currents come from a constant-gm loop (21 kOhm in the source of a 4x device), so they
-follow 1/(mu R^2) as the pump wants. The ring must not follow that law, so IRING has its own
-loop. A weak-inversion pair (16 and 128 fins) puts UT ln 8 across a triode device whose gate
-overdrive is set by a saturated diode in a third branch carrying the same current. The branch
-current then goes as mu Cox UT^2, with no resistor and no threshold in it, and holds 9.2 to 9.4 uA
-over the three corners. The history of this loop is in notes/bias-ring-reference.md.
+Every current comes from one resistor-free loop. A weak-inversion pair (16 and 128 fins) puts
+UT ln 8 across a triode device (lvt, 1 fin, 20 nm) whose gate overdrive is set by a saturated
+diode in a third branch carrying the same current. The diode is an rvt device of 3 fins at
+26 nm. Its threshold moves with temperature differently from the triode device's, and at that
+size the difference cancels the slope of UT ln 8, so the currents are flat over temperature
+(IRING 9.14, 9.18 and 9.20 uA at -40, 25 and 125 C at tt). They follow the process instead, 0.77
+of tt at ss and 1.27 at ff, and no resistor enters them. The pump currents used to come from a
+constant-gm loop, which went as 1/(mu R^2) and rose by half from -40 to 125 C while the ring's
+gain stayed put, so a loop trimmed cold ran fast and short of phase margin when hot. They are now
+mirrored from the same core as IRING (IBN through its own PMOS diode, IBP from the output stage's
+NMOS diode), 10.4 and 10.0 uA at tt. The history of the loop is in notes/bias-ring-reference.md.
+Operating points of the bias with those loads (transistors, commit aa4ed75):
+
+| current (uA) into a 2-fin 100 nm diode, tt | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| IBN | 10.44 | 10.44 | 10.36 |
+| IBP | 10.12 | 10.01 | 9.72 |
+| IRING (into the V-to-I) | 9.14 | 9.18 | 9.20 |
 
 IRING passes a 13 MOhm, 0.25 pF filter (49 kHz at tt) that keeps the reference's noise out of the
 ring. A transmission gate shorts the resistor after BIAS_EN rises, for about 70 ns at tt (50 ns
 at ff_cold, 90 ns at ss_hot); the time comes from a 500 kOhm, 200 fF delay inside the block. IRING settles within 1% 20 ns after
 the enable at tt. BIAS_EN low pulls every gate line to its rail, so all currents stop, VMID
-included. Both loops have a start-up device that pulls the PMOS gate line down until the NMOS
-side conducts.
+included. A start-up device pulls the PMOS gate line down until the NMOS side conducts. The pump
+currents do not pass the filter and are within 1% 10 ns after the enable.
 
 ## V-to-I
 
@@ -62,14 +74,16 @@ VSP in about 0.35 ns, and the ring frequency has settled 0.6 ns after the step.
 | PMOS starving | 64 fins, 40 nm | sixteen times the VSP diode, twice minimum length |
 | inverter | 64 and 48 fins, 20 nm | strong enough that the starving devices set the current at ss_hot |
 | NMOS starving | 48 fins, 40 nm | sixteen times the VSN diode |
-| fixed load | 12 fF | sets the top band |
-| bank | 1.8, 3.6, 7.2, 14.4 fF | each through an NMOS switch of 3, 6, 12, 24 fins to VSS |
+| fixed load | 4 fF | sets the top band, with the devices' own junctions |
+| bank | 2.7, 5.4, 10.8, 21.6 fF | each through an NMOS switch of 3, 6, 12, 24 fins to VSS |
 
-A bank is switched in while its band bit is low, so band 0 has all 27 fF in and runs slowest.
-The two inner nodes carry a dummy of the buffer's input inverter and 0.35 fF of extra wire, so
-every node sees the same load as OUT with its 0.5 fF wire between blocks. The ratio of the
-inverter devices to the starving devices was the fix for the ss_hot range
-(notes/ring-range-ss-hot.md).
+A bank is switched in while its band bit is low, so band 0 has all 40.5 fF in and runs slowest.
+The two inner nodes carry a copy of the buffer (its 3 and 2 fin input inverter, then one 12 and
+9 fin inverter standing for its three branches) and 0.35 fF of extra wire, so every node sees the
+same load as OUT with its 0.5 fF wire between blocks. The ratio of the inverter devices to the
+starving devices was the fix for the ss_hot range (notes/ring-range-ss-hot.md). The junctions of
+these wide devices weigh as much as the fixed load did, which is why the fixed load went from 12
+to 4 fF and the bank grew by half (notes/ring-junctions.md).
 
 ## Buffer
 
@@ -93,14 +107,24 @@ edges. One ngspice run takes every band, even bands first and then odd, after a 
 for the bias (doc/notes/ring-bench-runtime.md has the run times before and after). Then for every
 band VCTRL steps through 0, 0.15, 0.25, vdd/2, 0.45, vdd - 0.15 and vdd (up in one band,
 down in the next), through 1 kOhm and 50 fF with 100 ps ramps. After 0.65 ns of settling the
-frequency is fitted to the CLKOUT rising edges over four periods of the band. The runs start from
-zero supplies (`uic`); notes/ring-bench-numerics.md explains why, and the fall-back to smaller
-steps.
+frequency is fitted to the CLKOUT rising edges over five periods of the band at tt, which leaves
+at least three periods at ss_hot and the slow and cold crossing (about 0.72 of tt). The runs
+start from zero supplies (`uic`); notes/ring-bench-numerics.md explains why, and the fall-back
+to smaller steps.
+
+Two cheap runs follow the main one. An operating point of the bias, with the V-to-I as IRING's
+load, at -40, 25 and 125 C and the corner's process and supply gives IRING over temperature.
+Then band 8 at VCTRL = vdd/2 runs twice for 40 ns with every supply 10 mV below and then 10 mV
+above vdd, and the difference of the two frequencies over 36 to 40 ns gives the supply pushing.
+Separate runs are needed because the reference's filter holds IRING for microseconds after a
+supply step. Both runs settle alike, so the bias need not have settled fully. Together they add
+50 to 75 seconds to the bench.
 
 The bench prints the specification's figures (fmin_ghz, fmax_ghz, overlap_pct), the reach margin
 of the architecture's rule (each band must reach half its largest step to a neighbour plus 0.8% above and
-below its mid-control frequency), and per band the mid-control frequency and both reaches. The
-curves go to ring_curves.csv in the run folder (band, vctrl_v, vsp_v, vsn_v, f_ghz and
+below its mid-control frequency), per band the mid-control frequency and both reaches,
+iring_m40_ua, iring_25_ua and iring_125_ua, and pushing_ghz_per_v with its band and frequency.
+The curves go to ring_curves.csv in the run folder (band, vctrl_v, vsp_v, vsn_v, f_ghz and
 vco_supply_ua, the supply current of bias, V-to-I, ring and buffer together).
 
 ```
@@ -109,57 +133,88 @@ python3 benches/ring.py --corner ss_hot --wire 2 --out build/ring/ss_hot_wire2
 
 ## Results
 
-Ring bench, transistors (schematic), 3 ps maximum step, trap, none of the runs needed the
-fall-back. Wall time is for two ngspice runs side by side on a shared machine, as the bench ran
-before it became one run; the one-run bench reads the same to 0.02 points of overlap.
+Ring bench of commit 477ba48, transistors (schematic), 3 ps maximum step, trap, none of the runs
+needed the fall-back, one bench at a time beside other simulations. The crossings ran under
+`signoff sim` with every other setting pinned to the process corner's, the slow and cold one at
+commit 477ba48 and the fast and hot one at commit aa4ed75, which changed only the pump currents.
 
-| corner | wire | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | wall (s) |
-|---|---|---|---|---|---|---|
-| tt | 1 | 3.183 | 8.341 | 14.89 | 4.99 | 279 |
-| ss_hot | 1 | 2.635 | 6.477 | 4.14 | 0.52 | 336 |
-| ff_cold | 1 | 3.383 | 9.826 | 33.54 | 11.68 | 371 |
-| tt | 2 | 3.149 | 7.975 | 15.01 | 5.04 | 315 |
-| ss_hot | 2 | 2.608 | 6.197 | 4.06 | 0.47 | 305 |
-| ff_cold | 2 | 3.347 | 9.402 | 33.77 | 11.79 | 338 |
+| point | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | IRING at -40, 25, 125 C (uA) | pushing (GHz/V) | wall (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.670 | 8.985 | 10.07 | 2.95 | 9.14, 9.18, 9.20 | 6.23 | 694 |
+| ss_hot | 1.908 | 6.618 | 6.92 | 1.66 | 7.05, 7.07, 7.04 | 5.17 | 720 |
+| ff_cold | 3.655 | 11.93 | 14.90 | 4.70 | 11.69, 11.69, 11.70 | 6.76 | 829 |
+| slow and cold (ss, 0.665 V, -40 C) | 1.878 | 6.764 | 6.95 | 1.64 | 7.05, 7.07, 7.04 | 6.10 | 712 |
+| fast and hot (ff, 0.665 V, 125 C) | 3.444 | 10.21 | 9.46 | 2.66 | 10.74, 10.75, 10.72 | 7.66 | 637 |
 
 The limits are fmin 4.0 GHz or less, fmax 6.0 GHz or more and overlap 2% or more, and the reach
-margin must not be negative. Every row holds at both wire loads. The tightest figures are the
-ss_hot reach margin (about half a percent) and fmax at ss_hot with doubled wire loads (3% over
-6.0 GHz). The wall time is over the 4 minutes aimed at.
+margin must not be negative. Every row holds with 8.6% or more to spare on fmin and 10% on fmax.
+The wall time includes about a minute for the IRING and pushing runs. Band 15 at VCTRL = vdd
+reaches 12.29 GHz at ff_cold, and at ff_cold the band nearest 6.0 GHz at mid control (band 6)
+reaches 6.97 GHz with VCTRL at the pump's rail (commit 65d9c5f, whose bank was an eighth smaller).
 
-Block power at tt, mid control, band 8 (5.10 GHz), from each block's own supply in the same run:
+Block power at tt, mid control, band 9 (5.06 GHz), from each block's own supply in the same run
+(before the pump currents moved to the ring reference, which takes the constant-gm core's few
+microwatts off the bias):
 
 | block | power (uW) | budget (uW) |
 |---|---|---|
-| bias (with the currents it delivers) | 63.7 | 60 |
-| V-to-I | 61.2 | 200 |
-| ring | 266.0 | 1500 |
-| buffer | 12.6 | 200 |
-| divider, prescaler and output buffer as loads | 91.2 | |
+| bias (with the currents it delivers) | 56.0 | 60 |
+| V-to-I | 60.2 | 200 |
+| ring | 293.7 | 1500 |
+| buffer | 16.3 | 200 |
+| divider, prescaler and output buffer as loads | 108.3 | |
 
-Gain of the window (0.15 V to vdd - 0.15 V) at the band nearest 5 GHz: 2.65 GHz/V at tt (3.0 GHz/V
-at mid control), 1.2 to 1.5 GHz/V at ss_hot and 4.0 to 4.7 GHz/V at ff_cold. The spread comes
-from the degeneration resistors (the V-to-I gain goes as 1/R) and from the ring, which is less
-starved at ss_hot. The pump trim must cover it.
+Gain of the window (0.15 V to vdd - 0.15 V) at the band nearest 5 GHz: 2.62 GHz/V at tt (2.97 GHz/V
+at mid control), 2.35 GHz/V at ss_hot and 2.86 GHz/V at ff_cold. The flat reference narrowed the
+spread (it was 1.2 to 1.5 GHz/V at ss_hot and 4.0 to 4.7 GHz/V at ff_cold), because the ring's
+current no longer rises with temperature at ss_hot and falls at ff_cold.
 
 | block | devices |
 |---|---|
-| bias | 44 |
+| bias | 36 |
 | V-to-I | 11 |
-| ring | 36 (12 at the top level, 8 in each stage) |
+| ring | 40 (16 at the top level, 8 in each stage) |
 | buffer | 8 |
 
+## Supply pushing
+
+At a fixed VCTRL the ring runs faster with a higher supply: 6.23 GHz/V at tt for band 8 at mid
+control (4.74 GHz), 2.4 times the window gain. Moving one block's supply at a time in the bench's
+pushing deck (scratch runs, tt) shows where it comes from:
+
+| supply moved | before (commit fd85281) | flat reference, old ring | commit aa4ed75 |
+|---|---|---|---|
+| bias | +4.19 | +2.86 | +3.31 |
+| V-to-I | -11.09 | -11.18 | -12.92 |
+| ring | +13.76 | +13.67 | +15.85 |
+| buffer | | -0.01 | -0.02 |
+| all together | +6.85 | +5.35 | +6.23 |
+
+The ring itself is the source. Its starving currents do not move with the supply (VSP follows
+VDD through its PMOS diode and VSN is tied to ground), but the stages are only lightly starved
+and their inverters get faster with more headroom. The V-to-I takes most of it back, because
+the resistor of its lower branch returns to VDD, so a higher supply takes more current away at a
+fixed VCTRL. The reference adds what its mirrors pass on, 0.85% of IRING for 1% of supply. The
+flat reference cut that share by a third, and it was the one cheap step. Longer mirrors in the
+reference did not help (notes/bias-ring-reference.md), and starving the ring harder would cost
+the range at ss_hot. With less fixed load the ring's own term grew faster than the V-to-I's, and
+band 8 moved from 4.36 to 4.74 GHz, so the total is back near its old value. The 9.2 GHz/V of notes/ring-drift.md is band 9 over
+5% of supply either way, on the ring before junctions.
+
 The planted fault tests/faults/ring_band_bits_reversed.patch wires BAND3 where BAND0 belongs and
-so on. Applied to a copy of the repository it gave overlap_pct = -22.9 at tt (fmin and fmax
-unchanged), so the band overlap row fails.
+so on. Applied to a copy of commit 477ba48 it gave overlap_pct = -197.3 at tt (fmin and fmax
+unchanged, band 12 measured again with longer windows, 932 s), so the band overlap row fails.
 
 ## Known limits
 
-- The ring reference is not flat over temperature (0.77 to 1.33 of its 25 C value from -40 to
-  125 C at tt). It cancels against process at the three sign-off corners, but the crossings miss
-  the range (slow and cold 5.42 GHz top, fast and hot 4.79 GHz bottom), and a band drifts by
-  about 0.14% per degree after calibration. See notes/ring-crossings.md and notes/ring-drift.md.
-- The bias takes about 64 uW at tt against the architecture's 60 uW.
-- The bench's windows hold three periods down to 0.8 of the tt frequency at 0 V control. Slower
-  points (band 0 at 0 V at slow and cold) stop the bench on a window with too few edges.
-- The bench takes 4.6 to 6.2 minutes a corner on two cores, over the 4 minutes aimed at.
+- The reference is flat over temperature but follows the process, so the ring runs at about
+  0.74 of tt at ss_hot and 1.37 at ff_cold. The tt span (3.37 from band 0 at 0.15 V to band 15
+  at vdd - 0.15 V) covers that with 8% to 10% to spare at each end. An extracted layout will run
+  slower than the schematic, and nothing here allows for it.
+- Supply pushing is 5.2 to 7.7 GHz/V at band 8 over the corners and crossings, 2.4 times the window gain
+  at tt. The loop corrects it, but a kept band drifts with the supply (notes/ring-drift.md).
+- The binary bank makes the top band's step the largest (8.6% from band 14 to band 15 at ss_hot),
+  and the reach margin at ss_hot is 1.7%.
+- The bench takes 11.5 to 14 minutes a corner on one core. Its windows hold three periods down
+  to 0.6 of the tt frequency at 0 V control, and a slower band is measured again with longer
+  windows.

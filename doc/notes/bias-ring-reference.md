@@ -2,8 +2,11 @@
 
 The ring reference is a resistor-free loop. A beta-multiplier pair in weak inversion
 (16 and 128 fins) puts about UT ln 8 across a triode device, whose gate overdrive comes from a
-saturated diode in a third branch carrying the same current. The current then goes as
-mu Cox UT^2 and does not depend on the threshold voltage. Three attempts were needed.
+saturated diode in a third branch carrying the same current. With matched devices the current
+would go as mu Cox UT^2 and not depend on the threshold voltage. In practice the diode's flavour
+and length set its temperature slope, and the diode is now an rvt device of 3 fins at 26 nm,
+which makes the current flat over temperature (item 4). The pump currents come from the same
+loop since item 5.
 
 1. Symptom: first sizing (triode device 1 fin at 60 nm, diode 1 fin at 60 nm) gave 0.014 uA per
    branch at tt and 0.073 uA at ss_hot, a 5x spread (bias bench, transistors, operating point).
@@ -22,15 +25,71 @@ mu Cox UT^2 and does not depend on the threshold voltage. Three attempts were ne
    to 0.25 pF with 13 MOhm (3.3 us, 49 kHz at tt, 69 kHz at ff_cold), and the filtered diode runs
    at 9 uA. IRING is now within 1% 20 ns after the enable at tt (bias bench, 20 ps step) and within
    0.1% 35 ns after it at ss_hot (5 ps step), inside the short.
+4. Symptom: IRING moved 0.77 to 1.33 times its 25 C value from -40 to 125 C at tt (7.24, 9.36
+   and 12.46 uA), so the ring crossings missed the range (notes/ring-crossings.md) and a fixed
+   band drifted by about 0.14% a degree (notes/ring-drift.md). Cause: the triode device (lvt,
+   20 nm) and its diode (lvt, 60 nm) have different thresholds, and with this loop the current
+   rose about in proportion to UT ln 8. Fix: we swept the diode alone, with the bias, a 4-fin
+   40 nm diode as IRING's load and the other devices as drawn (operating points at tt, 0.70 V,
+   8-fin output device). IRING at -40, 25 and 125 C:
 
-Operating point at the corners (bias bench, transistors, loads: a 2-fin diode on IBN and IBP and
-a 4-fin 40 nm diode on IRING):
+   | diode NRD | IRING (uA) | note |
+   |---|---|---|
+   | lvt, 1 fin, 60 nm (as it was) | 7.24, 9.36, 12.46 | |
+   | lvt, 1 fin, 80 nm | 9.12, 11.42, 14.48 | |
+   | lvt, 1 fin, 20 nm | 4.37, 3.80, 3.60 | held up by the start-up device |
+   | lvt, 1 fin, 26 nm | 3.65, 3.21, 3.80 | held up by the start-up device |
+   | lvt, 2 fins, 20 to 48 nm | falls 19 to 22% | held up by the start-up device |
+   | rvt, 1 fin, 20 nm | 9.62, 10.81, 12.58 | |
+   | rvt, 2 fins, 20 nm | 6.73, 6.99, 7.38 | |
+   | rvt, 3 fins, 20 nm | 5.30, 5.04, 4.60 | |
+   | rvt, 3 fins, 24 nm | 5.88, 5.83, 5.71 | |
+   | rvt, 3 fins, 28 nm | 6.33, 6.44, 6.58 | |
+   | rvt, 3 fins, 26 nm (taken) | 6.11, 6.15, 6.17 | |
+   | rvt, 2 fins at 20 nm beside 1 fin at 60 nm | 6.08, 6.11, 6.11 | |
 
-| corner | IBN (uA) | IBP (uA) | IRING (uA) | VMID (V) | power (uW) |
-|---|---|---|---|---|---|
-| tt | 10.34 | 10.10 | 9.36 | 0.3498 | 70.0 |
-| ss_hot | 10.07 | 9.27 | 9.28 | 0.3311 | 58.6 |
-| ff_cold | 10.61 | 10.56 | 9.19 | 0.3681 | 87.9 |
+   A short lvt diode looked like a sign change of the slope, but the loop has no operating point
+   of its own there. The start-up device stayed half on (its gate RST at 0.16 to 0.26 V instead
+   of 0.02 V), and with it removed the loop fell to 0.01 to 0.3 uA. Every rvt point above has RST
+   below 0.06 V. We took the single rvt diode of 3 fins at 26 nm, and the output device went from
+   8 to 12 fins to bring IRING back to about 9.2 uA. The core branch current fell from 4.6 to
+   2.9 uA, so the bias block takes 56.5 uW at tt in the ring bench (63.0 uW before).
 
-The power includes the currents delivered on IBN, IBP and IRING. It is over the architecture's 60 uW at
-tt because the 30 kOhm VMID divider alone takes 16 uW and the faster filtered diode 6 uW.
+   IRING from the ring bench's own operating points (at the corner's process and supply,
+   commit 65d9c5f):
+
+   | point | -40 C | 25 C | 125 C |
+   |---|---|---|---|
+   | tt, 0.70 V | 9.14 | 9.18 | 9.20 |
+   | ss, 0.665 V (ss_hot) | 7.05 | 7.07 | 7.04 |
+   | ff, 0.735 V (ff_cold) | 11.69 | 11.69 | 11.70 |
+   | ff, 0.665 V (fast and hot crossing) | 10.74 | 10.75 | 10.72 |
+
+   The current now follows the process alone (about mu Cox W/L of the kit's corners), 0.77 of tt
+   at ss and 1.27 at ff. It also moves 0.85% for 1% of supply (0.68 to 0.72 V at tt). The core
+   gives 0.46% of that and the three mirrors to IRING the rest. Longer mirrors (200 nm) and a
+   longer pair (30 and 40 nm) did not change it.
+5. Symptom: the pump currents came from the constant-gm core and rose from 8.34 to 13.04 uA
+   (IBN) from -40 to 125 C at tt, while the ring's gain with the flat IRING barely moves, so a
+   loop trimmed cold would run fast and short of phase margin when hot. Fix: IBN and IBP are
+   mirrored from the ring reference and the constant-gm core is gone. IBP takes the output
+   stage's NMOS diode (28 fins against its 8). IBN first took the filtered diode's gate, but
+   that line carries the filter capacitor while the short is on and IBN reached only 89% of its
+   value 18 ns after the enable at tt. It now has its own PMOS diode of 4 fins fed by an 8-fin
+   copy of the output stage, and settles within 10 ns. Operating points into 2-fin 100 nm diodes
+   (commit aa4ed75):
+
+   | point | IBN at -40, 25, 125 C (uA) | IBP at -40, 25, 125 C (uA) |
+   |---|---|---|
+   | tt, 0.70 V, constant-gm core (before) | 8.34, 10.34, 13.04 | 8.19, 10.10, 12.42 |
+   | tt, 0.70 V | 10.44, 10.44, 10.36 | 10.12, 10.01, 9.72 |
+   | ss, 0.665 V | 8.02, 7.99, 7.87 | 7.80, 7.69, 7.39 |
+   | ff, 0.735 V | 13.40, 13.34, 13.25 | 12.94, 12.77, 12.43 |
+   | ff, 0.665 V | 12.27, 12.20, 12.04 | 11.93, 11.75, 11.35 |
+
+   At tt and 25 C they are within 1% of the old values. At ss_hot they are 22% lower than the
+   constant-gm core gave and at ff_cold 26% higher, where its resistor had cancelled the process.
+
+The bias block took 56.0 uW at tt in the ring bench of commit 477ba48 (63.0 uW before the fourth
+attempt), with the currents it delivers and the constant-gm core still in place. The 30 kOhm VMID
+divider alone takes 16 uW.

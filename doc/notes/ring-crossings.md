@@ -1,5 +1,36 @@
 # Ring at the crossings: slow and cold, fast and hot
 
+## With the flat ring reference
+
+The ring reference is now flat over temperature (notes/bias-ring-reference.md), and the ring was
+resized for its junction capacitance (notes/ring-junctions.md). Both crossings meet their rows.
+Ring bench under `signoff sim` at each crossing, every other setting pinned to the process
+corner's (transistors, schematic, wire 1):
+
+| crossing | commit | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct |
+|---|---|---|---|---|---|
+| slow and cold (ss, 0.665 V, -40 C, 1.2, 1.1) | 477ba48 | 1.878 | 6.764 | 6.95 | 1.64 |
+| fast and hot (ff, 0.665 V, 125 C, 0.8, 0.9) | aa4ed75 | 3.444 | 10.21 | 9.46 | 2.66 |
+
+Commit aa4ed75 changed only the pump currents, so IRING and the ring are the same in both.
+The two crossings took 712 and 637 s, and no band needed the longer windows.
+
+IRING at the crossing's own process and supply, from the same runs (operating points):
+
+| crossing | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| slow and cold (ss, 0.665 V) | 7.05 | 7.07 | 7.04 |
+| fast and hot (ff, 0.665 V) | 10.74 | 10.75 | 10.72 |
+
+Against tt (ring bench of commit 477ba48) the ring now runs at 0.75 at the slow and cold crossing
+(band 15 at vdd - 0.15 V) and 1.29 at the fast and hot one (band 0 at 0.15 V). The extremes are
+at the sign-off corners themselves, 0.74 at ss_hot and 1.37 at ff_cold, where IRING is 1.27 times
+its tt value. So k_slow is 0.74 and k_fast 1.37, a spread of 1.86. The tt span from band 0 at
+0.15 V to band 15 at vdd - 0.15 V is 3.37, which covers 1.5 times that spread with about 20% to
+spare.
+
+## Before: the first reference
+
 The ring bench was run once at the two crossings of process and temperature, both at the low
 supply, with the passives at the values of the process corner they came with (transistors,
 schematic, 3 ps step, wire 1, the bench's own functions called by a scratch script that builds
@@ -38,5 +69,5 @@ and 1.15 over temperature at tt, and 0.64 and 1.28 at the two crossings. That al
 close the gap, and it gives up the cancellation at the sign-off corners, so the tt span would
 have to widen to about 3.4 (for example 2.6 to 8.8 GHz) to cover the spread.
 
-Status: listed, not mended. The three sign-off corners meet every ring row at wire 1 and 2; the
-crossings do not.
+That first reference was listed as a miss until the flat reference and the wider tt span above
+replaced it. The span came out at 3.37 (2.67 to 8.99 GHz), close to that estimate.

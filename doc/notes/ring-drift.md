@@ -1,5 +1,25 @@
 # Drift of one band over temperature and supply
 
+## With the flat reference
+
+After the ring reference was made flat (notes/bias-ring-reference.md) and the ring resized
+(notes/ring-junctions.md), the same study at commit aa4ed75 (`benches/ring_drift.py --band 9`,
+tt model, transistors, schematic, 3 ps step) reads:
+
+| temperature (C) | 0.665 V | 0.700 V | 0.735 V |
+|---|---|---|---|
+| -40 | 4.757 GHz (-6.21%) | 5.080 GHz (+0.16%) | 5.373 GHz (+5.94%) |
+| 25 | 4.767 GHz (-6.01%) | 5.072 GHz (0) | 5.345 GHz (+5.39%) |
+| 125 | 4.817 GHz (-5.03%) | 5.089 GHz (+0.34%) | 5.335 GHz (+5.18%) |
+
+Temperature alone now moves the band by less than 0.4%, and the supply sets the whole drift,
+-6.2% to +5.9% over 5% either way (8.3 GHz/V at 25 C over the full step, against 6.2 GHz/V that
+the ring bench measures for band 8 over 10 mV either way). The reach rule's 0.8% still covers
+none of it, so the loop keeps needing the window detector's band step for a supply move of a few
+percent, but no longer for temperature.
+
+## Before: the first reference
+
 We held band 9 at VCTRL = vdd/2 on the tt model and moved the temperature and the supply, with the
 ring bench's chain (bias enabled through 1 kOhm, V-to-I, ring, buffer, output buffer into 20 fF,
 the divider and prescaler inputs as 1 fF), measured at CLKOUT 53 to 58 ns after the enable
