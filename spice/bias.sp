@@ -39,25 +39,26 @@ NIBN IBN PB VDD VDD pmos_lvt nfin=14 l=100n asej=1.285e-14 adej=1.285e-14 psej=1
 NIBP IBP NQ VSS VSS nmos_lvt nfin=28 l=100n asej=2.57e-14 adej=2.57e-14 psej=3.416e-06 pdej=3.416e-06 ; 3.5x the core, 10.0 uA
 
 * ring reference filter, shorted for about 100 ns after enable
-RD EN DL {500k*rscale}
-CD DL VSS {200f*cscale}
+RD EN DL {500k*rscale} ; about 100 ns with CD
+CD DL VSS {200f*cscale} ; about 100 ns with RD
 NDP1 SH DL VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; squares the RC delay up
 NDN1 SH DL VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; squares the RC delay up
 NDP2 SHB SH VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; SHB for the short's PMOS
 NDN2 SHB SH VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; SHB for the short's PMOS
-RF PQ PF {13meg*rscale}
-CF PF VDD {0.25p*cscale}
+RF PQ PF {13meg*rscale} ; 49 kHz with CF
+CF PF VDD {0.25p*cscale} ; 49 kHz with RF, to VDD like the diode
 NFN PQ SH PF VSS nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; short across RF, a few kOhm
 NFP PQ SHB PF VDD pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; short across RF, a few kOhm
 NIR IRING PF VDD VDD pmos_lvt nfin=12 l=100n asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06 ; 1.5x the filtered diode, about 9.3 uA
 
 * mid-supply divider
 NMP MT ENB VDD VDD pmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; switch, small next to 15 kOhm
-RM1 MT VMID {15k*rscale}
-RM2 VMID MB {15k*rscale}
-CM VMID VSS {100f*cscale}
+RM1 MT VMID {15k*rscale} ; 7.5 kOhm Thevenin for 16 uW
+RM2 VMID MB {15k*rscale} ; 7.5 kOhm Thevenin for 16 uW
+CM VMID VSS {100f*cscale} ; holds VMID against kickback
 NMN MB EN VSS VSS nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07 ; switch, small next to 15 kOhm
 
+* wire estimate, 0.15 fF a node
 C1 ENB VSS {0.15f*wire}
 C2 EN VSS {0.15f*wire}
 C3 GA VSS {0.15f*wire}

@@ -25,9 +25,10 @@ NDP1B E1 D1 VDD VDD pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=1.
 NDN1B E1 D1 VSS VSS nmos_lvt nfin=9 l=20n asej=8.262e-15 adej=8.262e-15 psej=1.098e-06 pdej=1.098e-06 ; the buffer's three branches as one
 NDP2B E2 D2 VDD VDD pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06 ; the buffer's three branches as one
 NDN2B E2 D2 VSS VSS nmos_lvt nfin=9 l=20n asej=8.262e-15 adej=8.262e-15 psej=1.098e-06 pdej=1.098e-06 ; the buffer's three branches as one
-CX1 N1 VSS {0.35f*wire}
-CX2 N2 VSS {0.35f*wire}
+CX1 N1 VSS {0.35f*wire} ; OUT's wire between blocks, less C1
+CX2 N2 VSS {0.35f*wire} ; OUT's wire between blocks, less C2
 
+* wire estimate, 0.15 fF a node
 C1 N1 VSS {0.15f*wire}
 C2 N2 VSS {0.15f*wire}
 C3 BANDB0 VSS {0.15f*wire}
@@ -49,16 +50,17 @@ NN OUT IN VN VSS nmos_lvt nfin=48 l=20n asej=4.406e-14 adej=4.406e-14 psej=5.856
 NNS VN VSN VSS VSS nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06 ; 16x the VSN diode, twice minimum length
 
 * fixed load and band bank
-CF OUT VSS {4f*cscale}
-CB0 OUT B0 {2.7f*cscale}
-CB1 OUT B1 {5.4f*cscale}
-CB2 OUT B2 {10.8f*cscale}
-CB3 OUT B3 {21.6f*cscale}
+CF OUT VSS {4f*cscale} ; sets band 15, about 9 GHz at tt
+CB0 OUT B0 {2.7f*cscale} ; LSB, sets the top band's step
+CB1 OUT B1 {5.4f*cscale} ; 2x LSB
+CB2 OUT B2 {10.8f*cscale} ; 4x LSB
+CB3 OUT B3 {21.6f*cscale} ; 8x LSB, sets band 0 with the others
 NS0 B0 S0 VSS VSS nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; on-resistance scaled to its bank
 NS1 B1 S1 VSS VSS nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07 ; on-resistance scaled to its bank
 NS2 B2 S2 VSS VSS nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06 ; on-resistance scaled to its bank
 NS3 B3 S3 VSS VSS nmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=2.928e-06 pdej=2.928e-06 ; on-resistance scaled to its bank
 
+* wire estimate, 0.15 fF a node
 C1 VP VSS {0.15f*wire}
 C2 VN VSS {0.15f*wire}
 C3 B0 VSS {0.15f*wire}

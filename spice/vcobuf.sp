@@ -17,5 +17,6 @@ NBN OUTB A VSS VSS nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66
 NCP OUTC A VDD VDD pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; drives the output buffer
 NCN OUTC A VSS VSS nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; drives the output buffer
 
+* wire estimate, 0.15 fF a node
 C1 A VSS {0.15f*wire}
 .ends vcobuf
