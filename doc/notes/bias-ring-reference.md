@@ -50,8 +50,8 @@ loop since item 5.
 
    A short lvt diode looked like a sign change of the slope, but the loop has no operating point
    of its own there. The start-up device stayed half on (its gate RST at 0.16 to 0.26 V instead
-   of 0.02 V), and with it removed the loop fell to 0.01 to 0.3 uA. Every rvt point above has RST
-   below 0.06 V. We took the single rvt diode of 3 fins at 26 nm, and the output device went from
+   of 0.02 V), and with it removed the loop fell to 0.01 to 0.3 uA. The rvt points we checked (1 fin at
+   20 and 60 nm, 2 and 3 fins at 20 nm, and 3 fins at 26 nm) have RST below 0.06 V. We took the single rvt diode of 3 fins at 26 nm, and the output device went from
    8 to 12 fins to bring IRING back to about 9.2 uA. The core branch current fell from 4.6 to
    2.9 uA, so the bias block takes 56.5 uW at tt in the ring bench (63.0 uW before).
 

@@ -11,10 +11,10 @@ bench at commit fd85281 lost the top of its range. ss_hot topped out at 4.92 GHz
 | ff_cold | 3.156 | 7.799 | 31.83 | 10.98 | 3.38, 9.83, 33.5 |
 
 Cause: the ring devices are wide (64 and 48 fins for the inverter, 3 to 24 fins for the bank
-switches), and their drains now add about 0.06 fF a fin to every ring node, besides the off
-switches' junctions in series with their banks. Band 15, whose node had only its 12 fF fixed
-load, slowed the most (0.77 of its old frequency at tt, against 0.92 for band 0). The review
-estimate of about 5.5 GHz at ss_hot was optimistic.
+switches), and their drains now add junction capacitance to every ring node in proportion to
+their fins, besides the off switches' junctions in series with their banks. Band 15, whose node had only its 12 fF fixed
+load, slowed the most (0.77 of its old frequency at tt, against 0.92 for band 0). The per-fin
+estimate of about 5.5 GHz at ss_hot on the pending list was optimistic.
 
 The flat ring reference (notes/bias-ring-reference.md) makes it harder. The old reference ran
 1.33 times its 25 C value at 125 C, which made up for slow silicon at ss_hot. The flat one follows
