@@ -149,8 +149,9 @@ commit 477ba48 and the fast and hot one at commit aa4ed75, which changed only th
 The limits are fmin 4.0 GHz or less, fmax 6.0 GHz or more and overlap 2% or more, and the reach
 margin must not be negative. Every row holds with 8.6% or more to spare on fmin and 10% on fmax.
 The wall time includes about a minute for the IRING and pushing runs. Band 15 at VCTRL = vdd
-reaches 12.29 GHz at ff_cold, and at ff_cold the band nearest 6.0 GHz at mid control (band 6)
-reaches 6.97 GHz with VCTRL at the pump's rail (commit 65d9c5f, whose bank was an eighth smaller).
+reaches 12.26 GHz at ff_cold. There the band nearest 6.0 GHz at mid control (band 7) reaches
+6.97 GHz with VCTRL at the pump's rail, and the highest band whose window holds 6.0 GHz (band 9)
+reaches 7.95 GHz.
 
 Block power at tt, mid control, band 9 (5.06 GHz), from each block's own supply in the same run
 (before the pump currents moved to the ring reference, which takes the constant-gm core's few

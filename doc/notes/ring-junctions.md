@@ -68,7 +68,8 @@ Attempt 4 (commit 65d9c5f) read 2.891, 9.006, 10.69 and 3.24 at tt, 2.070, 6.628
 at ss_hot, 3.947, 11.95, 15.56 and 4.98 at ff_cold, and at the crossings 2.041, 6.777, 7.79 and
 2.03 (slow and cold) and 3.710, 10.23, 10.03 and 2.92 (fast and hot).
 
-The top band now runs faster than before at ff_cold (12.29 GHz at VCTRL = vdd against 8.14),
+The top band now runs faster than before at ff_cold (12.26 GHz at VCTRL = vdd against 8.14),
 which the prescaler must follow. The band that holds 6.0 GHz nearest mid control at ff_cold
-reaches 6.97 GHz with VCTRL at vdd, close to the 7.2 GHz that the plan allows at the pump's rail
-(commit 65d9c5f). The divider divides to 9 GHz and more at every corner.
+(band 7) reaches 6.97 GHz with VCTRL at vdd, close to the 7.2 GHz that the plan allows at the
+pump's rail, and the highest band whose window holds 6.0 GHz (band 9) reaches 7.95 GHz. The
+divider divides to 9 GHz and more at every corner.
