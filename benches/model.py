@@ -24,9 +24,10 @@ MONITOR_RATIOS = (16, 20, 24)
 RELOCK_STEP = 2e-9
 LOCK_CYCLES = 16
 WORKERS = 2
-# Drift of one band from 25 C and 0.70 V to -40 C and 0.665 V, and to 125 C and 0.735 V (the
-# ring drift study's table, band 9 on transistors at tt), each ramped over DRIFT_US at N = 20
-DRIFTS_PCT = (-20.1, 20.5)
+# Largest drift of one band from 25 C and 0.70 V over -40 to 125 C and 5 % of supply (the ring
+# drift study at commit aa4ed75, band 9 on transistors at tt: -40 C at 0.665 V and at 0.735 V),
+# each ramped over DRIFT_US at N = 20
+DRIFTS_PCT = (-6.21, 5.94)
 DRIFT_US = 40
 DRIFT_RATIO = 20
 WINDOW_EDGE_V = 0.15
