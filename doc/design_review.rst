@@ -274,7 +274,10 @@ now. "Not covered yet" names the part of the project that will cover it.
      - serious
      - Junction area and perimeter per fin on every device from one stated geometry, and the
        ring's range restored.
-     - Not covered yet: open in signoff/pending (the ring's parasitic step).
+     - Every transistor in spice/ and in the bench decks carries ASEJ, ADEJ, PSEJ and PDEJ from
+       the one per-fin geometry of doc/devices.md, which tests/test_junction.py checks device by
+       device. The ring's fixed load and bank were resized (doc/notes/ring-junctions.md), and
+       the ring rows hold at every corner and at both crossings (ring bench).
    * - R3-12
      - IRING moved 0.77x to 1.33x from -40 to 125 C, because the triode device and its diode have
        different lengths, so a fixed band drifted by -20% to +20% and the crossings missed the
@@ -282,20 +285,29 @@ now. "Not covered yet" names the part of the project that will cover it.
      - serious
      - Null the slope by sizing; a VCTRL window detector and a band step where the ring alone
        can't hold the drift.
-     - Not covered yet: the crossing rows and band-drift-reach are open in signoff/pending.
+     - The diode that biases the triode device is now an rvt device of 3 fins at 26 nm, which
+       nulls the slope (doc/notes/bias-ring-reference.md). The ring bench prints IRING at -40,
+       25 and 125 C at its corner, and the crossing rows range_high_slow_cold and
+       range_low_fast_hot run in sign-off. A fixed band now drifts -6.2 % to +5.9 %, almost all
+       of it from the supply (doc/notes/ring-drift.md).
    * - R3-13
      - The logic sees only CLK8 and PHOK, which are good in lock whatever VCTRL is, so it can never
        step the band when VCTRL nears a window edge after a supply or temperature drift.
      - serious
      - A VCTRL window detector read through synchronisers, with a band step after a dwell.
-     - Not covered yet: band-drift-reach in signoff/pending.
+     - spice/vwin.sp flags VCTRL at 2/7 and 5/7 of the supply, and the logic steps the band
+       after a 128-cycle dwell in lock (rtl/band_step.sv, doc/notes/rtl-band-step.md). Logic
+       tests drift_slow, drift_fast, window_pulse, band_limit_top, band_limit_bottom and
+       no_step, and the row band_drift_margin (model bench, a drift run with the codes kept).
    * - R3-14
      - The pump currents follow the constant-gm reference (1/mu) while Kvco barely moves, so a
        loop trimmed at -40 C with slow passives reaches 20.6 to 26 MHz and 41 to 49 degrees at
        125 C with codes kept. The per-corner trim in CI can't see this.
      - serious
      - The pump reference tracks Kvco over temperature, or is flat.
-     - Not covered yet: the crossings target (signoff/pending, crossings).
+     - IBN and IBP are mirrored from the flat ring reference, and the constant-gm core is gone.
+       `make crossings` runs the model trimmed at one temperature end and run at the other, at
+       both passive extremes (doc/notes/crossings.md).
    * - R3-15
      - A wrong loop filter capacitor (C2 at C1/3) would pass every row that takes R, C1 and C2 from
        nominal values.
