@@ -153,17 +153,17 @@ reaches 12.26 GHz at ff_cold. There the band nearest 6.0 GHz at mid control (ban
 6.97 GHz with VCTRL at the pump's rail, and the highest band whose window holds 6.0 GHz (band 9)
 reaches 7.95 GHz.
 
-Block power at tt, mid control, band 9 (5.06 GHz), from each block's own supply in the same run
-(before the pump currents moved to the ring reference, which takes the constant-gm core's few
-microwatts off the bias):
+Block power at tt, mid control, band 9 (5.06 GHz), from each block's own supply in the ring bench
+of commit 0b5e23d, which reads the range, overlap and reach of the table above to within 0.03
+points at all three corners (2.670, 8.983 and 10.06 at tt) and took 740 to 844 s:
 
 | block | power (uW) | budget (uW) |
 |---|---|---|
-| bias (with the currents it delivers) | 56.0 | 60 |
+| bias (with the currents it delivers) | 48.9 | 60 |
 | V-to-I | 60.2 | 200 |
 | ring | 293.7 | 1500 |
-| buffer | 16.3 | 200 |
-| divider, prescaler and output buffer as loads | 108.3 | |
+| buffer | 16.2 | 200 |
+| divider, prescaler and output buffer as loads | 109.3 | |
 
 Gain of the window (0.15 V to vdd - 0.15 V) at the band nearest 5 GHz: 2.62 GHz/V at tt (2.97 GHz/V
 at mid control), 2.35 GHz/V at ss_hot and 2.86 GHz/V at ff_cold. The flat reference narrowed the
@@ -216,6 +216,6 @@ unchanged, band 12 measured again with longer windows, 932 s), so the band overl
   at tt. The loop corrects it, but a kept band drifts with the supply (notes/ring-drift.md).
 - The binary bank makes the top band's step the largest (8.6% from band 14 to band 15 at ss_hot),
   and the reach margin at ss_hot is 1.7%.
-- The bench takes 11.5 to 14 minutes a corner on one core. Its windows hold three periods down
+- The bench takes 11.5 to 14 minutes a corner on one core beside other simulations. Its windows hold three periods down
   to 0.6 of the tt frequency at 0 V control, and a slower band is measured again with longer
   windows.

@@ -90,6 +90,6 @@ loop since item 5.
    At tt and 25 C they are within 1% of the old values. At ss_hot they are 22% lower than the
    constant-gm core gave and at ff_cold 26% higher, where its resistor had cancelled the process.
 
-The bias block took 56.0 uW at tt in the ring bench of commit 477ba48 (63.0 uW before the fourth
-attempt), with the currents it delivers and the constant-gm core still in place. The 30 kOhm VMID
-divider alone takes 16 uW.
+The bias block takes 48.9 uW at tt in the ring bench of commit 0b5e23d, with the currents it
+delivers (63.0 uW before the fourth attempt, 56.0 uW after it with the constant-gm core still in
+place). The 30 kOhm VMID divider alone takes 16 uW.
