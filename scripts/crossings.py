@@ -61,19 +61,25 @@ def pump_reference_cases(folder, corners, workers):
     return cases
 
 
+def block_of(case):
+    return "pump_reference" if case.name.startswith("pump_reference") else case.bench
+
+
 def chosen(cases, only):
+    """The cases named, or of the blocks or crossings named; the pump-reference cases, which
+    run the model, go by the block name pump_reference."""
     words = {word for word in only.replace(",", " ").split() if word}
     if not words:
         return cases
-    picked = [case for case in cases
-              if words & {case.name, case.bench, case.name.removeprefix(case.bench + "_"),
-                          "pump_reference" if case.name.startswith("pump_reference") else ""}]
-    unknown = words - {word for case in cases for word in
-                       (case.name, case.bench, case.name.removeprefix(case.bench + "_"))} \
-        - {"pump_reference"}
+
+    def tags(case):
+        block = block_of(case)
+        return {case.name, block, case.name.removeprefix(block + "_")}
+
+    unknown = words - set().union(*(tags(case) for case in cases))
     if unknown:
         raise SystemExit(f"unknown case or block: {', '.join(sorted(unknown))}")
-    return picked
+    return [case for case in cases if words & tags(case)]
 
 
 # pump reference

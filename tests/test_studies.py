@@ -216,6 +216,13 @@ class Crossings(Case):
         self.assertEqual(names, ["divider_slow_cold", "divider_fast_hot", "model_slow_cold"])
         with self.assertRaises(SystemExit):
             crossings.chosen(cases, "nokit")
+        cases += crossings.pump_reference_cases(pathlib.Path("/tmp/none"), CORNERS, 2)
+        names = [case.name for case in crossings.chosen(cases, "model")]
+        self.assertEqual(names, ["model_slow_cold", "model_fast_hot", "model_slow_low_passives",
+                                 "model_fast_high_passives"])
+        names = [case.name for case in crossings.chosen(cases, "pump_reference,slow_cold")]
+        self.assertEqual(names, ["divider_slow_cold", "model_slow_cold", "ring_slow_cold",
+                                 "pfdcp_slow_cold", "pump_reference_slow", "pump_reference_fast"])
 
 
 class WireStudy(Case):

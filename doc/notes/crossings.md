@@ -93,9 +93,12 @@ Cause: the ring reference fell from 1.0 to about 0.6 of its tt current at ss, 0.
 and the junction capacitance that every device carries since 908a46b slows every band further.
 
 Fix: the ring reference was made flat over temperature in 65d9c5f (9.14, 9.18 and 9.20 uA at
--40, 25 and 125 C at tt). The fast and hot row above already ran on an earlier working copy of
-that change and meets its range (fmin 3.71 GHz). The slow and cold run has not been repeated on
-the new reference yet.
+-40, 25 and 125 C at tt), and the bank was widened to 2.7 to 21.6 fF in 477ba48. The fast and hot
+row above already ran on an earlier working copy of that change and meets its range (fmin
+3.71 GHz). The ring's own `signoff sim` runs of the final ring meet both crossing rows (ring
+bench, transistors, wire 1): slow and cold at 477ba48 gives fmin 1.878, fmax 6.764 GHz and 6.95 %
+overlap, and fast and hot at aa4ed75 gives 3.444, 10.21 GHz and 9.46 %
+(doc/notes/ring-crossings.md). `make crossings ONLY=ring` has not been repeated on that ring.
 
 ## Pump current over temperature with the codes kept
 
