@@ -102,12 +102,11 @@ overlap, and fast and hot at aa4ed75 gives 3.444, 10.21 GHz and 9.46 %
 
 ## Pump current over temperature with the codes kept
 
-Both pump-reference cases ran on the pump reference of the constant-gm core, before aa4ed75 moved
-IBN and IBP onto the flat ring reference. With the codes of a cold start kept, the pump current
-moves by a factor of 1.5 to 1.75 between -40 C and 125 C. These are model figures with
-parameters measured on transistors: the fast case characterised and ran at 8640395, and the slow
-case ran at 8640395 on parameter files characterised at 48268b9, before the ring's bank change
-of 477ba48.
+The first pump-reference runs used the pump reference of the constant-gm core. With the codes of a
+cold start kept, the pump current moved by a factor of 1.5 to 1.75 between -40 C and 125 C. These
+are model figures with parameters measured on transistors: the fast case characterised and ran at
+8640395, and the slow case ran at 8640395 on parameter files characterised at 48268b9, before the
+ring's bank change of 477ba48.
 
 | case | direction | pump current (uA) | bandwidth (MHz) | phase margin (deg) |
 |---|---|---|---|---|
@@ -116,20 +115,53 @@ of 477ba48.
 | pump_reference_fast | trimmed at -40 C, run at 125 C | 33 to 34 becomes 58 to 60 | 11.71 to 14.20 | 58.96 to 59.76 |
 | pump_reference_fast | trimmed at 125 C, run at -40 C | 46 to 49 becomes 26 to 28 | 7.67 to 8.08 | 57.99 to 58.46 |
 
-Every figure stays inside 6 to 20 MHz and 50 degrees, but the slow case trimmed cold comes within
-1.6 MHz of the bandwidth's upper limit and 1.7 degrees of the phase margin's. The cases are marked
-failed because some cold starts at 125 C did not finish (next section), so those ratios give no
-figure. They should be repeated on aa4ed75, whose pump reference is meant to be flat.
+Every figure stayed inside 6 to 20 MHz and 50 degrees, but the slow case trimmed cold came within
+1.6 MHz of the bandwidth's upper limit and 1.7 degrees of the phase margin's.
 
-## Cold starts at 125 C
+aa4ed75 mirrors IBN and IBP from the flat ring reference. The slow case was characterised and run
+again at 6cec8c1, which holds that change, and the pump current now moves by -4 % to +5 % with the
+codes kept:
 
-Symptom: with the parameters of the slow extreme at 125 C (ss, 0.665 V, rscale 1.2, cscale 1.1,
-which is the ss_hot corner), the model's cold start at N = 21 and N = 22 raises LOCK before the
-phase error has settled (one assertion from the record each). With those of the fast extreme at
-125 C (ff, 0.735 V, rscale 0.8, cscale 0.9) the cold start at N = 21 ends in CAL_FAIL after
-3.21 us, in band 5 at TRIM 4 and VCTRL 0.368 V. Every other ratio at either end locks.
+| case | direction | pump current (uA) | bandwidth (MHz) | phase margin (deg) |
+|---|---|---|---|---|
+| pump_reference_slow | trimmed at -40 C, run at 125 C | 42 to 48 becomes 43 to 47 | 7.15 to 13.00 | 59.06 to 63.73 |
+| pump_reference_slow | trimmed at 125 C, run at -40 C | 45 to 53 becomes 43 to 52 | 13.01 to 14.67 | 56.94 to 59.05 |
 
-Cause: not found yet. The logic and the model gained band steps in lock from the control window
-flags in a69e0bb to 7adb03f, after the last sign-off run.
+The bandwidth still moves, because the oscillator gain of the kept band changes with temperature,
+but it stays well inside its limits. The case is still marked failed, because one cold start at
+each end did not finish (next section), so eight of the nine ratios give figures in each direction.
+
+## Cold starts that raise an assertion
+
+Symptom: the model's cold start raises LOCK before the phase error has settled (one assertion from
+the record) at several points:
+
+| point | commit | ratio |
+|---|---|---|
+| ss, 0.665 V, 125 C, rscale 1.2, cscale 1.1 (the ss_hot corner) | 8640395 | N = 21 and N = 22 |
+| the same | 6cec8c1 | N = 22 |
+| ss, 0.665 V, -40 C, rscale 1.2, cscale 1.1 (slow and cold) | 6cec8c1 | N = 20 (LOCK at 3.1250 us, settled at 3.1290 us), in the pump-reference case and in the model bench's model_slow_cold run |
+
+In the model_slow_cold run the bench counts it in model_assertions, which misses its row (1
+against 0). With the parameters of the fast extreme at 125 C (ff, 0.735 V, rscale 0.8, cscale
+0.9) at 8640395, the cold start at N = 21 ended in CAL_FAIL after 3.21 us, in band 5 at TRIM 4
+and VCTRL 0.368 V.
+
+Cause: not found yet. LOCK comes one reference cycle early in the slow and cold case. The logic
+and the model gained band steps in lock from the control window flags in a69e0bb to 7adb03f,
+after the last sign-off run.
 
 Fix: none yet.
+
+## Model bench at fast devices with high passives
+
+Symptom: the model bench at ff_cold with rscale 1.2 and cscale 1.1 stops in its characterisation
+with "Transient op failed, timestep too small" in the pump run at TRIM 63, so the case gives no
+figure.
+
+Cause: not found yet. ngspice reports that the operating point of the pump deck could not be
+found ("trouble with node ref" at the initial time point). The pump runs at TRIM 0 and TRIM 17 and
+the detector run of the same characterisation finished.
+
+Fix: none yet. The model's bandwidth and phase margin with ff_cold's transistors and the high
+passives are therefore not known.
