@@ -127,8 +127,10 @@ VMID. At mid supply both devices of a gate are barely on, so the VINT gate has 8
 VMID comes from the bias block's divider, two 15 kOhm resistors (times rscale) behind the enable
 switches, so the preset path sees 7.95 kOhm at tt, 9.67 kOhm at ss_hot and 6.33 kOhm at ff_cold
 (operating points of the bias block with 1 uA drawn from VMID and then sunk into it). The VINT
-gate adds about 0.75 kOhm at tt and 1.2 kOhm at ss_hot to that. A preset deck of the bias block and the filter (schematic, BIAS_EN and PRESET rising
-together, both filter nodes starting at 0 V or at vdd, as after power-up) gives these figures:
+gate adds about 0.75 kOhm at tt and 1.2 kOhm at ss_hot to that. A preset deck of the bias block
+and the filter (schematic, bias block of commit 908a46b, whose divider is unchanged since, BIAS_EN
+and PRESET rising together, both filter nodes starting at 0 V or at vdd, as after power-up) gives
+these figures:
 
 | corner | time constant | VINT from VMID after 32 cycles (128 ns), from 0 V | the same 4 cycles later | after 100 cycles |
 |---|---|---|---|---|
