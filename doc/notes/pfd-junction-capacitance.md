@@ -5,10 +5,10 @@ Every transistor now carries junction area and perimeter in proportion to its fi
 
 ## Symptom
 
-The pfdcp bench at tt on commit d5732df (standalone, schematic, bias block feeding the PFD and the
+The pfdcp bench at tt on commit fd85281 (standalone, schematic, bias block feeding the PFD and the
 pump) moved well away from the sign-off run of commit 6875948:
 
-| figure | 6875948 | d5732df, with junctions |
+| figure | 6875948 | fd85281, with junctions |
 |---|---|---|
 | reset_pulse_ps | 42.6 | 61.0 |
 | static_phase_error_nominal_ps | +1.78 | -5.56 |
