@@ -7,7 +7,7 @@
 // gates both outputs directly, since with REF stopped no edge reaches the flops.
 // A band step clears LOCK without LOL, because the loop is meant to pull in again.
 module lock_detect #(
-    parameter int RUN = 64
+    parameter int RUN = 80
 ) (
     input  logic clk,
     input  logic rst_n,

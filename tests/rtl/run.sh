@@ -36,7 +36,7 @@ cases=(
     ref_stop:20
     ref_absent:20
     ratio_change:20
-    lock_64:20
+    lock_run:20
     apb_ref_stopped:20
     pslverr_div:20
     force_band:f

@@ -130,10 +130,12 @@ module tb_pll;
         if (phok) phok_run++;
         else      phok_run = 0;
 
-    // Lock needs 64 consecutive PHOK cycles, in every case
+    // Lock needs LOCK_RUN consecutive PHOK cycles, in every case
+    localparam int LOCK_RUN = 80;
+
     always @(posedge lock) begin
         if (lock_cycle < 0) lock_cycle = cycles;
-        if (phok_run < 64 && !model.phok_forced)
+        if (phok_run < LOCK_RUN && !model.phok_forced)
             fail($sformatf("LOCK after %0d consecutive PHOK cycles", phok_run));
     end
 
@@ -814,8 +816,8 @@ module tb_pll;
         check_locked_codes(22);
     endtask
 
-    // Directed PHOK from hand-off: 63 good cycles, one miss, then good
-    task automatic case_lock_64();
+    // Directed PHOK from hand-off: LOCK_RUN - 1 good cycles, one miss, then good
+    task automatic case_lock_run();
         int miss_cycle;
         start();
         @(negedge div_rst);
@@ -828,11 +830,11 @@ module tb_pll;
             if (lock) begin
                 $display("  LOCK after %0d consecutive PHOK cycles, %0d cycles after the miss",
                          phok_run, cycles - miss_cycle);
-                if (miss_cycle < 0 || phok_run < 64) fail("LOCK early");
-                if (phok_run > 64) fail("LOCK late");
+                if (miss_cycle < 0 || phok_run < LOCK_RUN) fail("LOCK early");
+                if (phok_run > LOCK_RUN) fail("LOCK late");
                 break;
             end
-            if (phok_run == 63 && miss_cycle < 0) begin
+            if (phok_run == LOCK_RUN - 1 && miss_cycle < 0) begin
                 model.phok_value = 0;
                 miss_cycle = cycles;
             end else
@@ -1342,8 +1344,8 @@ module tb_pll;
                     case_ref_absent();
                 else if (case_name == "ratio_change")
                     case_ratio_change();
-                else if (case_name == "lock_64")
-                    case_lock_64();
+                else if (case_name == "lock_run")
+                    case_lock_run();
                 else if (case_name == "apb_ref_stopped")
                     case_apb_ref_stopped();
                 else if (case_name == "pslverr_div")

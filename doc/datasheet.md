@@ -50,7 +50,7 @@ gain so that Icp Kvco / N meets its target (TRIM = round(60 N / gain) - 8, STATU
 it clamps at 0 or 63). The new trim is applied as soon as it is computed, while the detector is
 still off, and hand-off comes at least 150 reference cycles after a changed trim, so that the
 pump's DN servo has followed the new UP current. At hand-off the divider restarts on a reference
-edge and the phase detector takes over. LOCK follows 64 consecutive cycles inside the phase window. A missed window only clears
+edge and the phase detector takes over. LOCK follows 80 consecutive cycles inside the phase window. A missed window only clears
 LOCK and sets LOL; the loop recalibrates when the count is three or more off in two windows, when
 LOCK has stayed clear for 256 cycles, after a ratio change and when a stopped reference returns. A
 bus reset leaves the configuration and the loop alone.

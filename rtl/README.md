@@ -69,7 +69,7 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 
 The last row is over the 4 us limit, which is why the sequencer allows one correction fewer after a search that ended on band 0. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit 5dbf05c (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 30 to 61 cycles after hand-off and 2.71 to 3.14 us after reset release, and LOCK rose 32 to 44 cycles after that. That was before the 150-cycle trim wait, which moves the first two paths from 556 and 645 to 707 cycles: the model bench at tt on the tree of commit 7d5da50 (`python3 benches/model.py --corner tt --params model/params_tt.txt`) gave cold starts of 2.96 to 3.12 us over N = 16 to 24, and at ss_hot and ff_cold (parameter files of the loop benches of the same change) 2.94 to 3.19 and 3.10 to 3.35 us.
 
-Once handed off, back-to-back 64-cycle windows run. LOCK is set after 64 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. A missed PHOK clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
+Once handed off, back-to-back 64-cycle windows run. LOCK is set after 80 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. A missed PHOK clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
 
 - two consecutive windows at least the recalibration tolerance (3 counts) off;
 - LOCK clear for 256 cycles after hand-off or after loss of lock, which catches a loop stuck one or two counts off;

@@ -24,7 +24,7 @@ FREQ is checked against the testbench's own count of CLK8 rising edges over the 
 | ref_stop | 20 | REF stops in lock: REF_STOP rises, LOCK clears, LOL sets, FREQ and the range flag are invalid and the coarse pump is off, all with no REF edge; after REF returns the loop recalibrates and relocks, and LOL stays set |
 | ref_absent | 20 | REF is absent from reset: BIAS_EN rises at reset release, CLK8 runs only then, REF_STOP rises and reads back; the loop locks once REF starts |
 | ratio_change | 20 | rewriting the same N changes nothing; DIV = 22 in lock restarts from PRESET with P = 6 and locks at 32 x 22 |
-| lock_64 | 20 | forced PHOK: 63 good cycles and a miss give no LOCK; LOCK rises on the 64th good cycle after the miss |
+| lock_run | 20 | forced PHOK: 79 good cycles and a miss give no LOCK; LOCK rises on the 80th good cycle after the miss |
 | apb_ref_stopped | 20 | with REF stopped every register read completes at once, and a write reads back |
 | pslverr_div | 20 | DIV writes of 15, 25, 0, 31 and 255 get PSLVERR and change nothing, an unmapped offset gets PSLVERR, and 16 and 24 are accepted |
 | force_band | 20 | FORCE set at reset (band 4, TRIM 20) skips the search; FORCE over the bus and RECAL move it to band 6 with TRIM 12 |
