@@ -244,20 +244,20 @@ same draw in both columns, since no device was added. So the static phase error 
 but 10.05 ps at ss_hot (seed 2) and 16.03 ps at ff_cold (seed 8), against the 10 ps stretch limit.
 
 With the flat pump reference (bias block of commit aa4ed75, PFD and pump of e9a7ed4) the bench
-moves by little at tt. At ss_hot every pump current falls by about a quarter, because the new
-reference follows the process like IRING rather than 1/mu, so TRIM 0 gives 14.1 uA (16 nominal)
-and TRIM 63 114 uA, and the static phase error grows with the smaller Icp:
+moves by little at tt. The new reference follows the process like IRING rather than 1/mu, so every
+pump current falls by about a quarter at ss_hot (TRIM 0 gives 14.1 uA, 16 nominal, and TRIM 63
+114 uA) and rises by about a quarter at ff_cold (TRIM 63 184 uA). The static phase error follows
+Icp the other way:
 
-| figure | tt | ss_hot |
-|---|---|---|
-| up_down_mismatch_pct | 0.72 | 0.50 |
-| icp_ua / i2_ua (UP2 / DN2) | 54.4 / 8.52 / 8.71 | 43.1 / 6.52 / 6.72 |
-| reset_pulse_ps / static_phase_error_nominal_ps | 43.1 / -0.61 | 58.5 / -1.09 |
-| static_phase_error_ps (20 seeds) | 9.13 | 12.28 |
-| pfd_power_uw / cp_power_uw | 3.02 / 61.6 | 2.82 / 46.0 |
-| wall time / simulator CPU, minutes | 13.5 / 26.7 | 15.3 / 30.4 |
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| up_down_mismatch_pct | 0.72 | 0.50 | 1.69 |
+| icp_ua / i2_ua (UP2 / DN2) | 54.4 / 8.52 / 8.71 | 43.1 / 6.52 / 6.72 | 67.6 / 10.8 / 11.1 |
+| reset_pulse_ps / static_phase_error_nominal_ps | 43.1 / -0.61 | 58.5 / -1.09 | 32.8 / +0.84 |
+| static_phase_error_ps (20 seeds) | 9.13 | 12.28 | 10.88 |
+| pfd_power_uw / cp_power_uw | 3.02 / 61.6 | 2.82 / 46.0 | 3.50 / 81.7 |
+| wall time / simulator CPU, minutes | 13.5 / 26.7 | 15.3 / 30.4 | 15.6 / 30.9 |
 
-The run at ff_cold with this bias block did not finish in time and is not quoted.
 
 The phase window widened by 5 to 10 ps, the spread of a gate delay. The PFD power rose by about
 30 %, which is the charge of the new junctions. The cp power includes the current that IBP draws
@@ -277,8 +277,8 @@ no static current beyond the preset gates' leakage (see the loop filter).
   the nominal zero-charge offset grew with them (`doc/notes/cp-trim63-headroom.md`, item 5). The
   PFD's output drivers were not resized; only the inverters that end each pulse were, for the
   junction areas.
-- The static phase error with mismatch misses its 10 ps stretch limit at ss_hot (10.05 ps, and
-  12.28 ps with the flat pump reference) and ff_cold (16.03 ps) since the junction areas. Smaller switches or a lower servo offset would cut
+- The static phase error with mismatch misses its 10 ps stretch limit at ss_hot and ff_cold since
+  the junction areas: 10.05 and 16.03 ps, and 12.28 and 10.88 ps with the flat pump reference. Smaller switches or a lower servo offset would cut
   the charge that each changeover moves, but neither was tried.
 - The phase window is a chain of gate delays and spans 35 ps at ff_cold to 90 ps at ss_hot. At
   ss_hot PHOK can therefore stay high while the phase error is still far above the 10 ps of the
