@@ -278,8 +278,9 @@ no static current beyond the preset gates' leakage (see the loop filter).
   PFD's output drivers were not resized; only the inverters that end each pulse were, for the
   junction areas.
 - The static phase error with mismatch misses its 10 ps stretch limit at ss_hot and ff_cold since
-  the junction areas: 10.05 and 16.03 ps, and 12.28 and 10.88 ps with the flat pump reference. Smaller switches or a lower servo offset would cut
-  the charge that each changeover moves, but neither was tried.
+  the junction areas: 10.05 and 16.03 ps, and 12.28 and 10.88 ps with the flat pump reference.
+  Smaller switches or a lower servo offset would cut the charge that each changeover moves, but
+  neither was tried.
 - The phase window is a chain of gate delays and spans 35 ps at ff_cold to 90 ps at ss_hot. At
   ss_hot PHOK can therefore stay high while the phase error is still far above the 10 ps of the
   lock definition. A window set by a resistor into Cwin would follow the passive spread (0.72 to
