@@ -37,15 +37,17 @@ CORRECTION_CYCLES = 10
 # shunt also loads the ring reference's 13 MOhm filter node: 1 GOhm pulled it 13 mV low at tt and
 # ran the ring 10% fast, so the shunt is kept as large as the operating point allows.
 # (doc/notes/loop-node-shunt.md)
-TR_NUMERICS = (("1e12", "3p"), ("3e10", "3p"), ("1e10", "3p"), ("1e10", "2p"))
+# 1 GOhm is the last resort, for ff_cold after the junction areas (loop-node-shunt.md).
+TR_NUMERICS = (("1e12", "3p"), ("3e10", "3p"), ("1e10", "3p"), ("1e10", "2p"), ("1e9", "3p"))
 
 # settling run
 # Hand-off comes about 510 cycles in at tt since the gain takes two bursts, and the zero's tail
 # (R C1, about 18 cycles) needs about 100 cycles after it (doc/notes/loop-settling-length.md).
 ST_CYCLES = 660
 # At ff_cold the settling run's operating point fails at 1 TOhm, and 30 GOhm and 10 GOhm at 5 ps
-# stall part way (491 ns and 975 ns); 10 GOhm at 4 ps ran through (loop-node-shunt.md).
-ST_NUMERICS = (("1e12", "5p"), ("1e10", "4p"), ("1e10", "3p"))
+# stall part way (491 ns and 975 ns); 10 GOhm at 4 ps ran through (loop-node-shunt.md). Since the
+# junction areas the operating point at ff_cold fails at 10 GOhm too and converges at 1 GOhm.
+ST_NUMERICS = (("1e12", "5p"), ("1e10", "4p"), ("1e10", "3p"), ("1e9", "3p"))
 
 
 def bits(value, width):

@@ -32,3 +32,20 @@ minutes: acquisition_lock_error_ps = 0.69, VCTRL 0.348 V against 0.358 V from th
 and 4 ps also ran through (0.95 ps, 31 minutes), so the settling run now goes from 1 TOhm at 5 ps
 straight to 10 GOhm at 4 ps, then 3 ps. The bench took 54 minutes at ff_cold with the old ladder,
 29 at tt and 29 at ss_hot.
+
+## ff_cold after the junction areas
+
+Symptom: in the sign-off run of commit 562f837 (.ci/run on a clean clone), the settling run at
+ff_cold failed its operating point at every step of its ladder (1 TOhm at 5 ps, 10 GOhm at 4 ps
+and at 3 ps). The log reports a singular matrix at the V-to-I's UP node, then gmin and source
+stepping fail. The loop bench at ff_cold gave no figure, so the sign-off failed.
+
+Cause: not traced. That commit is the first with junction areas on every device, the flat pump
+reference and the window detector in the settling deck, and the operating point at ff_cold lost
+its convergence at 10 GOhm with them.
+
+Fix: both ladders end with 1 GOhm at 3 ps. The settling deck of that run, cut to a 20 ps
+transient, stalls in its operating point at 10 GOhm and converges at 1 GOhm. The 1 GOhm shunt
+loads the ring reference's 13 MOhm filter node (13 mV and a ring 10% fast in the transistor run at
+tt, above), so it is only the last resort. The full settling run at ff_cold with it has not run
+in this session.
