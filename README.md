@@ -25,62 +25,55 @@ fitted models, and "model" the real-number loop model around the logic, with its
 measured on transistors at the same corner by benches/characterise.py. The noise budget and the
 logic's flow are not built yet; their rows are open (see signoff/pending).
 
-Every figure below comes from the sign-off run of .ci/run on a clean clone of commit 6875948,
-with an empty HOME (exit 0, 98 minutes of wall time, SIGNOFF OPEN: the spec check was open only
-on the rows of signoff/pending, and all three planted faults were caught; 80 minutes for the spec
-check and 17.8 for the faults). The commits after it change documents, the reasons on
-signoff/pending and the benches' time limits, which are now at least twice each bench's wall time
-in that run.
+The figures below come from the sign-off run of .ci/run on a clean clone of commit 562f837,
+with an empty HOME, the first with junction areas on every transistor (doc/devices.md), the
+resized ring, the flat ring and pump reference, the window detector and the band step. That run
+did not pass. The loop bench at ff_cold failed because its settling run found no operating point
+at any step of its numerics ladder (doc/notes/loop-node-shunt.md), and the loop bench at tt was
+still in its settling run 95 minutes in, because its 5 ps and 4 ps steps stalled part way. Its
+rows are quoted from the run of 6875948 (before all of these changes) and marked so. Commit
+e191b46 adds a 1 GOhm step to both ladders. It has not been through .ci/run.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| output range low, fmin | <= 4.0 GHz | 3.18 | 2.64 | 3.38 | transistors, ring bench |
-| output range high, fmax | >= 6.0 GHz | 8.34 | 6.48 | 9.83 | transistors, ring bench |
-| band overlap | >= 2 % | 14.9 | 4.13 | 33.5 | transistors, ring bench |
-| the three above with doubled wire loads (stretch) | same | 3.15, 7.98, 15.0 | 2.61, 6.20, 4.06 | 3.35, 9.40, 33.8 | transistors, ring bench |
-| fmin and overlap at ff_cold, 125 C, 0.665 V (crossing; fmin open) | <= 4.0 GHz, >= 2 % | | | 4.79, 5.77 | transistors, ring bench |
-| fmax and overlap at ss_hot, -40 C (crossing; fmax open) | >= 6.0 GHz, >= 2 % | | 5.42, 21.5 | | transistors, ring bench |
-| band reach margin (the plan's rule, not a row) | >= 0 % | 4.99 | 0.51 | 11.7 | transistors, ring bench |
+| output range low, fmin | <= 4.0 GHz | 2.67 | 1.91 | 3.65 | transistors, ring bench |
+| output range high, fmax | >= 6.0 GHz | 8.98 | 6.62 | 11.9 | transistors, ring bench |
+| band overlap | >= 2 % | 10.1 | 6.93 | 14.9 | transistors, ring bench |
+| the three above with doubled wire loads (stretch) | same | 2.65, 8.57, 10.7 | 1.89, 6.31, 7.40 | 3.62, 11.4, 15.9 | transistors, ring bench |
+| fmin and overlap at ff_cold, 125 C, 0.665 V (crossing) | <= 4.0 GHz, >= 2 % | | | 3.44, 9.46 | transistors, ring bench |
+| fmax and overlap at ss_hot, -40 C (crossing) | >= 6.0 GHz, >= 2 % | | 6.76, 6.94 | | transistors, ring bench |
+| IRING at -40, 25 and 125 C (printed, not a row) | | 9.14, 9.19, 9.20 uA | 7.05, 7.07, 7.04 uA | 11.69, 11.69, 11.70 uA | transistors, ring bench |
+| supply pushing, band 8 at mid control (printed, not a row) | | 6.23 GHz/V | 5.17 GHz/V | 6.76 GHz/V | transistors, ring bench |
+| band reach margin (the plan's rule, not a row) | >= 0 % | 2.92 | 1.66 | 4.70 | transistors, ring bench |
 | divider, every ratio 16 to 24 | >= 6.0 GHz | 9 (sweep top) | 9 | 9 | transistors, divider bench |
-| prescaler | >= 6.0 GHz | 12 (sweep top) | 12 | 12 | transistors, divider bench |
-| cold start, worst of N = 16 to 24 | <= 4 us | 3.12 | 3.19 | 3.35 | model bench |
-| relock from 2 ns of either sign, worst of N = 16 to 24 | <= 500 ns | 326 | 450 | 250 | model bench |
-| relock (stretch) | <= 250 ns | 326 | 450 | 250 | model bench |
-| bandwidth after trim, N = 16 to 24 | 6 to 20 MHz | 11.4 to 12.1 | 9.84 to 13.7 | 9.07 to 9.68 | model bench |
-| phase margin after trim, worst of N = 16 to 24 | >= 50 deg | 60.9 | 58.3 | 59.3 | model bench |
-| monitor readout against the model's frequency, worst | <= 0.5 % | 0.15 | 0.12 | 0.09 | model bench, logic around the model |
+| prescaler | >= 6.0 GHz | 14 (sweep top) | 14 | 14 | transistors, divider bench |
+| cold start, worst of N = 16 to 24 | <= 4 us | 3.14 | 3.18 | 3.39 | model bench |
+| relock from 2 ns of either sign, worst of N = 16 to 24 | <= 500 ns | 334 | 390 | 258 | model bench |
+| relock (stretch) | <= 250 ns | 334 | 390 | 258 | model bench |
+| bandwidth after trim, N = 16 to 24 | 6 to 20 MHz | 9.74 to 11.9 | 12.9 to 13.6 | 9.53 to 10.2 | model bench |
+| phase margin after trim, worst of N = 16 to 24 | >= 50 deg | 60.9 | 58.3 | 59.5 | model bench |
+| monitor readout against the model's frequency, worst | <= 0.5 % | 0.13 | 0.15 | 0.12 | model bench, logic around the model |
 | assertions raised in the model runs (model_assertions, the project's row) | 0 | 0 | 0 | 0 | model bench |
-| lock after a 1 ns reference step, transistor run (lock_typical, lock) | <= 10 ps | 0.767 | 1.63 | 0.0007 | transistors, loop bench transistor run, 110 cycles |
-| CLK8 count between the 1st and 11th DIV edge, against 10 N / 8 (transistor_count) | 0 | 0 | 0 | 0 | transistors, loop bench transistor run |
-| sign of the correction after the late step (correction_sign) | +1 | +1 | +1 | +1 | transistors, loop bench transistor run |
-| model against transistors on the 1 ns step (model_agreement) | <= 20 % | 8.52 | 13.1 | 8.68 | loop bench: transistor run and the model from its state |
-| lock in the settling run (acquisition_lock) | <= 10 ps | 0.502 | 0.504 | 0.737 | loop bench settling run: behavioural ring and dividers, every other block transistors |
-| reference spur, last 32 cycles | <= -30 dBc | -65.7 | -57.1 | -81.4 | transistors, loop bench transistor run |
-| power of the analog top, locked at 5 GHz | <= 20 mW (tt) | 0.533 | 0.482 | 0.613 | transistors, loop bench transistor run |
-| static phase error, worst of 20 mismatch seeds (stretch) | <= 10 ps | 9.04 | 8.76 | 13.9 | transistors, pfdcp bench, 15 mV sigma delvtrand |
-| logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | RTL testbench around the model with the tt parameter file |
+| kept-band drift margin, ring drifting -6.21 % and +5.94 % with codes kept (band_drift_margin, the project's row) | >= 0 % | 21.2 | 10.4 | 13.6 | model bench |
+| lock after a 1 ns reference step, transistor run (lock_typical, lock) | <= 10 ps | 0.767 (6875948) | 1.49 | no figure | transistors, loop bench transistor run, 110 cycles |
+| CLK8 count between the 1st and 11th DIV edge, against 10 N / 8 (transistor_count) | 0 | 0 (6875948) | 0 | no figure | transistors, loop bench transistor run |
+| sign of the correction after the late step (correction_sign) | +1 | +1 (6875948) | +1 | no figure | transistors, loop bench transistor run |
+| model against transistors on the 1 ns step (model_agreement) | <= 20 % | 8.52 (6875948) | 14.1 | no figure | loop bench: transistor run and the model from its state |
+| lock in the settling run (acquisition_lock) | <= 10 ps | 0.502 (6875948) | 0.754 | no figure | loop bench settling run: behavioural ring and dividers, every other block transistors |
+| reference spur, last 32 cycles | <= -30 dBc | -65.7 (6875948) | -57.7 | no figure | transistors, loop bench transistor run |
+| power of the analog top, locked at 5 GHz | <= 20 mW (tt) | 0.533 (6875948) | 0.448 | no figure | transistors, loop bench transistor run |
+| static phase error, worst of 20 mismatch seeds (stretch) | <= 10 ps | 9.13 | 12.3 | 10.9 | transistors, pfdcp bench, 15 mV sigma delvtrand |
+| logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 (standalone, commit 57e726b) | | | RTL testbench around the model with the tt parameter file |
 
-The loop bench took 67.4, 61.1 and 70.1 minutes (tt, ss_hot, ff_cold) in that run; the tt and
-ff_cold settling runs ran at 10 GOhm and a 4 ps step after their operating point failed at the
-1 TOhm node shunt. All three planted faults were caught: the wrong C2 by phase_margin (20.9
-degrees at ss_hot), the ring's band bits reversed by band_overlap (-165.5 % at ff_cold) and the
-252-cycle monitor window by the logic bench (12 failures).
+The ring, divider, pfdcp and model benches took 9.4 to 11.2, 6.9 to 8.2, 20.9 to 21.6 and about
+8 minutes a corner in that run, and the loop bench at ss_hot 59.9 minutes. The planted faults had
+not run when this page was written. Before the run, the wrong C2 was checked once with the model
+bench at ss_hot on a copy of 57e726b, whose netlists are those of 562f837 (phase margin 20.8 degrees, caught), and the reversed band
+bits with the ring bench at tt on a copy of the ring's final netlist (band overlap -197.3 %,
+caught).
 
-The acquisition_lock row had regressed at ss_hot and ff_cold in the run of d13696a (12.5 and
-12.0 ps), when the pump was resized for its sixth trim bit. The logic changed TRIM on the
-reference edge that enabled the detector, and the pump's servo then took about 300 ns to bring the
-DN source after the UP source (doc/notes/cp-servo-settling.md). The servo's tails are now 2 uA
-instead of 0.5 uA, and the logic applies TRIM when it is computed and hands off 150 reference
-cycles later. The faster servo first stepped its DN gate within the pump bench's 1 ns test pulses
-(locked UP and DN 6.3 / 3.8 / 9.2 % apart in the sign-off run of c1a91aa, against the plan's 5 %);
-1 pF on the DN gate fixed that, and the run quoted here reads 0.80 / 1.97 / 1.46 % (pfdcp bench,
-transistors). The ring's
-crossings miss as expected until the ring's reference is made flat over temperature
-(doc/notes/ring-crossings.md); at ss_hot and -40 C the ring bench ran past its 40-minute limit
-because most bands gave too few edges in a window.
-
-doc/plots/tuning_curves.png comes from the ring bench at tt of the run of commit 33c5a70 (the ring
-figures of the run of d13696a are the same to 0.02 points of overlap), doc/plots/lock_transient.png
+doc/plots/tuning_curves.png comes from the ring bench at tt of the sign-off run of commit 562f837
+(`scripts/plot_tuning.py` on that run's ring_curves.csv), doc/plots/lock_transient.png
 from a standalone loop bench at tt of commit ed79421, before the model and the six-bit pump, and
 doc/plots/lock_map.png from `make lock-map` (model, tt parameter file of commit 93a7856).
 

@@ -120,3 +120,16 @@ divider 5.9 to 6.1 minutes. Every bench ran about 15 % slower than in the run of
 it, the limits of the loop, pfdcp and ring benches were raised to 150, 75 and 80 minutes, so that
 each is again at least twice its wall time in CI (the loop bench at ff_cold had reached 70.1 of
 its 140).
+
+The sign-off run of commit 562f837, the first with junction areas, started at 09:31 and had not
+finished 97 minutes later, so it also misses CI's 120 minutes. The ring bench took 9.4 to 11.2
+minutes a point (the slow and cold crossing 9.9, where it took 37.3 before, because the resized
+ring gives enough edges in every window), pfdcp 20.9 to 21.6 minutes, the model bench about 8 and
+the divider 6.9 to 8.2. The loop bench took 59.9 minutes at ss_hot (settling run 53.0 at 1 TOhm
+and 5 ps, transistor run 41.1). At ff_cold the settling run's operating point failed at every
+step of its ladder and the bench failed after about 63 minutes (loop-node-shunt.md). At tt the
+settling run stalled part way at 5 ps and at 4 ps and was still running at 3 ps after 95 minutes,
+and the transistor run fell to 10 GOhm. The machine's counters gave 496 CPU minutes in the first
+97 minutes, including about 30 minutes of one standalone settling run and two short checks that
+ran beside it. The settling run's time step is now the largest cost of CI: a stall part way
+repeats a run of up to 50 minutes.
