@@ -51,6 +51,15 @@ F_ZERO_GHZ = (2.67, 7.06)
 SUPPLIES = ["bias", "v2i", "ring", "vcobuf", "loads"]
 VCO_BLOCKS = ["bias", "v2i", "ring", "vcobuf"]
 
+# the VCO's four blocks, as every ring deck instances them
+VCO_INSTANCES = ["Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
+                 "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
+                 "Xring vdd_ring 0 VSP VSN BAND0 BAND1 BAND2 BAND3 RING ring",
+                 "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf"]
+# the pump's reference diodes on IBN and IBP, the load that the bias drives in the loop
+PUMP_DIODES = [f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
+               f"Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n {junction.params(2)}"]
+
 # ring reference over temperature, operating points only
 IRING_TEMPS = (-40, 25, 125)
 
@@ -124,12 +133,7 @@ def deck(corner, folder, bands, levels, stretch=1):
     for name in SUPPLIES:
         lines.append(f"V{name} vdd_{name} 0 {pwl([(0, 0), (T_RAMP, vdd)])}")
 
-    lines += ["",
-              "* blocks under test",
-              "Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
-              "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
-              "Xring vdd_ring 0 VSP VSN BAND0 BAND1 BAND2 BAND3 RING ring",
-              "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf",
+    lines += ["", "* blocks under test"] + VCO_INSTANCES + [
               "",
               "* next stages",
               "Xdivider vdd_loads 0 OUTA P0 P1 P2 P3 DIV_RST DIV divider",
@@ -141,9 +145,7 @@ def deck(corner, folder, bands, levels, stretch=1):
               "Cdiv DIV 0 0.3f",
               "Cclk8 CLK8 0 0.3f",
               "",
-              "* the pump's reference diodes on IBN and IBP",
-              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
-              f"Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n {junction.params(2)}",
+              "* the pump's reference diodes on IBN and IBP"] + PUMP_DIODES + [
               "",
               "* logic inputs through 1 kOhm",
               f"Ven en_drive 0 {pwl([(0, 0), (T_ENABLE, 0), (T_ENABLE + T_EDGE, vdd)])}",
@@ -269,37 +271,40 @@ def iring_from_log(text):
     return dict(zip(IRING_TEMPS, currents))
 
 
-def push_deck(corner, folder, supply, vctrl):
-    """One band at a fixed VCTRL with every supply at `supply`; the divider and prescaler inputs
-    are their gate capacitance."""
-    lines = [f"* ring pushing, band {PUSH_BAND}, supply {supply:.4f} V",
+def fixed_band_deck(corner, folder, band, supply, vctrl, t_stop, name):
+    """One band at a fixed VCTRL with every supply ramped to `supply`; the divider and prescaler
+    inputs are their gate capacitance. Writes CLKOUT to `name`.txt. Used for the pushing here and
+    by benches/ring_drift.py."""
+    lines = [f"* ring at one band: band {band}, VCTRL {vctrl:.4f} V, supply {supply:.4f} V, "
+             f"{corner.temp:g} C",
              corner.include_lines(folder).rstrip()]
-    for name in SUPPLIES:
-        lines.append(f"V{name} vdd_{name} 0 {pwl([(0, 0), (T_RAMP, supply)])}")
-    lines += ["Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
-              "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
-              "Xring vdd_ring 0 VSP VSN BAND0 BAND1 BAND2 BAND3 RING ring",
-              "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf",
+    for name_ in SUPPLIES:
+        lines.append(f"V{name_} vdd_{name_} 0 {pwl([(0, 0), (T_RAMP, supply)])}")
+    lines += VCO_INSTANCES + [
               "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
+              "* the system's clock tree, outside the IP, so not scaled by cscale",
               "Cclkout CLKOUT 0 20f", "Cw_clkout CLKOUT 0 {2f*wire}",
-              "Couta OUTA 0 1f", "Coutb OUTB 0 1f",
-              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
-              f"Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n {junction.params(2)}",
+              "* divider and prescaler inputs as their gate capacitance",
+              "Couta OUTA 0 1f", "Coutb OUTB 0 1f"] + PUMP_DIODES + [
               f"Ven en_drive 0 {pwl([(0, 0), (T_ENABLE, 0), (T_ENABLE + T_EDGE, supply)])}",
               "Ren en_drive BIAS_EN 1k",
               f"Vctrl VCTRL 0 {vctrl:.6g}"]
     for bit in range(4):
-        lines += [f"Vband{bit} band{bit}_drive 0 {pwl([(0, 0), (T_RAMP, supply * ((PUSH_BAND >> bit) & 1))])}",
+        lines += [f"Vband{bit} band{bit}_drive 0 {pwl([(0, 0), (T_RAMP, supply * ((band >> bit) & 1))])}",
                   f"Rband{bit} band{bit}_drive BAND{bit} 1k"]
     for net in ["BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN", "BAND0", "BAND1",
                 "BAND2", "BAND3", "RING", "OUTA", "OUTB", "OUTC"]:
         lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
     lines += [f".ic v(RING)=0 v(xring.n1)={supply} v(xring.n2)=0", "",
               ".options method={method}", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {T_PUSH_STOP:.6g} 0 {{max_step}} uic",
-              f"wrdata {folder}/push.txt v(CLKOUT)",
+              f"tran 1p {t_stop:.6g} 0 {{max_step}} uic",
+              f"wrdata {folder}/{name}.txt v(CLKOUT)",
               "echo ANALYSIS_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def push_deck(corner, folder, supply, vctrl):
+    return fixed_band_deck(corner, folder, PUSH_BAND, supply, vctrl, T_PUSH_STOP, "push")
 
 
 def push_frequency(t, clkout, supply):

@@ -11,11 +11,13 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import bench, junction, measure, spice  # noqa: E402
+from boatswain import bench, measure, spice  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import ring  # noqa: E402
 
 TEMPS = [-40.0, 25.0, 125.0]
 SUPPLY_STEPS = [0.95, 1.0, 1.05]
-T_ENABLE = 2e-9
 T_START = 55e-9
 T_STOP = 60e-9
 # a study outside sign-off, so two runs share the nine points
@@ -23,38 +25,8 @@ WORKERS = 2
 
 
 def deck(corner, folder, band):
-    vdd = corner.vdd
-    lines = [f"* ring drift, band {band}, {corner.temp:g} C, {vdd:g} V",
-             corner.include_lines(folder).rstrip()]
-    for name in ["bias", "v2i", "ring", "vcobuf", "loads"]:
-        lines.append(f"V{name} vdd_{name} 0 {{vdd}}")
-    lines += ["Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
-              "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
-              "Xring vdd_ring 0 VSP VSN BAND0 BAND1 BAND2 BAND3 RING ring",
-              "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf",
-              "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
-              "* the system's clock tree, outside the IP, so not scaled by cscale",
-              "Cclkout CLKOUT 0 20f",
-              "Cw_clkout CLKOUT 0 {2f*wire}",
-              "* divider and prescaler inputs as their gate capacitance",
-              "Couta OUTA 0 1f", "Coutb OUTB 0 1f",
-              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
-              f"Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n {junction.params(2)}",
-              f"Ven en_drive 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 25e-12} {vdd})",
-              "Ren en_drive BIAS_EN 1k",
-              f"Vctrl VCTRL 0 {vdd / 2}"]
-    for bit in range(4):
-        lines += [f"Vband{bit} band{bit}_drive 0 {vdd * ((band >> bit) & 1)}",
-                  f"Rband{bit} band{bit}_drive BAND{bit} 1k"]
-    for net in ["BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN", "BAND0", "BAND1",
-                "BAND2", "BAND3", "RING", "OUTA", "OUTB", "OUTC"]:
-        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
-    lines += [f".ic v(RING)=0 v(xring.n1)={vdd} v(xring.n2)=0",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {T_STOP:.6g} 0 3p uic",
-              f"wrdata {folder}/drift.txt v(CLKOUT)",
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """The ring bench's one-band deck at mid control, at this point's temperature and supply."""
+    return ring.fixed_band_deck(corner, folder, band, corner.vdd, corner.vdd / 2, T_STOP, "drift")
 
 
 def point(args):
@@ -63,7 +35,7 @@ def point(args):
     corner.temp = temp
     corner.vdd = corner.vdd * scale
     sub = folder / f"t{temp:+.0f}_v{corner.vdd:.3f}"
-    spice.run(deck(corner, sub, band), sub, "drift")
+    spice.run_numerics(deck(corner, sub, band), ring.NUMERICS, sub, "drift")
     data = spice.read_table(sub / "drift.txt", 1)
     rising = measure.edges(data[:, 0], data[:, 1], corner.vdd / 2)
     return temp, corner.vdd, measure.frequency(rising[rising > T_START])
