@@ -395,9 +395,12 @@ PULSE = 0.4e-9
 # the pulse current is averaged away from the switching at either end of the pulse
 PULSE_SKIP = (60e-12, 30e-12)
 PHOK_OFFSETS_PS = tuple(range(20, 115, 5))
-PUMP_NUMERICS = ("5p", "3p", "2p")
+# (maximum step, linear solver), tried in turn while a run stalls. With the junction areas, KLU
+# gave NaN at the first iteration of the operating point at ff, -40 C with slow passives, at every
+# step; the same deck ran through on ngspice's own sparse solver (doc/notes/klu-operating-point.md).
+PUMP_NUMERICS = (("5p", "klu"), ("3p", "klu"), ("2p", "klu"), ("2p", "sparse"))
 # the detector run stalls at 5 ps at ff_cold and runs through at 4 ps
-DETECTOR_NUMERICS = ("4p", "3p", "2p")
+DETECTOR_NUMERICS = (("4p", "klu"), ("3p", "klu"), ("2p", "klu"), ("2p", "sparse"))
 PUMP_VECTORS = ("i(Vct)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(phok)")
 
 
@@ -424,7 +427,8 @@ def clock_points(edges, vdd):
     return points
 
 
-def pump_deck(corner, folder, trim, grid, vint, detector, max_step=PUMP_NUMERICS[0]):
+def pump_deck(corner, folder, trim, grid, vint, detector, numerics=PUMP_NUMERICS[0]):
+    max_step, solver = numerics
     vdd = corner.vdd
     offsets, steps = pump_schedule(grid, detector)
     t_stop = len(offsets) * T_CYCLE
@@ -462,7 +466,7 @@ def pump_deck(corner, folder, trim, grid, vint, detector, max_step=PUMP_NUMERICS
     lines += ["Cphok phok 0 1.5f",
               "* A shunt of 1 GOhm on every node lets the operating point converge at -40 C,",
               "* where the off-state conductance of the stacked devices is too small for it.",
-              ".options rshunt=1e9 method=gear klu",
+              f".options rshunt=1e9 method=gear{' klu' if solver == 'klu' else ''}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 2p {t_stop:.6e} 0 {max_step}",
               "wrdata pump.txt " + " ".join(PUMP_VECTORS),
@@ -651,7 +655,7 @@ def pump_run(corner, folder, trim, detector):
     vint = corner.vdd / 2
     _, offsets, t_stop = pump_deck(corner, folder, trim, grid, vint, detector)
     title = "detector" if detector else f"pump_trim{trim}"
-    spice.run_ladder(lambda step: pump_deck(corner, folder, trim, grid, vint, detector, step)[0],
+    spice.run_ladder(lambda numerics: pump_deck(corner, folder, trim, grid, vint, detector, numerics)[0],
                      DETECTOR_NUMERICS if detector else PUMP_NUMERICS, folder, title)
     data = spice.read_table(folder / "pump.txt", len(PUMP_VECTORS))
     if data[-1, 0] < t_stop * (1 - 1e-6):
