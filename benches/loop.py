@@ -44,10 +44,14 @@ TR_NUMERICS = (("1e12", "3p"), ("3e10", "3p"), ("1e10", "3p"), ("1e10", "2p"), (
 # Hand-off comes about 510 cycles in at tt since the gain takes two bursts, and the zero's tail
 # (R C1, about 18 cycles) needs about 100 cycles after it (doc/notes/loop-settling-length.md).
 ST_CYCLES = 660
-# At ff_cold the settling run's operating point fails at 1 TOhm, and 30 GOhm and 10 GOhm at 5 ps
-# stall part way (491 ns and 975 ns); 10 GOhm at 4 ps ran through (loop-node-shunt.md). Since the
-# junction areas the operating point at ff_cold fails at 10 GOhm too and converges at 1 GOhm.
-ST_NUMERICS = (("1e12", "5p"), ("1e10", "4p"), ("1e10", "3p"), ("1e9", "3p"))
+# The settling run starts from zero node voltages (uic) with the logic in reset, so it needs no
+# operating point: with the junction areas, KLU's operating point at ff_cold failed at every node
+# shunt but 1 GOhm, which loads the ring reference (loop-node-shunt.md, klu-operating-point.md).
+# The shunt stays at 1 TOhm, 13 uV on the reference's filter node. (integration method, maximum
+# step), tried in turn while a run stalls part way; from zero, gear at 5 ps ran through at tt and
+# ff_cold, and trap at 5 ps at tt (loop-node-shunt.md).
+ST_SHUNT = "1e12"
+ST_NUMERICS = (("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
 
 
 def bits(value, width):
@@ -297,7 +301,7 @@ SETTLING_VECTORS = ["REF", "DIV", "VCTRL", "VINT", "UP2", "DN2", "PFD_EN", "LOCK
 
 def settling_deck(corner, folder, logic, curve, ring_load, behavioural=(), numerics=ST_NUMERICS[0]):
     """Every block but the ring and dividers on transistors, unless named in `behavioural`."""
-    rshunt, max_step = numerics
+    method, max_step = numerics
     vdd = corner.vdd
     t_stop = REF_OFFSET + ST_CYCLES * T_REF
     lines = [f"* Boatswain-clock settling run, {corner.name}",
@@ -334,9 +338,9 @@ def settling_deck(corner, folder, logic, curve, ring_load, behavioural=(), numer
         lines.append(f"R{node.lower()} {node}_drv {node} 1k")
         lines.append(f"Cin_{node.lower()} {node} 0 0.3f")
     vectors = " ".join(f"v({v})" for v in SETTLING_VECTORS)
-    lines += [f".option klu rshunt={rshunt}", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"save {vectors}",
-              f"tran 1p {t_stop:.6e} 0 {max_step}",
+    lines += [f".option klu rshunt={ST_SHUNT} method={method}", ".control", "set wr_singlescale",
+              "set wr_vecnames", f"save {vectors}",
+              f"tran 1p {t_stop:.6e} 0 {max_step} uic",
               f"wrdata settling.dat {vectors}",
               "echo ANALYSIS_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n", t_stop
@@ -370,7 +374,7 @@ def settling_run(corner, folder, band, curve, ring_load, divider, behavioural=()
     logic = build_logic(folder, band, divider)
     _, t_stop = settling_deck(corner, folder, logic.name, curve, ring_load, behavioural)
     began = time.time()
-    rshunt, step = spice.run_ladder(
+    method, step = spice.run_ladder(
         lambda numerics: settling_deck(corner, folder, logic.name, curve, ring_load, behavioural,
                                        numerics)[0],
         ST_NUMERICS, folder, "settling")
@@ -382,7 +386,7 @@ def settling_run(corner, folder, band, curve, ring_load, divider, behavioural=()
     figures, t_ref, err = settling_figures(t, vectors, corner.vdd)
     figures |= {"settling_run_wall_min": wall / 60,
                 "settling_run_step_ps": float(step[:-1]),
-                "settling_run_shunt_ohm": float(rshunt)}
+                "settling_run_gear": int(method == "gear")}
     np.savetxt(folder / "settling_phase_error.csv", np.column_stack([t_ref, err]),
                header="t_ref_s phase_error_s (settling run)", delimiter=",")
     return figures
