@@ -49,3 +49,33 @@ transient, stalls in its operating point at 10 GOhm and converges at 1 GOhm. The
 loads the ring reference's 13 MOhm filter node (13 mV and a ring 10% fast in the transistor run at
 tt, above), so it is only the last resort. The full settling run at ff_cold with it has not run
 in this session.
+
+## The settling run from zero
+
+The standalone ff_cold settling run of commit e191b46 at 1 GOhm did pass its operating point and
+ran for an hour before the session ended, so 1 GOhm was never shown to finish. Two more findings
+led away from the shunt altogether:
+
+- The sign-off run of 562f837 at tt stalled at 2.169 us of 2.641 us at 10 GOhm and 3 ps, on a
+  reference edge with the loop near lock ("trouble with node vdd#branch"), after its operating
+  point had failed at 1 TOhm. Each stall part way repeats a run of up to 50 minutes.
+- The NaN operating point that KLU gives at ff and -40 C shows in the pump characterisation too
+  (klu-operating-point.md).
+
+Fix: the settling run needs no operating point. Its logic holds everything in reset for 45 ns, and
+the filter is preset to VMID for the whole band search, so it starts from zero node voltages
+(`tran ... uic`) with the node shunt at 1 TOhm, and its ladder now changes the integration method
+instead of the shunt: gear at 5 ps, then trap at 5 ps, then gear at 4 ps. Checked with the
+settling decks of the sign-off run of 562f837 (the same circuits as now), changed only in their
+numerics and run on their own, all to the end (2.641 us), from the schematic:
+
+| corner | numerics | acquisition_lock_error_ps | band, TRIM | VCTRL at the end |
+|---|---|---|---|---|
+| ff_cold | gear, 5 ps, uic | 1.02 | 3, 6 | 0.406 V |
+| tt | gear, 5 ps, uic | 0.757 | 9, 11 | 0.330 V |
+| tt | trap, 5 ps, uic | 0.500 | 9, 11 | 0.330 V |
+
+Each took about 60 minutes with nine simulators sharing the eight cores. A larger step (20 ps,
+trap or gear) stalled in the first 10 ns at ff_cold, on the first falling reference edges, so the
+step stays at 5 ps. The transistor run keeps its operating point and its shunt ladder, because it
+starts in lock from the model's codes and control voltage.
