@@ -7,6 +7,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -191,9 +192,20 @@ def run(image, params_path, folder, name, **plusargs):
         raise measure.MeasurementError(f"model run {name}: {exc}") from exc
 
 
+# folders whose image this process has built; an image left by an earlier run may be of older
+# sources (the pump-reference case once ran a stale image, doc/notes/model-stale-image.md)
+_BUILT = set()
+_BUILD_LOCK = threading.Lock()
+
+
 def model_image(folder):
-    image = pathlib.Path(folder) / "model.vvp"
-    return image if image.exists() else build_model(folder)
+    """The model's image in `folder`, built from the current sources once in this process."""
+    folder = pathlib.Path(folder).resolve()
+    with _BUILD_LOCK:
+        if folder not in _BUILT:
+            build_model(folder)
+            _BUILT.add(folder)
+    return folder / "model.vvp"
 
 
 # ----------------------------------------------------------------------------------------------

@@ -396,3 +396,17 @@ class Drift(unittest.TestCase):
         self.assertEqual(info["band_drift_steps_without_relock"], 0)
         swapped = {-20.1: runs[20.5], 20.5: runs[-20.1]}
         self.assertAlmostEqual(bench.drift_evaluate(swapped, 0.7)[0][0][1], 7.5, places=6)
+
+
+class Image(unittest.TestCase):
+    def test_an_image_left_by_an_earlier_run_is_built_again(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as tmp:
+            stale = pathlib.Path(tmp) / "model.vvp"
+            stale.write_text("an image of older sources\n")
+            image = bench.model_image(tmp)
+            self.assertEqual(image, stale.resolve())
+            self.assertNotEqual(image.read_bytes(), b"an image of older sources\n")
+            built = image.stat().st_mtime_ns
+            # a second call in the same process keeps the image it built
+            self.assertEqual(bench.model_image(tmp).stat().st_mtime_ns, built)
