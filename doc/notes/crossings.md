@@ -46,22 +46,34 @@ figure and fails the case with its reason, after the other ratios' figures.
 
 ## Results
 
-Figures are from the schematic netlists (transistors) for the ring and divider benches, and from
-the real-number loop model with parameters measured on transistors at the same point for the model
-bench and the pump-reference case.
+Figures are from the schematic netlists (transistors) for the ring, divider and pfdcp benches,
+and from the real-number loop model with parameters measured on transistors at the same point for
+the model bench and the pump-reference case. Every case was run again in this form on the design
+with junction areas, the flat ring and pump references and the 80-cycle LOCK (commits 319adc3 to
+9d48548; the design files of these commits differ only in the numerics of the pump
+characterisation and of the loop bench's settling run, and in the model's image build).
 
 The table as scripts/crossings.py wrote it (build/crossings/table.md), with the runs below it.
-The divider's figures are the tops of its sweeps (9 GHz for the chain, 12 or 14 GHz for the
-prescaler), so their margins are at least those shown. The divider's own `signoff sim` runs of
-ff4f457, with the prescaler swept to 14 GHz, give the same 9 GHz and 14 GHz at both crossings.
+The divider's figures are the tops of its sweeps (9 GHz for the chain, 14 GHz for the prescaler),
+so their margins are at least those shown. The pfdcp bench's only row is the stretch row on
+static phase error; its other figures are printed in its log and have no row.
+
+Crossings of commit 2a3a53f, 319adc3, 9d48548, fb90674, table written 2026-12-21 16:02 UTC
 
 | case | block | figure | value | limit | pass/miss | run |
 |---|---|---|---|---|---|---|
 | divider_fast_hot | divider | fmax_ghz (divider_speed) | 9 | >= 6 GHz | pass | r1 |
-| divider_fast_hot | divider | prescaler_fmax_ghz (prescaler_speed) | 12 | >= 6 GHz | pass | r1 |
+| divider_fast_hot | divider | prescaler_fmax_ghz (prescaler_speed) | 14 | >= 6 GHz | pass | r1 |
 | divider_slow_cold | divider | fmax_ghz (divider_speed) | 9 | >= 6 GHz | pass | r2 |
-| divider_slow_cold | divider | prescaler_fmax_ghz (prescaler_speed) | 12 | >= 6 GHz | pass | r2 |
-| model_fast_high_passives | model |  |  |  | failed: 1 of 1 runs gave no value: at ff_cold cscale=1.1 rscale=1.2 temp=-40.0 vdd=0.735 wire=1.0, the command of bench model exited with 1: model bench failed: pump_trim63: Error: Transient op failed, timestep too small (see /work/main/build/crossings/model_fast_high_passives/signoff/spec/model/ff_cold_cscale_1.1_rscale_1.2_temp_-40.0_vdd_0.735_wire_1.0/char/pump_trim63/pump_trim63.log); see build/crossings/model_fast_high_passives/signoff/spec/model/ff_cold_cscale_1.1_rscale_1.2_temp_-40.0_vdd_0.735_wire_1.0/command.log | r3 |
+| divider_slow_cold | divider | prescaler_fmax_ghz (prescaler_speed) | 14 | >= 6 GHz | pass | r2 |
+| model_fast_high_passives | model | cold_start_us (cold_start) | 3.147 (worst of 9) | <= 4 us | pass | r3 |
+| model_fast_high_passives | model | relock_ns (relock) | 390 (worst of 18) | <= 500 ns | pass | r3 |
+| model_fast_high_passives | model | relock_ns (relock_fast) | 390 (worst of 18) | <= 250 ns (stretch) | miss | r3 |
+| model_fast_high_passives | model | bandwidth_mhz (bandwidth) | 16.51 (worst of 9) | 6 to 20 MHz | pass | r3 |
+| model_fast_high_passives | model | phase_margin_deg (phase_margin) | 54.45 (worst of 9) | >= 50 deg | pass | r3 |
+| model_fast_high_passives | model | monitor_error_pct (monitor) | 0.1455 (worst of 18) | <= 0.5 % | pass | r3 |
+| model_fast_high_passives | model | model_assertions (model_assertions) | 0 | <= 0 | pass | r3 |
+| model_fast_high_passives | model | band_drift_margin_pct (band_drift_margin) | 19.75 | >= 0 % | pass | r3 |
 | model_fast_hot | model | cold_start_us (cold_start) | 3.26 (worst of 9) | <= 4 us | pass | r4 |
 | model_fast_hot | model | relock_ns (relock) | 262 (worst of 18) | <= 500 ns | pass | r4 |
 | model_fast_hot | model | relock_ns (relock_fast) | 262 (worst of 18) | <= 250 ns (stretch) | miss | r4 |
@@ -69,15 +81,15 @@ ff4f457, with the prescaler swept to 14 GHz, give the same 9 GHz and 14 GHz at b
 | model_fast_hot | model | phase_margin_deg (phase_margin) | 58.81 (worst of 9) | >= 50 deg | pass | r4 |
 | model_fast_hot | model | monitor_error_pct (monitor) | 0.1289 (worst of 18) | <= 0.5 % | pass | r4 |
 | model_fast_hot | model | model_assertions (model_assertions) | 0 | <= 0 | pass | r4 |
-| model_fast_hot | model | band_drift_margin_pct (band_drift_margin) | 8.626 | >= 0 % | pass | r4 |
+| model_fast_hot | model | band_drift_margin_pct (band_drift_margin) | 10.64 | >= 0 % | pass | r4 |
 | model_slow_cold | model | cold_start_us (cold_start) | 3.159 (worst of 9) | <= 4 us | pass | r5 |
 | model_slow_cold | model | relock_ns (relock) | 414 (worst of 18) | <= 500 ns | pass | r5 |
 | model_slow_cold | model | relock_ns (relock_fast) | 414 (worst of 18) | <= 250 ns (stretch) | miss | r5 |
 | model_slow_cold | model | bandwidth_mhz (bandwidth) | 9.259 (worst of 9) | 6 to 20 MHz | pass | r5 |
 | model_slow_cold | model | phase_margin_deg (phase_margin) | 58.08 (worst of 9) | >= 50 deg | pass | r5 |
 | model_slow_cold | model | monitor_error_pct (monitor) | 0.1289 (worst of 18) | <= 0.5 % | pass | r5 |
-| model_slow_cold | model | model_assertions (model_assertions) | 1 | <= 0 | miss | r5 |
-| model_slow_cold | model | band_drift_margin_pct (band_drift_margin) | 3.633 | >= 0 % | pass | r5 |
+| model_slow_cold | model | model_assertions (model_assertions) | 0 | <= 0 | pass | r5 |
+| model_slow_cold | model | band_drift_margin_pct (band_drift_margin) | 10.43 | >= 0 % | pass | r5 |
 | model_slow_low_passives | model | cold_start_us (cold_start) | 3.079 (worst of 9) | <= 4 us | pass | r6 |
 | model_slow_low_passives | model | relock_ns (relock) | 322 (worst of 18) | <= 500 ns | pass | r6 |
 | model_slow_low_passives | model | relock_ns (relock_fast) | 322 (worst of 18) | <= 250 ns (stretch) | miss | r6 |
@@ -90,33 +102,48 @@ ff4f457, with the prescaler swept to 14 GHz, give the same 9 GHz and 14 GHz at b
 | pump_reference_fast, trimmed at -40 C, run at 125 C | model | phase_margin_deg (phase_margin) | 58.43 (worst of 9) | >= 50 deg | pass | r7 |
 | pump_reference_fast, trimmed at 125 C, run at -40 C | model | bandwidth_mhz (bandwidth) | 10.22 (worst of 9) | 6 to 20 MHz | pass | r7 |
 | pump_reference_fast, trimmed at 125 C, run at -40 C | model | phase_margin_deg (phase_margin) | 59.7 (worst of 9) | >= 50 deg | pass | r7 |
-| pump_reference_slow, trimmed at -40 C, run at 125 C | model | bandwidth_mhz (bandwidth) | 7.154 (worst of 8) | 6 to 20 MHz | pass | r8 |
-| pump_reference_slow, trimmed at -40 C, run at 125 C | model | phase_margin_deg (phase_margin) | 59.06 (worst of 8) | >= 50 deg | pass | r8 |
-| pump_reference_slow, trimmed at 125 C, run at -40 C | model | bandwidth_mhz (bandwidth) | 14.67 (worst of 8) | 6 to 20 MHz | pass | r8 |
-| pump_reference_slow, trimmed at 125 C, run at -40 C | model | phase_margin_deg (phase_margin) | 56.94 (worst of 8) | >= 50 deg | pass | r8 |
-| pump_reference_slow | model |  |  |  | failed: exited 1: pump reference failed: cold start at -40 C: cold start at N = 20: 0 model assertions, 1 from the record; cold start at 125 C: cold start at N = 22: 0 model assertions, 1 from the record | r8 |
-| ring_fast_hot | ring | fmin_ghz (range_low, range_low_fast_hot) | 3.71 | <= 4 GHz | pass | r9 |
-| ring_fast_hot | ring | fmax_ghz (range_high) | 10.23 | >= 6 GHz | pass | r9 |
-| ring_fast_hot | ring | overlap_pct (band_overlap, band_overlap_fast_hot) | 10.03 | >= 2 % | pass | r9 |
-| ring_slow_cold | ring | fmin_ghz (range_low) | 1.68 | <= 4 GHz | pass | r10 |
-| ring_slow_cold | ring | fmax_ghz (range_high, range_high_slow_cold) | 4.173 | >= 6 GHz | miss | r10 |
-| ring_slow_cold | ring | overlap_pct (band_overlap, band_overlap_slow_cold) | 21.36 | >= 2 % | pass | r10 |
+| pump_reference_slow, trimmed at -40 C, run at 125 C | model | bandwidth_mhz (bandwidth) | 7.154 (worst of 9) | 6 to 20 MHz | pass | r8 |
+| pump_reference_slow, trimmed at -40 C, run at 125 C | model | phase_margin_deg (phase_margin) | 59.06 (worst of 9) | >= 50 deg | pass | r8 |
+| pump_reference_slow, trimmed at 125 C, run at -40 C | model | bandwidth_mhz (bandwidth) | 14.67 (worst of 9) | 6 to 20 MHz | pass | r8 |
+| pump_reference_slow, trimmed at 125 C, run at -40 C | model | phase_margin_deg (phase_margin) | 56.94 (worst of 9) | >= 50 deg | pass | r8 |
+| pfdcp_fast_high_passives | pfdcp | static_phase_error_ps (static_phase_error) | 10.39 | <= 10 ps (stretch) | miss | r3 |
+| pfdcp_fast_hot | pfdcp | static_phase_error_ps (static_phase_error) | 9.488 | <= 10 ps (stretch) | pass | r9 |
+| pfdcp_slow_cold | pfdcp | static_phase_error_ps (static_phase_error) | 13.68 | <= 10 ps (stretch) | miss | r2 |
+| pfdcp_slow_low_passives | pfdcp | static_phase_error_ps (static_phase_error) | 14.39 | <= 10 ps (stretch) | miss | r10 |
+| ring_fast_high_passives | ring | fmin_ghz (range_low) | 3.286 | <= 4 GHz | pass | r11 |
+| ring_fast_high_passives | ring | fmax_ghz (range_high) | 11.14 | >= 6 GHz | pass | r11 |
+| ring_fast_high_passives | ring | overlap_pct (band_overlap) | 7.349 | >= 2 % | pass | r11 |
+| ring_fast_hot | ring | fmin_ghz (range_low, range_low_fast_hot) | 3.444 | <= 4 GHz | pass | r12 |
+| ring_fast_hot | ring | fmax_ghz (range_high) | 10.21 | >= 6 GHz | pass | r12 |
+| ring_fast_hot | ring | overlap_pct (band_overlap, band_overlap_fast_hot) | 9.462 | >= 2 % | pass | r12 |
+| ring_slow_cold | ring | fmin_ghz (range_low) | 1.878 | <= 4 GHz | pass | r13 |
+| ring_slow_cold | ring | fmax_ghz (range_high, range_high_slow_cold) | 6.763 | >= 6 GHz | pass | r13 |
+| ring_slow_cold | ring | overlap_pct (band_overlap, band_overlap_slow_cold) | 6.943 | >= 2 % | pass | r13 |
+| ring_slow_low_passives | ring | fmin_ghz (range_low) | 2.129 | <= 4 GHz | pass | r14 |
+| ring_slow_low_passives | ring | fmax_ghz (range_high) | 7.037 | >= 6 GHz | pass | r14 |
+| ring_slow_low_passives | ring | overlap_pct (band_overlap) | 13.57 | >= 2 % | pass | r14 |
 
-- r1: commit 336938f, 2026-12-21 07:10 UTC, with local changes to benches/divider.py, benches/loop.py, benches/ring.py, spice/div23.sp, spice/divider.sp, spice/lpf.sp, spice/outbuf.sp, spice/pll.sp, spice/prescaler.sp
-- r2: commit a69e0bb, 2026-12-21 07:02 UTC, with local changes to spice/lpf.sp
-- r3: commit d46fa1e, 2026-12-21 08:50 UTC
-- r4: commit a121f20, 2026-12-21 08:40 UTC
-- r5: commit e8fe0e2, 2026-12-21 08:34 UTC
-- r6: commit d46fa1e, 2026-12-21 08:45 UTC
-- r7: commit a311310, 2026-12-21 09:03 UTC, with local changes to rtl/README.md, rtl/lock_detect.sv, signoff/pending
-- r8: commit 6cec8c1, 2026-12-21 08:54 UTC
-- r9: commit c05b313, 2026-12-21 07:39 UTC, with local changes to benches/ring.py, spice/bias.sp, spice/ring.sp, spice/v2i.sp, spice/vcobuf.sp
-- r10: commit a23027c, 2026-12-21 07:14 UTC, with local changes to benches/model.py, benches/ring.py, model/tb_model.sv, spice/lpf.sp
+- r1: commit 319adc3, 2026-12-21 14:28 UTC
+- r2: commit 319adc3, 2026-12-21 14:22 UTC
+- r3: commit fb90674, 2026-12-21 15:25 UTC, with local changes to signoff/pending
+- r4: commit fb90674, 2026-12-21 15:10 UTC, with local changes to signoff/pending
+- r5: commit 2a3a53f, 2026-12-21 15:02 UTC
+- r6: commit fb90674, 2026-12-21 15:18 UTC, with local changes to signoff/pending
+- r7: commit 9d48548, 2026-12-21 16:01 UTC
+- r8: commit 9d48548, 2026-12-21 16:00 UTC
+- r9: commit 319adc3, 2026-12-21 14:43 UTC, with local changes to benches/loop.py
+- r10: commit fb90674, 2026-12-21 15:03 UTC, with local changes to signoff/pending
+- r11: commit fb90674, 2026-12-21 15:19 UTC, with local changes to signoff/pending
+- r12: commit 319adc3, 2026-12-21 14:48 UTC, with local changes to benches/loop.py
+- r13: commit 319adc3, 2026-12-21 14:34 UTC
+- r14: commit fb90674, 2026-12-21 15:04 UTC, with local changes to signoff/pending
 
-Not run in this session: the pfdcp bench at all four crossings, the ring bench at the two passive
-crossings, and the ring bench at the temperature crossings on the final ring of 477ba48 and
-aa4ed75 (the ring rows above are from earlier states of the ring). At two simulators the pfdcp
-cases take about two hours and the two ring cases about 40 minutes.
+- pump_reference_fast: parameter files characterised in the run of commit fb90674, 2026-12-21 15:34 UTC, with local changes to signoff/pending
+- pump_reference_slow: parameter files characterised in the run of commit fb90674, 2026-12-21 15:34 UTC, with local changes to signoff/pending
+
+Every row that gates is met at every crossing. The misses are stretch rows, which gate nothing and
+stand in signoff/pending: relock_fast (262 to 414 ns against 250 ns) and static_phase_error (10.39
+to 14.39 ps against 10 ps; 9.49 ps at fast and hot).
 
 ## Ring range at slow and cold
 
@@ -133,7 +160,8 @@ row above already ran on an earlier working copy of that change and meets its ra
 3.71 GHz). The ring's own `signoff sim` runs of the final ring meet both crossing rows (ring
 bench, transistors, wire 1): slow and cold at 477ba48 gives fmin 1.878, fmax 6.764 GHz and 6.95 %
 overlap, and fast and hot at aa4ed75 gives 3.444, 10.21 GHz and 9.46 %
-(doc/notes/ring-crossings.md). `make crossings ONLY=ring` has not been repeated on that ring.
+(doc/notes/ring-crossings.md). `make crossings ONLY=ring` on that ring (runs r12 and r13 above)
+gives the same: 6.763 GHz and 6.94 % at slow and cold, 3.444 GHz and 9.46 % at fast and hot.
 
 ## Pump current over temperature with the codes kept
 
@@ -167,12 +195,12 @@ the codes kept:
 
 The bandwidth still moves, because the oscillator gain of the kept band changes with temperature,
 but it stays well inside its limits. The fast case meets every row at every ratio. The slow case
-is still marked failed, because one cold start at each end raised an assertion (next section), so
-eight of the nine ratios give figures in each direction.
+was marked failed, because one cold start at each end raised an assertion (next section); run
+again at 9d48548 on the same parameter files, it meets every row at all nine ratios (r8 above).
 
 ## Cold starts that raise an assertion
 
-Symptom: the model's cold start raises LOCK before the phase error has settled (one assertion from
+Symptom: the model's cold start raised LOCK before the phase error had settled (one assertion from
 the record) at several points:
 
 | point | commit | ratio |
@@ -182,26 +210,26 @@ the record) at several points:
 | ss, 0.665 V, -40 C, rscale 1.2, cscale 1.1 (slow and cold) | 6cec8c1 | N = 20, in the pump-reference case |
 | the same | e8fe0e2 | N = 20 (LOCK at 3.1250 us, settled at 3.1290 us), in the model bench's model_slow_cold run |
 
-In the model_slow_cold run the bench counts it in model_assertions, which misses its row (1
-against 0). With the parameters of the fast extreme at 125 C (ff, 0.735 V, rscale 0.8, cscale
-0.9) at 8640395, the cold start at N = 21 ended in CAL_FAIL after 3.21 us, in band 5 at TRIM 4
-and VCTRL 0.368 V. It locked in the run of a311310 on the flat pump reference.
+With the parameters of the fast extreme at 125 C (ff, 0.735 V, rscale 0.8, cscale 0.9) at
+8640395, the cold start at N = 21 ended in CAL_FAIL after 3.21 us, in band 5 at TRIM 4 and VCTRL
+0.368 V. It locked in the runs on the flat pump reference.
 
-Cause: not found yet. LOCK comes one reference cycle early in the slow and cold case. The logic
-and the model gained band steps in lock from the control window flags in a69e0bb to 7adb03f,
-after the last sign-off run.
+Cause: LOCK followed 64 PHOK cycles, too few where the phase window is widest
+(rtl-lock-run.md). The pump-reference case kept failing after LOCK was made to need 80 cycles,
+because it ran a model image left in its folder from the older RTL (model-stale-image.md).
 
-Fix: none yet.
+Fix: LOCK needs 80 PHOK cycles, and the model bench builds its image from the current sources in
+each run. model_slow_cold (r5) and both pump-reference cases (r7, r8) now raise no assertion at
+any ratio.
 
 ## Model bench at fast devices with high passives
 
-Symptom: the model bench at ff_cold with rscale 1.2 and cscale 1.1 stops in its characterisation
-with "Transient op failed, timestep too small" in the pump run at TRIM 63, so the case gives no
+Symptom: the model bench at ff_cold with rscale 1.2 and cscale 1.1 stopped in its characterisation
+with "Transient op failed, timestep too small" in the pump run at TRIM 63, so the case gave no
 figure.
 
-Cause: not found yet. ngspice reports that the operating point of the pump deck could not be
-found ("trouble with node ref" at the initial time point). The pump runs at TRIM 0 and TRIM 17 and
-the detector run of the same characterisation finished.
+Cause: KLU's factorisation gives NaN at the first iteration of that operating point; ngspice's own
+sparse solver runs the same deck through (klu-operating-point.md).
 
-Fix: none yet. The model's bandwidth and phase margin with ff_cold's transistors and the high
-passives are therefore not known.
+Fix: the pump and detector ladders end with a step on the sparse solver. The case now meets every
+row: bandwidth 16.51 MHz and phase margin 54.45 deg at worst (r3).
