@@ -74,8 +74,9 @@ numerics and run on their own, all to the end (2.641 us), from the schematic:
 | ff_cold | gear, 5 ps, uic | 1.02 | 3, 6 | 0.406 V |
 | tt | gear, 5 ps, uic | 0.757 | 9, 11 | 0.330 V |
 | tt | trap, 5 ps, uic | 0.500 | 9, 11 | 0.330 V |
+| ss_hot | gear, 5 ps, uic | 0.506 | 13, 24 | 0.278 V |
 
-Each took about 60 minutes with nine simulators sharing the eight cores. A larger step (20 ps,
+Each took 60 to 75 minutes with nine to twelve simulators sharing the eight cores. A larger step (20 ps,
 trap or gear) stalled in the first 10 ns at ff_cold, on the first falling reference edges, so the
 step stays at 5 ps. The transistor run keeps its operating point and its shunt ladder, because it
 starts in lock from the model's codes and control voltage.
