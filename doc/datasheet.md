@@ -34,6 +34,7 @@ that made it.
 | BIAS_EN | in | enables the references, the ring and so CLK8 |
 | CLK8 | out | ring divided by 8, to the counter |
 | PHOK | out | phase-window flag, sampled on the falling reference edge |
+| VHI, VLO | out | VCTRL above 5/7 or below 2/7 of vdd (window detector, enabled by PFD_EN), read by the logic through synchronisers |
 
 The logic's ports, its sequence and its register map are in rtl/README.md. The system sees
 an APB3 slave on its own clock, and the status outputs LOCK, LOL (sticky), CAL_FAIL and REF_STOP.
@@ -55,6 +56,14 @@ LOCK and sets LOL; the loop recalibrates when the count is three or more off in 
 LOCK has stayed clear for 256 cycles, after a ratio change and when a stopped reference returns. A
 bus reset leaves the configuration and the loop alone.
 
+In lock the band follows temperature and supply. When VHI or VLO has stayed high for 128
+reference cycles with LOCK set, the logic steps the band by one toward the flag and the phase
+detector pulls the loop in again; the step clears LOCK but not LOL. A step back needs both flags
+low for a whole dwell, so one drift gives one step. STATUS.BAND_STEPS counts the steps,
+STATUS.BAND_LIMIT reports a step that was due beyond band 0 or 15, and FORCE.NO_STEP turns the
+band step off (rtl/README.md). The margin of the kept band over the drift is the project's own row
+band_drift_margin, judged on the model with the drift that the ring drift study measured.
+
 The cold-start and relock rows are judged on the real-number loop model around the logic, with
 parameters from the block benches at each corner (the model bench). Their figures are in the
 README's results table.
@@ -68,22 +77,46 @@ so the phase detector starts from (N - 14) input cycles of phase error at every 
 The main figures, with the run that made each, are in the README's results table. A sign-off run
 writes every row at every corner to build/signoff/pll/spec/table.md.
 
+## Corner crossings
+
+Each block's shortest bench was also run, outside CI, at the points between the sign-off corners
+that the specification's ranges allow: slow devices at -40 C, fast devices at 125 C and 0.665 V,
+and each corner's devices with the other corner's passives (`make crossings`). Every row that
+gates is met at all four; only the stretch rows on relock time (262 to 414 ns against 250 ns,
+model) and static phase error (10.4 to 14.4 ps against 10 ps at three crossings, schematic) miss
+there, as they do at the corners. The pump current and bandwidth hold with the codes of a cold
+start kept from -40 to 125 C: bandwidth 7.15 to 14.7 MHz and phase margin 56.9 deg or more
+(model). The table, with the run of each figure, is in doc/notes/crossings.md.
+
+## Wire-load study
+
+No block is drawn, so every wire load in the netlists and benches (0.15 fF on a local net, 0.5 fF
+between blocks, 2 fF on REF and CLKOUT) scales with the parameter `wire`. `make wire-study` runs
+every bench at wire = 2 (the loop bench at tt only) beside the same bench at wire = 1, and gives
+each row's margin at both. Figures are from the schematic (transistors), except the model
+bench's, which come from the real-number model with parameters measured on the schematic at the
+same point. How the study runs is in doc/wire_study.md.
+
+<!-- table: written by scripts/wire_study.py --table (build/wire_study/table.md) -->
+<!-- end of table -->
+
 ## Power by block
 
-From the block benches at tt (transistors, schematic); the loop figure is the whole analog top.
+From the block benches at tt in the sign-off run of commit 1a530c0 (.ci/run on a clean clone),
+transistors (schematic) with junction areas; the loop figure is the whole analog top.
 
-| block | power | run |
+| block | power | bench |
 |---|---|---|
-| bias (with the currents it delivers) | 63.7 uW | ring bench, tt, band 8, 5.10 GHz, mid control |
-| V-to-I | 61.2 uW | same run |
-| ring | 266 uW | same run |
-| VCO buffer | 12.6 uW | same run |
-| divider, worst ratio | 15.2 uW | divider bench, tt, 6 GHz |
-| prescaler | 5.3 uW | same run |
-| output buffer into 22 fF | 79.3 uW | same run |
-| phase detector | 2.2 uW | pfdcp bench, tt, 250 MHz (standalone run) |
-| charge pump, TRIM 17 | 61.8 uW | pfdcp bench, tt, 250 MHz, sign-off run of commit 6875948 (schematic), with the servo's 2 uA tails and the DN gate's 1 pF |
-| whole analog top, locked at 5 GHz | 0.54 mW | loop bench transistor run, tt, last 32 cycles (sign-off run of commit d72b1fb) |
+| bias (with the currents it delivers) | 48.9 uW | ring bench, band 9 at mid control, 5.06 GHz |
+| V-to-I | 60.2 uW | same run |
+| ring | 294 uW | same run |
+| VCO buffer | 16.2 uW | same run |
+| divider, worst ratio | 24.0 uW | divider bench, 6 GHz |
+| prescaler | 8.5 uW | same run |
+| output buffer into 22 fF | 88.5 uW | same run |
+| phase detector | 3.0 uW | pfdcp bench, 250 MHz |
+| charge pump, TRIM 17 | 61.6 uW | pfdcp bench, 250 MHz, with the servo's 2 uA tails and the DN gate's 1 pF |
+| whole analog top, locked at 5 GHz | LOOP_POWER | loop bench transistor run, last 32 cycles |
 
 The whole top draws far less than the 20 mW limit and the plan's 3.5 mW budget, mostly because the
 ring runs on about 0.4 mA; the noise bench, not built yet, will tell whether that current is

@@ -78,35 +78,13 @@ report of the same commit.
 ## Results
 
 These are all figures of the schematic netlists (transistors) except the model bench's, which come
-from the real-number loop model with parameters measured on transistors at the same corner.
+from the real-number loop model with parameters measured on transistors at the same corner. The
+loop bench's settling run has a behavioural ring and dividers (fitted to their benches at the same
+corner and wire factor) and every other block on transistors.
 
-Only four cases have run: the divider and the model bench at tt, each at wire = 1 and wire = 2.
-The ring, pfdcp and loop benches at every corner, and the divider and model benches at ss_hot and
-ff_cold, have not run at either wire factor, so they have no line in the table. The two divider
-runs share a commit (477ba48), and so do the two model runs in effect (d482128 and 15dd471 differ
-only in signoff/pending).
+Every case at wire = 2 ran on the design of this page's commit range (319adc3 to 2a3a53f; the
+design files of these commits differ only in numerics, never in a circuit). The wire = 1 column is
+the sign-off run named under the table, on the same circuits.
 
-| corner | bench | figure (rows) | limit | wire 1 | margin | run | wire 2 | margin | run |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | divider | fmax_ghz (divider_speed) | >= 6 GHz | 9 | 3 | r1 | 9 | 3 | r2 |
-| tt | divider | prescaler_fmax_ghz (prescaler_speed) | >= 6 GHz | 14 | 8 | r1 | 14 | 8 | r2 |
-| tt | model | cold_start_us (cold_start) | <= 4 us | 3.135 (worst of 9) | 0.8645 | r3 | 3.135 (worst of 9) | 0.8645 | r4 |
-| tt | model | relock_ns (relock) | <= 500 ns | 334 (worst of 18) | 166 | r3 | 338 (worst of 18) | 162 | r4 |
-| tt | model | relock_ns (relock_fast) | <= 250 ns (stretch) | 334 (worst of 18) | -84 | r3 | 338 (worst of 18) | -88 | r4 |
-| tt | model | bandwidth_mhz (bandwidth) | 6 to 20 MHz | 9.737 (worst of 9) | 3.737 | r3 | 9.243 (worst of 9) | 3.243 | r4 |
-| tt | model | phase_margin_deg (phase_margin) | >= 50 deg | 60.9 (worst of 9) | 10.9 | r3 | 60.98 (worst of 9) | 10.98 | r4 |
-| tt | model | monitor_error_pct (monitor) | <= 0.5 % | 0.1289 (worst of 18) | 0.3711 | r3 | 0.1344 (worst of 18) | 0.3656 | r4 |
-| tt | model | model_assertions (model_assertions) | <= 0 | 0 | 0 | r3 | 0 | 0 | r4 |
-| tt | model | band_drift_margin_pct (band_drift_margin) | >= 0 % | 21.2 | 21.2 | r3 | 12.21 | 12.21 | r4 |
-
-- r1: commit 477ba48, 2026-12-21 08:13 UTC
-- r2: commit 477ba48, 2026-12-21 08:09 UTC
-- r3: commit 15dd471, 2026-12-21 09:15 UTC
-- r4: commit d482128, 2026-12-21 09:11 UTC
-
-The divider reaches the top of its sweeps (9 GHz for the chain, 14 GHz for the prescaler) at both
-wire factors, so these runs show no loss of speed, and its true margins are at least those shown.
-In the model the doubled wire loads take the worst bandwidth from 9.74 to 9.24 MHz and the band
-drift margin from 21.2 to 12.2 % of the control window, and leave the phase margin, cold start and
-relock within a few percent. The relock misses only its stretch row (250 ns) at both wire factors,
-as it does in the sign-off runs.
+<!-- table: written by scripts/wire_study.py --table (build/wire_study/table.md) -->
+<!-- end of table -->

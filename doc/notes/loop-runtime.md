@@ -133,3 +133,23 @@ and the transistor run fell to 10 GOhm. The machine's counters gave 496 CPU minu
 97 minutes, including about 30 minutes of one standalone settling run and two short checks that
 ran beside it. The settling run's time step is now the largest cost of CI: a stall part way
 repeats a run of up to 50 minutes.
+
+The sign-off run of commit 1a530c0 (.ci/run on a clean clone, empty HOME, the machine otherwise
+idle apart from one standalone settling run in its first three minutes) started at 16:27. The
+loop bench's settling runs now start from zero and ran on gear at 5 ps with no stall at any corner
+before the bench's end, and no operating point failed. The run was still too slow for CI's 120
+minutes:
+
+- signoff started eight of the ring bench's nine points first; the loop benches started 17 minutes
+  in, and their characterisation took about 10 minutes under that load;
+- the three settling runs started at 16:54 and had each used 60 CPU minutes at 18:12, still
+  running; the transistor runs took about 50 CPU minutes each (3e10 or 10 GOhm after their 1 TOhm
+  operating point failed);
+- for the first 45 minutes of the loop runs the machine carried 12 to 14 simulators on 8 cores, so
+  the settling runs, the critical path, got about 60 % of a core;
+- the faults start only after the specification check, and took about 17 minutes before.
+
+The settling run costs about 60 CPU minutes at every corner since the junction areas, against 46
+to 53 before, and it is the critical path of CI. Cutting it is the next step: a larger maximum step
+once the start is past (20 ps stalled within the first 10 ns at ff_cold, on the first falling
+reference edges, so the start needs its small step), and fewer than 660 reference cycles.
