@@ -25,14 +25,12 @@ fitted models, and "model" the real-number loop model around the logic, with its
 measured on transistors at the same corner by benches/characterise.py. The noise budget and the
 logic's flow are not built yet; their rows are open (see signoff/pending).
 
-The figures below come from the sign-off run of .ci/run on a clean clone of commit 562f837,
-with an empty HOME, the first with junction areas on every transistor (doc/devices.md), the
-resized ring, the flat ring and pump reference, the window detector and the band step. That run
-did not pass. The loop bench at ff_cold failed because its settling run found no operating point
-at any step of its numerics ladder (doc/notes/loop-node-shunt.md), and the loop bench at tt was
-still in its settling run 95 minutes in, because its 5 ps and 4 ps steps stalled part way. Its
-rows are quoted from the run of 6875948 (before all of these changes) and marked so. Commit
-e191b46 adds a 1 GOhm step to both ladders. It has not been through .ci/run.
+The figures below come from the sign-off run of .ci/run on a clean clone of commit 1a530c0,
+with an empty HOME: junction areas on every transistor (doc/devices.md), the resized ring, the
+flat ring and pump references, the window detector and band step, and the loop bench's settling
+run started from zero (doc/notes/loop-node-shunt.md). Its specification check ended OPEN, with
+only the rows of the noise bench and the logic's flow failing, both listed in signoff/pending, in
+6417 s; the whole run took longer than CI's 120 minutes (doc/notes/loop-runtime.md).
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -55,24 +53,25 @@ e191b46 adds a 1 GOhm step to both ladders. It has not been through .ci/run.
 | monitor readout against the model's frequency, worst | <= 0.5 % | 0.13 | 0.15 | 0.12 | model bench, logic around the model |
 | assertions raised in the model runs (model_assertions, the project's row) | 0 | 0 | 0 | 0 | model bench |
 | kept-band drift margin, ring drifting -6.21 % and +5.94 % with codes kept (band_drift_margin, the project's row) | >= 0 % | 21.2 | 10.4 | 13.6 | model bench |
-| lock after a 1 ns reference step, transistor run (lock_typical, lock) | <= 10 ps | 0.767 (6875948) | 1.49 | no figure | transistors, loop bench transistor run, 110 cycles |
-| CLK8 count between the 1st and 11th DIV edge, against 10 N / 8 (transistor_count) | 0 | 0 (6875948) | 0 | no figure | transistors, loop bench transistor run |
-| sign of the correction after the late step (correction_sign) | +1 | +1 (6875948) | +1 | no figure | transistors, loop bench transistor run |
-| model against transistors on the 1 ns step (model_agreement) | <= 20 % | 8.52 (6875948) | 14.1 | no figure | loop bench: transistor run and the model from its state |
-| lock in the settling run (acquisition_lock) | <= 10 ps | 0.502 (6875948) | 0.754 | no figure | loop bench settling run: behavioural ring and dividers, every other block transistors |
-| reference spur, last 32 cycles | <= -30 dBc | -65.7 (6875948) | -57.7 | no figure | transistors, loop bench transistor run |
-| power of the analog top, locked at 5 GHz | <= 20 mW (tt) | 0.533 (6875948) | 0.448 | no figure | transistors, loop bench transistor run |
+| lock after a 1 ns reference step, transistor run (lock_typical, lock) | <= 10 ps | 0.363 | 1.49 | 0.0275 | transistors, loop bench transistor run, 110 cycles |
+| CLK8 count between the 1st and 11th DIV edge, against 10 N / 8 (transistor_count) | 0 | 0 | 0 | 0 | transistors, loop bench transistor run |
+| sign of the correction after the late step (correction_sign) | +1 | +1 | +1 | +1 | transistors, loop bench transistor run |
+| model against transistors on the 1 ns step (model_agreement) | <= 20 % | 13.0 | 14.1 | 6.46 | loop bench: transistor run and the model from its state |
+| lock in the settling run (acquisition_lock) | <= 10 ps | 0.757 | 0.506 | 1.02 | loop bench settling run: behavioural ring and dividers, every other block transistors |
+| reference spur, last 32 cycles | <= -30 dBc | -65.3 | -57.7 | -85.4 | transistors, loop bench transistor run |
+| power of the analog top, locked at 5 GHz | <= 20 mW (tt) | 0.574 | 0.448 | 0.771 | transistors, loop bench transistor run |
 | static phase error, worst of 20 mismatch seeds (stretch) | <= 10 ps | 9.13 | 12.3 | 10.9 | transistors, pfdcp bench, 15 mV sigma delvtrand |
 | logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 (standalone, commit 57e726b) | | | RTL testbench around the model with the tt parameter file |
 
-The ring, divider, pfdcp and model benches took 9.4 to 11.2, 6.9 to 8.2, 20.9 to 21.6 and about
-8 minutes a corner in that run, and the loop bench at ss_hot 59.9 minutes. The planted faults had
-not run when this page was written. Before the run, the wrong C2 was checked once with the model
-bench at ss_hot on a copy of 57e726b, whose netlists are those of 562f837 (phase margin 20.8 degrees, caught), and the reversed band
-bits with the ring bench at tt on a copy of the ring's final netlist (band overlap -197.3 %,
-caught).
+In that run the loop bench took 90.0, 89.4 and 87.8 minutes (tt, ss_hot, ff_cold), its settling
+runs 80.5, 79.3 and 79.0 minutes on gear at 5 ps with no stall, and its transistor runs 63 to 68
+minutes. Before the run, the wrong C2 was checked once with the model bench at ss_hot on a copy
+of 57e726b, whose netlists are those of this run (phase margin 20.8 degrees, caught), and the
+reversed band bits with the ring bench at tt on a copy of the ring's final netlist (band overlap
+-197.3 %, caught). `make crossings` and `make wire-study` have run on this design; their tables
+are in doc/notes/crossings.md and doc/wire_study.md.
 
-doc/plots/tuning_curves.png comes from the ring bench at tt of the sign-off run of commit 562f837
+doc/plots/tuning_curves.png comes from the ring bench at tt of the sign-off run of commit 562f837 (the ring bench gave the same figures in the run of 1a530c0)
 (`scripts/plot_tuning.py` on that run's ring_curves.csv), doc/plots/lock_transient.png
 from a standalone loop bench at tt of commit ed79421, before the model and the six-bit pump, and
 doc/plots/lock_map.png from `make lock-map` (model, tt parameter file of commit 93a7856).
