@@ -520,7 +520,7 @@ def main():
     characterisation_wall = time.time() - start
 
     start_model = time.time()
-    image = build_model(folder)
+    image = model_image(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         drifts = [pool.submit(drift_run, image, params_path, folder, pct) for pct in DRIFTS_PCT]
         records = dict(pool.map(lambda n: ratio_run(image, params_path, folder, n), RATIOS))
