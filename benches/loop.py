@@ -38,7 +38,14 @@ CORRECTION_CYCLES = 10
 # ran the ring 10% fast, so the shunt is kept as large as the operating point allows.
 # (doc/notes/loop-node-shunt.md)
 # 1 GOhm is the last resort, for ff_cold after the junction areas (loop-node-shunt.md).
-TR_NUMERICS = (("1e12", "3p"), ("3e10", "3p"), ("1e10", "3p"), ("1e10", "2p"), ("1e9", "3p"))
+# 98.5 % of the steps sit at the maximum step, so the run's time goes as its inverse: 5 ps ran
+# through at every corner in 60 % of the time of 3 ps, and 3 ps stays behind it for a stall
+# (doc/notes/loop-step.md).
+TR_NUMERICS = (("1e12", "5p"), ("3e10", "5p"), ("1e10", "5p"), ("1e10", "3p"), ("1e10", "2p"),
+               ("1e9", "3p"))
+# The settling run beside it is the longer of the two, so the transistor run yields the core to it
+# when the machine is full (boatswain/bench.py).
+TR_NICE = 5
 
 # settling run
 # Hand-off comes about 510 cycles in at tt since the gain takes two bursts, and the zero's tail
@@ -49,7 +56,10 @@ ST_CYCLES = 660
 # shunt but 1 GOhm, which loads the ring reference (loop-node-shunt.md, klu-operating-point.md).
 # The shunt stays at 1 TOhm, 13 uV on the reference's filter node. (integration method, maximum
 # step), tried in turn while a run stalls part way; from zero, gear at 5 ps ran through at tt and
-# ff_cold, and trap at 5 ps at tt (loop-node-shunt.md).
+# ff_cold, and trap at 5 ps at tt (loop-node-shunt.md). Nearly every step sits at the maximum, but
+# a larger one is not safe with the co-simulated logic: 8 ps and more stalled or made the logic see
+# time run backwards, and 7 ps ran through at ss_hot with the divider off by whole ring periods,
+# 191 ps of phase error where 5 ps gives 0.5 ps (doc/notes/loop-step.md).
 ST_SHUNT = "1e12"
 ST_NUMERICS = (("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
 
@@ -235,7 +245,7 @@ def transistor_run(corner, folder, start, divider):
     began = time.time()
     rshunt, step = spice.run_ladder(
         lambda numerics: transistor_deck(corner, folder, start, t_release, numerics)[0],
-        TR_NUMERICS, folder, "transistor")
+        TR_NUMERICS, folder, "transistor", nice=TR_NICE)
     wall = time.time() - began
     t, vectors = columns(spice.read_table(folder / "transistor.dat", len(TR_VECTORS)), TR_VECTORS)
     if t[-1] < t_stop * 0.999:

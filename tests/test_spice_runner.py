@@ -139,7 +139,7 @@ class LadderTest(Case):
     def ladder(self, outcomes, ladder=("a", "b", "c")):
         tried = []
 
-        def fake_run(deck, folder, name, timeout=None):
+        def fake_run(deck, folder, name, timeout=None, nice=0):
             tried.append(deck)
             outcome = outcomes.get(deck)
             if outcome:
@@ -161,6 +161,8 @@ class LadderTest(Case):
         self.assertEqual(self.ladder({"a": stall}), ("b", ["a", "b"]))
         op = "Error: Transient op failed, timestep too small"
         self.assertEqual(self.ladder({"a": op, "b": stall}), ("c", ["a", "b", "c"]))
+        reversal = "deck: Error: time reversal (2.10105e-06->2.101048304e-06) in Icarus Shim VPI!"
+        self.assertEqual(self.ladder({"a": reversal}), ("b", ["a", "b"]))
 
     def test_other_failure_raises_at_once(self):
         with self.assertRaises(SimulationError):
@@ -176,7 +178,7 @@ class LadderTest(Case):
     def test_numerics_fill_the_deck(self):
         tried = []
 
-        def fake_run(deck, folder, name, timeout=None):
+        def fake_run(deck, folder, name, timeout=None, nice=0):
             tried.append(deck)
             if "trap" in deck:
                 raise SimulationError("Timestep too small")
