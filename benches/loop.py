@@ -48,9 +48,11 @@ TR_NUMERICS = (("1e12", "5p"), ("3e10", "5p"), ("1e10", "5p"), ("1e10", "3p"), (
 TR_NICE = 5
 
 # settling run
-# Hand-off comes about 510 cycles in at tt since the gain takes two bursts, and the zero's tail
-# (R C1, about 18 cycles) needs about 100 cycles after it (doc/notes/loop-settling-length.md).
-ST_CYCLES = 660
+# Hand-off comes about 515 cycles in since the gain takes two bursts, and the zero's tail (R C1,
+# about 18 cycles) needs about 100 cycles after it (doc/notes/loop-settling-length.md). 620 cycles
+# keep 105 to 107 after hand-off at every corner; the settling run is the sign-off run's longest
+# path, and each cycle costs about 0.1 CPU minute (doc/notes/loop-step.md).
+ST_CYCLES = 620
 # The settling run starts from zero node voltages (uic) with the logic in reset, so it needs no
 # operating point: with the junction areas, KLU's operating point at ff_cold failed at every node
 # shunt but 1 GOhm, which loads the ring reference (loop-node-shunt.md, klu-operating-point.md).

@@ -63,6 +63,15 @@ only the rows of the noise bench and the logic's flow failing, both listed in si
 | static phase error, worst of 20 mismatch seeds (stretch) | <= 10 ps | 9.13 | 12.3 | 10.9 | transistors, pfdcp bench, 15 mV sigma delvtrand |
 | logic bench failures, calibration failure flagged, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 (standalone, commit 57e726b) | | | RTL testbench around the model with the tt parameter file |
 
+The loop bench's transistor run now steps at 5 ps instead of 3 ps (doc/notes/loop-step.md). The
+sign-off run of commit 17205bf, on the same netlists, gave these loop figures at tt / ss_hot /
+ff_cold, transistors: lock 0.436 / 1.85 / 0.0944 ps, reference spur -63.9 / -57.2 / -81.3 dBc,
+power 0.575 / 0.449 / 0.773 mW, model against transistors 12.2 / 15.1 / 5.76 %, transistor count 0
+and correction sign +1 at every corner. Its settling runs (660 cycles) gave the acquisition_lock
+figures of the table again; the settling run is now 620 cycles, and the same records read to 620
+cycles give 0.0014 / 1.01 / 0.766 ps (doc/notes/loop-settling-length.md). The ring and divider
+rows of that run equal those of the table.
+
 In that run the loop bench took 90.0, 89.4 and 87.8 minutes (tt, ss_hot, ff_cold), its settling
 runs 80.5, 79.3 and 79.0 minutes on gear at 5 ps with no stall, and its transistor runs 63 to 68
 minutes. Before the run, the wrong C2 was checked once with the model bench at ss_hot on a copy

@@ -153,3 +153,29 @@ The settling run costs about 60 CPU minutes at every corner since the junction a
 to 53 before, and it is the critical path of CI. Cutting it is the next step: a larger maximum step
 once the start is past (20 ps stalled within the first 10 ns at ff_cold, on the first falling
 reference edges, so the start needs its small step), and fewer than 660 reference cycles.
+
+The sign-off run of commit 17205bf (.ci/run on a clean clone, empty HOME, the machine otherwise
+idle, started at 22:33) ran with the changes of loop-step.md: the transistor run at 5 ps and
+nice 5, the other benches at nice 10, the settling run unchanged at gear and 5 ps. Its
+specification check ended OPEN after 6133 s (102 minutes; 6417 s in the run of 1a530c0), with only
+the pending rows of the noise bench and the logic's flow failing:
+
+- the ring bench's eight points took the cores first, as before, and the loop benches started
+  their characterisation 14 to 16 minutes in (5.5 to 6.4 minutes);
+- the settling runs took 78.0, 79.6 and 78.7 minutes of wall time (ff_cold, ss_hot, tt) and about
+  70 CPU minutes each, against 54 CPU minutes for the same tt deck run alone on a quiet machine;
+  the lower priority of the other benches did not give them back that time, because the
+  simulators slow each other down whatever their priority (a shared machine: the CPU time
+  itself grows);
+- the transistor runs took 49.5 to 55.3 minutes (63 to 68 in the run of 1a530c0, at 3 ps);
+- the faults started at 103 minutes. The reversed band bits make the ring bench measure its slow
+  bands again with windows three times longer, so that fault's ring bench took about 23 minutes a
+  corner, and signoff ran its three corners two at a time on this 8-core machine: the third began
+  127 minutes in. FAULT_END
+
+So the whole of .ci/run took TOTAL on this machine, over CI's 120 minutes. The critical path is
+the settling run (about 80 minutes in CI) plus the ring bench before it and the faulted ring bench
+after it. After this run the settling run was cut from 660 to 620 cycles (loop-settling-length.md),
+about 5 minutes of wall time; that commit has not been through .ci/run. What is left to cut: the
+faulted ring bench's second pass (only the slow bands, but each after its own 52 ns bias start),
+the ring bench's length at the start, and the CPU load beside the settling run.
