@@ -164,18 +164,23 @@ the pending rows of the noise bench and the logic's flow failing:
   their characterisation 14 to 16 minutes in (5.5 to 6.4 minutes);
 - the settling runs took 78.0, 79.6 and 78.7 minutes of wall time (ff_cold, ss_hot, tt) and about
   70 CPU minutes each, against 54 CPU minutes for the same tt deck run alone on a quiet machine;
-  the lower priority of the other benches did not give them back that time, because the
-  simulators slow each other down whatever their priority (a shared machine: the CPU time
-  itself grows);
+  the lower priority of the other benches did not give them back that time: with the machine
+  full, each simulator's CPU time itself grows, whatever its priority;
 - the transistor runs took 49.5 to 55.3 minutes (63 to 68 in the run of 1a530c0, at 3 ps);
 - the faults started at 103 minutes. The reversed band bits make the ring bench measure its slow
   bands again with windows three times longer, so that fault's ring bench took about 23 minutes a
   corner, and signoff ran its three corners two at a time on this 8-core machine: the third began
-  127 minutes in. FAULT_END
+  127 minutes in. The faults took 2505 s (42 minutes), and all three were caught.
 
-So the whole of .ci/run took TOTAL on this machine, over CI's 120 minutes. The critical path is
+So the whole of .ci/run took 145 minutes on this machine, over CI's 120 minutes, and 840 CPU
+minutes (836 user, 4 system, from the `times` that .ci/run now prints). The critical path is
 the settling run (about 80 minutes in CI) plus the ring bench before it and the faulted ring bench
 after it. After this run the settling run was cut from 660 to 620 cycles (loop-settling-length.md),
 about 5 minutes of wall time; that commit has not been through .ci/run. What is left to cut: the
 faulted ring bench's second pass (only the slow bands, but each after its own 52 ns bias start),
 the ring bench's length at the start, and the CPU load beside the settling run.
+
+Bench walls in that run, and the limits raised after it to at least twice them: loop 83.6 to 86.2
+minutes (limit 180), pfdcp 45 to 49 (100), model 20 (45), divider 14 to 17 (40), logic 5 (15),
+ring 14 to 21 a point and about 23 in the faulted run (80, unchanged). The benches at the lower
+priority ran about twice as long as before, which costs nothing on the longest path.
