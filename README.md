@@ -70,9 +70,12 @@ power 0.575 / 0.449 / 0.773 mW, model against transistors 12.2 / 15.1 / 5.76 %, 
 and correction sign +1 at every corner. Its settling runs (660 cycles) gave the acquisition_lock
 figures of the table again; the settling run is now 620 cycles, and the same records read to 620
 cycles give 0.0014 / 1.01 / 0.766 ps (doc/notes/loop-settling-length.md). The ring and divider
-rows of that run equal those of the table.
+rows of that run equal those of the table. Its model bench rows differ a little from those of
+1a530c0 on the same netlists (relock 330 / 386 / 254 ns, cold start 3.14 / 3.18 / 3.13 us), a
+difference not traced yet. That .ci/run took 145 minutes on an 8-core machine, over CI's 120
+(doc/notes/loop-runtime.md).
 
-In that run the loop bench took 90.0, 89.4 and 87.8 minutes (tt, ss_hot, ff_cold), its settling
+In the run of 1a530c0 the loop bench took 90.0, 89.4 and 87.8 minutes (tt, ss_hot, ff_cold), its settling
 runs 80.5, 79.3 and 79.0 minutes on gear at 5 ps with no stall, and its transistor runs 63 to 68
 minutes. Before the run, the wrong C2 was checked once with the model bench at ss_hot on a copy
 of 57e726b, whose netlists are those of this run (phase margin 20.8 degrees, caught), and the
