@@ -581,6 +581,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # not on the sign-off run's longest path (boatswain/bench.py)
-    bench.yield_cores()
     bench.run_main(main, "pfdcp bench")

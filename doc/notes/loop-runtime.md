@@ -183,4 +183,6 @@ the ring bench's length at the start, and the CPU load beside the settling run.
 Bench walls in that run, and the limits raised after it to at least twice them: loop 83.6 to 86.2
 minutes (limit 180), pfdcp 45 to 49 (100), model 20 (45), divider 14 to 17 (40), logic 5 (15),
 ring 14 to 21 a point and about 23 in the faulted run (80, unchanged). The benches at the lower
-priority ran about twice as long as before, which costs nothing on the longest path.
+priority ran about twice as long as before, which cost nothing on the longest path but gained
+nothing either, so the priorities were removed after this run (loop-step.md); the raised limits
+stay.

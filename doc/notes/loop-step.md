@@ -78,8 +78,10 @@ against the sign-off run of 1a530c0 at 3 ps:
   instead of being kept or failing the bench.
 - The transistor run, which has no co-simulated logic, starts at 5 ps at each shunt, and 3 ps and
   2 ps stay behind it for a stall.
-- Every other bench runs its simulators at a lower priority (nice 10), and the transistor run at
-  nice 5, so that the loop bench's characterisation and settling run, the longest path, keep
-  their cores when the machine is full. A priority changes no result.
+- For the sign-off run of 17205bf every other bench ran its simulators at a lower priority (nice
+  10), and the transistor run at nice 5, so that the settling run would keep its core. It did
+  not: the settling runs still took about 80 minutes (loop-runtime.md), and the other benches
+  took about twice as long. The priorities were removed again after that run; a priority changes
+  no result.
 
 The CI time that this gave is in loop-runtime.md.
