@@ -24,9 +24,11 @@ WORKERS = 1
 # and then the odd ones. Every band but band 1 follows the same band at the same control level as
 # in its half of GROUPS, and the even half ends at 0 V, where band 1 starts.
 ORDER = GROUPS[0] + GROUPS[1]
-# TSPC nets of the divider at ff_cold can stall ngspice while the ring is still slow, so a run
-# that stops on "timestep too small" is repeated with a smaller step and then with gear.
-NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
+# (method, maximum step), tried in turn while a run stops on "timestep too small": TSPC nets of
+# the divider at ff_cold can stall ngspice while the ring is still slow. The bench starts at the
+# loop runs' 5 ps, which reads every band 0.03 to 0.5 % slower than 3 ps (most at the top band,
+# 22 steps a period at 9 GHz) and takes a third off the bench's time (doc/notes/ring-bench-step.md).
+NUMERICS = (("trap", "5p"), ("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
 
 # schedule (s)
 T_ENABLE = 2e-9

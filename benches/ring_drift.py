@@ -22,6 +22,9 @@ T_START = 55e-9
 T_STOP = 60e-9
 # a study outside sign-off, so two runs share the nine points
 WORKERS = 2
+# the ladder that measured the drift the model bench uses, kept at 3 ps when the ring bench moved
+# to 5 ps
+NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
 
 
 def deck(corner, folder, band):
@@ -35,7 +38,7 @@ def point(args):
     corner.temp = temp
     corner.vdd = corner.vdd * scale
     sub = folder / f"t{temp:+.0f}_v{corner.vdd:.3f}"
-    spice.run_numerics(deck(corner, sub, band), ring.NUMERICS, sub, "drift")
+    spice.run_numerics(deck(corner, sub, band), NUMERICS, sub, "drift")
     data = spice.read_table(sub / "drift.txt", 1)
     rising = measure.edges(data[:, 0], data[:, 1], corner.vdd / 2)
     return temp, corner.vdd, measure.frequency(rising[rising > T_START])

@@ -204,7 +204,9 @@ band 8 moved from 4.36 to 4.74 GHz, so the total is back near its old value. The
 
 The planted fault tests/faults/ring_band_bits_reversed.patch wires BAND3 where BAND0 belongs and
 so on. Applied to a copy of commit 477ba48 it gave overlap_pct = -197.3 at tt (fmin and fmax
-unchanged, band 12 measured again with longer windows, 932 s), so the band overlap row fails.
+unchanged, band 12 measured again with longer windows, 932 s), so the band overlap row fails. Sign-off judges
+the fault on the overlap row of the fast and hot crossing, where no band is measured again: on a
+faulted copy with the bench at 5 ps it gave -164.2 there (schematic, notes/ring-bench-step.md).
 
 ## Known limits
 
