@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import junction, measure, spice  # noqa: E402
+from boatswain import bench, junction, measure, spice  # noqa: E402
 
 RATIOS = tuple(range(16, 25))
 LATENCY_RATIOS = (16, 20, 24)
@@ -521,4 +521,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # not on the sign-off run's longest path (boatswain/bench.py)
+    bench.yield_cores()
     sys.exit(main())

@@ -43,6 +43,9 @@ CORRECTION_CYCLES = 10
 # (doc/notes/loop-step.md).
 TR_NUMERICS = (("1e12", "5p"), ("3e10", "5p"), ("1e10", "5p"), ("1e10", "3p"), ("1e10", "2p"),
                ("1e9", "3p"))
+# The settling run beside it is the longer of the two, so the transistor run yields the core to it
+# when the machine is full (boatswain/bench.py).
+TR_NICE = 5
 
 # settling run
 # Hand-off comes about 515 cycles in since the gain takes two bursts, and the zero's tail (R C1,
@@ -244,7 +247,7 @@ def transistor_run(corner, folder, start, divider):
     began = time.time()
     rshunt, step = spice.run_ladder(
         lambda numerics: transistor_deck(corner, folder, start, t_release, numerics)[0],
-        TR_NUMERICS, folder, "transistor")
+        TR_NUMERICS, folder, "transistor", nice=TR_NICE)
     wall = time.time() - began
     t, vectors = columns(spice.read_table(folder / "transistor.dat", len(TR_VECTORS)), TR_VECTORS)
     if t[-1] < t_stop * 0.999:

@@ -581,4 +581,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # not on the sign-off run's longest path (boatswain/bench.py)
+    bench.yield_cores()
     bench.run_main(main, "pfdcp bench")

@@ -421,4 +421,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # not on the sign-off run's longest path (boatswain/bench.py)
+    bench.yield_cores()
     bench.run_main(main, "ring bench")

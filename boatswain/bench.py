@@ -1,8 +1,20 @@
 """What every bench script does at its end: print its figures one a line, and turn a failed
-simulation or measurement into a message and exit status 1."""
+simulation or measurement into a message and exit status 1; and the priority of the benches that
+are not on a sign-off run's longest path."""
+import os
 import sys
 
 from boatswain import measure, spice
+
+# The loop bench's characterisation and settling run are the longest path of a sign-off run, which
+# starts more simulators than the machine has cores. The other benches run at this lower priority,
+# so that they yield the cores to that path; a priority changes no result (doc/notes/loop-runtime.md).
+YIELD_NICE = 10
+
+
+def yield_cores():
+    """Lower this process's scheduling priority, and so that of every simulator it starts."""
+    os.nice(YIELD_NICE)
 
 
 def print_figures(figures, digits=6):

@@ -110,8 +110,9 @@ class Corner:
                 (ROOT / "spice" / f"{b}.sp").read_text() + "\n" for b in leaf))
 
 
-def run(deck, folder, name="run", timeout=None):
-    """Run one deck in batch mode; return the log text.  Any error or an unfinished analysis raises."""
+def run(deck, folder, name="run", timeout=None, nice=0):
+    """Run one deck in batch mode; return the log text.  Any error or an unfinished analysis raises.
+    `nice` above 0 runs ngspice at that lower scheduling priority, which changes no result."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -122,7 +123,10 @@ def run(deck, folder, name="run", timeout=None):
         (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
         env["SPICE_USERINIT_DIR"] = str(folder)
     try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+        argv = ["ngspice", "-b", path.name]
+        if nice:
+            argv = ["nice", "-n", str(int(nice))] + argv
+        proc = subprocess.run(argv, cwd=folder, env=env,
                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
@@ -153,14 +157,14 @@ def stalled(exc):
     return "timestep too small" in text or "time reversal" in text
 
 
-def run_ladder(make_deck, ladder, folder, name, timeout=None):
+def run_ladder(make_deck, ladder, folder, name, timeout=None, nice=0):
     """Run the deck make_deck(setting) for each setting of `ladder` in turn until one does not
     stall; return that setting. Any other failure, or a stall at the last setting, raises."""
     if not ladder:
         raise SimulationError(f"{name}: no numerics to try")
     for attempt, setting in enumerate(ladder):
         try:
-            run(make_deck(setting), folder, name, timeout)
+            run(make_deck(setting), folder, name, timeout, nice)
             return setting
         except SimulationError as exc:
             if not stalled(exc) or attempt == len(ladder) - 1:

@@ -139,7 +139,7 @@ class LadderTest(Case):
     def ladder(self, outcomes, ladder=("a", "b", "c")):
         tried = []
 
-        def fake_run(deck, folder, name, timeout=None):
+        def fake_run(deck, folder, name, timeout=None, nice=0):
             tried.append(deck)
             outcome = outcomes.get(deck)
             if outcome:
@@ -178,7 +178,7 @@ class LadderTest(Case):
     def test_numerics_fill_the_deck(self):
         tried = []
 
-        def fake_run(deck, folder, name, timeout=None):
+        def fake_run(deck, folder, name, timeout=None, nice=0):
             tried.append(deck)
             if "trap" in deck:
                 raise SimulationError("Timestep too small")

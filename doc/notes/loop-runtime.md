@@ -186,3 +186,21 @@ ring 14 to 21 a point and about 23 in the faulted run (80, unchanged). The bench
 priority ran about twice as long as before, which cost nothing on the longest path but gained
 nothing either, so the priorities were removed after this run (loop-step.md); the raised limits
 stay.
+
+The sign-off run of commit ae95568 (.ci/run on a clean clone, empty HOME, started at 03:40) had
+the ring bench at 5 ps (ring-bench-step.md), the reversed-band-bits fault on one point, and every
+bench at the same priority. It was stopped after 99 minutes, in its specification check, because
+it would have ended past 130 minutes. It was not alone on the machine: a run of the stock
+OpenROAD flow on one core (about 44 CPU minutes) ran beside it from 03:48 to 05:05. What it
+showed:
+
+- the ring bench's eight points took 11.7 to 16.3 minutes (14 to 21 at 3 ps in the run of
+  17205bf), and the loop benches started 13 to 14 minutes in;
+- the loop bench's characterisation took 11 to 12 minutes, against 5.5 to 6.4 in the run of
+  17205bf, where every other bench ran at a lower priority; the model bench's took 12.0 to 12.4;
+- the machine carried 13 to 14 runnable processes on 8 cores for the first hour of the loop
+  runs, and the settling runs had 47 CPU minutes after 72 minutes of wall time, 65 % of a core;
+- pfdcp took 49 to 52 minutes, model 17 to 18, divider 12.6 to 15.6, logic 12.
+
+So the lower priority of the other benches did keep the longest path's share of the machine, and
+it was put back (loop-step.md).

@@ -83,5 +83,11 @@ against the sign-off run of 1a530c0 at 3 ps:
   not: the settling runs still took about 80 minutes (loop-runtime.md), and the other benches
   took about twice as long. The priorities were removed again after that run; a priority changes
   no result.
+- They were put back after the unfinished sign-off run of ae95568 (loop-runtime.md). With every
+  bench at the same priority, the loop bench's characterisation took 11 to 12 minutes instead of
+  5.5 to 6.4, and the settling runs had 47 CPU minutes after 72 minutes of wall time (65 % of a
+  core) where they had had about 90 % at the lower priority of the others. The priorities had
+  kept the settling runs' share of the machine; what they could not give back is the growth of
+  every simulator's CPU time on a full machine.
 
 The CI time that this gave is in loop-runtime.md.
