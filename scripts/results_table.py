@@ -13,7 +13,9 @@ SOURCE = {
     "ring": "transistors, ring bench",
     "divider": "transistors, divider bench",
     "loop": "transistors, loop bench",
-    "logic": "RTL testbench (behavioural loop stand-in)",
+    "model": "model bench: the real-number model with this corner's block parameters",
+    "pfdcp": "transistors, pfdcp bench, 15 mV sigma threshold mismatch",
+    "logic": "RTL testbench around the model with the tt parameter file",
 }
 SOURCE_BY_ROW = {
     "acquisition_lock": "loop bench settling run: behavioural ring and dividers, other blocks transistors",

@@ -204,3 +204,33 @@ showed:
 
 So the lower priority of the other benches did keep the longest path's share of the machine, and
 it was put back (loop-step.md).
+
+The sign-off run of commit a6827b7 (.ci/run on a clean clone, empty HOME, the machine otherwise
+idle, started at 05:20) had the lower priority back. Its specification check ended OPEN after
+6629 s (110 minutes; 6133 s in the run of 17205bf), with only the pending rows failing:
+
+- the ring bench's eight points took 15.4 to 22.4 minutes (922 to 1343 s by the bench's own
+  clock); the same tt point took 815 s in the run of ae95568 two hours before, on the same code
+  and with one more process on the machine then, which points to the machine's own speed moving
+  by about 30 % between the two runs (not traced further);
+- the loop benches started 18 to 20 minutes after .ci/run began; their characterisation took 7.1
+  to 8.4 minutes;
+- the settling runs took 83.8 to 84.2 minutes of wall time (about 74 CPU minutes, 86 % of a
+  core while the machine was full), and the transistor runs 59.5 to 64.8; the loop bench 91.0 to
+  92.7 minutes;
+- divider 21 to 28 minutes, model 35 to 37, pfdcp 46 to 55, logic 8, all at the lower priority;
+- the faults took 925 s (15 minutes; 42 in the run of 17205bf), all three caught: the reversed
+  band bits on the one point of the fast and hot crossing in 637 s (overlap_pct -164.2), the
+  wrong C2's model bench at its three corners two at a time, the monitor window in 5 minutes.
+
+The whole of .ci/run took 127 minutes and 866 CPU minutes (861.9 user, 4.5 system) on this
+8-core machine, still over CI's 120: the fault phase is 27 minutes shorter, and the
+specification check 8 minutes longer on a machine that ran the same ring point 30 % slower than
+two hours before.
+
+The settling run is still the whole of the specification check's longest path after the ring
+bench, and its CPU time grows by a third on a full machine (54 CPU minutes alone at tt). What is
+left to cut is the settling run itself: its ring is a digital oscillator (d_osc) whose edges, every
+100 ps, reach the co-simulated logic, and a step over 5 ps moved its phase by whole periods
+(loop-step.md). A ring modelled in phase, whose logic sees only the divided edges, would free the
+step from the ring's period.
