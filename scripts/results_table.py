@@ -21,6 +21,7 @@ SOURCE_BY_ROW = {
     "acquisition_lock": "loop bench settling run: behavioural ring and dividers, other blocks transistors",
     "lock_typical": "loop bench transistor run, every block transistors",
     "lock": "loop bench transistor run, every block transistors",
+    "model_agreement": "loop bench: transistor run against the model started from its state",
 }
 
 

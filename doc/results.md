@@ -26,7 +26,7 @@ A blank cell was not measured; signoff/pending says why.
 | reference_spur | <= -30 | -63.8918 | -57.2243 | -81.2769 | dBc | transistors, loop bench |
 | power | <= 20 | 0.575058 |  |  | mW | transistors, loop bench |
 | power_all_corners | printed (stretch) | 0.575058 | 0.448568 | 0.772952 | mW | transistors, loop bench |
-| model_agreement | <= 20 | 12.1758 | 15.0716 | 5.7614 | % | transistors, loop bench |
+| model_agreement | <= 20 | 12.1758 | 15.0716 | 5.7614 | % | loop bench: transistor run against the model started from its state |
 | cold_start | <= 4.0 | 3.1355 | 3.1755 | 3.1315 | us | model bench: the real-number model with this corner's block parameters |
 | relock | <= 500 | 330.0 | 386.0 | 254.0 | ns | model bench: the real-number model with this corner's block parameters |
 | relock_fast | <= 250 (stretch) | 330.0 | 386.0 | 254.0 | ns | model bench: the real-number model with this corner's block parameters |
