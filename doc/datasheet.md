@@ -1,23 +1,63 @@
 # Boatswain-clock datasheet
 
-Boatswain-clock is a 4.0 to 6.0 GHz integer-N ring PLL on ASAP7 at 0.7 V. It multiplies a
-250 MHz reference by N = 16 to 24, locks in two steps (a digital frequency comparator with a
-coarse pump, then the phase detector) and reads out its own frequency. This page is preliminary:
-the design is schematic only, the noise budget is not built yet, and every figure names the run
-that made it.
+Boatswain-clock is the general clock generator of a system on chip: an integer-N charge-pump PLL
+on ASAP7 at 0.7 V that multiplies a 250 MHz reference by N = 16 to 24 into a 4.0 to 6.0 GHz clock.
+The oscillator is a three-stage current-starved ring with sixteen switched-capacitor bands. Lock
+comes in two steps. A digital frequency comparator counts the ring through a divide-by-8
+prescaler, picks the band, measures the loop gain and steers a coarse pump until the count
+matches, and then the phase-frequency detector and the main pump take over. The same counter
+reads out the frequency for the system, and a window detector on the control voltage lets the
+logic step the band by one when temperature or supply carries the ring out of its band in lock.
+
+The design is schematic only. No block is drawn, so no figure comes from an extracted layout; the
+logic alone goes through the kit's OpenROAD flow. Every figure on this page names the run that
+made it and says whether it comes from the schematic, the loop model or an estimate.
+
+## Block diagram
+
+```
+              +------------------------------- analog top (spice/pll.sp) --------------------------------+
+ REF 250 MHz -+-> PFD --UP/DN--> CP --> LPF --VCTRL--> V2I --VSP/VSN--> RING --> VCOBUF -+--> OUTBUF ----+--> CLKOUT
+              |    ^ DIV         ^ UP2/DN2, TRIM   |                      ^ BAND          +--> DIVIDER 2/3 chain --> DIV
+              |    | PHOK        |                 +--> VWIN (VHI, VLO)    |               +--> PRESCALER /8 --> CLK8
+              +----|-------------|--------------------------|--------------|---------------------------+
+                   v             |                          v              |
+              LOGIC (pll_ctrl): sequencer, frequency comparator, trim, lock detector, band step, monitor (REF);
+                                Gray counters and REF watchdog (CLK8); APB registers (PCLK)
+```
 
 ## Operating conditions
 
 | parameter | value |
 |---|---|
-| supply | 0.70 V +-5% |
+| supply | 0.70 V, +-5 % |
 | temperature | -40 to 125 C |
 | reference | 250 MHz, CMOS levels |
 | divide ratio N | 16 to 24 (DIV register) |
 | output | 4.0 to 6.0 GHz into 20 fF |
-| process corners signed off | tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C, R +20%, C +10%), ff_cold (0.735 V, -40 C, R -20%, C -10%) |
+| corners signed off | tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C, R +20 %, C +10 %), ff_cold (0.735 V, -40 C, R -20 %, C -10 %) |
 
-## Pins of the analog top (spice/pll.sp)
+## Ports
+
+The system sees the ports of the logic and the output clock. The analog top's own pins, between
+the logic and the analog blocks, follow.
+
+| port | direction | clock | function |
+|---|---|---|---|
+| VDD, VSS | supply | | 0.7 V and ground |
+| REF | in | | reference clock, 250 MHz |
+| CLKOUT | out | | output clock, 4.0 to 6.0 GHz |
+| pclk | in | | register bus clock |
+| rst_n | in | async | PLL reset, active low; the bias and ring start at its release |
+| presetn | in | async | bus reset, active low, bus interface only |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | pclk | APB3 |
+| prdata[31:0], pready, pslverr | out | pclk | APB3, PREADY always high |
+| lock | out | REF | phase locked, 80 consecutive cycles in the phase window |
+| lol | out | REF | loss of lock, sticky until cleared in STATUS |
+| cal_fail | out | REF | calibration failed |
+| ref_stop | out | CLK8 | no REF edge for 32 CLK8 cycles |
+
+### Pins of the analog top (spice/pll.sp)
 
 | pin | direction | function |
 |---|---|---|
@@ -36,66 +76,101 @@ that made it.
 | PHOK | out | phase-window flag, sampled on the falling reference edge |
 | VHI, VLO | out | VCTRL above 5/7 or below 2/7 of vdd (window detector, enabled by PFD_EN), read by the logic through synchronisers |
 
-The logic's ports, its sequence and its register map are in rtl/README.md. The system sees
-an APB3 slave on its own clock, and the status outputs LOCK, LOL (sticky), CAL_FAIL and REF_STOP.
+## Registers
 
-## Lock sequence
+Offsets are byte addresses. An access to an offset above 0x18, or a DIV write outside 16..24, gets PSLVERR and changes nothing.
 
-After reset the bias and the ring start at once, so the watchdog runs even without a reference.
-The loop filter is held at VMID while the comparator searches the band over 64-cycle windows. The
-gain is then measured with the filter released: a 32-cycle coarse burst away from the target and a
-64-cycle burst toward it, each followed by a window counted in half CLK8 periods, so the move spans
-both sides of VMID and reads to better than 10% at every corner. Up to three dead-beat bursts (two
-when the search ended on band 0) bring the count to the target, and the pump trim is set from the
-gain so that Icp Kvco / N meets its target (TRIM = round(60 N / gain) - 8, STATUS.TRIM_CLAMPED when
-it clamps at 0 or 63). The new trim is applied as soon as it is computed, while the detector is
-still off, and hand-off comes at least 150 reference cycles after a changed trim, so that the
-pump's DN servo has followed the new UP current. At hand-off the divider restarts on a reference
-edge and the phase detector takes over. LOCK follows 80 consecutive cycles inside the phase window. A missed window only clears
-LOCK and sets LOL; the loop recalibrates when the count is three or more off in two windows, when
-LOCK has stayed clear for 256 cycles, after a ratio change and when a stopped reference returns. A
-bus reset leaves the configuration and the loop alone.
+| offset | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 ENABLE | RW | 1 | 0 holds the loop in reset with the bias off |
+| | | 1 RECAL | W | | 1 restarts calibration |
+| 0x04 | DIV | 4:0 N | RW | 20 | divide ratio, 16 to 24 |
+| 0x08 | FORCE | 0 BAND_EN | RW | 0 | skip the band search and start acquisition from BAND |
+| | | 1 TRIM_EN | RW | 0 | apply the forced TRIM instead of the computed trim, when the next calibration sets it |
+| | | 2 NO_RECAL | RW | 0 | no recalibration from window counts or the unlock timer |
+| | | 3 NO_STEP | RW | 0 | no band step in lock |
+| | | 7:4 BAND | RW | 0 | forced band |
+| | | 13:8 TRIM | RW | 0 | forced trim |
+| 0x0C | STATUS | 0 LOCK | R | 0 | |
+| | | 1 LOL | R, W1C | 0 | loss of lock, sticky |
+| | | 2 CAL_FAIL | R | 0 | |
+| | | 3 REF_STOP | R | 0 | |
+| | | 4 FREQ_VALID | R | 0 | FREQ holds a full window |
+| | | 5 OUT_OF_RANGE | R | 0 | FREQ further than RANGE_TOL from 32N |
+| | | 6 TRIM_CLAMPED | R | 0 | the last computed TRIM was clamped to 0 or 63 |
+| | | 7 BAND_LIMIT | R | 0 | a band step was due at band 0 or 15, since hand-off |
+| | | 11:8 STATE | R | 0 | sequencer state |
+| | | 15:12 BAND_STEPS | R | 0 | band steps since hand-off, saturating at 15 |
+| 0x10 | CODES | 3:0 BAND, 13:8 TRIM, 19:16 P, 31:20 GAIN | R | 8, 17, 4, 0 | codes in use, and the gain move in half-counts |
+| 0x14 | FREQ | 11:0 COUNT, 16 VALID, 17 OUT_OF_RANGE | R | 0 | CLK8 cycles in the last 256 REF cycles (f = COUNT x 7.8125 MHz) |
+| 0x18 | THRESH | 3:0 LOCK_TOL | RW | 1 | counts, for hand-off and LOCK |
+| | | 7:4 RECAL_TOL | RW | 3 | counts, for recalibration |
+| | | 15:8 RANGE_TOL | RW | 8 | counts over 256 cycles, for OUT_OF_RANGE |
 
-In lock the band follows temperature and supply. When VHI or VLO has stayed high for 128
-reference cycles with LOCK set, the logic steps the band by one toward the flag and the phase
-detector pulls the loop in again; the step clears LOCK but not LOL. A step back needs both flags
-low for a whole dwell, so one drift gives one step. STATUS.BAND_STEPS counts the steps,
-STATUS.BAND_LIMIT reports a step that was due beyond band 0 or 15, and FORCE.NO_STEP turns the
-band step off (rtl/README.md). The margin of the kept band over the drift is the project's own row
-band_drift_margin, judged on the model with the drift that the ring drift study measured.
+The sequencer states read in STATUS.STATE are listed in rtl/README.md.
 
-The cold-start and relock rows are judged on the real-number loop model around the logic, with
-parameters from the block benches at each corner (the model bench). Their figures are in the
-README's results table.
+## Operating modes
 
-Note that the divider's first edge after a restart comes on the 14th input edge (divider bench),
-so the phase detector starts from (N - 14) input cycles of phase error at every hand-off, about
-1.2 ns at N = 20 (doc/notes/divider-restart-latency.md).
+**Cold start.** At reset release the bias and ring start at once, so the REF watchdog works even
+without a reference. The loop filter is held at VMID while the comparator searches the sixteen
+bands with 64-cycle windows. The gain is then measured with two coarse-pump bursts, up to three
+dead-beat bursts bring the count to the target, and the main pump's trim is set from the gain
+(TRIM = round(60 N / gain) - 8) so that the bandwidth stays at 6 to 20 MHz at every corner and
+ratio. The trim is applied while the phase detector is still off. Hand-off waits until a changed
+trim has stood 150 reference cycles, then the divider restarts on a reference edge and the phase
+detector takes over. LOCK follows 80 consecutive cycles in the phase window. The whole sequence
+takes about 3.1 to 3.4 us (cold_start below).
+
+**Tracking.** In lock the band follows temperature and supply. When the window detector's VHI or
+VLO flag has stayed high for 128 reference cycles with LOCK set, the logic steps the band by one
+toward the flag and the phase detector pulls the loop in. The step clears LOCK but not LOL.
+STATUS.BAND_STEPS counts the steps, STATUS.BAND_LIMIT reports a step that was due beyond band 0
+or 15, and FORCE.NO_STEP turns the band step off.
+
+**Loss of lock and recalibration.** A missed phase window clears LOCK and sets LOL, and the loop
+pulls in with its codes kept (relock below). The logic recalibrates from the band search when two
+windows are three or more counts off, when LOCK has stayed clear for 256 cycles, after a write of
+CTRL.RECAL or of a new N, and when a stopped reference returns. A bus reset leaves the loop alone.
+
+**Forced codes.** FORCE.BAND_EN and FORCE.TRIM_EN start acquisition from a given band or apply a
+given trim, for bring-up.
+
+**Frequency monitor.** FREQ counts CLK8 over 256 reference cycles (f = COUNT x 7.8125 MHz) and
+flags a count further than THRESH.RANGE_TOL from 32 N.
+
+Note that the divider's first edge after a restart comes on its 14th input edge, so the phase
+detector starts from N - 14 input cycles of phase error at every hand-off, about 1.2 ns at N = 20
+(doc/notes/divider-restart-latency.md).
 
 ## Performance
 
-The main figures, with the run that made each, are in the README's results table. A sign-off run
-writes every row at every corner to build/signoff/pll/spec/table.md.
+Each row of the specification at each corner, with the margin of its worst value. The transistor
+rows come from the schematic netlists of spice/ with junction areas on every device, in ngspice
+with the kit's BSIM-CMG models. The model rows come from the real-number loop model around the
+logic, with parameters measured on the schematic at the same corner. The jitter comes from the
+noise bench, which combines simulated sensitivities with device noise (doc/noise.md), so it is an
+estimate.
 
-## Corner crossings
+<!-- results: written by scripts/results_table.py -->
+<!-- end of results -->
 
-Each block's shortest bench was also run, outside CI, at the points between the sign-off corners
-that the specification's ranges allow: slow devices at -40 C, fast devices at 125 C and 0.665 V,
-and each corner's devices with the other corner's passives (`make crossings`). Every row that
-gates is met at all four; only the stretch rows on relock time (262 to 414 ns against 250 ns,
-model) and static phase error (10.4 to 14.4 ps against 10 ps at three crossings, schematic) miss
-there, as they do at the corners. The pump current and bandwidth hold with the codes of a cold
-start kept from -40 to 125 C: bandwidth 7.15 to 14.7 MHz and phase margin 56.9 deg or more
-(model). The table, with the run of each figure, is in doc/notes/crossings.md.
+## Plots
+
+| plot | contents | made by |
+|---|---|---|
+| doc/plots/tuning_curves.png | frequency against VCTRL for the sixteen bands | scripts/plot_tuning.py on the ring bench's curves |
+| doc/plots/lock_transient.png | cold start: control voltage, band and trim, phase error | scripts/plot_lock.py on the loop bench's settling and transistor runs |
+| doc/plots/lock_map.png | lock time against initial phase and frequency error, codes kept | `make lock-map`, the loop model with the tt parameters |
+| doc/plots/phase_noise.png | phase noise by source | scripts/plot_noise.py on the noise bench |
 
 ## Wire-load study
 
 No block is drawn, so every wire load in the netlists and benches (0.15 fF on a local net, 0.5 fF
 between blocks, 2 fF on REF and CLKOUT) scales with the parameter `wire`. `make wire-study` runs
 every bench at wire = 2 (the loop bench at tt only) beside the same bench at wire = 1, and gives
-each row's margin at both. Figures are from the schematic (transistors), except the model
-bench's, which come from the real-number model with parameters measured on the schematic at the
-same point. How the study runs is in doc/wire_study.md.
+each row's margin at both. Figures are from the schematic, except the model bench's, which come
+from the loop model with parameters measured on the schematic at the same point. How the study
+runs is in doc/wire_study.md.
 
 <!-- table: written by scripts/wire_study.py --table (build/wire_study/table.md) -->
 
@@ -167,6 +242,13 @@ Wire study, table written 2026-12-21 18:17 UTC
 
 <!-- end of table -->
 
+## Corner crossings
+
+Each block's shortest bench was also run at the points between the sign-off corners that the
+specification's ranges allow: slow devices at -40 C, fast devices at 125 C and 0.665 V, and each
+corner's devices with the other corner's passives (`make crossings`). Every row that gates is met
+at all four. The table, with the run of each figure, is in doc/notes/crossings.md.
+
 ## Power by block
 
 From the block benches at tt in the sign-off run of commit 1a530c0 (.ci/run on a clean clone),
@@ -189,6 +271,19 @@ The whole top draws far less than the 20 mW limit and the plan's 3.5 mW budget, 
 ring runs on about 0.4 mA; the noise bench, not built yet, will tell whether that current is
 enough for the jitter row.
 
+## What is simulated and what is estimated
+
+| part | how it is judged |
+|---|---|
+| bias, V-to-I, ring, buffers, dividers, phase detector, pumps, filter, window detector | schematic netlists with junction areas, in ngspice at every corner |
+| lock after a phase step, spur, power | the whole analog top on transistors with the logic in co-simulation (loop bench transistor run) |
+| cold start, relock, bandwidth, phase margin, monitor | the real-number loop model around the logic, with parameters from the block benches at the same corner |
+| acquisition in the settling run | every block on transistors but the ring and dividers, which are modelled from the ring bench's curves |
+| jitter | an estimate: the ring's impulse sensitivity and the loop's transfer simulated, device noise from .noise at the cycle's bias points (ngspice has no periodic noise analysis) |
+| static phase error | the detector and pumps on transistors with threshold mismatch by seed |
+| logic timing and routing | the logic through the kit's OpenROAD flow, routed, timed at the slow and fast Liberty corners |
+| layout of the analog blocks | not drawn; wire loads are estimates, studied at twice their value |
+
 ## Design pages
 
 | page | contents |
@@ -196,6 +291,6 @@ enough for the jitter row.
 | doc/vco.md | bias, V-to-I, ring and buffer, the ring bench |
 | doc/phase_detector_pump.md | phase detector, charge pump and loop filter, the pump characterisation |
 | doc/dividers.md | 2/3 chain, prescaler and output buffer, the divider bench |
-| rtl/README.md | the control logic and its registers |
+| doc/noise.md | the jitter estimate and its budget by source |
+| rtl/README.md | the control logic, its sequence and its flow |
 | doc/design_review.rst | the review of the plan and what covers each finding |
-| doc/notes/ | every design failure met so far, with its cause and fix |

@@ -91,34 +91,7 @@ A band at 15 with `vctrl_high` (or 0 with `vctrl_low`) that has dwelt the full t
 
 ## Registers
 
-Offsets are byte addresses. An access to an offset above 0x18, or a DIV write outside 16..24, gets PSLVERR and changes nothing.
-
-| offset | name | bits | access | reset | function |
-|---|---|---|---|---|---|
-| 0x00 | CTRL | 0 ENABLE | RW | 1 | 0 holds the loop in reset with the bias off |
-| | | 1 RECAL | W | | 1 restarts calibration |
-| 0x04 | DIV | 4:0 N | RW | 20 | divide ratio, 16 to 24 |
-| 0x08 | FORCE | 0 BAND_EN | RW | 0 | skip the band search and start acquisition from BAND |
-| | | 1 TRIM_EN | RW | 0 | apply the forced TRIM instead of the computed trim, when the next calibration sets it |
-| | | 2 NO_RECAL | RW | 0 | no recalibration from window counts or the unlock timer |
-| | | 3 NO_STEP | RW | 0 | no band step in lock |
-| | | 7:4 BAND | RW | 0 | forced band |
-| | | 13:8 TRIM | RW | 0 | forced trim |
-| 0x0C | STATUS | 0 LOCK | R | 0 | |
-| | | 1 LOL | R, W1C | 0 | loss of lock, sticky |
-| | | 2 CAL_FAIL | R | 0 | |
-| | | 3 REF_STOP | R | 0 | |
-| | | 4 FREQ_VALID | R | 0 | FREQ holds a full window |
-| | | 5 OUT_OF_RANGE | R | 0 | FREQ further than RANGE_TOL from 32N |
-| | | 6 TRIM_CLAMPED | R | 0 | the last computed TRIM was clamped to 0 or 63 |
-| | | 7 BAND_LIMIT | R | 0 | a band step was due at band 0 or 15, since hand-off |
-| | | 11:8 STATE | R | 0 | sequencer state |
-| | | 15:12 BAND_STEPS | R | 0 | band steps since hand-off, saturating at 15 |
-| 0x10 | CODES | 3:0 BAND, 13:8 TRIM, 19:16 P, 31:20 GAIN | R | 8, 17, 4, 0 | codes in use, and the gain move in half-counts |
-| 0x14 | FREQ | 11:0 COUNT, 16 VALID, 17 OUT_OF_RANGE | R | 0 | CLK8 cycles in the last 256 REF cycles (f = COUNT x 7.8125 MHz) |
-| 0x18 | THRESH | 3:0 LOCK_TOL | RW | 1 | counts, for hand-off and LOCK |
-| | | 7:4 RECAL_TOL | RW | 3 | counts, for recalibration |
-| | | 15:8 RANGE_TOL | RW | 8 | counts over 256 cycles, for OUT_OF_RANGE |
+The register map is in the datasheet (doc/datasheet.md). STATUS.STATE reads the sequencer state.
 
 | STATE | meaning | STATE | meaning |
 |---|---|---|---|
