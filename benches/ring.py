@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import bench, junction, measure, spice  # noqa: E402
+from boatswain import bench, measure, spice  # noqa: E402
 
 BANDS = list(range(16))
 GROUPS = [BANDS[0::2], BANDS[1::2]]
@@ -30,15 +30,12 @@ ORDER = GROUPS[0] + GROUPS[1]
 # 22 steps a period at 9 GHz) and takes a third off the bench's time (doc/notes/ring-bench-step.md).
 NUMERICS = (("trap", "5p"), ("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
 
-# schedule (s)
-T_ENABLE = 2e-9
+# schedule (s); the bias's enable at 2 ns and the divider's reset release at 3 ns are in the deck
 T_BIAS = 52e-9
 T_BAND = 0.3e-9
 T_SETTLE = 0.65e-9
 T_EDGE = 25e-12
 T_CTRL_EDGE = 100e-12
-T_RAMP = 50e-12
-T_RESET = 3e-9
 MIN_EDGES = 3
 # A band far slower than its place suggests (a wiring fault, or a corner off the table) gets too
 # few edges in its window; it is measured again with windows this many times longer.
@@ -50,19 +47,12 @@ LONG_WINDOWS = 3
 PERIODS = 5
 F_ZERO_GHZ = (2.67, 7.06)
 
+# supplies in the order that benches/ring.sp writes their currents, after CLKOUT, VSP and VSN
 SUPPLIES = ["bias", "v2i", "ring", "vcobuf", "loads"]
 VCO_BLOCKS = ["bias", "v2i", "ring", "vcobuf"]
+COLUMNS = 3 + len(SUPPLIES)
 
-# the VCO's four blocks, as every ring deck instances them
-VCO_INSTANCES = ["Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
-                 "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
-                 "Xring vdd_ring 0 VSP VSN BAND0 BAND1 BAND2 BAND3 RING ring",
-                 "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf"]
-# the pump's reference diodes on IBN and IBP, the load that the bias drives in the loop
-PUMP_DIODES = [f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
-               f"Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n {junction.params(2)}"]
-
-# ring reference over temperature, operating points only
+# ring reference over temperature, the operating points of benches/ring_reference.sp
 IRING_TEMPS = (-40, 25, 125)
 
 # Pushing comes from two short runs of one band at mid control with every supply moved. The
@@ -117,7 +107,9 @@ def stepped(initial, changes, edge=T_EDGE):
     return points
 
 
-def deck(corner, folder, bands, levels, stretch=1):
+def deck(corner, folder, bands, levels, stretch=1, numerics=NUMERICS[0]):
+    """benches/ring.sp for `bands` in turn, each over the control levels, at the given numerics;
+    also returns the measurement windows, the stop time and the data columns."""
     windows, t_stop = schedule(bands, levels, stretch)
     vdd = corner.vdd
 
@@ -129,61 +121,14 @@ def deck(corner, folder, bands, levels, stretch=1):
         first = next(w for w in windows if w[0] == band)
         band_changes.append((first[2] - T_SETTLE - T_BAND, band))
     first_level = levels[windows[0][1]]
+    bits = {f"band{bit}": pwl(stepped(0.0, [(t, vdd * ((band >> bit) & 1)) for t, band in band_changes]))
+            for bit in range(4)}
 
-    lines = [f"* ring bench, bands {bands[0]} to {bands[-1]}",
-             corner.include_lines(folder, blocks=["divider"]).rstrip()]
-    for name in SUPPLIES:
-        lines.append(f"V{name} vdd_{name} 0 {pwl([(0, 0), (T_RAMP, vdd)])}")
-
-    lines += ["", "* blocks under test"] + VCO_INSTANCES + [
-              "",
-              "* next stages",
-              "Xdivider vdd_loads 0 OUTA P0 P1 P2 P3 DIV_RST DIV divider",
-              "Xprescaler vdd_loads 0 OUTB CLK8 prescaler",
-              "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
-              "* the system's clock tree, outside the IP, so not scaled by cscale",
-              "Cclkout CLKOUT 0 20f",
-              "Cw_clkout CLKOUT 0 {2f*wire}",
-              "Cdiv DIV 0 0.3f",
-              "Cclk8 CLK8 0 0.3f",
-              "",
-              "* the pump's reference diodes on IBN and IBP"] + PUMP_DIODES + [
-              "",
-              "* logic inputs through 1 kOhm",
-              f"Ven en_drive 0 {pwl([(0, 0), (T_ENABLE, 0), (T_ENABLE + T_EDGE, vdd)])}",
-              "Ren en_drive BIAS_EN 1k",
-              "Vp0 p0_drive 0 0", "Vp1 p1_drive 0 0", f"Vp2 p2_drive 0 {pwl([(0, 0), (T_RAMP, vdd)])}",
-              "Vp3 p3_drive 0 0",
-              f"Vrst rst_drive 0 {pwl([(0, 0), (T_RAMP, vdd), (T_RESET, vdd), (T_RESET + T_EDGE, 0)])}"]
-    for bit in range(4):
-        lines.append(f"Rp{bit} p{bit}_drive P{bit} 1k")
-    lines.append("Rrst rst_drive DIV_RST 1k")
-    for bit in range(4):
-        changes = [(t, vdd * ((band >> bit) & 1)) for t, band in band_changes]
-        points = stepped(0.0, changes)
-        lines.append(f"Vband{bit} band{bit}_drive 0 {pwl(points)}")
-        lines.append(f"Rband{bit} band{bit}_drive BAND{bit} 1k")
-    # An ideal step on the V-to-I gates stalled ngspice at tt and ff_cold, so the control
-    # voltage comes through a small RC like the loop filter's output.
-    lines += ["", "* control voltage",
-              f"Vctrl vctrl_drive 0 {pwl(stepped(first_level, vctrl_changes, T_CTRL_EDGE))}",
-              "Rctrl vctrl_drive VCTRL 1k", "Cctrl VCTRL 0 50f", "",
-              "* wires between blocks"]
-    for net in ["BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN", "BAND0", "BAND1",
-                "BAND2", "BAND3", "RING", "OUTA", "OUTB", "OUTC", "DIV", "CLK8", "P0", "P1", "P2",
-                "P3", "DIV_RST"]:
-        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
-
-    # The operating point of the whole deck does not converge reliably (divider and ring), so
-    # the run starts from zero supplies with the ring in a set state and the divider in reset.
-    lines += ["", f".ic v(RING)=0 v(xring.n1)={vdd} v(xring.n2)=0"]
-
-    vectors = ["v(CLKOUT)", "v(VSP)", "v(VSN)"] + [f"i(V{name})" for name in SUPPLIES]
-    lines += ["", ".options method={method}", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {t_stop:.6g} 0 {{max_step}} uic",
-              f"wrdata {folder}/ring.txt " + " ".join(vectors),
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", windows, t_stop, len(vectors)
+    method, max_step = numerics
+    text = spice.bench_deck("ring", corner, folder, vdd=f"{vdd:.6g}", **bits,
+                            vctrl=pwl(stepped(first_level, vctrl_changes, T_CTRL_EDGE)),
+                            t_stop=f"{t_stop:.6g}", method=method, max_step=max_step)
+    return text, windows, t_stop, COLUMNS
 
 
 def window_rows(t, clkout, vsp, vsn, supply_currents, windows, levels, vdd):
@@ -215,8 +160,9 @@ def short_bands(t, clkout, windows, vdd):
 def simulate(corner, folder, bands, levels, stretch=1):
     """Rows of window_rows for `bands`; bands too slow for their windows are run again, once,
     with windows LONG_WINDOWS times longer, and fail if still too slow."""
-    text, windows, t_stop, columns = deck(corner, folder, bands, levels, stretch)
-    spice.run_numerics(text, NUMERICS, folder, "ring")
+    numerics = spice.run_ladder(lambda numerics: deck(corner, folder, bands, levels, stretch, numerics)[0],
+                                NUMERICS, folder, "ring")
+    _, windows, t_stop, columns = deck(corner, folder, bands, levels, stretch, numerics)
     data = spice.read_table(folder / "ring.txt", columns)
     if data[-1, 0] < t_stop - 1e-12:
         raise spice.SimulationError(f"{folder}: data end at {data[-1, 0]:.6g} s, before {t_stop:.6g} s")
@@ -233,20 +179,9 @@ def simulate(corner, folder, bands, levels, stretch=1):
 
 
 def iring_deck(corner, folder):
-    """Bias with the V-to-I as IRING's load, an operating point at each of IRING_TEMPS."""
-    vdd = corner.vdd
-    lines = ["* ring reference over temperature", corner.include_lines(folder).rstrip(),
-             f"Vsupply vdd 0 {vdd}", f"Ven BIAS_EN 0 {vdd}", f"Vctrl VCTRL 0 {vdd / 2}",
-             "Xbias vdd 0 BIAS_EN IBN IBP IRING VMID bias",
-             "Vsense IRING iring_load 0",
-             "Xv2i vdd 0 VCTRL iring_load VSP VSN v2i",
-             f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
-             f"Nibp IBP IBP vdd vdd pmos_lvt nfin=2 l=100n {junction.params(2)}",
-             ".control"]
-    for temp in IRING_TEMPS:
-        lines += [f"set temp = {temp}", "op", "print i(Vsense)"]
-    lines += ["echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """benches/ring_reference.sp: the bias with the V-to-I as IRING's load, an operating point at
+    each of IRING_TEMPS."""
+    return spice.bench_deck("ring_reference", corner, folder, vdd=corner.vdd, vctrl=corner.vdd / 2)
 
 
 def iring_from_log(text):
@@ -273,40 +208,18 @@ def iring_from_log(text):
     return dict(zip(IRING_TEMPS, currents))
 
 
-def fixed_band_deck(corner, folder, band, supply, vctrl, t_stop, name):
-    """One band at a fixed VCTRL with every supply ramped to `supply`; the divider and prescaler
-    inputs are their gate capacitance. Writes CLKOUT to `name`.txt. Used for the pushing here and
-    by benches/ring_drift.py."""
-    lines = [f"* ring at one band: band {band}, VCTRL {vctrl:.4f} V, supply {supply:.4f} V, "
-             f"{corner.temp:g} C",
-             corner.include_lines(folder).rstrip()]
-    for name_ in SUPPLIES:
-        lines.append(f"V{name_} vdd_{name_} 0 {pwl([(0, 0), (T_RAMP, supply)])}")
-    lines += VCO_INSTANCES + [
-              "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
-              "* the system's clock tree, outside the IP, so not scaled by cscale",
-              "Cclkout CLKOUT 0 20f", "Cw_clkout CLKOUT 0 {2f*wire}",
-              "* divider and prescaler inputs as their gate capacitance",
-              "Couta OUTA 0 1f", "Coutb OUTB 0 1f"] + PUMP_DIODES + [
-              f"Ven en_drive 0 {pwl([(0, 0), (T_ENABLE, 0), (T_ENABLE + T_EDGE, supply)])}",
-              "Ren en_drive BIAS_EN 1k",
-              f"Vctrl VCTRL 0 {vctrl:.6g}"]
-    for bit in range(4):
-        lines += [f"Vband{bit} band{bit}_drive 0 {pwl([(0, 0), (T_RAMP, supply * ((band >> bit) & 1))])}",
-                  f"Rband{bit} band{bit}_drive BAND{bit} 1k"]
-    for net in ["BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN", "BAND0", "BAND1",
-                "BAND2", "BAND3", "RING", "OUTA", "OUTB", "OUTC"]:
-        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
-    lines += [f".ic v(RING)=0 v(xring.n1)={supply} v(xring.n2)=0", "",
-              ".options method={method}", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {t_stop:.6g} 0 {{max_step}} uic",
-              f"wrdata {folder}/{name}.txt v(CLKOUT)",
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def fixed_band_deck(corner, folder, band, supply, vctrl, t_stop, name, numerics=NUMERICS[0]):
+    """benches/ring_band.sp: one band at a fixed VCTRL with every supply ramped to `supply`, CLKOUT
+    written to `name`.txt. Used for the pushing here and by benches/ring_drift.py."""
+    method, max_step = numerics
+    bits = {f"band{bit}": f"{supply * ((band >> bit) & 1):.6g}" for bit in range(4)}
+    return spice.bench_deck("ring_band", corner, folder, band=band, vctrl=f"{vctrl:.6g}",
+                            supply=f"{supply:.6g}", **bits, t_stop=f"{t_stop:.6g}", method=method,
+                            max_step=max_step, name=name)
 
 
-def push_deck(corner, folder, supply, vctrl):
-    return fixed_band_deck(corner, folder, PUSH_BAND, supply, vctrl, T_PUSH_STOP, "push")
+def push_deck(corner, folder, supply, vctrl, numerics=NUMERICS[0]):
+    return fixed_band_deck(corner, folder, PUSH_BAND, supply, vctrl, T_PUSH_STOP, "push", numerics)
 
 
 def push_frequency(t, clkout, supply):
@@ -336,7 +249,8 @@ def reference_figures(corner, folder):
     for sign in (-1, 1):
         supply = corner.vdd + sign * PUSH_STEP
         sub = folder / f"push_{'low' if sign < 0 else 'high'}"
-        spice.run_numerics(push_deck(corner, sub, supply, corner.vdd / 2), NUMERICS, sub, "push")
+        spice.run_ladder(lambda numerics: push_deck(corner, sub, supply, corner.vdd / 2, numerics),
+                         NUMERICS, sub, "push")
         data = spice.read_table(sub / "push.txt", 1)
         if data[-1, 0] < T_PUSH_STOP - 1e-12:
             raise spice.SimulationError(f"{sub}: data end at {data[-1, 0]:.6g} s, before {T_PUSH_STOP:.6g} s")

@@ -27,9 +27,10 @@ WORKERS = 2
 NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
 
 
-def deck(corner, folder, band):
+def deck(corner, folder, band, numerics=NUMERICS[0]):
     """The ring bench's one-band deck at mid control, at this point's temperature and supply."""
-    return ring.fixed_band_deck(corner, folder, band, corner.vdd, corner.vdd / 2, T_STOP, "drift")
+    return ring.fixed_band_deck(corner, folder, band, corner.vdd, corner.vdd / 2, T_STOP, "drift",
+                                numerics)
 
 
 def point(args):
@@ -38,7 +39,7 @@ def point(args):
     corner.temp = temp
     corner.vdd = corner.vdd * scale
     sub = folder / f"t{temp:+.0f}_v{corner.vdd:.3f}"
-    spice.run_numerics(deck(corner, sub, band), NUMERICS, sub, "drift")
+    spice.run_ladder(lambda numerics: deck(corner, sub, band, numerics), NUMERICS, sub, "drift")
     data = spice.read_table(sub / "drift.txt", 1)
     rising = measure.edges(data[:, 0], data[:, 1], corner.vdd / 2)
     return temp, corner.vdd, measure.frequency(rising[rising > T_START])

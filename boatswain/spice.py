@@ -6,6 +6,7 @@ the locked corner table and the leaf blocks in spice/.
 """
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import threading
@@ -14,9 +15,13 @@ import tomllib
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# a field of a bench deck, filled in by its script
+FIELD = re.compile(r"@([a-z][a-z0-9_]*)@")
 
 # leaf blocks, in the order the cell netlist lists them; parents are included after
 LEAF_BLOCKS = ["bias", "pfd", "cp", "lpf", "vwin", "v2i", "ring", "vcobuf", "div23",
@@ -93,6 +98,17 @@ class Corner:
         for parent in (blocks or []):
             out.append(f".include {ROOT / 'spice' / (parent + '.sp')}")
         return "\n".join(out) + "\n"
+
+    def deck_fields(self, folder):
+        """The corner fields of a bench deck: @header@, @netlist@, @wire@ (a default of 1 for a
+        header that sets no wire factor, else nothing) and @spice@, the folder of parent blocks."""
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        with self.lock:
+            self._write_files(folder)
+        return {"header": str(self.header), "netlist": str(self.netlist),
+                "wire": "" if self.wire_in_header else ".param wire=1",
+                "spice": str(ROOT / "spice")}
 
     def _write_files(self, folder):
         if self.header is None:
@@ -173,11 +189,27 @@ def run_ladder(make_deck, ladder, folder, name, timeout=None, nice=0):
                   f"repeated at {ladder[attempt + 1]}", file=sys.stderr)
 
 
-def run_numerics(deck, ladder, folder, name, timeout=None):
-    """run_ladder for a deck that holds the placeholders {method} and {max_step}; `ladder` is a
-    sequence of (method, max_step) pairs."""
-    return run_ladder(lambda numerics: deck.replace("{method}", numerics[0])
-                      .replace("{max_step}", numerics[1]), ladder, folder, name, timeout)
+def fill(template, values, spare=()):
+    """The template with each @name@ replaced by values[name]. A field with no value raises, and
+    so does a value that no field takes, unless its name is in `spare`."""
+    fields = set(FIELD.findall(template))
+    missing = sorted(fields - set(values))
+    if missing:
+        raise SimulationError(f"no value for the deck's fields {missing}")
+    unused = sorted(set(values) - fields - set(spare))
+    if unused:
+        raise SimulationError(f"the deck has no fields {unused}")
+    return FIELD.sub(lambda match: str(values[match.group(1)]), template)
+
+
+def bench_deck(name, corner, folder, /, **values):
+    """benches/<name>.sp for a run in `folder` at `corner`, with its corner fields, @folder@ and
+    `values` filled in."""
+    path = BENCHES / f"{name}.sp"
+    if not path.is_file():
+        raise SimulationError(f"no bench deck {path}")
+    fields = corner.deck_fields(folder) | {"folder": str(folder)}
+    return fill(path.read_text(), fields | values, spare=fields)
 
 
 def read_table(path, columns):

@@ -35,7 +35,8 @@ class JunctionParamsTest(Case):
 class SchematicJunctionsTest(Case):
     def test_every_transistor_carries_its_junctions(self):
         devices = 0
-        for path in sorted((ROOT / "spice").glob("*.sp")):
+        decks = sorted((ROOT / "spice").glob("*.sp")) + sorted((ROOT / "benches").glob("*.sp"))
+        for path in decks:
             for number, line in enumerate(path.read_text().splitlines(), 1):
                 if not re.match(r"^N\S*\s", line):
                     continue

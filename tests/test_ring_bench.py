@@ -1,8 +1,10 @@
 import importlib.util
 import pathlib
+import tempfile
 
 import numpy as np
 
+from boatswain import spice
 from boatswain.measure import MeasurementError
 from tests.listing import Case
 
@@ -211,15 +213,12 @@ class ReferenceTest(Case):
                 bench.iring_from_log(broken)
 
     def test_iring_deck_runs_every_temperature(self):
-        class Corner:
-            vdd = 0.7
-
-            def include_lines(self, folder):
-                return ".include x\n"
-        text = bench.iring_deck(Corner(), "unused")
+        with tempfile.TemporaryDirectory() as folder:
+            text = bench.iring_deck(spice.Corner("tt"), folder)
         self.assertEqual([line for line in text.splitlines() if line.startswith("set temp")],
-                         ["set temp = -40", "set temp = 25", "set temp = 125"])
-        self.assertEqual(text.count("\nop\n"), 3)
+                         [f"set temp = {t}" for t in bench.IRING_TEMPS])
+        self.assertEqual(text.count("\nop\n"), len(bench.IRING_TEMPS))
+        self.assertIn("Vctrl VCTRL 0 0.35\n", text)
 
     def test_pushing_known_slope_and_sign(self):
         self.assertAlmostEqual(bench.pushing_ghz_per_v(4.95e9, 5.05e9, 0.01), 5.0, places=9)
@@ -236,3 +235,38 @@ class ReferenceTest(Case):
         t, v = clock(window, [0.5e9])
         with self.assertRaises(MeasurementError):
             bench.push_frequency(t, v, VDD)
+
+
+class DeckTest(Case):
+    def source(self, text, name):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        return line.split(None, 3)[3]
+
+    def test_band_bits_and_columns(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text, windows, t_stop, columns = bench.deck(spice.Corner("tt"), pathlib.Path(folder),
+                                                        [0, 3], LEVELS)
+        self.assertIsNone(spice.FIELD.search(text))
+        self.assertEqual(self.source(text, "Vband2"), "0")
+        self.assertEqual(self.source(text, "Vband3"), "0")
+        for bit in (0, 1):
+            self.assertTrue(self.source(text, f"Vband{bit}").startswith("pwl(0 0 "))
+            self.assertTrue(self.source(text, f"Vband{bit}").endswith(" 0.7)"))
+        written = next(line for line in text.splitlines() if line.startswith("wrdata")).split()[2:]
+        self.assertEqual(written, ["v(CLKOUT)", "v(VSP)", "v(VSN)"]
+                         + [f"i(V{name})" for name in bench.SUPPLIES])
+        self.assertEqual(columns, len(written))
+        self.assertIn(f"tran 1p {t_stop:.6g} 0 5p uic", text)
+        self.assertIn(".options method=trap", text)
+
+    def test_fixed_band_bits(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text = bench.fixed_band_deck(spice.Corner("tt"), pathlib.Path(folder), 9, 0.71, 0.35,
+                                         40e-9, "push", ("gear", "2p"))
+        levels = [self.source(text, f"Vband{bit}") for bit in range(4)]
+        self.assertEqual(levels, ["pwl(0 0 50p 0.71)", "pwl(0 0 50p 0)", "pwl(0 0 50p 0)",
+                                  "pwl(0 0 50p 0.71)"])
+        self.assertIn("tran 1p 4e-08 0 2p uic", text)
+        self.assertIn(".options method=gear", text)
+        self.assertIn("/push.txt v(CLKOUT)", text)
+

@@ -175,26 +175,37 @@ class LadderTest(Case):
         with self.assertRaises(SimulationError):
             self.ladder({}, ladder=())
 
-    def test_numerics_fill_the_deck(self):
-        tried = []
 
-        def fake_run(deck, folder, name, timeout=None, nice=0):
-            tried.append(deck)
-            if "trap" in deck:
-                raise SimulationError("Timestep too small")
-            return "ANALYSIS_DONE"
+class FillTest(Case):
+    def test_fields_filled(self):
+        self.assertEqual(spice.fill("V1 a 0 @vdd@\nwrdata @out@.txt v(a)\n",
+                                    {"vdd": 0.7, "out": "ring"}),
+                         "V1 a 0 0.7\nwrdata ring.txt v(a)\n")
 
-        real = spice.run
-        spice.run = fake_run
-        try:
-            with tempfile.TemporaryDirectory() as folder, \
-                    unittest.mock.patch("sys.stderr", new=io.StringIO()):
-                used = spice.run_numerics("m={method} s={max_step}", (("trap", "3p"), ("gear", "2p")),
-                                          folder, "deck")
-        finally:
-            spice.run = real
-        self.assertEqual(used, ("gear", "2p"))
-        self.assertEqual(tried, ["m=trap s=3p", "m=gear s=2p"])
+    def test_device_vectors_untouched(self):
+        text = "let id = @n1[id] + @n2[id]\n"
+        self.assertEqual(spice.fill(text, {}), text)
+
+    def test_missing_or_unused_value_fails(self):
+        with self.assertRaises(spice.SimulationError):
+            spice.fill("V1 a 0 @vdd@\nV2 b 0 @vss@\n", {"vdd": 0.7})
+        with self.assertRaises(spice.SimulationError):
+            spice.fill("V1 a 0 @vdd@\n", {"vdd": 0.7, "vss": 0})
+        self.assertEqual(spice.fill("V1 a 0 @vdd@\n", {"vdd": 0.7, "vss": 0}, spare={"vss"}),
+                         "V1 a 0 0.7\n")
+
+    def test_corner_fields(self):
+        with tempfile.TemporaryDirectory() as folder:
+            plain = spice.Corner("tt").deck_fields(folder)
+            wired = spice.Corner("tt", wire=1.5).deck_fields(folder)
+        self.assertEqual(plain["wire"], ".param wire=1")
+        self.assertEqual(wired["wire"], "")
+        self.assertTrue(plain["header"].endswith("header.spice"))
+
+    def test_missing_deck_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(spice.SimulationError):
+                spice.bench_deck("nodeck", spice.Corner("tt"), folder)
 
 
 class SignoffCornerTest(Case):
