@@ -696,10 +696,13 @@ def divider_run(corner, folder, ratio):
     """Restart latency, CIN-to-DIV delay and the short sweep at one ratio."""
     folder = pathlib.Path(folder)
     latency = divider_bench.LATENCY_GUESS
+    name = f"divider_n{ratio}"
     for _ in range(2):
-        deck, release, t_stop = divider_bench.divider_deck(corner, folder, ratio, DIVIDER_GHZ, latency)
-        name = f"divider_n{ratio}"
-        divider_bench.simulate(deck, folder, name)
+        _, release, t_stop = divider_bench.divider_deck(corner, folder, ratio, DIVIDER_GHZ, latency)
+        divider_bench.simulate(
+            lambda numerics: divider_bench.divider_deck(corner, folder, ratio, DIVIDER_GHZ, latency,
+                                                        numerics=numerics)[0],
+            folder, name)
         data = divider_bench.load(folder, name, 3, t_stop)
         t = data[:, 0]
         cin = divider_bench.rising_edges(t, data[:, 1], corner.vdd)

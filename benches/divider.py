@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import bench, junction, measure, spice  # noqa: E402
+from boatswain import bench, measure, spice  # noqa: E402
 
 RATIOS = tuple(range(16, 25))
 LATENCY_RATIOS = (16, 20, 24)
@@ -46,10 +46,6 @@ NUMERICS = (("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
 PERIOD_TOLERANCE = 0.03
 # signoff counts one core for each bench
 WORKERS = 1
-
-# the clock driver copies one branch of the oscillator buffer
-DRIVER_PFIN = 4
-DRIVER_NFIN = 3
 
 
 class BenchError(RuntimeError):
@@ -187,26 +183,6 @@ def pwl(points):
     return f"pwl({body})"
 
 
-def supply(name, node, level):
-    """A source that rises with the supplies from zero, because runs start from zero (uic)."""
-    return f"V{name} {node} 0 pwl(0 0 {RAMP:.3e} {level})"
-
-
-def driver_lines(source, node, rail):
-    return [f"Ndrvp{node} {node} {source} {rail} {rail} pmos_lvt nfin={DRIVER_PFIN} l=20n {junction.params(DRIVER_PFIN)}",
-            f"Ndrvn{node} {node} {source} 0 0 nmos_lvt nfin={DRIVER_NFIN} l=20n {junction.params(DRIVER_NFIN)}",
-            f"Cw{node} {node} 0 {{0.5f*wire}}"]
-
-
-def control_lines(vectors, tstop):
-    return [".options method={method}",
-            ".control",
-            "set wr_singlescale", "set wr_vecnames",
-            f"tran 1p {tstop:.6e} 0 {{max_step}} uic",
-            f"wrdata {vectors[0]} {' '.join(vectors[1:])}",
-            "echo ANALYSIS_DONE", ".endc", ".end"]
-
-
 def divider_schedule(ratio, frequencies, latency):
     """Cycle periods: warm-up and reset latency at the first frequency, then `ratio` cycles at
     each frequency, aligned so that every output interval lies within one frequency."""
@@ -219,35 +195,21 @@ def divider_schedule(ratio, frequencies, latency):
 
 
 def divider_deck(corner, folder, ratio, frequencies, latency, release_phase=RELEASE_PHASE,
-                 name=None):
+                 name=None, numerics=NUMERICS[0]):
+    """benches/divider.sp at ratio N over the frequencies; also returns the reset release and
+    the stop time."""
     name = name or f"divider_n{ratio}"
     vdd = corner.vdd
     periods = divider_schedule(ratio, frequencies, latency)
     points, starts, tstop = clock_points(periods, vdd)
     release = starts[WARMUP_CYCLES] + release_phase * periods[WARMUP_CYCLES]
-    p = ratio - 16
-    lines = [f"* divider bench, N = {ratio}, {corner.name}",
-             corner.include_lines(folder, blocks=["divider"]),
-             supply("div", "vdiv", vdd),
-             supply("drv", "vdrv", vdd),
-             f"Vsrc src 0 {pwl(points)}"]
-    lines += driver_lines("src", "cin", "vdrv")
-    for k in range(4):
-        level = vdd if (p >> k) & 1 else 0.0
-        lines += [supply(f"p{k}", f"p{k}_drv", level), f"Rp{k} p{k}_drv p{k} 1k",
-                  f"Cwp{k} p{k} 0 {{0.5f*wire}}"]
-    lines += [f"Vrst rst_drv 0 pwl(0 0 {RAMP:.3e} {vdd} {release - EDGE / 2:.6e} {vdd} "
-              f"{release + EDGE / 2:.6e} 0)",
-              "Rrst rst_drv div_rst 1k",
-              "Cwrst div_rst 0 {0.5f*wire}",
-              "Xdut vdiv 0 cin p0 p1 p2 p3 div_rst div divider",
-              "* detector input",
-              f"Nloadp divload div vdrv vdrv pmos_lvt nfin=1 l=20n {junction.params(1)}",
-              f"Nloadn divload div 0 0 nmos_lvt nfin=2 l=20n {junction.params(2)}",
-              "Cdivload divload 0 0.2f",
-              "Cwdiv div 0 {0.5f*wire}"]
-    lines += control_lines([f"{name}.dat", "v(cin)", "v(div)", "i(Vdiv)"], tstop)
-    return "\n".join(lines) + "\n", release, tstop
+    bits = {f"p{k}": vdd if ((ratio - 16) >> k) & 1 else 0.0 for k in range(4)}
+    method, max_step = numerics
+    text = spice.bench_deck("divider", corner, folder, vdd=vdd, clock=pwl(points), **bits,
+                            release_start=f"{release - EDGE / 2:.6e}",
+                            release_stop=f"{release + EDGE / 2:.6e}", t_stop=f"{tstop:.6e}",
+                            method=method, max_step=max_step, name=name)
+    return text, release, tstop
 
 
 def prescaler_schedule(frequencies):
@@ -258,37 +220,21 @@ def prescaler_schedule(frequencies):
     return periods
 
 
-def prescaler_deck(corner, folder, frequencies, name):
-    vdd = corner.vdd
-    points, _, tstop = clock_points(prescaler_schedule(frequencies), vdd)
-    lines = [f"* prescaler and output buffer bench, {corner.name}",
-             corner.include_lines(folder),
-             supply("pre", "vpre", vdd),
-             supply("out", "vout", vdd),
-             supply("drv", "vdrv", vdd),
-             f"Vsrc src 0 {pwl(points)}"]
-    lines += driver_lines("src", "ckpre", "vdrv")
-    lines += driver_lines("src", "ckout", "vdrv")
-    lines += ["Xpre vpre 0 ckpre clk8 prescaler",
-              "* counter input",
-              f"Nloadp clk8load clk8 vdrv vdrv pmos_lvt nfin=2 l=20n {junction.params(2)}",
-              f"Nloadn clk8load clk8 0 0 nmos_lvt nfin=2 l=20n {junction.params(2)}",
-              "Cclk8load clk8load 0 0.2f",
-              "Cwclk8 clk8 0 {0.5f*wire}",
-              "Xout vout 0 ckout clkout outbuf",
-              "* the system's clock tree, outside the IP, so not scaled by cscale",
-              "Cload clkout 0 20f",
-              "Cwclkout clkout 0 {2f*wire}"]
-    lines += control_lines([f"{name}.dat", "v(ckpre)", "v(clk8)", "v(ckout)", "v(clkout)",
-                            "i(Vpre)", "i(Vout)"], tstop)
-    return "\n".join(lines) + "\n", tstop
+def prescaler_deck(corner, folder, frequencies, name, numerics=NUMERICS[0]):
+    """benches/prescaler.sp over the frequencies; also returns the stop time."""
+    points, _, tstop = clock_points(prescaler_schedule(frequencies), corner.vdd)
+    method, max_step = numerics
+    text = spice.bench_deck("prescaler", corner, folder, vdd=corner.vdd, clock=pwl(points),
+                            t_stop=f"{tstop:.6e}", method=method, max_step=max_step, name=name)
+    return text, tstop
 
 
 # runs
 
-def simulate(deck, folder, name):
-    """Run a deck at the first numerics that finish; the last failure is raised."""
-    return spice.run_numerics(deck, NUMERICS, folder, name)
+def simulate(make_deck, folder, name):
+    """Run the deck make_deck(numerics) at the first numerics that finish; the last failure is
+    raised."""
+    return spice.run_ladder(make_deck, NUMERICS, folder, name)
 
 
 def rising_edges(t, v, vdd):
@@ -308,9 +254,11 @@ def load(folder, name, columns, tstop):
 def run_divider(corner, folder, ratio, frequencies, latency, release_phase=RELEASE_PHASE,
                 name=None):
     name = name or f"divider_n{ratio}"
-    deck, release, tstop = divider_deck(corner, folder, ratio, frequencies, latency,
-                                        release_phase, name)
-    simulate(deck, folder, name)
+    def deck(numerics=NUMERICS[0]):
+        return divider_deck(corner, folder, ratio, frequencies, latency, release_phase, name, numerics)
+
+    _, release, tstop = deck()
+    simulate(lambda numerics: deck(numerics)[0], folder, name)
     data = load(folder, name, 3, tstop)
     t = data[:, 0]
     cin = rising_edges(t, data[:, 1], corner.vdd)
@@ -361,8 +309,9 @@ def settled(input_edges, output_edges, cycles=PRESCALER_CYCLES):
 
 
 def run_prescaler(corner, folder, frequencies, name="prescaler"):
-    deck, tstop = prescaler_deck(corner, folder, frequencies, name)
-    simulate(deck, folder, name)
+    _, tstop = prescaler_deck(corner, folder, frequencies, name)
+    simulate(lambda numerics: prescaler_deck(corner, folder, frequencies, name, numerics)[0],
+             folder, name)
     data = load(folder, name, 6, tstop)
     t = data[:, 0]
     vdd = corner.vdd
@@ -424,7 +373,7 @@ def sweep(corner, folder, low=False, steps=None, ratios=None, release_phase=RELE
         frequencies, prescaler_steps = DIVIDER_COARSE_GHZ, PRESCALER_COARSE_GHZ
     figures = {}
     # the corner's header and cell netlist are written once, before the workers share them
-    corner.include_lines(folder, blocks=["divider"])
+    corner.deck_fields(folder)
     results, pre = run_sweep(corner, folder, ratios, frequencies, prescaler_steps, release_phase,
                              "_low" if low else "")
 

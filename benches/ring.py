@@ -296,7 +296,7 @@ def main():
     start = time.time()
 
     levels = control_levels(corner.vdd)
-    corner.include_lines(folder)
+    corner.deck_fields(folder)
     size = len(ORDER) // WORKERS
     groups = [ORDER[k * size:(k + 1) * size] for k in range(WORKERS)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -246,8 +246,8 @@ class LatencyGuessTest(Case):
 
 
 class FakeCorner:
-    def include_lines(self, folder, blocks=None):
-        return ""
+    def deck_fields(self, folder):
+        return {}
 
 
 class CoarseSweepTest(Case):
@@ -365,3 +365,34 @@ class CoarseSweepTest(Case):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DeckTest(Case):
+    def field(self, text, name):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        return line.split(None, 3)[3]
+
+    def test_ratio_bits_least_significant_first(self):
+        with tempfile.TemporaryDirectory() as folder:
+            corner = bench.spice.Corner("tt")
+            for ratio, bits in ((17, "1000"), (20, "0010"), (24, "0001")):
+                text, release, tstop = bench.divider_deck(corner, folder, ratio, (4.0,), 14)
+                levels = "".join("1" if self.field(text, f"Vp{k}").endswith(" 0.7)") else "0"
+                                 for k in range(4))
+                self.assertEqual(levels, bits, f"N = {ratio}")
+        self.assertIsNone(bench.spice.FIELD.search(text))
+        self.assertIn(f"tran 1p {tstop:.6e} 0 3p uic", text)
+        self.assertIn("wrdata divider_n24.dat v(cin) v(div) i(Vdiv)", text)
+        rst = self.field(text, "Vrst")[4:-1].split()
+        self.assertAlmostEqual(float(rst[4]), release - bench.EDGE / 2, delta=1e-15)
+        self.assertAlmostEqual(float(rst[6]), release + bench.EDGE / 2, delta=1e-15)
+        self.assertEqual(rst[7], "0")
+
+    def test_prescaler_numerics(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text, tstop = bench.prescaler_deck(bench.spice.Corner("tt"), folder, (4.0, 5.0),
+                                               "prescaler_low", ("gear", "2p"))
+        self.assertIn(".options method=gear", text)
+        self.assertIn(f"tran 1p {tstop:.6e} 0 2p uic", text)
+        self.assertIn("wrdata prescaler_low.dat ", text)
+
