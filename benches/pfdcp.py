@@ -17,7 +17,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from boatswain import bench, junction, measure, spice  # noqa: E402
+from boatswain import bench, measure, spice  # noqa: E402
 from boatswain.measure import MeasurementError  # noqa: E402
 
 T_REF = 4e-9
@@ -209,63 +209,25 @@ def level_pwl(steps, ramp=100e-12):
     return "pwl(" + " ".join(f"{a:.6e} {b:.6g}" for a, b in points) + ")"
 
 
-def logic(name, node, value, vdd):
-    return f"V{name} {name}_drv 0 {value}\nR{name} {name}_drv {node} 1k\n"
-
-
 def bench_deck(corner, folder, title, offsets_ps, trim, vctrl, vint=None, up2=None, dn2=None,
                netlist=None, vectors=DETECTOR_VECTORS, grid="2p", max_step="5p",
                source_ohms=STEP_SOURCE_OHMS):
-    """PFD driving the pump, REF and DIV through 1 kOhm; cycle n has DIV offset offsets_ps[n].
-    vctrl is a number or a PWL text for the source that holds VCTRL; VINT follows it unless
-    vint is given. The bias block feeds both blocks."""
+    """benches/pfdcp.sp: the PFD driving the pump, REF and DIV through 1 kOhm; cycle n has DIV
+    offset offsets_ps[n]. vctrl is a number or a PWL text for the source that holds VCTRL; VINT
+    follows it unless vint is given. `netlist` replaces the corner's cell netlist."""
     vdd = corner.vdd
-    include = corner.include_lines(folder)
-    if netlist is not None:
-        include = include.replace(str(corner.netlist), str(netlist))
     cycles = len(offsets_ps)
     t_stop = cycles * T_REF
     ref = clock_pwl([ref_time(n) for n in range(cycles)], vdd)
     div = clock_pwl([ref_time(n) + o * 1e-12 for n, o in enumerate(offsets_ps)], vdd)
-    lines = [f"* pfdcp {title}", include,
-             f"Vddp vddp 0 {vdd}", f"Vddc vddc 0 {vdd}",
-             f"Vref refsrc 0 {ref}", "Rref refsrc ref 1k",
-             f"Vdiv divsrc 0 {div}", "Rdiv divsrc div 1k",
-             "* PFD_EN low at the operating point leaves the detector in its one static state",
-             logic("en", "en", level_pwl([(0.0, 0.0), (0.5e-9, vdd)], ramp=EDGE), vdd).strip()]
-    for k in range(6):
-        lines.append(logic(f"trim{k}", f"trim{k}", vdd * ((trim >> k) & 1), vdd).strip())
-    lines.append(logic("up2", "up2", up2 or 0, vdd).strip())
-    lines.append(logic("dn2", "dn2", dn2 or 0, vdd).strip())
-    lines += ["* bias block, enabled from the start, with the V-to-I input diode on IRING",
-              f"Vddb vddb 0 {vdd}",
-              "Xbias vddb 0 vddb ibn ibp iring vmid bias",
-              f"Nvi iring iring 0 0 nmos_lvt nfin=4 l=40n {junction.params(4)}",
-              "Cwibn ibn 0 {0.5f*wire}", "Cwibp ibp 0 {0.5f*wire}",
-              "Cwiring iring 0 {0.5f*wire}", "Cwvmid vmid 0 {0.5f*wire}",
-              "* control voltages",
-              f"Vct vctrl_src 0 {vctrl}", f"Rct vctrl_src vctrl {source_ohms}",
-              f"Vint vint_src 0 {vctrl if vint is None else vint}",
-              f"Rint vint_src vint {source_ohms}",
-              "Xpfd vddp 0 ref div en up upb dn dnb phok pfd",
-              "Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp vmid vctrl vint cp",
-              "* top-level wire loads and the logic input on PHOK",
-              "Cwref ref 0 {2f*wire}", "Cwdiv div 0 {0.5f*wire}",
-              "Cwup up 0 {0.5f*wire}", "Cwupb upb 0 {0.5f*wire}",
-              "Cwdn dn 0 {0.5f*wire}", "Cwdnb dnb 0 {0.5f*wire}",
-              "Cphok phok 0 {1.5f}",
-              "* A shunt of 1 GOhm on every node lets the operating point converge at -40 C,",
-              "* where the off-state conductance of the stacked devices is too small for it.",
-              ".options rshunt=1e9 method=gear",
-              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
-              f"tran {grid} {t_stop:.6e} 0 {max_step}",
-              "let qct = integ(i(vct))", "let qint = integ(i(vint))",
-              "let ipfd = -i(vddp)", "let icp = -i(vddc)",
-              "let qpfd = integ(ipfd)", "let qcp = integ(icp)",
-              "linearize",
-              "wrdata data.txt qct qint qpfd qcp " + " ".join(vectors),
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", t_stop
+    trims = {f"trim{k}": vdd * ((trim >> k) & 1) for k in range(6)}
+    replaced = {} if netlist is None else {"netlist": netlist}
+    text = spice.bench_deck("pfdcp", corner, folder, **replaced, title=title, vdd=vdd, ref=ref,
+                            div=div, **trims, up2=up2 or 0, dn2=dn2 or 0, vctrl=vctrl,
+                            vint=vctrl if vint is None else vint, source_ohms=source_ohms,
+                            grid=grid, t_stop=f"{t_stop:.6e}", max_step=max_step,
+                            vectors=" ".join(vectors))
+    return text, t_stop
 
 
 def simulate(corner, folder, title, offsets_ps, trim, vctrl, steps=MAX_STEPS, **options):
@@ -446,7 +408,7 @@ def run_seed(corner, folder, seed):
     """Zero-charge search with seeded threshold mismatch on every device of pfd and cp."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    corner.include_lines(folder)
+    corner.deck_fields(folder)
     netlist = mismatch_netlist(corner.netlist, folder / "cells_mismatch.spice", seed)
     offsets = list(SEARCH_OFFSETS_PS)
     for attempt in range(2):
@@ -516,7 +478,7 @@ def main(argv=None):
     started = time.time()
 
     # the corner header and cell netlist are written once, before the workers share them
-    corner.include_lines(folder)
+    corner.deck_fields(folder)
     jobs = {"detector": (run_detector, folder / "detector")}
     for trim in CURVE_TRIMS:
         jobs[f"curves{trim}"] = (run_curves, folder / f"curves_trim{trim}", trim, trim == TRIM_NOMINAL)

@@ -223,4 +223,15 @@ class DeckTest(Case):
         self.assertIn("Xbias vddb 0 vddb ibn ibp iring vmid bias", text)
         self.assertIn("trim4 trim5 ibn ibp vmid vctrl vint cp", text)
         self.assertIn("Rct vctrl_src vctrl 10\n", text)
+        self.assertIn("Rint vint_src vint 10\n", text)
         self.assertNotIn("Iibn", text)
+
+    def test_fields_filled_and_netlist_replaced(self):
+        text = self.deck(17, netlist="/nonexistent/cells_mismatch.spice", vint=0.2,
+                         vectors=("v(phok)",), grid="10p", max_step="1p")
+        self.assertIsNone(pfdcp.spice.FIELD.search(text))
+        self.assertIn(".include /nonexistent/cells_mismatch.spice\n", text)
+        self.assertIn("Vct vctrl_src 0 0.35\nRct", text)
+        self.assertIn("Vint vint_src 0 0.2\n", text)
+        self.assertIn(f"tran 10p {2 * pfdcp.T_REF:.6e} 0 1p\n", text)
+        self.assertIn("wrdata data.txt qct qint qpfd qcp v(phok)\n", text)
