@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from boatswain import bench, junction, measure, spice  # noqa: E402
+from boatswain import bench, measure, spice  # noqa: E402
 from boatswain.measure import MeasurementError  # noqa: E402
 import divider as divider_bench  # noqa: E402
 import pfdcp as pfdcp_bench  # noqa: E402
@@ -154,7 +154,7 @@ RING_NUMERICS = (("op", "trap", "3p"), ("ramp", "trap", "3p"), ("ramp", "trap", 
 T_ENABLE = 2e-9
 T_BIAS = 52e-9
 SUPPLY_RAMP = 50e-12
-RING_SUPPLIES = ("bias", "v2i", "ring", "vcobuf", "loads")
+# the vectors that benches/characterise_ring.sp writes
 RING_VECTORS = ("v(CLKOUT)", "v(VCTRL)", "v(VSN)", "v(RING)", "v(OUTA)")
 LONG_DWELL = 3
 
@@ -192,6 +192,8 @@ def pwl(points):
 
 
 def ring_deck(corner, folder, bands, stretch=1, numerics=RING_NUMERICS[0]):
+    """benches/characterise_ring.sp for `bands` in turn; also returns the schedule and the stop
+    time."""
     start, method, max_step = numerics
     vdd = corner.vdd
     from_zero = start == "ramp"
@@ -202,64 +204,20 @@ def ring_deck(corner, folder, bands, stretch=1, numerics=RING_NUMERICS[0]):
     for step in plan:
         control += [(step["up"][0], 0.0), (step["up"][1], vdd), (step["down"][0], vdd),
                     (step["down"][1], 0.0)]
-    lines = [f"* ring characterisation, bands {' '.join(str(b) for b in bands)}",
-             corner.include_lines(folder).rstrip()]
-    # The loads' supply rises after the operating point, because at -40 C the operating point
-    # of their TSPC nets fails unless every node carries a shunt of 100 GOhm or less, and such a
-    # shunt on the ring reference's 13 MOhm filter node runs the ring 0.2% to 0.4% fast.
-    for name in RING_SUPPLIES:
-        supply = pwl([(0.0, 0.0), (SUPPLY_RAMP, vdd)]) if name == "loads" else rail
-        lines.append(f"V{name} vdd_{name} 0 {supply}")
-    lines += ["",
-              "* blocks under test",
-              "Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
-              "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
-              "Xring vdd_ring 0 VSP VSN BAND0 BAND1 BAND2 BAND3 RING ring",
-              "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf",
-              "",
-              "* next stages; only the first cell of the divider chain hangs on OUTA",
-              "Xdiv0 vdd_loads 0 OUTA 0 0 0 CK1 MOD0 div23",
-              "Cw_ck1 CK1 0 {0.15f*wire}",
-              "Cw_mod0 MOD0 0 {0.15f*wire}",
-              "Xprescaler vdd_loads 0 OUTB CLK8 prescaler",
-              "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
-              "* the system's clock tree, outside the IP, so not scaled by cscale",
-              "Cclkout CLKOUT 0 20f",
-              "Cw_clkout CLKOUT 0 {2f*wire}",
-              "Cclk8 CLK8 0 0.3f",
-              "",
-              "* the pump's reference diodes on IBN and IBP",
-              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
-              f"Nibp IBP IBP vdd_bias vdd_bias pmos_lvt nfin=2 l=100n {junction.params(2)}",
-              "",
-              "* logic inputs through 1 kOhm",
-              f"Ven en_drive 0 {enable}",
-              "Ren en_drive BIAS_EN 1k"]
+    bits = {}
     for bit in range(4):
         points = [(0.0, vdd * ((plan[0]["band"] >> bit) & 1))]
         for step in plan[1:]:
             level = vdd * ((step["band"] >> bit) & 1)
             if level != points[-1][1]:
                 points += [(step["start"], points[-1][1]), (step["start"] + EDGE, level)]
-        lines += [f"Vband{bit} band{bit}_drive 0 {pwl(points) if len(points) > 1 else points[0][1]}",
-                  f"Rband{bit} band{bit}_drive BAND{bit} 1k"]
-    lines += ["", "* control voltage through a small RC, like the loop filter's output",
-              f"Vctrl vctrl_drive 0 {pwl(control)}",
-              "Rctrl vctrl_drive VCTRL 1k", "Cctrl VCTRL 0 50f", "",
-              "* wires between blocks"]
-    for net in ("BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN", "BAND0", "BAND1",
-                "BAND2", "BAND3", "RING", "OUTA", "OUTB", "OUTC", "CLK8"):
-        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
-
-    # The operating point holds the ring in a set state, so it starts at once and the bias
-    # starts settled, which saves the 50 ns start-up of a run from zero supplies.
-    lines += ["", f".ic v(RING)=0 v(xring.n1)={vdd} v(xring.n2)=0",
-              f".options method={method} rshunt=1e12",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {t_stop:.6e} 0 {max_step}{' uic' if from_zero else ''}",
-              "wrdata ring.txt " + " ".join(RING_VECTORS),
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", plan, t_stop
+        bits[f"band{bit}"] = pwl(points) if len(points) > 1 else points[0][1]
+    text = spice.bench_deck("characterise_ring", corner, folder,
+                            bands=" ".join(str(b) for b in bands), rail=rail, vdd=vdd,
+                            enable=enable, **bits, vctrl=pwl(control), method=method,
+                            t_stop=f"{t_stop:.6e}", max_step=max_step,
+                            uic="uic" if from_zero else "")
+    return text, plan, t_stop
 
 
 class ShortWindow(MeasurementError):
@@ -428,6 +386,8 @@ def clock_points(edges, vdd):
 
 
 def pump_deck(corner, folder, trim, grid, vint, detector, numerics=PUMP_NUMERICS[0]):
+    """benches/characterise_pump.sp for the pump curves at one trim, or with `detector` for the
+    detector run; also returns the DIV offsets and the stop time."""
     max_step, solver = numerics
     vdd = corner.vdd
     offsets, steps = pump_schedule(grid, detector)
@@ -438,40 +398,13 @@ def pump_deck(corner, folder, trim, grid, vint, detector, numerics=PUMP_NUMERICS
     steps = steps[1:]
     for t, v in steps:
         control += [(t + 50e-12, control[-1][1]), (t + 150e-12, v)]
-    codes = {f"trim{k}": (trim >> k) & 1 for k in range(TRIM_BITS)}
-    codes |= {"up2": 0, "dn2": 0}
-    lines = [f"* {'detector' if detector else 'pump'} characterisation, TRIM {trim}",
-             corner.include_lines(folder).rstrip(),
-             f"Vddb vddb 0 {vdd}", f"Vddp vddp 0 {vdd}", f"Vddc vddc 0 {vdd}",
-             f"Vref refsrc 0 {pwl(clock_points(ref, vdd))}", "Rref refsrc ref 1k",
-             f"Vdiv divsrc 0 {pwl(clock_points(div, vdd))}", "Rdiv divsrc div 1k",
-             "* PFD_EN low at the operating point leaves the detector in its one static state",
-             f"Ven en_drv 0 pwl(0 0 0.1n 0 {0.1e-9 + EDGE:.4e} {vdd})", "Ren en_drv en 1k",
-             f"Vbiasen biasen_drv 0 {vdd}", "Rbiasen biasen_drv biasen 1k"]
-    for name, value in codes.items():
-        lines += [f"V{name} {name}_drv 0 {vdd * value}", f"R{name} {name}_drv {name} 1k"]
-    trims = " ".join(f"trim{k}" for k in range(TRIM_BITS))
-    lines += ["* 100 Ohm in each control source stops the step collapsing at ff_cold",
-              f"Vct vctrl_src 0 {pwl(control)}", "Rct vctrl_src vctrl 100",
-              f"Vint vint_src 0 {vint}", "Rint vint_src vint 100",
-              "Xbias vddb 0 biasen ibn ibp iring VMID bias",
-              "* the V-to-I converter's reference diode on IRING",
-              f"Niring iring iring 0 0 nmos_lvt nfin=4 l=40n {junction.params(4)}",
-              "Xpfd vddp 0 ref div en up upb dn dnb phok pfd",
-              f"Xcp vddc 0 up upb dn dnb up2 dn2 {trims} ibn ibp VMID vctrl vint cp",
-              "* top-level wire loads and the logic input on PHOK",
-              "Cwref ref 0 {2f*wire}", "Cwdiv div 0 {0.5f*wire}"]
-    for net in ("up", "upb", "dn", "dnb", "ibn", "ibp", "iring", "VMID", "vctrl", "vint", "en", "biasen"):
-        lines.append(f"Cw{net.lower()} {net} 0 {{0.5f*wire}}")
-    lines += ["Cphok phok 0 1.5f",
-              "* A shunt of 1 GOhm on every node lets the operating point converge at -40 C,",
-              "* where the off-state conductance of the stacked devices is too small for it.",
-              f".options rshunt=1e9 method=gear{' klu' if solver == 'klu' else ''}",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 2p {t_stop:.6e} 0 {max_step}",
-              "wrdata pump.txt " + " ".join(PUMP_VECTORS),
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", offsets, t_stop
+    trims = {f"trim{k}": vdd * ((trim >> k) & 1) for k in range(TRIM_BITS)}
+    text = spice.bench_deck("characterise_pump", corner, folder,
+                            title=f"{'detector' if detector else 'pump'}, TRIM {trim}", vdd=vdd,
+                            ref=pwl(clock_points(ref, vdd)), div=pwl(clock_points(div, vdd)),
+                            **trims, vctrl=pwl(control), vint=vint, t_stop=f"{t_stop:.6e}",
+                            max_step=max_step, solver="klu" if solver == "klu" else "")
+    return text, offsets, t_stop
 
 
 # Node shunts tried in turn while the coarse pair's operating point fails: with the pump's 2 uA
@@ -481,28 +414,11 @@ COARSE_SHUNTS = ("1e12", "1e10")
 
 
 def coarse_deck(corner, folder, rshunt=COARSE_SHUNTS[0]):
-    """Bias and pump with UP and DN idle; DC sweeps of VINT with UP2 on, DN2 on, then both off."""
+    """benches/characterise_coarse.sp: bias and pump with UP and DN idle; DC sweeps of VINT with
+    UP2 on, DN2 on, then both off."""
     vdd = corner.vdd
-    lines = ["* coarse pair characterisation", corner.include_lines(folder).rstrip(),
-             f"Vdd vdd 0 {vdd}", f"Vbiasen biasen_drv 0 {vdd}", "Rbiasen biasen_drv biasen 1k"]
-    for name, value in {"upb": vdd, "up": 0, "dnb": vdd, "dn": 0, "up2": 0, "dn2": 0}.items():
-        lines += [f"V{name} {name}_drv 0 {value}", f"R{name} {name}_drv {name} 1k"]
-    for k in range(TRIM_BITS):
-        lines += [f"Vtrim{k} trim{k}_drv 0 {vdd * ((17 >> k) & 1)}", f"Rtrim{k} trim{k}_drv trim{k} 1k"]
-    trims = " ".join(f"trim{k}" for k in range(TRIM_BITS))
-    sweep = f"dc Vint 0 {vdd:.4f} {vdd / 14:.6f}"
-    lines += [f"Vct vctrl_src 0 {vdd / 2}", "Rct vctrl_src vctrl 100",
-              "Vint vint_src 0 0", "Rint vint_src vint 100",
-              "Xbias vdd 0 biasen ibn ibp iring VMID bias",
-              f"Niring iring iring 0 0 nmos_lvt nfin=4 l=40n {junction.params(4)}",
-              f"Xcp vdd 0 up upb dn dnb up2 dn2 {trims} ibn ibp VMID vctrl vint cp",
-              f".options rshunt={rshunt}",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"alter Vup2 dc = {vdd}", sweep, "wrdata coarse_up.txt i(Vint)",
-              "alter Vup2 dc = 0", f"alter Vdn2 dc = {vdd}", sweep, "wrdata coarse_dn.txt i(Vint)",
-              "alter Vdn2 dc = 0", sweep, "wrdata coarse_off.txt i(Vint)",
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return spice.bench_deck("characterise_coarse", corner, folder, vdd=vdd, vctrl=vdd / 2,
+                            rshunt=rshunt, sweep_stop=f"{vdd:.4f}", sweep_step=f"{vdd / 14:.6f}")
 
 
 def coarse_currents(up2_on, dn2_on, both_off):
@@ -527,17 +443,10 @@ def coarse_run(corner, folder):
 
 
 def window_deck(corner, folder):
-    """The VCTRL window detector alone, enabled, with VCTRL swept over the supply."""
-    vdd = corner.vdd
-    lines = ["* window detector thresholds", corner.include_lines(folder).rstrip(),
-             f"Vdd vdd 0 {vdd}", f"Ven en_drv 0 {vdd}", "Ren en_drv en 1k",
-             "Vct vctrl_src 0 0", "Rct vctrl_src vctrl 100",
-             "Xvwin vdd 0 vctrl en vhi vlo vwin",
-             "Cw_vhi vhi 0 {0.5f*wire}", "Cw_vlo vlo 0 {0.5f*wire}",
-             ".control", "set wr_singlescale", "set wr_vecnames",
-             f"dc Vct 0 {vdd:.4f} 0.001", "wrdata window.txt v(vhi) v(vlo)",
-             "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """benches/characterise_window.sp: the VCTRL window detector alone, enabled, with VCTRL
+    swept over the supply."""
+    return spice.bench_deck("characterise_window", corner, folder, vdd=corner.vdd,
+                            sweep_stop=f"{corner.vdd:.4f}")
 
 
 def crossing(sweep, signal, level, rising):
@@ -725,7 +634,6 @@ def prescaler_run(corner, folder):
 # ----------------------------------------------------------------------------------------------
 # loop filter, VMID and the ring's gate load: small-signal runs at the operating point
 
-AC_POINTS = "ac dec 10 10k 10g"
 FIT_BAND = (100e3, 2e9)
 GATE_LOAD_HZ = 10e6
 # Node shunts tried in turn while the operating point fails. At ff_cold it fails with 1 TOhm, and
@@ -785,46 +693,10 @@ def gate_capacitance(frequency, current, voltage, at=GATE_LOAD_HZ):
 
 
 def small_signal_deck(corner, folder, shunt=SMALL_SIGNAL_SHUNTS[0]):
-    vdd = corner.vdd
-    lines = ["* loop filter, VMID and ring gate load at mid control",
-             corner.include_lines(folder).rstrip(),
-             f"Vdd VDD 0 {vdd}",
-             f"Vbiasen biasen_drv 0 {vdd}", "Rbiasen biasen_drv BIAS_EN 1k",
-             "Vpreset preset_drv 0 0", "Rpreset preset_drv PRESET 1k",
-             f"Vupb upb_drv 0 {vdd}", "Rupb upb_drv UPB 1k", "Vup up_drv 0 0", "Rup up_drv UP 1k",
-             f"Vdnb dnb_drv 0 {vdd}", "Rdnb dnb_drv DNB 1k", "Vdn dn_drv 0 0", "Rdn dn_drv DN 1k",
-             "Vtrim trim_drv 0 0", "Rtrim trim_drv TRIM 1k",
-             "Vcoarse coarse_drv 0 0", "Rcoarse coarse_drv COARSE 1k",
-             "Xbias VDD 0 BIAS_EN IBN IBP IRING VMID bias",
-             "Xcp VDD 0 UP UPB DN DNB COARSE COARSE " + " ".join(["TRIM"] * TRIM_BITS)
-             + " IBN IBP VMID VCTRL VINT cp",
-             "Xlpf VDD 0 VCTRL VINT PRESET VMID lpf",
-             "Xv2i VDD 0 VCTRL IRING VSP VSN v2i",
-             "* the ring joins the V-to-I converter through sources that carry the gate test signal",
-             "Vsp VSP_RING VSP dc 0 ac 0",
-             "Vsn VSN_RING VSN dc 0 ac 0",
-             "Xring VDD 0 VSP_RING VSN_RING 0 0 0 0 RING ring",
-             "Cw_ring RING 0 {0.5f*wire}",
-             f"Vctl VCTRL 0 dc {vdd / 2:.6g} ac 1"]
-    for net in ("IBN", "IBP", "IRING", "VMID", "VCTRL", "VINT", "VSP", "VSN", "UP", "UPB", "DN",
-                "DNB", "PRESET", "BIAS_EN"):
-        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
-    lines += [f".options rshunt={shunt}",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              "op", "echo VMID_AT_OP $&v(VMID)",
-              AC_POINTS,
-              "let yr = real(-i(Vctl))", "let yi = imag(-i(Vctl))",
-              "wrdata filter.txt yr yi",
-              "alter Vctl ac = 0", "alter Vsp ac = 1", AC_POINTS,
-              "let ir = real(i(Vsp))", "let ii = imag(i(Vsp))",
-              "let vr = real(v(VSP_RING))", "let vi = imag(v(VSP_RING))",
-              "wrdata gate_sp.txt ir ii vr vi",
-              "alter Vsp ac = 0", "alter Vsn ac = 1", AC_POINTS,
-              "let ir = real(i(Vsn))", "let ii = imag(i(Vsn))",
-              "let vr = real(v(VSN_RING))", "let vi = imag(v(VSN_RING))",
-              "wrdata gate_sn.txt ir ii vr vi",
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """benches/characterise_small_signal.sp: the filter's admittance at VCTRL and the ring's gate
+    load on VSP and VSN, at mid control."""
+    return spice.bench_deck("characterise_small_signal", corner, folder, vdd=corner.vdd,
+                            vctrl=f"{corner.vdd / 2:.6g}", rshunt=shunt)
 
 
 def small_signal(corner, folder):
@@ -881,7 +753,7 @@ def measure_blocks(corner, folder, workers=2):
     vdd = corner.vdd
     grid = control_grid(vdd)
     # the corner's header and cell netlist are written once, before the workers share them
-    corner.include_lines(folder, blocks=["divider"])
+    corner.deck_fields(folder)
 
     jobs = {f"ring{k}": (ring_group, corner, folder / f"ring_{k}", group, grid)
             for k, group in enumerate(RING_GROUPS)}

@@ -345,11 +345,33 @@ class ScheduleTest(Case):
             settled, plan, _ = char.ring_deck(corner, pathlib.Path(folder), [0, 2])
             ramped, late, _ = char.ring_deck(corner, pathlib.Path(folder), [0, 2],
                                              numerics=char.RING_NUMERICS[1])
-        self.assertNotIn(" uic", settled)
-        self.assertIn(" uic", ramped)
+        def tran(text):
+            return next(line for line in text.splitlines() if line.startswith("tran ")).split()
+
+        self.assertNotIn("uic", tran(settled))
+        self.assertEqual(tran(ramped)[-1], "uic")
+        self.assertIn("Vbias vdd_bias 0 0.7\n", settled)
+        self.assertIn("Vbias vdd_bias 0 pwl(", ramped)
+        self.assertIsNone(spice.FIELD.search(settled))
         self.assertAlmostEqual(late[0]["start"] - plan[0]["start"], char.T_BIAS - 0.2e-9)
         self.assertLess(plan[0]["low"][1], plan[0]["up"][1])
         self.assertLess(plan[0]["down"][1], plan[1]["low"][0])
+
+    def test_pump_deck_solver_and_trim(self):
+        from boatswain import spice
+        corner = spice.Corner("tt")
+        grid = char.pump_grid(corner.vdd)
+        with tempfile.TemporaryDirectory() as folder:
+            klu, _, _ = char.pump_deck(corner, folder, 17, grid, 0.35, False)
+            sparse, _, t_stop = char.pump_deck(corner, folder, 17, grid, 0.35, True, ("2p", "sparse"))
+        options = [line.split() for text in (klu, sparse) for line in text.splitlines()
+                   if line.startswith(".options")]
+        self.assertEqual(options, [[".options", "rshunt=1e9", "method=gear", "klu"],
+                                   [".options", "rshunt=1e9", "method=gear"]])
+        trims = [line.split()[3] for line in klu.splitlines() if line.startswith("Vtrim")]
+        self.assertEqual(trims, ["0.7", "0.0", "0.0", "0.0", "0.7", "0.0"])
+        self.assertIn(f"tran 2p {t_stop:.6e} 0 2p\n", sparse)
+        self.assertIn("Vct vctrl_src 0 pwl(0.000000e+00 0.35)", sparse)
 
     def test_pump_schedule(self):
         grid = char.pump_grid(VDD)
