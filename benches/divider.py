@@ -254,6 +254,7 @@ def load(folder, name, columns, tstop):
 def run_divider(corner, folder, ratio, frequencies, latency, release_phase=RELEASE_PHASE,
                 name=None):
     name = name or f"divider_n{ratio}"
+
     def deck(numerics=NUMERICS[0]):
         return divider_deck(corner, folder, ratio, frequencies, latency, release_phase, name, numerics)
 

@@ -121,8 +121,10 @@ def deck(corner, folder, bands, levels, stretch=1, numerics=NUMERICS[0]):
         first = next(w for w in windows if w[0] == band)
         band_changes.append((first[2] - T_SETTLE - T_BAND, band))
     first_level = levels[windows[0][1]]
-    bits = {f"band{bit}": pwl(stepped(0.0, [(t, vdd * ((band >> bit) & 1)) for t, band in band_changes]))
-            for bit in range(4)}
+    bits = {}
+    for bit in range(4):
+        changes = [(t, vdd * ((band >> bit) & 1)) for t, band in band_changes]
+        bits[f"band{bit}"] = pwl(stepped(0.0, changes))
 
     method, max_step = numerics
     text = spice.bench_deck("ring", corner, folder, vdd=f"{vdd:.6g}", **bits,
@@ -160,8 +162,9 @@ def short_bands(t, clkout, windows, vdd):
 def simulate(corner, folder, bands, levels, stretch=1):
     """Rows of window_rows for `bands`; bands too slow for their windows are run again, once,
     with windows LONG_WINDOWS times longer, and fail if still too slow."""
-    numerics = spice.run_ladder(lambda numerics: deck(corner, folder, bands, levels, stretch, numerics)[0],
-                                NUMERICS, folder, "ring")
+    numerics = spice.run_ladder(
+        lambda numerics: deck(corner, folder, bands, levels, stretch, numerics)[0],
+        NUMERICS, folder, "ring")
     _, windows, t_stop, columns = deck(corner, folder, bands, levels, stretch, numerics)
     data = spice.read_table(folder / "ring.txt", columns)
     if data[-1, 0] < t_stop - 1e-12:
