@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Set every transistor's junction area and perimeter in spice/ from its fin count."""
+"""Set every transistor's junction area and perimeter from its fin count, in spice/ and benches/*.sp."""
 import pathlib
 import sys
 
@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from boatswain import junction  # noqa: E402
 
 changed = 0
-for path in sorted((ROOT / "spice").glob("*.sp")):
+for path in sorted((ROOT / "spice").glob("*.sp")) + sorted((ROOT / "benches").glob("*.sp")):
     old = path.read_text()
     new = "\n".join(junction.with_params(line) for line in old.split("\n"))
     if new != old:

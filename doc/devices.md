@@ -24,9 +24,9 @@ capacitances (CJS 0.5 fF/um², CJSWS 0.5 fF/um) a fin adds about 0.06 fF to each
 drain at zero bias, almost all of it sidewall.
 
 The per-fin numbers live in boatswain/junction.py. `python3 scripts/junctions.py` rewrites the
-four parameters of every device in spice/ from its fin count after a resize, bench decks take
-them from the same module, and a unit test (tests/test_junction.py) fails on any transistor whose
-parameters do not match its fins.
+four parameters of every device in spice/ and in the bench decks (benches/*.sp) from its fin
+count after a resize, the loop bench takes them from the same module, and a unit test
+(tests/test_junction.py) fails on any transistor whose parameters do not match its fins.
 
 ## Wire loads
 

@@ -107,16 +107,17 @@ at ff_cold.
 
 ## Results
 
-The divider bench (`benches/divider.py`) drives CIN from a pulse source through an inverter sized
-like one branch of the oscillator buffer (4 and 3 fins) with 0.5 fF of wire, loads DIV with an
-inverter like the detector's input and CLK8 with a counter-like inverter, and loads CLKOUT with
-20 fF and the 2 fF line. Each ratio is one run. CIN steps through the swept frequencies, and each
-step lasts exactly N input periods and starts on the CIN edge that a DIV edge follows, so every DIV
-interval sees a single frequency. A step passes when every DIV interval timed wholly at its
-frequency holds exactly N CIN edges. fmax_ghz is the highest step reached from 4 GHz without a
-failure at any ratio. The prescaler is counted the same way over steps of 32 periods, from the
-33rd input edge on, because it has no reset and its first interval after power-up can hold any
-count from 1 to 8 (doc/notes/divider-prescaler-startup.md).
+The divider bench (`benches/divider.py`, circuits in `benches/divider.sp` and
+`benches/prescaler.sp`) drives CIN from a pulse source through an inverter sized like one branch of
+the oscillator buffer (4 and 3 fins) with 0.5 fF of wire, loads DIV with an inverter like the
+detector's input and CLK8 with a counter-like inverter, and loads CLKOUT with 20 fF and the 2 fF
+line. Each ratio is one run. CIN steps through the swept frequencies, and each step lasts exactly N
+input periods and starts on the CIN edge that a DIV edge follows, so every DIV interval sees a
+single frequency. A step passes when every DIV interval timed wholly at its frequency holds exactly
+N CIN edges. fmax_ghz is the highest step reached from 4 GHz without a failure at any ratio. The
+prescaler is counted the same way over steps of 32 periods, from the 33rd input edge on, because it
+has no reset and its first interval after power-up can hold any count from 1 to 8
+(doc/notes/divider-prescaler-startup.md).
 
 All figures below are from the schematic on transistors, with junction areas. The netlists are
 those of commit fd85281 in every run quoted. The two speed rows and the wall times come from the

@@ -169,12 +169,13 @@ less than 1 mV/us. That is small beside the pump's own offsets, so the slvt gate
 
 ## Characterisation
 
-`benches/pfdcp.py` runs the PFD driving the pump, both fed by the bias block (its IBN, IBP and
-VMID, enabled from the start, with the V-to-I input diode on IRING). REF and DIV come from PWL
-sources through 1 kOhm with 25 ps edges, and DIV is offset from REF cycle by cycle. REF carries
-2 fF, DIV and the four pump lines 0.5 fF, and PHOK 1.5 fF. VCTRL and VINT are held by voltage
-sources. The bench runs two ngspice processes at a time and writes its decks and tables into the
-run folder (`$SIGNOFF_DIR` under signoff, `build/pfdcp/<corner>` otherwise).
+The deck `benches/pfdcp.sp`, which `benches/pfdcp.py` fills in and runs, holds the PFD driving the
+pump, both fed by the bias block (its IBN, IBP and VMID, enabled from the start, with the V-to-I
+input diode on IRING). REF and DIV come from PWL sources through 1 kOhm with 25 ps edges, and DIV is
+offset from REF cycle by cycle. REF carries 2 fF, DIV and the four pump lines 0.5 fF, and PHOK
+1.5 fF. VCTRL and VINT are held by voltage sources. The bench runs two ngspice processes at a time and
+writes its decks and tables into the run folder (`$SIGNOFF_DIR` under signoff,
+`build/pfdcp/<corner>` otherwise).
 
 - Pump curves (`pump_curves.csv`). At each control voltage a zero-offset cycle, a 1 ns DN pulse and
   a 1 ns UP pulse are run; each current is the extra charge of its pulse over the zero-offset

@@ -99,9 +99,10 @@ load, so a load's kickback does not reach the ring node directly.
 
 ## Ring bench
 
-`benches/ring.py` runs bias, V-to-I, ring and buffer with the real divider, prescaler and output
-buffer as loads, 20 fF plus 2 fF times wire on CLKOUT, 0.5 fF times wire on every net between
-blocks, and the pump's reference diodes on IBN and IBP. BIAS_EN rises through 1 kOhm at 2 ns, the
+The deck `benches/ring.sp`, which `benches/ring.py` fills in and runs, holds bias, V-to-I, ring
+and buffer with the real divider, prescaler and output buffer as loads, 20 fF plus 2 fF times wire
+on CLKOUT, 0.5 fF times wire on every net between blocks, and the pump's reference diodes on IBN
+and IBP. BIAS_EN rises through 1 kOhm at 2 ns, the
 P bits (N = 20) and DIV_RST are held through 1 kOhm, and the bands step through 1 kOhm with 25 ps
 edges. One ngspice run takes every band, even bands first and then odd, after a single 52 ns wait
 for the bias (doc/notes/ring-bench-runtime.md has the run times before and after). Then for every
