@@ -1,6 +1,6 @@
 Pump and detector characterisation: @title@
 * Fields between @ signs are filled in by benches/characterise.py. The pump curves step VCTRL
-* through the grid; the detector run holds it at mid grid.
+* through the grid, and the detector run holds it at mid grid.
 .include @header@
 .include @netlist@
 @wire@

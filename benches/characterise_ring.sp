@@ -22,7 +22,7 @@ Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i
 Xring vdd_ring 0 VSP VSN BAND0 BAND1 BAND2 BAND3 RING ring
 Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf
 
-* next stages; only the first cell of the divider chain hangs on OUTA
+* next stages, with only the first cell of the divider chain on OUTA
 Xdiv0 vdd_loads 0 OUTA 0 0 0 CK1 MOD0 div23
 Cw_ck1 CK1 0 {0.15f*wire}
 Cw_mod0 MOD0 0 {0.15f*wire}
@@ -49,8 +49,8 @@ Rband2 band2_drive BAND2 1k
 Vband3 band3_drive 0 @band3@
 Rband3 band3_drive BAND3 1k
 
-* control voltage through a small RC, like the loop filter's output; in every band it dwells at
-* 0 V, ramps to vdd, dwells there and ramps back
+* control voltage through a small RC, like the loop filter's output, which in every band dwells
+* at 0 V, ramps to vdd, dwells there and ramps back
 Vctrl vctrl_drive 0 @vctrl@
 Rctrl vctrl_drive VCTRL 1k
 Cctrl VCTRL 0 50f

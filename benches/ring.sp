@@ -32,7 +32,7 @@ Cclk8 CLK8 0 0.3f
 Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode load in place of the pump's IBN input
 Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode load in place of the pump's IBP input
 
-* logic inputs through 1 kOhm; the divider runs at N = 20 and leaves reset at 3 ns
+* logic inputs through 1 kOhm, the divider at N = 20 and out of reset at 3 ns
 Ven en_drive 0 pwl(0 0 2n 0 2.025n @vdd@)
 Ren en_drive BIAS_EN 1k
 Vp0 p0_drive 0 0
