@@ -1,5 +1,6 @@
-Coarse pair characterisation: bias and pump, UP and DN idle, VINT swept with UP2 on, DN2 on and both off
-* Fields between @ signs are filled in by benches/characterise.py.
+Coarse pair characterisation: VINT swept with UP2 on, with DN2 on and with both off
+* Fields between @ signs are filled in by benches/characterise.py. The bias and the pump run
+* with UP and DN idle.
 .include @header@
 .include @netlist@
 @wire@

@@ -6,7 +6,8 @@ Small-signal characterisation: loop filter, VMID and the ring's gate load at mid
 
 Vdd VDD 0 @vdd@
 
-* logic inputs through 1 kOhm, with the bias on, the pump idle at TRIM 0 and the filter out of preset
+* logic inputs through 1 kOhm, with the bias on, the pump idle at TRIM 0 and the filter out
+* of preset
 Vbiasen biasen_drv 0 @vdd@
 Rbiasen biasen_drv BIAS_EN 1k
 Vpreset preset_drv 0 0
