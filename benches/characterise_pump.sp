@@ -17,7 +17,7 @@ Rdiv divsrc div 1k
 
 * logic inputs through 1 kOhm
 * PFD_EN low at the operating point leaves the detector in its one static state
-Ven en_drv 0 pwl(0 0 0.1n 0 0.125n @vdd@)
+Ven en_drv 0 pwl(0 0 0.1n 0 1.2500e-10 @vdd@)
 Ren en_drv en 1k
 Vbiasen biasen_drv 0 @vdd@
 Rbiasen biasen_drv biasen 1k

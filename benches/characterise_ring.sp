@@ -14,7 +14,7 @@ Vbias vdd_bias 0 @rail@
 Vv2i vdd_v2i 0 @rail@
 Vring vdd_ring 0 @rail@
 Vvcobuf vdd_vcobuf 0 @rail@
-Vloads vdd_loads 0 pwl(0 0 50p @vdd@)
+Vloads vdd_loads 0 pwl(0.000000e+00 0 5.000000e-11 @vdd@)
 
 * blocks under test
 Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias

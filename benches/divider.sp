@@ -6,8 +6,8 @@ Divider bench: the 2/3 chain at one ratio, clocked through a copy of the oscilla
 .include @spice@/divider.sp
 
 * supplies, from zero because the run starts without an operating point
-Vdiv vdiv 0 pwl(0 0 50p @vdd@)
-Vdrv vdrv 0 pwl(0 0 50p @vdd@)
+Vdiv vdiv 0 pwl(0 0 5.000e-11 @vdd@)
+Vdrv vdrv 0 pwl(0 0 5.000e-11 @vdd@)
 
 * input clock, one cycle a period of the schedule
 Vsrc src 0 @clock@
@@ -16,19 +16,19 @@ Ndrvncin cin src 0 0 nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=3.
 Cwcin cin 0 {0.5f*wire}
 
 * ratio bits P = N - 16 and the reset, through 1 kOhm
-Vp0 p0_drv 0 pwl(0 0 50p @p0@)
+Vp0 p0_drv 0 pwl(0 0 5.000e-11 @p0@)
 Rp0 p0_drv p0 1k
 Cwp0 p0 0 {0.5f*wire}
-Vp1 p1_drv 0 pwl(0 0 50p @p1@)
+Vp1 p1_drv 0 pwl(0 0 5.000e-11 @p1@)
 Rp1 p1_drv p1 1k
 Cwp1 p1 0 {0.5f*wire}
-Vp2 p2_drv 0 pwl(0 0 50p @p2@)
+Vp2 p2_drv 0 pwl(0 0 5.000e-11 @p2@)
 Rp2 p2_drv p2 1k
 Cwp2 p2 0 {0.5f*wire}
-Vp3 p3_drv 0 pwl(0 0 50p @p3@)
+Vp3 p3_drv 0 pwl(0 0 5.000e-11 @p3@)
 Rp3 p3_drv p3 1k
 Cwp3 p3 0 {0.5f*wire}
-Vrst rst_drv 0 pwl(0 0 50p @vdd@ @release_start@ @vdd@ @release_stop@ 0)
+Vrst rst_drv 0 pwl(0 0 5.000e-11 @vdd@ @release_start@ @vdd@ @release_stop@ 0)
 Rrst rst_drv div_rst 1k
 Cwrst div_rst 0 {0.5f*wire}
 

@@ -15,7 +15,7 @@ Rdiv divsrc div 1k
 
 * logic inputs through 1 kOhm
 * PFD_EN low at the operating point leaves the detector in its one static state
-Ven en_drv 0 pwl(0 0 0.5n 0 0.525n @vdd@)
+Ven en_drv 0 pwl(0.000000e+00 0 5.000000e-10 0 5.250000e-10 @vdd@)
 Ren en_drv en 1k
 Vtrim0 trim0_drv 0 @trim0@
 Rtrim0 trim0_drv trim0 1k

@@ -5,9 +5,9 @@ Prescaler and output buffer bench, both clocked through copies of the oscillator
 @wire@
 
 * supplies, from zero because the run starts without an operating point
-Vpre vpre 0 pwl(0 0 50p @vdd@)
-Vout vout 0 pwl(0 0 50p @vdd@)
-Vdrv vdrv 0 pwl(0 0 50p @vdd@)
+Vpre vpre 0 pwl(0 0 5.000e-11 @vdd@)
+Vout vout 0 pwl(0 0 5.000e-11 @vdd@)
+Vdrv vdrv 0 pwl(0 0 5.000e-11 @vdd@)
 
 * input clock, one cycle a period of the schedule
 Vsrc src 0 @clock@

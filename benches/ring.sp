@@ -6,11 +6,11 @@ Ring bench: bias, V-to-I, ring and output buffer over a group of bands and the c
 .include @spice@/divider.sp
 
 * supplies, from zero because the run starts without an operating point
-Vbias vdd_bias 0 pwl(0 0 50p @vdd@)
-Vv2i vdd_v2i 0 pwl(0 0 50p @vdd@)
-Vring vdd_ring 0 pwl(0 0 50p @vdd@)
-Vvcobuf vdd_vcobuf 0 pwl(0 0 50p @vdd@)
-Vloads vdd_loads 0 pwl(0 0 50p @vdd@)
+Vbias vdd_bias 0 pwl(0 0 5e-11 @vdd@)
+Vv2i vdd_v2i 0 pwl(0 0 5e-11 @vdd@)
+Vring vdd_ring 0 pwl(0 0 5e-11 @vdd@)
+Vvcobuf vdd_vcobuf 0 pwl(0 0 5e-11 @vdd@)
+Vloads vdd_loads 0 pwl(0 0 5e-11 @vdd@)
 
 * blocks under test
 Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias
@@ -33,13 +33,13 @@ Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e
 Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode load in place of the pump's IBP input
 
 * logic inputs through 1 kOhm, the divider at N = 20 and out of reset at 3 ns
-Ven en_drive 0 pwl(0 0 2n 0 2.025n @vdd@)
+Ven en_drive 0 pwl(0 0 2e-09 0 2.025e-09 @vdd@)
 Ren en_drive BIAS_EN 1k
 Vp0 p0_drive 0 0
 Vp1 p1_drive 0 0
-Vp2 p2_drive 0 pwl(0 0 50p @vdd@)
+Vp2 p2_drive 0 pwl(0 0 5e-11 @vdd@)
 Vp3 p3_drive 0 0
-Vrst rst_drive 0 pwl(0 0 50p @vdd@ 3n @vdd@ 3.025n 0)
+Vrst rst_drive 0 pwl(0 0 5e-11 @vdd@ 3e-09 @vdd@ 3.025e-09 0)
 Rp0 p0_drive P0 1k
 Rp1 p1_drive P1 1k
 Rp2 p2_drive P2 1k

@@ -6,11 +6,11 @@ Ring at one band: band @band@, VCTRL @vctrl@ V, supply @supply@ V
 @wire@
 
 * supplies, from zero because the run starts without an operating point
-Vbias vdd_bias 0 pwl(0 0 50p @supply@)
-Vv2i vdd_v2i 0 pwl(0 0 50p @supply@)
-Vring vdd_ring 0 pwl(0 0 50p @supply@)
-Vvcobuf vdd_vcobuf 0 pwl(0 0 50p @supply@)
-Vloads vdd_loads 0 pwl(0 0 50p @supply@)
+Vbias vdd_bias 0 pwl(0 0 5e-11 @supply@)
+Vv2i vdd_v2i 0 pwl(0 0 5e-11 @supply@)
+Vring vdd_ring 0 pwl(0 0 5e-11 @supply@)
+Vvcobuf vdd_vcobuf 0 pwl(0 0 5e-11 @supply@)
+Vloads vdd_loads 0 pwl(0 0 5e-11 @supply@)
 
 * blocks under test
 Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias
@@ -30,16 +30,16 @@ Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e
 Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode load in place of the pump's IBP input
 
 * enable, control and band bits
-Ven en_drive 0 pwl(0 0 2n 0 2.025n @supply@)
+Ven en_drive 0 pwl(0 0 2e-09 0 2.025e-09 @supply@)
 Ren en_drive BIAS_EN 1k
 Vctrl VCTRL 0 @vctrl@
-Vband0 band0_drive 0 pwl(0 0 50p @band0@)
+Vband0 band0_drive 0 pwl(0 0 5e-11 @band0@)
 Rband0 band0_drive BAND0 1k
-Vband1 band1_drive 0 pwl(0 0 50p @band1@)
+Vband1 band1_drive 0 pwl(0 0 5e-11 @band1@)
 Rband1 band1_drive BAND1 1k
-Vband2 band2_drive 0 pwl(0 0 50p @band2@)
+Vband2 band2_drive 0 pwl(0 0 5e-11 @band2@)
 Rband2 band2_drive BAND2 1k
-Vband3 band3_drive 0 pwl(0 0 50p @band3@)
+Vband3 band3_drive 0 pwl(0 0 5e-11 @band3@)
 Rband3 band3_drive BAND3 1k
 
 * wires between blocks

@@ -264,8 +264,8 @@ class DeckTest(Case):
             text = bench.fixed_band_deck(spice.Corner("tt"), pathlib.Path(folder), 9, 0.71, 0.35,
                                          40e-9, "push", ("gear", "2p"))
         levels = [self.source(text, f"Vband{bit}") for bit in range(4)]
-        self.assertEqual(levels, ["pwl(0 0 50p 0.71)", "pwl(0 0 50p 0)", "pwl(0 0 50p 0)",
-                                  "pwl(0 0 50p 0.71)"])
+        self.assertEqual(levels, ["pwl(0 0 5e-11 0.71)", "pwl(0 0 5e-11 0)", "pwl(0 0 5e-11 0)",
+                                  "pwl(0 0 5e-11 0.71)"])
         self.assertIn("tran 1p 4e-08 0 2p uic", text)
         self.assertIn(".options method=gear", text)
         self.assertIn("/push.txt v(CLKOUT)", text)
