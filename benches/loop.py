@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import time
@@ -25,6 +26,8 @@ REF_EDGE = 25e-12
 REF_OFFSET = 1e-9
 STEP = 1e-9
 TRIM_BITS = 6
+SETTLING_DECK = ROOT / "benches/loop_settling.sp"
+TRANSISTOR_DECK = ROOT / "benches/loop_transistor.sp"
 
 # transistor run
 TR_CYCLES = 110
@@ -63,7 +66,7 @@ ST_CYCLES = 620
 # time run backwards, and 7 ps ran through at ss_hot with the divider off by whole ring periods,
 # 191 ps of phase error where 5 ps gives 0.5 ps (doc/notes/loop-step.md).
 ST_SHUNT = "1e12"
-ST_NUMERICS = (("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
+ST_NUMERICS = (("gear", "10p"), ("gear", "7p"), ("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
 
 
 def bits(value, width):
@@ -79,8 +82,16 @@ def ref_pwl(cycles, vdd, step_cycle=None, step=0.0):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def logic_source(name, node, value, vdd):
-    return f"V{name} {name}_drv 0 {vdd if value else 0}\nR{name} {name}_drv {node} 1k\n"
+def fill(template, values):
+    """The deck `template` (a path) with each @name@ marker replaced by values[name]; a marker with
+    no value, or a value with no marker, fails."""
+    text = pathlib.Path(template).read_text()
+    markers = set(re.findall(r"@(\w+)@", text))
+    if markers != set(values):
+        raise spice.SimulationError(f"{pathlib.Path(template).name}: markers without a value "
+                                    f"{sorted(markers - set(values))}, values without a marker "
+                                    f"{sorted(set(values) - markers)}")
+    return re.sub(r"@(\w+)@", lambda match: str(values[match.group(1)]), text)
 
 
 def columns(data, names):
@@ -165,43 +176,17 @@ TR_PROBES = ["v(REF)", "v(xpll.DIV)", "v(CLKOUT)", "v(CLK8)", "v(xpll.vctrl)", "
 
 def transistor_deck(corner, folder, start, t_release, numerics=TR_NUMERICS[0]):
     rshunt, max_step = numerics
-    vdd = corner.vdd
     t_stop = REF_OFFSET + TR_CYCLES * T_REF
-    lines = [f"* Boatswain-clock transistor run, {corner.name}",
-             corner.include_lines(folder, blocks=["divider", "pll"]),
-             f"Vdd VDD 0 {vdd}",
-             f"Vref refsrc 0 pwl({ref_pwl(TR_CYCLES + 1, vdd, TR_STEP_CYCLE, STEP)})",
-             "Rref refsrc REF 1k"]
-    codes = {f"BAND{k}": b for k, b in enumerate(bits(start["band"], 4))}
-    codes |= {f"TRIM{k}": b for k, b in enumerate(bits(start["trim"], TRIM_BITS))}
-    codes |= {f"P{k}": b for k, b in enumerate(bits(N_LOOP - 16, 4))}
-    codes |= {"UP2": 0, "DN2": 0, "PRESET": 0, "BIAS_EN": 1}
-    for node, value in codes.items():
-        lines.append(logic_source(node.lower(), node, value, vdd))
-    trims = " ".join(f"TRIM{k}" for k in range(TRIM_BITS))
-    probes = " ".join(TR_PROBES)
-
-    # hand-off: divider restarted and detector enabled ahead of the aligned reference edge
-    lines += [f"Vdivrst divrst_drv 0 pwl(0 {vdd} {t_release:.6e} {vdd} {t_release + REF_EDGE:.6e} 0)",
-              "Rdivrst divrst_drv DIV_RST 1k",
-              f"Vpfden pfden_drv 0 pwl(0 0 {t_release:.6e} 0 {t_release + REF_EDGE:.6e} {vdd})",
-              "Rpfden pfden_drv PFD_EN 1k",
-              f"Xpll VDD 0 REF CLKOUT BAND0 BAND1 BAND2 BAND3 {trims}",
-              "+ P0 P1 P2 P3 UP2 DN2 PFD_EN PRESET DIV_RST BIAS_EN CLK8 PHOK VHI VLO pll",
-              "* the system's clock tree, outside the IP, so not scaled by cscale",
-              "Cload CLKOUT 0 20f",
-              "Cclk8 CLK8 0 {0.5f*wire}",
-              "Cphok PHOK 0 {0.5f*wire}",
-              f".option klu rshunt={rshunt}",
-              f".ic v(xpll.vctrl)={start['vctrl_v']:.4f} v(xpll.vint)={start['vint_v']:.4f} "
-              f"v(xpll.ring)=0 v(xpll.xring.n1)={vdd} v(xpll.xring.n2)=0",
-              ".control",
-              "set wr_singlescale", "set wr_vecnames",
-              f"save {probes} v(PHOK)",
-              f"tran 1p {t_stop:.6e} 0 {max_step}",
-              f"wrdata transistor.dat {probes}",
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", t_stop
+    values = {"corner": corner.include_lines(folder, blocks=["divider", "pll"]).rstrip("\n"),
+              "ref_points": ref_pwl(TR_CYCLES + 1, corner.vdd, TR_STEP_CYCLE, STEP),
+              "release": f"{t_release:.6e}", "release_end": f"{t_release + REF_EDGE:.6e}",
+              "vctrl": f"{start['vctrl_v']:.4f}", "vint": f"{start['vint_v']:.4f}",
+              "shunt": rshunt, "max_step": max_step, "t_stop": f"{t_stop:.6e}",
+              "probes": " ".join(TR_PROBES)}
+    for name, value, width in (("band", start["band"], 4), ("trim", start["trim"], TRIM_BITS),
+                               ("p", N_LOOP - 16, 4)):
+        values |= {f"{name}{k}": str(b) for k, b in enumerate(bits(value, width))}
+    return fill(TRANSISTOR_DECK, values), t_stop
 
 
 def transistor_figures(t, vectors, vdd, t_release):
@@ -264,20 +249,17 @@ def transistor_run(corner, folder, start, divider):
 # ----------------------------------------------------------------------------------------------
 # settling run
 
-def build_logic(folder, band, divider):
-    """Compile the RTL with the bench's wrapper (behavioural dividers, register set-up)."""
+def build_logic(folder, band):
+    """Compile the RTL with the bench's wrapper (register set-up, CLK8 from the phase-domain ring)."""
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise spice.SimulationError("no RTL in rtl/")
-    sources += [str(ROOT / "benches/logic/ring_dividers.sv"), str(ROOT / "benches/logic/loop_logic.sv")]
+    sources.append(str(ROOT / "benches/logic/loop_logic.sv"))
     for path in sources:
         if not pathlib.Path(path).exists():
             raise spice.SimulationError(f"missing logic source {path}")
-    restart_edges, delay = divider
     target = folder / "loop_logic"
     cmd = ["iverilog", "-g2012", "-o", str(target), "-s", "loop_logic",
-           f"-DRING_DIVIDERS_RESTART_EDGES={restart_edges}",
-           f"-DRING_DIVIDERS_DELAY_NS={delay * 1e9:.6f}",
            f"-Ploop_logic.START_BAND={band}", f"-Ploop_logic.RATIO={N_LOOP}"] + sources
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0:
@@ -285,77 +267,78 @@ def build_logic(folder, band, divider):
     return target
 
 
-def oscillator_source(curve, control):
-    """Behavioural ring: a digital oscillator whose frequency follows the fitted curve."""
-    cntl = " ".join(f"{x:.5f}" for x in curve[0])
-    freq = " ".join(f"{f:.6e}" for f in curve[1])
-    return (f".model ring_fit d_osc cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 "
-            "init_phase=0 rise_delay=1p fall_delay=1p\n"
-            f"aring {control} vco ring_fit\n")
+def band_curves(params, band):
+    """VSN and frequency points of every band for the phase-domain ring: the running points only,
+    and for the chosen band those of ring_curve, with its checks. A band that runs at fewer than
+    two points is left out, and the ring stops there."""
+    curves = {band: ring_curve(params, band)}
+    vsn = np.asarray(params["vsn_grid_v"], dtype=float)
+    for other in range(16):
+        name = f"band{other:02d}_hz"
+        if other == band:
+            continue
+        if name not in params:
+            raise measure.MeasurementError(f"the characterisation gives no {name}")
+        freq = np.asarray(params[name], dtype=float)
+        if freq.shape != vsn.shape:
+            raise measure.MeasurementError(f"vsn_grid_v and {name} differ in length")
+        running = (freq > 0) & np.isfinite(vsn)
+        if np.count_nonzero(running) < 2:
+            continue
+        if np.any(np.diff(vsn[running]) <= 0):
+            raise measure.MeasurementError(f"band {other}: VSN not rising with VCTRL")
+        curves[other] = (vsn[running], freq[running])
+    return curves
 
 
-BLOCK_LINES = {
-    "bias": "Xbias VDD 0 BIAS_EN IBN IBP IRING VMID {}",
-    "pfd": "Xpfd VDD 0 REF DIV PFD_EN UP UPB DN DNB PHOK {}",
-    "cp": "Xcp VDD 0 UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VMID VCTRL VINT {}",
-    "lpf": "Xlpf VDD 0 VCTRL VINT PRESET VMID {}",
-    "v2i": "Xv2i VDD 0 VCTRL IRING VSP VSN {}",
-}
-# d_cosim connects a vector port most significant bit first
-LOGIC_OUTPUTS = ["div", "clk8", "band3", "band2", "band1", "band0", "trim5", "trim4", "trim3", "trim2",
-                 "trim1", "trim0", "up2", "dn2", "pfd_en", "preset", "div_rst", "bias_en", "lock",
-                 "cal_fail"]
-LOGIC_NODES = {"div": "DIV", "clk8": "CLK8", "div_rst": "DIV_RST", "lock": "LOCK", "cal_fail": "CAL_FAIL"}
-SETTLING_VECTORS = ["REF", "DIV", "VCTRL", "VINT", "UP2", "DN2", "PFD_EN", "LOCK", "CAL_FAIL",
+def curve_source(curves, vdd, corner_name):
+    """The ring_curve subcircuit: the band code from the logic's BAND nodes, and the frequency in
+    GHz from the band's curve against VSN, linear between points and beyond the ends."""
+
+    def table(lo, hi):
+        if hi - lo == 1:
+            if lo not in curves:
+                return "0"
+            vsn, freq = curves[lo]
+            return "pwl(v(VSN), " + ", ".join(f"{x:.6f}, {f / 1e9:.7f}" for x, f in zip(vsn, freq)) + ")"
+        middle = (lo + hi) // 2
+        return f"(v(code) < {middle - 0.5} ? {table(lo, middle)} : {table(middle, hi)})"
+
+    code = " + ".join(f"{1 << k}*u(v(BAND{k}) - {vdd / 2:.4f})" for k in range(4))
+    body = table(0, 16).replace(" ? ", "\n+ ? ").replace(" : ", "\n+ : ")
+    return (f"* ring frequency by band and VSN, from the characterisation at {corner_name}, "
+            "written by benches/loop.py\n"
+            ".subckt ring_curve VSN BAND0 BAND1 BAND2 BAND3 FREQ\n"
+            f"Bcode code 0 V = {code}\n"
+            f"Bfreq FREQ 0 V = {body}\n"
+            ".ends\n")
+
+
+SETTLING_VECTORS = ["REF", "DIV", "CLK8", "VCTRL", "VINT", "UP2", "DN2", "PFD_EN", "LOCK", "CAL_FAIL",
                     "BAND0", "BAND1", "BAND2", "BAND3",
                     "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]
 
 
-def settling_deck(corner, folder, logic, curve, ring_load, behavioural=(), numerics=ST_NUMERICS[0]):
-    """Every block but the ring and dividers on transistors, unless named in `behavioural`."""
+def settling_deck(corner, folder, logic, curves, ring_load, divider, numerics=ST_NUMERICS[0]):
     method, max_step = numerics
-    vdd = corner.vdd
+    restart_edges, delay = divider
     t_stop = REF_OFFSET + ST_CYCLES * T_REF
-    lines = [f"* Boatswain-clock settling run, {corner.name}",
-             corner.include_lines(folder),
-             f"Vdd VDD 0 {vdd}",
-             f"Vref refsrc 0 pulse(0 {vdd} {REF_OFFSET} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF})",
-             "Rref refsrc REF 1k",
-             "Cw_ref REF 0 {2f*wire}",
-             f"Vrst rst 0 pwl(0 0 45n 0 45.02n {vdd})"]
-    for name, line in BLOCK_LINES.items():
-        if name in behavioural:
-            lines.append(f".include {ROOT / 'benches/behavioural' / (name + '_beh.sp')}")
-            lines.append(line.format(name + "_beh"))
-        else:
-            lines.append(line.format(name))
-    lines += [f"Cring_vsp VSP 0 {ring_load:.4e}", f"Cring_vsn VSN 0 {ring_load:.4e}"]
-    for net in ["IBN", "IBP", "IRING", "VMID", "UP", "UPB", "DN", "DNB", "VCTRL", "VINT", "VSP", "VSN",
-                "DIV", "PHOK"]:
-        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
-    lines.append(oscillator_source(curve, "VSN"))
-    nodes = [LOGIC_NODES.get(o, o.upper()) for o in LOGIC_OUTPUTS]
-    lines += [f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"] delay=5p queue_size=2048",
-              f".model to_digital adc_bridge in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} "
-              "rise_delay=1p fall_delay=1p",
-              f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=25p t_fall=25p",
-              "Xvwin VDD 0 VCTRL PFD_EN VHI VLO vwin",
-              "Cw_vhi VHI 0 {0.5f*wire}",
-              "Cw_vlo VLO 0 {0.5f*wire}",
-              "ain [REF PHOK rst VHI VLO] [dref dphok drst dvhi dvlo] to_digital",
-              "alogic [dref vco dphok dvhi dvlo drst] [" + " ".join("d_" + o for o in LOGIC_OUTPUTS) + "] logic",
-              "aout [" + " ".join("d_" + o for o in LOGIC_OUTPUTS) + "] [" +
-              " ".join(n + "_drv" for n in nodes) + "] to_analog"]
-    for node in nodes:
-        lines.append(f"R{node.lower()} {node}_drv {node} 1k")
-        lines.append(f"Cin_{node.lower()} {node} 0 0.3f")
-    vectors = " ".join(f"v({v})" for v in SETTLING_VECTORS)
-    lines += [f".option klu rshunt={ST_SHUNT} method={method}", ".control", "set wr_singlescale",
-              "set wr_vecnames", f"save {vectors}",
-              f"tran 1p {t_stop:.6e} 0 {max_step} uic",
-              f"wrdata settling.dat {vectors}",
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", t_stop
+    curve_path = pathlib.Path(folder) / "ring_curve.sp"
+    curve_path.write_text(curve_source(curves, corner.vdd, corner.name))
+    values = {"corner": corner.include_lines(folder).rstrip("\n"), "ring_curve": curve_path,
+              "ref_offset": f"{REF_OFFSET:g}", "ref_edge": f"{REF_EDGE:g}",
+              "ref_high": f"{T_REF / 2 - REF_EDGE:g}", "ref_period": f"{T_REF:g}",
+              "ratio": N_LOOP, "restart_count": restart_count(restart_edges),
+              "div_delay": f"{delay:.6e}", "ring_load": f"{ring_load:.4e}", "logic": logic,
+              "shunt": ST_SHUNT, "method": method, "max_step": max_step, "t_stop": f"{t_stop:.6e}",
+              "vectors": " ".join(f"v({v})" for v in SETTLING_VECTORS)}
+    return fill(SETTLING_DECK, values), t_stop
+
+
+def restart_count(restart_edges):
+    """Divider count held in reset: the first DIV edge comes restart_edges - 0.5 ring periods after
+    release, the middle of the ring period in which the restart edge of a free-running ring falls."""
+    return N_LOOP - restart_edges + 0.5
 
 
 def settling_figures(t, vectors, vdd):
@@ -381,13 +364,13 @@ def settling_figures(t, vectors, vdd):
     return figures, t_ref, err
 
 
-def settling_run(corner, folder, band, curve, ring_load, divider, behavioural=()):
+def settling_run(corner, folder, band, curves, ring_load, divider):
     folder.mkdir(parents=True, exist_ok=True)
-    logic = build_logic(folder, band, divider)
-    _, t_stop = settling_deck(corner, folder, logic.name, curve, ring_load, behavioural)
+    logic = build_logic(folder, band)
+    _, t_stop = settling_deck(corner, folder, logic.name, curves, ring_load, divider)
     began = time.time()
     method, step = spice.run_ladder(
-        lambda numerics: settling_deck(corner, folder, logic.name, curve, ring_load, behavioural,
+        lambda numerics: settling_deck(corner, folder, logic.name, curves, ring_load, divider,
                                        numerics)[0],
         ST_NUMERICS, folder, "settling")
     wall = time.time() - began
@@ -462,7 +445,7 @@ def main():
              "vctrl_v": float(cold["vctrl_v"]), "vint_v": float(cold["vint_v"])}
     if not 0 <= start["trim"] < 2 ** TRIM_BITS or not 0 <= start["band"] < 16:
         raise measure.MeasurementError(f"model cold start gave band {start['band']}, trim {start['trim']}")
-    curve = ring_curve(params, start["band"])
+    curves = band_curves(params, start["band"])
 
     # model step from the transistor run's start
     t_model, err_model = model_step(model.step_response, params_path, folder / "model_step", start)
@@ -483,7 +466,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         if args.only != "transistor":
             jobs["settling"] = pool.submit(settling_run, corner, folder / "settling", start["band"],
-                                           curve, ring_load, divider)
+                                           curves, ring_load, divider)
         if args.only != "settling":
             jobs["transistor"] = pool.submit(transistor_run, corner, folder / "transistor", start,
                                              divider)

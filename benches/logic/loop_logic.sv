@@ -1,18 +1,16 @@
 `timescale 1ns/1ps
-// Loop-bench logic: the product's control logic with the behavioural dividers, started from a
-// forced band at reset (FORCE register reset value) so that acquisition begins at once.
+// Loop-bench logic: the product's control logic, clocked by the phase-domain ring's CLK8 and
+// started from a forced band at reset (FORCE register reset value) so that acquisition begins at once.
 module loop_logic #(
   parameter int START_BAND = 0,
   parameter int RATIO = 20
 ) (
   input  logic       ref_clk,
-  input  logic       vco,
+  input  logic       clk8,
   input  logic       phok,
   input  logic       vctrl_high,
   input  logic       vctrl_low,
   input  logic       rst_n,
-  output logic       div,
-  output logic       clk8,
   output logic [3:0] band,
   output logic [5:0] trim,
   output logic       up2,
@@ -42,6 +40,4 @@ module loop_logic #(
     .preset(preset), .div_rst(div_rst), .bias_en(bias_en),
     .lock(lock), .lol(lol), .cal_fail(cal_fail), .ref_stop(ref_stop)
   );
-
-  ring_dividers chain (.vco(vco), .div_rst(div_rst), .p(p), .div(div), .clk8(clk8));
 endmodule
