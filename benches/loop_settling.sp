@@ -6,12 +6,12 @@ Boatswain-clock loop bench, settling run: every block but the ring and dividers 
 .include @ring_curve@
 
 * ring in phase
-* The ring is two phase integrators, in ring cycles, fed with the frequency that the fitted curve
-* gives for the logic's band and VSN (ring_curve). CLK8 comes from the free-running phase, and DIV
-* from the divider's own count, which DIV_RST holds at its restart value. The logic sees only these
-* divided edges, so the time step is not tied to the ring period. The restart value puts the first
-* DIV edge `hold` counts short of the ratio after DIV_RST falls, and both outputs are late by the
-* divider's delay.
+* Two integrators count ring cycles at the frequency that ring_curve gives for the logic's band and
+* VSN: the ring's own phase, which never stops, and the divider's count, which DIV_RST holds at
+* `hold`. CLK8 is a square wave of the phase over eight cycles, and DIV one of the count over
+* `ratio` cycles that stays low until the count first wraps. Each edge sits where its integrator,
+* less the divider's delay times the frequency, crosses a whole count, with an edge of `edge` ring
+* cycles, so the step is not tied to the ring period.
 .subckt ring_phase VDD FREQ DIV_RST DIV CLK8 ratio=20 hold=6.5 delay=70p edge=0.1
 * edges of `edge` ring cycles from 10 to 90 %, which span ln 9 / (2 pi) = 0.3497 periods of the sine
 .param vth={vdd/2} kdiv={0.3497*ratio/edge} kclk8={0.3497*8/edge}
@@ -23,9 +23,9 @@ Bcount 0 count I = 1e-3*v(FREQ)*(1 - v(rst)) + 0.02*({hold} - v(count))*v(rst)
 Bdiv DIV 0 V = {vdd}*u2(v(count) - {delay*1e9}*v(FREQ) - {ratio-2})
 + *(0.5 + 0.5*tanh({kdiv}*sin(2*pi*(v(count) - {delay*1e9}*v(FREQ))/{ratio})))
 Bclk8 CLK8 0 V = {vdd}*(0.5 - 0.5*tanh({kclk8}*sin(2*pi*(v(phase) - {delay*1e9}*v(FREQ))/8)))
-* The edges' loads are a few fF, whose charge falls under chgtol, so they alone would let the step
-* run across an edge. A large capacitor on each source makes the truncation-error control shorten
-* the step there, and the PFD sees each DIV edge within a few hundredths of a picosecond.
+* The edges' own loads are a few fF, too little charge for the truncation-error control, which
+* would then step across an edge. A 1 pF capacitor on each source makes it shorten the step there,
+* so the PFD and the logic see each edge in place (doc/notes/loop-phase-ring.md).
 Cedge_div DIV 0 1p
 Cedge_clk8 CLK8 0 1p
 .ends

@@ -62,9 +62,9 @@ Cload CLKOUT 0 20f
 Cclk8 CLK8 0 {0.5f*wire}
 Cphok PHOK 0 {0.5f*wire}
 
+.option klu rshunt=@shunt@
 * locked start: loop filter from the model, ring started from a known state
 .ic v(xpll.vctrl)=@vctrl@ v(xpll.vint)=@vint@ v(xpll.ring)=0 v(xpll.xring.n1)={vdd} v(xpll.xring.n2)=0
-.option klu rshunt=@shunt@
 
 .control
 set wr_singlescale

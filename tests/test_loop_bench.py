@@ -1,10 +1,12 @@
 import pathlib
+import re
 import sys
+import tempfile
 import unittest
 
 import numpy as np
 
-from boatswain import spice
+from boatswain import measure, spice
 from boatswain.measure import MeasurementError
 from tests.listing import Case
 
@@ -230,13 +232,69 @@ class ModelErrorTest(Case):
             loop.model_error_pct(t_ref, err, 1e-9 + np.arange(100) * loop.T_REF, err_model)
 
 
+class FakeCorner:
+    name = "nokit"
+    vdd = VDD
+
+    def include_lines(self, folder, blocks=None):
+        return "".join(f".include {name}.sp\n" for name in ["header"] + list(blocks or []))
+
+
+def curve_params():
+    params = CharacterisationUseTest().params()
+    vctrl = params["vctrl_grid_v"]
+    for band in range(16):
+        params[f"band{band:02d}_hz"] = np.where(vctrl < 0.08, 0.0, (3.5 + 0.2 * band) * 1e9 + 3e9 * vctrl)
+    params["band15_hz"] = np.where(vctrl < 0.65, 0.0, 9e9)
+    return params
+
+
 class DeckTest(Case):
-    def test_six_trim_bits_everywhere(self):
-        self.assertEqual([o for o in loop.LOGIC_OUTPUTS if o.startswith("trim")],
-                         [f"trim{k}" for k in range(5, -1, -1)])
+    def test_fill(self):
+        folder = pathlib.Path(self.id())
+        template = pathlib.Path(__file__).resolve().parent / "cases" / "loop_fill.sp"
+        self.assertEqual(loop.fill(template, {"a": 1, "b": "x y"}), "title\nV1 1 0 1\n* x y and 1\n")
+        for values in ({"a": 1}, {"a": 1, "b": 2, "c": 3}):
+            with self.subTest(values=values), self.assertRaises(spice.SimulationError):
+                loop.fill(template, values)
+        self.assertFalse(folder.exists())
+
+    def test_transistor_deck_codes(self):
+        start = {"band": 9, "trim": 37, "vctrl_v": 0.35, "vint_v": 0.34}
+        with tempfile.TemporaryDirectory() as folder:
+            deck, t_stop = loop.transistor_deck(FakeCorner(), folder, start, 9.5e-9, ("3e10", "3p"))
+        self.assertIsNone(re.search(r"@\w+@", deck))
+        self.assertAlmostEqual(t_stop, loop.REF_OFFSET + loop.TR_CYCLES * loop.T_REF, delta=1e-15)
+        lines = deck.splitlines()
+        values = {line.split()[0]: line.split()[3] for line in lines if line.startswith("V")}
+        for name, value, width in (("band", 9, 4), ("trim", 37, 6), ("p", 4, 4)):
+            for k in range(width):
+                with self.subTest(name=name, bit=k):
+                    self.assertEqual(values[f"V{name}{k}"], f"{{{(value >> k) & 1}*vdd}}")
+        self.assertIn(".include divider.sp", lines)
+        self.assertIn(".option klu rshunt=3e10", lines)
+        self.assertIn("tran 1p 4.410000e-07 0 3p", lines)
+        self.assertIn("pwl(0 {vdd} 9.500000e-09 {vdd} 9.525000e-09 0)", deck)
+        self.assertIn(".ic v(xpll.vctrl)=0.3500 v(xpll.vint)=0.3400", deck)
+
+    def test_settling_deck(self):
+        curves = loop.band_curves(curve_params(), 4)
+        with tempfile.TemporaryDirectory() as folder:
+            deck, t_stop = loop.settling_deck(FakeCorner(), folder, "loop_logic", curves, 7.5e-15,
+                                              (14, 36e-12), ("trap", "5p"))
+            curve = (pathlib.Path(folder) / "ring_curve.sp").read_text()
+        self.assertIsNone(re.search(r"@\w+@", deck))
+        self.assertIn("Bfreq FREQ", curve)
+        self.assertIn("ring_phase ratio=20 hold=6.5", deck)
+        self.assertIn(".ic v(xring.count)=6.5", deck)
+        self.assertIn("tran 1p 2.481000e-06 0 5p uic", deck)
+        self.assertIn("method=trap", deck)
+        self.assertIn("delay=3.600000e-11", deck)
+        self.assertIn('sim_args=["loop_logic"]', deck)
+        self.assertIn("TRIM4 TRIM5 IBN", deck)
+        self.assertIn("d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0", deck)
         self.assertEqual([v for v in loop.SETTLING_VECTORS if v.startswith("TRIM")],
                          [f"TRIM{k}" for k in range(6)])
-        self.assertIn("TRIM4 TRIM5 IBN", loop.BLOCK_LINES["cp"])
 
     def test_columns_by_name(self):
         data = np.arange(12.0).reshape(3, 4)
@@ -245,6 +303,116 @@ class DeckTest(Case):
         np.testing.assert_array_equal(vectors["C"], [3, 7, 11])
         with self.assertRaises(spice.SimulationError):
             loop.columns(data, ["A", "B"])
+
+
+class BandCurvesTest(Case):
+    def test_every_running_band(self):
+        curves = loop.band_curves(curve_params(), 4)
+        self.assertEqual(sorted(curves), list(range(15)))
+        vsn, freq = curves[11]
+        self.assertEqual(vsn.size, 13)
+        self.assertAlmostEqual(freq[0], 5.7e9 + 0.3e9, delta=1)
+
+    def test_garbled(self):
+        for label, change in {"missing band": {"band07_hz": None},
+                              "short band": {"band07_hz": np.ones(14) * 5e9},
+                              "falling vsn": {"vsn_grid_v": np.linspace(0.5, 0.1, 15)},
+                              "chosen band stopped": {"band04_hz": np.zeros(15)}}.items():
+            params = curve_params()
+            for name, value in change.items():
+                if value is None:
+                    del params[name]
+                else:
+                    params[name] = value
+            with self.subTest(label), self.assertRaises(MeasurementError):
+                loop.band_curves(params, 4)
+
+
+# The phase-domain ring of the settling deck, alone: VSN ramps so that the frequency of band 11
+# rises from 5.4 to 6.6 GHz, and DIV_RST falls at 10 ns.
+RING_TEST = """phase ring known answer
+.param vdd=0.7
+{ring}
+.include ring_curve.sp
+Vdd VDD 0 0.7
+Vvsn VSN 0 pwl(0 0.2 60n 0.4)
+Vb0 BAND0 0 {b0}
+Vb1 BAND1 0 {b1}
+Vb2 BAND2 0 {b2}
+Vb3 BAND3 0 {b3}
+Vrst DIV_RST 0 pwl(0 0.7 10n 0.7 10.025n 0)
+Xcurve VSN BAND0 BAND1 BAND2 BAND3 FREQ ring_curve
+Xring VDD FREQ DIV_RST DIV CLK8 ring_phase ratio=20 hold=5.5 delay=70p
+.ic v(xring.count)=5.5
+.option klu method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 60n 0 20p uic
+wrdata ring.dat v(DIV) v(CLK8) v(FREQ)
+echo ANALYSIS_DONE
+.endc
+.end
+"""
+
+
+class PhaseRingTest(Case):
+    """DIV and CLK8 edges of the deck's ring against the exact crossings of the integrated phase."""
+
+    def run_ring(self, band):
+        text = loop.SETTLING_DECK.read_text()
+        ring = text[text.index(".subckt ring_phase"):text.index(".ends", text.index(".subckt ring_phase")) + 5]
+        levels = {f"b{k}": VDD * ((band >> k) & 1) for k in range(4)}
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            (folder / "ring_curve.sp").write_text(loop.curve_source(loop.band_curves(curve_params(), 4),
+                                                                    VDD, "nokit"))
+            spice.run(RING_TEST.format(ring=ring, **levels), folder, "ring")
+            t, vectors = loop.columns(spice.read_table(folder / "ring.dat", 3), ["DIV", "CLK8", "FREQ"])
+        return t, vectors
+
+    @staticmethod
+    def frequency(t, band):
+        vsn = 0.2 + 0.2 * t / 60e-9
+        vctrl = (vsn - 0.05) / 0.6
+        return (3.5 + 0.2 * band) * 1e9 + 3e9 * vctrl
+
+    def crossings(self, band, start, count, period, t_stop, offset):
+        """Times at which the integrated phase, from `start` at t=0 or the release, less the delay,
+        crosses offset + k * period."""
+        grid = np.linspace(start, t_stop, 400001)
+        f = self.frequency(grid, band)
+        phase = count + np.concatenate([[0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(grid))])
+        late = phase - 70e-12 * f
+        levels = offset + period * np.arange(np.ceil((late[0] - offset) / period), (late[-1] - offset) // period + 1)
+        return np.interp(levels, late, grid)
+
+    def test_div_and_clk8_edges(self):
+        band = 11
+        t, vectors = self.run_ring(band)
+        np.testing.assert_allclose(vectors["FREQ"] * 1e9, self.frequency(t, band), rtol=1e-6)
+
+        div = measure.edges(t, vectors["DIV"], VDD / 2)
+        release = 10e-9 + 12.5e-12
+        exact = self.crossings(band, release, 5.5, 20, t[-1], 0)
+        self.assertEqual(div.size, exact.size)
+        # The release itself is integrated over DIV_RST's ramp, a fixed phase offset of about a
+        # picosecond; the edges after it follow the phase to a tenth of one.
+        offset = div - exact
+        self.assertLess(abs(offset[0]), 3e-12)
+        self.assertLess(np.ptp(offset * self.frequency(div, band)), 0.1e-12 * 6e9)
+
+        clk8 = measure.edges(t, vectors["CLK8"], VDD / 2)
+        exact = self.crossings(band, 0, 0, 8, t[-1], 4)
+        exact = exact[exact > clk8[0] - 50e-12]
+        self.assertEqual(clk8.size, exact.size)
+        np.testing.assert_allclose(clk8, exact, atol=0.2e-12)
+
+    def test_band_code_order(self):
+        for band in (1, 8):
+            with self.subTest(band=band):
+                t, vectors = self.run_ring(band)
+                np.testing.assert_allclose(vectors["FREQ"] * 1e9, self.frequency(t, band), rtol=1e-6)
 
 
 if __name__ == "__main__":

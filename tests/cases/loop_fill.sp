@@ -1,0 +1,3 @@
+title
+V1 1 0 @a@
+* @b@ and @a@

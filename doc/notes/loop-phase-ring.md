@@ -1,0 +1,72 @@
+# Settling run with the ring in phase
+
+The loop bench's settling run (benches/loop_settling.sp) has every block but the ring and the
+dividers on transistors. Its ring used to be a digital oscillator (d_osc) that followed the ring
+curve fitted at the corner, and the co-simulated logic divided its edges with behavioural
+dividers. An edge every 100 ps went into the logic, and a maximum step above 5 ps moved the
+divider by whole ring periods (loop-step.md), which made the settling run the sign-off run's
+longest path (about 54 CPU minutes alone at tt).
+
+The ring is now modelled in phase. Two integrators count ring cycles at the frequency that the
+fitted curve gives for the logic's band and for VSN:
+
+- the ring's phase runs from the start and never stops, and CLK8 is a square wave of it over
+  eight cycles;
+- the divider's count is held by DIV_RST at its restart value, and DIV is a square wave of it over
+  N = 20 cycles that stays low until the count first wraps.
+
+The curve is that of the d_osc: the oscillating points of the characterisation, VSN against
+frequency, linear between points and beyond the ends, so the gain is the same. Where the d_osc had
+the curve of the start band only, the phase ring decodes BAND0 to BAND3 and uses the curve of the
+band that the logic drives (every band that oscillates at two control points or more). In the
+loop bench the logic starts from a forced band, so both use the same curve until the logic moves
+the band.
+
+Each edge is a smooth tanh step of 0.1 ring cycle (20 ps at 5 GHz) from 10 to 90 %, centred where
+the integrator, less the divider's delay times the frequency, crosses a whole count. The delay and
+the restart latency are those of the divider characterised at the corner (div_delay_s,
+div_restart_edges), as they were for the behavioural dividers. With a free-running ring the restart
+edge falls anywhere in the ring period after release; the count is held at N - restart + 0.5, the
+middle of that period, which is also what release_time assumes for the transistor run. The logic
+now sees only CLK8 (and REF), and DIV goes to the transistor PFD alone.
+
+The edges' own loads are a few fF, whose charge is below ngspice's chgtol, so the truncation-error
+control would let a step run across an edge. A 1 pF capacitor on each edge source makes it shorten
+the step there. With 1 nF the tails of every edge were resolved in 2 ps steps, about 30 time points
+an edge; 1 pF gives the same timing with about 10.
+
+## Edge timing
+
+A known-answer run of the ring alone (tests/test_loop_bench.py, PhaseRingTest) ramps VSN so that
+the frequency rises by 20 % over 60 ns at a 20 ps maximum step, and compares the edges with the
+crossings of the exactly integrated phase. CLK8 edges fall within 0.2 ps of their crossings. DIV
+edges carry a fixed offset of about 1.5 ps, which is the release: the count is integrated across
+DIV_RST's 25 ps fall with the step of that moment, so its phase starts about 0.007 cycle off. This
+is a constant phase that the loop removes like any other, much smaller than the up to one ring
+period of the d_osc. From one DIV edge to the next the timing follows the phase to within 0.1 ps.
+Before the run was fixed at 1 pF, standalone runs at 10, 20 and 40 ps gave the same spread (0.2
+to 0.3 ps over 23 edges, most of it the release offset scaled by the changing frequency).
+
+## Maximum step
+
+With the ring in phase, the limit on the step is no longer the ring. Short settling decks of this
+design at tt (schematic) stalled on a collapsed time step at 20 ps (gear at 33.08 ns, trap at
+13.08 ns) and at 15 ps (gear at 23.09 ns), each 75 to 86 ps after a rising REF edge while the logic
+was still in reset. The nodes that switch there are the PFD's phase-OK window and its flip-flop
+with a keeper, which the transistor run also steps through at 5 ps. At 10 ps the same deck ran
+through, so the settling run now starts at gear and 10 ps, with 7 ps, 5 ps, trap at 5 ps and 4 ps
+behind it for a stall.
+
+## Agreement with the d_osc ring
+
+The phase ring should give the same acquisition as the d_osc ring, and the two settling runs at tt
+are compared with these tolerances, set before either run had finished:
+
+| figure | tolerance | reason |
+|---|---|---|
+| settling_band | equal | the logic starts from the forced band |
+| settling_cal_fail | equal (0) | |
+| settling_trim | 1 code | TRIM comes from the gain counted on CLK8 in half periods; CLK8's phase against REF differs between the two rings, which can move a count by one |
+| handoff_us | 0.016 us (4 REF cycles) | the same sequence hands off on the same REF cycle give or take a burst cycle; one check window more or less would move it by 64 cycles (0.256 us) |
+| acquisition_lock_error_ps | 1.1 ps | the d_osc records at tt give 0.0014 to 1.03 ps depending only on where the record ends (loop-settling-length.md), so its own floor is about 1 ps |
+| settling_vctrl_v | 2 mV | in lock both rings run at 5 GHz on the same curve; 2 mV is about 0.1 % of frequency at tt, where a wrong band or curve would be several per cent |
