@@ -60,11 +60,9 @@ ST_CYCLES = 620
 # operating point: with the junction areas, KLU's operating point at ff_cold failed at every node
 # shunt but 1 GOhm, which loads the ring reference (loop-node-shunt.md, klu-operating-point.md).
 # The shunt stays at 1 TOhm, 13 uV on the reference's filter node. (integration method, maximum
-# step), tried in turn while a run stalls part way; from zero, gear at 5 ps ran through at tt and
-# ff_cold, and trap at 5 ps at tt (loop-node-shunt.md). Nearly every step sits at the maximum, but
-# a larger one is not safe with the co-simulated logic: 8 ps and more stalled or made the logic see
-# time run backwards, and 7 ps ran through at ss_hot with the divider off by whole ring periods,
-# 191 ps of phase error where 5 ps gives 0.5 ps (doc/notes/loop-step.md).
+# step), tried in turn while a run stalls part way. The ring is modelled in phase, so the logic sees
+# only CLK8 and the step is free of the ring period; 15 and 20 ps stalled on the PFD's phase-OK
+# latch within the first 35 ns at tt, and 10 ps ran through (doc/notes/loop-phase-ring.md).
 ST_SHUNT = "1e12"
 ST_NUMERICS = (("gear", "10p"), ("gear", "7p"), ("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
 
@@ -274,9 +272,9 @@ def band_curves(params, band):
     curves = {band: ring_curve(params, band)}
     vsn = np.asarray(params["vsn_grid_v"], dtype=float)
     for other in range(16):
-        name = f"band{other:02d}_hz"
         if other == band:
             continue
+        name = f"band{other:02d}_hz"
         if name not in params:
             raise measure.MeasurementError(f"the characterisation gives no {name}")
         freq = np.asarray(params[name], dtype=float)

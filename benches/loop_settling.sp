@@ -15,19 +15,22 @@ Boatswain-clock loop bench, settling run: every block but the ring and dividers 
 .subckt ring_phase VDD FREQ DIV_RST DIV CLK8 ratio=20 hold=6.5 delay=70p edge=0.1
 * edges of `edge` ring cycles from 10 to 90 %, which span ln 9 / (2 pi) = 0.3497 periods of the sine
 .param vth={vdd/2} kdiv={0.3497*ratio/edge} kclk8={0.3497*8/edge}
+* A brace expression in a B source goes in unbracketed, so -{ratio-2} would read -ratio-2: the gate's
+* count is a parameter of its own.
+.param open={ratio-2}
 Cphase phase 0 1p
 Bphase 0 phase I = 1e-3*v(FREQ)
 Brst rst 0 V = u2((v(DIV_RST) - {vth/2})/{vth})
 Ccount count 0 1p
 Bcount 0 count I = 1e-3*v(FREQ)*(1 - v(rst)) + 0.02*({hold} - v(count))*v(rst)
-Bdiv DIV 0 V = {vdd}*u2(v(count) - {delay*1e9}*v(FREQ) - {ratio-2})
+Bdiv DIV 0 V = {vdd}*u2(v(count) - {delay*1e9}*v(FREQ) - {open})
 + *(0.5 + 0.5*tanh({kdiv}*sin(2*pi*(v(count) - {delay*1e9}*v(FREQ))/{ratio})))
 Bclk8 CLK8 0 V = {vdd}*(0.5 - 0.5*tanh({kclk8}*sin(2*pi*(v(phase) - {delay*1e9}*v(FREQ))/8)))
-* The edges' own loads are a few fF, too little charge for the truncation-error control, which
-* would then step across an edge. A 1 pF capacitor on each source makes it shorten the step there,
-* so the PFD and the logic see each edge in place (doc/notes/loop-phase-ring.md).
+* DIV's own load is a few fF, too little charge for the truncation-error control, which would then
+* step across the edge. A 1 pF capacitor on its source makes it shorten the step there, so the PFD
+* sees the edge in place. CLK8 has none: its small steps, sliding past the PFD's pulses, moved the
+* pump's charge, and the logic needs its edges to a step only (doc/notes/loop-phase-ring.md).
 Cedge_div DIV 0 1p
-Cedge_clk8 CLK8 0 1p
 .ends
 
 * supply, reference and reset

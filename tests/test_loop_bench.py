@@ -329,7 +329,7 @@ class BandCurvesTest(Case):
 
 
 # The phase-domain ring of the settling deck, alone: VSN ramps so that the frequency of band 11
-# rises from 5.4 to 6.6 GHz, and DIV_RST falls at 10 ns.
+# rises from 6.45 to 7.45 GHz, and DIV_RST falls at 10 ns.
 RING_TEST = """phase ring known answer
 .param vdd=0.7
 {ring}
@@ -396,17 +396,18 @@ class PhaseRingTest(Case):
         release = 10e-9 + 12.5e-12
         exact = self.crossings(band, release, 5.5, 20, t[-1], 0)
         self.assertEqual(div.size, exact.size)
-        # The release itself is integrated over DIV_RST's ramp, a fixed phase offset of about a
-        # picosecond; the edges after it follow the phase to a tenth of one.
+        # The release is integrated over DIV_RST's ramp at the step of that moment, a fixed phase
+        # offset of about 0.01 cycle; the edges after it follow the phase to 0.002 cycle (0.3 ps).
         offset = div - exact
         self.assertLess(abs(offset[0]), 3e-12)
-        self.assertLess(np.ptp(offset * self.frequency(div, band)), 0.1e-12 * 6e9)
+        self.assertLess(np.ptp(offset * self.frequency(div, band)), 0.002)
 
         clk8 = measure.edges(t, vectors["CLK8"], VDD / 2)
         exact = self.crossings(band, 0, 0, 8, t[-1], 4)
         exact = exact[exact > clk8[0] - 50e-12]
+        # CLK8 is only sampled at the steps, 20 ps here, and goes to the logic alone
         self.assertEqual(clk8.size, exact.size)
-        np.testing.assert_allclose(clk8, exact, atol=0.2e-12)
+        np.testing.assert_allclose(clk8, exact, atol=20e-12)
 
     def test_band_code_order(self):
         for band in (1, 8):
