@@ -28,8 +28,8 @@ Bdiv DIV 0 V = {vdd}*u2(v(count) - {delay*1e9}*v(FREQ) - {open})
 Bclk8 CLK8 0 V = {vdd}*(0.5 - 0.5*tanh({kclk8}*sin(2*pi*(v(phase) - {delay*1e9}*v(FREQ))/8)))
 * DIV's own load is a few fF, too little charge for the truncation-error control, which would then
 * step across the edge. A 1 pF capacitor on its source makes it shorten the step there, so the PFD
-* sees the edge in place. CLK8 has none: its small steps, sliding past the PFD's pulses, moved the
-* pump's charge, and the logic needs its edges to a step only (doc/notes/loop-phase-ring.md).
+* sees the edge in place. CLK8 goes to the logic alone, which needs its edges to a step only, so it
+* has none and costs no extra steps (doc/notes/loop-phase-ring.md).
 Cedge_div DIV 0 1p
 .ends
 

@@ -30,32 +30,38 @@ edge falls anywhere in the ring period after release; the count is held at N - r
 middle of that period, which is also what release_time assumes for the transistor run. The logic
 now sees only CLK8 (and REF), and DIV goes to the transistor PFD alone.
 
-The edges' own loads are a few fF, whose charge is below ngspice's chgtol, so the truncation-error
-control would let a step run across an edge. A 1 pF capacitor on each edge source makes it shorten
-the step there. With 1 nF the tails of every edge were resolved in 2 ps steps, about 30 time points
-an edge; 1 pF gives the same timing with about 10.
+DIV's own load is a few fF, whose charge is below ngspice's chgtol, so the truncation-error control
+would let a step run across its edge. A 1 pF capacitor on DIV's source makes it shorten the step
+there, to about 2 ps across the edge. With 1 nF the tails of each edge were resolved in 2 ps steps
+as well, about 30 time points an edge against about 10. CLK8 had the same capacitor at first (see
+below) and now has none, so the logic sees its edges to one step.
 
 ## Edge timing
 
 A known-answer run of the ring alone (tests/test_loop_bench.py, PhaseRingTest) ramps VSN so that
-the frequency rises by 20 % over 60 ns at a 20 ps maximum step, and compares the edges with the
-crossings of the exactly integrated phase. CLK8 edges fall within 0.2 ps of their crossings. DIV
-edges carry a fixed offset of about 1.5 ps, which is the release: the count is integrated across
-DIV_RST's 25 ps fall with the step of that moment, so its phase starts about 0.007 cycle off. This
-is a constant phase that the loop removes like any other, much smaller than the up to one ring
-period of the d_osc. From one DIV edge to the next the timing follows the phase to within 0.1 ps.
-Before the run was fixed at 1 pF, standalone runs at 10, 20 and 40 ps gave the same spread (0.2
-to 0.3 ps over 23 edges, most of it the release offset scaled by the changing frequency).
+the frequency rises from 6.45 to 7.45 GHz over 60 ns at a 20 ps maximum step, and compares the
+edges with the crossings of the exactly integrated phase. DIV edges carry a fixed offset of about
+1.6 ps (0.011 cycle), which is the release: the count is integrated across DIV_RST's 25 ps fall at
+the step of that moment. This is a constant phase that the loop removes like any other, and much
+smaller than the up to one ring period of the d_osc. From one DIV edge to the next the timing
+follows the phase to within 0.13 ps. CLK8 edges fall within one step (up to 20 ps there) of their
+crossings; with the 1 pF capacitor they had been within 0.1 ps.
+
+The same test found a fault of the first deck: the gate that holds DIV low until the first wrap
+was written `- {ratio-2}` in the B source, and ngspice puts a brace expression into a B source
+without brackets, so it read `- ratio - 2`. The gate then opened at a count of 22 instead of 18,
+and the first DIV edge after release came on the gate's ramp about 2.5 ring cycles late. The gate's
+count is now a parameter of its own. Only the first edge after each release was affected.
 
 ## Maximum step
 
 With the ring in phase, the limit on the step is no longer the ring. Short settling decks of this
 design at tt (schematic) stalled on a collapsed time step at 20 ps (gear at 33.08 ns, trap at
 13.08 ns) and at 15 ps (gear at 23.09 ns), each 75 to 86 ps after a rising REF edge while the logic
-was still in reset. The nodes that switch there are the PFD's phase-OK window and its flip-flop
-with a keeper, which the transistor run also steps through at 5 ps. At 10 ps the same deck ran
-through, so the settling run now starts at gear and 10 ps, with 7 ps, 5 ps, trap at 5 ps and 4 ps
-behind it for a stall.
+was still in reset, also with 100 Newton iterations a time point (itl4). The nodes that switch
+there are the PFD's phase-OK window and its flip-flop with a keeper, which the transistor run also
+steps through at 5 ps. At 10 ps the same deck ran through, so the settling run now starts at gear
+and 10 ps, with 7 ps, 5 ps, trap at 5 ps and 4 ps behind it for a stall.
 
 ## Agreement with the d_osc ring
 
@@ -70,3 +76,15 @@ are compared with these tolerances, set before either run had finished:
 | handoff_us | 0.016 us (4 REF cycles) | the same sequence hands off on the same REF cycle give or take a burst cycle; one check window more or less would move it by 64 cycles (0.256 us) |
 | acquisition_lock_error_ps | 1.1 ps | the d_osc records at tt give 0.0014 to 1.03 ps depending only on where the record ends (loop-settling-length.md), so its own floor is about 1 ps |
 | settling_vctrl_v | 2 mV | in lock both rings run at 5 GHz on the same curve; 2 mV is about 0.1 % of frequency at tt, where a wrong band or curve would be several per cent |
+
+## Decks
+
+The loop bench's two decks are plain ngspice decks, benches/loop_settling.sp and
+benches/loop_transistor.sp. The script fills in the values marked between at signs (the corner's
+includes, the codes, the reference points, the numerics, the probes) and fails on a marker with no
+value or a value with no marker; benches/loop.py only sets these, runs and measures. The
+transistor deck was checked against the one that loop.py wrote before (commit 4cd89cf) for the same
+start (band 9, TRIM 37, the release of a 15-edge, 73.6 ps divider) at the first two settings of its
+ladder: after dropping the title, comments and blank lines, writing each `{k*vdd}` and `{vdd}` as
+its value at tt and each source tree as one name, the two are the same 64 lines in the same
+order. The transistor run was not repeated.
