@@ -46,15 +46,13 @@ CORRECTION_CYCLES = 10
 # (doc/notes/loop-step.md).
 TR_NUMERICS = (("1e12", "5p"), ("3e10", "5p"), ("1e10", "5p"), ("1e10", "3p"), ("1e10", "2p"),
                ("1e9", "3p"))
-# The settling run beside it is the longer of the two, so the transistor run yields the core to it
-# when the machine is full (boatswain/bench.py).
-TR_NICE = 5
 
 # settling run
 # Hand-off comes about 515 cycles in since the gain takes two bursts, and the zero's tail (R C1,
 # about 18 cycles) needs about 100 cycles after it (doc/notes/loop-settling-length.md). 620 cycles
-# keep 105 to 107 after hand-off at every corner; the settling run is the sign-off run's longest
-# path, and each cycle costs about 0.1 CPU minute in CI (doc/notes/loop-runtime.md).
+# keep 105 to 107 after hand-off at every corner. With the ring in phase a cycle costs about 0.03
+# CPU minute alone, and the transistor run beside it is now the longer of the two
+# (doc/notes/loop-phase-ring.md).
 ST_CYCLES = 620
 # The settling run starts from zero node voltages (uic) with the logic in reset, so it needs no
 # operating point: with the junction areas, KLU's operating point at ff_cold failed at every node
@@ -230,7 +228,7 @@ def transistor_run(corner, folder, start, divider):
     began = time.time()
     rshunt, step = spice.run_ladder(
         lambda numerics: transistor_deck(corner, folder, start, t_release, numerics)[0],
-        TR_NUMERICS, folder, "transistor", nice=TR_NICE)
+        TR_NUMERICS, folder, "transistor")
     wall = time.time() - began
     t, vectors = columns(spice.read_table(folder / "transistor.dat", len(TR_VECTORS)), TR_VECTORS)
     if t[-1] < t_stop * 0.999:

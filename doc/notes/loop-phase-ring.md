@@ -88,3 +88,44 @@ start (band 9, TRIM 37, the release of a 15-edge, 73.6 ps divider) at the first 
 ladder: after dropping the title, comments and blank lines, writing each `{k*vdd}` and `{vdd}` as
 its value at tt and each source tree as one name, the two are the same 64 lines in the same
 order. The transistor run was not repeated.
+
+## Results at tt
+
+Both runs are the loop bench's settling run at tt from the schematic, on this machine beside one
+other simulator, from the same characterisation (band 9, divider restart 15 edges, delay 73.6 ps):
+the d_osc ring from a clean export of commit 4cd89cf (`benches/loop.py --corner tt --only
+settling`), and the phase ring from commit d50ae31, whose settling run was started on the
+parameters that the first run's characterisation wrote.
+
+| figure | d_osc ring, 4cd89cf | phase ring, d50ae31 | difference | tolerance |
+|---|---|---|---|---|
+| settling_band | 9 | 9 | 0 | equal |
+| settling_cal_fail | 0 | 0 | 0 | equal |
+| settling_trim | 11 | 11 | 0 | 1 code |
+| handoff_us | 2.05304 | 2.05304 | 0 | 0.016 |
+| acquisition_lock_error_ps | 0.0014 | 1.074 | 1.07 | 1.1 |
+| settling_vctrl_v | 0.330141 | 0.330095 | 0.05 mV | 2 mV |
+| numerics | gear, 5 ps | gear, 10 ps | | |
+| time points | 515,501 | 260,753 | | |
+| wall, settling run | 31.0 min | 17.6 min | | |
+| CPU, settling run | about 30.5 min | 17.5 min | | |
+
+Every figure is within its tolerance, and the sequence ran the same: the same TRIM, hand-off on the
+same REF edge, and the same settled VCTRL to 0.05 mV. The lock errors differ by 1.07 ps, inside the
+1.1 ps allowed but not by much, and neither number measures the loop itself:
+
+- The d_osc record moves in steps of 0.5 to 1.5 ps and sits at -1.25 ps for the last 40 cycles.
+  DIV came out of the logic, whose time resolution is 1 ps, so that record is quantised, and its
+  0.0014 ps only says that the last 16 values fell on the same step.
+- The phase-ring record is smooth and settles to 1.92 ps, then drops to 0.7 ps over three cycles
+  six cycles before the end and recovers from there. VCTRL steps by 0.07 mV at that moment, the
+  REF edge on which LOCK rises. LOCK drives nothing in the loop, but its output ramp adds time
+  points during the PFD's pulse, and the charge on C2 moves by about 14 aC. That is well inside
+  ngspice's tolerance on VCTRL (reltol, 0.33 mV), and the loop turns it into about 1 ps of phase. The same step of VCTRL came at hand-off plus 400 ns in the phase-ring run at
+  ss_hot, and once more near its end where no logic output moved, with the pattern of small steps
+  around the DIV edge changing by one step.
+
+So in this bench the acquisition lock error is resolved to about 1 ps with either ring, a tenth of
+the specification's 10 ps. The first phase-ring run (commit 51f2cda, with the gate fault above and
+an edge capacitor on CLK8) gave the same band, TRIM and hand-off, 0.330092 V and 1.080 ps, at
+323,033 time points and 26.4 minutes; the capacitor on CLK8 cost a fifth of the run's points.
