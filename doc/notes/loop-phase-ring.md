@@ -129,3 +129,34 @@ So in this bench the acquisition lock error is resolved to about 1 ps with eithe
 the specification's 10 ps. The first phase-ring run (commit 51f2cda, with the gate fault above and
 an edge capacitor on CLK8) gave the same band, TRIM and hand-off, 0.330092 V and 1.080 ps, at
 323,033 time points and 26.4 minutes; the capacitor on CLK8 cost a fifth of the run's points.
+
+The same tt run with LOCK left in the logic (its output not turned into a node, from the deck of
+d50ae31 edited for this one run) gave 0.024 ps, with every other figure as in the table above
+(VCTRL 0.330092 V) in 17.5 minutes. That confirms the step at LOCK as the source of the 1.07 ps.
+The bench keeps LOCK as a node, as it had with the d_osc, since the corner runs below were made
+that way; keeping LOCK in the logic would take about 1 ps of numerical noise out of the tt figure.
+
+## Other corners
+
+The phase-ring settling run of commit d50ae31 at the other two corners, each through the loop
+bench's own steps (characterisation on one simulator, the model's cold start, the settling run),
+one beside the tt run and one after it. The d_osc column is the sign-off run of a6827b7 for the
+lock error, and loop-settling-length.md for hand-off.
+
+| figure | ss_hot, phase ring | ss_hot, d_osc | ff_cold, phase ring | ff_cold, d_osc |
+|---|---|---|---|---|
+| settling_band | 13 | | @ff_band@ | |
+| settling_trim | 24 | | @ff_trim@ | |
+| handoff_us | 2.05304 | 2.053 | @ff_handoff@ | 2.061 |
+| acquisition_lock_error_ps | 0.685 | 1.008 | @ff_lock@ | 0.766 |
+| settling_vctrl_v | 0.277607 | | @ff_vctrl@ | |
+| numerics | gear, 10 ps | gear, 5 ps | @ff_numerics@ | gear, 5 ps |
+| time points | 260,659 | | @ff_points@ | |
+| wall, settling run | 17.9 min | | @ff_wall@ | |
+| CPU, settling run | about 18 min | | @ff_cpu@ | |
+
+At ss_hot the phase-ring record shows the same steps of VCTRL as at tt, one on the REF edge where
+LOCK rises (hand-off plus 344 ns) and one 60 ns before the end with no logic output moving.
+
+At ff_cold the first setting of the ladder, gear at 10 ps, stalled at 1.393 us, 60 ps after a REF
+edge and before hand-off, after 9.7 minutes, and the run was repeated at 7 ps.
