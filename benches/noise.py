@@ -1,0 +1,616 @@
+#!/usr/bin/env python3
+"""Noise bench: random jitter of the locked loop, estimated from the ring's impulse sensitivity
+and each block's device noise (ngspice has no periodic noise analysis)."""
+import argparse
+import csv
+import os
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from boatswain import bench, junction, measure, spice  # noqa: E402
+from boatswain import phase_noise as pn  # noqa: E402
+from boatswain.measure import MeasurementError  # noqa: E402
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+RATIO = 20
+F_LOCK = RATIO * F_REF
+EDGE = 25e-12
+TRIM_BITS = 6
+BANDS = tuple(range(16))
+WINDOW_MARGIN = 0.15
+# gain bursts of the logic: 2B cycles of the coarse pump, read in 64-cycle windows
+BURST_CYCLES = 64
+SOURCES = ("ring", "v2i", "bias", "pump", "filter")
+BAND = (10e3, 125e6)
+
+# run schedule (s)
+T_START = 0.4e-9
+BAND_SETTLE = 0.5e-9
+LEVEL_SETTLE = 0.7e-9
+SCAN_PERIODS = 5
+TUNE_LEVELS = 9
+ISF_SETTLE = 3e-9
+REFERENCE_CYCLES = 12
+STEP_CYCLES = 12
+STEP_SKIP = 4
+STEP_VOLTS = 4e-3
+
+# Kicks: 15 on each stage node at phases spread over the cycle, then a single and a double kick
+# at each of two phases of the output node for the linearity check. Each kick carries a share of
+# the charge that one node swings in a cycle; the phase is read from edges 3 to 8 periods after.
+KICKS_PER_NODE = 15
+LINEARITY_PHASES = (0.4, 0.9)
+KICK_SHARE = 0.01
+KICK_SPACING = 8
+KICK_SKIP = 3
+KICK_RISE = 0.5e-12
+KICK_FLAT = 1e-12
+LINEARITY_TOLERANCE = 0.15
+
+# bias points over one cycle, and the .noise sweep
+BIAS_POINTS = 16
+NOISE_SWEEP = "dec 10 1k 2g"
+F_WHITE = 1e9
+VCO_NUMERICS = (("trap", "4p"), ("trap", "2p"), ("gear", "2p"))
+KICK_NUMERICS = (("trap", "1p"), ("gear", "1p"))
+SHUNTS = ("1e12", "1e10", "1e9")
+
+STAGE_NODES = ("RING", "xring.n1", "xring.n2")
+SUPPLIES = ("bias", "v2i", "ring", "vcobuf", "loads")
+
+
+def pwl(points):
+    if len(points) == 1:
+        return f"{points[0][1]:.9g}"
+    return "pwl(" + " ".join(f"{t:.9e} {v:.9g}" for t, v in points) + ")"
+
+
+def steps(initial, changes, edge=EDGE):
+    """PWL points holding `initial` and moving to each (time, value) of `changes` with a ramp."""
+    points = [(0.0, initial)]
+    value = initial
+    for t, new in changes:
+        if new != value:
+            points += [(t, value), (t + edge, new)]
+            value = new
+    return points
+
+
+def band_window(band):
+    low, high = 2.6e9, 6.5e9
+    return SCAN_PERIODS / (low * (high / low) ** (band / 15))
+
+
+# ----------------------------------------------------------------------------------------------
+# the VCO in transient: band scan, tuning curve, kicks
+
+def vco_deck(corner, folder, bands, control, t_stop, vectors, name, numerics,
+             offsets=None, kicks=(), control_from_vmid=False):
+    """Bias, V-to-I, ring and buffer started from an operating point with the ring held set.
+    `bands` and `control` are PWL point lists; `offsets` gives the PWL of the two sources that
+    join the V-to-I's VSP and VSN to the ring; `kicks` are (node, start, current) pulses."""
+    method, max_step = numerics
+    vdd = corner.vdd
+    offsets = offsets or {"sp": [(0.0, 0.0)], "sn": [(0.0, 0.0)]}
+    lines = [f"* noise bench: {name}", corner.include_lines(folder).rstrip()]
+    for supply in SUPPLIES:
+        lines.append(f"V{supply} vdd_{supply} 0 {vdd}")
+    lines += ["Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
+              "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
+              "* the sources that join the V-to-I to the ring carry the sensitivity steps",
+              f"Vsp VSP_RING VSP {pwl(offsets['sp'])}",
+              f"Vsn VSN_RING VSN {pwl(offsets['sn'])}",
+              "Xring vdd_ring 0 VSP_RING VSN_RING BAND0 BAND1 BAND2 BAND3 RING ring",
+              "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf",
+              "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
+              "* the system's clock tree, outside the IP, so not scaled by cscale",
+              "Cclkout CLKOUT 0 20f", "Cw_clkout CLKOUT 0 {2f*wire}",
+              "* divider and prescaler inputs as their gate capacitance",
+              "Couta OUTA 0 1f", "Coutb OUTB 0 1f",
+              "* the pump's reference diodes on IBN and IBP",
+              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
+              f"Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n {junction.params(2)}",
+              f"Ven en_drive 0 {vdd}", "Ren en_drive BIAS_EN 1k"]
+    for bit in range(4):
+        points = [(t, vdd * ((band >> bit) & 1)) for t, band in bands]
+        lines += [f"Vband{bit} band{bit}_drive 0 {pwl(steps(points[0][1], points[1:]))}",
+                  f"Rband{bit} band{bit}_drive BAND{bit} 1k"]
+    if control_from_vmid:
+        lines.append("* VCTRL held at VMID, as PRESET holds it during the band search")
+        lines.append("Rctrl VMID VCTRL 1k")
+    else:
+        lines += [f"Vctrl vctrl_drive 0 {pwl(steps(control[0][1], control[1:], 100e-12))}",
+                  "Rctrl vctrl_drive VCTRL 1k"]
+    lines.append("Cctrl VCTRL 0 50f")
+    for k, (node, start, current) in enumerate(kicks):
+        points = [(0.0, 0.0), (start, 0.0), (start + KICK_RISE, current),
+                  (start + KICK_RISE + KICK_FLAT, current), (start + 2 * KICK_RISE + KICK_FLAT, 0.0)]
+        lines.append(f"Ikick{k} 0 {node} {pwl(points)}")
+    for net in ("BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN", "BAND0", "BAND1",
+                "BAND2", "BAND3", "RING", "OUTA", "OUTB", "OUTC"):
+        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
+    lines += [f".ic v(RING)=0 v(xring.n1)={vdd} v(xring.n2)=0",
+              f".options method={method} rshunt=1e12",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {t_stop:.9e} 0 {max_step}",
+              f"wrdata {name}.txt " + " ".join(vectors),
+              "echo ANALYSIS_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_vco(corner, folder, name, ladder, t_stop, vectors, **options):
+    folder = pathlib.Path(folder)
+    spice.run_ladder(lambda numerics: vco_deck(corner, folder, t_stop=t_stop, vectors=vectors,
+                                               name=name, numerics=numerics, **options),
+                     ladder, folder, name)
+    data = spice.read_table(folder / f"{name}.txt", len(vectors))
+    if data[-1, 0] < t_stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: data end at {data[-1, 0]:.6g} s, before {t_stop:.6g} s")
+    return data
+
+
+def window_frequency(rising, start, stop, what):
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"{what}: {inside.size} ring edges in the window")
+    return measure.frequency(inside)
+
+
+def band_scan(corner, folder):
+    """Frequency of every band with VCTRL at VMID."""
+    t, plan, bands = T_START, [], [(0.0, BANDS[0])]
+    for band in BANDS:
+        if band:
+            bands.append((t, band))
+        plan.append((band, t + BAND_SETTLE, t + BAND_SETTLE + band_window(band)))
+        t += BAND_SETTLE + band_window(band)
+    data = run_vco(corner, folder, "scan", VCO_NUMERICS, t, ["v(RING)"], bands=bands,
+                   control=[(0.0, corner.vdd / 2)], control_from_vmid=True)
+    rising = measure.edges(data[:, 0], data[:, 1], corner.vdd / 2, "rise")
+    return np.array([window_frequency(rising, start, stop, f"band {band} at VMID")
+                     for band, start, stop in plan])
+
+
+def tune_levels(vdd):
+    return np.round(np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, TUNE_LEVELS), 6)
+
+
+def tuning_curve(corner, folder, band):
+    """Frequency of the band at each control level of tune_levels."""
+    levels = tune_levels(corner.vdd)
+    hold = band_window(max(band - 3, 0))
+    t, control, plan = T_START, [(0.0, float(levels[0]))], []
+    for level in levels:
+        if level != levels[0]:
+            control.append((t, float(level)))
+        plan.append((t + LEVEL_SETTLE, t + LEVEL_SETTLE + hold))
+        t += LEVEL_SETTLE + hold
+    data = run_vco(corner, folder, "tune", VCO_NUMERICS, t, ["v(RING)"], bands=[(0.0, band)],
+                   control=control)
+    rising = measure.edges(data[:, 0], data[:, 1], corner.vdd / 2, "rise")
+    return levels, np.array([window_frequency(rising, start, stop, f"band {band}, VCTRL {v:.3f} V")
+                             for v, (start, stop) in zip(levels, plan)])
+
+
+ISF_VECTORS = ["v(RING)", "v(xring.n1)", "v(xring.n2)", "i(Vring)"]
+
+
+def reference_run(corner, folder, band, vctrl):
+    """The locked point free-running: its period, one cycle of the stage nodes, the ring's
+    charge a node and cycle, and the frequency's sensitivity to VSP and VSN."""
+    vdd = corner.vdd
+    t_reference = ISF_SETTLE + REFERENCE_CYCLES / F_LOCK
+    windows, offsets, t = [], {"sp": [(0.0, 0.0)], "sn": [(0.0, 0.0)]}, t_reference
+    for node, value in (("sp", 0.0), ("sp", STEP_VOLTS), ("sp", 0.0), ("sn", STEP_VOLTS), ("sn", 0.0)):
+        if value or windows:
+            offsets[node].append((t, value))
+        windows.append((node, value, t + STEP_SKIP / F_LOCK, t + STEP_CYCLES / F_LOCK))
+        t += STEP_CYCLES / F_LOCK
+    for node in ("sp", "sn"):
+        offsets[node] = steps(0.0, offsets[node][1:])
+    data = run_vco(corner, folder, "reference", KICK_NUMERICS, t, ISF_VECTORS,
+                   bands=[(0.0, band)], control=[(0.0, vctrl)], offsets=offsets)
+    time_, nodes = data[:, 0], data[:, 1:4]
+    rising = [measure.edges(time_, nodes[:, k], vdd / 2, "rise") for k in range(3)]
+    frequencies = [window_frequency(rising[0], start, stop, f"{node} step window")
+                   for node, _, start, stop in windows]
+    k_sp = (frequencies[1] - (frequencies[0] + frequencies[2]) / 2) / STEP_VOLTS
+    k_sn = (frequencies[3] - (frequencies[2] + frequencies[4]) / 2) / STEP_VOLTS
+
+    edges = rising[0][(rising[0] >= ISF_SETTLE) & (rising[0] <= t_reference)]
+    if edges.size < REFERENCE_CYCLES - 2:
+        raise MeasurementError(f"{edges.size} ring edges in the reference window")
+    period = float(np.mean(np.diff(edges)))
+    supply = -data[:, 4]
+    charge = measure.average_power(time_, supply, 1.0, edges[0], edges[-1]) * period / 3
+    return {"period": period, "time": time_, "nodes": nodes, "rising": rising, "edges": edges,
+            "k_sp": k_sp, "k_sn": k_sn, "node_charge": charge, "t_reference": t_reference}
+
+
+def kick_plan(reference):
+    """(node index, time, charge share) of every kick, phases set from the reference run."""
+    period = reference["period"]
+    first = [r[r >= ISF_SETTLE][0] for r in reference["rising"]]
+    targets = []
+    order = [int(f"{i:04b}"[::-1], 2) for i in range(16) if int(f"{i:04b}"[::-1], 2) < KICKS_PER_NODE]
+    for i in order:
+        for node in range(3):
+            targets.append((node, (i + node / 3) / KICKS_PER_NODE, 1.0))
+    for phase in LINEARITY_PHASES:
+        targets += [(0, phase, 1.0), (0, phase, 2.0)]
+    start = reference["t_reference"] + 2 * period
+    plan = []
+    for slot, (node, phase, share) in enumerate(targets):
+        t_slot = start + slot * KICK_SPACING * period
+        cycles = np.ceil((t_slot - first[node]) / period)
+        plan.append((node, first[node] + (cycles + phase) * period, share))
+    return plan, start + (len(targets) * KICK_SPACING + KICK_SKIP + 4) * period
+
+
+def kick_run(corner, folder, band, vctrl, reference):
+    """Impulse sensitivity of the stage nodes: phase per unit charge against phase of the cycle."""
+    plan, t_stop = kick_plan(reference)
+    unit = KICK_SHARE * reference["node_charge"]
+    kicks = [(STAGE_NODES[node], t - KICK_RISE, share * unit / (KICK_RISE + KICK_FLAT))
+             for node, t, share in plan]
+    data = run_vco(corner, folder, "kicks", KICK_NUMERICS, t_stop, ISF_VECTORS[:3],
+                   bands=[(0.0, band)], control=[(0.0, vctrl)], kicks=kicks)
+    time_ = data[:, 0]
+    rising = [measure.edges(time_, data[:, 1 + k], corner.vdd / 2, "rise") for k in range(3)]
+    centres = np.array([t for _, t, _ in plan]) + KICK_FLAT / 2
+    edges = rising[0][rising[0] >= ISF_SETTLE]
+    period, shifts, residual = pn.kick_shifts(edges, centres, KICK_SKIP)
+    charges = np.array([share * unit for _, _, share in plan])
+    isf = pn.isf_from_shifts(shifts, charges, period)
+    phases = np.array([pn.kick_phases(rising[node], [t], period)[0]
+                       for (node, _, _), t in zip(plan, centres)])
+    nodes = np.array([node for node, _, _ in plan])
+    main = slice(0, 3 * KICKS_PER_NODE)
+    ratios = []
+    for k in range(3 * KICKS_PER_NODE, len(plan), 2):
+        ratios.append(pn.linearity_ratio(shifts[k], shifts[k + 1]))
+    worst = max(abs(r - 2) / 2 for r in ratios)
+    if worst > LINEARITY_TOLERANCE:
+        raise MeasurementError(f"double kicks moved the phase {ratios} times the single kicks")
+    return {"phase": phases[main], "isf": isf[main], "node": nodes[main], "period": period,
+            "residual": residual, "linearity": ratios, "charge": unit}
+
+
+# ----------------------------------------------------------------------------------------------
+# device noise at the cycle's bias points
+
+def noise_columns(path):
+    """An ngspice wrdata table of a noise spectrum: {column name: values}."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"missing noise output {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise spice.SimulationError(f"{path}: no noise data")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(v) for v in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as exc:
+        raise spice.SimulationError(f"{path}: unreadable noise data ({exc})") from exc
+    if rows.ndim != 2 or rows.shape[1] != len(names) or names[0] != "frequency":
+        raise spice.SimulationError(f"{path}: {len(names)} names against rows of shape {rows.shape}")
+    table = {}
+    for k, name in enumerate(names):
+        table.setdefault(name, rows[:, k])
+    return table
+
+
+def frozen_deck(corner, folder, voltages, vctrl, k_sp, k_sn, check_gain, shunt):
+    """Bias, V-to-I and ring with the three stage nodes held where the cycle has them; noise of
+    the current into each held node, and of the ring's frequency through VSP and VSN."""
+    vdd = corner.vdd
+    lines = ["* noise bench: ring held at one point of its cycle", corner.include_lines(folder).rstrip()]
+    for supply in ("bias", "v2i", "ring"):
+        lines.append(f"V{supply} vdd_{supply} 0 {vdd}")
+    lines += ["Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
+              "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
+              "Vsp VSP_RING VSP 0", "Vsn VSN_RING VSN 0",
+              "Xring vdd_ring 0 VSP_RING VSN_RING BAND0 BAND1 BAND2 BAND3 RING ring",
+              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
+              f"Nibp IBP IBP vdd_bias vdd_bias pmos_lvt nfin=2 l=100n {junction.params(2)}",
+              f"Ven en_drive 0 {vdd}", "Ren en_drive BIAS_EN 1k",
+              f"Vctl vctrl_drive 0 dc {vctrl:.6g} ac 1", "Rctrl vctrl_drive VCTRL 1k",
+              "Cctrl VCTRL 0 50f"]
+    for bit, level in enumerate(voltages["band"]):
+        lines += [f"Vband{bit} BAND{bit} 0 {level}"]
+    for k, node in enumerate(STAGE_NODES):
+        lines += [f"Vhold{k} {node} 0 {voltages['nodes'][k]:.6g}", f"Bsense{k} sense{k} 0 V = i(Vhold{k})"]
+    lines += [f"Bfm fm 0 V = {k_sp:.6e}*v(VSP_RING) + {k_sn:.6e}*v(VSN_RING)"]
+    for net in ("BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN"):
+        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
+    lines += [f".options rshunt={shunt}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    outputs = [f"sense{k}" for k in range(3)] + ["fm"]
+    for j, output in enumerate(outputs):
+        lines += [f"noise v({output}) Vctl {NOISE_SWEEP} 1", f"setplot noise{2 * j + 1}",
+                  f"wrdata {output}.txt all"]
+    if check_gain:
+        lines += ["ac dec 1 10k 100k", "wrdata gain.txt v(fm)"]
+    lines += ["echo ANALYSIS_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", outputs
+
+
+def bias_points(reference, band, vdd):
+    """Stage-node voltages at BIAS_POINTS instants of one cycle, and each node's phase there."""
+    period, edges = reference["period"], reference["edges"]
+    start = edges[-2]
+    instants = start + (np.arange(BIAS_POINTS) + 0.5) * period / BIAS_POINTS
+    points = []
+    for t in instants:
+        nodes = [float(np.interp(t, reference["time"], reference["nodes"][:, k])) for k in range(3)]
+        phases = [float(pn.kick_phases(reference["rising"][k], [t], period)[0]) for k in range(3)]
+        points.append({"nodes": nodes, "phases": phases,
+                       "band": [vdd * ((band >> bit) & 1) for bit in range(4)]})
+    return points
+
+
+def frozen_noise(corner, folder, point, vctrl, k_sp, k_sn, check_gain):
+    folder = pathlib.Path(folder)
+    outputs = []
+    spice.run_ladder(lambda shunt: frozen_deck(corner, folder, point, vctrl, k_sp, k_sn,
+                                               check_gain, shunt)[0], SHUNTS, folder, "frozen")
+    _, outputs = frozen_deck(corner, folder, point, vctrl, k_sp, k_sn, check_gain, SHUNTS[0])
+    tables = {output: noise_columns(folder / f"{output}.txt") for output in outputs}
+    gain = None
+    if check_gain:
+        data = np.loadtxt(folder / "gain.txt", skiprows=1, ndmin=2)
+        gain = float(np.hypot(data[0, 1], data[0, 2])) if data.shape[1] >= 3 else float(abs(data[0, 1]))
+    return tables, gain
+
+
+def block_of(device):
+    """Block of a noisy device from its flattened name (n.xring.x1.nps, r.xlpf.r1)."""
+    parts = device.split(".")
+    if len(parts) < 3:
+        return None
+    return {"xring": "ring", "xv2i": "v2i", "xbias": "bias", "xcp": "pump", "xlpf": "filter"}.get(parts[1])
+
+
+def ring_phase_noise(freq, kicks, points, tables):
+    """Phase PSD of the ring's own devices, and of the V-to-I and bias through VSP and VSN."""
+    order = np.argsort(kicks["phase"])
+    isf_phase, isf_value = kicks["phase"][order], kicks["isf"][order]
+    white_at = int(np.argmin(np.abs(np.log(freq / F_WHITE))))
+    by_source = {name: np.zeros(freq.size) for name in ("ring", "v2i", "bias")}
+    for k in range(3):
+        per_device = [pn.split_noise(table[f"sense{k}"]) for table in tables]
+        isf = np.array([pn.periodic_interp(point["phases"][k], isf_phase, isf_value) for point in points])
+        for device in per_device[0]:
+            if block_of(device) != "ring":
+                continue
+            flicker = np.array([d[device][1] for d in per_device])
+            white = np.array([d[device][0][white_at] - d[device][1][white_at] for d in per_device])
+            by_source["ring"] += pn.cyclostationary_phase_psd(freq, isf, flicker, white)
+    fm = [pn.split_noise(table["fm"]) for table in tables]
+    for device in fm[0]:
+        block = block_of(device)
+        if block in ("v2i", "bias"):
+            frequency_psd = np.mean([d[device][0] for d in fm], axis=0)
+            by_source[block] += pn.frequency_noise_phase_psd(freq, frequency_psd)
+    return by_source
+
+
+# ----------------------------------------------------------------------------------------------
+# pump, filter and reset
+
+def pump_lines(corner, folder, trim, vctrl, up, dn, up2=0, dn2=0):
+    vdd = corner.vdd
+    codes = {f"trim{k}": (trim >> k) & 1 for k in range(TRIM_BITS)}
+    codes |= {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "up2": up2, "dn2": dn2,
+              "biasen": 1}
+    lines = [corner.include_lines(folder).rstrip(), f"Vddb vddb 0 {vdd}", f"Vddc vddc 0 {vdd}",
+             "Xbias vddb 0 biasen ibn ibp iring VMID bias",
+             "* the V-to-I converter's reference diode on IRING",
+             f"Niring iring iring 0 0 nmos_lvt nfin=4 l=40n {junction.params(4)}"]
+    for name, value in codes.items():
+        lines += [f"V{name} {name}_drv 0 {vdd * value}", f"R{name} {name}_drv {name} 1k"]
+    trims = " ".join(f"trim{k}" for k in range(TRIM_BITS))
+    lines += [f"Xcp vddc 0 up upb dn dnb up2 dn2 {trims} ibn ibp VMID vctrl vint cp",
+              f"Vct vctrl 0 {vctrl:.6g}", f"Vint vint 0 dc {vctrl:.6g} ac 0"]
+    for net in ("ibn", "ibp", "iring", "VMID"):
+        lines.append(f"Cw{net.lower()} {net} 0 {{0.5f*wire}}")
+    return lines
+
+
+def pump_points(corner, folder, trim, vctrl):
+    """Coarse currents into VINT about VCTRL, the servo's idle levels, and UP's current at `trim`."""
+    folder = pathlib.Path(folder)
+    lines = ["* noise bench: pump operating points"] + pump_lines(corner, folder, trim, vctrl, 0, 0)
+    vdd = corner.vdd
+    lines += [".options rshunt=1e10", ".control",
+              "op", "echo IDLE $&i(Vint) $&i(Vct) $&v(xcp.vbn) $&v(xcp.vrep)",
+              f"alter Vup2 dc = {vdd}", "op", "echo UP2 $&i(Vint)", "alter Vup2 dc = 0",
+              f"alter Vdn2 dc = {vdd}", "op", "echo DN2 $&i(Vint)", "alter Vdn2 dc = 0",
+              f"alter Vup dc = {vdd}", "alter Vupb dc = 0", "op", "echo UPOUT $&i(Vct)",
+              "echo ANALYSIS_DONE", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, "pump_points")
+    values = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] in ("IDLE", "UP2", "DN2", "UPOUT"):
+            try:
+                values[words[0]] = [float(w) for w in words[1:]]
+            except ValueError as exc:
+                raise MeasurementError(f"unreadable operating point line {line!r}") from exc
+    if set(values) != {"IDLE", "UP2", "DN2", "UPOUT"} or len(values["IDLE"]) != 4:
+        raise MeasurementError(f"pump operating points incomplete: {sorted(values)}")
+    # a source's current flows into its positive node from the circuit
+    idle_int, idle_ct, vbn, vrep = values["IDLE"]
+    return {"i2_up": values["UP2"][0] - idle_int, "i2_dn": idle_int - values["DN2"][0],
+            "icp": values["UPOUT"][0] - idle_ct, "vbn": vbn, "vrep": vrep}
+
+
+def pump_noise(corner, folder, trim, vctrl, levels):
+    """Noise current into VCTRL with UP and DN both steered to it, as during the reset overlap;
+    the servo's DN gate and idle node are held where the idle pump leaves them, as their
+    capacitors hold them through a pulse."""
+    folder = pathlib.Path(folder)
+    lines = (["* noise bench: pump noise during the reset overlap"]
+             + pump_lines(corner, folder, trim, vctrl, 1, 1)
+             + [f"Vpinbn xcp.vbn 0 {levels['vbn']:.6g}", f"Vpinrep xcp.vrep 0 {levels['vrep']:.6g}",
+                "Bsense sense 0 V = i(Vct)",
+                ".options rshunt=1e10", ".control", "set wr_singlescale", "set wr_vecnames",
+                f"noise v(sense) Vint {NOISE_SWEEP} 1", "setplot noise1", "wrdata pump.txt all",
+                "echo ANALYSIS_DONE", ".endc", ".end"])
+    spice.run("\n".join(lines) + "\n", folder, "pump_noise")
+    return noise_columns(folder / "pump.txt")
+
+
+def filter_noise(corner, folder, vctrl):
+    """Open-loop noise voltage on VCTRL from the filter, and its impedance there. An inductor to a
+    source sets the operating point and is open at every frequency of the sweep."""
+    folder = pathlib.Path(folder)
+    vdd = corner.vdd
+    lines = ["* noise bench: loop filter", corner.include_lines(folder).rstrip(),
+             f"Vdd vdd 0 {vdd}",
+             "* PRESET is low, so VMID reaches the filter only through the off preset gates",
+             f"Vmid VMID 0 {vdd / 2:.6g}",
+             "Vpreset preset_drv 0 0", "Rpreset preset_drv preset 1k",
+             "Xlpf vdd 0 vctrl vint preset VMID lpf",
+             f"Vset vset 0 dc {vctrl:.6g} ac 0", "Lset vset vctrl 1e6",
+             "Iac 0 vctrl dc 0 ac 1",
+             "Cw_vctrl vctrl 0 {0.5f*wire}", "Cw_vint vint 0 {0.5f*wire}",
+             ".options rshunt=1e10", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"ac {NOISE_SWEEP}", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
+             "wrdata impedance.txt zr zi",
+             f"noise v(vctrl) Vset {NOISE_SWEEP} 1", "setplot noise1", "wrdata filter.txt all",
+             "echo ANALYSIS_DONE", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "filter")
+    data = np.loadtxt(folder / "impedance.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{folder}/impedance.txt: unreadable")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], noise_columns(folder / "filter.txt")
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system + times.user + times.system
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner")
+    parser.add_argument("--out")
+    args = parser.parse_args()
+    corner = spice.Corner(args.corner)
+    folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/noise" / corner.name)
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started, cpu = time.time(), cpu_seconds()
+    corner.include_lines(folder)
+    vdd = corner.vdd
+    figures = {}
+
+    # locked band and control, as the band search and the loop leave them
+    scan = band_scan(corner, folder / "scan")
+    band = pn.nearest_band(scan, F_LOCK)
+    levels, curve = tuning_curve(corner, folder / "tune", band)
+    vctrl, kvco = pn.control_for(levels, curve, F_LOCK)
+    figures |= {"band": band, "vctrl_v": vctrl, "kvco_ghz_per_v": kvco / 1e9}
+
+    # the ring's sensitivities at the locked point
+    reference = reference_run(corner, folder / "isf", band, vctrl)
+    kicks = kick_run(corner, folder / "isf", band, vctrl, reference)
+    figures |= {"f_locked_ghz": 1 / reference["period"] / 1e9,
+                "k_vsp_ghz_per_v": reference["k_sp"] / 1e9, "k_vsn_ghz_per_v": reference["k_sn"] / 1e9,
+                "kick_share_pct": KICK_SHARE * 100, "kick_fit_residual_fs": kicks["residual"] * 1e15,
+                "kick_linearity_min": min(kicks["linearity"]), "kick_linearity_max": max(kicks["linearity"])}
+    for k in range(3):
+        mine = kicks["node"] == k
+        figures[f"isf_rms_node{k}"] = float(np.sqrt(np.mean(kicks["isf"][mine] ** 2))
+                                           * reference["node_charge"])
+    figures["node_charge_fc"] = reference["node_charge"] * 1e15
+
+    # device noise at the bias points of the cycle
+    points = bias_points(reference, band, vdd)
+    tables, gain = [], None
+    for m, point in enumerate(points):
+        table, check = frozen_noise(corner, folder / f"bias_{m:02d}", point, vctrl,
+                                    reference["k_sp"], reference["k_sn"], m == 0)
+        tables.append(table)
+        gain = check if m == 0 else gain
+    figures["kvco_through_vsp_vsn_ghz_per_v"] = gain / 1e9
+    freq = tables[0]["sense0"]["frequency"]
+    phase = ring_phase_noise(freq, kicks, points, tables)
+
+    # pump at the logic's trim, filter and the loop
+    coarse = pump_points(corner, folder / "pump", 17, vdd / 2)
+    i2 = (coarse["i2_up"] + coarse["i2_dn"]) / 2
+    z_freq, impedance, filter_table = filter_noise(corner, folder / "filter", vctrl)
+    import characterise
+    fit_band = (z_freq >= 100e3) & (z_freq <= 1e9)
+    r, c1, c2 = characterise.fit_filter(z_freq[fit_band], impedance[fit_band] ** -1)
+    swing = i2 * BURST_CYCLES * T_REF / c1
+    gain_counts = pn.burst_gain(levels, curve, vdd / 2, swing)
+    trim = pn.trim_code(RATIO, gain_counts)
+    pump = pump_points(corner, folder / "pump", trim, vctrl)
+    reset = characterise.pump_run(corner, folder / "detector", trim, True)["reset"]
+    duty = reset / T_REF
+    pump_table = pump_noise(corner, folder / "pump", trim, vctrl, pump)
+    loop = pn.open_loop(freq, pump["icp"], kvco, r, c1, c2, RATIO)
+    bandwidth, margin = pn.unity_gain(freq, loop)
+    figures |= {"trim": trim, "gain_counts": gain_counts, "icp_ua": pump["icp"] * 1e6,
+                "i2_ua": i2 * 1e6, "r_kohm": r / 1e3, "c1_pf": c1 * 1e12, "c2_ff": c2 * 1e15,
+                "pfd_reset_ps": reset * 1e12, "bandwidth_mhz": bandwidth / 1e6,
+                "phase_margin_deg": margin}
+
+    # loop shaping
+    vco = pn.vco_transfer(freq, loop)
+    control = pn.control_transfer(freq, loop, kvco)
+    z2 = np.abs(pn.filter_impedance(freq, r, c1, c2)) ** 2
+    white_at = int(np.argmin(np.abs(np.log(freq / F_WHITE))))
+    shaped = {name: phase[name] * vco for name in ("ring", "v2i", "bias")}
+    shaped["pump"] = np.zeros(freq.size)
+    for device, (total, flicker) in pn.split_noise(pump_table).items():
+        block = block_of(device)
+        if block not in ("pump", "bias"):
+            continue
+        current = pn.pulsed_psd(flicker, np.full(freq.size, total[white_at] - flicker[white_at]), duty)
+        shaped["pump" if block == "pump" else "bias"] += current * z2 * control
+    shaped["filter"] = np.zeros(freq.size)
+    for device, (total, _) in pn.split_noise(filter_table).items():
+        if block_of(device) == "filter":
+            shaped["filter"] += total * control
+
+    jitter = {name: pn.rms_jitter(freq, shaped[name], F_LOCK, BAND) for name in SOURCES}
+    total, largest = pn.total_jitter(jitter)
+    figures["rj_ps"] = total * 1e12
+    for name in SOURCES:
+        figures[f"rj_{name}_ps"] = jitter[name] * 1e12
+    at_1mhz = int(np.argmin(np.abs(np.log(freq / 1e6))))
+    figures["ring_free_dbc_1mhz"] = float(pn.dbc(phase["ring"][at_1mhz]))
+    figures["v2i_free_dbc_1mhz"] = float(pn.dbc(phase["v2i"][at_1mhz]))
+    figures["bias_free_dbc_1mhz"] = float(pn.dbc(phase["bias"][at_1mhz]))
+
+    with open(folder / "phase_noise.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_hz", "total_dbc_hz"] + [f"{name}_dbc_hz" for name in SOURCES])
+        for k, f in enumerate(freq):
+            values = [shaped[name][k] for name in SOURCES]
+            writer.writerow([f"{f:.6g}", f"{float(pn.dbc(sum(values))):.3f}"]
+                            + [f"{float(pn.dbc(v)):.3f}" for v in values])
+
+    print(f"noise bench at {corner.name}: random jitter estimated from simulated sensitivities "
+          f"and device noise (the ring's ISF from charge kicks, .noise at {BIAS_POINTS} bias points "
+          f"of its cycle), since ngspice has no periodic noise analysis; largest source {largest}")
+    figures["noise_bench_wall_min"] = (time.time() - started) / 60
+    figures["noise_bench_cpu_min"] = (cpu_seconds() - cpu) / 60
+    bench.print_figures(figures)
+
+
+if __name__ == "__main__":
+    # not on the sign-off run's longest path (boatswain/bench.py)
+    bench.yield_cores()
+    bench.run_main(main, "noise bench")
