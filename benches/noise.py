@@ -405,11 +405,14 @@ def ring_phase_noise(freq, kicks, points, tables):
 # ----------------------------------------------------------------------------------------------
 # pump, filter and reset
 
-def pump_lines(corner, folder, trim, vctrl, up, dn, up2=0, dn2=0):
+def pump_lines(corner, folder, trim, vctrl, up=None, dn=None):
+    """Bias and pump with VCTRL and VINT held at `vctrl`; UP and DN from logic sources unless
+    both are None (the detector drives them)."""
     vdd = corner.vdd
     codes = {f"trim{k}": (trim >> k) & 1 for k in range(TRIM_BITS)}
-    codes |= {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "up2": up2, "dn2": dn2,
-              "biasen": 1}
+    codes |= {"up2": 0, "dn2": 0, "biasen": 1}
+    if up is not None:
+        codes |= {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
     lines = [corner.include_lines(folder).rstrip(), f"Vddb vddb 0 {vdd}", f"Vddc vddc 0 {vdd}",
              "Xbias vddb 0 biasen ibn ibp iring VMID bias",
              "* the V-to-I converter's reference diode on IRING",
@@ -466,6 +469,52 @@ def pump_noise(corner, folder, trim, vctrl, levels):
                 "echo ANALYSIS_DONE", ".endc", ".end"])
     spice.run("\n".join(lines) + "\n", folder, "pump_noise")
     return noise_columns(folder / "pump.txt")
+
+
+RESET_CYCLES = 4
+RESET_CYCLE = 1.2e-9
+RESET_REF_AT = 0.6e-9
+RESET_HIGH = 0.3e-9
+
+
+def reset_deck(corner, folder, trim, vctrl, max_step):
+    """Detector and pump with REF and DIV aligned; cycles of 1.2 ns, since the reset depends on
+    the edges and not on the period."""
+    vdd = corner.vdd
+    edges = [n * RESET_CYCLE + RESET_REF_AT for n in range(RESET_CYCLES)]
+    clock = [(0.0, 0.0)]
+    for t in edges:
+        clock += [(t, 0.0), (t + EDGE, vdd), (t + RESET_HIGH, vdd), (t + RESET_HIGH + EDGE, 0.0)]
+    lines = (["* noise bench: reset overlap of UP and DN"]
+             + pump_lines(corner, folder, trim, vctrl)
+             + [f"Vddp vddp 0 {vdd}", f"Vref refsrc 0 {pwl(clock)}", "Rref refsrc ref 1k",
+                f"Vdiv divsrc 0 {pwl(clock)}", "Rdiv divsrc div 1k",
+                "* PFD_EN low at the operating point leaves the detector in its one static state",
+                f"Ven en_drv 0 pwl(0 0 0.1n 0 {0.1e-9 + EDGE:.4e} {vdd})", "Ren en_drv en 1k",
+                "Xpfd vddp 0 ref div en up upb dn dnb phok pfd",
+                "Cwup up 0 {0.5f*wire}", "Cwupb upb 0 {0.5f*wire}", "Cwdn dn 0 {0.5f*wire}",
+                "Cwdnb dnb 0 {0.5f*wire}",
+                "Cwref ref 0 {2f*wire}", "Cwdiv div 0 {0.5f*wire}", "Cphok phok 0 1.5f",
+                ".options rshunt=1e9 method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
+                f"tran 1p {RESET_CYCLES * RESET_CYCLE:.6e} 0 {max_step}",
+                "wrdata reset.txt v(up) v(upb) v(dn) v(dnb)",
+                "echo ANALYSIS_DONE", ".endc", ".end"])
+    return "\n".join(lines) + "\n"
+
+
+def reset_width(corner, folder, trim, vctrl):
+    """Overlap of UP and DN in the last aligned cycle."""
+    folder = pathlib.Path(folder)
+    spice.run_ladder(lambda step: reset_deck(corner, folder, trim, vctrl, step), ("4p", "2p", "1p"),
+                     folder, "reset")
+    data = spice.read_table(folder / "reset.txt", 4)
+    t = data[:, 0]
+    up_on, dn_on = data[:, 1] - data[:, 2], data[:, 3] - data[:, 4]
+    start = (RESET_CYCLES - 1) * RESET_CYCLE
+    stop = RESET_CYCLES * RESET_CYCLE
+    import characterise
+    return characterise.overlap(characterise.pulse_interval(t, up_on, start, stop),
+                                characterise.pulse_interval(t, dn_on, start, stop))
 
 
 def filter_noise(corner, folder, vctrl):
@@ -556,7 +605,9 @@ def main():
     gain_counts = pn.burst_gain(levels, curve, vdd / 2, swing)
     trim = pn.trim_code(RATIO, gain_counts)
     pump = pump_points(corner, folder / "pump", trim, vctrl)
-    reset = characterise.pump_run(corner, folder / "detector", trim, True)["reset"]
+    reset = reset_width(corner, folder / "reset", trim, vctrl)
+    if reset <= 0:
+        raise MeasurementError("UP and DN do not overlap in an aligned cycle")
     duty = reset / T_REF
     pump_table = pump_noise(corner, folder / "pump", trim, vctrl, pump)
     loop = pn.open_loop(freq, pump["icp"], kvco, r, c1, c2, RATIO)

@@ -21,7 +21,7 @@ CONDITIONS = ("temp", "vdd", "wire", "rscale", "cscale")
 DESIGN_PATHS = ("spice", "benches", "boatswain", "model", "rtl", "signoff")
 
 # simulators each bench keeps busy at once
-WEIGHTS = {"ring": 1, "divider": 1, "pfdcp": 2, "model": 2, "loop": 2}
+WEIGHTS = {"ring": 1, "divider": 1, "pfdcp": 2, "model": 2, "loop": 2, "noise": 1}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")

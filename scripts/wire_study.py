@@ -14,7 +14,7 @@ from boatswain.measure import MeasurementError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 BENCHES = {"ring": CORNERS, "divider": CORNERS, "pfdcp": CORNERS, "model": CORNERS,
-           "loop": ("tt",)}
+           "loop": ("tt",), "noise": CORNERS}
 WIRES = (1.0, 2.0)
 
 

@@ -249,7 +249,7 @@ class WireStudy(Case):
         cases = wire_study.all_cases(pathlib.Path("/tmp/none"), CORNERS, wire_study.WIRES)
         names = [case.name for case in wire_study.chosen(cases, "divider,model,tt,wire2")]
         self.assertEqual(names, ["divider_tt_wire2", "model_tt_wire2"])
-        self.assertEqual(len(wire_study.chosen(cases, "")), 26)
+        self.assertEqual(len(wire_study.chosen(cases, "")), 32)
 
 
 if __name__ == "__main__":
