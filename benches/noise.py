@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from boatswain import bench, junction, measure, spice  # noqa: E402
 from boatswain import phase_noise as pn  # noqa: E402
 from boatswain.measure import MeasurementError  # noqa: E402
+import characterise  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -379,11 +380,13 @@ def block_of(device):
 
 
 def ring_phase_noise(freq, kicks, points, tables):
-    """Phase PSD of the ring's own devices, and of the V-to-I and bias through VSP and VSN."""
+    """Free-running phase PSD of each device of the ring, V-to-I and bias: {device: (block, PSD)}.
+    The ring's devices act through the ISF of the node they inject into, the V-to-I and bias
+    through VSP and VSN."""
     order = np.argsort(kicks["phase"])
     isf_phase, isf_value = kicks["phase"][order], kicks["isf"][order]
     white_at = int(np.argmin(np.abs(np.log(freq / F_WHITE))))
-    by_source = {name: np.zeros(freq.size) for name in ("ring", "v2i", "bias")}
+    devices = {}
     for k in range(3):
         per_device = [pn.split_noise(table[f"sense{k}"]) for table in tables]
         isf = np.array([pn.periodic_interp(point["phases"][k], isf_phase, isf_value) for point in points])
@@ -392,14 +395,15 @@ def ring_phase_noise(freq, kicks, points, tables):
                 continue
             flicker = np.array([d[device][1] for d in per_device])
             white = np.array([d[device][0][white_at] - d[device][1][white_at] for d in per_device])
-            by_source["ring"] += pn.cyclostationary_phase_psd(freq, isf, flicker, white)
+            psd = pn.cyclostationary_phase_psd(freq, isf, flicker, white)
+            devices[device] = ("ring", devices.get(device, ("ring", 0.0))[1] + psd)
     fm = [pn.split_noise(table["fm"]) for table in tables]
     for device in fm[0]:
         block = block_of(device)
         if block in ("v2i", "bias"):
             frequency_psd = np.mean([d[device][0] for d in fm], axis=0)
-            by_source[block] += pn.frequency_noise_phase_psd(freq, frequency_psd)
-    return by_source
+            devices[device] = (block, pn.frequency_noise_phase_psd(freq, frequency_psd))
+    return devices
 
 
 # ----------------------------------------------------------------------------------------------
@@ -512,7 +516,6 @@ def reset_width(corner, folder, trim, vctrl):
     up_on, dn_on = data[:, 1] - data[:, 2], data[:, 3] - data[:, 4]
     start = (RESET_CYCLES - 1) * RESET_CYCLE
     stop = RESET_CYCLES * RESET_CYCLE
-    import characterise
     return characterise.overlap(characterise.pulse_interval(t, up_on, start, stop),
                                 characterise.pulse_interval(t, dn_on, start, stop))
 
@@ -592,13 +595,12 @@ def main():
         gain = check if m == 0 else gain
     figures["kvco_through_vsp_vsn_ghz_per_v"] = gain / 1e9
     freq = tables[0]["sense0"]["frequency"]
-    phase = ring_phase_noise(freq, kicks, points, tables)
+    free = ring_phase_noise(freq, kicks, points, tables)
 
     # pump at the logic's trim, filter and the loop
     coarse = pump_points(corner, folder / "pump", 17, vdd / 2)
     i2 = (coarse["i2_up"] + coarse["i2_dn"]) / 2
     z_freq, impedance, filter_table = filter_noise(corner, folder / "filter", vctrl)
-    import characterise
     fit_band = (z_freq >= 100e3) & (z_freq <= 1e9)
     r, c1, c2 = characterise.fit_filter(z_freq[fit_band], impedance[fit_band] ** -1)
     swing = i2 * BURST_CYCLES * T_REF / c1
@@ -617,23 +619,24 @@ def main():
                 "pfd_reset_ps": reset * 1e12, "bandwidth_mhz": bandwidth / 1e6,
                 "phase_margin_deg": margin}
 
-    # loop shaping
+    # every device's phase noise at the output of the locked loop
     vco = pn.vco_transfer(freq, loop)
     control = pn.control_transfer(freq, loop, kvco)
     z2 = np.abs(pn.filter_impedance(freq, r, c1, c2)) ** 2
     white_at = int(np.argmin(np.abs(np.log(freq / F_WHITE))))
-    shaped = {name: phase[name] * vco for name in ("ring", "v2i", "bias")}
-    shaped["pump"] = np.zeros(freq.size)
+    locked = {device: (block, psd * vco) for device, (block, psd) in free.items()}
     for device, (total, flicker) in pn.split_noise(pump_table).items():
         block = block_of(device)
-        if block not in ("pump", "bias"):
-            continue
-        current = pn.pulsed_psd(flicker, np.full(freq.size, total[white_at] - flicker[white_at]), duty)
-        shaped["pump" if block == "pump" else "bias"] += current * z2 * control
-    shaped["filter"] = np.zeros(freq.size)
+        if block in ("pump", "bias"):
+            white = np.full(freq.size, total[white_at] - flicker[white_at])
+            current = pn.pulsed_psd(flicker, white, duty)
+            locked[f"{device} (pump path)"] = (block, current * z2 * control)
     for device, (total, _) in pn.split_noise(filter_table).items():
         if block_of(device) == "filter":
-            shaped["filter"] += total * control
+            locked[device] = ("filter", total * control)
+    shaped = {name: np.zeros(freq.size) for name in SOURCES}
+    for block, psd in locked.values():
+        shaped[block] += psd
 
     jitter = {name: pn.rms_jitter(freq, shaped[name], F_LOCK, BAND) for name in SOURCES}
     total, largest = pn.total_jitter(jitter)
@@ -641,9 +644,17 @@ def main():
     for name in SOURCES:
         figures[f"rj_{name}_ps"] = jitter[name] * 1e12
     at_1mhz = int(np.argmin(np.abs(np.log(freq / 1e6))))
-    figures["ring_free_dbc_1mhz"] = float(pn.dbc(phase["ring"][at_1mhz]))
-    figures["v2i_free_dbc_1mhz"] = float(pn.dbc(phase["v2i"][at_1mhz]))
-    figures["bias_free_dbc_1mhz"] = float(pn.dbc(phase["bias"][at_1mhz]))
+    for name in ("ring", "v2i", "bias"):
+        free_psd = sum(psd for block, psd in free.values() if block == name)
+        figures[f"{name}_free_dbc_1mhz"] = float(pn.dbc(free_psd[at_1mhz]))
+
+    with open(folder / "noise_by_device.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["device", "source", "rj_fs"])
+        ranked = sorted(((pn.rms_jitter(freq, psd, F_LOCK, BAND), device, block)
+                         for device, (block, psd) in locked.items()), reverse=True)
+        for value, device, block in ranked:
+            writer.writerow([device, block, f"{value * 1e15:.2f}"])
 
     with open(folder / "phase_noise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
