@@ -420,7 +420,7 @@ def pump_lines(corner, folder, trim, vctrl, up=None, dn=None):
     lines = [corner.include_lines(folder).rstrip(), f"Vddb vddb 0 {vdd}", f"Vddc vddc 0 {vdd}",
              "Xbias vddb 0 biasen ibn ibp iring VMID bias",
              "* the V-to-I converter's reference diode on IRING",
-             f"Niring iring iring 0 0 nmos_lvt nfin=4 l=40n {junction.params(4)}"]
+             f"Niring iring iring 0 0 nmos_lvt nfin=24 l=60n {junction.params(24)}"]
     for name, value in codes.items():
         lines += [f"V{name} {name}_drv 0 {vdd * value}", f"R{name} {name}_drv {name} 1k"]
     trims = " ".join(f"trim{k}" for k in range(TRIM_BITS))

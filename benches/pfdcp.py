@@ -240,7 +240,7 @@ def bench_deck(corner, folder, title, offsets_ps, trim, vctrl, vint=None, up2=No
     lines += ["* bias block, enabled from the start, with the V-to-I input diode on IRING",
               f"Vddb vddb 0 {vdd}",
               "Xbias vddb 0 vddb ibn ibp iring vmid bias",
-              f"Nvi iring iring 0 0 nmos_lvt nfin=4 l=40n {junction.params(4)}",
+              f"Nvi iring iring 0 0 nmos_lvt nfin=24 l=60n {junction.params(24)}",
               "Cwibn ibn 0 {0.5f*wire}", "Cwibp ibp 0 {0.5f*wire}",
               "Cwiring iring 0 {0.5f*wire}", "Cwvmid vmid 0 {0.5f*wire}",
               "* control voltages",

@@ -45,11 +45,11 @@ NDP1 SH DL VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-
 NDN1 SH DL VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; squares the RC delay up
 NDP2 SHB SH VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; SHB for the short's PMOS
 NDN2 SHB SH VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; SHB for the short's PMOS
-RF PQ PF {13meg*rscale} ; 49 kHz with CF
-CF PF VDD {0.25p*cscale} ; 49 kHz with RF, to VDD like the diode
+RF PQ PF {3.25meg*rscale} ; 24 kHz with CF, low enough that NIR's gate leakage barely moves PF
+CF PF VDD {2p*cscale} ; 24 kHz with RF, large so that RF's noise stays off IRING, to VDD like the diode
 NFN PQ SH PF VSS nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; short across RF, a few kOhm
 NFP PQ SHB PF VDD pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; short across RF, a few kOhm
-NIR IRING PF VDD VDD pmos_lvt nfin=12 l=100n asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06 ; 1.5x the filtered diode, about 9.3 uA
+NIR IRING PF VDD VDD pmos_lvt nfin=144 l=100n asej=1.322e-13 adej=1.322e-13 psej=1.757e-05 pdej=1.757e-05 ; 18x the filtered diode, about 108 uA, so that its noise is small beside IRING
 
 * mid-supply divider
 NMP MT ENB VDD VDD pmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; switch, small next to 15 kOhm
