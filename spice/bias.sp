@@ -28,8 +28,8 @@ NRST PR RST VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e
 * ring reference output stage, strong enough to charge the filter
 NRP4 NQ PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; copies the core current
 NRQ1 NQ NQ VSS VSS nmos_lvt nfin=8 l=100n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; diode, 100 nm like its mirror
-NRQ2 PQ NQ VSS VSS nmos_lvt nfin=16 l=100n asej=1.469e-14 adej=1.469e-14 psej=1.952e-06 pdej=1.952e-06 ; 2x, drives the filtered diode
-NRPQ PQ PQ VDD VDD pmos_lvt nfin=8 l=100n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; diode behind the filter
+NRQ2 PQ NQ VSS VSS nmos_lvt nfin=128 l=100n asej=1.175e-13 adej=1.175e-13 psej=1.562e-05 pdej=1.562e-05 ; 16x, charges CF within the short
+NRPQ PQ PQ VDD VDD pmos_lvt nfin=64 l=100n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; diode behind the filter
 NROFFQ NQ ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; NQ to ground while off
 
 * pump outputs, flat over temperature like IRING
@@ -47,9 +47,9 @@ NDP2 SHB SH VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e
 NDN2 SHB SH VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; SHB for the short's PMOS
 RF PQ PF {3.25meg*rscale} ; 24 kHz with CF, low enough that NIR's gate leakage barely moves PF
 CF PF VDD {2p*cscale} ; 24 kHz with RF, large so that RF's noise stays off IRING, to VDD like the diode
-NFN PQ SH PF VSS nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; short across RF, a few kOhm
-NFP PQ SHB PF VDD pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; short across RF, a few kOhm
-NIR IRING PF VDD VDD pmos_lvt nfin=144 l=100n asej=1.322e-13 adej=1.322e-13 psej=1.757e-05 pdej=1.757e-05 ; 18x the filtered diode, about 108 uA, so that its noise is small beside IRING
+NFN PQ SH PF VSS nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=1.952e-06 pdej=1.952e-06 ; short across RF, wide enough to charge CF within the short
+NFP PQ SHB PF VDD pmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=1.952e-06 pdej=1.952e-06 ; short across RF, wide enough to charge CF within the short
+NIR IRING PF VDD VDD pmos_lvt nfin=148 l=100n asej=1.359e-13 adej=1.359e-13 psej=1.806e-05 pdej=1.806e-05 ; 2.3x the filtered diode, about 111 uA, the first cut's 9.3 uA per V-to-I unit
 
 * mid-supply divider
 NMP MT ENB VDD VDD pmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; switch, small next to 15 kOhm
