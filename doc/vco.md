@@ -15,7 +15,7 @@ from transistor simulation of the schematic.
 | BIAS_EN | in | high enables every current; enters through an inverter |
 | IBN | out | sources 10 uA into the pump's NMOS diode |
 | IBP | out | sinks 10 uA from the pump's PMOS diode |
-| IRING | out | sources about 9.2 uA into the V-to-I's NMOS diode (tt) |
+| IRING | out | sources about 111 uA into the V-to-I's NMOS diode (tt) |
 | VMID | out | vdd/2 from a 2 x 15 kOhm divider (7.5 kOhm Thevenin, 9 kOhm at ss_hot) with 100 fF |
 
 Every current comes from one resistor-free loop. A weak-inversion pair (16 and 128 fins) puts
@@ -23,7 +23,8 @@ UT ln 8 across a triode device (lvt, 1 fin, 20 nm) whose gate overdrive is set b
 diode in a third branch carrying the same current. The diode is an rvt device of 3 fins at
 26 nm. Its threshold moves with temperature differently from the triode device's, and at that
 size the difference cancels the slope of UT ln 8, so the currents are flat over temperature
-(IRING 9.14, 9.18 and 9.20 uA at -40, 25 and 125 C at tt). They follow the process instead, 0.77
+(IRING 9.14, 9.18 and 9.20 uA at -40, 25 and 125 C at tt in the first cut, whose V-to-I was a
+twelfth of today's; 111.1, 111.2 and 110.7 uA now). They follow the process instead, 0.77
 of tt at ss and 1.27 at ff, and no resistor enters them. The pump currents used to come from a
 constant-gm loop, which went as 1/(mu R^2) and rose by half from -40 to 125 C while the ring's
 gain stayed put, so a loop trimmed cold ran fast and short of phase margin when hot. They are now
@@ -37,10 +38,13 @@ Operating points of the bias with those loads (transistors, commit aa4ed75):
 | IBP | 10.12 | 10.01 | 9.72 |
 | IRING (into the V-to-I) | 9.14 | 9.18 | 9.20 |
 
-IRING passes a 13 MOhm, 0.25 pF filter (49 kHz at tt) that keeps the reference's noise out of the
+IRING passes a 3.25 MOhm, 2 pF filter (24 kHz at tt; 13 MOhm and 0.25 pF in the first cut, see
+notes/noise-v2i-bias.md) that keeps the reference's noise out of the
 ring. A transmission gate shorts the resistor after BIAS_EN rises, for about 70 ns at tt (50 ns
-at ff_cold, 90 ns at ss_hot); the time comes from a 500 kOhm, 200 fF delay inside the block. IRING settles within 1% 20 ns after
-the enable at tt. BIAS_EN low pulls every gate line to its rail, so all currents stop, VMID
+at ff_cold, 90 ns at ss_hot); the time comes from a 500 kOhm, 200 fF delay inside the block. With the first cut's filter IRING settled within 1% 20 ns after
+the enable at tt; with the present one the ring's frequency is within 1% 40 ns after it at tt and
+30 ns after it at ff_cold, since the pump-side diode and its driver were widened to charge the
+larger capacitor within the short. BIAS_EN low pulls every gate line to its rail, so all currents stop, VMID
 included. A start-up device pulls the PMOS gate line down until the NMOS side conducts. The pump
 currents do not pass the filter and are within 1% 10 ns after the enable.
 
@@ -49,16 +53,19 @@ currents do not pass the filter and are within 1% 10 ns after the enable.
 | port | direction | function |
 |---|---|---|
 | VCTRL | in | control voltage, higher gives a higher frequency |
-| IRING | in | reference current into a 4-fin diode |
+| IRING | in | reference current into a 24-fin, 60 nm diode |
 | VSP | out | gate voltage of the ring's PMOS starving devices |
 | VSN | out | gate voltage of the ring's NMOS starving devices |
 
 A mirror of 3 x IRING sets the ring current at mid control. Two degenerated branches move it:
-an NMOS with 46 kOhm in its source adds current above about 0.2 V, and a PMOS with 46 kOhm in its
+an NMOS with 3.83 kOhm in its source adds current above about 0.2 V, and a PMOS with 3.83 kOhm in its
 source takes current away below about 0.5 V. Together they move the ring current by about
 15% each way over the 0.15 V to vdd - 0.15 V window at tt (10% at ss_hot, 20% at ff_cold), fairly
-linearly, and keep going (flatter) from 0 V to vdd. The sum lands on the 3-fin VSN diode, and a
-copy of it on the 4-fin VSP diode, both at 40 nm and a sixteenth of the ring's starving devices. A VCTRL step reaches VSN in about 0.2 ns and
+linearly, and keep going (flatter) from 0 V to vdd. The sum lands on the 36-fin VSN diode, and a
+copy of it on the 48-fin VSP diode, both at 40 nm and three quarters of the ring's starving devices.
+The first cut had these diodes at a sixteenth and every other device twelve times narrower, which
+put most of the loop's random jitter in the V-to-I (doc/noise.md, notes/noise-v2i-bias.md); the
+figures of this page below come from that first cut unless a run says otherwise. A VCTRL step reaches VSN in about 0.2 ns and
 VSP in about 0.35 ns, and the ring frequency has settled 0.6 ns after the step.
 
 ## Ring
