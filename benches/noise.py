@@ -44,11 +44,12 @@ STEP_CYCLES = 12
 STEP_SKIP = 4
 STEP_VOLTS = 4e-3
 
-# Kicks: 15 on each stage node at phases spread over the cycle, then a single and a double kick
-# at each of two phases of the output node for the linearity check. Each kick carries a share of
-# the charge that one node swings in a cycle; the phase is read from edges 3 to 8 periods after.
+# Kicks: 15 on each stage node at phases spread over the cycle, each carrying a share of the
+# charge that one node swings in a cycle; the phase is read from edges 3 to 8 periods after. A
+# second run puts a single and a double kick at each of the two peaks of the ISF found, for the
+# linearity check: at a peak the ISF is flat, so the phase that the first kick moves does not
+# change what the second one sees.
 KICKS_PER_NODE = 15
-LINEARITY_PHASES = (0.4, 0.9)
 KICK_SHARE = 0.01
 KICK_SPACING = 8
 KICK_SKIP = 3
@@ -236,17 +237,26 @@ def reference_run(corner, folder, band, vctrl):
             "k_sp": k_sp, "k_sn": k_sn, "node_charge": charge, "t_reference": t_reference}
 
 
-def kick_plan(reference):
+def isf_targets():
+    """(node index, phase, charge share) of the ISF kicks, each node's phases interleaved with the
+    others' so that together they cover the cycle evenly."""
+    order = [int(f"{i:04b}"[::-1], 2) for i in range(16) if int(f"{i:04b}"[::-1], 2) < KICKS_PER_NODE]
+    return [(node, (i + node / 3) / KICKS_PER_NODE, 1.0) for i in order for node in range(3)]
+
+
+def linearity_targets(phases, isf):
+    """A single and a double kick on the output node at the ISF's largest and smallest values."""
+    phases, isf = np.asarray(phases), np.asarray(isf)
+    targets = []
+    for phase in (phases[np.argmax(isf)], phases[np.argmin(isf)]):
+        targets += [(0, float(phase), 1.0), (0, float(phase), 2.0)]
+    return targets
+
+
+def kick_plan(reference, targets):
     """(node index, time, charge share) of every kick, phases set from the reference run."""
     period = reference["period"]
     first = [r[r >= ISF_SETTLE][0] for r in reference["rising"]]
-    targets = []
-    order = [int(f"{i:04b}"[::-1], 2) for i in range(16) if int(f"{i:04b}"[::-1], 2) < KICKS_PER_NODE]
-    for i in order:
-        for node in range(3):
-            targets.append((node, (i + node / 3) / KICKS_PER_NODE, 1.0))
-    for phase in LINEARITY_PHASES:
-        targets += [(0, phase, 1.0), (0, phase, 2.0)]
     start = reference["t_reference"] + 2 * period
     plan = []
     for slot, (node, phase, share) in enumerate(targets):
@@ -256,13 +266,13 @@ def kick_plan(reference):
     return plan, start + (len(targets) * KICK_SPACING + KICK_SKIP + 4) * period
 
 
-def kick_run(corner, folder, band, vctrl, reference):
-    """Impulse sensitivity of the stage nodes: phase per unit charge against phase of the cycle."""
-    plan, t_stop = kick_plan(reference)
+def kicked(corner, folder, name, band, vctrl, reference, targets):
+    """Phase shift, phase and node of every kick of `targets` in one run."""
+    plan, t_stop = kick_plan(reference, targets)
     unit = KICK_SHARE * reference["node_charge"]
     kicks = [(STAGE_NODES[node], t - KICK_RISE, share * unit / (KICK_RISE + KICK_FLAT))
              for node, t, share in plan]
-    data = run_vco(corner, folder, "kicks", KICK_NUMERICS, t_stop, ISF_VECTORS[:3],
+    data = run_vco(corner, folder, name, KICK_NUMERICS, t_stop, ISF_VECTORS[:3],
                    bands=[(0.0, band)], control=[(0.0, vctrl)], kicks=kicks)
     time_ = data[:, 0]
     rising = [measure.edges(time_, data[:, 1 + k], corner.vdd / 2, "rise") for k in range(3)]
@@ -270,19 +280,26 @@ def kick_run(corner, folder, band, vctrl, reference):
     edges = rising[0][rising[0] >= ISF_SETTLE]
     period, shifts, residual = pn.kick_shifts(edges, centres, KICK_SKIP)
     charges = np.array([share * unit for _, _, share in plan])
-    isf = pn.isf_from_shifts(shifts, charges, period)
     phases = np.array([pn.kick_phases(rising[node], [t], period)[0]
                        for (node, _, _), t in zip(plan, centres)])
-    nodes = np.array([node for node, _, _ in plan])
-    main = slice(0, 3 * KICKS_PER_NODE)
-    ratios = []
-    for k in range(3 * KICKS_PER_NODE, len(plan), 2):
-        ratios.append(pn.linearity_ratio(shifts[k], shifts[k + 1]))
+    return {"shift": shifts, "charge": charges, "phase": phases, "period": period,
+            "node": np.array([node for node, _, _ in plan]), "residual": residual}
+
+
+def kick_run(corner, folder, band, vctrl, reference):
+    """Impulse sensitivity of the stage nodes: phase per unit charge against phase of the cycle,
+    and the linearity of the response at its two peaks."""
+    main = kicked(corner, folder, "kicks", band, vctrl, reference, isf_targets())
+    isf = pn.isf_from_shifts(main["shift"], main["charge"], main["period"])
+    check = kicked(corner, folder, "linearity", band, vctrl, reference,
+                   linearity_targets(main["phase"], isf))
+    ratios = [pn.linearity_ratio(check["shift"][k], check["shift"][k + 1])
+              for k in range(0, check["shift"].size, 2)]
     worst = max(abs(r - 2) / 2 for r in ratios)
     if worst > LINEARITY_TOLERANCE:
         raise MeasurementError(f"double kicks moved the phase {ratios} times the single kicks")
-    return {"phase": phases[main], "isf": isf[main], "node": nodes[main], "period": period,
-            "residual": residual, "linearity": ratios, "charge": unit}
+    return {"phase": main["phase"], "isf": isf, "node": main["node"], "period": main["period"],
+            "residual": main["residual"], "linearity": ratios}
 
 
 # ----------------------------------------------------------------------------------------------

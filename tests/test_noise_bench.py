@@ -101,17 +101,20 @@ class IsfTest(Case):
         reference = {"period": PERIOD, "t_reference": 5e-9,
                      "rising": [np.arange(0, 10e-9, PERIOD) + offset
                                 for offset in (0.0, 2 * PERIOD / 3, PERIOD / 3)]}
-        plan, t_stop = bench.kick_plan(reference)
-        self.assertEqual(len(plan), 3 * bench.KICKS_PER_NODE + 2 * len(bench.LINEARITY_PHASES))
-        self.assertLessEqual(len(plan), 50)
+        plan, t_stop = bench.kick_plan(reference, bench.isf_targets())
+        self.assertEqual(len(plan), 3 * bench.KICKS_PER_NODE)
+        self.assertLessEqual(len(plan) + 4, 50)
         times = np.array([t for _, t, _ in plan])
         self.assertTrue(np.all(np.diff(times) > (bench.KICK_SPACING - 2) * PERIOD))
         self.assertGreater(t_stop, times[-1] + bench.KICK_SKIP * PERIOD)
-        phases = []
-        for node, t, share in plan[:3 * bench.KICKS_PER_NODE]:
-            phases.append(pn.kick_phases(reference["rising"][node], [t], PERIOD)[0])
+        phases = [pn.kick_phases(reference["rising"][node], [t], PERIOD)[0] for node, t, _ in plan]
         gaps = np.diff(np.sort(phases))
         self.assertLess(np.max(gaps), 1.5 / (3 * bench.KICKS_PER_NODE))
+
+    def test_linearity_kicks_at_both_peaks_in_any_order(self):
+        for phases, isf in (([0.1, 0.4, 0.9], [0.5, -3.0, 2.5]), ([0.9, 0.4, 0.1], [2.5, -3.0, 0.5])):
+            targets = bench.linearity_targets(phases, isf)
+            self.assertEqual(targets, [(0, 0.9, 1.0), (0, 0.9, 2.0), (0, 0.4, 1.0), (0, 0.4, 2.0)])
 
 
 class CyclostationaryTest(Case):
