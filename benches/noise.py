@@ -52,6 +52,8 @@ STEP_VOLTS = 4e-3
 KICKS_PER_NODE = 15
 KICK_SHARE = 0.01
 KICK_SPACING = 8
+# the linearity pairs are spaced wider, so that each shift is read from more edges
+LINEARITY_SPACING = 24
 KICK_SKIP = 3
 KICK_RISE = 0.5e-12
 KICK_FLAT = 1e-12
@@ -253,22 +255,23 @@ def linearity_targets(phases, isf):
     return targets
 
 
-def kick_plan(reference, targets):
-    """(node index, time, charge share) of every kick, phases set from the reference run."""
+def kick_plan(reference, targets, spacing=KICK_SPACING):
+    """(node index, time, charge share) of every kick, phases set from the reference run; the
+    kicks are `spacing` periods apart."""
     period = reference["period"]
     first = [r[r >= ISF_SETTLE][0] for r in reference["rising"]]
     start = reference["t_reference"] + 2 * period
     plan = []
     for slot, (node, phase, share) in enumerate(targets):
-        t_slot = start + slot * KICK_SPACING * period
+        t_slot = start + slot * spacing * period
         cycles = np.ceil((t_slot - first[node]) / period)
         plan.append((node, first[node] + (cycles + phase) * period, share))
-    return plan, start + (len(targets) * KICK_SPACING + KICK_SKIP + 4) * period
+    return plan, start + (len(targets) * spacing + KICK_SKIP + 4) * period
 
 
-def kicked(corner, folder, name, band, vctrl, reference, targets):
+def kicked(corner, folder, name, band, vctrl, reference, targets, spacing=KICK_SPACING):
     """Phase shift, phase and node of every kick of `targets` in one run."""
-    plan, t_stop = kick_plan(reference, targets)
+    plan, t_stop = kick_plan(reference, targets, spacing)
     unit = KICK_SHARE * reference["node_charge"]
     kicks = [(STAGE_NODES[node], t - KICK_RISE, share * unit / (KICK_RISE + KICK_FLAT))
              for node, t, share in plan]
@@ -292,7 +295,7 @@ def kick_run(corner, folder, band, vctrl, reference):
     main = kicked(corner, folder, "kicks", band, vctrl, reference, isf_targets())
     isf = pn.isf_from_shifts(main["shift"], main["charge"], main["period"])
     check = kicked(corner, folder, "linearity", band, vctrl, reference,
-                   linearity_targets(main["phase"], isf))
+                   linearity_targets(main["phase"], isf), LINEARITY_SPACING)
     ratios = [pn.linearity_ratio(check["shift"][k], check["shift"][k + 1])
               for k in range(0, check["shift"].size, 2)]
     worst = max(abs(r - 2) / 2 for r in ratios)
