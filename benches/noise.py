@@ -26,7 +26,9 @@ F_LOCK = RATIO * F_REF
 EDGE = 25e-12
 TRIM_BITS = 6
 BANDS = tuple(range(16))
-WINDOW_MARGIN = 0.15
+# The tuning curve reaches past the control window, because the gain bursts swing VCTRL by up to
+# about 0.26 V either side of VMID (ff_cold, whose coarse current is high and C1 small).
+TUNE_MARGIN = 0.08
 # gain bursts of the logic: 2B cycles of the coarse pump, read in 64-cycle windows
 BURST_CYCLES = 64
 SOURCES = ("ring", "v2i", "bias", "pump", "filter")
@@ -37,8 +39,10 @@ T_START = 0.4e-9
 BAND_SETTLE = 0.5e-9
 LEVEL_SETTLE = 0.7e-9
 SCAN_PERIODS = 5
-TUNE_LEVELS = 9
-ISF_SETTLE = 3e-9
+TUNE_LEVELS = 12
+# The period still drifts for about 5 ns after the start from the operating point (0.25 ps from
+# 3 ns on at tt), which a quadratic in the edge fit does not follow, so the fit starts later.
+ISF_SETTLE = 8e-9
 REFERENCE_CYCLES = 12
 STEP_CYCLES = 12
 STEP_SKIP = 4
@@ -184,7 +188,7 @@ def band_scan(corner, folder):
 
 
 def tune_levels(vdd):
-    return np.round(np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, TUNE_LEVELS), 6)
+    return np.round(np.linspace(TUNE_MARGIN, vdd - TUNE_MARGIN, TUNE_LEVELS), 6)
 
 
 def tuning_curve(corner, folder, band):

@@ -1,0 +1,111 @@
+# Noise budget and random jitter
+
+The specification bounds random jitter at 4 ps rms from 10 kHz to 125 MHz at typical, and has it
+printed at the other corners. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the figure is an estimate from simulated sensitivities and device noise: the ring's
+impulse sensitivity function (ISF) from charge kicks in a transient, device noise from .noise at
+frozen points of the ring's cycle, and the loop's transfer functions from the blocks' measured
+parameters. The noise bench (benches/noise.py) does all of it at one corner in about 3.5 minutes of
+one core, and every figure on this page comes from the schematic netlists.
+
+## How the bench works
+
+The locked point comes first. A transient steps the ring through its sixteen bands with VCTRL held
+at VMID, as the band search leaves it, and the band nearest 5 GHz (N = 20 at 250 MHz) is kept. A
+second transient sweeps VCTRL over the control window in that band and gives the VCTRL of 5 GHz
+and Kvco there.
+
+At that point a free-running transient gives the period, the charge that one stage node takes
+from the supply each cycle, and the frequency's sensitivity to VSP and VSN (4 mV steps on sources
+between the V-to-I and the ring's gates). A second, identical transient then puts 45 current
+pulses of 2.5 ps into the stage nodes, 8 periods apart: 15 on each node at phases spread over the
+cycle, each carrying 1% of the node's charge. A least-squares fit of the output's rising edges (a
+quadratic drift plus one step for each kick, with the 3 edges after each kick left out while the
+amplitude settles) gives each kick's phase shift, and the shift per unit charge against the
+kick's phase is the ISF. A third transient puts a single and a double kick, 24 periods apart, at
+each of the ISF's two peaks; the double kicks must move the phase 2 times as far as the single
+ones within 15%, or the bench fails.
+
+The device noise comes from 16 operating points spread over one cycle. In each, the three stage
+nodes are held at the voltages that the free-running transient had there, and ngspice's .noise
+gives, per device, the noise current into each held node and the noise of the ring's frequency
+through VSP and VSN (a B source, K_VSP v(VSP) + K_VSN v(VSN)). An .ac run through the same output
+from VCTRL must give back Kvco, which checks the two sensitivities (3.12 against 2.96 GHz/V at tt).
+The .noise runs use ngspice's own sparse solver, since KLU gives wrong noise.
+
+A ring device's phase noise is then, with g the ISF per unit charge at each operating point m,
+F_m(f) the device's flicker current PSD there and W_m its white PSD (taken at 1 GHz),
+
+S_phi(f) = [ (mean of g_m sqrt(F_m(f)))^2 + mean of g_m^2 W_m ] / (2 pi f)^2,
+
+so flicker near the carrier is weighted by the ISF's mean taken with the noise's own modulation,
+and white noise by the mean square of the two. The V-to-I's and the bias's devices act on the
+frequency through VSP and VSN: S_phi = S_f / f^2, averaged over the 16 points.
+
+The pump, the filter and the loop come last. The trim is the one that the logic would set
+(round(60 N / G) - 8, with G the count move of the gain bursts, from the measured coarse current,
+C1 and the tuning curve), and the pump's UP current is measured at that trim. The pump's noise
+current comes from .noise with UP and DN both steered to VCTRL and the servo's DN gate and idle
+node held where the idle pump leaves them, and it flows only during the reset overlap (measured
+from the detector driving the pump), a share d of the cycle: d^2 of its flicker and d of its
+white noise remain. The filter's noise is its open-loop noise voltage on VCTRL. With
+G(s) = Icp Kvco Z(s) / (s N), the oscillator's sources are multiplied by |1 / (1 + G)|^2 and the
+VCTRL sources by |2 pi Kvco / (s (1 + G))|^2. Every source is integrated from 10 kHz to 125 MHz, as
+a power law between the simulated frequencies, and rj = sqrt(integral of S_phi) / (2 pi 5 GHz).
+
+The bench prints rj_ps and the jitter by source (rj_ring_ps, rj_v2i_ps, rj_bias_ps, rj_pump_ps,
+rj_filter_ps), and writes phase_noise.csv (L(f) by source) and noise_by_device.csv (each device's
+jitter alone) into its run folder. `scripts/plot_noise.py phase_noise.csv doc/plots/phase_noise.png`
+makes the plot below.
+
+## Budget at tt
+
+Bench noise at tt, schematic, commit 9e074ea:
+
+| source | rj (ps) | free-running L at 1 MHz (dBc/Hz) |
+|---|---|---|
+| ring devices | 1.48 | -81.3 |
+| V-to-I | 2.13 | -76.7 |
+| bias (through IRING, and through the pump's references) | 1.67 | -73.9 |
+| pump | 0.60 | |
+| loop filter | 0.48 | |
+| total, root sum of squares | 3.18 | |
+
+The locked point was band 9 at VCTRL 0.350 V, Kvco 2.96 GHz/V, TRIM 11 (Icp 42.2 uA), a
+bandwidth of 11.6 MHz and 69.5 degrees of phase margin in this linear loop (without the
+reference sampling delay). The largest single devices are the bias's IRING output (NIR) and the
+V-to-I's IRING diode (NRI).
+
+![phase noise by source](plots/phase_noise.png)
+
+The first cut of the V-to-I and the bias gave 9.78 ps at tt, 7.97 ps of it from the V-to-I and
+5.43 ps from the bias. Their mirrors ran at a gm/Id of about 18 on a 9.3 uA reference, and the
+VSN and VSP diodes were a sixteenth of the ring's starving devices. The V-to-I is now 12 times
+wider, with its reference mirror at 60 nm, and the ring reference's filter has a larger capacitor
+(notes/noise-v2i-bias.md).
+
+## Other corners
+
+| corner | rj_ps | ring | v2i | bias | pump | filter | wall (min) |
+|---|---|---|---|---|---|---|---|
+CORNER_ROWS
+
+## Assumptions and what is not simulated
+
+- The operating points freeze the ring with its stage nodes held; the internal nodes of each
+  stage (VP, VN) take their DC values, so charge that a starving device leaves on them while its
+  inverter is off is not followed to the next edge.
+- The V-to-I and the bias act only through VSP and VSN, with sensitivities measured at the locked
+  point; their noise near multiples of the carrier is not folded in (VSP and VSN carry the ring's
+  large gate capacitance).
+- The pump's DN gate and idle node are held during the overlap, as their capacitors hold them
+  through a pulse, so the servo's own noise is left out; so is the servo's following of UP's
+  low-frequency noise between pulses, which would cancel part of the pump's and the bias's
+  low-offset contribution (the estimate is high there). The static phase error's longer pulse is
+  not modelled.
+- The bias's noise through IRING and through the pump is summed as if independent.
+- The trim comes from the logic's rule applied to measured blocks, not from a cold start of the
+  model, and the loop has no reference sampling delay.
+- Not simulated: the reference clock's own phase noise (it comes from outside the IP), the
+  detector, divider, prescaler, ring buffer and output buffer, supply and substrate noise, and
+  mismatch. Deterministic jitter (the reference spur) is measured by the loop bench.
