@@ -13,12 +13,13 @@ COMPONENTS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd",
 # ----------------------------------------------------------------------------------------------
 # impulse sensitivity
 
-def kick_shifts(edges, kicks, skip):
+def kick_shifts(edges, kicks, skip, degree=4):
     """Time shift (s) that each kick leaves on a record of rising edge times, and the period.
 
-    The edges follow t_n = a + b n + c n^2 plus, after kick k, its shift. Edges within `skip`
-    periods after a kick (the amplitude still settling) are left out. Returns (period, shifts,
-    residual rms) with the period taken at the record's start."""
+    The edges follow a slow drift, a polynomial of degree `degree` in the edge number, plus,
+    after kick k, its shift. Edges within `skip` periods after a kick (the amplitude still
+    settling) are left out. Returns (period, shifts, residual rms) with the period taken at the
+    record's start."""
     edges = _increasing(edges, "edges", 8)
     kicks = _increasing(kicks, "kick times", 1)
     skip = _scalar(skip, "skip", positive=True)
@@ -37,12 +38,13 @@ def kick_shifts(edges, kicks, skip):
         if np.count_nonzero(between) < 2:
             raise MeasurementError(f"kick {k} at {kicks[k]:.4g} s has fewer than two edges "
                                    "before the next kick")
-    matrix = np.column_stack([np.ones(edges.size), index, index ** 2, after.astype(float)])[keep]
-    scale = np.max(np.abs(matrix), axis=0)
-    solution, *_ = np.linalg.lstsq(matrix / scale, edges[keep], rcond=None)
-    solution = solution / scale
+    # the drift in powers of n / N keeps the solve well conditioned
+    unit = index / index[-1]
+    drift = np.column_stack([unit ** p for p in range(degree + 1)])
+    matrix = np.column_stack([drift, after.astype(float)])[keep]
+    solution, *_ = np.linalg.lstsq(matrix, edges[keep], rcond=None)
     residual = edges[keep] - matrix @ solution
-    return float(solution[1]), solution[3:], float(np.sqrt(np.mean(residual ** 2)))
+    return float(solution[1] / index[-1]), solution[degree + 1:], float(np.sqrt(np.mean(residual ** 2)))
 
 
 def kick_phases(node_edges, kicks, period):

@@ -5,20 +5,22 @@ printed at the other corners. ngspice has no periodic noise analysis and its dev
 transient, so the figure is an estimate from simulated sensitivities and device noise: the ring's
 impulse sensitivity function (ISF) from charge kicks in a transient, device noise from .noise at
 frozen points of the ring's cycle, and the loop's transfer functions from the blocks' measured
-parameters. The noise bench (benches/noise.py) does all of it at one corner in about 3.5 minutes of
+parameters. The noise bench (benches/noise.py) does all of it at one corner in about 4 minutes of
 one core, and every figure on this page comes from the schematic netlists.
 
 ## How the bench works
 
 The locked point comes first. A transient steps the ring through its sixteen bands with VCTRL held
 at VMID, as the band search leaves it, and the band nearest 5 GHz (N = 20 at 250 MHz) is kept. A
-second transient sweeps VCTRL over the control window in that band and gives the VCTRL of 5 GHz
-and Kvco there.
+second transient sweeps VCTRL from 0.08 V to vdd - 0.08 V in that band (past the control window,
+because the logic's gain bursts swing that far at ff_cold) and gives the VCTRL of 5 GHz and Kvco
+there.
 
 At that point a free-running transient gives the period, the charge that one stage node takes
 from the supply each cycle, and the frequency's sensitivity to VSP and VSN (4 mV steps on sources
 between the V-to-I and the ring's gates). A second, identical transient then puts 45 current
-pulses of 2.5 ps into the stage nodes, 8 periods apart: 15 on each node at phases spread over the
+pulses of 2.5 ps into the stage nodes, 8 periods apart and from 8 ns on, after the period's drift
+from the operating point has died away. Each node gets 15 of them at phases spread over the
 cycle, each carrying 1% of the node's charge. A least-squares fit of the output's rising edges (a
 quadratic drift plus one step for each kick, with the 3 edges after each kick left out while the
 amplitude settles) gives each kick's phase shift, and the shift per unit charge against the
@@ -30,7 +32,7 @@ The device noise comes from 16 operating points spread over one cycle. In each, 
 nodes are held at the voltages that the free-running transient had there, and ngspice's .noise
 gives, per device, the noise current into each held node and the noise of the ring's frequency
 through VSP and VSN (a B source, K_VSP v(VSP) + K_VSN v(VSN)). An .ac run through the same output
-from VCTRL must give back Kvco, which checks the two sensitivities (3.12 against 2.96 GHz/V at tt).
+from VCTRL must give back Kvco, which checks the two sensitivities (3.12 against 3.06 GHz/V at tt).
 The .noise runs use ngspice's own sparse solver, since KLU gives wrong noise.
 
 A ring device's phase noise is then, with g the ISF per unit charge at each operating point m,
@@ -47,7 +49,7 @@ The pump, the filter and the loop come last. The trim is the one that the logic 
 C1 and the tuning curve), and the pump's UP current is measured at that trim. The pump's noise
 current comes from .noise with UP and DN both steered to VCTRL and the servo's DN gate and idle
 node held where the idle pump leaves them, and it flows only during the reset overlap (measured
-from the detector driving the pump), a share d of the cycle: d^2 of its flicker and d of its
+from the detector driving the pump), a share d of the cycle, so d^2 of its flicker and d of its
 white noise remain. The filter's noise is its open-loop noise voltage on VCTRL. With
 G(s) = Icp Kvco Z(s) / (s N), the oscillator's sources are multiplied by |1 / (1 + G)|^2 and the
 VCTRL sources by |2 pi Kvco / (s (1 + G))|^2. Every source is integrated from 10 kHz to 125 MHz, as
@@ -60,21 +62,24 @@ makes the plot below.
 
 ## Budget at tt
 
-Bench noise at tt, schematic, commit 9e074ea:
+Bench noise at tt, schematic, commit ba72ebe (4.2 minutes of one core on a loaded machine):
 
 | source | rj (ps) | free-running L at 1 MHz (dBc/Hz) |
 |---|---|---|
-| ring devices | 1.48 | -81.3 |
-| V-to-I | 2.13 | -76.7 |
-| bias (through IRING, and through the pump's references) | 1.67 | -73.9 |
-| pump | 0.60 | |
-| loop filter | 0.48 | |
-| total, root sum of squares | 3.18 | |
+| ring devices | 1.45 | -81.3 |
+| V-to-I | 2.10 | -76.7 |
+| bias (through IRING, and through the pump's references) | 1.65 | -73.9 |
+| pump | 0.61 | |
+| loop filter | 0.49 | |
+| total, root sum of squares | 3.13 | |
 
-The locked point was band 9 at VCTRL 0.350 V, Kvco 2.96 GHz/V, TRIM 11 (Icp 42.2 uA), a
-bandwidth of 11.6 MHz and 69.5 degrees of phase margin in this linear loop (without the
-reference sampling delay). The largest single devices are the bias's IRING output (NIR) and the
-V-to-I's IRING diode (NRI).
+The locked point was band 9 at VCTRL 0.351 V, Kvco 3.06 GHz/V, TRIM 11 (Icp 42.2 uA), a
+bandwidth of 12.0 MHz and 69.5 degrees of phase margin in this linear loop (without the
+reference sampling delay). The ISF's rms, normalised to the 27.7 fC that a node takes from the
+supply each cycle, is 1.89 on each of the three nodes, the fit of the kicks leaves 8 fs rms on the
+edges, and the double kicks moved the phase 1.993 and 1.997 times as far as the single ones. The
+largest single devices are the bias's IRING output (NIR, 1.35 ps alone) and the V-to-I's IRING
+diode (NRI, 1.21 ps); noise_by_device.csv lists them all.
 
 ![phase noise by source](plots/phase_noise.png)
 

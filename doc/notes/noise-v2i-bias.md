@@ -43,6 +43,8 @@ value and settled with the 6.5 us filter time constant. At low VCTRL the V-to-I'
 branch then took all of the reduced reference, and VSN fell to about 20 mV, stopping the ring.
 The noise bench did not see it, because it starts from an operating point.
 
+The fix below gave 3.13 ps at tt (bench noise at tt, commit ba72ebe, doc/noise.md).
+
 ## Fix
 
 - V-to-I: every device 12 times wider, RN and RP 12 times smaller, so every current is 12 times
@@ -60,5 +62,9 @@ and by 30 ns at ff_cold, and reads 4.14 GHz at tt against 4.19 GHz for the first
 at mid supply) the bias and the V-to-I together draw 1.25 mA at tt (about 0.87 mW), against
 0.17 mA before; the analog top stays far below the specification's 20 mW.
 
-The figures of the ring, the characterisation, the model and the loop come from the first cut's
-V-to-I and must be measured again with this one.
+The ring bench at tt on the netlists of commit 9e074ea (5.2 minutes) gave fmin 2.624 GHz, fmax
+8.898 GHz, band overlap 10.21% and reach margin 3.00%, against 2.669, 8.941, 10.03 and 2.83 for the
+first cut, with IRING 111.1, 111.2 and 110.7 uA at -40, 25 and 125 C, supply pushing 6.26 GHz/V,
+and 720 uW in the V-to-I, 150 uW in the bias and 292 uW in the ring. The ring bench at the other
+corners and crossings, the characterisation, the model and the loop have not been run on the new
+netlists; their figures in the project come from the first cut's V-to-I.
