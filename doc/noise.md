@@ -22,7 +22,7 @@ between the V-to-I and the ring's gates). A second, identical transient then put
 pulses of 2.5 ps into the stage nodes, 8 periods apart and from 8 ns on, after the period's drift
 from the operating point has died away. Each node gets 15 of them at phases spread over the
 cycle, each carrying 1% of the node's charge. A least-squares fit of the output's rising edges (a
-quadratic drift plus one step for each kick, with the 3 edges after each kick left out while the
+slow drift, a polynomial of degree 4 in the edge number, plus one step for each kick, with the 3 edges after each kick left out while the
 amplitude settles) gives each kick's phase shift, and the shift per unit charge against the
 kick's phase is the ISF. A third transient puts a single and a double kick, 24 periods apart, at
 each of the ISF's two peaks; the double kicks must move the phase 2 times as far as the single

@@ -1,6 +1,6 @@
 # Noise bench while it was built
 
-Three failures of the bench itself, each found on its first runs at tt or ss_hot.
+Five failures of the bench itself, each found on its first runs at tt, ss_hot or ff_cold.
 
 Filter noise did not run. Symptom: with the bias block driving VMID, the loop filter's .noise
 stopped on "Too many iterations without convergence" after its .ac had run (the operating point
@@ -20,3 +20,14 @@ moved the phase 1.95 and 2.47 times as far as single ones. Cause: the pairs sat 
 first kick of a pair moves the ring's phase, so the second one sees a different ISF. Fix: the
 pairs run in a second short transient at the two peaks of the ISF that the main run has just
 measured, where it is flat.
+
+Drift in the kick fit. Symptom: at ss_hot the edge fit left 30 fs rms on the edges (8 fs at tt)
+and the double kicks read 1.85 and 1.91. Cause: after the start from the operating point the
+period still creeps by about 0.07 ps over the 360 periods of the kick run at ss_hot, which the
+quadratic drift of the fit did not follow. Fix: the kicks start 8 ns in and the drift is a
+polynomial of degree 4 in the edge number, which leaves 2 fs on the same record.
+
+Gain bursts outside the tuning curve. Symptom: at ff_cold the bench stopped with "the burst runs
+outside the measured control levels". Cause: the coarse current there (10.9 uA) and C1 (5.4 pF)
+swing VCTRL by about 0.26 V either side of VMID in the logic's gain bursts, past the control
+window that the tuning curve covered. Fix: the curve runs from 0.08 V to vdd - 0.08 V.
