@@ -62,7 +62,7 @@ makes the plot below.
 
 ## Budget at tt
 
-Bench noise at tt, schematic, commit ba72ebe (4.2 minutes of one core on a loaded machine):
+Bench noise at tt, schematic, commit a5bc165 (4.3 minutes of one core on a loaded machine):
 
 | source | rj (ps) | free-running L at 1 MHz (dBc/Hz) |
 |---|---|---|
@@ -76,8 +76,8 @@ Bench noise at tt, schematic, commit ba72ebe (4.2 minutes of one core on a loade
 The locked point was band 9 at VCTRL 0.351 V, Kvco 3.06 GHz/V, TRIM 11 (Icp 42.2 uA), a
 bandwidth of 12.0 MHz and 69.5 degrees of phase margin in this linear loop (without the
 reference sampling delay). The ISF's rms, normalised to the 27.7 fC that a node takes from the
-supply each cycle, is 1.89 on each of the three nodes, the fit of the kicks leaves 8 fs rms on the
-edges, and the double kicks moved the phase 1.993 and 1.997 times as far as the single ones. The
+supply each cycle, is 1.89 on each of the three nodes, the fit of the kicks leaves 7.7 fs rms on the
+edges, and the double kicks moved the phase 1.991 and 2.003 times as far as the single ones. The
 largest single devices are the bias's IRING output (NIR, 1.35 ps alone) and the V-to-I's IRING
 diode (NRI, 1.21 ps); noise_by_device.csv lists them all.
 
@@ -91,9 +91,18 @@ wider, with its reference mirror at 60 nm, and the ring reference's filter has a
 
 ## Other corners
 
-| corner | rj_ps | ring | v2i | bias | pump | filter | wall (min) |
-|---|---|---|---|---|---|---|---|
-CORNER_ROWS
+Bench noise at ss_hot and ff_cold, schematic, commit a5bc165, one after the other on a loaded
+machine (printed only; the specification bounds the figure at tt alone):
+
+| corner | rj_ps | ring | V-to-I | bias | pump | filter | band, VCTRL (V) | bandwidth (MHz) | wall (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.13 | 1.45 | 2.10 | 1.65 | 0.61 | 0.49 | 9, 0.351 | 12.0 | 4.3 |
+| ss_hot | 3.27 | 1.82 | 2.01 | 1.54 | 0.86 | 0.49 | 13, 0.306 | 14.9 | 4.2 |
+| ff_cold | 3.27 | 1.21 | 2.25 | 1.93 | 0.47 | 0.50 | 4, 0.344 | 10.3 | 4.3 |
+
+At ss_hot the ring's own noise rises (-78.8 dBc/Hz at 1 MHz free-running) and the loop is wider;
+at ff_cold the bias's flicker rises (-69.9 dBc/Hz) and the loop is narrower. The crossings and the
+doubled wire loads have not been run through this bench.
 
 ## Assumptions and what is not simulated
 

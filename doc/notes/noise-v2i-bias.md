@@ -43,7 +43,7 @@ value and settled with the 6.5 us filter time constant. At low VCTRL the V-to-I'
 branch then took all of the reduced reference, and VSN fell to about 20 mV, stopping the ring.
 The noise bench did not see it, because it starts from an operating point.
 
-The fix below gave 3.13 ps at tt (bench noise at tt, commit ba72ebe, doc/noise.md).
+The fix below gave 3.13 ps at tt (bench noise at tt, commit a5bc165, doc/noise.md).
 
 ## Fix
 
