@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Noise bench: random jitter of the locked loop, estimated from the ring's impulse sensitivity
-and each block's device noise (ngspice has no periodic noise analysis)."""
+"""Noise bench: random jitter estimated from the ring's impulse sensitivity and device noise."""
 import argparse
 import csv
 import os

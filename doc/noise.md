@@ -101,7 +101,7 @@ machine (printed only; the specification bounds the figure at tt alone):
 | ff_cold | 3.27 | 1.21 | 2.25 | 1.93 | 0.47 | 0.50 | 4, 0.344 | 10.3 | 4.3 |
 
 At ss_hot the ring's own noise rises (-78.8 dBc/Hz at 1 MHz free-running) and the loop is wider;
-at ff_cold the bias's flicker rises (-69.9 dBc/Hz) and the loop is narrower. The crossings and the
+at ff_cold the bias's noise rises (-69.9 dBc/Hz) and the loop is narrower. The crossings and the
 doubled wire loads have not been run through this bench.
 
 ## Assumptions and what is not simulated
