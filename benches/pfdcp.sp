@@ -37,7 +37,7 @@ Rdn2 dn2_drv dn2 1k
 * bias block, enabled from the start, with the V-to-I input diode on IRING
 Vddb vddb 0 @vdd@
 Xbias vddb 0 vddb ibn ibp iring vmid bias
-Nvi iring iring 0 0 nmos_lvt nfin=4 l=40n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; as the V-to-I converter's IRING diode
+Nvi iring iring 0 0 nmos_lvt nfin=24 l=60n asej=2.203e-14 adej=2.203e-14 psej=2.928e-06 pdej=2.928e-06 ; as the V-to-I converter's IRING diode
 Cwibn ibn 0 {0.5f*wire}
 Cwibp ibp 0 {0.5f*wire}
 Cwiring iring 0 {0.5f*wire}
