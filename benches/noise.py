@@ -61,6 +61,7 @@ KICK_SKIP = 3
 KICK_RISE = 0.5e-12
 KICK_FLAT = 1e-12
 LINEARITY_TOLERANCE = 0.15
+KVCO_AGREEMENT = 0.2
 
 # bias points over one cycle, and the .noise sweep
 BIAS_POINTS = 16
@@ -382,15 +383,14 @@ def bias_points(reference, band, vdd):
 
 def frozen_noise(corner, folder, point, vctrl, k_sp, k_sn, check_gain):
     folder = pathlib.Path(folder)
-    outputs = []
     spice.run_ladder(lambda shunt: frozen_deck(corner, folder, point, vctrl, k_sp, k_sn,
                                                check_gain, shunt)[0], SHUNTS, folder, "frozen")
     _, outputs = frozen_deck(corner, folder, point, vctrl, k_sp, k_sn, check_gain, SHUNTS[0])
     tables = {output: noise_columns(folder / f"{output}.txt") for output in outputs}
     gain = None
     if check_gain:
-        data = np.loadtxt(folder / "gain.txt", skiprows=1, ndmin=2)
-        gain = float(np.hypot(data[0, 1], data[0, 2])) if data.shape[1] >= 3 else float(abs(data[0, 1]))
+        data = characterise.read_columns(folder / "gain.txt", 2)
+        gain = float(np.hypot(data[0, 1], data[0, 2]))
     return tables, gain
 
 
@@ -617,6 +617,11 @@ def main():
         tables.append(table)
         gain = check if m == 0 else gain
     figures["kvco_through_vsp_vsn_ghz_per_v"] = gain / 1e9
+    # the two sensitivities must give back the tuning curve's Kvco, or the V-to-I's and the
+    # bias's noise would reach the ring with the wrong weight
+    if abs(gain / kvco - 1) > KVCO_AGREEMENT:
+        raise MeasurementError(f"Kvco through VSP and VSN {gain / 1e9:.3f} GHz/V, "
+                               f"{kvco / 1e9:.3f} GHz/V from the tuning curve")
     freq = tables[0]["sense0"]["frequency"]
     free = ring_phase_noise(freq, kicks, points, tables)
 

@@ -32,7 +32,8 @@ The device noise comes from 16 operating points spread over one cycle. In each, 
 nodes are held at the voltages that the free-running transient had there, and ngspice's .noise
 gives, per device, the noise current into each held node and the noise of the ring's frequency
 through VSP and VSN (a B source, K_VSP v(VSP) + K_VSN v(VSN)). An .ac run through the same output
-from VCTRL must give back Kvco, which checks the two sensitivities (3.12 against 3.06 GHz/V at tt).
+from VCTRL must give back the tuning curve's Kvco within 20%, which checks the two sensitivities
+(3.12 against 3.06 GHz/V at tt).
 The .noise runs use ngspice's own sparse solver, since KLU gives wrong noise.
 
 A ring device's phase noise is then, with g the ISF per unit charge at each operating point m,
