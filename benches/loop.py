@@ -60,7 +60,8 @@ ST_CYCLES = 620
 # The shunt stays at 1 TOhm, 13 uV on the reference's filter node. (integration method, maximum
 # step), tried in turn while a run stalls part way. The ring is modelled in phase, so the logic sees
 # only CLK8 and the step is free of the ring period; 15 and 20 ps stalled on the PFD's phase-OK
-# latch within the first 35 ns at tt, and 10 ps ran through (doc/notes/loop-phase-ring.md).
+# latch within the first 35 ns at tt. 10 ps ran through at tt and ss_hot, and at ff_cold it stalled
+# at 1.39 us and 7 ps ran through (doc/notes/loop-phase-ring.md).
 ST_SHUNT = "1e12"
 ST_NUMERICS = (("gear", "10p"), ("gear", "7p"), ("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
 

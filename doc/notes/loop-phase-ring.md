@@ -5,7 +5,8 @@ dividers on transistors. Its ring used to be a digital oscillator (d_osc) that f
 curve fitted at the corner, and the co-simulated logic divided its edges with behavioural
 dividers. An edge every 100 ps went into the logic, and a maximum step above 5 ps moved the
 divider by whole ring periods (loop-step.md), which made the settling run the sign-off run's
-longest path (about 54 CPU minutes alone at tt).
+longest path (54 CPU minutes alone at tt in loop-step.md, 30.5 beside one other simulator
+for the run below).
 
 The ring is now modelled in phase. Two integrators count ring cycles at the frequency that the
 fitted curve gives for the logic's band and for VSN:
@@ -77,18 +78,6 @@ are compared with these tolerances, set before either run had finished:
 | acquisition_lock_error_ps | 1.1 ps | the d_osc records at tt give 0.0014 to 1.03 ps depending only on where the record ends (loop-settling-length.md), so its own floor is about 1 ps |
 | settling_vctrl_v | 2 mV | in lock both rings run at 5 GHz on the same curve; 2 mV is about 0.1 % of frequency at tt, where a wrong band or curve would be several per cent |
 
-## Decks
-
-The loop bench's two decks are plain ngspice decks, benches/loop_settling.sp and
-benches/loop_transistor.sp. The script fills in the values marked between at signs (the corner's
-includes, the codes, the reference points, the numerics, the probes) and fails on a marker with no
-value or a value with no marker; benches/loop.py only sets these, runs and measures. The
-transistor deck was checked against the one that loop.py wrote before (commit 4cd89cf) for the same
-start (band 9, TRIM 37, the release of a 15-edge, 73.6 ps divider) at the first two settings of its
-ladder: after dropping the title, comments and blank lines, writing each `{k*vdd}` and `{vdd}` as
-its value at tt and each source tree as one name, the two are the same 64 lines in the same
-order. The transistor run was not repeated.
-
 ## Results at tt
 
 Both runs are the loop bench's settling run at tt from the schematic, on this machine beside one
@@ -145,18 +134,35 @@ lock error, and loop-settling-length.md for hand-off.
 
 | figure | ss_hot, phase ring | ss_hot, d_osc | ff_cold, phase ring | ff_cold, d_osc |
 |---|---|---|---|---|
-| settling_band | 13 | | @ff_band@ | |
-| settling_trim | 24 | | @ff_trim@ | |
-| handoff_us | 2.05304 | 2.053 | @ff_handoff@ | 2.061 |
-| acquisition_lock_error_ps | 0.685 | 1.008 | @ff_lock@ | 0.766 |
-| settling_vctrl_v | 0.277607 | | @ff_vctrl@ | |
-| numerics | gear, 10 ps | gear, 5 ps | @ff_numerics@ | gear, 5 ps |
-| time points | 260,659 | | @ff_points@ | |
-| wall, settling run | 17.9 min | | @ff_wall@ | |
-| CPU, settling run | about 18 min | | @ff_cpu@ | |
+| settling_band | 13 | | 3 | |
+| settling_trim | 24 | | 6 | |
+| handoff_us | 2.05304 | 2.053 | 2.06104 | 2.061 |
+| acquisition_lock_error_ps | 0.685 | 1.008 | 0.031 | 0.766 |
+| settling_vctrl_v | 0.277607 | | 0.405808 | |
+| numerics | gear, 10 ps | gear, 5 ps | gear, 7 ps (10 ps stalled) | gear, 5 ps |
+| time points | 260,659 | | 365,629 (at 7 ps) | |
+| wall, settling run | 17.9 min | | 33.2 min (9.7 at 10 ps, then 23.5) | |
+| CPU, settling run | about 18 min | | about 33 min | |
 
 At ss_hot the phase-ring record shows the same steps of VCTRL as at tt, one on the REF edge where
-LOCK rises (hand-off plus 344 ns) and one 60 ns before the end with no logic output moving.
+LOCK rises (hand-off plus 344 ns) and one 12 ns before the end with no logic output moving.
 
 At ff_cold the first setting of the ladder, gear at 10 ps, stalled at 1.393 us, 60 ps after a REF
-edge and before hand-off, after 9.7 minutes, and the run was repeated at 7 ps.
+edge and before hand-off, after 9.7 minutes, and the run was repeated at 7 ps, which ran through.
+Band and hand-off agree with the d_osc runs; the d_osc TRIM at ff_cold was recorded only at 7 ps
+(4, loop-step.md). The ladder keeps 10 ps first, since it saves a quarter of the run at tt and
+ss_hot; starting at 7 ps would save the 9.7 minutes lost at ff_cold instead. The settling run is
+no longer the loop bench's longer run either way: the transistor run took 30 to 33 CPU minutes
+alone at 5 ps (loop-step.md).
+
+## Decks
+
+The loop bench's two decks are plain ngspice decks, benches/loop_settling.sp and
+benches/loop_transistor.sp. The script fills in the values marked between at signs (the corner's
+includes, the codes, the reference points, the numerics, the probes) and fails on a marker with no
+value or a value with no marker; benches/loop.py only sets these, runs and measures. The
+transistor deck was checked against the one that loop.py wrote before (commit 4cd89cf) for the same
+start (band 9, TRIM 37, the release of a 15-edge, 73.6 ps divider) at the first two settings of its
+ladder: after dropping the title, comments and blank lines, writing each `{k*vdd}` and `{vdd}` as
+its value at tt and each source tree as one name, the two are the same 64 lines in the same
+order. The transistor run was not repeated.
