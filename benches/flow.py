@@ -24,7 +24,7 @@ DERATE_PCT = 5
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
-# ORFS targets in order; the last one is the final report, which leaves out the merged GDS
+# ORFS targets in order
 STAGES = ("synth", "floorplan", "place", "cts", "grt", "route", "finish")
 
 
@@ -145,8 +145,7 @@ def run_flow(folder):
     reports = folder / "reports" / PLATFORM / NICKNAME / "base"
     times = {}
     for stage in STAGES:
-        target = str(logs / "6_report.log") if stage == "finish" else stage
-        times[stage] = run_stage(folder, stage, make_command(folder, target), folder / f"{stage}.log")
+        times[stage] = run_stage(folder, stage, make_command(folder, stage), folder / f"{stage}.log")
 
     timing_log = folder / "timing.log"
     times["timing"] = run_stage(
