@@ -140,3 +140,27 @@ In ngspice the logic runs in d_cosim with `simulation="ivlng"` from an image com
 `bash tests/rtl/run.sh` compiles the RTL with Icarus (`iverilog -g2012`), runs every case of tests/rtl/README.md one at a time around the real-number model `pll_model` with model/params_tt.txt, and then the gain-path and reset tests. It prints a line per case and exits non-zero when a case fails that tests/rtl/known_misses.txt does not list. It also prints `failures`, `calibration_failure_flagged` and `reset_unknown_outputs`.
 
 The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3496 generic cells, 894 of them flops, with no warning from the front end (Yosys run on the tree with the band step). `tests/rtl/run.sh` does not run Yosys.
+
+## Implementation flow
+
+`python3 benches/flow.py --out <folder>` takes the logic through the kit's ORFS flow for ASAP7 on one core (`flow/config.mk`), then times the routed block at the slow and fast Liberty corners with the extracted parasitics and a 5 % derate on early and late delays (`flow/timing.tcl`). It prints `route_violations`, the worst `setup_slack_ns` and `hold_slack_ns` over both corners, `derate_pct`, each corner's slack and the wall and CPU minutes of every step. Under sign-off it works in `$SIGNOFF_DIR`.
+
+The constraints are in `flow/pll_ctrl.sdc`, in ps.
+
+| clock or port | constraint | reason |
+|---|---|---|
+| `ref_clk` (REF) | 4000 ps | 250 MHz reference |
+| `clk8` (CLK8) | 800 ps | a 10 GHz ring divided by 8 |
+| `pclk` (PCLK) | 5000 ps | 200 MHz register bus |
+| PCLK against REF and CLK8 | asynchronous groups | every crossing goes through `sync_cell` or `sync_bus` |
+| REF to CLK8 | false path | the watchdog toggle, one bit into `sync_cell` |
+| CLK8 to REF, except the Gray buses | false path | REF_STOP into its synchroniser and the status outputs it gates |
+| CLK8 into `counter.rise_sync` and `counter.fall_sync` first stage | max delay 800 ps, no clock latency | REF must never see two Gray bits moving |
+| CLK8 to REF hold | false path | asynchronous |
+| APB inputs and outputs | 2000 ps on PCLK | |
+| `phok` | 1500 ps on REF | taken on the falling edge, so 500 ps remain |
+| outputs to the analog side and status | 1600 ps on REF | |
+| `rst_n`, `presetn`, `vctrl_high`, `vctrl_low` | false path | asynchronous into reset or two-flop synchronisers |
+| `bias_en`, `ref_stop` | false path | levels with no clocked receiver |
+
+In the run of commit 6b99a40 the block routed clean, with setup slack 200 ps at slow and 339 ps at fast, and hold slack 48.7 ps at slow and 19.2 ps at fast (doc/notes/flow-runtime.md).

@@ -5,9 +5,9 @@ slow corner was 34 ps (run 1 of doc/notes/flow-runtime.md, commit 1ef7bf4) and 2
 runs from the falling-edge binary count through the increment into a Gray bit of the same counter,
 inside one 800 ps CLK8 period.
 
-Cause: the platform's adder map turns every `+ 1` into a ripple of HAxp5 half adders, the weakest
-cell of the kit, which synthesis otherwise keeps out. The 12-bit increment was eleven half adders
-in a row, about 55 ps a bit at the slow corner. Writing the increment as an AND chain in the RTL
+Cause: the platform's adder map turns every `+ 1` into a ripple of HAxp5 half adders, a drive
+strength that the platform's dont-use list otherwise keeps out. The 12-bit increment was a chain
+of up to eleven half adders, about 55 ps a bit at the slow corner. Writing the increment as an AND chain in the RTL
 did not help, because the adder extraction found the same half adders again.
 
 Fix: `ADDER_MAP_FILE` is left empty in `flow/config.mk`, so the adders go through Yosys's own carry
