@@ -52,5 +52,14 @@ the table takes each step from its ORFS log.
 - Global routing passes overflow on to detailed routing (`-allow_congestion`), so a floorplan
   that does not fit ends in counted violations, not in a stop with no figure.
 
-The fault `tests/faults/congested_floorplan.patch` packs the block at 70 % and density 0.95 with no
-padding. Its run is in the next section.
+## Congested floorplan (fault)
+
+A congested floorplan must end with violations in bounded time, and the six-pass limit is what
+bounds it. Packing the block alone did not do that. At 70 % utilisation and density 0.95 with no
+padding (on the tree of commit 6b99a40), global routing still used only 15 % of the tracks, pin
+access took 2.2 minutes in each router, and detailed routing went 1874, 152, 142 and 0 violations
+in passes of 330, 345, 260 and 111 s. The run took 25.9 minutes and routed clean, so that floorplan
+is no fault.
+
+`tests/faults/congested_floorplan.patch` therefore packs the block the same way and also holds
+routing, the clock tree and the pins to M2 and M3.
