@@ -63,3 +63,9 @@ is no fault.
 
 `tests/faults/congested_floorplan.patch` therefore packs the block the same way and also holds
 routing, the clock tree and the pins to M2 and M3.
+
+Its first run (tree of commit d07837f, `benches/flow.py --out`) reached detailed routing at 7.7
+minutes with 41 % of the M2 and M3 tracks in use and no overflow. Detailed routing went 2796, 951,
+951, 388, 216 and 156 violations in passes of 320, 403, 387, 383, 220 and 172 s, and was still
+routing (144 violations) when this note was written at 40 minutes into the run, so the bench's
+final figure and the whole run's time are not recorded here yet.
