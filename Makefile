@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup signoff test unit-test rtl-test ring loop divider pfdcp model lock-map plots crossings wire-study clean
+.PHONY: setup signoff test unit-test rtl-test ring loop divider pfdcp model noise flow lock-map plots crossings wire-study clean
 
 setup: $(VENV)/.done
 
@@ -42,6 +42,13 @@ pfdcp: setup
 model: setup
 	$(PY) benches/model.py --corner $(CORNER) --out build/model/$(CORNER)
 
+noise: setup
+	$(PY) benches/noise.py --corner $(CORNER) --out build/noise/$(CORNER)
+
+# the logic through the kit's OpenROAD flow; no transistor corner
+flow: setup
+	$(PY) benches/flow.py --out build/flow
+
 # lock time of the model at tt against initial phase and frequency error
 lock-map: setup
 	$(PY) scripts/lock_map.py --params model/params_tt.txt --out build/lock_map --png doc/plots/lock_map.png
@@ -56,6 +63,7 @@ wire-study: setup
 plots: setup
 	$(PY) scripts/plot_tuning.py build/ring/$(CORNER)/ring_curves.csv doc/plots/tuning_curves.png
 	$(PY) scripts/plot_lock.py build/loop/$(CORNER) doc/plots/lock_transient.png
+	$(PY) scripts/plot_noise.py build/noise/$(CORNER)/phase_noise.csv doc/plots/phase_noise.png
 
 clean:
 	rm -rf build

@@ -22,8 +22,8 @@ Every figure names the run that made it. "Transistors" means the hand-written sc
 of spice/ simulated in ngspice with the kit's BSIM-CMG models; no block is drawn, so no figure
 comes from an extracted layout. "Behavioural" marks a run that replaces the ring and dividers by
 fitted models, and "model" the real-number loop model around the logic, with its parameters
-measured on transistors at the same corner by benches/characterise.py. The noise budget and the
-logic's flow are not built yet; their rows are open (see signoff/pending).
+measured on transistors at the same corner by benches/characterise.py. The jitter is an estimate
+(doc/noise.md), and the logic alone goes through the kit's OpenROAD flow (rtl/README.md).
 
 The figures below come from the sign-off run of .ci/run on a clean clone of commit 1a530c0,
 with an empty HOME: junction areas on every transistor (doc/devices.md), the resized ring, the
@@ -108,7 +108,7 @@ of requirements.txt).
 | `make test` | the tests: unit tests of the measurements and benches, then the whole sign-off run, whose logic bench runs the logic tests in Icarus |
 
 While designing, one bench at one corner: `make ring CORNER=tt`, `make loop CORNER=ss_hot`,
-`make divider`, `make pfdcp`, `make model`, and `make plots` after a ring and a loop run at the same
+`make divider`, `make pfdcp`, `make model`, `make noise`, `make flow` (no corner), and `make plots` after a ring and a loop run at the same
 corner. `make rtl-test` runs the logic tests alone, and `make lock-map` maps the model's lock time
 against initial phase and frequency error into doc/plots/lock_map.png.
 
@@ -126,7 +126,8 @@ locked limits). Its last line is the verdict, and only SIGNOFF PASS is signed of
 means that everything that failed is on the pending list, signoff/pending.
 
 It also needs ngspice 45 with OSDI and d_cosim (the logic runs inside the loop bench through
-Icarus Verilog 13), Icarus Verilog, Yosys with read_slang, GNU make and Python 3 with venv. The
+Icarus Verilog 13), Icarus Verilog, Yosys with read_slang, OpenROAD with the stock
+OpenROAD-flow-scripts in $FLOW_HOME, GNU make and Python 3 with venv. The
 kit is found under $PDK_ROOT (asap7). .ci/run installs what the distribution provides and checks
 for the rest.
 
@@ -136,10 +137,11 @@ for the rest.
 |---|---|
 | spice/ | one subcircuit per analog block, and the analog top pll.sp |
 | rtl/ | the control logic (SystemVerilog), with its own README and register map |
-| benches/ | the benches that signoff runs (loop, pfdcp, ring, model, divider), the block characterisation that feeds the model, behavioural stand-ins for the first closed loop, the loop bench's logic wrapper |
+| benches/ | the benches that signoff runs (loop, pfdcp, ring, model, divider, noise, flow), each circuit in a plain ngspice deck (benches/*.sp) that its script fills in and runs, the block characterisation that feeds the model, behavioural stand-ins for the first closed loop, the loop bench's logic wrapper |
 | model/ | the real-number loop model around the logic (SystemVerilog), its testbench, and the tt parameter file that the logic tests read (generated) |
 | boatswain/ | the ngspice runner and the measurements that the benches use |
 | tests/ | unit tests, logic tests (tests/rtl, the logic bench), planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design pages, the design review table, notes on every design failure, plots |
-| scripts/ | plot scripts |
+| scripts/ | plot scripts, the studies, the results table |
+| flow/ | the logic's OpenROAD flow settings, its timing constraints and the routed timing script |
