@@ -30,7 +30,7 @@ def main(folder, target):
 
     t, err = load(folder / "settling/settling_phase_error.csv")
     top.plot(t * 1e9, err * 1e12, ".-", ms=2, lw=0.8)
-    top.set_title("Settling run after hand-off (behavioural ring and dividers)", fontsize=9)
+    top.set_title("Settling run after hand-off (ring and dividers modelled in phase)", fontsize=9)
 
     # the model's record is moved onto the transistor run's time by the step edge
     t, err = load(folder / "transistor/transistor_phase_error.csv")

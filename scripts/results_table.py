@@ -29,7 +29,7 @@ SOURCE = {
     "flow": "the logic through the kit's OpenROAD flow, routed, slow and fast Liberty",
 }
 SOURCE_BY_ROW = {
-    "acquisition_lock": "loop bench settling run: behavioural ring and dividers, other blocks transistors",
+    "acquisition_lock": "loop bench settling run: ring and dividers modelled in phase, other blocks transistors",
     "lock_typical": "loop bench transistor run, every block transistors",
     "lock": "loop bench transistor run, every block transistors",
     "model_agreement": "loop bench: transistor run against the model started from its state",

@@ -152,6 +152,51 @@ noise bench, which combines simulated sensitivities with device noise (doc/noise
 estimate.
 
 <!-- results: written by scripts/results_table.py -->
+
+Every figure below comes from the sign-off run of commit 78adbea (.ci/run on a clean clone). A blank cell was not measured, and signoff/pending says why. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
+
+| row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
+|---|---|---|---|---|---|---|---|
+| range_low | <= 4.0 | 2.624 | 1.866 | 3.61 | GHz | 0.39 at ff_cold | transistors, ring bench |
+| range_high | >= 6.0 | 8.898 | 6.548 | 11.79 | GHz | 0.548 at ss_hot | transistors, ring bench |
+| band_overlap | >= 2 | 10.21 | 7.347 | 14.92 | % | 5.35 at ss_hot | transistors, ring bench |
+| range_low_wire2 | <= 4.0 (stretch) | 2.602 | 1.851 | 3.577 | GHz | 0.423 at ff_cold wire=2 | transistors, ring bench |
+| range_high_wire2 | >= 6.0 (stretch) | 8.486 | 6.241 | 11.26 | GHz | 0.241 at ss_hot wire=2 | transistors, ring bench |
+| band_overlap_wire2 | >= 2 (stretch) | 10.85 | 7.922 | 15.78 | % | 5.92 at ss_hot wire=2 | transistors, ring bench |
+| range_high_slow_cold | >= 6.0 |  | 6.709 |  | GHz | 0.709 at ss_hot temp=-40 | transistors, ring bench |
+| band_overlap_slow_cold | >= 2 |  | 6.843 |  | % | 4.84 at ss_hot temp=-40 | transistors, ring bench |
+| range_low_fast_hot | <= 4.0 |  |  | 3.383 | GHz | 0.617 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
+| band_overlap_fast_hot | >= 2 |  |  | 9.811 | % | 7.81 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
+| divider_speed | >= 6.0 | 9 | 9 | 9 | GHz | 3 at tt | transistors, divider bench |
+| prescaler_speed | >= 6.0 | 14 | 14 | 14 | GHz | 8 at tt | transistors, divider bench |
+| lock_typical | <= 10 | 0.8723 |  |  | ps | 9.13 at tt | loop bench transistor run, every block transistors |
+| lock | <= 10 | 0.8723 | 1.823 | 0.05006 | ps | 8.18 at ss_hot | loop bench transistor run, every block transistors |
+| transistor_count | <= 0 | 0 | 0 | 0 |  | 0 at tt | transistors, loop bench |
+| correction_sign | >= 1 | 1 | 1 | 1 |  | 0 at tt | transistors, loop bench |
+| acquisition_lock | <= 10 | 1.029 | 1.032 | 0.08957 | ps | 8.97 at ss_hot | loop bench settling run: ring and dividers modelled in phase, other blocks transistors |
+| reference_spur | <= -30 | -62.19 | -57.72 | -80.7 | dBc | 27.7 at ss_hot | transistors, loop bench |
+| power | <= 20 | 1.332 |  |  | mW | 18.7 at tt | transistors, loop bench |
+| power_all_corners | printed (stretch) | 1.332 | 0.9861 | 1.783 | mW |  | transistors, loop bench |
+| model_agreement | <= 20 | 9.662 | 12.59 | 9.481 | % | 7.41 at ss_hot | loop bench: transistor run against the model started from its state |
+| cold_start | <= 4.0 | 3.111 | 3.159 | 3.135 | us | 0.841 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| relock | <= 500 | 338 | 398 | 242 | ns | 102 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| relock_fast | <= 250 (stretch) | 338 | 398 | 242 | ns | -148 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| bandwidth | >= 6 and <= 20 | 10.4 | 13.13 | 9.78 | MHz | 3.78 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| phase_margin | >= 50 | 61.71 | 58.84 | 59.54 | deg | 8.84 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| monitor | <= 0.5 | 0.06097 | 0.09457 | 0.02365 | % | 0.405 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| jitter | <= 4 | 3.134 |  |  | ps | 0.866 at tt | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
+| jitter_all_corners | printed (stretch) | 3.134 | 3.272 | 3.273 | ps |  | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
+| static_phase_error | <= 10 (stretch) | 9.127 | 12.28 | 10.88 | ps | -2.28 at ss_hot | transistors, pfdcp bench, 15 mV sigma threshold mismatch |
+| logic_bench | <= 0 | 0 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
+| calibration_failure | >= 1 | 1 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
+| reset_unknowns | <= 0 | 0 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
+| routing | <= 0 | 0 |  |  |  | 0 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
+| setup_slack | >= 0 | 0.1999 |  |  | ns | 0.2 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
+| hold_slack | >= 0 | 0.01916 |  |  | ns | 0.0192 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
+| timing_derate | >= 5 | 5 |  |  | % | 0 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
+| model_assertions | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
+| band_drift_margin | >= 0 | 19.78 | 13.6 | 26.63 | % | 13.6 at ss_hot | model bench: the real-number model with this corner's block parameters |
+
 <!-- end of results -->
 
 ## Plots
@@ -170,7 +215,10 @@ between blocks, 2 fF on REF and CLKOUT) scales with the parameter `wire`. `make 
 every bench at wire = 2 (the loop bench at tt only) beside the same bench at wire = 1, and gives
 each row's margin at both. Figures are from the schematic, except the model bench's, which come
 from the loop model with parameters measured on the schematic at the same point. How the study
-runs is in doc/wire_study.md.
+runs is in doc/wire_study.md. The table below was written before the V-to-I and the ring
+reference were widened for the jitter (doc/notes/noise-v2i-bias.md), and the study has not been
+run since, so its figures are those of the earlier netlists and it has no jitter column yet; the
+study now includes the noise bench.
 
 <!-- table: written by scripts/wire_study.py --table (build/wire_study/table.md) -->
 
@@ -247,29 +295,29 @@ Wire study, table written 2026-12-21 18:17 UTC
 Each block's shortest bench was also run at the points between the sign-off corners that the
 specification's ranges allow: slow devices at -40 C, fast devices at 125 C and 0.665 V, and each
 corner's devices with the other corner's passives (`make crossings`). Every row that gates is met
-at all four. The table, with the run of each figure, is in doc/notes/crossings.md.
+at all four. The table, with the run of each figure, is in doc/notes/crossings.md. Those runs
+predate the wider V-to-I and ring reference, and the crossings have not been run since.
 
 ## Power by block
 
-From the block benches at tt in the sign-off run of commit 1a530c0 (.ci/run on a clean clone),
+From the block benches at tt in the sign-off run of commit 78adbea (.ci/run on a clean clone),
 transistors (schematic) with junction areas; the loop figure is the whole analog top.
 
 | block | power | bench |
 |---|---|---|
-| bias (with the currents it delivers) | 48.9 uW | ring bench, band 9 at mid control, 5.06 GHz |
-| V-to-I | 60.2 uW | same run |
-| ring | 294 uW | same run |
+| bias (with the currents it delivers) | 150 uW | ring bench, band 9 at mid control, 5.00 GHz |
+| V-to-I | 720 uW | same run |
+| ring | 292 uW | same run |
 | VCO buffer | 16.2 uW | same run |
 | divider, worst ratio | 24.0 uW | divider bench, 6 GHz |
 | prescaler | 8.5 uW | same run |
 | output buffer into 22 fF | 88.5 uW | same run |
 | phase detector | 3.0 uW | pfdcp bench, 250 MHz |
-| charge pump, TRIM 17 | 61.6 uW | pfdcp bench, 250 MHz, with the servo's 2 uA tails and the DN gate's 1 pF |
-| whole analog top, locked at 5 GHz | 0.574 mW | loop bench transistor run, last 32 cycles |
+| charge pump, TRIM 17 | 61.6 uW | pfdcp bench, 250 MHz |
+| whole analog top, locked at 5 GHz | 1.33 mW | loop bench transistor run, last 32 cycles |
 
-The whole top draws far less than the 20 mW limit and the plan's 3.5 mW budget, mostly because the
-ring runs on about 0.4 mA; the noise bench, not built yet, will tell whether that current is
-enough for the jitter row.
+The V-to-I carries twelve times the ring reference's first current, because its mirrors set the
+jitter (doc/notes/noise-v2i-bias.md). The whole top still draws far less than the 20 mW limit.
 
 ## What is simulated and what is estimated
 

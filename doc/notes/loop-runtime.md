@@ -234,3 +234,33 @@ left to cut is the settling run itself: its ring is a digital oscillator (d_osc)
 100 ps, reach the co-simulated logic, and a step over 5 ps moved its phase by whole periods
 (loop-step.md). A ring modelled in phase, whose logic sees only the divided edges, would free the
 step from the ring's period.
+
+After the sign-off run of a6827b7 the settling run's ring was modelled in phase
+(loop-phase-ring.md). Beside one other simulator it took 17.5 CPU minutes at tt (gear, 10 ps)
+against 30.5 for the d_osc ring at 5 ps on the same machine that day, about 18 at ss_hot, and 33
+at ff_cold, where 10 ps stalled and 7 ps ran. The transistor run is now the loop bench's longer
+run and no longer runs at a lower priority.
+
+The sign-off run of commit 78adbea (.ci/run on a clean clone, empty HOME, the machine otherwise
+idle but for one check of the congested-floorplan fault for its first 20 minutes) added the noise
+and flow benches and the fourth fault, with the settling run's ring in phase. It ended SIGNOFF
+PASS in 65 minutes of wall time and 348 CPU minutes (344.6 user, 3.1 system); the specification
+check took 2634 s and the faults 1232 s. Bench walls, in minutes:
+
+| bench | tt | ss_hot | ff_cold | other points |
+|---|---|---|---|---|
+| ring | 6.3 | 6.0 | 8.1 | 6.0 to 8.2 (wire 2 and crossings) |
+| loop | 19.3 | 20.0 | 30.4 | |
+| loop, settling run | 16.7 | 17.0 | 27.9 (7 ps) | |
+| loop, transistor run | 16.3 | 15.3 | 17.9 | |
+| model (its characterisation) | 15.1 (11.2) | 16.2 (13.0) | 10.6 (8.9) | |
+| divider | 10.9 | 12.8 | 11.1 | |
+| noise | 11.0 | 9.8 | 7.2 | |
+| flow | 15.7 (15.1 CPU), no corner | | | |
+| congested-floorplan fault | 20.5, of which detailed route 15.1 | | | |
+
+The same ring point took 6.3 minutes here against 15 to 22 in the run of a6827b7, and the
+transistor run 16 minutes against 60 to 65 on the same netlists bar the V-to-I, so this machine
+ran about two and a half times faster than the one of that run; the two runs' times are not
+comparable as they stand. The pfdcp bench prints no wall time. The flow bench started late in the
+specification check and ended it, at 20:22.
