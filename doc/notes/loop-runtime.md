@@ -242,7 +242,8 @@ at ff_cold, where 10 ps stalled and 7 ps ran. The transistor run is now the loop
 run and no longer runs at a lower priority.
 
 The sign-off run of commit 78adbea (.ci/run on a clean clone, empty HOME, the machine otherwise
-idle but for one check of the congested-floorplan fault for its first 20 minutes) added the noise
+idle but for a run of the congested-floorplan fault on one core for its first 23 minutes and
+two bench checks in its first 8) added the noise
 and flow benches and the fourth fault, with the settling run's ring in phase. It ended SIGNOFF
 PASS in 65 minutes of wall time and 348 CPU minutes (344.6 user, 3.1 system); the specification
 check took 2634 s and the faults 1232 s. Bench walls, in minutes:
