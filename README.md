@@ -28,7 +28,7 @@ ring's simulated impulse sensitivity and the loop's transfer with device noise f
 (doc/noise.md), and the logic's rows come from its run through the kit's OpenROAD flow.
 
 The figures below come from the sign-off run of .ci/run on a clean clone of commit 78adbea, with
-an empty HOME. It ended SIGNOFF PASS: every row met at every corner, and all four planted faults
+an empty HOME. It ended SIGNOFF PASS: every row that gates met at every corner, and all four planted faults
 caught (the monitor window by the logic bench, the reversed band bits by band_overlap_fast_hot at
 -167 %, the wrong C2 by phase_margin at 21.0 deg at ss_hot, and the congested floorplan by routing
 with 951 violations). The specification check took 2634 s, the faults 1232 s, and the whole of
