@@ -37,7 +37,8 @@ SOURCE_BY_ROW = {
 
 
 def read_values(path):
-    """{row: {where: value}} from values.csv; a line without a number fails."""
+    """{row: {where: [values]}} from values.csv, every value kept in its order; a line without a
+    number fails."""
     rows = {}
     path = pathlib.Path(path)
     if not path.is_file():
@@ -53,7 +54,7 @@ def read_values(path):
                 raise MeasurementError(f"{path} line {number}: no number in {record['value']!r}")
             if not math.isfinite(value):
                 raise MeasurementError(f"{path} line {number}: {value} is not finite")
-            rows.setdefault(record["row"], {})[record["where"]] = value
+            rows.setdefault(record["row"], {}).setdefault(record["where"], []).append(value)
     if not rows:
         raise MeasurementError(f"{path}: no values")
     return rows
@@ -73,8 +74,19 @@ def worst_margin(row, found):
     """(margin, where) of the value nearest its limit, or None for a row with no limit or value."""
     if row is None or not found:
         return None
-    where = min(found, key=lambda key: row.margin(found[key]))
-    return row.margin(found[where]), where
+    where = min(found, key=lambda key: min(row.margin(value) for value in found[key]))
+    return min(row.margin(value) for value in found[where]), where
+
+
+def corner_text(row, values):
+    """The worst of a corner's values for a row with a limit, else their range."""
+    if not values:
+        return ""
+    if row is not None:
+        worst = min(values, key=row.margin)
+        return f"{worst:.4g}" + (f" (worst of {len(values)})" if len(values) > 1 else "")
+    low, high = min(values), max(values)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
 def table(values, run_name, root=ROOT):
@@ -88,7 +100,8 @@ def table(values, run_name, root=ROOT):
         found = values.get(name, {})
         cells = []
         for corner in CORNERS:
-            here = [f"{value:.4g}" for where, value in found.items() if where.split()[0] == corner]
+            here = [corner_text(limited.get(name), values) for where, values in found.items()
+                    if where.split()[0] == corner]
             cells.append(", ".join(here))
         margin = worst_margin(limited.get(name), found)
         margin_text = "" if margin is None else f"{margin[0]:.3g} at {margin[1]}"
@@ -96,8 +109,9 @@ def table(values, run_name, root=ROOT):
         lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) +
                      f" | {spec.get('unit', '')} | {margin_text} | {source} |")
     return (f"Every figure below comes from {run_name}. A blank cell was not measured, and "
-            "signoff/pending says why. The margin is the distance inside the limit of the value "
-            "nearest it, in the row's unit, negative outside.\n\n" + "\n".join(lines) + "\n")
+            "signoff/pending says why. Where a bench prints a row's figure several times at one corner "
+            "(once a ratio, say), the cell gives the worst of them. The margin is the distance "
+            "inside the limit of the value nearest it, in the row's unit, negative outside.\n\n" + "\n".join(lines) + "\n")
 
 
 def write_results(text, target, run_name):

@@ -38,12 +38,29 @@ class ResultsTableTest(unittest.TestCase):
 
     def test_two_bounds_take_the_nearer_in_either_order(self):
         row = next(r for r in results_table.study.project_rows() if r.name == "bandwidth")
-        for found in ({"tt": 19.2, "ff_cold": 9.87}, {"ff_cold": 9.87, "tt": 19.2}):
+        for found in ({"tt": [19.2], "ff_cold": [9.87]}, {"ff_cold": [9.87], "tt": [19.2]}):
             margin, where = results_table.worst_margin(row, found)
             self.assertAlmostEqual(margin, 0.8)
             self.assertEqual(where, "tt")
-        for found in ({"tt": 6.5, "ff_cold": 19.0}, {"ff_cold": 19.0, "tt": 6.5}):
+        for found in ({"tt": [6.5], "ff_cold": [19.0]}, {"ff_cold": [19.0], "tt": [6.5]}):
             self.assertEqual(results_table.worst_margin(row, found)[1], "tt")
+
+    def test_several_values_at_a_corner_give_their_worst_in_either_order(self):
+        for values in ("338.0\nrelock,tt,302.0", "302.0\nrelock,tt,338.0"):
+            first, second = values.split("\nrelock,tt,")
+            path = self.write("row,where,value,unit,netlist\n"
+                              f"relock,tt,{first},ns,schematic\nrelock,tt,{second},ns,schematic\n"
+                              "relock,ss_hot,402,ns,schematic\nrelock,ss_hot,398,ns,schematic\n")
+            text = results_table.table(results_table.read_values(path), "run x")
+            line = line_of(text, "relock")
+            self.assertIn("| 338 (worst of 2) | 402 (worst of 2) |", line)
+            self.assertIn("| 98 at ss_hot |", line)
+
+    def test_several_values_of_a_printed_row_give_their_range(self):
+        path = self.write("row,where,value,unit,netlist\n"
+                          "power_all_corners,tt,1.4,mW,schematic\npower_all_corners,tt,1.2,mW,schematic\n")
+        text = results_table.table(results_table.read_values(path), "run x")
+        self.assertIn("| 1.2 to 1.4 |", line_of(text, "power_all_corners"))
 
     def test_values_land_in_their_corner_columns(self):
         text = results_table.table(results_table.read_values(CASES / "values.csv"), "run x")

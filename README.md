@@ -34,11 +34,11 @@ caught (the monitor window by the logic bench, the reversed band bits by band_ov
 with 951 violations). The specification check took 2634 s, the faults 1232 s, and the whole of
 .ci/run 65 minutes and 348 CPU minutes on an 8-core machine (doc/notes/loop-runtime.md). Two
 stretch rows are still missed and listed in signoff/pending: static phase error (12.3 ps at
-ss_hot against 10 ps) and the fast relock (398 ns at ss_hot against 250 ns).
+ss_hot against 10 ps) and the fast relock (402 ns at ss_hot against 250 ns, and 254 ns even at ff_cold).
 
 <!-- results: written by scripts/results_table.py -->
 
-Every figure below comes from the sign-off run of commit 78adbea (.ci/run on a clean clone). A blank cell was not measured, and signoff/pending says why. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
+Every figure below comes from the sign-off run of commit 78adbea (.ci/run on a clean clone). A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
 
 | row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
 |---|---|---|---|---|---|---|---|
@@ -63,12 +63,12 @@ Every figure below comes from the sign-off run of commit 78adbea (.ci/run on a c
 | power | <= 20 | 1.332 |  |  | mW | 18.7 at tt | transistors, loop bench |
 | power_all_corners | printed (stretch) | 1.332 | 0.9861 | 1.783 | mW |  | transistors, loop bench |
 | model_agreement | <= 20 | 9.662 | 12.59 | 9.481 | % | 7.41 at ss_hot | loop bench: transistor run against the model started from its state |
-| cold_start | <= 4.0 | 3.111 | 3.159 | 3.135 | us | 0.841 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| relock | <= 500 | 338 | 398 | 242 | ns | 102 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| relock_fast | <= 250 (stretch) | 338 | 398 | 242 | ns | -148 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| bandwidth | >= 6 and <= 20 | 10.4 | 13.13 | 9.78 | MHz | 3.78 at ff_cold | model bench: the real-number model with this corner's block parameters |
-| phase_margin | >= 50 | 61.71 | 58.84 | 59.54 | deg | 8.84 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| monitor | <= 0.5 | 0.06097 | 0.09457 | 0.02365 | % | 0.405 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| cold_start | <= 4.0 | 3.111 (worst of 7) | 3.167 (worst of 8) | 3.344 (worst of 8) | us | 0.656 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| relock | <= 500 | 338 (worst of 7) | 402 (worst of 8) | 254 (worst of 5) | ns | 98 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| relock_fast | <= 250 (stretch) | 338 (worst of 7) | 402 (worst of 8) | 254 (worst of 5) | ns | -152 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| bandwidth | >= 6 and <= 20 | 10.4 (worst of 9) | 11.88 (worst of 9) | 9.78 (worst of 9) | MHz | 3.78 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| phase_margin | >= 50 | 60.74 (worst of 9) | 58.21 (worst of 9) | 59.54 (worst of 9) | deg | 8.21 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| monitor | <= 0.5 | 0.1455 (worst of 18) | 0.1226 (worst of 18) | 0.1618 (worst of 17) | % | 0.338 at ff_cold | model bench: the real-number model with this corner's block parameters |
 | jitter | <= 4 | 3.134 |  |  | ps | 0.866 at tt | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
 | jitter_all_corners | printed (stretch) | 3.134 | 3.272 | 3.273 | ps |  | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
 | static_phase_error | <= 10 (stretch) | 9.127 | 12.28 | 10.88 | ps | -2.28 at ss_hot | transistors, pfdcp bench, 15 mV sigma threshold mismatch |

@@ -153,7 +153,7 @@ estimate.
 
 <!-- results: written by scripts/results_table.py -->
 
-Every figure below comes from the sign-off run of commit 78adbea (.ci/run on a clean clone). A blank cell was not measured, and signoff/pending says why. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
+Every figure below comes from the sign-off run of commit 78adbea (.ci/run on a clean clone). A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
 
 | row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
 |---|---|---|---|---|---|---|---|
@@ -178,12 +178,12 @@ Every figure below comes from the sign-off run of commit 78adbea (.ci/run on a c
 | power | <= 20 | 1.332 |  |  | mW | 18.7 at tt | transistors, loop bench |
 | power_all_corners | printed (stretch) | 1.332 | 0.9861 | 1.783 | mW |  | transistors, loop bench |
 | model_agreement | <= 20 | 9.662 | 12.59 | 9.481 | % | 7.41 at ss_hot | loop bench: transistor run against the model started from its state |
-| cold_start | <= 4.0 | 3.111 | 3.159 | 3.135 | us | 0.841 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| relock | <= 500 | 338 | 398 | 242 | ns | 102 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| relock_fast | <= 250 (stretch) | 338 | 398 | 242 | ns | -148 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| bandwidth | >= 6 and <= 20 | 10.4 | 13.13 | 9.78 | MHz | 3.78 at ff_cold | model bench: the real-number model with this corner's block parameters |
-| phase_margin | >= 50 | 61.71 | 58.84 | 59.54 | deg | 8.84 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| monitor | <= 0.5 | 0.06097 | 0.09457 | 0.02365 | % | 0.405 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| cold_start | <= 4.0 | 3.111 (worst of 7) | 3.167 (worst of 8) | 3.344 (worst of 8) | us | 0.656 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| relock | <= 500 | 338 (worst of 7) | 402 (worst of 8) | 254 (worst of 5) | ns | 98 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| relock_fast | <= 250 (stretch) | 338 (worst of 7) | 402 (worst of 8) | 254 (worst of 5) | ns | -152 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| bandwidth | >= 6 and <= 20 | 10.4 (worst of 9) | 11.88 (worst of 9) | 9.78 (worst of 9) | MHz | 3.78 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| phase_margin | >= 50 | 60.74 (worst of 9) | 58.21 (worst of 9) | 59.54 (worst of 9) | deg | 8.21 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| monitor | <= 0.5 | 0.1455 (worst of 18) | 0.1226 (worst of 18) | 0.1618 (worst of 17) | % | 0.338 at ff_cold | model bench: the real-number model with this corner's block parameters |
 | jitter | <= 4 | 3.134 |  |  | ps | 0.866 at tt | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
 | jitter_all_corners | printed (stretch) | 3.134 | 3.272 | 3.273 | ps |  | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
 | static_phase_error | <= 10 (stretch) | 9.127 | 12.28 | 10.88 | ps | -2.28 at ss_hot | transistors, pfdcp bench, 15 mV sigma threshold mismatch |
@@ -215,78 +215,76 @@ between blocks, 2 fF on REF and CLKOUT) scales with the parameter `wire`. `make 
 every bench at wire = 2 (the loop bench at tt only) beside the same bench at wire = 1, and gives
 each row's margin at both. Figures are from the schematic, except the model bench's, which come
 from the loop model with parameters measured on the schematic at the same point. How the study
-runs is in doc/wire_study.md. The table below was written before the V-to-I and the ring
-reference were widened for the jitter (doc/notes/noise-v2i-bias.md), and the study has not been
-run since, so its figures are those of the earlier netlists and it has no jitter column yet; the
-study now includes the noise bench.
+runs is in doc/wire_study.md. The wire = 1 side is the sign-off run of commit 78adbea, and the
+wire = 2 side was run on the same netlists and benches (the later commits named in the legend
+changed no circuit or bench). The jitter's other corners are printed only, so the table gives it at tt.
 
 <!-- table: written by scripts/wire_study.py --table (build/wire_study/table.md) -->
 
-Wire study, table written 2026-12-21 18:17 UTC
+Wire study, table written 2026-12-22 21:32 UTC
 
 | corner | bench | figure (rows) | limit | wire 1 | margin | run | wire 2 | margin | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | ring | fmin_ghz (range_low, range_low_wire2) | <= 4 GHz | 2.67 | 1.33 | r1 | 2.646 | 1.354 | r2 |
-| tt | ring | fmax_ghz (range_high, range_high_wire2) | >= 6 GHz | 8.983 | 2.983 | r1 | 8.569 | 2.569 | r2 |
-| tt | ring | overlap_pct (band_overlap, band_overlap_wire2) | >= 2 % | 10.06 | 8.06 | r1 | 10.74 | 8.742 | r2 |
-| ss_hot | ring | fmin_ghz (range_low, range_low_wire2) | <= 4 GHz | 1.908 | 2.092 | r1 | 1.892 | 2.108 | r3 |
-| ss_hot | ring | fmax_ghz (range_high, range_high_wire2) | >= 6 GHz | 6.617 | 0.6168 | r1 | 6.308 | 0.3084 | r3 |
-| ss_hot | ring | overlap_pct (band_overlap, band_overlap_wire2) | >= 2 % | 6.929 | 4.929 | r1 | 7.395 | 5.395 | r3 |
-| ff_cold | ring | fmin_ghz (range_low, range_low_wire2) | <= 4 GHz | 3.654 | 0.3455 | r1 | 3.62 | 0.3798 | r4 |
-| ff_cold | ring | fmax_ghz (range_high, range_high_wire2) | >= 6 GHz | 11.93 | 5.927 | r1 | 11.39 | 5.389 | r4 |
-| ff_cold | ring | overlap_pct (band_overlap, band_overlap_wire2) | >= 2 % | 14.94 | 12.94 | r1 | 15.89 | 13.89 | r4 |
-| tt | divider | fmax_ghz (divider_speed) | >= 6 GHz | 9 | 3 | r1 | 9 | 3 | r5 |
-| tt | divider | prescaler_fmax_ghz (prescaler_speed) | >= 6 GHz | 14 | 8 | r1 | 14 | 8 | r5 |
-| ss_hot | divider | fmax_ghz (divider_speed) | >= 6 GHz | 9 | 3 | r1 | 9 | 3 | r5 |
-| ss_hot | divider | prescaler_fmax_ghz (prescaler_speed) | >= 6 GHz | 14 | 8 | r1 | 14 | 8 | r5 |
-| ff_cold | divider | fmax_ghz (divider_speed) | >= 6 GHz | 9 | 3 | r1 | 9 | 3 | r6 |
-| ff_cold | divider | prescaler_fmax_ghz (prescaler_speed) | >= 6 GHz | 14 | 8 | r1 | 14 | 8 | r6 |
-| tt | pfdcp | static_phase_error_ps (static_phase_error) | <= 10 ps (stretch) | 9.127 | 0.873 | r1 | 10.32 | -0.32 | r7 |
-| ss_hot | pfdcp | static_phase_error_ps (static_phase_error) | <= 10 ps (stretch) | 12.28 | -2.28 | r1 | 11.66 | -1.66 | r7 |
-| ff_cold | pfdcp | static_phase_error_ps (static_phase_error) | <= 10 ps (stretch) | 10.88 | -0.88 | r1 | 12.04 | -2.04 | r7 |
-| tt | model | cold_start_us (cold_start) | <= 4 us | 3.135 (worst of 8) | 0.8645 | r1 | 3.135 (worst of 9) | 0.8645 | r8 |
-| tt | model | relock_ns (relock) | <= 500 ns | 334 (worst of 8) | 166 | r1 | 338 (worst of 18) | 162 | r8 |
-| tt | model | relock_ns (relock_fast) | <= 250 ns (stretch) | 334 (worst of 8) | -84 | r1 | 338 (worst of 18) | -88 | r8 |
-| tt | model | bandwidth_mhz (bandwidth) | 6 to 20 MHz | 9.737 (worst of 9) | 3.737 | r1 | 9.243 (worst of 9) | 3.243 | r8 |
-| tt | model | phase_margin_deg (phase_margin) | >= 50 deg | 60.9 (worst of 9) | 10.9 | r1 | 60.98 (worst of 9) | 10.98 | r8 |
-| tt | model | monitor_error_pct (monitor) | <= 0.5 % | 0.1289 (worst of 18) | 0.3711 | r1 | 0.1344 (worst of 18) | 0.3656 | r8 |
-| tt | model | model_assertions (model_assertions) | <= 0 | 0 | 0 | r1 | 0 | 0 | r8 |
-| tt | model | band_drift_margin_pct (band_drift_margin) | >= 0 % | 21.2 | 21.2 | r1 | 12.21 | 12.21 | r8 |
-| ss_hot | model | cold_start_us (cold_start) | <= 4 us | 3.175 (worst of 8) | 0.8245 | r1 | 3.179 (worst of 9) | 0.8205 | r9 |
-| ss_hot | model | relock_ns (relock) | <= 500 ns | 390 (worst of 8) | 110 | r1 | 418 (worst of 18) | 82 | r9 |
-| ss_hot | model | relock_ns (relock_fast) | <= 250 ns (stretch) | 390 (worst of 8) | -140 | r1 | 418 (worst of 18) | -168 | r9 |
-| ss_hot | model | bandwidth_mhz (bandwidth) | 6 to 20 MHz | 13.62 (worst of 9) | 6.376 | r1 | 11.54 (worst of 9) | 5.539 | r9 |
-| ss_hot | model | phase_margin_deg (phase_margin) | >= 50 deg | 58.3 (worst of 9) | 8.296 | r1 | 59.04 (worst of 9) | 9.042 | r9 |
-| ss_hot | model | monitor_error_pct (monitor) | <= 0.5 % | 0.1455 (worst of 18) | 0.3545 | r1 | 0.1559 (worst of 18) | 0.3441 | r9 |
-| ss_hot | model | model_assertions (model_assertions) | <= 0 | 0 | 0 | r1 | 0 | 0 | r9 |
-| ss_hot | model | band_drift_margin_pct (band_drift_margin) | >= 0 % | 10.41 | 10.41 | r1 | 4.544 | 4.544 | r9 |
-| ff_cold | model | cold_start_us (cold_start) | <= 4 us | 3.392 (worst of 8) | 0.6085 | r1 | 3.32 (worst of 9) | 0.6805 | r10 |
-| ff_cold | model | relock_ns (relock) | <= 500 ns | 258 (worst of 6) | 242 | r1 | 258 (worst of 18) | 242 | r10 |
-| ff_cold | model | relock_ns (relock_fast) | <= 250 ns (stretch) | 258 (worst of 6) | -8 | r1 | 258 (worst of 18) | -8 | r10 |
-| ff_cold | model | bandwidth_mhz (bandwidth) | 6 to 20 MHz | 9.53 (worst of 9) | 3.53 | r1 | 9.596 (worst of 9) | 3.596 | r10 |
-| ff_cold | model | phase_margin_deg (phase_margin) | >= 50 deg | 59.48 (worst of 9) | 9.478 | r1 | 59.49 (worst of 9) | 9.492 | r10 |
-| ff_cold | model | monitor_error_pct (monitor) | <= 0.5 % | 0.1196 (worst of 18) | 0.3804 | r1 | 0.149 (worst of 18) | 0.351 | r10 |
-| ff_cold | model | model_assertions (model_assertions) | <= 0 | 0 | 0 | r1 | 0 | 0 | r10 |
-| ff_cold | model | band_drift_margin_pct (band_drift_margin) | >= 0 % | 13.62 | 13.62 | r1 | 27.07 | 27.07 | r10 |
-| tt | loop | lock_error_ps (lock_typical, lock) | <= 10 ps | 0.3629 | 9.637 | r1 | 0.579 | 9.421 | r11 |
-| tt | loop | count_error (transistor_count) | <= 0 | 0 | 0 | r1 | 0 | 0 | r11 |
-| tt | loop | correction_sign (correction_sign) | >= 1 | 1 | 0 | r1 | 1 | 0 | r11 |
-| tt | loop | acquisition_lock_error_ps (acquisition_lock) | <= 10 ps | 0.7565 | 9.243 | r1 | 0.519 | 9.481 | r11 |
-| tt | loop | spur_dbc (reference_spur) | <= -30 dBc | -65.34 | 35.34 | r1 | -63.06 | 33.06 | r11 |
-| tt | loop | power_mw (power) | <= 20 mW | 0.5742 | 19.43 | r1 | 0.5988 | 19.4 | r11 |
-| tt | loop | model_error_pct (model_agreement) | <= 20 % | 13.04 | 6.958 | r1 | 10.78 | 9.218 | r11 |
+| tt | ring | fmin_ghz (range_low, range_low_wire2) | <= 4 GHz | 2.624 | 1.376 | r1 | 2.602 | 1.398 | r2 |
+| tt | ring | fmax_ghz (range_high, range_high_wire2) | >= 6 GHz | 8.898 | 2.898 | r1 | 8.486 | 2.486 | r2 |
+| tt | ring | overlap_pct (band_overlap, band_overlap_wire2) | >= 2 % | 10.21 | 8.213 | r1 | 10.85 | 8.845 | r2 |
+| ss_hot | ring | fmin_ghz (range_low, range_low_wire2) | <= 4 GHz | 1.866 | 2.134 | r1 | 1.851 | 2.149 | r2 |
+| ss_hot | ring | fmax_ghz (range_high, range_high_wire2) | >= 6 GHz | 6.548 | 0.548 | r1 | 6.241 | 0.2408 | r2 |
+| ss_hot | ring | overlap_pct (band_overlap, band_overlap_wire2) | >= 2 % | 7.347 | 5.347 | r1 | 7.922 | 5.922 | r2 |
+| ff_cold | ring | fmin_ghz (range_low, range_low_wire2) | <= 4 GHz | 3.61 | 0.3899 | r1 | 3.577 | 0.4227 | r2 |
+| ff_cold | ring | fmax_ghz (range_high, range_high_wire2) | >= 6 GHz | 11.79 | 5.793 | r1 | 11.26 | 5.263 | r2 |
+| ff_cold | ring | overlap_pct (band_overlap, band_overlap_wire2) | >= 2 % | 14.92 | 12.92 | r1 | 15.78 | 13.78 | r2 |
+| tt | divider | fmax_ghz (divider_speed) | >= 6 GHz | 9 | 3 | r1 | 9 | 3 | r2 |
+| tt | divider | prescaler_fmax_ghz (prescaler_speed) | >= 6 GHz | 14 | 8 | r1 | 14 | 8 | r2 |
+| ss_hot | divider | fmax_ghz (divider_speed) | >= 6 GHz | 9 | 3 | r1 | 9 | 3 | r2 |
+| ss_hot | divider | prescaler_fmax_ghz (prescaler_speed) | >= 6 GHz | 14 | 8 | r1 | 14 | 8 | r2 |
+| ff_cold | divider | fmax_ghz (divider_speed) | >= 6 GHz | 9 | 3 | r1 | 9 | 3 | r2 |
+| ff_cold | divider | prescaler_fmax_ghz (prescaler_speed) | >= 6 GHz | 14 | 8 | r1 | 14 | 8 | r2 |
+| tt | pfdcp | static_phase_error_ps (static_phase_error) | <= 10 ps (stretch) | 9.127 | 0.873 | r1 | 10.32 | -0.32 | r2 |
+| ss_hot | pfdcp | static_phase_error_ps (static_phase_error) | <= 10 ps (stretch) | 12.28 | -2.28 | r1 | 11.66 | -1.66 | r3 |
+| ff_cold | pfdcp | static_phase_error_ps (static_phase_error) | <= 10 ps (stretch) | 10.88 | -0.88 | r1 | 12.04 | -2.04 | r4 |
+| tt | model | cold_start_us (cold_start) | <= 4 us | 3.111 (worst of 7) | 0.8885 | r1 | 3.139 (worst of 9) | 0.8605 | r5 |
+| tt | model | relock_ns (relock) | <= 500 ns | 338 (worst of 7) | 162 | r1 | 330 (worst of 18) | 170 | r5 |
+| tt | model | relock_ns (relock_fast) | <= 250 ns (stretch) | 338 (worst of 7) | -88 | r1 | 330 (worst of 18) | -80 | r5 |
+| tt | model | bandwidth_mhz (bandwidth) | 6 to 20 MHz | 10.4 (worst of 9) | 4.401 | r1 | 11.11 (worst of 9) | 5.111 | r5 |
+| tt | model | phase_margin_deg (phase_margin) | >= 50 deg | 60.74 (worst of 9) | 10.74 | r1 | 60.98 (worst of 9) | 10.98 | r5 |
+| tt | model | monitor_error_pct (monitor) | <= 0.5 % | 0.1455 (worst of 18) | 0.3545 | r1 | 0.1455 (worst of 18) | 0.3545 | r5 |
+| tt | model | model_assertions (model_assertions) | <= 0 | 0 | 0 | r1 | 0 | 0 | r5 |
+| tt | model | band_drift_margin_pct (band_drift_margin) | >= 0 % | 19.78 | 19.78 | r1 | 12.22 | 12.22 | r5 |
+| ss_hot | model | cold_start_us (cold_start) | <= 4 us | 3.167 (worst of 8) | 0.8325 | r1 | 3.167 (worst of 9) | 0.8325 | r6 |
+| ss_hot | model | relock_ns (relock) | <= 500 ns | 402 (worst of 8) | 98 | r1 | 414 (worst of 18) | 86 | r6 |
+| ss_hot | model | relock_ns (relock_fast) | <= 250 ns (stretch) | 402 (worst of 8) | -152 | r1 | 414 (worst of 18) | -164 | r6 |
+| ss_hot | model | bandwidth_mhz (bandwidth) | 6 to 20 MHz | 11.88 (worst of 9) | 5.88 | r1 | 11.2 (worst of 9) | 5.204 | r6 |
+| ss_hot | model | phase_margin_deg (phase_margin) | >= 50 deg | 58.21 (worst of 9) | 8.209 | r1 | 58.75 (worst of 9) | 8.753 | r6 |
+| ss_hot | model | monitor_error_pct (monitor) | <= 0.5 % | 0.1226 (worst of 18) | 0.3774 | r1 | 0.1794 (worst of 18) | 0.3206 | r6 |
+| ss_hot | model | model_assertions (model_assertions) | <= 0 | 0 | 0 | r1 | 0 | 0 | r6 |
+| ss_hot | model | band_drift_margin_pct (band_drift_margin) | >= 0 % | 13.6 | 13.6 | r1 | 7.904 | 7.904 | r6 |
+| ff_cold | model | cold_start_us (cold_start) | <= 4 us | 3.344 (worst of 8) | 0.6565 | r1 | 3.32 (worst of 9) | 0.6805 | r7 |
+| ff_cold | model | relock_ns (relock) | <= 500 ns | 254 (worst of 5) | 246 | r1 | 258 (worst of 18) | 242 | r7 |
+| ff_cold | model | relock_ns (relock_fast) | <= 250 ns (stretch) | 254 (worst of 5) | -4 | r1 | 258 (worst of 18) | -8 | r7 |
+| ff_cold | model | bandwidth_mhz (bandwidth) | 6 to 20 MHz | 9.78 (worst of 9) | 3.78 | r1 | 9.625 (worst of 9) | 3.625 | r7 |
+| ff_cold | model | phase_margin_deg (phase_margin) | >= 50 deg | 59.54 (worst of 9) | 9.536 | r1 | 59.47 (worst of 9) | 9.465 | r7 |
+| ff_cold | model | monitor_error_pct (monitor) | <= 0.5 % | 0.1618 (worst of 17) | 0.3382 | r1 | 0.1226 (worst of 18) | 0.3774 | r7 |
+| ff_cold | model | model_assertions (model_assertions) | <= 0 | 0 | 0 | r1 | 0 | 0 | r7 |
+| ff_cold | model | band_drift_margin_pct (band_drift_margin) | >= 0 % | 26.63 | 26.63 | r1 | 28.1 | 28.1 | r7 |
+| tt | loop | lock_error_ps (lock_typical, lock) | <= 10 ps | 0.8723 | 9.128 | r1 | 0.6472 | 9.353 | r8 |
+| tt | loop | count_error (transistor_count) | <= 0 | 0 | 0 | r1 | 0 | 0 | r8 |
+| tt | loop | correction_sign (correction_sign) | >= 1 | 1 | 0 | r1 | 1 | 0 | r8 |
+| tt | loop | acquisition_lock_error_ps (acquisition_lock) | <= 10 ps | 1.029 | 8.971 | r1 | 0.06955 | 9.93 | r8 |
+| tt | loop | spur_dbc (reference_spur) | <= -30 dBc | -62.19 | 32.19 | r1 | -63.15 | 33.15 | r8 |
+| tt | loop | power_mw (power) | <= 20 mW | 1.332 | 18.67 | r1 | 1.37 | 18.63 | r8 |
+| tt | loop | model_error_pct (model_agreement) | <= 20 % | 9.662 | 10.34 | r1 | 7.757 | 12.24 | r8 |
+| tt | noise | rj_ps (jitter) | <= 4 ps | 3.134 | 0.866 | r1 | 3.14 | 0.86 | r3 |
 
-- r1: sign-off run of commit 1a530c0
-- r2: commit 319adc3, 2026-12-21 14:14 UTC
-- r3: commit 319adc3, 2026-12-21 14:27 UTC
-- r4: commit 319adc3, 2026-12-21 14:41 UTC, with local changes to benches/loop.py
-- r5: commit fb90674, 2026-12-21 15:38 UTC, with local changes to signoff/pending
-- r6: commit fb90674, 2026-12-21 15:45 UTC, with local changes to signoff/pending
-- r7: commit fb90674, 2026-12-21 15:48 UTC, with local changes to signoff/pending
-- r8: commit fb90674, 2026-12-21 15:51 UTC, with local changes to signoff/pending
-- r9: commit 9d48548, 2026-12-21 16:02 UTC
-- r10: commit cbcb310, 2026-12-21 16:12 UTC
-- r11: commit 2a3a53f, 2026-12-21 15:02 UTC
+- r1: sign-off run of commit 78adbea
+- r2: commit 0f2d81d, 2026-12-22 20:57 UTC
+- r3: commit b10d00a, 2026-12-22 21:02 UTC
+- r4: commit b10d00a, 2026-12-22 21:04 UTC
+- r5: commit b10d00a, 2026-12-22 21:09 UTC
+- r6: commit b10d00a, 2026-12-22 21:11 UTC
+- r7: commit 3b0dff7, 2026-12-22 21:13 UTC
+- r8: commit 3b0dff7, 2026-12-22 21:14 UTC
+- r9: commit b10d00a, 2026-12-22 21:06 UTC
 
 <!-- end of table -->
 
