@@ -27,6 +27,17 @@ def pwl(edges, high_time, t, rise=10e-12):
     return np.interp(t, points_t, points_v)
 
 
+def changed(params, change):
+    """params with each named entry replaced, or removed where its new value is None."""
+    params = dict(params)
+    for name, value in change.items():
+        if value is None:
+            del params[name]
+        else:
+            params[name] = value
+    return params
+
+
 class TransistorRecord:
     """A synthetic transistor run: REF with its 1 ns step, a divider and prescaler counting the
     same ring edges, VCTRL answering the step, and a constant supply current."""
@@ -172,14 +183,8 @@ class CharacterisationUseTest(Case):
                               "short vsn": {"vsn_grid_v": np.linspace(0, 0.5, 14)},
                               "below target": {"band04_hz": np.linspace(3e9, 4.9e9, 15)},
                               "stopped": {"band04_hz": np.zeros(15)}}.items():
-            params = self.params()
-            for name, value in change.items():
-                if value is None:
-                    del params[name]
-                else:
-                    params[name] = value
             with self.subTest(label), self.assertRaises(MeasurementError):
-                loop.ring_curve(params, 4)
+                loop.ring_curve(changed(self.params(), change), 4)
 
     def test_ring_gain(self):
         self.assertAlmostEqual(loop.ring_gain(self.params(), 4, 0.7), 3e9, delta=1e3)
@@ -318,14 +323,8 @@ class BandCurvesTest(Case):
                               "short band": {"band07_hz": np.ones(14) * 5e9},
                               "falling vsn": {"vsn_grid_v": np.linspace(0.5, 0.1, 15)},
                               "chosen band stopped": {"band04_hz": np.zeros(15)}}.items():
-            params = curve_params()
-            for name, value in change.items():
-                if value is None:
-                    del params[name]
-                else:
-                    params[name] = value
             with self.subTest(label), self.assertRaises(MeasurementError):
-                loop.band_curves(params, 4)
+                loop.band_curves(changed(curve_params(), change), 4)
 
 
 # The phase-domain ring of the settling deck, alone: VSN ramps so that the frequency of band 11
