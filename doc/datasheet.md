@@ -138,9 +138,10 @@ given trim, for bring-up.
 **Frequency monitor.** FREQ counts CLK8 over 256 reference cycles (f = COUNT x 7.8125 MHz) and
 flags a count further than THRESH.RANGE_TOL from 32 N.
 
-Note that the divider's first edge after a restart comes on its 14th input edge, so the phase
-detector starts from N - 14 input cycles of phase error at every hand-off, about 1.2 ns at N = 20
-(doc/notes/divider-restart-latency.md).
+Note that the divider's first edge after a restart comes on its 15th input edge at tt and ss_hot
+and its 14th at ff_cold (the loop bench's characterisation in the sign-off run of commit 78adbea,
+schematic), so the phase detector starts from N - 15 or N - 14 input cycles of phase error at
+every hand-off, 1.0 to 1.2 ns at N = 20 and 5 GHz (doc/notes/divider-restart-latency.md).
 
 ## Performance
 
@@ -203,10 +204,10 @@ Every figure below comes from the sign-off run of commit 78adbea (.ci/run on a c
 
 | plot | contents | made by |
 |---|---|---|
-| doc/plots/tuning_curves.png | frequency against VCTRL for the sixteen bands | scripts/plot_tuning.py on the ring bench's curves |
-| doc/plots/lock_transient.png | cold start: control voltage, band and trim, phase error | scripts/plot_lock.py on the loop bench's settling and transistor runs |
-| doc/plots/lock_map.png | lock time against initial phase and frequency error, codes kept | `make lock-map`, the loop model with the tt parameters |
-| doc/plots/phase_noise.png | phase noise by source | scripts/plot_noise.py on the noise bench |
+| doc/plots/tuning_curves.png | frequency against VCTRL for the sixteen bands, schematic | scripts/plot_tuning.py on the ring bench at tt, sign-off run of commit 78adbea |
+| doc/plots/lock_transient.png | phase error after hand-off in the settling run, and after a 1 ns reference step in the transistor run beside the model | scripts/plot_lock.py on the loop bench at tt, sign-off run of commit 78adbea |
+| doc/plots/lock_map.png | lock time against initial phase and frequency error, codes kept, model | `make lock-map` with the tt parameter file of commit f6bef9e |
+| doc/plots/phase_noise.png | phase noise by source, an estimate from the schematic | scripts/plot_noise.py on the noise bench at tt, sign-off run of commit 78adbea |
 
 ## Wire-load study
 
