@@ -188,7 +188,7 @@ def ring_schedule(bands, vdd, stretch=1, t=0.2e-9):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    return spice.pwl(points, ".6e", ".6g")
 
 
 def ring_deck(corner, folder, bands, stretch=1, numerics=RING_NUMERICS[0]):
@@ -206,12 +206,8 @@ def ring_deck(corner, folder, bands, stretch=1, numerics=RING_NUMERICS[0]):
                     (step["down"][1], 0.0)]
     bits = {}
     for bit in range(4):
-        points = [(0.0, vdd * ((plan[0]["band"] >> bit) & 1))]
-        for step in plan[1:]:
-            level = vdd * ((step["band"] >> bit) & 1)
-            if level != points[-1][1]:
-                points += [(step["start"], points[-1][1]), (step["start"] + EDGE, level)]
-        bits[f"band{bit}"] = pwl(points) if len(points) > 1 else points[0][1]
+        changes = [(step["start"], vdd * ((step["band"] >> bit) & 1)) for step in plan[1:]]
+        bits[f"band{bit}"] = pwl(spice.stepped(vdd * ((plan[0]["band"] >> bit) & 1), changes, EDGE))
     text = spice.bench_deck("characterise_ring", corner, folder,
                             bands=" ".join(str(b) for b in bands), rail=rail, vdd=vdd,
                             enable=enable, **bits, vctrl=pwl(control), method=method,
@@ -379,10 +375,7 @@ def pump_schedule(grid, detector):
 
 
 def clock_points(edges, vdd):
-    points = [(0.0, 0.0)]
-    for t in edges:
-        points += [(t, 0.0), (t + EDGE, vdd), (t + CLOCK_HIGH, vdd), (t + CLOCK_HIGH + EDGE, 0.0)]
-    return points
+    return spice.clock(edges, vdd, EDGE, CLOCK_HIGH)
 
 
 def pump_deck(corner, folder, trim, grid, vint, detector, numerics=PUMP_NUMERICS[0]):

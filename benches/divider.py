@@ -179,8 +179,7 @@ def clock_points(periods, vdd, start=START):
 
 
 def pwl(points):
-    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    return f"pwl({body})"
+    return spice.pwl(points, ".6e", ".4g")
 
 
 def divider_schedule(ratio, frequencies, latency):

@@ -5,7 +5,6 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
-import re
 import subprocess
 import sys
 import time
@@ -82,13 +81,7 @@ def ref_pwl(cycles, vdd, step_cycle=None, step=0.0):
 def fill(template, values):
     """The deck `template` (a path) with each @name@ marker replaced by values[name]; a marker with
     no value, or a value with no marker, fails."""
-    text = pathlib.Path(template).read_text()
-    markers = set(re.findall(r"@(\w+)@", text))
-    if markers != set(values):
-        raise spice.SimulationError(f"{pathlib.Path(template).name}: markers without a value "
-                                    f"{sorted(markers - set(values))}, values without a marker "
-                                    f"{sorted(set(values) - markers)}")
-    return re.sub(r"@(\w+)@", lambda match: str(values[match.group(1)]), text)
+    return spice.fill(pathlib.Path(template).read_text(), values)
 
 
 def columns(data, names):

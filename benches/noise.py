@@ -63,33 +63,16 @@ KICK_FLAT = 1e-12
 LINEARITY_TOLERANCE = 0.15
 KVCO_AGREEMENT = 0.2
 
-# bias points over one cycle, and the .noise sweep
+# bias points over one cycle (the .noise sweep of the decks runs from 1 kHz to 2 GHz, 10 a decade)
 BIAS_POINTS = 16
-NOISE_SWEEP = "dec 10 1k 2g"
 F_WHITE = 1e9
 VCO_NUMERICS = (("trap", "4p"), ("trap", "2p"), ("gear", "2p"))
 KICK_NUMERICS = (("trap", "1p"), ("gear", "1p"))
 SHUNTS = ("1e12", "1e10", "1e9")
 
-STAGE_NODES = ("RING", "xring.n1", "xring.n2")
-SUPPLIES = ("bias", "v2i", "ring", "vcobuf", "loads")
-
 
 def pwl(points):
-    if len(points) == 1:
-        return f"{points[0][1]:.9g}"
-    return "pwl(" + " ".join(f"{t:.9e} {v:.9g}" for t, v in points) + ")"
-
-
-def steps(initial, changes, edge=EDGE):
-    """PWL points holding `initial` and moving to each (time, value) of `changes` with a ramp."""
-    points = [(0.0, initial)]
-    value = initial
-    for t, new in changes:
-        if new != value:
-            points += [(t, value), (t + edge, new)]
-            value = new
-    return points
+    return spice.pwl(points, ".9e", ".9g")
 
 
 def band_window(band):
@@ -102,56 +85,28 @@ def band_window(band):
 
 def vco_deck(corner, folder, bands, control, t_stop, vectors, name, numerics,
              offsets=None, kicks=(), control_from_vmid=False):
-    """Bias, V-to-I, ring and buffer started from an operating point with the ring held set.
-    `bands` and `control` are PWL point lists; `offsets` gives the PWL of the two sources that
-    join the V-to-I's VSP and VSN to the ring; `kicks` are (node, start, current) pulses."""
+    """benches/noise_vco.sp: bias, V-to-I, ring and buffer. `bands` and `control` are PWL point
+    lists; `offsets` gives the PWL of the two sources that join the V-to-I's VSP and VSN to the
+    ring; `kicks` are (node index, start, current) pulses."""
     method, max_step = numerics
     vdd = corner.vdd
     offsets = offsets or {"sp": [(0.0, 0.0)], "sn": [(0.0, 0.0)]}
-    lines = [f"* noise bench: {name}", corner.include_lines(folder).rstrip()]
-    for supply in SUPPLIES:
-        lines.append(f"V{supply} vdd_{supply} 0 {vdd}")
-    lines += ["Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
-              "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
-              "* the sources that join the V-to-I to the ring carry the sensitivity steps",
-              f"Vsp VSP_RING VSP {pwl(offsets['sp'])}",
-              f"Vsn VSN_RING VSN {pwl(offsets['sn'])}",
-              "Xring vdd_ring 0 VSP_RING VSN_RING BAND0 BAND1 BAND2 BAND3 RING ring",
-              "Xvcobuf vdd_vcobuf 0 RING OUTA OUTB OUTC vcobuf",
-              "Xoutbuf vdd_loads 0 OUTC CLKOUT outbuf",
-              "* the system's clock tree, outside the IP, so not scaled by cscale",
-              "Cclkout CLKOUT 0 20f", "Cw_clkout CLKOUT 0 {2f*wire}",
-              "* divider and prescaler inputs as their gate capacitance",
-              "Couta OUTA 0 1f", "Coutb OUTB 0 1f",
-              "* the pump's reference diodes on IBN and IBP",
-              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
-              f"Nibp IBP IBP vdd_loads vdd_loads pmos_lvt nfin=2 l=100n {junction.params(2)}",
-              f"Ven en_drive 0 {vdd}", "Ren en_drive BIAS_EN 1k"]
+    bits = {}
     for bit in range(4):
         points = [(t, vdd * ((band >> bit) & 1)) for t, band in bands]
-        lines += [f"Vband{bit} band{bit}_drive 0 {pwl(steps(points[0][1], points[1:]))}",
-                  f"Rband{bit} band{bit}_drive BAND{bit} 1k"]
-    if control_from_vmid:
-        lines.append("* VCTRL held at VMID, as PRESET holds it during the band search")
-        lines.append("Rctrl VMID VCTRL 1k")
-    else:
-        lines += [f"Vctrl vctrl_drive 0 {pwl(steps(control[0][1], control[1:], 100e-12))}",
-                  "Rctrl vctrl_drive VCTRL 1k"]
-    lines.append("Cctrl VCTRL 0 50f")
-    for k, (node, start, current) in enumerate(kicks):
-        points = [(0.0, 0.0), (start, 0.0), (start + KICK_RISE, current),
-                  (start + KICK_RISE + KICK_FLAT, current), (start + 2 * KICK_RISE + KICK_FLAT, 0.0)]
-        lines.append(f"Ikick{k} 0 {node} {pwl(points)}")
-    for net in ("BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN", "BAND0", "BAND1",
-                "BAND2", "BAND3", "RING", "OUTA", "OUTB", "OUTC"):
-        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
-    lines += [f".ic v(RING)=0 v(xring.n1)={vdd} v(xring.n2)=0",
-              f".options method={method} rshunt=1e12",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {t_stop:.9e} 0 {max_step}",
-              f"wrdata {name}.txt " + " ".join(vectors),
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        bits[f"band{bit}"] = pwl(spice.stepped(points[0][1], points[1:], EDGE))
+    pulses = {f"kick{k}": [(0.0, 0.0)] for k in range(3)}
+    for node, start, current in sorted(kicks, key=lambda kick: kick[1]):
+        pulses[f"kick{node}"] += [(start, 0.0), (start + KICK_RISE, current),
+                                  (start + KICK_RISE + KICK_FLAT, current),
+                                  (start + 2 * KICK_RISE + KICK_FLAT, 0.0)]
+    return spice.bench_deck("noise_vco", corner, folder, name=name, vdd=vdd, **bits,
+                            vsp_step=pwl(offsets["sp"]), vsn_step=pwl(offsets["sn"]),
+                            vctrl=pwl(spice.stepped(control[0][1], control[1:], 100e-12)),
+                            control_from="VMID" if control_from_vmid else "vctrl_drive",
+                            **{k: pwl(v) for k, v in pulses.items()},
+                            method=method, max_step=max_step, t_stop=f"{t_stop:.9e}",
+                            vectors=" ".join(vectors))
 
 
 def run_vco(corner, folder, name, ladder, t_stop, vectors, **options):
@@ -223,7 +178,7 @@ def reference_run(corner, folder, band, vctrl):
         windows.append((node, value, t + STEP_SKIP / F_LOCK, t + STEP_CYCLES / F_LOCK))
         t += STEP_CYCLES / F_LOCK
     for node in ("sp", "sn"):
-        offsets[node] = steps(0.0, offsets[node][1:])
+        offsets[node] = spice.stepped(0.0, offsets[node][1:], EDGE)
     data = run_vco(corner, folder, "reference", KICK_NUMERICS, t, ISF_VECTORS,
                    bands=[(0.0, band)], control=[(0.0, vctrl)], offsets=offsets)
     time_, nodes = data[:, 0], data[:, 1:4]
@@ -277,8 +232,7 @@ def kicked(corner, folder, name, band, vctrl, reference, targets, spacing=KICK_S
     """Phase shift, phase and node of every kick of `targets` in one run."""
     plan, t_stop = kick_plan(reference, targets, spacing)
     unit = KICK_SHARE * reference["node_charge"]
-    kicks = [(STAGE_NODES[node], t - KICK_RISE, share * unit / (KICK_RISE + KICK_FLAT))
-             for node, t, share in plan]
+    kicks = [(node, t - KICK_RISE, share * unit / (KICK_RISE + KICK_FLAT)) for node, t, share in plan]
     data = run_vco(corner, folder, name, KICK_NUMERICS, t_stop, ISF_VECTORS[:3],
                    bands=[(0.0, band)], control=[(0.0, vctrl)], kicks=kicks)
     time_ = data[:, 0]
@@ -333,38 +287,15 @@ def noise_columns(path):
     return table
 
 
-def frozen_deck(corner, folder, voltages, vctrl, k_sp, k_sn, check_gain, shunt):
-    """Bias, V-to-I and ring with the three stage nodes held where the cycle has them; noise of
-    the current into each held node, and of the ring's frequency through VSP and VSN."""
-    vdd = corner.vdd
-    lines = ["* noise bench: ring held at one point of its cycle", corner.include_lines(folder).rstrip()]
-    for supply in ("bias", "v2i", "ring"):
-        lines.append(f"V{supply} vdd_{supply} 0 {vdd}")
-    lines += ["Xbias vdd_bias 0 BIAS_EN IBN IBP IRING VMID bias",
-              "Xv2i vdd_v2i 0 VCTRL IRING VSP VSN v2i",
-              "Vsp VSP_RING VSP 0", "Vsn VSN_RING VSN 0",
-              "Xring vdd_ring 0 VSP_RING VSN_RING BAND0 BAND1 BAND2 BAND3 RING ring",
-              f"Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n {junction.params(2)}",
-              f"Nibp IBP IBP vdd_bias vdd_bias pmos_lvt nfin=2 l=100n {junction.params(2)}",
-              f"Ven en_drive 0 {vdd}", "Ren en_drive BIAS_EN 1k",
-              f"Vctl vctrl_drive 0 dc {vctrl:.6g} ac 1", "Rctrl vctrl_drive VCTRL 1k",
-              "Cctrl VCTRL 0 50f"]
-    for bit, level in enumerate(voltages["band"]):
-        lines += [f"Vband{bit} BAND{bit} 0 {level}"]
-    for k, node in enumerate(STAGE_NODES):
-        lines += [f"Vhold{k} {node} 0 {voltages['nodes'][k]:.6g}", f"Bsense{k} sense{k} 0 V = i(Vhold{k})"]
-    lines += [f"Bfm fm 0 V = {k_sp:.6e}*v(VSP_RING) + {k_sn:.6e}*v(VSN_RING)"]
-    for net in ("BIAS_EN", "IBN", "IBP", "IRING", "VMID", "VCTRL", "VSP", "VSN"):
-        lines.append(f"Cw_{net.lower()} {net} 0 {{0.5f*wire}}")
-    lines += [f".options rshunt={shunt}", ".control", "set wr_singlescale", "set wr_vecnames"]
-    outputs = [f"sense{k}" for k in range(3)] + ["fm"]
-    for j, output in enumerate(outputs):
-        lines += [f"noise v({output}) Vctl {NOISE_SWEEP} 1", f"setplot noise{2 * j + 1}",
-                  f"wrdata {output}.txt all"]
-    if check_gain:
-        lines += ["ac dec 1 10k 100k", "wrdata gain.txt v(fm)"]
-    lines += ["echo ANALYSIS_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", outputs
+FROZEN_OUTPUTS = ("sense0", "sense1", "sense2", "fm")
+
+
+def frozen_deck(corner, folder, voltages, vctrl, k_sp, k_sn, shunt):
+    """benches/noise_frozen.sp with the stage nodes held at `voltages`."""
+    nodes = {f"node{k}": f"{v:.6g}" for k, v in enumerate(voltages["nodes"])}
+    bits = {f"band{bit}": level for bit, level in enumerate(voltages["band"])}
+    return spice.bench_deck("noise_frozen", corner, folder, vdd=corner.vdd, vctrl=f"{vctrl:.6g}",
+                            **bits, **nodes, k_sp=f"{k_sp:.6e}", k_sn=f"{k_sn:.6e}", shunt=shunt)
 
 
 def bias_points(reference, band, vdd):
@@ -381,17 +312,14 @@ def bias_points(reference, band, vdd):
     return points
 
 
-def frozen_noise(corner, folder, point, vctrl, k_sp, k_sn, check_gain):
+def frozen_noise(corner, folder, point, vctrl, k_sp, k_sn):
+    """Noise tables of one bias point, and the gain from VCTRL to the frequency."""
     folder = pathlib.Path(folder)
-    spice.run_ladder(lambda shunt: frozen_deck(corner, folder, point, vctrl, k_sp, k_sn,
-                                               check_gain, shunt)[0], SHUNTS, folder, "frozen")
-    _, outputs = frozen_deck(corner, folder, point, vctrl, k_sp, k_sn, check_gain, SHUNTS[0])
-    tables = {output: noise_columns(folder / f"{output}.txt") for output in outputs}
-    gain = None
-    if check_gain:
-        data = characterise.read_columns(folder / "gain.txt", 2)
-        gain = float(np.hypot(data[0, 1], data[0, 2]))
-    return tables, gain
+    spice.run_ladder(lambda shunt: frozen_deck(corner, folder, point, vctrl, k_sp, k_sn, shunt),
+                     SHUNTS, folder, "frozen")
+    tables = {output: noise_columns(folder / f"{output}.txt") for output in FROZEN_OUTPUTS}
+    data = characterise.read_columns(folder / "gain.txt", 2)
+    return tables, float(np.hypot(data[0, 1], data[0, 2]))
 
 
 def block_of(device):
@@ -432,40 +360,18 @@ def ring_phase_noise(freq, kicks, points, tables):
 # ----------------------------------------------------------------------------------------------
 # pump, filter and reset
 
-def pump_lines(corner, folder, trim, vctrl, up=None, dn=None):
-    """Bias and pump with VCTRL and VINT held at `vctrl`; UP and DN from logic sources unless
-    both are None (the detector drives them)."""
-    vdd = corner.vdd
-    codes = {f"trim{k}": (trim >> k) & 1 for k in range(TRIM_BITS)}
-    codes |= {"up2": 0, "dn2": 0, "biasen": 1}
-    if up is not None:
-        codes |= {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
-    lines = [corner.include_lines(folder).rstrip(), f"Vddb vddb 0 {vdd}", f"Vddc vddc 0 {vdd}",
-             "Xbias vddb 0 biasen ibn ibp iring VMID bias",
-             "* the V-to-I converter's reference diode on IRING",
-             f"Niring iring iring 0 0 nmos_lvt nfin=24 l=60n {junction.params(24)}"]
-    for name, value in codes.items():
-        lines += [f"V{name} {name}_drv 0 {vdd * value}", f"R{name} {name}_drv {name} 1k"]
-    trims = " ".join(f"trim{k}" for k in range(TRIM_BITS))
-    lines += [f"Xcp vddc 0 up upb dn dnb up2 dn2 {trims} ibn ibp VMID vctrl vint cp",
-              f"Vct vctrl 0 {vctrl:.6g}", f"Vint vint 0 dc {vctrl:.6g} ac 0"]
-    for net in ("ibn", "ibp", "iring", "VMID"):
-        lines.append(f"Cw{net.lower()} {net} 0 {{0.5f*wire}}")
-    return lines
+def pump_fields(corner, trim, vctrl):
+    """The fields that set the pump's trim code and hold VCTRL and VINT at `vctrl`."""
+    fields = {f"trim{k}": corner.vdd * ((trim >> k) & 1) for k in range(TRIM_BITS)}
+    return fields | {"vdd": corner.vdd, "vctrl": f"{vctrl:.6g}"}
 
 
 def pump_points(corner, folder, trim, vctrl):
     """Coarse currents into VINT about VCTRL, the servo's idle levels, and UP's current at `trim`."""
     folder = pathlib.Path(folder)
-    lines = ["* noise bench: pump operating points"] + pump_lines(corner, folder, trim, vctrl, 0, 0)
-    vdd = corner.vdd
-    lines += [".options rshunt=1e10", ".control",
-              "op", "echo IDLE $&i(Vint) $&i(Vct) $&v(xcp.vbn) $&v(xcp.vrep)",
-              f"alter Vup2 dc = {vdd}", "op", "echo UP2 $&i(Vint)", "alter Vup2 dc = 0",
-              f"alter Vdn2 dc = {vdd}", "op", "echo DN2 $&i(Vint)", "alter Vdn2 dc = 0",
-              f"alter Vup dc = {vdd}", "alter Vupb dc = 0", "op", "echo UPOUT $&i(Vct)",
-              "echo ANALYSIS_DONE", ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", folder, "pump_points")
+    deck = spice.bench_deck("noise_pump_points", corner, folder, **pump_fields(corner, trim, vctrl),
+                            updn=0, updn_bar=corner.vdd)
+    log = spice.run(deck, folder, "pump_points")
     values = {}
     for line in log.splitlines():
         words = line.split()
@@ -487,14 +393,10 @@ def pump_noise(corner, folder, trim, vctrl, levels):
     the servo's DN gate and idle node are held where the idle pump leaves them, as their
     capacitors hold them through a pulse."""
     folder = pathlib.Path(folder)
-    lines = (["* noise bench: pump noise during the reset overlap"]
-             + pump_lines(corner, folder, trim, vctrl, 1, 1)
-             + [f"Vpinbn xcp.vbn 0 {levels['vbn']:.6g}", f"Vpinrep xcp.vrep 0 {levels['vrep']:.6g}",
-                "Bsense sense 0 V = i(Vct)",
-                ".options rshunt=1e10", ".control", "set wr_singlescale", "set wr_vecnames",
-                f"noise v(sense) Vint {NOISE_SWEEP} 1", "setplot noise1", "wrdata pump.txt all",
-                "echo ANALYSIS_DONE", ".endc", ".end"])
-    spice.run("\n".join(lines) + "\n", folder, "pump_noise")
+    deck = spice.bench_deck("noise_pump", corner, folder, **pump_fields(corner, trim, vctrl),
+                            updn=corner.vdd, updn_bar=0, vbn=f"{levels['vbn']:.6g}",
+                            vrep=f"{levels['vrep']:.6g}")
+    spice.run(deck, folder, "pump_noise")
     return noise_columns(folder / "pump.txt")
 
 
@@ -505,28 +407,12 @@ RESET_HIGH = 0.3e-9
 
 
 def reset_deck(corner, folder, trim, vctrl, max_step):
-    """Detector and pump with REF and DIV aligned; cycles of 1.2 ns, since the reset depends on
-    the edges and not on the period."""
-    vdd = corner.vdd
+    """benches/noise_reset.sp: detector and pump with REF and DIV aligned."""
     edges = [n * RESET_CYCLE + RESET_REF_AT for n in range(RESET_CYCLES)]
-    clock = [(0.0, 0.0)]
-    for t in edges:
-        clock += [(t, 0.0), (t + EDGE, vdd), (t + RESET_HIGH, vdd), (t + RESET_HIGH + EDGE, 0.0)]
-    lines = (["* noise bench: reset overlap of UP and DN"]
-             + pump_lines(corner, folder, trim, vctrl)
-             + [f"Vddp vddp 0 {vdd}", f"Vref refsrc 0 {pwl(clock)}", "Rref refsrc ref 1k",
-                f"Vdiv divsrc 0 {pwl(clock)}", "Rdiv divsrc div 1k",
-                "* PFD_EN low at the operating point leaves the detector in its one static state",
-                f"Ven en_drv 0 pwl(0 0 0.1n 0 {0.1e-9 + EDGE:.4e} {vdd})", "Ren en_drv en 1k",
-                "Xpfd vddp 0 ref div en up upb dn dnb phok pfd",
-                "Cwup up 0 {0.5f*wire}", "Cwupb upb 0 {0.5f*wire}", "Cwdn dn 0 {0.5f*wire}",
-                "Cwdnb dnb 0 {0.5f*wire}",
-                "Cwref ref 0 {2f*wire}", "Cwdiv div 0 {0.5f*wire}", "Cphok phok 0 1.5f",
-                ".options rshunt=1e9 method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
-                f"tran 1p {RESET_CYCLES * RESET_CYCLE:.6e} 0 {max_step}",
-                "wrdata reset.txt v(up) v(upb) v(dn) v(dnb)",
-                "echo ANALYSIS_DONE", ".endc", ".end"])
-    return "\n".join(lines) + "\n"
+    clock = pwl(spice.clock(edges, corner.vdd, EDGE, RESET_HIGH))
+    return spice.bench_deck("noise_reset", corner, folder, **pump_fields(corner, trim, vctrl),
+                            clock=clock, t_stop=f"{RESET_CYCLES * RESET_CYCLE:.6e}",
+                            max_step=max_step)
 
 
 def reset_width(corner, folder, trim, vctrl):
@@ -547,22 +433,9 @@ def filter_noise(corner, folder, vctrl):
     """Open-loop noise voltage on VCTRL from the filter, and its impedance there. An inductor to a
     source sets the operating point and is open at every frequency of the sweep."""
     folder = pathlib.Path(folder)
-    vdd = corner.vdd
-    lines = ["* noise bench: loop filter", corner.include_lines(folder).rstrip(),
-             f"Vdd vdd 0 {vdd}",
-             "* PRESET is low, so VMID reaches the filter only through the off preset gates",
-             f"Vmid VMID 0 {vdd / 2:.6g}",
-             "Vpreset preset_drv 0 0", "Rpreset preset_drv preset 1k",
-             "Xlpf vdd 0 vctrl vint preset VMID lpf",
-             f"Vset vset 0 dc {vctrl:.6g} ac 0", "Lset vset vctrl 1e6",
-             "Iac 0 vctrl dc 0 ac 1",
-             "Cw_vctrl vctrl 0 {0.5f*wire}", "Cw_vint vint 0 {0.5f*wire}",
-             ".options rshunt=1e10", ".control", "set wr_singlescale", "set wr_vecnames",
-             f"ac {NOISE_SWEEP}", "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
-             "wrdata impedance.txt zr zi",
-             f"noise v(vctrl) Vset {NOISE_SWEEP} 1", "setplot noise1", "wrdata filter.txt all",
-             "echo ANALYSIS_DONE", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "filter")
+    deck = spice.bench_deck("noise_filter", corner, folder, vdd=corner.vdd,
+                            vmid=f"{corner.vdd / 2:.6g}", vctrl=f"{vctrl:.6g}")
+    spice.run(deck, folder, "filter")
     data = np.loadtxt(folder / "impedance.txt", skiprows=1, ndmin=2)
     if data.shape[1] != 3 or not np.all(np.isfinite(data)):
         raise spice.SimulationError(f"{folder}/impedance.txt: unreadable")
@@ -584,7 +457,8 @@ def main():
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started, cpu = time.time(), cpu_seconds()
-    corner.include_lines(folder)
+    # the corner's header and cell netlist, written once into the run folder
+    corner.deck_fields(folder)
     vdd = corner.vdd
     figures = {}
 
@@ -612,10 +486,12 @@ def main():
     points = bias_points(reference, band, vdd)
     tables, gain = [], None
     for m, point in enumerate(points):
-        table, check = frozen_noise(corner, folder / f"bias_{m:02d}", point, vctrl,
-                                    reference["k_sp"], reference["k_sn"], m == 0)
+        table, point_gain = frozen_noise(corner, folder / f"bias_{m:02d}", point, vctrl,
+                                         reference["k_sp"], reference["k_sn"])
         tables.append(table)
-        gain = check if m == 0 else gain
+        # every point's deck runs the gain; the Kvco check below takes the first point's
+        if m == 0:
+            gain = point_gain
     figures["kvco_through_vsp_vsn_ghz_per_v"] = gain / 1e9
     # the two sensitivities must give back the tuning curve's Kvco, or the V-to-I's and the
     # bias's noise would reach the ring with the wrong weight

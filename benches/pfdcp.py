@@ -195,10 +195,7 @@ def ref_time(cycle):
 
 
 def clock_pwl(times, vdd):
-    points = [(0.0, 0.0)]
-    for t in times:
-        points += [(t, 0.0), (t + EDGE, vdd), (t + T_REF / 2, vdd), (t + T_REF / 2 + EDGE, 0.0)]
-    return "pwl(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in points) + ")"
+    return spice.pwl(spice.clock(times, vdd, EDGE, T_REF / 2), ".6e", ".4g")
 
 
 def level_pwl(steps, ramp=100e-12):
@@ -206,7 +203,7 @@ def level_pwl(steps, ramp=100e-12):
     points = [(0.0, steps[0][1])]
     for t, value in steps[1:]:
         points += [(t, points[-1][1]), (t + ramp, value)]
-    return "pwl(" + " ".join(f"{a:.6e} {b:.6g}" for a, b in points) + ")"
+    return spice.pwl(points, ".6e", ".6g")
 
 
 def bench_deck(corner, folder, title, offsets_ps, trim, vctrl, vint=None, up2=None, dn2=None,

@@ -90,23 +90,6 @@ def schedule(bands, levels, stretch=1):
     return windows, t
 
 
-def pwl(points):
-    if len(points) == 1:
-        return f"{points[0][1]:.6g}"
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-
-
-def stepped(initial, changes, edge=T_EDGE):
-    """PWL points holding `initial` and moving to each (time, value) with a ramp."""
-    points = [(0.0, initial)]
-    value = initial
-    for t, new in changes:
-        if new != value:
-            points += [(t, value), (t + edge, new)]
-            value = new
-    return points
-
-
 def deck(corner, folder, bands, levels, stretch=1, numerics=NUMERICS[0]):
     """benches/ring.sp for `bands` in turn, each over the control levels, at the given numerics;
     also returns the measurement windows, the stop time and the data columns."""
@@ -124,11 +107,11 @@ def deck(corner, folder, bands, levels, stretch=1, numerics=NUMERICS[0]):
     bits = {}
     for bit in range(4):
         changes = [(t, vdd * ((band >> bit) & 1)) for t, band in band_changes]
-        bits[f"band{bit}"] = pwl(stepped(0.0, changes))
+        bits[f"band{bit}"] = spice.pwl(spice.stepped(0.0, changes, T_EDGE))
 
     method, max_step = numerics
     text = spice.bench_deck("ring", corner, folder, vdd=f"{vdd:.6g}", **bits,
-                            vctrl=pwl(stepped(first_level, vctrl_changes, T_CTRL_EDGE)),
+                            vctrl=spice.pwl(spice.stepped(first_level, vctrl_changes, T_CTRL_EDGE)),
                             t_stop=f"{t_stop:.6g}", method=method, max_step=max_step)
     return text, windows, t_stop, COLUMNS
 

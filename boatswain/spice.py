@@ -202,6 +202,38 @@ def fill(template, values, spare=()):
     return FIELD.sub(lambda match: str(values[match.group(1)]), template)
 
 
+def pwl(points, times=".6g", values=".6g"):
+    """A source's value from (time, value) points: a PWL, or the value alone for a single point.
+    `times` and `values` are the number formats, which each bench keeps so that its decks do not
+    change."""
+    if not points:
+        raise SimulationError("a PWL source needs at least one point")
+    if len(points) == 1:
+        return format(points[0][1], values)
+    return "pwl(" + " ".join(f"{format(t, times)} {format(v, values)}" for t, v in points) + ")"
+
+
+def stepped(initial, changes, edge):
+    """PWL points holding `initial` and moving to each (time, value) of `changes` with a ramp of
+    `edge`; a change to the value already held adds no points."""
+    points = [(0.0, initial)]
+    value = initial
+    for t, new in changes:
+        if new != value:
+            points += [(t, value), (t + edge, new)]
+            value = new
+    return points
+
+
+def clock(edges, vdd, edge, high):
+    """PWL points of a clock that rises at each time of `edges` and stays high for `high`, with
+    ramps of `edge`."""
+    points = [(0.0, 0.0)]
+    for t in edges:
+        points += [(t, 0.0), (t + edge, vdd), (t + high, vdd), (t + high + edge, 0.0)]
+    return points
+
+
 def bench_deck(name, corner, folder, /, **values):
     """benches/<name>.sp for a run in `folder` at `corner`, with its corner fields, @folder@ and
     `values` filled in."""

@@ -371,7 +371,7 @@ class ScheduleTest(Case):
         trims = [line.split()[3] for line in klu.splitlines() if line.startswith("Vtrim")]
         self.assertEqual(trims, ["0.7", "0.0", "0.0", "0.0", "0.7", "0.0"])
         self.assertIn(f"tran 2p {t_stop:.6e} 0 2p\n", sparse)
-        self.assertIn("Vct vctrl_src 0 pwl(0.000000e+00 0.35)", sparse)
+        self.assertIn("Vct vctrl_src 0 0.35\n", sparse)
 
     def test_pump_schedule(self):
         grid = char.pump_grid(VDD)

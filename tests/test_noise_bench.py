@@ -301,3 +301,71 @@ class NoiseTableTest(Case):
         self.assertEqual(bench.block_of("r.xbias.rf"), "bias")
         self.assertEqual(bench.block_of("n.xcp.nup0"), "pump")
         self.assertEqual(bench.block_of("nibn"), None)
+
+
+class DeckTest(Case):
+    """The bench's plain decks, filled in for a run folder at tt; nothing is simulated."""
+
+    def setUp(self):
+        self.folder = pathlib.Path(self.id())
+        self.corner = bench.spice.Corner("tt")
+
+    def tearDown(self):
+        import shutil
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+    @staticmethod
+    def source(text, name):
+        line = next(line for line in text.splitlines() if line.split()[:1] == [name])
+        return line.split(None, 3)[3]
+
+    def test_kicks_go_to_their_node_in_time_order(self):
+        # two kicks on the middle node given out of order, one on the output node, none on n2
+        kicks = [(1, 3e-9, 2e-4), (0, 2e-9, -1e-4), (1, 1e-9, 1e-4)]
+        text = bench.vco_deck(self.corner, self.folder, [(0.0, 9)], [(0.0, 0.35)], 5e-9,
+                              ["v(RING)"], "kicks", ("trap", "1p"), kicks=kicks)
+        self.assertIsNone(bench.spice.FIELD.search(text))
+        rise, flat = bench.KICK_RISE, bench.KICK_FLAT
+        self.assertEqual(self.source(text, "Ikick0"), bench.pwl(
+            [(0.0, 0.0), (2e-9, 0.0), (2e-9 + rise, -1e-4), (2e-9 + rise + flat, -1e-4),
+             (2e-9 + 2 * rise + flat, 0.0)]))
+        middle = self.source(text, "Ikick1")
+        self.assertLess(middle.index("1.000000000e-09"), middle.index("3.000000000e-09"))
+        self.assertIn(" 0.0002 ", middle)
+        self.assertEqual(self.source(text, "Ikick2"), "0")
+        # band 9 = 1001: bits 0 and 3 high
+        self.assertEqual([float(self.source(text, f"Vband{bit}")) for bit in range(4)],
+                         [0.7, 0, 0, 0.7])
+        self.assertIn("Rctrl vctrl_drive VCTRL 1k", text)
+
+    def test_band_scan_takes_vctrl_from_vmid(self):
+        text = bench.vco_deck(self.corner, self.folder, [(0.0, 0), (1e-9, 1)], [(0.0, 0.35)], 2e-9,
+                              ["v(RING)"], "scan", ("trap", "4p"), control_from_vmid=True)
+        self.assertIn("Rctrl VMID VCTRL 1k", text)
+        self.assertTrue(self.source(text, "Vband0").startswith("pwl(0.000000000e+00 0 1.000000000e-09 0 "))
+
+    def test_pump_decks_set_the_trim_and_the_pulses(self):
+        levels = {"vbn": 0.27, "vrep": 0.35}
+        for name, text in (
+                ("points", bench.spice.bench_deck("noise_pump_points", self.corner, self.folder,
+                                                  **bench.pump_fields(self.corner, 37, 0.35),
+                                                  updn=0, updn_bar=0.7)),
+                ("noise", bench.spice.bench_deck("noise_pump", self.corner, self.folder,
+                                                 **bench.pump_fields(self.corner, 37, 0.35),
+                                                 updn=0.7, updn_bar=0, **levels)),
+                ("reset", bench.reset_deck(self.corner, self.folder, 37, 0.35, "2p"))):
+            with self.subTest(name):
+                self.assertIsNone(bench.spice.FIELD.search(text))
+                # 37 = 100101
+                self.assertEqual([float(self.source(text, f"Vtrim{k}")) for k in range(6)],
+                                 [0.7, 0, 0.7, 0, 0, 0.7])
+                self.assertEqual(self.source(text, "Vct"), "0.35")
+
+    def test_frozen_deck_holds_the_nodes(self):
+        point = {"nodes": [0.1, 0.65, 0.3], "band": [0.7, 0, 0, 0.7]}
+        text = bench.frozen_deck(self.corner, self.folder, point, 0.35, 2e9, -3e9, "1e12")
+        self.assertIsNone(bench.spice.FIELD.search(text))
+        self.assertEqual([self.source(text, f"Vhold{k}") for k in range(3)], ["0.1", "0.65", "0.3"])
+        self.assertIn("Bfm fm 0 V = 2.000000e+09*v(VSP_RING) + -3.000000e+09*v(VSN_RING)", text)
+        for output in bench.FROZEN_OUTPUTS:
+            self.assertIn(f"wrdata {output}.txt all", text)

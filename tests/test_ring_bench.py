@@ -177,12 +177,6 @@ class ScheduleTest(Case):
             f = 0.72 * low * (high / low) ** (band / 15) * 1e9
             self.assertGreaterEqual(bench.window(band) * f, 3.0)
 
-    def test_stepped_source(self):
-        points = bench.stepped(0.0, [(1e-9, 0.15), (2e-9, 0.15), (3e-9, 0.0)], edge=1e-10)
-        expected = [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.15), (3e-9, 0.15), (3.1e-9, 0.0)]
-        self.assertTrue(np.allclose(points, expected, rtol=0, atol=1e-18))
-        self.assertEqual(bench.pwl([(0.0, 0.35)]), "0.35")
-
 
 def iring_log(temps=(-40, 25, 125), currents=(9.1e-6, 9.3e-6, 9.2e-6)):
     lines = ["Circuit: * ring reference over temperature"]

@@ -208,6 +208,29 @@ class FillTest(Case):
                 spice.bench_deck("nodeck", spice.Corner("tt"), folder)
 
 
+class SourceTest(Case):
+    def test_stepped_source(self):
+        points = spice.stepped(0.0, [(1e-9, 0.15), (2e-9, 0.15), (3e-9, 0.0)], edge=1e-10)
+        expected = [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.15), (3e-9, 0.15), (3.1e-9, 0.0)]
+        self.assertTrue(np.allclose(points, expected, rtol=0, atol=1e-18))
+
+    def test_pwl_formats(self):
+        points = [(0.0, 0.0), (2.5e-11, 0.123456789)]
+        self.assertEqual(spice.pwl(points), "pwl(0 0 2.5e-11 0.123457)")
+        self.assertEqual(spice.pwl(points, ".9e", ".9g"),
+                         "pwl(0.000000000e+00 0 2.500000000e-11 0.123456789)")
+        self.assertEqual(spice.pwl(points, ".6e", ".4g"), "pwl(0.000000e+00 0 2.500000e-11 0.1235)")
+        self.assertEqual(spice.pwl([(0.0, 0.35)]), "0.35")
+        with self.assertRaises(SimulationError):
+            spice.pwl([])
+
+    def test_clock(self):
+        points = spice.clock([1e-9, 3e-9], 0.7, edge=1e-11, high=5e-10)
+        expected = [(0.0, 0.0), (1e-9, 0.0), (1.01e-9, 0.7), (1.5e-9, 0.7), (1.51e-9, 0.0),
+                    (3e-9, 0.0), (3.01e-9, 0.7), (3.5e-9, 0.7), (3.51e-9, 0.0)]
+        self.assertTrue(np.allclose(points, expected, rtol=0, atol=1e-18))
+
+
 class SignoffCornerTest(Case):
     """Corner read from the environment that signoff gives a command bench."""
 
