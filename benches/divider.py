@@ -472,4 +472,4 @@ def main():
 if __name__ == "__main__":
     # not on the sign-off run's longest path (boatswain/bench.py)
     bench.yield_cores()
-    sys.exit(main())
+    bench.run_main(main, "divider bench")

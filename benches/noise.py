@@ -442,11 +442,6 @@ def filter_noise(corner, folder, vctrl):
     return data[:, 0], data[:, 1] + 1j * data[:, 2], noise_columns(folder / "filter.txt")
 
 
-def cpu_seconds():
-    times = os.times()
-    return times.children_user + times.children_system + times.user + times.system
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner")
@@ -456,7 +451,7 @@ def main():
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/noise" / corner.name)
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    started, cpu = time.time(), cpu_seconds()
+    started, cpu = time.time(), bench.cpu_seconds()
     # the corner's header and cell netlist, written once into the run folder
     corner.deck_fields(folder)
     vdd = corner.vdd
@@ -572,7 +567,7 @@ def main():
           f"and device noise (the ring's ISF from charge kicks, .noise at {BIAS_POINTS} bias points "
           f"of its cycle), since ngspice has no periodic noise analysis; largest source {largest}")
     figures["noise_bench_wall_min"] = (time.time() - started) / 60
-    figures["noise_bench_cpu_min"] = (cpu_seconds() - cpu) / 60
+    figures["noise_bench_cpu_min"] = (bench.cpu_seconds() - cpu) / 60
     bench.print_figures(figures)
 
 
