@@ -17,6 +17,13 @@ set_clock_groups -asynchronous -group PCLK -group {REF CLK8}
 set_false_path -from [get_clocks REF] -to [get_clocks CLK8]
 set_false_path -hold -from [get_clocks CLK8] -to [get_clocks REF]
 
+# A renamed synchroniser would leave the Gray buses cut with the rest, so a pattern that matches
+# nothing stops the flow.
+foreach pattern {counter.rise_sync.meta* counter.fall_sync.meta*} {
+    if {[llength [get_cells -quiet $pattern]] == 0} {
+        error "no Gray bus first stage matches $pattern"
+    }
+}
 set gray_first_stage [get_cells {counter.rise_sync.meta* counter.fall_sync.meta*}]
 set gray_names {}
 foreach cell $gray_first_stage {

@@ -14,3 +14,11 @@ Fix: `ADDER_MAP_FILE` is left empty in `flow/config.mk`, so the adders go throug
 lookahead and ABC. The cell area grew from 674 to 718 um^2. In run 3 (bench flow, commit 6b99a40)
 the worst setup slack at the slow corner is 200 ps, on the same counter, and the constraints are
 unchanged.
+
+The SDC finds the Gray bus's first stage by name. A renamed synchroniser would match nothing, and
+the max delay would then bound nothing while the false path cut the bus with the other CLK8 to REF
+paths, so the SDC now stops with an error when either pattern matches no cell. We checked it by
+reading the SDC into OpenROAD with the synthesised netlist of a flow bench run of fefdaac: as
+committed it reads through; with fall_sync misspelt in a scratch copy it stops with "no Gray bus
+first stage matches counter.fall_sinc.meta*". That check is not part of the tests, since it needs
+a synthesised netlist.
