@@ -69,3 +69,10 @@ minutes with 41 % of the M2 and M3 tracks in use and no overflow. Detailed routi
 951, 388, 216 and 156 violations in passes of 320, 403, 387, 383, 220 and 172 s, and was still
 routing (144 violations) when this note was written at 40 minutes into the run, so the bench's
 final figure and the whole run's time are not recorded here yet.
+
+The patch then stopped detailed routing after its second pass (iteration 1), and in the sign-off
+run of 78adbea the faulted flow took 20.5 minutes, 15.1 of them in detailed routing, and ended with
+951 violations. It was the longest of the four faults, so it set the length of the fault phase. The
+patch now stops after the first pass (iteration 0). On a scratch copy of 301e2c9 with the patch
+applied (`benches/flow.py --out`, nice 5, load average 13 on 8 cores) detailed routing took 8.5
+minutes and left 2796 violations, and the whole flow 17.4 minutes (14.5 CPU minutes).
