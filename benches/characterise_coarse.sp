@@ -43,7 +43,7 @@ Rint vint_src vint 100
 
 Xbias vdd 0 biasen ibn ibp iring VMID bias
 Niring iring iring 0 0 nmos_lvt nfin=24 l=60n asej=2.203e-14 adej=2.203e-14 psej=2.928e-06 pdej=2.928e-06 ; as the V-to-I converter's IRING diode
-Xcp vdd 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp VMID vctrl vint cp
+Xcp vdd 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp vctrl vint cp
 
 .options rshunt=@rshunt@
 .control

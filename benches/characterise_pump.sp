@@ -48,7 +48,7 @@ Xbias vddb 0 biasen ibn ibp iring VMID bias
 * the V-to-I converter's reference diode on IRING
 Niring iring iring 0 0 nmos_lvt nfin=24 l=60n asej=2.203e-14 adej=2.203e-14 psej=2.928e-06 pdej=2.928e-06 ; as the V-to-I converter's IRING diode
 Xpfd vddp 0 ref div en up upb dn dnb phok pfd
-Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp VMID vctrl vint cp
+Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp vctrl vint cp
 
 * top-level wire loads and the logic input on PHOK
 Cwref ref 0 {2f*wire}

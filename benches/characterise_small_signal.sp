@@ -26,7 +26,7 @@ Vcoarse coarse_drv 0 0
 Rcoarse coarse_drv COARSE 1k
 
 Xbias VDD 0 BIAS_EN IBN IBP IRING VMID bias
-Xcp VDD 0 UP UPB DN DNB COARSE COARSE TRIM TRIM TRIM TRIM TRIM TRIM IBN IBP VMID VCTRL VINT cp
+Xcp VDD 0 UP UPB DN DNB COARSE COARSE TRIM TRIM TRIM TRIM TRIM TRIM IBN IBP VCTRL VINT cp
 Xlpf VDD 0 VCTRL VINT PRESET VMID lpf
 Xv2i VDD 0 VCTRL IRING VSP VSN v2i
 * the ring joins the V-to-I converter through sources that carry the gate test signal

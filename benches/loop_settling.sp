@@ -43,7 +43,7 @@ Vrst rst 0 pwl(0 0 45n 0 45.02n {vdd})
 * loop blocks on transistors
 Xbias VDD 0 BIAS_EN IBN IBP IRING VMID bias
 Xpfd VDD 0 REF DIV PFD_EN UP UPB DN DNB PHOK pfd
-Xcp VDD 0 UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VMID VCTRL VINT cp
+Xcp VDD 0 UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VCTRL VINT cp
 Xlpf VDD 0 VCTRL VINT PRESET VMID lpf
 Xv2i VDD 0 VCTRL IRING VSP VSN v2i
 Xvwin VDD 0 VCTRL PFD_EN VHI VLO vwin

@@ -37,7 +37,7 @@ Vdn dn_drv 0 @updn@
 Rdn dn_drv dn 1k
 Vdnb dnb_drv 0 @updn_bar@
 Rdnb dnb_drv dnb 1k
-Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp VMID vctrl vint cp
+Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp vctrl vint cp
 * VCTRL and VINT held at the locked level
 Vct vctrl 0 @vctrl@
 Vint vint 0 dc @vctrl@ ac 0

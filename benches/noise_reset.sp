@@ -29,7 +29,7 @@ Vdn2 dn2_drv 0 0
 Rdn2 dn2_drv dn2 1k
 Vbiasen biasen_drv 0 @vdd@
 Rbiasen biasen_drv biasen 1k
-Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp VMID vctrl vint cp
+Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp vctrl vint cp
 * VCTRL and VINT held at the locked level
 Vct vctrl 0 @vctrl@
 Vint vint 0 dc @vctrl@ ac 0

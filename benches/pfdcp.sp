@@ -50,7 +50,7 @@ Vint vint_src 0 @vint@
 Rint vint_src vint @source_ohms@
 
 Xpfd vddp 0 ref div en up upb dn dnb phok pfd
-Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp vmid vctrl vint cp
+Xcp vddc 0 up upb dn dnb up2 dn2 trim0 trim1 trim2 trim3 trim4 trim5 ibn ibp vctrl vint cp
 
 * top-level wire loads and the logic input on PHOK
 Cwref ref 0 {2f*wire}

@@ -53,8 +53,8 @@ NIR IRING PF VDD VDD pmos_lvt nfin=148 l=100n asej=1.359e-13 adej=1.359e-13 psej
 
 * mid-supply divider
 NMP MT ENB VDD VDD pmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; switch, small next to 15 kOhm
-RM1 MT VMID {15k*rscale} ; 7.5 kOhm Thevenin for 16 uW
-RM2 VMID MB {15k*rscale} ; 7.5 kOhm Thevenin for 16 uW
+RM1 MT VMID {15k*rscale} ; 16 uW, and 7.95 kOhm at VMID with the switches, tt
+RM2 VMID MB {15k*rscale} ; as RM1
 CM VMID VSS {100f*cscale} ; holds VMID against kickback
 NMN MB EN VSS VSS nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07 ; switch, small next to 15 kOhm
 

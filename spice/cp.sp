@@ -1,5 +1,5 @@
 * Boatswain-clock charge pump
-.subckt cp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VMID VCTRL VINT
+.subckt cp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VCTRL VINT
 
 * bias inputs, 0.5 uA a fin
 Nibn0 IBN IBN VSS VSS nmos_lvt nfin=2 l=80n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; 0.5 uA a fin, one trim step, split against mismatch

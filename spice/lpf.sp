@@ -2,9 +2,9 @@
 .subckt lpf VDD VSS VCTRL VINT PRESET VMID
 
 * second-order filter
-R1 VCTRL VINT {12k*rscale}
-C1 VINT VSS {6p*cscale}
-C2 VCTRL VSS {0.2p*cscale}
+R1 VCTRL VINT {12k*rscale} ; bandwidth, Icp R of 0.6 V crosses at about 12 MHz with 2.5 GHz/V at N = 20
+C1 VINT VSS {6p*cscale} ; zero at 2.2 MHz, a factor sqrt(31) below the crossover where C1/C2 = 30 peaks the phase
+C2 VCTRL VSS {0.2p*cscale} ; C1/30, pole at 68 MHz for 69.6 degrees at best, and smooths each pump pulse against the spur
 
 * preset input, both polarities for the gates
 Npresetp presetb PRESET VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; static logic input, minimum
@@ -14,7 +14,7 @@ Npresetin preseti presetb VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e
 
 * Preset gates. At mid supply both devices of a gate are barely on, so the
 * super-low-threshold devices are used: about 1.2 kOhm on C1 at ss_hot, small beside
-* the 9.7 kOhm that the VMID divider presents there. Off, each device sees only
+* the 9.67 kOhm that VMID presents there. Off, each device sees only
 * 0.15 V of reverse gate bias at the window edges, so at 125 C the VINT gate leaks
 * up to 4.4 nA and the VCTRL gate 1.1 nA (ff_cold models, vdd - 0.15 V). The pump cancels
 * that with about 0.4 ps of static phase error at TRIM 17.

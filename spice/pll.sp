@@ -7,7 +7,7 @@ Xbias VDD VSS BIAS_EN IBN IBP IRING VMID bias
 
 * phase path
 Xpfd VDD VSS REF DIV PFD_EN UP UPB DN DNB PHOK pfd
-Xcp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VMID VCTRL VINT cp
+Xcp VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VCTRL VINT cp
 Xlpf VDD VSS VCTRL VINT PRESET VMID lpf
 Xvwin VDD VSS VCTRL PFD_EN VHI VLO vwin
 

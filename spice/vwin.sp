@@ -8,11 +8,11 @@ Nenn ENB EN VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e
 * Thresholds at 2/7 and 5/7 of the supply, 0.2 V and 0.5 V at 0.7 V, from a
 * 2:3:2 ladder of one resistor value, so the ratio holds over the passive spread
 Nladp LT ENB VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; switch, a few kOhm against the ladder's 1 MOhm
-RL1 LT VREFH {300k*rscale}
-RL2 VREFH VREFL {450k*rscale}
-RL3 VREFL VSS {300k*rscale}
-CREFH VREFH VSS {20f*cscale}
-CREFL VREFL VSS {20f*cscale}
+RL1 LT VREFH {300k*rscale} ; 2 of 7, and 1.05 MOhm in all draws 0.67 uA at tt, a fifth of the detector
+RL2 VREFH VREFL {450k*rscale} ; 3 of 7, the window between the taps
+RL3 VREFL VSS {300k*rscale} ; 2 of 7 below VREFL
+CREFH VREFH VSS {20f*cscale} ; holds the tap within 6 mV through a 0.35 V kick of VCTRL (110 mV without), 4.3 ns on 214 kOhm
+CREFL VREFL VSS {20f*cscale} ; as CREFH
 
 * Tail bias, about 0.5 uA from the supply through a resistor into a diode
 Nbiasp BT ENB VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; switch, small beside the resistor
@@ -82,4 +82,6 @@ Cw13 HN VSS {0.15f*wire}
 Cw14 LG VSS {0.15f*wire}
 Cw15 LB VSS {0.15f*wire}
 Cw16 LN VSS {0.15f*wire}
+Cw17 VREFH VSS {0.15f*wire}
+Cw18 VREFL VSS {0.15f*wire}
 .ends vwin

@@ -221,7 +221,7 @@ class DeckTest(Case):
     def test_bias_block_feeds_pump_and_sources_take_their_resistance(self):
         text = self.deck(17, source_ohms=10)
         self.assertIn("Xbias vddb 0 vddb ibn ibp iring vmid bias", text)
-        self.assertIn("trim4 trim5 ibn ibp vmid vctrl vint cp", text)
+        self.assertIn("trim4 trim5 ibn ibp vctrl vint cp", text)
         self.assertIn("Rct vctrl_src vctrl 10\n", text)
         self.assertIn("Rint vint_src vint 10\n", text)
         self.assertNotIn("Iibn", text)

@@ -1,5 +1,5 @@
 * Behavioural charge pump: Icp = Iu (8 + TRIM) into VCTRL, I2 into VINT, soft compliance at the rails
-.subckt cp_beh VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VMID VCTRL VINT
+.subckt cp_beh VDD VSS UP UPB DN DNB UP2 DN2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBN IBP VCTRL VINT
 .param iu=2u i2=8u vt=0.35 edge=0.03
 Rbn IBN VSS 20k
 Rbp IBP VDD 20k

@@ -104,8 +104,7 @@ TRIM 17 and UP steered to VCTRL at mid supply (IBN and IBP from the bias block, 
 | flat reference (commit aa4ed75) | 53.8 uA | 55.2 uA | 57.7 uA |
 
 The coarse pair sources (UP2 high) or sinks (DN2 high) 8 uA into VINT through series switches,
-mirrored from IBP and IBN. Every logic input (TRIM, UP2, DN2) enters through an inverter. VMID is
-not used.
+mirrored from IBP and IBN. Every logic input (TRIM, UP2, DN2) enters through an inverter.
 
 | port | direction | function |
 |---|---|---|
@@ -114,7 +113,6 @@ not used.
 | TRIM0 to TRIM5 | in | Icp = 2 uA (8 + TRIM), TRIM0 the LSB |
 | IBN | in | 10 uA sourced into a diode-connected NMOS |
 | IBP | in | 10 uA sunk from a diode-connected PMOS |
-| VMID | in | not used |
 | VCTRL | out | main pump output |
 | VINT | in/out | coarse pair output; reference of the servo |
 
@@ -126,7 +124,8 @@ VMID. At mid supply both devices of a gate are barely on, so the VINT gate has 8
 
 VMID comes from the bias block's divider, two 15 kOhm resistors (times rscale) behind the enable
 switches, so the preset path sees 7.95 kOhm at tt, 9.67 kOhm at ss_hot and 6.33 kOhm at ff_cold
-(operating points of the bias block with 1 uA drawn from VMID and then sunk into it). The VINT
+(AC runs and operating points with 1 uA drawn from VMID and then sunk into it, bias block of
+commit c226ba3, schematic). The VINT
 gate adds about 0.75 kOhm at tt and 1.2 kOhm at ss_hot to that. A preset deck of the bias block
 and the filter (schematic, bias block of commit 908a46b, whose divider is unchanged since, BIAS_EN
 and PRESET rising together, both filter nodes starting at 0 V or at vdd, as after power-up) gives
@@ -170,7 +169,7 @@ less than 1 mV/us. That is small beside the pump's own offsets, so the slvt gate
 ## Characterisation
 
 The deck `benches/pfdcp.sp`, which `benches/pfdcp.py` fills in and runs, holds the PFD driving the
-pump, both fed by the bias block (its IBN, IBP and VMID, enabled from the start, with the V-to-I
+pump, both fed by the bias block (its IBN and IBP, enabled from the start, with the V-to-I
 input diode on IRING). REF and DIV come from PWL sources through 1 kOhm with 25 ps edges, and DIV is
 offset from REF cycle by cycle. REF carries 2 fF, DIV and the four pump lines 0.5 fF, and PHOK
 1.5 fF. VCTRL and VINT are held by voltage sources. The bench runs two ngspice processes at a time and

@@ -16,7 +16,7 @@ from transistor simulation of the schematic.
 | IBN | out | sources 10 uA into the pump's NMOS diode |
 | IBP | out | sinks 10 uA from the pump's PMOS diode |
 | IRING | out | sources about 111 uA into the V-to-I's NMOS diode (tt) |
-| VMID | out | vdd/2 from a 2 x 15 kOhm divider (7.5 kOhm Thevenin, 9 kOhm at ss_hot) with 100 fF |
+| VMID | out | vdd/2 from a 2 x 15 kOhm divider with 100 fF, 7.95 kOhm source resistance at tt (9.67 kOhm at ss_hot, 6.33 kOhm at ff_cold) |
 
 Every current comes from one resistor-free loop. A weak-inversion pair (16 and 128 fins) puts
 UT ln 8 across a triode device (lvt, 1 fin, 20 nm) whose gate overdrive is set by a saturated
@@ -45,8 +45,11 @@ at ff_cold, 90 ns at ss_hot); the time comes from a 500 kOhm, 200 fF delay insid
 the enable at tt; with the present one the ring's frequency is within 1% 40 ns after it at tt and
 30 ns after it at ff_cold, since the pump-side diode and its driver were widened to charge the
 larger capacitor within the short. BIAS_EN low pulls every gate line to its rail, so all currents stop, VMID
-included. A start-up device pulls the PMOS gate line down until the NMOS side conducts. The pump
-currents do not pass the filter and are within 1% 10 ns after the enable.
+included. VMID's source resistance counts the enable switches in series with each resistor,
+which add about 0.45 kOhm at tt to the resistors' 7.5 kOhm (AC runs and operating points with
+1 uA drawn from VMID and then sunk into it, bias block of commit c226ba3, schematic). A start-up
+device pulls the PMOS gate line down until the NMOS side conducts. The pump currents do not pass
+the filter and are within 1% 10 ns after the enable.
 
 ## V-to-I
 
