@@ -11,7 +11,7 @@ Nladp LT ENB VDD VDD pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.
 RL1 LT VREFH {300k*rscale} ; 2 of 7, and 1.05 MOhm in all draws 0.67 uA at tt, a fifth of the detector
 RL2 VREFH VREFL {450k*rscale} ; 3 of 7, the window between the taps
 RL3 VREFL VSS {300k*rscale} ; 2 of 7 below VREFL
-CREFH VREFH VSS {20f*cscale} ; holds the tap within 6 mV through a 0.35 V kick of VCTRL (110 mV without), 4.3 ns on 214 kOhm
+CREFH VREFH VSS {20f*cscale} ; holds the tap within 6 mV through a 0.35 V kick of VCTRL (112 mV without), 4.3 ns on 214 kOhm
 CREFL VREFL VSS {20f*cscale} ; as CREFH
 
 * Tail bias, about 0.5 uA from the supply through a resistor into a diode

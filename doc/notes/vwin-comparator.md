@@ -45,3 +45,27 @@ simulated.
 | tt | 0.700 | 0.1993 | 0.4983 | 49, 52 | 3.44 uA / 1.7 nA | 1.5 |
 | ss_hot | 0.665 | 0.1892 | 0.4728 | 39, 42 | 2.87 uA / 53 nA | 1.8 |
 | ff_cold | 0.735 | 0.2092 | 0.5233 | 59, 62 | 4.47 uA / 0.14 nA | 1.2 |
+
+## Reference taps without a wire load
+
+Symptom: every internal node of the detector carried the 0.15 fF wire estimate except the two
+ladder taps, VREFH and VREFL, so the doubled wire loads of the wire study left them out too.
+
+Cause: the list of wire loads missed the two nodes that join only the ladder, its capacitors and
+the reference gates of the pairs.
+
+Fix: Cw17 and Cw18 on the taps. Beside the 20 fF that each tap already has, they add under 1 %
+there. The thresholds come from a DC sweep, which sees no capacitance, and the
+window sweep of `benches/characterise.py` (1 mV steps, schematic) gave the same thresholds on the
+netlists of c226ba3 and of the fix:
+
+| corner | lower (V) | upper (V) |
+|---|---|---|
+| tt | 0.19950 | 0.49850 |
+| ss_hot | 0.18950 | 0.47255 |
+| ff_cold | 0.20950 | 0.52350 |
+
+The 20 fF on each tap is what holds it. In a scratch transient (the detector alone, VCTRL kicked
+by 0.35 V across each threshold through 1 kOhm, the fix's netlist at every corner and that of
+c226ba3 at tt, which gave the same figures) the taps stayed within 6 mV of their levels at every corner. With the two capacitors
+removed they moved by up to 112 mV at tt and 145 mV at ff_cold.
