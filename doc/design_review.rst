@@ -6,8 +6,9 @@ specification and the plan. They worked concrete cases through it (headroom, ran
 start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported
 only faults they could show. A second reading of the plan later added the cases R2-1 to R2-6.
 Nothing was simulated in either review. A review of the first transistor loop (its netlists,
-benches, measurements, logic and tests, with short runs of its own) added R3-1 to R3-16. The table keeps each case, the fix taken and what covers it
-now. "Not covered yet" names the part of the project that will cover it.
+benches, measurements, logic and tests, with short runs of its own) added R3-1 to R3-16. A reading of the sign-off run of 4cd89cf (its netlists, logic and
+measurements, with runs of its own) added R4-1 to R4-10. The table keeps each case, the fix taken
+and what covers it now. "Not covered yet" names the part of the project that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -325,3 +326,33 @@ now. "Not covered yet" names the part of the project that will cover it.
      - A sixth trim bit, a 32-unit leg, so Icp = Iu (8 + TRIM) over 8 to 71 units.
      - pfdcp bench curves at TRIM 0, 17 and 63; characterisation of the pump at TRIM 0, 17 and 63
        at every corner.
+   * - R4-4a
+     - The window detector's reference taps VREFH and VREFL carried no wire load, while every
+       other internal net of the block had 0.15 fF, so the study at twice the wire loads left them
+       out.
+     - minor
+     - 0.15 fF times the wire factor on each tap (spice/vwin.sp).
+     - The characterisation's window sweep gives the same thresholds before and after at the three
+       corners (0.1995 and 0.4985 V at tt, schematic); doc/notes/vwin-comparator.md.
+   * - R4-4b
+     - The pump had a VMID port that nothing inside it used, wired in every deck.
+     - minor
+     - The port is gone from the pump, its behavioural model, the top netlist and every bench deck.
+     - pfdcp bench at tt on the new netlist: static phase error 9.127 ps, as in the sign-off run of
+       78adbea; noise bench at tt: 3.13402 ps, unchanged.
+   * - R4-4c
+     - The loop filter's R1, C1 and C2 and the window ladder had no reason beside their values.
+     - minor
+     - A reason beside each: bandwidth, zero, pole and phase margin, spur, ladder current, and the
+       taps' hold through a kick of VCTRL.
+     - The noise bench's linear loop at tt (11.97 MHz, 69.51 degrees); a transient of the detector
+       alone holds each tap within 6 mV through a 0.35 V step of VCTRL (112 mV without its
+       capacitor).
+   * - R4-4d
+     - VMID's source resistance was 7.5 kOhm (9 at ss_hot) on the ring page and 7.95 (9.67) on
+       the filter's, and 9.7 in the filter netlist.
+     - minor
+     - 7.95 kOhm at tt, 9.67 at ss_hot and 6.33 at ff_cold, written the same in both pages and
+       both netlists. The ring page had left out the enable switches in series.
+     - An AC run and operating points at plus and minus 1 uA of the bias block (schematic, three
+       corners), which agree.
