@@ -3,9 +3,11 @@
 // Band step in lock. The window detector flags VCTRL near either edge of the
 // control window, and a flag that stands for DWELL cycles of LOCK moves the band
 // by one toward the middle: a high VCTRL steps to a faster band, a low one to a
-// slower band. The PFD keeps running through the step and pulls the loop in. A
-// step back the other way needs both flags to have been low for a full dwell in
-// lock first, so a band step wider than the window can never make it chatter.
+// slower band. The PFD keeps running through the step and pulls the loop in, and
+// the lock detector judges the pull-in as it judges any other cycle. A step back
+// the other way needs both flags to have been low for a full dwell in lock
+// first, so a band step wider than the window can never make it chatter. Every
+// step also sets the sticky `stepped`, which only a register write clears.
 module band_step #(
     parameter int DWELL  = 128,
     parameter int RELOCK = 512
@@ -15,6 +17,8 @@ module band_step #(
     input  logic       clear,
     input  logic       enable,
     input  logic       locked,
+    input  logic       settled,
+    input  logic       stepped_clear,
     input  logic       window_high,
     input  logic       window_low,
     input  logic [3:0] band,
@@ -22,7 +26,8 @@ module band_step #(
     output logic       step_down,
     output logic       relocking,
     output logic [3:0] steps,
-    output logic       limit
+    output logic       limit,
+    output logic       stepped
 );
 
     localparam int TIMER = $clog2(RELOCK + 1);
@@ -54,8 +59,8 @@ module band_step #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             dwell        <= '0;
-            quiet       <= '0;
-            quiet_seen  <= 1'b0;
+            quiet        <= '0;
+            quiet_seen   <= 1'b0;
             last_up      <= 1'b0;
             any_step     <= 1'b0;
             relocking    <= 1'b0;
@@ -64,8 +69,8 @@ module band_step #(
             limit        <= 1'b0;
         end else if (clear) begin
             dwell        <= '0;
-            quiet       <= '0;
-            quiet_seen  <= 1'b0;
+            quiet        <= '0;
+            quiet_seen   <= 1'b0;
             any_step     <= 1'b0;
             relocking    <= 1'b0;
             relock_timer <= '0;
@@ -79,7 +84,7 @@ module band_step #(
                 dwell <= dwell + 1'b1;
 
             // Both flags low for a dwell re-arms the opposite direction
-            if (!enable || !locked || relocking || flagged)
+            if (!enable || !locked || relocking || window_high || window_low)
                 quiet <= '0;
             else if (quiet != 8'(DWELL - 1))
                 quiet <= quiet + 1'b1;
@@ -95,8 +100,8 @@ module band_step #(
                 if (steps != 4'd15)
                     steps <= steps + 1'b1;
             end else if (relocking) begin
-                // LOCK is cleared on the step, so the first LOCK after it ends the relock
-                if (locked || relock_timer == 0)
+                // A full lock run after the step ends the relock
+                if (settled || relock_timer == 0)
                     relocking <= 1'b0;
                 else
                     relock_timer <= relock_timer - 1'b1;
@@ -105,5 +110,14 @@ module band_step #(
             if ((wants_up && band == 4'd15) || (wants_down && band == 4'd0))
                 limit <= 1'b1;
         end
+
+    // Sticky record of a step, kept when the loop leaves tracking
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            stepped <= 1'b0;
+        else if (step_up || step_down)
+            stepped <= 1'b1;
+        else if (stepped_clear)
+            stepped <= 1'b0;
 
 endmodule

@@ -2,10 +2,12 @@
 
 // Lock and loss-of-lock flags. PHOK is taken on the REF falling edge, once the
 // detector's flag has settled, and LOCK is set after RUN consecutive PHOK
-// cycles while the last window count is within tolerance. A missed PHOK clears
-// LOCK and sets the sticky LOL, which only a register write clears. REF_STOP
-// gates both outputs directly, since with REF stopped no edge reaches the flops.
-// A band step clears LOCK without LOL, because the loop is meant to pull in again.
+// cycles while the last window count is within tolerance. A missed PHOK or a
+// tracking window outside tolerance clears LOCK and sets the sticky LOL, which
+// only a register write clears. REF_STOP gates both outputs directly, since
+// with REF stopped no edge reaches the flops. A band step leaves LOCK alone and
+// only restarts the run, so `settled` tells when the loop has held lock for a
+// full run after the step.
 module lock_detect #(
     parameter int RUN = 80
 ) (
@@ -13,12 +15,13 @@ module lock_detect #(
     input  logic rst_n,
     input  logic phok,
     input  logic enable,
-    input  logic restart,
+    input  logic step,
     input  logic count_ok,
     input  logic ref_stop,
     input  logic ref_stop_seen,
     input  logic lol_clear,
     output logic locked,
+    output logic settled,
     output logic lock,
     output logic lol
 );
@@ -35,7 +38,10 @@ module lock_detect #(
     // Consecutive PHOK cycles
     localparam int COUNT = $clog2(RUN + 1);
     logic [COUNT-1:0] run;
-    logic                     lost;
+    logic             lost;
+    logic             missed;
+
+    assign missed = !phok_fall || !count_ok;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -43,25 +49,26 @@ module lock_detect #(
             locked <= 1'b0;
             lost   <= 1'b0;
         end else begin
-            if (!enable || !phok_fall || ref_stop_seen || restart)
+            if (!enable || !phok_fall || ref_stop_seen || step)
                 run <= '0;
             else if (run != COUNT'(RUN))
                 run <= run + 1'b1;
 
-            if (!enable || ref_stop_seen || restart)
+            if (!enable || ref_stop_seen)
                 locked <= 1'b0;
-            else if (locked && !phok_fall)
+            else if (locked && missed)
                 locked <= 1'b0;
             else if (run >= COUNT'(RUN - 1) && phok_fall && count_ok)
                 locked <= 1'b1;
 
-            if (ref_stop_seen || (enable && locked && !phok_fall && !restart))
+            if (ref_stop_seen || (enable && locked && missed))
                 lost <= 1'b1;
             else if (lol_clear)
                 lost <= 1'b0;
         end
 
-    assign lock = locked & ~ref_stop;
-    assign lol  = lost | ref_stop;
+    assign settled = locked && count_ok && run == COUNT'(RUN);
+    assign lock    = locked & ~ref_stop;
+    assign lol     = lost | ref_stop;
 
 endmodule

@@ -67,11 +67,13 @@ module pll_ctrl #(
     // Registers on PCLK
     logic        recal_toggle;
     logic        lol_clear_toggle;
+    logic        stepped_clear_toggle;
     logic [4:0]  n_pclk;
     logic [13:0] force_pclk;
     logic [15:0] thresholds_pclk;
     logic [7:0]  flags_pclk;
     logic [3:0]  steps_pclk;
+    logic        stepped_pclk;
     logic [3:0]  state_pclk;
     logic [25:0] codes_pclk;
     logic [11:0] freq_pclk;
@@ -83,10 +85,12 @@ module pll_ctrl #(
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .enable(enable), .recal_toggle(recal_toggle), .lol_clear_toggle(lol_clear_toggle),
+        .stepped_clear_toggle(stepped_clear_toggle),
         .n(n_pclk), .force_word(force_pclk), .thresholds(thresholds_pclk),
         .lock(flags_pclk[0]), .lol(flags_pclk[1]), .cal_fail(flags_pclk[2]),
         .ref_stop(flags_pclk[3]), .freq_valid(flags_pclk[4]), .out_of_range(flags_pclk[5]),
         .trim_clamped(flags_pclk[6]), .band_limit(flags_pclk[7]), .band_steps(steps_pclk),
+        .stepped(stepped_pclk),
         .state_code(state_pclk),
         .band(codes_pclk[3:0]), .trim(codes_pclk[9:4]), .p(codes_pclk[13:10]),
         .gain(codes_pclk[25:14]), .freq_count(freq_pclk)
@@ -96,16 +100,19 @@ module pll_ctrl #(
     logic [4:0]  n_request;
     logic [13:0] force_word;
     logic [15:0] thresholds;
-    logic [1:0]  toggles_ref;
-    logic [1:0]  toggles_last;
+    logic [2:0]  toggles_ref;
+    logic [2:0]  toggles_last;
     logic        recal_request;
     logic        lol_clear;
+    logic        stepped_clear;
     logic        ref_stop_seen;
 
     sync_bus #(.WIDTH(5),  .RESET(DIV_RESET))    n_sync      (.clk(ref_clk), .rst_n(ref_rst_n), .d(n_pclk),          .q(n_request));
     sync_bus #(.WIDTH(14), .RESET(FORCE_RESET))  force_sync  (.clk(ref_clk), .rst_n(ref_rst_n), .d(force_pclk),      .q(force_word));
     sync_bus #(.WIDTH(16), .RESET(THRESH_RESET)) thresh_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(thresholds_pclk), .q(thresholds));
-    sync_cell #(.WIDTH(2)) toggle_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d({lol_clear_toggle, recal_toggle}), .q(toggles_ref));
+    sync_cell #(.WIDTH(3)) toggle_sync (
+        .clk(ref_clk), .rst_n(ref_rst_n), .d({stepped_clear_toggle, lol_clear_toggle, recal_toggle}), .q(toggles_ref)
+    );
     sync_cell stop_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_stop), .q(ref_stop_seen));
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -116,6 +123,7 @@ module pll_ctrl #(
 
     assign recal_request = toggles_ref[0] ^ toggles_last[0];
     assign lol_clear     = toggles_ref[1] ^ toggles_last[1];
+    assign stepped_clear = toggles_ref[2] ^ toggles_last[2];
 
     // Counters, CLK8 into REF
     logic [11:0] ticks;
@@ -149,11 +157,13 @@ module pll_ctrl #(
     logic               count_ok;
     logic [3:0]         state_code;
     logic               locked;
+    logic               settled;
     logic               relocking;
     logic               step_up;
     logic               step_down;
     logic [3:0]         band_steps;
     logic               band_limit;
+    logic               stepped;
 
     pll_sequencer #(.DIV_RESET(DIV_RESET)) sequencer (
         .clk(ref_clk), .rst_n(ref_rst_n),
@@ -190,10 +200,10 @@ module pll_ctrl #(
     );
 
     lock_detect lock_detector (
-        .clk(ref_clk), .rst_n(ref_rst_n), .phok(phok), .enable(track), .restart(step_up | step_down),
+        .clk(ref_clk), .rst_n(ref_rst_n), .phok(phok), .enable(track), .step(step_up | step_down),
         .count_ok(count_ok),
         .ref_stop(ref_stop), .ref_stop_seen(ref_stop_seen), .lol_clear(lol_clear),
-        .locked(locked), .lock(lock), .lol(lol)
+        .locked(locked), .settled(settled), .lock(lock), .lol(lol)
     );
 
     // VCTRL window, asynchronous from the comparators
@@ -205,9 +215,10 @@ module pll_ctrl #(
 
     band_step stepper (
         .clk(ref_clk), .rst_n(ref_rst_n), .clear(!track), .enable(!force_word[3]), .locked(locked),
+        .settled(settled), .stepped_clear(stepped_clear),
         .window_high(window_ref[1]), .window_low(window_ref[0]), .band(band),
         .step_up(step_up), .step_down(step_down), .relocking(relocking),
-        .steps(band_steps), .limit(band_limit)
+        .steps(band_steps), .limit(band_limit), .stepped(stepped)
     );
 
     // Readout and watchdog
@@ -229,11 +240,11 @@ module pll_ctrl #(
 
     // REF and CLK8 to PCLK
     // Flags and readout cross as one word, so STATUS and FREQ always agree
-    sync_bus #(.WIDTH(24)) status_sync (
+    sync_bus #(.WIDTH(25)) status_sync (
         .clk(pclk), .rst_n(pclk_rst_n),
-        .d({band_steps, band_limit, trim_clamped, out_of_range, freq_valid, ref_stop, cal_fail, lol, lock,
+        .d({stepped, band_steps, band_limit, trim_clamped, out_of_range, freq_valid, ref_stop, cal_fail, lol, lock,
             freq_count}),
-        .q({steps_pclk, flags_pclk, freq_pclk})
+        .q({stepped_pclk, steps_pclk, flags_pclk, freq_pclk})
     );
     sync_bus #(.WIDTH(4))  state_sync (.clk(pclk), .rst_n(pclk_rst_n), .d(state_code), .q(state_pclk));
     sync_bus #(.WIDTH(26)) codes_sync (.clk(pclk), .rst_n(pclk_rst_n), .d({gain, p, trim, band}), .q(codes_pclk));

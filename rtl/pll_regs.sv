@@ -2,8 +2,9 @@
 
 // APB3 register block on PCLK. Every access completes in its first access
 // cycle (PREADY is tied high), so a stopped reference never stalls the bus.
-// A DIV write outside 16..24, or an access to an unmapped offset, is answered
-// with PSLVERR and changes nothing. Status arrives already synchronised. The
+// A DIV write outside 16..24, a THRESH write whose recalibration tolerance is
+// not at least two counts above the lock tolerance, or an access to an unmapped
+// offset, is answered with PSLVERR and changes nothing. Status arrives already synchronised. The
 // configuration and the crossing toggles reset from the PLL's reset only, and
 // a bus reset just holds the interface idle, so it never retunes a running loop.
 module pll_regs #(
@@ -27,6 +28,7 @@ module pll_regs #(
     output logic        enable,
     output logic        recal_toggle,
     output logic        lol_clear_toggle,
+    output logic        stepped_clear_toggle,
     output logic [4:0]  n,
     output logic [13:0] force_word,
     output logic [15:0] thresholds,
@@ -41,6 +43,7 @@ module pll_regs #(
     input  logic        trim_clamped,
     input  logic        band_limit,
     input  logic [3:0]  band_steps,
+    input  logic        stepped,
     input  logic [3:0]  state_code,
     input  logic [3:0]  band,
     input  logic [5:0]  trim,
@@ -61,24 +64,31 @@ module pll_regs #(
     logic       access;
     logic       mapped;
     logic       div_bad;
+    logic       thresh_bad;
 
     assign index   = paddr[7:2];
     assign access  = bus_rst_n && psel && penable;
     assign mapped  = index <= THRESH;
     assign div_bad = pwrite && index == DIV && (pwdata[31:0] < 32'd16 || pwdata[31:0] > 32'd24);
 
+    // A window within the lock tolerance must never also count as off by the
+    // recalibration tolerance, with a half-count of reading noise between them,
+    // or the loop hands off and recalibrates forever
+    assign thresh_bad = pwrite && index == THRESH && {1'b0, pwdata[7:4]} <= {1'b0, pwdata[3:0]} + 5'd1;
+
     assign pready  = 1'b1;
-    assign pslverr = access && (!mapped || div_bad);
+    assign pslverr = access && (!mapped || div_bad || thresh_bad);
 
     // Writes
     always_ff @(posedge pclk or negedge rst_n)
         if (!rst_n) begin
-            enable           <= 1'b1;
-            recal_toggle     <= 1'b0;
-            lol_clear_toggle <= 1'b0;
-            n                <= DIV_RESET;
-            force_word       <= FORCE_RESET;
-            thresholds       <= THRESH_RESET;
+            enable               <= 1'b1;
+            recal_toggle         <= 1'b0;
+            lol_clear_toggle     <= 1'b0;
+            stepped_clear_toggle <= 1'b0;
+            n                    <= DIV_RESET;
+            force_word           <= FORCE_RESET;
+            thresholds           <= THRESH_RESET;
         end else if (access && pwrite && !pslverr) begin
             case (index)
                 CTRL: begin
@@ -88,7 +98,12 @@ module pll_regs #(
                 end
                 DIV:    n          <= pwdata[4:0];
                 FORCE:  force_word <= pwdata[13:0];
-                STATUS: if (pwdata[1]) lol_clear_toggle <= !lol_clear_toggle;
+                STATUS: begin
+                    if (pwdata[1])
+                        lol_clear_toggle <= !lol_clear_toggle;
+                    if (pwdata[16])
+                        stepped_clear_toggle <= !stepped_clear_toggle;
+                end
                 THRESH: thresholds <= pwdata[15:0];
                 default: ;
             endcase
@@ -102,8 +117,8 @@ module pll_regs #(
                 CTRL:   prdata[0]     = enable;
                 DIV:    prdata[4:0]   = n;
                 FORCE:  prdata[13:0]  = force_word;
-                STATUS: prdata[15:0]  = {band_steps, state_code, band_limit, trim_clamped, out_of_range,
-                                         freq_valid, ref_stop, cal_fail, lol, lock};
+                STATUS: prdata[16:0]  = {stepped, band_steps, state_code, band_limit, trim_clamped,
+                                         out_of_range, freq_valid, ref_stop, cal_fail, lol, lock};
                 CODES:  prdata        = {gain, p, 2'b00, trim, 4'b0000, band};
                 FREQ:   prdata[17:0]  = {out_of_range, freq_valid, 4'b0000, freq_count};
                 THRESH: prdata[15:0]  = thresholds;

@@ -310,12 +310,13 @@ module pll_sequencer #(
                     end
 
                 // Divider released and PFD enabled on the same REF edge, once the
-                // new TRIM has stood for TRIM_SETTLE cycles
+                // new TRIM has stood for TRIM_SETTLE cycles. LOCK waits for the
+                // first tracking window, since the check window read the loop open.
                 S_HANDOFF:
                     if (!trim_busy && !trim_pending && trim_settle == 0) begin
                         div_rst           <= 1'b0;
                         pfd_en            <= 1'b1;
-                        count_ok          <= 1'b1;
+                        count_ok          <= 1'b0;
                         window_off_before <= 1'b0;
                         unlocked_cycles   <= '0;
                         state             <= S_TRACK;

@@ -50,6 +50,10 @@ cases=(
     band_limit_top:24
     band_limit_bottom:16
     no_step:20
+    step_held:20
+    pslverr_thresh:20
+    lock_window:20
+    step_both_flags:20
 )
 
 # Build

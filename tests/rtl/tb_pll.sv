@@ -139,6 +139,18 @@ module tb_pll;
             fail($sformatf("LOCK after %0d consecutive PHOK cycles", phok_run));
     end
 
+    // The window count only vouches for lock once a tracking window has ended
+    bit tracking_window_seen = 0;
+
+    always @(posedge ref_clk)
+        if (!dut.track)
+            tracking_window_seen = 0;
+        else begin
+            if (dut.count_ok && !tracking_window_seen)
+                fail("count_ok high in tracking before its first window ended");
+            if (dut.window_done || dut.count_ok) tracking_window_seen = 1;
+        end
+
     // Phase record from each hand-off, REF and DIV rising edges
     real ref_times[$];
     real div_times[$];
@@ -1082,28 +1094,47 @@ module tb_pll;
     // Band steps in lock, each as the band moves and where LOCK returns
     localparam int DWELL  = 128;
     localparam int RELOCK = 512;
+    // A step that costs LOCK counts from the step to LOCK's return, and one that
+    // keeps LOCK for RELOCK cycles counts as 0. A LOCK loss later than RELOCK
+    // after the last step, or with no step, is a stray loss.
     int step_cycles[$];
     int step_bands[$];
     int relock_cycles[$];
-    int step_losses = 0;
+    bit step_lost[$];
+    int stray_losses = 0;
     logic [3:0] band_seen = 0;
+    bit lock_before = 0;
 
-    always @(posedge ref_clk)
+    always @(posedge ref_clk) begin
         if (rst_n && dut.track) begin
+            int last;
             if (band != band_seen) begin
                 step_cycles.push_back(cycles);
                 step_bands.push_back(band);
                 relock_cycles.push_back(-1);
+                step_lost.push_back(0);
             end
-            if (lock && relock_cycles.size() > 0 && relock_cycles[relock_cycles.size() - 1] < 0)
-                relock_cycles[relock_cycles.size() - 1] = cycles - step_cycles[step_cycles.size() - 1];
-            band_seen = band;
-        end else
-            band_seen = band;
+            last = step_cycles.size() - 1;
+            if (lock_before && !lock) begin
+                if (last < 0 || cycles - step_cycles[last] > RELOCK) stray_losses++;
+                else step_lost[last] = 1;
+            end
+            if (last >= 0 && relock_cycles[last] < 0 && lock) begin
+                if (step_lost[last]) relock_cycles[last] = cycles - step_cycles[last];
+                else if (cycles - step_cycles[last] >= RELOCK) relock_cycles[last] = 0;
+            end
+        end
+        band_seen   = band;
+        lock_before = lock;
+    end
 
-    // LOL set while tracking with no reference step
-    always @(posedge lol)
-        if (rst_n && dut.track && ref_delay == 0 && ref_run) step_losses++;
+    task automatic clear_steps();
+        step_cycles.delete();
+        step_bands.delete();
+        relock_cycles.delete();
+        step_lost.delete();
+        stray_losses = 0;
+    endtask
 
     // Ring frequency ramped from its present scale to `to` over `count` cycles
     task automatic ramp(input real to, input int count);
@@ -1150,6 +1181,7 @@ module tb_pll;
         int count_back;
         int start_band;
         int presets_before;
+        bit lost;
         logic [31:0] status;
         start();
         wait_lock(2000, ok);
@@ -1160,12 +1192,11 @@ module tb_pll;
         wait_cycles(100);
         start_band = band;
         presets_before = presets;
-        step_cycles.delete();
-        step_bands.delete();
-        relock_cycles.delete();
+        clear_steps();
         step_bands.push_back(start_band);
         step_cycles.push_back(cycles);
         relock_cycles.push_back(0);
+        step_lost.push_back(0);
 
         // 20% over 16 us, then held
         ramp(model.freq_scale * scale, 4000);
@@ -1188,7 +1219,16 @@ module tb_pll;
             fail($sformatf("band %0d after the drift back, started at %0d", band, start_band));
         if (!lock) fail("LOCK clear at the end");
         if (presets != presets_before) fail("recalibration during the drift");
-        if (step_losses != 0 || lol) fail("LOL set by a band step");
+
+        // A step that cost LOCK sets LOL, STEPPED tells why, and no loss comes from elsewhere
+        lost = 0;
+        foreach (step_lost[i]) lost |= step_lost[i];
+        apb_read(STATUS, status);
+        $display("  band step flags: LOCK lost on a step %0b, LOL %0b, STEPPED %0b, stray losses %0d",
+                 lost, status[1], status[16], stray_losses);
+        if (stray_losses != 0) fail($sformatf("%0d LOCK losses away from a band step", stray_losses));
+        if (status[1] != lost) fail($sformatf("LOL %0b where a step lost LOCK %0b", status[1], lost));
+        if (!status[16]) fail("STATUS.STEPPED clear after band steps");
     endtask
 
     // Window flag held for less than the dwell, then for longer
@@ -1204,7 +1244,7 @@ module tb_pll;
         end
         wait_cycles(100);
         held_band = band;
-        step_cycles.delete();
+        clear_steps();
 
         force vctrl_high = 1'b1;
         wait_cycles(DWELL - 8);
@@ -1216,13 +1256,17 @@ module tb_pll;
         force vctrl_low = 1'b1;
         wait_cycles(DWELL + 20);
         release vctrl_low;
-        wait_lock(RELOCK, ok);
-        $display("  flag held %0d cycles: band %0d to %0d, LOCK %0b", DWELL + 20, held_band, band, ok);
+        wait_cycles(RELOCK);
+        ok = step_cycles.size() == 1 && relock_cycles[0] >= 0;
+        $display("  flag held %0d cycles: band %0d to %0d, LOCK back after %0d cycles", DWELL + 20, held_band, band,
+                 ok ? relock_cycles[0] : -1);
         if (band != held_band - 1) fail($sformatf("band %0d, expected %0d", band, held_band - 1));
-        if (!ok) fail("no LOCK after the step");
+        if (!ok || !lock) fail("no LOCK after the step");
         wait_cycles(300);
         apb_read(STATUS, status);
         if (status[15:12] != 1) fail($sformatf("STATUS.BAND_STEPS %0d after one step", status[15:12]));
+        if (!status[16]) fail("STATUS.STEPPED clear after a step");
+        if (ok && status[1] != step_lost[0]) fail($sformatf("LOL %0b where the step lost LOCK %0b", status[1], step_lost[0]));
     endtask
 
     // A step due at band 15 or band 0 sets BAND_LIMIT and never wraps
@@ -1248,6 +1292,7 @@ module tb_pll;
         if (band != edge_band) fail("band wrapped");
         if (!status[7]) fail("BAND_LIMIT clear");
         if (status[15:12] != 0) fail("BAND_STEPS counted a step at the limit");
+        if (status[16]) fail("STATUS.STEPPED set with no step");
         if (!lock) fail("LOCK lost");
     endtask
 
@@ -1269,6 +1314,255 @@ module tb_pll;
         wait_cycles(3 * DWELL);
         release vctrl_high;
         if (band != held_band) fail("band stepped with NO_STEP set");
+    endtask
+
+    // A step onto a band scaled to the same frequency at the present VCTRL keeps
+    // PHOK, so LOCK holds through it; STEPPED records the step until written
+    task automatic case_step_held();
+        bit ok;
+        bit error;
+        bit dropped;
+        int held_band;
+        int step_cycle;
+        int settled_cycle;
+        logic [31:0] status;
+        start();
+        wait_lock(2000, ok);
+        if (!ok) begin
+            fail("no first lock");
+            return;
+        end
+        wait_cycles(100);
+        held_band = band;
+        if (held_band == 15) begin
+            fail("locked on band 15, no band above");
+            return;
+        end
+        model.band_scale[held_band + 1] = model.band_scale[held_band] * model.table_frequency(held_band, model.vctrl)
+                                        / model.table_frequency(held_band + 1, model.vctrl);
+        apb_read(STATUS, status);
+        if (status[16] || status[1]) fail($sformatf("STATUS %h before the step", status));
+
+        dropped = 0;
+        step_cycle = -1;
+        settled_cycle = -1;
+        force vctrl_high = 1'b1;
+        for (int i = 0; i < DWELL + 600; i++) begin
+            @(posedge ref_clk);
+            if (!lock) dropped = 1;
+            if (band != held_band && step_cycle < 0) begin
+                step_cycle = cycles;
+                release vctrl_high;
+            end
+            if (step_cycle >= 0 && settled_cycle < 0 && !dut.relocking) settled_cycle = cycles;
+        end
+        release vctrl_high;
+        apb_read(STATUS, status);
+        $display("  band step held: band %0d to %0d, LOCK dropped %0b, relock hold-off ended %0d cycles after the step, STATUS %h",
+                 held_band, band, dropped, settled_cycle - step_cycle, status);
+        if (band != held_band + 1) fail($sformatf("band %0d, expected %0d", band, held_band + 1));
+        if (dropped) fail("LOCK cleared by a step that kept PHOK");
+        if (lol || status[1]) fail("LOL set by a step that kept PHOK");
+        if (!status[16]) fail("STATUS.STEPPED clear after the step");
+        if (status[15:12] != 1) fail($sformatf("STATUS.BAND_STEPS %0d after one step", status[15:12]));
+        if (settled_cycle < 0 || settled_cycle - step_cycle > LOCK_RUN + 4)
+            fail("relock hold-off not ended by a full PHOK run after the step");
+
+        // STEPPED clears by writing 1 and stays set through a write of 0
+        apb_write(STATUS, 32'h0, error);
+        wait_cycles(8);
+        apb_read(STATUS, status);
+        if (!status[16]) fail("STATUS.STEPPED cleared by a write of 0");
+        apb_write(STATUS, 32'h1_0000, error);
+        wait_cycles(8);
+        apb_read(STATUS, status);
+        if (status[16]) fail("STATUS.STEPPED not cleared by a write of 1");
+        if (!lock) fail("LOCK lost by the write");
+    endtask
+
+    // THRESH writes whose recalibration tolerance is not above LOCK_TOL + 1 get
+    // PSLVERR and leave the register and the loop alone
+    task automatic case_pslverr_thresh();
+        bit ok;
+        bit error;
+        bit dropped;
+        logic [31:0] data;
+        int presets_before;
+        int bad[6] = '{32'h0801, 32'h0800, 32'h0811, 32'h0821, 32'h08FE, 32'h08FF};
+        int good[3] = '{32'h0A42, 32'h10F1, 32'h0831};
+        start();
+        wait_lock(2000, ok);
+        if (!ok) begin
+            fail("no first lock");
+            return;
+        end
+        presets_before = presets;
+        dropped = 0;
+        fork
+            begin
+                foreach (bad[i]) begin
+                    apb_write(THRESH, bad[i], error);
+                    if (!error) fail($sformatf("no PSLVERR on THRESH = %h", bad[i]));
+                    apb_read(THRESH, data);
+                    if (data[15:0] != 16'h0831) fail($sformatf("THRESH reads %h after a rejected write of %h", data[15:0], bad[i]));
+                end
+            end
+            begin
+                repeat (600) begin
+                    @(posedge ref_clk);
+                    if (!lock) dropped = 1;
+                end
+            end
+        join
+        if (presets != presets_before) fail("a rejected THRESH write started a recalibration");
+        if (dropped) fail("LOCK dropped after rejected THRESH writes");
+
+        foreach (good[i]) begin
+            apb_write(THRESH, good[i], error);
+            if (error) fail($sformatf("PSLVERR on THRESH = %h", good[i]));
+            apb_read(THRESH, data);
+            if (data[15:0] != good[i]) fail($sformatf("THRESH reads %h after a write of %h", data[15:0], good[i]));
+        end
+        wait_cycles(300);
+        if (presets != presets_before || !lock) fail("an accepted THRESH write disturbed the loop");
+        $display("  THRESH: %0d writes rejected, %0d taken, LOCK %0b, %0d recalibrations", 6, 3, lock,
+                 presets - presets_before);
+    endtask
+
+    // The ring pushed 3% off with the main pump off and PHOK forced: the first
+    // window outside tolerance clears LOCK and sets LOL, with NO_RECAL set and
+    // with it clear, where a recalibration follows. The window running at the
+    // push may read too little of it, so the next one must.
+    task automatic offset_with_phok(output int dropped_after, output bit lol_at_drop);
+        int from;
+        real scale;
+        scale = model.freq_scale;
+        model.phok_forced = 1;
+        model.phok_value  = 1;
+        model.pump_scale  = 0.0;
+        model.freq_scale  = scale * 1.03;
+        from = cycles;
+        dropped_after = -1;
+        lol_at_drop = 0;
+        while (cycles < from + 300 && dropped_after < 0) begin
+            @(posedge ref_clk);
+            if (!lock) begin
+                dropped_after = cycles - from;
+                #0.1;
+                lol_at_drop = lol;
+            end
+        end
+    endtask
+
+    task automatic case_lock_window();
+        bit ok;
+        bit error;
+        bit relocked;
+        int dropped_after;
+        bit lol_at_drop;
+        int presets_before;
+        real scale;
+        logic [31:0] status;
+        start();
+        wait_lock(2000, ok);
+        if (!ok) begin
+            fail("no first lock");
+            return;
+        end
+        wait_cycles(100);
+        scale = model.freq_scale;
+
+        // With NO_RECAL
+        apb_write(FORCE, 32'h4, error);
+        wait_cycles(10);
+        presets_before = presets;
+        offset_with_phok(dropped_after, lol_at_drop);
+        $display("  3%% off with PHOK met and NO_RECAL: LOCK cleared after %0d cycles, LOL %0b", dropped_after, lol_at_drop);
+        if (dropped_after < 0 || dropped_after > 2 * 64 + 4) fail("LOCK held through a window outside tolerance");
+        if (!lol_at_drop) fail("LOL not set by a window outside tolerance");
+        relocked = 0;
+        repeat (500) begin
+            @(posedge ref_clk);
+            if (lock) relocked = 1;
+        end
+        if (relocked) fail("LOCK set again with the windows outside tolerance");
+        if (presets != presets_before) fail("recalibration with NO_RECAL set");
+
+        // Back on frequency, LOL cleared, NO_RECAL off, and the same again
+        model.freq_scale  = scale;
+        model.pump_scale  = 1.0;
+        model.phok_forced = 0;
+        wait_lock(1000, ok);
+        if (!ok) begin
+            fail("no lock back on frequency");
+            return;
+        end
+        apb_write(FORCE, 32'h0, error);
+        apb_write(STATUS, 32'h2, error);
+        wait_cycles(100);
+        if (lol) fail("LOL not cleared");
+        presets_before = presets;
+        offset_with_phok(dropped_after, lol_at_drop);
+        $display("  3%% off with PHOK met: LOCK cleared after %0d cycles, LOL %0b, PRESET %0b", dropped_after,
+                 lol_at_drop, preset);
+        if (dropped_after < 0 || dropped_after > 2 * 64 + 4) fail("LOCK held through a window outside tolerance");
+        if (!lol_at_drop) fail("LOL not set by a window outside tolerance");
+        while (!preset && cycles < 20000) @(posedge ref_clk);
+        model.freq_scale  = scale;
+        model.pump_scale  = 1.0;
+        model.phok_forced = 0;
+        if (presets == presets_before) fail("no recalibration with the windows outside tolerance");
+        wait_lock(3000, ok);
+        if (!ok) fail("no lock after the recalibration");
+    endtask
+
+    // Both window flags high is not quiet: after a step up, both high for two
+    // dwells and then vctrl_low alone must not step back; both low for a dwell
+    // then re-arms the step down
+    task automatic case_step_both_flags();
+        bit ok;
+        int held_band;
+        start();
+        wait_lock(2000, ok);
+        if (!ok) begin
+            fail("no first lock");
+            return;
+        end
+        wait_cycles(100);
+        held_band = band;
+        force vctrl_low = 1'b0;
+        force vctrl_high = 1'b1;
+        while (band == held_band && cycles < 4000) @(posedge ref_clk);
+        force vctrl_high = 1'b0;
+        if (band != held_band + 1) begin
+            fail($sformatf("band %0d after the flag, expected %0d", band, held_band + 1));
+            return;
+        end
+        wait_cycles(10);
+        while ((!lock || dut.relocking) && cycles < 6000) @(posedge ref_clk);
+        if (!lock) begin
+            fail("no LOCK after the step up");
+            return;
+        end
+
+        force vctrl_high = 1'b1;
+        force vctrl_low  = 1'b1;
+        wait_cycles(2 * DWELL);
+        force vctrl_high = 1'b0;
+        wait_cycles(3 * DWELL);
+        $display("  both flags for %0d cycles, then vctrl_low for %0d: band %0d, started %0d", 2 * DWELL, 3 * DWELL,
+                 band, held_band);
+        if (band != held_band + 1) fail("both flags high counted as quiet and re-armed the step back");
+        if (!lock) fail("LOCK lost with the flags forced");
+
+        force vctrl_low = 1'b0;
+        wait_cycles(DWELL + 10);
+        force vctrl_low = 1'b1;
+        wait_cycles(DWELL + 20);
+        release vctrl_low;
+        release vctrl_high;
+        $display("  quiet for %0d cycles, then vctrl_low: band %0d", DWELL + 10, band);
+        if (band != held_band) fail("no step back after a quiet dwell");
     endtask
 
     // Run one case
@@ -1372,6 +1666,14 @@ module tb_pll;
                 end
                 else if (case_name == "no_step")
                     case_no_step();
+                else if (case_name == "step_held")
+                    case_step_held();
+                else if (case_name == "pslverr_thresh")
+                    case_pslverr_thresh();
+                else if (case_name == "lock_window")
+                    case_lock_window();
+                else if (case_name == "step_both_flags")
+                    case_step_both_flags();
                 else
                     fail({"unknown case ", case_name});
             end
