@@ -34,7 +34,7 @@ Every crossing goes through `sync_cell` (two flops), `sync_bus` (two flops per b
 
 ## Counting
 
-The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. The prescaler is a chain of toggle stages, so each half of CLK8 lasts four ring periods apart from the difference between its rise and fall delays. One step of the sum is therefore half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The lock and recalibration tolerances in THRESH stay in whole CLK8 periods. A window is within the lock tolerance when it is at most 2 LOCK_TOL + 1 half-counts off, which allows one half-count for the reading itself, and beyond the recalibration tolerance when it is at least 2 RECAL_TOL half-counts off. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
+The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. The prescaler is a chain of toggle stages, so each half of CLK8 lasts four ring periods apart from the difference between its rise and fall delays. One step of the sum is therefore half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The lock and recalibration tolerances in THRESH stay in whole CLK8 periods. A window is within the lock tolerance when it is at most 2 LOCK_TOL + 1 half-counts off, which allows one half-count for the reading itself, and beyond the recalibration tolerance when it is at least 2 RECAL_TOL half-counts off. RECAL_TOL must therefore be at least LOCK_TOL + 2. With less, a window inside the lock tolerance, or one half-count outside it from the reading alone, also counts as off by the recalibration tolerance, and a loop that has just been handed off recalibrates again and again. A THRESH write that breaks the rule (RECAL_TOL = 0 among them) gets PSLVERR and leaves the register as it was. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
 
 ## Sequence
 
@@ -69,7 +69,7 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 
 The last row is over the 4 us limit, which is why the sequencer allows one correction fewer after a search that ended on band 0. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit 5dbf05c (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 30 to 61 cycles after hand-off and 2.71 to 3.14 us after reset release, and LOCK rose 32 to 44 cycles after that. That was before the 150-cycle trim wait, which moves the first two paths from 556 and 645 to 707 cycles: the model bench at tt on the tree of commit 7d5da50 (`python3 benches/model.py --corner tt --params model/params_tt.txt`) gave cold starts of 2.96 to 3.12 us over N = 16 to 24, and at ss_hot and ff_cold (parameter files of the loop benches of the same change) 2.94 to 3.19 and 3.10 to 3.35 us.
 
-Once handed off, back-to-back 64-cycle windows run. LOCK is set after 80 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. A missed PHOK clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
+Once handed off, back-to-back 64-cycle windows run. LOCK is set after 80 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. Tracking starts with no window to vouch for the count, since the check window before hand-off read the loop open, so LOCK never rises before the first tracking window has ended within the tolerance. A missed PHOK, or a tracking window that ends outside the lock tolerance, clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. The window rule catches a loop at the wrong frequency whose PHOK still holds, such as one with a stuck phase detector, even when FORCE.NO_RECAL keeps it from recalibrating. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
 
 - two consecutive windows at least the recalibration tolerance (3 counts) off;
 - LOCK clear for 256 cycles after hand-off or after loss of lock, which catches a loop stuck one or two counts off;
@@ -83,11 +83,11 @@ The watchdog raises REF_STOP when CLK8 sees no change of a REF-domain toggle (on
 
 A band is chosen at one temperature and supply, and the ring then drifts over -40 to 125 C and 5% of supply: by up to about 20% either way on the first ring reference, and by -6.2 % to +5.9 % on the flat one (benches/ring_drift.py, band 9 at mid control, tt model; doc/notes/ring-drift.md). A band chosen near the edge of the search keeps less margin than that. The counts and PHOK stay good while the loop follows the drift, so the logic could not see VCTRL walking toward a rail. The window detector (spice/vwin.sp) compares VCTRL with a threshold near each edge of the control window (0.15 V to vdd - 0.15 V) and gives two flags, which cross into REF through `sync_cell`. The detector is enabled by PFD_EN.
 
-In the tracking state, with LOCK set, a flag that stays high for DWELL = 128 REF cycles (0.51 us) steps BAND by one: `vctrl_high` to the next faster band (BAND + 1, band 15 being the fastest) and `vctrl_low` to the next slower one. The PFD keeps running through the step and pulls the loop in. A band step of 3 to 7% (the ring's spacing in the parameter files) is a frequency error that the PFD and the main pump pull in within 390 to 490 ns in the model, and they start from the right phase. A short PRESET to VMID, with or without a divider restart, and a coarse burst sized from the gain were tried and did no better (doc/notes/rtl-band-step.md). The step clears LOCK without setting LOL, since the loss is intended. Until LOCK is back, or for RELOCK = 512 cycles at most, both automatic recalibrations are held off (two windows off by the recalibration tolerance, and the unlock timer), because the windows during the pull-in read the step itself. If LOCK has not returned by then, the usual rules apply again and a recalibration follows.
+In the tracking state, with LOCK set, a flag that stays high for DWELL = 128 REF cycles (0.51 us) steps BAND by one: `vctrl_high` to the next faster band (BAND + 1, band 15 being the fastest) and `vctrl_low` to the next slower one. The PFD keeps running through the step and pulls the loop in. A band step of 3 to 7% (the ring's spacing in the parameter files) is a frequency error that the PFD and the main pump pull in within 390 to 490 ns in the model, and they start from the right phase. A short PRESET to VMID, with or without a divider restart, and a coarse burst sized from the gain were tried and did no better (doc/notes/rtl-band-step.md). The step itself leaves LOCK alone, and the lock detector judges the pull-in as it judges any other stretch of tracking. LOCK stays set when PHOK holds through the step. When the step costs PHOK, as a step of 3 to 7% normally does within a few cycles, or a window ends outside the lock tolerance, LOCK clears and LOL sets, because the output clock has left lock whatever the reason. Every step sets the sticky STATUS.STEPPED, which a write of 1 clears, so software can tell a loss of lock from a band step from other losses. The step restarts the PHOK run. Until LOCK has held for a full run of 80 PHOK cycles after the step, or for RELOCK = 512 cycles at most, both automatic recalibrations are held off (two windows off by the recalibration tolerance, and the unlock timer), because the windows during the pull-in read the step itself. If LOCK has not returned by then, the usual rules apply again and a recalibration follows.
 
-The dwell counts only while LOCK is set, so the VCTRL swing after a 2 ns reference step, which clears LOCK, never adds to it, and a flag that drops or a LOCK that falls restarts it. Drift is slow (a degree takes milliseconds), so a dwell of half a microsecond costs nothing. A step in the direction opposite to the last one needs both flags to have stayed low for a whole dwell in lock after the relock. A band step that lands VCTRL beyond the other threshold therefore cannot start a step back, and one drift gives one step. A second step in the same direction is allowed, after its own dwell, when the drift carries on.
+The dwell counts only while LOCK is set, so the VCTRL swing after a 2 ns reference step, which clears LOCK, never adds to it, and a flag that drops or a LOCK that falls restarts it. Drift is slow (a degree takes milliseconds), so a dwell of half a microsecond costs nothing. A step in the direction opposite to the last one needs both flags to have stayed low for a whole dwell in lock after the relock. Both flags high at once, which only a faulty detector gives, is neither a flag nor quiet, so it neither steps the band nor re-arms the opposite direction. A band step that lands VCTRL beyond the other threshold therefore cannot start a step back, and one drift gives one step. A second step in the same direction is allowed, after its own dwell, when the drift carries on.
 
-A band at 15 with `vctrl_high` (or 0 with `vctrl_low`) that has dwelt the full time stays where it is and sets STATUS.BAND_LIMIT. STATUS.BAND_STEPS counts the steps (saturating at 15). Both clear when the loop leaves tracking, so they describe the loop since its last hand-off. FORCE.NO_STEP turns the band step off.
+A band at 15 with `vctrl_high` (or 0 with `vctrl_low`) that has dwelt the full time stays where it is and sets STATUS.BAND_LIMIT. STATUS.BAND_STEPS counts the steps (saturating at 15). Both clear when the loop leaves tracking, so they describe the loop since its last hand-off. STATUS.STEPPED (bit 16) is kept when the loop leaves tracking and clears only on a write of 1, as STATUS.LOL does. FORCE.NO_STEP turns the band step off.
 
 ## Registers
 

@@ -4,7 +4,7 @@
 
 The cases shape the model only through its knobs, and the band step cases also force the window flags on the testbench's nets. `freq_scale` and `band_scale` place a band at a given distance from the target at VMID, computed from the model's own `table_frequency`, `gain_scale` sets the tuning slope about VMID, `coarse_scale` and `pump_scale` weaken the pumps, and `phok_forced` drives PHOK directly.
 
-Every case also checks that no output is ever unknown once reset is released, and that LOCK never rises before 64 consecutive PHOK cycles. A cold start must bring the phase within 10 ps of its settled value (the mean of the last four cycles of the record) and hold it to the end of the record from cycle 1000 (4 us) at the latest, with at least 16 cycles held, and LOCK must not rise before the first cycle of that settled run. The gain bursts must be 32 cycles away from the target and 64 toward it, dead-beat bursts at most 40, TRIM must equal round(60 N / gain) - 8 from the gain in CODES, and STATUS.TRIM_CLAMPED must be set exactly when that was clamped.
+Every case also checks that no output is ever unknown once reset is released, that LOCK never rises before 80 consecutive PHOK cycles, and that the sequencer's count_ok stays low in tracking until the first tracking window has ended (a check on the logic's own net, since with an 80-cycle run LOCK cannot rise before that window anyway). A cold start must bring the phase within 10 ps of its settled value (the mean of the last four cycles of the record) and hold it to the end of the record from cycle 1000 (4 us) at the latest, with at least 16 cycles held, and LOCK must not rise before the first cycle of that settled run. The gain bursts must be 32 cycles away from the target and 64 toward it, dead-beat bursts at most 40, TRIM must equal round(60 N / gain) - 8 from the gain in CODES, and STATUS.TRIM_CLAMPED must be set exactly when that was clamped.
 
 FREQ is checked against the testbench's own count of CLK8 rising edges over the same 256 reference cycles (the readout samples the counter three REF edges late), within one count, and OUT_OF_RANGE against the distance of that count from 32N. In lock FREQ must also be within 0.5% of 32N.
 
@@ -27,14 +27,18 @@ FREQ is checked against the testbench's own count of CLK8 rising edges over the 
 | lock_run | 20 | forced PHOK: 79 good cycles and a miss give no LOCK; LOCK rises on the 80th good cycle after the miss |
 | apb_ref_stopped | 20 | with REF stopped every register read completes at once, and a write reads back |
 | pslverr_div | 20 | DIV writes of 15, 25, 0, 31 and 255 get PSLVERR and change nothing, an unmapped offset gets PSLVERR, and 16 and 24 are accepted |
+| pslverr_thresh | 20 | in lock, THRESH writes of 0x0801, 0x0800, 0x0811, 0x0821, 0x08FE and 0x08FF (RECAL_TOL not above LOCK_TOL + 1) get PSLVERR, THRESH keeps 0x0831, and for 600 cycles LOCK holds with no recalibration; 0x0A42, 0x10F1 and 0x0831 are accepted and read back |
+| lock_window | 20 | in lock with FORCE.NO_RECAL, the main pump off, PHOK forced high and the ring pushed 3% fast: LOCK clears and LOL sets within two windows, and LOCK stays clear for 500 cycles with no recalibration; back on frequency it relocks, and the same push with NO_RECAL clear also clears LOCK and sets LOL before the recalibration |
 | force_band | 20 | FORCE set at reset (band 4, TRIM 20) skips the search; FORCE over the bus and RECAL move it to band 6 with TRIM 12 |
 | enable_off | 20 | CTRL.ENABLE low stops the bias and CLK8 without a false REF_STOP; high again gives a new cold start |
 | monitor_away | 20 | the loop parked in CAL_FAIL with the pumps idle, the ring at 0.96, 0.994, 1.0, 1.007, 1.05 and 1.15 of 32N: FREQ matches the count each time, and OUT_OF_RANGE sets and clears with the distance; after a good RECAL it clears in lock |
 | trim_clamped | 24 | a tuning slope of 0.5 GHz/V: TRIM clamps at 63 and sets TRIM_CLAMPED; a RECAL at the nominal slope clears it |
 | apb_reset | 20 | locked at N = 22 with LOL set and THRESH changed, a bus reset (and a DIV write during it) leaves DIV, THRESH, ENABLE, P, LOCK and LOL alone and starts no recalibration |
-| drift_slow, drift_fast | 20 | in lock with the codes kept, `freq_scale` ramps by -20% (or +20%) over 4000 cycles, holds for 2000 and ramps back: every band step is by one in the direction of the drift, at least a dwell after the last, with LOCK back within 512 cycles, none while the drift is held, STATUS.BAND_STEPS matches, and there is no LOL and no recalibration; the way back ends within one band of the start |
-| window_pulse | 20 | `vctrl_high` forced for 120 cycles, under the 128-cycle dwell, moves nothing; `vctrl_low` forced for 148 cycles steps the band down by exactly one and LOCK returns |
-| band_limit_top, band_limit_bottom | 24, 16 | locked on band 15 (or 0) with `vctrl_high` (or `vctrl_low`) forced for three dwells: the band stays, BAND_LIMIT sets, BAND_STEPS stays 0 and LOCK holds |
+| drift_slow, drift_fast | 20 | in lock with the codes kept, `freq_scale` ramps by -20% (or +20%) over 4000 cycles, holds for 2000 and ramps back: every band step is by one in the direction of the drift, at least a dwell after the last, with LOCK back within 512 cycles, none while the drift is held, STATUS.BAND_STEPS matches, and there is no recalibration; the way back ends within one band of the start. LOCK is lost only within 512 cycles after a step, LOL is set exactly when a step cost LOCK, and STATUS.STEPPED is set |
+| window_pulse | 20 | `vctrl_high` forced for 120 cycles, under the 128-cycle dwell, moves nothing; `vctrl_low` forced for 148 cycles steps the band down by exactly one, LOCK returns, STATUS.STEPPED is set and LOL is set exactly when the step cost LOCK |
+| step_held | 20 | the band above the locked one is scaled to the same frequency at the present VCTRL and `vctrl_high` forced until it steps: LOCK never falls, LOL stays clear, BAND_STEPS is 1, the recalibration hold-off ends one PHOK run after the step, and STATUS.STEPPED is set, survives a write of 0 and clears on a write of 1 |
+| step_both_flags | 20 | after a forced step up and its relock, both flags forced high for two dwells and then `vctrl_low` alone for three leave the band alone; both low for a dwell and then `vctrl_low` step it back down |
+| band_limit_top, band_limit_bottom | 24, 16 | locked on band 15 (or 0) with `vctrl_high` (or `vctrl_low`) forced for three dwells: the band stays, BAND_LIMIT sets, BAND_STEPS and STEPPED stay 0 and LOCK holds |
 | no_step | 20 | with FORCE.NO_STEP, `vctrl_high` forced for three dwells leaves the band alone |
 | gain_ss_hot, gain_ff_cold, gain_clamp | 16, 24 | `tb_gain.sv`, below |
 | reset_unknowns | | `tb_reset.sv`: reset from unknown with every clock stopped, with clocks, in operation and with clocks stopped again; every output known and at its reset value |
