@@ -112,7 +112,7 @@ In ngspice the logic runs in d_cosim with `simulation="ivlng"` from an image com
 
 `bash tests/rtl/run.sh` compiles the RTL with Icarus (`iverilog -g2012`), runs every case of tests/rtl/README.md one at a time around the real-number model `pll_model` with model/params_tt.txt, and then the gain-path and reset tests. It prints a line per case and exits non-zero when a case fails that tests/rtl/known_misses.txt does not list. It also prints `failures`, `calibration_failure_flagged` and `reset_unknown_outputs`.
 
-The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3496 generic cells, 894 of them flops, with no warning from the front end (Yosys run on the tree with the band step). `tests/rtl/run.sh` does not run Yosys.
+The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3564 generic cells, 903 of them flops, with no warning from the front end (Yosys 0.69 on the tree of commit c438b50, which added STATUS.STEPPED and the THRESH rule; the tree of commit c226ba3 gave 3506 cells and 894 flops). `tests/rtl/run.sh` does not run Yosys.
 
 ## Implementation flow
 

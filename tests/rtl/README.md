@@ -49,4 +49,6 @@ At commit 5dbf05c with model/params_tt.txt, every case passed (`failures = 0`, `
 
 With the band step cases added (commit 3fe3801), all 35 cases passed in 153 s of wall time at two at a time (`RTL_JOBS=2`), with `failures = 0`, `calibration_failure_flagged = 1` and `reset_unknown_outputs = 0`.
 
+With the later lock and band step changes (a step keeps LOCK while PHOK holds and sets STATUS.STEPPED, a window outside tolerance clears LOCK, tracking starts with count_ok low, both window flags high are not quiet, and the THRESH rule), all 39 cases passed on the tree of commit c438b50 in 184 s one at a time, with `failures = 0`, `calibration_failure_flagged = 1` and `reset_unknown_outputs = 0`. The cold-start and relock cases gave the same hand-off, settling and LOCK cycles as on commit c226ba3. The same testbench run against the logic of commit c226ba3 failed step_held, pslverr_thresh, lock_window, step_both_flags and drift_slow (the other cases were not run that way).
+
 A case that fails after a fix attempt is listed in `known_misses.txt` with its reason. The runner still prints it, as MISS, and counts it in `failures`, but does not exit non-zero for it.
