@@ -19,3 +19,9 @@ and hand-off sets count_ok low, so LOCK waits for the first tracking window. The
 lock_window pushes the ring 3% fast with the main pump off and PHOK forced, with NO_RECAL set and
 clear: LOCK clears and LOL sets within two windows, and LOCK does not return while the count is off.
 Every case checks that count_ok stays low in tracking until the first window has ended.
+
+Waiting for the first window did not move LOCK. The model bench at tt (`signoff sim signoff/pll.toml
+model --corner tt` on the tree of commit b691210, model figures) gave cold starts of 2.94 to
+3.11 us and LOCK 3.18 to 3.27 us after reset over N = 16 to 24, and the logic of commit c226ba3 run
+with the same parameter file gave the same 170 figures. The first tracking window ends 65 cycles
+after hand-off, before a run of 80 PHOK cycles can.
