@@ -23,3 +23,7 @@ The logic case step_held scales the next band to the locked frequency and steps 
 holds, LOL stays clear and STEPPED sets and clears on its write. drift_slow, drift_fast and
 window_pulse require LOL exactly when a step cost LOCK and STEPPED after the steps, and no LOCK loss
 away from a step. With the logic of commit c226ba3, step_held and drift_slow fail.
+
+The drift runs of the model bench at tt and ss_hot (tree of commit b691210) stepped no band, so the
+band step path is covered by the logic cases alone. Their band_drift_margin_pct, 19.8% and 13.6%,
+equals that of the logic of commit c226ba3 with the same parameter files.
