@@ -356,3 +356,37 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        both netlists. The ring page had left out the enable switches in series.
      - An AC run and operating points at plus and minus 1 uA of the bias block (schematic, three
        corners), which agree.
+   * - R4-5
+     - Each band step in lock cleared LOCK for at least 80 reference cycles, even while PHOK held,
+       and nothing recorded why. Failing case: temperature drift that steps the band once while
+       locked.
+     - moderate
+     - A step only restarts the PHOK count and leaves LOCK to PHOK and the count window. A step
+       that does cost the phase window clears LOCK and sets LOL like any other loss. Every step
+       sets the sticky STATUS.STEPPED (bit 16, write 1 to clear), and the recalibration hold-off
+       after a step ends after a full PHOK run or 512 cycles.
+     - Logic cases step_held, drift_slow, drift_fast, window_pulse, band_limit_top and
+       band_limit_bottom; doc/notes/rtl-band-step-lock.md.
+   * - R4-8
+     - A THRESH write with RECAL_TOL = 0, or any RECAL_TOL not above LOCK_TOL + 1, made the loop
+       recalibrate forever.
+     - serious
+     - Such a write gets PSLVERR and the register keeps its value.
+     - Logic case pslverr_thresh (THRESH = 0x0800, 0x0801, 0x0811, 0x0821, 0x08FE, 0x08FF);
+       doc/notes/rtl-thresh-order.md.
+   * - R4-9
+     - Once LOCK was set, a tracking window outside tolerance no longer cleared it, and tracking
+       began with count_ok forced high before its first window. Failing case: a loop 3 % off with
+       PHOK met, with and without FORCE.NO_RECAL.
+     - serious
+     - A tracking window outside the lock tolerance clears LOCK and sets LOL, and hand-off starts
+       tracking with count_ok low, so LOCK waits for the first window.
+     - Logic case lock_window, and a check of count_ok in every logic case. The model bench at tt
+       and ss_hot gave the same cold start and relock as before (the first window ends before the
+       80-cycle PHOK run); doc/notes/rtl-window-lock.md.
+   * - R4-10a
+     - Both window flags high at once counted as quiet in the band step and re-armed the opposite
+       step.
+     - minor
+     - The quiet count restarts on either flag.
+     - Logic case step_both_flags; doc/notes/rtl-window-flags-both.md.

@@ -52,7 +52,7 @@ the logic and the analog blocks, follow.
 | presetn | in | async | bus reset, active low, bus interface only |
 | psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | pclk | APB3 |
 | prdata[31:0], pready, pslverr | out | pclk | APB3, PREADY always high |
-| lock | out | REF | phase locked, 80 consecutive cycles in the phase window |
+| lock | out | REF | phase locked, 80 consecutive cycles in the phase window with the last 64-cycle count within LOCK_TOL |
 | lol | out | REF | loss of lock, sticky until cleared in STATUS |
 | cal_fail | out | REF | calibration failed |
 | ref_stop | out | CLK8 | no REF edge for 32 CLK8 cycles |
@@ -78,7 +78,7 @@ the logic and the analog blocks, follow.
 
 ## Registers
 
-Offsets are byte addresses. An access to an offset above 0x18, or a DIV write outside 16..24, gets PSLVERR and changes nothing.
+Offsets are byte addresses. An access to an offset above 0x18, a DIV write outside 16..24, or a THRESH write with RECAL_TOL not above LOCK_TOL + 1, gets PSLVERR and changes nothing.
 
 | offset | name | bits | access | reset | function |
 |---|---|---|---|---|---|
@@ -101,10 +101,11 @@ Offsets are byte addresses. An access to an offset above 0x18, or a DIV write ou
 | | | 7 BAND_LIMIT | R | 0 | a band step was due at band 0 or 15, since hand-off |
 | | | 11:8 STATE | R | 0 | sequencer state |
 | | | 15:12 BAND_STEPS | R | 0 | band steps since hand-off, saturating at 15 |
+| | | 16 STEPPED | R, W1C | 0 | a band step since the bit was last cleared, sticky |
 | 0x10 | CODES | 3:0 BAND, 13:8 TRIM, 19:16 P, 31:20 GAIN | R | 8, 17, 4, 0 | codes in use, and the gain move in half-counts |
 | 0x14 | FREQ | 11:0 COUNT, 16 VALID, 17 OUT_OF_RANGE | R | 0 | CLK8 cycles in the last 256 REF cycles (f = COUNT x 7.8125 MHz) |
 | 0x18 | THRESH | 3:0 LOCK_TOL | RW | 1 | counts, for hand-off and LOCK |
-| | | 7:4 RECAL_TOL | RW | 3 | counts, for recalibration |
+| | | 7:4 RECAL_TOL | RW | 3 | counts, for recalibration, at least LOCK_TOL + 2 |
 | | | 15:8 RANGE_TOL | RW | 8 | counts over 256 cycles, for OUT_OF_RANGE |
 
 The sequencer states read in STATUS.STATE are listed in rtl/README.md.
@@ -118,16 +119,16 @@ dead-beat bursts bring the count to the target, and the main pump's trim is set 
 (TRIM = round(60 N / gain) - 8) so that the bandwidth stays at 6 to 20 MHz at every corner and
 ratio. The trim is applied while the phase detector is still off. Hand-off waits until a changed
 trim has stood 150 reference cycles, then the divider restarts on a reference edge and the phase
-detector takes over. LOCK follows 80 consecutive cycles in the phase window. The whole sequence
+detector takes over. LOCK follows 80 consecutive cycles in the phase window, once a tracking window has counted the frequency within the lock tolerance. The whole sequence
 takes about 3.1 to 3.4 us (cold_start below).
 
 **Tracking.** In lock the band follows temperature and supply. When the window detector's VHI or
 VLO flag has stayed high for 128 reference cycles with LOCK set, the logic steps the band by one
-toward the flag and the phase detector pulls the loop in. The step clears LOCK but not LOL.
+toward the flag and the phase detector pulls the loop in. The step itself leaves LOCK alone. LOCK holds when the phase stays in its window through the step, and a step that costs the phase window, as a step of 3 to 7 % normally does, clears LOCK and sets LOL. Every step sets STATUS.STEPPED, which stays set until a 1 is written to it.
 STATUS.BAND_STEPS counts the steps, STATUS.BAND_LIMIT reports a step that was due beyond band 0
 or 15, and FORCE.NO_STEP turns the band step off.
 
-**Loss of lock and recalibration.** A missed phase window clears LOCK and sets LOL, and the loop
+**Loss of lock and recalibration.** A missed phase window, or a tracking window outside the lock tolerance, clears LOCK and sets LOL, and the loop
 pulls in with its codes kept (relock below). The logic recalibrates from the band search when two
 windows are three or more counts off, when LOCK has stayed clear for 256 cycles, after a write of
 CTRL.RECAL or of a new N, and when a stopped reference returns. A bus reset leaves the loop alone.
