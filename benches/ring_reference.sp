@@ -14,6 +14,10 @@ Xv2i vdd 0 VCTRL iring_load VSP VSN v2i
 Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode load in place of the pump's IBN input
 Nibp IBP IBP vdd vdd pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode load in place of the pump's IBP input
 
+* The operating point at -40 C stalled at tt from the diode stack's inner nodes, which only
+* transistors reach; a 1 TOhm shunt on every node gets it past that and carries under a picoampere.
+.option rshunt=1e12
+
 * an operating point at each temperature of IRING_TEMPS in benches/ring.py
 .control
 set temp = -40
