@@ -215,12 +215,12 @@ def mismatch_netlist(source, target, seed, blocks=MISMATCH_BLOCKS):
     return target
 
 
-def drift_pct(iring):
-    """IRING's range over temperature (highest less lowest) in percent of its 25 C value."""
-    values = [iring.get(t) for t in IRING_TEMPS]
+def drift_pct(current):
+    """A current's range over IRING_TEMPS (highest less lowest) in percent of its 25 C value."""
+    values = [current.get(t) for t in IRING_TEMPS]
     if any(v is None or not np.isfinite(v) or v <= 0 for v in values):
-        raise measure.MeasurementError(f"IRING at {list(IRING_TEMPS)} C must be positive, got {iring}")
-    return (max(values) - min(values)) / iring[25] * 100
+        raise measure.MeasurementError(f"a current at {list(IRING_TEMPS)} C must be positive, got {current}")
+    return (max(values) - min(values)) / current[25] * 100
 
 
 def seed_figures(by_seed):
@@ -253,28 +253,33 @@ def iring_with_seeds(corner, folder, seeds=MISMATCH_SEEDS):
     return by_seed
 
 
-def iring_from_log(text):
-    """IRING (A) at each of IRING_TEMPS from the log of iring_deck: every operating point must
-    name its temperature and print one current."""
+def currents_from_log(text, vector="i(vsense)"):
+    """A current (A) at each of IRING_TEMPS from the log of iring_deck: every operating point must
+    name its temperature and print the vector once, positive."""
     temps, currents = [], []
     for line in text.splitlines():
         words = line.split()
         if line.startswith("Doing analysis at TEMP"):
             temps.append(float(line.split("=")[1].split()[0]))
-        elif words[:2] == ["i(vsense)", "="]:
+        elif words[:2] == [vector, "="]:
             try:
                 currents.append(float(words[2]))
             except (IndexError, ValueError) as exc:
-                raise measure.MeasurementError(f"unreadable IRING line {line!r}") from exc
+                raise measure.MeasurementError(f"unreadable {vector} line {line!r}") from exc
     if len(temps) != len(IRING_TEMPS) or len(currents) != len(IRING_TEMPS):
         raise measure.MeasurementError(
-            f"{len(temps)} temperatures and {len(currents)} IRING values, "
+            f"{len(temps)} temperatures and {len(currents)} {vector} values, "
             f"expected {len(IRING_TEMPS)} of each")
     if any(abs(t - want) > 1e-6 for t, want in zip(temps, IRING_TEMPS)):
         raise measure.MeasurementError(f"operating points at {temps} C, expected {list(IRING_TEMPS)}")
     if not all(np.isfinite(currents)) or any(i <= 0 for i in currents):
-        raise measure.MeasurementError(f"IRING must be positive, got {currents}")
+        raise measure.MeasurementError(f"{vector} must be positive, got {currents}")
     return dict(zip(IRING_TEMPS, currents))
+
+
+def iring_from_log(text):
+    """IRING (A) at each of IRING_TEMPS from the log of iring_deck."""
+    return currents_from_log(text, "i(vsense)")
 
 
 def fixed_band_deck(corner, folder, band, supply, vctrl, t_stop, name, numerics=NUMERICS[0]):
@@ -314,6 +319,10 @@ def iring_figures(corner, folder):
     iring = iring_from_log(log)
     figures = {f"iring_{'m' if t < 0 else ''}{abs(t)}_ua": i * 1e6 for t, i in iring.items()}
     figures["iring_drift_pct"] = drift_pct(iring)
+    for name in ("ibn", "ibp"):
+        current = currents_from_log(log, f"i(v{name})")
+        figures.update({f"{name}_{'m' if t < 0 else ''}{abs(t)}_ua": i * 1e6 for t, i in current.items()})
+        figures[f"{name}_drift_pct"] = drift_pct(current)
     by_seed = iring_with_seeds(corner, folder / "iring_seeds")
     figures.update(seed_figures(by_seed))
     with open(folder / "iring_seeds.csv", "w", newline="") as handle:

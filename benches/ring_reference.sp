@@ -11,11 +11,13 @@ Xbias vdd 0 BIAS_EN IBN IBP IRING VMID bias
 Vsense IRING iring_load 0
 Xv2i vdd 0 VCTRL iring_load VSP VSN v2i
 * the pump's reference diodes on IBN and IBP
-Nibn IBN IBN 0 0 nmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode load in place of the pump's IBN input
-Nibp IBP IBP vdd vdd pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode load in place of the pump's IBP input
+Vibn IBN ibn_load 0
+Vibp ibp_load IBP 0
+Nibn ibn_load ibn_load 0 0 nmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode load in place of the pump's IBN input
+Nibp ibp_load ibp_load vdd vdd pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode load in place of the pump's IBP input
 
-* The operating point at -40 C stalled at tt from the diode stack's inner nodes, which only
-* transistors reach; a 1 TOhm shunt on every node gets it past that and carries under a picoampere.
+* The operating point at -40 C did not converge at tt once the diode became a stack. A 1 TOhm
+* shunt on every node lets it converge and carries under a picoampere.
 .option rshunt=1e12
 
 * an operating point at each temperature of IRING_TEMPS in benches/ring.py
@@ -23,12 +25,15 @@ Nibp IBP IBP vdd vdd pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2
 set temp = -40
 op
 print i(Vsense)
+print i(Vibn) i(Vibp)
 set temp = 25
 op
 print i(Vsense)
+print i(Vibn) i(Vibp)
 set temp = 125
 op
 print i(Vsense)
+print i(Vibn) i(Vibp)
 echo ANALYSIS_DONE
 .endc
 .end

@@ -178,11 +178,12 @@ class ScheduleTest(Case):
             self.assertGreaterEqual(bench.window(band) * f, 3.0)
 
 
-def iring_log(temps=(-40, 25, 125), currents=(9.1e-6, 9.3e-6, 9.2e-6)):
+def iring_log(temps=(-40, 25, 125), currents=(9.1e-6, 9.3e-6, 9.2e-6),
+              ibp=(10.1e-6, 10.0e-6, 9.7e-6)):
     lines = ["Circuit: * ring reference over temperature"]
-    for temp, current in zip(temps, currents):
+    for temp, current, pump in zip(temps, currents, ibp):
         lines += [f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000", "",
-                  f"i(vsense) = {current:e}"]
+                  f"i(vsense) = {current:e}", f"i(vibn) = {2 * current:e}", f"i(vibp) = {pump:e}"]
     return "\n".join(lines + ["ANALYSIS_DONE"])
 
 
@@ -195,6 +196,17 @@ class ReferenceTest(Case):
         # a negative reading (current into the bias) is refused, not folded
         with self.assertRaises(MeasurementError):
             bench.iring_from_log(iring_log(currents=(9.1e-6, -9.3e-6, 9.2e-6)))
+
+    def test_pump_currents_apart_from_iring(self):
+        text = iring_log()
+        ibp = bench.currents_from_log(text, "i(vibp)")
+        self.assertEqual([ibp[t] for t in bench.IRING_TEMPS], [10.1e-6, 10.0e-6, 9.7e-6])
+        self.assertAlmostEqual(bench.currents_from_log(text, "i(vibn)")[25], 18.6e-6, delta=1e-12)
+        self.assertAlmostEqual(bench.drift_pct(ibp), 4.0, places=6)
+        for broken in (text.replace("i(vibp) = 1.000000e-05", ""),
+                       text.replace("i(vibp) = 9.7", "i(vibp) = -9.7")):
+            with self.assertRaises(MeasurementError):
+                bench.currents_from_log(broken, "i(vibp)")
 
     def test_iring_missing_or_garbled_fails(self):
         text = iring_log()
