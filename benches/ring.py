@@ -65,6 +65,8 @@ IRING_TEMPS = (-40, 25, 125)
 MISMATCH_SEEDS = tuple(range(1, 21))
 SIGMA_VT_FIN = 0.015
 MISMATCH_BLOCKS = ("bias",)
+# a vector element as ngspice prints it, "iring[13] = 1.1e-04"
+PRINTED = re.compile(r"^([a-z_]+)\[\d+\]\s*=\s*(\S+)$", re.IGNORECASE)
 DEVICE_SIZE = re.compile(r"\bnfin=(\d+)\s+l=(\d+(?:\.\d+)?)n\b", re.IGNORECASE)
 
 # Pushing comes from two short runs of one band at mid control with every supply moved. The
@@ -253,19 +255,25 @@ def iring_with_seeds(corner, folder, seeds=MISMATCH_SEEDS):
     return by_seed
 
 
-def currents_from_log(text, vector="i(vsense)"):
-    """A current (A) at each of IRING_TEMPS from the log of iring_deck: every operating point must
-    name its temperature and print the vector once, positive."""
+def currents_from_log(text, vector="iring"):
+    """A current (A) at each of IRING_TEMPS from the log of iring_deck, which prints each point's
+    temperature (temp_c) and then its currents: every point must give its temperature and the
+    vector once, positive."""
     temps, currents = [], []
     for line in text.splitlines():
-        words = line.split()
-        if line.startswith("Doing analysis at TEMP"):
-            temps.append(float(line.split("=")[1].split()[0]))
-        elif words[:2] == [vector, "="]:
-            try:
-                currents.append(float(words[2]))
-            except (IndexError, ValueError) as exc:
-                raise measure.MeasurementError(f"unreadable {vector} line {line!r}") from exc
+        match = PRINTED.match(line.strip())
+        if not match or match.group(1) not in ("temp_c", vector):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as exc:
+            raise measure.MeasurementError(f"unreadable line {line!r}") from exc
+        if match.group(1) == "temp_c":
+            temps.append(value)
+        elif len(currents) < len(temps):
+            currents.append(value)
+        else:
+            raise measure.MeasurementError(f"{vector} printed twice or before its temperature: {line!r}")
     if len(temps) != len(IRING_TEMPS) or len(currents) != len(IRING_TEMPS):
         raise measure.MeasurementError(
             f"{len(temps)} temperatures and {len(currents)} {vector} values, "
@@ -279,7 +287,7 @@ def currents_from_log(text, vector="i(vsense)"):
 
 def iring_from_log(text):
     """IRING (A) at each of IRING_TEMPS from the log of iring_deck."""
-    return currents_from_log(text, "i(vsense)")
+    return currents_from_log(text, "iring")
 
 
 def fixed_band_deck(corner, folder, band, supply, vctrl, t_stop, name, numerics=NUMERICS[0]):
@@ -320,7 +328,7 @@ def iring_figures(corner, folder):
     figures = {f"iring_{'m' if t < 0 else ''}{abs(t)}_ua": i * 1e6 for t, i in iring.items()}
     figures["iring_drift_pct"] = drift_pct(iring)
     for name in ("ibn", "ibp"):
-        current = currents_from_log(log, f"i(v{name})")
+        current = currents_from_log(log, name)
         figures.update({f"{name}_{'m' if t < 0 else ''}{abs(t)}_ua": i * 1e6 for t, i in current.items()})
         figures[f"{name}_drift_pct"] = drift_pct(current)
     by_seed = iring_with_seeds(corner, folder / "iring_seeds")

@@ -180,10 +180,11 @@ class ScheduleTest(Case):
 
 def iring_log(temps=(-40, 25, 125), currents=(9.1e-6, 9.3e-6, 9.2e-6),
               ibp=(10.1e-6, 10.0e-6, 9.7e-6)):
-    lines = ["Circuit: * ring reference over temperature"]
-    for temp, current, pump in zip(temps, currents, ibp):
-        lines += [f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000", "",
-                  f"i(vsense) = {current:e}", f"i(vibn) = {2 * current:e}", f"i(vibp) = {pump:e}"]
+    lines = ["Circuit: ring reference over temperature"]
+    for index, (temp, current, pump) in zip((13, 0, 20), zip(temps, currents, ibp)):
+        lines += ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "",
+                  f"temp_c[{index}] = {temp:e}", f"iring[{index}] = {current:e}",
+                  f"ibn[{index}] = {2 * current:e}", f"ibp[{index}] = {pump:e}"]
     return "\n".join(lines + ["ANALYSIS_DONE"])
 
 
@@ -199,18 +200,19 @@ class ReferenceTest(Case):
 
     def test_pump_currents_apart_from_iring(self):
         text = iring_log()
-        ibp = bench.currents_from_log(text, "i(vibp)")
+        ibp = bench.currents_from_log(text, "ibp")
         self.assertEqual([ibp[t] for t in bench.IRING_TEMPS], [10.1e-6, 10.0e-6, 9.7e-6])
-        self.assertAlmostEqual(bench.currents_from_log(text, "i(vibn)")[25], 18.6e-6, delta=1e-12)
+        self.assertAlmostEqual(bench.currents_from_log(text, "ibn")[25], 18.6e-6, delta=1e-12)
         self.assertAlmostEqual(bench.drift_pct(ibp), 4.0, places=6)
-        for broken in (text.replace("i(vibp) = 1.000000e-05", ""),
-                       text.replace("i(vibp) = 9.7", "i(vibp) = -9.7")):
+        for broken in (text.replace("ibp[0] = 1.000000e-05", ""),
+                       text.replace("ibp[20] = 9.7", "ibp[20] = -9.7")):
             with self.assertRaises(MeasurementError):
-                bench.currents_from_log(broken, "i(vibp)")
+                bench.currents_from_log(broken, "ibp")
 
     def test_iring_missing_or_garbled_fails(self):
         text = iring_log()
-        for broken in (text.replace("i(vsense) = 9.300000e-06", ""),
+        for broken in (text.replace("iring[0] = 9.300000e-06", ""),
+                       text.replace("iring[0] = 9.300000e-06", "iring[0] = 9.300000e-06\niring[0] = 9.3e-06"),
                        text.replace("9.300000e-06", "nan"),
                        text.replace("9.300000e-06", "9.3e-06x"),
                        iring_log(temps=(-40, 27, 125)),
@@ -218,12 +220,18 @@ class ReferenceTest(Case):
             with self.assertRaises(MeasurementError):
                 bench.iring_from_log(broken)
 
-    def test_iring_deck_runs_every_temperature(self):
+    def test_iring_deck_prints_every_temperature(self):
         with tempfile.TemporaryDirectory() as folder:
             text = bench.iring_deck(spice.Corner("tt"), folder)
-        self.assertEqual([line for line in text.splitlines() if line.startswith("set temp")],
-                         [f"set temp = {t}" for t in bench.IRING_TEMPS])
-        self.assertEqual(text.count("\nop\n"), len(bench.IRING_TEMPS))
+        sweeps, printed = [], []
+        for line in text.splitlines():
+            if line.startswith("dc temp"):
+                sweeps.append([float(word) for word in line.split()[2:]])
+            elif line.startswith("print temp_c["):
+                start, _, step = sweeps[-1]
+                printed.append(start + int(line.split("[")[1].split("]")[0]) * step)
+        self.assertEqual(sweeps, [[25, -40, -5], [25, 125, 5]])
+        self.assertEqual(printed, list(bench.IRING_TEMPS))
         self.assertIn("Vctrl VCTRL 0 0.35\n", text)
 
     def test_pushing_known_slope_and_sign(self):
