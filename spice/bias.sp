@@ -35,7 +35,9 @@ NRQ2 PQ NQ VSS VSS nmos_lvt nfin=128 l=100n asej=1.175e-13 adej=1.175e-13 psej=1
 NRPQ PQ PQ VDD VDD pmos_lvt nfin=64 l=100n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; diode behind the filter
 NROFFQ NQ ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; NQ to ground while off
 
-* pump outputs, flat over temperature like IRING
+* pump outputs
+* From -40 to 125 C, IBN stays within 0.8 % and IBP falls by 2.6 to 4.0 % (ring bench reference
+* points at tt, ss_hot and ff_cold, schematic, commit cd6fc44).
 NRQ3 PB NQ VSS VSS nmos_lvt nfin=8 l=100n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; copies the core current for IBN
 NPB PB PB VDD VDD pmos_lvt nfin=4 l=100n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; as dense as the filtered diode, but fast
 NIBN IBN PB VDD VDD pmos_lvt nfin=14 l=100n asej=1.285e-14 adej=1.285e-14 psej=1.708e-06 pdej=1.708e-06 ; 3.5x the core, 10.4 uA

@@ -50,13 +50,13 @@ spice/ is a whole multiple of 20 nm and is drawn that way:
 | 160 nm | 8 | cp 48 |
 | 200 nm | 10 | bias 1 (the start-up pull-up NRSU) |
 
-The ring reference's diode is the one exception, and there the stack is written out as three
-20 nm devices (NRDS1 to NRDS3), so it is simulated as drawn. Its 26 nm predecessor could not be
-drawn at all (notes/bias-drawable-diode.md).
+These devices are simulated as one long channel, which is not what their stacks do. Only the
+ring reference's diode writes its stack out gate by gate (NRDS1 to NRDS3 in spice/bias.sp), so
+it alone is simulated as drawn. Its 26 nm predecessor could not be drawn at all
+(notes/bias-ring-reference.md, item 6).
 
-The other devices are still simulated as one long channel, and that is not what their stacks do.
-In scratch operating points (tt, 25 C, one fin, 0.35 V from drain to source) a stack carries
-less current than the long channel it stands for:
+In scratch operating points of the kit's tt cards (25 C, one fin, 0.35 V from drain to source) a
+stack carries less current than the long channel it stands for:
 
 | length | stack / long, nmos_lvt, gate at 0.30 and 0.45 V | stack / long, pmos_lvt, gate at 0.30 and 0.45 V |
 |---|---|---|
@@ -68,6 +68,6 @@ less current than the long channel it stands for:
 | 200 nm | 0.62, 0.49 | 0.68, 0.58 |
 
 A mirror whose input and output devices have the same length keeps its ratio to first order, but
-a current set by a voltage on a long device does not, and a stack also has more gate and
-junction capacitance than the long channel. Until these devices are written out as stacks, every
-figure that rests on them comes from a channel that cannot be drawn, and this stays open.
+a current set by a voltage on a long device does not. Until these devices are written out as
+stacks, every figure that rests on them comes from a long channel that is not the drawn one, and
+this stays open.
