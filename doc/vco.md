@@ -127,18 +127,24 @@ at least three periods at ss_hot and the slow and cold crossing (about 0.72 of t
 start from zero supplies (`uic`); notes/ring-bench-numerics.md explains why, and the fall-back
 to smaller steps.
 
-Two cheap runs follow the main one. An operating point of the bias, with the V-to-I as IRING's
-load, at -40, 25 and 125 C and the corner's process and supply gives IRING over temperature.
-Then band 8 at VCTRL = vdd/2 runs twice for 40 ns with every supply 10 mV below and then 10 mV
+Cheap runs follow the main one. The bias, with the V-to-I as IRING's load and the pump's
+diodes on IBN and IBP, is solved at 25 C and swept from there to -40 and to 125 C in 5 C steps
+at the corner's process and supply, which gives IRING, IBN and IBP over temperature (an
+operating point from scratch at -40 C did not always converge). The same runs once for each of
+20 seeds of threshold mismatch in the bias block, one after another. Then band 8 at VCTRL = vdd/2 runs twice for 40 ns with every supply 10 mV below and then 10 mV
 above vdd, and the difference of the two frequencies over 36 to 40 ns gives the supply pushing.
 Separate runs are needed because the reference's filter holds IRING for microseconds after a
 supply step. Both runs settle alike, so the bias need not have settled fully. Together they add
-50 to 75 seconds to the bench.
+31 to 34 seconds to the bench at ss_hot and ff_cold (commit cd6fc44).
 
 The bench prints the specification's figures (fmin_ghz, fmax_ghz, overlap_pct), the reach margin
 of the architecture's rule (each band must reach half its largest step to a neighbour plus 0.8% above and
 below its mid-control frequency), per band the mid-control frequency and both reaches,
-iring_m40_ua, iring_25_ua and iring_125_ua, and pushing_ghz_per_v with its band and frequency.
+iring_m40_ua, iring_25_ua and iring_125_ua with iring_drift_pct (highest less lowest over the 25 C
+value) and the same for IBN and IBP, the seeds' spread of IRING at 25 C (iring_seeds_25_sigma_pct,
+iring_seeds_25_low_pct and iring_seeds_25_high_pct against their mean) and their worst drift
+(iring_seeds_drift_worst_pct and its seed), and pushing_ghz_per_v with its band and frequency.
+`--reference-only` runs the bias's points and seeds alone, and iring_seeds.csv holds every seed.
 The curves go to ring_curves.csv in the run folder (band, vctrl_v, vsp_v, vsn_v, f_ghz and
 vco_supply_ua, the supply current of bias, V-to-I, ring and buffer together).
 

@@ -134,6 +134,23 @@ spread with threshold mismatch is far larger than its drift over temperature and
    0.8% over temperature at every corner (2.0% before at ss_hot) and IBP falls by 2.6 to 4.0%
    (4.0 to 5.3% before). Over a finer sweep at tt (-40, -20, 0, 25, 50, 85, 105 and 125 C, scratch
    operating points) IRING stays between 110.6 and 111.6 uA.
+
+   The ring bench runs at the corner's own temperature, where IRING moved by +0.04% at tt, +1.19%
+   at ss_hot (125 C) and -0.48% at ff_cold (-40 C). Ring bench before (commit c226ba3, whose
+   circuits are those of 78adbea and which gave its sign-off figures again) and after (bias of
+   commit cd6fc44), transistors, schematic, one run at a time:
+
+   | corner | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing (GHz/V) |
+   |---|---|---|---|---|---|
+   | tt, before | 2.624 | 8.898 | 10.21 | 3.00 | 6.26 |
+   | tt, after | 2.625 | 8.898 | 10.19 | 2.98 | 6.36 |
+   | ss_hot, before | 1.866 | 6.548 | 7.35 | 1.86 | 5.25 |
+   | ss_hot, after | 1.881 | 6.569 | 7.05 | 1.74 | 5.39 |
+   | ff_cold, before | 3.610 | 11.79 | 14.92 | 4.59 | 6.71 |
+   | ff_cold, after | 3.595 | 11.76 | 14.98 | 4.65 | 6.77 |
+
+   At ss_hot every band rose by 0.8% at the low end of the window and 0.4% at the high end, since
+   the V-to-I's tuning current does not scale with IRING, so the overlap fell by 0.3 points.
 7. Symptom: with threshold mismatch in the bias block (20 seeds, ring bench reference points),
    IRING at 25 C spreads with a standard deviation of 35.4% at tt, 36.7% at ss_hot and 33.6% at
    ff_cold, from 73% below the seeds' mean to 53% above it at tt. The old diode gave 38.0, 39.4
