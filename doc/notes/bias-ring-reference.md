@@ -177,7 +177,7 @@ spread with threshold mismatch is far larger than its drift over temperature and
    area, the triode device, the diode and the core mirror need about 50 times their area (fins
    and stacked gates) for a 5% spread, and the temperature null of item 6 has to be found again
    for them. A first step in scratch operating points at tt, a stack of four 4-fin gates in place
-   of the triode device, cut that device's share from 26% to about 5% and the root sum square to
+   of the triode device, cut that device's share from 26% to 6.8% and the root sum square to
    26.6%, but raised IRING by 3% and its drift over temperature to 2.0%.
 
 The bias block takes 48.9 uW at tt in the ring bench of commit 0b5e23d, with the currents it
