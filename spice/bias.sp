@@ -13,7 +13,7 @@ NRP2 PR PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.4
 NRP3 VR PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; feeds the diode NRD
 NRN1 GA GA VSS VSS nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=1.952e-06 pdej=1.952e-06 ; weak-inversion diode, 1x
 NRN2 PR GA X VSS nmos_lvt nfin=122 l=20n asej=1.12e-13 adej=1.12e-13 psej=1.488e-05 pdej=1.488e-05 ; 7.6x NRN1, puts UT ln 7.6 on X, which sets the core current with this NRD
-NRR X VR VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; triode device across UT ln 8
+NRR X VR VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; triode device across UT ln 7.6
 NRD VR VR VSS VSS nmos_rvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; with the stack, nulls the temperature slope
 NRDS1 VR VR VRS1 VSS nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; three-gate stack beside NRD, tunes the slope
 NRDS2 VRS1 VR VRS2 VSS nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; three-gate stack beside NRD, tunes the slope

@@ -116,7 +116,7 @@ spread with threshold mismatch is far larger than its drift over temperature and
 
    A fin ratio of rvt and lvt diodes left the start-up device half on (RST at 0.21 to 0.28 V),
    as the short lvt diodes of item 4 did. The five-gate stack drifted by 1.6% at ss_hot, and the
-   three-gate stack by 0.5% or less at every corner, but it raised the core current by 2.3%. The
+   three-gate stack by 0.6% or less at every corner, but it raised the core current by 2.3%. The
    pair's wide side went from 128 to 122 fins to take that back (113.8 to 111.3 uA at 25 C, tt).
    With the stack, an operating point from scratch at -40 C no longer converged at tt, so the
    reference deck now reaches -40 and 125 C by a temperature sweep from 25 C.
