@@ -48,11 +48,13 @@ TR_NUMERICS = (("1e12", "5p"), ("3e10", "5p"), ("1e10", "5p"), ("1e10", "3p"), (
 
 # settling run
 # Hand-off comes about 515 cycles in since the gain takes two bursts, and the zero's tail (R C1,
-# about 18 cycles) needs about 100 cycles after it (doc/notes/loop-settling-length.md). 620 cycles
-# keep 105 to 107 after hand-off at every corner. With the ring in phase a cycle costs about 0.03
-# CPU minute alone, and the transistor run beside it is now the longer of the two
+# about 18 cycles) needs about 100 cycles after it (doc/notes/loop-settling-length.md). LOCK then
+# needs its 80 PHOK cycles from the time the phase error enters the PHOK window, 110 to 120 cycles
+# after hand-off, and the record must end with LOCK high (doc/notes/loop-acquisition-lock.md).
+# 700 cycles keep about 175 after hand-off. With the ring in phase a cycle costs about 0.03 CPU
+# minute alone, and the transistor run beside it is the longer of the two
 # (doc/notes/loop-phase-ring.md).
-ST_CYCLES = 620
+ST_CYCLES = 700
 # The settling run starts from zero node voltages (uic) with the logic in reset, so it needs no
 # operating point: with the junction areas, KLU's operating point at ff_cold failed at every node
 # shunt but 1 GOhm, which loads the ring reference (loop-node-shunt.md, klu-operating-point.md).
@@ -345,12 +347,17 @@ def settling_figures(t, vectors, vdd):
     def code(name, width):
         return sum(int(vectors[f"{name}{k}"][-1] > high) << k for k in range(width))
 
-    figures = {"acquisition_lock_error_ps": measure.lock_error(err) * 1e12,
+    cal_fail = measure.logic_state(vectors["CAL_FAIL"], vdd)
+    lock = measure.acquisition_lock(err, measure.logic_state(vectors["LOCK"], vdd), cal_fail)
+    figures = {"acquisition_lock_error_ps": lock["error"] * 1e12,
+               "acquisition_lock_offset_ps": lock["offset"] * 1e12,
+               "acquisition_lock_slope_ps": lock["slope"] * 1e12,
+               "settling_lock_us": measure.edges(t, vectors["LOCK"], high)[-1] * 1e6,
                "handoff_us": t_handoff * 1e6,
                "settling_band": code("BAND", 4),
                "settling_trim": code("TRIM", TRIM_BITS),
                "settling_vctrl_v": float(vectors["VCTRL"][-1]),
-               "settling_cal_fail": int(vectors["CAL_FAIL"][-1] > high)}
+               "settling_cal_fail": int(cal_fail)}
     return figures, t_ref, err
 
 

@@ -141,6 +141,24 @@ def lock_instant(t_ref, err):
     return float(t_ref[index])
 
 
+def flags_at(record, t):
+    """LOCK and CAL_FAIL at time t from the record's events. CAL_FAIL has no falling event, so
+    it counts as high from its first rise."""
+    rises = record["lock"][record["lock"] <= t]
+    falls = record["unlock"][record["unlock"] <= t]
+    lock = bool(rises.size) and (not falls.size or rises[-1] > falls[-1])
+    return lock, bool(np.any(record["calfail"] <= t))
+
+
+def end_lock(record, t_ref, err, label):
+    """The acquisition lock definition at the end of a stretch, with LOCK and CAL_FAIL as they
+    stand on its last REF edge."""
+    try:
+        return measure.acquisition_lock(err, *flags_at(record, t_ref[-1]))
+    except measure.MeasurementError as exc:
+        raise measure.MeasurementError(f"{label}: {exc}") from exc
+
+
 def lock_checks(record, t_ref, err, t_from, label):
     """Assertion lines for a LOCK that rose in this stretch before the lock definition was met."""
     found = []
@@ -215,18 +233,15 @@ def cold_figures(record):
     """Cold start from the record's reset, and the relock after each reference step."""
     if "reset" not in record or "start" not in record:
         raise measure.MeasurementError(f"N = {record['ratio']}: the logic never handed the loop over")
-    if record["calfail"].size:
-        raise measure.MeasurementError(f"N = {record['ratio']}: CAL_FAIL")
-    if record["lock"].size == 0:
-        raise measure.MeasurementError(f"N = {record['ratio']}: LOCK never rose")
     steps = record["step"]
     ends = [t for t, _ in steps] + [math.inf]
+    t_ref, err = segment(record, record["start"] + T_REF / 2, ends[0])
+    ends_locked = [end_lock(record, t_ref, err, f"N = {record['ratio']} cold start")]
     again = [t for t, _, _ in record["handoff"] if record["lock"][0] < t < record.get("stop", record["end"])]
     if again:
         raise measure.MeasurementError(
             f"N = {record['ratio']}: the logic recalibrated at {again[0] * 1e6:.4f} us, so the codes were not kept")
 
-    t_ref, err = segment(record, record["start"] + T_REF / 2, ends[0])
     checks = lock_checks(record, t_ref, err, record["start"], f"N = {record['ratio']} cold start")
     locked = [s for s in record["state"] if s["label"] == "locked"]
     if not locked:
@@ -235,17 +250,18 @@ def cold_figures(record):
               "lock_us": (record["lock"][0] - record["reset"]) * 1e6,
               "band": record["band"], "trim": record["trim"],
               "vctrl_v": locked[0]["vctrl_v"], "vint_v": locked[0]["vint_v"],
-              "t_ref": t_ref, "err": err, "relock_ns": [], "checks": checks}
+              "t_ref": t_ref, "err": err, "relock_ns": [], "checks": checks, "ends_locked": ends_locked}
 
     # The first REF edge after a 2 ns step sits half a period from two DIV edges, so either
     # could be its nearest, and its DIV edge may fall in the next edge's half period. The relock
     # record starts two edges after the step and is timed from the step.
     for (t_shifted, step), t_next in zip(steps, ends[1:]):
         t_step = t_shifted - step
+        label = f"N = {record['ratio']} relock from {step * 1e9:+.1f} ns"
         t_ref, err = segment(record, t_shifted + 1.5 * T_REF, t_next)
+        ends_locked.append(end_lock(record, t_ref, err, label))
         result["relock_ns"].append((lock_instant(t_ref, err) - t_step) * 1e9)
-        result["checks"] += lock_checks(record, t_ref, err, t_shifted,
-                                        f"N = {record['ratio']} relock from {step * 1e9:+.1f} ns")
+        result["checks"] += lock_checks(record, t_ref, err, t_shifted, label)
     return result
 
 
@@ -429,6 +445,16 @@ def ratio_run(image, params_path, folder, n):
     return n, record
 
 
+def lock_end_figures(ends_locked):
+    """The largest settled value and slope, by size with their sign, at the ends of the cold
+    starts and relocks."""
+    if not ends_locked:
+        raise measure.MeasurementError("no lock in the records")
+    offset = max((end["offset"] for end in ends_locked), key=abs)
+    slope = max((end["slope"] for end in ends_locked), key=abs)
+    return {"lock_end_offset_worst_ps": offset * 1e12, "lock_end_slope_worst_ps": slope * 1e12}
+
+
 def monitor_errors(record):
     """Readout error of the settled window of each setting (the second of each pair)."""
     errors = []
@@ -452,11 +478,13 @@ def evaluate(records, params):
     lines = []
     info = {}
     assertions = []
+    ends_locked = []
     for n in sorted(records):
         record = records[n]
         assertions += record["assertion_lines"]
         result = cold_figures(record)
         assertions += result["checks"]
+        ends_locked += result["ends_locked"]
         if len(result["relock_ns"]) != 2:
             raise measure.MeasurementError(f"N = {n}: {len(result['relock_ns'])} relocks, 2 expected")
         lines.append(("cold_start_us", result["cold_start_us"]))
@@ -478,6 +506,7 @@ def evaluate(records, params):
                 lines.append(("monitor_error_pct", error))
                 info[f"monitor_n{n}_{label}_ghz"] = f_model / 1e9
 
+    info |= lock_end_figures(ends_locked)
     trim17 = [records[n]["trim17_pct"] for n in records if "trim17_pct" in records[n]]
     if trim17:
         info["trim17_interpolation_error_pct"] = trim17[0]

@@ -193,6 +193,68 @@ def settle_time(t_ref, err, band=10e-12, cycles=16, settled_cycles=4):
     return float(t_ref[start])
 
 
+# lock at the end of a record
+
+LOCK_BAND = 10e-12  # the specification's lock tolerance
+LOCK_CYCLES = 16  # the specification's hold, in reference cycles
+LOCK_OFFSET = 60e-12  # the PFD's longest reset pulse; pump mismatch alone can't hold the phase further off
+LOCK_SLOPE = LOCK_BAND / 80  # moves the phase by the lock tolerance within the 80 PHOK cycles that LOCK waits for
+LOGIC_LOW, LOGIC_HIGH = 0.2, 0.8  # fractions of vdd; a flag between them is neither
+
+
+def logic_state(values, vdd):
+    """State of a logic flag at the end of a sampled waveform: True high, False low."""
+    values = _vector(values, "flag")
+    vdd = _scalar(vdd, "vdd", positive=True)
+    last = values[-1]
+    if last >= LOGIC_HIGH * vdd:
+        return True
+    if last <= LOGIC_LOW * vdd:
+        return False
+    raise MeasurementError(f"flag at {last:.4g} V, neither high nor low at vdd {vdd:.4g} V")
+
+
+def _flag(value, name):
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
+    raise MeasurementError(f"{name}: expected True or False, got {value!r}")
+
+
+def acquisition_lock(err, lock, cal_fail):
+    """Lock at the end of a phase-error record, one error a reference cycle. Returns the largest
+    departure of the last LOCK_CYCLES errors from the settled value (lock_error), the settled
+    value, and the slope of a line fitted to the last LOCK_CYCLES errors (seconds a cycle).
+
+    Raises unless LOCK is high and CAL_FAIL low at the end, and the departure, the settled value
+    and the slope are within LOCK_BAND, LOCK_OFFSET and LOCK_SLOPE."""
+    err = _vector(err, "err")
+    lock = _flag(lock, "lock")
+    cal_fail = _flag(cal_fail, "cal_fail")
+    if err.size < LOCK_CYCLES:
+        raise MeasurementError(f"err: {err.size} values, {LOCK_CYCLES} needed")
+
+    tail = err[-LOCK_CYCLES:]
+    _, slope, _ = _line_fit(tail)
+    found = {"error": lock_error(err, LOCK_CYCLES), "offset": settled_value(err), "slope": float(slope)}
+
+    failed = []
+    if not lock:
+        failed.append("LOCK low at the end")
+    if cal_fail:
+        failed.append("CAL_FAIL high")
+    if found["error"] > LOCK_BAND:
+        failed.append(f"phase error {found['error'] * 1e12:.4g} ps from its settled value, "
+                      f"beyond {LOCK_BAND * 1e12:g} ps")
+    if abs(found["offset"]) > LOCK_OFFSET:
+        failed.append(f"settled at {found['offset'] * 1e12:.4g} ps, beyond {LOCK_OFFSET * 1e12:g} ps")
+    if abs(found["slope"]) > LOCK_SLOPE:
+        failed.append(f"still moving by {found['slope'] * 1e12:.4g} ps a cycle, beyond "
+                      f"{LOCK_SLOPE * 1e12:.4g} ps")
+    if failed:
+        raise MeasurementError("no lock at the end of the record: " + "; ".join(failed))
+    return found
+
+
 def count_error(clk_edges, div_edges, start, ratio, intervals=10, prescale=8):
     """Clock edges from the first DIV edge at or after `start` up to the DIV edge `intervals`
     later, against intervals * ratio / prescale, as an absolute difference in counts."""

@@ -292,7 +292,7 @@ class DeckTest(Case):
         self.assertIn("Bfreq FREQ", curve)
         self.assertIn("ring_phase ratio=20 hold=6.5", deck)
         self.assertIn(".ic v(xring.count)=6.5", deck)
-        self.assertIn("tran 1p 2.481000e-06 0 5p uic", deck)
+        self.assertIn("tran 1p 2.801000e-06 0 5p uic", deck)
         self.assertIn("method=trap", deck)
         self.assertIn("delay=3.600000e-11", deck)
         self.assertIn('sim_args=["loop_logic"]', deck)
