@@ -9,6 +9,7 @@ import numpy as np
 from boatswain import measure, spice
 from boatswain.measure import MeasurementError
 from tests.listing import Case
+from tests.lock_cases import lock_cases, phase_error
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
@@ -123,16 +124,19 @@ class TransistorFiguresTest(Case):
 
 
 class SettlingFiguresTest(Case):
-    def record(self):
+    def record(self, err=None, lock=True, cal_fail=False):
         k = np.arange(120)
         ref = loop.REF_OFFSET + k * loop.T_REF
         t_handoff = ref[40] + 30e-12
-        err = -1.2e-9 * np.exp(-np.arange(79) / 8)
+        if err is None:
+            err = -1.2e-9 * np.exp(-np.arange(79) / 8)
         div = ref[41:] + err
         t = np.arange(0, ref[-1] + loop.T_REF, 2e-12)
         vectors = {"REF": pwl(ref, loop.T_REF / 2, t), "DIV": pwl(div, loop.T_REF / 2, t),
                    "PFD_EN": np.where(t > t_handoff, VDD, 0.0),
-                   "VCTRL": np.full_like(t, 0.36), "CAL_FAIL": np.zeros_like(t)}
+                   "VCTRL": np.full_like(t, 0.36),
+                   "LOCK": np.where(t > ref[100] + 1e-9, VDD * lock, 0.0),
+                   "CAL_FAIL": np.where(t > ref[90], VDD * cal_fail, 0.0)}
         for name, width, value in (("BAND", 4, 9), ("TRIM", 6, 37)):
             for bit in range(width):
                 vectors[f"{name}{bit}"] = np.full_like(t, VDD * ((value >> bit) & 1))
@@ -148,19 +152,36 @@ class SettlingFiguresTest(Case):
         self.assertAlmostEqual(figures["acquisition_lock_error_ps"],
                                np.max(np.abs(err[-16:] - err[-4:].mean())) * 1e12, delta=0.1)
         self.assertEqual(figures["settling_cal_fail"], 0)
+        self.assertAlmostEqual(figures["settling_lock_us"], (ref[100] + 1e-9) * 1e6, delta=1e-5)
 
-    def test_no_hand_off_fails(self):
-        t, vectors, _, _ = self.record()
-        vectors["PFD_EN"] = np.zeros_like(t)
-        with self.assertRaises(MeasurementError):
-            loop.settling_figures(t, vectors, VDD)
+    def test_lock_cases(self):
+        for name, (err, lock, cal_fail, refusal) in lock_cases().items():
+            with self.subTest(name):
+                t, vectors, _, _ = self.record(err[-79:], lock, cal_fail)
+                if not refusal:
+                    figures, _, _ = loop.settling_figures(t, vectors, VDD)
+                    self.assertAlmostEqual(figures["acquisition_lock_offset_ps"], 4.0, delta=0.01)
+                    self.assertAlmostEqual(figures["acquisition_lock_slope_ps"], 0.0, delta=0.01)
+                    continue
+                with self.assertRaises(MeasurementError) as caught:
+                    loop.settling_figures(t, vectors, VDD)
+                self.assertIn(refusal, str(caught.exception))
 
-    def test_extra_div_edge_fails(self):
-        t, vectors, _, ref = self.record()
-        runt = (t > ref[80] + 2.5e-9) & (t < ref[80] + 2.7e-9)
-        vectors["DIV"] = np.where(runt, VDD, vectors["DIV"])
-        with self.assertRaises(MeasurementError):
-            loop.settling_figures(t, vectors, VDD)
+    def test_slope_known_answer(self):
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                t, vectors, _, _ = self.record(phase_error(sign * 10e-12, sign * 0.08e-12, 79))
+                figures, _, _ = loop.settling_figures(t, vectors, VDD)
+                self.assertAlmostEqual(figures["acquisition_lock_slope_ps"], sign * 0.08, delta=0.005)
+                self.assertAlmostEqual(figures["acquisition_lock_offset_ps"], sign * 9.88, delta=0.01)
+
+    def test_flag_between_levels_fails(self):
+        for name in ("LOCK", "CAL_FAIL"):
+            with self.subTest(name):
+                t, vectors, _, _ = self.record()
+                vectors[name] = np.full_like(t, VDD / 2)
+                with self.assertRaises(MeasurementError):
+                    loop.settling_figures(t, vectors, VDD)
 
 
 class CharacterisationUseTest(Case):

@@ -6,6 +6,7 @@ import numpy as np
 from boatswain import measure
 from boatswain.measure import MeasurementError
 from tests.listing import Case
+from tests.lock_cases import lock_cases, phase_error
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -229,6 +230,88 @@ class LockErrorTest(Case):
         for label, (err, cycles, settled) in cases.items():
             with self.subTest(label), self.assertRaises(MeasurementError):
                 measure.lock_error(err, cycles, settled)
+
+
+class AcquisitionLockTest(Case):
+    def test_cases(self):
+        for name, (err, lock, cal_fail, refusal) in lock_cases().items():
+            with self.subTest(name):
+                # the spread alone passes every case
+                self.assertLess(measure.lock_error(err), 10e-12)
+                if not refusal:
+                    measure.acquisition_lock(err, lock, cal_fail)
+                    continue
+                with self.assertRaises(MeasurementError) as caught:
+                    measure.acquisition_lock(err, lock, cal_fail)
+                self.assertIn(refusal, str(caught.exception))
+
+    def test_known_answer(self):
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                err = phase_error(sign * 20e-12, sign * 0.1e-12)
+                found = measure.acquisition_lock(err, True, False)
+                self.assertAlmostEqual(found["slope"], sign * 0.1e-12, delta=1e-16)
+                self.assertAlmostEqual(found["offset"], sign * (20e-12 - 0.15e-12), delta=1e-16)
+                self.assertAlmostEqual(found["error"], 1.35e-12, delta=1e-16)
+
+    def test_slope_bound_in_both_signs(self):
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                measure.acquisition_lock(phase_error(0.0, sign * 0.124e-12), True, False)
+                with self.assertRaises(MeasurementError):
+                    measure.acquisition_lock(phase_error(0.0, sign * 0.126e-12), True, False)
+
+    def test_offset_bound_in_both_signs(self):
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                measure.acquisition_lock(phase_error(sign * 59e-12, 0.0), True, False)
+                with self.assertRaises(MeasurementError):
+                    measure.acquisition_lock(phase_error(sign * 61e-12, 0.0), True, False)
+
+    def test_spread_is_bounded(self):
+        err = phase_error(0.0, 0.0)
+        err[-10] += 11e-12
+        with self.assertRaises(MeasurementError):
+            measure.acquisition_lock(err, True, False)
+        err[-10] -= 2e-12
+        self.assertAlmostEqual(measure.acquisition_lock(err, True, False)["error"], 9e-12, delta=1e-17)
+
+    def test_every_refusal_is_given(self):
+        err = phase_error(400e-12, 0.55e-12)
+        with self.assertRaises(MeasurementError) as caught:
+            measure.acquisition_lock(err, False, True)
+        for refusal in ("LOCK low", "CAL_FAIL high", "settled at", "still moving"):
+            self.assertIn(refusal, str(caught.exception))
+
+    def test_garbled_input(self):
+        good = phase_error(4e-12, 0.0)
+        cases = {
+            "empty": ([], True, False),
+            "too short": (good[-15:], True, False),
+            "nan": (np.r_[good[:-1], np.nan], True, False),
+            "two rows": (np.vstack([good, good]), True, False),
+            "lock as text": (good, "1", False),
+            "lock missing": (good, None, False),
+            "cal_fail as a number": (good, True, 0),
+        }
+        for label, (err, lock, cal_fail) in cases.items():
+            with self.subTest(label), self.assertRaises(MeasurementError):
+                measure.acquisition_lock(err, lock, cal_fail)
+
+
+class LogicStateTest(Case):
+    def test_levels(self):
+        self.assertTrue(measure.logic_state([0.0, 0.2, 0.69], 0.7))
+        self.assertFalse(measure.logic_state([0.7, 0.4, 0.01], 0.7))
+        self.assertTrue(measure.logic_state([0.0, 0.57], 0.7))
+        self.assertFalse(measure.logic_state([0.7, 0.13], 0.7))
+
+    def test_garbled_input(self):
+        cases = {"between": ([0.0, 0.35], 0.7), "just above low": ([0.0, 0.15], 0.7), "just below high": ([0.0, 0.55], 0.7),
+                 "nan": ([0.0, np.nan], 0.7), "empty": ([], 0.7), "no vdd": ([0.7], 0.0)}
+        for label, (values, vdd) in cases.items():
+            with self.subTest(label), self.assertRaises(MeasurementError):
+                measure.logic_state(values, vdd)
 
 
 class SettleTimeTest(Case):

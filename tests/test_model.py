@@ -8,6 +8,7 @@ import unittest
 import numpy as np
 
 from boatswain.measure import MeasurementError
+from tests.lock_cases import lock_cases, phase_error
 
 BENCH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
 spec = importlib.util.spec_from_file_location("model_bench", BENCH)
@@ -241,6 +242,61 @@ class Record(unittest.TestCase):
     def test_no_lock_fails(self):
         with self.assertRaises(MeasurementError):
             bench.cold_figures(bench.parse_record(record_text(decay(-1e-9, 0.8, 80))))
+
+
+def with_lines(text, lines):
+    """A record with more lines just before its STOP line."""
+    return text.replace("@ STOP", "\n".join(lines) + "\n@ STOP", 1)
+
+
+class LockAtTheEnd(unittest.TestCase):
+    def test_cases(self):
+        for name, (err, lock, cal_fail, refusal) in lock_cases().items():
+            with self.subTest(name):
+                text = record_text(list(err[-80:]), lock_edges=(570,) if lock else ())
+                if cal_fail:
+                    text = with_lines(text, ["@ CALFAIL 2200.000000"])
+                if not refusal:
+                    result = bench.cold_figures(bench.parse_record(text))
+                    self.assertAlmostEqual(result["ends_locked"][0]["offset"], 4e-12, delta=1e-15)
+                    continue
+                with self.assertRaises(MeasurementError) as caught:
+                    bench.cold_figures(bench.parse_record(text))
+                self.assertIn(refusal, str(caught.exception))
+                self.assertIn("N = 20 cold start", str(caught.exception))
+
+    def test_lock_that_fell_fails(self):
+        text = record_text(decay(-1e-9, 0.8, 80), lock_edges=(570,))
+        bench.cold_figures(bench.parse_record(text))
+        with self.assertRaises(MeasurementError) as caught:
+            bench.cold_figures(bench.parse_record(with_lines(text, ["@ UNLOCK 2300.000000"])))
+        self.assertIn("LOCK low", str(caught.exception))
+        relocked = with_lines(text, ["@ UNLOCK 2300.000000", "@ LOCK 2310.000000"])
+        bench.cold_figures(bench.parse_record(relocked))
+
+    def test_calfail_after_the_record_is_not_counted(self):
+        text = record_text(decay(-1e-9, 0.8, 80), lock_edges=(570,))
+        bench.cold_figures(bench.parse_record(with_lines(text, ["@ CALFAIL 2330.000000"])))
+
+    def test_slewing_relock_fails(self):
+        late = [-2e-9 + 5e-12] + list(phase_error(0.0, 0.55e-12, 79))
+        errors = decay(-1e-9, 0.8, 80) + late
+        text = record_text(errors, steps={581: 2e-9}, lock_edges=(570, 650))
+        with self.assertRaises(MeasurementError) as caught:
+            bench.cold_figures(bench.parse_record(text))
+        self.assertIn("relock from +2.0 ns", str(caught.exception))
+        self.assertIn("still moving", str(caught.exception))
+
+    def test_worst_in_both_orders(self):
+        small = {"offset": -2e-12, "slope": 0.01e-12, "error": 1e-12}
+        large = {"offset": 5e-12, "slope": -0.05e-12, "error": 1e-12}
+        for ends in ([small, large], [large, small]):
+            with self.subTest(first=ends[0]["offset"]):
+                figures = bench.lock_end_figures(ends)
+                self.assertAlmostEqual(figures["lock_end_offset_worst_ps"], 5.0, delta=1e-9)
+                self.assertAlmostEqual(figures["lock_end_slope_worst_ps"], -0.05, delta=1e-9)
+        with self.assertRaises(MeasurementError):
+            bench.lock_end_figures([])
 
 
 def freq_lines(pairs):
