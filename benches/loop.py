@@ -352,7 +352,7 @@ def settling_figures(t, vectors, vdd):
     figures = {"acquisition_lock_error_ps": lock["error"] * 1e12,
                "acquisition_lock_offset_ps": lock["offset"] * 1e12,
                "acquisition_lock_slope_ps": lock["slope"] * 1e12,
-               "settling_lock_us": measure.edges(t, vectors["LOCK"], high)[-1] * 1e6,
+               "settling_lock_us": float(measure.edges(t, vectors["LOCK"], high)[-1]) * 1e6,
                "handoff_us": t_handoff * 1e6,
                "settling_band": code("BAND", 4),
                "settling_trim": code("TRIM", TRIM_BITS),
