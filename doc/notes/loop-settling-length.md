@@ -39,3 +39,9 @@ In these records the phase error is at its floor of about 1 ps by 85 cycles afte
 the 600-cycle run of 50b107e above had still been settling. The run is now 620 cycles, which
 keeps more than 100 cycles after hand-off at every corner and takes about 6 % off the settling
 run.
+
+## 700 cycles
+
+The acquisition lock now also needs LOCK high at the end of the run, and LOCK came after the end of
+the 620-cycle run at ff_cold in the sign-off run of 78adbea. The run is 700 cycles
+(loop-acquisition-lock.md).
