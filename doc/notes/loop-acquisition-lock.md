@@ -61,6 +61,21 @@ The settling records of the 78adbea sign-off run, read again with the new defini
 Both slopes at tt and ss_hot come from a step of about 1 ps within the last 16 cycles, not from a
 ramp.
 
+With the fix, the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, commit
+ce31c02, schematic, 32.8 minutes) handed off at 2.053 us, LOCK rose at 2.445 us, and the run ended
+at 2.801 us:
+
+| figure | 78adbea, 620 cycles | ce31c02, 700 cycles |
+|---|---|---|
+| acquisition_lock_error_ps | 1.029 | 0.0544 |
+| acquisition_lock_offset_ps | 0.92 (read again) | 0.916 |
+| acquisition_lock_slope_ps | -0.094 (read again) | 0.0002 |
+| lock_error_ps (transistor run) | 0.872 | 0.872 |
+| settling_run_wall_min | | 28.9 |
+
+The phase error falls by about 1 ps within three cycles of LOCK rising and is flat after it. The
+78adbea record ended nine cycles after that step, which gave its 1.03 ps.
+
 The model records of the same sign-off run (nine ratios a corner, each a cold start and two
 relocks) all meet the new definition. The largest slope is 0.020 ps a cycle (ss_hot, N = 22) and
 the largest settled value 7.1 ps (ss_hot, N = 18). The records of its wrong_c2 fault run meet it
