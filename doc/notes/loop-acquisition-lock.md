@@ -62,10 +62,10 @@ Both slopes at tt and ss_hot come from a step of about 1 ps within the last 16 c
 ramp.
 
 With the fix, the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, commit
-ce31c02, schematic, 32.8 minutes) handed off at 2.053 us, LOCK rose at 2.445 us, and the run ended
+e671969, schematic, 32.8 minutes) handed off at 2.053 us, LOCK rose at 2.445 us, and the run ended
 at 2.801 us:
 
-| figure | 78adbea, 620 cycles | ce31c02, 700 cycles |
+| figure | 78adbea, 620 cycles | e671969, 700 cycles |
 |---|---|---|
 | acquisition_lock_error_ps | 1.029 | 0.0544 |
 | acquisition_lock_offset_ps | 0.92 (read again) | 0.916 |
@@ -75,6 +75,11 @@ at 2.801 us:
 
 The phase error falls by about 1 ps within three cycles of LOCK rising and is flat after it. The
 78adbea record ended nine cycles after that step, which gave its 1.03 ps.
+
+The model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, commit fdf4bac, schematic
+blocks) gave the figures of 78adbea unchanged (cold start 3.111 us at worst, relock 338 ns,
+bandwidth 10.40 MHz, phase margin 60.74 degrees, band_drift_margin 19.8 %), with
+lock_end_offset_worst_ps -5.67 and lock_end_slope_worst_ps -0.0009.
 
 The model records of the same sign-off run (nine ratios a corner, each a cold start and two
 relocks) all meet the new definition. The largest slope is 0.020 ps a cycle (ss_hot, N = 22) and
