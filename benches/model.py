@@ -23,7 +23,7 @@ T_REF = 1 / F_REF
 RATIOS = tuple(range(16, 25))
 MONITOR_RATIOS = (16, 20, 24)
 RELOCK_STEP = 2e-9
-LOCK_CYCLES = 16
+LOCK_CYCLES = measure.LOCK_CYCLES
 WORKERS = 2
 # Largest drift of one band from 25 C and 0.70 V over -40 to 125 C and 5 % of supply (the ring
 # drift study at commit aa4ed75, band 9 on transistors at tt: -40 C at 0.665 V and at 0.735 V),

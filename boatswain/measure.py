@@ -154,6 +154,12 @@ def phase_errors(ref_edges, div_edges, period):
     return ref, err
 
 
+# lock definition
+
+LOCK_BAND = 10e-12  # the specification's lock tolerance
+LOCK_CYCLES = 16  # the specification's hold, in reference cycles
+
+
 def settled_value(err, cycles=4):
     """Mean of the last `cycles` phase errors."""
     err = _vector(err, "err")
@@ -163,7 +169,7 @@ def settled_value(err, cycles=4):
     return float(err[-cycles:].mean())
 
 
-def lock_error(err, cycles=16, settled_cycles=4):
+def lock_error(err, cycles=LOCK_CYCLES, settled_cycles=4):
     """Largest departure of the last `cycles` phase errors from the settled value."""
     err = _vector(err, "err")
     cycles = _count(cycles, "cycles", 2)
@@ -173,7 +179,7 @@ def lock_error(err, cycles=16, settled_cycles=4):
     return float(np.max(np.abs(err[-cycles:] - settled_value(err, settled_cycles))))
 
 
-def settle_time(t_ref, err, band=10e-12, cycles=16, settled_cycles=4):
+def settle_time(t_ref, err, band=LOCK_BAND, cycles=LOCK_CYCLES, settled_cycles=4):
     """First REF edge time from which the phase error stays within band of the settled value
     to the end of the record, with at least `cycles` values from it."""
     t_ref = _increasing(t_ref, "t_ref")
@@ -195,8 +201,6 @@ def settle_time(t_ref, err, band=10e-12, cycles=16, settled_cycles=4):
 
 # lock at the end of a record
 
-LOCK_BAND = 10e-12  # the specification's lock tolerance
-LOCK_CYCLES = 16  # the specification's hold, in reference cycles
 LOCK_OFFSET = 60e-12  # the PFD's longest reset pulse; pump mismatch alone can't hold the phase further off
 LOCK_SLOPE = LOCK_BAND / 80  # moves the phase by the lock tolerance within the 80 PHOK cycles that LOCK waits for
 LOGIC_LOW, LOGIC_HIGH = 0.2, 0.8  # fractions of vdd; a flag between them is neither
