@@ -73,6 +73,12 @@ at 2.801 us:
 | lock_error_ps (transistor run) | 0.872 | 0.872 |
 | settling_run_wall_min | | 28.9 |
 
+The settling run alone at ff_cold (`python3 benches/loop.py --corner ff_cold --only settling`,
+commit ce31c02, schematic, 33.0 minutes at 7 ps after 10 ps stalled) handed off at 2.093 us, and
+LOCK rose at 2.553 us, 115 cycles later and 62 cycles before the end. It read
+acquisition_lock_error_ps 0.0002, acquisition_lock_offset_ps 3.54 and acquisition_lock_slope_ps
+-0.00001. The settling run at ss_hot was not run with 700 cycles.
+
 The phase error falls by about 1 ps within three cycles of LOCK rising and is flat after it. The
 78adbea record ended nine cycles after that step, which gave its 1.03 ps.
 
