@@ -73,21 +73,21 @@ at 2.801 us:
 | lock_error_ps (transistor run) | 0.872 | 0.872 |
 | settling_run_wall_min | | 28.9 |
 
+At tt the phase error falls by about 1 ps within three cycles of LOCK rising and is flat after it. The
+78adbea record ended nine cycles after that step, which gave its 1.03 ps.
+
 The settling run alone at ff_cold (`python3 benches/loop.py --corner ff_cold --only settling`,
 commit ce31c02, schematic, 33.0 minutes at 7 ps after 10 ps stalled) handed off at 2.093 us, and
 LOCK rose at 2.553 us, 115 cycles later and 62 cycles before the end. It read
 acquisition_lock_error_ps 0.0002, acquisition_lock_offset_ps 3.54 and acquisition_lock_slope_ps
 -0.00001. The settling run at ss_hot was not run with 700 cycles.
 
-The phase error falls by about 1 ps within three cycles of LOCK rising and is flat after it. The
-78adbea record ended nine cycles after that step, which gave its 1.03 ps.
-
 The model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, commit fdf4bac, schematic
 blocks) gave the figures of 78adbea unchanged (cold start 3.111 us at worst, relock 338 ns,
 bandwidth 10.40 MHz, phase margin 60.74 degrees, band_drift_margin 19.8 %), with
 lock_end_offset_worst_ps -5.67 and lock_end_slope_worst_ps -0.0009.
 
-The model records of the same sign-off run (nine ratios a corner, each a cold start and two
+The model records of the 78adbea sign-off run (nine ratios a corner, each a cold start and two
 relocks) all meet the new definition. The largest slope is 0.020 ps a cycle (ss_hot, N = 22) and
-the largest settled value 7.1 ps (ss_hot, N = 18). The records of its wrong_c2 fault run meet it
+the largest settled value 7.1 ps (ss_hot, N = 18). The records of that run's wrong_c2 fault run meet it
 too, so that fault still reaches the phase margin row with figures.
