@@ -422,3 +422,20 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        125 C, IBN stays within 0.8 %.
      - Ring bench figures ibn_* and ibp_* and their drift at every corner; test
        test_pump_currents_apart_from_iring.
+   * - R4-7
+     - The settling run's acquisition_lock figure judged only the spread of its last 16 phase
+       errors about the mean of the last four, so it passed a loop settled 400 ps off, one still
+       slewing at 0.55 ps a cycle, one whose LOCK never rose and one with CAL_FAIL set. The
+       sign-off run of 78adbea read 0.090 ps at ff_cold from a settling run that ended with LOCK
+       low, and the model's relocks passed with a LOCK that never came back.
+     - serious
+     - One definition, measure.acquisition_lock, for the settling run and every model cold start
+       and relock: LOCK high and CAL_FAIL low at the end, a spread within 10 ps, a settled value
+       within 60 ps (the detector's longest reset pulse) and a fitted slope within 0.125 ps a cycle
+       (10 ps over the 80 PHOK cycles that LOCK waits for). The settling run grew from 620 to 700
+       cycles so that LOCK rises before its end.
+     - tests/cases/lock/acquisition_lock.csv through AcquisitionLockTest, SettlingFiguresTest and
+       LockAtTheEnd; the model bench's record path on copies with LOCK held low, LOCK lost after
+       the first step and CAL_FAIL set, each refused. Loop bench at tt (e671969, schematic):
+       acquisition_lock 0.054 ps; settling run at ff_cold: LOCK rose 62 cycles before the end
+       (doc/notes/loop-acquisition-lock.md).
