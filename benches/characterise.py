@@ -346,7 +346,9 @@ T_CYCLE = 1.2e-9
 CLOCK_HIGH = 0.3e-9
 REF_AT = 0.6e-9
 PULSE = 0.4e-9
-# the pulse current is averaged away from the switching at either end of the pulse
+# The pulse current is averaged away from the switching at either end of the pulse. The window
+# ends before the other source comes on for the detector's reset, since from then on the current
+# is the difference of the two sources (doc/notes/model-pump-overlap.md).
 PULSE_SKIP = (60e-12, 30e-12)
 PHOK_OFFSETS_PS = tuple(range(20, 115, 5))
 # (maximum step, linear solver), tried in turn while a run stalls. With the junction areas, KLU
@@ -502,13 +504,20 @@ def mean_between(t, signal, start, stop):
 
 
 def pulse_currents(t, current, up_on, dn_on, points):
-    """DN and UP currents at each grid point: cycle 2k + 1 holds the DN pulse and 2k + 2 the UP pulse.
-    `current` flows into VCTRL; both results are positive for a working pump."""
+    """DN and UP currents at each grid point: cycle 2k + 1 holds the DN pulse and 2k + 2 the UP pulse,
+    each ended by the other source's reset pulse. `current` flows into VCTRL; both results are
+    positive for a working pump."""
     up, dn = [], []
     for k in range(points):
-        for cycle, on, sign, out in ((2 * k + 1, dn_on, -1, dn), (2 * k + 2, up_on, 1, up)):
-            start, stop = pulse_interval(t, on, cycle * T_CYCLE, (cycle + 1) * T_CYCLE)
-            out.append(sign * mean_between(t, current, start + PULSE_SKIP[0], stop - PULSE_SKIP[1]))
+        for cycle, on, other, sign, out in ((2 * k + 1, dn_on, up_on, -1, dn),
+                                            (2 * k + 2, up_on, dn_on, 1, up)):
+            bounds = cycle * T_CYCLE, (cycle + 1) * T_CYCLE
+            start, stop = pulse_interval(t, on, *bounds)
+            reset, _ = pulse_interval(t, other, *bounds)
+            if not start < reset < stop:
+                raise MeasurementError(f"cycle {cycle}: the reset pulse at {reset:.4g} s is not inside "
+                                       f"the pulse from {start:.4g} s to {stop:.4g} s")
+            out.append(sign * mean_between(t, current, start + PULSE_SKIP[0], reset - PULSE_SKIP[1]))
     return np.array(up), np.array(dn)
 
 

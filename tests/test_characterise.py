@@ -236,18 +236,24 @@ class RingCurveTest(Case):
 
 
 class PumpMeasurementTest(Case):
-    def record(self, up_amps, dn_amps, step=2e-12):
+    def record(self, up_amps, dn_amps, step=2e-12, reset=60e-12):
+        """Each pulse ends with the other source on as well for `reset`, as the detector's reset
+        does, so the current there is the difference of the two."""
         cycles = 1 + 2 * len(up_amps)
         t = np.arange(0.0, cycles * char.T_CYCLE, step)
         current = np.zeros_like(t)
         up_on = np.full_like(t, -0.7)
         dn_on = np.full_like(t, -0.7)
         for k, (up, dn) in enumerate(zip(up_amps, dn_amps)):
-            for cycle, on, value in ((2 * k + 1, dn_on, -dn), (2 * k + 2, up_on, up)):
+            for cycle, on, other in ((2 * k + 1, dn_on, up_on), (2 * k + 2, up_on, dn_on)):
                 start = cycle * char.T_CYCLE + 0.25e-9
-                inside = (t >= start) & (t < start + char.PULSE)
+                end = start + char.PULSE + reset
+                inside = (t >= start) & (t < end)
                 on[inside] = 0.7
-                current[inside] = value
+                current[inside] = up if on is up_on else -dn
+                both = (t >= start + char.PULSE) & (t < end)
+                other[both] = 0.7
+                current[both] = up - dn
         return t, current, up_on, dn_on
 
     def test_known_currents(self):
@@ -255,6 +261,26 @@ class PumpMeasurementTest(Case):
         up, dn = char.pulse_currents(*self.record(up_amps, dn_amps), 3)
         np.testing.assert_allclose(up, up_amps, atol=1e-9)
         np.testing.assert_allclose(dn, dn_amps, atol=1e-9)
+
+    def test_reset_overlap_left_out(self):
+        # a window to the pulse's own end took in the other source and read 9 % low here
+        up, dn = char.pulse_currents(*self.record([40e-6], [44e-6], reset=100e-12), 1)
+        self.assertAlmostEqual(up[0], 40e-6, delta=1e-9)
+        self.assertAlmostEqual(dn[0], 44e-6, delta=1e-9)
+
+    def test_missing_reset_fails(self):
+        t, current, up_on, dn_on = self.record([50e-6], [30e-6])
+        first = (t > char.T_CYCLE) & (t < 2 * char.T_CYCLE)
+        up_on[first] = -0.7
+        with self.assertRaises(MeasurementError):
+            char.pulse_currents(t, current, up_on, dn_on, 1)
+
+    def test_reset_before_pulse_fails(self):
+        t, current, up_on, dn_on = self.record([50e-6], [30e-6])
+        early = (t > char.T_CYCLE + 0.1e-9) & (t < char.T_CYCLE + 0.2e-9)
+        up_on[early] = 0.7
+        with self.assertRaises(MeasurementError):
+            char.pulse_currents(t, current, up_on, dn_on, 1)
 
     def test_missing_pulse_fails(self):
         t, current, up_on, dn_on = self.record([50e-6, 20e-6], [10e-6, 30e-6])
