@@ -29,9 +29,14 @@ WORKERS = 2
 # drift study at commit aa4ed75, band 9 on transistors at tt: -40 C at 0.665 V and at 0.735 V),
 # each ramped over DRIFT_US at N = 20
 DRIFTS_PCT = (-6.21, 5.94)
+# The measured drift takes no band step at any corner, so two more runs drift 20 % either way,
+# two to three times the reach from lock to a threshold, for the relock after a band step and
+# the order of the steps.
+STEP_DRIFTS_PCT = (-20.0, 20.0)
 DRIFT_US = 40
 DRIFT_RATIO = 20
-WINDOW_EDGE_V = 0.15
+# thresholds in a record may differ from the parameter file's by its six printed decimals
+VWIN_TOLERANCE_V = 2e-6
 # a guard against a hung simulator; every run also stops itself at a simulated time limit
 RUN_TIMEOUT_S = 900
 
@@ -283,25 +288,41 @@ def step_response(params_path, folder, n, band, trim, vctrl_v, vint_v, step_s, s
     return segment(record, record["start"] + T_REF, math.inf)
 
 
-def drift_margin_pct(vctrl_range, vdd):
-    """Least distance of VCTRL from the nearer edge of the control window (0.15 V to vdd - 0.15 V),
-    as a percentage of the window's width. Negative once VCTRL has left the window."""
+def window_thresholds(params):
+    """The window detector's thresholds (V) from its sweep in the characterisation."""
+    try:
+        low, high, vdd = (float(params[name]) for name in ("vwin_low_v", "vwin_high_v", "vdd_v"))
+    except KeyError as exc:
+        raise measure.MeasurementError(f"the characterisation gives no {exc.args[0]}") from exc
+    except (TypeError, ValueError) as exc:
+        raise measure.MeasurementError(f"window thresholds unreadable ({exc})") from exc
+    if not all(math.isfinite(v) for v in (low, high, vdd)) or not 0 < low < high < vdd:
+        raise measure.MeasurementError(f"window thresholds {low} and {high} V make no sense with vdd {vdd} V")
+    return low, high
+
+
+def drift_margin_pct(vctrl_range, window):
+    """Least distance of VCTRL from the nearer of the window detector's thresholds, as a
+    percentage of the distance between them. Negative once VCTRL has passed a threshold."""
     try:
         low, high = (float(v) for v in vctrl_range)
-        vdd = float(vdd)
+        edge_low, edge_high = (float(v) for v in window)
     except (TypeError, ValueError) as exc:
-        raise measure.MeasurementError(f"VCTRL range {vctrl_range!r} or vdd {vdd!r} unreadable") from exc
-    if not all(math.isfinite(v) for v in (low, high, vdd)) or low > high or vdd <= 2 * WINDOW_EDGE_V:
-        raise measure.MeasurementError(f"VCTRL range {low} to {high} V with vdd {vdd} V makes no sense")
-    width = vdd - 2 * WINDOW_EDGE_V
-    return 100 * min(low - WINDOW_EDGE_V, vdd - WINDOW_EDGE_V - high) / width
+        raise measure.MeasurementError(f"VCTRL range {vctrl_range!r} or window {window!r} unreadable") from exc
+    if not all(math.isfinite(v) for v in (low, high, edge_low, edge_high)) or low > high or edge_low >= edge_high:
+        raise measure.MeasurementError(
+            f"VCTRL range {low} to {high} V in the window {edge_low} to {edge_high} V makes no sense")
+    return 100 * min(low - edge_low, edge_high - high) / (edge_high - edge_low)
 
 
-def drift_figures(record, vdd):
+def drift_figures(record, window):
     """Band steps, relocks and the window margin of one drift run, from its first LOCK on."""
-    for key in ("drift", "vctrl_range_v"):
+    for key in ("drift", "vctrl_range_v", "vwin_v"):
         if key not in record:
             raise measure.MeasurementError(f"drift record has no {key} line (truncated run?)")
+    if max(abs(a - b) for a, b in zip(record["vwin_v"], window)) > VWIN_TOLERANCE_V:
+        raise measure.MeasurementError(f"the model ran with thresholds {record['vwin_v']} V, "
+                                       f"the characterisation gives {tuple(window)} V")
     if record["lock"].size == 0:
         raise measure.MeasurementError("drift run: LOCK never rose")
     first = record["lock"][0]
@@ -314,46 +335,72 @@ def drift_figures(record, vdd):
         back = record["lock"][(record["lock"] > t_step) & (record["lock"] < t_next)]
         relock_ns.append((back[0] - t_step) * 1e9 if back.size else math.inf)
 
-    # a step moves the band by one from the last step or the last hand-off
+    # a step moves the band by one from the last step or the last hand-off, and a step against
+    # the one before it, with no hand-off between, is a reversal
     moves = []
+    reversals = 0
     band = record["band"]
+    last = 0
     for t, value, is_step in sorted([(t, b, True) for t, b in steps] + [(t, b, False) for t, b in handoffs]):
         if is_step:
             moves.append(value - band)
+            reversals += int(last * moves[-1] < 0)
+            last = moves[-1]
+        else:
+            last = 0
         band = value
     if any(abs(m) != 1 for m in moves):
         raise measure.MeasurementError(f"drift run: band moved {moves}, not by one at a time")
-    return {"margin_pct": drift_margin_pct(record["vctrl_range_v"], vdd),
-            "locked_margin_pct": drift_margin_pct(record["locked_range_v"], vdd), "steps": len(steps),
-            "moves": moves, "relock_ns": relock_ns, "recalibrations": len(handoffs),
-            "vctrl_range_v": record["vctrl_range_v"], "scale": record["drift"][2]}
+    return {"margin_pct": drift_margin_pct(record["vctrl_range_v"], window),
+            "locked_margin_pct": drift_margin_pct(record["locked_range_v"], window), "steps": len(steps),
+            "moves": moves, "reversals": reversals, "relock_ns": relock_ns,
+            "recalibrations": len(handoffs), "vctrl_range_v": record["vctrl_range_v"],
+            "scale": record["drift"][2]}
 
 
-def drift_evaluate(runs, vdd):
-    """Figure lines and informative figures of the drift runs, keyed by drift in percent."""
+def drift_label(pct, stepped):
+    return ("slow" if pct < 0 else "fast") + ("_stepped" if stepped else "")
+
+
+def drift_evaluate(runs, stepped, window):
+    """Figure lines, informative figures and assertion lines of the drift runs, each set keyed by
+    drift in percent: `runs` at the measured drift, which give the margin, and `stepped` past it.
+    Every run gives its steps, relocks, reversals and recalibrations. Stepped runs without a band
+    step leave the relock figure out and raise an assertion, so that both rows fail."""
     lines = []
     info = {}
-    results = {pct: drift_figures(record, vdd) for pct, record in runs.items()}
+    assertions = []
+    results = {pct: drift_figures(record, window) for pct, record in runs.items()}
+    forced = {pct: drift_figures(record, window) for pct, record in stepped.items()}
+    if not results or not forced:
+        raise measure.MeasurementError("drift runs missing: measured drift and stepped drift both needed")
     lines.append(("band_drift_margin_pct", min(r["margin_pct"] for r in results.values())))
     info["band_drift_locked_margin_pct"] = min(r["locked_margin_pct"] for r in results.values())
-    relocks = [ns for r in results.values() for ns in r["relock_ns"]]
-    info["band_drift_steps"] = sum(r["steps"] for r in results.values())
-    info["band_drift_steps_without_relock"] = sum(1 for ns in relocks if not math.isfinite(ns))
-    info["band_drift_recalibrations"] = sum(r["recalibrations"] for r in results.values())
+
+    every = list(results.values()) + list(forced.values())
+    relocks = [ns for r in every for ns in r["relock_ns"]]
+    lines.append(("band_drift_steps_without_relock", sum(1 for ns in relocks if not math.isfinite(ns))))
+    lines.append(("band_drift_recalibrations", sum(r["recalibrations"] for r in every)))
+    lines.append(("band_drift_reversals", sum(r["reversals"] for r in every)))
     finite = [ns for ns in relocks if math.isfinite(ns)]
     if finite:
-        info["band_drift_relock_worst_ns"] = max(finite)
-    for pct, r in sorted(results.items()):
-        label = "slow" if pct < 0 else "fast"
-        info[f"band_drift_{label}_margin_pct"] = r["margin_pct"]
-        info[f"band_drift_{label}_locked_margin_pct"] = r["locked_margin_pct"]
-        info[f"band_drift_{label}_steps"] = r["steps"]
-        info[f"band_drift_{label}_vctrl_min_v"], info[f"band_drift_{label}_vctrl_max_v"] = r["vctrl_range_v"]
-    return lines, info
+        lines.append(("band_drift_relock_worst_ns", max(finite)))
+    for pct, r in sorted(forced.items()):
+        if not r["steps"]:
+            assertions.append(f"ASSERTION drift of {pct:+g} %: no band step, so no relock after one was measured")
+    info["band_drift_steps"] = sum(r["steps"] for r in every)
+    for sets, stepped_set in ((results, False), (forced, True)):
+        for pct, r in sorted(sets.items()):
+            label = drift_label(pct, stepped_set)
+            info[f"band_drift_{label}_margin_pct"] = r["margin_pct"]
+            info[f"band_drift_{label}_locked_margin_pct"] = r["locked_margin_pct"]
+            info[f"band_drift_{label}_steps"] = r["steps"]
+            info[f"band_drift_{label}_vctrl_min_v"], info[f"band_drift_{label}_vctrl_max_v"] = r["vctrl_range_v"]
+    return lines, info, assertions
 
 
-def drift_run(image, params_path, folder, pct):
-    record = run(image, params_path, folder, f"drift_{'slow' if pct < 0 else 'fast'}", scenario="cold",
+def drift_run(image, params_path, folder, pct, stepped=False):
+    record = run(image, params_path, folder, f"drift_{drift_label(pct, stepped)}", scenario="cold",
                  ratio=DRIFT_RATIO, drift_pct=f"{pct:g}", drift_us=f"{DRIFT_US:g}")
     return pct, record
 
@@ -523,15 +570,19 @@ def main():
     image = model_image(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         drifts = [pool.submit(drift_run, image, params_path, folder, pct) for pct in DRIFTS_PCT]
+        stepped = [pool.submit(drift_run, image, params_path, folder, pct, True) for pct in STEP_DRIFTS_PCT]
         records = dict(pool.map(lambda n: ratio_run(image, params_path, folder, n), RATIOS))
         drift_records = dict(job.result() for job in drifts)
+        stepped_records = dict(job.result() for job in stepped)
 
     lines, info, assertions = evaluate(records, params)
-    drift_lines, drift_info = drift_evaluate(drift_records, float(params["vdd_v"]))
+    drift_lines, drift_info, drift_assertions = drift_evaluate(drift_records, stepped_records,
+                                                               window_thresholds(params))
     lines += drift_lines
     info |= drift_info
-    for record in drift_records.values():
+    for record in list(drift_records.values()) + list(stepped_records.values()):
         assertions += record["assertion_lines"]
+    assertions += drift_assertions
     info["model_assertions"] = len(assertions)
     info["model_wall_min"] = (time.time() - start_model) / 60
     info["characterisation_wall_min"] = characterisation_wall / 60

@@ -309,9 +309,11 @@ if __name__ == "__main__":
     unittest.main()
 
 
-def drift_text(vrange=(0.31, 0.52, 0.32, 0.51), bands=((12749, 9), (17041, 10)), locks=(3209, 13189, 17489),
-               handoffs=((2841, 8, 11),), drift=True):
-    lines = ["@ PARAMS params.txt", "@ VWIN 0.200000 0.500000", "@ RUN cold 20", "@ RESET 9.500000"]
+def drift_text(vrange=(0.26, 0.47, 0.27, 0.44), bands=((12749, 9), (17041, 10)), locks=(3209, 13189, 17489),
+               handoffs=((2841, 8, 11),), drift=True, vwin=(0.2, 0.5)):
+    lines = ["@ PARAMS params.txt", "@ RUN cold 20", "@ RESET 9.500000"]
+    if vwin is not None:
+        lines.insert(1, "@ VWIN " + " ".join(f"{v:.6f}" for v in vwin))
     events = [(t, f"@ HANDOFF {t:.6f} {b} {trim}") for t, b, trim in handoffs]
     events += [(t, f"@ LOCK {t:.6f}") for t in locks]
     events += [(t, f"@ BAND {t:.6f} {b}") for t, b in bands]
@@ -324,40 +326,64 @@ def drift_text(vrange=(0.31, 0.52, 0.32, 0.51), bands=((12749, 9), (17041, 10)),
     return "\n".join(lines) + "\n"
 
 
+WINDOW = (0.2, 0.5)
+
+
 class Drift(unittest.TestCase):
     def test_margin_known_answer(self):
-        # 0.55 - 0.52 = 30 mV from the upper edge of a 0.4 V window
-        self.assertAlmostEqual(bench.drift_margin_pct((0.31, 0.52), 0.7), 7.5, places=9)
-        self.assertAlmostEqual(bench.drift_margin_pct((0.19, 0.40), 0.7), 10.0, places=9)
-        self.assertAlmostEqual(bench.drift_margin_pct((0.20, 0.45), 0.665), 100 * 0.05 / 0.365, places=9)
+        # 0.5 - 0.47 = 30 mV from the upper threshold, 0.3 V from the lower
+        self.assertAlmostEqual(bench.drift_margin_pct((0.26, 0.47), WINDOW), 10.0, places=9)
+        self.assertAlmostEqual(bench.drift_margin_pct((0.26, 0.44), WINDOW), 20.0, places=9)
+        # the detector's thresholds at ss_hot, commit 78adbea, and the fast drift's range there
+        self.assertAlmostEqual(bench.drift_margin_pct((0.19965, 0.306366), (0.189499456, 0.472546861)),
+                               100 * 0.010150544 / 0.283047405, places=6)
 
-    def test_nearer_edge_in_both_orders(self):
-        self.assertAlmostEqual(bench.drift_margin_pct((0.17, 0.45), 0.7), 5.0, places=9)
-        self.assertAlmostEqual(bench.drift_margin_pct((0.25, 0.53), 0.7), 5.0, places=9)
-        self.assertAlmostEqual(bench.drift_margin_pct((0.25, 0.45), 0.7), 25.0, places=9)
+    def test_nearer_threshold_in_both_orders(self):
+        self.assertAlmostEqual(bench.drift_margin_pct((0.23, 0.44), WINDOW), 10.0, places=9)
+        self.assertAlmostEqual(bench.drift_margin_pct((0.26, 0.47), WINDOW), 10.0, places=9)
+        self.assertAlmostEqual(bench.drift_margin_pct((0.26, 0.44), WINDOW), 20.0, places=9)
 
-    def test_outside_the_window_is_negative(self):
-        self.assertAlmostEqual(bench.drift_margin_pct((0.05, 0.40), 0.7), -25.0, places=9)
-        self.assertAlmostEqual(bench.drift_margin_pct((0.30, 0.63), 0.7), -20.0, places=9)
+    def test_past_a_threshold_is_negative(self):
+        self.assertAlmostEqual(bench.drift_margin_pct((0.17, 0.40), WINDOW), -10.0, places=9)
+        self.assertAlmostEqual(bench.drift_margin_pct((0.30, 0.53), WINDOW), -10.0, places=9)
 
-    def test_bad_range_fails(self):
-        for vrange, vdd in (((0.5, 0.3), 0.7), ((float("nan"), 0.4), 0.7), ((0.2, 0.4), 0.2),
-                            (("x", 0.4), 0.7), ((0.2,), 0.7), (None, 0.7)):
-            with self.assertRaises(MeasurementError, msg=repr(vrange)):
-                bench.drift_margin_pct(vrange, vdd)
+    def test_bad_range_or_window_fails(self):
+        for vrange, window in (((0.5, 0.3), WINDOW), ((float("nan"), 0.4), WINDOW), ((0.2, 0.4), (0.5, 0.2)),
+                               (("x", 0.4), WINDOW), ((0.2,), WINDOW), (None, WINDOW), ((0.2, 0.4), None),
+                               ((0.2, 0.4), (0.3, 0.3)), ((0.2, 0.4), (float("inf"), 0.5))):
+            with self.assertRaises(MeasurementError, msg=repr((vrange, window))):
+                bench.drift_margin_pct(vrange, window)
+
+    def test_thresholds_come_from_the_characterisation(self):
+        params = {"vdd_v": 0.665, "vwin_low_v": 0.189499456, "vwin_high_v": 0.472546861}
+        self.assertEqual(bench.window_thresholds(params), (0.189499456, 0.472546861))
+        for changes in ({"vwin_low_v": None}, {"vwin_high_v": None}, {"vwin_low_v": 0.5},
+                        {"vwin_high_v": 0.7}, {"vwin_low_v": -0.01}, {"vwin_high_v": "x"},
+                        {"vwin_low_v": float("nan")}):
+            bad = {k: v for k, v in (params | changes).items() if v is not None}
+            with self.assertRaises(MeasurementError, msg=repr(changes)):
+                bench.window_thresholds(bad)
 
     def test_drift_record_known_answer(self):
-        result = bench.drift_figures(bench.parse_record(drift_text()), 0.7)
-        self.assertAlmostEqual(result["margin_pct"], 7.5, places=6)
-        self.assertAlmostEqual(result["locked_margin_pct"], 10.0, places=6)
+        result = bench.drift_figures(bench.parse_record(drift_text()), WINDOW)
+        self.assertAlmostEqual(result["margin_pct"], 10.0, places=6)
+        self.assertAlmostEqual(result["locked_margin_pct"], 20.0, places=6)
         self.assertEqual(result["steps"], 2)
         self.assertEqual(result["moves"], [1, 1])
+        self.assertEqual(result["reversals"], 0)
         np.testing.assert_allclose(result["relock_ns"], [440.0, 448.0], atol=1e-6)
         self.assertEqual(result["recalibrations"], 0)
 
+    def test_record_thresholds_must_match(self):
+        record = bench.parse_record(drift_text(vwin=(0.21, 0.5)))
+        with self.assertRaises(MeasurementError):
+            bench.drift_figures(record, WINDOW)
+        with self.assertRaises(MeasurementError):
+            bench.drift_figures(bench.parse_record(drift_text(vwin=None)), WINDOW)
+
     def test_step_without_relock_and_recalibration_are_counted(self):
         text = drift_text(locks=(3209, 13189), handoffs=((2841, 8, 11), (20000, 8, 12)))
-        result = bench.drift_figures(bench.parse_record(text), 0.7)
+        result = bench.drift_figures(bench.parse_record(text), WINDOW)
         self.assertAlmostEqual(result["relock_ns"][0], 440.0, places=6)
         self.assertTrue(math.isinf(result["relock_ns"][1]))
         self.assertEqual(result["recalibrations"], 1)
@@ -365,37 +391,94 @@ class Drift(unittest.TestCase):
     def test_steps_after_a_recalibration_count_from_its_band(self):
         text = drift_text(bands=((12749, 9), (17041, 10), (22000, 6)), locks=(3209, 13189, 17489, 21000, 22440),
                           handoffs=((2841, 8, 11), (20000, 5, 12)))
-        result = bench.drift_figures(bench.parse_record(text), 0.7)
+        result = bench.drift_figures(bench.parse_record(text), WINDOW)
         self.assertEqual(result["moves"], [1, 1, 1])
         self.assertEqual(result["recalibrations"], 1)
         np.testing.assert_allclose(result["relock_ns"], [440.0, 448.0, 440.0], atol=1e-6)
 
-    def test_step_back_is_seen(self):
-        text = drift_text(bands=((12749, 9), (17041, 8)))
-        self.assertEqual(bench.drift_figures(bench.parse_record(text), 0.7)["moves"], [1, -1])
+    def test_step_back_is_a_reversal_in_both_orders(self):
+        up_down = bench.drift_figures(bench.parse_record(drift_text(bands=((12749, 9), (17041, 8)))), WINDOW)
+        self.assertEqual(up_down["moves"], [1, -1])
+        self.assertEqual(up_down["reversals"], 1)
+        down_up = bench.drift_figures(bench.parse_record(drift_text(bands=((12749, 7), (17041, 8)))), WINDOW)
+        self.assertEqual(down_up["moves"], [-1, 1])
+        self.assertEqual(down_up["reversals"], 1)
+        twice = drift_text(bands=((12749, 9), (17041, 8), (19000, 9)), locks=(3209, 13189, 17489, 19400))
+        self.assertEqual(bench.drift_figures(bench.parse_record(twice), WINDOW)["reversals"], 2)
         with self.assertRaises(MeasurementError):
-            bench.drift_figures(bench.parse_record(drift_text(bands=((12749, 10),))), 0.7)
+            bench.drift_figures(bench.parse_record(drift_text(bands=((12749, 10),))), WINDOW)
+
+    def test_a_recalibration_between_is_no_reversal(self):
+        text = drift_text(bands=((12749, 9), (22000, 7)), locks=(3209, 13189, 21000, 22440),
+                          handoffs=((2841, 8, 11), (20000, 8, 12)))
+        result = bench.drift_figures(bench.parse_record(text), WINDOW)
+        self.assertEqual(result["moves"], [1, -1])
+        self.assertEqual(result["reversals"], 0)
 
     def test_missing_lines_fail(self):
         for text in (drift_text(vrange=None), drift_text(drift=False), drift_text(locks=())):
             with self.assertRaises(MeasurementError):
-                bench.drift_figures(bench.parse_record(text), 0.7)
+                bench.drift_figures(bench.parse_record(text), WINDOW)
         with self.assertRaises(MeasurementError):
-            bench.parse_record(drift_text().replace("@ VRANGE 0.310000 0.520000", "@ VRANGE 0.31"))
+            bench.parse_record(drift_text().replace("@ VRANGE 0.260000 0.470000", "@ VRANGE 0.26"))
         with self.assertRaises(MeasurementError):
-            bench.drift_figures(bench.parse_record(drift_text(vrange=(0.31, 0.52, 1e9, -1e9))), 0.7)
+            bench.drift_figures(bench.parse_record(drift_text(vrange=(0.31, 0.52, 1e9, -1e9))), WINDOW)
 
-    def test_evaluate_takes_the_worse_direction(self):
-        runs = {-20.1: bench.parse_record(drift_text(vrange=(0.31, 0.52, 0.32, 0.51))),
-                20.5: bench.parse_record(drift_text(vrange=(0.19, 0.40, 0.2, 0.39)))}
-        lines, info = bench.drift_evaluate(runs, 0.7)
-        self.assertEqual(lines, [("band_drift_margin_pct", lines[0][1])])
-        self.assertAlmostEqual(lines[0][1], 7.5, places=6)
+    def evaluate(self, runs, stepped):
+        lines, info, assertions = bench.drift_evaluate(runs, stepped, WINDOW)
+        figures = {}
+        for name, value in lines:
+            self.assertNotIn(name, figures)
+            figures[name] = value
+        return figures, info, assertions
+
+    def test_evaluate_known_answer(self):
+        runs = {-6.21: bench.parse_record(drift_text(bands=(), vrange=(0.26, 0.47, 0.27, 0.44))),
+                5.94: bench.parse_record(drift_text(bands=(), vrange=(0.23, 0.40, 0.24, 0.39)))}
+        stepped = {-20.0: bench.parse_record(drift_text(vrange=(0.26, 0.52, 0.27, 0.51))),
+                   20.0: bench.parse_record(drift_text(bands=((12749, 7), (17041, 6)), locks=(3209, 13189, 17541),
+                                                       vrange=(0.15, 0.40, 0.16, 0.39)))}
+        figures, info, assertions = self.evaluate(runs, stepped)
+        # the margin comes from the measured drift only, where no step is wanted
+        self.assertAlmostEqual(figures["band_drift_margin_pct"], 10.0, places=6)
+        self.assertEqual(figures["band_drift_steps_without_relock"], 0)
+        self.assertEqual(figures["band_drift_recalibrations"], 0)
+        self.assertEqual(figures["band_drift_reversals"], 0)
+        self.assertAlmostEqual(figures["band_drift_relock_worst_ns"], 500.0, places=6)
         self.assertEqual(info["band_drift_steps"], 4)
-        self.assertAlmostEqual(info["band_drift_locked_margin_pct"], 10.0, places=6)
-        self.assertEqual(info["band_drift_steps_without_relock"], 0)
-        swapped = {-20.1: runs[20.5], 20.5: runs[-20.1]}
-        self.assertAlmostEqual(bench.drift_evaluate(swapped, 0.7)[0][0][1], 7.5, places=6)
+        self.assertEqual(info["band_drift_fast_stepped_steps"], 2)
+        self.assertAlmostEqual(info["band_drift_fast_stepped_margin_pct"], -50 / 3, places=6)
+        self.assertEqual(assertions, [])
+        swapped = {-6.21: runs[5.94], 5.94: runs[-6.21]}
+        swapped_steps = {-20.0: stepped[20.0], 20.0: stepped[-20.0]}
+        figures, _, _ = self.evaluate(swapped, swapped_steps)
+        self.assertAlmostEqual(figures["band_drift_margin_pct"], 10.0, places=6)
+        self.assertAlmostEqual(figures["band_drift_relock_worst_ns"], 500.0, places=6)
+
+    def test_evaluate_counts_every_run(self):
+        runs = {-6.21: bench.parse_record(drift_text(bands=((12749, 9), (17041, 8)))),
+                5.94: bench.parse_record(drift_text(bands=()))}
+        stepped = {-20.0: bench.parse_record(drift_text(locks=(3209, 13189), handoffs=((2841, 8, 11), (20000, 8, 12)))),
+                   20.0: bench.parse_record(drift_text())}
+        figures, _, _ = self.evaluate(runs, stepped)
+        self.assertEqual(figures["band_drift_steps_without_relock"], 1)
+        self.assertEqual(figures["band_drift_recalibrations"], 1)
+        self.assertEqual(figures["band_drift_reversals"], 1)
+        self.assertAlmostEqual(figures["band_drift_relock_worst_ns"], 448.0, places=6)
+
+    def test_stepped_run_without_a_step_fails_its_rows(self):
+        runs = {-6.21: bench.parse_record(drift_text(bands=())), 5.94: bench.parse_record(drift_text(bands=()))}
+        stepped = {-20.0: bench.parse_record(drift_text(bands=())), 20.0: bench.parse_record(drift_text(bands=()))}
+        figures, _, assertions = self.evaluate(runs, stepped)
+        self.assertNotIn("band_drift_relock_worst_ns", figures)
+        self.assertEqual(len(assertions), 2)
+        self.assertTrue(all(line.startswith("ASSERTION ") for line in assertions))
+
+    def test_evaluate_needs_both_sets(self):
+        runs = {5.94: bench.parse_record(drift_text(bands=()))}
+        for args in (({}, runs), (runs, {})):
+            with self.assertRaises(MeasurementError):
+                bench.drift_evaluate(*args, WINDOW)
 
 
 class Image(unittest.TestCase):

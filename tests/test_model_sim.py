@@ -137,19 +137,22 @@ class ModelRuns(unittest.TestCase):
         record = bench.run(self.image, params, self.folder, "drift", scenario="cold", ratio=20, drift_pct=-15,
                            drift_us=10)
         self.assertEqual(record["vwin_v"], (0.2, 0.5))
-        result = bench.drift_figures(record, VDD)
+        result = bench.drift_figures(record, (0.2, 0.5))
         self.assertGreaterEqual(result["steps"], 2)
         self.assertEqual(set(result["moves"]), {1})
+        self.assertEqual(result["reversals"], 0)
         self.assertTrue(all(math.isfinite(ns) and ns < 2000 for ns in result["relock_ns"]))
         self.assertEqual(result["recalibrations"], 0)
-        self.assertGreater(result["margin_pct"], 0)
+        # a step is taken past a threshold, but VCTRL stays inside 0.15 V to vdd - 0.15 V
+        self.assertLess(result["margin_pct"], 0)
+        self.assertGreater(bench.drift_margin_pct(record["vctrl_range_v"], (0.15, VDD - 0.15)), 0)
 
     def test_drift_without_the_band_step_leaves_the_window(self):
         params = write(synthetic_params(vwin_low_v=[0.21], vwin_high_v=[0.49]), self.folder / "drift_off.txt")
         record = bench.run(self.image, params, self.folder, "drift_off", scenario="cold", ratio=20,
                            drift_pct=-15, drift_us=10, no_step=1)
         self.assertEqual(record["vwin_v"], (0.21, 0.49))
-        result = bench.drift_figures(record, VDD)
+        result = bench.drift_figures(record, (0.21, 0.49))
         self.assertEqual(result["steps"], 0)
         self.assertLess(result["margin_pct"], 0)
 
