@@ -101,11 +101,19 @@ The figures below come from the model with parameters that `benches/characterise
 
 No run raised an assertion. LOCK rose 0.01 to 0.18 us after the phase error had met the lock definition. The 250 ns relock stretch row is missed at tt and ss_hot. The planted fault tests/faults/wrong_c2.patch (C2 = 2 pF) gave phase margins of 25.3 to 26.2 degrees at tt on a patched copy of commit 84709ce. `make lock-map` draws doc/plots/lock_map.png from the tt parameter file (commit 0cfad59): at N = 20 with the codes kept, the loop locks in 60 to 340 ns from any start within 1.8 ns and 2% of lock, and six of the 35 starts go through a cycle slip on the way.
 
-## Drift run
+## Drift runs
 
-The bench runs two drift runs at N = 20 alongside the ratio runs: -20.1% and +20.5% over 40 us, the drift of one band from 25 C and 0.70 V to -40 C and 0.665 V and to 125 C and 0.735 V (doc/notes/ring-drift.md). It prints `band_drift_margin_pct`, the least distance of VCTRL from the nearer window edge (0.15 V or vdd - 0.15 V) over the window's width (vdd - 0.3 V), worst of both runs, and beside it the number of band steps, the steps after which LOCK did not return before the next step, the recalibrations, the slowest relock and the margin counted only while LOCK is set.
+The bench runs four drift runs at N = 20 alongside the ratio runs, each ramped over 40 us with the codes kept. Two ramp the ring by the drift that the ring drift study measured, -6.21% and +5.94% (doc/notes/ring-drift.md), and two by -20% and +20%, far enough that the window detector's flags step the band two or three times.
 
-The figures of the drift runs at the three corners, and the FORCE.NO_STEP comparison, are in doc/notes/rtl-band-step.md.
+| figure | runs | meaning |
+|---|---|---|
+| `band_drift_margin_pct` | measured drift | least distance of VCTRL from the nearer of the window detector's thresholds (`vwin_low_v`, `vwin_high_v` of the characterisation) over the distance between them; negative once a threshold was passed |
+| `band_drift_steps_without_relock` | all four | band steps after which LOCK did not rise before the next step, recalibration or the end |
+| `band_drift_recalibrations` | all four | hand-offs after the first LOCK |
+| `band_drift_reversals` | all four | band steps against the direction of the step before, with no hand-off between |
+| `band_drift_relock_worst_ns` | all four | slowest return of LOCK after a band step; left out, with an assertion, when a stepped run took no step |
+
+The bench fails when a record's `VWIN` line differs from the characterisation's thresholds, since the margin would then be measured against thresholds the model did not use. It also prints, for each run, the margin, the margin counted only while LOCK is set, the number of steps and the VCTRL range. The measured drift takes no band step at any corner, so its margin says how much of the window the drift leaves; a stepped run passes a threshold on purpose, so its margin is printed only.
 
 ## What it leaves out
 
