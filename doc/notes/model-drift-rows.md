@@ -12,15 +12,16 @@ A band step clears LOCK, and LOCK returns only after 80 consecutive cycles of PH
 
 ## Figures
 
-Model bench, real-number model with the characterisation of this corner (schematic), drift runs of commit df1bfc4 on the parameters of the run of commit f9b6f5a.
+Model bench (`signoff sim signoff/pll.toml model`), real-number model with the characterisation of each corner (schematic): tt and ff_cold on commit 2da96fc, ss_hot from the drift code of commit df1bfc4 on the parameter file of the run of commit f9b6f5a (the same characterisation).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band_drift_margin_pct (%) | | 4.10 | |
-| band_drift_steps_without_relock | | 0 | |
-| band_drift_recalibrations | | 0 | |
-| band_drift_reversals | | 0 | |
-| band_drift_relock_worst_ns | | 560 | |
-| band steps, slowing and speeding | | 2, 2 | |
+| band_drift_margin_pct (%) | 9.24 | 4.10 | 18.08 |
+| band_drift_steps_without_relock | 0 | 0 | 0 |
+| band_drift_recalibrations | 0 | 0 | 0 |
+| band_drift_reversals | 0 | 0 | 0 |
+| band_drift_relock_worst_ns | 524 | 560 | 476 |
+| band steps, slowing and speeding | 2, 2 | 2, 2 | 3, 2 |
+| relock after each step (ns) | 496 to 524 | 532 to 560 | 456 to 476 |
 
-At ss_hot the relocks after the four steps took 532 to 560 ns. The stepped runs pass a threshold on purpose and reach 0.171 V at the lowest and 0.484 V at the highest, inside 0.15 V to vdd - 0.15 V. Against the old fixed edges the measured drift's margin at ss_hot reads 14.0 % on the same parameters (13.6 % in the sign-off run of 78adbea); against the detector's thresholds it reads 4.10 %.
+The stepped runs pass a threshold on purpose. Their VCTRL stayed within 0.171 and 0.532 V over all three corners, inside 0.15 V to vdd - 0.15 V. Against the old fixed edges the measured drift's margin reads 14.0 % at ss_hot on the same parameters (13.6 % in the sign-off run of 78adbea). Against the detector's thresholds it reads 9.24, 4.10 and 18.08 % (19.78, 13.6 and 26.63 % against the fixed edges in the sign-off run of 78adbea).
