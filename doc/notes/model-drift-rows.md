@@ -12,7 +12,7 @@ A band step clears LOCK, and LOCK returns only after 80 consecutive cycles of PH
 
 ## Figures
 
-Model bench (`signoff sim signoff/pll.toml model`), real-number model with the characterisation of each corner (schematic): tt and ff_cold on commit 2da96fc, ss_hot from the drift code of commit df1bfc4 on the parameter file of the run of commit f9b6f5a (the same characterisation).
+Model bench (`signoff sim signoff/pll.toml model`), real-number model with the characterisation of each corner (schematic): tt on commit 21d3280 and ff_cold on 2da96fc (the bench code of df1bfc4 in both), ss_hot from the drift code of df1bfc4 on the parameter file of the run of commit f9b6f5a (the same characterisation).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
