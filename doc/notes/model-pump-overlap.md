@@ -18,3 +18,24 @@ Each figure is the loop bench's model_error_pct, computed from the transistor ph
 The model's cold start at N = 20 keeps its band and TRIM at every corner with the new tables (13 and 21 at ss_hot, 9 and 11 at tt, 4 and 5 at ff_cold), and VCTRL moves by less than 0.3 mV, so the loop bench's transistor run starts from the same state.
 
 What is left is one-sided: after the fix the transistors still lead the model by 47 to 86 ps on the fourth to sixth edge, and by about 20 ps for some 60 edges after that, at every corner. At ff_cold the excess charge grows from pulse to pulse (8, 18, 24 and 19 % over the first four cycles with the old tables, whose ff_cold values the fix moved by only 1 %). Both fit the pump's replica servo, which the model leaves out: while DN is steered to VCTRL, the idle UP current charges the 4 pF replica node, the servo raises the DN gate, and DN stays stronger than UP until the servo has settled again. A model of it would need the servo's step response from the characterisation, which it does not measure yet.
+
+## Rows it moves
+
+The model bench's rows follow the pump currents. Ranges over the ratios 16 to 24 from the sign-off run of 78adbea and from the model bench runs of this change (tt on commit 21d3280, ss_hot on f9b6f5a, ff_cold on 2da96fc, each `signoff sim signoff/pll.toml model`, schematic characterisation).
+
+| row | corner | 78adbea | this change |
+|---|---|---|---|
+| cold_start (us) | tt | 2.939 to 3.111 | 2.936 to 3.107 |
+| | ss_hot | 2.924 to 3.167 | 2.920 to 3.155 |
+| | ff_cold | 3.075 to 3.344 | 3.075 to 3.344 |
+| relock (ns) | tt | 302 to 338 | 302 to 338 |
+| | ss_hot | 358 to 402 | 350 to 390 |
+| | ff_cold | 238 to 254 | 238 to 254 |
+| bandwidth (MHz) | tt | 10.40 to 12.07 | 10.88 to 12.58 |
+| | ss_hot | 11.88 to 13.64 | 13.02 to 14.81 |
+| | ff_cold | 9.78 to 10.30 | 9.82 to 10.36 |
+| phase_margin (deg) | tt | 60.74 to 61.71 | 60.37 to 61.48 |
+| | ss_hot | 58.21 to 60.31 | 56.69 to 58.98 |
+| | ff_cold | 59.54 to 59.67 | 59.55 to 59.69 |
+
+The monitor error and the model's assertions did not change. The logic picks the same TRIM as before, so the bandwidth after trim rises with the currents, most at ss_hot.
