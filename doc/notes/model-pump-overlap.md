@@ -8,12 +8,13 @@ Fix: the average ends 30 ps before the other source's reset pulse begins (`pulse
 
 ## Attempts at the model's agreement
 
-Each figure is the loop bench's model_error_pct, computed from the transistor phase-error records of the sign-off run of 78adbea (schematic) and a model run from the same start, so only the model side changed.
+Each figure is the loop bench's model_error_pct (schematic). The second row is computed from the transistor phase-error records of the sign-off run of 78adbea and a model run from the same start, so only the model side changed. The third is a new loop bench run, its transistor run started from the model's new cold start, and it reads the same.
 
 | attempt | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | sign-off run of 78adbea | 9.66 % | 12.59 % | 9.48 % |
 | pump tables without the reset overlap, pump runs of 78adbea reprocessed | 5.66 % | 5.02 % | 8.63 % |
+| loop bench with this change, transistor run only (`--only transistor`, commit 2da96fc) | | 5.02 % | |
 
 The model's cold start at N = 20 keeps its band and TRIM at every corner with the new tables (13 and 21 at ss_hot, 9 and 11 at tt, 4 and 5 at ff_cold), and VCTRL moves by less than 0.3 mV, so the loop bench's transistor run starts from the same state.
 
