@@ -18,7 +18,7 @@ Each figure is the loop bench's model_error_pct (schematic). The second row is c
 
 The model's cold start at N = 20 keeps its band and TRIM at every corner with the new tables (13 and 21 at ss_hot, 9 and 11 at tt, 4 and 5 at ff_cold), and VCTRL moves by less than 0.3 mV, so the loop bench's transistor run starts from the same state.
 
-What is left is one-sided: after the fix the transistors still lead the model by 47 to 86 ps on the fourth to sixth edge, and by about 20 ps for some 60 edges after that, at every corner. At ff_cold the excess charge grows from pulse to pulse (8, 18, 24 and 19 % over the first four cycles with the old tables, whose ff_cold values the fix moved by only 1 %). Both fit the pump's replica servo, which the model leaves out: while DN is steered to VCTRL, the idle UP current charges the 4 pF replica node, the servo raises the DN gate, and DN stays stronger than UP until the servo has settled again. A model of it would need the servo's step response from the characterisation, which it does not measure yet.
+What is left is one-sided: after the fix the transistors still lead the model by 47 to 86 ps on the fourth to sixth edge, and by about 20 ps on the twelfth edge, a lead that fades over the next 20 to 30 edges, at every corner. At ff_cold the excess charge grows from pulse to pulse (8, 18, 24 and 19 % over the first four cycles with the old tables, whose ff_cold values the fix moved by only 1 %). Both fit the pump's replica servo, which the model leaves out: while DN is steered to VCTRL, the idle UP current charges the 4 pF replica node, the servo raises the DN gate, and DN stays stronger than UP until the servo has settled again. A model of it would need the servo's step response from the characterisation, which it does not measure yet.
 
 ## Rows it moves
 
