@@ -14,7 +14,7 @@ Each figure is the loop bench's model_error_pct (schematic). The second row is c
 |---|---|---|---|
 | sign-off run of 78adbea | 9.66 % | 12.59 % | 9.48 % |
 | pump tables without the reset overlap, pump runs of 78adbea reprocessed | 5.66 % | 5.02 % | 8.63 % |
-| loop bench with this change, transistor run only (`--only transistor`, commit 2da96fc) | | 5.02 % | |
+| loop bench with this change, transistor run only (`--only transistor`, ss_hot on commit 2da96fc, ff_cold on da97c1d) | | 5.02 % | 8.63 % |
 
 The model's cold start at N = 20 keeps its band and TRIM at every corner with the new tables (13 and 21 at ss_hot, 9 and 11 at tt, 4 and 5 at ff_cold), and VCTRL moves by less than 0.3 mV, so the loop bench's transistor run starts from the same state.
 
