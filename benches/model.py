@@ -348,6 +348,11 @@ def drift_figures(record, window):
     relock_ns = []
     for k, (t_step, _) in enumerate(steps):
         t_next = min([t for t, _ in steps[k + 1:] + handoffs if t > t_step] + [end])
+        # LOCK held through the step (the phase stayed in its window) is a relock of zero
+        lost = record["unlock"][(record["unlock"] >= t_step) & (record["unlock"] < t_next)]
+        if flags_at(record, t_step)[0] and lost.size == 0:
+            relock_ns.append(0.0)
+            continue
         back = record["lock"][(record["lock"] > t_step) & (record["lock"] < t_next)]
         relock_ns.append((back[0] - t_step) * 1e9 if back.size else math.inf)
 

@@ -366,12 +366,16 @@ if __name__ == "__main__":
 
 
 def drift_text(vrange=(0.26, 0.47, 0.27, 0.44), bands=((12749, 9), (17041, 10)), locks=(3209, 13189, 17489),
-               handoffs=((2841, 8, 11),), drift=True, vwin=(0.2, 0.5)):
+               handoffs=((2841, 8, 11),), drift=True, vwin=(0.2, 0.5), unlocks=None):
+    """A drift run's record; by default LOCK falls 8 ns after each band step."""
     lines = ["@ PARAMS params.txt", "@ RUN cold 20", "@ RESET 9.500000"]
     if vwin is not None:
         lines.insert(1, "@ VWIN " + " ".join(f"{v:.6f}" for v in vwin))
+    if unlocks is None:
+        unlocks = [t + 8 for t, _ in bands]
     events = [(t, f"@ HANDOFF {t:.6f} {b} {trim}") for t, b, trim in handoffs]
     events += [(t, f"@ LOCK {t:.6f}") for t in locks]
+    events += [(t, f"@ UNLOCK {t:.6f}") for t in unlocks]
     events += [(t, f"@ BAND {t:.6f} {b}") for t, b in bands]
     if drift:
         events.append((3405, "@ DRIFT 3405.000000 23405.000000 0.799000"))
@@ -436,6 +440,15 @@ class Drift(unittest.TestCase):
             bench.drift_figures(record, WINDOW)
         with self.assertRaises(MeasurementError):
             bench.drift_figures(bench.parse_record(drift_text(vwin=None)), WINDOW)
+
+    def test_lock_held_through_a_step_is_a_relock_of_zero(self):
+        # the first step keeps LOCK, the second loses it and LOCK returns 448 ns after it
+        text = drift_text(locks=(3209, 17489), unlocks=(17049,))
+        result = bench.drift_figures(bench.parse_record(text), WINDOW)
+        np.testing.assert_allclose(result["relock_ns"], [0.0, 448.0], atol=1e-6)
+        lost_later = drift_text(locks=(3209, 13189, 17489), unlocks=(12800, 17049))
+        np.testing.assert_allclose(bench.drift_figures(bench.parse_record(lost_later), WINDOW)["relock_ns"],
+                                   [440.0, 448.0], atol=1e-6)
 
     def test_step_without_relock_and_recalibration_are_counted(self):
         text = drift_text(locks=(3209, 13189), handoffs=((2841, 8, 11), (20000, 8, 12)))
