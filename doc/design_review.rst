@@ -439,3 +439,28 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        the first step and CAL_FAIL set, each refused. Loop bench at tt (e671969, schematic):
        acquisition_lock 0.054 ps; settling run at ff_cold: LOCK rose 62 cycles before the end
        (doc/notes/loop-acquisition-lock.md).
+   * - R4-6
+     - A band step that never relocked could not fail sign-off: the drift run's steps without
+       relock, its relock time after a step and its recalibrations were printed as information
+       only, and the measured drift took no band step at all (band_drift_steps 0 in the sign-off
+       run of 78adbea), so the step path was never run in the model.
+     - serious
+     - Two more drift runs, 20 % either way over 40 us, make the logic step. Four figures over all
+       the drift runs are rows of the project's configuration: steps without relock (0),
+       recalibrations (0), reversals (0) and the slowest return of LOCK after a step (820 ns: the
+       relock row's 500 ns plus the 80 PHOK cycles that LOCK waits for). A stepped run that takes
+       no step raises an assertion and leaves the relock figure out, so both rows fail. A step
+       that keeps LOCK counts as a relock of zero.
+     - Rows band_drift_relocks, band_drift_recalibrations, band_drift_reversals and
+       band_drift_relock (model bench, every corner); test_model Drift cases;
+       doc/notes/model-drift-rows.md.
+   * - R4-10b
+     - The model bench's drift margin was measured from fixed 0.15 V edges rather than the window
+       detector's own thresholds.
+     - moderate
+     - The margin is the least distance of VCTRL from the thresholds that the characterisation
+       measures (vwin_low_v, vwin_high_v), as a share of the distance between them, and the bench
+       fails if the model ran with other thresholds. The figure fell to 9.2, 4.1 and 18.1 % at tt,
+       ss_hot and ff_cold (model), from 19.8, 13.6 and 26.6 against the fixed edges.
+     - Row band_drift_margin; test_model Drift cases test_margin_known_answer,
+       test_nearer_threshold_in_both_orders and test_record_thresholds_must_match.
