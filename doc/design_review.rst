@@ -286,9 +286,8 @@ and what covers it now. "Not covered yet" names the part of the project that wil
      - serious
      - Null the slope by sizing; a VCTRL window detector and a band step where the ring alone
        can't hold the drift.
-     - The diode that biases the triode device is now rvt, 2 fins at 20 nm beside a stack of
-       three 1-fin 20 nm gates, which nulls the slope with drawable devices (R4-1,
-       doc/notes/bias-ring-reference.md). The ring bench prints IRING at -40,
+     - The diode that biases the triode device is now an rvt device of 3 fins at 26 nm, which
+       nulls the slope (doc/notes/bias-ring-reference.md). The ring bench prints IRING at -40,
        25 and 125 C at its corner, and the crossing rows range_high_slow_cold and
        range_low_fast_hot run in sign-off. A fixed band now drifts -6.2 % to +5.9 %, almost all
        of it from the supply (doc/notes/ring-drift.md).
@@ -391,37 +390,6 @@ and what covers it now. "Not covered yet" names the part of the project that wil
      - minor
      - The quiet count restarts on either flag.
      - Logic case step_both_flags; doc/notes/rtl-window-flags-both.md.
-   * - R4-1
-     - The ring reference's temperature null rested on a 26 nm rvt diode, a length that ASAP7's
-       20 nm gates can't draw, and the slope moves about 1.7 % a nanometre of length.
-     - moderate
-     - The diode is rvt, 2 fins at 20 nm beside a stack of three 1-fin 20 nm gates written out
-       gate by gate, and the core pair's wide side went from 128 to 122 fins to keep the current.
-       doc/devices.md states how every longer device in spice/ is drawn (each a multiple of 20 nm,
-       drawn as a stack); those are still simulated as one long channel, which is listed there as
-       open.
-     - Ring bench, IRING from -40 to 125 C: 0.87, 0.35 and 0.70 % of drift at tt, ss_hot and
-       ff_cold (0.50, 1.37 and 0.76 % with the 26 nm diode), IRING at 25 C within 0.35 % of
-       before, range and overlap rows met at the three corners (schematic, doc/notes/bias-ring-
-       reference.md). Tests ReferenceTest and ReferenceMismatchTest.
-   * - R4-1b
-     - Found with the seeds that R4-1 added: with threshold mismatch on every device of the bias
-       block (20 seeds, sigma 15 mV for one fin at 20 nm scaled by the square root of the area),
-       IRING at 25 C spreads by 35 % (one sigma) at tt, from -73 % to +53 %. The 1-fin triode
-       device gives most of it, then the diode and the core's PMOS mirror.
-     - serious
-     - Open. About 50 times the area in those devices, with the temperature null found again; a
-       stack of four 4-fin gates in place of the triode device cut the spread to 26.6 % in a
-       scratch run.
-     - Not covered yet. The ring bench prints the seeds' spread (iring_seeds_25_sigma_pct) at
-       every corner; no row judges it, and sign-off runs the ring without mismatch.
-   * - R4-4e
-     - The bias comment called IBP flat over temperature; it fell 4.0 to 5.3 %.
-     - minor
-     - The comment gives the measured figure and its run. IBP now falls 2.6 to 4.0 % from -40 to
-       125 C, IBN stays within 0.8 %.
-     - Ring bench figures ibn_* and ibp_* and their drift at every corner; test
-       test_pump_currents_apart_from_iring.
    * - R4-7
      - The settling run's acquisition_lock figure judged only the spread of its last 16 phase
        errors about the mean of the last four, so it passed a loop settled 400 ps off, one still
