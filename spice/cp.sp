@@ -112,7 +112,9 @@ Ndni vrep DNB dn_y VSS nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 pse
 * mismatch of the two sources. It follows VINT rather than VCTRL, so that the
 * kick of a relock does not wind it up. The servo offset sets most of the
 * static phase error with mismatch, so each input is eight devices and each
-* mirror device four long ones.
+* mirror device four long ones. The mirrors are 1 um long because their share
+* of the offset goes as their gm/Id. Longer ones take the headroom that the DN
+* gate needs at TRIM 63 near the bottom of the window.
 * NMOS pair for the top of the window. Its output is folded through mirrors
 * like the PMOS pair's, so that the DN gate can go below the pair's tail,
 * which the strong DN source needs at TRIM 0 near the top of the window.
@@ -133,30 +135,30 @@ Nnb5 nb VINT ntail VSS nmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.
 Nnb6 nb VINT ntail VSS nmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of eight, against servo offset
 Nnb7 nb VINT ntail VSS nmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of eight, against servo offset
 Nntail ntail IBN VSS VSS nmos_lvt nfin=4 l=80n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; 2 uA, so that the servo follows a TRIM step of 17 to 63 in about 0.4 us
-Nnla0 na na VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnla1 na na VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnla2 na na VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnla3 na na VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlb0 vbn na VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlb1 vbn na VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlb2 vbn na VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlb3 vbn na VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlc0 nb nb VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlc1 nb nb VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlc2 nb nb VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlc3 nb nb VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlo0 nz nb VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlo1 nz nb VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlo2 nz nb VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnlo3 nz nb VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnz0 nz nz VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnz1 nz nz VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnz2 nz nz VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnz3 nz nz VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnzo0 vbn nz VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnzo1 vbn nz VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnzo2 vbn nz VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Nnzo3 vbn nz VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
+Nnla0 na na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnla1 na na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnla2 na na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnla3 na na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlb0 vbn na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlb1 vbn na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlb2 vbn na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlb3 vbn na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlc0 nb nb VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlc1 nb nb VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlc2 nb nb VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlc3 nb nb VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlo0 nz nb VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlo1 nz nb VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlo2 nz nb VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnlo3 nz nb VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnz0 nz nz VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnz1 nz nz VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnz2 nz nz VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnz3 nz nz VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnzo0 vbn nz VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnzo1 vbn nz VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnzo2 vbn nz VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Nnzo3 vbn nz VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
 
 * PMOS pair for the bottom, folded through mirrors to the same output
 Npa0 pda vrep ptail VDD pmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of eight, against servo offset
@@ -176,30 +178,30 @@ Npb5 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1
 Npb6 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of eight, against servo offset
 Npb7 pdb VINT ptail VDD pmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of eight, against servo offset
 Nptail ptail IBP VDD VDD pmos_lvt nfin=4 l=80n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; 2 uA, as the NMOS pair's tail
-Npda0 pda pda VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npda1 pda pda VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npda2 pda pda VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npda3 pda pda VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdb0 pdb pdb VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdb1 pdb pdb VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdb2 pdb pdb VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdb3 pdb pdb VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdao0 vbn pda VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdao1 vbn pda VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdao2 vbn pda VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdao3 vbn pda VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdbo0 pz pdb VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdbo1 pz pdb VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdbo2 pz pdb VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npdbo3 pz pdb VSS VSS nmos_slvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npz0 pz pz VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npz1 pz pz VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npz2 pz pz VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npz3 pz pz VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npzo0 vbn pz VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npzo1 vbn pz VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npzo2 vbn pz VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
-Npzo3 vbn pz VDD VDD pmos_lvt nfin=1 l=160n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four long ones, against servo offset
+Npda0 pda pda VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npda1 pda pda VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npda2 pda pda VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npda3 pda pda VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdb0 pdb pdb VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdb1 pdb pdb VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdb2 pdb pdb VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdb3 pdb pdb VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdao0 vbn pda VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdao1 vbn pda VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdao2 vbn pda VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdao3 vbn pda VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdbo0 pz pdb VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdbo1 pz pdb VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdbo2 pz pdb VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npdbo3 pz pdb VSS VSS nmos_slvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npz0 pz pz VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npz1 pz pz VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npz2 pz pz VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npz3 pz pz VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npzo0 vbn pz VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npzo1 vbn pz VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npzo2 vbn pz VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
+Npzo3 vbn pz VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
 
 * Servo compensation. The idle node capacitor holds the idle branch through
 * the few picoseconds when only one source is steered to VCTRL, and at 4 pF
