@@ -72,10 +72,11 @@ value at mid supply (see the results). The servo makes DN follow it.
 
 The servo has an NMOS pair for the top of the window and a PMOS pair for the bottom. Its offset
 sets most of the static phase error with mismatch, so each input is eight devices and each mirror
-device four devices of 160 nm. Both pairs are folded through mirrors to the DN gate, so the gate
-can go below the NMOS pair's tail, which the strong DN source needs at TRIM 0 near the top of the
-window. The idle node carries 4 pF, which holds it through the few picoseconds when only one source
-is on VCTRL and keeps its swing to 36 mV in a 1 ns pulse at TRIM 63. A lag network (4 kOhm, 12 pF)
+device four devices of 1 um, whose lower gm/Id cuts the mirrors' share of the offset by about a
+third (doc/notes/cp-static-error-budget.md). Both pairs are folded through mirrors to the DN gate,
+so the gate can go below the NMOS pair's tail, which the strong DN source needs at TRIM 0 near the
+top of the window. The idle node carries 4 pF, which holds it through the few picoseconds when only
+one source is on VCTRL and keeps its swing to 36 mV in a 1 ns pulse at TRIM 63. A lag network (4 kOhm, 12 pF)
 on the DN gate keeps the servo stable. The servo is slowest at TRIM 0. There a 50 mV step of VINT
 overshot by 13.7 mV and settled in about 400 ns at ff_cold, against 7 mV and 150 ns in the five-bit
 design (a step deck of the pump alone, run on the pump of commit df918c7, which has the same

@@ -44,4 +44,5 @@ was added), the figures are 9.12 / 10.05 / 16.03 ps, with RMS 5.4 / 5.2 / 6.9 ps
 offsets -0.61 / -1.28 / +1.36 ps. The junctions add to C_X and C_Y, so every seed's error grows
 with them: seed 8 at ff_cold went from +13.9 to +16.0 ps and seed 2 at ss_hot from -6.6 to
 -10.1 ps. No attempt against the wider spread was run. Smaller steering switches or a lower servo
-offset are the two handles.
+offset are the two handles. The servo mirrors at 1 um, and the attempts that led to them, are in
+the static error budget note (doc/notes/cp-static-error-budget.md).
