@@ -110,7 +110,7 @@ way, and the spread about the nominal offset fell by a fifth at every corner. Th
 at all three corners, at ss_hot by only 0.09 ps (seed 2). The locked points hold UP and DN within
 2.1 %, against the 5 % of the plan; the loss of headroom shows at TRIM 63 and 0.15 V at ss_hot
 (0.50 to 2.07 %), while ff_cold improved (1.69 to 0.81 %). The crossings were not rerun. The model bench
-at ss_hot on be9b9af (characterised, schematic) gave the rows of the sign-off run of 78adbea
-within their last digit: relock 358 to 402 ns, bandwidth 11.90 to 13.66 MHz, phase margin 58.18 deg
+at ss_hot on be9b9af (characterised, schematic) moved no row of the sign-off run of 78adbea
+by more than 0.03 deg or 0.02 MHz: relock 358 to 402 ns, bandwidth 11.90 to 13.66 MHz, phase margin 58.18 deg
 at least, cold start 3.17 us at most and a band drift margin of 13.6 %. The noise and loop
 benches were not run on it.
