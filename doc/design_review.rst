@@ -432,3 +432,38 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        ss_hot and ff_cold (model), from 19.8, 13.6 and 26.6 against the fixed edges.
      - Row band_drift_margin; test_model Drift cases test_margin_known_answer,
        test_nearer_threshold_in_both_orders and test_record_thresholds_must_match.
+   * - R4-1
+     - The ring reference's temperature null rests on a 26 nm rvt diode (spice/bias.sp), a length
+       that ASAP7's 20 nm gates can't draw, and the slope moves about 1.7 % a nanometre of length.
+       The bias comment also calls IBP flat, where it falls 4 to 5 % over temperature.
+     - moderate
+     - Open. An rvt diode of 2 fins at 20 nm beside a stack of three 1-fin 20 nm gates nulls the
+       slope (IRING drift 0.87, 0.35 and 0.70 % at tt, ss_hot and ff_cold, ring bench,
+       schematic), but with it the model bench's measured drift at ss_hot crossed the window
+       detector's low threshold (band_drift_margin -0.33 %), so it is not in the netlist yet.
+       Seeded mismatch in the same runs spread IRING by about 35 % (one sigma, area-scaled
+       threshold sigma), mostly from the 1-fin triode device.
+     - Not covered yet: the ring bench's IRING over temperature with the seeds, and the model
+       bench's band_drift_margin, once the stack is in.
+   * - R4-2
+     - A switched-out bank node in the ring stage floats: it follows the ring output below ground
+       (-0.11 V at tt, band 7) and is set in DC only by leakage, so an off bank is partly in, and a
+       band switched back in while locked dumps its charge on the ring.
+     - serious
+     - Open. A VSP-mirrored current source on every off node, turned on by a 1-fin switch while
+       the bank is off, holds the node's lowest point at 0.33 V or more; the ring rows were met at
+       the three corners, and a band step in lock moved the phase by +8.3 and -14.8 ps at tt
+       (-5.7 and -35.0 ps floating).
+     - Not covered yet: the ring bench's bands at 125 C and a band-step run in lock, once the hold
+       is in with the loop, model and noise benches run on it.
+   * - R4-3
+     - Supply pushing is about 6.2 GHz/V at tt and 7.7 GHz/V at the fast and hot crossing, 2.4
+       times the tuning gain, and the reasons beside the ring's starving devices say they starve
+       it.
+     - serious
+     - Open. Starving devices of 128 and 96 fins at a lower overdrive, larger inverters and a 2.5 fF
+       fixed load gave 4.10, 3.90 and 3.85 GHz/V at tt, ss_hot and ff_cold on the ring bench
+       with the ring rows met. The rest is IRING's own supply term (+4.7 GHz/V), in the bias
+       block. The change raises the tuning gain by a third.
+     - The ring bench prints pushing_ghz_per_v at every corner now; the change waits for the loop,
+       model and noise benches.
