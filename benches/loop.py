@@ -49,8 +49,8 @@ TR_NUMERICS = (("1e12", "5p"), ("3e10", "5p"), ("1e10", "5p"), ("1e10", "3p"), (
 # settling run
 # Hand-off comes about 515 cycles in since the gain takes two bursts, and the zero's tail (R C1,
 # about 18 cycles) needs about 100 cycles after it (doc/notes/loop-settling-length.md). LOCK then
-# needs its 80 PHOK cycles from the time the phase error enters the PHOK window, 110 to 120 cycles
-# after hand-off, and the record must end with LOCK high (doc/notes/loop-acquisition-lock.md).
+# needs its 80 PHOK cycles from the time the phase error enters the PHOK window, and it rose 86 to
+# 115 cycles after hand-off in the runs of that note, and the record must end with LOCK high (doc/notes/loop-acquisition-lock.md).
 # 700 cycles keep about 175 after hand-off. With the ring in phase a cycle costs about 0.03 CPU
 # minute alone, and the transistor run beside it is the longer of the two
 # (doc/notes/loop-phase-ring.md).

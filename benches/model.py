@@ -386,8 +386,9 @@ def drift_label(pct, stepped):
 def drift_evaluate(runs, stepped, window):
     """Figure lines, informative figures and assertion lines of the drift runs, each set keyed by
     drift in percent: `runs` at the measured drift, which give the margin, and `stepped` past it.
-    Every run gives its steps, relocks, reversals and recalibrations. Stepped runs without a band
-    step leave the relock figure out and raise an assertion, so that both rows fail."""
+    Every run gives its steps, relocks, reversals and recalibrations. A stepped run without a band
+    step raises an assertion, and when no stepped run took a step the relock figure is left out as
+    well."""
     lines = []
     info = {}
     assertions = []

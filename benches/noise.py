@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from boatswain import bench, junction, measure, spice  # noqa: E402
+from boatswain import bench, measure, spice  # noqa: E402
 from boatswain import phase_noise as pn  # noqa: E402
 from boatswain.measure import MeasurementError  # noqa: E402
 import characterise  # noqa: E402

@@ -154,6 +154,19 @@ class SettlingFiguresTest(Case):
         self.assertEqual(figures["settling_cal_fail"], 0)
         self.assertAlmostEqual(figures["settling_lock_us"], (ref[100] + 1e-9) * 1e6, delta=1e-5)
 
+    def test_no_hand_off_fails(self):
+        t, vectors, _, _ = self.record()
+        vectors["PFD_EN"] = np.zeros_like(t)
+        with self.assertRaises(MeasurementError):
+            loop.settling_figures(t, vectors, VDD)
+
+    def test_extra_div_edge_fails(self):
+        t, vectors, _, ref = self.record()
+        runt = (t > ref[80] + 2.5e-9) & (t < ref[80] + 2.7e-9)
+        vectors["DIV"] = np.where(runt, VDD, vectors["DIV"])
+        with self.assertRaises(MeasurementError):
+            loop.settling_figures(t, vectors, VDD)
+
     def test_lock_cases(self):
         for name, (err, lock, cal_fail, refusal) in lock_cases().items():
             with self.subTest(name):

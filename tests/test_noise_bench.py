@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import pathlib
+import tempfile
 
 import numpy as np
 
@@ -307,12 +308,10 @@ class DeckTest(Case):
     """The bench's plain decks, filled in for a run folder at tt; nothing is simulated."""
 
     def setUp(self):
-        self.folder = pathlib.Path(self.id())
+        temporary = tempfile.TemporaryDirectory()
+        self.addCleanup(temporary.cleanup)
+        self.folder = pathlib.Path(temporary.name)
         self.corner = bench.spice.Corner("tt")
-
-    def tearDown(self):
-        import shutil
-        shutil.rmtree(self.folder, ignore_errors=True)
 
     @staticmethod
     def source(text, name):

@@ -111,7 +111,7 @@ The bench runs four drift runs at N = 20 alongside the ratio runs, each ramped o
 | `band_drift_steps_without_relock` | all four | band steps after which LOCK did not rise before the next step, recalibration or the end |
 | `band_drift_recalibrations` | all four | hand-offs after the first LOCK |
 | `band_drift_reversals` | all four | band steps against the direction of the step before, with no hand-off between |
-| `band_drift_relock_worst_ns` | all four | slowest return of LOCK after a band step; left out, with an assertion, when a stepped run took no step |
+| `band_drift_relock_worst_ns` | all four | slowest return of LOCK after a band step, zero for a step that kept LOCK; left out when no stepped run took a step |
 
 The bench fails when a record's `VWIN` line differs from the characterisation's thresholds, since the margin would then be measured against thresholds the model did not use. It also prints, for each run, the margin, the margin counted only while LOCK is set, the number of steps and the VCTRL range. The measured drift takes no band step at any corner, so its margin says how much of the window the drift leaves; a stepped run passes a threshold on purpose, so its margin is printed only.
 

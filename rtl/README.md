@@ -34,7 +34,7 @@ Every crossing goes through `sync_cell` (two flops), `sync_bus` (two flops per b
 
 ## Counting
 
-The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. The prescaler is a chain of toggle stages, so each half of CLK8 lasts four ring periods apart from the difference between its rise and fall delays. One step of the sum is therefore half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The lock and recalibration tolerances in THRESH stay in whole CLK8 periods. A window is within the lock tolerance when it is at most 2 LOCK_TOL + 1 half-counts off, which allows one half-count for the reading itself, and beyond the recalibration tolerance when it is at least 2 RECAL_TOL half-counts off. RECAL_TOL must therefore be at least LOCK_TOL + 2. With less, a window inside the lock tolerance, or one half-count outside it from the reading alone, also counts as off by the recalibration tolerance, and a loop that has just been handed off recalibrates again and again. A THRESH write that breaks the rule (RECAL_TOL = 0 among them) gets PSLVERR and leaves the register as it was. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
+The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. The prescaler is a chain of toggle stages, so each half of CLK8 lasts four ring periods apart from the difference between its rise and fall delays. One step of the sum is therefore half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The lock and recalibration tolerances in THRESH stay in whole CLK8 periods. A window is within the lock tolerance when it is at most 2 LOCK_TOL + 1 half-counts off, which allows one half-count for the reading itself, and beyond the recalibration tolerance when it is at least 2 RECAL_TOL half-counts off. RECAL_TOL must therefore be at least LOCK_TOL + 2. With less, a window inside the lock tolerance, or one half-count outside it from the reading alone, also counts as off by the recalibration tolerance, and a loop that has just been handed off can recalibrate again and again. A THRESH write that breaks the rule (RECAL_TOL = 0 among them) gets PSLVERR and leaves the register as it was. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
 
 ## Sequence
 

@@ -18,7 +18,7 @@ The slowest cold start in the sign-off run of 78adbea was 3.344 us, at ff_cold a
 | loop settling to the lock definition | 56 | 224 |
 | total | 836 | 3344 |
 
-Nine counting windows take 612 of the 836 cycles, and the search alone 342. The windows count half CLK8 periods against 16N over 64 cycles, a resolution of 0.26 to 0.39 % of frequency, which the gain measurement and the dead-beat need. The search only decides whether a band lies above or below the target and which of two neighbours is nearer, with bands 2 to 10 % apart, for which 32 cycles (0.52 to 0.78 %) are enough.
+Nine counting windows take 618 of the 836 cycles, and the search alone 342. The windows count half CLK8 periods against 16N over 64 cycles, a resolution of 0.26 to 0.39 % of frequency, which the gain measurement and the dead-beat need. The search only decides whether a band lies above or below the target and which of two neighbours is nearer, with bands 2 to 10 % apart, for which 32 cycles (0.52 to 0.78 %) are enough.
 
 ## Trial with shorter search windows
 

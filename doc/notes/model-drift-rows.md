@@ -4,15 +4,15 @@ Symptom: the model bench printed the drift runs' steps without relock, recalibra
 
 Cause: the drift that the ring drift study measures (-6.21 % and +5.94 %) moves VCTRL by about 0.1 V from lock, which stays inside the detector's thresholds, so the two drift runs never exercised the band step. The figures for the step were left as information when the runs were added.
 
-Fix: the bench runs two more drift runs, -20 % and +20 % over the same 40 us, and prints four figures over all four runs for rows to judge: `band_drift_steps_without_relock`, `band_drift_recalibrations`, `band_drift_reversals` (a step against the one before it, with no hand-off between) and `band_drift_relock_worst_ns`. A stepped run that takes no step raises an assertion and leaves the relock figure out, so both the assertions row and the relock row fail. `band_drift_margin_pct` now comes from the measured drift alone and is measured against the detector's thresholds, read from the characterisation (`vwin_low_v`, `vwin_high_v`); the bench fails when the model ran with other thresholds than those. tests/test_model.py covers the margin with known answers on both thresholds, the reversal count in both orders, a recalibration between two opposite steps, and missing or mismatched thresholds.
+Fix: the bench runs two more drift runs, -20 % and +20 % over the same 40 us, and prints four figures over all four runs for rows to judge: `band_drift_steps_without_relock`, `band_drift_recalibrations`, `band_drift_reversals` (a step against the one before it, with no hand-off between) and `band_drift_relock_worst_ns`. A stepped run that takes no step raises an assertion, which fails the assertions row, and when neither stepped run took a step the relock figure is left out as well, which fails the relock row. A step that keeps LOCK (no UNLOCK before the next step or the end) counts as a relock of zero. `band_drift_margin_pct` now comes from the measured drift alone and is measured against the detector's thresholds, read from the characterisation (`vwin_low_v`, `vwin_high_v`); the bench fails when the model ran with other thresholds than those. tests/test_model.py covers the margin with known answers on both thresholds, the reversal count in both orders, a recalibration between two opposite steps, and missing or mismatched thresholds.
 
 ## Relock limit after a band step
 
-A band step clears LOCK, and LOCK returns only after 80 consecutive cycles of PHOK (the lock detector's run, 320 ns). The relock row allows 500 ns to the lock definition, by which time the phase error has settled within 10 ps, well inside PHOK's window of 60 to 90 ps. A loop that relocks from a band step as fast as the relock row asks therefore has LOCK back within 500 + 320 = 820 ns, and that is the limit we give `band_drift_relock_worst_ns`. The 2 ns steps of the same runs show the lag of LOCK behind the lock definition at ss_hot: LOCK came back 424 to 472 ns after the step where the lock definition was met after 350 to 390 ns.
+A band step that costs the phase window clears LOCK, and LOCK returns only after 80 consecutive cycles of PHOK (the lock detector's run, 320 ns). The relock row allows 500 ns to the lock definition, by which time the phase error has settled within 10 ps, well inside PHOK's window of 60 to 90 ps. A loop that relocks from a band step as fast as the relock row asks therefore has LOCK back within 500 + 320 = 820 ns, and that is the limit we give `band_drift_relock_worst_ns`. The 2 ns steps of the same runs show the lag of LOCK behind the lock definition at ss_hot: LOCK came back 424 to 472 ns after the step where the lock definition was met after 350 to 390 ns.
 
 ## Figures
 
-Model bench (`signoff sim signoff/pll.toml model`), real-number model with the characterisation of each corner (schematic): tt on commit 21d3280 and ff_cold on 2da96fc (the bench code of df1bfc4 in both), ss_hot from the drift code of df1bfc4 on the parameter file of the run of commit f9b6f5a (the same characterisation).
+These runs used the logic of commit c226ba3, in which every band step cleared LOCK. Model bench (`signoff sim signoff/pll.toml model`), real-number model with the characterisation of each corner (schematic): tt on commit 21d3280 and ff_cold on 2da96fc (the bench code of df1bfc4 in both), ss_hot from the drift code of df1bfc4 on the parameter file of the run of commit f9b6f5a (the same characterisation).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

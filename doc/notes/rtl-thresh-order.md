@@ -1,9 +1,10 @@
 # Recalibration tolerance at or under the lock tolerance
 
 ## Symptom
-A THRESH write with RECAL_TOL = 0, or with any RECAL_TOL not larger than LOCK_TOL + 1, made the
-loop recalibrate without end: each calibration handed off and the tracking windows started the
-next one.
+A THRESH write with RECAL_TOL at or under LOCK_TOL (RECAL_TOL = 0 among them) made the loop
+recalibrate without end: each calibration handed off and the tracking windows started the next
+one. With RECAL_TOL = LOCK_TOL + 1 the loop can recalibrate in the same way, but only on two
+windows in a row read at the edge of the lock tolerance, and no run shows it.
 
 ## Cause
 A window is within the lock tolerance at up to 2 LOCK_TOL + 1 half-counts off and beyond the
