@@ -204,8 +204,8 @@ def fill(template, values, spare=()):
 
 def pwl(points, times=".6g", values=".6g"):
     """A source's value from (time, value) points: a PWL, or the value alone for a single point.
-    `times` and `values` are the number formats, which each bench keeps so that its decks do not
-    change."""
+    `times` and `values` are the number formats, which each bench keeps so that its PWL sources do
+    not change; a single point is written as its value alone."""
     if not points:
         raise SimulationError("a PWL source needs at least one point")
     if len(points) == 1:

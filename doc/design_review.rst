@@ -338,14 +338,14 @@ and what covers it now. "Not covered yet" names the part of the project that wil
      - The pump had a VMID port that nothing inside it used, wired in every deck.
      - minor
      - The port is gone from the pump, its behavioural model, the top netlist and every bench deck.
-     - pfdcp bench at tt on the new netlist: static phase error 9.127 ps, as in the sign-off run of
-       78adbea; noise bench at tt: 3.13402 ps, unchanged.
+     - pfdcp bench at tt on the netlist of commit a075624: static phase error 9.127 ps, as in the
+       sign-off run of 78adbea; noise bench at tt on the same: 3.13402 ps, unchanged.
    * - R4-4c
      - The loop filter's R1, C1 and C2 and the window ladder had no reason beside their values.
      - minor
      - A reason beside each: bandwidth, zero, pole and phase margin, spur, ladder current, and the
        taps' hold through a kick of VCTRL.
-     - The noise bench's linear loop at tt (11.97 MHz, 69.51 degrees); a transient of the detector
+     - The noise bench's linear loop at tt, commit a075624 (11.97 MHz, 69.51 degrees); a transient of the detector
        alone holds each tap within 6 mV through a 0.35 V step of VCTRL (112 mV without its
        capacitor).
    * - R4-4d
@@ -429,7 +429,8 @@ and what covers it now. "Not covered yet" names the part of the project that wil
      - The margin is the least distance of VCTRL from the thresholds that the characterisation
        measures (vwin_low_v, vwin_high_v), as a share of the distance between them, and the bench
        fails if the model ran with other thresholds. The figure fell to 9.2, 4.1 and 18.1 % at tt,
-       ss_hot and ff_cold (model), from 19.8, 13.6 and 26.6 against the fixed edges.
+       ss_hot and ff_cold (model bench on the tree of df1bfc4), from 19.8, 13.6 and 26.6 against
+       the fixed edges in the sign-off run of 78adbea.
      - Row band_drift_margin; test_model Drift cases test_margin_known_answer,
        test_nearer_threshold_in_both_orders and test_record_thresholds_must_match.
    * - R4-1
@@ -438,9 +439,10 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        The bias comment also calls IBP flat, where it falls 4 to 5 % over temperature.
      - moderate
      - Open. An rvt diode of 2 fins at 20 nm beside a stack of three 1-fin 20 nm gates nulls the
-       slope (IRING drift 0.87, 0.35 and 0.70 % at tt, ss_hot and ff_cold, ring bench,
-       schematic), but with it the model bench's measured drift at ss_hot crossed the window
-       detector's low threshold (band_drift_margin -0.33 %), so it is not in the netlist yet.
+       slope (IRING drift 0.87, 0.35 and 0.70 % at tt, ss_hot and ff_cold, ring bench of commit
+       cd6fc44, schematic), but with it the model bench's measured drift at ss_hot crossed the window
+       detector's low threshold (band_drift_margin -0.33 %, model bench on the merged tree of
+       6a3c59f), so it is not in the netlist yet.
        Seeded mismatch in the same runs spread IRING by about 35 % (one sigma, area-scaled
        threshold sigma), mostly from the 1-fin triode device.
      - Not covered yet: the ring bench's IRING over temperature with the seeds, and the model
@@ -453,7 +455,7 @@ and what covers it now. "Not covered yet" names the part of the project that wil
      - Open. A VSP-mirrored current source on every off node, turned on by a 1-fin switch while
        the bank is off, holds the node's lowest point at 0.33 V or more; the ring rows were met at
        the three corners, and a band step in lock moved the phase by +8.3 and -14.8 ps at tt
-       (-5.7 and -35.0 ps floating).
+       (-5.7 and -35.0 ps floating), ring and band-step benches of commit fc1ad69, schematic.
      - Not covered yet: the ring bench's bands at 125 C and a band-step run in lock, once the hold
        is in with the loop, model and noise benches run on it.
    * - R4-3
@@ -463,7 +465,7 @@ and what covers it now. "Not covered yet" names the part of the project that wil
      - serious
      - Open. Starving devices of 128 and 96 fins at a lower overdrive, larger inverters and a 2.5 fF
        fixed load gave 4.10, 3.90 and 3.85 GHz/V at tt, ss_hot and ff_cold on the ring bench
-       with the ring rows met. The rest is IRING's own supply term (+4.7 GHz/V), in the bias
+       of commit c7cfe0c (schematic) with the ring rows met. The rest is IRING's own supply term (+4.7 GHz/V), in the bias
        block. The change raises the tuning gain by a third.
      - The ring bench prints pushing_ghz_per_v at every corner now; the change waits for the loop,
        model and noise benches.

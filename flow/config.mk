@@ -37,6 +37,6 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 # Overflow in global routing is passed on to detailed routing, so that a floorplan that does not
 # fit ends in violations that the bench counts rather than in a stop with no figure.
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -verbose -allow_congestion
-# This block routes clean in its fourth pass. A route still dirty after six will not converge in
-# reasonable time, so it stops there and its violations are counted as they stand.
+# This block routes clean in its fourth pass. A route still dirty after seven (iterations 0 to 6)
+# will not converge in reasonable time, so it stops there and its violations are counted as they stand.
 export DETAILED_ROUTE_END_ITERATION = 6

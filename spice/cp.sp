@@ -134,7 +134,7 @@ Nnb4 nb VINT ntail VSS nmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.
 Nnb5 nb VINT ntail VSS nmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of eight, against servo offset
 Nnb6 nb VINT ntail VSS nmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of eight, against servo offset
 Nnb7 nb VINT ntail VSS nmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of eight, against servo offset
-Nntail ntail IBN VSS VSS nmos_lvt nfin=4 l=80n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; 2 uA, so that the servo follows a TRIM step of 17 to 63 in about 0.4 us
+Nntail ntail IBN VSS VSS nmos_lvt nfin=4 l=80n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; 2 uA, so that the servo follows a TRIM step of 17 to 63 in about 0.4 us (measured with 160 nm mirrors)
 Nnla0 na na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
 Nnla1 na na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
 Nnla2 na na VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; one of four 1 um ones, against servo offset
@@ -209,7 +209,8 @@ Npzo3 vbn pz VDD VDD pmos_lvt nfin=1 l=1000n asej=9.18e-16 adej=9.18e-16 psej=1.
 * still. The lag network at the DN gate keeps the servo stable from TRIM 0,
 * where it is slowest, to TRIM 63. With 2 uA tails the servo slews the DN gate
 * at about 0.35 mV/ns and settles a TRIM step of 17 to 0 at ff_cold without the
-* ringing that 0.5 uA tails gave (doc/notes/cp-servo-settling.md). The 1 pF on
+* ringing that 0.5 uA tails gave (doc/notes/cp-servo-settling.md, with mirrors
+* of 160 nm; not run again with the 1 um ones). The 1 pF on
 * the DN gate itself keeps a nanosecond pulse from moving it through Rz.
 Crep vrep VSS {4p*cscale}
 Rz vbn vbn_z {4k*rscale}

@@ -77,7 +77,9 @@ third (doc/notes/cp-static-error-budget.md). Both pairs are folded through mirro
 so the gate can go below the NMOS pair's tail, which the strong DN source needs at TRIM 0 near the
 top of the window. The idle node carries 4 pF, which holds it through the few picoseconds when only
 one source is on VCTRL and keeps its swing to 36 mV in a 1 ns pulse at TRIM 63. A lag network (4 kOhm, 12 pF)
-on the DN gate keeps the servo stable. The servo is slowest at TRIM 0. There a 50 mV step of VINT
+on the DN gate keeps the servo stable. The settling figures in the rest of this paragraph come from the mirrors of 160 nm and were not
+run again with the 1 um ones, whose larger gates lower the mirrors' poles. The servo is slowest at
+TRIM 0. There a 50 mV step of VINT
 overshot by 13.7 mV and settled in about 400 ns at ff_cold, against 7 mV and 150 ns in the five-bit
 design (a step deck of the pump alone, run on the pump of commit df918c7, which has the same
 compensation; not repeated on the final split servo). Each pair's tail is 2 uA. With 0.5 uA tails

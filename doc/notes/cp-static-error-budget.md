@@ -65,7 +65,7 @@ nominal offset the wrong way. The mirrors' gm/Id is the handle: a longer mirror 
 overdrive for the same current, so its threshold offset becomes less current. The cost is
 headroom at the DN gate, which needs to go high at TRIM 63 near the bottom of the window. The
 gate area is small beside the filter's capacitors (48 single-fin devices at 1 um instead of
-160 nm, about 1 um² more footprint), and the switching charge, and with it the spur, does not
+160 nm), and the switching charge, and with it the spur, does not
 change. The noise bench was not run on it. Longer mirrors have less flicker noise, and the servo
 reaches the DN current only through its lag network, far below the loop bandwidth.
 
@@ -88,7 +88,7 @@ its seeds compare one to one with the sign-off run.
 At 1 um seed 2's mirror share falls from -6.89 to -4.51 ps and the inputs' share stays at
 -2.1 ps. At 2 um the mirrors run out of headroom, the servo no longer holds DN to UP at the bottom
 of the window, and the offset grows again. Eight mirror devices of 2 um have the overdrive of four
-of 1 um with half the devices' sigma, but they add 48 devices, so every later draw changes and the
+of 1 um with 1/sqrt(2) of the devices' sigma, but they add 48 devices, so every later draw changes and the
 eight seeds above are new samples, no better on their own than row 2.
 
 Row 2 is the design (commit be9b9af). The pfdcp bench on it (schematic, `benches/pfdcp.py
@@ -112,5 +112,11 @@ at all three corners, at ss_hot by only 0.09 ps (seed 2). The locked points hold
 (0.50 to 2.07 %), while ff_cold improved (1.69 to 0.81 %). The crossings were not rerun. The model bench
 at ss_hot on be9b9af (characterised, schematic) moved no row of the sign-off run of 78adbea
 by more than 0.03 deg or 0.02 MHz: relock 358 to 402 ns, bandwidth 11.90 to 13.66 MHz, phase margin 58.18 deg
-at least, cold start 3.17 us at most and a band drift margin of 13.6 %. The noise and loop
-benches were not run on it.
+at least, cold start 3.17 us at most and a band drift margin of 13.6 % (against the old fixed edges
+at 0.15 V and vdd - 0.15 V). The noise and loop benches were not run on it.
+
+ASAP7 draws 20 nm gates only, so a 1 um mirror is drawn as a stack of 50 gates, as the 160 nm ones
+were stacks of eight. The netlist simulates each as one long channel, and the kit's card need not
+give a stack's current for a long channel, so the gain above rests on the long-channel model. A
+check with the mirrors written out as stacks, at TRIM 63 and 0.15 V at ss_hot where the headroom is
+least, has not been run.

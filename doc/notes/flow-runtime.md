@@ -47,8 +47,8 @@ the table takes each step from its ORFS log.
 
 - Utilisation 30 % and placement density 0.55 with two sites of padding. Lower utilisation only
   lengthens the wires, and higher utilisation brought the long tail of the earlier configuration.
-- Detailed routing stops after six passes. The block needs four, and a route that is still dirty
-  after six is counted as it stands, which bounds a congested run by its passes.
+- Detailed routing stops after seven passes (iterations 0 to 6). The block needs four, and a
+  route that is still dirty after seven is counted as it stands, which bounds a congested run by its passes.
 - Global routing passes overflow on to detailed routing (`-allow_congestion`), so a floorplan
   that does not fit ends in counted violations, not in a stop with no figure.
 

@@ -27,7 +27,7 @@ drains back through the loop with a time constant near R C1. That slow tail star
 percent of the step and takes about 3.7 R C1 to fall to 0.5 % of it. The ringing at the
 crossover has long died out by then.
 
-A linear, sampled model of the loop (pump pulse as wide as each cycle's phase error, the filter
+A linear, sampled model of the loop, a scratch script that is not in the project (pump pulse as wide as each cycle's phase error, the filter
 of the model bench, Kvco and Icp of each ratio's locked point from the same run) gives the model
 bench's bandwidth and phase margin exactly and its relock within 8 ns at ff_cold. At tt and ss_hot
 the model bench is up to 28 and 40 ns slower on single ratios, on the early steps, whose UP pulses
