@@ -155,7 +155,7 @@ estimate.
 
 <!-- results: written by scripts/results_table.py -->
 
-Every figure below comes from the sign-off run of commit 78adbea (.ci/run on a clean clone). A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
+Every figure below comes from commit 6039e9c. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
 
 | row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
 |---|---|---|---|---|---|---|---|
@@ -171,33 +171,37 @@ Every figure below comes from the sign-off run of commit 78adbea (.ci/run on a c
 | band_overlap_fast_hot | >= 2 |  |  | 9.811 | % | 7.81 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
 | divider_speed | >= 6.0 | 9 | 9 | 9 | GHz | 3 at tt | transistors, divider bench |
 | prescaler_speed | >= 6.0 | 14 | 14 | 14 | GHz | 8 at tt | transistors, divider bench |
-| lock_typical | <= 10 | 0.8723 |  |  | ps | 9.13 at tt | loop bench transistor run, every block transistors |
-| lock | <= 10 | 0.8723 | 1.823 | 0.05006 | ps | 8.18 at ss_hot | loop bench transistor run, every block transistors |
+| lock_typical | <= 10 | 0.7919 |  |  | ps | 9.21 at tt | loop bench transistor run, every block transistors |
+| lock | <= 10 | 0.7919 | 1.767 | 0.04482 | ps | 8.23 at ss_hot | loop bench transistor run, every block transistors |
 | transistor_count | <= 0 | 0 | 0 | 0 |  | 0 at tt | transistors, loop bench |
 | correction_sign | >= 1 | 1 | 1 | 1 |  | 0 at tt | transistors, loop bench |
-| acquisition_lock | <= 10 | 1.029 | 1.032 | 0.08957 | ps | 8.97 at ss_hot | loop bench settling run: ring and dividers modelled in phase, other blocks transistors |
-| reference_spur | <= -30 | -62.19 | -57.72 | -80.7 | dBc | 27.7 at ss_hot | transistors, loop bench |
-| power | <= 20 | 1.332 |  |  | mW | 18.7 at tt | transistors, loop bench |
-| power_all_corners | printed (stretch) | 1.332 | 0.9861 | 1.783 | mW |  | transistors, loop bench |
-| model_agreement | <= 20 | 9.662 | 12.59 | 9.481 | % | 7.41 at ss_hot | loop bench: transistor run against the model started from its state |
-| cold_start | <= 4.0 | 3.111 (worst of 7) | 3.167 (worst of 8) | 3.344 (worst of 8) | us | 0.656 at ff_cold | model bench: the real-number model with this corner's block parameters |
-| relock | <= 500 | 338 (worst of 7) | 402 (worst of 8) | 254 (worst of 5) | ns | 98 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| relock_fast | <= 250 (stretch) | 338 (worst of 7) | 402 (worst of 8) | 254 (worst of 5) | ns | -152 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| bandwidth | >= 6 and <= 20 | 10.4 (worst of 9) | 11.88 (worst of 9) | 9.78 (worst of 9) | MHz | 3.78 at ff_cold | model bench: the real-number model with this corner's block parameters |
-| phase_margin | >= 50 | 60.74 (worst of 9) | 58.21 (worst of 9) | 59.54 (worst of 9) | deg | 8.21 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| monitor | <= 0.5 | 0.1455 (worst of 18) | 0.1226 (worst of 18) | 0.1618 (worst of 17) | % | 0.338 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| acquisition_lock | <= 10 | 0.06164 | 0.005208 | 0.0001057 | ps | 9.94 at tt | loop bench settling run: ring and dividers modelled in phase, other blocks transistors |
+| reference_spur | <= -30 | -62.29 | -57.76 | -80.94 | dBc | 27.8 at ss_hot | transistors, loop bench |
+| power | <= 20 | 1.334 |  |  | mW | 18.7 at tt | transistors, loop bench |
+| power_all_corners | printed (stretch) | 1.334 | 0.986 | 1.783 | mW |  | transistors, loop bench |
+| model_agreement | <= 20 | 3.119 | 4.348 | 7.721 | % | 12.3 at ff_cold | loop bench: transistor run against the model started from its state |
+| cold_start | <= 4.0 | 3.107 (worst of 8) | 3.155 (worst of 8) | 3.344 (worst of 8) | us | 0.656 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| relock | <= 500 | 338 (worst of 7) | 390 (worst of 7) | 254 (worst of 5) | ns | 110 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| relock_fast | <= 250 (stretch) | 338 (worst of 7) | 390 (worst of 7) | 254 (worst of 5) | ns | -140 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| bandwidth | >= 6 and <= 20 | 10.9 (worst of 9) | 14.84 (worst of 9) | 9.852 (worst of 9) | MHz | 3.85 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| phase_margin | >= 50 | 60.34 (worst of 9) | 56.65 (worst of 9) | 59.56 (worst of 9) | deg | 6.65 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| monitor | <= 0.5 | 0.1455 (worst of 16) | 0.1226 (worst of 18) | 0.1618 (worst of 16) | % | 0.338 at ff_cold | model bench: the real-number model with this corner's block parameters |
 | jitter | <= 4 | 3.134 |  |  | ps | 0.866 at tt | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
 | jitter_all_corners | printed (stretch) | 3.134 | 3.272 | 3.273 | ps |  | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
-| static_phase_error | <= 10 (stretch) | 9.127 | 12.28 | 10.88 | ps | -2.28 at ss_hot | transistors, pfdcp bench, 15 mV sigma threshold mismatch |
+| static_phase_error | <= 10 (stretch) | 8.204 | 9.909 | 8.876 | ps | 0.091 at ss_hot | transistors, pfdcp bench, 15 mV sigma threshold mismatch |
 | logic_bench | <= 0 | 0 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
 | calibration_failure | >= 1 | 1 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
 | reset_unknowns | <= 0 | 0 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
 | routing | <= 0 | 0 |  |  |  | 0 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
-| setup_slack | >= 0 | 0.1999 |  |  | ns | 0.2 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
-| hold_slack | >= 0 | 0.01916 |  |  | ns | 0.0192 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
+| setup_slack | >= 0 | 0.2135 |  |  | ns | 0.213 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
+| hold_slack | >= 0 | 0.01699 |  |  | ns | 0.017 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
 | timing_derate | >= 5 | 5 |  |  | % | 0 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
 | model_assertions | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
-| band_drift_margin | >= 0 | 19.78 | 13.6 | 26.63 | % | 13.6 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| band_drift_margin | >= 0 | 9.244 | 4.11 | 18.1 | % | 4.11 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| band_drift_relocks | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
+| band_drift_recalibrations | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
+| band_drift_reversals | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
+| band_drift_relock | <= 820 | 524 | 560 | 476 | ns | 260 at ss_hot | model bench: the real-number model with this corner's block parameters |
 
 <!-- end of results -->
 

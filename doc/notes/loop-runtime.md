@@ -265,3 +265,38 @@ transistor run 16 minutes against 60 to 65 on the same netlists bar the V-to-I, 
 ran about two and a half times faster than the one of that run; the two runs' times are not
 comparable as they stand. The pfdcp bench prints no wall time. The flow bench started late in the
 specification check and ended it, at 20:22.
+
+The sign-off run of commit 6039e9c (.ci/run on a clean clone, empty HOME, started at 00:52 with
+the machine otherwise idle but for two read-only reviews of the source) ended SIGNOFF PASS in 57
+minutes of wall time and 355 CPU minutes (352.4 user, 2.9 system); the specification check took
+2638 s and the faults 750 s. Every bench now prints its own wall and CPU minutes (bench_wall_min,
+bench_cpu_min, the simulators it started included), so the table gives both. The logic bench is a
+shell script and prints neither; its testbench took 167 s on one process.
+
+| bench | tt | ss_hot | ff_cold | other points | CPU minutes in all |
+|---|---|---|---|---|---|
+| loop | 23.5 / 42.2 | 24.3 / 41.5 | 34.5 / 53.7 | | 137.4 |
+| pfdcp | 13.2 / 20.7 | 11.8 / 21.1 | 12.1 / 22.1 | | 64.0 |
+| ring | 5.1 / 5.1 | 4.7 / 4.6 | 7.3 / 5.9 | five more points, 4.7 to 6.3 / 4.7 to 5.6 | 40.4 |
+| model | 15.0 / 8.5 | 16.0 / 9.4 | 13.5 / 8.9 | | 26.8 |
+| flow | 15.6 / 15.5, no corner | | | | 15.5 |
+| noise | 12.7 / 4.3 | 11.8 / 4.3 | 8.6 / 4.5 | | 13.0 |
+| divider | 9.2 / 3.4 | 10.6 / 3.9 | 9.0 / 3.4 | | 10.7 |
+| logic | 2.8, no corner | | | | about 3 |
+
+Each cell is wall / CPU minutes. The benches at the lower priority (model, noise, divider) spent
+about half their wall time waiting for a core. The faults took the other 40 CPU minutes or so:
+the congested floorplan's flow, which now stops detailed routing after one pass (3155 violations,
+doc/notes/flow-runtime.md), ran 12.5 minutes and no longer sets the length of the fault phase.
+
+The longest path is the loop bench at ff_cold. Its settling run took 31.4 minutes, because gear
+at 10 ps stalled again and the run was repeated at 7 ps; the settling run is now 700 cycles
+(doc/notes/loop-acquisition-lock.md). The flow, listed second, still started 29 minutes in:
+signoff does not start the benches in the order of the configuration, so its listing bought
+nothing, and it ended inside the loop bench's time.
+
+No run was made on the slower machine of the run of a6827b7. Scaling this run by the 2.5 that the
+same ring point showed between the two machines gives about 140 minutes of wall time, over the
+90-minute aim and CI's 120, so the aim is not shown met. What is left to cut, in order: start the
+settling run at 7 ps at the fast corner (the 10 ps stall cost 3 to 10 minutes of the longest
+path), and the CPU minutes of the loop bench's two runs (137 of the 355).
