@@ -25,3 +25,9 @@ These runs used the logic of commit c226ba3, in which every band step cleared LO
 | relock after each step (ns) | 496 to 524 | 532 to 560 | 456 to 476 |
 
 The stepped runs pass a threshold on purpose. Their VCTRL stayed within 0.171 and 0.532 V over all three corners, inside 0.15 V to vdd - 0.15 V. Against the old fixed edges the measured drift's margin reads 14.0 % at ss_hot on the same parameters (13.6 % in the sign-off run of 78adbea). Against the detector's thresholds it reads 9.24, 4.10 and 18.08 % (19.78, 13.6 and 26.63 % against the fixed edges in the sign-off run of 78adbea).
+
+In the sign-off run of 6039e9c, with the logic that keeps LOCK through a step while PHOK holds,
+the drift rows gave band_drift_margin_pct 9.24, 4.11 and 18.10 %, no step without relock, no
+recalibration, no reversal, and band_drift_relock_worst_ns 524, 560 and 476 ns at tt, ss_hot and
+ff_cold (model bench, schematic characterisation). LOCK still fell about 8 ns after every step of
+the stepped runs, so the relock of zero for a step that keeps LOCK was not exercised there.
