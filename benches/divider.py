@@ -5,7 +5,6 @@ import concurrent.futures
 import os
 import pathlib
 import sys
-import time
 
 import numpy as np
 
@@ -453,14 +452,12 @@ def main():
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    start = time.time()
     try:
         figures = sweep(corner, folder, low=args.low, steps=args.steps, ratios=args.ratios,
                         release_phase=args.release_phase)
     except (spice.SimulationError, measure.MeasurementError, BenchError) as exc:
         print(f"divider bench failed: {exc}", file=sys.stderr)
         return 1
-    figures["wall_min"] = (time.time() - start) / 60
     for name, value in figures.items():
         if value is None or (isinstance(value, float) and not np.isfinite(value)):
             print(f"divider bench failed: no value for {name}", file=sys.stderr)

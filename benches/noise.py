@@ -5,7 +5,6 @@ import csv
 import os
 import pathlib
 import sys
-import time
 
 import numpy as np
 
@@ -451,7 +450,6 @@ def main():
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/noise" / corner.name)
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    started, cpu = time.time(), bench.cpu_seconds()
     # the corner's header and cell netlist, written once into the run folder
     corner.deck_fields(folder)
     vdd = corner.vdd
@@ -566,8 +564,6 @@ def main():
     print(f"noise bench at {corner.name}: random jitter estimated from simulated sensitivities "
           f"and device noise (the ring's ISF from charge kicks, .noise at {BIAS_POINTS} bias points "
           f"of its cycle), since ngspice has no periodic noise analysis; largest source {largest}")
-    figures["noise_bench_wall_min"] = (time.time() - started) / 60
-    figures["noise_bench_cpu_min"] = (bench.cpu_seconds() - cpu) / 60
     bench.print_figures(figures)
 
 
