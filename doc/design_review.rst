@@ -445,6 +445,7 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        6a3c59f), so it is not in the netlist yet.
        Seeded mismatch in the same runs spread IRING by about 35 % (one sigma, area-scaled
        threshold sigma), mostly from the 1-fin triode device.
+       doc/notes/bias-diode-stack-drift.md.
      - Not covered yet: the ring bench's IRING over temperature with the seeds, and the model
        bench's band_drift_margin, once the stack is in.
    * - R4-2
