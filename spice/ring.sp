@@ -60,6 +60,20 @@ NS1 B1 S1 VSS VSS nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=7.32e
 NS2 B2 S2 VSS VSS nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06 ; on-resistance scaled to its bank
 NS3 B3 S3 VSS VSS nmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=2.928e-06 pdej=2.928e-06 ; on-resistance scaled to its bank
 
+* off-bank holds
+* A floating bank node follows OUT below ground and turns its switch partly on. While the switch is
+* off, a small current from VDD holds the node's mean near VDD and its low point about 0.35 V
+* above ground. The current is limited, so the hold passes little of the node's swing.
+* Each H node is the diffusion shared by its pair, so it carries no wire estimate.
+NG0 H0 S0 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; turns the hold on while the bank is off
+NH0 B0 VSP H0 VDD pmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; a 48th of the VSP diode, 6 uA at tt, far above its switch's leakage at 125 C
+NG1 H1 S1 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; turns the hold on while the bank is off
+NH1 B1 VSP H1 VDD pmos_lvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; twice NH0 for twice the bank and its switch
+NG2 H2 S2 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; turns the hold on while the bank is off
+NH2 B2 VSP H2 VDD pmos_lvt nfin=4 l=40n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; twice NH1
+NG3 H3 S3 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; turns the hold on while the bank is off
+NH3 B3 VSP H3 VDD pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; twice NH2
+
 * wire estimate, 0.15 fF a node
 C1 VP VSS {0.15f*wire}
 C2 VN VSS {0.15f*wire}

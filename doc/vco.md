@@ -83,8 +83,12 @@ VSP in about 0.35 ns, and the ring frequency has settled 0.6 ns after the step.
 | NMOS starving | 48 fins, 40 nm | sixteen times the VSN diode |
 | fixed load | 4 fF | sets the top band, with the devices' own junctions |
 | bank | 2.7, 5.4, 10.8, 21.6 fF | each through an NMOS switch of 3, 6, 12, 24 fins to VSS |
+| bank hold | PMOS switch of 1 fin, PMOS source of 1, 2, 4, 8 fins at 40 nm on VSP | holds an off bank's node near VDD |
 
 A bank is switched in while its band bit is low, so band 0 has all 40.5 fF in and runs slowest.
+While a bank is off, its hold sources up to 6 uA a fin (tt) into the node between capacitor and switch,
+so the node stays near VDD instead of following OUT below ground, and the off switch stays off
+(notes/ring-bank-hold.md).
 The two inner nodes carry a copy of the buffer (its 3 and 2 fin input inverter, then one 12 and
 9 fin inverter standing for its three branches) and 0.35 fF of extra wire, so every node sees the
 same load as OUT with its 0.5 fF wire between blocks. The ratio of the inverter devices to the
@@ -182,7 +186,7 @@ current no longer rises with temperature at ss_hot and falls at ff_cold.
 |---|---|
 | bias | 36 |
 | V-to-I | 11 |
-| ring | 40 (16 at the top level, 8 in each stage) |
+| ring | 64 (16 at the top level, 16 in each stage) |
 | buffer | 8 |
 
 ## Supply pushing
