@@ -1,0 +1,78 @@
+# Supply pushing of the ring
+
+Symptom: at a fixed VCTRL the ring ran faster with a higher supply, 6.20 GHz/V for band 8 at mid
+control at tt in the sign-off run of 78adbea (4.7 GHz), 2.4 times the window gain, and 7.7 GHz/V
+at the fast and hot crossing in an earlier run. With the off-bank holds (ring-bank-hold.md) it
+read 6.57 GHz/V at tt.
+
+## Where it comes from
+
+The pushing deck of the ring bench moved the supply of one block or of a group at a time (scratch
+runs at tt, band 8 at VCTRL = vdd/2, the ring with the off-bank holds, commit fc1ad69):
+
+| supplies moved | pushing (GHz/V) |
+|---|---|
+| all | +6.57 |
+| ring alone | +15.74 |
+| V-to-I alone | -12.54 |
+| ring and V-to-I together | +3.21 |
+| bias alone | +3.38 |
+
+The large terms of the ring and the V-to-I alone are one effect split in two. VSP is made from
+the V-to-I's supply, so moving the ring's supply alone changes the source-gate voltage of its
+PMOS starving devices, and moving the V-to-I's alone does the opposite. Moved together, the ring
+and the V-to-I give +3.2 GHz/V. The rest is IRING, which rises by 0.85% for 1% of supply in the
+bias (+3.4 GHz/V).
+
+Cause: the ring's share comes from stages that were only partly starved. The starving devices
+(64 and 48 fins at 40 nm, 4/3 of their diodes) ran at a high overdrive and left little of the
+0.7 V to the inverter devices, so part of each edge was set by the inverter's own drive, which
+grows with the supply.
+
+## Attempts
+
+Scratch copies, the ring bench's pushing runs at tt (band 8 at mid control), schematic, with the
+off-bank holds. Starving devices and their diodes always keep the same length.
+
+| attempt | band 8 (GHz) | pushing (GHz/V) | per GHz (1/V) |
+|---|---|---|---|
+| holds only (fc1ad69) | 4.759 | 6.57 | 1.38 |
+| inverter 96 and 72 fins, fixed load 2.5 fF | 4.517 | 5.01 | 1.11 |
+| starving devices and diodes at 80 nm | 4.356 | 7.61 | 1.75 |
+| starving devices 128 and 96 fins, diodes 96 and 72 (4/3) | 5.637 | 7.51 | 1.33 |
+| as the previous row, with inverter 96 and 72 fins and fixed load 2.5 fF | 5.372 | 5.34 | 0.99 |
+| starving devices 128 and 96 fins, diodes 108 and 81 (32/27), inverter 96 and 72, fixed load 2.5 fF | 4.892 | 4.10 | 0.84 |
+
+The longer starving devices raised the overdrive for the same current and made pushing worse.
+Wider starving devices at a lower current density, with wider inverter devices and less fixed
+load, did best, and the last row was taken. The starving ratio of 32/27 brings the frequencies
+back near the old ones. The ring and V-to-I share then falls well below the bias's.
+
+A resistor from VDD into the V-to-I's removal mirror could cancel the bias's term as well. By our
+estimate it needs about 3.7 kOhm, and the current through it follows the mirror diode's
+threshold, so it would move by about 40 uA (an eighth of the ring current) from -40 to 125 C and
+undo the flat reference. It was not run.
+
+## Fix
+
+Starving devices 128 and 96 fins at 40 nm, their diodes 108 and 81 fins (the copy for VSP 81),
+inverter devices 96 and 72 fins, fixed load 2.5 fF. Ring bench, schematic, 5 ps step:
+
+| corner | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing_ghz_per_v (band 8 at mid control) |
+|---|---|---|---|---|---|
+| tt, holds only (fc1ad69) | 2.624 | 9.293 | 7.31 | 1.75 | 6.57 (4.76 GHz) |
+| tt | 2.635 | 9.626 | 9.76 | 3.15 | 4.10 (4.89 GHz) |
+| ss_hot, holds only | 1.866 | 6.832 | 4.75 | 0.71 | 5.45 (3.34 GHz) |
+| ss_hot | 1.950 | 7.387 | 8.81 | 2.85 | 3.90 (3.58 GHz) |
+| ff_cold, holds only | 3.611 | 12.26 | 11.57 | 3.35 | 7.04 (6.54 GHz) |
+| ff_cold | 3.474 | 12.25 | 11.26 | 3.82 | 3.85 (6.41 GHz) |
+
+The split at tt now reads +19.37 GHz/V for the ring alone, -19.87 for the V-to-I alone, -0.55 for
+the two together and +4.67 for the bias alone, so nearly all that is left comes through IRING. The
+ring follows its starving current more closely, which raised the bias's share from +3.4 GHz/V and
+the window gain with it: band 8 moves by 3.27 GHz/V from 0.15 V to 0.55 V at tt, where it moved
+by 2.45 GHz/V, so pushing is 1.25 times the window gain instead of 2.7. The ring draws 351 uW at
+tt (band 8, 4.90 GHz) against 303 uW, and the V-to-I 747 uW against 720 uW.
+
+The band step of ring-bank-hold.md at tt reads +25.4 ps (0.130 UI) from band 7 to 8 and -10.7 ps
+(0.046 UI) from band 8 to 7 with this ring.
