@@ -17,10 +17,11 @@ from boatswain import bench, measure, spice  # noqa: E402
 STEPS = (("up", 7, 8, 5 / 7), ("down", 8, 7, 2 / 7))
 
 T_STEP = 40e-9
-T_STOP = 44e-9
+T_STOP = 45e-9
 T_EDGE = 25e-12
-# The fit of both copies starts this long after the step, once the switched banks have settled.
-T_SETTLE = 1e-9
+# The fit of both copies starts this long after the step, once the switched banks have settled
+# (about 1.5 ns at ss_hot, where the holds charge the banks switched out).
+T_SETTLE = 2e-9
 # window before the step where both copies must still agree, and the off banks are read
 T_BEFORE = 2e-9
 # Both copies share every time step, so before the step their edges differ only by rounding.

@@ -95,5 +95,5 @@ class DeckTest(Case):
         self.assertEqual(lines["Vband0_s"].split(None, 3)[3], "pwl(0 0 5e-11 0.7 4e-08 0.7 4.0025e-08 0)")
         self.assertEqual(lines["Vband3_s"].split(None, 3)[3], "pwl(0 0 5e-11 0 4e-08 0 4.0025e-08 0.7)")
         self.assertIn("Vctrl VCTRL 0 0.5\n", text)
-        self.assertIn("tran 1p 4.4e-08 0 5p uic", text)
+        self.assertIn("tran 1p 4.5e-08 0 5p uic", text)
         self.assertIsNone(spice.FIELD.search(text))

@@ -160,13 +160,17 @@ commit 477ba48 and the fast and hot one at commit aa4ed75, which changed only th
 
 With the off-bank holds (notes/ring-bank-hold.md) and the starved stages
 (notes/ring-supply-pushing.md) the ring bench (schematic, 5 ps step, one bench at a time) gives
-the rows below. The crossings and the doubled wire loads were not run on this ring.
+the rows below. The crossings ran outside signoff, with the process corner's passives and the
+crossing's temperature and supply set on the bench's corner. The doubled wire loads were not run
+on this ring.
 
 | point | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing (GHz/V) | wall (s) |
 |---|---|---|---|---|---|---|
 | tt | 2.635 | 9.626 | 9.76 | 3.15 | 4.10 | 390 |
 | ss_hot | 1.950 | 7.387 | 8.81 | 2.85 | 3.90 | 353 |
 | ff_cold | 3.474 | 12.25 | 11.26 | 3.82 | 3.85 | 393 |
+| slow and cold (ss, 0.665 V, -40 C) | 1.886 | 7.164 | 7.70 | 2.37 | 5.92 | 306 |
+| fast and hot (ff, 0.665 V, 125 C) | 3.407 | 10.86 | 10.85 | 3.63 | 4.26 | 360 |
 
 The limits are fmin 4.0 GHz or less, fmax 6.0 GHz or more and overlap 2% or more, and the reach
 margin must not be negative. Every row holds with 8.6% or more to spare on fmin and 10% on fmax.
@@ -238,8 +242,8 @@ faulted copy with the bench at 5 ps it gave -164.2 there (schematic, notes/ring-
   0.77 of tt at ss_hot and 1.32 at ff_cold. The tt span (3.65 from band 0 at 0.15 V to band 15
   at vdd - 0.15 V) covers that with 13% to spare at ff_cold and 23% at ss_hot. An extracted layout will run
   slower than the schematic, and nothing here allows for it.
-- Supply pushing is 3.85 to 4.10 GHz/V at band 8 over the three corners, 1.25 times the window
-  gain at tt, almost all of it from IRING. The loop corrects it, but a kept band drifts with the
+- Supply pushing is 3.85 to 5.92 GHz/V at band 8 over the corners and crossings (the most at
+  the slow and cold one), 1.25 times the window gain at tt, almost all of it from IRING. The loop corrects it, but a kept band drifts with the
   supply (notes/ring-drift.md, measured before the starved stages).
 - The binary bank makes the top band's step the largest (8.6% from band 14 to band 15 at ss_hot),
   and the reach margin at ss_hot is 1.7%.

@@ -16,7 +16,7 @@ ring's starving devices, so its current is a 48th of the VSP diode's per fin and
 ring's current over the corners: 6.2 uA at tt, 4.4 uA at ss_hot and 8.3 uA at ff and 125 C, where
 bank 0's 3-fin switch leaks 17 nA when off (operating points at mid control). It is sized with the
 bank (1, 2, 4 and 8 fins), like the switches. The node then sits at a mean of about 0.62 V at tt
-with its low point 0.36 V above ground, and the limited current passes little of the node's
+with its low point 0.36 V or more above ground, and the limited current passes little of the node's
 swing.
 
 ## Frequency of each band
@@ -64,21 +64,27 @@ Band 0 has every bank in and did not move. The top band gained the most, so its 
 `benches/ring_step.py` runs two copies of bias, V-to-I, ring and buffer in one transient (so they
 share every time step) at a fixed VCTRL. At 40 ns one copy's band changes, and the phase of its
 ring node against the other copy is taken back to the middle of the band bits' edge from fits
-over 41 to 44 ns. The two steps are those the window detector calls for: band 7 to 8 at 5/7 of
+over 42 to 45 ns. The two steps are those the window detector calls for: band 7 to 8 at 5/7 of
 vdd (every bank switches) and band 8 to 7 at 2/7 of vdd. A positive step means later edges.
+Schematic, 5 ps step:
 
-| tt, schematic | 7 to 8 at 0.5 V | 8 to 7 at 0.2 V |
-|---|---|---|
-| floating nodes (c226ba3) | -5.3 ps (-0.025 UI) | -34.3 ps (-0.146 UI) |
-| holds | +6.7 ps (+0.033 UI) | -15.3 ps (-0.066 UI) |
+| ring | tt, 7 to 8 | tt, 8 to 7 | ss_hot, 7 to 8 | ss_hot, 8 to 7 |
+|---|---|---|---|---|
+| floating nodes (c226ba3) | -5.7 ps (-0.026 UI) | -35.0 ps (-0.149 UI) | -26.0 ps (-0.085 UI) | -83.0 ps (-0.252 UI) |
+| holds (fc1ad69) | +8.3 ps (+0.040 UI) | -14.8 ps (-0.064 UI) | | |
+| holds and starved stages (ring-supply-pushing.md) | +33.8 ps (+0.173 UI) | -6.7 ps (-0.029 UI) | +27.4 ps (+0.104 UI) | -47.0 ps (-0.152 UI) |
 
-With floating nodes, the banks switched out at 40 ns were still drifting 3 ns later, so their
-fit is only a rough figure. With the holds the switched-out nodes reach their mean within 1 ns.
-The step is far inside what the loop pulls in after a band step.
+With floating nodes the banks switched out at 40 ns were still drifting 5 ns later, so those fits
+are rough figures. With the holds the switched-out nodes reach their mean within 1 ns at tt and
+1.5 ns at ss_hot. A bank switched in now carries the held node's charge onto the ring, so the
+step that switches banks in (7 to 8) moved later. Every step is far inside what the loop pulls
+in after a band step. A first version of the bench fitted from 1 ns after the step, which read
+the ss_hot steps of the last row as +10.3 and -61.7 ps while the banks were still charging.
 
 ## Other holds tried
 
-Each was run with the band step deck at tt and, for the first, the ring bench at tt.
+Each was run with the band step deck at tt (fits from 1 ns after the step) and, for the first,
+the ring bench at tt.
 
 | hold | result |
 |---|---|

@@ -74,5 +74,7 @@ the window gain with it: band 8 moves by 3.27 GHz/V from 0.15 V to 0.55 V at tt,
 by 2.45 GHz/V, so pushing is 1.25 times the window gain instead of 2.7. The ring draws 351 uW at
 tt (band 8, 4.90 GHz) against 303 uW, and the V-to-I 747 uW against 720 uW.
 
-The band step of ring-bank-hold.md at tt reads +25.4 ps (0.130 UI) from band 7 to 8 and -10.7 ps
-(0.046 UI) from band 8 to 7 with this ring.
+The off-bank holds share VSP, so each now carries a 108th of the VSP diode's current per fin, and
+the off nodes' low points sit 0.33 to 0.35 V above ground at tt. The band step of
+ring-bank-hold.md at tt reads +33.8 ps (0.173 UI) from band 7 to 8 and -6.7 ps (0.029 UI) from
+band 8 to 7 with this ring.
