@@ -159,7 +159,8 @@ commit 477ba48 and the fast and hot one at commit aa4ed75, which changed only th
 | fast and hot (ff, 0.665 V, 125 C) | 3.444 | 10.21 | 9.46 | 2.66 | 10.74, 10.75, 10.72 | 7.66 | 637 |
 
 With the off-bank holds (notes/ring-bank-hold.md) and the starved stages
-(notes/ring-supply-pushing.md) the ring bench (schematic, 5 ps step, one bench at a time) gives
+(notes/ring-supply-pushing.md) the ring bench (commit c7cfe0c, schematic, 5 ps step, one bench
+at a time) gives
 the rows below. The crossings ran outside signoff, with the process corner's passives and the
 crossing's temperature and supply set on the bench's corner. The doubled wire loads were not run
 on this ring.
@@ -207,7 +208,7 @@ current no longer rises with temperature at ss_hot and falls at ff_cold.
 
 At a fixed VCTRL the ring runs faster with a higher supply. The ring bench prints the pushing at
 every corner, for band 8 at mid control: 4.10, 3.90 and 3.85 GHz/V at tt, ss_hot and ff_cold
-(schematic, ring bench with the starved stages of notes/ring-supply-pushing.md), against 6.20 GHz/V
+(schematic, ring bench of commit c7cfe0c, notes/ring-supply-pushing.md), against 6.20 GHz/V
 at tt in the sign-off run of 78adbea. At tt it is 1.25 times the window gain of band 8 (3.27 GHz/V),
 where it was 2.4 times. Moving one block's supply at a time in the bench's pushing deck (scratch
 runs, tt) shows where it comes from:

@@ -24,7 +24,7 @@ swing.
 Ring bench at ss_hot (125 C), mid control, schematic. The bands with more banks off moved the
 most, which shows how much of an off bank was still in.
 
-| band | 78adbea (GHz) | with the holds (GHz) | change |
+| band | 78adbea (GHz) | fc1ad69, holds (GHz) | change |
 |---|---|---|---|
 | 0 | 2.084 | 2.084 | +0.0% |
 | 1 | 2.184 | 2.196 | +0.6% |
@@ -50,11 +50,11 @@ ff_cold.
 | corner | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing_ghz_per_v |
 |---|---|---|---|---|---|
 | tt, 78adbea | 2.624 | 8.898 | 10.21 | | 6.20 |
-| tt, holds | 2.624 | 9.293 | 7.31 | 1.75 | 6.57 |
+| tt, fc1ad69 | 2.624 | 9.293 | 7.31 | 1.75 | 6.57 |
 | ss_hot, 78adbea | 1.866 | 6.548 | 7.35 | 1.86 | 5.25 |
-| ss_hot, holds | 1.866 | 6.832 | 4.75 | 0.71 | 5.45 |
+| ss_hot, fc1ad69 | 1.866 | 6.832 | 4.75 | 0.71 | 5.45 |
 | ff_cold, 78adbea | 3.61 | 11.79 | 14.92 | | |
-| ff_cold, holds | 3.611 | 12.26 | 11.57 | 3.35 | 7.04 |
+| ff_cold, fc1ad69 | 3.611 | 12.26 | 11.57 | 3.35 | 7.04 |
 
 Band 0 has every bank in and did not move. The top band gained the most, so its step from band
 14 grew and the least overlap (bands 14 and 15) fell.

@@ -56,7 +56,8 @@ undo the flat reference. It was not run.
 ## Fix
 
 Starving devices 128 and 96 fins at 40 nm, their diodes 108 and 81 fins (the copy for VSP 81),
-inverter devices 96 and 72 fins, fixed load 2.5 fF. Ring bench, schematic, 5 ps step:
+inverter devices 96 and 72 fins, fixed load 2.5 fF. Ring bench, schematic, 5 ps step, commit
+c7cfe0c against fc1ad69:
 
 | corner | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing_ghz_per_v (band 8 at mid control) |
 |---|---|---|---|---|---|
