@@ -3,8 +3,10 @@
 import argparse
 import concurrent.futures
 import csv
+import math
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -54,6 +56,18 @@ COLUMNS = 3 + len(SUPPLIES)
 
 # ring reference over temperature, the operating points of benches/ring_reference.sp
 IRING_TEMPS = (-40, 25, 125)
+
+# ring reference with threshold mismatch
+# ASAP7 has no mismatch model, so each seed sets delvtrand on every transistor of the bias block by
+# hand. One fin at 20 nm gets the pump bench's 15 mV sigma, and a device of n fins and length L gets
+# 15 mV / sqrt(n L / 20 nm), so that the wide pair and the long mirrors average as their fins and
+# gates do.
+MISMATCH_SEEDS = tuple(range(1, 21))
+SIGMA_VT_FIN = 0.015
+MISMATCH_BLOCKS = ("bias",)
+# a vector element as ngspice prints it, "iring[13] = 1.1e-04"
+PRINTED = re.compile(r"^([a-z_]+)\[\d+\]\s*=\s*(\S+)$", re.IGNORECASE)
+DEVICE_SIZE = re.compile(r"\bnfin=(\d+)\s+l=(\d+(?:\.\d+)?)n\b", re.IGNORECASE)
 
 # Pushing comes from two short runs of one band at mid control with every supply moved. The
 # reference's filter holds IRING for microseconds after a supply step, so a step inside the long
@@ -164,34 +178,116 @@ def simulate(corner, folder, bands, levels, stretch=1):
     return rows
 
 
-def iring_deck(corner, folder):
+def iring_deck(corner, folder, netlist=None):
     """benches/ring_reference.sp: the bias with the V-to-I as IRING's load, an operating point at
-    each of IRING_TEMPS."""
-    return spice.bench_deck("ring_reference", corner, folder, vdd=corner.vdd, vctrl=corner.vdd / 2)
+    each of IRING_TEMPS; `netlist` replaces the corner's cell netlist."""
+    extra = {"netlist": str(netlist)} if netlist else {}
+    return spice.bench_deck("ring_reference", corner, folder, vdd=corner.vdd, vctrl=corner.vdd / 2,
+                            **extra)
 
 
-def iring_from_log(text):
-    """IRING (A) at each of IRING_TEMPS from the log of iring_deck: every operating point must
-    name its temperature and print one current."""
-    temps, currents = [], []
+def mismatch_netlist(source, target, seed, blocks=MISMATCH_BLOCKS):
+    """Copy of the cell netlist with a seeded delvtrand on every transistor of `blocks`, its sigma
+    scaled by the device's fins and length. A transistor of those blocks without both fails, and
+    so does a netlist without them."""
+    rng = np.random.default_rng(seed)
+    text = re.sub(r"\n\+", " ", pathlib.Path(source).read_text())
+    out, inside, count = [], None, 0
     for line in text.splitlines():
         words = line.split()
-        if line.startswith("Doing analysis at TEMP"):
-            temps.append(float(line.split("=")[1].split()[0]))
-        elif words[:2] == ["i(vsense)", "="]:
-            try:
-                currents.append(float(words[2]))
-            except (IndexError, ValueError) as exc:
-                raise measure.MeasurementError(f"unreadable IRING line {line!r}") from exc
+        low = line.strip().lower()
+        if low.startswith(".subckt") and len(words) > 1:
+            inside = words[1].lower()
+        elif low.startswith(".ends"):
+            inside = None
+        elif inside in blocks and low.startswith("n"):
+            body, _, comment = line.partition(";")
+            size = DEVICE_SIZE.search(body)
+            if not size:
+                raise measure.MeasurementError(f"no fin count and length in nm: {line.strip()!r}")
+            sigma = SIGMA_VT_FIN / math.sqrt(int(size.group(1)) * float(size.group(2)) / 20)
+            line = f"{body.rstrip()} delvtrand={rng.normal(0.0, sigma):.6e}"
+            if comment:
+                line += f" ;{comment}"
+            count += 1
+        out.append(line)
+    if not count:
+        raise measure.MeasurementError(f"{source}: no transistor in the blocks {list(blocks)}")
+    pathlib.Path(target).write_text("\n".join(out) + "\n")
+    return target
+
+
+def drift_pct(current):
+    """A current's range over IRING_TEMPS (highest less lowest) in percent of its 25 C value."""
+    values = [current.get(t) for t in IRING_TEMPS]
+    if any(v is None or not np.isfinite(v) or v <= 0 for v in values):
+        raise measure.MeasurementError(f"a current at {list(IRING_TEMPS)} C must be positive, got {current}")
+    return (max(values) - min(values)) / current[25] * 100
+
+
+def seed_figures(by_seed):
+    """Spread of the seeds' IRING at 25 C (standard deviation, lowest and highest, in percent of
+    their mean) and the worst drift_pct of any seed."""
+    if len(by_seed) < 2:
+        raise measure.MeasurementError(f"{len(by_seed)} mismatch seeds, at least 2 needed")
+    drifts = {seed: drift_pct(iring) for seed, iring in by_seed.items()}
+    at_25 = np.array([iring[25] for iring in by_seed.values()])
+    mean = float(np.mean(at_25))
+    worst = max(drifts, key=drifts.get)
+    return {"iring_seeds": len(by_seed),
+            "iring_seeds_25_sigma_pct": float(np.std(at_25, ddof=1)) / mean * 100,
+            "iring_seeds_25_low_pct": (float(np.min(at_25)) / mean - 1) * 100,
+            "iring_seeds_25_high_pct": (float(np.max(at_25)) / mean - 1) * 100,
+            "iring_seeds_drift_worst_pct": drifts[worst],
+            "iring_seeds_drift_worst_seed": worst}
+
+
+def iring_with_seeds(corner, folder, seeds=MISMATCH_SEEDS):
+    """IRING at IRING_TEMPS for each seed of threshold mismatch in the bias block, one run at a
+    time."""
+    corner.deck_fields(folder)
+    by_seed = {}
+    for seed in seeds:
+        sub = folder / f"seed{seed}"
+        sub.mkdir(parents=True, exist_ok=True)
+        netlist = mismatch_netlist(corner.netlist, sub / "cells_mismatch.spice", seed)
+        by_seed[seed] = iring_from_log(spice.run(iring_deck(corner, sub, netlist), sub, "iring"))
+    return by_seed
+
+
+def currents_from_log(text, vector="iring"):
+    """A current (A) at each of IRING_TEMPS from the log of iring_deck, which prints each point's
+    temperature (temp_c) and then its currents: every point must give its temperature and the
+    vector once, positive."""
+    temps, currents = [], []
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match or match.group(1) not in ("temp_c", vector):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as exc:
+            raise measure.MeasurementError(f"unreadable line {line!r}") from exc
+        if match.group(1) == "temp_c":
+            temps.append(value)
+        elif len(currents) < len(temps):
+            currents.append(value)
+        else:
+            raise measure.MeasurementError(f"{vector} printed twice or before its temperature: {line!r}")
     if len(temps) != len(IRING_TEMPS) or len(currents) != len(IRING_TEMPS):
         raise measure.MeasurementError(
-            f"{len(temps)} temperatures and {len(currents)} IRING values, "
+            f"{len(temps)} temperatures and {len(currents)} {vector} values, "
             f"expected {len(IRING_TEMPS)} of each")
     if any(abs(t - want) > 1e-6 for t, want in zip(temps, IRING_TEMPS)):
         raise measure.MeasurementError(f"operating points at {temps} C, expected {list(IRING_TEMPS)}")
     if not all(np.isfinite(currents)) or any(i <= 0 for i in currents):
-        raise measure.MeasurementError(f"IRING must be positive, got {currents}")
+        raise measure.MeasurementError(f"{vector} must be positive, got {currents}")
     return dict(zip(IRING_TEMPS, currents))
+
+
+def iring_from_log(text):
+    """IRING (A) at each of IRING_TEMPS from the log of iring_deck."""
+    return currents_from_log(text, "iring")
 
 
 def fixed_band_deck(corner, folder, band, supply, vctrl, t_stop, name, numerics=NUMERICS[0]):
@@ -225,11 +321,30 @@ def pushing_ghz_per_v(f_low_supply, f_high_supply, step):
     return (f_high_supply - f_low_supply) / (2 * step) / 1e9
 
 
-def reference_figures(corner, folder):
-    """IRING at IRING_TEMPS and the supply pushing of PUSH_BAND at mid control."""
+def iring_figures(corner, folder):
+    """IRING at IRING_TEMPS, its drift over them, and the same with each mismatch seed."""
     log = spice.run(iring_deck(corner, folder / "iring"), folder / "iring", "iring")
     iring = iring_from_log(log)
     figures = {f"iring_{'m' if t < 0 else ''}{abs(t)}_ua": i * 1e6 for t, i in iring.items()}
+    figures["iring_drift_pct"] = drift_pct(iring)
+    for name in ("ibn", "ibp"):
+        current = currents_from_log(log, name)
+        figures.update({f"{name}_{'m' if t < 0 else ''}{abs(t)}_ua": i * 1e6 for t, i in current.items()})
+        figures[f"{name}_drift_pct"] = drift_pct(current)
+    by_seed = iring_with_seeds(corner, folder / "iring_seeds")
+    figures.update(seed_figures(by_seed))
+    with open(folder / "iring_seeds.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["seed"] + [f"iring_{t}c_ua" for t in IRING_TEMPS] + ["drift_pct"])
+        for seed, values in by_seed.items():
+            writer.writerow([seed] + [f"{values[t] * 1e6:.4f}" for t in IRING_TEMPS]
+                            + [f"{drift_pct(values):.4f}"])
+    return figures
+
+
+def reference_figures(corner, folder):
+    """IRING figures and the supply pushing of PUSH_BAND at mid control."""
+    figures = iring_figures(corner, folder)
 
     frequencies = []
     for sign in (-1, 1):
@@ -274,12 +389,17 @@ def main():
     parser.add_argument("--corner")
     parser.add_argument("--wire", type=float)
     parser.add_argument("--out")
+    parser.add_argument("--reference-only", action="store_true",
+                        help="only the ring reference's operating points, nominal and seeded")
     args = parser.parse_args()
     corner = spice.Corner(args.corner, args.wire)
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring" / corner.name)
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
+    if args.reference_only:
+        bench.print_figures(iring_figures(corner, folder))
+        return
 
     levels = control_levels(corner.vdd)
     corner.deck_fields(folder)

@@ -12,9 +12,12 @@ NRP1 GA PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.4
 NRP2 PR PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode of the ring core mirror
 NRP3 VR PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; feeds the diode NRD
 NRN1 GA GA VSS VSS nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=1.952e-06 pdej=1.952e-06 ; weak-inversion diode, 1x
-NRN2 PR GA X VSS nmos_lvt nfin=128 l=20n asej=1.175e-13 adej=1.175e-13 psej=1.562e-05 pdej=1.562e-05 ; 8x NRN1, puts UT ln 8 on X
-NRR X VR VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; triode device across UT ln 8
-NRD VR VR VSS VSS nmos_rvt nfin=3 l=26n asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07 ; rvt at 26 nm nulls the temperature slope
+NRN2 PR GA X VSS nmos_lvt nfin=122 l=20n asej=1.12e-13 adej=1.12e-13 psej=1.488e-05 pdej=1.488e-05 ; 7.6x NRN1, puts UT ln 7.6 on X, which sets the core current with this NRD
+NRR X VR VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; triode device across UT ln 7.6
+NRD VR VR VSS VSS nmos_rvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; with the stack, nulls the temperature slope
+NRDS1 VR VR VRS1 VSS nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; three-gate stack beside NRD, tunes the slope
+NRDS2 VRS1 VR VRS2 VSS nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; three-gate stack beside NRD, tunes the slope
+NRDS3 VRS2 VR VSS VSS nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; three-gate stack beside NRD, tunes the slope
 NROFFP PR EN VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; PR to the rail while off
 NROFFN VR ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; VR to ground while off
 NROFFG GA ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; GA to ground while off
@@ -32,7 +35,9 @@ NRQ2 PQ NQ VSS VSS nmos_lvt nfin=128 l=100n asej=1.175e-13 adej=1.175e-13 psej=1
 NRPQ PQ PQ VDD VDD pmos_lvt nfin=64 l=100n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; diode behind the filter
 NROFFQ NQ ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; NQ to ground while off
 
-* pump outputs, flat over temperature like IRING
+* pump outputs
+* From -40 to 125 C, IBN stays within 0.8 % and IBP falls by 2.6 to 4.0 % (ring bench reference
+* points at tt, ss_hot and ff_cold, schematic, commit cd6fc44).
 NRQ3 PB NQ VSS VSS nmos_lvt nfin=8 l=100n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; copies the core current for IBN
 NPB PB PB VDD VDD pmos_lvt nfin=4 l=100n asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07 ; as dense as the filtered diode, but fast
 NIBN IBN PB VDD VDD pmos_lvt nfin=14 l=100n asej=1.285e-14 adej=1.285e-14 psej=1.708e-06 pdej=1.708e-06 ; 3.5x the core, 10.4 uA
@@ -75,4 +80,6 @@ C13 MB VSS {0.15f*wire}
 C14 NQ VSS {0.15f*wire}
 C15 PQ VSS {0.15f*wire}
 C16 PB VSS {0.15f*wire}
+C17 VRS1 VSS {0.15f*wire}
+C18 VRS2 VSS {0.15f*wire}
 .ends bias

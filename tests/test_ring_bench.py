@@ -178,11 +178,13 @@ class ScheduleTest(Case):
             self.assertGreaterEqual(bench.window(band) * f, 3.0)
 
 
-def iring_log(temps=(-40, 25, 125), currents=(9.1e-6, 9.3e-6, 9.2e-6)):
-    lines = ["Circuit: * ring reference over temperature"]
-    for temp, current in zip(temps, currents):
-        lines += [f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000", "",
-                  f"i(vsense) = {current:e}"]
+def iring_log(temps=(-40, 25, 125), currents=(9.1e-6, 9.3e-6, 9.2e-6),
+              ibp=(10.1e-6, 10.0e-6, 9.7e-6)):
+    lines = ["Circuit: ring reference over temperature"]
+    for index, (temp, current, pump) in zip((13, 0, 20), zip(temps, currents, ibp)):
+        lines += ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "",
+                  f"temp_c[{index}] = {temp:e}", f"iring[{index}] = {current:e}",
+                  f"ibn[{index}] = {2 * current:e}", f"ibp[{index}] = {pump:e}"]
     return "\n".join(lines + ["ANALYSIS_DONE"])
 
 
@@ -196,9 +198,21 @@ class ReferenceTest(Case):
         with self.assertRaises(MeasurementError):
             bench.iring_from_log(iring_log(currents=(9.1e-6, -9.3e-6, 9.2e-6)))
 
+    def test_pump_currents_apart_from_iring(self):
+        text = iring_log()
+        ibp = bench.currents_from_log(text, "ibp")
+        self.assertEqual([ibp[t] for t in bench.IRING_TEMPS], [10.1e-6, 10.0e-6, 9.7e-6])
+        self.assertAlmostEqual(bench.currents_from_log(text, "ibn")[25], 18.6e-6, delta=1e-12)
+        self.assertAlmostEqual(bench.drift_pct(ibp), 4.0, places=6)
+        for broken in (text.replace("ibp[0] = 1.000000e-05", ""),
+                       text.replace("ibp[20] = 9.7", "ibp[20] = -9.7")):
+            with self.assertRaises(MeasurementError):
+                bench.currents_from_log(broken, "ibp")
+
     def test_iring_missing_or_garbled_fails(self):
         text = iring_log()
-        for broken in (text.replace("i(vsense) = 9.300000e-06", ""),
+        for broken in (text.replace("iring[0] = 9.300000e-06", ""),
+                       text.replace("iring[0] = 9.300000e-06", "iring[0] = 9.300000e-06\niring[0] = 9.3e-06"),
                        text.replace("9.300000e-06", "nan"),
                        text.replace("9.300000e-06", "9.3e-06x"),
                        iring_log(temps=(-40, 27, 125)),
@@ -206,12 +220,18 @@ class ReferenceTest(Case):
             with self.assertRaises(MeasurementError):
                 bench.iring_from_log(broken)
 
-    def test_iring_deck_runs_every_temperature(self):
+    def test_iring_deck_prints_every_temperature(self):
         with tempfile.TemporaryDirectory() as folder:
             text = bench.iring_deck(spice.Corner("tt"), folder)
-        self.assertEqual([line for line in text.splitlines() if line.startswith("set temp")],
-                         [f"set temp = {t}" for t in bench.IRING_TEMPS])
-        self.assertEqual(text.count("\nop\n"), len(bench.IRING_TEMPS))
+        sweeps, printed = [], []
+        for line in text.splitlines():
+            if line.startswith("dc temp"):
+                sweeps.append([float(word) for word in line.split()[2:]])
+            elif line.startswith("print temp_c["):
+                start, _, step = sweeps[-1]
+                printed.append(start + int(line.split("[")[1].split("]")[0]) * step)
+        self.assertEqual(sweeps, [[25, -40, -5], [25, 125, 5]])
+        self.assertEqual(printed, list(bench.IRING_TEMPS))
         self.assertIn("Vctrl VCTRL 0 0.35\n", text)
 
     def test_pushing_known_slope_and_sign(self):
@@ -229,6 +249,73 @@ class ReferenceTest(Case):
         t, v = clock(window, [0.5e9])
         with self.assertRaises(MeasurementError):
             bench.push_frequency(t, v, VDD)
+
+
+
+class ReferenceMismatchTest(Case):
+    NETLIST = "\n".join([
+        ".subckt other VDD VSS A", "Nx A A VSS VSS nmos_lvt nfin=1 l=20n", ".ends other",
+        ".subckt bias VDD VSS IRING", "N1 a b VSS VSS nmos_lvt nfin=1 l=20n",
+        "N2 a a VDD VDD pmos_lvt", "+ nfin=4 l=100n ; mirror", "R1 a VSS 1k",
+        "N3 b b VSS VSS nmos_rvt nfin=16 l=20n", ".ends bias"])
+
+    def draws(self, seed, netlist=None):
+        with tempfile.TemporaryDirectory() as folder:
+            source = pathlib.Path(folder) / "cells.spice"
+            source.write_text(netlist or self.NETLIST)
+            text = bench.mismatch_netlist(source, pathlib.Path(folder) / "out.spice", seed).read_text()
+        values = {line.split()[0]: float(line.split("delvtrand=")[1].split()[0])
+                  for line in text.splitlines() if "delvtrand=" in line}
+        return values, text
+
+    def test_seeded_draws_scaled_by_area(self):
+        values, text = self.draws(7)
+        self.assertEqual(sorted(values), ["N1", "N2", "N3"])
+        sigmas = [0.015, 0.015 / 20 ** 0.5, 0.015 / 4]
+        expected = np.random.default_rng(7).standard_normal(3) * sigmas
+        np.testing.assert_allclose([values["N1"], values["N2"], values["N3"]], expected, rtol=1e-5)
+        self.assertIn("; mirror", text)
+        self.assertIn("Nx A A VSS VSS nmos_lvt nfin=1 l=20n\n", text)
+        self.assertNotEqual(self.draws(8)[0], values)
+
+    def test_unsized_device_or_no_block_fails(self):
+        for netlist in (self.NETLIST.replace("+ nfin=4 l=100n", "+ nfin=4"),
+                        self.NETLIST.replace("l=20n\n.ends bias", "l=0.02u\n.ends bias"),
+                        self.NETLIST.replace("bias", "bandgap")):
+            with self.assertRaises(MeasurementError):
+                self.draws(7, netlist)
+
+    def test_drift_either_order(self):
+        self.assertAlmostEqual(bench.drift_pct({-40: 9e-6, 25: 10e-6, 125: 11e-6}), 20.0, places=9)
+        self.assertAlmostEqual(bench.drift_pct({-40: 11e-6, 25: 10e-6, 125: 9.5e-6}), 15.0, places=9)
+        self.assertAlmostEqual(bench.drift_pct({-40: 10e-6, 25: 10.5e-6, 125: 10e-6}), 100 * 0.5 / 10.5,
+                               places=9)
+        for broken in ({-40: 9e-6, 125: 11e-6}, {-40: 9e-6, 25: float("nan"), 125: 11e-6},
+                       {-40: 9e-6, 25: 0.0, 125: 11e-6}):
+            with self.assertRaises(MeasurementError):
+                bench.drift_pct(broken)
+
+    def test_seed_spread_and_worst_either_order(self):
+        quiet = {-40: 9.0e-6, 25: 9.0e-6, 125: 9.09e-6}
+        steep = {-40: 10.0e-6, 25: 11.0e-6, 125: 12.2e-6}
+        for by_seed in ({3: quiet, 5: steep}, {5: steep, 3: quiet}):
+            figures = bench.seed_figures(by_seed)
+            self.assertEqual(figures["iring_seeds"], 2)
+            self.assertAlmostEqual(figures["iring_seeds_25_sigma_pct"], 100 * 2 ** 0.5 / 10, places=6)
+            self.assertAlmostEqual(figures["iring_seeds_25_low_pct"], -10.0, places=6)
+            self.assertAlmostEqual(figures["iring_seeds_25_high_pct"], 10.0, places=6)
+            self.assertAlmostEqual(figures["iring_seeds_drift_worst_pct"], 20.0, places=6)
+            self.assertEqual(figures["iring_seeds_drift_worst_seed"], 5)
+        with self.assertRaises(MeasurementError):
+            bench.seed_figures({3: quiet})
+        with self.assertRaises(MeasurementError):
+            bench.seed_figures({3: quiet, 5: {-40: 10.0e-6, 125: 12.2e-6}})
+
+    def test_seed_deck_takes_its_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text = bench.iring_deck(spice.Corner("tt"), folder, pathlib.Path(folder) / "seed.spice")
+        self.assertIn(f".include {pathlib.Path(folder) / 'seed.spice'}\n", text)
+        self.assertNotIn("cells.spice", text)
 
 
 class DeckTest(Case):

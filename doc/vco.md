@@ -18,25 +18,32 @@ from transistor simulation of the schematic.
 | IRING | out | sources about 111 uA into the V-to-I's NMOS diode (tt) |
 | VMID | out | vdd/2 from a 2 x 15 kOhm divider with 100 fF, 7.95 kOhm source resistance at tt (9.67 kOhm at ss_hot, 6.33 kOhm at ff_cold) |
 
-Every current comes from one resistor-free loop. A weak-inversion pair (16 and 128 fins) puts
-UT ln 8 across a triode device (lvt, 1 fin, 20 nm) whose gate overdrive is set by a saturated
-diode in a third branch carrying the same current. The diode is an rvt device of 3 fins at
-26 nm. Its threshold moves with temperature differently from the triode device's, and at that
-size the difference cancels the slope of UT ln 8, so the currents are flat over temperature
-(IRING 9.14, 9.18 and 9.20 uA at -40, 25 and 125 C at tt in the first cut, whose V-to-I was a
-twelfth of today's; 111.1, 111.2 and 110.7 uA now). They follow the process instead, 0.77
-of tt at ss and 1.27 at ff, and no resistor enters them. The pump currents used to come from a
+Every current comes from one resistor-free loop. A weak-inversion pair (16 and 122 fins) puts
+UT ln 7.6 across a triode device (lvt, 1 fin, 20 nm) whose gate overdrive is set by a saturated
+diode in a third branch carrying the same current. The diode is rvt and drawn from 20 nm gates
+alone: 2 fins beside a stack of three 1-fin gates. Its threshold moves with temperature
+differently from the triode device's, and with the stack's share of the current the difference
+cancels the slope of UT ln 7.6, so IRING moves by less than 0.9% from -40 to 125 C at every
+corner. It follows the process instead, 0.77 of tt at ss and 1.28 at ff, and no resistor enters
+it. The pump currents used to come from a
 constant-gm loop, which went as 1/(mu R^2) and rose by half from -40 to 125 C while the ring's
 gain stayed put, so a loop trimmed cold ran fast and short of phase margin when hot. They are now
 mirrored from the same core as IRING (IBN through its own PMOS diode, IBP from the output stage's
-NMOS diode), 10.4 and 10.0 uA at tt. The history of the loop is in notes/bias-ring-reference.md.
-Operating points of the bias with those loads (transistors, commit aa4ed75):
+NMOS diode), 10.4 and 10.0 uA at tt. IBN holds within 0.8% over temperature, but IBP falls by
+2.6 to 4.0%. The history of the loop is in notes/bias-ring-reference.md. The ring bench's
+reference points (operating points of the bias with the V-to-I on IRING and 2-fin 100 nm diodes
+on IBN and IBP, transistors, schematic, bias of commit cd6fc44) give:
 
-| current (uA) into a 2-fin 100 nm diode, tt | -40 C | 25 C | 125 C |
+| current (uA) | tt, -40 / 25 / 125 C | ss_hot, -40 / 25 / 125 C | ff_cold, -40 / 25 / 125 C |
 |---|---|---|---|
-| IBN | 10.44 | 10.44 | 10.36 |
-| IBP | 10.12 | 10.01 | 9.72 |
-| IRING (into the V-to-I) | 9.14 | 9.18 | 9.20 |
+| IRING (into the V-to-I) | 110.60, 111.27, 111.58 | 85.33, 85.63, 85.34 | 141.75, 142.14, 142.74 |
+| IBN | 10.39, 10.44, 10.44 | 8.01, 8.01, 7.96 | 13.33, 13.36, 13.38 |
+| IBP | 10.07, 10.02, 9.80 | 7.78, 7.71, 7.48 | 12.88, 12.79, 12.55 |
+
+Threshold mismatch spreads IRING far wider than temperature does. With 20 seeds in the bias
+block (15 mV sigma for a fin at 20 nm, scaled by the square root of fins times length) IRING at
+25 C has a standard deviation of 35.4% of its mean at tt, 36.7% at ss_hot and 33.6% at ff_cold,
+mostly from the triode device and the diode. This is open (notes/bias-ring-reference.md, item 7).
 
 IRING passes a 3.25 MOhm, 2 pF filter (24 kHz at tt; 13 MOhm and 0.25 pF in the first cut, see
 notes/noise-v2i-bias.md) that keeps the reference's noise out of the
@@ -127,18 +134,24 @@ at least three periods at ss_hot and the slow and cold crossing (about 0.72 of t
 start from zero supplies (`uic`); notes/ring-bench-numerics.md explains why, and the fall-back
 to smaller steps.
 
-Two cheap runs follow the main one. An operating point of the bias, with the V-to-I as IRING's
-load, at -40, 25 and 125 C and the corner's process and supply gives IRING over temperature.
-Then band 8 at VCTRL = vdd/2 runs twice for 40 ns with every supply 10 mV below and then 10 mV
+Cheap runs follow the main one. The bias, with the V-to-I as IRING's load and the pump's
+diodes on IBN and IBP, is solved at 25 C and swept from there to -40 and to 125 C in 5 C steps
+at the corner's process and supply, which gives IRING, IBN and IBP over temperature (an
+operating point from scratch at -40 C did not always converge). The same runs once for each of
+20 seeds of threshold mismatch in the bias block, one after another. Then band 8 at VCTRL = vdd/2 runs twice for 40 ns with every supply 10 mV below and then 10 mV
 above vdd, and the difference of the two frequencies over 36 to 40 ns gives the supply pushing.
 Separate runs are needed because the reference's filter holds IRING for microseconds after a
 supply step. Both runs settle alike, so the bias need not have settled fully. Together they add
-50 to 75 seconds to the bench.
+31 to 34 seconds to the bench at ss_hot and ff_cold (commit cd6fc44).
 
 The bench prints the specification's figures (fmin_ghz, fmax_ghz, overlap_pct), the reach margin
 of the architecture's rule (each band must reach half its largest step to a neighbour plus 0.8% above and
 below its mid-control frequency), per band the mid-control frequency and both reaches,
-iring_m40_ua, iring_25_ua and iring_125_ua, and pushing_ghz_per_v with its band and frequency.
+iring_m40_ua, iring_25_ua and iring_125_ua with iring_drift_pct (highest less lowest over the 25 C
+value) and the same for IBN and IBP, the seeds' spread of IRING at 25 C (iring_seeds_25_sigma_pct,
+iring_seeds_25_low_pct and iring_seeds_25_high_pct against their mean) and their worst drift
+(iring_seeds_drift_worst_pct and its seed), and pushing_ghz_per_v with its band and frequency.
+`--reference-only` runs the bias's points and seeds alone, and iring_seeds.csv holds every seed.
 The curves go to ring_curves.csv in the run folder (band, vctrl_v, vsp_v, vsn_v, f_ghz and
 vco_supply_ua, the supply current of bias, V-to-I, ring and buffer together).
 

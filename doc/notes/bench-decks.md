@@ -13,7 +13,7 @@ field that the script leaves empty, or a value that no field takes, stops the ru
 |---|---|---|
 | ring.sp | ring.py | bias, V-to-I, ring and buffer with the divider, prescaler and output buffer as loads, every band over the control levels |
 | ring_band.sp | ring.py, ring_drift.py | one band at a fixed VCTRL and supply (pushing, drift) |
-| ring_reference.sp | ring.py | the bias with the V-to-I as IRING's load, three operating points |
+| ring_reference.sp | ring.py | the bias with the V-to-I as IRING's load, swept over temperature from 25 C, nominal and with mismatch seeds |
 | ring_step.sp | ring_step.py | two copies of bias, V-to-I, ring and buffer, one of which changes its band (phase step in lock) |
 | divider.sp | divider.py, characterise.py | the 2/3 chain at one ratio |
 | prescaler.sp | divider.py, characterise.py | the prescaler and the output buffer |

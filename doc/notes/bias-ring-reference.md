@@ -1,12 +1,14 @@
 # Bias: ring reference current and its filter
 
 The ring reference is a resistor-free loop. A beta-multiplier pair in weak inversion
-(16 and 128 fins) puts about UT ln 8 across a triode device, whose gate overdrive comes from a
+(16 and 122 fins) puts about UT ln 7.6 across a triode device, whose gate overdrive comes from a
 saturated diode in a third branch carrying the same current. With matched devices the current
 would go as mu Cox UT^2 and not depend on the threshold voltage. In practice the diode's flavour
-and length set its temperature slope, and the diode is now an rvt device of 3 fins at 26 nm,
-which makes the current flat over temperature (item 4). The pump currents come from the same
-loop since item 5.
+and size set its temperature slope. The diode is now rvt, 2 fins at 20 nm beside a stack of three
+1-fin gates at 20 nm, which makes the current flat over temperature from devices that can be
+drawn (items 4 and 6). The pump currents come from the same loop since item 5. The reference's
+spread with threshold mismatch is far larger than its drift over temperature and is still open
+(item 7).
 
 1. Symptom: first sizing (triode device 1 fin at 60 nm, diode 1 fin at 60 nm) gave 0.014 uA per
    branch at tt and 0.073 uA at ss_hot, a 5x spread (bias bench, transistors, operating point).
@@ -89,6 +91,94 @@ loop since item 5.
 
    At tt and 25 C they are within 1% of the old values. At ss_hot they are 22% lower than the
    constant-gm core gave and at ff_cold 26% higher, where its resistor had cancelled the process.
+6. Symptom: the diode of item 4 (rvt, 3 fins, 26 nm) cannot be drawn. ASAP7 draws every gate at
+   20 nm, and a longer channel only as a stack of 20 nm gates, so 26 nm has no layout, and the
+   slope moves by about 1.7% a nanometre of length. Cause: the length was a tuning knob of the
+   model. Fix: the slope is set by a mix of single gates and a stack, both rvt at 20 nm, and the
+   stack is written out gate by gate so that the schematic simulates what is drawn. Scratch
+   operating points at tt with the reference deck's loads (128-fin pair), IRING at -40, 25 and
+   125 C:
+
+   | diode NRD | IRING (uA) | slope, -40 to 125 C |
+   |---|---|---|
+   | rvt, 3 fins, 26 nm (as it was) | 111.1, 111.2, 110.7 | -0.4% |
+   | rvt, 2 fins | 122.1, 126.1, 131.6 | +7.5% |
+   | rvt, 3 fins | 96.5, 91.4, 83.1 | -14.6% |
+   | rvt, 4 fins, two-gate stack | 128.3, 132.9, 138.4 | +7.6% |
+   | rvt, 5 fins, two-gate stack | 113.9, 113.5, 111.2 | -2.4% |
+   | rvt, 8 fins, three-gate stack | 111.9, 110.2, 105.6 | -5.7% |
+   | rvt, 2 fins beside 1 fin in a two-gate stack | 108.9, 107.9, 105.7 | -3.0% |
+   | rvt, 2 fins beside 1 fin in a three-gate stack (taken) | 113.2, 113.8, 113.9 | +0.6% |
+   | rvt, 2 fins beside 1 fin in a four-gate stack | 115.4, 116.8, 118.2 | +2.4% |
+   | rvt, 2 fins beside 2 fins in a five-gate stack | 111.8, 111.8, 111.0 | -0.8% |
+   | rvt, 2 fins beside lvt, 1 fin | 93.7, 85.9, 85.5 | held up by the start-up device |
+   | rvt, 3 fins beside lvt, 1 fin | 100.6, 94.0, 95.6 | held up by the start-up device |
+
+   A fin ratio of rvt and lvt diodes left the start-up device half on (RST at 0.21 to 0.28 V),
+   as the short lvt diodes of item 4 did. The five-gate stack drifted by 1.6% at ss_hot, and the
+   three-gate stack by 0.6% or less at every corner, but it raised the core current by 2.3%. The
+   pair's wide side went from 128 to 122 fins to take that back (113.8 to 111.3 uA at 25 C, tt).
+   With the stack, an operating point from scratch at -40 C no longer converged at tt, so the
+   reference deck now reaches -40 and 125 C by a temperature sweep from 25 C.
+
+   Ring bench reference points (transistors, schematic), the old bias on the new deck and the
+   bias of commit cd6fc44:
+
+   | corner | IRING before (uA) | drift before | IRING after (uA) | drift after | change at 25 C |
+   |---|---|---|---|---|---|
+   | tt | 111.13, 111.22, 110.66 | 0.50% | 110.60, 111.27, 111.58 | 0.87% | +0.04% |
+   | ss_hot | 85.51, 85.33, 84.34 | 1.37% | 85.33, 85.63, 85.34 | 0.35% | +0.35% |
+   | ff_cold | 142.43, 142.00, 141.35 | 0.76% | 141.75, 142.14, 142.74 | 0.70% | +0.10% |
+
+   The drift is the highest less the lowest of the three, over the 25 C value. IBN stays within
+   0.8% over temperature at every corner (2.0% before at ss_hot) and IBP falls by 2.6 to 4.0%
+   (4.0 to 5.3% before). Over a finer sweep at tt (-40, -20, 0, 25, 50, 85, 105 and 125 C, scratch
+   operating points) IRING stays between 110.6 and 111.6 uA.
+
+   The ring bench runs at the corner's own temperature, where IRING moved by +0.04% at tt, +1.19%
+   at ss_hot (125 C) and -0.48% at ff_cold (-40 C). Ring bench before (commit c226ba3, whose
+   circuits are those of 78adbea and which gave its sign-off figures again) and after (bias of
+   commit cd6fc44), transistors, schematic, one run at a time:
+
+   | corner | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing (GHz/V) |
+   |---|---|---|---|---|---|
+   | tt, before | 2.624 | 8.898 | 10.21 | 3.00 | 6.26 |
+   | tt, after | 2.625 | 8.898 | 10.19 | 2.98 | 6.36 |
+   | ss_hot, before | 1.866 | 6.548 | 7.35 | 1.86 | 5.25 |
+   | ss_hot, after | 1.881 | 6.569 | 7.05 | 1.74 | 5.39 |
+   | ff_cold, before | 3.610 | 11.79 | 14.92 | 4.59 | 6.71 |
+   | ff_cold, after | 3.595 | 11.76 | 14.98 | 4.65 | 6.77 |
+
+   At ss_hot every band rose by 0.8% at the low end of the window and 0.4% at the high end, since
+   the V-to-I's tuning current does not scale with IRING, so the overlap fell by 0.3 points.
+7. Symptom: with threshold mismatch in the bias block (20 seeds, ring bench reference points),
+   IRING at 25 C spreads with a standard deviation of 35.4% at tt, 36.7% at ss_hot and 33.6% at
+   ff_cold, from 73% below the seeds' mean to 53% above it at tt. The old diode gave 38.0, 39.4
+   and 36.0%, so the change of item 6 is not the cause. Over temperature a seed drifts by up to
+   43% (seed 11 at ss_hot, 33% at tt). Cause: the loop's current hangs on the overdrive of a
+   single 1-fin triode device. Moving one device's threshold by its own sigma (15 mV for a fin at
+   20 nm, scaled by the square root of fins times length, scratch operating points at tt) moves
+   IRING by:
+
+   | device | IRING |
+   |---|---|
+   | NRR, triode, 1 fin | +26.2% |
+   | NRD, diode, 2 fins | -18.6% |
+   | NRP2, PMOS mirror diode, 2 fins at 100 nm | -12.6% |
+   | NRN1, pair, 16 fins | -6.5% |
+   | NRQ1 and NRP4, output stage | -5.7%, +5.7% |
+   | NRP3 and NRP1, PMOS mirror | +4.4%, +2.9% |
+   | NRN2, pair, 122 fins | +2.4% |
+   | every other device | 1.5% or less |
+
+   Their root sum square is 36.6%, as the seeds give. The ring's current is a copy of IRING, so
+   its bands move with it. The ring bench with mismatch in the bias has not been run, and the
+   sign-off runs carry none. Fix: open. Since the spread falls as the square root of a device's
+   area, the triode device, the diode and the core mirror need about 50 times their area (fins
+   and stacked gates) for a 5% spread, and the temperature null of item 6 has to be found again
+   for them. A first step in scratch operating points at tt, a stack of four 4-fin gates in place
+   of the triode device, cut that device's share from 26% to 6.8% and the root sum square to
+   26.6%, but raised IRING by 3% and its drift over temperature to 2.0%.
 
 The bias block takes 48.9 uW at tt in the ring bench of commit 0b5e23d, with the currents it
 delivers (63.0 uW before the fourth attempt, 56.0 uW after it with the constant-gm core still in
