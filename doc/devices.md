@@ -47,8 +47,8 @@ spice/ is a whole multiple of 20 nm and is drawn that way:
 | 60 nm | 3 | vwin 4, v2i 2 |
 | 80 nm | 4 | cp 31 |
 | 100 nm | 5 | vwin 13, bias 12 |
-| 160 nm | 8 | cp 48 |
 | 200 nm | 10 | bias 1 (the start-up pull-up NRSU) |
+| 1000 nm | 50 | cp 48 (the servo's mirrors) |
 
 These devices are simulated as one long channel, which is not what their stacks do. Only the
 ring reference's diode writes its stack out gate by gate (NRDS1 to NRDS3 in spice/bias.sp), so
@@ -66,6 +66,7 @@ stack carries less current than the long channel it stands for:
 | 100 nm | 0.66, 0.54 | 0.72, 0.62 |
 | 160 nm | 0.63, 0.50 | 0.69, 0.59 |
 | 200 nm | 0.62, 0.49 | 0.68, 0.58 |
+| 1000 nm | 0.61, 0.46 | 0.65, 0.56 |
 
 A mirror whose input and output devices have the same length keeps its ratio to first order, but
 a current set by a voltage on a long device does not. Until these devices are written out as
