@@ -1,5 +1,24 @@
 # Drift of one band over temperature and supply
 
+## With the starved ring
+
+With the ring's stages starved harder (notes/ring-supply-pushing.md), the off-bank holds
+(notes/ring-bank-hold.md) and the ring reference's 20 nm diode stack (notes/bias-ring-reference.md,
+item 6), the study at commit 2d00591 (`benches/ring_drift.py --band 9`, tt model, transistors,
+schematic, 3 ps step) reads:
+
+| temperature (C) | 0.665 V | 0.700 V | 0.735 V |
+|---|---|---|---|
+| -40 | 4.887 GHz (-7.73%) | 5.191 GHz (-1.98%) | 5.448 GHz (+2.87%) |
+| 25 | 5.031 GHz (-5.00%) | 5.296 GHz (0) | 5.511 GHz (+4.06%) |
+| 125 | 5.193 GHz (-1.94%) | 5.410 GHz (+2.16%) | 5.588 GHz (+5.51%) |
+
+The supply's share fell from about 12% to about 9% over the 10% step, as the pushing runs gave,
+but temperature now moves the band by -2.0% to +2.2%, where the flat reference had held it within
+0.4%. IRING itself stays within 0.9% over the range at tt, so the slope is the starved stages' own:
+their edges now follow the starving current, whose V-to-I share is not flat. The model bench
+ramps the ring by the two extremes, -7.73% and +5.51%.
+
 ## With the flat reference
 
 After the ring reference was made flat (notes/bias-ring-reference.md) and the ring resized
