@@ -15,8 +15,8 @@ schematic, 3 ps step) reads:
 
 The supply's share fell from about 12% to about 9% over the 10% step, as the pushing runs gave,
 but temperature now moves the band by -2.0% to +2.2%, where the flat reference had held it within
-0.4%. IRING itself stays within 0.9% over the range at tt, so the slope is the starved stages' own:
-their edges now follow the starving current, whose V-to-I share is not flat. The model bench
+0.4%. IRING itself stays within 0.9% over the range at tt, so the slope comes from the V-to-I or
+the ring, and which of them has not been measured yet. The model bench
 ramps the ring by the two extremes, -7.73% and +5.51%.
 
 ## With the flat reference
