@@ -65,6 +65,14 @@ ST_CYCLES = 700
 # at 1.39 us and 7 ps ran through (doc/notes/loop-phase-ring.md).
 ST_SHUNT = "1e12"
 ST_NUMERICS = (("gear", "10p"), ("gear", "7p"), ("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
+# ff_cold stalled at 10 ps about half way through in the sign-off runs of 78adbea and 6039e9c,
+# which cost it half a run, so it starts at 7 ps
+ST_START = {"ff_cold": ("gear", "7p")}
+
+
+def settling_ladder(corner_name):
+    """The settling run's numerics from the corner's first setting on."""
+    return ST_NUMERICS[ST_NUMERICS.index(ST_START.get(corner_name, ST_NUMERICS[0])):]
 
 
 def bits(value, width):
@@ -369,7 +377,7 @@ def settling_run(corner, folder, band, curves, ring_load, divider):
     method, step = spice.run_ladder(
         lambda numerics: settling_deck(corner, folder, logic.name, curves, ring_load, divider,
                                        numerics)[0],
-        ST_NUMERICS, folder, "settling")
+        settling_ladder(corner.name), folder, "settling")
     wall = time.time() - began
     data = spice.read_table(folder / "settling.dat", len(SETTLING_VECTORS))
     t, vectors = columns(data, SETTLING_VECTORS)
