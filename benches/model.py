@@ -35,6 +35,11 @@ DRIFTS_PCT = (-6.21, 5.94)
 STEP_DRIFTS_PCT = (-20.0, 20.0)
 DRIFT_US = 40
 DRIFT_RATIO = 20
+# A step that keeps LOCK counts as a relock of zero once LOCK has stayed up for 512 REF cycles
+# after it (2048 ns). That is the logic's own relock time-out, in which it still treats the loop as
+# relocking from the step, and it covers the PHOK run and more than two tracking windows, so a loss
+# from the phase or from the window count would have shown by then.
+HELD_CYCLES = 512
 # thresholds in a record may differ from the parameter file's by its six printed decimals
 VWIN_TOLERANCE_V = 2e-6
 # a guard against a hung simulator; every run also stops itself at a simulated time limit
@@ -332,7 +337,8 @@ def drift_margin_pct(vctrl_range, window):
 
 
 def drift_figures(record, window):
-    """Band steps, relocks and the window margin of one drift run, from its first LOCK on."""
+    """Band steps, relocks, losses of LOCK away from a step and the window margin of one drift
+    run, from its first LOCK on."""
     for key in ("drift", "vctrl_range_v", "vwin_v"):
         if key not in record:
             raise measure.MeasurementError(f"drift record has no {key} line (truncated run?)")
@@ -343,18 +349,48 @@ def drift_figures(record, window):
         raise measure.MeasurementError("drift run: LOCK never rose")
     first = record["lock"][0]
     end = record["end"]
+    unlock = record["unlock"]
+
+    # the testbench prints UNLOCK and BAND only from the first LOCK on and starts the drift after
+    # it, so anything earlier means the figures would miss part of the run
+    if unlock.size and unlock[0] < first:
+        raise measure.MeasurementError(f"drift run: UNLOCK at {unlock[0] * 1e9:.1f} ns before the first LOCK")
+    if record["drift"][0] < first:
+        raise measure.MeasurementError(f"drift run: the drift starts at {record['drift'][0] * 1e9:.1f} ns, "
+                                       f"before the first LOCK at {first * 1e9:.1f} ns")
+
+    # relock of every step, and the UNLOCK that each step owns
     handoffs = [(t, band) for t, band, _ in record["handoff"] if t > first]
     steps = [(t, band) for t, band in record["band_change"] if t > first]
     relock_ns = []
+    owned = set()
     for k, (t_step, _) in enumerate(steps):
-        t_next = min([t for t, _ in steps[k + 1:] + handoffs if t > t_step] + [end])
-        # LOCK held through the step (the phase stayed in its window) is a relock of zero
-        lost = record["unlock"][(record["unlock"] >= t_step) & (record["unlock"] < t_next)]
-        if flags_at(record, t_step)[0] and lost.size == 0:
-            relock_ns.append(0.0)
+        later_steps = [t for t, _ in steps[k + 1:] if t > t_step]
+        later_handoffs = [t for t, _ in handoffs if t > t_step]
+        t_next = min(later_steps + later_handoffs + [end])
+        held = flags_at(record, t_step)[0]
+        t_watch = min(t_step + HELD_CYCLES * T_REF, t_next) if held else t_next
+        lost = np.flatnonzero((unlock >= t_step) & (unlock < t_watch))
+        # A held step cut short by the next step is judged up to it, because a later loss then
+        # belongs to that step or counts as a loss away from a step. One cut short by a
+        # recalibration never showed LOCK holding, so it has no relock.
+        if held and not lost.size:
+            if t_step + HELD_CYCLES * T_REF <= t_next or (later_steps and t_next == min(later_steps)):
+                relock_ns.append(0.0)
+            elif t_next == end:
+                raise measure.MeasurementError(
+                    f"drift run: band step at {t_step * 1e9:.1f} ns kept LOCK, but the record ends "
+                    f"{(end - t_step) * 1e9:.1f} ns later, {HELD_CYCLES} REF cycles needed to show it held")
+            else:
+                relock_ns.append(math.inf)
             continue
-        back = record["lock"][(record["lock"] > t_step) & (record["lock"] < t_next)]
+        t_from = t_step
+        if lost.size:
+            owned.add(int(lost[0]))
+            t_from = unlock[lost[0]]
+        back = record["lock"][(record["lock"] > t_from) & (record["lock"] < t_next)]
         relock_ns.append((back[0] - t_step) * 1e9 if back.size else math.inf)
+    losses = [float(t) for i, t in enumerate(unlock) if i not in owned]
 
     # a step moves the band by one from the last step or the last hand-off, and a step against
     # the one before it, with no hand-off between, is a reversal
@@ -375,7 +411,7 @@ def drift_figures(record, window):
     return {"margin_pct": drift_margin_pct(record["vctrl_range_v"], window),
             "locked_margin_pct": drift_margin_pct(record["locked_range_v"], window), "steps": len(steps),
             "moves": moves, "reversals": reversals, "relock_ns": relock_ns,
-            "recalibrations": len(handoffs), "vctrl_range_v": record["vctrl_range_v"],
+            "losses": losses, "recalibrations": len(handoffs), "vctrl_range_v": record["vctrl_range_v"],
             "scale": record["drift"][2]}
 
 
@@ -386,9 +422,10 @@ def drift_label(pct, stepped):
 def drift_evaluate(runs, stepped, window):
     """Figure lines, informative figures and assertion lines of the drift runs, each set keyed by
     drift in percent: `runs` at the measured drift, which give the margin, and `stepped` past it.
-    Every run gives its steps, relocks, reversals and recalibrations. A stepped run without a band
-    step raises an assertion, and when no stepped run took a step the relock figure is left out as
-    well."""
+    Every run gives its steps, relocks, reversals, recalibrations and losses of LOCK away from a
+    band step. A stepped run without a band step raises an assertion, and when no stepped run took
+    a step the relock figure is left out as well. Every loss away from a step also raises an
+    assertion, so model_assertions holds it at zero."""
     lines = []
     info = {}
     assertions = []
@@ -404,9 +441,15 @@ def drift_evaluate(runs, stepped, window):
     lines.append(("band_drift_steps_without_relock", sum(1 for ns in relocks if not math.isfinite(ns))))
     lines.append(("band_drift_recalibrations", sum(r["recalibrations"] for r in every)))
     lines.append(("band_drift_reversals", sum(r["reversals"] for r in every)))
+    lines.append(("band_drift_losses_without_step", sum(len(r["losses"]) for r in every)))
     finite = [ns for ns in relocks if math.isfinite(ns)]
     if finite:
         lines.append(("band_drift_relock_worst_ns", max(finite)))
+    for sets, stepped_set in ((results, False), (forced, True)):
+        for pct, r in sorted(sets.items()):
+            for t in r["losses"]:
+                assertions.append(f"ASSERTION drift_{drift_label(pct, stepped_set)}: LOCK lost at "
+                                  f"{t * 1e6:.4f} us away from a band step")
     for pct, r in sorted(forced.items()):
         if not r["steps"]:
             assertions.append(f"ASSERTION drift of {pct:+g} %: no band step, so no relock after one was measured")

@@ -450,6 +450,61 @@ class Drift(unittest.TestCase):
         np.testing.assert_allclose(bench.drift_figures(bench.parse_record(lost_later), WINDOW)["relock_ns"],
                                    [440.0, 448.0], atol=1e-6)
 
+    def test_held_step_needs_512_cycles_of_record_after_it(self):
+        # the record ends at 25405 ns; the second step keeps LOCK
+        for t_step, relock in ((23356, 0.0), (23358, None), (25400, None)):
+            text = drift_text(bands=((12749, 9), (t_step, 10)), locks=(3209, 13189), unlocks=(12757,))
+            record = bench.parse_record(text)
+            if relock is None:
+                with self.assertRaises(MeasurementError, msg=t_step):
+                    bench.drift_figures(record, WINDOW)
+            else:
+                np.testing.assert_allclose(bench.drift_figures(record, WINDOW)["relock_ns"], [440.0, relock],
+                                           atol=1e-6)
+        # a loss late in the watch is still the step's, and it relocks 1851 ns after the step
+        late = drift_text(bands=((12749, 9), (22000, 10)), locks=(3209, 13189, 23851), unlocks=(12757, 23451))
+        result = bench.drift_figures(bench.parse_record(late), WINDOW)
+        np.testing.assert_allclose(result["relock_ns"], [440.0, 1851.0], atol=1e-6)
+        self.assertEqual(result["losses"], [])
+
+    def test_held_step_cut_short_by_a_step_or_a_recalibration(self):
+        # held for 300 ns up to the next step, which loses LOCK and relocks 451 ns after it
+        text = drift_text(bands=((12749, 9), (13049, 10)), locks=(3209, 13500), unlocks=(13057,))
+        result = bench.drift_figures(bench.parse_record(text), WINDOW)
+        np.testing.assert_allclose(result["relock_ns"], [0.0, 451.0], atol=1e-6)
+        self.assertEqual(result["losses"], [])
+        # held for 751 ns up to a recalibration
+        text = drift_text(bands=((12749, 9),), locks=(3209,), unlocks=(), handoffs=((2841, 8, 11), (13500, 8, 12)))
+        result = bench.drift_figures(bench.parse_record(text), WINDOW)
+        self.assertTrue(math.isinf(result["relock_ns"][0]))
+
+    def test_losses_away_from_a_step_are_counted(self):
+        cases = (
+            # before the first step
+            (dict(locks=(3209, 5400, 13189, 17489), unlocks=(5000, 12757, 17049)), [440.0, 448.0], [5000]),
+            # a second loss after a step's relock
+            (dict(locks=(3209, 13189, 14400, 17489), unlocks=(12757, 14000, 17049)), [440.0, 448.0], [14000]),
+            # LOCK already low at the step
+            (dict(locks=(3209, 13189, 17489), unlocks=(12700, 17049)), [440.0, 448.0], [12700]),
+            # after the 512 cycles that prove a held step
+            (dict(locks=(3209, 15400, 17489), unlocks=(15000, 17049)), [0.0, 448.0], [15000]),
+            # a run without a step
+            (dict(bands=(), locks=(3209, 9400), unlocks=(9000,)), [], [9000]),
+            # the last loss with no return
+            (dict(bands=(), locks=(3209,), unlocks=(24000,)), [], [24000]),
+        )
+        for changes, relocks, losses in cases:
+            result = bench.drift_figures(bench.parse_record(drift_text(**changes)), WINDOW)
+            np.testing.assert_allclose(result["relock_ns"], relocks, atol=1e-6, err_msg=repr(changes))
+            np.testing.assert_allclose(np.array(result["losses"]) * 1e9, losses, atol=1e-6, err_msg=repr(changes))
+        self.assertEqual(bench.drift_figures(bench.parse_record(drift_text()), WINDOW)["losses"], [])
+
+    def test_events_before_the_first_lock_fail(self):
+        for text in (drift_text(unlocks=(3000, 12757, 17049)),
+                     drift_text().replace("@ DRIFT 3405.000000", "@ DRIFT 3105.000000")):
+            with self.assertRaises(MeasurementError):
+                bench.drift_figures(bench.parse_record(text), WINDOW)
+
     def test_step_without_relock_and_recalibration_are_counted(self):
         text = drift_text(locks=(3209, 13189), handoffs=((2841, 8, 11), (20000, 8, 12)))
         result = bench.drift_figures(bench.parse_record(text), WINDOW)
@@ -534,6 +589,25 @@ class Drift(unittest.TestCase):
         self.assertEqual(figures["band_drift_recalibrations"], 1)
         self.assertEqual(figures["band_drift_reversals"], 1)
         self.assertAlmostEqual(figures["band_drift_relock_worst_ns"], 448.0, places=6)
+
+    def test_evaluate_counts_losses_away_from_a_step(self):
+        lossy = drift_text(bands=(), locks=(3209, 9400), unlocks=(9000,))
+        twice = drift_text(locks=(3209, 5400, 13189, 14400, 17489), unlocks=(5000, 12757, 14000, 17049))
+        runs = {-6.21: bench.parse_record(lossy), 5.94: bench.parse_record(drift_text(bands=()))}
+        stepped = {-20.0: bench.parse_record(drift_text()), 20.0: bench.parse_record(twice)}
+        for order in (1, -1):
+            figures, _, assertions = self.evaluate(dict(list(runs.items())[::order]),
+                                                   dict(list(stepped.items())[::order]))
+            self.assertEqual(figures["band_drift_losses_without_step"], 3)
+            self.assertEqual(figures["band_drift_steps_without_relock"], 0)
+            self.assertAlmostEqual(figures["band_drift_relock_worst_ns"], 448.0, places=6)
+            self.assertEqual(len(assertions), 3)
+            self.assertIn("ASSERTION drift_slow: LOCK lost at 9.0000 us away from a band step", assertions)
+            self.assertIn("ASSERTION drift_fast_stepped: LOCK lost at 14.0000 us away from a band step", assertions)
+        figures, _, assertions = self.evaluate({5.94: bench.parse_record(drift_text(bands=()))},
+                                               {20.0: bench.parse_record(drift_text())})
+        self.assertEqual(figures["band_drift_losses_without_step"], 0)
+        self.assertEqual(assertions, [])
 
     def test_stepped_run_without_a_step_fails_its_rows(self):
         runs = {-6.21: bench.parse_record(drift_text(bands=())), 5.94: bench.parse_record(drift_text(bands=()))}
