@@ -1095,8 +1095,9 @@ module tb_pll;
     localparam int DWELL  = 128;
     localparam int RELOCK = 512;
     // A step that costs LOCK counts from the step to LOCK's return, and one that
-    // keeps LOCK for RELOCK cycles counts as 0. A LOCK loss later than RELOCK
-    // after the last step, or with no step, is a stray loss.
+    // keeps LOCK for RELOCK cycles, or up to the next step, counts as 0. A LOCK
+    // loss with no step, after the last step has been judged, or later than
+    // RELOCK after it, is a stray loss.
     int step_cycles[$];
     int step_bands[$];
     int relock_cycles[$];
@@ -1109,6 +1110,9 @@ module tb_pll;
         if (rst_n && dut.track) begin
             int last;
             if (band != band_seen) begin
+                last = step_cycles.size() - 1;
+                if (last >= 0 && relock_cycles[last] < 0 && !step_lost[last] && lock_before)
+                    relock_cycles[last] = 0;
                 step_cycles.push_back(cycles);
                 step_bands.push_back(band);
                 relock_cycles.push_back(-1);
@@ -1116,7 +1120,7 @@ module tb_pll;
             end
             last = step_cycles.size() - 1;
             if (lock_before && !lock) begin
-                if (last < 0 || cycles - step_cycles[last] > RELOCK) stray_losses++;
+                if (last < 0 || relock_cycles[last] >= 0 || cycles - step_cycles[last] > RELOCK) stray_losses++;
                 else step_lost[last] = 1;
             end
             if (last >= 0 && relock_cycles[last] < 0 && lock) begin
@@ -1316,15 +1320,19 @@ module tb_pll;
         if (band != held_band) fail("band stepped with NO_STEP set");
     endtask
 
-    // A step onto a band scaled to the same frequency at the present VCTRL keeps
-    // PHOK, so LOCK holds through it; STEPPED records the step until written
+    // Two steps onto bands scaled to the same frequency at the present VCTRL keep
+    // PHOK, so LOCK holds through both. The second comes as soon as the logic
+    // allows, well inside RELOCK, and the step monitor must judge the first one
+    // held by itself. STEPPED records the steps until written.
     task automatic case_step_held();
         bit ok;
         bit error;
         bit dropped;
         int held_band;
-        int step_cycle;
-        int settled_cycle;
+        int count;
+        int step_at[2];
+        int settled_at[2];
+        int found;
         logic [31:0] status;
         start();
         wait_lock(2000, ok);
@@ -1334,39 +1342,60 @@ module tb_pll;
         end
         wait_cycles(100);
         held_band = band;
-        if (held_band == 15) begin
-            fail("locked on band 15, no band above");
+        if (held_band > 13) begin
+            fail($sformatf("locked on band %0d, not two bands below the top", held_band));
             return;
         end
-        model.band_scale[held_band + 1] = model.band_scale[held_band] * model.table_frequency(held_band, model.vctrl)
-                                        / model.table_frequency(held_band + 1, model.vctrl);
+        for (int b = held_band + 1; b <= held_band + 2; b++)
+            model.band_scale[b] = model.band_scale[held_band] * model.table_frequency(held_band, model.vctrl)
+                                / model.table_frequency(b, model.vctrl);
         apb_read(STATUS, status);
         if (status[16] || status[1]) fail($sformatf("STATUS %h before the step", status));
+        clear_steps();
 
         dropped = 0;
-        step_cycle = -1;
-        settled_cycle = -1;
+        found = 0;
+        step_at = '{-1, -1};
+        settled_at = '{-1, -1};
         force vctrl_high = 1'b1;
-        for (int i = 0; i < DWELL + 600; i++) begin
+        for (int i = 0; i < 2 * DWELL + RELOCK + 600; i++) begin
             @(posedge ref_clk);
             if (!lock) dropped = 1;
-            if (band != held_band && step_cycle < 0) begin
-                step_cycle = cycles;
-                release vctrl_high;
+            if (found < 2 && band != held_band + found) begin
+                step_at[found] = cycles;
+                found++;
+                if (found == 2) release vctrl_high;
             end
-            if (step_cycle >= 0 && settled_cycle < 0 && !dut.relocking) settled_cycle = cycles;
+            for (int k = 0; k < found; k++)
+                if (settled_at[k] < 0 && !dut.relocking) settled_at[k] = cycles;
         end
         release vctrl_high;
         apb_read(STATUS, status);
-        $display("  band step held: band %0d to %0d, LOCK dropped %0b, relock hold-off ended %0d cycles after the step, STATUS %h",
-                 held_band, band, dropped, settled_cycle - step_cycle, status);
-        if (band != held_band + 1) fail($sformatf("band %0d, expected %0d", band, held_band + 1));
+        $display("  band step held: band %0d to %0d, steps %0d cycles apart, LOCK dropped %0b, relock hold-off ended %0d and %0d cycles after the steps, STATUS %h",
+                 held_band, band, step_at[1] - step_at[0], dropped, settled_at[0] - step_at[0],
+                 settled_at[1] - step_at[1], status);
+        if (band != held_band + 2) fail($sformatf("band %0d, expected %0d", band, held_band + 2));
+        if (found == 2 && step_at[1] - step_at[0] >= RELOCK)
+            fail($sformatf("second step %0d cycles after the first, not inside RELOCK", step_at[1] - step_at[0]));
         if (dropped) fail("LOCK cleared by a step that kept PHOK");
         if (lol || status[1]) fail("LOL set by a step that kept PHOK");
-        if (!status[16]) fail("STATUS.STEPPED clear after the step");
-        if (status[15:12] != 1) fail($sformatf("STATUS.BAND_STEPS %0d after one step", status[15:12]));
-        if (settled_cycle < 0 || settled_cycle - step_cycle > LOCK_RUN + 4)
-            fail("relock hold-off not ended by a full PHOK run after the step");
+        if (!status[16]) fail("STATUS.STEPPED clear after the steps");
+        if (status[15:12] != 2) fail($sformatf("STATUS.BAND_STEPS %0d after two steps", status[15:12]));
+
+        // The hold-off needs a full PHOK run counted from the step, so it can end neither at once
+        // nor much later
+        for (int k = 0; k < 2; k++)
+            if (settled_at[k] < 0 || settled_at[k] - step_at[k] < LOCK_RUN || settled_at[k] - step_at[k] > LOCK_RUN + 4)
+                fail($sformatf("relock hold-off after step %0d ended %0d cycles after it, not one PHOK run", k + 1,
+                               settled_at[k] - step_at[k]));
+
+        // Each step held by itself, the first up to the second
+        check_steps(0, 1, "held", count);
+        if (count != 2) fail($sformatf("step monitor saw %0d steps, expected 2", count));
+        foreach (relock_cycles[i])
+            if (relock_cycles[i] != 0) fail($sformatf("step monitor gave step %0d a relock of %0d cycles", i + 1,
+                                                      relock_cycles[i]));
+        if (stray_losses != 0) fail($sformatf("%0d LOCK losses away from a band step", stray_losses));
 
         // STEPPED clears by writing 1 and stays set through a write of 0
         apb_write(STATUS, 32'h0, error);

@@ -34,9 +34,9 @@ FREQ is checked against the testbench's own count of CLK8 rising edges over the 
 | monitor_away | 20 | the loop parked in CAL_FAIL with the pumps idle, the ring at 0.96, 0.994, 1.0, 1.007, 1.05 and 1.15 of 32N: FREQ matches the count each time, and OUT_OF_RANGE sets and clears with the distance; after a good RECAL it clears in lock |
 | trim_clamped | 24 | a tuning slope of 0.5 GHz/V: TRIM clamps at 63 and sets TRIM_CLAMPED; a RECAL at the nominal slope clears it |
 | apb_reset | 20 | locked at N = 22 with LOL set and THRESH changed, a bus reset (and a DIV write during it) leaves DIV, THRESH, ENABLE, P, LOCK and LOL alone and starts no recalibration |
-| drift_slow, drift_fast | 20 | in lock with the codes kept, `freq_scale` ramps by -20% (or +20%) over 4000 cycles, holds for 2000 and ramps back: every band step is by one in the direction of the drift, at least a dwell after the last, with LOCK back within 512 cycles, none while the drift is held, STATUS.BAND_STEPS matches, and there is no recalibration; the way back ends within one band of the start. LOCK is lost only within 512 cycles after a step, LOL is set exactly when a step cost LOCK, and STATUS.STEPPED is set |
+| drift_slow, drift_fast | 20 | in lock with the codes kept, `freq_scale` ramps by -20% (or +20%) over 4000 cycles, holds for 2000 and ramps back: every band step is by one in the direction of the drift, at least a dwell after the last, with LOCK back within 512 cycles, none while the drift is held, STATUS.BAND_STEPS matches, and there is no recalibration; the way back ends within one band of the start. LOCK is lost only within 512 cycles after a step and before that step's LOCK has returned, LOL is set exactly when a step cost LOCK, and STATUS.STEPPED is set. A step that keeps LOCK for 512 cycles, or up to the next step, counts as held |
 | window_pulse | 20 | `vctrl_high` forced for 120 cycles, under the 128-cycle dwell, moves nothing; `vctrl_low` forced for 148 cycles steps the band down by exactly one, LOCK returns, STATUS.STEPPED is set and LOL is set exactly when the step cost LOCK |
-| step_held | 20 | the band above the locked one is scaled to the same frequency at the present VCTRL and `vctrl_high` forced until it steps: LOCK never falls, LOL stays clear, BAND_STEPS is 1, the recalibration hold-off ends one PHOK run after the step, and STATUS.STEPPED is set, survives a write of 0 and clears on a write of 1 |
+| step_held | 20 | the two bands above the locked one are scaled to the same frequency at the present VCTRL and `vctrl_high` forced until the band has stepped twice, the second step about 210 cycles after the first: LOCK never falls, LOL stays clear, BAND_STEPS is 2, the relock hold-off ends between 80 and 84 cycles (one PHOK run) after each step, the step monitor judges each step held by itself, and STATUS.STEPPED is set, survives a write of 0 and clears on a write of 1 |
 | step_both_flags | 20 | after a forced step up and its relock, both flags forced high for two dwells and then `vctrl_low` alone for three leave the band alone; both low for a dwell and then `vctrl_low` step it back down |
 | band_limit_top, band_limit_bottom | 24, 16 | locked on band 15 (or 0) with `vctrl_high` (or `vctrl_low`) forced for three dwells: the band stays, BAND_LIMIT sets, BAND_STEPS and STEPPED stay 0 and LOCK holds |
 | no_step | 20 | with FORCE.NO_STEP, `vctrl_high` forced for three dwells leaves the band alone |
