@@ -4,7 +4,7 @@ Symptom: the model bench printed the drift runs' steps without relock, recalibra
 
 Cause: the drift that the ring drift study measures (-6.21 % and +5.94 %) moves VCTRL by about 0.1 V from lock, which stays inside the detector's thresholds, so the two drift runs never exercised the band step. The figures for the step were left as information when the runs were added.
 
-Fix: the bench runs two more drift runs, -20 % and +20 % over the same 40 us, and prints four figures over all four runs for rows to judge: `band_drift_steps_without_relock`, `band_drift_recalibrations`, `band_drift_reversals` (a step against the one before it, with no hand-off between) and `band_drift_relock_worst_ns`. A stepped run that takes no step raises an assertion, which fails the assertions row, and when neither stepped run took a step the relock figure is left out as well, which fails the relock row. A step that keeps LOCK (no UNLOCK before the next step or the end) counts as a relock of zero. `band_drift_margin_pct` now comes from the measured drift alone and is measured against the detector's thresholds, read from the characterisation (`vwin_low_v`, `vwin_high_v`); the bench fails when the model ran with other thresholds than those. tests/test_model.py covers the margin with known answers on both thresholds, the reversal count in both orders, a recalibration between two opposite steps, and missing or mismatched thresholds.
+Fix: the bench runs two more drift runs, -20 % and +20 % over the same 40 us, and prints four figures over all four runs for rows to judge: `band_drift_steps_without_relock`, `band_drift_recalibrations`, `band_drift_reversals` (a step against the one before it, with no hand-off between) and `band_drift_relock_worst_ns`. A stepped run that takes no step raises an assertion, which fails the assertions row, and when neither stepped run took a step the relock figure is left out as well, which fails the relock row. A step that keeps LOCK counts as a relock of zero (how long it must keep it is in doc/notes/drift-held-steps.md). `band_drift_margin_pct` now comes from the measured drift alone and is measured against the detector's thresholds, read from the characterisation (`vwin_low_v`, `vwin_high_v`); the bench fails when the model ran with other thresholds than those. tests/test_model.py covers the margin with known answers on both thresholds, the reversal count in both orders, a recalibration between two opposite steps, and missing or mismatched thresholds.
 
 ## Relock limit after a band step
 
