@@ -368,9 +368,12 @@ def drift_figures(record, window):
         later_steps = [t for t, _ in steps[k + 1:] if t > t_step]
         later_handoffs = [t for t, _ in handoffs if t > t_step]
         t_next = min(later_steps + later_handoffs + [end])
-        held = flags_at(record, t_step)[0]
+        # LOCK just before the step, since an UNLOCK at the step's own instant is the step's
+        rises = record["lock"][record["lock"] < t_step]
+        falls = unlock[unlock < t_step]
+        held = not falls.size or rises[-1] > falls[-1]
         t_watch = min(t_step + HELD_CYCLES * T_REF, t_next) if held else t_next
-        lost = np.flatnonzero((unlock >= t_step) & (unlock < t_watch))
+        lost = np.flatnonzero((unlock >= t_step) & (unlock < t_watch)) if held else np.array([], dtype=int)
         # A held step cut short by the next step is judged up to it, because a later loss then
         # belongs to that step or counts as a loss away from a step. One cut short by a
         # recalibration never showed LOCK holding, so it has no relock.

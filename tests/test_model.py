@@ -486,6 +486,10 @@ class Drift(unittest.TestCase):
             (dict(locks=(3209, 13189, 14400, 17489), unlocks=(12757, 14000, 17049)), [440.0, 448.0], [14000]),
             # LOCK already low at the step
             (dict(locks=(3209, 13189, 17489), unlocks=(12700, 17049)), [440.0, 448.0], [12700]),
+            # LOCK already low at the step, then back and lost again before the next step
+            (dict(locks=(3209, 13189, 14400, 17489), unlocks=(12700, 14000, 17049)), [440.0, 448.0], [12700, 14000]),
+            # LOCK falling at the step's own instant is the step's loss
+            (dict(locks=(3209, 13189, 17489), unlocks=(12749, 17041)), [440.0, 448.0], []),
             # after the 512 cycles that prove a held step
             (dict(locks=(3209, 15400, 17489), unlocks=(15000, 17049)), [0.0, 448.0], [15000]),
             # a run without a step

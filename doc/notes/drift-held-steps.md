@@ -21,15 +21,16 @@ Both checks treated the interval from one step to the next as the step's, with n
 show that LOCK held and no place for a loss that came outside a step's relock.
 
 ## Fix
-In the model bench a step owns the first UNLOCK from the step to the next step, hand-off or end.
-When LOCK is high at the step, the watch runs 512 REF cycles (2048 ns). This is the logic's own
-relock time-out, and it covers the 80-cycle PHOK run and more than two 64-cycle tracking windows,
+In the model bench a step with LOCK high just before it is watched for 512 REF cycles (2048 ns)
+from its own instant, or up to the next step, hand-off or end if that comes first, and owns the
+first UNLOCK in that time. 512 cycles is the logic's own relock time-out, and it covers the 80-cycle PHOK run and more than two 64-cycle tracking windows,
 so a loss from the phase or from the window count shows inside it. A step with no UNLOCK in the
 watch is a relock of zero. A held step cut short by the next step is judged up to that step,
 because any later loss then belongs to the next step or counts as a loss without a step, so it is
 counted once and never twice. A held step cut short by a recalibration has no relock, since LOCK
 never showed it held (that run also fails the recalibration row). A held step less than 2048 ns
-before the end of the record fails the bench. Every other UNLOCK is printed in
+before the end of the record fails the bench. A step taken with LOCK already low owns no UNLOCK,
+and its relock runs to the next LOCK. Every other UNLOCK is printed in
 `band_drift_losses_without_step` and raised as an assertion line, so the model_assertions row
 (max 0) gates it. An UNLOCK or a drift start before the first LOCK fails the record, since the
 testbench prints neither and the figures would miss part of the run.
