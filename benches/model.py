@@ -372,8 +372,8 @@ def drift_figures(record, window):
         rises = record["lock"][record["lock"] < t_step]
         falls = unlock[unlock < t_step]
         held = not falls.size or rises[-1] > falls[-1]
-        t_watch = min(t_step + HELD_CYCLES * T_REF, t_next) if held else t_next
-        lost = np.flatnonzero((unlock >= t_step) & (unlock < t_watch)) if held else np.array([], dtype=int)
+        t_watch = min(t_step + HELD_CYCLES * T_REF, t_next)
+        lost = np.flatnonzero((unlock >= t_step) & (unlock < t_watch) & held)
         # A held step cut short by the next step is judged up to it, because a later loss then
         # belongs to that step or counts as a loss away from a step. One cut short by a
         # recalibration never showed LOCK holding, so it has no relock.
