@@ -56,3 +56,10 @@ hold-off ends at once fail the new step_held, and the new step_held with the old
 with no relock for the first step. The previous drift records of the model bench at tt, ss_hot and
 ff_cold (every step loses LOCK at the step) give the same relocks under the new code and no loss
 without a step.
+
+The model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, drift code of commit
+2f20115, schematic characterisation) gave band_drift_margin_pct 9.24 %, no step without relock, no
+recalibration, no reversal, band_drift_losses_without_step 0, band_drift_relock_worst_ns 524 and
+model_assertions 0, the same drift figures as the sign-off run of 6039e9c. Each of the four steps of
+the stepped runs lost LOCK 8 ns after the step and relocked 496 to 524 ns after it. The records of
+that run give the same figures under the drift code of commit b701e84.
