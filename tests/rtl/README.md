@@ -51,4 +51,6 @@ With the band step cases added (commit 3fe3801), all 35 cases passed in 153 s of
 
 With the later lock and band step changes (a step keeps LOCK while PHOK holds and sets STATUS.STEPPED, a window outside tolerance clears LOCK, tracking starts with count_ok low, both window flags high are not quiet, and the THRESH rule), all 39 cases passed on the tree of commit c438b50 in 184 s one at a time, with `failures = 0`, `calibration_failure_flagged = 1` and `reset_unknown_outputs = 0`. The cold-start and relock cases gave the same hand-off, settling and LOCK cycles as on commit c226ba3. The same testbench run against the logic of commit c226ba3 failed step_held, pslverr_thresh, lock_window, step_both_flags and drift_slow (the other cases were not run that way).
 
+With step_held taking two held steps, the hold-off bounded below as well as above, and the step monitor judging a held step up to the next step, all 39 cases passed on commit 60e12f5 in 240 s one at a time (`failures = 0`, `calibration_failure_flagged = 1`, `reset_unknown_outputs = 0`). step_held also passed with the ss_hot and ff_cold parameter files of the model bench (bands 13 to 15 and 4 to 6). A copy of the logic whose relock hold-off ends 2 cycles after a step passes the earlier step_held and fails this one.
+
 A case that fails after a fix attempt is listed in `known_misses.txt` with its reason. The runner still prints it, as MISS, and counts it in `failures`, but does not exit non-zero for it.
