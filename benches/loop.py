@@ -61,18 +61,11 @@ ST_CYCLES = 700
 # The shunt stays at 1 TOhm, 13 uV on the reference's filter node. (integration method, maximum
 # step), tried in turn while a run stalls part way. The ring is modelled in phase, so the logic sees
 # only CLK8 and the step is free of the ring period; 15 and 20 ps stalled on the PFD's phase-OK
-# latch within the first 35 ns at tt. 10 ps ran through at tt and ss_hot, and at ff_cold it stalled
-# at 1.39 us and 7 ps ran through (doc/notes/loop-phase-ring.md).
+# latch within the first 35 ns at tt. 10 ps stalled at ff_cold half way through in two sign-off
+# runs, and with the starved ring at tt at 2.30 us of 2.8, so every corner starts at 7 ps
+# (doc/notes/loop-phase-ring.md).
 ST_SHUNT = "1e12"
-ST_NUMERICS = (("gear", "10p"), ("gear", "7p"), ("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
-# ff_cold stalled at 10 ps about half way through in the sign-off runs of 78adbea and 6039e9c,
-# which cost it half a run, so it starts at 7 ps
-ST_START = {"ff_cold": ("gear", "7p")}
-
-
-def settling_ladder(corner_name):
-    """The settling run's numerics from the corner's first setting on."""
-    return ST_NUMERICS[ST_NUMERICS.index(ST_START.get(corner_name, ST_NUMERICS[0])):]
+ST_NUMERICS = (("gear", "7p"), ("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
 
 
 def bits(value, width):
@@ -377,7 +370,7 @@ def settling_run(corner, folder, band, curves, ring_load, divider):
     method, step = spice.run_ladder(
         lambda numerics: settling_deck(corner, folder, logic.name, curves, ring_load, divider,
                                        numerics)[0],
-        settling_ladder(corner.name), folder, "settling")
+        ST_NUMERICS, folder, "settling")
     wall = time.time() - began
     data = spice.read_table(folder / "settling.dat", len(SETTLING_VECTORS))
     t, vectors = columns(data, SETTLING_VECTORS)

@@ -335,12 +335,6 @@ class DeckTest(Case):
         self.assertEqual([v for v in loop.SETTLING_VECTORS if v.startswith("TRIM")],
                          [f"TRIM{k}" for k in range(6)])
 
-    def test_settling_ladder_by_corner(self):
-        self.assertEqual(loop.settling_ladder("tt")[0], ("gear", "10p"))
-        self.assertEqual(loop.settling_ladder("ff_cold")[0], ("gear", "7p"))
-        self.assertEqual(loop.settling_ladder("ff_cold")[-1], loop.ST_NUMERICS[-1])
-        self.assertEqual(len(loop.settling_ladder("ss_hot")), len(loop.ST_NUMERICS))
-
     def test_columns_by_name(self):
         data = np.arange(12.0).reshape(3, 4)
         t, vectors = loop.columns(data, ["A", "B", "C"])
