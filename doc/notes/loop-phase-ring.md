@@ -66,7 +66,7 @@ and 10 ps, with 7 ps, 5 ps, trap at 5 ps and 4 ps behind it for a stall.
 
 Later runs stalled at 10 ps part way through: at ff_cold at 1.39 us in the sign-off runs of
 78adbea and 6039e9c, and at tt at 2.30 us of 2.8 with the starved ring (loop bench on commit
-27f3a13, schematic), each costing the run's time up to the stall. Every corner now starts at 7 ps,
+2d00591, schematic), each costing the run's time up to the stall. Every corner now starts at 7 ps,
 which ran through in every case where 10 ps stalled, with 5 ps, trap at 5 ps and 4 ps behind it.
 
 ## Agreement with the d_osc ring
