@@ -1,12 +1,14 @@
 `timescale 1ns/1ps
 
-// Counts 64-cycle windows in half CLK8 periods against the target T = 16N and
-// runs the band search. A measurement waits 4 settling cycles and counts one
-// window, and in track mode windows follow back to back. The search sets one
-// band bit per window from the top and keeps it while the count is below T, so
-// it ends on the highest band b below the target. It then keeps whichever of b
-// and b+1 is nearer, and counts one more window only when b is band 0, the one
-// band the search never counts. In lock the band can also be stepped by one.
+// Counts windows in half CLK8 periods against the target T = 16N and runs the
+// band search. A measurement waits 4 settling cycles and counts one 64-cycle
+// window, and in track mode windows follow back to back. The search counts
+// half-length windows and doubles their counts, since it only has to tell bands
+// 2 to 10% apart. It sets one band bit per window from the top and keeps it
+// while the count is below T, so it ends on the highest band b below the target.
+// It then keeps whichever of b and b+1 is nearer, and counts one more window
+// only when b is band 0, the one band the search never counts. In lock the band
+// can also be stepped by one.
 module window_comparator #(
     parameter int WIDTH  = 12,
     parameter int SETTLE = 4,
@@ -33,6 +35,8 @@ module window_comparator #(
     output logic               search_extended
 );
 
+    localparam int SEARCH_WINDOW = WINDOW / 2;
+
     logic [WIDTH-1:0] target;
     assign target = WIDTH'(n) << 4;
 
@@ -56,11 +60,16 @@ module window_comparator #(
     logic [WIDTH-1:0] high_count;
     logic [3:0]       trial_band;
     logic [3:0]       kept_band;
+    logic             searching;
+    logic [WIDTH-1:0] search_reading;
     logic             below;
     logic [WIDTH:0]   low_distance;
     logic [WIDTH:0]   high_distance;
 
-    assign below = window_count < target;
+    // Search counts scaled to a full window
+    assign searching      = search_state != S_IDLE;
+    assign search_reading = window_count << 1;
+    assign below          = search_reading < target;
 
     // Trial outcome folded into the band
     always_comb begin
@@ -99,7 +108,7 @@ module window_comparator #(
                     W_SETTLE:
                         if (timer == 0) begin
                             window_state <= W_COUNT;
-                            timer        <= 7'(WINDOW - 1);
+                            timer        <= searching ? 7'(SEARCH_WINDOW - 1) : 7'(WINDOW - 1);
                             start_ticks  <= ticks;
                         end else
                             timer <= timer - 1'b1;
@@ -161,9 +170,9 @@ module window_comparator #(
                     S_BITS:
                         if (window_end) begin
                             if (below)
-                                low_count <= window_count;
+                                low_count <= search_reading;
                             else
-                                high_count <= window_count;
+                                high_count <= search_reading;
 
                             if (bit_index != 0) begin
                                 band      <= trial_band;
@@ -171,7 +180,7 @@ module window_comparator #(
                             end else if (kept_band == 4'd15) begin
                                 // top band, nothing above it
                                 band         <= 4'd15;
-                                search_count <= window_count;
+                                search_count <= search_reading;
                                 search_state <= S_IDLE;
                                 search_done  <= 1'b1;
                             end else if (kept_band == 4'd0) begin
@@ -196,7 +205,7 @@ module window_comparator #(
                             search_state <= S_IDLE;
                             search_done  <= 1'b1;
                         end else if (window_end) begin
-                            low_count <= window_count;
+                            low_count <= search_reading;
                         end
 
                     default: search_state <= S_IDLE;

@@ -132,7 +132,7 @@ for entry in "${all[@]}"; do
         fi
         grep "^  error" "$log" 2>/dev/null | head -5 | sed 's/^/      /'
     fi
-    grep -E "^  (cold start|relock|recalibration|CAL_FAIL|LOCK after|lock from|restart|REF_STOP|bus reset|0.5 GHz|phase settled|band step|flag held)" "$log" 2>/dev/null | sed 's/^ */      /'
+    grep -E "^  (cold start|band search|relock|recalibration|CAL_FAIL|LOCK after|lock from|restart|REF_STOP|bus reset|0.5 GHz|phase settled|band step|flag held)" "$log" 2>/dev/null | sed 's/^ */      /'
 done
 
 # Figures

@@ -17,6 +17,7 @@ module tb_pll;
 
     localparam real F_REF      = 250.0e6;
     localparam real HALF_COUNT = 15.625e6;
+    localparam int  S_SEARCH   = 1;
     localparam int  S_DEADBEAT = 7;
     localparam int  S_CHECK    = 8;
 
@@ -215,6 +216,31 @@ module tb_pll;
             burst_length = 0;
             burst_active = 0;
         end
+    end
+
+    // Comparator window lengths in reference cycles, split into the band search's
+    // and every other, with the search's own length from its start to its result
+    localparam int W_COUNT = 2;
+    int search_windows[$];
+    int other_windows[$];
+    int window_running = 0;
+    int search_started = -1;
+    int search_cycles  = -1;
+
+    always @(posedge ref_clk) begin
+        if (dut.comparator.window_state != W_COUNT)
+            window_running = 0;
+        else begin
+            window_running++;
+            if (dut.comparator.window_end) begin
+                if (dut.state_code == S_SEARCH) search_windows.push_back(window_running);
+                else                            other_windows.push_back(window_running);
+                window_running = 0;
+            end
+        end
+
+        if (dut.search_start) search_started = cycles;
+        if (dut.search_done && search_started >= 0) search_cycles = cycles - search_started;
     end
 
     // CLK8 edges counted here over each readout window. The readout takes the
@@ -495,6 +521,27 @@ module tb_pll;
         if (bursts.size() > 5) fail($sformatf("%0d bursts", bursts.size()));
     endtask
 
+    // Search windows of 32 cycles, four or five of them, and every other window of 64
+    localparam int SEARCH_WINDOW = 32;
+    localparam int WINDOW        = 64;
+
+    task automatic check_windows();
+        int extra;
+        if (search_windows.size() < 4 || search_windows.size() > 5)
+            fail($sformatf("%0d band search windows", search_windows.size()));
+        foreach (search_windows[i])
+            if (search_windows[i] != SEARCH_WINDOW)
+                fail($sformatf("band search window of %0d cycles", search_windows[i]));
+        foreach (other_windows[i])
+            if (other_windows[i] != WINDOW)
+                fail($sformatf("window of %0d cycles outside the search", other_windows[i]));
+        // The result comes a cycle earlier when the search ends on band 15
+        extra = search_cycles - search_windows.size() * (SEARCH_WINDOW + 4);
+        if (extra < 1 || extra > 2)
+            fail($sformatf("band search of %0d cycles with %0d windows", search_cycles, search_windows.size()));
+        $display("  band search of %0d windows in %0d cycles", search_windows.size(), search_cycles);
+    endtask
+
     // Cold start to lock, timed from reset release to the settled phase
     task automatic cold_start(input int n, input int expected_band);
         bit ok;
@@ -510,6 +557,7 @@ module tb_pll;
         if (expected_band >= 0 && band != expected_band)
             fail($sformatf("band %0d, expected %0d", band, expected_band));
         check_bursts();
+        check_windows();
         check_locked_codes(n);
         phase_settle(settle_cycle, settled, settle_time);
         $display("  cold start at N = %0d: hand-off at cycle %0d, phase settled (%.2f ps) from cycle %0d (%.2f us), LOCK at cycle %0d, %0d bursts",
