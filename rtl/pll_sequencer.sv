@@ -14,8 +14,8 @@ module pll_sequencer #(
     parameter int PRESET_CYCLES     = 32,
     parameter int BURST             = 32,
     parameter int DEADBEAT_MAX      = 40,
-    // One correction fewer after a search that needed its fifth window, because
-    // a third would then take the slowest cold start past 4 us
+    // One correction fewer after a search that needed its fifth window, so that
+    // this path never outlasts three corrections after a four-window search
     parameter int CORRECTIONS       = 3,
     parameter int GAIN_MIN          = 8,
     parameter int UNLOCK_LIMIT      = 256,

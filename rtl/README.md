@@ -34,15 +34,15 @@ Every crossing goes through `sync_cell` (two flops), `sync_bus` (two flops per b
 
 ## Counting
 
-The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. The prescaler is a chain of toggle stages, so each half of CLK8 lasts four ring periods apart from the difference between its rise and fall delays. One step of the sum is therefore half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The lock and recalibration tolerances in THRESH stay in whole CLK8 periods. A window is within the lock tolerance when it is at most 2 LOCK_TOL + 1 half-counts off, which allows one half-count for the reading itself, and beyond the recalibration tolerance when it is at least 2 RECAL_TOL half-counts off. RECAL_TOL must therefore be at least LOCK_TOL + 2. With less, a window inside the lock tolerance, or one half-count outside it from the reading alone, also counts as off by the recalibration tolerance, and a loop that has just been handed off can recalibrate again and again. A THRESH write that breaks the rule (RECAL_TOL = 0 among them) gets PSLVERR and leaves the register as it was. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
+The comparator counts in half CLK8 periods. One Gray counter runs on each edge of CLK8, both are sampled on every REF edge, and the comparator takes the sum of their moves over a window. The prescaler is a chain of toggle stages, so each half of CLK8 lasts four ring periods apart from the difference between its rise and fall delays. One step of the sum is therefore half a CLK8 period, so a 64-cycle window reads C = f_vco x 64 ns against the target T = 16N (256 to 384). The band search counts 32-cycle windows instead and doubles each count before comparing it with T, so its counts step by two half-counts (0.52 to 0.78 % of frequency from N = 24 to 16). That is enough to tell on which side of the target a band lies and which of two neighbours 2 to 10 % apart is nearer, and it saves 32 cycles a search window. Every other window counts 64 cycles, because the gain measurement and the dead-beat need the finer step. The lock and recalibration tolerances in THRESH stay in whole CLK8 periods. A window is within the lock tolerance when it is at most 2 LOCK_TOL + 1 half-counts off, which allows one half-count for the reading itself, and beyond the recalibration tolerance when it is at least 2 RECAL_TOL half-counts off. RECAL_TOL must therefore be at least LOCK_TOL + 2. With less, a window inside the lock tolerance, or one half-count outside it from the reading alone, also counts as off by the recalibration tolerance, and a loop that has just been handed off can recalibrate again and again. A THRESH write that breaks the rule (RECAL_TOL = 0 among them) gets PSLVERR and leaves the register as it was. The readout uses the rising-edge counter alone, so FREQ counts whole CLK8 periods over 256 cycles.
 
 ## Sequence
 
-After reset the sequencer holds PRESET (and DIV_RST) for 32 cycles. PRESET stays high through the band search, so every band is counted with VCTRL at VMID. The search sets one band bit per 68-cycle measurement (4 settling cycles and a 64-cycle window), from the top bit, keeping a bit while the count is below T. It ends on the highest band b below T. Band b + 1 has then always been counted, and b too unless it is band 0, so one more window is needed only there. The nearer of b and b + 1 is kept.
+After reset the sequencer holds PRESET (and DIV_RST) for 32 cycles. PRESET stays high through the band search, so every band is counted with VCTRL at VMID. The search sets one band bit per 36-cycle measurement (4 settling cycles and a 32-cycle window), from the top bit, keeping a bit while the doubled count is below T. It ends on the highest band b below T. Band b + 1 has then always been counted, and b too unless it is band 0, so one more window is needed only there. The nearer of b and b + 1 is kept.
 
 Acquisition releases PRESET and measures the gain with two bursts, even when the count is already within one. The first runs B = 32 cycles away from the target and is followed by a window, the second runs 2B = 64 cycles toward it and is followed by the gain window. The move between these two windows spans 2B cycles of the coarse pump, from B cycles below VMID to B cycles above it. At 8 uA into 6.2 pF times cscale that is 0.15 V (ss_hot) to 0.18 V (ff_cold) either side of VMID, inside the control window at every corner. The move G, in half-counts, is the gain stored in CODES.GAIN.
 
-If the gain window is outside the lock tolerance, a dead-beat burst of round(2B |E| / G) cycles (40 at most) starts from where the second burst ended, followed by a check window. This repeats up to three times, or twice when the search ended on band 0 and needed its fifth window, which keeps the slowest cold start under 4 us. A gain under 8 half-counts, or a count still off after the last check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. The trim is applied as soon as the trim divider has it, while the PFD is still off, and hand-off waits until a changed TRIM has stood for 150 REF cycles (TRIM_SETTLE, 0.4 us at the fastest reference, 6 GHz / 16), so that the pump's DN servo has followed the new UP current (doc/notes/cp-servo-settling.md). At hand-off DIV_RST falls and PFD_EN rises on the same REF edge. The band is chosen with its count nearest the target at VMID, so the second burst usually ends about B cycles past the target, and one correction of about 32 cycles brings it back.
+If the gain window is outside the lock tolerance, a dead-beat burst of round(2B |E| / G) cycles (40 at most) starts from where the second burst ended, followed by a check window. This repeats up to three times, or twice when the search ended on band 0 and needed its fifth window, so that this path is never the slowest. A gain under 8 half-counts, or a count still off after the last check, ends in CAL_FAIL. That state disables both pumps, holds PRESET and DIV_RST, and stays until a RECAL or DIV write. The trim is applied as soon as the trim divider has it, while the PFD is still off, and hand-off waits until a changed TRIM has stood for 150 REF cycles (TRIM_SETTLE, 0.4 us at the fastest reference, 6 GHz / 16), so that the pump's DN servo has followed the new UP current (doc/notes/cp-servo-settling.md). At hand-off DIV_RST falls and PFD_EN rises on the same REF edge. The band is chosen with its count nearest the target at VMID, so the second burst usually ends about B cycles past the target, and one correction of about 32 cycles brings it back.
 
 TRIM = round(60 N / G) - 8, which is round(K N / G') - 8 with G' = G / 64 half-counts a cycle and K = 0.94. A quotient outside 8..71 is clamped to TRIM 0 or 63 and sets STATUS.TRIM_CLAMPED. K puts the corner extremes in the middle of the pump's range. At ss_hot (Kvco 1.2 GHz/V, 6.8 pF) G is 23 half-counts and N = 24 needs TRIM 54. At ff_cold (Kvco 4.7 GHz/V, 5.6 pF) G is 110 and N = 16 needs TRIM 1. Both stay unclamped with each window count one off in the worst direction (TRIM 61 and 1). At tt (Kvco 2.5 GHz/V) N = 20 gives TRIM 15, which is Icp = 46 uA. In the logic bench around the model at tt, the cold start at N = 20 measured G = 62 and set TRIM 11.
 
@@ -51,8 +51,8 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 | step | REF cycles |
 |---|---|
 | reset synchroniser and PRESET | 2 + 32 |
-| band search | 4 x 68, plus 2 |
-| band choice, only when the search ends on band 0 | 68 |
+| band search | 4 x 36, plus 2 |
+| band choice, only when the search ends on band 0 | 36 |
 | burst away, window, burst toward, gain window | 32 + 69 + 64 + 69 |
 | dead-beat burst and check window, up to three times (twice after the band 0 window) | up to 41 + 69 each |
 | trim divider, from the end of the gain window | 14 |
@@ -61,13 +61,13 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 
 | path | hand-off | lock | time |
 |---|---|---|---|
-| no correction | 707 | 773 | 3.09 us |
-| one correction of 32 cycles, the usual path | 707 | 773 | 3.09 us |
-| three corrections of 40 cycles | 873 | 939 | 3.76 us |
-| band 0 and two corrections of 40 cycles | 831 | 897 | 3.59 us |
-| band 0 and three corrections of 40 cycles | 941 | 1007 | 4.03 us |
+| no correction | 579 | 645 | 2.58 us |
+| one correction of 32 cycles, the usual path | 579 | 645 | 2.58 us |
+| three corrections of 40 cycles | 745 | 811 | 3.24 us |
+| band 0 and two corrections of 40 cycles | 671 | 737 | 2.95 us |
+| band 0 and three corrections of 40 cycles, which the sequencer does not allow | 781 | 847 | 3.39 us |
 
-The last row is over the 4 us limit, which is why the sequencer allows one correction fewer after a search that ended on band 0. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit 5dbf05c (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 30 to 61 cycles after hand-off and 2.71 to 3.14 us after reset release, and LOCK rose 32 to 44 cycles after that. That was before the 150-cycle trim wait, which moves the first two paths from 556 and 645 to 707 cycles: the model bench at tt on the tree of commit 7d5da50 (`python3 benches/model.py --corner tt --params model/params_tt.txt`) gave cold starts of 2.96 to 3.12 us over N = 16 to 24, and at ss_hot and ff_cold (parameter files of the loop benches of the same change) 2.94 to 3.19 and 3.10 to 3.35 us.
+The sequencer allows one correction fewer after a search that ended on band 0. The rule dates from 64-cycle search windows, with which the last row took 4.03 us, over the specification's 4 us, and it now keeps that path faster than three corrections after a four-window search. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit 5dbf05c (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 30 to 61 cycles after hand-off and 2.71 to 3.14 us after reset release, and LOCK rose 32 to 44 cycles after that. That was before the 150-cycle trim wait, which moves the first two paths from 556 and 645 to 707 cycles: the model bench at tt on the tree of commit 7d5da50 (`python3 benches/model.py --corner tt --params model/params_tt.txt`) gave cold starts of 2.96 to 3.12 us over N = 16 to 24, and at ss_hot and ff_cold (parameter files of the loop benches of the same change) 2.94 to 3.19 and 3.10 to 3.35 us.
 
 Once handed off, back-to-back 64-cycle windows run. LOCK is set after 80 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. Tracking starts with no window to vouch for the count, since the check window before hand-off read the loop open, so LOCK never rises before the first tracking window has ended within the tolerance. A missed PHOK, or a tracking window that ends outside the lock tolerance, clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. The window rule catches a loop at the wrong frequency whose PHOK still holds, such as one with a stuck phase detector, even when FORCE.NO_RECAL keeps it from recalibrating. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
 
@@ -112,7 +112,7 @@ In ngspice the logic runs in d_cosim with `simulation="ivlng"` from an image com
 
 `bash tests/rtl/run.sh` compiles the RTL with Icarus (`iverilog -g2012`), runs every case of tests/rtl/README.md one at a time around the real-number model `pll_model` with model/params_tt.txt, and then the gain-path and reset tests. It prints a line per case and exits non-zero when a case fails that tests/rtl/known_misses.txt does not list. It also prints `failures`, `calibration_failure_flagged` and `reset_unknown_outputs`.
 
-The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3564 generic cells, 903 of them flops, with no warning from the front end (Yosys 0.69 on the tree of commit c438b50, which added STATUS.STEPPED and the THRESH rule; the tree of commit c226ba3 gave 3506 cells and 894 flops). `tests/rtl/run.sh` does not run Yosys.
+The logic synthesises with `yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl"` to 3514 generic cells, 900 of them flops, with no warning from the front end (Yosys 0.69 on the tree of commit 2aea98e, which cut the search windows to 32 cycles; the tree of commit 101208e before it gave 3564 cells and 903 flops). `tests/rtl/run.sh` does not run Yosys.
 
 ## Implementation flow
 
