@@ -142,10 +142,13 @@ these figures:
 
 Most of the time constant is the divider, since VMID itself is pulled down to about 0.05 V at
 first and then follows VINT within a few millivolts. PRESET stays high through the band search,
-so only the first 64-cycle window, which decides the top band bit, counts with VCTRL still
-settling, and by its end VINT is within 1.3 mV at every corner. The top bit is a step of eight
-bands, and the bands that end the search are compared in later windows, so the preset settles
-in time.
+so only the first search window, which decides the top band bit, counts with VCTRL still
+settling. That window counts 32 cycles and ends about 70 cycles after reset release, where the time
+constants above leave VINT within about 7 mV of VMID at ss_hot, 2 mV at tt and 0.2 mV at ff_cold
+(extrapolated with each time constant from the figure 4 cycles after PRESET's 32, which gives
+the 100-cycle figures within 0.1 mV, and not simulated there). At ss_hot's
+1.2 GHz/V that is about 8 MHz, under one search count. The top bit is a step of eight bands, and
+the bands that end the search are compared in later windows, so the preset settles in time.
 
 Off, each device sees only 0.15 V of reverse gate bias at the window edges, and at 125 C the
 gates leak a few nanoamperes toward VMID (operating points of the filter with PRESET low and VMID
