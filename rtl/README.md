@@ -136,4 +136,4 @@ The constraints are in `flow/pll_ctrl.sdc`, in ps.
 | `rst_n`, `presetn`, `vctrl_high`, `vctrl_low` | false path | asynchronous into reset or two-flop synchronisers |
 | `bias_en`, `ref_stop` | false path | levels with no clocked receiver |
 
-In the run of commit 6b99a40 the block routed clean, with setup slack 200 ps at slow and 339 ps at fast, and hold slack 48.7 ps at slow and 19.2 ps at fast (doc/notes/flow-runtime.md). With STATUS.STEPPED and the THRESH rule added (`signoff sim signoff/pll.toml flow` on the tree of commit a8eaf0c, 16.7 minutes of wall time), it routed clean with setup slack 214 ps at slow and 325 ps at fast, and hold slack 44.4 ps at slow and 17.0 ps at fast. With the band search cut to 32-cycle windows (`signoff sim signoff/pll.toml flow --corner tt` on the tree of commit 60a284e, 20.9 minutes of wall time), it routed clean with setup slack 224 ps at slow and 329 ps at fast, and hold slack 49.1 ps at slow and 19.8 ps at fast.
+In the run of commit 6b99a40 the block routed clean, with setup slack 200 ps at slow and 339 ps at fast, and hold slack 48.7 ps at slow and 19.2 ps at fast (doc/notes/flow-runtime.md). With STATUS.STEPPED and the THRESH rule added (`signoff sim signoff/pll.toml flow` on the tree of commit a8eaf0c, 16.7 minutes of wall time), it routed clean with setup slack 214 ps at slow and 325 ps at fast, and hold slack 44.4 ps at slow and 17.0 ps at fast. With the band search cut to 32-cycle windows (`signoff sim signoff/pll.toml flow --corner tt` on the tree of commit 2aea98e, 20.9 minutes of wall time), it routed clean with setup slack 224 ps at slow and 329 ps at fast, and hold slack 49.1 ps at slow and 19.8 ps at fast.
