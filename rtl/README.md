@@ -67,7 +67,7 @@ The gain resolution is set by the two counts, each off by up to one half-count. 
 | band 0 and two corrections of 40 cycles | 671 | 737 | 2.95 us |
 | band 0 and three corrections of 40 cycles, which the sequencer does not allow | 781 | 847 | 3.39 us |
 
-The sequencer allows one correction fewer after a search that ended on band 0. The rule dates from 64-cycle search windows, with which the last row took 4.03 us, over the specification's 4 us, and it now keeps that path faster than three corrections after a four-window search. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit 5dbf05c (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 30 to 61 cycles after hand-off and 2.71 to 3.14 us after reset release, and LOCK rose 32 to 44 cycles after that. That was before the 150-cycle trim wait, which moves the first two paths from 556 and 645 to 707 cycles: the model bench at tt on the tree of commit 7d5da50 (`python3 benches/model.py --corner tt --params model/params_tt.txt`) gave cold starts of 2.96 to 3.12 us over N = 16 to 24, and at ss_hot and ff_cold (parameter files of the loop benches of the same change) 2.94 to 3.19 and 3.10 to 3.35 us.
+The sequencer allows one correction fewer after a search that ended on band 0. The rule dates from 64-cycle search windows, with which the last row took 4.03 us, over the specification's 4 us, and it now keeps that path faster than three corrections after a four-window search. The hand-off cycles come from the state sequence in the testbench (`+trace`), and the 66 settling cycles are the plan's. In the logic bench of commit 2aea98e (`bash tests/rtl/run.sh`, the real-number model with model/params_tt.txt, so model figures at tt), the seven cold-start cases settled their phase 13 to 62 cycles after hand-off and 2.37 to 2.60 us after reset release, and LOCK rose 48 to 74 cycles after that. The model bench on the tree of commit 2aea98e (`signoff sim signoff/pll.toml model`, schematic characterisation at each corner) gave cold starts of 2.43 to 2.60 us over N = 16 to 24 at tt, 2.42 to 2.64 us at ss_hot and 2.55 to 2.70 us at ff_cold (doc/notes/cold-start-phases.md).
 
 Once handed off, back-to-back 64-cycle windows run. LOCK is set after 80 consecutive PHOK cycles (PHOK sampled on the REF falling edge) while the last window is within the lock tolerance. Tracking starts with no window to vouch for the count, since the check window before hand-off read the loop open, so LOCK never rises before the first tracking window has ended within the tolerance. A missed PHOK, or a tracking window that ends outside the lock tolerance, clears LOCK and sets LOL, which stays set until a 1 is written to STATUS.LOL. The window rule catches a loop at the wrong frequency whose PHOK still holds, such as one with a stuck phase detector, even when FORCE.NO_RECAL keeps it from recalibrating. A missed PHOK never recalibrates, so a 2 ns relock keeps the codes. Recalibration, which restarts from PRESET and the band search, starts on any of these:
 
