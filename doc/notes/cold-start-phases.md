@@ -36,7 +36,7 @@ Every run locked with no assertion. The band came out the same at every ratio an
 
 The change is now in rtl/ (commit 2aea98e): the window comparator counts the search's windows over 32 cycles and doubles each count, so the search compares with T = 16N as before and stores counts in the same scale for the choice between neighbours. The gain, base, check and tracking windows keep 64 cycles. The search takes 146 cycles instead of 274, or 182 instead of 342 when it ends on band 0. The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, model at tt) passed every case, and its cold-start cases check every search window at 32 cycles and every other window at 64. The flow on the same tree routed clean with setup slack 224 ps and hold slack 19.8 ps.
 
-The model bench (`signoff sim signoff/pll.toml model`, schematic characterisation, tree of commit 2aea98e) gave these cold starts, against the same bench on the tree of commit 101208e at tt and the sign-off run of 6039e9c at the other corners:
+The model bench (`signoff sim signoff/pll.toml model`, schematic characterisation, tree of commit 2aea98e) gave these cold starts, with the same bench at tt on the tree of commit 101208e, before the change, for comparison:
 
 | N | tt, 101208e | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -51,4 +51,4 @@ The model bench (`signoff sim signoff/pll.toml model`, schematic characterisatio
 | 24 | 3.096 us | 2.592 us | 2.636 us | 2.624 us |
 | worst | 3.108 us | 2.604 us | 2.636 us | 2.700 us |
 
-The worst cases in the sign-off run of 6039e9c were 3.107, 3.155 and 3.344 us, so the cold start is now under 3 us at every ratio and corner that was run, by 0.30 us at the worst. Every run locked with no model assertion. At tt the band was the same as on 101208e at every ratio but N = 18 (band 7 for 8, as in the trial), and TRIM moved by one step at N = 16, 18 and 20. The other rows stayed within a few tenths of their earlier values: relock 338, 390 and 254 ns, phase margin 60.34, 56.65 and 59.48 deg, bandwidth 10.84 to 12.62, 13.16 to 14.84 and 9.62 to 10.39 MHz, monitor error 0.129, 0.108 and 0.146 %, drift margin 9.25, 4.11 and 18.10 %, no drift relock, recalibration or reversal, and the slowest relock after a band step 520, 560 and 476 ns (tt, ss_hot, ff_cold).
+The worst cases in the sign-off run of 6039e9c were 3.107, 3.155 and 3.344 us, so the cold start is now under 3 us at every ratio and corner that was run, by 0.30 us at the worst. Every run locked with no model assertion. At tt the band was the same as on 101208e at every ratio but N = 18 (band 7 for 8, as in the trial), and TRIM moved by one step at N = 16, 18 and 20. The other rows moved little against the sign-off run of 6039e9c: relock 338, 390 and 254 ns, phase margin 60.34, 56.65 and 59.48 deg, bandwidth 10.84 to 12.62, 13.16 to 14.84 and 9.62 to 10.39 MHz, monitor error 0.129, 0.108 and 0.146 %, drift margin 9.25, 4.11 and 18.10 %, no drift relock, recalibration or reversal, and the slowest relock after a band step 520, 560 and 476 ns (tt, ss_hot, ff_cold).
