@@ -114,13 +114,13 @@ The sequencer states read in STATUS.STATE are listed in rtl/README.md.
 
 **Cold start.** At reset release the bias and ring start at once, so the REF watchdog works even
 without a reference. The loop filter is held at VMID while the comparator searches the sixteen
-bands with 64-cycle windows. The gain is then measured with two coarse-pump bursts, up to three
+bands with 32-cycle windows, and every later window counts 64 cycles. The gain is then measured with two coarse-pump bursts, up to three
 dead-beat bursts bring the count to the target, and the main pump's trim is set from the gain
 (TRIM = round(60 N / gain) - 8) so that the bandwidth stays at 6 to 20 MHz at every corner and
 ratio. The trim is applied while the phase detector is still off. Hand-off waits until a changed
 trim has stood 150 reference cycles, then the divider restarts on a reference edge and the phase
 detector takes over. LOCK follows 80 consecutive cycles in the phase window, once a tracking window has counted the frequency within the lock tolerance. The whole sequence
-takes about 3.1 to 3.4 us (cold_start below).
+takes about 2.4 to 2.7 us in the model (cold_start below).
 
 **Tracking.** In lock the band follows temperature and supply. When the window detector's VHI or
 VLO flag has stayed high for 128 reference cycles with LOCK set, the logic steps the band by one
