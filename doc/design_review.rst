@@ -453,20 +453,26 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        (-0.11 V at tt, band 7) and is set in DC only by leakage, so an off bank is partly in, and a
        band switched back in while locked dumps its charge on the ring.
      - serious
-     - Open. A VSP-mirrored current source on every off node, turned on by a 1-fin switch while
-       the bank is off, holds the node's lowest point at 0.33 V or more; the ring rows were met at
-       the three corners, and a band step in lock moved the phase by +8.3 and -14.8 ps at tt
-       (-5.7 and -35.0 ps floating), ring and band-step benches of commit fc1ad69, schematic.
-     - Not covered yet: the ring bench's bands at 125 C and a band-step run in lock, once the hold
-       is in with the loop, model and noise benches run on it.
+     - A VSP-mirrored current source on every off node, turned on by a 1-fin switch while the bank
+       is off, holds the node's lowest point at 0.33 V or more (spice/ring.sp). At 125 C (ring
+       bench at ss_hot, commit fc1ad69, schematic) the bands with most banks off ran 2 to 5 %
+       faster than with floating nodes, which shows how much of an off bank had been in. A band
+       step in lock moves the phase by +33.8 and -6.7 ps at tt and +27.4 and -47.0 ps at ss_hot
+       with the starved ring of R4-3 (-5.7 and -35.0, -26.0 and -83.0 ps floating), band-step
+       bench of commit c7cfe0c, schematic. doc/notes/ring-bank-hold.md.
+     - Ring bench rows at every corner; benches/ring_step.py (tests/test_ring_step.py) for the step;
+       the loop bench met every row at the three corners with the holds (commit 2d00591,
+       schematic).
    * - R4-3
      - Supply pushing is about 6.2 GHz/V at tt and 7.7 GHz/V at the fast and hot crossing, 2.4
        times the tuning gain, and the reasons beside the ring's starving devices say they starve
        it.
      - serious
-     - Open. Starving devices of 128 and 96 fins at a lower overdrive, larger inverters and a 2.5 fF
-       fixed load gave 4.10, 3.90 and 3.85 GHz/V at tt, ss_hot and ff_cold on the ring bench
-       of commit c7cfe0c (schematic) with the ring rows met. The rest is IRING's own supply term (+4.7 GHz/V), in the bias
-       block. The change raises the tuning gain by a third.
-     - The ring bench prints pushing_ghz_per_v at every corner now; the change waits for the loop,
-       model and noise benches.
+     - Starving devices of 128 and 96 fins at a lower overdrive, larger inverters and a 2.5 fF
+       fixed load: 4.10, 3.90 and 3.85 GHz/V at tt, ss_hot and ff_cold on the ring bench of commit
+       c7cfe0c (schematic), 1.25 times the window gain, with the ring rows met and the reasons
+       corrected. Nearly all that is left is IRING's own supply term (+4.7 GHz/V), in the bias
+       block. The tuning gain rose by a third, which the trim takes up (TRIM 8, 13 and 3 at tt,
+       ss_hot and ff_cold, against 11, 21 and 5). doc/notes/ring-supply-pushing.md.
+     - pushing_ghz_per_v, printed by the ring bench at every corner; the loop bench met every row
+       at the three corners with the starved ring (commit 2d00591, schematic).
