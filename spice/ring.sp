@@ -43,14 +43,14 @@ C10 E2 VSS {0.15f*wire}
 
 .subckt ring_stage VDD VSS VSP VSN IN OUT S0 S1 S2 S3
 
-* starved inverter, starving devices 32/27 of the bias diodes in v2i
-NPS VP VSP VDD VDD pmos_lvt nfin=128 l=40n asej=1.175e-13 adej=1.175e-13 psej=1.562e-05 pdej=1.562e-05 ; 32/27 of the VSP diode, wide for a low overdrive, so that it stays saturated with little headroom
-NP OUT IN VP VDD pmos_lvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=1.171e-05 pdej=1.171e-05 ; fully on while it conducts, so that NPS at its low overdrive sets the current
-NN OUT IN VN VSS nmos_lvt nfin=72 l=20n asej=6.61e-14 adej=6.61e-14 psej=8.784e-06 pdej=8.784e-06 ; fully on while it conducts, so that NNS at its low overdrive sets the current
-NNS VN VSN VSS VSS nmos_lvt nfin=96 l=40n asej=8.813e-14 adej=8.813e-14 psej=1.171e-05 pdej=1.171e-05 ; 32/27 of the VSN diode, wide for a low overdrive, so that it stays saturated with little headroom
+* starved inverter, starving devices 4/3 of the bias diodes in v2i
+NPS VP VSP VDD VDD pmos_lvt nfin=64 l=40n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; 4/3 of the VSP diode, twice minimum length
+NP OUT IN VP VDD pmos_lvt nfin=64 l=20n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; wide, so NPS sets the current at ss_hot
+NN OUT IN VN VSS nmos_lvt nfin=48 l=20n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06 ; wide, so NNS sets the current at ss_hot
+NNS VN VSN VSS VSS nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06 ; 4/3 of the VSN diode, twice minimum length
 
 * fixed load and band bank
-CF OUT VSS {2.5f*cscale} ; sets band 15, about 9.4 GHz at tt, with the wider devices' junctions
+CF OUT VSS {4f*cscale} ; sets band 15, about 9 GHz at tt
 CB0 OUT B0 {2.7f*cscale} ; LSB, sets the top band's step
 CB1 OUT B1 {5.4f*cscale} ; 2x LSB
 CB2 OUT B2 {10.8f*cscale} ; 4x LSB
@@ -66,7 +66,7 @@ NS3 B3 S3 VSS VSS nmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=2.92
 * above ground. The current is limited, so the hold passes little of the node's swing.
 * Each H node is the diffusion shared by its pair, so it carries no wire estimate.
 NG0 H0 S0 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; turns the hold on while the bank is off
-NH0 B0 VSP H0 VDD pmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; a 108th of the VSP diode, far above its switch's leakage at 125 C
+NH0 B0 VSP H0 VDD pmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; a 48th of the VSP diode, 6 uA at tt, far above its switch's leakage at 125 C
 NG1 H1 S1 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; turns the hold on while the bank is off
 NH1 B1 VSP H1 VDD pmos_lvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; twice NH0 for twice the bank and its switch
 NG2 H2 S2 VDD VDD pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; turns the hold on while the bank is off

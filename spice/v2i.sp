@@ -18,9 +18,9 @@ NDN DN DN VSS VSS nmos_slvt nfin=96 l=40n asej=8.813e-14 adej=8.813e-14 psej=1.1
 NDM VSN DN VSS VSS nmos_slvt nfin=96 l=40n asej=8.813e-14 adej=8.813e-14 psej=1.171e-05 pdej=1.171e-05 ; copies the removed current off VSN
 
 * starving gate drivers
-NND VSN VSN VSS VSS nmos_lvt nfin=81 l=40n asej=7.436e-14 adej=7.436e-14 psej=9.882e-06 pdej=9.882e-06 ; VSN diode, 27/32 of NNS, so that the ring sees little of its noise
-NNG VSP VSN VSS VSS nmos_lvt nfin=81 l=40n asej=7.436e-14 adej=7.436e-14 psej=9.882e-06 pdej=9.882e-06 ; copies VSN's current for VSP
-NPD VSP VSP VDD VDD pmos_lvt nfin=108 l=40n asej=9.914e-14 adej=9.914e-14 psej=1.318e-05 pdej=1.318e-05 ; VSP diode, 27/32 of NPS, so that the ring sees little of its noise
+NND VSN VSN VSS VSS nmos_lvt nfin=36 l=40n asej=3.305e-14 adej=3.305e-14 psej=4.392e-06 pdej=4.392e-06 ; VSN diode, three quarters of NNS, so that the ring sees little of its noise
+NNG VSP VSN VSS VSS nmos_lvt nfin=36 l=40n asej=3.305e-14 adej=3.305e-14 psej=4.392e-06 pdej=4.392e-06 ; copies VSN's current for VSP
+NPD VSP VSP VDD VDD pmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06 ; VSP diode, three quarters of NPS, so that the ring sees little of its noise
 
 * wire estimate, 0.15 fF a node
 C1 UP VSS {0.15f*wire}

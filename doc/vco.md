@@ -71,8 +71,8 @@ A mirror of 3 x IRING sets the ring current at mid control. Two degenerated bran
 an NMOS with 3.83 kOhm in its source adds current above about 0.2 V, and a PMOS with 3.83 kOhm in its
 source takes current away below about 0.5 V. Together they move the ring current by about
 15% each way over the 0.15 V to vdd - 0.15 V window at tt (10% at ss_hot, 20% at ff_cold), fairly
-linearly, and keep going (flatter) from 0 V to vdd. The sum lands on the 81-fin VSN diode, and a
-copy of it on the 108-fin VSP diode, both at 40 nm and 27/32 of the ring's starving devices.
+linearly, and keep going (flatter) from 0 V to vdd. The sum lands on the 36-fin VSN diode, and a
+copy of it on the 48-fin VSP diode, both at 40 nm and three quarters of the ring's starving devices.
 The first cut had these diodes at a sixteenth and every other device twelve times narrower, which
 put most of the loop's random jitter in the V-to-I (doc/noise.md, notes/noise-v2i-bias.md); the
 figures of this page below come from that first cut unless a run says otherwise. A VCTRL step reaches VSN in about 0.2 ns and
@@ -88,10 +88,10 @@ VSP in about 0.35 ns, and the ring frequency has settled 0.6 ns after the step.
 
 | device (each stage) | size | why |
 |---|---|---|
-| PMOS starving | 128 fins, 40 nm | 32/27 of the VSP diode, at a low overdrive so that it stays saturated |
-| inverter | 96 and 72 fins, 20 nm | fully on while it conducts, so that the starving devices set the current |
-| NMOS starving | 96 fins, 40 nm | 32/27 of the VSN diode, at a low overdrive so that it stays saturated |
-| fixed load | 2.5 fF | sets the top band, with the devices' own junctions |
+| PMOS starving | 64 fins, 40 nm | 4/3 of the 48-fin VSP diode, twice minimum length |
+| inverter | 64 and 48 fins, 20 nm | strong enough that the starving devices set the current at ss_hot |
+| NMOS starving | 48 fins, 40 nm | 4/3 of the 36-fin VSN diode |
+| fixed load | 4 fF | sets the top band, with the devices' own junctions |
 | bank | 2.7, 5.4, 10.8, 21.6 fF | each through an NMOS switch of 3, 6, 12, 24 fins to VSS |
 | bank hold | PMOS switch of 1 fin, PMOS source of 1, 2, 4, 8 fins at 40 nm on VSP | holds an off bank's node near VDD |
 
@@ -174,20 +174,15 @@ commit 477ba48 and the fast and hot one at commit aa4ed75, which changed only th
 | slow and cold (ss, 0.665 V, -40 C) | 1.878 | 6.764 | 6.95 | 1.64 | 7.05, 7.07, 7.04 | 6.10 | 712 |
 | fast and hot (ff, 0.665 V, 125 C) | 3.444 | 10.21 | 9.46 | 2.66 | 10.74, 10.75, 10.72 | 7.66 | 637 |
 
-With the off-bank holds (notes/ring-bank-hold.md) and the starved stages
-(notes/ring-supply-pushing.md) the ring bench (commit c7cfe0c, schematic, 5 ps step, one bench
-at a time) gives
-the rows below. The crossings ran outside signoff, with the process corner's passives and the
-crossing's temperature and supply set on the bench's corner. The doubled wire loads were not run
-on this ring.
+With the off-bank holds (notes/ring-bank-hold.md) the ring bench (commit fc1ad69, schematic,
+5 ps step, one bench at a time) gives the rows below. The crossings and the doubled wire loads were
+not run on this ring.
 
-| point | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing (GHz/V) | wall (s) |
-|---|---|---|---|---|---|---|
-| tt | 2.635 | 9.626 | 9.76 | 3.15 | 4.10 | 390 |
-| ss_hot | 1.950 | 7.387 | 8.81 | 2.85 | 3.90 | 353 |
-| ff_cold | 3.474 | 12.25 | 11.26 | 3.82 | 3.85 | 393 |
-| slow and cold (ss, 0.665 V, -40 C) | 1.886 | 7.164 | 7.70 | 2.37 | 5.92 | 306 |
-| fast and hot (ff, 0.665 V, 125 C) | 3.407 | 10.86 | 10.85 | 3.63 | 4.26 | 360 |
+| point | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing (GHz/V) |
+|---|---|---|---|---|---|
+| tt | 2.624 | 9.293 | 7.31 | 1.75 | 6.57 |
+| ss_hot | 1.866 | 6.832 | 4.75 | 0.71 | 5.45 |
+| ff_cold | 3.611 | 12.26 | 11.57 | 3.35 | 7.04 |
 
 The limits are fmin 4.0 GHz or less, fmax 6.0 GHz or more and overlap 2% or more, and the reach
 margin must not be negative. Every row holds with 8.6% or more to spare on fmin and 10% on fmax.
@@ -223,29 +218,31 @@ current no longer rises with temperature at ss_hot and falls at ff_cold.
 ## Supply pushing
 
 At a fixed VCTRL the ring runs faster with a higher supply. The ring bench prints the pushing at
-every corner, for band 8 at mid control: 4.10, 3.90 and 3.85 GHz/V at tt, ss_hot and ff_cold
-(schematic, ring bench of commit c7cfe0c, notes/ring-supply-pushing.md), against 6.20 GHz/V
-at tt in the sign-off run of 78adbea. At tt it is 1.25 times the window gain of band 8 (3.27 GHz/V),
-where it was 2.4 times. Moving one block's supply at a time in the bench's pushing deck (scratch
-runs, tt) shows where it comes from:
+every corner, for band 8 at mid control: 6.57, 5.45 and 7.04 GHz/V at tt, ss_hot and ff_cold with
+the off-bank holds (schematic, ring bench of commit fc1ad69), 2.7 times the window gain at tt.
+Starving the stages harder cut it to 4.10, 3.90 and 3.85 GHz/V, but raised the jitter at tt to
+4.05 ps, over the specification's 4 ps, so that ring is not taken (notes/ring-supply-pushing.md).
+Moving one block's supply at a time in the bench's pushing deck (scratch runs, tt) shows where it
+comes from:
 
-| supply moved | commit aa4ed75 | off-bank holds | starved stages |
+| supply moved | before (commit fd85281) | flat reference, old ring | commit aa4ed75 |
 |---|---|---|---|
-| bias | +3.31 | +3.38 | +4.67 |
-| V-to-I | -12.92 | -12.54 | -19.87 |
-| ring | +15.85 | +15.74 | +19.37 |
-| ring and V-to-I | | +3.21 | -0.55 |
-| all together | +6.23 | +6.57 | +4.10 |
+| bias | +4.19 | +2.86 | +3.31 |
+| V-to-I | -11.09 | -11.18 | -12.92 |
+| ring | +13.76 | +13.67 | +15.85 |
+| buffer | | -0.01 | -0.02 |
+| all together | +6.85 | +5.35 | +6.23 |
 
-The ring and the V-to-I must be read together. VSP is made from the V-to-I's supply, so moving
-the ring's supply alone changes the gate drive of its PMOS starving devices, and moving the
-V-to-I's alone does the opposite. Together they gave +3.2 GHz/V while the stages were only partly
-starved, because the starving devices ran at a high overdrive and the inverter's own drive set
-part of every edge. With wider starving devices at a lower overdrive and wider inverter devices
-they give -0.55 GHz/V. What is left comes from IRING, which rises by 0.85% for 1% of supply in the
-bias. The flat reference cut that share by a third, and longer mirrors in the reference did not
-help (notes/bias-ring-reference.md). The 9.2 GHz/V of notes/ring-drift.md is band 9 over 5% of
-supply either way, on the ring before junctions.
+The ring itself is the source. Its starving currents do not move with the supply (VSP follows
+VDD through its PMOS diode and VSN is tied to ground), but the stages are only lightly starved
+and their inverters get faster with more headroom. The V-to-I takes most of it back, because
+the resistor of its lower branch returns to VDD, so a higher supply takes more current away at a
+fixed VCTRL. The reference adds what its mirrors pass on, 0.85% of IRING for 1% of supply. The
+flat reference cut that share by a third, and it was the one cheap step. Longer mirrors in the
+reference did not help (notes/bias-ring-reference.md), and starving the ring harder would cost
+the range at ss_hot. With less fixed load the ring's own term grew faster than the V-to-I's, and
+band 8 moved from 4.36 to 4.74 GHz, so the total is back near its old value. The 9.2 GHz/V of notes/ring-drift.md is band 9 over
+5% of supply either way, on the ring before junctions.
 
 The planted fault tests/faults/ring_band_bits_reversed.patch wires BAND3 where BAND0 belongs and
 so on. Applied to a copy of commit 477ba48 it gave overlap_pct = -197.3 at tt (fmin and fmax
@@ -256,12 +253,12 @@ faulted copy with the bench at 5 ps it gave -164.2 there (schematic, notes/ring-
 ## Known limits
 
 - The reference is flat over temperature but follows the process, so the ring runs at about
-  0.77 of tt at ss_hot and 1.32 at ff_cold. The tt span (3.65 from band 0 at 0.15 V to band 15
-  at vdd - 0.15 V) covers that with 13% to spare at ff_cold and 23% at ss_hot. An extracted layout will run
+  0.74 of tt at ss_hot and 1.37 at ff_cold. The tt span (3.37 from band 0 at 0.15 V to band 15
+  at vdd - 0.15 V) covers that with 8% to 10% to spare at each end. An extracted layout will run
   slower than the schematic, and nothing here allows for it.
-- Supply pushing is 3.85 to 5.92 GHz/V at band 8 over the corners and crossings (the most at
-  the slow and cold one), 1.25 times the window gain at tt, almost all of it from IRING. The loop corrects it, but a kept band drifts with the
-  supply (notes/ring-drift.md, measured before the starved stages).
+- Supply pushing is 5.45 to 7.04 GHz/V at band 8 over the three corners with the off-bank holds,
+  2.7 times the window gain at tt. The loop corrects it, but a kept band drifts with the supply
+  (notes/ring-drift.md).
 - The binary bank makes the top band's step the largest (8.6% from band 14 to band 15 at ss_hot),
   and the reach margin at ss_hot is 1.7%.
 - The bench takes 11.5 to 14 minutes a corner on one core beside other simulations. Its windows hold three periods down
