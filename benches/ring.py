@@ -71,12 +71,13 @@ DEVICE_SIZE = re.compile(r"\bnfin=(\d+)\s+l=(\d+(?:\.\d+)?)n\b", re.IGNORECASE)
 
 # Pushing comes from two short runs of one band at mid control with every supply moved. The
 # reference's filter holds IRING for microseconds after a supply step, so a step inside the long
-# run would miss the reference's share. Both runs settle alike, so their difference is good
-# before the bias has fully settled.
+# run would miss the reference's share. The two runs do not settle alike: over 36 to 40 ns after
+# the enable their IRING differed by 3.56 % at ss_hot against 3.07 % settled, so the window
+# waits until IRING is within 0.1 % of its final value (about 56 ns at ss_hot).
 PUSH_BAND = 8
 PUSH_STEP = 0.01
-T_PUSH_START = 36e-9
-T_PUSH_STOP = 40e-9
+T_PUSH_START = 56e-9
+T_PUSH_STOP = 60e-9
 
 
 def control_levels(vdd):
