@@ -53,7 +53,7 @@ estimate it needs about 3.7 kOhm, and the current through it follows the mirror 
 threshold, so it would move by about 40 uA (an eighth of the ring current) from -40 to 125 C and
 undo the flat reference. It was not run.
 
-## Fix
+## Attempt that was built and backed out
 
 Starving devices 128 and 96 fins at 40 nm, their diodes 108 and 81 fins (the copy for VSP 81),
 inverter devices 96 and 72 fins, fixed load 2.5 fF. Ring bench, schematic, 5 ps step, commit
@@ -79,3 +79,19 @@ The off-bank holds share VSP, so each now carries a 108th of the VSP diode's cur
 the off nodes' low points sit 0.33 to 0.35 V above ground at tt. The band step of
 ring-bank-hold.md at tt reads +33.8 ps (0.173 UI) from band 7 to 8 and -6.7 ps (0.029 UI) from
 band 8 to 7 with this ring.
+
+## Jitter with the starved ring
+
+The starved ring ran through the loop bench at the three corners with every row met (commit
+2d00591, schematic), but the noise bench (commit 76cf1f9, schematic) gave rj_ps 4.05 at tt, over
+the specification's 4 ps, and 4.80 at ss_hot, against 3.13 and 3.27 in the sign-off run of
+6039e9c. At ff_cold its scan stalled (timestep too small). At tt the V-to-I's share rose from 2.10
+to 2.71 ps and the ring's from 1.45 to 2.03 ps: the gain from VSN to frequency doubled (15.9 to
+34.6 GHz/V) and the ring's impulse sensitivity rose by a third (rms 1.89 to 2.53), since the
+edges are now slower and set by the starving devices. The bias's share rose from 1.65 to 2.07 ps.
+
+So the harder starving trades pushing for jitter that the specification does not allow, and it
+was backed out (commit 3fa70d3); the off-bank holds stay. Pushing stays at 6.57, 5.45 and
+7.04 GHz/V at tt, ss_hot and ff_cold (ring bench of fc1ad69, old pushing window). A way that
+keeps the jitter would have to cut the V-to-I's noise gain with the starving (a larger VSN diode
+ratio) or take the supply out of the ring (a local regulator), and neither has been tried.
