@@ -26,9 +26,9 @@ RELOCK_STEP = 2e-9
 LOCK_CYCLES = measure.LOCK_CYCLES
 WORKERS = 2
 # Largest drift of one band from 25 C and 0.70 V over -40 to 125 C and 5 % of supply (the ring
-# drift study at commit 2d00591, band 9 on transistors at tt: -40 C at 0.665 V and 125 C at
-# 0.735 V), each ramped over DRIFT_US at N = 20
-DRIFTS_PCT = (-7.73, 5.51)
+# drift study at commit 3fa70d3, band 9 on transistors at tt: -40 C at 0.665 V and at 0.735 V),
+# each ramped over DRIFT_US at N = 20
+DRIFTS_PCT = (-6.84, 5.96)
 # The measured drift takes no band step at any corner, so two more runs drift 20 % either way,
 # two to three times the reach from lock to a threshold, for the relock after a band step and
 # the order of the steps.

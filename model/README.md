@@ -103,7 +103,7 @@ No run raised an assertion. LOCK rose 0.01 to 0.18 us after the phase error had 
 
 ## Drift runs
 
-The bench runs four drift runs at N = 20 alongside the ratio runs, each ramped over 40 us with the codes kept. Two ramp the ring by the drift that the ring drift study measured, -7.73% and +5.51% (doc/notes/ring-drift.md), and two by -20% and +20%, far enough that the window detector's flags step the band two or three times (doc/notes/model-drift-rows.md).
+The bench runs four drift runs at N = 20 alongside the ratio runs, each ramped over 40 us with the codes kept. Two ramp the ring by the drift that the ring drift study measured, -6.84% and +5.96% (doc/notes/ring-drift.md), and two by -20% and +20%, far enough that the window detector's flags step the band two or three times (doc/notes/model-drift-rows.md).
 
 | figure | runs | meaning |
 |---|---|---|

@@ -1,23 +1,24 @@
 # Drift of one band over temperature and supply
 
-## With the starved ring
+## With the off-bank holds and the diode stack
 
-With the ring's stages starved harder (notes/ring-supply-pushing.md), the off-bank holds
-(notes/ring-bank-hold.md) and the ring reference's 20 nm diode stack (notes/bias-ring-reference.md,
-item 6), the study at commit 2d00591 (`benches/ring_drift.py --band 9`, tt model, transistors,
-schematic, 3 ps step) reads:
+With the off-bank holds (notes/ring-bank-hold.md) and the ring reference's 20 nm diode stack
+(notes/bias-ring-reference.md, item 6), the study at commit 3fa70d3 (`benches/ring_drift.py --band
+9`, tt model, transistors, schematic, 3 ps step) reads:
 
 | temperature (C) | 0.665 V | 0.700 V | 0.735 V |
 |---|---|---|---|
-| -40 | 4.887 GHz (-7.73%) | 5.191 GHz (-1.98%) | 5.448 GHz (+2.87%) |
-| 25 | 5.031 GHz (-5.00%) | 5.296 GHz (0) | 5.511 GHz (+4.06%) |
-| 125 | 5.193 GHz (-1.94%) | 5.410 GHz (+2.16%) | 5.588 GHz (+5.51%) |
+| -40 | 4.802 GHz (-6.84%) | 5.147 GHz (-0.14%) | 5.461 GHz (+5.96%) |
+| 25 | 4.828 GHz (-6.34%) | 5.154 GHz (0) | 5.449 GHz (+5.72%) |
+| 125 | 4.890 GHz (-5.12%) | 5.183 GHz (+0.57%) | 5.451 GHz (+5.75%) |
 
-The supply's share fell from about 12% to about 9% over the 10% step, as the pushing runs gave,
-but temperature now moves the band by -2.0% to +2.2%, where the flat reference had held it within
-0.4%. IRING itself stays within 0.9% over the range at tt, so the slope comes from the V-to-I or
-the ring, and which of them has not been measured yet. The model bench
-ramps the ring by the two extremes, -7.73% and +5.51%.
+Temperature alone moves the band by less than 0.6%, and the supply sets the drift, -6.8% to
++6.0%. The model bench ramps the ring by those two extremes.
+
+A harder-starved ring, since backed out for its jitter (notes/ring-supply-pushing.md), gave
+-7.73% (-40 C, 0.665 V) to +5.51% (125 C, 0.735 V) at commit 2d00591: less from the supply, but
+-2.0% to +2.2% from temperature, and with it the model bench at tt stepped the band at the
+measured drift (band_drift_margin -0.83%).
 
 ## With the flat reference
 
