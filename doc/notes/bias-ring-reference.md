@@ -180,6 +180,21 @@ spread with threshold mismatch is far larger than its drift over temperature and
    of the triode device, cut that device's share from 26% to 6.8% and the root sum square to
    26.6%, but raised IRING by 3% and its drift over temperature to 2.0%.
 
+   Second attempt, on a branch of its own (commit f7b7244, not in spice/): every device of the
+   core and the output diode enlarged and written out as 20 nm gate stacks (the triode device 16
+   fins in 16 gates, the diode 19 fins in 9, the PMOS mirror 20 fins in 25, the pair 256 and 1885
+   fins). The seeded spread at 25 C fell to 4.27, 4.25 and 4.31% at tt, ss_hot and ff_cold, the
+   drift over temperature stayed at 0.72 to 0.82%, IRING at 25 C moved by -0.1, +1.9 and -1.9%,
+   and its supply share fell from about 0.9 to 0.55% for 1% of supply (ring bench reference
+   points and scratch operating points, schematic). It was not taken, because the larger devices
+   slow the reference's start: in scratch transients from a dead start (benches/ring_reference.sp,
+   20 ps step) IRING was still 1.7% from its operating point 60 ns after the enable at tt, and
+   36 ns after it stood 6.3% high at tt and 8.8% high at ss_hot, against 0.2% low and 4.2% low
+   with the present reference. The ring bench's windows, the pushing window and the settling run
+   all start within that time. The next step is a faster start (a start-up kick sized for the
+   larger capacitance, or fewer stacked gates at the same area) and then the ring, loop and noise
+   benches with it.
+
 The bias block takes 48.9 uW at tt in the ring bench of commit 0b5e23d, with the currents it
 delivers (63.0 uW before the fourth attempt, 56.0 uW after it with the constant-gm core still in
 place). The 30 kOhm VMID divider alone takes 16 uW.
