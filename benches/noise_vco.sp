@@ -73,7 +73,9 @@ Cw_outc OUTC 0 {0.5f*wire}
 
 * the ring starts in a set state
 .ic v(RING)=0 v(xring.n1)=@vdd@ v(xring.n2)=0
-.options method=@method@ rshunt=1e12
+* The off banks' hold nodes leave the operating point at ff_cold without a solution at 1 TOhm, and
+* 100 GOhm moves VSP and VSN by under 0.1 mV there (doc/notes/noise-bench.md).
+.options method=@method@ rshunt=1e11
 .control
 set wr_singlescale
 set wr_vecnames

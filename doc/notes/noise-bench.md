@@ -31,3 +31,18 @@ Gain bursts outside the tuning curve. Symptom: at ff_cold the bench stopped with
 outside the measured control levels". Cause: the coarse current there (10.9 uA) and C1 (5.4 pF)
 swing VCTRL by about 0.26 V either side of VMID in the logic's gain bursts, past the control
 window that the tuning curve covered. Fix: the curve runs from 0.08 V to vdd - 0.08 V.
+
+## Operating point with the off-bank holds
+
+Symptom: with the ring's off-bank holds (notes/ring-bank-hold.md) the noise bench at ff_cold
+failed in its first deck, the band scan: the operating point found no solution at any step of the
+ladder (trap at 4 and 2 ps, gear at 2 ps), "Transient op failed, timestep too small" (commit
+3fa70d3, schematic). The same deck with the ring of before the holds found its operating point.
+
+Cause: an off bank's node sits between its hold source, which is in triode near VDD, and an off
+switch whose leakage at -40 C is a few picoamperes, and the node shunt of 1 TOhm was too weak to
+steer the solver there.
+
+Fix: the VCO decks run with a 100 GOhm node shunt. In scratch operating points of the same deck
+at ff_cold, 100, 30 and 10 GOhm all converged, and 100 GOhm put VSP and VSN within 0.05 mV of
+the values that the ring without holds gives at 1 TOhm.
