@@ -438,41 +438,55 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        that ASAP7's 20 nm gates can't draw, and the slope moves about 1.7 % a nanometre of length.
        The bias comment also calls IBP flat, where it falls 4 to 5 % over temperature.
      - moderate
-     - Open. An rvt diode of 2 fins at 20 nm beside a stack of three 1-fin 20 nm gates nulls the
-       slope (IRING drift 0.87, 0.35 and 0.70 % at tt, ss_hot and ff_cold, ring bench of commit
-       cd6fc44, schematic), but with it the model bench's measured drift at ss_hot crossed the window
-       detector's low threshold (band_drift_margin -0.33 %, model bench on the merged tree of
-       6a3c59f), so it is not in the netlist yet.
-       Seeded mismatch in the same runs spread IRING by about 35 % (one sigma, area-scaled
-       threshold sigma), mostly from the 1-fin triode device.
-       doc/notes/bias-diode-stack-drift.md.
-     - Not covered yet: the ring bench's IRING over temperature with the seeds, and the model
-       bench's band_drift_margin, once the stack is in.
+     - An rvt diode of 2 fins at 20 nm beside a stack of three 1-fin 20 nm gates, each gate
+       written out, nulls the slope: IRING drift 0.87, 0.35 and 0.70 % at tt, ss_hot and ff_cold
+       (ring bench of commit cd6fc44, schematic). The IBP comment gives its measured fall. The
+       device page states how every channel longer than 20 nm is drawn (a stack of 20 nm gates),
+       and that these are still simulated as one long channel, which carries 1.2 to 2.2 times a
+       stack's current (scratch operating points); that stays open in signoff/pending. The
+       seeded reference run also found a 35 % spread of IRING (R4-1b, open).
+       doc/notes/bias-ring-reference.md, doc/devices.md.
+     - The ring bench's reference run at every corner (iring drift and the 20 seeds); tests
+       test_ring_bench.
+   * - R4-1b
+     - Found with R4-1's seeded run: threshold mismatch in the bias block (20 seeds, 15 mV for one
+       fin at 20 nm scaled by the square root of the area) spreads IRING at 25 C by 35.4, 36.7 and
+       33.6 % (one sigma) at tt, ss_hot and ff_cold, mostly from the 1-fin triode device, and the
+       ring's bands move with it.
+     - serious
+     - Open. Every core device enlarged and written out as 20 nm gate stacks cut the spread to
+       4.27, 4.25 and 4.31 % with the drift kept under 0.82 % (commit f7b7244, ring bench reference
+       points, schematic), but the larger devices slow the reference's start (IRING 6.3 % high at
+       tt and 8.8 % at ss_hot 36 ns after the enable, still 1.7 % off at 60 ns), inside the
+       ring bench's windows and the settling run's start, so it is not in the netlist.
+       doc/notes/bias-ring-reference.md, item 7.
+     - Not covered yet: the ring bench prints the seeds' spread, and no row judges it.
    * - R4-2
      - A switched-out bank node in the ring stage floats: it follows the ring output below ground
        (-0.11 V at tt, band 7) and is set in DC only by leakage, so an off bank is partly in, and a
        band switched back in while locked dumps its charge on the ring.
      - serious
      - A VSP-mirrored current source on every off node, turned on by a 1-fin switch while the bank
-       is off, holds the node's lowest point at 0.33 V or more (spice/ring.sp). At 125 C (ring
+       is off, holds the node's lowest point at 0.36 V or more (spice/ring.sp). At 125 C (ring
        bench at ss_hot, commit fc1ad69, schematic) the bands with most banks off ran 2 to 5 %
        faster than with floating nodes, which shows how much of an off bank had been in. A band
-       step in lock moves the phase by +33.8 and -6.7 ps at tt and +27.4 and -47.0 ps at ss_hot
-       with the starved ring of R4-3 (-5.7 and -35.0, -26.0 and -83.0 ps floating), band-step
-       bench of commit c7cfe0c, schematic. doc/notes/ring-bank-hold.md.
-     - Ring bench rows at every corner; benches/ring_step.py (tests/test_ring_step.py) for the step;
-       the loop bench met every row at the three corners with the holds (commit 2d00591,
-       schematic).
+       step in lock moves the phase by +8.3 and -14.8 ps at tt (commit fc1ad69) and +15.3 and
+       -29.8 ps at ss_hot (commit 5aaaa6f), against -5.7 and -35.0, -26.0 and -83.0 ps floating
+       (band-step bench, schematic). The holds left the noise bench's operating point at ff_cold
+       without a solution at a 1 TOhm node shunt, now 100 GOhm (doc/notes/noise-bench.md).
+       doc/notes/ring-bank-hold.md.
+     - Ring bench rows at every corner; benches/ring_step.py (tests/test_ring_step.py) for the
+       step; the loop, model and noise benches of the sign-off run.
    * - R4-3
      - Supply pushing is about 6.2 GHz/V at tt and 7.7 GHz/V at the fast and hot crossing, 2.4
        times the tuning gain, and the reasons beside the ring's starving devices say they starve
        it.
      - serious
-     - Starving devices of 128 and 96 fins at a lower overdrive, larger inverters and a 2.5 fF
-       fixed load: 4.10, 3.90 and 3.85 GHz/V at tt, ss_hot and ff_cold on the ring bench of commit
-       c7cfe0c (schematic), 1.25 times the window gain, with the ring rows met and the reasons
-       corrected. Nearly all that is left is IRING's own supply term (+4.7 GHz/V), in the bias
-       block. The tuning gain rose by a third, which the trim takes up (TRIM 8, 13 and 3 at tt,
-       ss_hot and ff_cold, against 11, 21 and 5). doc/notes/ring-supply-pushing.md.
-     - pushing_ghz_per_v, printed by the ring bench at every corner; the loop bench met every row
-       at the three corners with the starved ring (commit 2d00591, schematic).
+     - Open. Starving devices of 128 and 96 fins at a lower overdrive, larger inverters and a 2.5 fF
+       fixed load gave 4.10, 3.90 and 3.85 GHz/V at tt, ss_hot and ff_cold (ring bench of commit
+       c7cfe0c, schematic), and the loop bench met every row with it, but the noise bench gave
+       4.05 ps of jitter at tt, over the specification's 4 ps (commit 76cf1f9), so it was backed
+       out. Pushing is 6.57, 5.45 and 7.04 GHz/V with the off-bank holds (ring bench of fc1ad69).
+       The ring bench now takes it once the reference has settled (doc/notes/ring-pushing-window.md).
+       doc/notes/ring-supply-pushing.md.
+     - pushing_ghz_per_v, printed by the ring bench at every corner; signoff/pending.
