@@ -247,23 +247,7 @@ def mismatch_netlist(source, target, seed, blocks=("pfd", "cp")):
     # ASAP7 has no mismatch model, so the threshold offsets are set by hand on every device,
     # drawn from a Gaussian of 15 mV sigma in netlist order. The bias block stays nominal.
     rng = np.random.default_rng(seed)
-    text = pathlib.Path(source).read_text()
-    joined = re.sub(r"\n\+", " ", text)
-    out, inside = [], None
-    for line in joined.splitlines():
-        words = line.split()
-        low = line.strip().lower()
-        if low.startswith(".subckt") and len(words) > 1:
-            inside = words[1].lower()
-        elif low.startswith(".ends"):
-            inside = None
-        elif inside in blocks and low.startswith("n"):
-            body, _, comment = line.partition(";")
-            line = f"{body.rstrip()} delvtrand={rng.normal(0.0, SIGMA_VT):.6e}"
-            if comment:
-                line += f" ;{comment}"
-        out.append(line)
-    pathlib.Path(target).write_text("\n".join(out) + "\n")
+    spice.with_threshold_offsets(source, target, blocks, lambda body: rng.normal(0.0, SIGMA_VT))
     return target
 
 

@@ -192,29 +192,15 @@ def mismatch_netlist(source, target, seed, blocks=MISMATCH_BLOCKS):
     scaled by the device's fins and length. A transistor of those blocks without both fails, and
     so does a netlist without them."""
     rng = np.random.default_rng(seed)
-    text = re.sub(r"\n\+", " ", pathlib.Path(source).read_text())
-    out, inside, count = [], None, 0
-    for line in text.splitlines():
-        words = line.split()
-        low = line.strip().lower()
-        if low.startswith(".subckt") and len(words) > 1:
-            inside = words[1].lower()
-        elif low.startswith(".ends"):
-            inside = None
-        elif inside in blocks and low.startswith("n"):
-            body, _, comment = line.partition(";")
-            size = DEVICE_SIZE.search(body)
-            if not size:
-                raise measure.MeasurementError(f"no fin count and length in nm: {line.strip()!r}")
-            sigma = SIGMA_VT_FIN / math.sqrt(int(size.group(1)) * float(size.group(2)) / 20)
-            line = f"{body.rstrip()} delvtrand={rng.normal(0.0, sigma):.6e}"
-            if comment:
-                line += f" ;{comment}"
-            count += 1
-        out.append(line)
-    if not count:
+
+    def offset(body):
+        size = DEVICE_SIZE.search(body)
+        if not size:
+            raise measure.MeasurementError(f"no fin count and length in nm: {body.strip()!r}")
+        return rng.normal(0.0, SIGMA_VT_FIN / math.sqrt(int(size.group(1)) * float(size.group(2)) / 20))
+
+    if not spice.with_threshold_offsets(source, target, blocks, offset):
         raise measure.MeasurementError(f"{source}: no transistor in the blocks {list(blocks)}")
-    pathlib.Path(target).write_text("\n".join(out) + "\n")
     return target
 
 

@@ -276,3 +276,41 @@ class SignoffCornerTest(Case):
         self.assertEqual((corner.rscale, corner.cscale, corner.wire), (1.2, 1.1, 1.0))
         with self.assertRaises(SimulationError):
             spice.Corner("nocorner")
+
+
+class ThresholdOffsetTest(Case):
+    NETLIST = (".subckt pfd VDD VSS A\nN1 A A VSS VSS nmos_lvt nfin=2 l=20n ; diode\n"
+               "N2 A A\n+ VSS VSS nmos_lvt nfin=4 l=40n\n.ends pfd\n"
+               ".subckt ring VDD VSS\nN3 VDD VDD VSS VSS nmos_lvt nfin=1 l=20n\n.ends ring\n")
+
+    def write(self, blocks, offset):
+        with tempfile.TemporaryDirectory() as folder:
+            source = pathlib.Path(folder) / "cells.sp"
+            target = pathlib.Path(folder) / "seeded.sp"
+            source.write_text(self.NETLIST)
+            count = spice.with_threshold_offsets(source, target, blocks, offset)
+            return count, target.read_text()
+
+    def test_only_the_named_blocks_in_order(self):
+        values = iter([0.01, -0.02])
+        count, text = self.write(("pfd",), lambda body: next(values))
+        self.assertEqual(count, 2)
+        self.assertIn("nfin=2 l=20n delvtrand=1.000000e-02 ; diode", text)
+        self.assertIn("nfin=4 l=40n delvtrand=-2.000000e-02", text)
+        self.assertIn("N3 VDD VDD VSS VSS nmos_lvt nfin=1 l=20n\n", text)
+
+    def test_the_offset_sees_the_continued_line(self):
+        bodies = []
+        self.write(("pfd",), lambda body: bodies.append(body) or 0.0)
+        self.assertIn("nfin=4 l=40n", bodies[1])
+
+    def test_no_block_sets_none(self):
+        count, text = self.write(("cp",), lambda body: 1.0)
+        self.assertEqual(count, 0)
+        self.assertNotIn("delvtrand", text)
+
+    def test_missing_source_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(FileNotFoundError):
+                spice.with_threshold_offsets(pathlib.Path(folder) / "none.sp",
+                                             pathlib.Path(folder) / "out.sp", ("pfd",), lambda body: 0.0)
