@@ -336,6 +336,14 @@ jitter (doc/notes/noise-v2i-bias.md). The whole top still draws far less than th
 | logic timing and routing | the logic through the kit's OpenROAD flow, routed, timed at the slow and fast Liberty corners |
 | layout of the analog blocks | not drawn; wire loads are estimates, studied at twice their value |
 
+## Known limits
+
+| limit | effect | where it stands |
+|---|---|---|
+| supply pushing of 6.6, 5.5 and 7.0 GHz/V at tt, ss_hot and ff_cold (band 8, mid control) | a kept band drifts by about -6.8 to +6.0 % over 5 % of supply and -40 to 125 C, which can step the band in lock; the step relocks without a recalibration | band_drift_margin is missed at ss_hot and ff_cold (doc/notes/model-drift-margin.md) |
+| threshold mismatch in the ring reference | IRING spreads by about 35 % (one sigma, 20 seeds), and every band with it | not judged by a row; sign-off runs the ring without mismatch |
+| channels longer than 20 nm | drawn as stacks of 20 nm gates but simulated as one long channel, which carries 1.2 to 2.2 times a stack's current | doc/devices.md |
+
 ## Design pages
 
 | page | contents |
