@@ -67,7 +67,9 @@ BIAS_POINTS = 16
 F_WHITE = 1e9
 VCO_NUMERICS = (("trap", "4p"), ("trap", "2p"), ("gear", "2p"))
 KICK_NUMERICS = (("trap", "1p"), ("gear", "1p"))
-SHUNTS = ("1e12", "1e10", "1e9")
+# The off banks' hold nodes leave the frozen decks' operating point at ff_cold without a solution
+# at 1 TOhm, and each failed attempt cost about 96 s, so the ladder starts at 100 GOhm
+SHUNTS = ("1e11", "1e10", "1e9")
 
 
 def pwl(points):

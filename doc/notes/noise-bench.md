@@ -43,6 +43,10 @@ Cause: an off bank's node sits between its hold source, which is in triode near 
 switch whose leakage at -40 C is a few picoamperes, and the node shunt of 1 TOhm was too weak to
 steer the solver there.
 
-Fix: the VCO decks run with a 100 GOhm node shunt. In scratch operating points of the same deck
-at ff_cold, 100, 30 and 10 GOhm all converged, and 100 GOhm put VSP and VSN within 0.05 mV of
+The frozen decks, whose shunt ladder started at 1 TOhm, failed their first operating point at
+ff_cold in the same way at every bias point, about 96 s each, and the bench ran into its
+15-minute limit (commit 3fa70d3 with the first part of the fix below).
+
+Fix: the VCO decks run with a 100 GOhm node shunt, and the frozen decks' ladder starts there. In scratch operating points of the same deck
+at ff_cold, 100, 30 and 10 GOhm all converged (a frozen deck at 100 GOhm in 2 s), and 100 GOhm put VSP and VSN within 0.05 mV of
 the values that the ring without holds gives at 1 TOhm.
