@@ -61,9 +61,8 @@ ST_CYCLES = 700
 # The shunt stays at 1 TOhm, 13 uV on the reference's filter node. (integration method, maximum
 # step), tried in turn while a run stalls part way. The ring is modelled in phase, so the logic sees
 # only CLK8 and the step is free of the ring period; 15 and 20 ps stalled on the PFD's phase-OK
-# latch within the first 35 ns at tt. 10 ps stalled at ff_cold half way through in two sign-off
-# runs, and with the starved ring at tt at 2.30 us of 2.8, so every corner starts at 7 ps
-# (doc/notes/loop-phase-ring.md).
+# latch within the first 35 ns at tt. 10 ps stalled half way through at ff_cold in two sign-off
+# runs, so every corner starts at 7 ps (doc/notes/loop-phase-ring.md).
 ST_SHUNT = "1e12"
 ST_NUMERICS = (("gear", "7p"), ("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
 

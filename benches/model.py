@@ -36,9 +36,8 @@ STEP_DRIFTS_PCT = (-20.0, 20.0)
 DRIFT_US = 40
 DRIFT_RATIO = 20
 # A step that keeps LOCK counts as a relock of zero once LOCK has stayed up for 512 REF cycles
-# after it (2048 ns). That is the logic's own relock time-out, in which it still treats the loop as
-# relocking from the step, and it covers the PHOK run and more than two tracking windows, so a loss
-# from the phase or from the window count would have shown by then.
+# after it (2048 ns), the cap on the logic's relock hold-off after a step. That covers the PHOK
+# run and more than two tracking windows, so a loss from either would have shown by then.
 HELD_CYCLES = 512
 # thresholds in a record may differ from the parameter file's by its six printed decimals
 VWIN_TOLERANCE_V = 2e-6

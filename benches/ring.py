@@ -54,7 +54,7 @@ SUPPLIES = ["bias", "v2i", "ring", "vcobuf", "loads"]
 VCO_BLOCKS = ["bias", "v2i", "ring", "vcobuf"]
 COLUMNS = 3 + len(SUPPLIES)
 
-# ring reference over temperature, the operating points of benches/ring_reference.sp
+# ring reference over temperature, the DC temperature sweeps of benches/ring_reference.sp
 IRING_TEMPS = (-40, 25, 125)
 
 # ring reference with threshold mismatch
@@ -71,9 +71,9 @@ DEVICE_SIZE = re.compile(r"\bnfin=(\d+)\s+l=(\d+(?:\.\d+)?)n\b", re.IGNORECASE)
 
 # Pushing comes from two short runs of one band at mid control with every supply moved. The
 # reference's filter holds IRING for microseconds after a supply step, so a step inside the long
-# run would miss the reference's share. The two runs do not settle alike: over 36 to 40 ns after
-# the enable their IRING differed by 3.56 % at ss_hot against 3.07 % settled, so the window
-# waits until IRING is within 0.1 % of its final value (about 56 ns at ss_hot).
+# run would miss the reference's share. The two runs do not settle alike, so the window waits
+# until IRING has settled to 0.1 % (doc/notes/ring-pushing-window.md). Times are from the deck's
+# start, and the enable rises at 2 ns.
 PUSH_BAND = 8
 PUSH_STEP = 0.01
 T_PUSH_START = 56e-9
@@ -180,7 +180,7 @@ def simulate(corner, folder, bands, levels, stretch=1):
 
 
 def iring_deck(corner, folder, netlist=None):
-    """benches/ring_reference.sp: the bias with the V-to-I as IRING's load, an operating point at
+    """benches/ring_reference.sp: the bias with the V-to-I as IRING's load, swept in temperature to
     each of IRING_TEMPS; `netlist` replaces the corner's cell netlist."""
     extra = {"netlist": str(netlist)} if netlist else {}
     return spice.bench_deck("ring_reference", corner, folder, vdd=corner.vdd, vctrl=corner.vdd / 2,

@@ -197,6 +197,13 @@ class MismatchNetlistTest(Case):
         self.assertIn("; keeper", text)
         self.assertNotEqual(self.draws(8)[0], values)
 
+    def test_netlist_without_the_blocks_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source = pathlib.Path(folder) / "cells.spice"
+            source.write_text(".subckt other VDD VSS A\nNx A A VSS VSS nmos_lvt nfin=1 l=20n\n.ends other\n")
+            with self.assertRaises(pfdcp.spice.SimulationError):
+                pfdcp.mismatch_netlist(source, pathlib.Path(folder) / "out.spice", 1)
+
 
 class DeckTest(Case):
     def deck(self, trim, **options):
