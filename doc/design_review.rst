@@ -55,8 +55,9 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        the worst crossing.
      - Ring bench at the three corners. A one-off crossing run (doc/notes/ring-crossings.md)
        misses the range: slow and cold tops out at 5.42 GHz, fast and hot bottoms at 4.79 GHz,
-       because IRING still moves 0.77x to 1.33x from -40 to 125 C. Listed as pending; the
-       crossing make target is not built.
+       because IRING still moved 0.77x to 1.33x from -40 to 125 C on the first reference. The
+       crossings are now a study outside CI (`make crossings`, doc/notes/crossings.md), and the
+       ring bench's crossing rows range_high_slow_cold and range_low_fast_hot run in sign-off.
    * - 5
      - Loss of lock fired during every 2 ns relock; restarting calibration there made relock a
        cold start and lost the codes.
@@ -131,10 +132,11 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        the window and lose lock.
      - serious
      - The worst fixed-band drift over temperature and supply is to be added to the reach rule.
-     - Still open and listed as pending. benches/ring_drift.py measured band 9 at mid control on
-       the tt model moving from -20.1% (-40 C, 0.665 V) to +20.5% (125 C, 0.735 V), far beyond any
-       reach allowance (doc/notes/ring-drift.md); the ring reference's temperature slope is the
-       cause and is still to be fixed.
+     - benches/ring_drift.py measured band 9 at mid control on the tt model moving from -20.1%
+       (-40 C, 0.665 V) to +20.5% (125 C, 0.735 V) on the first reference, far beyond any reach
+       allowance (doc/notes/ring-drift.md). The reference's slope was nulled since (R3-12, R4-1),
+       and the window detector's band step takes the rest (R3-13); band_drift_margin judges the
+       drift that is left and is on the pending list (doc/notes/model-drift-margin.md).
    * - R2-2
      - A loop one or two counts off frequency never recalibrates, because recalibration needs
        three counts off.
@@ -289,8 +291,9 @@ and what covers it now. "Not covered yet" names the part of the project that wil
      - The diode that biases the triode device is now an rvt device of 3 fins at 26 nm, which
        nulls the slope (doc/notes/bias-ring-reference.md). The ring bench prints IRING at -40,
        25 and 125 C at its corner, and the crossing rows range_high_slow_cold and
-       range_low_fast_hot run in sign-off. A fixed band now drifts -6.2 % to +5.9 %, almost all
-       of it from the supply (doc/notes/ring-drift.md).
+       range_low_fast_hot run in sign-off. A fixed band drifted -6.2 % to +5.9 %, almost all
+       of it from the supply, in the study of aa4ed75 (-6.84 % to +5.96 % at 3fa70d3,
+       doc/notes/ring-drift.md).
    * - R3-13
      - The logic sees only CLK8 and PHOK, which are good in lock whatever VCTRL is, so it can never
        step the band when VCTRL nears a window edge after a supply or temperature drift.
@@ -446,8 +449,8 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        stack's current (scratch operating points); that stays open in signoff/pending. The
        seeded reference run also found a 35 % spread of IRING (R4-1b, open).
        doc/notes/bias-ring-reference.md, doc/devices.md.
-     - The ring bench's reference run at every corner (iring drift and the 20 seeds); tests
-       test_ring_bench.
+     - The ring bench's reference run at every corner prints the IRING drift and the 20 seeds'
+       spread, which no row judges; tests test_ring_bench.
    * - R4-1b
      - Found with R4-1's seeded run: threshold mismatch in the bias block (20 seeds, 15 mV for one
        fin at 20 nm scaled by the square root of the area) spreads IRING at 25 C by 35.4, 36.7 and
@@ -457,7 +460,7 @@ and what covers it now. "Not covered yet" names the part of the project that wil
      - Open. Every core device enlarged and written out as 20 nm gate stacks cut the spread to
        4.27, 4.25 and 4.31 % with the drift kept under 0.82 % (commit f7b7244, ring bench reference
        points, schematic), but the larger devices slow the reference's start (IRING 6.3 % high at
-       tt and 8.8 % at ss_hot 36 ns after the enable, still 1.7 % off at 60 ns), inside the
+       tt and 8.8 % at ss_hot 36 ns after the enable, still 1.7 % off at 60 ns at tt), inside the
        ring bench's windows and the settling run's start, so it is not in the netlist.
        doc/notes/bias-ring-reference.md, item 7.
      - Not covered yet: the ring bench prints the seeds' spread, and no row judges it.
@@ -470,9 +473,9 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        is off, holds the node's lowest point at 0.36 V or more (spice/ring.sp). At 125 C (ring
        bench at ss_hot, commit fc1ad69, schematic) the bands with most banks off ran 2 to 5 %
        faster than with floating nodes, which shows how much of an off bank had been in. A band
-       step in lock moves the phase by +8.3 and -14.8 ps at tt (commit fc1ad69) and +15.3 and
-       -29.8 ps at ss_hot (commit 5aaaa6f), against -5.7 and -35.0, -26.0 and -83.0 ps floating
-       (band-step bench, schematic). The holds left the noise bench's operating point at ff_cold
+       step in lock moves the phase by +8.3 and -14.8 ps at tt (the holds of fc1ad69, band-step
+       bench of 90d8f1b) and +15.3 and -29.8 ps at ss_hot (commit 5aaaa6f, with the diode stack),
+       against -5.7 and -35.0, -26.0 and -83.0 ps floating (schematic). The holds left the noise bench's operating point at ff_cold
        without a solution at a 1 TOhm node shunt, now 100 GOhm (doc/notes/noise-bench.md).
        doc/notes/ring-bank-hold.md.
      - Ring bench rows at every corner; benches/ring_step.py (tests/test_ring_step.py) for the

@@ -43,7 +43,7 @@ spice/ is a whole multiple of 20 nm and is drawn that way:
 
 | length | gates in the stack | devices |
 |---|---|---|
-| 40 nm | 2 | cp 65, v2i 9, pfd 6, ring 2 |
+| 40 nm | 2 | cp 65, v2i 9, pfd 6, ring 6 |
 | 60 nm | 3 | vwin 4, v2i 2 |
 | 80 nm | 4 | cp 31 |
 | 100 nm | 5 | vwin 13, bias 12 |

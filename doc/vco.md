@@ -210,7 +210,7 @@ current no longer rises with temperature at ss_hot and falls at ff_cold.
 
 | block | devices |
 |---|---|
-| bias | 36 |
+| bias | 39 |
 | V-to-I | 11 |
 | ring | 64 (16 at the top level, 16 in each stage) |
 | buffer | 8 |

@@ -114,9 +114,9 @@ The bench runs four drift runs at N = 20 alongside the ratio runs, each ramped o
 | `band_drift_relock_worst_ns` | all four | slowest return of LOCK after a band step, zero for a step that kept LOCK; left out when no stepped run took a step |
 | `band_drift_losses_without_step` | all four | UNLOCK events after the first LOCK that no band step owns; each also raises an assertion |
 
-A step with LOCK high just before it owns the first UNLOCK from the step (its own instant included) up to the next step, hand-off or the end, and its relock runs from the step to the next LOCK. The watch ends 512 REF cycles (2048 ns, the logic's relock time-out) after it, and a step with no UNLOCK in that time is a relock of zero. Such a step cut short by the next step counts as held up to it, one cut short by a recalibration has no relock, and one less than 512 cycles before the end of the record fails the bench, since nothing shows that LOCK held. A step taken with LOCK already low owns no UNLOCK. Any other UNLOCK (before the first step, a second one after a step's relock, one after a held step's watch, or one in a run without a step) is a loss without a step.
+A step with LOCK high just before it owns the first UNLOCK from the step (its own instant included) up to the next step, hand-off or the end, and its relock runs from the step to the next LOCK. The watch ends 512 REF cycles (2048 ns, the cap on the logic's relock hold-off) after it, and a step with no UNLOCK in that time is a relock of zero. Such a step cut short by the next step counts as held up to it, one cut short by a recalibration has no relock, and one less than 512 cycles before the end of the record fails the bench, since nothing shows that LOCK held. A step taken with LOCK already low owns no UNLOCK. Any other UNLOCK (before the first step, a second one after a step's relock, one after a held step's watch, or one in a run without a step) is a loss without a step.
 
-The bench fails when a record's `VWIN` line differs from the characterisation's thresholds, since the margin would then be measured against thresholds the model did not use. It also prints, for each run, the margin, the margin counted only while LOCK is set, the number of steps and the VCTRL range. The measured drift takes no band step at any corner, so its margin says how much of the window the drift leaves; a stepped run passes a threshold on purpose, so its margin is printed only.
+The bench fails when a record's `VWIN` line differs from the characterisation's thresholds, since the margin would then be measured against thresholds the model did not use. It also prints, for each run, the margin, the margin counted only while LOCK is set, the number of steps and the VCTRL range. The measured drift's margin says how much of the window the drift leaves, and it is below zero where the drift steps the band (doc/notes/model-drift-margin.md); a stepped run passes a threshold on purpose, so its margin is printed only.
 
 ## What it leaves out
 

@@ -81,7 +81,7 @@ The watchdog raises REF_STOP when CLK8 sees no change of a REF-domain toggle (on
 
 ## Band step in lock
 
-A band is chosen at one temperature and supply, and the ring then drifts over -40 to 125 C and 5% of supply: by up to about 20% either way on the first ring reference, and by -6.2 % to +5.9 % on the flat one (benches/ring_drift.py, band 9 at mid control, tt model; doc/notes/ring-drift.md). A band chosen near the edge of the search keeps less margin than that. The counts and PHOK stay good while the loop follows the drift, so the logic could not see VCTRL walking toward a rail. The window detector (spice/vwin.sp) compares VCTRL with a threshold near each edge of the control window (0.15 V to vdd - 0.15 V) and gives two flags, which cross into REF through `sync_cell`. The detector is enabled by PFD_EN.
+A band is chosen at one temperature and supply, and the ring then drifts over -40 to 125 C and 5% of supply: by up to about 20% either way on the first ring reference, and by -6.84 % to +5.96 % on the flat one with the off-bank holds (commit 3fa70d3, benches/ring_drift.py, band 9 at mid control, tt model; doc/notes/ring-drift.md). A band chosen near the edge of the search keeps less margin than that. The counts and PHOK stay good while the loop follows the drift, so the logic could not see VCTRL walking toward a rail. The window detector (spice/vwin.sp) compares VCTRL with a threshold near each edge of the control window (0.15 V to vdd - 0.15 V) and gives two flags, which cross into REF through `sync_cell`. The detector is enabled by PFD_EN.
 
 In the tracking state, with LOCK set, a flag that stays high for DWELL = 128 REF cycles (0.51 us) steps BAND by one: `vctrl_high` to the next faster band (BAND + 1, band 15 being the fastest) and `vctrl_low` to the next slower one. The PFD keeps running through the step and pulls the loop in. A band step of 3 to 7% (the ring's spacing in the parameter files) is a frequency error that the PFD and the main pump pull in within 390 to 490 ns in the model, and they start from the right phase. A short PRESET to VMID, with or without a divider restart, and a coarse burst sized from the gain were tried and did no better (doc/notes/rtl-band-step.md). The step itself leaves LOCK alone, and the lock detector judges the pull-in as it judges any other stretch of tracking. LOCK stays set when PHOK holds through the step. When the step costs PHOK, as a step of 3 to 7% normally does within a few cycles, or a window ends outside the lock tolerance, LOCK clears and LOL sets, because the output clock has left lock whatever the reason. Every step sets the sticky STATUS.STEPPED, which a write of 1 clears, so software can tell a loss of lock from a band step from other losses. The step restarts the PHOK run. Until LOCK has held for a full run of 80 PHOK cycles after the step, or for RELOCK = 512 cycles at most, both automatic recalibrations are held off (two windows off by the recalibration tolerance, and the unlock timer), because the windows during the pull-in read the step itself. If LOCK has not returned by then, the usual rules apply again and a recalibration follows.
 

@@ -155,8 +155,8 @@ LOCK rises (hand-off plus 344 ns) and one 12 ns before the end with no logic out
 At ff_cold the first setting of the ladder, gear at 10 ps, stalled at 1.393 us, 60 ps after a REF
 edge and before hand-off, after 9.7 minutes, and the run was repeated at 7 ps, which ran through.
 Band and hand-off agree with the d_osc runs; the d_osc TRIM at ff_cold was recorded only at 7 ps
-(4, loop-step.md). The ladder keeps 10 ps first, since it saves a quarter of the run at tt and
-ss_hot; starting at 7 ps would save the 9.7 minutes lost at ff_cold instead. The settling run is
+(4, loop-step.md). The ladder kept 10 ps first at the time, since it saved a quarter of the run at
+tt and ss_hot; it now starts at 7 ps (Maximum step, above). The settling run is
 no longer the loop bench's longer run either way: the transistor run took 30 to 33 CPU minutes
 alone at 5 ps (loop-step.md).
 

@@ -24,7 +24,7 @@ and 0.4725 V, and band 12, where N = 20 locks, has a gain of 2.16 GHz/V, so the 
 covers 0.61 GHz, 12.2 % of 5 GHz. The measured drift spans 12.8 % (-6.84 to +5.96 %), so no lock
 point in the window can take both drifts without a band step, whatever band the search chooses.
 At tt and ff_cold the window covers about 19 and 22 %, and the row depends on where in the window
-the chosen band puts VCTRL at lock (0.407 V at ss_hot and 0.400 V at ff_cold in the last row).
+the chosen band puts VCTRL at lock (0.400 V at ff_cold and 0.305 V at tt in the last row).
 
 Fix: none yet. The drift is almost all supply pushing (notes/ring-drift.md, notes/ring-supply-
 pushing.md), so the row needs pushing cut without the jitter that the starved ring cost, or more

@@ -1,6 +1,6 @@
 # Noise bench while it was built
 
-Five failures of the bench itself, each found on its first runs at tt, ss_hot or ff_cold.
+Seven failures of the bench itself, each found on its first runs at tt, ss_hot or ff_cold.
 
 Filter noise did not run. Symptom: with the bias block driving VMID, the loop filter's .noise
 stopped on "Too many iterations without convergence" after its .ac had run (the operating point

@@ -71,8 +71,9 @@ Schematic, 5 ps step:
 | ring | tt, 7 to 8 | tt, 8 to 7 | ss_hot, 7 to 8 | ss_hot, 8 to 7 |
 |---|---|---|---|---|
 | floating nodes (c226ba3) | -5.7 ps (-0.026 UI) | -35.0 ps (-0.149 UI) | -26.0 ps (-0.085 UI) | -83.0 ps (-0.252 UI) |
-| holds (fc1ad69) | +8.3 ps (+0.040 UI) | -14.8 ps (-0.064 UI) | | |
-| holds and starved stages (ring-supply-pushing.md) | +33.8 ps (+0.173 UI) | -6.7 ps (-0.029 UI) | +27.4 ps (+0.104 UI) | -47.0 ps (-0.152 UI) |
+| holds (fc1ad69, bench of 90d8f1b) | +8.3 ps (+0.040 UI) | -14.8 ps (-0.064 UI) | | |
+| holds and diode stack (5aaaa6f) | | | +15.3 ps (+0.053 UI) | -29.8 ps (-0.093 UI) |
+| holds and starved stages, backed out (ring-supply-pushing.md) | +33.8 ps (+0.173 UI) | -6.7 ps (-0.029 UI) | +27.4 ps (+0.104 UI) | -47.0 ps (-0.152 UI) |
 
 With floating nodes the banks switched out at 40 ns were still drifting 5 ns later, so those fits
 are rough figures. With the holds the switched-out nodes reach their mean within 1 ns at tt and
@@ -80,6 +81,13 @@ are rough figures. With the holds the switched-out nodes reach their mean within
 step that switches banks in (7 to 8) moved later. Every step is far inside what the loop pulls
 in after a band step. A first version of the bench fitted from 1 ns after the step, which read
 the ss_hot steps of the last row as +10.3 and -61.7 ps while the banks were still charging.
+
+The step comes 38 ns after the bias enable, before the reference has settled to 0.1 % at ss_hot
+(ring-pushing-window.md). Both copies share that settling, so it does not show in their agreement
+before the step, but it bends both copies' frequency over the fit, and the fitted step carries
+some of it. The bench also numbers the edges after the step by count, so a runt or a missing
+crossing in the 2 ns after the step would move the result by a whole period; neither is checked
+yet. The figures are therefore a size for the step, not a precise value.
 
 ## Other holds tried
 

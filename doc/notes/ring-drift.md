@@ -12,8 +12,8 @@ With the off-bank holds (notes/ring-bank-hold.md) and the ring reference's 20 nm
 | 25 | 4.828 GHz (-6.34%) | 5.154 GHz (0) | 5.449 GHz (+5.72%) |
 | 125 | 4.890 GHz (-5.12%) | 5.183 GHz (+0.57%) | 5.451 GHz (+5.75%) |
 
-Temperature alone moves the band by less than 0.6%, and the supply sets the drift, -6.8% to
-+6.0%. The model bench ramps the ring by those two extremes.
+At 0.70 V temperature moves the band by less than 0.6% (1.7 points at 0.665 V), and the supply
+sets the drift, -6.8% to +6.0%. The model bench ramps the ring by those two extremes.
 
 A harder-starved ring, since backed out for its jitter (notes/ring-supply-pushing.md), gave
 -7.73% (-40 C, 0.665 V) to +5.51% (125 C, 0.735 V) at commit 2d00591: less from the supply, but

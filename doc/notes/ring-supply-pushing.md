@@ -48,8 +48,8 @@ Wider starving devices at a lower current density, with wider inverter devices a
 load, did best, and the last row was taken. The starving ratio of 32/27 brings the frequencies
 back near the old ones. The ring and V-to-I share then falls well below the bias's.
 
-A resistor from VDD into the V-to-I's removal mirror could cancel the bias's term as well. By our
-estimate it needs about 3.7 kOhm, and the current through it follows the mirror diode's
+A resistor from VDD into the V-to-I's removal mirror could cancel the bias's term as well. An
+estimate gives about 3.7 kOhm, and the current through it follows the mirror diode's
 threshold, so it would move by about 40 uA (an eighth of the ring current) from -40 to 125 C and
 undo the flat reference. It was not run.
 
