@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the
-specification and the plan. They worked concrete cases through it (headroom, range, stability and
-start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported
-only faults they could show. A second reading of the plan later added the cases R2-1 to R2-6.
+The plan was reviewed before design work from the specification and the plan alone. Concrete
+cases were worked through it (headroom, range, stability and start-up at the worst corner, the
+logic's sequences, the CPU time of the longest run), and only faults that could be shown were
+reported. A second reading of the plan later added the cases R2-1 to R2-6.
 Nothing was simulated in either review. A review of the first transistor loop (its netlists,
 benches, measurements, logic and tests, with short runs of its own) added R3-1 to R3-16. A reading of the sign-off run of 4cd89cf (its netlists, logic and
 measurements, with runs of its own) added R4-1 to R4-10. The table keeps each case, the fix taken
