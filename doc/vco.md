@@ -138,11 +138,12 @@ Cheap runs follow the main one. The bias, with the V-to-I as IRING's load and th
 diodes on IBN and IBP, is solved at 25 C and swept from there to -40 and to 125 C in 5 C steps
 at the corner's process and supply, which gives IRING, IBN and IBP over temperature (an
 operating point from scratch at -40 C did not always converge). The same runs once for each of
-20 seeds of threshold mismatch in the bias block, one after another. Then band 8 at VCTRL = vdd/2 runs twice for 40 ns with every supply 10 mV below and then 10 mV
-above vdd, and the difference of the two frequencies over 36 to 40 ns gives the supply pushing.
+20 seeds of threshold mismatch in the bias block, one after another. Then band 8 at VCTRL = vdd/2
+runs twice for 60 ns with every supply 10 mV below and then 10 mV above vdd, and the difference of
+the two frequencies over 56 to 60 ns (54 to 58 ns after the enable) gives the supply pushing.
 Separate runs are needed because the reference's filter holds IRING for microseconds after a
-supply step. Both runs settle alike, so the bias need not have settled fully. Together they add
-31 to 34 seconds to the bench at ss_hot and ff_cold (commit cd6fc44).
+supply step, and the window waits for the reference to settle, since the two runs do not settle
+alike (notes/ring-pushing-window.md).
 
 The bench prints the specification's figures (fmin_ghz, fmax_ghz, overlap_pct), the reach margin
 of the architecture's rule (each band must reach half its largest step to a neighbour plus 0.8% above and
@@ -219,7 +220,7 @@ current no longer rises with temperature at ss_hot and falls at ff_cold.
 
 At a fixed VCTRL the ring runs faster with a higher supply. The ring bench prints the pushing at
 every corner, for band 8 at mid control: 6.57, 5.45 and 7.04 GHz/V at tt, ss_hot and ff_cold with
-the off-bank holds (schematic, ring bench of commit fc1ad69), 2.7 times the window gain at tt.
+the off-bank holds (schematic, ring bench of commit fc1ad69, with the 26 nm diode and the old pushing window).
 Starving the stages harder cut it to 4.10, 3.90 and 3.85 GHz/V, but raised the jitter at tt to
 4.05 ps, over the specification's 4 ps, so that ring is not taken (notes/ring-supply-pushing.md).
 Moving one block's supply at a time in the bench's pushing deck (scratch runs, tt) shows where it
@@ -239,8 +240,8 @@ and their inverters get faster with more headroom. The V-to-I takes most of it b
 the resistor of its lower branch returns to VDD, so a higher supply takes more current away at a
 fixed VCTRL. The reference adds what its mirrors pass on, 0.85% of IRING for 1% of supply. The
 flat reference cut that share by a third, and it was the one cheap step. Longer mirrors in the
-reference did not help (notes/bias-ring-reference.md), and starving the ring harder would cost
-the range at ss_hot. With less fixed load the ring's own term grew faster than the V-to-I's, and
+reference did not help (notes/bias-ring-reference.md), and starving the ring harder kept the range
+but cost jitter (notes/ring-supply-pushing.md). With less fixed load the ring's own term grew faster than the V-to-I's, and
 band 8 moved from 4.36 to 4.74 GHz, so the total is back near its old value. The 9.2 GHz/V of notes/ring-drift.md is band 9 over
 5% of supply either way, on the ring before junctions.
 
