@@ -155,53 +155,54 @@ estimate.
 
 <!-- results: written by scripts/results_table.py -->
 
-Every figure below comes from commit 6039e9c. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
+Every figure below comes from commit ed4f39e. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
 
 | row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
 |---|---|---|---|---|---|---|---|
-| range_low | <= 4.0 | 2.624 | 1.866 | 3.61 | GHz | 0.39 at ff_cold | transistors, ring bench |
-| range_high | >= 6.0 | 8.898 | 6.548 | 11.79 | GHz | 0.548 at ss_hot | transistors, ring bench |
-| band_overlap | >= 2 | 10.21 | 7.347 | 14.92 | % | 5.35 at ss_hot | transistors, ring bench |
-| range_low_wire2 | <= 4.0 (stretch) | 2.602 | 1.851 | 3.577 | GHz | 0.423 at ff_cold wire=2 | transistors, ring bench |
-| range_high_wire2 | >= 6.0 (stretch) | 8.486 | 6.241 | 11.26 | GHz | 0.241 at ss_hot wire=2 | transistors, ring bench |
-| band_overlap_wire2 | >= 2 (stretch) | 10.85 | 7.922 | 15.78 | % | 5.92 at ss_hot wire=2 | transistors, ring bench |
-| range_high_slow_cold | >= 6.0 |  | 6.709 |  | GHz | 0.709 at ss_hot temp=-40 | transistors, ring bench |
-| band_overlap_slow_cold | >= 2 |  | 6.843 |  | % | 4.84 at ss_hot temp=-40 | transistors, ring bench |
-| range_low_fast_hot | <= 4.0 |  |  | 3.383 | GHz | 0.617 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
-| band_overlap_fast_hot | >= 2 |  |  | 9.811 | % | 7.81 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
+| range_low | <= 4.0 | 2.625 | 1.881 | 3.595 | GHz | 0.405 at ff_cold | transistors, ring bench |
+| range_high | >= 6.0 | 9.294 | 6.853 | 12.24 | GHz | 0.853 at ss_hot | transistors, ring bench |
+| band_overlap | >= 2 | 7.316 | 4.504 | 11.67 | % | 2.5 at ss_hot | transistors, ring bench |
+| range_low_wire2 | <= 4.0 (stretch) | 2.602 | 1.866 | 3.563 | GHz | 0.437 at ff_cold wire=2 | transistors, ring bench |
+| range_high_wire2 | >= 6.0 (stretch) | 8.87 | 6.537 | 11.7 | GHz | 0.537 at ss_hot wire=2 | transistors, ring bench |
+| band_overlap_wire2 | >= 2 (stretch) | 8.373 | 5.472 | 12.86 | % | 3.47 at ss_hot wire=2 | transistors, ring bench |
+| range_high_slow_cold | >= 6.0 |  | 7.01 |  | GHz | 1.01 at ss_hot temp=-40 | transistors, ring bench |
+| band_overlap_slow_cold | >= 2 |  | 4.836 |  | % | 2.84 at ss_hot temp=-40 | transistors, ring bench |
+| range_low_fast_hot | <= 4.0 |  |  | 3.401 | GHz | 0.599 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
+| band_overlap_fast_hot | >= 2 |  |  | 6.728 | % | 4.73 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
 | divider_speed | >= 6.0 | 9 | 9 | 9 | GHz | 3 at tt | transistors, divider bench |
 | prescaler_speed | >= 6.0 | 14 | 14 | 14 | GHz | 8 at tt | transistors, divider bench |
-| lock_typical | <= 10 | 0.7919 |  |  | ps | 9.21 at tt | loop bench transistor run, every block transistors |
-| lock | <= 10 | 0.7919 | 1.767 | 0.04482 | ps | 8.23 at ss_hot | loop bench transistor run, every block transistors |
+| lock_typical | <= 10 | 0.8555 |  |  | ps | 9.14 at tt | loop bench transistor run, every block transistors |
+| lock | <= 10 | 0.8555 | 1.599 | 0.0715 | ps | 8.4 at ss_hot | loop bench transistor run, every block transistors |
 | transistor_count | <= 0 | 0 | 0 | 0 |  | 0 at tt | transistors, loop bench |
 | correction_sign | >= 1 | 1 | 1 | 1 |  | 0 at tt | transistors, loop bench |
-| acquisition_lock | <= 10 | 0.06164 | 0.005208 | 0.0001057 | ps | 9.94 at tt | loop bench settling run: ring and dividers modelled in phase, other blocks transistors |
-| reference_spur | <= -30 | -62.29 | -57.76 | -80.94 | dBc | 27.8 at ss_hot | transistors, loop bench |
-| power | <= 20 | 1.334 |  |  | mW | 18.7 at tt | transistors, loop bench |
-| power_all_corners | printed (stretch) | 1.334 | 0.986 | 1.783 | mW |  | transistors, loop bench |
-| model_agreement | <= 20 | 3.119 | 4.348 | 7.721 | % | 12.3 at ff_cold | loop bench: transistor run against the model started from its state |
-| cold_start | <= 4.0 | 3.107 (worst of 8) | 3.155 (worst of 8) | 3.344 (worst of 8) | us | 0.656 at ff_cold | model bench: the real-number model with this corner's block parameters |
-| relock | <= 500 | 338 (worst of 7) | 390 (worst of 7) | 254 (worst of 5) | ns | 110 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| relock_fast | <= 250 (stretch) | 338 (worst of 7) | 390 (worst of 7) | 254 (worst of 5) | ns | -140 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| bandwidth | >= 6 and <= 20 | 10.9 (worst of 9) | 14.84 (worst of 9) | 9.852 (worst of 9) | MHz | 3.85 at ff_cold | model bench: the real-number model with this corner's block parameters |
-| phase_margin | >= 50 | 60.34 (worst of 9) | 56.65 (worst of 9) | 59.56 (worst of 9) | deg | 6.65 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| monitor | <= 0.5 | 0.1455 (worst of 16) | 0.1226 (worst of 18) | 0.1618 (worst of 16) | % | 0.338 at ff_cold | model bench: the real-number model with this corner's block parameters |
-| jitter | <= 4 | 3.134 |  |  | ps | 0.866 at tt | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
-| jitter_all_corners | printed (stretch) | 3.134 | 3.272 | 3.273 | ps |  | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
-| static_phase_error | <= 10 (stretch) | 8.204 | 9.909 | 8.876 | ps | 0.091 at ss_hot | transistors, pfdcp bench, 15 mV sigma threshold mismatch |
+| acquisition_lock | <= 10 | 0.002334 | 0.006183 | 0.05972 | ps | 9.94 at ff_cold | loop bench settling run: ring and dividers modelled in phase, other blocks transistors |
+| reference_spur | <= -30 | -63 | -59.48 | -84.98 | dBc | 29.5 at ss_hot | transistors, loop bench |
+| power | <= 20 | 1.327 |  |  | mW | 18.7 at tt | transistors, loop bench |
+| power_all_corners | printed (stretch) | 1.327 | 1.035 | 1.829 | mW |  | transistors, loop bench |
+| model_agreement | <= 20 | 5.683 | 1.709 | 4.254 | % | 14.3 at tt | loop bench: transistor run against the model started from its state |
+| cold_start | <= 4.0 | 2.667 (worst of 9) | 2.643 (worst of 8) | 2.92 (worst of 7) | us | 1.08 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| relock | <= 500 | 334 (worst of 9) | 398 (worst of 8) | 254 (worst of 5) | ns | 102 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| relock_fast | <= 250 (stretch) | 334 (worst of 9) | 398 (worst of 8) | 254 (worst of 5) | ns | -148 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| bandwidth | >= 6 and <= 20 | 11.16 (worst of 9) | 14.69 (worst of 9) | 9.76 (worst of 9) | MHz | 3.76 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| phase_margin | >= 50 | 60.41 (worst of 9) | 56.85 (worst of 9) | 59.53 (worst of 9) | deg | 6.85 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| monitor | <= 0.5 | 0.1066 (worst of 17) | 0.1052 (worst of 18) | 0.1455 (worst of 18) | % | 0.354 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| jitter | <= 4 | 3.236 |  |  | ps | 0.764 at tt | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
+| jitter_all_corners | printed (stretch) | 3.236 | 3.239 | 3.313 | ps |  | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
+| static_phase_error | <= 10 (stretch) | 8.204 | 9.859 | 8.96 | ps | 0.141 at ss_hot | transistors, pfdcp bench, 15 mV sigma threshold mismatch |
 | logic_bench | <= 0 | 0 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
 | calibration_failure | >= 1 | 1 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
 | reset_unknowns | <= 0 | 0 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
 | routing | <= 0 | 0 |  |  |  | 0 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
-| setup_slack | >= 0 | 0.2135 |  |  | ns | 0.213 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
-| hold_slack | >= 0 | 0.01699 |  |  | ns | 0.017 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
+| setup_slack | >= 0 | 0.2241 |  |  | ns | 0.224 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
+| hold_slack | >= 0 | 0.01982 |  |  | ns | 0.0198 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
 | timing_derate | >= 5 | 5 |  |  | % | 0 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
 | model_assertions | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
-| band_drift_margin | >= 0 | 9.244 | 4.11 | 18.1 | % | 4.11 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| band_drift_margin | >= 0 | 3.691 | -14.92 | -0.7975 | % | -14.9 at ss_hot | model bench: the real-number model with this corner's block parameters |
 | band_drift_relocks | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
 | band_drift_recalibrations | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
 | band_drift_reversals | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
-| band_drift_relock | <= 820 | 524 | 560 | 476 | ns | 260 at ss_hot | model bench: the real-number model with this corner's block parameters |
+| band_drift_losses | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
+| band_drift_relock | <= 820 | 528 | 560 | 476 | ns | 260 at ss_hot | model bench: the real-number model with this corner's block parameters |
 
 <!-- end of results -->
 
