@@ -175,20 +175,24 @@ commit 477ba48 and the fast and hot one at commit aa4ed75, which changed only th
 | slow and cold (ss, 0.665 V, -40 C) | 1.878 | 6.764 | 6.95 | 1.64 | 7.05, 7.07, 7.04 | 6.10 | 712 |
 | fast and hot (ff, 0.665 V, 125 C) | 3.444 | 10.21 | 9.46 | 2.66 | 10.74, 10.75, 10.72 | 7.66 | 637 |
 
-With the off-bank holds (notes/ring-bank-hold.md) the ring bench (commit fc1ad69, schematic,
-5 ps step, one bench at a time) gives the rows below. The crossings and the doubled wire loads were
-not run on this ring.
+With the off-bank holds (notes/ring-bank-hold.md) and the reference's 20 nm diode stack, the ring
+bench of the sign-off run of ed4f39e (schematic, 5 ps step) gives the rows below, with the
+pushing taken once the reference has settled (notes/ring-pushing-window.md).
 
-| point | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing (GHz/V) |
-|---|---|---|---|---|---|
-| tt | 2.624 | 9.293 | 7.31 | 1.75 | 6.57 |
-| ss_hot | 1.866 | 6.832 | 4.75 | 0.71 | 5.45 |
-| ff_cold | 3.611 | 12.26 | 11.57 | 3.35 | 7.04 |
+| point | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing (GHz/V) | IRING drift (%) | seeds' IRING sigma (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.625 | 9.294 | 7.32 | 1.75 | 6.63 | 0.87 | 35.4 |
+| tt, wire 2 | 2.602 | 8.870 | 8.37 | 2.19 | 6.49 | | |
+| ss_hot | 1.881 | 6.853 | 4.50 | 0.60 | 5.49 | 0.35 | 36.7 |
+| ss_hot, wire 2 | 1.866 | 6.537 | 5.47 | 1.05 | 5.38 | | |
+| slow and cold (ss, 0.665 V, -40 C) | 1.840 | 7.010 | 4.84 | 0.69 | 6.28 | | |
+| ff_cold | 3.595 | 12.24 | 11.67 | 3.40 | 7.06 | 0.70 | 33.6 |
+| ff_cold, wire 2 | 3.563 | 11.70 | 12.86 | 3.82 | 6.93 | | |
+| fast and hot (ff, 0.665 V, 125 C) | 3.401 | 10.44 | 6.73 | 1.49 | 8.12 | | |
 
 The limits are fmin 4.0 GHz or less, fmax 6.0 GHz or more and overlap 2% or more, and the reach
-margin must not be negative. Every row holds with 8.6% or more to spare on fmin and 10% on fmax.
-The wall time includes about a minute for the IRING and pushing runs. Band 15 at VCTRL = vdd
-reaches 12.26 GHz at ff_cold. There the band nearest 6.0 GHz at mid control (band 7) reaches
+margin must not be negative. Every row above holds with 10% or more to spare on fmin and 8.9% on fmax.
+In an earlier ring bench (commit 0b5e23d) band 15 at VCTRL = vdd reached 12.26 GHz at ff_cold. There the band nearest 6.0 GHz at mid control (band 7) reaches
 6.97 GHz with VCTRL at the pump's rail, and the highest band whose window holds 6.0 GHz (band 9)
 reaches 7.95 GHz.
 
@@ -219,8 +223,9 @@ current no longer rises with temperature at ss_hot and falls at ff_cold.
 ## Supply pushing
 
 At a fixed VCTRL the ring runs faster with a higher supply. The ring bench prints the pushing at
-every corner, for band 8 at mid control: 6.57, 5.45 and 7.04 GHz/V at tt, ss_hot and ff_cold with
-the off-bank holds (schematic, ring bench of commit fc1ad69, with the 26 nm diode and the old pushing window).
+every corner, for band 8 at mid control: 6.63, 5.49 and 7.06 GHz/V at tt, ss_hot and ff_cold, and
+6.28 and 8.12 GHz/V at the slow and cold and the fast and hot crossings (schematic, sign-off run
+of ed4f39e).
 Starving the stages harder cut it to 4.10, 3.90 and 3.85 GHz/V, but raised the jitter at tt to
 4.05 ps, over the specification's 4 ps, so that ring is not taken (notes/ring-supply-pushing.md).
 Moving one block's supply at a time in the bench's pushing deck (scratch runs, tt) shows where it
@@ -257,11 +262,12 @@ faulted copy with the bench at 5 ps it gave -164.2 there (schematic, notes/ring-
   0.74 of tt at ss_hot and 1.37 at ff_cold. The tt span (3.37 from band 0 at 0.15 V to band 15
   at vdd - 0.15 V) covers that with 8% to 10% to spare at each end. An extracted layout will run
   slower than the schematic, and nothing here allows for it.
-- Supply pushing is 5.45 to 7.04 GHz/V at band 8 over the three corners with the off-bank holds,
-  2.7 times the window gain at tt. The loop corrects it, but a kept band drifts with the supply
-  (notes/ring-drift.md).
-- The binary bank makes the top band's step the largest (8.6% from band 14 to band 15 at ss_hot),
-  and the reach margin at ss_hot is 1.7%.
+- Supply pushing is 5.5 to 8.1 GHz/V at band 8 over the corners and crossings (sign-off run of
+  ed4f39e). The loop corrects it, but a kept band drifts with the supply by -6.8 to +6.0 %
+  (notes/ring-drift.md), which at ss_hot is more than the detector's window spans, so the band
+  steps in lock (notes/model-drift-margin.md).
+- The binary bank makes the top band's step the largest, and the reach margin at ss_hot is 0.60%
+  (sign-off run of ed4f39e).
 - The bench takes 11.5 to 14 minutes a corner on one core beside other simulations. Its windows hold three periods down
   to 0.6 of the tt frequency at 0 V control, and a slower band is measured again with longer
   windows.
