@@ -192,9 +192,7 @@ pushing taken once the reference has settled (notes/ring-pushing-window.md).
 
 The limits are fmin 4.0 GHz or less, fmax 6.0 GHz or more and overlap 2% or more, and the reach
 margin must not be negative. Every row above holds with 10% or more to spare on fmin and 8.9% on fmax.
-In an earlier ring bench (commit 0b5e23d) band 15 at VCTRL = vdd reached 12.26 GHz at ff_cold. There the band nearest 6.0 GHz at mid control (band 7) reaches
-6.97 GHz with VCTRL at the pump's rail, and the highest band whose window holds 6.0 GHz (band 9)
-reaches 7.95 GHz.
+fmax is band 15 at VCTRL = vdd.
 
 Block power at tt, mid control, band 9 (5.06 GHz), from each block's own supply in the ring bench
 of commit 0b5e23d, which reads the range, overlap and reach of the table above to within 0.03
