@@ -489,7 +489,7 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        fixed load gave 4.10, 3.90 and 3.85 GHz/V at tt, ss_hot and ff_cold (ring bench of commit
        c7cfe0c, schematic), and the loop bench met every row with it, but the noise bench gave
        4.05 ps of jitter at tt, over the specification's 4 ps (commit 76cf1f9), so it was backed
-       out. Pushing is 6.57, 5.45 and 7.04 GHz/V with the off-bank holds (ring bench of fc1ad69).
-       The ring bench now takes it once the reference has settled (doc/notes/ring-pushing-window.md).
+       out. Pushing is 6.63, 5.49 and 7.06 GHz/V with the off-bank holds (ring bench of the sign-off
+       run of ed4f39e, taken once the reference has settled, doc/notes/ring-pushing-window.md).
        doc/notes/ring-supply-pushing.md.
      - pushing_ghz_per_v, printed by the ring bench at every corner; signoff/pending.

@@ -120,7 +120,7 @@ dead-beat bursts bring the count to the target, and the main pump's trim is set 
 ratio. The trim is applied while the phase detector is still off. Hand-off waits until a changed
 trim has stood 150 reference cycles, then the divider restarts on a reference edge and the phase
 detector takes over. LOCK follows 80 consecutive cycles in the phase window, once a tracking window has counted the frequency within the lock tolerance. The whole sequence
-takes about 2.4 to 2.7 us in the model (cold_start below).
+takes 2.4 to 2.9 us in the model bench of the sign-off run of ed4f39e (cold_start below).
 
 **Tracking.** In lock the band follows temperature and supply. When the window detector's VHI or
 VLO flag has stayed high for 128 reference cycles with LOCK set, the logic steps the band by one
@@ -339,11 +339,13 @@ jitter (doc/notes/noise-v2i-bias.md). The whole top still draws far less than th
 
 ## Known limits
 
+Figures from the sign-off run of ed4f39e (schematic) unless a row says otherwise.
+
 | limit | effect | where it stands |
 |---|---|---|
-| supply pushing of 6.6, 5.5 and 7.0 GHz/V at tt, ss_hot and ff_cold (band 8, mid control) | a kept band drifts by about -6.8 to +6.0 % over 5 % of supply and -40 to 125 C, which can step the band in lock; the step relocks without a recalibration | band_drift_margin is missed at ss_hot and ff_cold (doc/notes/model-drift-margin.md) |
-| threshold mismatch in the ring reference | IRING spreads by about 35 % (one sigma, 20 seeds), and every band with it | not judged by a row; sign-off runs the ring without mismatch |
-| channels longer than 20 nm | drawn as stacks of 20 nm gates but simulated as one long channel, which carries 1.2 to 2.2 times a stack's current | doc/devices.md |
+| supply pushing of 6.6, 5.5 and 7.1 GHz/V at tt, ss_hot and ff_cold (band 8, mid control), 8.1 at the fast and hot crossing | a kept band drifts by -6.8 to +6.0 % over 5 % of supply and -40 to 125 C (ring drift study at tt, commit 3fa70d3), which steps the band in lock at ss_hot and ff_cold at N = 20; every step relocks without a recalibration (model) | band_drift_margin is missed at ss_hot and ff_cold (doc/notes/model-drift-margin.md) |
+| threshold mismatch in the ring reference | IRING spreads by 34 to 37 % (one sigma, 20 seeds, ring bench at each corner), and every band with it | not judged by a row; sign-off runs the ring without mismatch |
+| channels longer than 20 nm | drawn as stacks of 20 nm gates but simulated as one long channel, which carries 1.2 to 2.2 times a stack's current (scratch operating points, tt cards) | doc/devices.md |
 
 ## Design pages
 
