@@ -300,3 +300,34 @@ same ring point showed between the two machines gives about 140 minutes of wall 
 90-minute aim and CI's 120, so the aim is not shown met. What is left to cut, in order: start the
 settling run at 7 ps at the fast corner (the 10 ps stall cost 3 to 10 minutes of the longest
 path), and the CPU minutes of the loop bench's two runs (137 of the 355).
+
+The sign-off run of commit ed4f39e (.ci/run on a clean clone, empty HOME, the machine otherwise
+idle but for two read-only reviews) ended SIGNOFF OPEN, with only band_drift_margin failing, which
+is on the pending list, and all four planted faults caught. It took 74 minutes of wall time and 474
+CPU minutes (470.0 user, 3.9 system): 3445 s for the specification check and 978 s for the faults.
+
+| bench | tt | ss_hot | ff_cold | other points | CPU minutes in all |
+|---|---|---|---|---|---|
+| loop | 39.7 / 61.8 | 39.6 / 59.8 | 40.0 / 63.4 | | 184.9 |
+| pfdcp | 19.1 / 24.1 | 17.1 / 27.7 | 17.4 / 28.6 | | 80.4 |
+| ring | 7.7 / 7.6 | 6.9 / 6.9 | 9.8 / 8.3 | five more points, 6.9 to 8.9 / 6.9 to 8.0 | 59.2 |
+| model | 18.4 / 10.6 | 19.0 / 11.3 | 17.2 / 11.8 | | 33.7 |
+| flow | 17.4 / 17.3, no corner | | | | 17.3 |
+| noise | 17.4 / 6.4 | 16.7 / 6.3 | 12.9 / 6.6 | | 19.3 |
+| divider | 11.7 / 4.3 | 12.7 / 4.7 | 11.7 / 4.2 | | 13.2 |
+| logic | 3.7, no corner | | | | about 4 |
+
+The run is 17 minutes and 119 CPU minutes longer than that of 6039e9c. Most of it is the loop
+bench: every settling run now starts at 7 ps, which ran 35.8 to 36.3 minutes at each corner
+beside the transistor run, where tt and ss_hot had run at 10 ps before, so the 7 ps start that
+saved the stall at ff_cold cost about 20 CPU minutes at each of the other two corners. The 10 ps
+stall at tt that led to it came from the harder-starved ring, since backed out, so 10 ps at tt
+and ss_hot has not been tried on the present ring. The ring bench grew by a fifth (the pushing
+runs are now 60 ns long) and the noise bench by half (its frozen decks start at 100 GOhm, and at
+ff_cold with the holds the first try at 1 TOhm used to fail at every bias point). The flow again
+started late, about 40 minutes in, and the faults followed the specification check.
+
+Scaled by 2.5 to the slower machine of the run of a6827b7 this is about 185 minutes, so the
+90-minute aim is further off than before and not met. The next steps are a settling run at 10 ps
+at tt and ss_hot on the present ring, with 7 ps kept at ff_cold, and the loop bench's CPU
+minutes, now 185 of the 474.
