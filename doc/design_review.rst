@@ -479,7 +479,8 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        without a solution at a 1 TOhm node shunt, now 100 GOhm (doc/notes/noise-bench.md).
        doc/notes/ring-bank-hold.md.
      - Ring bench rows at every corner; benches/ring_step.py (tests/test_ring_step.py) for the
-       step; the loop, model and noise benches of the sign-off run.
+       step, outside sign-off; the loop, model and noise benches of the sign-off run of ed4f39e,
+       where every row but band_drift_margin was met with the holds.
    * - R4-3
      - Supply pushing is about 6.2 GHz/V at tt and 7.7 GHz/V at the fast and hot crossing, 2.4
        times the tuning gain, and the reasons beside the ring's starving devices say they starve
