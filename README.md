@@ -27,15 +27,17 @@ bench's curves, with every other block on transistors. The jitter is an estimate
 ring's simulated impulse sensitivity and the loop's transfer with device noise from .noise
 (doc/noise.md), and the logic's rows come from its run through the kit's OpenROAD flow.
 
-The figures below come from the sign-off run of .ci/run on a clean clone of commit 6039e9c, with
-an empty HOME. It ended SIGNOFF PASS: every row that gates met at every corner, and all four planted
-faults caught (the monitor window by the logic bench with 12 failures, the reversed band bits by
-band_overlap_fast_hot at -167 %, the wrong C2 by phase_margin at 19.7 deg at ss_hot, and the
-congested floorplan by routing with 3155 violations). The specification check took 2638 s, the
-faults 750 s, and the whole of .ci/run 57 minutes and 355 CPU minutes on an 8-core machine
-(doc/notes/loop-runtime.md). The static phase error, a stretch row, is now met at every corner
-(9.91 ps at ss_hot against 10 ps). One stretch row is still missed and listed in signoff/pending:
-the fast relock (390 ns at ss_hot against 250 ns, and 254 ns even at ff_cold).
+The figures below come from the sign-off run of .ci/run on a clean clone of commit ed4f39e, with
+an empty HOME. It ended SIGNOFF OPEN: every row that gates met at every corner but
+band_drift_margin, which is missed at ss_hot (-14.9 %) and ff_cold (-0.80 %) and listed in
+signoff/pending (doc/notes/model-drift-margin.md), and all four planted faults caught (the
+monitor window by the logic bench with 12 failures, the reversed band bits by
+band_overlap_fast_hot at -172 %, the wrong C2 by phase_margin at 19.2 deg at ss_hot, and the
+congested floorplan by routing with 3188 violations). The specification check took 3445 s, the
+faults 978 s, and the whole of .ci/run 74 minutes and 474 CPU minutes on an 8-core machine
+(doc/notes/loop-runtime.md). The fast relock, a stretch row, is still missed (398 ns at ss_hot
+against 250 ns), and the pending list also holds the ring's supply pushing, the ring reference's
+mismatch spread and the long channels simulated as one channel.
 
 <!-- results: written by scripts/results_table.py -->
 
