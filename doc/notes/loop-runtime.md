@@ -328,6 +328,12 @@ ff_cold with the holds the first try at 1 TOhm used to fail at every bias point)
 started late, about 40 minutes in, and the faults followed the specification check.
 
 Scaled by 2.5 to the slower machine of the run of a6827b7 this is about 185 minutes, so the
-90-minute aim is further off than before and not met. The next steps are a settling run at 10 ps
-at tt and ss_hot on the present ring, with 7 ps kept at ff_cold, and the loop bench's CPU
-minutes, now 185 of the 474.
+90-minute aim is further off than before and not met.
+
+After that run, the loop bench at tt and at ss_hot ran on a scratch copy of commit f535dc1 whose
+settling ladder starts at 10 ps, both benches side by side on the otherwise idle machine. Both
+settling runs ran through at 10 ps (21.7 minutes each beside their transistor runs), every loop row
+was met (lock 0.86 ps at tt, acquisition_lock 0.095 and 0.0018 ps), and the benches took 25.3 and
+25.6 minutes and 49.3 and 48.9 CPU minutes. A start at 10 ps at tt and ss_hot, with 7 ps kept at
+ff_cold, is therefore the next step for CI; it is not in the bench yet, since no sign-off run has
+been made with it. The loop bench's CPU minutes, 185 of the 474, are the next after that.
