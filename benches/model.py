@@ -29,9 +29,9 @@ WORKERS = 2
 # drift study at commit 3fa70d3, band 9 on transistors at tt: -40 C at 0.665 V and at 0.735 V),
 # each ramped over DRIFT_US at N = 20
 DRIFTS_PCT = (-6.84, 5.96)
-# The measured drift takes no band step at any corner, so two more runs drift 20 % either way,
-# two to three times the reach from lock to a threshold, for the relock after a band step and
-# the order of the steps.
+# The measured drift may or may not step the band, depending on where the band puts VCTRL at
+# lock, so two more runs drift 20 % either way, two to three times the reach from lock to a
+# threshold, for the relock after a band step and the order of the steps.
 STEP_DRIFTS_PCT = (-20.0, 20.0)
 DRIFT_US = 40
 DRIFT_RATIO = 20
