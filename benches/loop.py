@@ -58,13 +58,22 @@ ST_CYCLES = 700
 # The settling run starts from zero node voltages (uic) with the logic in reset, so it needs no
 # operating point: with the junction areas, KLU's operating point at ff_cold failed at every node
 # shunt but 1 GOhm, which loads the ring reference (loop-node-shunt.md, klu-operating-point.md).
-# The shunt stays at 1 TOhm, 13 uV on the reference's filter node. (integration method, maximum
-# step), tried in turn while a run stalls part way. The ring is modelled in phase, so the logic sees
-# only CLK8 and the step is free of the ring period; 15 and 20 ps stalled on the PFD's phase-OK
-# latch within the first 35 ns at tt. 10 ps stalled half way through at ff_cold in two sign-off
-# runs, so every corner starts at 7 ps (doc/notes/loop-phase-ring.md).
+# The shunt stays at 1 TOhm, 13 uV on the reference's filter node.
 ST_SHUNT = "1e12"
-ST_NUMERICS = (("gear", "7p"), ("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
+
+# Settling ladder: (integration method, maximum step), tried in turn while a run stalls part way.
+# The ring is modelled in phase, so the logic sees only CLK8 and the step is free of the ring
+# period; 15 and 20 ps stalled on the PFD's phase-OK latch within the first 35 ns at tt. The fast
+# process stalls at 10 ps (at 0.45 us on the present netlist, and half way through in two earlier
+# sign-off runs), so it starts at 7 ps, where 10 ps would cost it a few minutes of stalled run on
+# the bench's longest path. At tt and ss_hot 10 ps ran through (doc/notes/loop-phase-ring.md).
+ST_NUMERICS = (("gear", "10p"), ("gear", "7p"), ("gear", "5p"), ("trap", "5p"), ("gear", "4p"))
+ST_FAST_PROCESS_START = 1
+
+
+def settling_ladder(process):
+    """The settling run's numerics for a process corner, first setting first."""
+    return ST_NUMERICS[ST_FAST_PROCESS_START:] if process == "ff" else ST_NUMERICS
 
 
 def bits(value, width):
@@ -311,8 +320,8 @@ SETTLING_VECTORS = ["REF", "DIV", "CLK8", "VCTRL", "VINT", "UP2", "DN2", "PFD_EN
                     "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]
 
 
-def settling_deck(corner, folder, logic, curves, ring_load, divider, numerics=ST_NUMERICS[0]):
-    method, max_step = numerics
+def settling_deck(corner, folder, logic, curves, ring_load, divider, numerics=None):
+    method, max_step = numerics or settling_ladder(corner.process)[0]
     restart_edges, delay = divider
     t_stop = REF_OFFSET + ST_CYCLES * T_REF
     curve_path = pathlib.Path(folder) / "ring_curve.sp"
@@ -369,7 +378,7 @@ def settling_run(corner, folder, band, curves, ring_load, divider):
     method, step = spice.run_ladder(
         lambda numerics: settling_deck(corner, folder, logic.name, curves, ring_load, divider,
                                        numerics)[0],
-        ST_NUMERICS, folder, "settling")
+        settling_ladder(corner.process), folder, "settling")
     wall = time.time() - began
     data = spice.read_table(folder / "settling.dat", len(SETTLING_VECTORS))
     t, vectors = columns(data, SETTLING_VECTORS)

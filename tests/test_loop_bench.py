@@ -273,6 +273,7 @@ class ModelErrorTest(Case):
 
 class FakeCorner:
     name = "nokit"
+    process = "tt"
     vdd = VDD
 
     def include_lines(self, folder, blocks=None):
@@ -334,6 +335,21 @@ class DeckTest(Case):
         self.assertIn("d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0", deck)
         self.assertEqual([v for v in loop.SETTLING_VECTORS if v.startswith("TRIM")],
                          [f"TRIM{k}" for k in range(6)])
+
+    def test_settling_ladder_by_process(self):
+        self.assertEqual(loop.settling_ladder("tt")[0], ("gear", "10p"))
+        self.assertEqual(loop.settling_ladder("ss")[0], ("gear", "10p"))
+        self.assertEqual(loop.settling_ladder("ff")[0], ("gear", "7p"))
+        self.assertEqual(loop.settling_ladder("ff"), loop.settling_ladder("tt")[1:])
+        self.assertEqual(loop.settling_ladder("ff")[-1], loop.settling_ladder("tt")[-1])
+
+    def test_settling_deck_default_numerics(self):
+        curves = loop.band_curves(curve_params(), 4)
+        with tempfile.TemporaryDirectory() as folder:
+            deck, _ = loop.settling_deck(FakeCorner(), folder, "loop_logic", curves, 7.5e-15,
+                                         (14, 36e-12))
+        self.assertIn("tran 1p 2.801000e-06 0 10p uic", deck)
+        self.assertIn("method=gear", deck)
 
     def test_columns_by_name(self):
         data = np.arange(12.0).reshape(3, 4)

@@ -69,6 +69,13 @@ Later runs stalled at 10 ps part way through: at ff_cold at 1.39 us in the sign-
 2d00591, schematic), each costing the run's time up to the stall. Every corner now starts at 7 ps,
 which ran through in every case where 10 ps stalled, with 5 ps, trap at 5 ps and 4 ps behind it.
 
+With the starved ring backed out, the settling runs at tt and ss_hot ran through at 10 ps again
+(scratch loop benches on commit f535dc1, 21.7 minutes each beside their transistor runs, every
+loop row met), while a scratch settling run at ff_cold on commit 2e20636 stalled at 10 ps at
+0.45 us and ran on at 7 ps. So the ladder now starts at 10 ps at the typical and slow processes
+and at 7 ps at the fast one, which saves about 20 CPU minutes at each of tt and ss_hot against a
+7 ps start and keeps a stalled 10 ps run off the fast corner.
+
 ## Agreement with the d_osc ring
 
 The phase ring should give the same acquisition as the d_osc ring, and the two settling runs at tt
