@@ -12,13 +12,19 @@ sys.path.insert(0, str(ROOT))
 
 from boatswain import bench, measure, spice  # noqa: E402
 
+# the ring bench's numerics ladder, band bit edge and fewest edges for a frequency
+sys.path.insert(0, str(ROOT / "benches"))
+from ring import MIN_EDGES, NUMERICS, T_EDGE  # noqa: E402
+
 # (name, band before, band after, VCTRL as a share of vdd): the steps that the window detector's
 # flags call for, up from 5/7 of vdd and down from 2/7. Band 7 to 8 moves every bank.
 STEPS = (("up", 7, 8, 5 / 7), ("down", 8, 7, 2 / 7))
 
-T_STEP = 40e-9
-T_STOP = 45e-9
-T_EDGE = 25e-12
+# The enable rises at 2 ns. The step waits until the ring reference has settled to 0.1 %, which
+# takes up to 54.8 ns after the enable (ss_hot), because a reference still settling bends both
+# copies' frequency over the fit.
+T_STEP = 57e-9
+T_STOP = 62e-9
 # The fit of both copies starts this long after the step, once the switched banks have settled
 # (about 1.5 ns at ss_hot, where the holds charge the banks switched out).
 T_SETTLE = 2e-9
@@ -26,8 +32,11 @@ T_SETTLE = 2e-9
 T_BEFORE = 2e-9
 # Both copies share every time step, so before the step their edges differ only by rounding.
 AGREEMENT_PS = 0.05
-MIN_EDGES = 3
-NUMERICS = (("trap", "5p"), ("trap", "3p"), ("trap", "2p"), ("gear", "2p"))
+# Edges are numbered by count, so every edge interval from T_BEFORE before the step to the end
+# must stay within this fraction of its copy's fitted period. A runt or a missing crossing moves
+# an interval by half a period or more. A band step moves one by at most the band spacing (10 %)
+# and its phase step (0.25 UI with floating bank nodes).
+INTERVAL_SPREAD = 0.4
 NODES = ["ring_kept", "ring_stepped", "b0", "b1", "b2", "b3"]
 
 
@@ -54,7 +63,9 @@ def phase_step(t, kept, stepped, vdd, t_step, t_settle, t_stop, t_before):
     Both copies' rising edges from t_step - t_before are numbered alike; each copy's edges from
     t_step + t_settle to t_stop are fitted with a line in the edge number and taken back to the
     step. Returns the step in ps (later edges positive) and in unit intervals of the kept
-    copy's period, the frequencies after the step and the copies' largest difference before it."""
+    copy's period, the frequencies after the step, the copies' largest difference before it and
+    the largest departure of an edge interval from its copy's period. An interval more than
+    INTERVAL_SPREAD of the period away (a runt or a missing crossing) raises."""
     start = t_step - t_before
     edges = {}
     for name, v in (("kept", kept), ("stepped", stepped)):
@@ -78,11 +89,25 @@ def phase_step(t, kept, stepped, vdd, t_step, t_settle, t_stop, t_before):
             raise measure.MeasurementError(f"{np.count_nonzero(late)} {name} edges after the step")
         period, offset = np.polyfit(number[late], e[late], 1)
         fits[name] = ((tau - offset) / period, period)
+
+    # Interval check
+    spread = 0.0
+    for name, e in edges.items():
+        period = fits[name][1]
+        departure = np.abs(np.diff(e) / period - 1)
+        worst = int(np.argmax(departure))
+        if departure[worst] > INTERVAL_SPREAD:
+            raise measure.MeasurementError(
+                f"{name} edge interval of {(e[worst + 1] - e[worst]) * 1e12:.4g} ps at "
+                f"{e[worst + 1] * 1e9:.4f} ns against a period of {period * 1e12:.4g} ps "
+                "(a runt or a missing crossing)")
+        spread = max(spread, float(departure[worst]))
+
     (phase_kept, period_kept), (phase_stepped, period_stepped) = fits["kept"], fits["stepped"]
     lead = phase_stepped - phase_kept
     return {"phase_step_ps": -lead * period_kept * 1e12, "phase_step_ui": -lead,
             "f_kept_ghz": 1e-9 / period_kept, "f_stepped_ghz": 1e-9 / period_stepped,
-            "agreement_ps": agreement * 1e12}
+            "agreement_ps": agreement * 1e12, "interval_spread": spread}
 
 
 def bank_nodes(t, nodes, t_step, t_before):
@@ -93,16 +118,30 @@ def bank_nodes(t, nodes, t_step, t_before):
     return {f"b{k}": (float(np.min(v[inside])), float(np.mean(v[inside]))) for k, v in enumerate(nodes)}
 
 
+def bench_corner(name=None, wire=None, temp=None):
+    """The corner from signoff's environment or the corner table, as in the other benches, with
+    `temp` in place of the table's temperature. Under signoff the header sets the temperature, so
+    a `temp` there raises."""
+    corner = spice.Corner(name, wire)
+    if temp is not None:
+        if corner.under_signoff:
+            raise spice.SimulationError(
+                f"--temp {temp:g} under signoff, whose corner header sets {corner.temp:g} C")
+        corner.temp = temp
+    return corner
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner")
+    parser.add_argument("--corner", help="a row of the corner table; without it, signoff's corner "
+                        "(SIGNOFF_TEMP, SIGNOFF_VDD and its header) or else tt")
     parser.add_argument("--wire", type=float)
-    parser.add_argument("--temp", type=float, help="a temperature other than the corner's (C)")
+    parser.add_argument("--temp", type=float,
+                        help="a temperature other than the corner table's (C); refused under "
+                        "signoff, where the corner header sets the temperature")
     parser.add_argument("--out")
     args = parser.parse_args()
-    corner = spice.Corner(args.corner, args.wire)
-    if args.temp is not None:
-        corner.temp = args.temp
+    corner = bench_corner(args.corner, args.wire, args.temp)
     folder = pathlib.Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring_step" / corner.name)
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
