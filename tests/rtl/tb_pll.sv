@@ -219,13 +219,19 @@ module tb_pll;
     end
 
     // Comparator window lengths in reference cycles, split into the band search's
-    // and every other, with the search's own length from its start to its result
+    // and every other, with the search's own length from its start to its result.
+    // A search whose band 15 trial reads below the target keeps band 15 with no
+    // choice between neighbours, so its result comes a cycle sooner. The search is
+    // timed with its own edge count, because `cycles` is advanced by another block
+    // on the same edge, in either order.
     localparam int W_COUNT = 2;
     int search_windows[$];
     int other_windows[$];
     int window_running = 0;
+    int search_edges   = 0;
     int search_started = -1;
     int search_cycles  = -1;
+    bit search_top     = 0;
 
     always @(posedge ref_clk) begin
         if (dut.comparator.window_state != W_COUNT)
@@ -239,8 +245,14 @@ module tb_pll;
             end
         end
 
-        if (dut.search_start) search_started = cycles;
-        if (dut.search_done && search_started >= 0) search_cycles = cycles - search_started;
+        if (dut.state_code == S_SEARCH && dut.comparator.window_end && band == 4'd15 && dut.comparator.below)
+            search_top = 1;
+        if (dut.search_start) begin
+            search_started = search_edges;
+            search_top     = 0;
+        end
+        if (dut.search_done && search_started >= 0) search_cycles = search_edges - search_started;
+        search_edges++;
     end
 
     // CLK8 edges counted here over each readout window. The readout takes the
@@ -535,11 +547,13 @@ module tb_pll;
         foreach (other_windows[i])
             if (other_windows[i] != WINDOW)
                 fail($sformatf("window of %0d cycles outside the search", other_windows[i]));
-        // The result comes a cycle earlier when the search ends on band 15
+        // Two cycles after the last window for the choice, one when band 15 is kept
         extra = search_cycles - search_windows.size() * (SEARCH_WINDOW + 4);
-        if (extra < 1 || extra > 2)
-            fail($sformatf("band search of %0d cycles with %0d windows", search_cycles, search_windows.size()));
-        $display("  band search of %0d windows in %0d cycles", search_windows.size(), search_cycles);
+        if (extra != (search_top ? 1 : 2))
+            fail($sformatf("band search of %0d cycles with %0d windows, %0s", search_cycles,
+                           search_windows.size(), search_top ? "band 15 kept" : "with the choice"));
+        $display("  band search of %0d windows in %0d cycles%0s", search_windows.size(), search_cycles,
+                 search_top ? ", band 15 kept" : "");
     endtask
 
     // Cold start to lock, timed from reset release to the settled phase
