@@ -4,7 +4,7 @@
 
 The cases shape the model only through its knobs, and the band step cases also force the window flags on the testbench's nets. `freq_scale` and `band_scale` place a band at a given distance from the target at VMID, computed from the model's own `table_frequency`, `gain_scale` sets the tuning slope about VMID, `coarse_scale` and `pump_scale` weaken the pumps, and `phok_forced` drives PHOK directly.
 
-Every case also checks that no output is ever unknown once reset is released, that LOCK never rises before 80 consecutive PHOK cycles, and that the sequencer's count_ok stays low in tracking until the first tracking window has ended (a check on the logic's own net, since with an 80-cycle run LOCK cannot rise before that window anyway). A cold start must bring the phase within 10 ps of its settled value (the mean of the last four cycles of the record) and hold it to the end of the record from cycle 1000 (4 us) at the latest, with at least 16 cycles held, and LOCK must not rise before the first cycle of that settled run. In a cold start the band search must count four or five windows (the fifth only for band 0) of exactly 32 cycles each and end 36 cycles a window plus one or two after it starts, and every other window must count 64 cycles. The gain bursts must be 32 cycles away from the target and 64 toward it, dead-beat bursts at most 40, TRIM must equal round(60 N / gain) - 8 from the gain in CODES, and STATUS.TRIM_CLAMPED must be set exactly when that was clamped.
+Every case also checks that no output is ever unknown once reset is released, that LOCK never rises before 80 consecutive PHOK cycles, and that the sequencer's count_ok stays low in tracking until the first tracking window has ended (a check on the logic's own net, since with an 80-cycle run LOCK cannot rise before that window anyway). A cold start must bring the phase within 10 ps of its settled value (the mean of the last four cycles of the record) and hold it to the end of the record from cycle 1000 (4 us) at the latest, with at least 16 cycles held, and LOCK must not rise before the first cycle of that settled run. In a cold start the band search must count four or five windows (the fifth only for band 0) of exactly 32 cycles each and end 36 cycles a window plus two after it starts, or plus one when its band 15 trial reads below the target and band 15 is kept with no choice between neighbours. Every other window must count 64 cycles. The gain bursts must be 32 cycles away from the target and 64 toward it, dead-beat bursts at most 40, TRIM must equal round(60 N / gain) - 8 from the gain in CODES, and STATUS.TRIM_CLAMPED must be set exactly when that was clamped.
 
 FREQ is checked against the testbench's own count of CLK8 rising edges over the same 256 reference cycles (the readout samples the counter three REF edges late), within one count, and OUT_OF_RANGE against the distance of that count from 32N. In lock FREQ must also be within 0.5% of 32N.
 
@@ -56,3 +56,5 @@ With step_held taking two held steps, the hold-off bounded below as well as abov
 With the band search cut to 32-cycle windows, all 39 cases passed on the tree of commit 2aea98e in 192 s one at a time, with `failures = 0`, `calibration_failure_flagged = 1` and `reset_unknown_outputs = 0`, and the same through `signoff sim signoff/pll.toml logic --corner tt`. The search took 146 cycles (182 with the fifth window) instead of 274 (342), and the seven cold-start cases handed off at cycles 575 to 616 and settled their phase 2.37 to 2.60 us after reset release, against 630 to 776 and 2.74 to 3.22 us on the tree of commit 101208e. Every case chose the same band as before. The gains moved by at most one half-count and TRIM by at most one step, since the windows now fall at other points of the ring's phase, and cold_n24_band15 needed one more dead-beat correction (4 bursts instead of 3) and still handed off 55 cycles earlier. Against the logic of commit 101208e the window check fails (four search windows of 64 cycles, a search of 274 cycles).
 
 A case that fails after a fix attempt is listed in `known_misses.txt` with its reason. The runner still prints it, as MISS, and counts it in `failures`, but does not exit non-zero for it.
+
+With the search's end checked to the cycle (two after its last window, one when band 15 is kept), all 39 cases passed on commit f9407c3 in 160 s one at a time (`failures = 0`, `calibration_failure_flagged = 1`, `reset_unknown_outputs = 0`). cold_n24_band15 kept band 15 in 145 cycles, cold_n16_band0 took 182 with its fifth window and the other cold starts 146. A copy of the logic that holds the band 15 result back by one cycle fails cold_n24_band15, which the earlier check of one or two cycles let pass. The testbench's shared `cycles` counter is advanced in its own block on the same REF edge as the blocks that read it, so those reads can be one cycle high or low. The band search is therefore timed with its own edge count.
