@@ -62,11 +62,18 @@ Band 0 has every bank in and did not move. The top band gained the most, so its 
 ## Band step in lock
 
 `benches/ring_step.py` runs two copies of bias, V-to-I, ring and buffer in one transient (so they
-share every time step) at a fixed VCTRL. At 40 ns one copy's band changes, and the phase of its
-ring node against the other copy is taken back to the middle of the band bits' edge from fits
-over 42 to 45 ns. The two steps are those the window detector calls for: band 7 to 8 at 5/7 of
-vdd (every bank switches) and band 8 to 7 at 2/7 of vdd. A positive step means later edges.
-Schematic, 5 ps step:
+share every time step) at a fixed VCTRL. At 57 ns, 55 ns after the bias enable and so after the
+ring reference has settled to 0.1 % at every corner (see the note on the pushing window and the
+bias's settling), one copy's band changes. The phase of its ring node against the other copy is
+taken back to the middle of the band bits' edge from fits over 59 to 62 ns. The two steps are
+those the window detector calls for: band 7 to 8 at 5/7 of vdd (every bank switches) and band 8
+to 7 at 2/7 of vdd. A positive step means later edges. The edges are numbered by count, so the
+bench fails when an edge interval from 2 ns before the step to the end of the run is more than
+0.4 of its copy's period away from that period. A runt or a missing crossing moves an interval by
+half a period or more, and the band steps here moved one by at most 0.24.
+
+Schematic, 5 ps step. Every row above the last two comes from the earlier bench, whose step came
+38 ns after the enable (40 ns into the run, fits over 42 to 45 ns).
 
 | ring | tt, 7 to 8 | tt, 8 to 7 | ss_hot, 7 to 8 | ss_hot, 8 to 7 |
 |---|---|---|---|---|
@@ -74,20 +81,32 @@ Schematic, 5 ps step:
 | holds (fc1ad69, bench of 90d8f1b) | +8.3 ps (+0.040 UI) | -14.8 ps (-0.064 UI) | | |
 | holds and diode stack (5aaaa6f) | | | +15.3 ps (+0.053 UI) | -29.8 ps (-0.093 UI) |
 | holds and starved stages, backed out (ring-supply-pushing.md) | +33.8 ps (+0.173 UI) | -6.7 ps (-0.029 UI) | +27.4 ps (+0.104 UI) | -47.0 ps (-0.152 UI) |
+| holds and diode stack, step 38 ns after the enable (ebad84d) | +9.1 ps (+0.045 UI) | -10.3 ps (-0.045 UI) | +15.3 ps (+0.053 UI) | -29.8 ps (-0.093 UI) |
+| holds and diode stack, step 55 ns after the enable (ebad84d) | +10.2 ps (+0.050 UI) | -35.3 ps (-0.154 UI) | +6.1 ps (+0.021 UI) | -60.5 ps (-0.191 UI) |
 
 With floating nodes the banks switched out at 40 ns were still drifting 5 ns later, so those fits
 are rough figures. With the holds the switched-out nodes reach their mean within 1 ns at tt and
 1.5 ns at ss_hot. A bank switched in now carries the held node's charge onto the ring, so the
 step that switches banks in (7 to 8) moved later. Every step is far inside what the loop pulls
 in after a band step. A first version of the bench fitted from 1 ns after the step, which read
-the ss_hot steps of the last row as +10.3 and -61.7 ps while the banks were still charging.
+the ss_hot steps of the fourth row as +10.3 and -61.7 ps while the banks were still charging.
 
-The step comes 38 ns after the bias enable, before the reference has settled to 0.1 % at ss_hot
-(ring-pushing-window.md). Both copies share that settling, so it does not show in their agreement
-before the step, but it bends both copies' frequency over the fit, and the fitted step carries
-some of it. The bench also numbers the edges after the step by count, so a runt or a missing
-crossing in the 2 ns after the step would move the result by a whole period; neither is checked
-yet. The figures are therefore a size for the step, not a precise value.
+The row with the step 38 ns after the enable is the present bench with its step moved back to
+40 ns, run on the same tree, and it repeats the 5aaaa6f figures at ss_hot. At tt the change
+between the last two rows comes mostly from the ring's phase when the band bits switch, not from the
+reference. The kept copy's period was 230.5 ps before the early step and 230.2 ps before the late
+one, while the interval that holds the 8 to 7 step was 211.3 ps and 187.9 ps. At ss_hot the kept
+copy also ran 0.5 % (7 to 8) and 0.9 % (8 to 7) faster after the late step, which is the
+reference's settling. Runs of the same tree with the step moved a quarter period at a time (0,
+60, 120 and 180 ps later at tt, 0, 75, 150 and 225 ps at ss_hot) gave these ranges:
+
+| corner | 7 to 8 | 8 to 7 |
+|---|---|---|
+| tt | +5.9 to +19.6 ps | -35.3 to -8.9 ps |
+| ss_hot | -0.1 to +23.3 ps | -60.5 to -33.9 ps |
+
+A figure from one run is therefore one point of a step that depends on the switching phase, and
+the range is the figure to compare with the loop's pull-in.
 
 ## Other holds tried
 
