@@ -60,10 +60,13 @@ def write(rows, path):
     return path
 
 
-@unittest.skipIf(shutil.which("iverilog") is None or shutil.which("vvp") is None, "Icarus Verilog missing")
 class ModelRuns(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
+        # a missing simulator fails these tests rather than skipping them
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise RuntimeError(f"{tool} is not on PATH: the model runs can't be tested")
         cls.folder = pathlib.Path(tempfile.mkdtemp(prefix="model_test_"))
         cls.image = bench.build_model(cls.folder)
 
