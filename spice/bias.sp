@@ -12,8 +12,7 @@ NRP1 GA PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.4
 NRP2 PR PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; diode of the ring core mirror
 NRP3 VR PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; feeds the diode NRD
 NRN1 GA GA VSS VSS nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=1.952e-06 pdej=1.952e-06 ; weak-inversion diode, 1x
-NRN2 Y GA X VSS nmos_lvt nfin=122 l=20n asej=1.12e-13 adej=1.12e-13 psej=1.488e-05 pdej=1.488e-05 ; 7.6x NRN1, puts UT ln 7.6 on X, which sets the core current with this NRD
-NRC PR VR Y VSS nmos_lvt nfin=64 l=20n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; cascode on VR, wide so that NRN2 keeps 0.15 V; its drain no longer follows VDD, whose DIBL gave half the reference's pushing
+NRN2 PR GA X VSS nmos_lvt nfin=122 l=20n asej=1.12e-13 adej=1.12e-13 psej=1.488e-05 pdej=1.488e-05 ; 7.6x NRN1, puts UT ln 7.6 on X, which sets the core current with this NRD
 NRR X VR VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; triode device across UT ln 7.6
 NRD VR VR VSS VSS nmos_rvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; with the stack, nulls the temperature slope
 NRDS1 VR VR VRS1 VSS nmos_rvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; three-gate stack beside NRD, tunes the slope
@@ -32,8 +31,7 @@ NRST PR RST VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e
 * ring reference output stage, strong enough to charge the filter
 NRP4 NQ PR VDD VDD pmos_lvt nfin=2 l=100n asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07 ; copies the core current
 NRQ1 NQ NQ VSS VSS nmos_lvt nfin=8 l=100n asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07 ; diode, 100 nm like its mirror
-NRQC PQ VR QC VSS nmos_lvt nfin=156 l=20n asej=1.432e-13 adej=1.432e-13 psej=1.903e-05 pdej=1.903e-05 ; cascode on VR, as wide as NRQ2, keeps NRQ2's drain off VDD
-NRQ2 QC NQ VSS VSS nmos_lvt nfin=156 l=100n asej=1.432e-13 adej=1.432e-13 psej=1.903e-05 pdej=1.903e-05 ; 19.5x, 48 uA at 0.11 V drain, charges CF within the short
+NRQ2 PQ NQ VSS VSS nmos_lvt nfin=128 l=100n asej=1.175e-13 adej=1.175e-13 psej=1.562e-05 pdej=1.562e-05 ; 16x, charges CF within the short
 NRPQ PQ PQ VDD VDD pmos_lvt nfin=64 l=100n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; diode behind the filter
 NROFFQ NQ ENB VSS VSS nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 ; NQ to ground while off
 
@@ -84,6 +82,4 @@ C15 PQ VSS {0.15f*wire}
 C16 PB VSS {0.15f*wire}
 C17 VRS1 VSS {0.15f*wire}
 C18 VRS2 VSS {0.15f*wire}
-C19 Y VSS {0.15f*wire}
-C20 QC VSS {0.15f*wire}
 .ends bias

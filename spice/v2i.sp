@@ -19,8 +19,7 @@ NDM VSN DN VSS VSS nmos_slvt nfin=96 l=40n asej=8.813e-14 adej=8.813e-14 psej=1.
 
 * starving gate drivers
 NND VSN VSN VSS VSS nmos_lvt nfin=36 l=40n asej=3.305e-14 adej=3.305e-14 psej=4.392e-06 pdej=4.392e-06 ; VSN diode, three quarters of NNS, so that the ring sees little of its noise
-NNGC VSP VSN GC VSS nmos_lvt nfin=120 l=20n asej=1.102e-13 adej=1.102e-13 psej=1.464e-05 pdej=1.464e-05 ; cascode on VSN, keeps NNG's drain off VDD so that VSP follows the supply
-NNG GC VSN VSS VSS nmos_lvt nfin=45 l=40n asej=4.131e-14 adej=4.131e-14 psej=5.49e-06 pdej=5.49e-06 ; copies VSN's current for VSP, 45 fins for NND's current at 0.12 V drain
+NNG VSP VSN VSS VSS nmos_lvt nfin=36 l=40n asej=3.305e-14 adej=3.305e-14 psej=4.392e-06 pdej=4.392e-06 ; copies VSN's current for VSP
 NPD VSP VSP VDD VDD pmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06 ; VSP diode, three quarters of NPS, so that the ring sees little of its noise
 
 * wire estimate, 0.15 fF a node
@@ -28,5 +27,4 @@ C1 UP VSS {0.15f*wire}
 C2 SN VSS {0.15f*wire}
 C3 DN VSS {0.15f*wire}
 C4 SP VSS {0.15f*wire}
-C5 GC VSS {0.15f*wire}
 .ends v2i

@@ -95,3 +95,88 @@ was backed out (commit 3fa70d3); the off-bank holds stay. Pushing stays at 6.57,
 7.04 GHz/V at tt, ss_hot and ff_cold (ring bench of fc1ad69, old pushing window). A way that
 keeps the jitter would have to cut the V-to-I's noise gain with the starving (a larger VSN diode
 ratio) or take the supply out of the ring (a local regulator), and neither has been tried.
+
+## Cascodes in the bias and the V-to-I
+
+The split was repeated at each corner with the circuit of 2e20636 (scratch copies of the ring
+bench's pushing deck, band 8 at mid control, schematic). A further run replaced the V-to-I with
+fixed VSN and VSP, VSP held at a fixed distance below the ring's supply, which leaves the ring's
+own share:
+
+| supplies moved (GHz/V) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| all | +6.63 | +5.49 | +7.06 |
+| bias alone | +3.41 | +2.44 | +4.83 |
+| ring and V-to-I together | +3.23 | +3.07 | +2.25 |
+| ring, with fixed VSN and VSP | +1.29 | +0.84 | +0.81 |
+
+Operating points with one supply moved by 10 mV show where IRING's 0.90% for 1% of supply
+(tt) comes from. The core alone gives 0.48%, most of it from the drain-induced barrier lowering
+of NRN2, whose drain sits on the PMOS diode and so follows VDD. NRP4, NRQ2 and NIR, each of
+which crosses from a diode on one rail to a load on the other, add 0.13%, 0.15% and 0.15%. In
+the V-to-I, NRM and NUM raise the VSN current by 0.21% for 1% of supply, and the VSP copy NNG,
+whose drain is VSP, lets VSP follow VDD by only 0.91 V/V (0.83 at ss_hot).
+
+### Attempt 1: NMOS cascodes (commit 8ebbd5f)
+
+NRC (64 fins, gate on VR) holds NRN2's drain, NRQC (156 fins, gate on VR) holds NRQ2's drain,
+and NNGC (120 fins, gate on VSN) holds NNG's drain, all 20 nm lvt. The lower drain voltages
+take current out of these devices, so NRQ2 went to 156 fins and NNG to 45 fins to bring IRING
+and the VSP current back. Ring bench and noise bench of commit 8ebbd5f, schematic, 5 ps step:
+
+| corner | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing_ghz_per_v (band 8) | IRING drift (%) | seeds' IRING sigma (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.580 | 9.269 | 8.24 | 2.14 | 4.64 (4.72 GHz) | 1.08 | 39.9 |
+| ss_hot | 1.890 | 6.899 | 4.93 | 0.80 | 4.68 (3.45 GHz) | 1.14 | 41.3 |
+| ff_cold | 3.378 | 11.95 | 13.33 | 3.98 | 3.28 (6.24 GHz) | 1.77 | 36.3 |
+
+Every range row holds. The noise bench gave rj_ps 3.37 at tt (ring 1.59, V-to-I 2.24, bias
+1.77 ps). IBN and IBP fell by 7% (9.67 and 9.28 uA at tt), because NRN2's lower drain voltage
+also lowered the core current. Split at tt: bias +2.08, ring and V-to-I +2.57 GHz/V; at ss_hot
++1.81 and +2.88; at ff_cold +2.29 and +1.01. Pushing fell by 30%, 15% and 53%, short of half at
+tt and ss_hot. At ss_hot VSP is 0.25 V, too little for NNG and its cascode, so the VSP copy
+still follows the supply. Not taken.
+
+### Attempt 2: diode drains that follow the supply
+
+A series device inside a diode's loop, gated from a node on the other rail, makes the diode's
+drain voltage follow VDD like its mirror's output, so that the two drifts cancel or even
+reverse. Scratch operating points, tt unless given:
+
+| change | IRING for 1% of supply | IRING at -40, 25, 125 C (uA) |
+|---|---|---|
+| NRN1's drain through a 1 to 4 fin NMOS gated from PR or PQ | -0.24% to +0.09%, where it settled | most sizes settled at a second operating point, IRING 259 uA with GA near VDD |
+| NRQ1's drain through an 8-fin NMOS gated from PR | -0.24% | 127.0, 120.2, 112.9; at ss_hot -16% for 1% at -40 C, NRQ1 in triode |
+| NRP2 and NRPQ through series PMOS gated from GA and NQ | -0.26% to -0.90% | 128.6, 118.5, 111.2 at best; 116.6, 100.1, 87.4 at ss_hot |
+
+The cancellation is strong, but the diode's drain sits close to the edge of saturation and its
+distance from it moves with temperature, so IRING loses its flat reference by 12% to 33%. Not
+taken.
+
+### Attempt 3: resistor from VDD into the removal mirror
+
+A resistor RX of {5.6k*rscale} from VDD to DN on top of attempt 1, with NRM at 90 fins to give
+back the 86 uA that it removes, gave 4.08, 4.35 and 2.05 GHz/V at tt, ss_hot and ff_cold
+(scratch, band 8 at 4.58, 3.30 and 6.01 GHz). Its current follows NDN's diode voltage, which
+moves by only 40 mV from -40 to 125 C, so the VSN current drifted by -1.3%, -4.6% and +0.6%
+over temperature against +1.1%, -1.3% and +2.5% for attempt 1. It costs 86 uA for less than
+0.6 GHz/V at tt and ss_hot, and to reach half it would need two to three times that current,
+so it was not taken.
+
+### PMOS cascodes on the mirror's own gate (scratch only)
+
+A wide slvt PMOS at 20 nm under each PMOS mirror output, gated from the mirror's diode line,
+holds the output device's source-drain voltage near the difference of the two gate-source
+voltages, about 0.15 to 0.2 V, with no extra bias line. Added to attempt 1 under NRP1, NRP3 and
+NRP4 (8 fins each, gate PR) and NIR (316 fins, gate PF), with NRQ2 and NRQC at 190 fins and NIR
+at 158 fins, IRING moves by 0.10% for 1% of supply at tt (0.19% at ss_hot, 0.10% at ff_cold),
+and pushing reads 2.87, 3.35 and 1.40 GHz/V at tt, ss_hot and ff_cold (scratch, band 8 at 4.70,
+3.45 and 6.21 GHz). The same cascode under NUM, gated from UP, left NUM in triode (0.09 to 0.12 V
+across it) and cut the VSN current by a third. This version is not finished. The core current
+is 11% lower (2.37 uA in NRP2 at tt), so IBN and IBP would fall by about a quarter unless their
+mirrors are widened, and IRING now moves by 3.1%, 4.0% and 2.7% from -40 to 125 C at tt, ss_hot
+and ff_cold, so the diode stack's share would have to be trimmed again. It has run through
+neither the ring bench nor the noise bench, and ss_hot is still above half.
+
+The circuit stays as in 2e20636, and pushing stays at 6.63, 5.49 and 7.06 GHz/V. What is left
+at ss_hot comes mostly from the VSP copy, which has only 0.25 V to work in.
