@@ -105,7 +105,7 @@ own share:
 
 | supplies moved (GHz/V) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| all | +6.63 | +5.49 | +7.06 |
+| all (sign-off run of ed4f39e; +6.63 in the scratch deck at tt) | +6.63 | +5.49 | +7.06 |
 | bias alone | +3.41 | +2.44 | +4.83 |
 | ring and V-to-I together | +3.23 | +3.07 | +2.25 |
 | ring, with fixed VSN and VSP | +1.29 | +0.84 | +0.81 |
@@ -145,9 +145,9 @@ reverse. Scratch operating points, tt unless given:
 
 | change | IRING for 1% of supply | IRING at -40, 25, 125 C (uA) |
 |---|---|---|
-| NRN1's drain through a 1 to 4 fin NMOS gated from PR or PQ | -0.24% to +0.09%, where it settled | most sizes settled at a second operating point, IRING 259 uA with GA near VDD |
+| NRN1's drain through a 4-fin NMOS gated from PQ | +0.09% (the core -0.26%) | 1 and 2 fins, and every size gated from PR, settled at a second operating point, IRING 259 uA with GA near VDD |
 | NRQ1's drain through an 8-fin NMOS gated from PR | -0.24% | 127.0, 120.2, 112.9; at ss_hot -16% for 1% at -40 C, NRQ1 in triode |
-| NRP2 and NRPQ through series PMOS gated from GA and NQ | -0.26% to -0.90% | 128.6, 118.5, 111.2 at best; 116.6, 100.1, 87.4 at ss_hot |
+| NRP2 and NRPQ through series PMOS gated from GA and NQ | -0.26% to -3.2% | 128.6, 118.5, 111.2 at best; 116.6, 100.1, 87.4 at ss_hot |
 
 The cancellation is strong, but the diode's drain sits close to the edge of saturation and its
 distance from it moves with temperature, so IRING loses its flat reference by 12% to 33%. Not
