@@ -43,10 +43,12 @@ C10 E2 VSS {0.15f*wire}
 
 .subckt ring_stage VDD VSS VSP VSN IN OUT S0 S1 S2 S3
 
-* starved inverter, starving devices 4/3 of the bias diodes in v2i
+* current-starved inverter, starving devices 4/3 of the bias diodes in v2i
+* The starving is light, so the inverter's own drive sets part of each edge and the stage speeds
+* up with its supply. Harder starving cut supply pushing but cost jitter.
 NPS VP VSP VDD VDD pmos_lvt nfin=64 l=40n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; 4/3 of the VSP diode, twice minimum length
-NP OUT IN VP VDD pmos_lvt nfin=64 l=20n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; wide, so NPS sets the current at ss_hot
-NN OUT IN VN VSS nmos_lvt nfin=48 l=20n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06 ; wide, so NNS sets the current at ss_hot
+NP OUT IN VP VDD pmos_lvt nfin=64 l=20n asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06 ; wide, so NPS sets most of the current
+NN OUT IN VN VSS nmos_lvt nfin=48 l=20n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06 ; wide, so NNS sets most of the current
 NNS VN VSN VSS VSS nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06 ; 4/3 of the VSN diode, twice minimum length
 
 * fixed load and band bank
