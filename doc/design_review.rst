@@ -492,5 +492,10 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        4.05 ps of jitter at tt, over the specification's 4 ps (commit 76cf1f9), so it was backed
        out. Pushing is 6.63, 5.49 and 7.06 GHz/V with the off-bank holds (ring bench of the sign-off
        run of ed4f39e, taken once the reference has settled, doc/notes/ring-pushing-window.md).
+       Three more attempts on the bias and the V-to-I were not kept: NMOS cascodes gave 4.64, 4.68
+       and 3.28 GHz/V with 3.37 ps of jitter at tt (commit 8ebbd5f, schematic), diode drains that
+       follow the supply lost the reference's flat temperature curve, and a resistor into the
+       removal mirror gave 4.08, 4.35 and 2.05 GHz/V for 86 uA (scratch). The reasons beside the
+       ring's starving devices now say that the stages are lightly starved.
        doc/notes/ring-supply-pushing.md.
      - pushing_ghz_per_v, printed by the ring bench at every corner; signoff/pending.
