@@ -27,21 +27,22 @@ bench's curves, with every other block on transistors. The jitter is an estimate
 ring's simulated impulse sensitivity and the loop's transfer with device noise from .noise
 (doc/noise.md), and the logic's rows come from its run through the kit's OpenROAD flow.
 
-The figures below come from the sign-off run of .ci/run on a clean clone of commit ed4f39e, with
+The figures below come from the sign-off run of .ci/run on a clean clone of commit 01c217a, with
 an empty HOME. It ended SIGNOFF OPEN: every row that gates met at every corner but
 band_drift_margin, which is missed at ss_hot (-14.9 %) and ff_cold (-0.80 %) and listed in
 signoff/pending (doc/notes/model-drift-margin.md), and all four planted faults caught (the
 monitor window by the logic bench with 12 failures, the reversed band bits by
 band_overlap_fast_hot at -172 %, the wrong C2 by phase_margin at 19.2 deg at ss_hot, and the
-congested floorplan by routing with 3188 violations). The specification check took 3445 s, the
-faults 978 s, and the whole of .ci/run 74 minutes and 474 CPU minutes on an 8-core machine
+congested floorplan by routing with 3188 violations). The specification check took 2677 s, the
+faults 759 s, and the whole of .ci/run 57 minutes and 369 CPU minutes on an 8-core machine
 (doc/notes/loop-runtime.md). The fast relock, a stretch row, is still missed (398 ns at ss_hot
 against 250 ns), and the pending list also holds the ring's supply pushing, the ring reference's
-mismatch spread and the long channels simulated as one channel.
+mismatch spread, the long channels simulated as one channel and CI's 90-minute aim on the slower
+machine of the runtime note.
 
 <!-- results: written by scripts/results_table.py -->
 
-Every figure below comes from commit ed4f39e. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
+Every figure below comes from commit 01c217a. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
 
 | row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +62,7 @@ Every figure below comes from commit ed4f39e. A blank cell was not measured, and
 | lock | <= 10 | 0.8555 | 1.599 | 0.0715 | ps | 8.4 at ss_hot | loop bench transistor run, every block transistors |
 | transistor_count | <= 0 | 0 | 0 | 0 |  | 0 at tt | transistors, loop bench |
 | correction_sign | >= 1 | 1 | 1 | 1 |  | 0 at tt | transistors, loop bench |
-| acquisition_lock | <= 10 | 0.002334 | 0.006183 | 0.05972 | ps | 9.94 at ff_cold | loop bench settling run: ring and dividers modelled in phase, other blocks transistors |
+| acquisition_lock | <= 10 | 0.09461 | 0.001797 | 0.05972 | ps | 9.91 at tt | loop bench settling run: ring and dividers modelled in phase, other blocks transistors |
 | reference_spur | <= -30 | -63 | -59.48 | -84.98 | dBc | 29.5 at ss_hot | transistors, loop bench |
 | power | <= 20 | 1.327 |  |  | mW | 18.7 at tt | transistors, loop bench |
 | power_all_corners | printed (stretch) | 1.327 | 1.035 | 1.829 | mW |  | transistors, loop bench |

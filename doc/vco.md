@@ -194,17 +194,22 @@ The limits are fmin 4.0 GHz or less, fmax 6.0 GHz or more and overlap 2% or more
 margin must not be negative. Every row above holds with 10% or more to spare on fmin and 8.9% on fmax.
 fmax is band 15 at VCTRL = vdd.
 
-Block power at tt, mid control, band 9 (5.06 GHz), from each block's own supply in the ring bench
-of commit 0b5e23d, which reads the range, overlap and reach of the table above to within 0.03
-points at all three corners (2.670, 8.983 and 10.06 at tt) and took 740 to 844 s:
+Block power at tt, mid control, band 9 (5.15 GHz), from each block's own supply in the ring bench
+of the sign-off run of 01c217a (schematic):
 
-| block | power (uW) | budget (uW) |
+| block | power (uW) | first-cut budget (uW) |
 |---|---|---|
-| bias (with the currents it delivers) | 48.9 | 60 |
-| V-to-I | 60.2 | 200 |
-| ring | 293.7 | 1500 |
-| buffer | 16.2 | 200 |
-| divider, prescaler and output buffer as loads | 109.3 | |
+| bias (with the currents it delivers) | 150.4 | 60 |
+| V-to-I | 720.3 | 200 |
+| ring | 303.4 | 1500 |
+| buffer | 16.7 | 200 |
+| divider, prescaler and output buffer as loads | 111.0 | |
+
+The bias and the V-to-I are over their first-cut budgets. Those budgets were set for the first
+reference, whose IRING was about 9 uA. IRING is now about 111 uA (NIR alone draws about 78 uW) and
+the V-to-I mirrors three times that onto VSN, because the ring's base current comes from it. The
+whole loop draws 1.33 mW at tt in the loop bench of the same run, far inside the specification's 20 mW, so the
+budgets were not revised, and the overrun is left on record here.
 
 Gain of the window (0.15 V to vdd - 0.15 V) at the band nearest 5 GHz: 2.62 GHz/V at tt (2.97 GHz/V
 at mid control), 2.35 GHz/V at ss_hot and 2.86 GHz/V at ff_cold. The flat reference narrowed the

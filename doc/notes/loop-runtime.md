@@ -337,3 +337,40 @@ was met (lock 0.86 ps at tt, acquisition_lock 0.095 and 0.0018 ps), and the benc
 25.6 minutes and 49.3 and 48.9 CPU minutes. A start at 10 ps at tt and ss_hot, with 7 ps kept at
 ff_cold, is therefore the next step for CI; it is not in the bench yet, since no sign-off run has
 been made with it. The loop bench's CPU minutes, 185 of the 474, are the next after that.
+
+The sign-off run of commit 01c217a (.ci/run on a clean clone, empty HOME, the machine otherwise
+idle) had the settling ladder starting at 10 ps at tt and ss_hot and at 7 ps at ff_cold. It ended
+SIGNOFF OPEN, with only band_drift_margin failing, which is on the pending list, and all four
+planted faults caught. It took 57 minutes of wall time and 369 CPU minutes (365.9 user, 3.0
+system): 2677 s for the specification check and 759 s for the faults.
+
+| bench | tt | ss_hot | ff_cold | other points | CPU minutes in all |
+|---|---|---|---|---|---|
+| loop | 23.7 / 42.4 | 24.4 / 41.4 | 31.4 / 52.0 | | 135.7 |
+| pfdcp | 13.8 / 20.9 | 11.8 / 21.3 | 12.1 / 22.2 | | 64.4 |
+| ring | 6.2 / 6.1 | 5.8 / 5.8 | 8.4 / 7.0 | five more points, 5.6 to 7.4 / 5.6 to 6.7 | 49.1 |
+| model | 14.4 / 8.3 | 15.8 / 9.0 | 14.6 / 10.1 | | 27.4 |
+| noise | 14.1 / 5.4 | 13.6 / 5.5 | 10.5 / 5.6 | | 16.5 |
+| divider | 8.5 / 3.3 | 10.2 / 3.7 | 9.2 / 3.3 | | 10.2 |
+
+Each cell is wall / CPU minutes. The flow and logic benches print neither; the flow started about
+30 minutes in and ended the specification check. The settling runs took 20.9 and 21.5 minutes at
+tt and ss_hot at 10 ps and 28.0 at ff_cold at 7 ps, and the loop bench's CPU time fell by 49
+minutes against the run of ed4f39e, with every loop row met and the transistor run's lock figures
+unchanged.
+
+Scaled by 2.5 to the slower machine of the run of a6827b7 this is about 143 minutes, so the
+90-minute aim is still not met, and it stays on the pending list. The specification check is now
+bound by CPU time, not by one bench: about 325 CPU minutes (the flow and logic benches
+estimated at 17 and 4) on 8 cores can't take less than 41 minutes, and the faults add 13. On the
+slower machine the aim needs the whole run near 36 minutes
+here, about 200 CPU minutes with the faults, so the benches' CPU time would have to fall by
+nearly half. The largest shares are the loop bench (136), the pump bench's seeds and curves (64)
+and the ring bench's eight points (49). The block characterisation runs in both the loop and the
+model bench at every corner and again in the wrong-C2 fault, nine times a run at 7 to 9 CPU
+minutes each (the model bench's CPU time less its model runs), so about 70 CPU minutes in all.
+
+The attempts at the aim, in order: the settling run's ring modelled in phase (run of 78adbea, 65
+minutes and 348 CPU minutes), every settling run at 7 ps to save the stall at ff_cold (run of
+ed4f39e, 74 and 474, worse), and the ladder starting at 10 ps except at the fast process (this
+run, 57 and 369).
