@@ -155,7 +155,7 @@ estimate.
 
 <!-- results: written by scripts/results_table.py -->
 
-Every figure below comes from commit ed4f39e. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
+Every figure below comes from commit 01c217a. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
 
 | row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
 |---|---|---|---|---|---|---|---|
@@ -175,7 +175,7 @@ Every figure below comes from commit ed4f39e. A blank cell was not measured, and
 | lock | <= 10 | 0.8555 | 1.599 | 0.0715 | ps | 8.4 at ss_hot | loop bench transistor run, every block transistors |
 | transistor_count | <= 0 | 0 | 0 | 0 |  | 0 at tt | transistors, loop bench |
 | correction_sign | >= 1 | 1 | 1 | 1 |  | 0 at tt | transistors, loop bench |
-| acquisition_lock | <= 10 | 0.002334 | 0.006183 | 0.05972 | ps | 9.94 at ff_cold | loop bench settling run: ring and dividers modelled in phase, other blocks transistors |
+| acquisition_lock | <= 10 | 0.09461 | 0.001797 | 0.05972 | ps | 9.91 at tt | loop bench settling run: ring and dividers modelled in phase, other blocks transistors |
 | reference_spur | <= -30 | -63 | -59.48 | -84.98 | dBc | 29.5 at ss_hot | transistors, loop bench |
 | power | <= 20 | 1.327 |  |  | mW | 18.7 at tt | transistors, loop bench |
 | power_all_corners | printed (stretch) | 1.327 | 1.035 | 1.829 | mW |  | transistors, loop bench |
@@ -210,10 +210,10 @@ Every figure below comes from commit ed4f39e. A blank cell was not measured, and
 
 | plot | contents | made by |
 |---|---|---|
-| doc/plots/tuning_curves.png | frequency against VCTRL for the sixteen bands, schematic | scripts/plot_tuning.py on the ring bench at tt, sign-off run of commit 78adbea |
-| doc/plots/lock_transient.png | phase error after hand-off in the settling run, and after a 1 ns reference step in the transistor run beside the model | scripts/plot_lock.py on the loop bench at tt, sign-off run of commit 78adbea |
+| doc/plots/tuning_curves.png | frequency against VCTRL for the sixteen bands, schematic | scripts/plot_tuning.py on the ring bench at tt, sign-off run of commit 01c217a |
+| doc/plots/lock_transient.png | phase error after hand-off in the settling run, and after a 1 ns reference step in the transistor run beside the model | scripts/plot_lock.py on the loop bench at tt, sign-off run of commit 01c217a |
 | doc/plots/lock_map.png | lock time against initial phase and frequency error, codes kept, model | `make lock-map` with the tt parameter file of commit f6bef9e |
-| doc/plots/phase_noise.png | phase noise by source, an estimate from the schematic | scripts/plot_noise.py on the noise bench at tt, sign-off run of commit 78adbea |
+| doc/plots/phase_noise.png | phase noise by source, an estimate from the schematic | scripts/plot_noise.py on the noise bench at tt, sign-off run of commit 01c217a |
 
 ## Wire-load study
 
