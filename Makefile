@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup signoff test unit-test rtl-test ring loop divider pfdcp model noise flow lock-map plots crossings wire-study clean
+.PHONY: setup signoff test unit-test rtl-test ring ring-seeds loop divider pfdcp model noise flow lock-map plots crossings wire-study clean
 
 setup: $(VENV)/.done
 
@@ -29,6 +29,9 @@ rtl-test:
 # one bench at one corner while designing
 ring: setup
 	$(PY) benches/ring.py --corner $(CORNER) --out build/ring/$(CORNER)
+
+ring-seeds: setup
+	$(PY) benches/ring_seeds.py --corner $(CORNER) --out build/ring_seeds/$(CORNER)
 
 loop: setup
 	$(PY) benches/loop.py --corner $(CORNER) --out build/loop/$(CORNER)

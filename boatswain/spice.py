@@ -202,14 +202,126 @@ def with_threshold_offsets(source, target, blocks, offset):
         elif low.startswith(".ends"):
             inside = None
         elif inside in blocks and low.startswith("n"):
-            body, _, comment = line.partition(";")
-            line = f"{body.rstrip()} delvtrand={offset(body):.6e}"
-            if comment:
-                line += f" ;{comment}"
+            line = _with_offset(line, offset)
             count += 1
         out.append(line)
     pathlib.Path(target).write_text("\n".join(out) + "\n")
     return count
+
+
+def _with_offset(line, offset):
+    body, _, comment = line.partition(";")
+    line = f"{body.rstrip()} delvtrand={offset(body):.6e}"
+    if comment:
+        line += f" ;{comment}"
+    return line
+
+
+def _instance_target(words):
+    """Index in an X line's words of the subcircuit it names: the last word before any parameter."""
+    names = [k for k, word in enumerate(words[1:], 1)
+             if "=" not in word and word.lower() != "params:"]
+    if len(names) < 2:
+        raise SimulationError(f"instance line names no subcircuit: {' '.join(words)!r}")
+    return names[-1]
+
+
+def with_instance_offsets(source, target, blocks, offset):
+    """Copy the cell netlist `source` to `target` with delvtrand = offset(device line) on every
+    transistor instance of the subcircuits in `blocks`; return how many were set.
+
+    A subcircuit instantiated inside one of those blocks would otherwise give every instance the
+    same offsets, so each instance line gets its own renamed, seeded copy of its subcircuit
+    (SUB__BLOCK_INSTANCE, and deeper copies likewise), written after the block. The subcircuit's
+    own definition is left as it was for any other user. Blocks are seeded in netlist order, each
+    block's lines in order, and a copy where its instance line stands, so a given `offset` sequence
+    always gives the same text. A named block that the netlist lacks, that holds no transistor or
+    that instantiates a subcircuit the netlist does not define raises, and so does a transistor
+    that already carries a delvtrand or is an M device, which takes none."""
+    lines = re.sub(r"\n\+", " ", pathlib.Path(source).read_text()).splitlines()
+
+    definitions, inside = {}, None
+    for index, line in enumerate(lines):
+        words = line.split()
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            if inside is not None:
+                raise SimulationError(f"{source}: nested subcircuit definition in {inside[0]}")
+            if len(words) < 2:
+                raise SimulationError(f"{source}: unnamed subcircuit at line {index + 1}")
+            inside = (words[1].lower(), index)
+        elif low.startswith(".ends"):
+            if inside is None:
+                raise SimulationError(f"{source}: .ends outside a subcircuit at line {index + 1}")
+            if inside[0] in definitions:
+                raise SimulationError(f"{source}: subcircuit {inside[0]} defined twice")
+            definitions[inside[0]] = (inside[1], index)
+            inside = None
+    if inside is not None:
+        raise SimulationError(f"{source}: subcircuit {inside[0]} has no .ends")
+    wanted = [block.lower() for block in blocks]
+    missing = [block for block in wanted if block not in definitions]
+    if not wanted or missing:
+        raise SimulationError(f"{source}: no subcircuit {missing or 'named'} to seed")
+
+    made = set()
+
+    def seeded(name, new_name, block, path, above=()):
+        """Lines of subcircuit `name`, seeded and renamed to `new_name` unless that is None; its
+        copies follow it. `above` names the subcircuits that instantiate it here."""
+        start, stop = definitions[name]
+        out, copies, count = [], [], 0
+        for line in lines[start:stop + 1]:
+            words = line.split()
+            low = line.strip().lower()
+            if low.startswith(".subckt") and new_name:
+                line = " ".join([words[0], new_name] + words[2:])
+            elif low.startswith(".ends") and new_name:
+                line = f".ends {new_name}"
+            elif low.startswith("m"):
+                raise SimulationError(f"{source}: {name}: an M device takes no delvtrand: {line.strip()!r}")
+            elif low.startswith("n"):
+                if "delvtrand" in low.partition(";")[0]:
+                    raise SimulationError(f"{source}: {name}: offset already set: {line.strip()!r}")
+                line = _with_offset(line, offset)
+                count += 1
+            elif low.startswith("x"):
+                body, _, comment = line.partition(";")
+                words = body.split()
+                at = _instance_target(words)
+                child = words[at].lower()
+                if child not in definitions:
+                    raise SimulationError(f"{source}: {name}: {words[0]} instantiates {words[at]}, "
+                                          "which the netlist does not define")
+                if child in above or child == name:
+                    raise SimulationError(f"{source}: {name}: {words[0]} instantiates {words[at]} "
+                                          "inside itself")
+                trail = path + [words[0].lower()]
+                copy = f"{child}__{block}_{'_'.join(trail)}"
+                if copy in definitions or copy in made:
+                    raise SimulationError(f"{source}: subcircuit name {copy} is taken")
+                made.add(copy)
+                text, set_inside = seeded(child, copy, block, trail, above + (name,))
+                copies += text
+                count += set_inside
+                words[at] = copy
+                line = " ".join(words) + (f" ;{comment}" if comment else "")
+            out.append(line)
+        return out + copies, count
+
+    out, total, position = [], 0, 0
+    for name, (start, stop) in sorted(definitions.items(), key=lambda item: item[1]):
+        if name not in wanted:
+            continue
+        text, count = seeded(name, None, name, [])
+        if not count:
+            raise SimulationError(f"{source}: no transistor in {name}")
+        out += lines[position:start] + text
+        position = stop + 1
+        total += count
+    out += lines[position:]
+    pathlib.Path(target).write_text("\n".join(out) + "\n")
+    return total
 
 
 def fill(template, values, spare=()):

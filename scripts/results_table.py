@@ -20,6 +20,7 @@ END = "<!-- end of results -->"
 # where each bench's figures come from
 SOURCE = {
     "ring": "transistors, ring bench",
+    "ring_seeds": "transistors, seeded ring bench, 15 mV sigma threshold mismatch on every device",
     "divider": "transistors, divider bench",
     "loop": "transistors, loop bench",
     "model": "model bench: the real-number model with this corner's block parameters",
