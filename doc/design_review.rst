@@ -7,7 +7,8 @@ logic's sequences, the CPU time of the longest run), and only faults that could 
 reported. A second reading of the plan later added the cases R2-1 to R2-6.
 Nothing was simulated in either review. A review of the first transistor loop (its netlists,
 benches, measurements, logic and tests, with short runs of its own) added R3-1 to R3-16. A reading of the sign-off run of 4cd89cf (its netlists, logic and
-measurements, with runs of its own) added R4-1 to R4-10. The table keeps each case, the fix taken
+measurements, with runs of its own) added R4-1 to R4-10, and a seeded run of the oscillator path
+added R5-1. The table keeps each case, the fix taken
 and what covers it now. "Not covered yet" names the part of the project that will cover it.
 
 .. list-table::
@@ -499,3 +500,10 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        ring's starving devices now say that the stages are lightly starved.
        doc/notes/ring-supply-pushing.md.
      - pushing_ghz_per_v, printed by the ring bench at every corner; signoff/pending.
+   * - R5-1
+     - With 15 mV on every device instance of the bias, V-to-I and ring, the range and band overlap
+       fail in some seeds at every corner.
+     - serious
+     - Open after four attempts, none kept (doc/notes/ring-seeded-range.md).
+     - range_low_seeds, range_high_seeds and band_overlap_seeds (benches/ring_seeds.py);
+       signoff/pending.

@@ -108,7 +108,8 @@ of requirements.txt).
 | `make signoff` | the main job: `signoff run signoff/pll.toml`, every bench at every corner, the planted faults, the locked limits |
 | `make test` | the tests: unit tests of the measurements and benches, then the whole sign-off run, whose logic bench runs the logic tests in Icarus |
 
-While designing, one bench at one corner: `make ring CORNER=tt`, `make loop CORNER=ss_hot`,
+While designing, one bench at one corner: `make ring CORNER=tt`, `make ring-seeds CORNER=ff_cold`,
+`make loop CORNER=ss_hot`,
 `make divider`, `make pfdcp`, `make model`, `make noise`, `make flow` (no corner), and `make plots` after a ring and a loop run at the same
 corner. `make rtl-test` runs the logic tests alone, and `make lock-map` maps the model's lock time
 against initial phase and frequency error into doc/plots/lock_map.png.
@@ -138,7 +139,7 @@ for the rest.
 |---|---|
 | spice/ | one subcircuit per analog block, and the analog top pll.sp |
 | rtl/ | the control logic (SystemVerilog), with its own README and register map |
-| benches/ | the benches that signoff runs (loop, pfdcp, ring, model, divider, noise, flow), each circuit in a plain ngspice deck (benches/*.sp) that its script fills in and runs, the block characterisation that feeds the model, behavioural stand-ins for the first closed loop, the loop bench's logic wrapper |
+| benches/ | the benches that signoff runs (loop, pfdcp, ring, ring_seeds, model, divider, noise, flow), each circuit in a plain ngspice deck (benches/*.sp) that its script fills in and runs, the block characterisation that feeds the model, behavioural stand-ins for the first closed loop, the loop bench's logic wrapper |
 | model/ | the real-number loop model around the logic (SystemVerilog), its testbench, and the tt parameter file that the logic tests read (generated) |
 | boatswain/ | the ngspice runner and the measurements that the benches use |
 | tests/ | unit tests, logic tests (tests/rtl, the logic bench), planted faults (tests/faults) |

@@ -344,7 +344,7 @@ Figures from the sign-off run of ed4f39e (schematic) unless a row says otherwise
 | limit | effect | where it stands |
 |---|---|---|
 | supply pushing of 6.6, 5.5 and 7.1 GHz/V at tt, ss_hot and ff_cold (band 8, mid control), 8.1 at the fast and hot crossing | a kept band drifts by -6.8 to +6.0 % over 5 % of supply and -40 to 125 C (ring drift study at tt, commit 3fa70d3), which steps the band in lock at ss_hot and ff_cold at N = 20; every step relocks without a recalibration (model) | band_drift_margin is missed at ss_hot and ff_cold (doc/notes/model-drift-margin.md) |
-| threshold mismatch in the ring reference | IRING spreads by 34 to 37 % (one sigma, 20 seeds, ring bench at each corner), and every band with it | not judged by a row; sign-off runs the ring without mismatch |
+| threshold mismatch in the ring reference | IRING spreads by 34 to 37 % (one sigma, 20 seeds, ring bench at each corner, with 15 mV scaled by the square root of fins times length, gentler than the specification's 15 mV per device), and every band with it | with the specification's 15 mV on every device, range_low_seeds, range_high_seeds, band_overlap_seeds and ring_runs_seeds fail in some seeds at tt, ss_hot and ff_cold (seeded ring bench at commit 2730ecd, schematic); the range rows of the ring bench run without mismatch; signoff/pending |
 | channels longer than 20 nm | drawn as stacks of 20 nm gates but simulated as one long channel, which carries 1.2 to 2.2 times a stack's current (scratch operating points, tt cards) | doc/devices.md |
 
 ## Design pages

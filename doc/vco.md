@@ -223,6 +223,35 @@ current no longer rises with temperature at ss_hot and falls at ff_cold.
 | ring | 64 (16 at the top level, 16 in each stage) |
 | buffer | 8 |
 
+## Range under threshold mismatch
+
+The seeded ring bench (benches/ring_seeds.py) checks the range and the band order on 20 fixed
+seeds. Each seed gives every transistor instance of the bias, the V-to-I, the three ring stages and
+the buffer its own threshold offset, drawn from 15 mV sigma whatever the device's size, as the
+specification states it; every ring stage gets its own copy of ring_stage for that. The deck is
+the oscillator path as the top wires it, with the output buffer into 20 fF and the divider's and
+prescaler's inputs as 1 fF each. It starts from its operating point at band 15 and the top of the
+window, kicks the ring, and steps through every band at 0.15 V and vdd - 0.15 V, five typical
+periods a window after 0.5 ns of settling. Bands short of edges run again alone with windows
+three and nine times longer, and a window still short then holds a stopped ring. Every seed's
+fmin_ghz, fmax_ghz, overlap_pct and stopped_windows is printed and judged by range_low_seeds,
+range_high_seeds, band_overlap_seeds and ring_runs_seeds. The bench takes 16 to 17 minutes a
+corner on one core.
+
+Seeded ring bench at commit 2730ecd, netlists of f837540, schematic:
+
+| corner | fmin, worst seed (GHz) | fmax, worst seed (GHz) | least overlap (%) | band 0 at 0.15 V, sigma | band 15 at vdd - 0.15 V, sigma |
+|---|---|---|---|---|---|
+| tt | 4.340 | 5.564 | -1119 | 50.4 % | 23.2 % |
+| ss_hot | 2.766 | 4.234 | -898 | 41.1 % | 18.1 % |
+| ff_cold | 7.032 | 7.441 | -4.60 | 54.2 % | 25.6 % |
+
+None of the four rows is met, and signoff/pending lists them. In seed 4 at tt and ss_hot the ring
+stops in band 15 at 0.15 V, and that window's frequency bound gives the large negative overlaps.
+The spread comes mostly from the ring reference, whose current rests on about 53 mV, and from the
+single-instance mirrors on the way to VSN. notes/ring-seeded-range.md has the analysis and four
+attempts at it.
+
 ## Supply pushing
 
 At a fixed VCTRL the ring runs faster with a higher supply. The ring bench prints the pushing at
@@ -261,6 +290,9 @@ faulted copy with the bench at 5 ps it gave -164.2 there (schematic, notes/ring-
 
 ## Known limits
 
+- With the specification's 15 mV on every device instance the range and the band order are lost
+  in some seeds at every corner (the seeded ring bench above). The rows of the ring bench run
+  without mismatch.
 - The reference is flat over temperature but follows the process, so the ring runs at about
   0.74 of tt at ss_hot and 1.37 at ff_cold. The tt span (3.37 from band 0 at 0.15 V to band 15
   at vdd - 0.15 V) covers that with 8% to 10% to spare at each end. An extracted layout will run
