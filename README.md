@@ -27,22 +27,26 @@ bench's curves, with every other block on transistors. The jitter is an estimate
 ring's simulated impulse sensitivity and the loop's transfer with device noise from .noise
 (doc/noise.md), and the logic's rows come from its run through the kit's OpenROAD flow.
 
-The figures below come from the sign-off run of .ci/run on a clean clone of commit 01c217a, with
-an empty HOME. It ended SIGNOFF OPEN: every row that gates met at every corner but
-band_drift_margin, which is missed at ss_hot (-14.9 %) and ff_cold (-0.80 %) and listed in
-signoff/pending (doc/notes/model-drift-margin.md), and all four planted faults caught (the
-monitor window by the logic bench with 12 failures, the reversed band bits by
-band_overlap_fast_hot at -172 %, the wrong C2 by phase_margin at 19.2 deg at ss_hot, and the
-congested floorplan by routing with 3188 violations). The specification check took 2677 s, the
-faults 759 s, and the whole of .ci/run 57 minutes and 369 CPU minutes on an 8-core machine
-(doc/notes/loop-runtime.md). The fast relock, a stretch row, is still missed (398 ns at ss_hot
-against 250 ns), and the pending list also holds the ring's supply pushing, the ring reference's
-mismatch spread, the long channels simulated as one channel and CI's 90-minute aim on the slower
-machine of the runtime note.
+The figures below come from the sign-off run of .ci/run on a clean clone of commit 0364b33, with
+an empty HOME. It ended SIGNOFF OPEN, and every row that failed is on the pending list,
+signoff/pending. Every row of the nominal netlist that gates is met at every corner but
+band_drift_margin, which is missed at ss_hot (-14.9 %) and ff_cold (-0.80 %)
+(doc/notes/model-drift-margin.md). The range rows of the ring bench run without mismatch. With
+the specification's 15 mV threshold offset on every device instance of the oscillator path, the
+seeded ring bench's rows (range_low_seeds, range_high_seeds, band_overlap_seeds and
+ring_runs_seeds) fail in some of the 20 seeds at every corner (doc/notes/ring-seeded-range.md).
+All four planted faults were caught (the monitor window by the logic bench with 12 failures, the
+reversed band bits by band_overlap_fast_hot at -172 %, the wrong C2 by phase_margin at 19.2 deg
+at ss_hot, and the congested floorplan by routing with 3188 violations). The specification check
+took 3708 s, the faults 959 s, and the whole of .ci/run 78 minutes and 520 CPU minutes on an
+8-core machine (doc/notes/loop-runtime.md). The fast relock, a stretch row, is still missed
+(398 ns at ss_hot against 250 ns), and the pending list also holds the ring's supply pushing, the
+ring reference's mismatch spread, the long channels simulated as one channel and CI's 90-minute
+aim on the slower machine of the runtime note.
 
 <!-- results: written by scripts/results_table.py -->
 
-Every figure below comes from commit 01c217a. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
+Every figure below comes from commit 0364b33. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
 
 | row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
 |---|---|---|---|---|---|---|---|
@@ -83,6 +87,10 @@ Every figure below comes from commit 01c217a. A blank cell was not measured, and
 | setup_slack | >= 0 | 0.2241 |  |  | ns | 0.224 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
 | hold_slack | >= 0 | 0.01982 |  |  | ns | 0.0198 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
 | timing_derate | >= 5 | 5 |  |  | % | 0 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
+| range_low_seeds | <= 4.0 | 4.34 (worst of 20) | 2.766 (worst of 20) | 7.032 (worst of 20) | GHz | -3.03 at ff_cold | transistors, seeded ring bench, 15 mV sigma threshold mismatch on every device |
+| range_high_seeds | >= 6.0 | 5.564 (worst of 20) | 4.234 (worst of 20) | 7.441 (worst of 20) | GHz | -1.77 at ss_hot | transistors, seeded ring bench, 15 mV sigma threshold mismatch on every device |
+| band_overlap_seeds | >= 2 | -1119 (worst of 20) | -897.8 (worst of 20) | -4.597 (worst of 20) | % | -1.12e+03 at tt | transistors, seeded ring bench, 15 mV sigma threshold mismatch on every device |
+| ring_runs_seeds | <= 0 | 1 (worst of 2) | 1 (worst of 2) | 0 |  | -1 at tt | transistors, seeded ring bench, 15 mV sigma threshold mismatch on every device |
 | model_assertions | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
 | band_drift_margin | >= 0 | 3.691 | -14.92 | -0.7975 | % | -14.9 at ss_hot | model bench: the real-number model with this corner's block parameters |
 | band_drift_relocks | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
@@ -93,7 +101,8 @@ Every figure below comes from commit 01c217a. A blank cell was not measured, and
 
 <!-- end of results -->
 
-The plots in doc/plots come from the same run: tuning_curves.png (`scripts/plot_tuning.py` on the
+The plots in doc/plots come from the sign-off run of 01c217a, whose netlists and benches are
+those of 0364b33 for these plots: tuning_curves.png (`scripts/plot_tuning.py` on the
 ring bench's curves at tt), lock_transient.png (`scripts/plot_lock.py` on the loop bench at tt),
 phase_noise.png (`scripts/plot_noise.py` on the noise bench at tt); lock_map.png comes from
 `make lock-map` (model, tt parameter file of commit f6bef9e). The datasheet is doc/datasheet.md.

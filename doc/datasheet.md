@@ -155,7 +155,7 @@ estimate.
 
 <!-- results: written by scripts/results_table.py -->
 
-Every figure below comes from commit 01c217a. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
+Every figure below comes from commit 0364b33. A blank cell was not measured, and signoff/pending says why. Where a bench prints a row's figure several times at one corner (once a ratio, say), the cell gives the worst of them. The margin is the distance inside the limit of the value nearest it, in the row's unit, negative outside.
 
 | row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
 |---|---|---|---|---|---|---|---|
@@ -196,6 +196,10 @@ Every figure below comes from commit 01c217a. A blank cell was not measured, and
 | setup_slack | >= 0 | 0.2241 |  |  | ns | 0.224 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
 | hold_slack | >= 0 | 0.01982 |  |  | ns | 0.0198 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
 | timing_derate | >= 5 | 5 |  |  | % | 0 at tt | the logic through the kit's OpenROAD flow, routed, slow and fast Liberty |
+| range_low_seeds | <= 4.0 | 4.34 (worst of 20) | 2.766 (worst of 20) | 7.032 (worst of 20) | GHz | -3.03 at ff_cold | transistors, seeded ring bench, 15 mV sigma threshold mismatch on every device |
+| range_high_seeds | >= 6.0 | 5.564 (worst of 20) | 4.234 (worst of 20) | 7.441 (worst of 20) | GHz | -1.77 at ss_hot | transistors, seeded ring bench, 15 mV sigma threshold mismatch on every device |
+| band_overlap_seeds | >= 2 | -1119 (worst of 20) | -897.8 (worst of 20) | -4.597 (worst of 20) | % | -1.12e+03 at tt | transistors, seeded ring bench, 15 mV sigma threshold mismatch on every device |
+| ring_runs_seeds | <= 0 | 1 (worst of 2) | 1 (worst of 2) | 0 |  | -1 at tt | transistors, seeded ring bench, 15 mV sigma threshold mismatch on every device |
 | model_assertions | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
 | band_drift_margin | >= 0 | 3.691 | -14.92 | -0.7975 | % | -14.9 at ss_hot | model bench: the real-number model with this corner's block parameters |
 | band_drift_relocks | <= 0 | 0 | 0 | 0 |  | 0 at tt | model bench: the real-number model with this corner's block parameters |
@@ -344,7 +348,7 @@ Figures from the sign-off run of ed4f39e (schematic) unless a row says otherwise
 | limit | effect | where it stands |
 |---|---|---|
 | supply pushing of 6.6, 5.5 and 7.1 GHz/V at tt, ss_hot and ff_cold (band 8, mid control), 8.1 at the fast and hot crossing | a kept band drifts by -6.8 to +6.0 % over 5 % of supply and -40 to 125 C (ring drift study at tt, commit 3fa70d3), which steps the band in lock at ss_hot and ff_cold at N = 20; every step relocks without a recalibration (model) | band_drift_margin is missed at ss_hot and ff_cold (doc/notes/model-drift-margin.md) |
-| threshold mismatch in the ring reference | IRING spreads by 34 to 37 % (one sigma, 20 seeds, ring bench at each corner, with 15 mV scaled by the square root of fins times length, gentler than the specification's 15 mV per device), and every band with it | with the specification's 15 mV on every device, range_low_seeds, range_high_seeds, band_overlap_seeds and ring_runs_seeds fail in some seeds at tt, ss_hot and ff_cold (seeded ring bench at commit 2730ecd, schematic); the range rows of the ring bench run without mismatch; signoff/pending |
+| threshold mismatch in the ring reference | IRING spreads by 34 to 37 % (one sigma, 20 seeds, ring bench at each corner, with 15 mV scaled by the square root of fins times length, gentler than the specification's 15 mV per device), and every band with it | with the specification's 15 mV on every device, range_low_seeds, range_high_seeds, band_overlap_seeds and ring_runs_seeds fail in some seeds at tt, ss_hot and ff_cold (seeded ring bench of the sign-off run of 0364b33, schematic); the range rows of the ring bench run without mismatch; signoff/pending |
 | channels longer than 20 nm | drawn as stacks of 20 nm gates but simulated as one long channel, which carries 1.2 to 2.2 times a stack's current (scratch operating points, tt cards) | doc/devices.md |
 
 ## Design pages

@@ -235,10 +235,10 @@ window, kicks the ring, and steps through every band at 0.15 V and vdd - 0.15 V,
 periods a window after 0.5 ns of settling. Bands short of edges run again alone with windows
 three and nine times longer, and a window still short then holds a stopped ring. Every seed's
 fmin_ghz, fmax_ghz, overlap_pct and stopped_windows is printed and judged by range_low_seeds,
-range_high_seeds, band_overlap_seeds and ring_runs_seeds. The bench takes 16 to 17 minutes a
-corner on one core.
+range_high_seeds, band_overlap_seeds and ring_runs_seeds. The bench took 20 to 23 minutes a
+corner on one core in the sign-off run of 0364b33.
 
-Seeded ring bench at commit 2730ecd, netlists of f837540, schematic:
+Seeded ring bench of the sign-off run of 0364b33 (netlists of f837540), schematic:
 
 | corner | fmin, worst seed (GHz) | fmax, worst seed (GHz) | least overlap (%) | band 0 at 0.15 V, sigma | band 15 at vdd - 0.15 V, sigma |
 |---|---|---|---|---|---|

@@ -374,3 +374,25 @@ The attempts at the aim, in order: the settling run's ring modelled in phase (ru
 minutes and 348 CPU minutes), every settling run at 7 ps to save the stall at ff_cold (run of
 ed4f39e, 74 and 474, worse), and the ladder starting at 10 ps except at the fast process (this
 run, 57 and 369).
+
+The sign-off run of commit 0364b33 (.ci/run on a clean clone, empty HOME, the machine otherwise
+idle) added the seeded ring bench. It ended SIGNOFF OPEN, with band_drift_margin and the four
+seeded ring rows failing, all on the pending list, and all four planted faults caught. It took 78
+minutes of wall time and 520 CPU minutes (516.5 user, 3.7 system): 3708 s for the specification
+check and 959 s for the faults.
+
+| bench | tt | ss_hot | ff_cold | CPU minutes in all |
+|---|---|---|---|---|
+| loop | 27.1 / 52.7 | 28.1 / 52.8 | 35.8 / 63.3 | 168.8 |
+| pfdcp | 20.8 / 28.2 | 20.4 / 29.3 | 20.4 / 30.5 | 88.0 |
+| ring_seeds | 22.8 / 18.9 | 21.1 / 18.1 | 20.3 / 17.8 | 54.8 |
+| model | 19.0 / 10.6 | 21.3 / 11.4 | 18.9 / 12.4 | 34.4 |
+| noise | 19.0 / 6.8 | 18.5 / 7.0 | 14.1 / 6.9 | 20.7 |
+| divider | 11.8 / 4.3 | 13.5 / 4.8 | 11.9 / 4.3 | 13.4 |
+| ring | 7.1 / 7.1 | 6.4 / 6.4 | 10.3 / 8.3 | 21.8 at the three corners |
+
+Each cell is wall / CPU minutes, as above. The seeded bench was listed after the ring bench and
+so started about half an hour in, once cores were free, and its three corners ended the
+specification check; it is now listed right after the loop bench, its twice-as-long neighbour in
+wall time, an order that no sign-off run has used yet. On the slower machine this run scales to
+about 195 minutes, so the 90-minute aim is further off than before.

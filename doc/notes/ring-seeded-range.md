@@ -4,7 +4,7 @@ Symptom: with 15 mV sigma on every device instance of the bias, the V-to-I, the 
 the buffer, the seeded ring bench (benches/ring_seeds.py) misses its rows at every corner. The
 nominal netlist keeps about 14 % above 6.0 GHz at ss_hot (band 15 at vdd - 0.15 V) and 10 % below
 4.0 GHz at ff_cold (band 0 at 0.15 V), while the seeds move those points by 18 to 54 % (one sigma).
-Seeded ring bench at commit 2730ecd, netlists of f837540, schematic, 20 seeds:
+Seeded ring bench of the sign-off run of 0364b33 (netlists of f837540), schematic, 20 seeds:
 
 | corner | fmin, worst seed (GHz) | fmax, worst seed (GHz) | least overlap (%) | seeds outside (fmin, fmax, overlap) | band 0 at 0.15 V, sigma | band 15 at vdd - 0.15 V, sigma |
 |---|---|---|---|---|---|---|
