@@ -246,8 +246,7 @@ def mismatch_netlist(source, target, seed, blocks=("pfd", "cp")):
     # ASAP7 has no mismatch model, so the threshold offsets are set by hand on every device,
     # drawn from a Gaussian of 15 mV sigma in netlist order. The bias block stays nominal.
     rng = np.random.default_rng(seed)
-    if not spice.with_threshold_offsets(source, target, blocks, lambda body: rng.normal(0.0, SIGMA_VT)):
-        raise spice.SimulationError(f"{source}: no transistor in the blocks {list(blocks)}")
+    spice.with_instance_offsets(source, target, blocks, lambda body: rng.normal(0.0, SIGMA_VT))
     return target
 
 

@@ -199,8 +199,7 @@ def mismatch_netlist(source, target, seed, blocks=MISMATCH_BLOCKS):
             raise measure.MeasurementError(f"no fin count and length in nm: {body.strip()!r}")
         return rng.normal(0.0, SIGMA_VT_FIN / math.sqrt(int(size.group(1)) * float(size.group(2)) / 20))
 
-    if not spice.with_threshold_offsets(source, target, blocks, offset):
-        raise measure.MeasurementError(f"{source}: no transistor in the blocks {list(blocks)}")
+    spice.with_instance_offsets(source, target, blocks, offset)
     return target
 
 

@@ -16,7 +16,8 @@ from boatswain import bench, measure, spice  # noqa: E402
 # the ring bench's bands, numerics ladder, edges, band frequencies and window rules
 sys.path.insert(0, str(ROOT / "benches"))
 from ring import (BANDS, F_ZERO_GHZ, LONG_WINDOWS, MIN_EDGES, NUMERICS, T_CTRL_EDGE,  # noqa: E402
-                  T_EDGE)
+                  T_EDGE, window)
+from ring import control_levels as ring_levels  # noqa: E402
 
 # ASAP7 has no mismatch model, so every transistor instance of these blocks gets its own
 # delvtrand at the specification's 15 mV sigma, whatever its fins or length.
@@ -28,23 +29,18 @@ BLOCKS = ("bias", "v2i", "ring", "vcobuf")
 T_FIRST_BAND = 2e-9
 T_BAND = 0.3e-9
 T_SETTLE = 0.5e-9
-PERIODS = 5
 # A seed can run the slowest bands at a third of typical, so bands short of edges are run again
 # alone, with windows LONG_WINDOWS times longer and then LONG_WINDOWS times longer again.
 RERUNS = 2
 
-CONTROL_MARGIN = 0.15
 LOW, HIGH = 0, 1
 COLUMNS = 1
 
 
 def control_levels(vdd):
-    return (CONTROL_MARGIN, vdd - CONTROL_MARGIN)
-
-
-def window(band):
-    low, high = F_ZERO_GHZ
-    return PERIODS / (low * (high / low) ** (band / 15) * 1e9)
+    """The two levels at which the ring bench judges range and overlap (0.15 V and vdd - 0.15 V)."""
+    levels = ring_levels(vdd)
+    return levels[1], levels[5]
 
 
 def schedule(bands=BANDS, stretch=1):

@@ -189,26 +189,6 @@ def run_ladder(make_deck, ladder, folder, name, timeout=None, nice=0):
                   f"repeated at {ladder[attempt + 1]}", file=sys.stderr)
 
 
-def with_threshold_offsets(source, target, blocks, offset):
-    """Copy the cell netlist `source` to `target` with delvtrand = offset(device line) on every
-    transistor of the subcircuits in `blocks`, in netlist order; return how many were set."""
-    text = re.sub(r"\n\+", " ", pathlib.Path(source).read_text())
-    out, inside, count = [], None, 0
-    for line in text.splitlines():
-        words = line.split()
-        low = line.strip().lower()
-        if low.startswith(".subckt") and len(words) > 1:
-            inside = words[1].lower()
-        elif low.startswith(".ends"):
-            inside = None
-        elif inside in blocks and low.startswith("n"):
-            line = _with_offset(line, offset)
-            count += 1
-        out.append(line)
-    pathlib.Path(target).write_text("\n".join(out) + "\n")
-    return count
-
-
 def _with_offset(line, offset):
     body, _, comment = line.partition(";")
     line = f"{body.rstrip()} delvtrand={offset(body):.6e}"

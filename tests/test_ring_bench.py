@@ -282,7 +282,8 @@ class ReferenceMismatchTest(Case):
         for netlist in (self.NETLIST.replace("+ nfin=4 l=100n", "+ nfin=4"),
                         self.NETLIST.replace("l=20n\n.ends bias", "l=0.02u\n.ends bias"),
                         self.NETLIST.replace("bias", "bandgap")):
-            with self.assertRaises(MeasurementError):
+            # an unsized device is the bench's own error, a missing block the netlist helper's
+            with self.assertRaises((MeasurementError, spice.SimulationError)):
                 self.draws(7, netlist)
 
     def test_drift_either_order(self):

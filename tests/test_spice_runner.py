@@ -288,7 +288,7 @@ class ThresholdOffsetTest(Case):
             source = pathlib.Path(folder) / "cells.sp"
             target = pathlib.Path(folder) / "seeded.sp"
             source.write_text(self.NETLIST)
-            count = spice.with_threshold_offsets(source, target, blocks, offset)
+            count = spice.with_instance_offsets(source, target, blocks, offset)
             return count, target.read_text()
 
     def test_only_the_named_blocks_in_order(self):
@@ -304,13 +304,12 @@ class ThresholdOffsetTest(Case):
         self.write(("pfd",), lambda body: bodies.append(body) or 0.0)
         self.assertIn("nfin=4 l=40n", bodies[1])
 
-    def test_no_block_sets_none(self):
-        count, text = self.write(("cp",), lambda body: 1.0)
-        self.assertEqual(count, 0)
-        self.assertNotIn("delvtrand", text)
+    def test_no_block_fails(self):
+        with self.assertRaises(SimulationError):
+            self.write(("cp",), lambda body: 1.0)
 
     def test_missing_source_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(FileNotFoundError):
-                spice.with_threshold_offsets(pathlib.Path(folder) / "none.sp",
+                spice.with_instance_offsets(pathlib.Path(folder) / "none.sp",
                                              pathlib.Path(folder) / "out.sp", ("pfd",), lambda body: 0.0)
