@@ -8,7 +8,7 @@ reported. A second reading of the plan later added the cases R2-1 to R2-6.
 Nothing was simulated in either review. A review of the first transistor loop (its netlists,
 benches, measurements, logic and tests, with short runs of its own) added R3-1 to R3-16. A reading of the sign-off run of 4cd89cf (its netlists, logic and
 measurements, with runs of its own) added R4-1 to R4-10, and a seeded run of the oscillator path
-added R5-1. The table keeps each case, the fix taken
+added R5-1; a reading of the documents against it added R5-2. The table keeps each case, the fix taken
 and what covers it now. "Not covered yet" names the part of the project that will cover it.
 
 .. list-table::
@@ -451,10 +451,12 @@ and what covers it now. "Not covered yet" names the part of the project that wil
        seeded reference run also found a 35 % spread of IRING (R4-1b, open).
        doc/notes/bias-ring-reference.md, doc/devices.md.
      - The ring bench's reference run at every corner prints the IRING drift and the 20 seeds'
-       spread, which no row judges; tests test_ring_bench.
+       spread, which no row judges (the seeded ring rows of R5-1 judge the range with 15 mV on
+       every device); tests test_ring_bench.
    * - R4-1b
      - Found with R4-1's seeded run: threshold mismatch in the bias block (20 seeds, 15 mV for one
-       fin at 20 nm scaled by the square root of the area) spreads IRING at 25 C by 35.4, 36.7 and
+       fin at 20 nm scaled by the square root of the area, gentler than the specification's 15 mV
+       per device) spreads IRING at 25 C by 35.4, 36.7 and
        33.6 % (one sigma) at tt, ss_hot and ff_cold, mostly from the 1-fin triode device, and the
        ring's bands move with it.
      - serious
@@ -507,3 +509,9 @@ and what covers it now. "Not covered yet" names the part of the project that wil
      - Open after four attempts, none kept (doc/notes/ring-seeded-range.md).
      - range_low_seeds, range_high_seeds and band_overlap_seeds (benches/ring_seeds.py);
        signoff/pending.
+   * - R5-2
+     - Documents gave IRING's spread without its gentler mismatch reading, no bandwidth definition,
+       and two static phase errors.
+     - minor
+     - Reading, open-loop unity gain and one sign-off figure stated.
+     - tests/test_results_table.py.

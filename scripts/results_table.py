@@ -19,12 +19,13 @@ END = "<!-- end of results -->"
 
 # where each bench's figures come from
 SOURCE = {
-    "ring": "transistors, ring bench",
+    "ring": "transistors, ring bench, without mismatch",
     "ring_seeds": "transistors, seeded ring bench, 15 mV sigma threshold mismatch on every device",
     "divider": "transistors, divider bench",
     "loop": "transistors, loop bench",
     "model": "model bench: the real-number model with this corner's block parameters",
-    "pfdcp": "transistors, pfdcp bench, 15 mV sigma threshold mismatch",
+    "pfdcp": ("transistors, pfdcp bench, worst of 20 seeds with 15 mV sigma threshold mismatch on every "
+              "device of the detector and pump"),
     "logic": "RTL testbench around the model with the tt parameter file",
     "noise": "noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate)",
     "flow": "the logic through the kit's OpenROAD flow, routed, slow and fast Liberty",
@@ -34,6 +35,10 @@ SOURCE_BY_ROW = {
     "lock_typical": "loop bench transistor run, every block transistors",
     "lock": "loop bench transistor run, every block transistors",
     "model_agreement": "loop bench: transistor run against the model started from its state",
+}
+# a row whose name alone does not say which figure it is
+ROW_TEXT = {
+    "bandwidth": "bandwidth (open-loop unity gain)",
 }
 
 
@@ -107,7 +112,7 @@ def table(values, run_name, root=ROOT):
         margin = worst_margin(limited.get(name), found)
         margin_text = "" if margin is None else f"{margin[0]:.3g} at {margin[1]}"
         source = SOURCE_BY_ROW.get(name, SOURCE.get(spec["figure"].split(".")[0], "not built"))
-        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) +
+        lines.append(f"| {ROW_TEXT.get(name, name)} | {limit_text(spec)} | " + " | ".join(cells) +
                      f" | {spec.get('unit', '')} | {margin_text} | {source} |")
     return (f"Every figure below comes from {run_name}. A blank cell was not measured, and "
             "signoff/pending says why. Where a bench prints a row's figure several times at one corner "

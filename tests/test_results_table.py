@@ -68,6 +68,20 @@ class ResultsTableTest(unittest.TestCase):
         self.assertIn("| 6.75 |", line_of(text, "range_high_slow_cold"))
         self.assertIn("| 0.575 |  |  | mW |  |", line_of(text, "power_all_corners"))
 
+    def test_the_bandwidth_row_names_its_definition(self):
+        text = results_table.table(results_table.read_values(CASES / "values.csv"), "run x")
+        self.assertIn("| bandwidth (open-loop unity gain) | >= 6 and <= 20 | 11.4 | 19.2 | 9.87 | MHz |",
+                      line_of(text, "bandwidth (open-loop unity gain)"))
+
+    def test_the_ring_bench_rows_say_they_run_without_mismatch(self):
+        text = results_table.table(results_table.read_values(CASES / "values.csv"), "run x")
+        self.assertTrue(line_of(text, "range_low").endswith("| transistors, ring bench, without mismatch |"))
+        self.assertIn("15 mV sigma threshold mismatch on every device", line_of(text, "range_low_seeds"))
+
+    def test_the_static_phase_error_row_says_it_is_the_worst_seed(self):
+        text = results_table.table(results_table.read_values(CASES / "values.csv"), "run x")
+        self.assertIn("worst of 20 seeds", line_of(text, "static_phase_error"))
+
     def test_an_unmeasured_row_is_blank(self):
         text = results_table.table(results_table.read_values(CASES / "values.csv"), "run x")
         self.assertIn("| jitter | <= 4 |  |  |  | ps |  |", line_of(text, "jitter"))

@@ -50,16 +50,16 @@ Every figure below comes from commit 0364b33. A blank cell was not measured, and
 
 | row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
 |---|---|---|---|---|---|---|---|
-| range_low | <= 4.0 | 2.625 | 1.881 | 3.595 | GHz | 0.405 at ff_cold | transistors, ring bench |
-| range_high | >= 6.0 | 9.294 | 6.853 | 12.24 | GHz | 0.853 at ss_hot | transistors, ring bench |
-| band_overlap | >= 2 | 7.316 | 4.504 | 11.67 | % | 2.5 at ss_hot | transistors, ring bench |
-| range_low_wire2 | <= 4.0 (stretch) | 2.602 | 1.866 | 3.563 | GHz | 0.437 at ff_cold wire=2 | transistors, ring bench |
-| range_high_wire2 | >= 6.0 (stretch) | 8.87 | 6.537 | 11.7 | GHz | 0.537 at ss_hot wire=2 | transistors, ring bench |
-| band_overlap_wire2 | >= 2 (stretch) | 8.373 | 5.472 | 12.86 | % | 3.47 at ss_hot wire=2 | transistors, ring bench |
-| range_high_slow_cold | >= 6.0 |  | 7.01 |  | GHz | 1.01 at ss_hot temp=-40 | transistors, ring bench |
-| band_overlap_slow_cold | >= 2 |  | 4.836 |  | % | 2.84 at ss_hot temp=-40 | transistors, ring bench |
-| range_low_fast_hot | <= 4.0 |  |  | 3.401 | GHz | 0.599 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
-| band_overlap_fast_hot | >= 2 |  |  | 6.728 | % | 4.73 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
+| range_low | <= 4.0 | 2.625 | 1.881 | 3.595 | GHz | 0.405 at ff_cold | transistors, ring bench, without mismatch |
+| range_high | >= 6.0 | 9.294 | 6.853 | 12.24 | GHz | 0.853 at ss_hot | transistors, ring bench, without mismatch |
+| band_overlap | >= 2 | 7.316 | 4.504 | 11.67 | % | 2.5 at ss_hot | transistors, ring bench, without mismatch |
+| range_low_wire2 | <= 4.0 (stretch) | 2.602 | 1.866 | 3.563 | GHz | 0.437 at ff_cold wire=2 | transistors, ring bench, without mismatch |
+| range_high_wire2 | >= 6.0 (stretch) | 8.87 | 6.537 | 11.7 | GHz | 0.537 at ss_hot wire=2 | transistors, ring bench, without mismatch |
+| band_overlap_wire2 | >= 2 (stretch) | 8.373 | 5.472 | 12.86 | % | 3.47 at ss_hot wire=2 | transistors, ring bench, without mismatch |
+| range_high_slow_cold | >= 6.0 |  | 7.01 |  | GHz | 1.01 at ss_hot temp=-40 | transistors, ring bench, without mismatch |
+| band_overlap_slow_cold | >= 2 |  | 4.836 |  | % | 2.84 at ss_hot temp=-40 | transistors, ring bench, without mismatch |
+| range_low_fast_hot | <= 4.0 |  |  | 3.401 | GHz | 0.599 at ff_cold temp=125 vdd=0.665 | transistors, ring bench, without mismatch |
+| band_overlap_fast_hot | >= 2 |  |  | 6.728 | % | 4.73 at ff_cold temp=125 vdd=0.665 | transistors, ring bench, without mismatch |
 | divider_speed | >= 6.0 | 9 | 9 | 9 | GHz | 3 at tt | transistors, divider bench |
 | prescaler_speed | >= 6.0 | 14 | 14 | 14 | GHz | 8 at tt | transistors, divider bench |
 | lock_typical | <= 10 | 0.8555 |  |  | ps | 9.14 at tt | loop bench transistor run, every block transistors |
@@ -74,12 +74,12 @@ Every figure below comes from commit 0364b33. A blank cell was not measured, and
 | cold_start | <= 4.0 | 2.667 (worst of 9) | 2.643 (worst of 8) | 2.92 (worst of 7) | us | 1.08 at ff_cold | model bench: the real-number model with this corner's block parameters |
 | relock | <= 500 | 334 (worst of 9) | 398 (worst of 8) | 254 (worst of 5) | ns | 102 at ss_hot | model bench: the real-number model with this corner's block parameters |
 | relock_fast | <= 250 (stretch) | 334 (worst of 9) | 398 (worst of 8) | 254 (worst of 5) | ns | -148 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| bandwidth | >= 6 and <= 20 | 11.16 (worst of 9) | 14.69 (worst of 9) | 9.76 (worst of 9) | MHz | 3.76 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| bandwidth (open-loop unity gain) | >= 6 and <= 20 | 11.16 (worst of 9) | 14.69 (worst of 9) | 9.76 (worst of 9) | MHz | 3.76 at ff_cold | model bench: the real-number model with this corner's block parameters |
 | phase_margin | >= 50 | 60.41 (worst of 9) | 56.85 (worst of 9) | 59.53 (worst of 9) | deg | 6.85 at ss_hot | model bench: the real-number model with this corner's block parameters |
 | monitor | <= 0.5 | 0.1066 (worst of 17) | 0.1052 (worst of 18) | 0.1455 (worst of 18) | % | 0.354 at ff_cold | model bench: the real-number model with this corner's block parameters |
 | jitter | <= 4 | 3.236 |  |  | ps | 0.764 at tt | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
 | jitter_all_corners | printed (stretch) | 3.236 | 3.239 | 3.313 | ps |  | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
-| static_phase_error | <= 10 (stretch) | 8.204 | 9.859 | 8.96 | ps | 0.141 at ss_hot | transistors, pfdcp bench, 15 mV sigma threshold mismatch |
+| static_phase_error | <= 10 (stretch) | 8.204 | 9.859 | 8.96 | ps | 0.141 at ss_hot | transistors, pfdcp bench, worst of 20 seeds with 15 mV sigma threshold mismatch on every device of the detector and pump |
 | logic_bench | <= 0 | 0 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
 | calibration_failure | >= 1 | 1 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
 | reset_unknowns | <= 0 | 0 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |

@@ -116,7 +116,7 @@ The sequencer states read in STATUS.STATE are listed in rtl/README.md.
 without a reference. The loop filter is held at VMID while the comparator searches the sixteen
 bands with 32-cycle windows, and every later window counts 64 cycles. The gain is then measured with two coarse-pump bursts, up to three
 dead-beat bursts bring the count to the target, and the main pump's trim is set from the gain
-(TRIM = round(60 N / gain) - 8) so that the bandwidth stays at 6 to 20 MHz at every corner and
+(TRIM = round(60 N / gain) - 8) so that the bandwidth (open-loop unity gain) stays at 6 to 20 MHz at every corner and
 ratio. The trim is applied while the phase detector is still off. Hand-off waits until a changed
 trim has stood 150 reference cycles, then the divider restarts on a reference edge and the phase
 detector takes over. LOCK follows 80 consecutive cycles in the phase window, once a tracking window has counted the frequency within the lock tolerance. The whole sequence
@@ -159,16 +159,16 @@ Every figure below comes from commit 0364b33. A blank cell was not measured, and
 
 | row | limit | tt | ss_hot | ff_cold | unit | worst margin | source |
 |---|---|---|---|---|---|---|---|
-| range_low | <= 4.0 | 2.625 | 1.881 | 3.595 | GHz | 0.405 at ff_cold | transistors, ring bench |
-| range_high | >= 6.0 | 9.294 | 6.853 | 12.24 | GHz | 0.853 at ss_hot | transistors, ring bench |
-| band_overlap | >= 2 | 7.316 | 4.504 | 11.67 | % | 2.5 at ss_hot | transistors, ring bench |
-| range_low_wire2 | <= 4.0 (stretch) | 2.602 | 1.866 | 3.563 | GHz | 0.437 at ff_cold wire=2 | transistors, ring bench |
-| range_high_wire2 | >= 6.0 (stretch) | 8.87 | 6.537 | 11.7 | GHz | 0.537 at ss_hot wire=2 | transistors, ring bench |
-| band_overlap_wire2 | >= 2 (stretch) | 8.373 | 5.472 | 12.86 | % | 3.47 at ss_hot wire=2 | transistors, ring bench |
-| range_high_slow_cold | >= 6.0 |  | 7.01 |  | GHz | 1.01 at ss_hot temp=-40 | transistors, ring bench |
-| band_overlap_slow_cold | >= 2 |  | 4.836 |  | % | 2.84 at ss_hot temp=-40 | transistors, ring bench |
-| range_low_fast_hot | <= 4.0 |  |  | 3.401 | GHz | 0.599 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
-| band_overlap_fast_hot | >= 2 |  |  | 6.728 | % | 4.73 at ff_cold temp=125 vdd=0.665 | transistors, ring bench |
+| range_low | <= 4.0 | 2.625 | 1.881 | 3.595 | GHz | 0.405 at ff_cold | transistors, ring bench, without mismatch |
+| range_high | >= 6.0 | 9.294 | 6.853 | 12.24 | GHz | 0.853 at ss_hot | transistors, ring bench, without mismatch |
+| band_overlap | >= 2 | 7.316 | 4.504 | 11.67 | % | 2.5 at ss_hot | transistors, ring bench, without mismatch |
+| range_low_wire2 | <= 4.0 (stretch) | 2.602 | 1.866 | 3.563 | GHz | 0.437 at ff_cold wire=2 | transistors, ring bench, without mismatch |
+| range_high_wire2 | >= 6.0 (stretch) | 8.87 | 6.537 | 11.7 | GHz | 0.537 at ss_hot wire=2 | transistors, ring bench, without mismatch |
+| band_overlap_wire2 | >= 2 (stretch) | 8.373 | 5.472 | 12.86 | % | 3.47 at ss_hot wire=2 | transistors, ring bench, without mismatch |
+| range_high_slow_cold | >= 6.0 |  | 7.01 |  | GHz | 1.01 at ss_hot temp=-40 | transistors, ring bench, without mismatch |
+| band_overlap_slow_cold | >= 2 |  | 4.836 |  | % | 2.84 at ss_hot temp=-40 | transistors, ring bench, without mismatch |
+| range_low_fast_hot | <= 4.0 |  |  | 3.401 | GHz | 0.599 at ff_cold temp=125 vdd=0.665 | transistors, ring bench, without mismatch |
+| band_overlap_fast_hot | >= 2 |  |  | 6.728 | % | 4.73 at ff_cold temp=125 vdd=0.665 | transistors, ring bench, without mismatch |
 | divider_speed | >= 6.0 | 9 | 9 | 9 | GHz | 3 at tt | transistors, divider bench |
 | prescaler_speed | >= 6.0 | 14 | 14 | 14 | GHz | 8 at tt | transistors, divider bench |
 | lock_typical | <= 10 | 0.8555 |  |  | ps | 9.14 at tt | loop bench transistor run, every block transistors |
@@ -183,12 +183,12 @@ Every figure below comes from commit 0364b33. A blank cell was not measured, and
 | cold_start | <= 4.0 | 2.667 (worst of 9) | 2.643 (worst of 8) | 2.92 (worst of 7) | us | 1.08 at ff_cold | model bench: the real-number model with this corner's block parameters |
 | relock | <= 500 | 334 (worst of 9) | 398 (worst of 8) | 254 (worst of 5) | ns | 102 at ss_hot | model bench: the real-number model with this corner's block parameters |
 | relock_fast | <= 250 (stretch) | 334 (worst of 9) | 398 (worst of 8) | 254 (worst of 5) | ns | -148 at ss_hot | model bench: the real-number model with this corner's block parameters |
-| bandwidth | >= 6 and <= 20 | 11.16 (worst of 9) | 14.69 (worst of 9) | 9.76 (worst of 9) | MHz | 3.76 at ff_cold | model bench: the real-number model with this corner's block parameters |
+| bandwidth (open-loop unity gain) | >= 6 and <= 20 | 11.16 (worst of 9) | 14.69 (worst of 9) | 9.76 (worst of 9) | MHz | 3.76 at ff_cold | model bench: the real-number model with this corner's block parameters |
 | phase_margin | >= 50 | 60.41 (worst of 9) | 56.85 (worst of 9) | 59.53 (worst of 9) | deg | 6.85 at ss_hot | model bench: the real-number model with this corner's block parameters |
 | monitor | <= 0.5 | 0.1066 (worst of 17) | 0.1052 (worst of 18) | 0.1455 (worst of 18) | % | 0.354 at ff_cold | model bench: the real-number model with this corner's block parameters |
 | jitter | <= 4 | 3.236 |  |  | ps | 0.764 at tt | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
 | jitter_all_corners | printed (stretch) | 3.236 | 3.239 | 3.313 | ps |  | noise bench: sensitivities simulated on transistors, device noise from .noise (an estimate) |
-| static_phase_error | <= 10 (stretch) | 8.204 | 9.859 | 8.96 | ps | 0.141 at ss_hot | transistors, pfdcp bench, 15 mV sigma threshold mismatch |
+| static_phase_error | <= 10 (stretch) | 8.204 | 9.859 | 8.96 | ps | 0.141 at ss_hot | transistors, pfdcp bench, worst of 20 seeds with 15 mV sigma threshold mismatch on every device of the detector and pump |
 | logic_bench | <= 0 | 0 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
 | calibration_failure | >= 1 | 1 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
 | reset_unknowns | <= 0 | 0 |  |  |  | 0 at tt | RTL testbench around the model with the tt parameter file |
@@ -229,6 +229,9 @@ from the loop model with parameters measured on the schematic at the same point.
 runs is in doc/wire_study.md. The wire = 1 side is the sign-off run of commit 78adbea, and the
 wire = 2 side was run on the same netlists and benches (the later commits named in the legend
 changed no circuit or bench). The jitter's other corners are printed only, so the table gives it at tt.
+Later commits changed the ring, the bias and the pump's servo mirrors, so the table describes the
+design of 78adbea, and where its figures differ from the results table above, the results table
+gives the present design. Its bandwidth_mhz is the open-loop unity-gain frequency.
 
 <!-- table: written by scripts/wire_study.py --table (build/wire_study/table.md) -->
 
@@ -348,7 +351,7 @@ Figures from the sign-off run of ed4f39e (schematic) unless a row says otherwise
 | limit | effect | where it stands |
 |---|---|---|
 | supply pushing of 6.6, 5.5 and 7.1 GHz/V at tt, ss_hot and ff_cold (band 8, mid control), 8.1 at the fast and hot crossing | a kept band drifts by -6.8 to +6.0 % over 5 % of supply and -40 to 125 C (ring drift study at tt, commit 3fa70d3), which steps the band in lock at ss_hot and ff_cold at N = 20; every step relocks without a recalibration (model) | band_drift_margin is missed at ss_hot and ff_cold (doc/notes/model-drift-margin.md) |
-| threshold mismatch in the ring reference | IRING spreads by 34 to 37 % (one sigma, 20 seeds, ring bench at each corner, with 15 mV scaled by the square root of fins times length, gentler than the specification's 15 mV per device), and every band with it | with the specification's 15 mV on every device, range_low_seeds, range_high_seeds, band_overlap_seeds and ring_runs_seeds fail in some seeds at tt, ss_hot and ff_cold (seeded ring bench of the sign-off run of 0364b33, schematic); the range rows of the ring bench run without mismatch; signoff/pending |
+| threshold mismatch in the ring reference | IRING spreads by 34 to 37 % (one sigma, 20 seeds, ring bench of the sign-off run of 0364b33 at each corner, with 15 mV scaled by the square root of fins times length, gentler than the specification's 15 mV per device), and every band with it | with the specification's 15 mV on every device, the worst of 20 seeds puts band 0 at 0.15 V at 4.34 GHz at tt and 7.03 GHz at ff_cold, and band 15 at vdd - 0.15 V at 5.56 GHz at tt and 4.23 GHz at ss_hot, so range_low_seeds fails at tt and ff_cold, range_high_seeds at tt and ss_hot, band_overlap_seeds at every corner and ring_runs_seeds at tt and ss_hot (seeded ring bench of the sign-off run of 0364b33, schematic); sign-off's range_low, range_high and band_overlap run the ring without mismatch; signoff/pending |
 | channels longer than 20 nm | drawn as stacks of 20 nm gates but simulated as one long channel, which carries 1.2 to 2.2 times a stack's current (scratch operating points, tt cards) | doc/devices.md |
 
 ## Design pages

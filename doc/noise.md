@@ -75,7 +75,7 @@ Bench noise at tt, schematic, commit a5bc165 (4.3 minutes of one core on a loade
 | total, root sum of squares | 3.13 | |
 
 The locked point was band 9 at VCTRL 0.351 V, Kvco 3.06 GHz/V, TRIM 11 (Icp 42.2 uA), a
-bandwidth of 12.0 MHz and 69.5 degrees of phase margin in this linear loop (without the
+bandwidth (open-loop unity gain) of 12.0 MHz and 69.5 degrees of phase margin in this linear loop (without the
 reference sampling delay). The ISF's rms, normalised to the 27.7 fC that a node takes from the
 supply each cycle, is 1.89 on each of the three nodes, the fit of the kicks leaves 7.7 fs rms on the
 edges, and the double kicks moved the phase 1.991 and 2.003 times as far as the single ones. The
@@ -95,7 +95,7 @@ wider, with its reference mirror at 60 nm, and the ring reference's filter has a
 Bench noise at ss_hot and ff_cold, schematic, commit a5bc165, one after the other on a loaded
 machine (printed only; the specification bounds the figure at tt alone):
 
-| corner | rj_ps | ring | V-to-I | bias | pump | filter | band, VCTRL (V) | bandwidth (MHz) | wall (min) |
+| corner | rj_ps | ring | V-to-I | bias | pump | filter | band, VCTRL (V) | bandwidth, open-loop unity gain (MHz) | wall (min) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 3.13 | 1.45 | 2.10 | 1.65 | 0.61 | 0.49 | 9, 0.351 | 12.0 | 4.3 |
 | ss_hot | 3.27 | 1.82 | 2.01 | 1.54 | 0.86 | 0.49 | 13, 0.306 | 14.9 | 4.2 |

@@ -89,13 +89,12 @@ spoiled the acquisition after hand-off. With 2 uA tails the slowest step measure
 ss_hot, is within 0.1 fC a cycle of its final charge 396 ns after the step, and the ff_cold steps
 settle in 72 to 168 ns with at most one small overshoot (doc/notes/cp-servo-settling.md, scratch
 step decks on the cell netlist of commit 78f910a). The logic waits 150 reference cycles after a
-trim change before it hands off. The faster servo also stepped the DN gate by up to 8 mV through the 4 kOhm
-of the lag network within a 1 ns pulse, which made DN read up to 9 % above UP in this bench's
-locked points (sign-off run of c1a91aa); 1 pF from the DN gate to ground holds the gate through
-such a pulse and brings them within 2 % in scratch decks (doc/notes/cp-servo-settling.md). The
-results table below predates both changes. The servo follows VINT rather than VCTRL, so
-a relock kick of VCTRL does not wind it up; VCTRL returns to VINT within a few nanoseconds after
-each pulse (R C2 is 2.4 ns).
+trim change before it hands off. The faster servo also stepped the DN gate by up to 8 mV through
+the 4 kOhm of the lag network within a 1 ns pulse, which made DN read up to 9 % above UP in this
+bench's locked points (sign-off run of c1a91aa); 1 pF from the DN gate to ground holds the gate
+through such a pulse (doc/notes/cp-servo-settling.md), and the locked points of the results below
+are within 2.2 %. The servo follows VINT rather than VCTRL, so a relock kick of VCTRL does not
+wind it up; VCTRL returns to VINT within a few nanoseconds after each pulse (R C2 is 2.4 ns).
 
 IBN and IBP now come from the bias block's flat reference (commit aa4ed75) instead of its
 constant-gm core, so the pump current holds over temperature. In operating points at tt with
@@ -209,66 +208,48 @@ writes its decks and tables into the run folder (`$SIGNOFF_DIR` under signoff,
 
 ## Results
 
-Schematic (transistors), pfdcp bench, 20 seeds, bias block feeding the PFD and the pump. The
-columns of commit 6875948 come from its sign-off run, before the devices carried junction areas.
-The columns of commit e9a7ed4 come from standalone runs (`benches/pfdcp.py --corner <corner>`) with
-junction areas on every device and the PFD resized for them; the bias block is that of commit
-65d9c5f, whose pump outputs (IBN, IBP) are unchanged. The standalone runs shared the machine with
-five to seven other ngspice runs, the sign-off run with more, so the wall times differ by load.
-
-| figure | tt, 6875948 | tt, e9a7ed4 | ss_hot, 6875948 | ss_hot, e9a7ed4 | ff_cold, 6875948 | ff_cold, e9a7ed4 |
-|---|---|---|---|---|---|---|
-| up_down_mismatch_pct (locked, worst of TRIM 0, 17, 63) | 0.80 | 0.73 | 1.97 | 1.95 | 1.46 | 1.27 |
-| the same at TRIM 0 / 17 / 63 | 0.35 / 0.45 / 0.80 | 0.39 / 0.31 / 0.73 | 0.37 / 0.35 / 1.97 | 0.15 / 0.18 / 1.95 | 0.58 / 0.97 / 1.46 | 0.50 / 0.68 / 1.27 |
-| kick_mismatch_pct (TRIM 17, VINT at mid supply) | 16.8 | 18.8 | 22.3 | 22.2 | 18.4 | 20.6 |
-| icp_ua (TRIM 17, vdd/2) | 54.5 | 54.4 | 58.4 | 58.4 | 54.4 | 54.4 |
-| icp_trim0_ua / icp_trim63_ua | 17.9 / 146.9 | 17.8 / 146.9 | 19.5 / 147.6 | 19.3 / 147.6 | 18.0 / 148.1 | 18.0 / 148.0 |
-| i2_ua (UP2 / DN2) | 8.66 / 8.72 | 8.66 / 8.72 | 8.89 / 9.15 | 8.89 / 9.15 | 8.83 / 8.81 | 8.83 / 8.81 |
-| reset_pulse_ps | 42.6 | 43.1 | 56.9 | 58.5 | 33.2 | 32.8 |
-| phok_window_ps (lag / lead) | 55 / 50 | 60 / 55 | 85 / 80 | 95 / 90 | 35 / 30 | 40 / 35 |
-| phok_settle_ps | 73 | 922 | 132 | 156 | 68 | 72 |
-| static_phase_error_nominal_ps | 1.78 | -0.61 | 1.56 | -1.28 | 3.03 | 1.36 |
-| static_phase_error_ps (20 seeds) | 9.04 | 9.12 | 8.76 | 10.05 | 13.94 | 16.03 |
-| pfd_power_uw (250 MHz) | 2.29 | 3.02 | 2.16 | 2.82 | 2.69 | 3.50 |
-| cp_power_uw (TRIM 17) | 61.8 | 61.8 | 62.5 | 62.5 | 65.4 | 65.4 |
-| wall time / simulator CPU, minutes | 28.6 / 34.3 | 14.7 / 29.2 | 28.8 / 35.8 | 15.9 / 31.6 | 35.3 / 54.9 | 17.6 / 35.1 |
-
-The junction areas leave the pump's currents where they were, and the locked points still hold
-UP and DN within 2 %. At TRIM 63 the UP current, and DN with it, still falls from about 150 uA at
-mid supply to 115 uA (tt) and 96 uA (ss_hot) at the top of the window, where the UP source has
-less than 0.12 V across it. The bias block delivers somewhat more than 10 uA, so every pump
-current is 10 to 20 % above its nominal unit of 2 uA; the trim that the logic measures absorbs
-this. The kick mismatch is the compliance of the two sources when VCTRL is away from VINT, which
-the servo does not correct within a kick.
-
-The reset pulse and the nominal offset moved with the junction areas and were brought back by the
-PFD resize (doc/notes/pfd-junction-capacitance.md). The spread of the seeds did not come back.
-Its standard deviation went from 4.3 / 4.6 / 4.6 ps to 5.3 / 4.8 / 6.5 ps (tt / ss_hot / ff_cold),
-because the junctions add to the capacitance of the two source drains, which turns the servo's
-offset into charge at every changeover (doc/notes/cp-static-mismatch.md). The same seed is the
-same draw in both columns, since no device was added. So the static phase error is 9.12 ps at tt
-but 10.05 ps at ss_hot (seed 2) and 16.03 ps at ff_cold (seed 8), against the 10 ps stretch limit.
-
-With the flat pump reference (bias block of commit aa4ed75, PFD and pump of e9a7ed4) the bench
-moves by little at tt. The new reference follows the process like IRING rather than 1/mu, so every
-pump current falls by about a quarter at ss_hot (TRIM 0 gives 14.1 uA, 16 nominal, and TRIM 63
-114 uA) and rises by about a quarter at ff_cold (TRIM 63 184 uA). The static phase error follows
-Icp the other way:
+Schematic (transistors), pfdcp bench of the sign-off run of commit 0364b33: the bias block feeding
+the PFD and the pump, junction areas on every device, 20 seeds. The pump's 1 um servo mirrors are
+simulated as one long channel each, not as the stacks of 20 nm gates that draw them
+(signoff/pending, long-channel-stacks). The wall times are those of the sign-off run, which
+shared the machine with the other benches.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| up_down_mismatch_pct | 0.72 | 0.50 | 1.69 |
-| icp_ua / i2_ua (UP2 / DN2) | 54.4 / 8.52 / 8.71 | 43.1 / 6.52 / 6.72 | 67.6 / 10.8 / 11.1 |
-| reset_pulse_ps / static_phase_error_nominal_ps | 43.1 / -0.61 | 58.5 / -1.09 | 32.8 / +0.84 |
-| static_phase_error_ps (20 seeds) | 9.13 | 12.28 | 10.88 |
-| pfd_power_uw / cp_power_uw | 3.02 / 61.6 | 2.82 / 46.0 | 3.50 / 81.7 |
-| wall time / simulator CPU, minutes | 13.5 / 26.7 | 15.3 / 30.4 | 15.6 / 30.9 |
+| up_down_mismatch_pct (locked, worst of TRIM 0, 17, 63) | 0.73 | 2.16 | 0.80 |
+| the same at TRIM 0 / 17 / 63 | 0.29 / 0.22 / 0.73 | 0.29 / 0.38 / 2.16 | 0.51 / 0.45 / 0.80 |
+| kick_mismatch_pct (TRIM 17, VINT at mid supply) | 18.7 | 19.0 | 21.7 |
+| icp_ua (TRIM 17, vdd/2) | 54.5 | 43.6 | 67.2 |
+| icp_trim0_ua / icp_trim63_ua | 17.7 / 147.1 | 14.3 / 115.5 | 22.5 / 180.9 |
+| i2_ua (UP2 / DN2) | 8.52 / 8.71 | 6.59 / 6.80 | 10.78 / 11.03 |
+| reset_pulse_ps | 43.1 | 58.5 | 32.8 |
+| phok_window_ps (lag / lead) | 60 / 55 | 95 / 90 | 40 / 35 |
+| phok_settle_ps | 922 | 156 | 72 |
+| static_phase_error_nominal_ps | -0.66 | -1.26 | +0.85 |
+| static_phase_error_ps (worst of the 20 seeds) | 8.20 | 9.86 | 8.96 |
+| standard deviation of the 20 seeds' offsets, ps | 4.4 | 5.0 | 4.3 |
+| pfd_power_uw (250 MHz) / cp_power_uw (TRIM 17) | 3.02 / 61.4 | 2.82 / 46.4 | 3.50 / 81.2 |
+| wall time / CPU, minutes | 20.8 / 28.2 | 20.4 / 29.3 | 20.4 / 30.5 |
 
+The static phase error is the stretch row's figure: the worst of the 20 seeds is within the 10 ps
+stretch limit at every corner, by 0.14 ps at ss_hot. Twenty seeds sample the spread's tail
+thinly: a Gaussian with the ss_hot seeds' mean (-1.9 ps) and standard deviation puts about 6 % of
+dice beyond 10 ps (an estimate from the 20 offsets, not a run). Most of the seeds' spread is the
+servo's offset, which the junction capacitance of the two source drains turns into charge at
+every changeover (doc/notes/cp-static-mismatch.md, doc/notes/cp-static-error-budget.md).
 
-The phase window widened by 5 to 10 ps, the spread of a gate delay. The PFD power rose by about
-30 %, which is the charge of the new junctions. The cp power includes the current that IBP draws
-through the pump's diode, and the PFD power includes driving the pump switch gates. The filter has
-no static current beyond the preset gates' leakage (see the loop filter).
+The locked points hold UP and DN within 2.2 %. At TRIM 63 the UP current, and DN with it, falls
+from its value at mid supply toward the top of the window, where the UP source has less than
+0.12 V across it: from 150 to 115 uA at tt, from 117 to 81 uA at ss_hot and from 191 to 156 uA at
+ff_cold. The pump reference follows the process like IRING, so the pump currents are about a
+fifth lower at ss_hot and a quarter higher at ff_cold than at tt, and at tt 4 to 11 % above
+their nominal 2 uA (8 + TRIM); the trim that the logic measures absorbs this. The kick mismatch is
+the compliance of the two sources when VCTRL is away from VINT, which the servo does not correct
+within a kick.
+
+The cp power includes the current that IBP draws through the pump's diode, and the PFD power
+includes driving the pump switch gates. The filter has no static current beyond the preset gates'
+leakage (see the loop filter).
 
 ## Open items
 
@@ -283,10 +264,9 @@ no static current beyond the preset gates' leakage (see the loop filter).
   the nominal zero-charge offset grew with them (`doc/notes/cp-trim63-headroom.md`, item 5). The
   PFD's output drivers were not resized; only the inverters that end each pulse were, for the
   junction areas.
-- The static phase error with mismatch misses its 10 ps stretch limit at ss_hot and ff_cold since
-  the junction areas: 10.05 and 16.03 ps, and 12.28 and 10.88 ps with the flat pump reference.
-  Smaller switches or a lower servo offset would cut the charge that each changeover moves, but
-  neither was tried.
+- The static phase error's margin at ss_hot is small (see the results), the bench gives the bias
+  block no mismatch, and 20 seeds leave the tail of the spread unsampled. Smaller switches or a
+  lower servo offset would cut the charge that each changeover moves, but neither was tried.
 - The phase window is a chain of gate delays and spans 35 ps at ff_cold to 90 ps at ss_hot. At
   ss_hot PHOK can therefore stay high while the phase error is still far above the 10 ps of the
   lock definition. A window set by a resistor into Cwin would follow the passive spread (0.72 to

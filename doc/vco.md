@@ -41,9 +41,12 @@ on IBN and IBP, transistors, schematic, bias of commit cd6fc44) give:
 | IBP | 10.07, 10.02, 9.80 | 7.78, 7.71, 7.48 | 12.88, 12.79, 12.55 |
 
 Threshold mismatch spreads IRING far wider than temperature does. With 20 seeds in the bias
-block (15 mV sigma for a fin at 20 nm, scaled by the square root of fins times length) IRING at
-25 C has a standard deviation of 35.4% of its mean at tt, 36.7% at ss_hot and 33.6% at ff_cold,
-mostly from the triode device and the diode. This is open (notes/bias-ring-reference.md, item 7).
+block, with 15 mV scaled by the square root of fins times length, gentler than the
+specification's 15 mV per device, IRING at 25 C has a standard deviation of 35.4% of its mean at
+tt, 36.7% at ss_hot and 33.6% at ff_cold (ring bench of the sign-off run of 0364b33, schematic),
+mostly from the triode device and the diode. With the specification's 15 mV on every device the
+spread is wider, and the range rows fail in some seeds at every corner (see the range under
+threshold mismatch below). This is open (notes/bias-ring-reference.md, item 7).
 
 IRING passes a 3.25 MOhm, 2 pF filter (24 kHz at tt; 13 MOhm and 0.25 pF in the first cut, see
 notes/noise-v2i-bias.md) that keeps the reference's noise out of the
@@ -179,7 +182,7 @@ With the off-bank holds (notes/ring-bank-hold.md) and the reference's 20 nm diod
 bench of the sign-off run of ed4f39e (schematic, 5 ps step) gives the rows below, with the
 pushing taken once the reference has settled (notes/ring-pushing-window.md).
 
-| point | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing (GHz/V) | IRING drift (%) | seeds' IRING sigma (%) |
+| point | fmin_ghz | fmax_ghz | overlap_pct | reach_margin_pct | pushing (GHz/V) | IRING drift (%) | seeds' IRING sigma, scaled mismatch (%) |
 |---|---|---|---|---|---|---|---|
 | tt | 2.625 | 9.294 | 7.32 | 1.75 | 6.63 | 0.87 | 35.4 |
 | tt, wire 2 | 2.602 | 8.870 | 8.37 | 2.19 | 6.49 | | |
@@ -192,6 +195,9 @@ pushing taken once the reference has settled (notes/ring-pushing-window.md).
 
 The limits are fmin 4.0 GHz or less, fmax 6.0 GHz or more and overlap 2% or more, and the reach
 margin must not be negative. Every row above holds with 10% or more to spare on fmin and 8.9% on fmax.
+These rows are measured without mismatch. The seeds' IRING sigma takes 15 mV scaled by the square
+root of fins times length, gentler than the specification's 15 mV per device; with 15 mV on every
+device the range is lost in some seeds (the range under threshold mismatch, below).
 fmax is band 15 at VCTRL = vdd.
 
 Block power at tt, mid control, band 9 (5.15 GHz), from each block's own supply in the ring bench

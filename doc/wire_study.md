@@ -98,6 +98,10 @@ bandwidth, phase margin, cold start and relock move by a few percent or not at a
 stretch rows, relock_fast misses at both wire factors, and static_phase_error misses at both at
 ss_hot and ff_cold and at tt goes from 9.13 ps (met) to 10.32 ps (missed).
 
+The study ran on the design of commit 78adbea. Later commits changed the ring, the bias and the
+pump's servo mirrors, so its figures are not those of the present design, which doc/results.md
+gives from the latest sign-off run. Its bandwidth_mhz is the open-loop unity-gain frequency.
+
 <!-- table: written by scripts/wire_study.py --table (build/wire_study/table.md) -->
 
 Wire study, table written 2026-12-22 21:32 UTC
