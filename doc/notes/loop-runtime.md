@@ -394,5 +394,13 @@ check and 959 s for the faults.
 Each cell is wall / CPU minutes, as above. The seeded bench was listed after the ring bench and
 so started about half an hour in, once cores were free, and its three corners ended the
 specification check; it is now listed right after the loop bench, its twice-as-long neighbour in
-wall time, an order that no sign-off run has used yet. On the slower machine this run scales to
-about 195 minutes, so the 90-minute aim is further off than before.
+wall time. On the slower machine this run scales to about 195 minutes, so the 90-minute aim is
+further off than before.
+
+The sign-off run of commit dc99dc4 (.ci/run on a clean clone, empty HOME, the machine otherwise
+idle) is the first with the seeded bench listed after the loop bench. No netlist or bench changed
+from 0364b33, and its values.csv matches that run's line for line. It ended SIGNOFF OPEN with the
+same failing rows, all pending, and all four faults caught. It took 71 minutes of wall time and
+476 CPU minutes (472.5 user, 3.4 system): 3395 s for the specification check and 875 s for the
+faults, about 178 minutes scaled to the slower machine. The seeded bench took 19.3 / 17.5 / 16.6
+minutes of wall time at tt / ss_hot / ff_cold and 45.5 CPU minutes in all.
