@@ -80,6 +80,10 @@ T_PUSH_START = 56e-9
 T_PUSH_STOP = 60e-9
 
 
+# the levels that judge the range and overlap (0.15 V, vdd - 0.15 V) and the reach (mid supply)
+LEVEL_LOW, LEVEL_MID, LEVEL_HIGH = 1, 3, 5
+
+
 def control_levels(vdd):
     return [0.0, 0.15, 0.25, vdd / 2, 0.45, vdd - 0.15, vdd]
 
@@ -358,7 +362,7 @@ def summary(rows, levels):
     def column(level):
         return np.array([table[(b, level)]["f_ghz"] for b in BANDS])
 
-    f_low, f_mid, f_high = column(levels[1]), column(levels[3]), column(levels[5])
+    f_low, f_mid, f_high = column(levels[LEVEL_LOW]), column(levels[LEVEL_MID]), column(levels[LEVEL_HIGH])
     overlap, _ = measure.band_overlap_pct(f_low, f_high)
     reach = measure.band_reach(f_low, f_mid, f_high)
     figures = {"fmin_ghz": float(np.min(f_low)), "fmax_ghz": float(np.max(f_high)),
@@ -414,7 +418,7 @@ def main():
         print(f"{b:4d} " + " ".join(f"{table[(b, level)]['f_ghz']:7.3f}" for level in levels))
 
     # block power at the mid-control point nearest 5 GHz
-    nearest = min((table[(b, levels[3])] for b in BANDS), key=lambda row: abs(row["f_ghz"] - 5.0))
+    nearest = min((table[(b, levels[LEVEL_MID])] for b in BANDS), key=lambda row: abs(row["f_ghz"] - 5.0))
     figures["power_band"] = nearest["band"]
     figures["power_f_ghz"] = nearest["f_ghz"]
     for name in SUPPLIES:

@@ -15,8 +15,8 @@ from boatswain import bench, measure, spice  # noqa: E402
 
 # the ring bench's bands, numerics ladder, edges, band frequencies and window rules
 sys.path.insert(0, str(ROOT / "benches"))
-from ring import (BANDS, F_ZERO_GHZ, LONG_WINDOWS, MIN_EDGES, NUMERICS, T_CTRL_EDGE,  # noqa: E402
-                  T_EDGE, window)
+from ring import (BANDS, LEVEL_HIGH, LEVEL_LOW, LONG_WINDOWS, MIN_EDGES, NUMERICS,  # noqa: E402
+                  T_CTRL_EDGE, T_EDGE, window)
 from ring import control_levels as ring_levels  # noqa: E402
 
 # ASAP7 has no mismatch model, so every transistor instance of these blocks gets its own
@@ -40,7 +40,7 @@ COLUMNS = 1
 def control_levels(vdd):
     """The two levels at which the ring bench judges range and overlap (0.15 V and vdd - 0.15 V)."""
     levels = ring_levels(vdd)
-    return levels[1], levels[5]
+    return levels[LEVEL_LOW], levels[LEVEL_HIGH]
 
 
 def schedule(bands=BANDS, stretch=1):

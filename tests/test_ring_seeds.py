@@ -334,7 +334,7 @@ class ScheduleTest(Case):
         for (change, band), window in zip(band_changes, windows[::2]):
             self.assertAlmostEqual(window[2] - change, bench.T_BAND + bench.T_SETTLE, delta=1e-15)
         for band, _, start, stop in windows:
-            low, high = bench.F_ZERO_GHZ
+            low, high = sys.modules["ring"].F_ZERO_GHZ  # the ring bench's band frequencies
             self.assertAlmostEqual((stop - start) * low * (high / low) ** (band / 15) * 1e9, 5.0)
         long, _, _, _ = bench.schedule(bench.BANDS, bench.LONG_WINDOWS)
         for short, stretched in zip(windows, long):

@@ -312,4 +312,4 @@ class ThresholdOffsetTest(Case):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(FileNotFoundError):
                 spice.with_instance_offsets(pathlib.Path(folder) / "none.sp",
-                                             pathlib.Path(folder) / "out.sp", ("pfd",), lambda body: 0.0)
+                                            pathlib.Path(folder) / "out.sp", ("pfd",), lambda body: 0.0)
